@@ -1,0 +1,447 @@
+#!/usr/bin/env python3
+"""echocoil lane bench"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model.measure import MeasurementError, charge, count_errors, energy_per_bit_pj, find_offset  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
+from model.spiceraw import read_raw  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+UI = 800e-12
+QUARTER = 4 * UI
+START = 1e-9
+SETTLE = 24e-9
+BITS = 254
+SEARCH_SPAN = 64
+VICTIM_SEED = 0x7F
+AGGRESSOR_SEEDS = (0x35, 0x5A)
+EDGE = 60e-12
+
+# Receive codes before the logic exists
+THRESHOLD_STEP_MV = 3.0
+THRESHOLD_FLOOR_MV = 20.0
+THRESHOLD_SHARE = 0.45
+STROBE_PROBE_CODES = (0, 16, 32, 48, 63)
+TRIM_CODE = 0
+STRENGTH_CODE = 7
+WIDTH_CODE = 2
+
+# Data path and shared clock path supplies
+DATA_PATH = ["serialiser", "pulse_generator", "hbridge", "termination", "strongarm", "nrz_latch",
+             "deserialiser", "strobe_line", "clock_buffers"]
+CLOCK_PATH = ["clock_pulse_generator", "clock_hbridge", "clock_termination", "clock_receiver"]
+RECEIVE_SUPPLIES = {"termination", "strongarm", "nrz_latch", "deserialiser", "strobe_line", "clock_buffers",
+                    "clock_termination", "clock_receiver"}
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"lane: {message}", flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDD_RX"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LaneError("run under signoff (missing " + ", ".join(missing) + ")")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vdd_rx": float(os.environ["SIGNOFF_VDD_RX"]),
+    }
+
+
+def bits_of(code, width):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def tie(bit, high, low):
+    return high if bit else low
+
+
+def pwl(bits, start, period, level, edge=EDGE):
+    """PWL points for an NRZ stream whose bit k starts at start + k * period."""
+    points = [(0.0, level * bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            when = start + index * period
+            points.append((when, level * bits[index - 1]))
+            points.append((when + edge, level * bits[index]))
+    pairs = [f"{when:.6e} {value:.4g}" for when, value in points]
+    lines = [" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def netlist_with_standins(source, target, standins):
+    """Copy the cells' netlist, replacing each named block by its behavioural stand-in."""
+    with open(source) as handle:
+        text = handle.read()
+    for block in standins:
+        pattern = re.compile(rf"^\.subckt\s+{block}\b.*?^\.ends\b[^\n]*\n", re.S | re.M | re.I)
+        text = pattern.sub("", text)
+        with open(os.path.join(ROOT, "benches", "standins", block + ".sp")) as handle:
+            text += "\n" + handle.read()
+    with open(target, "w") as handle:
+        handle.write(text)
+
+
+def write_spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+        for name in OSDI:
+            handle.write(f"osdi '{os.path.join(KIT, 'libs.tech/ngspice/osdi', name)}'\n")
+
+
+def run_ngspice(folder, deck_name, text, limit_s):
+    path = os.path.join(folder, deck_name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    log_path = path[:-3] + ".log"
+    before = os.times()
+    wall = time.time()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=open(log_path, "w"),
+                                stderr=subprocess.STDOUT, timeout=limit_s)
+    except subprocess.TimeoutExpired as error:
+        raise LaneError(f"{deck_name} ran past {limit_s} s") from error
+    after = os.times()
+    used = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    with open(log_path) as handle:
+        output = handle.read()
+    fatal = [line for line in output.splitlines()
+             if re.search(r"\berror\b|doAnalyses|singular|timestep too small|aborted", line, re.I)
+             and "measure" not in line.lower()]
+    if result.returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit code {result.returncode}"
+        raise LaneError(f"{deck_name} failed: {detail} (see {log_path})")
+    return time.time() - wall, used
+
+
+# Deck
+def deck_text(env, netlist, codes, stop, save_all, paths):
+    vdd, vdd_rx = env["vdd"], env["vdd_rx"]
+    strobe = bits_of(codes["strobe"], 6)
+    threshold = bits_of(codes["threshold"], 5)
+    trims = [bits_of(code & 0x1F, 5) for code in codes["trims"]]
+    strength = bits_of(STRENGTH_CODE, 3)
+    width = bits_of(WIDTH_CODE, 2)
+    sent = codes["sent"]
+    lines = [f"* echocoil lane, {env['corner']} corner",
+             f".include {env['header']}",
+             f".include {netlist}",
+             f".include {STDCELLS}",
+             f".include {paths.channel}",
+             f".include {paths.frontend}",
+             "",
+             "* die supplies and grounds",
+             "vtx vdd 0 {vdd}",
+             "vrx vdd_rx vss_rx {vdd_rx}",
+             "vground_rx vss_rx 0 0",
+             "vbench vdd_bench 0 {vdd}",
+             ]
+
+    # Supply sense per block
+    lines.append("")
+    lines.append("* supply sense per block")
+    for block in DATA_PATH + CLOCK_PATH:
+        rail = "vdd_rx" if block in RECEIVE_SUPPLIES else "vdd"
+        lines.append(f"vsense_{block} {rail} vdd_{block} 0")
+
+    # Transmit phases and nibble through kit cells
+    lines += ["", "* quarter-rate phases and forwarded clock through kit buffers"]
+    for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        delay = START + index * UI
+        lines.append(f"vphase_{name} phase_{name} 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{QUARTER / 2 - EDGE:.4e} {QUARTER:.4e})")
+        lines.append(f"xphase_{name} {name} phase_{name} vdd_bench 0 sg13g2_buf_4")
+    lines.append(f"vforward forward 0 pulse(0 {{vdd}} {START:.4e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {2 * UI:.4e})")
+    lines.append("xforward clock_tx forward vdd_bench 0 sg13g2_buf_4")
+
+    lines += ["", "* nibble from kit flip-flops on ck0, as the 8:4 stage sends it"]
+    nibbles = len(sent) // 4
+    for bit in range(4):
+        stream = [sent[4 * n + bit] for n in range(nibbles)]
+        lines.append(f"vnibble{bit} nibble{bit} 0 {pwl(stream, START - QUARTER / 2, QUARTER, vdd)}")
+        lines.append(f"xnibble{bit} d{bit} ck0 nibble{bit} vdd_bench vdd_bench 0 sg13g2_dfrbpq_1")
+
+    # Victim transmitter
+    lines += ["", "* victim transmitter",
+              "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd_serialiser 0 serialiser",
+              f"xpulse dout {tie(width[0], 'vdd', '0')} {tie(width[1], 'vdd', '0')} up dn vdd_pulse_generator 0 "
+              "pulse_generator",
+              f"xbridge up dn {' '.join(tie(b, 'vdd', '0') for b in strength)} tx_p tx_n vdd_hbridge 0 hbridge"]
+
+    # Aggressor transmitters
+    lines += ["", "* aggressor transmitters on their own PRBS7 seeds"]
+    for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
+        stream = prbs7(len(sent), seed)
+        lines.append(f"vaggressor{index} aggressor{index}_data 0 {pwl(stream, START + codes['tx_delay'], UI, vdd)}")
+        lines.append(f"xaggressor{index}_buffer aggressor{index}_din aggressor{index}_data vdd_bench 0 sg13g2_buf_2")
+        lines.append(f"xaggressor{index}_pulse aggressor{index}_din {tie(width[0], 'vdd', '0')} "
+                     f"{tie(width[1], 'vdd', '0')} aggressor{index}_up aggressor{index}_dn vdd_bench 0 pulse_generator")
+        lines.append(f"xaggressor{index}_bridge aggressor{index}_up aggressor{index}_dn vdd vdd vdd "
+                     f"ag{index}_p ag{index}_n vdd_bench 0 hbridge")
+
+    # Forwarded clock transmitter
+    lines += ["", "* forwarded clock transmitter, short on-time, full strength",
+              "xclock_pulse clock_tx 0 0 clock_up clock_dn vdd_clock_pulse_generator 0 pulse_generator short=1",
+              "xclock_bridge clock_up clock_dn vdd vdd vdd ckt_p ckt_n vdd_clock_hbridge 0 hbridge"]
+
+    # Channel
+    lines += ["", "* coupled coils",
+              "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n 0 vss_rx coupled_coils"]
+
+    # Receive clock path
+    lines += ["", "* receive clock path",
+              "xclock_termination ckr_p ckr_n vdd_clock_termination vss_rx termination",
+              "xclock_receiver ckr_p ckr_n ck vdd_clock_receiver vss_rx clock_receiver",
+              f"xstrobe ck {' '.join(tie(b, 'vdd_rx', 'vss_rx') for b in strobe)} ck_strobe vdd_strobe_line vss_rx "
+              "strobe_line",
+              "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_clock_buffers vss_rx clock_buffers"]
+
+    # Receive data path
+    trim_nets = " ".join(tie(b, "vdd_rx", "vss_rx") for trim in trims for b in trim)
+    lines += ["", "* receive front end and deserialiser",
+              f"xfrontend rx_p rx_n ck_even ck_odd {trim_nets} "
+              f"{' '.join(tie(b, 'vdd_rx', 'vss_rx') for b in threshold)} nrz dec0 dec1 dec2 dec3 "
+              "vdd_termination vdd_strongarm vdd_nrz_latch vss_rx rx_frontend",
+              "xdeserialiser nrz dec0 dec1 dec2 dec3 vss_rx vss_rx vss_rx rck0 rck90 rck180 rck270 "
+              "q0 q1 q2 q3 ck_nibble vdd_deserialiser vss_rx deserialiser"]
+
+    # 4:8 stage inputs
+    lines += ["", "* 4:8 stage inputs"]
+    for net in ["q0", "q1", "q2", "q3", "ck_nibble"]:
+        lines.append(f"xload_{net} {net} vss_rx cparasitic c=5f")
+
+    saved = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(ck_nibble)", "v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)",
+             "v(nrz)", "v(dout)", "v(ck)"]
+    saved += [f"i(vsense_{block})" for block in DATA_PATH + CLOCK_PATH]
+    if save_all:
+        saved += ["v(up)", "v(dn)", "v(ckr_p)", "v(ckr_n)", "v(ck_strobe)", "v(rck0)", "v(d0)", "v(tx_p)", "v(tx_n)"]
+    lines += ["", ".save " + " ".join(saved),
+              ".options method=gear reltol=1e-3",
+              ".control",
+              "set num_threads=1",
+              "set filetype=binary",
+              f"tran 1p {stop:.4e} 0 5p",
+              "write lane.raw " + " ".join(saved),
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def strobe_table_deck(env, netlist):
+    """One transient with a strobe line at each probe code, all fed by one kit buffer."""
+    lines = [f"* strobe line delay against code, {env['corner']} corner",
+             f".include {env['header']}",
+             f".include {netlist}",
+             f".include {STDCELLS}",
+             "vrx vdd_rx 0 {vdd_rx}",
+             f"vclock clock_source 0 pulse(0 {{vdd_rx}} 1n {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {2 * UI:.4e})",
+             "xclock ck clock_source vdd_rx 0 sg13g2_buf_4"]
+    saved = ["v(ck)"]
+    for code in STROBE_PROBE_CODES:
+        ties = " ".join(tie(b, "vdd_rx", "0") for b in bits_of(code, 6))
+        lines.append(f"xstrobe{code} ck {ties} out{code} vdd_rx 0 strobe_line")
+        lines.append(f"xbuffers{code} out{code} even{code} odd{code} p0_{code} p90_{code} p180_{code} p270_{code} "
+                     "vdd_rx 0 clock_buffers")
+        saved.append(f"v(out{code})")
+    lines += [".save " + " ".join(saved), ".control", "set num_threads=1", "set filetype=binary",
+              "tran 1p 9n 0 5p", "write strobe.raw " + " ".join(saved), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def crossings(time_axis, value, level, direction):
+    above = value >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    change = change[above[change + 1]] if direction > 0 else change[~above[change + 1]]
+    v0, v1 = value[change], value[change + 1]
+    return time_axis[change] + (level - v0) * (time_axis[change + 1] - time_axis[change]) / (v1 - v0)
+
+
+def strobe_table(waves, vdd_rx):
+    """Delay of each probe code after code 0, from the rising edges after the first 3 ns."""
+    time_axis = waves["time"]
+    reference = crossings(time_axis, waves["v(ck)"], vdd_rx / 2, +1)
+    reference = reference[reference > 3e-9]
+    if reference.size < 2:
+        raise LaneError("strobe table: the probe clock has too few edges")
+    delays = []
+    for code in STROBE_PROBE_CODES:
+        edges = crossings(time_axis, waves[f"v(out{code})"], vdd_rx / 2, +1)
+        if edges.size == 0:
+            raise LaneError(f"strobe table: no edge out of the line at code {code}")
+        first = reference[0]
+        following = edges[edges > first]
+        if following.size == 0:
+            raise LaneError(f"strobe table: no edge after the probe edge at code {code}")
+        delays.append(following[0] - first)
+    delays = np.array(delays)
+    if np.any(np.diff(delays) <= 0):
+        raise LaneError(f"strobe table: delay not monotonic in code ({delays * 1e12} ps)")
+    return delays - delays[0]
+
+
+def placement(waves, vdd_rx, table):
+    """Strobe code that puts the strobe edges at the main lobes' centres, and the lobe peak."""
+    time_axis = waves["time"]
+    late = time_axis > 10e-9
+    difference = waves["v(rx_p)"] - waves["v(rx_n)"]
+    peak = np.max(np.abs(difference[late]))
+    if peak < 5e-3:
+        raise LaneError(f"placement: received lobes of {peak * 1e3:.1f} mV are too small to place the strobe")
+    centres, peaks = [], []
+    for sign in (+1, -1):
+        signal = sign * difference
+        starts = crossings(time_axis, signal, peak / 2, +1)
+        ends = crossings(time_axis, signal, peak / 2, -1)
+        for begin in starts[starts > 10e-9]:
+            after = ends[ends > begin]
+            if after.size and after[0] - begin < UI:
+                centres.append(0.5 * (begin + after[0]))
+                window = (time_axis >= begin) & (time_axis <= after[0])
+                peaks.append(np.max(signal[window]))
+    strobes = np.sort(np.concatenate([crossings(time_axis, waves[name], vdd_rx / 2, +1)
+                                      for name in ("v(ck_even)", "v(ck_odd)")]))
+    strobes = strobes[strobes > 8e-9]
+    if len(centres) < 4 or strobes.size < 4:
+        raise LaneError(f"placement: {len(centres)} lobes and {strobes.size} strobe edges are too few")
+    phases = []
+    for centre in centres:
+        before = strobes[strobes <= centre]
+        if before.size:
+            phases.append((centre - before[-1]) % UI)
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / UI)))
+    wanted = (angle % (2 * np.pi)) / (2 * np.pi) * UI
+    codes = np.arange(64)
+    delay = np.interp(codes, STROBE_PROBE_CODES, table)
+    if wanted > delay[-1]:
+        wanted -= UI
+    code = int(codes[np.argmin(np.abs(delay - wanted))]) if wanted >= 0 else 0
+    return code, float(np.median(peaks)), wanted
+
+
+def received_bits(waves, vdd_rx):
+    time_axis = waves["time"]
+    edges = crossings(time_axis, waves["v(ck_nibble)"], vdd_rx / 2, +1)
+    edges = edges[edges >= SETTLE]
+    if edges.size == 0:
+        raise LaneError("no ck_nibble edge after settling: the receive clock is dead")
+    bits = []
+    for edge in edges:
+        for name in ("v(q0)", "v(q1)", "v(q2)", "v(q3)"):
+            bits.append(int(np.interp(edge, time_axis, waves[name]) > vdd_rx / 2))
+    return np.array(bits, dtype=np.uint8), edges
+
+
+def block_powers(waves, supply, start, stop):
+    powers = {}
+    for block in DATA_PATH + CLOCK_PATH:
+        name = f"i(vsense_{block})"
+        if name not in waves:
+            raise LaneError(f"supply current {name} is missing from the raw file")
+        rail = supply["vdd_rx"] if block in RECEIVE_SUPPLIES else supply["vdd"]
+        powers[block] = (rail, charge(waves["time"], waves[name], start, stop))
+    return powers
+
+
+def main():
+    parser = argparse.ArgumentParser(description="echocoil lane bench")
+    parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
+    parser.add_argument("--bits", type=int, default=BITS, help="PRBS7 bits to compare")
+    parser.add_argument("--channel", default=os.path.join(ROOT, "channel", "coupled_coils.sp"))
+    parser.add_argument("--frontend", default=os.path.join(ROOT, "blocks", "rx_frontend.sp"))
+    arguments = parser.parse_args()
+    env = environment()
+    folder = env["dir"]
+    os.makedirs(folder, exist_ok=True)
+    write_spiceinit(folder)
+    standins = [name for name in arguments.standin.split(",") if name]
+    netlist = os.path.join(folder, "lane_cells.spice")
+    netlist_with_standins(env["netlist"], netlist, standins)
+    if standins:
+        log("behavioural stand-ins for " + ", ".join(standins) + "; this is no transistor lane")
+    cpu = 0.0
+
+    # Strobe line delay table
+    log("measuring the strobe line at codes " + ", ".join(map(str, STROBE_PROBE_CODES)))
+    _, used = run_ngspice(folder, "strobe.sp", strobe_table_deck(env, netlist), 600)
+    cpu += used
+    table = strobe_table(read_raw(os.path.join(folder, "strobe.raw")), env["vdd_rx"])
+    log("strobe delay after code 0: " + ", ".join(f"{d * 1e12:.0f}" for d in table) + " ps")
+
+    # Placement run at strobe code 0
+    count = int(np.ceil((SETTLE + (arguments.bits + 3 * SEARCH_SPAN) * UI) / UI)) + 32
+    sent = prbs7(count - count % 4, VICTIM_SEED)
+    floor_code = int(np.ceil(THRESHOLD_FLOOR_MV / THRESHOLD_STEP_MV))
+    codes = {"strobe": 0, "threshold": floor_code, "trims": [TRIM_CODE] * 4, "sent": sent, "tx_delay": QUARTER}
+    log("placement run: 30 ns at strobe code 0")
+    _, used = run_ngspice(folder, "placement.sp", deck_text(env, netlist, codes, 30e-9, True, arguments), 1800)
+    cpu += used
+    strobe_code, peak, wanted = placement(read_raw(os.path.join(folder, "lane.raw")), env["vdd_rx"], table)
+    threshold_code = max(floor_code, int(round(THRESHOLD_SHARE * peak * 1e3 / THRESHOLD_STEP_MV)))
+    threshold_code = min(threshold_code, 31)
+    log(f"main lobe {peak * 1e3:.1f} mV, strobe moved {wanted * 1e12:.0f} ps: strobe code {strobe_code}, "
+        f"threshold code {threshold_code}")
+
+    # PRBS run
+    codes.update(strobe=strobe_code, threshold=threshold_code)
+    stop = SETTLE + (arguments.bits + 2 * SEARCH_SPAN) * UI
+    log(f"PRBS7 run to {stop * 1e9:.0f} ns")
+    wall, used = run_ngspice(folder, "lane.sp", deck_text(env, netlist, codes, stop, False, arguments), 3600)
+    cpu += used
+    waves = read_raw(os.path.join(folder, "lane.raw"))
+    received, edges = received_bits(waves, env["vdd_rx"])
+    if received.size < arguments.bits + SEARCH_SPAN // 2:
+        raise LaneError(f"only {received.size} bits received after settling")
+    offset = find_offset(sent, received, 0, sent.size - arguments.bits, SEARCH_SPAN)
+    errors = count_errors(sent, received, offset, arguments.bits)
+    log(f"received bit 0 is sent bit {offset}; {errors} errors in {arguments.bits} bits")
+
+    # Energy over the compared bits
+    start = edges[0]
+    finish = start + arguments.bits * UI
+    powers = block_powers(waves, env, start, finish)
+    energy = sum(energy_per_bit_pj(powers[block][0], [powers[block][1]], arguments.bits) for block in DATA_PATH)
+    span = finish - start
+
+    print(f"prbs_errors = {errors}")
+    print(f"prbs_bits = {arguments.bits}")
+    print(f"energy_pj_per_bit = {energy:.4f}")
+    for block in DATA_PATH + CLOCK_PATH:
+        rail, drawn = powers[block]
+        print(f"power_{block}_uw = {rail * drawn / span * 1e6:.2f}")
+    print(f"lane_peak_mv = {peak * 1e3:.2f}")
+    print(f"strobe_code = {strobe_code}")
+    print(f"threshold_code = {threshold_code}")
+    print(f"cpu_s_per_bit = {used / (stop / UI):.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    log(f"PRBS run took {wall:.0f} s of wall time")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LaneError, MeasurementError) as error:
+        print(f"lane: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

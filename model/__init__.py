@@ -1,0 +1,1 @@
+"""echocoil lane model and lane measurements"""
