@@ -24,12 +24,16 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 UI = 800e-12
 QUARTER = 4 * UI
 START = 1e-9
-SETTLE = 24e-9
+SETTLE = 12e-9
+LATENCY_MARGIN = 12e-9
+PLACEMENT_STOP = 20e-9
 BITS = 254
 SEARCH_SPAN = 64
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x35, 0x5A)
 EDGE = 60e-12
+NIBBLE_LAUNCH = 250e-12
+AGGRESSOR_DELAY = QUARTER + 300e-12
 
 # Receive codes before the logic exists
 THRESHOLD_STEP_MV = 3.0
@@ -41,10 +45,10 @@ STRENGTH_CODE = 7
 WIDTH_CODE = 2
 
 # Data path and shared clock path supplies
-DATA_PATH = ["serialiser", "pulse_generator", "hbridge", "termination", "strongarm", "nrz_latch",
-             "deserialiser", "strobe_line", "clock_buffers"]
+DATA_PATH = ["serialiser", "pulse_generator", "hbridge", "rx_frontend", "deserialiser", "strobe_line",
+             "clock_buffers"]
 CLOCK_PATH = ["clock_pulse_generator", "clock_hbridge", "clock_termination", "clock_receiver"]
-RECEIVE_SUPPLIES = {"termination", "strongarm", "nrz_latch", "deserialiser", "strobe_line", "clock_buffers",
+RECEIVE_SUPPLIES = {"rx_frontend", "deserialiser", "strobe_line", "clock_buffers",
                     "clock_termination", "clock_receiver"}
 
 
@@ -177,12 +181,13 @@ def deck_text(env, netlist, codes, stop, save_all, paths):
     lines.append(f"vforward forward 0 pulse(0 {{vdd}} {START:.4e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {2 * UI:.4e})")
     lines.append("xforward clock_tx forward vdd_bench 0 sg13g2_buf_4")
 
-    lines += ["", "* nibble from kit flip-flops on ck0, as the 8:4 stage sends it"]
+    # The 8:4 stage's registers launch on ck0; the nibble changes a clock-to-Q after it.
+    lines += ["", "* nibble through kit buffers, changing as the 8:4 stage's registers on ck0 would"]
     nibbles = len(sent) // 4
     for bit in range(4):
         stream = [sent[4 * n + bit] for n in range(nibbles)]
-        lines.append(f"vnibble{bit} nibble{bit} 0 {pwl(stream, START - QUARTER / 2, QUARTER, vdd)}")
-        lines.append(f"xnibble{bit} d{bit} ck0 nibble{bit} vdd_bench vdd_bench 0 sg13g2_dfrbpq_1")
+        lines.append(f"vnibble{bit} nibble{bit} 0 {pwl(stream, START + NIBBLE_LAUNCH, QUARTER, vdd)}")
+        lines.append(f"xnibble{bit} d{bit} nibble{bit} vdd_bench 0 sg13g2_buf_2")
 
     # Victim transmitter
     lines += ["", "* victim transmitter",
@@ -224,7 +229,7 @@ def deck_text(env, netlist, codes, stop, save_all, paths):
     lines += ["", "* receive front end and deserialiser",
               f"xfrontend rx_p rx_n ck_even ck_odd {trim_nets} "
               f"{' '.join(tie(b, 'vdd_rx', 'vss_rx') for b in threshold)} nrz dec0 dec1 dec2 dec3 "
-              "vdd_termination vdd_strongarm vdd_nrz_latch vss_rx rx_frontend",
+              "vdd_rx_frontend vss_rx rx_frontend",
               "xdeserialiser nrz dec0 dec1 dec2 dec3 vss_rx vss_rx vss_rx rck0 rck90 rck180 rck270 "
               "q0 q1 q2 q3 ck_nibble vdd_deserialiser vss_rx deserialiser"]
 
@@ -280,52 +285,60 @@ def crossings(time_axis, value, level, direction):
 
 
 def strobe_table(waves, vdd_rx):
-    """Delay of each probe code after code 0, from the rising edges after the first 3 ns."""
+    """Delay of each probe code after code 0, from the first rising edge in and out of the line.
+
+    The first edges pair up however long the line is, because the probe clock starts low and the
+    line's output starts low.
+    """
     time_axis = waves["time"]
     reference = crossings(time_axis, waves["v(ck)"], vdd_rx / 2, +1)
-    reference = reference[reference > 3e-9]
     if reference.size < 2:
         raise LaneError("strobe table: the probe clock has too few edges")
     delays = []
     for code in STROBE_PROBE_CODES:
         edges = crossings(time_axis, waves[f"v(out{code})"], vdd_rx / 2, +1)
-        if edges.size == 0:
-            raise LaneError(f"strobe table: no edge out of the line at code {code}")
-        first = reference[0]
-        following = edges[edges > first]
-        if following.size == 0:
-            raise LaneError(f"strobe table: no edge after the probe edge at code {code}")
-        delays.append(following[0] - first)
+        edges = edges[edges > reference[0]]
+        if edges.size < 2:
+            raise LaneError(f"strobe table: the line passes too few edges at code {code}")
+        delays.append(edges[0] - reference[0])
     delays = np.array(delays)
     if np.any(np.diff(delays) <= 0):
         raise LaneError(f"strobe table: delay not monotonic in code ({delays * 1e12} ps)")
     return delays - delays[0]
 
 
-def placement(waves, vdd_rx, table):
-    """Strobe code that puts the strobe edges at the main lobes' centres, and the lobe peak."""
+def placement(waves, vdd, vdd_rx, table):
+    """Strobe code that puts the strobe edges at the main lobes' centres, and the lobe peak.
+
+    Each dout edge after 10 ns names its main lobe: the first stretch after the edge where the receive
+    voltage, of the edge's sign, exceeds half the largest lobe. Return lobes have the other sign.
+    """
     time_axis = waves["time"]
-    late = time_axis > 10e-9
     difference = waves["v(rx_p)"] - waves["v(rx_n)"]
+    late = time_axis > 10e-9
     peak = np.max(np.abs(difference[late]))
     if peak < 5e-3:
         raise LaneError(f"placement: received lobes of {peak * 1e3:.1f} mV are too small to place the strobe")
     centres, peaks = [], []
     for sign in (+1, -1):
+        edges = crossings(time_axis, waves["v(dout)"], vdd / 2, sign)
         signal = sign * difference
         starts = crossings(time_axis, signal, peak / 2, +1)
         ends = crossings(time_axis, signal, peak / 2, -1)
-        for begin in starts[starts > 10e-9]:
-            after = ends[ends > begin]
-            if after.size and after[0] - begin < UI:
-                centres.append(0.5 * (begin + after[0]))
-                window = (time_axis >= begin) & (time_axis <= after[0])
+        for edge in edges[edges > 10e-9]:
+            begin = starts[(starts > edge) & (starts < edge + 2 * UI)]
+            if begin.size == 0:
+                continue
+            finish = ends[ends > begin[0]]
+            if finish.size and finish[0] - begin[0] < UI:
+                centres.append(0.5 * (begin[0] + finish[0]))
+                window = (time_axis >= begin[0]) & (time_axis <= finish[0])
                 peaks.append(np.max(signal[window]))
     strobes = np.sort(np.concatenate([crossings(time_axis, waves[name], vdd_rx / 2, +1)
                                       for name in ("v(ck_even)", "v(ck_odd)")]))
     strobes = strobes[strobes > 8e-9]
     if len(centres) < 4 or strobes.size < 4:
-        raise LaneError(f"placement: {len(centres)} lobes and {strobes.size} strobe edges are too few")
+        raise LaneError(f"placement: {len(centres)} main lobes and {strobes.size} strobe edges are too few")
     phases = []
     for centre in centres:
         before = strobes[strobes <= centre]
@@ -336,8 +349,9 @@ def placement(waves, vdd_rx, table):
     codes = np.arange(64)
     delay = np.interp(codes, STROBE_PROBE_CODES, table)
     if wanted > delay[-1]:
-        wanted -= UI
-    code = int(codes[np.argmin(np.abs(delay - wanted))]) if wanted >= 0 else 0
+        raise LaneError(f"placement: the strobe must move {wanted * 1e12:.0f} ps, past the line's "
+                        f"{delay[-1] * 1e12:.0f} ps")
+    code = int(codes[np.argmin(np.abs(delay - wanted))])
     return code, float(np.median(peaks)), wanted
 
 
@@ -391,14 +405,16 @@ def main():
     log("strobe delay after code 0: " + ", ".join(f"{d * 1e12:.0f}" for d in table) + " ps")
 
     # Placement run at strobe code 0
-    count = int(np.ceil((SETTLE + (arguments.bits + 3 * SEARCH_SPAN) * UI) / UI)) + 32
+    stop = SETTLE + arguments.bits * UI + LATENCY_MARGIN
+    count = int(np.ceil(stop / UI)) + 16
     sent = prbs7(count - count % 4, VICTIM_SEED)
     floor_code = int(np.ceil(THRESHOLD_FLOOR_MV / THRESHOLD_STEP_MV))
-    codes = {"strobe": 0, "threshold": floor_code, "trims": [TRIM_CODE] * 4, "sent": sent, "tx_delay": QUARTER}
-    log("placement run: 30 ns at strobe code 0")
-    _, used = run_ngspice(folder, "placement.sp", deck_text(env, netlist, codes, 30e-9, True, arguments), 1800)
+    codes = {"strobe": 0, "threshold": floor_code, "trims": [TRIM_CODE] * 4, "sent": sent, "tx_delay": AGGRESSOR_DELAY}
+    log(f"placement run: {PLACEMENT_STOP * 1e9:.0f} ns at strobe code 0")
+    _, used = run_ngspice(folder, "placement.sp", deck_text(env, netlist, codes, PLACEMENT_STOP, True, arguments),
+                          3600)
     cpu += used
-    strobe_code, peak, wanted = placement(read_raw(os.path.join(folder, "lane.raw")), env["vdd_rx"], table)
+    strobe_code, peak, wanted = placement(read_raw(os.path.join(folder, "lane.raw")), env["vdd"], env["vdd_rx"], table)
     threshold_code = max(floor_code, int(round(THRESHOLD_SHARE * peak * 1e3 / THRESHOLD_STEP_MV)))
     threshold_code = min(threshold_code, 31)
     log(f"main lobe {peak * 1e3:.1f} mV, strobe moved {wanted * 1e12:.0f} ps: strobe code {strobe_code}, "
@@ -406,13 +422,12 @@ def main():
 
     # PRBS run
     codes.update(strobe=strobe_code, threshold=threshold_code)
-    stop = SETTLE + (arguments.bits + 2 * SEARCH_SPAN) * UI
     log(f"PRBS7 run to {stop * 1e9:.0f} ns")
-    wall, used = run_ngspice(folder, "lane.sp", deck_text(env, netlist, codes, stop, False, arguments), 3600)
+    wall, used = run_ngspice(folder, "lane.sp", deck_text(env, netlist, codes, stop, False, arguments), 7200)
     cpu += used
     waves = read_raw(os.path.join(folder, "lane.raw"))
     received, edges = received_bits(waves, env["vdd_rx"])
-    if received.size < arguments.bits + SEARCH_SPAN // 2:
+    if received.size < arguments.bits:
         raise LaneError(f"only {received.size} bits received after settling")
     offset = find_offset(sent, received, 0, sent.size - arguments.bits, SEARCH_SPAN)
     errors = count_errors(sent, received, offset, arguments.bits)

@@ -13,7 +13,7 @@ tdelay ckc vss ckd vss z0=50 td=400p
 rend ckd vss 50
 ain [ckd] [c] clock_buffers_adc
 ainv c cb clock_buffers_inv
-arise nq1 c nil nil q1 nq1 clock_buffers_ff
-afall q1 cb nil nil q2 nq2 clock_buffers_ff
+arise nq1 c NULL NULL q1 nq1 clock_buffers_ff
+afall q1 cb NULL NULL q2 nq2 clock_buffers_ff
 aout [q1 q2 nq1 nq2] [ck0 ck90 ck180 ck270] clock_buffers_dac
 .ends clock_buffers

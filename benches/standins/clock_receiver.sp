@@ -8,6 +8,6 @@ bset s vss v = {vdd}*u(v(ckp)-v(ckn)-40m)
 breset r vss v = {vdd}*u(v(ckn)-v(ckp)-40m)
 ain [s r] [ds dr] clock_receiver_adc
 apull one clock_receiver_high
-alatch ds dr one nil nil q nq clock_receiver_sr
+alatch ds dr one NULL NULL q nq clock_receiver_sr
 aout [q] [ck] clock_receiver_dac
 .ends clock_receiver

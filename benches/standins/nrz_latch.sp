@@ -8,7 +8,7 @@
 ain [set_even set_odd reset_even reset_odd] [se so re ro] nrz_latch_adc
 aset [se so] s nrz_latch_or
 areset [re ro] r nrz_latch_or
-alatch s r one nil nil q nq nrz_latch_sr
+alatch s r one NULL NULL q nq nrz_latch_sr
 apull one nrz_latch_high
 aout [q] [nrz] nrz_latch_dac
 .ends nrz_latch

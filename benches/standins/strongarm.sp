@@ -8,7 +8,7 @@
 * compare against the threshold code, 3 mV a step
 bcmp cmp vss v = {vdd}*u(v(inp)-v(inn) - 3m*(u(v(thr0)-0.6) + 2*u(v(thr1)-0.6) + 4*u(v(thr2)-0.6) + 8*u(v(thr3)-0.6) + 16*u(v(thr4)-0.6)))
 ain [cmp clk] [dcmp dclk] strongarm_adc
-aff dcmp dclk nil nil q nq strongarm_ff
+aff dcmp dclk NULL NULL q nq strongarm_ff
 ap [q dclk] p strongarm_and
 an [nq dclk] n strongarm_and
 aout [p n q] [outp outn dec] strongarm_dac

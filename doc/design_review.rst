@@ -1,0 +1,64 @@
+Design review
+=============
+
+The lane plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the ten faults below, each with a failing case. The table gives the fix that the design carries and the test or run that covers each one. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Comparators whose outputs hold a decision for a whole 1.6 ns clock period keep ``set_even`` and ``reset_odd`` high together through the UI after an isolated bit (010 on an even UI). A behavioural count gives 32 errors in 253 PRBS7 bits.
+     - high
+     - The StrongARM outputs are return to zero and drive ``nrz_latch``. Each is valid only in its own evaluation half. The held decision ``dec`` feeds only the calibration mux.
+     - Bench ``frontend_pattern`` (010 and 101 on even and odd UIs, transmitter and channel as transistors), run at typical, slow and fast. The lane's ``prbs_typical`` row.
+   * - 2
+     - A bridge at full strength from the start gives a lobe that decays as exp(-t R/L). With 1.5 pJ/bit of coil current the lobe stays above 0.4 S for only 117 ps, a window of 0.06 to 0.1 UI.
+     - high
+     - The H-bridge turns its segments on one after another within the on-time, so the coil current ramps nearly linearly and the lobe stays flat. Coil current is budgeted at 2.0 pJ/bit.
+     - Bench ``tx_pulse`` (lobe flatness, return lobe, energy a transition). The lane's ``energy`` row. The model bench's ``window`` and ``pulse_peak`` rows are not built yet.
+   * - 3
+     - An on-time from a delay chain follows process by about 2x. 300 ps at typical becomes about 230 ps at fast, and the window row fails there. A longer chain gives over 30% ISI at slow.
+     - high
+     - The on-time comes from an RC delay of rppd and cap_cmim, 330 to 420 ps at every corner, with a 2-bit width code.
+     - Bench ``pulse_ontime`` at typical, slow and fast. The model's use of each corner's on-time is not built yet.
+   * - 4
+     - The pulse-link estimate compared against zero passes wherever the raw pulse exceeds about 2.25 N. It gives 0.35 UI on paper while the comparators at a 30 to 45 mV threshold see 70 to 120 ps.
+     - high
+     - S in the estimate is the distance from the trained threshold, in transition and quiet UIs. The agreement rows compare the model's noiseless eye with the eye folded from the lane at the same threshold.
+     - Not built yet: the model's unit tests with a known pulse and the ``window_agreement`` row.
+   * - 5
+     - Threshold setting before strobe training sets a threshold below the ISI band at fast and times out a healthy link at slow. A bounded search also ends whatever it sees, so the weak-code time-out never fires.
+     - high
+     - Training runs offset calibration, a coarse strobe sweep at a 20 mV floor, a threshold search that passes only at or above the floor, fine strobe training, a threshold re-centre and word alignment.
+     - Not built yet: the logic bench's bring-up cases, the weak-code case and the ``training`` row.
+   * - 6
+     - Re-latching the whole nibble on ck180 races the 4:1 mux, whose window boundary is ck180 itself. About one nibble in four shows a 100 to 250 ps runt that fires both an up and a dn pulse.
+     - medium
+     - The nibble is re-latched in two halves on staggered phases, so no retimed bit changes near its own window.
+     - Bench ``serialiser_boundary`` (narrowest dout pulse over boundary patterns), run at typical, slow and fast.
+   * - 7
+     - 64 decisions a step, four comparators, five steps, 20 samples and three corners cost 64 to 160 CPU minutes, against a 30 minute CI.
+     - medium
+     - The offset bench takes one decision a step, since ngspice adds no noise. The 64-decision average stays in the RTL and the model.
+     - Not built yet: the offset bench and its run time in the CI log.
+   * - 8
+     - A clock lane that reuses the 300 ps data pulse has a return lobe of 0.34 to 0.80 of its main lobe. A hysteresis near S/2 then flips on the return lobe at some corners.
+     - high
+     - The clock lane has its own on-time of about 100 ps, which keeps the return lobe under 0.36 S, and the clock receiver's hysteresis sits near 0.6 S.
+     - Bench ``clock_doublet`` (missed edges, duty error) at typical, slow and fast, with the transmitter at the receiver's corner. Crossed transmitter and receiver corners are not run yet.
+   * - 9
+     - Logic on the forwarded clock never leaves reset when the transmitting die comes up late, and a transmitter reset during training freezes the sequencer.
+     - medium
+     - The logic runs on each die's own word clock. The 4:8 stage writes an asynchronous FIFO, and a forwarded clock with no FIFO writes for 64 cycles sets a flag and restarts training when it returns.
+     - Not built yet: the logic bench's late-clock and transmitter-reset cases.
+   * - 10
+     - The dividers start in any of 8 phases, and a self-synchronising PRBS7 checker passes at every word offset, so the lane can report trained with its words rotated.
+     - medium
+     - The transmitter sends the alignment word 0xF0 every 128 words during training, and an alignment step bit-slips the 4:8 stage.
+     - Not built yet: the logic bench's case over all 8 word offsets.
