@@ -45,10 +45,10 @@ STRENGTH_CODE = 7
 WIDTH_CODE = 2
 
 # Data path and shared clock path supplies
-DATA_PATH = ["serialiser", "pulse_generator", "hbridge", "rx_frontend", "deserialiser", "strobe_line",
-             "clock_buffers"]
+DATA_PATH = ["serialiser", "pulse_generator", "hbridge", "termination", "strongarm", "nrz_latch",
+             "deserialiser", "strobe_line", "clock_buffers"]
 CLOCK_PATH = ["clock_pulse_generator", "clock_hbridge", "clock_termination", "clock_receiver"]
-RECEIVE_SUPPLIES = {"rx_frontend", "deserialiser", "strobe_line", "clock_buffers",
+RECEIVE_SUPPLIES = {"termination", "strongarm", "nrz_latch", "deserialiser", "strobe_line", "clock_buffers",
                     "clock_termination", "clock_receiver"}
 
 
@@ -188,6 +188,7 @@ def deck_text(env, netlist, codes, stop, save_all, paths):
         stream = [sent[4 * n + bit] for n in range(nibbles)]
         lines.append(f"vnibble{bit} nibble{bit} 0 {pwl(stream, START + NIBBLE_LAUNCH, QUARTER, vdd)}")
         lines.append(f"xnibble{bit} d{bit} nibble{bit} vdd_bench 0 sg13g2_buf_2")
+        lines.append(f"xwire_d{bit} d{bit} 0 cparasitic c=15f")
 
     # Victim transmitter
     lines += ["", "* victim transmitter",
@@ -229,7 +230,7 @@ def deck_text(env, netlist, codes, stop, save_all, paths):
     lines += ["", "* receive front end and deserialiser",
               f"xfrontend rx_p rx_n ck_even ck_odd {trim_nets} "
               f"{' '.join(tie(b, 'vdd_rx', 'vss_rx') for b in threshold)} nrz dec0 dec1 dec2 dec3 "
-              "vdd_rx_frontend vss_rx rx_frontend",
+              "vdd_termination vdd_strongarm vdd_nrz_latch vss_rx rx_frontend",
               "xdeserialiser nrz dec0 dec1 dec2 dec3 vss_rx vss_rx vss_rx rck0 rck90 rck180 rck270 "
               "q0 q1 q2 q3 ck_nibble vdd_deserialiser vss_rx deserialiser"]
 

@@ -1,0 +1,158 @@
+# receive clocking and deserialiser
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, "benches")
+from waveform import WaveformError, crossings, read_wrdata, sample
+
+UI = 800e-12
+NIBBLE = 4 * UI
+SETTLE = 18e-9
+MIN_BITS = 100
+
+
+def fail(message):
+    print(f"rx_clocking: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def prbs7(count):
+    state = 0x7F
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return np.array(bits)
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(run_dir, "waves.txt")
+    print(f"reading {path}")
+    try:
+        waves = read_wrdata(path)
+    except WaveformError as error:
+        fail(str(error))
+
+    # find the columns
+    columns = {name.lower(): values for name, values in waves.items()}
+    time = columns["time"]
+    names = ["ckin", "ckout", "ck_even", "ck_odd", "ck0", "ck90", "ck180", "ck270",
+             "nrz", "q0", "q1", "q2", "q3", "ck_nibble"]
+    try:
+        volts = {name: columns[f"v({name})"] for name in names}
+        currents = {}
+        for source in ["vbuf", "vdes", "vstrobe"]:
+            currents[source] = columns.get(f"i({source})", columns.get(f"{source}#branch"))
+            if currents[source] is None:
+                raise KeyError(f"i({source})")
+    except KeyError as error:
+        fail(f"missing waveform {error}")
+    supply = np.max(volts["ckin"])
+    half = supply / 2
+
+    def rising(name):
+        edges = crossings(time, volts[name], half, +1)
+        return edges[edges > SETTLE]
+
+    # find the clock edges
+    strobes = np.sort(np.concatenate([rising("ck_even"), rising("ck_odd")]))
+    samples = np.sort(np.concatenate([rising(name) for name in ["ck0", "ck90", "ck180", "ck270"]]))
+    nibbles = rising("ck_nibble")
+    changes = crossings(time, volts["nrz"], half, 0)
+    changes = changes[changes > SETTLE - UI]
+    if len(strobes) < MIN_BITS or len(samples) < MIN_BITS or len(nibbles) < MIN_BITS // 4:
+        fail(f"too few clock edges: {len(strobes)} strobe, {len(samples)} sampling, {len(nibbles)} nibble")
+    if len(changes) < MIN_BITS // 4:
+        fail(f"only {len(changes)} nrz changes")
+    print(f"{len(strobes)} strobe edges, {len(samples)} sampling edges, {len(nibbles)} nibble edges, {len(changes)} nrz changes")
+
+    # check the phase spacing
+    spacing = np.diff(samples)
+    strobe_spacing = np.diff(strobes)
+    print(f"sampling edge spacing {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps")
+    print(f"strobe edge spacing {strobe_spacing.min() * 1e12:.1f} to {strobe_spacing.max() * 1e12:.1f} ps")
+    print(f"strobe_duty_error_ps = {np.max(np.abs(strobe_spacing - UI)) * 1e12:.1f}")
+
+    # margin between sampling edges and nrz changes
+    usable = samples[samples < changes[-1]]
+    gaps = np.abs(usable[:, None] - changes[None, :]).min(axis=1)
+    print(f"sample_margin_ps = {gaps.min() * 1e12:.1f}")
+    offsets = []
+    for edge in usable:
+        before = strobes[strobes < edge]
+        if len(before):
+            offsets.append(edge - before[-1])
+    print(f"sampling edge after strobe edge {min(offsets) * 1e12:.1f} to {max(offsets) * 1e12:.1f} ps")
+
+    # delays through the clock path
+    first_in = crossings(time, volts["ckin"], half, +1)[0]
+    first_even = crossings(time, volts["ck_even"], half, +1)[0]
+    delay_even = first_even - first_in
+    ck0_edges = crossings(time, volts["ck0"], half, +1)
+    ck0_edge = ck0_edges[ck0_edges > first_even][0]
+    delay_ck0 = ck0_edge - first_in
+    delay_ck0 -= 2 * UI * np.round((delay_ck0 - delay_even) / (2 * UI))
+    print(f"delay_ck_even_ps = {delay_even * 1e12:.1f}")
+    print(f"delay_ck0_ps = {delay_ck0 * 1e12:.1f}")
+
+    # sent bits, one for each strobe slot
+    # nrz is read mid-way between its changes, 600 ps after the strobe edge that starts the slot.
+    sent = (sample(time, volts["nrz"], strobes + 600e-12) > half).astype(int)
+    sent_times = strobes
+    reference = prbs7(254)
+    matches = [np.sum(sent[:127] != np.roll(reference, -shift)[: min(127, len(sent))]) for shift in range(127)]
+    print(f"sent pattern against PRBS7: {min(matches)} differences in {min(127, len(sent))} bits")
+
+    # received bits, q0 to q3 read at each ck_nibble rising edge
+    usable_nibbles = nibbles[nibbles < time[-1] - UI]
+    received = []
+    for edge in usable_nibbles:
+        received.extend(int(sample(time, volts[f"q{index}"], edge) > half) for index in range(4))
+    received = np.array(received)
+    for index in range(4):
+        column = received[index::4]
+        if column.min() == column.max():
+            print(f"q{index} never changes")
+
+    # align once and count errors
+    # Try every offset between the two streams. A dead or shuffled output gives about half its
+    # bits wrong at the best offset.
+    best = None
+    for offset in range(MIN_BITS - len(received), len(sent) - MIN_BITS + 1):
+        first = max(0, -offset)
+        last = min(len(received), len(sent) - offset)
+        count = last - first
+        errors = int(np.sum(received[first:last] != sent[first + offset:last + offset]))
+        if best is None or errors < best[0]:
+            best = (errors, offset, count)
+    if best is None:
+        fail("too few received bits to align")
+    errors, offset, count = best
+    print(f"compared {count} bits, received bit i is sent bit i{offset:+d}")
+    print(f"bit_errors = {errors}")
+
+    # setup and hold of q0..q3 around ck_nibble
+    q_changes = np.sort(np.concatenate([crossings(time, volts[f"q{index}"], half, 0) for index in range(4)]))
+    q_changes = q_changes[q_changes > SETTLE]
+    if len(q_changes):
+        setup = min(edge - q_changes[q_changes < edge][-1] for edge in usable_nibbles if np.any(q_changes < edge))
+        hold = min(q_changes[q_changes > edge][0] - edge for edge in usable_nibbles if np.any(q_changes > edge))
+        print(f"nibble_setup_ps = {setup * 1e12:.1f}")
+        print(f"nibble_hold_ps = {hold * 1e12:.1f}")
+
+    # energy over whole nibbles
+    begin = usable_nibbles[0]
+    end = usable_nibbles[-1]
+    window = (time >= begin) & (time <= end)
+    bits = (end - begin) / UI
+    for source, figure in [("vbuf", "buffers_pj_per_bit"), ("vdes", "deserialiser_pj_per_bit"), ("vstrobe", "strobe_pj_per_bit")]:
+        energy = -np.trapezoid(currents[source][window], time[window]) * supply
+        print(f"{figure} = {energy / bits * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,41 @@
+* set/reset latch for nrz
+.subckt nrz_latch set_even set_odd reset_even reset_odd ck_even ck_odd nrz vdd vss
+
+* A comparator output is honoured only while its own clock is high. The outputs take
+* up to 350 ps to return to zero after their clock falls, which overlaps the next
+* half's decision, so each pulse is gated with its clock in the stacks below.
+
+* merge gated set pulses
+* the aoi output only has to fall fast, so its nmos stacks are 2u and the pmos stay small
+XMSN1 setb set_even seta vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSN2 seta ck_even vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSN3 setb set_odd setc vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSN4 setc ck_odd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSP1 setm set_even vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMSP2 setm ck_even vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMSP3 setb set_odd setm vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XMSP4 setb ck_odd setm vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+
+* pull nrz high on a set
+* 3u pmos into about 20 fF of load gives an edge near 30 ps
+XMUP nrz setb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+
+* pull nrz low on a gated reset
+* stacks of two 1.5u nmos match the single pmos above
+XMDN1 nrz reset_even resa vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMDN2 resa ck_even vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMDN3 nrz reset_odd resc vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMDN4 resc ck_odd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* hold nrz between pulses
+XMKN1 hold nrz vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKP1 hold nrz vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* long and narrow feedback so that either driver overrides it at a few percent of its current
+XMKN2 nrz hold vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMKP2 nrz hold vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* local wiring
+XCW1 setb vss cparasitic c=1f
+XCW2 hold vss cparasitic c=0.5f
+
+.ends nrz_latch
