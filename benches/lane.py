@@ -42,7 +42,8 @@ THRESHOLD_SHARE = 0.45
 STROBE_PROBE_CODES = (0, 16, 32, 48, 63)
 TRIM_CODE = 0
 STRENGTH_CODE = 7
-WIDTH_CODE = 2
+# The on-time is 330 to 420 ps at each corner with its own width code (bench pulse_ontime).
+WIDTH_CODES = {"typical": 1, "slow": 0, "fast": 3}
 
 # Data path and shared clock path supplies
 DATA_PATH = ["serialiser", "pulse_generator", "hbridge", "termination", "strongarm", "nrz_latch",
@@ -148,7 +149,7 @@ def deck_text(env, netlist, codes, stop, save_all, paths):
     threshold = bits_of(codes["threshold"], 5)
     trims = [bits_of(code & 0x1F, 5) for code in codes["trims"]]
     strength = bits_of(STRENGTH_CODE, 3)
-    width = bits_of(WIDTH_CODE, 2)
+    width = bits_of(WIDTH_CODES[env["corner"]], 2)
     sent = codes["sent"]
     lines = [f"* echocoil lane, {env['corner']} corner",
              f".include {env['header']}",
@@ -211,7 +212,7 @@ def deck_text(env, netlist, codes, stop, save_all, paths):
     # Forwarded clock transmitter
     lines += ["", "* forwarded clock transmitter, short on-time, full strength",
               "xclock_pulse clock_tx 0 0 clock_up clock_dn vdd_clock_pulse_generator 0 pulse_generator short=1",
-              "xclock_bridge clock_up clock_dn vdd vdd vdd ckt_p ckt_n vdd_clock_hbridge 0 hbridge"]
+              "xclock_bridge clock_up clock_dn vdd vdd vdd ckt_p ckt_n vdd_clock_hbridge 0 hbridge short=1"]
 
     # Channel
     lines += ["", "* coupled coils",
@@ -249,7 +250,7 @@ def deck_text(env, netlist, codes, stop, save_all, paths):
               ".control",
               "set num_threads=1",
               "set filetype=binary",
-              f"tran 1p {stop:.4e} 0 5p",
+              f"tran 1p {stop:.4e} 0 20p",
               "write lane.raw " + " ".join(saved),
               ".endc",
               ".end", ""]
@@ -273,7 +274,7 @@ def strobe_table_deck(env, netlist):
                      "vdd_rx 0 clock_buffers")
         saved.append(f"v(out{code})")
     lines += [".save " + " ".join(saved), ".control", "set num_threads=1", "set filetype=binary",
-              "tran 1p 9n 0 5p", "write strobe.raw " + " ".join(saved), ".endc", ".end", ""]
+              "tran 1p 9n 0 20p", "write strobe.raw " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
 

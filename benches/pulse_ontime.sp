@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vdr vdd_rx 0 {vdd_rx}
 
-* one rising and one falling edge, then a 150 ps glitch
+* one rising and one falling edge, then a 150 ps glitch (counted, since there is no glitch filter)
 Vdata src 0 PULSE(0 {vdd} 1n 60p 60p 2n 100n)
 Vglitch srcg 0 PWL(0 0 1n 0 1.06n {vdd} 1.15n {vdd} 1.21n 0)
 
@@ -49,10 +49,10 @@ RA3 a3 vss 50
 RR3p rp3 vss 200
 RR3n rn3 vss 200
 
-* clock setting
+* clock setting at width code 0, with the bridge in its clock setting
 XBck dinck src vdd vss sg13g2_buf_2
-XPck dinck vdd vss upck dnck vdd vss pulse_generator short=1
-XHck upck dnck vdd vdd vdd cpck cnck vdd vss hbridge
+XPck dinck vss vss upck dnck vdd vss pulse_generator short=1
+XHck upck dnck vdd vdd vdd cpck cnck vdd vss hbridge short=1
 XKck cpck cnck rpck rnck ack ack ack ack ack ack ack ack vss vss coupled_coils
 RAck ack vss 50
 RRckp rpck vss 200

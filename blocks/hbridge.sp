@@ -1,160 +1,117 @@
 * segmented transmit H-bridge
-.subckt hbridge up dn code0 code1 code2 coilp coiln vdd vss
+.subckt hbridge up dn code0 code1 code2 coilp coiln vdd vss params: short=0
 
-* p side step chain
-* The drive input enables the first step and taps t1 and t2 the next two. Every chain NAND also sees the drive input,
-* so all steps drop together at the end of the pulse. The weak 0.5 um NAND pull-downs set the spacing between steps.
-XMPP1 p_a up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNP1 p_a up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPP2 p_t0 p_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMNP2 p_t0 p_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMPPS1a p_n1 up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPPS1b p_n1 p_t0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPS1a p_n1 up p_n1m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNPS1b p_n1m p_t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPPT1 p_t1 p_n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPT1 p_t1 p_n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPPS2a p_n2 up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPPS2b p_n2 p_t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPS2a p_n2 up p_n2m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNPS2b p_n2m p_t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPPT2 p_t2 p_n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPT2 p_t2 p_n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* bridge inputs from the pulse generator (about 25 um)
+XCWU up vss cparasitic c=4f
+XCWD dn vss cparasitic c=4f
+
+* unit enables
+* The strength code is static, so each unit is gated once by a PMOS in series with all of its step
+* segments on both sides. up and dn never overlap, so one enable serves coilp and coiln.
+* Minimum inverters, since the code never toggles during traffic.
+XMPC1 unit1_b code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNC1 unit1_b code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPC2 unit2_b code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNC2 unit2_b code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPC4 unit4_b code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNC4 unit4_b code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Enables are 1.5 times the sum of one side's segments of that unit, for about a third of the drop.
+XMPE1 rail1 unit1_b vdd vdd sg13_lv_pmos w=53.25u l=0.13u ng=11 ad=9.8755p as=9.8755p pd=62.1709u ps=62.1709u
+* rails run along the segment rows (about 40 um)
+XCW1 rail1 vss cparasitic c=6f
+XMPE2 rail2 unit2_b vdd vdd sg13_lv_pmos w=106.5u l=0.13u ng=21 ad=18.9671p as=18.9671p pd=119.0514u ps=119.0514u
+XCW2 rail2 vss cparasitic c=6f
+XMPE4 rail4 unit4_b vdd vdd sg13_lv_pmos w=213u l=0.13u ng=43 ad=37.0521p as=37.0521p pd=232.9135u ps=232.9135u
+XCW4 rail4 vss cparasitic c=6f
+
+* p side step drivers
+* Step 0 turns on as soon as up rises. 14/7 um switches its gate, and with short=1 the
+* wider clock segment, in about 30 ps.
+XMPPD0 p_g0 up vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 ad=4.76p as=4.76p pd=28.68u ps=28.68u
+XMNPD0 p_g0 up vss vss sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+* gate wires (about 25 um)
+XCWP0 p_g0 vss cparasitic c=4f
+
+* Step 1 slews for about 250 ps through the rppd in its pull-down, so the conductance rises with
+* the current. The 3 um pull-down has far less resistance than the 680 ohm rppd, so the slew
+* follows the passives. The 8 um pull-up lets go of the 63 um gate within about 60 ps at the end of the pulse.
+XMPPD1 p_g1 up vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNPD1 p_g1 up p_s1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XRPS1 p_s1 vss vss rppd w=1u l={short ? 0.5u : 2.5u} b=0
+XCWP1 p_g1 vss cparasitic c=4f
+
+* Step 2 carries most of the final current. An rppd and cap_cmim delay holds it off for about
+* 130 ps, and the 4 um pull-down stack then slews its 160 um gate over about 200 ps.
+* The NAND pull-up on up itself (16 um) releases it together with the other steps, because an
+* inverter behind the delay left it on for about 100 ps after up fell.
+* With short=1 both rppd shrink to 0.5 um, so steps 1 and 2 switch within the clock pulse.
+XRP2 up p_d2 vss rppd w=1u l={short ? 0.5u : 6u} b=0
+XCP2 p_d2 vss cap_cmim w=3u l=3u
+XMPPD2a p_g2 up vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMPPD2b p_g2 p_d2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNPD2a p_g2 up p_g2m vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMNPD2b p_g2m p_d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCWP2 p_g2 vss cparasitic c=4f
 
 * p side high-side segments
-* Widths per unit of 1 grow 3, 5 and 8 um from step to step, so the conductance rises faster as the coil current builds.
-* Units of 1, 2 and 4 follow code0, code1 and code2. Gate drivers are sized about 1/5 of the segment they drive.
-XMPPG10a p_g10 up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPPG10b p_g10 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNPG10a p_g10 up p_g10m vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMNPG10b p_g10m code0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMPPH10 coilp p_g10 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMPPG11a p_g11 p_t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPPG11b p_g11 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNPG11a p_g11 p_t1 p_g11m vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNPG11b p_g11m code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPPH11 coilp p_g11 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMPPG12a p_g12 p_t2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMPPG12b p_g12 code0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMNPG12a p_g12 p_t2 p_g12m vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMNPG12b p_g12m code0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMPPH12 coilp p_g12 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XMPPG20a p_g20 up vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMPPG20b p_g20 code1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMNPG20a p_g20 up p_g20m vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMNPG20b p_g20m code1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMPPH20 coilp p_g20 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
-XMPPG21a p_g21 p_t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPPG21b p_g21 code1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPG21a p_g21 p_t1 p_g21m vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPG21b p_g21m code1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPPH21 coilp p_g21 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-XMPPG22a p_g22 p_t2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMPPG22b p_g22 code1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMNPG22a p_g22 p_t2 p_g22m vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMNPG22b p_g22m code1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMPPH22 coilp p_g22 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
-XMPPG40a p_g40 up vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMPPG40b p_g40 code2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMNPG40a p_g40 up p_g40m vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMNPG40b p_g40m code2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMPPH40 coilp p_g40 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u
-XMPPG41a p_g41 p_t1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPPG41b p_g41 code2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNPG41a p_g41 p_t1 p_g41m vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNPG41b p_g41m code2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPPH41 coilp p_g41 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5 ad=4.08p as=4.08p pd=26.04u ps=26.04u
-XMPPG42a p_g42 p_t2 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
-XMPPG42b p_g42 code2 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
-XMNPG42a p_g42 p_t2 p_g42m vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
-XMNPG42b p_g42m code2 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
-XMPPH42 coilp p_g42 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u
+* Widths per unit of 1 are 3.5, 9 and 23 um for steps 0, 1 and 2, in units of 1, 2 and 4.
+* With short=1 step 0 grows to 12 um a unit, because only step 0 is fully on within the clock pulse.
+XMPPH10 coilp p_g0 rail1 vdd sg13_lv_pmos w={short ? 12u : 3.5u} l=0.13u ng={short ? 2 : 1} ad={short ? 2.04p : 1.19p} as={short ? 4.08p : 1.19p} pd={short ? 12.68u : 7.68u} ps={short ? 25.36u : 7.68u}
+XMPPH20 coilp p_g0 rail2 vdd sg13_lv_pmos w={short ? 24u : 7u} l=0.13u ng={short ? 5 : 1} ad={short ? 4.896p : 2.38p} as={short ? 4.896p : 2.38p} pd={short ? 30.84u : 14.68u} ps={short ? 30.84u : 14.68u}
+XMPPH40 coilp p_g0 rail4 vdd sg13_lv_pmos w={short ? 48u : 14u} l=0.13u ng={short ? 10 : 3} ad={short ? 8.16p : 3.1733p} as={short ? 9.792p : 3.1733p} pd={short ? 51.4u : 20.0267u} ps={short ? 61.68u : 20.0267u}
+XMPPH11 coilp p_g1 rail1 vdd sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.53p as=3.06p pd=9.68u ps=19.36u
+XMPPH21 coilp p_g1 rail2 vdd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.06p as=4.59p pd=19.36u ps=29.04u
+XMPPH41 coilp p_g1 rail4 vdd sg13_lv_pmos w=36u l=0.13u ng=7 ad=6.9943p as=6.9943p pd=43.8629u ps=43.8629u
+XMPPH12 coilp p_g2 rail1 vdd sg13_lv_pmos w=23u l=0.13u ng=5 ad=4.692p as=4.692p pd=29.64u ps=29.64u
+XMPPH22 coilp p_g2 rail2 vdd sg13_lv_pmos w=46u l=0.13u ng=9 ad=8.6889p as=8.6889p pd=54.5111u ps=54.5111u
+XMPPH42 coilp p_g2 rail4 vdd sg13_lv_pmos w=92u l=0.13u ng=18 ad=15.64p as=17.3778p pd=98.12u ps=109.0222u
 
 * p side low side
-* The low side is on at idle and off while this side drives. Its 40 um width sets the decay of the return lobe.
-* The NOR waits for t0, so the low side comes on only after the first step has let go.
-XMPPLa p_lgm up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPPLb p_lg p_t0 p_lgm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNPLa p_lg up vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPLb p_lg p_t0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPL coilp p_lg vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
+* The low side is on at idle and off while this side drives. The 8/4 um inverter turns it on
+* within about 40 ps of the end of the pulse, so coilp swings only about 0.2 V below ground.
+* With short=1 the pull-down grows to 10 um, since the doubled low side otherwise stays on into
+* the clock pulse and shunts the first step.
+* 30 um sets the decay after the pulse. At 40 um the lobe one UI after the centre grew past 10%
+* of the peak, and at 24 um the drop across it during the drive cut the flat part of the lobe.
+* The clock setting (short=1) doubles it, because the slower decay lowers the clock return lobe
+* against its main lobe.
+XMPPL p_lg up vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNPL p_lg up vss vss sg13_lv_nmos w={short ? 10u : 4u} l=0.13u ng=1 ad={short ? 3.4p : 1.36p} as={short ? 3.4p : 1.36p} pd={short ? 20.68u : 8.68u} ps={short ? 20.68u : 8.68u}
+XMNPLS coilp p_lg vss vss sg13_lv_nmos w={short ? 60u : 30u} l=0.13u ng={short ? 12 : 6} ad={short ? 10.2p : 5.1p} as={short ? 11.9p : 6.8p} pd={short ? 64.08u : 32.04u} ps={short ? 74.76u : 42.72u}
 
-* n side step chain
-* The drive input enables the first step and taps t1 and t2 the next two. Every chain NAND also sees the drive input,
-* so all steps drop together at the end of the pulse. The weak 0.5 um NAND pull-downs set the spacing between steps.
-XMPN1 n_a dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNN1 n_a dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPN2 n_t0 n_a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMNN2 n_t0 n_a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMPNS1a n_n1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPNS1b n_n1 n_t0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNS1a n_n1 dn n_n1m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNNS1b n_n1m n_t0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPNT1 n_t1 n_n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNT1 n_t1 n_n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPNS2a n_n2 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPNS2b n_n2 n_t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNS2a n_n2 dn n_n2m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNNS2b n_n2m n_t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPNT2 n_t2 n_n2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNT2 n_t2 n_n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* n side step drivers
+* Same sizes and timing as the p side.
+XMPND0 n_g0 dn vdd vdd sg13_lv_pmos w=14u l=0.13u ng=1 ad=4.76p as=4.76p pd=28.68u ps=28.68u
+XMNND0 n_g0 dn vss vss sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+XCWN0 n_g0 vss cparasitic c=4f
+XMPND1 n_g1 dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNND1 n_g1 dn n_s1 vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XRNS1 n_s1 vss vss rppd w=1u l={short ? 0.5u : 2.5u} b=0
+XCWN1 n_g1 vss cparasitic c=4f
+XRN2 dn n_d2 vss rppd w=1u l={short ? 0.5u : 6u} b=0
+XCN2 n_d2 vss cap_cmim w=3u l=3u
+XMPND2a n_g2 dn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMPND2b n_g2 n_d2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNND2a n_g2 dn n_g2m vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMNND2b n_g2m n_d2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XCWN2 n_g2 vss cparasitic c=4f
 
 * n side high-side segments
-* Widths per unit of 1 grow 3, 5 and 8 um from step to step, so the conductance rises faster as the coil current builds.
-* Units of 1, 2 and 4 follow code0, code1 and code2. Gate drivers are sized about 1/5 of the segment they drive.
-XMPNG10a n_g10 dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPNG10b n_g10 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNNG10a n_g10 dn n_g10m vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMNNG10b n_g10m code0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMPNH10 coiln n_g10 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMPNG11a n_g11 n_t1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPNG11b n_g11 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNNG11a n_g11 n_t1 n_g11m vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNNG11b n_g11m code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPNH11 coiln n_g11 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XMPNG12a n_g12 n_t2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMPNG12b n_g12 code0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMNNG12a n_g12 n_t2 n_g12m vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMNNG12b n_g12m code0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XMPNH12 coiln n_g12 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XMPNG20a n_g20 dn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMPNG20b n_g20 code1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMNNG20a n_g20 dn n_g20m vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMNNG20b n_g20m code1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMPNH20 coiln n_g20 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
-XMPNG21a n_g21 n_t1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPNG21b n_g21 code1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNG21a n_g21 n_t1 n_g21m vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNG21b n_g21m code1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPNH21 coiln n_g21 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-XMPNG22a n_g22 n_t2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMPNG22b n_g22 code1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMNNG22a n_g22 n_t2 n_g22m vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMNNG22b n_g22m code1 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u
-XMPNH22 coiln n_g22 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u
-XMPNG40a n_g40 dn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMPNG40b n_g40 code2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMNNG40a n_g40 dn n_g40m vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMNNG40b n_g40m code2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-XMPNH40 coiln n_g40 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 ad=2.72p as=2.72p pd=17.36u ps=17.36u
-XMPNG41a n_g41 n_t1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPNG41b n_g41 code2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNNG41a n_g41 n_t1 n_g41m vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNNG41b n_g41m code2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPNH41 coiln n_g41 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5 ad=4.08p as=4.08p pd=26.04u ps=26.04u
-XMPNG42a n_g42 n_t2 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
-XMPNG42b n_g42 code2 vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
-XMNNG42a n_g42 n_t2 n_g42m vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
-XMNNG42b n_g42m code2 vss vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u
-XMPNH42 coiln n_g42 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ad=5.44p as=6.8p pd=34.72u ps=43.4u
+* Same widths as the p side.
+XMPNH10 coiln n_g0 rail1 vdd sg13_lv_pmos w={short ? 12u : 3.5u} l=0.13u ng={short ? 2 : 1} ad={short ? 2.04p : 1.19p} as={short ? 4.08p : 1.19p} pd={short ? 12.68u : 7.68u} ps={short ? 25.36u : 7.68u}
+XMPNH20 coiln n_g0 rail2 vdd sg13_lv_pmos w={short ? 24u : 7u} l=0.13u ng={short ? 5 : 1} ad={short ? 4.896p : 2.38p} as={short ? 4.896p : 2.38p} pd={short ? 30.84u : 14.68u} ps={short ? 30.84u : 14.68u}
+XMPNH40 coiln n_g0 rail4 vdd sg13_lv_pmos w={short ? 48u : 14u} l=0.13u ng={short ? 10 : 3} ad={short ? 8.16p : 3.1733p} as={short ? 9.792p : 3.1733p} pd={short ? 51.4u : 20.0267u} ps={short ? 61.68u : 20.0267u}
+XMPNH11 coiln n_g1 rail1 vdd sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.53p as=3.06p pd=9.68u ps=19.36u
+XMPNH21 coiln n_g1 rail2 vdd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.06p as=4.59p pd=19.36u ps=29.04u
+XMPNH41 coiln n_g1 rail4 vdd sg13_lv_pmos w=36u l=0.13u ng=7 ad=6.9943p as=6.9943p pd=43.8629u ps=43.8629u
+XMPNH12 coiln n_g2 rail1 vdd sg13_lv_pmos w=23u l=0.13u ng=5 ad=4.692p as=4.692p pd=29.64u ps=29.64u
+XMPNH22 coiln n_g2 rail2 vdd sg13_lv_pmos w=46u l=0.13u ng=9 ad=8.6889p as=8.6889p pd=54.5111u ps=54.5111u
+XMPNH42 coiln n_g2 rail4 vdd sg13_lv_pmos w=92u l=0.13u ng=18 ad=15.64p as=17.3778p pd=98.12u ps=109.0222u
 
 * n side low side
-* The low side is on at idle and off while this side drives. Its 40 um width sets the decay of the return lobe.
-* The NOR waits for t0, so the low side comes on only after the first step has let go.
-XMPNLa n_lgm dn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMPNLb n_lg n_t0 n_lgm vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNNLa n_lg dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNLb n_lg n_t0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNL coiln n_lg vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
+* Same as the p side.
+XMPNL n_lg dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMNNL n_lg dn vss vss sg13_lv_nmos w={short ? 10u : 4u} l=0.13u ng=1 ad={short ? 3.4p : 1.36p} as={short ? 3.4p : 1.36p} pd={short ? 20.68u : 8.68u} ps={short ? 20.68u : 8.68u}
+XMNNLS coiln n_lg vss vss sg13_lv_nmos w={short ? 60u : 30u} l=0.13u ng={short ? 12 : 6} ad={short ? 10.2p : 5.1p} as={short ? 11.9p : 6.8p} pd={short ? 64.08u : 32.04u} ps={short ? 74.76u : 42.72u}
 
 .ends hbridge

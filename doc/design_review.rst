@@ -62,3 +62,48 @@ The lane plan was reviewed before design work by reviewers who had only the requ
      - medium
      - The transmitter sends the alignment word 0xF0 every 128 words during training, and an alignment step bit-slips the 4:8 stage.
      - Not built yet: the logic bench's case over all 8 word offsets.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found six more cases. None was simulated when it was found. Each held for the plan as written, so each is kept here with the rule that the design now carries. Parts that are not built yet carry the rule in their description and the case in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The strobe is trained once. Trained at -40 C and 1.26 V and then run at 125 C and 1.14 V, an open-loop strobe line moves by a large share of the 740 ps that separates its mid code at the fast and slow corners, and the window is only about 240 ps wide.
+     - high
+     - A ring of strobe-line cells is counted against ``clk_word``, and the strobe code steps as the count drifts.
+     - Not built yet (``logic_strobe_tracking``): a run that trains at one extreme of temperature and supply and carries data at the other.
+   * - 12
+     - A self-synchronising PRBS7 checker sees no error in a stream of zeros, so a dead cell of the margin scan, or a dead strobe code, reads as clean when the latch holds 0.
+     - high
+     - The checker reports saturated errors after 16 consecutive zeros. The lane bench itself compares with the bits sent, never with the PRBS7 rule, so a dead link shows about half its bits in error.
+     - ``tests/test_measure.py`` (dead link held at 0 and at 1). The logic's cases are not built yet (``logic_dead_link``).
+   * - 13
+     - Nothing tells the transmitting die to send the training pattern. A receiver reset alone, or a clock-loss restart, trains against payload and fails.
+     - high
+     - A training-request output on the receive side and a matching input on the transmit side, joined by the user's control path. The pattern is sent while it is asserted, during margin scans too.
+     - Not built yet (``logic_retrain_request``): a receiver-only reset case.
+   * - 14
+     - Word alignment comes last, so fine strobe training counts the alignment word as errors. A perfect eye shows 16 false failures in 64 codes, and the strobe can be placed about 100 ps off centre.
+     - medium
+     - Words are aligned at the best coarse strobe, before fine training, and the checker then skips the alignment word by frame count with one spare word on each side.
+     - Not built yet (``logic_alignment_order``): the trained code against the true eye centre for several frame phases.
+   * - 15
+     - The window estimate keeps tau at the full on-time and N at 1.5 mV, so it hardly charges for jitter and a noiseless eye of about 250 ps meets the 0.3 UI row.
+     - high
+     - The estimate uses N of 10 mV and removes 7 tau_j (35 ps) from each end of the span before it reports the window.
+     - Not built yet (``model_bench``).
+   * - 16
+     - The pulse-peak row is taken from the model's own pulse, so a transistor lane 8 mV under the limit can pass both that row and the 20% agreement row.
+     - high
+     - The row is measured at the comparator input in a transistor deck at code 7 with the extracted front end. The model's peak serves only the agreement row.
+     - Bench ``tx_pulse`` measures the transistor peak at the receive coil meanwhile. The row's own bench is not built yet (``model_bench``).
