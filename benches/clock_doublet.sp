@@ -15,7 +15,7 @@ xclk clk clksrc vdd_tx 0 sg13g2_buf_2
 
 * clock transmitter, short on-time at full strength
 Xpg clk 0 0 up dn vdd_tx 0 pulse_generator short=1
-Xhb up dn vdd_tx vdd_tx vdd_tx coilp coiln vdd_tx 0 hbridge
+Xhb up dn vdd_tx vdd_tx vdd_tx coilp coiln vdd_tx 0 hbridge short=1
 
 * channel with the data and aggressor coils loaded
 Xch rtxp rtxn rrxp rrxn ag1p ag1n ag2p ag2n coilp coiln ckp ckn 0 vss_rx coupled_coils
@@ -37,11 +37,11 @@ cck ck vss_rx 10f
 XCWK ck vss_rx cparasitic c=7.5f
 
 * threshold probe
-* A second receiver gets bench doublets whose main lobe steps up by 5 mV every
+* A second receiver gets bench doublets whose main lobe steps up by 8 mV every
 * clock period, from 10 mV at 3.4 ns. The lobe at its pins in the first step from
-* which its output follows every lobe gives the trip level of the receiver.
+* which its output follows every lobe gives the smallest lobe the receiver takes.
 vshape shape 0 pwl(0 0 3.4n 0 3.5n 1 3.6n 0 3.7n -0.3 4.05n 0 4.2n 0 4.3n -1 4.4n 0 4.5n 0.3 4.85n 0 5n 0) r=3.4n
-bprobe probe 0 v = v(shape)*(10m + 5m*floor(max(time-3.4n, 0)/1.6n))
+bprobe probe 0 v = v(shape)*(10m + 8m*floor(max(time-3.4n, 0)/1.6n))
 vcmprobe cmprobe 0 {vdd_rx/2}
 bprobep probep 0 v = v(cmprobe) + v(probe)/2
 bproben proben 0 v = v(cmprobe) - v(probe)/2

@@ -1,6 +1,12 @@
 * clock receiver
 .subckt clock_receiver ckp ckn ck vdd vss
 
+* The trip follows the lobe through gain control and not through a peak-set threshold.
+* A peak detector on the second-stage outputs steals reference current from the first
+* stage, which holds the lobe at the detectors within about 2:1 over a 3.2:1 input range,
+* so the fixed tap trip stays above the return lobe. Blanking after each ck edge was
+* left out because a return lobe above the trip is a stable lock with or without it.
+
 * input routing from the termination, about 40 um each
 XCW1 ckp vss cparasitic c=6f
 XCW2 ckn vss cparasitic c=6f
@@ -27,12 +33,17 @@ XC3 gbias vss cap_cmim w=10u l=10u
 XR5 vdd nref vss rppd w=0.5u l=21u b=0
 * long devices for a mirror ratio that holds over corners
 XMN1 nref nref vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 4x the reference, about 200 uA for each gain stage
-XMN2 taila nref vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+* 4x the reference, about 200 uA for the second gain stage
 XMN3 tailb nref vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 * 2x the reference, about 100 uA for each lobe detector
 XMN4 tails nref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMN5 tailr nref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+
+* controlled reference for the first stage
+* same 11 kohm and diode as the fixed reference, so the first stage starts at 200 uA
+XR12 vdd nref1 vss rppd w=0.5u l=21u b=0
+XMN26 nref1 nref1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN2 taila nref1 vss vss sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 
 * first gain stage
 * 4u pair, about 2.3 of gain a stage on the main lobe
@@ -46,15 +57,28 @@ XR7 vdd bp vss rppd w=1u l=13.3u b=0
 * same pair as the first stage, driven at the 0.85 V output level of the first
 XMN8 an bp tailb vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 XMN9 ap bn tailb vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
-* Each 4 kohm load is tapped at three quarters of its drop. A lobe detector fires
-* when one output passes the other side's tap, which happens when the pair current
-* splits about 4:3, so the trip level follows the pair overdrive and not a fixed voltage.
-* The tap was placed between the main and return lobes of the stand-in transmitter
-* doublet (53 mV, return lobe 0.43 to 0.51 of it). It does not follow the lobe amplitude.
-XR8 vdd tapn vss rppd w=1u l=11.3u b=0
-XR9 tapn an vss rppd w=1u l=3.8u b=0
-XR10 vdd tapp vss rppd w=1u l=11.3u b=0
-XR11 tapp ap vss rppd w=1u l=3.8u b=0
+* Each 4 kohm load is tapped at 0.71 of its drop. A lobe detector fires when one output
+* passes the other side's tap. With the first cut's 0.75 tap, gain control alone still let
+* 164 mV stand-in lobes lock onto the return lobe at typical.
+XR8 vdd tapn vss rppd w=1u l=10.7u b=0
+XR9 tapn an vss rppd w=1u l=4.4u b=0
+XR10 vdd tapp vss rppd w=1u l=10.7u b=0
+XR11 tapp ap vss rppd w=1u l=4.4u b=0
+
+* peak detector
+* pk holds max(ap, an) less one Vgs. 2u followers moved pk by only 15 mV on a 0.7 V lobe.
+XMN27 vdd ap pk vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMN28 vdd an pk vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* about 1.5 uA of bleed, so pk droops about 25 mV between lobes
+XMN29 pk nref vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 54 fF
+XCPK pk vss cap_cmim w=6u l=6u
+
+* gain control
+* 6u holds the lobe at ap, an between 0.25 V (51 mV in) and 0.49 V (164 mV in) at typical.
+* A 10u stealer regulated harder, but it lost 76 mV lobes at the slow corner and spread
+* the edges by 22 ps at the fast corner. 12u followers with a 12u stealer lost the 48 mV lobe.
+XMN30 nref1 pk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
 * set detector
 * ap against tapn, sb low during a positive main lobe
@@ -79,31 +103,30 @@ XMN15 reset rb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 XMP6 reset rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * set-reset latch
-* 1u pull-downs against 0.5u latch pull-ups, so a set or reset pulse that only
+* 2u pull-downs against 1u latch pull-ups, so a set or reset pulse that only
 * reaches 0.7 V still flips the latch
-XMN16 qb set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMN17 q reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMN18 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP7 q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMN19 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP8 qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN16 qb set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN17 q reset vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN18 q qb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP7 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN19 qb q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMP8 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * first inverters
-* small, to keep the load on the latch low
-XMN20 xa q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP9 xa q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMN21 xb qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP10 xb qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* twice the first cut with the latch and aligner, which took the duty error from 7 to 2 ps
+XMN20 xa q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMP9 xa q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMN21 xb qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMP10 xb qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * edge aligner
 * A set pulls qb down directly but q only through the latch, and a reset does the
 * reverse. Cross-coupled inverters 1.2x the first inverters hold xa and xb until
 * both q and qb have moved, so ck rises and falls with nearly the same delay.
-* At 0.6x the duty error was 25 ps instead of 7 ps.
-XMN22 xa xb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP11 xa xb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMN23 xb xa vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP12 xb xa vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMN22 xa xb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMP11 xa xb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+XMN23 xb xa vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMP12 xb xa vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 
 * output driver
 * 2u/4u for the strobe line input (about 10 fF) and 50 um of wire
