@@ -33,10 +33,14 @@ def lobe_onset(time, lobe, edges, sign):
 
 
 def match_edges(sent, onsets, received):
-    """Delay from each sent edge to the first received edge of the same sense after its main lobe starts."""
+    """Delay from each sent edge to the first received edge of the same sense after its main lobe starts.
+
+    A received edge may come up to one clock period after its sent edge, because the receiver's delay exceeds
+    a UI at the slow corner; within that period it is the only edge of its sense.
+    """
     delays, used = [], set()
     for edge, onset in zip(sent, onsets):
-        later = np.nonzero((received > onset) & (received < edge + HALF_PERIOD))[0]
+        later = np.nonzero((received > onset) & (received < edge + 2 * HALF_PERIOD))[0]
         if later.size:
             delays.append(received[later[0]] - edge)
             used.add(int(later[0]))
@@ -60,7 +64,7 @@ def main():
     time = waves["time"]
     supply = float(np.max(waves["v(clk)"]))
     level = supply / 2
-    end = time[-1] - HALF_PERIOD
+    end = time[-1] - 2 * HALF_PERIOD
 
     # Find transmit and receive edges after settling
     clock = waves["v(clk)"]
@@ -73,7 +77,7 @@ def main():
     ck = waves["v(ck)"]
     got_rise = crossings(time, ck, level, +1)
     got_fall = crossings(time, ck, level, -1)
-    window = (min(sent_rise[0], sent_fall[0]), max(sent_rise[-1], sent_fall[-1]) + HALF_PERIOD)
+    window = (min(sent_rise[0], sent_fall[0]), max(sent_rise[-1], sent_fall[-1]) + 2 * HALF_PERIOD)
     got_rise = got_rise[(got_rise > window[0]) & (got_rise < window[1])]
     got_fall = got_fall[(got_fall > window[0]) & (got_fall < window[1])]
     print(f"clock_doublet: {sent_rise.size + sent_fall.size} transmit edges, "
@@ -120,12 +124,13 @@ def main():
     probe_ck = waves["v(ck2)"]
     probe_rise = crossings(time, probe_ck, level, +1)
     probe_fall = crossings(time, probe_ck, level, -1)
-    steps = int((time[-1] - PROBE_START) // (2 * HALF_PERIOD))
+    # Each probe edge may lag its lobe by up to a clock period, as the receiver does at the slow corner.
+    steps = int((time[-1] - PROBE_START - HALF_PERIOD) // (2 * HALF_PERIOD))
     followed = []
     for step in range(steps):
         start = PROBE_START + step * 2 * HALF_PERIOD
-        rises = np.sum((probe_rise > start) & (probe_rise < start + HALF_PERIOD))
-        falls = np.sum((probe_fall > start + HALF_PERIOD) & (probe_fall < start + 2 * HALF_PERIOD))
+        rises = np.sum((probe_rise > start) & (probe_rise < start + 2 * HALF_PERIOD))
+        falls = np.sum((probe_fall > start + HALF_PERIOD) & (probe_fall < start + 3 * HALF_PERIOD))
         followed.append(rises == 1 and falls == 1)
     runs = [step for step in range(len(followed) - 2) if all(followed[step:step + 3])]
     if not runs:

@@ -11,6 +11,7 @@ UI = 800e-12
 NIBBLE = 4 * UI
 SETTLE = 18e-9
 MIN_BITS = 100
+NRZ_DELAY = (150e-12, 550e-12)
 
 
 def fail(message):
@@ -87,6 +88,32 @@ def main():
         if len(before):
             offsets.append(edge - before[-1])
     print(f"sampling edge after strobe edge {min(offsets) * 1e12:.1f} to {max(offsets) * 1e12:.1f} ps")
+
+    # margin against nrz changes anywhere in the comparator delay range
+    # An nrz change after strobe edge k can land at any delay in NRZ_DELAY, so every sampling edge
+    # must clear that span after its own strobe edge and after the one before it.
+    margins = []
+    for offset in offsets:
+        if NRZ_DELAY[0] <= offset <= NRZ_DELAY[1]:
+            margins.append(0.0)
+        else:
+            margins.append(min(abs(offset - NRZ_DELAY[0]), abs(offset - NRZ_DELAY[1]),
+                               UI + NRZ_DELAY[0] - offset, offset + UI - NRZ_DELAY[1]))
+    print(f"sample_margin_swept_ps = {min(margins) * 1e12:.1f}")
+
+    # comparator clock edges, 20 to 80 percent
+    edge_times = []
+    for name in ["ck_even", "ck_odd"]:
+        for direction in (+1, -1):
+            start_level, end_level = (0.2, 0.8) if direction > 0 else (0.8, 0.2)
+            starts = crossings(time, volts[name], start_level * supply, direction)
+            ends = crossings(time, volts[name], end_level * supply, direction)
+            starts = starts[(starts > SETTLE) & (starts < ends.max(initial=0))]
+            if len(starts) == 0:
+                fail(f"no {name} edges to time")
+            spans = np.array([ends[ends > start][0] - start for start in starts])
+            edge_times.append(np.median(spans))
+    print(f"comparator_clock_edge_ps = {max(edge_times) * 1e12:.1f}")
 
     # delays through the clock path
     first_in = crossings(time, volts["ckin"], half, +1)[0]

@@ -34,7 +34,7 @@ XMP2 y mid vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18
 * buffer input
 XMNI1 ckb ck vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ light load on the strobe line output
 XMPI1 ckb ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 1.5 times the nmos for balanced edges
-XMNI2 ckd ckb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the divider clock and the delay chain
+XMNI2 ckd ckb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the divider clock and the even and odd splitter
 XMPI2 ckd ckb vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times the nmos for balanced edges
 
 * divide by two
@@ -47,23 +47,14 @@ XP90 a_n ck90 vdd vss clock_buffers_phase
 XP180 b_n ck180 vdd vss clock_buffers_phase
 XP270 a ck270 vdd vss clock_buffers_phase
 
-* Delay the strobe clocks behind the divider, so every deserialiser sampling edge lands
-* about 200 ps before the next strobe edge and clear of the nrz change after the previous one.
-* Add or remove inverter pairs here to move the sampling point.
-XMND1 dl1 ckd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum size delay stage
-XMPD1 dl1 ckd vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ 1.5 times the nmos for balanced edges
-XMND2 dl2 dl1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum size delay stage
-XMPD2 dl2 dl1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ 1.5 times the nmos for balanced edges
-XMND3 dl3 dl2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum size delay stage
-XMPD3 dl3 dl2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u $ 1.5 times the nmos for balanced edges
-XMND4 dl4 dl3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives both sides of the splitter
-XMPD4 dl4 dl3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ 1.5 times the nmos for balanced edges
-
 * split even and odd
-XMNS1 e1 dl4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ splitter, odd side
-XMPS1 e1 dl4 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ 1.5 times the nmos for balanced edges
-XMNS2 o1 vdd dl4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ always-on pass matching the odd-side inverter
-XMPS2 o1 vss dl4 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ sized like the odd-side inverter
+* Take the strobe clocks straight from the divider clock, so every deserialiser sampling edge
+* lands 15 to 45 ps before the next strobe edge at typical. That keeps it 150 ps clear of nrz
+* changes 150 to 550 ps after a strobe edge.
+XMNS1 e1 ckd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ splitter, odd side
+XMPS1 e1 ckd vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ 1.5 times the nmos for balanced edges
+XMNS2 o1 vdd ckd vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ always-on pass matching the odd-side inverter
+XMPS2 o1 vss ckd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ sized like the odd-side inverter
 XMNS3 e2 e1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ predriver, fanout of four to the driver
 XMPS3 e2 e1 vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times the nmos for balanced edges
 XMNS4 o2 o1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ predriver, fanout of four to the driver
