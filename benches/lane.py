@@ -24,11 +24,15 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 UI = 800e-12
 QUARTER = 4 * UI
 START = 1e-9
-SETTLE = 12e-9
+SETTLE = 20e-9
 LATENCY_MARGIN = 12e-9
 PLACEMENT_STOP = 20e-9
 BITS = 254
 SEARCH_SPAN = 64
+# Two runs side by side halve the wall time; each starts 64 bits further along the PRBS7 sequence, so
+# each compares a whole period and together they cover every pattern twice.
+SEGMENTS = 2
+SEGMENT_SHIFT = 64
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x35, 0x5A)
 EDGE = 60e-12
@@ -36,10 +40,15 @@ NIBBLE_LAUNCH = 250e-12
 AGGRESSOR_DELAY = QUARTER + 300e-12
 
 # Receive codes before the logic exists
-THRESHOLD_STEP_MV = 3.0
+THRESHOLD_STEP_MV = 4.4
+# The StrongARM integrates its input from about 20 to 60 ps after its clock edge.
+APERTURE = 40e-12
+# The received lobe may trail the bridge's drive pulse by the coil's own delay.
+LOBE_LAG = 100e-12
 THRESHOLD_FLOOR_MV = 20.0
 THRESHOLD_SHARE = 0.45
 STROBE_PROBE_CODES = (0, 16, 32, 48, 63)
+STROBE_PAIRS = (2, 3, 4)
 TRIM_CODE = 0
 STRENGTH_CODE = 7
 # The on-time is 330 to 420 ps at each corner with its own width code (bench pulse_ontime).
@@ -117,28 +126,48 @@ def write_spiceinit(folder):
             handle.write(f"osdi '{os.path.join(KIT, 'libs.tech/ngspice/osdi', name)}'\n")
 
 
-def run_ngspice(folder, deck_name, text, limit_s):
-    path = os.path.join(folder, deck_name)
-    with open(path, "w") as handle:
-        handle.write(text)
-    log_path = path[:-3] + ".log"
-    before = os.times()
-    wall = time.time()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=open(log_path, "w"),
-                                stderr=subprocess.STDOUT, timeout=limit_s)
-    except subprocess.TimeoutExpired as error:
-        raise LaneError(f"{deck_name} ran past {limit_s} s") from error
-    after = os.times()
-    used = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+def check_log(log_path, deck_name, returncode):
     with open(log_path) as handle:
         output = handle.read()
     fatal = [line for line in output.splitlines()
              if re.search(r"\berror\b|doAnalyses|singular|timestep too small|aborted", line, re.I)
              and "measure" not in line.lower()]
-    if result.returncode != 0 or fatal:
-        detail = fatal[0] if fatal else f"exit code {result.returncode}"
+    if returncode != 0 or fatal:
+        detail = fatal[0] if fatal else f"exit code {returncode}"
         raise LaneError(f"{deck_name} failed: {detail} (see {log_path})")
+
+
+def run_ngspice(jobs, limit_s):
+    """Run one single-threaded ngspice a job, side by side; each job is (folder, deck name, deck text)."""
+    before = os.times()
+    wall = time.time()
+    running = []
+    for folder, deck_name, text in jobs:
+        os.makedirs(folder, exist_ok=True)
+        write_spiceinit(folder)
+        with open(os.path.join(folder, deck_name), "w") as handle:
+            handle.write(text)
+        log_path = os.path.join(folder, deck_name[:-3] + ".log")
+        output = open(log_path, "w")
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        running.append((process, output, log_path, deck_name))
+    try:
+        for process, output, log_path, deck_name in running:
+            remaining = max(1.0, limit_s - (time.time() - wall))
+            try:
+                process.wait(timeout=remaining)
+            except subprocess.TimeoutExpired as error:
+                raise LaneError(f"{deck_name} ran past {limit_s} s") from error
+            output.close()
+    finally:
+        for process, _, _, _ in running:
+            if process.poll() is None:
+                process.kill()
+    for process, _, log_path, deck_name in running:
+        check_log(log_path, deck_name, process.returncode)
+    after = os.times()
+    used = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     return time.time() - wall, used
 
 
@@ -274,7 +303,7 @@ def strobe_table_deck(env, netlist):
                      "vdd_rx 0 clock_buffers")
         saved.append(f"v(out{code})")
     lines += [".save " + " ".join(saved), ".control", "set num_threads=1", "set filetype=binary",
-              "tran 1p 9n 0 20p", "write strobe.raw " + " ".join(saved), ".endc", ".end", ""]
+              "tran 1p 14n 0 20p", "write strobe.raw " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -287,22 +316,22 @@ def crossings(time_axis, value, level, direction):
 
 
 def strobe_table(waves, vdd_rx):
-    """Delay of each probe code after code 0, from the first rising edge in and out of the line.
+    """Delay of each probe code after code 0, from rising edges paired by count.
 
-    The first edges pair up however long the line is, because the probe clock starts low and the
-    line's output starts low.
+    The probe clock and the line's output both start low, so the n-th edge out belongs to the n-th edge in
+    however long the line is. The first two edges are left out because the line's load plates start from
+    their power-up charge.
     """
     time_axis = waves["time"]
     reference = crossings(time_axis, waves["v(ck)"], vdd_rx / 2, +1)
-    if reference.size < 2:
-        raise LaneError("strobe table: the probe clock has too few edges")
     delays = []
     for code in STROBE_PROBE_CODES:
         edges = crossings(time_axis, waves[f"v(out{code})"], vdd_rx / 2, +1)
         edges = edges[edges > reference[0]]
-        if edges.size < 2:
-            raise LaneError(f"strobe table: the line passes too few edges at code {code}")
-        delays.append(edges[0] - reference[0])
+        pairs = min(edges.size, reference.size)
+        if pairs < STROBE_PAIRS[-1] + 1:
+            raise LaneError(f"strobe table: the line passes {edges.size} edges at code {code}, too few")
+        delays.append(np.mean([edges[n] - reference[n] for n in STROBE_PAIRS]))
     delays = np.array(delays)
     if np.any(np.diff(delays) <= 0):
         raise LaneError(f"strobe table: delay not monotonic in code ({delays * 1e12} ps)")
@@ -310,32 +339,37 @@ def strobe_table(waves, vdd_rx):
 
 
 def placement(waves, vdd, vdd_rx, table):
-    """Strobe code that puts the strobe edges at the main lobes' centres, and the lobe peak.
+    """Strobe code that puts the comparators' aperture at the main lobes' centres, and the lobe peak.
 
-    Each dout edge after 10 ns names its main lobe: the first stretch after the edge where the receive
-    voltage, of the edge's sign, exceeds half the largest lobe. Return lobes have the other sign.
+    A main lobe is the received lobe while the victim's up or dn pulse drives the coil. The return lobe of the
+    transition before can reach the coil after the next dout edge with the same sign, so dout edges alone
+    do not tell them apart.
     """
     time_axis = waves["time"]
     difference = waves["v(rx_p)"] - waves["v(rx_n)"]
-    late = time_axis > 10e-9
-    peak = np.max(np.abs(difference[late]))
-    if peak < 5e-3:
-        raise LaneError(f"placement: received lobes of {peak * 1e3:.1f} mV are too small to place the strobe")
     centres, peaks = [], []
-    for sign in (+1, -1):
-        edges = crossings(time_axis, waves["v(dout)"], vdd / 2, sign)
+    for sign, drive in ((+1, "v(up)"), (-1, "v(dn)")):
+        starts = crossings(time_axis, waves[drive], vdd / 2, +1)
+        ends = crossings(time_axis, waves[drive], vdd / 2, -1)
         signal = sign * difference
-        starts = crossings(time_axis, signal, peak / 2, +1)
-        ends = crossings(time_axis, signal, peak / 2, -1)
-        for edge in edges[edges > 10e-9]:
-            begin = starts[(starts > edge) & (starts < edge + 2 * UI)]
-            if begin.size == 0:
+        for start in starts[starts > 10e-9]:
+            finish = ends[ends > start]
+            if finish.size == 0:
                 continue
-            finish = ends[ends > begin[0]]
-            if finish.size and finish[0] - begin[0] < UI:
-                centres.append(0.5 * (begin[0] + finish[0]))
-                window = (time_axis >= begin[0]) & (time_axis <= finish[0])
-                peaks.append(np.max(signal[window]))
+            window = np.nonzero((time_axis >= start) & (time_axis <= finish[0] + LOBE_LAG))[0]
+            top = window[np.argmax(signal[window])]
+            if signal[top] <= 0:
+                continue
+            half = signal[top] / 2
+            low, high = top, top
+            while low > window[0] and signal[low - 1] >= half:
+                low -= 1
+            while high < window[-1] and signal[high + 1] >= half:
+                high += 1
+            centres.append(0.5 * (time_axis[low] + time_axis[high]))
+            peaks.append(signal[top])
+    if not peaks or float(np.median(peaks)) < 5e-3:
+        raise LaneError("placement: no received main lobe while up or dn drives the coil")
     strobes = np.sort(np.concatenate([crossings(time_axis, waves[name], vdd_rx / 2, +1)
                                       for name in ("v(ck_even)", "v(ck_odd)")]))
     strobes = strobes[strobes > 8e-9]
@@ -343,9 +377,9 @@ def placement(waves, vdd, vdd_rx, table):
         raise LaneError(f"placement: {len(centres)} main lobes and {strobes.size} strobe edges are too few")
     phases = []
     for centre in centres:
-        before = strobes[strobes <= centre]
+        before = strobes[strobes <= centre - APERTURE]
         if before.size:
-            phases.append((centre - before[-1]) % UI)
+            phases.append((centre - APERTURE - before[-1]) % UI)
     angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / UI)))
     wanted = (angle % (2 * np.pi)) / (2 * np.pi) * UI
     codes = np.arange(64)
@@ -385,13 +419,13 @@ def main():
     parser = argparse.ArgumentParser(description="echocoil lane bench")
     parser.add_argument("--standin", default="", help="comma-separated blocks to replace by behavioural stand-ins")
     parser.add_argument("--bits", type=int, default=BITS, help="PRBS7 bits to compare")
+    parser.add_argument("--segments", type=int, default=SEGMENTS, help="PRBS7 runs side by side")
     parser.add_argument("--channel", default=os.path.join(ROOT, "channel", "coupled_coils.sp"))
     parser.add_argument("--frontend", default=os.path.join(ROOT, "blocks", "rx_frontend.sp"))
     arguments = parser.parse_args()
     env = environment()
     folder = env["dir"]
     os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
     standins = [name for name in arguments.standin.split(",") if name]
     netlist = os.path.join(folder, "lane_cells.spice")
     netlist_with_standins(env["netlist"], netlist, standins)
@@ -401,20 +435,23 @@ def main():
 
     # Strobe line delay table
     log("measuring the strobe line at codes " + ", ".join(map(str, STROBE_PROBE_CODES)))
-    _, used = run_ngspice(folder, "strobe.sp", strobe_table_deck(env, netlist), 600)
+    _, used = run_ngspice([(folder, "strobe.sp", strobe_table_deck(env, netlist))], 600)
     cpu += used
     table = strobe_table(read_raw(os.path.join(folder, "strobe.raw")), env["vdd_rx"])
     log("strobe delay after code 0: " + ", ".join(f"{d * 1e12:.0f}" for d in table) + " ps")
 
     # Placement run at strobe code 0
-    stop = SETTLE + arguments.bits * UI + LATENCY_MARGIN
+    segments = arguments.segments
+    per_segment = int(np.ceil(arguments.bits / segments))
+    stop = SETTLE + per_segment * UI + LATENCY_MARGIN
     count = int(np.ceil(stop / UI)) + 16
-    sent = prbs7(count - count % 4, VICTIM_SEED)
+    count -= count % 4
     floor_code = int(np.ceil(THRESHOLD_FLOOR_MV / THRESHOLD_STEP_MV))
-    codes = {"strobe": 0, "threshold": floor_code, "trims": [TRIM_CODE] * 4, "sent": sent, "tx_delay": AGGRESSOR_DELAY}
+    codes = {"strobe": 0, "threshold": floor_code, "trims": [TRIM_CODE] * 4, "sent": prbs7(count, VICTIM_SEED),
+             "tx_delay": AGGRESSOR_DELAY}
     log(f"placement run: {PLACEMENT_STOP * 1e9:.0f} ns at strobe code 0")
-    _, used = run_ngspice(folder, "placement.sp", deck_text(env, netlist, codes, PLACEMENT_STOP, True, arguments),
-                          3600)
+    _, used = run_ngspice([(folder, "placement.sp",
+                            deck_text(env, netlist, codes, PLACEMENT_STOP, True, arguments))], 3600)
     cpu += used
     strobe_code, peak, wanted = placement(read_raw(os.path.join(folder, "lane.raw")), env["vdd"], env["vdd_rx"], table)
     threshold_code = max(floor_code, int(round(THRESHOLD_SHARE * peak * 1e3 / THRESHOLD_STEP_MV)))
@@ -422,38 +459,51 @@ def main():
     log(f"main lobe {peak * 1e3:.1f} mV, strobe moved {wanted * 1e12:.0f} ps: strobe code {strobe_code}, "
         f"threshold code {threshold_code}")
 
-    # PRBS run
-    codes.update(strobe=strobe_code, threshold=threshold_code)
-    log(f"PRBS7 run to {stop * 1e9:.0f} ns")
-    wall, used = run_ngspice(folder, "lane.sp", deck_text(env, netlist, codes, stop, False, arguments), 7200)
+    # PRBS runs side by side, each from its own point of the PRBS7 sequence
+    jobs, streams = [], []
+    for segment in range(segments):
+        shift = SEGMENT_SHIFT * segment
+        sent = prbs7(count + shift, VICTIM_SEED)[shift:]
+        streams.append(sent)
+        segment_codes = dict(codes, strobe=strobe_code, threshold=threshold_code, sent=sent)
+        jobs.append((os.path.join(folder, f"segment{segment}"), "lane.sp",
+                     deck_text(env, netlist, segment_codes, stop, False, arguments)))
+    log(f"PRBS7 runs: {segments} of {per_segment} bits each, to {stop * 1e9:.0f} ns")
+    wall, used = run_ngspice(jobs, 7200)
     cpu += used
-    waves = read_raw(os.path.join(folder, "lane.raw"))
-    received, edges = received_bits(waves, env["vdd_rx"])
-    if received.size < arguments.bits:
-        raise LaneError(f"only {received.size} bits received after settling")
-    offset = find_offset(sent, received, 0, sent.size - arguments.bits, SEARCH_SPAN)
-    errors = count_errors(sent, received, offset, arguments.bits)
-    log(f"received bit 0 is sent bit {offset}; {errors} errors in {arguments.bits} bits")
 
-    # Energy over the compared bits
-    start = edges[0]
-    finish = start + arguments.bits * UI
-    powers = block_powers(waves, env, start, finish)
-    energy = sum(energy_per_bit_pj(powers[block][0], [powers[block][1]], arguments.bits) for block in DATA_PATH)
-    span = finish - start
+    errors, bits, drawn, span = 0, 0, {}, 0.0
+    for segment, sent in enumerate(streams):
+        waves = read_raw(os.path.join(folder, f"segment{segment}", "lane.raw"))
+        received, edges = received_bits(waves, env["vdd_rx"])
+        if received.size < per_segment:
+            raise LaneError(f"segment {segment}: only {received.size} bits received after settling")
+        offset = find_offset(sent, received, 0, sent.size - per_segment, min(SEARCH_SPAN, per_segment))
+        found = count_errors(sent, received, offset, per_segment)
+        log(f"segment {segment}: received bit 0 is sent bit {offset}; {found} errors in {per_segment} bits")
+        errors += found
+        bits += per_segment
 
+        # Supply charge over the compared bits
+        start = edges[0]
+        finish = start + per_segment * UI
+        for block, (rail, amount) in block_powers(waves, env, start, finish).items():
+            drawn[block] = (rail, drawn.get(block, (rail, 0.0))[1] + amount)
+        span += finish - start
+
+    energy = sum(energy_per_bit_pj(drawn[block][0], [drawn[block][1]], bits) for block in DATA_PATH)
     print(f"prbs_errors = {errors}")
-    print(f"prbs_bits = {arguments.bits}")
+    print(f"prbs_bits = {bits}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     for block in DATA_PATH + CLOCK_PATH:
-        rail, drawn = powers[block]
-        print(f"power_{block}_uw = {rail * drawn / span * 1e6:.2f}")
+        rail, amount = drawn[block]
+        print(f"power_{block}_uw = {rail * amount / span * 1e6:.2f}")
     print(f"lane_peak_mv = {peak * 1e3:.2f}")
     print(f"strobe_code = {strobe_code}")
     print(f"threshold_code = {threshold_code}")
-    print(f"cpu_s_per_bit = {used / (stop / UI):.3f}")
+    print(f"cpu_s_per_bit = {used / (segments * stop / UI):.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    log(f"PRBS run took {wall:.0f} s of wall time")
+    log(f"PRBS runs took {wall:.0f} s of wall time")
 
 
 if __name__ == "__main__":

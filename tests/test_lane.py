@@ -53,31 +53,36 @@ def test_dead_receive_clock_fails():
 
 
 # Strobe placement
-def doublet_waves(lobe_offset, strobe_offset, sign_of_rising=+1, count=24):
-    """Lobes of 80 mV lasting 300 ps, each followed by a return lobe of 60 mV of the other sign."""
+def doublet_waves(lobe_offset, strobe_offset, count=24):
+    """Lobes of 80 mV lasting 300 ps while up or dn drives, each followed by a return lobe of 90 mV."""
     time = np.arange(0, count * UI + 4e-9, 2 * STEP)
     bits = np.array([0, 1] * (count // 2))
     dout = np.zeros_like(time)
+    up = np.zeros_like(time)
+    down = np.zeros_like(time)
     difference = np.zeros_like(time)
     for index in range(1, count):
         start = index * UI
         dout[time >= start] = 1.2 * bits[index]
-        sign = sign_of_rising if bits[index] else -sign_of_rising
-        main = (time >= start + lobe_offset) & (time < start + lobe_offset + 300e-12)
+        sign = 1 if bits[index] else -1
+        drive = (time >= start + lobe_offset) & (time < start + lobe_offset + 300e-12)
         back = (time >= start + lobe_offset + 300e-12) & (time < start + lobe_offset + 500e-12)
-        difference[main] += sign * 0.08
-        difference[back] -= sign * 0.06
+        (up if bits[index] else down)[drive] = 1.2
+        difference[drive] += sign * 0.08
+        difference[back] -= sign * 0.09
     strobe = square(time, 2 * UI, strobe_offset)
-    return {"time": time, "v(dout)": dout, "v(rx_p)": 0.6 + difference / 2, "v(rx_n)": 0.6 - difference / 2,
-            "v(ck_even)": strobe, "v(ck_odd)": 1.2 - strobe}
+    return {"time": time, "v(dout)": dout, "v(up)": up, "v(dn)": down, "v(rx_p)": 0.6 + difference / 2,
+            "v(rx_n)": 0.6 - difference / 2, "v(ck_even)": strobe, "v(ck_odd)": 1.2 - strobe}
 
 
 TABLE = np.array([0, 200e-12, 400e-12, 600e-12, 787.5e-12])
 
 
-# The strobe edges cross half supply 20 ps after the square starts; the lobes are centred 150 ps in.
-@pytest.mark.parametrize("lobe_offset, wanted", [(100e-12, 230e-12), (300e-12, 430e-12)])
-def test_placement_finds_the_main_lobe_centre(lobe_offset, wanted):
+# The strobe edges cross half supply 20 ps after the square starts, the lobes are centred 150 ps in,
+# and the comparators sample an aperture after their clock edge.
+@pytest.mark.parametrize("lobe_offset", [100e-12, 300e-12])
+def test_placement_finds_the_main_lobe_centre(lobe_offset):
+    wanted = lobe_offset + 150e-12 - 20e-12 - lane.APERTURE
     waves = doublet_waves(lobe_offset, strobe_offset=0.0)
     code, peak, moved = lane.placement(waves, 1.2, 1.2, TABLE)
     assert moved == pytest.approx(wanted, abs=6e-12)
@@ -85,12 +90,13 @@ def test_placement_finds_the_main_lobe_centre(lobe_offset, wanted):
     assert peak == pytest.approx(0.08, rel=0.02)
 
 
-def test_placement_ignores_return_lobes_of_the_other_sign():
-    # With the coil wired the other way, the lobes after rising edges are negative and the placement
-    # must not take the return lobes for main lobes.
-    waves = doublet_waves(100e-12, strobe_offset=0.0, sign_of_rising=-1)
-    code, _, moved = lane.placement(waves, 1.2, 1.2, TABLE)
-    assert not moved == pytest.approx(230e-12, abs=6e-12)
+def test_placement_ignores_a_larger_return_lobe():
+    # The return lobe is larger than the main lobe and of the other sign, so a placement on the largest
+    # lobe of either sign would land 250 ps late.
+    waves = doublet_waves(100e-12, strobe_offset=0.0)
+    _, peak, moved = lane.placement(waves, 1.2, 1.2, TABLE)
+    assert moved == pytest.approx(100e-12 + 150e-12 - 20e-12 - lane.APERTURE, abs=6e-12)
+    assert peak == pytest.approx(0.08, rel=0.02)
 
 
 def test_placement_fails_on_a_silent_coil():
@@ -99,3 +105,16 @@ def test_placement_fails_on_a_silent_coil():
     waves["v(rx_n)"] = np.full_like(waves["time"], 0.6)
     with pytest.raises(lane.LaneError):
         lane.placement(waves, 1.2, 1.2, TABLE)
+
+
+# Strobe table
+def test_strobe_table_pairs_edges_by_count():
+    time = np.arange(0, 14e-9, 2 * STEP)
+    waves = {"time": time, "v(ck)": square(time, 2 * UI, 1e-9)}
+    for code, delay in zip(lane.STROBE_PROBE_CODES, [0.9e-9, 1.3e-9, 1.7e-9, 2.1e-9, 2.45e-9]):
+        waves[f"v(out{code})"] = square(time, 2 * UI, 1e-9 + delay)
+    table = lane.strobe_table(waves, 1.2)
+    assert table == pytest.approx([0, 0.4e-9, 0.8e-9, 1.2e-9, 1.55e-9], abs=2e-12)
+    waves["v(out48)"] = square(time, 2 * UI, 1e-9 + 1.2e-9)
+    with pytest.raises(lane.LaneError):
+        lane.strobe_table(waves, 1.2)
