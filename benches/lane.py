@@ -453,11 +453,17 @@ def main():
     _, used = run_ngspice([(folder, "placement.sp",
                             deck_text(env, netlist, codes, PLACEMENT_STOP, True, arguments))], 3600)
     cpu += used
-    strobe_code, peak, wanted = placement(read_raw(os.path.join(folder, "lane.raw")), env["vdd"], env["vdd_rx"], table)
-    threshold_code = max(floor_code, int(round(THRESHOLD_SHARE * peak * 1e3 / THRESHOLD_STEP_MV)))
-    threshold_code = min(threshold_code, 31)
-    log(f"main lobe {peak * 1e3:.1f} mV, strobe moved {wanted * 1e12:.0f} ps: strobe code {strobe_code}, "
-        f"threshold code {threshold_code}")
+    try:
+        strobe_code, peak, wanted = placement(read_raw(os.path.join(folder, "lane.raw")), env["vdd"],
+                                              env["vdd_rx"], table)
+        threshold_code = max(floor_code, int(round(THRESHOLD_SHARE * peak * 1e3 / THRESHOLD_STEP_MV)))
+        threshold_code = min(threshold_code, 31)
+        log(f"main lobe {peak * 1e3:.1f} mV, strobe moved {wanted * 1e12:.0f} ps: strobe code {strobe_code}, "
+            f"threshold code {threshold_code}")
+    except LaneError as error:
+        # Run the PRBS all the same, so the corner reports its errors instead of no figure at all.
+        strobe_code, threshold_code, peak = 32, floor_code, 0.0
+        log(f"placement failed ({error}); PRBS7 runs at the mid strobe code and the threshold floor")
 
     # PRBS runs side by side, each from its own point of the PRBS7 sequence
     jobs, streams = [], []
@@ -475,12 +481,20 @@ def main():
     errors, bits, drawn, span = 0, 0, {}, 0.0
     for segment, sent in enumerate(streams):
         waves = read_raw(os.path.join(folder, f"segment{segment}", "lane.raw"))
-        received, edges = received_bits(waves, env["vdd_rx"])
+        try:
+            received, edges = received_bits(waves, env["vdd_rx"])
+        except LaneError as error:
+            received, edges = np.zeros(0, dtype=np.uint8), np.array([SETTLE])
+            log(f"segment {segment}: {error}")
         if received.size < per_segment:
-            raise LaneError(f"segment {segment}: only {received.size} bits received after settling")
-        offset = find_offset(sent, received, 0, sent.size - per_segment, min(SEARCH_SPAN, per_segment))
-        found = count_errors(sent, received, offset, per_segment)
-        log(f"segment {segment}: received bit 0 is sent bit {offset}; {found} errors in {per_segment} bits")
+            # A dead or short receive clock loses the bits it never delivered: each counts as an error.
+            found = per_segment
+            log(f"segment {segment}: only {received.size} bits received after settling; all {per_segment} count "
+                "as errors")
+        else:
+            offset = find_offset(sent, received, 0, sent.size - per_segment, min(SEARCH_SPAN, per_segment))
+            found = count_errors(sent, received, offset, per_segment)
+            log(f"segment {segment}: received bit 0 is sent bit {offset}; {found} errors in {per_segment} bits")
         errors += found
         bits += per_segment
 
