@@ -46,7 +46,14 @@ def match_edges(sent, onsets, received):
             used.add(int(later[0]))
         else:
             delays.append(np.nan)
-    return np.array(delays), len(received) - len(used)
+    delays = np.array(delays)
+
+    # Count as extra only the unused edges up to where the last sent edge's own edge is due
+    if np.all(np.isnan(delays)):
+        return delays, 0
+    due = sent[-1] + np.nanmedian(delays) + HALF_PERIOD / 2
+    extra = [index for index, when in enumerate(received) if when < due and index not in used]
+    return delays, len(extra)
 
 
 def main():

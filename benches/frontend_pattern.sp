@@ -5,14 +5,14 @@
 
 * strobe placement
 * tstrobe is the delay from a data edge at the bench source to the ck_even or ck_odd
-* edge at its source, and it puts the comparator clock edge at the middle of the
-* received main lobe. The transmitter latency moves from about 600 ps (fast) to 900 ps
-* (slow), more than the lobe is wide, so each corner gets its own value, picked by its
-* receive supply. Each value is the lobe centre (midpoint of the half-height span of
-* v(rxp)-v(rxn), from a run of this deck at that corner) less the clock buffer delay.
-* strobe_after_lobe_centre_ps shows how well a value still fits.
+* edge at its source. It puts the comparator clock edge 40 ps ahead of the middle of the
+* received main lobe, because the StrongARM integrates from about 20 to 60 ps after its
+* edge. The transmitter latency moves by about 300 ps over the corners, more than the
+* lobe is wide, so each corner gets its own value, picked by its receive supply. Each
+* value comes from strobe_after_lobe_centre_ps of a run of this deck at that corner
+* (typical and fast) or from the transmitter's lobe latency at slow.
 .param ui=800p t0=2n
-.param tstrobe={vdd_rx < 1.17 ? 820e-12 : vdd_rx > 1.23 ? 545e-12 : 650e-12}
+.param tstrobe={vdd_rx < 1.17 ? 700e-12 : vdd_rx > 1.23 ? 385e-12 : 510e-12}
 
 * supplies of the two dies
 vtx vdd_tx 0 {vdd}
