@@ -48,11 +48,12 @@ def match_edges(sent, onsets, received):
             delays.append(np.nan)
     delays = np.array(delays)
 
-    # Count as extra only the unused edges up to where the last sent edge's own edge is due
+    # Count as extra only the unused edges between where the first and the last sent edge's own edges are due
     if np.all(np.isnan(delays)):
         return delays, 0
-    due = sent[-1] + np.nanmedian(delays) + HALF_PERIOD / 2
-    extra = [index for index, when in enumerate(received) if when < due and index not in used]
+    delay = np.nanmedian(delays)
+    first, due = sent[0] + delay - HALF_PERIOD / 2, sent[-1] + delay + HALF_PERIOD / 2
+    extra = [index for index, when in enumerate(received) if first < when < due and index not in used]
     return delays, len(extra)
 
 

@@ -9,10 +9,9 @@
 * received main lobe, because the StrongARM integrates from about 20 to 60 ps after its
 * edge. The transmitter latency moves by about 300 ps over the corners, more than the
 * lobe is wide, so each corner gets its own value, picked by its receive supply. Each
-* value comes from strobe_after_lobe_centre_ps of a run of this deck at that corner
-* (typical and fast) or from the transmitter's lobe latency at slow.
+* value comes from strobe_after_lobe_centre_ps of a run of this deck at that corner.
 .param ui=800p t0=2n
-.param tstrobe={vdd_rx < 1.17 ? 700e-12 : vdd_rx > 1.23 ? 385e-12 : 510e-12}
+.param tstrobe={vdd_rx < 1.17 ? 620e-12 : vdd_rx > 1.23 ? 385e-12 : 510e-12}
 
 * supplies of the two dies
 vtx vdd_tx 0 {vdd}
