@@ -107,3 +107,81 @@ A second reading of the plan and the specification found six more cases. None wa
      - high
      - The row is measured at the comparator input in a transistor deck at code 7 with the extracted front end. The model's peak serves only the agreement row.
      - Bench ``tx_pulse`` measures the transistor peak at the receive coil meanwhile. The row's own bench is not built yet (``model_bench``).
+
+Runs of findings 1, 3, 6 and 8
+------------------------------
+
+Each bench below was run once at each corner with ``signoff sim signoff/echocoil.toml BENCH --corner CORNER`` on commit 35eebd8 (the serialiser and pulse_ontime benches and their blocks are unchanged since commit ad34013, on which they ran). Every figure is from the schematic (hand-written netlists with estimated wire loads). These benches carry no row of the specification, so ``signoff run`` does not run them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 14 14 14
+
+   * - #
+     - Bench
+     - Figure
+     - typical
+     - slow
+     - fast
+   * - 1
+     - ``frontend_pattern``
+     - pattern errors in 60 bits of 010 and 101 on even and odd UIs (transmitter, channel and front end as transistors)
+     - 0
+     - fails: an nrz change comes more than 0.75 UI after its strobe edge
+     - 0
+   * - 1
+     - ``frontend_pattern``
+     - longest overlap of a set and a reset input at the latch, ps (harmless, because the latch counts each input only while its own clock is high)
+     - 86.5
+     - 118.0
+     - 65.0
+   * - 1
+     - ``frontend_pattern``
+     - strobe edge to nrz change, ps
+     - 291
+     - over 600
+     - 191
+   * - 3
+     - ``pulse_ontime``
+     - on-time at width codes 0, 1, 2, 3 (worst of up and dn), ps
+     - 312, 357, 400, 444
+     - 401, 459, 510, 568
+     - 243, 277, 308, 340
+   * - 3
+     - ``pulse_ontime``
+     - width code inside 330 to 420 ps
+     - 1 (357 ps)
+     - 0 (401 ps)
+     - 3 (340 ps)
+   * - 6
+     - ``serialiser_boundary``
+     - narrowest dout pulse, ps (at least 700)
+     - 772
+     - 757
+     - 773
+   * - 6
+     - ``serialiser_boundary``
+     - bit errors over the boundary patterns and 48 PRBS7 bits
+     - 0
+     - 0
+     - 0
+   * - 8
+     - ``clock_doublet``
+     - missed or extra clock edges, about 36 edges (transmitter at the receiver's corner)
+     - 0
+     - 0
+     - 0
+   * - 8
+     - ``clock_doublet``
+     - duty error, ps (at most 20)
+     - 8.3
+     - 9.2
+     - 2.2
+   * - 8
+     - ``clock_doublet``
+     - return lobe over main lobe of the clock doublet (under 0.36)
+     - 0.23
+     - 0.34
+     - 0.14
+
+Finding 1 holds at typical and fast. At slow the front end misses, because the main lobe there is short and the first-cut StrongARM decides slowly, which is the same miss as the lane's row prbs_corners at slow. Finding 3 holds at every corner with the corner's own width code. Finding 8 is covered with the transmitter at the receiver's own corner only; crossed transmitter and receiver corners are not run yet.
