@@ -27,7 +27,7 @@ Every figure below is from the transistor schematic (hand-written netlists with 
 | Lane simulation cost | 7.8 s of CPU a simulated bit, 2911 s for the bench, missed | about 1 s a bit | typical | lane bench |
 | CI wall time | 36 minutes, over the aim | 30 minutes | all | `.ci/run` |
 
-The lane holds about 1900 transistors once expanded, half of them in the strobe line, clock buffers and serialiser, and every one is a PSP model evaluated at each of about 140 time points a UI, so a simulated bit costs several CPU seconds. The lane bench chose strobe code 20, 18 and 3 and threshold code 9, 6 and 14 at typical, slow and fast. Power at typical, from each block's supply over the 254 compared bits:
+The lane holds about 1400 transistors once expanded, over half of them in the deserialiser, strobe line and serialiser, and every one is a PSP model evaluated at each of about 140 time points a UI, so a simulated bit costs several CPU seconds. The lane bench chose strobe code 20, 18 and 3 and threshold code 9, 6 and 14 at typical, slow and fast. Power at typical, from each block's supply over the 254 compared bits:
 
 | Block | Path | Power (uW) | Energy (pJ/bit) |
 |---|---|---|---|
