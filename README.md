@@ -59,6 +59,8 @@ python3 -m pip install -r requirements.txt
 make lane
 ```
 
+`make lane` prints the lane's figures and each of its rows. It exits non-zero while any row that the lane bench holds is open, which today means the two agreement rows, whose model is not built yet.
+
 Run the tests, which is what CI runs (the unit tests, the pending list, then `signoff run`, about 36 minutes on 8 cores):
 
 ```
