@@ -14,7 +14,7 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet) and from one run: the CI run of commit ad34013, `.ci/run` on a clean clone with an empty HOME, which ended in SIGNOFF OPEN after 36 minutes on 8 cores. The lane carried 254 PRBS7 bits at each corner. A short run proves no low error rate, and ngspice's devices are silent in transient, so no BER is claimed here; the BER estimate belongs to the model, which is not built yet.
+Every figure below is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet) and from one run: the CI run of commit ad34013, `.ci/run` on a clean clone with an empty HOME, which ended in SIGNOFF OPEN after 36 minutes on 8 cores. A second run on a clean clone of commit 0f79148 gave the same lane figures and took 30 minutes. The lane carried 254 PRBS7 bits at each corner. A short run proves no low error rate, and ngspice's devices are silent in transient, so no BER is claimed here; the BER estimate belongs to the model, which is not built yet.
 
 | Figure | Value | Limit | Corner | Source |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ Every figure below is from the transistor schematic (hand-written netlists with 
 | Data-path energy, for reference | 2.47 and 4.33 pJ/bit | none | slow, fast | schematic, lane bench |
 | Main lobe at the comparator input, code 7 | 90.1, 61.4, 135.0 mV | 60 at slow (row pulse_peak, model bench not built) | typical, slow, fast | schematic, lane bench's placement run |
 | Lane simulation cost | 7.8 s of CPU a simulated bit, 2911 s for the bench, missed | about 1 s a bit | typical | lane bench |
-| CI wall time | 36 minutes, over the aim | 30 minutes | all | `.ci/run` |
+| CI wall time | 36 and 30 minutes in two runs, at the aim at best | 30 minutes | all | `.ci/run` |
 
 The lane holds about 1400 transistors once expanded, over half of them in the deserialiser, strobe line and serialiser, and every one is a PSP model evaluated at each of about 140 time points a UI, so a simulated bit costs several CPU seconds. The lane bench chose strobe code 20, 18 and 3 and threshold code 9, 6 and 14 at typical, slow and fast. Power at typical, from each block's supply over the 254 compared bits:
 
