@@ -1,12 +1,11 @@
 """Clock doublet reduction"""
 
-import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, "benches")
-from waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+from waveform import crossings, read_run  # noqa: E402
 
 HALF_PERIOD = 800e-12
 SETTLE = 6.6e-9
@@ -58,13 +57,7 @@ def match_edges(sent, onsets, received):
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(run, "waves.txt")
-    print(f"clock_doublet: reading {path}")
-    try:
-        waves = read_wrdata(path)
-    except WaveformError as error:
-        fail(str(error))
+    waves, path = read_run("clock_doublet")
     for name in ("v(clk)", "v(ckp)", "v(ckn)", "v(ck)", "v(ckp2)", "v(ckn2)", "v(ck2)"):
         if name not in waves:
             fail(f"waveform {name} missing from {path}")

@@ -1,11 +1,12 @@
 # receive clocking and deserialiser
-import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, "benches")
-from waveform import WaveformError, crossings, read_wrdata, sample
+sys.path.insert(0, ".")
+from model.prbs import prbs7  # noqa: E402
+from waveform import crossings, read_run, sample  # noqa: E402
 
 UI = 800e-12
 NIBBLE = 4 * UI
@@ -19,24 +20,8 @@ def fail(message):
     sys.exit(1)
 
 
-def prbs7(count):
-    state = 0x7F
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits)
-
-
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(run_dir, "waves.txt")
-    print(f"reading {path}")
-    try:
-        waves = read_wrdata(path)
-    except WaveformError as error:
-        fail(str(error))
+    waves, path = read_run("rx_clocking")
 
     # find the columns
     columns = {name.lower(): values for name, values in waves.items()}

@@ -1,11 +1,10 @@
 # serialiser boundary bits
-import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, "benches")
-from waveform import WaveformError, crossings, read_wrdata, sample
+from waveform import crossings, read_run, sample
 
 UI = 800e-12
 PERIOD = 4 * UI
@@ -20,13 +19,7 @@ def fail(message):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(run_dir, "waves.txt")
-    print(f"reading {path}")
-    try:
-        waves = read_wrdata(path)
-    except WaveformError as error:
-        fail(str(error))
+    waves, path = read_run("serialiser_boundary")
 
     # find the columns
     time = waves["time"]

@@ -1,5 +1,8 @@
 """Waveform reading for the block benches"""
 
+import os
+import sys
+
 import numpy as np
 
 
@@ -38,3 +41,14 @@ def crossings(time, value, level, direction=0):
 def sample(time, value, at):
     """Values at the given times, linearly interpolated."""
     return np.interp(at, time, value)
+
+
+def read_run(bench, name="waves.txt"):
+    """Read a waveform that the bench's deck wrote in its run folder, or stop the post script with the reason."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    print(f"{bench}: reading {path}")
+    try:
+        return read_wrdata(path), path
+    except WaveformError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)
