@@ -33,15 +33,18 @@ XMNPD0 p_g0 up vss vss sg13_lv_nmos w={short ? 8u : 7u} l=0.13u ng=1 ad={short ?
 XCWP0 p_g0 vss cparasitic c=4f
 
 * Step 1 slews for about 250 ps through the rppd in its pull-down, so the conductance rises with
-* the current. The 3 um pull-down has far less resistance than the 680 ohm rppd, so the slew
-* follows the passives. The 8 um pull-up lets go of the 63 um gate within about 60 ps at the end of the pulse.
+* the current. The pull-down is 6.5 um because at 3 um its own resistance set the slew, and at slow
+* the gate then reached its floor only at the end of the pulse. The 8 um pull-up lets go of the
+* 63 um gate within about 60 ps at the end of the pulse.
 XMPPD1 p_g1 up vdd vdd sg13_lv_pmos w={short ? 1u : 8u} l=0.13u ng=1 ad={short ? 0.34p : 2.72p} as={short ? 0.34p : 2.72p} pd={short ? 2.68u : 16.68u} ps={short ? 2.68u : 16.68u}
-XMNPD1 p_g1 up p_s1 vss sg13_lv_nmos w={short ? 0.5u : 3u} l=0.13u ng=1 ad={short ? 0.17p : 1.02p} as={short ? 0.17p : 1.02p} pd={short ? 1.68u : 6.68u} ps={short ? 1.68u : 6.68u}
+XMNPD1 p_g1 up p_s1 vss sg13_lv_nmos w={short ? 0.5u : 6.5u} l=0.13u ng=1 ad={short ? 0.17p : 2.21p} as={short ? 0.17p : 2.21p} pd={short ? 1.68u : 13.68u} ps={short ? 1.68u : 13.68u}
 XRPS1 p_s1 vss vss rppd w=1u l={short ? 0.5u : 2.5u} b=0
 XCWP1 p_g1 vss cparasitic c=4f
 
 * Step 2 carries most of the final current. An rppd and cap_cmim delay holds it off for about
-* 130 ps, and the 4 um pull-down stack then slews its 160 um gate over about 200 ps.
+* 130 ps, and the 5 um pull-down stack then slews its 160 um gate over about 200 ps. The stack sets
+* that slew, so it is faster at typical than at slow. At 6 um the typical lobe peaked at the end of
+* the pulse, and at 4 um the slow gate was still above 0.5 V when the pulse ended.
 * The NAND pull-up on up itself (16 um) releases it together with the other steps, because an
 * inverter behind the delay left it on for about 100 ps after up fell.
 * With short=1 steps 1 and 2 shrink to minimum devices and stay off, to keep their gates off up
@@ -50,8 +53,8 @@ XRP2 up p_d2 vss rppd w=1u l={short ? 0.5u : 6u} b=0
 XCP2 p_d2 vss cap_cmim w={short ? 1u : 3u} l={short ? 1u : 3u}
 XMPPD2a p_g2 up vdd vdd sg13_lv_pmos w={short ? 1u : 16u} l=0.13u ng=1 ad={short ? 0.34p : 5.44p} as={short ? 0.34p : 5.44p} pd={short ? 2.68u : 32.68u} ps={short ? 2.68u : 32.68u}
 XMPPD2b p_g2 p_d2 vdd vdd sg13_lv_pmos w={short ? 1u : 8u} l=0.13u ng=1 ad={short ? 0.34p : 2.72p} as={short ? 0.34p : 2.72p} pd={short ? 2.68u : 16.68u} ps={short ? 2.68u : 16.68u}
-XMNPD2a p_g2 up p_g2m vss sg13_lv_nmos w={short ? 0.5u : 4u} l=0.13u ng=1 ad={short ? 0.17p : 1.36p} as={short ? 0.17p : 1.36p} pd={short ? 1.68u : 8.68u} ps={short ? 1.68u : 8.68u}
-XMNPD2b p_g2m p_d2 vss vss sg13_lv_nmos w={short ? 0.5u : 4u} l=0.13u ng=1 ad={short ? 0.17p : 1.36p} as={short ? 0.17p : 1.36p} pd={short ? 1.68u : 8.68u} ps={short ? 1.68u : 8.68u}
+XMNPD2a p_g2 up p_g2m vss sg13_lv_nmos w={short ? 0.5u : 5u} l=0.13u ng=1 ad={short ? 0.17p : 1.7p} as={short ? 0.17p : 1.7p} pd={short ? 1.68u : 10.68u} ps={short ? 1.68u : 10.68u}
+XMNPD2b p_g2m p_d2 vss vss sg13_lv_nmos w={short ? 0.5u : 5u} l=0.13u ng=1 ad={short ? 0.17p : 1.7p} as={short ? 0.17p : 1.7p} pd={short ? 1.68u : 10.68u} ps={short ? 1.68u : 10.68u}
 XCWP2 p_g2 vss cparasitic c=4f
 
 * p side high-side segments
@@ -71,14 +74,17 @@ XMPPH42 coilp p_g2 rail4 vdd sg13_lv_pmos w={short ? 1u : 92u} l=0.13u ng={short
 * p side low side
 * The low side is on at idle and off while this side drives. The 8/4 um inverter turns it on
 * within about 40 ps of the end of the pulse, so coilp swings only about 0.2 V below ground.
-* 30 um sets the decay after the pulse. At 40 um the lobe one UI after the centre grew past 10%
-* of the peak, and at 24 um the drop across it during the drive cut the flat part of the lobe.
+* The 25 um low sides of both ends set the decay after the pulse. At 30 um the lobe one UI after
+* the centre was 10.2% of the peak at fast. The 5 um helper is on only while the other side
+* drives, so the drive current still sees 30 um and the flat part of the lobe keeps its height.
+* It is a minimum device with short=1.
 * With short=1 the low side is 240 um, because the slower decay keeps the clock return lobe
 * under 0.36 of the main lobe at slow (0.38 at 160 um). Its 16/20 um driver turns it off as
 * step 0 turns on, and a 10 um pull-up let the return lobe grow to 0.41 at slow.
 XMPPL p_lg up vdd vdd sg13_lv_pmos w={short ? 16u : 8u} l=0.13u ng=1 ad={short ? 5.44p : 2.72p} as={short ? 5.44p : 2.72p} pd={short ? 32.68u : 16.68u} ps={short ? 32.68u : 16.68u}
 XMNPL p_lg up vss vss sg13_lv_nmos w={short ? 20u : 4u} l=0.13u ng=1 ad={short ? 6.8p : 1.36p} as={short ? 6.8p : 1.36p} pd={short ? 40.68u : 8.68u} ps={short ? 40.68u : 8.68u}
-XMNPLS coilp p_lg vss vss sg13_lv_nmos w={short ? 240u : 30u} l=0.13u ng={short ? 48 : 6} ad={short ? 40.8p : 5.1p} as={short ? 42.5p : 6.8p} pd={short ? 256.32u : 32.04u} ps={short ? 267u : 42.72u}
+XMNPLS coilp p_lg vss vss sg13_lv_nmos w={short ? 240u : 25u} l=0.13u ng={short ? 48 : 5} ad={short ? 40.8p : 5.1p} as={short ? 42.5p : 5.1p} pd={short ? 256.32u : 32.04u} ps={short ? 267u : 32.04u}
+XMNPLX coilp dn vss vss sg13_lv_nmos w={short ? 0.5u : 5u} l=0.13u ng=1 ad={short ? 0.17p : 1.7p} as={short ? 0.17p : 1.7p} pd={short ? 1.68u : 10.68u} ps={short ? 1.68u : 10.68u}
 
 * n side step drivers
 * Same sizes and timing as the p side.
@@ -86,15 +92,15 @@ XMPND0 n_g0 dn vdd vdd sg13_lv_pmos w={short ? 16u : 14u} l=0.13u ng=1 ad={short
 XMNND0 n_g0 dn vss vss sg13_lv_nmos w={short ? 8u : 7u} l=0.13u ng=1 ad={short ? 2.72p : 2.38p} as={short ? 2.72p : 2.38p} pd={short ? 16.68u : 14.68u} ps={short ? 16.68u : 14.68u}
 XCWN0 n_g0 vss cparasitic c=4f
 XMPND1 n_g1 dn vdd vdd sg13_lv_pmos w={short ? 1u : 8u} l=0.13u ng=1 ad={short ? 0.34p : 2.72p} as={short ? 0.34p : 2.72p} pd={short ? 2.68u : 16.68u} ps={short ? 2.68u : 16.68u}
-XMNND1 n_g1 dn n_s1 vss sg13_lv_nmos w={short ? 0.5u : 3u} l=0.13u ng=1 ad={short ? 0.17p : 1.02p} as={short ? 0.17p : 1.02p} pd={short ? 1.68u : 6.68u} ps={short ? 1.68u : 6.68u}
+XMNND1 n_g1 dn n_s1 vss sg13_lv_nmos w={short ? 0.5u : 6.5u} l=0.13u ng=1 ad={short ? 0.17p : 2.21p} as={short ? 0.17p : 2.21p} pd={short ? 1.68u : 13.68u} ps={short ? 1.68u : 13.68u}
 XRNS1 n_s1 vss vss rppd w=1u l={short ? 0.5u : 2.5u} b=0
 XCWN1 n_g1 vss cparasitic c=4f
 XRN2 dn n_d2 vss rppd w=1u l={short ? 0.5u : 6u} b=0
 XCN2 n_d2 vss cap_cmim w={short ? 1u : 3u} l={short ? 1u : 3u}
 XMPND2a n_g2 dn vdd vdd sg13_lv_pmos w={short ? 1u : 16u} l=0.13u ng=1 ad={short ? 0.34p : 5.44p} as={short ? 0.34p : 5.44p} pd={short ? 2.68u : 32.68u} ps={short ? 2.68u : 32.68u}
 XMPND2b n_g2 n_d2 vdd vdd sg13_lv_pmos w={short ? 1u : 8u} l=0.13u ng=1 ad={short ? 0.34p : 2.72p} as={short ? 0.34p : 2.72p} pd={short ? 2.68u : 16.68u} ps={short ? 2.68u : 16.68u}
-XMNND2a n_g2 dn n_g2m vss sg13_lv_nmos w={short ? 0.5u : 4u} l=0.13u ng=1 ad={short ? 0.17p : 1.36p} as={short ? 0.17p : 1.36p} pd={short ? 1.68u : 8.68u} ps={short ? 1.68u : 8.68u}
-XMNND2b n_g2m n_d2 vss vss sg13_lv_nmos w={short ? 0.5u : 4u} l=0.13u ng=1 ad={short ? 0.17p : 1.36p} as={short ? 0.17p : 1.36p} pd={short ? 1.68u : 8.68u} ps={short ? 1.68u : 8.68u}
+XMNND2a n_g2 dn n_g2m vss sg13_lv_nmos w={short ? 0.5u : 5u} l=0.13u ng=1 ad={short ? 0.17p : 1.7p} as={short ? 0.17p : 1.7p} pd={short ? 1.68u : 10.68u} ps={short ? 1.68u : 10.68u}
+XMNND2b n_g2m n_d2 vss vss sg13_lv_nmos w={short ? 0.5u : 5u} l=0.13u ng=1 ad={short ? 0.17p : 1.7p} as={short ? 0.17p : 1.7p} pd={short ? 1.68u : 10.68u} ps={short ? 1.68u : 10.68u}
 XCWN2 n_g2 vss cparasitic c=4f
 
 * n side high-side segments
@@ -113,6 +119,7 @@ XMPNH42 coiln n_g2 rail4 vdd sg13_lv_pmos w={short ? 1u : 92u} l=0.13u ng={short
 * Same as the p side.
 XMPNL n_lg dn vdd vdd sg13_lv_pmos w={short ? 16u : 8u} l=0.13u ng=1 ad={short ? 5.44p : 2.72p} as={short ? 5.44p : 2.72p} pd={short ? 32.68u : 16.68u} ps={short ? 32.68u : 16.68u}
 XMNNL n_lg dn vss vss sg13_lv_nmos w={short ? 20u : 4u} l=0.13u ng=1 ad={short ? 6.8p : 1.36p} as={short ? 6.8p : 1.36p} pd={short ? 40.68u : 8.68u} ps={short ? 40.68u : 8.68u}
-XMNNLS coiln n_lg vss vss sg13_lv_nmos w={short ? 240u : 30u} l=0.13u ng={short ? 48 : 6} ad={short ? 40.8p : 5.1p} as={short ? 42.5p : 6.8p} pd={short ? 256.32u : 32.04u} ps={short ? 267u : 42.72u}
+XMNNLS coiln n_lg vss vss sg13_lv_nmos w={short ? 240u : 25u} l=0.13u ng={short ? 48 : 5} ad={short ? 40.8p : 5.1p} as={short ? 42.5p : 5.1p} pd={short ? 256.32u : 32.04u} ps={short ? 267u : 32.04u}
+XMNNLX coiln up vss vss sg13_lv_nmos w={short ? 0.5u : 5u} l=0.13u ng=1 ad={short ? 0.17p : 1.7p} as={short ? 0.17p : 1.7p} pd={short ? 1.68u : 10.68u} ps={short ? 1.68u : 10.68u}
 
 .ends hbridge
