@@ -5,11 +5,12 @@
 
 * strobe placement
 * tstrobe is the delay from a data edge at the bench source to the ck_even or ck_odd
-* edge at its source. It puts the comparator clock edge 40 ps ahead of the middle of the
-* received main lobe, because the StrongARM integrates from about 20 to 60 ps after its
-* edge. The transmitter latency moves by about 300 ps over the corners, more than the
-* lobe is wide, so each corner gets its own value, picked by its receive supply. Each
-* value comes from strobe_after_lobe_centre_ps of a run of this deck at that corner.
+* edge at its source. It puts the comparator clock edge 30 to 55 ps ahead of the middle of
+* the received main lobe, because the StrongARM's aperture centre lies 35 ps (fast) to
+* 65 ps (slow) after its edge. The transmitter latency moves by about 300 ps over the
+* corners, more than the lobe is wide, so each corner gets its own value, picked by its
+* receive supply. Each value comes from strobe_after_lobe_centre_ps of a run of this deck
+* at that corner.
 .param ui=800p t0=2n
 .param tstrobe={vdd_rx < 1.17 ? 620e-12 : vdd_rx > 1.23 ? 385e-12 : 510e-12}
 
@@ -55,15 +56,25 @@ vcko cko 0 pulse(0 {vdd_rx} {t0+tstrobe+ui-20p} 40p 40p {ui-40p} {2*ui})
 xcke ck_even cke vdd_ck vss_rx sg13g2_buf_8
 xcko ck_odd cko vdd_ck vss_rx sg13g2_buf_8
 
-* receiver front end, threshold code 12 and trims at zero
-* At the intended 3 mV a step, code 12 sits between half of the 60 mV lobe at slow and
-* half of the 85 mV lobe at typical.
+* threshold code of the corner
+* Each corner takes the code nearest 0.45 of its lobe_at_strobe_mv, as the lane bench does,
+* at the comparator's measured step. With lobes of 55, 89 and 121 mV that gave 7 at slow
+* (3.6 mV a code), 8 at typical (4.8 mV) and 10 at fast (5.7 mV).
+.param threshold={vdd_rx < 1.17 ? 7 : vdd_rx > 1.23 ? 10 : 8}
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
+vthr0 thr0 vss_rx {vdd_rx*bit(threshold, 0)}
+vthr1 thr1 vss_rx {vdd_rx*bit(threshold, 1)}
+vthr2 thr2 vss_rx {vdd_rx*bit(threshold, 2)}
+vthr3 thr3 vss_rx {vdd_rx*bit(threshold, 3)}
+vthr4 thr4 vss_rx {vdd_rx*bit(threshold, 4)}
+
+* receiver front end, trims at zero
 Xfe rxp rxn ck_even ck_odd
 + vss_rx vss_rx vss_rx vss_rx vss_rx
 + vss_rx vss_rx vss_rx vss_rx vss_rx
 + vss_rx vss_rx vss_rx vss_rx vss_rx
 + vss_rx vss_rx vss_rx vss_rx vss_rx
-+ vss_rx vss_rx vdd_rx vdd_rx vss_rx
++ thr0 thr1 thr2 thr3 thr4
 + nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend
 
 * deserialiser input and its wire (about 50 um)

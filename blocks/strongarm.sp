@@ -2,63 +2,79 @@
 
 .subckt strongarm inp inn clk trim0 trim1 trim2 trim3 trim4 thr0 thr1 thr2 thr3 thr4 outp outn dec vdd vss
 
-* clocked tail, close to the pair width so the tail node falls within the clock edge
-XMT tail clk vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* clocked tail
+XMT tail clk vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ as wide as the pair, so the tail node falls within the clock edge
 
-* input pair at minimum length for current at a 0.6 V common mode, offset sigma 3.1 mV a device (Avt 3.9 mV.um)
-XMIP dp inp tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-XMIN dn inn tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+* input pair
+* The termination puts the inputs at 0.65 of the supply, which gives this minimum-length
+* pair enough current to integrate in under 100 ps at the slow corner.
+XMIP dp inp tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ offset sigma 3.1 mV a device (Avt 3.9 mV.um)
+XMIN dn inn tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ matches XMIP
 
-* cross-coupled nmos, a sixth of the pair so the latch nodes stay light
-XMLNP xp xn dp vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMLNN xn xp dn vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* cross-coupled latch
+XMLNP xp xn dp vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ a quarter of the pair, so the latch nodes stay light
+XMLNN xn xp dn vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matches XMLNP
+XMLPP xp xn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ restores the winning node, and a wider one slowed the split in trials
+XMLPN xn xp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMLPP
 
-* cross-coupled pmos, only restores the winning node to vdd
-XMLPP xp xn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMLPN xn xp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* precharge
+* Every node must be back at vdd well inside the 800 ps reset at the slow corner, else
+* the last decision leaves dp and dn apart and the comparator gains hysteresis.
+XMRXP xp clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ xp back at vdd well before the next edge at slow
+XMRXN xn clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ matches XMRXP
+XMRDP dp clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ dp and the trim segments back at vdd well before the next edge at slow
+XMRDN dn clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ matches XMRDP
 
-* latch node precharge, resets within 100 ps of the falling clock
-XMRXP xp clk vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-XMRXN xn clk vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+* auxiliary tail
+XMTA auxtail clk vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide, so the top threshold codes drop little across it
 
-* integrating node precharge, small because it only has to win against the banks
-* Keep dp and dn precharged to vdd. Left to the latch nmos, an enabled bank unit pulls its side down during reset and adds about 20 mV of threshold.
-XMRDP dp clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMRDN dn clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* threshold bank on dn
+XMH0 dn thr0 auxtail vss sg13_lv_nmos w=0.15u l=0.75u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 4.8 mV a code at typical and 3.6 at slow, with the gate at the code bit
+XMH1 dn thr1 auxtail vss sg13_lv_nmos w=0.3u l=0.75u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ twice XMH0
+XMH2 dn thr2 auxtail vss sg13_lv_nmos w=0.6u l=0.75u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMH1
+XMH3 dn thr3 auxtail vss sg13_lv_nmos w=1.2u l=0.75u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ twice XMH2
+XMH4 dn thr4 auxtail vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ twice XMH3
 
-* auxiliary tail, wide so that code 31 (about 0.5 mA) drops little across it
-XMTA auxtail clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* threshold dummies on dp
+XMDH0 dp vss auxtail vss sg13_lv_nmos w=0.15u l=0.75u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same junction load as XMH0
+XMDH1 dp vss auxtail vss sg13_lv_nmos w=0.3u l=0.75u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same junction load as XMH1
+XMDH2 dp vss auxtail vss sg13_lv_nmos w=0.6u l=0.75u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same junction load as XMH2
+XMDH3 dp vss auxtail vss sg13_lv_nmos w=1.2u l=0.75u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ same junction load as XMH3
+XMDH4 dp vss auxtail vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ same junction load as XMH4
 
-* threshold bank on dn, binary widths at l=1.15u, about 16 uA a unit with the gate at the code bit
-XMH0 dn thr0 auxtail vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMH1 dn thr1 auxtail vss sg13_lv_nmos w=0.3u l=1.15u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMH2 dn thr2 auxtail vss sg13_lv_nmos w=0.6u l=1.15u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMH3 dn thr3 auxtail vss sg13_lv_nmos w=1.2u l=1.15u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMH4 dn thr4 auxtail vss sg13_lv_nmos w=2.4u l=1.15u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* trim sign
+* The trim is sign and magnitude. trim0..trim3 switch binary input segments beside the pair,
+* and trim4 picks the side whose segments reach the tail, so codes 0x00 and 0x10 are both
+* zero and the offset moves monotonically from -15 to +15 steps. Switched input width is used
+* rather than bank current, because a current bank on dp or dn changes its step with the
+* charge that its floating source node keeps from the reset phase.
+XMSGN trimb trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static inverter, minimum
+XMSGP trimb trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static inverter, minimum
+XMSP sidep trimb tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ as wide as the pair, because a narrower one compressed the top codes of the inp side
+XMSN siden trim4 tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ matches XMSP
 
-* trim segments beside the input pair, 0.55u a step (4.6% of the pair width), trim4 adds 16 steps on the inp side
-* The trim is switched input width rather than bank current. A long low-current bank device adds more gate capacitance to its node than current, so its step changes sign.
-XMS0 dn inn seg0 vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
-XMW0 seg0 trim0 tail vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
-XMS1 dn inn seg1 vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
-XMW1 seg1 trim1 tail vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
-XMS2 dn inn seg2 vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-XMW2 seg2 trim2 tail vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-XMS3 dn inn seg3 vss sg13_lv_nmos w=4.4u l=0.13u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u
-XMW3 seg3 trim3 tail vss sg13_lv_nmos w=4.4u l=0.13u ng=1 ad=1.496p as=1.496p pd=9.48u ps=9.48u
-XMS4 dp inp seg4 vss sg13_lv_nmos w=8.8u l=0.13u ng=1 ad=2.992p as=2.992p pd=18.28u ps=18.28u
-XMW4 seg4 trim4 tail vss sg13_lv_nmos w=8.8u l=0.13u ng=1 ad=2.992p as=2.992p pd=18.28u ps=18.28u
+* trim segments on inp, add to the input while trim4 is low
+* A step moves the flip point about 0.6 times as far on this side as on the inn side. Wider
+* inp segments were tried and left dp with more junction than dn, which shifted every
+* comparator's offset by roughly -10 to -15 mV, so the two sides stay equal.
+XMAP0 dp inp segp0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ one step, about 1.1 mV at typical
+XMWP0 segp0 trim0 sidep vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ twice its segment, so the switch costs little of the step
+XMAP1 dp inp segp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 2 steps
+XMWP1 segp1 trim1 sidep vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ twice its segment, so the switch costs little of the step
+XMAP2 dp inp segp2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 4 steps
+XMWP2 segp2 trim2 sidep vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ twice its segment, so the switch costs little of the step
+XMAP3 dp inp segp3 vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ 8 steps
+XMWP3 segp3 trim3 sidep vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ twice its segment, so the switch costs little of the step
 
-* trim dummy segment, evens out the 15 and 16 steps of drain load
-XMS5 dn inn seg5 vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
-XMW5 seg5 vss tail vss sg13_lv_nmos w=0.55u l=0.13u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u
-
-* threshold dummies with the gate at vss, same junction load on dp
-XMDH0 dp vss auxtail vss sg13_lv_nmos w=0.15u l=1.15u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMDH1 dp vss auxtail vss sg13_lv_nmos w=0.3u l=1.15u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMDH2 dp vss auxtail vss sg13_lv_nmos w=0.6u l=1.15u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMDH3 dp vss auxtail vss sg13_lv_nmos w=1.2u l=1.15u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMDH4 dp vss auxtail vss sg13_lv_nmos w=2.4u l=1.15u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* trim segments on inn, subtract while trim4 is high
+XMAN0 dn inn segn0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ one step, about 2 mV at typical
+XMWN0 segn0 trim0 siden vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ twice its segment
+XMAN1 dn inn segn1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 2 steps
+XMWN1 segn1 trim1 siden vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ twice its segment
+XMAN2 dn inn segn2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 4 steps
+XMWN2 segn2 trim2 siden vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ twice its segment
+XMAN3 dn inn segn3 vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ 8 steps
+XMWN3 segn3 trim3 siden vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ twice its segment
 
 * wire loads, clk 13 um, auxtail 10 um, dp and dn 7 um each
 XCW1 clk vss cparasitic c=2f
@@ -66,24 +82,24 @@ XCW2 auxtail vss cparasitic c=1.5f
 XCW3 dp vss cparasitic c=1f
 XCW4 dn vss cparasitic c=1f
 
-* output inverters, rail to rail into 10 fF of latch input and wire
-XMOPN outp xp vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-XMOPP outp xp vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
-XMONN outn xn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
-XMONP outn xn vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+* output inverters
+XMOPN outp xp vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ rail to rail into 10 fF of latch input and wire
+XMOPP outp xp vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ twice the nmos for balanced edges
+XMONN outn xn vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ matches XMOPN, so xp and xn see the same load
+XMONP outn xn vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u $ matches XMOPP
 
-* decision latch, minimum nor pair, set by outp and reset by outn
-XMQN1 decq outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMQN2 decq decb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMQP1 decm outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMQP2 decq decb decm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMBN1 decb outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMBN2 decb decq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMBP1 decbm outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMBP2 decb decq decbm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* decision latch, set by outp and reset by outn
+XMQN1 decq outn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum nor
+XMQN2 decq decb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum nor
+XMQP1 decm outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ minimum nor
+XMQP2 decq decb decm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ minimum nor
+XMBN1 decb outp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum nor
+XMBN2 decb decq vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ minimum nor
+XMBP1 decbm outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ minimum nor
+XMBP2 decb decq decbm vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ minimum nor
 
-* dec buffer, keeps the mux wire off the latch
-XMDN dec decb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMDP dec decb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* dec buffer
+XMDN dec decb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ keeps the mux wire off the latch
+XMDP dec decb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
 
 .ends strongarm
