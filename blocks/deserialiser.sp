@@ -1,118 +1,77 @@
 * deserialiser
 
-* inverter
+* static select inverter
 .subckt deserialiser_inv a y vdd vss
-XMN1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ logic at 312.5 MHz, minimum practical size
+XMN1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static select, minimum practical size
 XMP1 y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balanced against the nmos
 .ends deserialiser_inv
 
-* nand2
-.subckt deserialiser_nand2 a b y vdd vss
-* logic, minimum practical size, nmos stack doubled
-XMN1 y a n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN2 n1 b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP1 y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP2 y b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-.ends deserialiser_nand2
+* two-way select, a while s is low
+.subckt deserialiser_mux2 a b s s_n y vdd vss
+XMNA y s_n a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ pass gate, sees only the next gate and two junctions
+XMPA y s a vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ pass gate, balanced against the nmos
+XMNB y s b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ pass gate
+XMPB y s_n b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ pass gate
+.ends deserialiser_mux2
 
-* nand3
-.subckt deserialiser_nand3 a b c y vdd vss
-* logic, minimum practical size, nmos stack tripled
-XMN1 y a n1 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMN2 n1 b n2 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMN3 n2 c vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XMP1 y a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP2 y b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP3 y c vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-.ends deserialiser_nand3
-
-* nor3
-.subckt deserialiser_nor3 a b c y vdd vss
-* static select decode, speed does not matter
-XMN1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN3 y c vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP1 p1 a vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP2 p2 b p1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMP3 y c p2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-.ends deserialiser_nor3
-
-* aoi22
-.subckt deserialiser_aoi22 a1 a2 b1 b2 y vdd vss
-* calibration path, minimum practical size
-XMN1 y a1 n1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN2 n1 a2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN3 y b1 n2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMN4 n2 b2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP1 p1 a1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMP2 p1 a2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMP3 y b1 p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMP4 y b2 p1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-.ends deserialiser_aoi22
-
-* rising-edge flip-flop
-.subckt deserialiser_dff d ck q vdd vss
-* local clocks
-XMNC1 ck_n ck vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ local clock inverter, light load on the phase wire
-XMPC1 ck_n ck vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balanced against the nmos
-XMNC2 ck_p ck_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ local clock inverter
-XMPC2 ck_p ck_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ balanced against the nmos
+* clocked-inverter flip-flop, q = d on the rising edge of ck
+* ck_n is the opposite quarter-rate phase, never a local inverter, so the flip-flop loads
+* no clock of its own. The pair stays race-free while both phases are high or both low,
+* because each stage can then only pull its output one way. m and q are held dynamically
+* while their stage is closed, which is at most 1.6 ns.
+.subckt deserialiser_dff d ck ck_n q vdd vss
 * master, transparent while ck is low
-XMNM1 m1 ck_n d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ input pass
-XMPM1 m1 ck_p d vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ input pass
-XMNM2 m2 m1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ master storage
-XMPM2 m2 m1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ master storage
-XMNMKa MKn m2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ master keeper, closes while ck is high
-XMNMKb m1 ck_p MKn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMPMKa MKp m2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPMKb m1 ck_n MKp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP1 p1 d vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.085p pd=1.68u ps=0.34u $ minimum practical size, the stack settles 1 fF in about 50 ps
+XMP2 m ck p1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.085p as=0.17p pd=0.34u ps=1.68u $ clocked device next to the output against charge sharing
+XMN2 m ck_n n1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.051p pd=1.28u ps=0.34u $ clocked device next to the output
+XMN1 n1 d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.051p as=0.102p pd=0.34u ps=1.28u $ minimum practical size
 * slave, transparent while ck is high
-XMNS1 s1 ck_p m2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ slave pass
-XMPS1 s1 ck_n m2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slave pass
-XMNS2 s2 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ slave storage
-XMPS2 s2 s1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slave storage
-XMNSKa SKn s2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ slave keeper, closes while ck is low
-XMNSKb s1 ck_n SKn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMPSKa SKp s2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPSKb s1 ck_p SKp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* output
-XMNQ q s1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ output, drives the next rank or the port
-XMPQ q s1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ balanced against the nmos
+XMP3 p2 m vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.085p pd=1.68u ps=0.34u $ minimum practical size
+XMP4 q ck_n p2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.085p as=0.17p pd=0.34u ps=1.68u $ clocked device next to the output
+XMN4 q ck n2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.051p pd=1.28u ps=0.34u $ clocked device next to the output
+XMN3 n2 m vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.051p as=0.102p pd=0.34u ps=1.28u $ minimum practical size
 .ends deserialiser_dff
+
+* output flip-flop with a static inverting driver
+.subckt deserialiser_dff_out d ck ck_n q_n vdd vss
+XFF d ck ck_n s vdd vss deserialiser_dff
+XMNQ q_n s vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives the port and 50 um of wire
+XMPQ q_n s vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ balanced against the nmos
+.ends deserialiser_dff_out
 
 .subckt deserialiser nrz dec0 dec1 dec2 dec3 sel0 sel1 sel2 ck0 ck90 ck180 ck270 q0 q1 q2 q3 ck_nibble vdd vss
 
-* decode calibration select
+* calibration select
+* sel2 low passes nrz through a single pass gate, so the data path has no logic stage
+* of its own. sel2 high passes the held decision of comparator sel1:sel0.
 XIS0 sel0 sel0_n vdd vss deserialiser_inv
 XIS1 sel1 sel1_n vdd vss deserialiser_inv
 XIS2 sel2 sel2_n vdd vss deserialiser_inv
-XEN0 sel2_n sel1 sel0 en0 vdd vss deserialiser_nor3
-XEN1 sel2_n sel1 sel0_n en1 vdd vss deserialiser_nor3
-XEN2 sel2_n sel1_n sel0 en2 vdd vss deserialiser_nor3
-XEN3 sel2_n sel1_n sel0_n en3 vdd vss deserialiser_nor3
+XM01 dec0 dec1 sel0 sel0_n pick01 vdd vss deserialiser_mux2
+XM23 dec2 dec3 sel0 sel0_n pick23 vdd vss deserialiser_mux2
+XMD pick01 pick23 sel1 sel1_n pickd vdd vss deserialiser_mux2
+XMS nrz pickd sel2 sel2_n picked vdd vss deserialiser_mux2
 
-* select the sampled signal
-XMD01 en0 dec0 en1 dec1 pick01 vdd vss deserialiser_aoi22
-XMD23 en2 dec2 en3 dec3 pick23 vdd vss deserialiser_aoi22
-XMN sel2_n nrz pickn vdd vss deserialiser_nand2
-XMO pick01 pick23 pickn data vdd vss deserialiser_nand3
+* sampler input, inverted
+XMNI data_n picked vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives four sampler inputs and 40 um of wire
+XMPI data_n picked vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ balanced against the nmos
 
 * sample on the four phases
-XS0 data ck0 r0 vdd vss deserialiser_dff
-XS1 data ck90 r1 vdd vss deserialiser_dff
-XS2 data ck180 r2 vdd vss deserialiser_dff
-XS3 data ck270 r3 vdd vss deserialiser_dff
+XS0 data_n ck0 ck180 r0 vdd vss deserialiser_dff
+XS1 data_n ck90 ck270 r1 vdd vss deserialiser_dff
+XS2 data_n ck180 ck0 r2 vdd vss deserialiser_dff
+XS3 data_n ck270 ck90 r3 vdd vss deserialiser_dff
 
 * Move the first two bits to ck180 before the nibble is taken on ck0, because ck0 also
 * reloads r0 at that edge and the output rank would otherwise race it.
-XH0 r0 ck180 h0 vdd vss deserialiser_dff
-XH1 r1 ck180 h1 vdd vss deserialiser_dff
+XH0 r0 ck180 ck0 h0 vdd vss deserialiser_dff
+XH1 r1 ck180 ck0 h1 vdd vss deserialiser_dff
 
-* take the nibble on ck0
-XQ0 h0 ck0 q0 vdd vss deserialiser_dff
-XQ1 h1 ck0 q1 vdd vss deserialiser_dff
-XQ2 r2 ck0 q2 vdd vss deserialiser_dff
-XQ3 r3 ck0 q3 vdd vss deserialiser_dff
+* take the nibble on ck0, inverting the sampled data back
+XQ0 h0 ck0 ck180 q0 vdd vss deserialiser_dff_out
+XQ1 h1 ck0 ck180 q1 vdd vss deserialiser_dff_out
+XQ2 r2 ck0 ck180 q2 vdd vss deserialiser_dff_out
+XQ3 r3 ck0 ck180 q3 vdd vss deserialiser_dff_out
 
 * nibble clock, rising half a nibble after q0 to q3 change
 XMNN1 ckn_n ck180 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on the ck180 wire
@@ -121,11 +80,12 @@ XMNN2 ck_nibble ckn_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p p
 XMPN2 ck_nibble ckn_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ balanced against the nmos
 
 * wire loads
-XCW1 data vss cparasitic c=6f $ 40 um to the four samplers
+XCW1 data_n vss cparasitic c=6f $ 40 um to the four samplers
 XCW2 ck_nibble vss cparasitic c=15f $ 100 um to the 4:8 stage
 XCW3 q0 vss cparasitic c=8f $ 50 um to the 4:8 stage
 XCW4 q1 vss cparasitic c=8f $ 50 um to the 4:8 stage
 XCW5 q2 vss cparasitic c=8f $ 50 um to the 4:8 stage
 XCW6 q3 vss cparasitic c=8f $ 50 um to the 4:8 stage
+XCW7 picked vss cparasitic c=1f $ 5 um from the select to the sampler driver
 
 .ends deserialiser

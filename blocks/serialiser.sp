@@ -123,43 +123,24 @@ XMP3 y b p2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps
 XMP4 p2 a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 .ends serialiser_nor2
 
-* static master-slave flip-flop, rising edge
+* clocked-inverter flip-flop, rising edge
+* Each stage can only pull its output one way while clkn and clkp are both high or both low,
+* so the inverter skew between the local clock pair opens no path from d to q. q is held
+* dynamically while the clock is low and m while it is high, at most 1.6 ns each.
 .subckt serialiser_dff d clkn clkp q vdd vss
 
-* input inverter
-* minimum 0.42u/0.84u, it isolates the transmission gate from the input wire
-XMN1 a d vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMP1 a d vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-
 * master, transparent while the clock is low
-* 0.42u gates pass a 1 fF node in well under 100 ps
-XMN2 a clkn m vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMP2 a clkp m vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-* master inverter, minimum 0.42u/0.84u
-XMN3 mb m vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMP3 mb m vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-* master keeper, clocked, 0.3u so it only holds the node
-XMP4 k1 mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP5 m clkn k1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN4 m clkp k2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN5 k2 mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 0.42u/0.84u stack settles the 1 fF master node in well under 100 ps
+XMP1 p1 d vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.1428p pd=2.36u ps=0.34u
+XMP2 m clkp p1 vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.1428p as=0.2856p pd=0.34u ps=2.36u
+XMN2 m clkn n1 vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.0714p pd=1.52u ps=0.34u
+XMN1 n1 d vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.0714p as=0.1428p pd=0.34u ps=1.52u
 
 * slave, transparent while the clock is high
-* 0.42u gates, same reason as the master
-XMN6 mb clkp s vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMP6 mb clkn s vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-* slave inverter, minimum 0.42u/0.84u
-XMN7 sb s vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.1428p as=0.1428p pd=1.52u ps=1.52u
-XMP7 sb s vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
-* slave keeper, clocked, 0.3u so it only holds the node
-XMP8 k3 sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMP9 s clkp k3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN8 s clkn k4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMN9 k4 sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* output inverter
-* 0.6u/1.2u drives one mux gate (or the next flip-flop) and 20 um of wire
-XMN10 q sb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMP10 q sb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* 0.6u/1.2u stack drives one window gate and 20 um of wire
+XMP3 p2 m vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.204p pd=3.08u ps=0.34u
+XMP4 q clkn p2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.204p as=0.408p pd=0.34u ps=3.08u
+XMN4 q clkp n2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.102p pd=1.88u ps=0.34u
+XMN3 n2 m vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.102p as=0.204p pd=0.34u ps=1.88u
 
 .ends serialiser_dff

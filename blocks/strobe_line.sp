@@ -100,9 +100,9 @@ XC1 node plate cap_cmim w=1.7u l=1.7u $ 4.3 fF, one code step
 .ends strobe_line_cell
 
 * last segment of a row, on while the row is full
-.subckt strobe_line_cell_full node full_n vdd
+.subckt strobe_line_cell_full node full_n vdd side=1.7u
 XMA plate full_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same switch as the other segments
-XC1 node plate cap_cmim w=1.7u l=1.7u $ 4.3 fF, one code step
+XC1 node plate cap_cmim w={side} l={side} $ 4.3 fF at 1.7 um, one code step
 .ends strobe_line_cell_full
 
 * segment of the last row, which is never full
@@ -186,6 +186,10 @@ XMNL7 line7 full7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p p
 XMPL7 line7 full7 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds up to seven plates at vdd
 
 * load segments
+* The carries out of rows 1 to 6, where the row's own switches close beside the column switches
+* already on, came out about half a step longer than the others at slow. The last segments of
+* those rows are 2.5 fF instead of 4.3 fF to even out those steps. Row 0 has no row line, and
+* its carry is close to the others.
 * Segment (r, c) is code step 8r + c + 1. Even columns load the first node of the row and
 * odd columns the second, so every row loads a rising and a falling edge alike.
 XSEG0 n1 full1 col1 vdd vdd strobe_line_cell
@@ -203,7 +207,7 @@ XSEG11 n4 full2 colh4 line1 vdd strobe_line_cell
 XSEG12 n3 full2 colh3 line1 vdd strobe_line_cell
 XSEG13 n4 full2 colh2 line1 vdd strobe_line_cell
 XSEG14 n3 full2 colh1 line1 vdd strobe_line_cell
-XSEG15 n4 full2 vdd strobe_line_cell_full
+XSEG15 n4 full2 vdd strobe_line_cell_full side=1.3u
 XSEG16 n5 full3 col1 line2 vdd strobe_line_cell
 XSEG17 n6 full3 col2 line2 vdd strobe_line_cell
 XSEG18 n5 full3 col3 line2 vdd strobe_line_cell
@@ -211,7 +215,7 @@ XSEG19 n6 full3 col4 line2 vdd strobe_line_cell
 XSEG20 n5 full3 col5 line2 vdd strobe_line_cell
 XSEG21 n6 full3 col6 line2 vdd strobe_line_cell
 XSEG22 n5 full3 col7 line2 vdd strobe_line_cell
-XSEG23 n6 full3 vdd strobe_line_cell_full
+XSEG23 n6 full3 vdd strobe_line_cell_full side=1.3u
 XSEG24 n7 full4 colh7 line3 vdd strobe_line_cell
 XSEG25 n8 full4 colh6 line3 vdd strobe_line_cell
 XSEG26 n7 full4 colh5 line3 vdd strobe_line_cell
@@ -219,7 +223,7 @@ XSEG27 n8 full4 colh4 line3 vdd strobe_line_cell
 XSEG28 n7 full4 colh3 line3 vdd strobe_line_cell
 XSEG29 n8 full4 colh2 line3 vdd strobe_line_cell
 XSEG30 n7 full4 colh1 line3 vdd strobe_line_cell
-XSEG31 n8 full4 vdd strobe_line_cell_full
+XSEG31 n8 full4 vdd strobe_line_cell_full side=1.3u
 XSEG32 n9 full5 col1 line4 vdd strobe_line_cell
 XSEG33 n10 full5 col2 line4 vdd strobe_line_cell
 XSEG34 n9 full5 col3 line4 vdd strobe_line_cell
@@ -227,7 +231,7 @@ XSEG35 n10 full5 col4 line4 vdd strobe_line_cell
 XSEG36 n9 full5 col5 line4 vdd strobe_line_cell
 XSEG37 n10 full5 col6 line4 vdd strobe_line_cell
 XSEG38 n9 full5 col7 line4 vdd strobe_line_cell
-XSEG39 n10 full5 vdd strobe_line_cell_full
+XSEG39 n10 full5 vdd strobe_line_cell_full side=1.3u
 XSEG40 n11 full6 colh7 line5 vdd strobe_line_cell
 XSEG41 n12 full6 colh6 line5 vdd strobe_line_cell
 XSEG42 n11 full6 colh5 line5 vdd strobe_line_cell
@@ -235,7 +239,7 @@ XSEG43 n12 full6 colh4 line5 vdd strobe_line_cell
 XSEG44 n11 full6 colh3 line5 vdd strobe_line_cell
 XSEG45 n12 full6 colh2 line5 vdd strobe_line_cell
 XSEG46 n11 full6 colh1 line5 vdd strobe_line_cell
-XSEG47 n12 full6 vdd strobe_line_cell_full
+XSEG47 n12 full6 vdd strobe_line_cell_full side=1.3u
 XSEG48 n13 full7 col1 line6 vdd strobe_line_cell
 XSEG49 n14 full7 col2 line6 vdd strobe_line_cell
 XSEG50 n13 full7 col3 line6 vdd strobe_line_cell
@@ -243,7 +247,7 @@ XSEG51 n14 full7 col4 line6 vdd strobe_line_cell
 XSEG52 n13 full7 col5 line6 vdd strobe_line_cell
 XSEG53 n14 full7 col6 line6 vdd strobe_line_cell
 XSEG54 n13 full7 col7 line6 vdd strobe_line_cell
-XSEG55 n14 full7 vdd strobe_line_cell_full
+XSEG55 n14 full7 vdd strobe_line_cell_full side=1.3u
 XSEG56 n15 colh7 line7 vdd strobe_line_cell_part
 XSEG57 n16 colh6 line7 vdd strobe_line_cell_part
 XSEG58 n15 colh5 line7 vdd strobe_line_cell_part

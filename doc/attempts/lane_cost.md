@@ -1,0 +1,59 @@
+# Lane simulation cost
+
+The lane bench prints `cpu_s_per_bit`, the CPU seconds of its PRBS runs divided by the UIs they simulate, settling and latency margin included. It is a benchmark figure and gates nothing. The CI time budget of the echocoil lane architecture (section Verification) allows 2.5 s a bit or less, and the first lane cost 7.8 s at typical.
+
+## Where the time goes
+
+Every sg13_lv device is a PSP model evaluated at each Newton iteration of each time point, whether its inputs move or not, and device evaluation takes over 80% of a run (ngspice `rusage all`). The cost of a run is therefore close to the product of its devices and its Newton iterations.
+
+| Block | Devices a copy, first lane | After attempt 1 | Copies in the lane |
+|---|---|---|---|
+| serialiser | 188 | 116 | 1 |
+| pulse_generator and hbridge | 77 | not changed in this attempt | 4 (victim, two aggressors, forwarded clock) |
+| rx_frontend (termination, four strongarm, nrz_latch) | 211 | not changed in this attempt | 1 |
+| clock_receiver | 44 | 44 | 1 |
+| strobe_line | 264 | 264 | 1 |
+| clock_buffers | 60 | 60 | 1 |
+| deserialiser | 280 | 116 | 1 |
+| kit buffers on the bench inputs | 44 | 44 | |
+| lane | 1401 | 1165 with the other blocks as in the first lane | |
+
+The serialiser and deserialiser flip-flops were static master-slave cells of 20 and 24 devices, the latter with their own clock inverters. They are now clocked-inverter (C2MOS) flip-flops of 8 devices. In the deserialiser the opposite quarter-rate phase (ck180 for ck0, ck270 for ck90) serves as the inverted clock, so no flip-flop has a clock inverter of its own, and the four output flip-flops add a static inverter to drive the port. The calibration select became a tree of pass gates on static selects. The strobe line keeps its 264 devices, because its 63 loads need two switches each and its row and column decode is already the smallest static decode of two 3-bit thermometers.
+
+The time points follow the maximum step. In a typical PRBS run under trapezoidal integration with trtol 20 about two thirds of the steps sit at the 20 ps limit, which gives 54 time points a UI, with 4.1 Newton iterations a point and 83% of the time in device load. A 50 ps limit cut the iterations by a fifth in the first 10 ns of the placement run, but moved the rebuilt clock by up to 23 ps and the strobe edges by up to 46 ps against a converged run, so the limit stays at 20 ps.
+
+## Integration
+
+The first lane ran gear integration at reltol 1e-3 with a 20 ps step limit. The comparison below is the typical placement deck (strobe code 0, the final blocks) run to 24 ns three ways, with a converged run (gear, reltol 1e-4, 5 ps step limit) as the reference, over the edges and lobes from 16 to 24 ns. The placement figures are the lane bench's own procedure applied to each run.
+
+| Figure | gear, reltol 1e-3 (first lane) | trapezoidal, reltol 1e-3, trtol 20 | converged run |
+|---|---|---|---|
+| Newton iterations (24 ns) | 12202 | 6537 | 25538 |
+| Time points (rejected) | 3191 (800) | 1609 (27) | 7262 (1170) |
+| Rebuilt clock (ck) edges, worst shift from the converged run | 4.7 ps | 4.7 ps | |
+| Strobe edges (ck_even), worst shift from the converged run | 16.3 ps | 11.6 ps | |
+| Lobe extremes over 30 mV, worst difference | 3.8 mV | 3.0 mV | largest lobe 123.9 mV |
+| Supply charge, all blocks | -0.05% | -0.07% | |
+| Placement main lobe | 111.97 mV | 112.12 mV | 112.90 mV |
+| Placement strobe move and code | 480.1 ps, code 21 | 482.6 ps, code 21 | 489.8 ps, code 21 |
+
+Against the gear run itself the trapezoidal run moves the strobe edges by up to 5.7 ps and the rebuilt clock by up to 2.1 ps, the lobe extremes by up to 1.6 mV (1.3%) and the supply charge by 0.02% (0.9% in the worst block). The strobe edges therefore do not match the gear run within 1 ps, but the gear run is itself 16 ps from the converged one. The trapezoidal run is nearer to it on the strobe edges, the lobes and the placement, equal on the rebuilt clock and 0.02% further on the total supply charge, at 54% of the Newton iterations. Most of the strobe-edge error is a fixed offset in the strobe line's delay: run alone at codes 0, 16, 32, 48 and 63, the line of attempt 2 of the strobe step came out 6.1, 5.0, 4.3, 3.8 and 2.3 ps late against a converged run, the most at code 0 where 63 of its load plates float. The lane measures its strobe table with the same integration, so the offset largely cancels in the chosen code. The trapezoidal setting is kept.
+
+A whole typical PRBS run (the first of the three, 100 ns, strobe code 21, threshold code 9) was repeated under gear with everything else the same. The 100 received bits were identical, and the gear run took 53642 Newton iterations against 27910. Over the run the gear strobe edges came 5.4 ps later on average (9.0 ps at worst), the rebuilt clock moved by 2.9 ps at worst, the 185 lobe extremes over 30 mV differed by 2.8 mV at worst (largest lobe 128.6 mV), and the data-path charge over the 85 compared bits by 0.20% (0.46% in the worst block). The runs are `signoff sim signoff/echocoil.toml lane --corner typical --out build/work/lanecost/typ` and its first PRBS deck with `.options method=gear reltol=1e-3`.
+
+In the first 10 ns of the placement run (the first lane's blocks), loosening the Newton tolerances (abstol 1e-10, vntol 1e-5) saved under 2% of the iterations. With a 50 ps step limit, raising reltol to 2e-3 or trtol to 40 cut the iterations by a further fifth but moved the strobe edges by up to 56 ps from the gear run, and gear with trtol 20 rejected a quarter of its points and needed more iterations than the trapezoidal run, so none of them is used.
+
+## Segments
+
+The three corners run side by side in CI on 8 cores. Each PRBS run settles for 20 ns and carries 12 ns of latency margin on top of its compared bits, and the strobe table and the placement run come first, one at a time. Three runs of 85 bits a corner (100 ns each) put nine single-threaded runs on the eight cores and give the shortest wall time: two runs of 127 bits need 134 ns each, and four runs of 64 bits need 83 ns each but twelve runs share eight cores. The runs start 43 bits apart on the PRBS7 sequence, so the 255 compared bits hold all 127 seven-bit patterns, which the bench checks.
+
+## Attempts
+
+| Attempt | Change | cpu_s_per_bit | PRBS7 result | Wall time of the bench | Run |
+|---|---|---|---|---|---|
+| 0 | first lane: gear, 1401 devices, two runs of 127 bits | 7.8 at typical | 0 errors in 254 bits | 27 min | CI run of commit ad34013 |
+| 1 | clocked-inverter flip-flops and a pass-gate select (1165 devices), trapezoidal integration with trtol 20 and rshunt, three runs of 85 bits | 4.11 at typical, 4.67 at fast | 0 errors in 255 bits at each, all 127 patterns | 13 min at typical, 18 min at fast | `signoff sim signoff/echocoil.toml lane --corner typical --out build/work/lanecost/typ2` and `signoff sim signoff/echocoil.toml lane --corner fast --out build/work/lanecost/fast2` |
+
+The figure is still above the 2.5 s aim. Both runs of attempt 1 shared the machine with other simulations (load average 5 to 15 on 8 cores). In an earlier typical run of the same blocks without rshunt (4.33 s a bit, 0 errors) a Newton iteration cost 16.6 us a device, against 13.5 us in a run of the first lane's deck on a lighter load, so the CPU seconds of attempt 1 are inflated by up to a quarter. Counted by Newton iterations and devices, which do not depend on the load, attempt 1 does 0.54 of gear's iterations on 0.83 of the first lane's devices, which puts it near 3.5 s a bit under the first lane's conditions. The typical run carried a 108.9 mV main lobe and chose strobe code 21 and threshold code 11, with an energy of 3.64 pJ/bit. The fast run carried 153.1 mV, chose codes 3 and 16 and gave 4.64 pJ/bit. Both include the transmitter and front-end changes made in the same tree at the time, which raised the bridge's power.
+
+The rest of the cost is in blocks whose size is set by their function here: the four transmitters (308 devices), the front end (211) and the strobe line (264). The step limit is held at 20 ps by the clock receiver and the strobe line, whose edges moved most with a longer step. A strobe line whose off loads sit at a defined potential, with no floating plate, would remove the largest timing error of the simulation and let a longer step limit be tried.
