@@ -1,0 +1,1023 @@
+// Lane logic testbench
+`timescale 1ps / 1ps
+
+module logic_tb;
+  localparam int HALF_NIBBLE_PS = 1600;
+  localparam int WORD_PS = 6400;
+  localparam int HISTORY = 1024;
+  localparam int CHUNK = 256;
+  localparam int MAX_LATENCY = 15;
+
+  // Cycle limits of the receive die's clk_word, about twice the training budget of 7812
+  localparam int TRAIN_LIMIT = 16000;
+  localparam int SCAN_LIMIT = 200000;
+  localparam int FLAG_LIMIT = 2000;
+  localparam int WATCHDOG_CYCLES = 600000;
+  // Receive die released this long after the transmit die, once its clock lane is enabled
+  localparam int TX_LEAD_CYCLES = 160;
+  localparam int LATE_CLOCK_CYCLES = 10000;
+  localparam int RESET_CYCLES = 64;
+  localparam int DRIFT_CHECK_CYCLES = 65536;
+  // Receive clock path 60 ps slower, with the ring 6% slower
+  localparam int DRIFT_CODES = 3;
+  localparam int DRIFT_RING_HALF_PS = 900;
+
+  // Registers
+  localparam logic [6:0] CONTROL = 7'h00;
+  localparam logic [6:0] TX_CODE = 7'h02;
+  localparam logic [6:0] THR_FLOOR = 7'h04;
+  localparam logic [6:0] UI_CODES = 7'h05;
+  localparam logic [6:0] STROBE = 7'h06;
+  localparam logic [6:0] THR = 7'h07;
+  localparam logic [6:0] TRIM0 = 7'h08;
+  localparam logic [6:0] SLIP = 7'h0C;
+  localparam logic [6:0] ERRORS = 7'h0D;
+  localparam logic [6:0] SCAN_STROBE_START = 7'h0E;
+  localparam logic [6:0] SCAN_STROBE_STRIDE = 7'h0F;
+  localparam logic [6:0] SCAN_THR_START = 7'h10;
+  localparam logic [6:0] SCAN_THR_STRIDE = 7'h11;
+  localparam logic [6:0] CYCLES_LOW = 7'h12;
+  localparam logic [6:0] CYCLES_HIGH = 7'h13;
+  localparam logic [6:0] MAP = 7'h20;
+
+  localparam int TRAINED = 1;
+  localparam int TIMED_OUT = 2;
+  localparam int NO_OUTCOME = 0;
+
+  // Clocks of both dies
+  logic clk_word_tx = 0;
+  logic clk_nibble_tx = 0;
+  logic clk_word_rx = 0;
+  logic clk_nibble_rx_own = 0;
+  integer rx_phase_ps = 0;
+  integer rx_shift_ps = 0;
+
+  // Transmitting die
+  logic       tx_rst_n;
+  logic [7:0] tx_word = 0;
+  logic [3:0] tx_nibble;
+  logic [2:0] tx_code;
+  logic [1:0] tx_width;
+  logic       clock_enable;
+  logic       tx_grant = 0;
+  logic [6:0] tx_addr = 0;
+  logic [7:0] tx_wdata = 0;
+  logic       tx_write = 0;
+  logic [7:0] tx_rdata;
+  logic [7:0] tx_status;
+  logic [7:0] tx_rx_word;
+  logic       tx_rx_valid;
+  logic [4:0] tx_trim0, tx_trim1, tx_trim2, tx_trim3, tx_thr;
+  logic [5:0] tx_strobe;
+  logic [2:0] tx_cal_sel;
+  logic       tx_train_request, tx_ring_enable;
+
+  // Receiving die
+  logic       rx_rst_n;
+  logic [3:0] rx_nibble;
+  logic       clk_nibble_rx;
+  logic [7:0] rx_word;
+  logic       rx_valid;
+  logic [4:0] trim0, trim1, trim2, trim3, thr;
+  logic [5:0] strobe;
+  logic [2:0] cal_sel;
+  logic       train_request;
+  logic       rx_grant = 0;
+  logic       ring_enable;
+  logic       ring = 0;
+  logic [7:0] status;
+  logic [6:0] rx_addr = 0;
+  logic [7:0] rx_wdata = 0;
+  logic       rx_write = 0;
+  logic [7:0] rx_rdata;
+  logic [3:0] rx_tx_nibble;
+  logic [2:0] rx_tx_code;
+  logic [1:0] rx_tx_width;
+  logic       rx_clock_enable;
+
+  lane_logic tx_die (
+    .clk_word(clk_word_tx), .clk_nibble_tx(clk_nibble_tx), .clk_nibble_rx(1'b0), .rst_n(tx_rst_n),
+    .tx_word(tx_word), .tx_nibble(tx_nibble), .tx_code(tx_code), .tx_width(tx_width),
+    .rx_nibble(4'b0), .rx_word(tx_rx_word), .rx_valid(tx_rx_valid),
+    .trim0(tx_trim0), .trim1(tx_trim1), .trim2(tx_trim2), .trim3(tx_trim3), .thr(tx_thr),
+    .strobe(tx_strobe), .cal_sel(tx_cal_sel), .train_request(tx_train_request), .train_grant(tx_grant),
+    .ring_enable(tx_ring_enable), .ring(1'b0), .status(tx_status), .clock_enable(clock_enable),
+    .reg_addr(tx_addr), .reg_wdata(tx_wdata), .reg_write(tx_write), .reg_rdata(tx_rdata)
+  );
+
+  lane_logic rx_die (
+    .clk_word(clk_word_rx), .clk_nibble_tx(clk_nibble_rx_own), .clk_nibble_rx(clk_nibble_rx), .rst_n(rx_rst_n),
+    .tx_word(8'h00), .tx_nibble(rx_tx_nibble), .tx_code(rx_tx_code), .tx_width(rx_tx_width),
+    .rx_nibble(rx_nibble), .rx_word(rx_word), .rx_valid(rx_valid),
+    .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .thr(thr),
+    .strobe(strobe), .cal_sel(cal_sel), .train_request(train_request), .train_grant(rx_grant),
+    .ring_enable(ring_enable), .ring(ring), .status(status), .clock_enable(rx_clock_enable),
+    .reg_addr(rx_addr), .reg_wdata(rx_wdata), .reg_write(rx_write), .reg_rdata(rx_rdata)
+  );
+
+  lane_standin lane (
+    .clk_nibble_tx(clk_nibble_tx), .tx_nibble(tx_nibble), .tx_code(tx_code), .clock_enable(clock_enable),
+    .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .thr(thr), .strobe(strobe),
+    .cal_sel(cal_sel), .rx_nibble(rx_nibble), .clk_nibble_rx(clk_nibble_rx)
+  );
+
+  // Transmitting die's word and nibble clocks from one source
+  initial begin
+    forever begin
+      #(HALF_NIBBLE_PS);
+      clk_nibble_tx = 1;
+      clk_word_tx = ~clk_word_tx;
+      #(HALF_NIBBLE_PS);
+      clk_nibble_tx = 0;
+    end
+  end
+
+  // Receiving die's clocks; a shift stretches one low phase while both dies are in reset
+  initial begin
+    #(HALF_NIBBLE_PS / 2);
+    forever begin
+      #(HALF_NIBBLE_PS);
+      clk_nibble_rx_own = 1;
+      clk_word_rx = ~clk_word_rx;
+      #(HALF_NIBBLE_PS);
+      clk_nibble_rx_own = 0;
+      if (!clk_word_rx && rx_shift_ps > 0) begin
+        #(rx_shift_ps);
+        rx_shift_ps = 0;
+      end
+    end
+  end
+
+  // Strobe ring stand-in, a free-running oscillator while enabled
+  integer ring_half_ps = 850;
+  always begin
+    if (ring_enable === 1'b1) #(ring_half_ps) ring = ~ring;
+    else begin
+      ring = 0;
+      @(ring_enable);
+    end
+  end
+
+  // Training request through the user's control path
+  logic [2:0] request_path = 0;
+  logic [1:0] grant_sync = 0;
+  always @(posedge clk_word_rx) begin
+    request_path <= {request_path[1:0], train_request === 1'b1};
+    rx_grant <= request_path[2];
+  end
+  always @(posedge clk_word_tx) begin
+    grant_sync <= {grant_sync[0], rx_grant};
+    tx_grant <= grant_sync[1];
+  end
+
+  // Payload of PRBS7 words, bit 0 first, with its history
+  logic [6:0] payload_state = 7'h7F;
+  logic [7:0] sent [HISTORY];
+  integer sent_count = 0;
+  always @(negedge clk_word_tx) begin
+    logic [7:0] word;
+    for (int j = 0; j < 8; j++) begin
+      word[j] = payload_state[6] ^ payload_state[5];
+      payload_state = {payload_state[5:0], word[j]};
+    end
+    tx_word <= word;
+    sent[sent_count % HISTORY] = word;
+    sent_count++;
+  end
+
+  integer tx_cycles = 0;
+  always @(posedge clk_word_tx) tx_cycles++;
+
+  // Received words
+  logic [7:0] received [HISTORY];
+  integer received_sent [HISTORY];
+  integer received_count = 0;
+  integer rx_cycles = 0;
+  always @(negedge clk_word_rx) begin
+    rx_cycles++;
+    if (rx_valid === 1'b1) begin
+      received[received_count % HISTORY] = rx_word;
+      received_sent[received_count % HISTORY] = sent_count;
+      received_count++;
+    end
+  end
+
+  // Register bus of each die
+  task tx_write_register(input logic [6:0] address, input logic [7:0] data);
+    @(negedge clk_word_tx);
+    tx_addr = address;
+    tx_wdata = data;
+    tx_write = 1;
+    @(negedge clk_word_tx);
+    tx_write = 0;
+  endtask
+
+  task rx_write_register(input logic [6:0] address, input logic [7:0] data);
+    @(negedge clk_word_rx);
+    rx_addr = address;
+    rx_wdata = data;
+    rx_write = 1;
+    @(negedge clk_word_rx);
+    rx_write = 0;
+  endtask
+
+  task tx_read_register(input logic [6:0] address, output logic [7:0] data);
+    @(negedge clk_word_tx);
+    tx_addr = address;
+    #1;
+    data = tx_rdata;
+  endtask
+
+  task rx_read_register(input logic [6:0] address, output logic [7:0] data);
+    @(negedge clk_word_rx);
+    rx_addr = address;
+    #1;
+    data = rx_rdata;
+  endtask
+
+  // Case state
+  string case_name;
+  string table_path;
+  string slow_table_path;
+  string slow_late_table_path;
+  string fast_offset_table_path;
+  string registers_path;
+  integer seed = 1;
+  integer floor_code;
+  integer ui_codes;
+  bit verdict_given = 0;
+
+  task pass(input string details);
+    $display("case %s PASS %s", case_name, details);
+    verdict_given = 1;
+  endtask
+
+  task miss(input string reason);
+    $display("case %s MISS %s", case_name, reason);
+    verdict_given = 1;
+  endtask
+
+  task load_table(input string path);
+    bit ok;
+    string reason;
+    lane.noise_seed = seed;
+    lane.aggressor_seed = seed + 7919;
+    lane.load(path, ok, reason);
+    if (!ok) begin
+      $display("logic_tb: table %s unusable: %s", path, reason);
+      $finish;
+    end
+    floor_code = lane.floor_code();
+    ui_codes = lane.ui_codes();
+    $display("logic_tb: table %s, threshold floor code %0d, %0d codes a UI", path, floor_code, ui_codes);
+  endtask
+
+  // Write a register and read it back; a die releases its reset a few cycles after rst_n rises
+  task tx_set_register(input logic [6:0] address, input logic [7:0] data);
+    logic [7:0] readback;
+    repeat (4) @(posedge clk_word_tx);
+    tx_write_register(address, data);
+    tx_read_register(address, readback);
+    if (readback !== data) begin
+      $display("logic_tb: transmitting die register 0x%02h reads 0x%02h after writing 0x%02h", address, readback, data);
+      $finish;
+    end
+  endtask
+
+  task rx_set_register(input logic [6:0] address, input logic [7:0] data);
+    logic [7:0] readback;
+    repeat (4) @(posedge clk_word_rx);
+    rx_write_register(address, data);
+    rx_read_register(address, readback);
+    if (readback !== data) begin
+      $display("logic_tb: receiving die register 0x%02h reads 0x%02h after writing 0x%02h", address, readback, data);
+      $finish;
+    end
+  endtask
+
+  // Write the receive die's training registers from the table
+  task rx_table_registers();
+    rx_set_register(THR_FLOOR, floor_code[7:0]);
+    rx_set_register(UI_CODES, ui_codes[7:0]);
+  endtask
+
+  // Wait for the receive die to end training, by cycle count
+  task wait_outcome(input integer limit, output integer outcome, output integer waited);
+    outcome = NO_OUTCOME;
+    for (waited = 0; waited < limit; waited++) begin
+      @(posedge clk_word_rx);
+      #1;
+      if (status[3:1] !== 3'd0 && !$isunknown(status[3:1])) begin
+        outcome = TIMED_OUT;
+        return;
+      end
+      if (status[0] === 1'b1 && status[7] === 1'b0) begin
+        outcome = TRAINED;
+        return;
+      end
+    end
+  endtask
+
+  // Wait for a status bit to read a value, by cycle count
+  task wait_status(input integer index, input logic value, input integer limit, output bit seen);
+    seen = 0;
+    for (int cycle = 0; cycle < limit && !seen; cycle++) begin
+      @(posedge clk_word_rx);
+      #1;
+      if (status[index] === value) seen = 1;
+    end
+  endtask
+
+  // Start every bring-up at the same phase of the bit stream and the deserialiser, so the
+  // receive die's nibble pairing repeats and only the case's own offsets move the word framing.
+  task align_start();
+    integer remaining;
+    repeat (8) @(posedge clk_word_tx);
+    @(negedge clk_word_tx);
+    remaining = (64 - tx_cycles % 64) % 64;
+    repeat (remaining) @(posedge clk_word_tx);
+    lane.nibble_bits = 0;
+  endtask
+
+  // Reset both dies and bring the link up, the transmitting die first
+  task bring_up(input integer tx_code_value, input integer tx_late_cycles, output integer outcome,
+                output integer waited);
+    tx_rst_n = 0;
+    rx_rst_n = 0;
+    lane.hold_latch = -1;
+    align_start();
+    if (tx_late_cycles == 0) begin
+      @(negedge clk_word_tx);
+      tx_rst_n = 1;
+      if (tx_code_value != 7) tx_set_register(TX_CODE, tx_code_value[7:0]);
+      repeat (TX_LEAD_CYCLES) @(posedge clk_word_tx);
+    end
+    @(negedge clk_word_rx);
+    rx_rst_n = 1;
+    rx_table_registers();
+    if (tx_late_cycles > 0) begin
+      repeat (tx_late_cycles) @(posedge clk_word_tx);
+      @(negedge clk_word_tx);
+      tx_rst_n = 1;
+    end
+    wait_outcome(TRAIN_LIMIT, outcome, waited);
+  endtask
+
+  function string outcome_text(input integer outcome, input integer waited);
+    if (outcome == TRAINED) return $sformatf("trained after %0d cycles", waited);
+    if (outcome == TIMED_OUT)
+      return $sformatf("time-out of step %0d (status 0x%02h) after %0d cycles", status[3:1], status, waited);
+    return $sformatf("no outcome within %0d cycles (status 0x%02h)", waited, status);
+  endfunction
+
+  // Trained codes and the true eye centre of the table at the trained threshold
+  integer trained_strobe, trained_thr, trained_slip, trained_cycles;
+  integer trained_trim [4];
+  real eye_centre;
+  integer eye_width;
+
+  task read_trained();
+    logic [7:0] value, high;
+    rx_read_register(STROBE, value);
+    trained_strobe = value;
+    rx_read_register(THR, value);
+    trained_thr = value;
+    for (int i = 0; i < 4; i++) begin
+      rx_read_register(TRIM0 + i, value);
+      trained_trim[i] = value;
+    end
+    rx_read_register(SLIP, value);
+    trained_slip = value;
+    rx_read_register(CYCLES_LOW, value);
+    rx_read_register(CYCLES_HIGH, high);
+    trained_cycles = {high, value};
+  endtask
+
+  // Judge the trained strobe against the nearest eye centre, within 0.1 UI and at least 2 codes
+  task judge_centre(input real scale, output bit ok, output string text);
+    real tolerance, distance;
+    read_trained();
+    lane.eye_centre(trained_thr, trained_strobe + lane.code_shift, scale, eye_centre, eye_width);
+    if (eye_centre >= 0.0) eye_centre -= lane.code_shift;
+    tolerance = ui_codes / 10.0;
+    if (tolerance < 2.0) tolerance = 2.0;
+    distance = trained_strobe - eye_centre;
+    if (distance < 0) distance = -distance;
+    ok = eye_centre >= 0.0 && distance <= tolerance;
+    text = $sformatf("strobe %0d, eye centre %0.1f over %0d codes, thr %0d, slip %0d, %0d cycles",
+                     trained_strobe, eye_centre, eye_width, trained_thr, trained_slip, trained_cycles);
+    if (eye_centre < 0.0) text = {text, ", the table has no eye at this threshold"};
+  endtask
+
+  // Compare received words with those sent and return the latency of the closest match. A PRBS7
+  // word stream framed k bits off equals itself 16 k words later (8 x 16 = 128 = 1 modulo 127), so
+  // a framing error shows only as a latency of 16 words or more.
+  task check_words(input integer count, output integer mismatches, output integer latency);
+    integer start, best, errors, first_sent, last_sent, limit;
+    start = received_count;
+    limit = 2 * count + 200;
+    latency = -1;
+    while (received_count < start + count && limit > 0) begin
+      @(posedge clk_word_rx);
+      limit--;
+    end
+    if (received_count < start + count) begin
+      mismatches = -1;
+      return;
+    end
+    best = count + 1;
+    last_sent = sent_count - count;
+    first_sent = sent_count > HISTORY ? sent_count - HISTORY + 1 : 0;
+    for (int position = last_sent; position >= first_sent && best > 0; position--) begin
+      errors = 0;
+      for (int i = 0; i < count && errors < best; i++)
+        if (sent[(position + i) % HISTORY] !== received[(start + i) % HISTORY]) errors++;
+      if (errors < best) begin
+        best = errors;
+        latency = received_sent[start % HISTORY] - position;
+      end
+    end
+    mismatches = best;
+  endtask
+
+  // Carry payload words and count the checker's errors over them
+  task check_link(input integer words, output bit ok, output string text);
+    integer mismatches, total, chunks, latency, worst_latency;
+    logic [7:0] errors_before, errors_after;
+    repeat (64) @(posedge clk_word_rx);
+    rx_read_register(ERRORS, errors_before);
+    total = 0;
+    worst_latency = 0;
+    chunks = (words + CHUNK - 1) / CHUNK;
+    for (int chunk = 0; chunk < chunks; chunk++) begin
+      check_words(CHUNK, mismatches, latency);
+      if (mismatches < 0) begin
+        ok = 0;
+        text = $sformatf("rx_valid missing (%0d words received)", received_count);
+        return;
+      end
+      total += mismatches;
+      if (latency < 0) latency = MAX_LATENCY + 1;
+      if (latency > worst_latency) worst_latency = latency;
+    end
+    rx_read_register(ERRORS, errors_after);
+    ok = total == 0 && worst_latency <= MAX_LATENCY && errors_after == errors_before && errors_after != 8'd255;
+    text = $sformatf("%0d of %0d words differ from tx_word, latency %0d words, checker errors %0d then %0d", total,
+                     chunks * CHUNK, worst_latency, errors_before, errors_after);
+    if (worst_latency > MAX_LATENCY) text = {text, ", so rx_word is tx_word shifted by bits"};
+  endtask
+
+  // Bring up and check one link; used by every case that must end trained and clean
+  task trained_link(input integer words, output bit ok, output string text);
+    integer outcome, waited;
+    bit centre_ok, link_ok;
+    string centre_text, link_text;
+    bring_up(7, 0, outcome, waited);
+    if (outcome != TRAINED) begin
+      ok = 0;
+      text = outcome_text(outcome, waited);
+      return;
+    end
+    judge_centre(1.0, centre_ok, centre_text);
+    check_link(words, link_ok, link_text);
+    ok = centre_ok && link_ok;
+    text = {centre_text, ", ", link_text};
+  endtask
+
+  // Cases
+  task case_bringup();
+    bit ok;
+    string text;
+    trained_link(2048, ok, text);
+    if (ok) pass(text);
+    else miss(text);
+  endtask
+
+  // Offset calibration at the fast corner, where strobe code 0 lies inside the eye, on several
+  // noise seeds. Each comparator's offset plus its trim must end within the 10 mV limit.
+  localparam int OFFSET_SEEDS = 8;
+  localparam int RESIDUAL_LIMIT_UV = 10000;
+
+  task case_fast_offsets();
+    bit ok, all_ok;
+    string text, failures, residuals;
+    integer residual, worst, magnitude;
+    all_ok = 1;
+    failures = "";
+    residuals = "";
+    worst = 0;
+    for (int run = 0; run < OFFSET_SEEDS; run++) begin
+      tx_rst_n = 0;
+      rx_rst_n = 0;
+      seed = run + 1;
+      load_table(fast_offset_table_path);
+      trained_link(512, ok, text);
+      $display("logic_tb: seed %0d: %s", seed, text);
+      if (!ok) begin
+        all_ok = 0;
+        failures = {failures, $sformatf(" seed %0d: %s;", seed, text)};
+        continue;
+      end
+
+      // Add each trim to its comparator's offset
+      for (int i = 0; i < 4; i++) begin
+        magnitude = trained_trim[i] % 16;
+        residual = lane.offset_uv[i] + (trained_trim[i] >= 16 ? -magnitude : magnitude) * lane.trim_step_uv;
+        residuals = {residuals, $sformatf(" %0d", residual)};
+        if (residual < 0) residual = -residual;
+        if (residual > worst) worst = residual;
+        if (residual > RESIDUAL_LIMIT_UV) begin
+          all_ok = 0;
+          failures = {failures, $sformatf(" seed %0d comparator %0d: trim 0x%02h leaves %0d uV;", seed, i,
+                                          trained_trim[i][7:0], residual)};
+        end
+      end
+      residuals = {residuals, ";"};
+    end
+    if (all_ok) pass($sformatf("%0d seeds trained, worst residual offset %0d uV, residuals (uV)%s", OFFSET_SEEDS,
+                               worst, residuals));
+    else miss(failures);
+  endtask
+
+  task case_weak_code();
+    integer outcome, waited;
+    bring_up(1, 0, outcome, waited);
+    if (outcome == TIMED_OUT && status[3:1] == 3'd3 && status[0] === 1'b0)
+      pass($sformatf("threshold step flagged at tx_code 1: %s", outcome_text(outcome, waited)));
+    else if (outcome == TRAINED)
+      miss($sformatf("trained at tx_code 1 after %0d cycles", waited));
+    else if (outcome == TIMED_OUT)
+      miss($sformatf("flagged the wrong step: %s", outcome_text(outcome, waited)));
+    else
+      miss(outcome_text(outcome, waited));
+  endtask
+
+  integer saved_trim [4];
+  logic [1:0] map_cell [16][8];
+
+  task case_margin_scan();
+    bit ok, seen;
+    string text, failures;
+    integer strobe_start, thr_start, column, row, code, level, expected_clean, expected_dirty, wrong;
+    integer saved_strobe, saved_thr;
+    logic [7:0] value;
+    real margin, reach, size;
+
+    trained_link(512, ok, text);
+    if (!ok) begin
+      miss({"bring-up: ", text});
+      return;
+    end
+    saved_strobe = trained_strobe;
+    saved_thr = trained_thr;
+    for (int i = 0; i < 4; i++) saved_trim[i] = trained_trim[i];
+
+    // Place the trained point on a cell, stride 2 in both directions
+    strobe_start = saved_strobe >= 16 ? saved_strobe - 16 : saved_strobe % 2;
+    thr_start = saved_thr >= 8 ? saved_thr - 8 : saved_thr % 2;
+    rx_set_register(SCAN_STROBE_START, strobe_start[7:0]);
+    rx_set_register(SCAN_STROBE_STRIDE, 8'd2);
+    rx_set_register(SCAN_THR_START, thr_start[7:0]);
+    rx_set_register(SCAN_THR_STRIDE, 8'd2);
+    rx_write_register(CONTROL, 8'h01);
+    wait_status(6, 1'b1, SCAN_LIMIT, seen);
+    if (!seen) begin
+      miss($sformatf("scan not done within %0d cycles (status 0x%02h)", SCAN_LIMIT, status));
+      return;
+    end
+
+    // Read the map
+    for (int index = 0; index < 128; index++) begin
+      if (index % 4 == 0) rx_read_register(MAP + index / 4, value);
+      map_cell[index % 16][index / 16] = value[2 * (index % 4) +: 2];
+    end
+    for (row = 0; row < 8; row++) begin
+      text = "";
+      for (column = 0; column < 16; column++) text = {text, $sformatf("%0d", map_cell[column][row])};
+      $display("logic_tb: map row %0d (thr %0d) %s", row, thr_start + 2 * row, text);
+    end
+
+    // Compare each cell with the noiseless eye where the answer is plain
+    expected_clean = 0;
+    expected_dirty = 0;
+    wrong = 0;
+    failures = "";
+    for (column = 0; column < 16; column++) begin
+      code = strobe_start + 2 * column;
+      if (code > 63) code = 63;
+      for (row = 0; row < 8; row++) begin
+        level = thr_start + 2 * row;
+        if (level > 31) level = 31;
+        margin = lane.eye_margin(code, level, 1.0);
+        reach = 0.0;
+        for (int k = 0; k < lane.cursor_count; k++) begin
+          size = lane.cursor_uv[k][code] < 0 ? -lane.cursor_uv[k][code] : lane.cursor_uv[k][code];
+          if (lane.fall_uv[k][code] > size) size = lane.fall_uv[k][code];
+          if (-lane.fall_uv[k][code] > size) size = -lane.fall_uv[k][code];
+          reach += size;
+        end
+        reach += lane.crosstalk_uv;
+        if (margin > 4.0 * lane.sigma_uv + 2000.0) begin
+          expected_clean++;
+          if (map_cell[column][row] != 0) begin
+            wrong++;
+            failures = {failures, $sformatf(" (%0d,%0d) class %0d where clean", code, level, map_cell[column][row])};
+          end
+        end else if (reach < level * lane.threshold_step_uv - 4.0 * lane.sigma_uv - 2000.0) begin
+          expected_dirty++;
+          if (map_cell[column][row] == 0) begin
+            wrong++;
+            failures = {failures, $sformatf(" (%0d,%0d) clean where the lobe cannot reach", code, level)};
+          end
+        end
+      end
+    end
+
+    // Trained point and its neighbours clean
+    column = (saved_strobe - strobe_start) / 2;
+    row = (saved_thr - thr_start) / 2;
+    ok = map_cell[column][row] == 0;
+    if (column > 0) ok &= map_cell[column - 1][row] == 0;
+    if (column < 15) ok &= map_cell[column + 1][row] == 0;
+    if (row > 0) ok &= map_cell[column][row - 1] == 0;
+    if (row < 7) ok &= map_cell[column][row + 1] == 0;
+
+    // Trained codes restored
+    read_trained();
+    if (!ok) begin
+      miss($sformatf("trained point (%0d,%0d) not inside a clean region", saved_strobe, saved_thr));
+      return;
+    end
+    if (wrong > 0 || expected_clean < 4 || expected_dirty < 4) begin
+      miss($sformatf("map disagrees with the table at %0d cells of %0d plain ones:%s", wrong,
+                     expected_clean + expected_dirty, failures));
+      return;
+    end
+    if (trained_strobe != saved_strobe || trained_thr != saved_thr || trained_trim[0] != saved_trim[0]
+        || trained_trim[1] != saved_trim[1] || trained_trim[2] != saved_trim[2] || trained_trim[3] != saved_trim[3]
+        || strobe != saved_strobe || thr != saved_thr) begin
+      miss($sformatf("codes not restored: strobe %0d thr %0d, were %0d and %0d", strobe, thr, saved_strobe,
+                     saved_thr));
+      return;
+    end
+    check_link(512, ok, text);
+    if (!ok) begin
+      miss({"after the scan: ", text});
+      return;
+    end
+    pass($sformatf("trained point (%0d,%0d) clean with its neighbours, %0d plain cells agree, codes restored, %s",
+                   saved_strobe, saved_thr, expected_clean + expected_dirty, text));
+  endtask
+
+  task case_word_offsets();
+    bit ok, all_ok, distinct;
+    integer slips_strobe;
+    string text, failures;
+    integer slips [8];
+    integer copies, ui;
+    all_ok = 1;
+    failures = "";
+    ui = lane.ui_codes();
+    for (int offset = 0; offset < 8; offset++) begin
+      lane.frame_offset = offset;
+      trained_link(512, ok, text);
+      // Count the slip from the first run's copy of the eye; each copy one UI later sees every bit
+      // one slot earlier and needs one slip less
+      copies = offset == 0 ? 0 : (2 * (trained_strobe - slips_strobe) + 19 * ui) / (2 * ui) - 9;
+      if (offset == 0) slips_strobe = trained_strobe;
+      slips[offset] = ok ? (trained_slip + copies + 8) % 8 : -1;
+      $display("logic_tb: word offset %0d: %s", offset, text);
+      if (!ok) begin
+        all_ok = 0;
+        failures = {failures, $sformatf(" offset %0d: %s;", offset, text)};
+      end
+    end
+    distinct = 1;
+    for (int i = 0; i < 8; i++)
+      for (int j = i + 1; j < 8; j++)
+        if (slips[i] == slips[j]) distinct = 0;
+    if (!all_ok) miss(failures);
+    else if (!distinct) miss("the 8 offsets did not need 8 different slips");
+    else pass($sformatf("rx_word equals tx_word at all 8 offsets, slips on the first copy %0d %0d %0d %0d %0d %0d %0d %0d", slips[0],
+                        slips[1], slips[2], slips[3], slips[4], slips[5], slips[6], slips[7]));
+  endtask
+
+  task shift_rx_phase(input integer phase_ps);
+    rx_shift_ps = ((phase_ps - rx_phase_ps) % WORD_PS + WORD_PS) % WORD_PS;
+    rx_phase_ps = phase_ps;
+    repeat (2) @(posedge clk_word_rx);
+  endtask
+
+  integer phases [5];
+  string phase_tables [5];
+
+  task phases_case(input integer count, input integer words);
+    bit ok, all_ok;
+    string text, failures, strobes;
+    all_ok = 1;
+    failures = "";
+    strobes = "";
+    for (int i = 0; i < count; i++) begin
+      tx_rst_n = 0;
+      rx_rst_n = 0;
+      if (phase_tables[i] != "") load_table(phase_tables[i]);
+      shift_rx_phase(phases[i]);
+      trained_link(words, ok, text);
+      $display("logic_tb: phase %0d ps: %s", phases[i], text);
+      strobes = {strobes, $sformatf(" %0d", trained_strobe)};
+      if (!ok) begin
+        all_ok = 0;
+        failures = {failures, $sformatf(" phase %0d ps: %s;", phases[i], text)};
+      end
+    end
+    if (all_ok) pass($sformatf("%0d runs trained at the eye centre and aligned, strobes%s", count, strobes));
+    else miss(failures);
+  endtask
+
+  task case_frame_phases();
+    phases = '{0, 1100, 2500, 3900, 5300};
+    phase_tables = '{"", "", "", "", ""};
+    phases_case(5, 512);
+  endtask
+
+  // The late table's first copy is cut at code 0, so training must settle on a later copy
+  task case_slow_copies();
+    phases = '{0, 2100, 4300, 0, 0};
+    phase_tables = '{slow_table_path, slow_table_path, slow_late_table_path, "", ""};
+    phases_case(3, 1024);
+  endtask
+
+  task case_late_clock();
+    integer outcome, waited;
+    bit lost, centre_ok, link_ok;
+    string centre_text, link_text;
+    fork
+      bring_up(7, LATE_CLOCK_CYCLES, outcome, waited);
+      wait_status(4, 1'b1, LATE_CLOCK_CYCLES, lost);
+    join
+    if (!lost) begin
+      miss("no clock-lost flag while the transmitting die was in reset");
+      return;
+    end
+    if (outcome != TRAINED) begin
+      miss(outcome_text(outcome, waited));
+      return;
+    end
+    judge_centre(1.0, centre_ok, centre_text);
+    check_link(1024, link_ok, link_text);
+    if (centre_ok && link_ok) pass({"clock lost flagged, then ", centre_text, ", ", link_text});
+    else miss({centre_text, ", ", link_text});
+  endtask
+
+  // Reset the transmitting die alone and expect the receiver to flag it and retrain
+  task tx_reset_and_retrain(output bit ok, output string text);
+    integer outcome, waited;
+    bit lost, centre_ok, link_ok;
+    string centre_text, link_text;
+    @(negedge clk_word_tx);
+    tx_rst_n = 0;
+    fork
+      begin
+        repeat (RESET_CYCLES) @(posedge clk_word_tx);
+        @(negedge clk_word_tx);
+        tx_rst_n = 1;
+      end
+      wait_status(4, 1'b1, RESET_CYCLES + FLAG_LIMIT, lost);
+    join
+    if (!lost) begin
+      ok = 0;
+      text = "the receiving die never flagged the lost clock";
+      return;
+    end
+    wait_status(4, 1'b0, FLAG_LIMIT, lost);
+    wait_outcome(TRAIN_LIMIT, outcome, waited);
+    if (outcome != TRAINED) begin
+      ok = 0;
+      text = {"after the clock returned: ", outcome_text(outcome, waited)};
+      return;
+    end
+    judge_centre(1.0, centre_ok, centre_text);
+    check_link(1024, link_ok, link_text);
+    ok = centre_ok && link_ok;
+    text = {"clock lost flagged, retrained: ", centre_text, ", ", link_text};
+  endtask
+
+  task case_tx_reset_training();
+    integer outcome, waited;
+    bit ok, training;
+    string text;
+    tx_rst_n = 0;
+    rx_rst_n = 0;
+    align_start();
+    @(negedge clk_word_tx);
+    tx_rst_n = 1;
+    repeat (TX_LEAD_CYCLES) @(posedge clk_word_tx);
+    @(negedge clk_word_rx);
+    rx_rst_n = 1;
+    rx_table_registers();
+    wait_status(7, 1'b1, FLAG_LIMIT, training);
+    if (!training) begin
+      miss($sformatf("training never started (status 0x%02h)", status));
+      return;
+    end
+    // Reset during the coarse sweep
+    repeat (1200) @(posedge clk_word_rx);
+    if (status[0] === 1'b1 || status[7] !== 1'b1) begin
+      miss($sformatf("training no longer in progress when the reset came (status 0x%02h)", status));
+      return;
+    end
+    tx_reset_and_retrain(ok, text);
+    if (ok) pass(text);
+    else miss(text);
+  endtask
+
+  task case_tx_reset_trained();
+    bit ok;
+    string text;
+    trained_link(512, ok, text);
+    if (!ok) begin
+      miss({"bring-up: ", text});
+      return;
+    end
+    tx_reset_and_retrain(ok, text);
+    if (ok) pass(text);
+    else miss(text);
+  endtask
+
+  task case_rx_reset();
+    integer outcome, waited;
+    bit ok, centre_ok, link_ok;
+    string text, centre_text, link_text;
+    trained_link(512, ok, text);
+    if (!ok) begin
+      miss({"bring-up: ", text});
+      return;
+    end
+    @(negedge clk_word_rx);
+    rx_rst_n = 0;
+    repeat (16) @(posedge clk_word_rx);
+    @(negedge clk_word_rx);
+    rx_rst_n = 1;
+    rx_table_registers();
+    wait_outcome(TRAIN_LIMIT, outcome, waited);
+    if (outcome != TRAINED) begin
+      miss({"after the receiver reset: ", outcome_text(outcome, waited)});
+      return;
+    end
+    judge_centre(1.0, centre_ok, centre_text);
+    check_link(1024, link_ok, link_text);
+    if (centre_ok && link_ok) pass({"retrained with the transmitting die running: ", centre_text, ", ", link_text});
+    else miss({centre_text, ", ", link_text});
+  endtask
+
+  task dead_link_case(input integer level);
+    bit ok;
+    string text;
+    logic [7:0] errors;
+    trained_link(512, ok, text);
+    if (!ok) begin
+      miss({"bring-up: ", text});
+      return;
+    end
+    lane.hold_latch = level;
+    repeat (512) @(posedge clk_word_rx);
+    rx_read_register(ERRORS, errors);
+    lane.hold_latch = -1;
+    if (errors == 8'd255) pass($sformatf("latch held at %0d, checker errors saturated at 255", level));
+    else miss($sformatf("latch held at %0d for 512 words, checker errors read %0d", level, errors));
+  endtask
+
+  // Drift after training must end in exactly one retrain at the moved eye
+  task case_drift_retrain();
+    integer outcome, waited, retrains;
+    bit ok, seen, centre_ok, link_ok, was_training;
+    string text, centre_text, link_text;
+    trained_link(512, ok, text);
+    if (!ok) begin
+      miss({"bring-up: ", text});
+      return;
+    end
+    lane.code_shift = DRIFT_CODES;
+    ring_half_ps = DRIFT_RING_HALF_PS;
+    wait_status(5, 1'b1, DRIFT_CHECK_CYCLES + FLAG_LIMIT, seen);
+    if (!seen) begin
+      miss($sformatf("no drift retrain within %0d cycles (status 0x%02h)", DRIFT_CHECK_CYCLES + FLAG_LIMIT, status));
+      return;
+    end
+    wait_outcome(TRAIN_LIMIT, outcome, waited);
+    if (outcome != TRAINED) begin
+      miss({"drift retrain: ", outcome_text(outcome, waited)});
+      return;
+    end
+    judge_centre(1.0, centre_ok, centre_text);
+    check_link(1024, link_ok, link_text);
+    if (!centre_ok || !link_ok) begin
+      miss({"after the drift retrain: ", centre_text, ", ", link_text});
+      return;
+    end
+
+    // Count retrains over the next drift check
+    retrains = 0;
+    was_training = 0;
+    for (int cycle = 0; cycle < DRIFT_CHECK_CYCLES + FLAG_LIMIT; cycle++) begin
+      @(posedge clk_word_rx);
+      #1;
+      if (status[7] === 1'b1 && !was_training) retrains++;
+      was_training = status[7] === 1'b1;
+    end
+    if (retrains != 0) miss($sformatf("%0d more retrains on a steady lane after the drift retrain", retrains));
+    else pass({"one drift retrain to ", centre_text, ", ", link_text, ", none in the next check"});
+  endtask
+
+  // Bring-up only, for the training runner
+  task run_training();
+    integer handle, address, value, outcome, waited, count;
+    integer addresses [$], values [$];
+    tx_rst_n = 0;
+    rx_rst_n = 0;
+    if (registers_path != "") begin
+      handle = $fopen(registers_path, "r");
+      if (handle == 0) begin
+        $display("logic_tb: cannot open %s", registers_path);
+        $finish;
+      end
+      while ($fscanf(handle, "%d %d", address, value) == 2) begin
+        addresses.push_back(address);
+        values.push_back(value);
+      end
+      if (!$feof(handle)) begin
+        $display("logic_tb: %s holds a line that is not an address and a value", registers_path);
+        $finish;
+      end
+      $fclose(handle);
+    end
+    align_start();
+    @(negedge clk_word_tx);
+    tx_rst_n = 1;
+    for (int i = 0; i < addresses.size(); i++) tx_set_register(addresses[i], values[i]);
+    repeat (TX_LEAD_CYCLES) @(posedge clk_word_tx);
+    @(negedge clk_word_rx);
+    rx_rst_n = 1;
+    for (int i = 0; i < addresses.size(); i++) rx_set_register(addresses[i], values[i]);
+    wait_outcome(TRAIN_LIMIT, outcome, waited);
+    read_trained();
+    $display("training trained %0d status %0d cycles %0d strobe %0d thr %0d trims %0d %0d %0d %0d slip %0d tx_code %0d tx_width %0d",
+             outcome == TRAINED, status, trained_cycles, trained_strobe, trained_thr, trained_trim[0], trained_trim[1],
+             trained_trim[2], trained_trim[3], trained_slip, tx_code, tx_width);
+    verdict_given = 1;
+  endtask
+
+  // Print each change of the receive die's status with +trace
+  bit trace = 0;
+  logic [7:0] last_status = 8'hxx;
+  logic last_enable = 1'bx;
+  always @(posedge clk_word_rx) begin
+    if (trace && (status !== last_status || clock_enable !== last_enable))
+      $display("logic_tb: cycle %0d status 0x%02h strobe %0d thr %0d cal_sel %0d clock_enable %b", rx_cycles, status,
+               strobe, thr, cal_sel, clock_enable);
+    last_status = status;
+    last_enable = clock_enable;
+  end
+
+  // Stop any case that runs past its cycle count
+  initial begin
+    wait (rx_cycles >= WATCHDOG_CYCLES);
+    if (!verdict_given) miss($sformatf("still running after %0d cycles", WATCHDOG_CYCLES));
+    $finish;
+  end
+
+  initial begin
+    // Drive both resets from unknown to low, so every asynchronous reset sees its edge
+    tx_rst_n = 0;
+    rx_rst_n = 0;
+    if (!$value$plusargs("case=%s", case_name)) case_name = "bringup";
+    if (!$value$plusargs("table=%s", table_path)) table_path = "tests/cases/table_typical.txt";
+    if (!$value$plusargs("slow_table=%s", slow_table_path)) slow_table_path = "tests/cases/table_slow.txt";
+    if (!$value$plusargs("slow_late_table=%s", slow_late_table_path))
+      slow_late_table_path = "tests/cases/table_slow_late.txt";
+    if (!$value$plusargs("fast_offset_table=%s", fast_offset_table_path)) fast_offset_table_path = "";
+    if (!$value$plusargs("registers=%s", registers_path)) registers_path = "";
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    trace = $test$plusargs("trace");
+    $display("logic_tb: case %s", case_name);
+    load_table(table_path);
+
+    if (case_name == "bringup") case_bringup();
+    else if (case_name == "weak_code") case_weak_code();
+    else if (case_name == "fast_offsets") case_fast_offsets();
+    else if (case_name == "margin_scan") case_margin_scan();
+    else if (case_name == "word_offsets") case_word_offsets();
+    else if (case_name == "frame_phases") case_frame_phases();
+    else if (case_name == "slow_copies") case_slow_copies();
+    else if (case_name == "late_clock") case_late_clock();
+    else if (case_name == "tx_reset_training") case_tx_reset_training();
+    else if (case_name == "tx_reset_trained") case_tx_reset_trained();
+    else if (case_name == "rx_reset") case_rx_reset();
+    else if (case_name == "dead_link_0") dead_link_case(0);
+    else if (case_name == "dead_link_1") dead_link_case(1);
+    else if (case_name == "drift_retrain") case_drift_retrain();
+    else if (case_name == "training") run_training();
+    else $display("logic_tb: unknown case %s", case_name);
+    $finish;
+  end
+endmodule

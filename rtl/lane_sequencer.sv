@@ -1,0 +1,856 @@
+// Lane bring-up sequencer
+
+// Step numbers double as the time-out codes in status[3:1]. The steps that need
+// the training pattern wait while train_grant is low, and their timers stop with them.
+module lane_sequencer #(
+  // Ring count change over 256 cycles that starts a retrain. It must be set from
+  // the model bench's ring and strobe figures once strobe_ring is drawn.
+  parameter int DRIFT_LIMIT = 32,
+  // Words of the transmitting die's quiet preamble after each rise of the grant
+  parameter int PREAMBLE_WORDS = 768
+) (
+  input  logic         clk,
+  input  logic         rst_n,
+
+  input  logic [7:0]   thr_floor,
+  input  logic [7:0]   ui_codes,
+  input  logic [7:0]   scan_strobe_start,
+  input  logic [7:0]   scan_strobe_stride,
+  input  logic [7:0]   scan_thr_start,
+  input  logic [7:0]   scan_thr_stride,
+  input  logic         scan_request,
+  input  logic         restart_request,
+
+  input  logic         grant,
+  input  logic         clock_running,
+  input  logic         clock_lost,
+  input  logic         word_valid,
+  input  logic [7:0]   word,
+  input  logic [7:0]   alignment_match,
+  input  logic [15:0]  ring_count_gray,
+
+  output logic [5:0]   strobe,
+  output logic [4:0]   thr,
+  output logic [19:0]  trims,
+  output logic [2:0]   cal_sel,
+  output logic [2:0]   slip,
+  output logic         train_request,
+  output logic         ring_enable,
+  output logic [7:0]   status,
+  output logic [7:0]   error_count,
+  output logic [5:0]   trained_strobe,
+  output logic [4:0]   trained_thr,
+  output logic [15:0]  training_cycles,
+  output logic [255:0] margin_map
+);
+
+  localparam logic [3:0] START       = 4'd0;
+  localparam logic [3:0] CALIBRATE   = 4'd1;
+  localparam logic [3:0] COARSE      = 4'd2;
+  localparam logic [3:0] THRESHOLD   = 4'd3;
+  localparam logic [3:0] ALIGN       = 4'd4;
+  localparam logic [3:0] FINE        = 4'd5;
+  localparam logic [3:0] RECENTRE    = 4'd6;
+  localparam logic [3:0] RING        = 4'd7;
+  localparam logic [3:0] TRAINED     = 4'd8;
+  localparam logic [3:0] SCAN        = 4'd9;
+  localparam logic [3:0] STOPPED     = 4'd10;
+
+  localparam int START_CYCLES      = 64;
+  localparam int GRANT_SETTLE      = 16;
+  localparam int ERROR_GUARD       = 32;
+  localparam int RING_WARMUP       = 16;
+  localparam int RING_WINDOW       = 256;
+  localparam int CALIBRATE_WORDS   = 16;
+  localparam int SWEEP_WORDS       = 32;
+  localparam int RECENTRE_WORDS    = 16;
+  localparam int SCAN_WORDS        = 16;
+
+  // Preamble timing, counted from this die's grant
+  // The other die's grant may rise up to about 48 cycles earlier or later, and the
+  // line reaches the words here about 10 cycles after it leaves the other die, so the
+  // offset calibration starts 64 cycles into the preamble and the pattern steps wait
+  // 64 cycles past its end. CALIBRATE_LIMIT must fit between the two with margin.
+  localparam int CALIBRATE_LEAD    = 64;
+  localparam int PATTERN_START     = PREAMBLE_WORDS + 64;
+
+  // Time-outs sit above each step's longest normal run
+  localparam logic [11:0] CALIBRATE_LIMIT = 12'd640;
+  localparam logic [11:0] COARSE_LIMIT    = 12'd840;
+  localparam logic [11:0] THRESHOLD_LIMIT = 12'd400;
+  localparam logic [11:0] ALIGN_LIMIT     = 12'd400;
+  localparam logic [11:0] FINE_LIMIT      = 12'd2900;
+  localparam logic [11:0] RECENTRE_LIMIT  = 12'd360;
+  localparam logic [11:0] RING_LIMIT      = 12'd300;
+
+  logic [3:0]  state;
+  logic [11:0] step_timer;
+  logic [11:0] step_limit;
+  logic        timed_out;
+  logic        training_step;
+  logic        needs_grant;
+  logic        hold;
+
+  logic [4:0]  grant_count;
+  logic        grant_ok;
+  logic        grant_last;
+  logic [5:0]  grant_steady;
+  logic [10:0] preamble_count;
+  logic        line_quiet;
+  logic        pattern_ready;
+
+  logic [6:0]  start_count;
+  logic [15:0] cycle_count;
+  logic        trained;
+  logic [2:0]  timeout_step;
+  logic        drift_seen;
+  logic        scan_done;
+  logic        scan_pending;
+  logic        retraining;
+  logic        checking_drift;
+  logic        hopped;
+  logic        refined;
+  logic        frame_advance;
+  logic        frame_retreat;
+
+  logic [5:0]  strobe_target;
+  logic        strobe_ready;
+  logic        probe_outstanding;
+  logic        meter_start;
+  logic        result_valid;
+  logic [1:0]  phase;
+  logic [6:0]  index;
+
+  logic [1:0]  comparator;
+  logic [2:0]  cal_bit;
+  logic        polarity;
+
+  logic [6:0]  run_start;
+  logic [6:0]  run_length;
+  logic [6:0]  best_start;
+  logic [6:0]  best_length;
+  logic [5:0]  fewest_errors;
+  logic [6:0]  fewest_index;
+
+  logic [4:0]  search_low;
+  logic [4:0]  search_high;
+  logic [4:0]  thr_work;
+  logic [4:0]  thr_top;
+  logic [5:0]  aligned_code;
+  logic [5:0]  fine_low;
+  logic [5:0]  fine_high;
+
+  logic        candidate_valid;
+  logic [2:0]  candidate_slip;
+  logic [6:0]  candidate_distance;
+  logic [6:0]  frame_position;
+
+  logic [8:0]  ring_timer;
+  logic [15:0] ring_count;
+  logic [15:0] ring_start;
+  logic [15:0] ring_reference;
+  logic [15:0] drift_timer;
+
+  logic [7:0]  check_errors;
+  logic        zero_run;
+  logic [5:0]  meter_words;
+  logic        meter_skip;
+  logic        meter_done;
+  logic [5:0]  meter_error_words;
+  logic [8:0]  meter_error_bits;
+  logic [8:0]  meter_ones;
+  logic        meter_zero;
+  logic        meter_burst;
+
+  // Error checks on the aligned words
+
+  prbs7_checker prbs_checker (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .valid    (word_valid),
+    .word     (word),
+    .errors   (check_errors),
+    .zero_run (zero_run)
+  );
+
+  word_meter meter (
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .start          (meter_start),
+    .hold           (hold),
+    .ready          (strobe_ready),
+    .words          (meter_words),
+    .skip_alignment (meter_skip),
+    .word_valid     (word_valid),
+    .word           (word),
+    .frame_position (frame_position),
+    .check_errors   (check_errors),
+    .zero_run       (zero_run),
+    .done           (meter_done),
+    .error_words    (meter_error_words),
+    .error_bits     (meter_error_bits),
+    .ones           (meter_ones),
+    .zero_seen      (meter_zero),
+    .burst          (meter_burst)
+  );
+
+  // Decode the state
+
+  assign training_step = state >= CALIBRATE && state <= RING;
+  assign needs_grant   = (state >= CALIBRATE && state <= RECENTRE) || state == SCAN;
+  assign line_quiet    = preamble_count >= 11'(CALIBRATE_LEAD);
+  assign pattern_ready = preamble_count == 11'(PATTERN_START);
+  assign hold          = needs_grant && (!grant_ok || (state == CALIBRATE ? !line_quiet : !pattern_ready));
+  assign strobe_ready  = strobe == strobe_target;
+  assign result_valid  = probe_outstanding && meter_done && !meter_start;
+
+  always_comb begin
+    case (state)
+      CALIBRATE: step_limit = CALIBRATE_LIMIT;
+      COARSE:    step_limit = COARSE_LIMIT;
+      THRESHOLD: step_limit = THRESHOLD_LIMIT;
+      ALIGN:     step_limit = ALIGN_LIMIT;
+      FINE:      step_limit = FINE_LIMIT;
+      RECENTRE:  step_limit = RECENTRE_LIMIT;
+      default:   step_limit = RING_LIMIT;
+    endcase
+  end
+
+  assign timed_out = training_step && step_timer == step_limit;
+
+  always_comb begin
+    case (state)
+      CALIBRATE: meter_words = CALIBRATE_WORDS[5:0];
+      RECENTRE:  meter_words = RECENTRE_WORDS[5:0];
+      SCAN:      meter_words = SCAN_WORDS[5:0];
+      default:   meter_words = SWEEP_WORDS[5:0];
+    endcase
+  end
+
+  // Frame positions are known only after word alignment
+  assign meter_skip = state == FINE || state == RECENTRE || state == SCAN;
+
+  // Work out the search and sweep arithmetic
+
+  logic [4:0]  floor_code;
+  logic        majority;
+  logic [4:0]  trim_current;
+  logic [3:0]  magnitude_kept;
+  logic [3:0]  magnitude_trial;
+  logic        clean_burst;
+  logic        clean_framed;
+  logic        clean;
+  logic [6:0]  run_start_next;
+  logic [6:0]  run_length_next;
+  logic [6:0]  best_start_next;
+  logic [6:0]  best_length_next;
+  logic [6:0]  fewest_index_next;
+  logic [5:0]  coarse_best;
+  logic [5:0]  fine_centre;
+  logic [4:0]  upper_mid;
+  logic [4:0]  lower_mid;
+  logic [5:0]  recentred;
+  logic [6:0]  half_ui;
+  logic [7:0]  fine_top;
+  logic [8:0]  copy_above;
+  logic        hop_up;
+  logic        hop_down;
+  logic [12:0] scan_strobe_code;
+  logic [11:0] scan_thr_code;
+  logic [1:0]  scan_class;
+  logic [15:0] ring_delta;
+  logic [15:0] ring_drift;
+  logic        drifted;
+  logic [3:0]  word_error_bits;
+
+  assign floor_code = thr_floor > 8'd31 ? 5'd31 : thr_floor[4:0];
+
+  // Majority of 64 held decisions, each seen in two bits
+  assign majority     = meter_ones > 9'd64;
+  assign trim_current = trims[comparator * 5 +: 5];
+
+  // Drop the bit under test once the polarity flips, then try the next one down
+  assign magnitude_kept  = majority != polarity ? trim_current[3:0] & ~(4'd1 << cal_bit[1:0])
+                                                : trim_current[3:0];
+  assign magnitude_trial = cal_bit != 3'd0 ? magnitude_kept | (4'd1 << (cal_bit[1:0] - 2'd1))
+                                           : magnitude_kept;
+
+  assign clean_burst  = !meter_zero && meter_burst;
+  assign clean_framed = !meter_zero && meter_error_words == 6'd0;
+  assign clean        = meter_skip ? clean_framed : clean_burst;
+
+  // Track the longest clean run of a sweep
+  always_comb begin
+    run_length_next = clean ? run_length + 7'd1 : 7'd0;
+    run_start_next  = clean && run_length == 7'd0 ? index : run_start;
+    if (run_length_next > best_length) begin
+      best_length_next = run_length_next;
+      best_start_next  = run_start_next;
+    end else begin
+      best_length_next = best_length;
+      best_start_next  = best_start;
+    end
+    // A dead code checks clean on its zeros, so it never counts as the fewest errors
+    fewest_index_next = !meter_zero && meter_error_words < fewest_errors ? index : fewest_index;
+  end
+
+  assign coarse_best = best_length_next != 7'd0
+                       ? {best_start_next[3:0], 2'b00} + 6'({best_length_next[4:0] - 5'd1, 1'b0})
+                       : {fewest_index_next[3:0], 2'b00};
+  assign fine_centre = best_start_next[5:0] + ((best_length_next[5:0] - 6'd1) >> 1);
+
+  assign upper_mid = 5'(({1'b0, search_low} + {1'b0, search_high} + 6'd1) >> 1);
+  assign lower_mid = 5'(({1'b0, search_low} + {1'b0, search_high}) >> 1);
+  assign recentred = ({1'b0, search_high} + {1'b0, thr_top} + 6'd1) >> 1;
+
+  // Fine training stays within half a UI of the aligned code
+  assign half_ui  = ui_codes[7:1];
+  assign fine_top = {2'b00, aligned_code} + {1'b0, half_ui};
+
+  assign fine_low  = {1'b0, half_ui} < {1'b0, aligned_code} ? 6'({1'b0, aligned_code} - half_ui) : 6'd0;
+  assign fine_high = fine_top > 8'd63 ? 6'd63 : fine_top[5:0];
+
+  // Move to the neighbouring copy of the eye when a retrain finds it cut by an end of the range
+  assign copy_above = {3'd0, fine_centre} + {1'b0, ui_codes};
+  assign hop_up     = retraining && !hopped && fine_low == 6'd0 && best_start_next == 7'd0 &&
+                      copy_above <= 9'd63;
+  assign hop_down   = retraining && !hopped && fine_high == 6'd63 &&
+                      best_start_next + best_length_next == 7'd64 && {2'd0, fine_centre} >= ui_codes;
+
+  // Place the scan cell
+  assign scan_strobe_code = {5'd0, scan_strobe_start} + 13'({4'd0, index[3:0]} * {4'd0, scan_strobe_stride});
+  assign scan_thr_code    = {4'd0, scan_thr_start} + 12'({5'd0, index[6:4]} * {3'd0, scan_thr_stride});
+
+  always_comb begin
+    if (meter_zero || meter_error_bits >= 9'd16) scan_class = 2'd3;
+    else if (meter_error_bits >= 9'd4)           scan_class = 2'd2;
+    else if (meter_error_bits != 9'd0)           scan_class = 2'd1;
+    else                                         scan_class = 2'd0;
+  end
+
+  // Convert the ring count from Gray code
+  for (genvar j = 0; j < 16; j++) begin : gray_to_binary
+    assign ring_count[j] = ^ring_count_gray[15:j];
+  end
+
+  assign ring_delta = ring_count - ring_start;
+  assign ring_drift = ring_delta - ring_reference;
+  assign drifted    = ring_drift[15] ? (-ring_drift > 16'(DRIFT_LIMIT)) : (ring_drift > 16'(DRIFT_LIMIT));
+
+  always_comb begin
+    word_error_bits = 4'd0;
+    for (int j = 0; j < 8; j++) word_error_bits = word_error_bits + {3'd0, check_errors[j]};
+  end
+
+  // Follow the training grant
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      grant_count    <= 5'd0;
+      grant_ok       <= 1'b0;
+      grant_last     <= 1'b0;
+      grant_steady   <= 6'd0;
+      preamble_count <= 11'd0;
+    end else begin
+      grant_last <= grant;
+      if (!grant)                                   grant_count <= 5'd0;
+      else if (grant_count != GRANT_SETTLE[4:0])    grant_count <= grant_count + 5'd1;
+      grant_ok <= grant && grant_count == GRANT_SETTLE[4:0];
+      if (grant != grant_last)                      grant_steady <= 6'd0;
+      else if (grant_steady != ERROR_GUARD[5:0])    grant_steady <= grant_steady + 6'd1;
+      if (!grant)                                   preamble_count <= 11'd0;
+      else if (!pattern_ready)                      preamble_count <= preamble_count + 11'd1;
+    end
+  end
+
+  // Step the strobe one code a cycle
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                      strobe <= 6'd0;
+    else if (strobe < strobe_target) strobe <= strobe + 6'd1;
+    else if (strobe > strobe_target) strobe <= strobe - 6'd1;
+  end
+
+  // Count frames from the alignment word
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      frame_position <= 7'd0;
+    end else if (state == ALIGN && word_valid && !hold && candidate_valid &&
+                 candidate_distance == 7'd127 && alignment_match[candidate_slip]) begin
+      frame_position <= 7'd1;
+    end else begin
+      frame_position <= frame_position + {6'd0, word_valid} + {6'd0, frame_advance} - {6'd0, frame_retreat};
+    end
+  end
+
+  // Count checker errors after training
+  // Counting waits until the grant has been steady for 32 cycles, so the switch
+  // between training pattern and payload is never counted.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      error_count <= 8'd0;
+    end else if (state == RING && !checking_drift) begin
+      error_count <= 8'd0;
+    end else if ((state == TRAINED || (state == RING && checking_drift)) &&
+                 grant_steady == ERROR_GUARD[5:0] && grant == grant_last && word_valid &&
+                 !(grant && (frame_position == 7'd127 || frame_position <= 7'd2))) begin
+      if (zero_run)                                     error_count <= 8'd255;
+      else if ({1'b0, error_count} + {5'd0, word_error_bits} > 9'd255) error_count <= 8'd255;
+      else                                              error_count <= error_count + {4'd0, word_error_bits};
+    end
+  end
+
+  // Run the steps
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state              <= START;
+      step_timer         <= 12'd0;
+      start_count        <= 7'd0;
+      cycle_count        <= 16'd0;
+      training_cycles    <= 16'd0;
+      trained            <= 1'b0;
+      timeout_step       <= 3'd0;
+      drift_seen         <= 1'b0;
+      scan_done          <= 1'b0;
+      scan_pending       <= 1'b0;
+      retraining         <= 1'b0;
+      checking_drift     <= 1'b0;
+      hopped             <= 1'b0;
+      refined            <= 1'b0;
+      frame_advance      <= 1'b0;
+      frame_retreat      <= 1'b0;
+      strobe_target      <= 6'd0;
+      thr                <= 5'd0;
+      trims              <= 20'd0;
+      cal_sel            <= 3'd0;
+      slip               <= 3'd0;
+      train_request      <= 1'b0;
+      ring_enable        <= 1'b0;
+      probe_outstanding  <= 1'b0;
+      meter_start        <= 1'b0;
+      phase              <= 2'd0;
+      index              <= 7'd0;
+      comparator         <= 2'd0;
+      cal_bit            <= 3'd0;
+      polarity           <= 1'b0;
+      run_start          <= 7'd0;
+      run_length         <= 7'd0;
+      best_start         <= 7'd0;
+      best_length        <= 7'd0;
+      fewest_errors      <= 6'd63;
+      fewest_index       <= 7'd0;
+      search_low         <= 5'd0;
+      search_high        <= 5'd0;
+      thr_work           <= 5'd0;
+      thr_top            <= 5'd0;
+      aligned_code       <= 6'd0;
+      trained_strobe     <= 6'd0;
+      trained_thr        <= 5'd0;
+      candidate_valid    <= 1'b0;
+      candidate_slip     <= 3'd0;
+      candidate_distance <= 7'd0;
+      ring_timer         <= 9'd0;
+      ring_start         <= 16'd0;
+      ring_reference     <= 16'd0;
+      drift_timer        <= 16'd0;
+      margin_map         <= 256'd0;
+    end else begin
+      meter_start   <= 1'b0;
+      frame_advance <= 1'b0;
+      frame_retreat <= 1'b0;
+      if (scan_request) scan_pending <= 1'b1;
+      if (cycle_count != 16'hffff) cycle_count <= cycle_count + 16'd1;
+      if (training_step && !hold) step_timer <= step_timer + 12'd1;
+
+      // Restart on request or on a lost forwarded clock, else stop on a time-out
+      if (restart_request || (clock_lost && state != START)) begin
+        state             <= START;
+        start_count       <= 7'd0;
+        cycle_count       <= 16'd0;
+        trained           <= 1'b0;
+        timeout_step      <= 3'd0;
+        scan_done         <= 1'b0;
+        retraining        <= 1'b0;
+        checking_drift    <= 1'b0;
+        train_request     <= 1'b0;
+        ring_enable       <= 1'b0;
+        cal_sel           <= 3'd0;
+        probe_outstanding <= 1'b0;
+      end else if (timed_out) begin
+        state             <= STOPPED;
+        timeout_step      <= state[2:0];
+        trained           <= 1'b0;
+        retraining        <= 1'b0;
+        train_request     <= 1'b0;
+        ring_enable       <= 1'b0;
+        cal_sel           <= 3'd0;
+        probe_outstanding <= 1'b0;
+      end else begin
+        case (state)
+
+          // Wait for the forwarded clock and let the FIFO fill
+          START: begin
+            if (!clock_running) begin
+              start_count <= 7'd0;
+            end else if (start_count != START_CYCLES[6:0] - 7'd1) begin
+              start_count <= start_count + 7'd1;
+            end else begin
+              state         <= CALIBRATE;
+              step_timer    <= 12'd0;
+              train_request <= 1'b1;
+              trims         <= 20'd0;
+              thr           <= 5'd0;
+              cal_sel       <= 3'd4;
+              comparator    <= 2'd0;
+              cal_bit       <= 3'd4;
+            end
+          end
+
+          // Trim each comparator's offset by a sign-magnitude search
+          CALIBRATE: begin
+            if (!probe_outstanding) begin
+              probe_outstanding <= 1'b1;
+              meter_start       <= 1'b1;
+            end else if (result_valid) begin
+              probe_outstanding <= 1'b0;
+              if (cal_bit == 3'd4) begin
+                polarity                    <= majority;
+                trims[comparator * 5 +: 5]  <= {majority, 4'b1000};
+                cal_bit                     <= 3'd3;
+                probe_outstanding           <= 1'b1;
+                meter_start                 <= 1'b1;
+              end else begin
+                trims[comparator * 5 +: 5] <= {trim_current[4], magnitude_trial};
+                if (cal_bit != 3'd0) begin
+                  cal_bit           <= cal_bit - 3'd1;
+                  probe_outstanding <= 1'b1;
+                  meter_start       <= 1'b1;
+                end else if (comparator != 2'd3) begin
+                  comparator        <= comparator + 2'd1;
+                  cal_sel           <= {1'b1, comparator + 2'd1};
+                  cal_bit           <= 3'd4;
+                  probe_outstanding <= 1'b1;
+                  meter_start       <= 1'b1;
+                end else begin
+                  state         <= COARSE;
+                  step_timer    <= 12'd0;
+                  cal_sel       <= 3'd0;
+                  thr           <= floor_code;
+                  index         <= 7'd0;
+                  run_length    <= 7'd0;
+                  best_length   <= 7'd0;
+                  fewest_errors <= 6'd63;
+                end
+              end
+            end
+          end
+
+          // Sweep 16 strobe codes at the threshold floor
+          COARSE: begin
+            if (!probe_outstanding) begin
+              strobe_target     <= {index[3:0], 2'b00};
+              probe_outstanding <= 1'b1;
+              meter_start       <= 1'b1;
+            end else if (result_valid) begin
+              probe_outstanding <= 1'b0;
+              run_start         <= run_start_next;
+              run_length        <= run_length_next;
+              best_start        <= best_start_next;
+              best_length       <= best_length_next;
+              fewest_index      <= fewest_index_next;
+              if (!meter_zero && meter_error_words < fewest_errors) fewest_errors <= meter_error_words;
+              if (index != 7'd15) begin
+                index             <= index + 7'd1;
+                strobe_target     <= {index[3:0] + 4'd1, 2'b00};
+                probe_outstanding <= 1'b1;
+                meter_start       <= 1'b1;
+              end else begin
+                state         <= THRESHOLD;
+                step_timer    <= 12'd0;
+                strobe_target <= coarse_best;
+                aligned_code  <= coarse_best;
+                thr_work      <= floor_code;
+                phase         <= 2'd0;
+              end
+            end
+          end
+
+          // Find the lowest clean threshold at or above the floor, then the highest
+          // The quiet band (return lobe and crosstalk) can sit above the floor, so a dirty
+          // floor moves the bottom up a code. A lobe too weak for the floor is clean nowhere
+          // and keeps the step retrying until its time-out.
+          THRESHOLD: begin
+            if (!probe_outstanding) begin
+              if (phase == 2'd0) begin
+                thr               <= thr_work;
+                probe_outstanding <= 1'b1;
+                meter_start       <= 1'b1;
+              end else if (search_low != search_high) begin
+                thr               <= upper_mid;
+                probe_outstanding <= 1'b1;
+                meter_start       <= 1'b1;
+              end else begin
+                thr_work        <= 5'(({1'b0, thr_work} + {1'b0, search_low}) >> 1);
+                thr             <= 5'(({1'b0, thr_work} + {1'b0, search_low}) >> 1);
+                state           <= ALIGN;
+                step_timer      <= 12'd0;
+                candidate_valid <= 1'b0;
+              end
+            end else if (result_valid) begin
+              probe_outstanding <= 1'b0;
+              if (phase == 2'd0) begin
+                if (clean) begin
+                  phase       <= 2'd1;
+                  search_low  <= thr_work;
+                  search_high <= 5'd31;
+                end else begin
+                  thr_work <= thr_work == 5'd31 ? floor_code : thr_work + 5'd1;
+                end
+              end else if (clean) begin
+                search_low <= thr;
+              end else begin
+                search_high <= thr - 5'd1;
+              end
+            end
+          end
+
+          // Slip until the alignment word comes round twice, 128 words apart
+          ALIGN: begin
+            if (hold) begin
+              candidate_valid <= 1'b0;
+            end else if (word_valid) begin
+              if (candidate_valid && candidate_distance == 7'd127 &&
+                  alignment_match[candidate_slip]) begin
+                slip         <= candidate_slip;
+                state        <= FINE;
+                step_timer   <= 12'd0;
+                phase        <= 2'd0;
+                hopped       <= 1'b0;
+                refined      <= 1'b0;
+                index        <= {1'b0, fine_low};
+                run_length   <= 7'd0;
+                best_length  <= 7'd0;
+              end else if (alignment_match != 8'd0) begin
+                candidate_valid    <= 1'b1;
+                candidate_distance <= 7'd0;
+                for (int s = 7; s >= 0; s--)
+                  if (alignment_match[s]) candidate_slip <= 3'(s);
+              end else if (candidate_valid) begin
+                if (candidate_distance == 7'd127) candidate_valid <= 1'b0;
+                candidate_distance <= candidate_distance + 7'd1;
+              end
+            end
+          end
+
+          // Sweep the strobe one code at a time around the aligned code
+          FINE: begin
+            if (!probe_outstanding) begin
+              if (phase == 2'd1) begin
+                index       <= {1'b0, fine_low};
+                run_length  <= 7'd0;
+                best_length <= 7'd0;
+                phase       <= 2'd0;
+              end else begin
+                strobe_target     <= index[5:0];
+                probe_outstanding <= 1'b1;
+                meter_start       <= 1'b1;
+              end
+            end else if (result_valid) begin
+              probe_outstanding <= 1'b0;
+              run_start         <= run_start_next;
+              run_length        <= run_length_next;
+              best_start        <= best_start_next;
+              best_length       <= best_length_next;
+              if (index[5:0] != fine_high) begin
+                index             <= index + 7'd1;
+                strobe_target     <= index[5:0] + 6'd1;
+                probe_outstanding <= 1'b1;
+                meter_start       <= 1'b1;
+              end else if (best_length_next == 7'd0) begin
+                index       <= {1'b0, fine_low};
+                run_length  <= 7'd0;
+                best_length <= 7'd0;
+              end else if (hop_up) begin
+                // A strobe one UI later sees every bit one slot earlier, so the slip
+                // moves back a bit, and across a word boundary the frame count moves on.
+                aligned_code <= copy_above[5:0];
+                hopped       <= 1'b1;
+                phase        <= 2'd1;
+                step_timer   <= 12'd0;
+                slip         <= slip - 3'd1;
+                if (slip == 3'd0) frame_advance <= 1'b1;
+              end else if (hop_down) begin
+                aligned_code <= 6'({2'd0, fine_centre} - ui_codes);
+                hopped       <= 1'b1;
+                phase        <= 2'd1;
+                step_timer   <= 12'd0;
+                slip         <= slip + 3'd1;
+                if (slip == 3'd7) frame_retreat <= 1'b1;
+              end else begin
+                trained_strobe <= fine_centre;
+                strobe_target  <= fine_centre;
+                thr_work       <= thr;
+                search_low     <= thr;
+                search_high    <= 5'd31;
+                phase          <= 2'd0;
+                state          <= RECENTRE;
+                step_timer     <= 12'd0;
+              end
+            end
+          end
+
+          // Centre the threshold between the quiet band and the lobe
+          RECENTRE: begin
+            if (!probe_outstanding) begin
+              if (search_low != search_high) begin
+                thr               <= phase == 2'd0 ? upper_mid : lower_mid;
+                probe_outstanding <= 1'b1;
+                meter_start       <= 1'b1;
+              end else if (phase == 2'd0) begin
+                thr_top     <= search_low;
+                phase       <= 2'd1;
+                search_low  <= 5'd0;
+                search_high <= thr_work;
+              end else if (!retraining && !refined) begin
+                // Sweep once more at the re-centred threshold. The first sweep runs at a threshold
+                // found at the coarse code, which may sit on the eye's edge, and there the quiet band
+                // can cut the middle of the eye into pieces.
+                thr         <= recentred[4:0] < floor_code ? floor_code : recentred[4:0];
+                refined     <= 1'b1;
+                state       <= FINE;
+                step_timer  <= 12'd0;
+                phase       <= 2'd1;
+              end else begin
+                thr         <= recentred[4:0] < floor_code ? floor_code : recentred[4:0];
+                trained_thr <= recentred[4:0] < floor_code ? floor_code : recentred[4:0];
+                state       <= RING;
+                step_timer  <= 12'd0;
+                phase       <= 2'd0;
+                ring_timer  <= 9'd0;
+                ring_enable <= 1'b1;
+              end
+            end else if (result_valid) begin
+              probe_outstanding <= 1'b0;
+              if (phase == 2'd0) begin
+                if (clean) search_low  <= thr;
+                else       search_high <= thr - 5'd1;
+              end else begin
+                if (clean) search_high <= thr;
+                else       search_low  <= thr + 5'd1;
+              end
+            end
+          end
+
+          // Count ring edges over 256 cycles, for a reference or a drift check
+          RING: begin
+            ring_timer <= ring_timer + 9'd1;
+            if (phase == 2'd0) begin
+              if (ring_timer == RING_WARMUP[8:0]) begin
+                ring_start <= ring_count;
+                ring_timer <= 9'd0;
+                phase      <= 2'd1;
+              end
+            end else if (ring_timer == 9'(RING_WINDOW - 1)) begin
+              ring_enable <= 1'b0;
+              drift_timer <= 16'd0;
+              if (checking_drift && drifted) begin
+                checking_drift    <= 1'b0;
+                retraining        <= 1'b1;
+                drift_seen        <= 1'b1;
+                train_request     <= 1'b1;
+                state             <= FINE;
+                step_timer        <= 12'd0;
+                phase             <= 2'd0;
+                hopped            <= 1'b0;
+                index             <= {1'b0, fine_low};
+                run_length        <= 7'd0;
+                best_length       <= 7'd0;
+              end else begin
+                if (!checking_drift) begin
+                  ring_reference <= ring_delta;
+                  if (!retraining) training_cycles <= cycle_count;
+                end
+                checking_drift <= 1'b0;
+                retraining     <= 1'b0;
+                trained        <= 1'b1;
+                train_request  <= 1'b0;
+                state          <= TRAINED;
+              end
+            end
+          end
+
+          // Carry data, check for drift now and then, and serve scan requests
+          TRAINED: begin
+            drift_timer <= drift_timer + 16'd1;
+            // Raise the request only once the grant has been low for 32 cycles, so both dies
+            // see the new rise and agree on where the preamble starts.
+            if (scan_pending && !grant && grant_steady == ERROR_GUARD[5:0]) begin
+              scan_pending  <= 1'b0;
+              scan_done     <= 1'b0;
+              train_request <= 1'b1;
+              index         <= 7'd0;
+              phase         <= 2'd0;
+              state         <= SCAN;
+            end else if (drift_timer == 16'hffff) begin
+              checking_drift <= 1'b1;
+              step_timer     <= 12'd0;
+              ring_enable    <= 1'b1;
+              ring_timer     <= 9'd0;
+              phase          <= 2'd0;
+              state          <= RING;
+            end
+          end
+
+          // Map errors over 16 strobe columns and 8 threshold rows
+          SCAN: begin
+            if (phase == 2'd1) begin
+              // Let the last cell's words drain before errors count again
+              if (!strobe_ready) begin
+                start_count <= 7'd0;
+              end else if (start_count != 7'd15) begin
+                start_count <= start_count + 7'd1;
+              end else begin
+                scan_done     <= 1'b1;
+                train_request <= 1'b0;
+                drift_timer   <= 16'd0;
+                state         <= TRAINED;
+              end
+            end else if (!probe_outstanding) begin
+              strobe_target     <= scan_strobe_code > 13'd63 ? 6'd63 : scan_strobe_code[5:0];
+              thr               <= scan_thr_code > 12'd31 ? 5'd31 : scan_thr_code[4:0];
+              probe_outstanding <= 1'b1;
+              meter_start       <= 1'b1;
+            end else if (result_valid) begin
+              probe_outstanding                       <= 1'b0;
+              margin_map[{index[6:4], index[3:0], 1'b0} +: 2] <= scan_class;
+              if (index[6:4] != 3'd7) begin
+                index <= index + 7'd16;
+              end else if (index[3:0] != 4'd15) begin
+                index <= {3'd0, index[3:0] + 4'd1};
+              end else begin
+                strobe_target <= trained_strobe;
+                thr           <= trained_thr;
+                start_count   <= 7'd0;
+                phase         <= 2'd1;
+              end
+            end
+          end
+
+          // Stay stopped after a time-out until a restart
+          default: begin
+            train_request <= 1'b0;
+          end
+
+        endcase
+      end
+    end
+  end
+
+  assign status = {
+    (training_step && !checking_drift) || (state == START && clock_running),
+    scan_done,
+    drift_seen,
+    clock_lost,
+    timeout_step,
+    trained
+  };
+
+endmodule

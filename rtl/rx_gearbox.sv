@@ -1,0 +1,66 @@
+// Receive 4:8 stage and FIFO write side
+
+// Source half of the receive crossing, on clk_nibble_rx. Nibbles are paired into
+// bytes (first nibble in bits 3:0) and written into an eight-entry FIFO with Gray
+// pointers. rx_fifo_read is the destination half on clk_word.
+// Constraints, as for any Gray-pointer FIFO:
+//   set_max_delay -datapath_only from write_pointer_gray to the clk_word
+//   synchroniser, and from read_pointer_gray to this side's synchroniser, of one
+//   period of the faster clock (3.2 ns), so the pointer bits stay within one code
+//   of each other at the capture flops.
+//   set_max_delay -datapath_only from the storage to the clk_word read registers
+//   of two clk_word periods. An entry is written two destination cycles before its
+//   pointer can arrive, so it never changes while it is read.
+//   The asynchronous reset is a false path. Its release is synchronised to
+//   clk_nibble_rx in lane_logic.
+// Word framing is left to the reader, which slips bits after the crossing, so no
+// control signal crosses back into this domain.
+module rx_gearbox (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  nibble,
+  input  logic [3:0]  read_pointer_gray,
+  output logic [3:0]  write_pointer_gray,
+  output logic [63:0] storage
+);
+
+  logic       second_half;
+  logic [3:0] first_nibble;
+  logic [3:0] write_pointer;
+  logic [3:0] write_pointer_next;
+  logic [3:0] read_pointer_sync;
+  logic       full;
+
+  bit_synchronizer #(.WIDTH(4)) read_pointer_synchronizer (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .source      (read_pointer_gray),
+    .destination (read_pointer_sync)
+  );
+
+  // Full when the pointers differ in their top two Gray bits only
+  assign full = write_pointer_gray == {~read_pointer_sync[3:2], read_pointer_sync[1:0]};
+  assign write_pointer_next = write_pointer + 4'd1;
+
+  // Pair nibbles and write
+  // A full FIFO drops the byte, because the link cannot be stalled.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      second_half        <= 1'b0;
+      first_nibble       <= 4'd0;
+      write_pointer      <= 4'd0;
+      write_pointer_gray <= 4'd0;
+      storage            <= 64'd0;
+    end else begin
+      second_half <= !second_half;
+      if (!second_half) begin
+        first_nibble <= nibble;
+      end else if (!full) begin
+        storage[write_pointer[2:0] * 8 +: 8] <= {nibble, first_nibble};
+        write_pointer      <= write_pointer_next;
+        write_pointer_gray <= write_pointer_next ^ (write_pointer_next >> 1);
+      end
+    end
+  end
+
+endmodule
