@@ -1,0 +1,126 @@
+"""Lane eye, window and width code from block figures"""
+
+import numpy as np
+
+from model.eye import (HALF, OFFSET_STEP_PS, POLARITY, aperture_average, ber, centre, crosstalk, cursors,
+                       floor_code, levels, noiseless_eye, received_pulse, signal, tau, trained_threshold, width, window)
+from model.figures import at_width
+
+
+def _responses(figures, z21):
+    """Received pulse of a rising and of a falling transition."""
+    t = figures["time_ps"]
+    current = figures["coil_current_ma"]
+    pulses = {}
+    for edge in ("rise", "fall"):
+        t_v, v = received_pulse(t, current[edge], figures["frequency_hz"], z21)
+        pulses[edge] = v
+    return t_v, pulses
+
+
+def analyse(figures, threshold_mv=None):
+    """Noiseless eye and 1e-12 window of validated figures, at a threshold or at the trained one."""
+    ui = figures["ui_ps"]
+    a = figures["aperture_ps"]
+    offset = np.arange(0.0, ui, OFFSET_STEP_PS)
+
+    # Sample each half's cursors
+    t_v, pulses = _responses(figures, figures["victim_ohm"])
+    averaged = {edge: aperture_average(t_v, v, a) for edge, v in pulses.items()}
+    skew = figures["strobe_code0_ps"] - figures["strobe_code0_ps"][0]
+    halves = []
+    for half in (0, 1):
+        halves.append([cursors(t_v, averaged[edge], ui, offset + skew[half])[0] for edge in ("rise", "fall")])
+
+    # Take the worst comparator
+    L = np.full(offset.size, np.inf)
+    Q = np.full(offset.size, -np.inf)
+    for comparator, polarity in enumerate(POLARITY):
+        h_rise, h_fall = halves[HALF[comparator]]
+        lobe, quiet = levels(h_rise, h_fall, polarity)
+        L = np.minimum(L, lobe + figures["offset_mv"][comparator])
+        Q = np.maximum(Q, quiet + figures["offset_mv"][comparator])
+
+    # Add both aggressors
+    C = 0.0
+    worst = {}
+    for z21 in figures["aggressor_ohm"]:
+        if id(z21) not in worst:
+            t_g, aggressor = _responses(figures, z21)
+            g = [cursors(t_g, aperture_average(t_g, aggressor[edge], a), ui, offset)[0] for edge in ("rise", "fall")]
+            worst[id(z21)] = crosstalk(*g)
+        C += worst[id(z21)]
+
+    # Judge the eye at the threshold
+    step = figures["threshold_step_mv"]
+    N, tau_j = figures["sigma_mv"], figures["tau_j_ps"]
+    code = None
+    if threshold_mv is None:
+        code = trained_threshold(offset, L, Q, C, N, tau_j, step, ui)
+        threshold_mv = code * step
+    S = signal(L, Q, threshold_mv)
+    eye = noiseless_eye(offset, S, C, ui)
+    span = window(offset, S, C, N, tau_j, ui)
+    delay = figures["strobe_delay_ps"]
+    reach = delay[-1] - delay[0]
+    code_offset = np.mod(figures["strobe_code0_ps"][0] + delay, ui)
+    return {
+        "corner": figures["corner"],
+        "threshold_mv": float(threshold_mv),
+        "threshold_code": code,
+        "threshold_floor_code": floor_code(step),
+        "ui_codes": int(round(ui * (delay.size - 1) / reach)) if reach > 0 else None,
+        "eye_ps": width(eye),
+        "eye_span_ps": eye,
+        "eye_centre_ps": centre(eye, ui),
+        "window_ps": width(span),
+        "window_ui": width(span) / ui,
+        "window_span_ps": span,
+        "window_codes": _codes_inside(code_offset, span, ui),
+        "crosstalk_mv": C,
+        "sigma_mv": N,
+        "tau_j_ps": tau_j,
+        "peak_mv": float(min(pulses["rise"].max(), -pulses["fall"].min())),
+        "tx_pulse_peak_mv": figures["tx_pulse_peak_mv"],
+        "offset_ps": offset,
+        "signal_mv": S,
+        "ber": ber(tau(offset, eye, ui), S, C, N, tau_j),
+        "time_ps": t_v,
+        "response_mv": averaged["rise"],
+    }
+
+
+def _codes_inside(code_offset, span, ui):
+    if span is None:
+        return []
+    inside = np.mod(code_offset - span[0], ui) <= span[1] - span[0]
+    return [int(code) for code in np.nonzero(inside)[0]]
+
+
+def best_width(figures, threshold_mv=None):
+    """Width code with the widest window among the figures' widths, and its analysis."""
+    results = {code: analyse(at_width(figures, code), threshold_mv) for code in sorted(figures["widths"])}
+    if not results:
+        results = {None if figures["width"] is None else int(figures["width"]): analyse(figures, threshold_mv)}
+    code = max(results, key=lambda key: (results[key]["window_ps"], -(key or 0)))
+    return code, results
+
+
+def summary(result):
+    """Lines that state the window with the noise and jitter it assumes."""
+    threshold = f"{result['threshold_mv']:.1f} mV"
+    if result["threshold_code"] is not None:
+        threshold += f" (trained, code {result['threshold_code']})"
+    lines = [
+        f"corner: {result['corner']}",
+        f"window at BER 1e-12: {result['window_ui']:.3f} UI ({result['window_ps']:.0f} ps)",
+        f"noiseless eye: {result['eye_ps']:.0f} ps",
+        f"threshold: {threshold}",
+        f"assumed noise N: {result['sigma_mv']:.2f} mV rms (termination and comparator)",
+        f"assumed jitter tau_j: {result['tau_j_ps']:.2f} ps rms (clock path)",
+        f"worst crosstalk C of both aggressors: {result['crosstalk_mv']:.2f} mV",
+        f"received main lobe, smaller polarity: {result['peak_mv']:.1f} mV",
+    ]
+    if result["tx_pulse_peak_mv"] is not None:
+        lines.append(f"transistor main lobe, for reference: {result['tx_pulse_peak_mv']:.1f} mV")
+    return lines

@@ -1,0 +1,225 @@
+"""Block figures for the lane model"""
+
+import copy
+import json
+import math
+
+import numpy as np
+
+STROBE_CODES = 64
+COMPARATORS = 4
+UNIFORM_TOLERANCE = 0.01
+# Refuse a coil current that is not back within this share of its peak by the end of its record.
+SETTLED_SHARE = 0.05
+
+
+class FigureError(ValueError):
+    pass
+
+
+def _lookup(raw, key, name):
+    value = raw
+    for part in key.split("."):
+        if not isinstance(value, dict) or part not in value:
+            raise FigureError(f"block figure {name} is missing")
+        value = value[part]
+    return value
+
+
+def _number(raw, key, name=None, positive=False, optional=False):
+    name = name or key
+    try:
+        value = _lookup(raw, key, name)
+    except FigureError:
+        if optional:
+            return None
+        raise
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise FigureError(f"block figure {name} is not a finite number ({value!r})")
+    if positive and value <= 0:
+        raise FigureError(f"block figure {name} must be above zero ({value:g})")
+    return float(value)
+
+
+def _array(value, name, columns=None, length=None):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise FigureError(f"block figure {name} is not an array of numbers") from None
+    shape = (length or array.shape[0] if array.ndim else 0,) + ((columns,) if columns else ())
+    if array.shape != shape or array.shape[0] < 2:
+        wanted = f"{length or 'at least 2'} values" + (f" of {columns}" if columns else "")
+        raise FigureError(f"block figure {name} has shape {array.shape}, {wanted} needed")
+    if not np.all(np.isfinite(array)):
+        raise FigureError(f"block figure {name} holds a value that is not a finite number")
+    return array
+
+
+def _time(raw, key, name):
+    time = _array(_lookup(raw, key, name), name)
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > UNIFORM_TOLERANCE * steps.mean():
+        raise FigureError(f"block figure {name} is not a uniform rising time axis")
+    return time
+
+
+def _current(raw, prefix, time):
+    current = {}
+    for edge in ("rise", "fall"):
+        name = f"{prefix}coil_current_ma.{edge}"
+        values = _array(_lookup(raw, f"coil_current_ma.{edge}", name), name, length=time.size)
+        swing = values - values[0]
+        peak = swing[np.argmax(np.abs(swing))]
+        if peak == 0:
+            raise FigureError(f"block figure {name} holds no pulse")
+        if abs(swing[-1]) > SETTLED_SHARE * abs(peak):
+            raise FigureError(f"block figure {name} has not returned to its start value by the end of its record")
+        if (peak > 0) != (edge == "rise"):
+            raise FigureError(f"block figure {name} runs the wrong way for a {edge} (rise and fall swapped?)")
+        current[edge] = values
+    return current
+
+
+def _transimpedance(value, name, frequency):
+    pair = _array(value, name, columns=2, length=frequency.size)
+    return pair[:, 0] + 1j * pair[:, 1]
+
+
+def _aggressors(raw, frequency):
+    """One aggressor coil's transimpedance, used for both neighbours, or a list of two."""
+    name = "transimpedance_ohm.aggressor"
+    value = _lookup(raw, name, name)
+    depth, first = 0, value
+    while isinstance(first, list) and first:
+        depth, first = depth + 1, first[0]
+    if depth != 3:
+        return [_transimpedance(value, name, frequency)] * 2
+    if len(value) != 2:
+        raise FigureError(f"block figure {name} holds {len(value)} coils, not one or two")
+    return [_transimpedance(entry, f"{name}[{index}]", frequency) for index, entry in enumerate(value)]
+
+
+def _read(source):
+    if isinstance(source, dict):
+        return source
+    try:
+        with open(source) as handle:
+            raw = json.load(handle)
+    except OSError as error:
+        raise FigureError(f"block figures {source} cannot be read: {error}") from None
+    except json.JSONDecodeError as error:
+        raise FigureError(f"block figures {source} are not valid JSON: {error}") from None
+    if not isinstance(raw, dict):
+        raise FigureError(f"block figures {source} do not hold a JSON object")
+    return raw
+
+
+def load_figures(source):
+    """Validated block figures from a dict or a JSON file; every error names the figure.
+
+    time_ps counts from the nominal start of the bit whose transition the coil current carries, the
+    same origin as strobe_code0_ps. strobe_code0_ps may be a list of the even and the odd half's
+    times, and transimpedance_ohm.aggressor a list of two coils where the neighbours differ.
+    """
+    raw = _read(source)
+
+    # Read the pulse and channel
+    time = _time(raw, "time_ps", "time_ps")
+    frequency = _array(_lookup(raw, "frequency_hz", "frequency_hz"), "frequency_hz")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise FigureError("block figure frequency_hz is not a positive rising axis")
+    victim = "transimpedance_ohm.victim"
+    figures = {
+        "corner": str(raw.get("corner", "other")),
+        "ui_ps": _number(raw, "ui_ps", positive=True),
+        "strength": _number(raw, "strength", optional=True),
+        "width": _number(raw, "width", optional=True),
+        "time_ps": time,
+        "coil_current_ma": _current(raw, "", time),
+        "frequency_hz": frequency,
+        "victim_ohm": _transimpedance(_lookup(raw, victim, victim), victim, frequency),
+        "aggressor_ohm": _aggressors(raw, frequency),
+    }
+
+    # Read the strobe timing
+    figures["strobe_delay_ps"] = _array(_lookup(raw, "strobe_delay_ps", "strobe_delay_ps"),
+                                        "strobe_delay_ps", length=STROBE_CODES)
+    code0 = _lookup(raw, "strobe_code0_ps", "strobe_code0_ps")
+    if isinstance(code0, list):
+        figures["strobe_code0_ps"] = _array(code0, "strobe_code0_ps", length=2)
+    else:
+        figures["strobe_code0_ps"] = np.full(2, _number(raw, "strobe_code0_ps"))
+
+    # Read the comparator and noise
+    figures["aperture_ps"] = _number(raw, "comparator.aperture_ps")
+    if figures["aperture_ps"] < 0:
+        raise FigureError("block figure comparator.aperture_ps is negative")
+    figures["threshold_step_mv"] = _number(raw, "comparator.threshold_step_mv", positive=True)
+    figures["trim_step_mv"] = _number(raw, "comparator.trim_step_mv", positive=True)
+    offsets = raw["comparator"].get("offset_mv", [0.0] * COMPARATORS)
+    figures["offset_mv"] = _array(offsets, "comparator.offset_mv", length=COMPARATORS)
+    figures["sigma_mv"] = _number(raw, "noise.sigma_mv", positive=True)
+    figures["tau_j_ps"] = _number(raw, "noise.tau_j_ps", positive=True)
+
+    # Read the optional figures
+    figures["tx_pulse_peak_mv"] = _number(raw, "tx_pulse_peak_mv", optional=True)
+    figures["k"] = _number(raw, "coupling.k", positive=True, optional=True)
+    figures["k_misaligned"] = _number(raw, "coupling.k_misaligned", positive=True, optional=True)
+    widths = raw.get("widths", {})
+    if not isinstance(widths, dict):
+        raise FigureError("block figure widths is not a table of width codes")
+    figures["widths"] = {}
+    for code, entry in widths.items():
+        prefix = f"widths.{code}."
+        if not isinstance(entry, dict) or not str(code).isdigit():
+            raise FigureError(f"block figure widths.{code} is not a width code's figures")
+        entry_time = _time(entry, "time_ps", prefix + "time_ps") if "time_ps" in entry else time
+        figures["widths"][int(code)] = {"time_ps": entry_time,
+                                        "coil_current_ma": _current(entry, prefix, entry_time)}
+    return figures
+
+
+def at_width(figures, code):
+    """Figures with the coil current of another width code."""
+    if code not in figures["widths"]:
+        raise FigureError(f"block figure widths.{code} is missing")
+    result = copy.deepcopy(figures)
+    result.update(copy.deepcopy(figures["widths"][code]))
+    result["width"] = float(code)
+    return result
+
+
+def crossed_figures(transmitter, receiver):
+    """A transmitting die at one corner with a receiving die at another.
+
+    The coil current comes from the transmitter's corner and everything on the receiving die from the
+    receiver's. The strobe timing stays the receiver's, which moves the eye along the strobe codes but
+    not its width.
+    """
+    result = copy.deepcopy(receiver)
+    for key in ("time_ps", "coil_current_ma", "strength", "width", "widths"):
+        result[key] = copy.deepcopy(transmitter[key])
+    result["corner"] = f"{transmitter['corner']} transmitter, {receiver['corner']} receiver"
+    result["tx_pulse_peak_mv"] = None
+    return result
+
+
+def misaligned_figures(figures):
+    """Figures with the victim transimpedance scaled by k_misaligned / k."""
+    for key in ("k", "k_misaligned"):
+        if figures[key] is None:
+            raise FigureError(f"block figure coupling.{key} is missing")
+    result = copy.deepcopy(figures)
+    result["victim_ohm"] = figures["victim_ohm"] * figures["k_misaligned"] / figures["k"]
+    result["corner"] = f"{figures['corner']}, misaligned"
+    return result
+
+
+def misaligned_coupling(offset_um=30.0):
+    """Main coupling k with the coils aligned and with a lateral offset, from the channel's Neumann sum."""
+    from channel import coils
+
+    space = coils.solve_space()
+    height = coils.coupling_height(space)
+    return (coils.neumann_coupling(space, dz=height),
+            coils.neumann_coupling(space, dx=offset_um * 1e-6, dz=height))
