@@ -2,6 +2,7 @@
 """echocoil lane bench"""
 
 import argparse
+import importlib.util
 import os
 import re
 import subprocess
@@ -12,6 +13,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from model.analysis import analyse  # noqa: E402
+from model.lane_eye import bit_starts, eye_width, folded_margin, folded_peak  # noqa: E402
 from model.measure import MeasurementError, charge, count_errors, energy_per_bit_pj, find_offset  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.spiceraw import read_raw  # noqa: E402
@@ -26,33 +29,24 @@ QUARTER = 4 * UI
 START = 1e-9
 SETTLE = 20e-9
 LATENCY_MARGIN = 12e-9
-PLACEMENT_STOP = 20e-9
 BITS = 254
 SEARCH_SPAN = 64
-# Two runs side by side halve the wall time; each starts 64 bits further along the PRBS7 sequence, so
-# each compares a whole period and together they cover every pattern twice.
-SEGMENTS = 2
-SEGMENT_SHIFT = 64
+# Three runs side by side per corner put nine single-threaded runs on the eight CI cores, which gives the
+# shortest wall time once the settling and latency overheads of each run are counted. Starting them 43 bits
+# apart on the sequence makes their compared bits cover every PRBS7 pattern.
+SEGMENTS = 3
+SEGMENT_SHIFT = 43
+PATTERN_LENGTH = 7
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x35, 0x5A)
 EDGE = 60e-12
 NIBBLE_LAUNCH = 250e-12
 AGGRESSOR_DELAY = QUARTER + 300e-12
 
-# Receive codes before the logic exists
-THRESHOLD_STEP_MV = 4.4
-# The StrongARM integrates its input from about 20 to 60 ps after its clock edge.
-APERTURE = 40e-12
-# The received lobe may trail the bridge's drive pulse by the coil's own delay.
-LOBE_LAG = 100e-12
-THRESHOLD_FLOOR_MV = 20.0
-THRESHOLD_SHARE = 0.45
-STROBE_PROBE_CODES = (0, 16, 32, 48, 63)
-STROBE_PAIRS = (2, 3, 4)
-TRIM_CODE = 0
 STRENGTH_CODE = 7
-# The on-time is 330 to 420 ps at each corner with its own width code (bench pulse_ontime).
-WIDTH_CODES = {"typical": 1, "slow": 0, "fast": 3}
+# Fold the comparator input over four UIs after each bit's start at the serialiser output.
+FOLD_SPAN = 4 * UI
+FOLD_STEP = 1e-12
 
 # Data path and shared clock path supplies
 DATA_PATH = ["serialiser", "pulse_generator", "hbridge", "termination", "strongarm", "nrz_latch",
@@ -137,6 +131,48 @@ def check_log(log_path, deck_name, returncode):
         raise LaneError(f"{deck_name} failed: {detail} (see {log_path})")
 
 
+# Solver settings and cost
+# Trapezoidal integration with trtol 20 takes about half of gear's Newton iterations, and its edges and lobes sit
+# nearer a converged run than gear's do. A step limit above 20 ps moved the rebuilt clock by tens of ps.
+# The clocked-inverter flip-flops leave one node of each flip-flop floating while the clocks stand still at the
+# operating point, which failed gmin and source stepping in one fast-corner run. rshunt gives every node a DC
+# path of 1e12 ohm, far above any junction leakage in the lane, and the operating point then converges.
+INTEGRATION = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
+MAX_STEP = 20e-12
+COST_FIELDS = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
+               "iterations": "Transient iterations", "load_s": "Transient load time",
+               "analysis_s": "Transient analysis time"}
+
+
+def solver_cost(log_path):
+    """Time points, rejections, Newton iterations and device-load share of one transient, from rusage all."""
+    try:
+        with open(log_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise LaneError(f"cannot read {log_path}: {error}") from error
+    cost = {}
+    for key, label in COST_FIELDS.items():
+        found = re.findall(rf"^{label}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not found:
+            raise LaneError(f"{log_path} has no '{label}' line from rusage")
+        cost[key] = float(found[-1])
+    if cost["points"] <= 0 or cost["analysis_s"] <= 0 or cost["load_s"] > cost["analysis_s"]:
+        raise LaneError(f"{log_path} has an inconsistent rusage report")
+    cost["load_share"] = cost["load_s"] / cost["analysis_s"]
+    return cost
+
+
+def patterns_covered(windows):
+    """Distinct PRBS7 patterns (seven-bit words) that lie wholly inside the compared bits of some run."""
+    seen = set()
+    for bits in windows:
+        bits = [int(bit) for bit in bits]
+        for start in range(len(bits) - PATTERN_LENGTH + 1):
+            seen.add(tuple(bits[start:start + PATTERN_LENGTH]))
+    return len(seen)
+
+
 def run_ngspice(jobs, limit_s):
     """Run one single-threaded ngspice a job, side by side; each job is (folder, deck name, deck text)."""
     before = os.times()
@@ -172,13 +208,13 @@ def run_ngspice(jobs, limit_s):
 
 
 # Deck
-def deck_text(env, netlist, codes, stop, save_all, paths):
-    vdd, vdd_rx = env["vdd"], env["vdd_rx"]
+def deck_text(env, netlist, codes, stop, paths):
+    vdd = env["vdd"]
     strobe = bits_of(codes["strobe"], 6)
     threshold = bits_of(codes["threshold"], 5)
     trims = [bits_of(code & 0x1F, 5) for code in codes["trims"]]
     strength = bits_of(STRENGTH_CODE, 3)
-    width = bits_of(WIDTH_CODES[env["corner"]], 2)
+    width = bits_of(codes["width"], 2)
     sent = codes["sent"]
     lines = [f"* echocoil lane, {env['corner']} corner",
              f".include {env['header']}",
@@ -272,38 +308,16 @@ def deck_text(env, netlist, codes, stop, save_all, paths):
     saved = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(ck_nibble)", "v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)",
              "v(nrz)", "v(dout)", "v(ck)"]
     saved += [f"i(vsense_{block})" for block in DATA_PATH + CLOCK_PATH]
-    if save_all:
-        saved += ["v(up)", "v(dn)", "v(ckr_p)", "v(ckr_n)", "v(ck_strobe)", "v(rck0)", "v(d0)", "v(tx_p)", "v(tx_n)"]
     lines += ["", ".save " + " ".join(saved),
-              ".options method=gear reltol=1e-3",
+              INTEGRATION,
               ".control",
               "set num_threads=1",
               "set filetype=binary",
-              f"tran 1p {stop:.4e} 0 20p",
+              f"tran 1p {stop:.4e} 0 {MAX_STEP:.3e}",
+              "rusage all",
               "write lane.raw " + " ".join(saved),
               ".endc",
               ".end", ""]
-    return "\n".join(lines)
-
-
-def strobe_table_deck(env, netlist):
-    """One transient with a strobe line at each probe code, all fed by one kit buffer."""
-    lines = [f"* strobe line delay against code, {env['corner']} corner",
-             f".include {env['header']}",
-             f".include {netlist}",
-             f".include {STDCELLS}",
-             "vrx vdd_rx 0 {vdd_rx}",
-             f"vclock clock_source 0 pulse(0 {{vdd_rx}} 1n {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {2 * UI:.4e})",
-             "xclock ck clock_source vdd_rx 0 sg13g2_buf_4"]
-    saved = ["v(ck)"]
-    for code in STROBE_PROBE_CODES:
-        ties = " ".join(tie(b, "vdd_rx", "0") for b in bits_of(code, 6))
-        lines.append(f"xstrobe{code} ck {ties} out{code} vdd_rx 0 strobe_line")
-        lines.append(f"xbuffers{code} out{code} even{code} odd{code} p0_{code} p90_{code} p180_{code} p270_{code} "
-                     "vdd_rx 0 clock_buffers")
-        saved.append(f"v(out{code})")
-    lines += [".save " + " ".join(saved), ".control", "set num_threads=1", "set filetype=binary",
-              "tran 1p 14n 0 20p", "write strobe.raw " + " ".join(saved), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -315,80 +329,27 @@ def crossings(time_axis, value, level, direction):
     return time_axis[change] + (level - v0) * (time_axis[change + 1] - time_axis[change]) / (v1 - v0)
 
 
-def strobe_table(waves, vdd_rx):
-    """Delay of each probe code after code 0, from rising edges paired by count.
+def model_bench():
+    """The model bench's script, loaded as a module so that this bench can repeat its work."""
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
-    The probe clock and the line's output both start low, so the n-th edge out belongs to the n-th edge in
-    however long the line is. The first two edges are left out because the line's load plates start from
-    their power-up charge.
+
+def folded_eye(waves, sent, threshold, vdd, stop):
+    """Eye width at the threshold and main-lobe peak, folded from one PRBS run's comparator input.
+
+    Each bit is folded from its start at the serialiser output, so the fold holds the pulse generator, bridge
+    and coil delay whatever the serialiser's latency.
     """
-    time_axis = waves["time"]
-    reference = crossings(time_axis, waves["v(ck)"], vdd_rx / 2, +1)
-    delays = []
-    for code in STROBE_PROBE_CODES:
-        edges = crossings(time_axis, waves[f"v(out{code})"], vdd_rx / 2, +1)
-        edges = edges[edges > reference[0]]
-        pairs = min(edges.size, reference.size)
-        if pairs < STROBE_PAIRS[-1] + 1:
-            raise LaneError(f"strobe table: the line passes {edges.size} edges at code {code}, too few")
-        delays.append(np.mean([edges[n] - reference[n] for n in STROBE_PAIRS]))
-    delays = np.array(delays)
-    if np.any(np.diff(delays) <= 0):
-        raise LaneError(f"strobe table: delay not monotonic in code ({delays * 1e12} ps)")
-    return delays - delays[0]
-
-
-def placement(waves, vdd, vdd_rx, table):
-    """Strobe code that puts the comparators' aperture at the main lobes' centres, and the lobe peak.
-
-    A main lobe is the received lobe while the victim's up or dn pulse drives the coil. The return lobe of the
-    transition before can reach the coil after the next dout edge with the same sign, so dout edges alone
-    do not tell them apart.
-    """
-    time_axis = waves["time"]
+    starts = bit_starts(waves["time"], waves["v(dout)"], vdd / 2, sent, UI, SETTLE, stop - UI)
+    keep = (starts >= SETTLE) & (starts + FOLD_SPAN <= stop)
     difference = waves["v(rx_p)"] - waves["v(rx_n)"]
-    centres, peaks = [], []
-    for sign, drive in ((+1, "v(up)"), (-1, "v(dn)")):
-        starts = crossings(time_axis, waves[drive], vdd / 2, +1)
-        ends = crossings(time_axis, waves[drive], vdd / 2, -1)
-        signal = sign * difference
-        for start in starts[starts > 10e-9]:
-            finish = ends[ends > start]
-            if finish.size == 0:
-                continue
-            window = np.nonzero((time_axis >= start) & (time_axis <= finish[0] + LOBE_LAG))[0]
-            top = window[np.argmax(signal[window])]
-            if signal[top] <= 0:
-                continue
-            half = signal[top] / 2
-            low, high = top, top
-            while low > window[0] and signal[low - 1] >= half:
-                low -= 1
-            while high < window[-1] and signal[high + 1] >= half:
-                high += 1
-            centres.append(0.5 * (time_axis[low] + time_axis[high]))
-            peaks.append(signal[top])
-    if not peaks or float(np.median(peaks)) < 5e-3:
-        raise LaneError("placement: no received main lobe while up or dn drives the coil")
-    strobes = np.sort(np.concatenate([crossings(time_axis, waves[name], vdd_rx / 2, +1)
-                                      for name in ("v(ck_even)", "v(ck_odd)")]))
-    strobes = strobes[strobes > 8e-9]
-    if len(centres) < 4 or strobes.size < 4:
-        raise LaneError(f"placement: {len(centres)} main lobes and {strobes.size} strobe edges are too few")
-    phases = []
-    for centre in centres:
-        before = strobes[strobes <= centre - APERTURE]
-        if before.size:
-            phases.append((centre - APERTURE - before[-1]) % UI)
-    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(phases) / UI)))
-    wanted = (angle % (2 * np.pi)) / (2 * np.pi) * UI
-    codes = np.arange(64)
-    delay = np.interp(codes, STROBE_PROBE_CODES, table)
-    if wanted > delay[-1]:
-        raise LaneError(f"placement: the strobe must move {wanted * 1e12:.0f} ps, past the line's "
-                        f"{delay[-1] * 1e12:.0f} ps")
-    code = int(codes[np.argmin(np.abs(delay - wanted))])
-    return code, float(np.median(peaks)), wanted
+    offsets, margin = folded_margin(waves["time"], difference, starts[keep], sent[keep], threshold, FOLD_SPAN,
+                                    FOLD_STEP)
+    peak = folded_peak(waves["time"], difference, starts[keep], sent[keep], FOLD_SPAN, FOLD_STEP)
+    return offsets, margin, peak
 
 
 def received_bits(waves, vdd_rx):
@@ -433,37 +394,32 @@ def main():
         log("behavioural stand-ins for " + ", ".join(standins) + "; this is no transistor lane")
     cpu = 0.0
 
-    # Strobe line delay table
-    log("measuring the strobe line at codes " + ", ".join(map(str, STROBE_PROBE_CODES)))
-    _, used = run_ngspice([(folder, "strobe.sp", strobe_table_deck(env, netlist))], 600)
-    cpu += used
-    table = strobe_table(read_raw(os.path.join(folder, "strobe.raw")), env["vdd_rx"])
-    log("strobe delay after code 0: " + ", ".join(f"{d * 1e12:.0f}" for d in table) + " ps")
 
-    # Placement run at strobe code 0
+    # Codes from the logic trained on the model at this corner
+    log("model bench work at this corner: block runs, the model and the logic's training on its table")
+    bench = model_bench()
+    before = os.times()
+    try:
+        work = bench.train_on_model(env, netlist, os.path.join(folder, "model"),
+                                    say=lambda name, value: log(f"model: {name} = {value}"))
+    except bench.ERRORS as error:
+        raise LaneError(f"model bench work failed: {error}") from error
+    after = os.times()
+    cpu += (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    if work is None:
+        raise LaneError("the forwarded clock path gives no strobe timing, so the logic has nothing to train on")
+    trained = work["trained"]
+    codes = {"strobe": trained["strobe"], "threshold": trained["thr"], "trims": trained["trims"],
+             "width": work["width"], "tx_delay": AGGRESSOR_DELAY}
+    threshold = work["threshold_mv"] * 1e-3
+    log(f"trained codes: strobe {codes['strobe']}, threshold {codes['threshold']} ({threshold * 1e3:.1f} mV), "
+        f"trims {', '.join(str(code) for code in codes['trims'])}, width {codes['width']}, strength {STRENGTH_CODE}")
+
     segments = arguments.segments
     per_segment = int(np.ceil(arguments.bits / segments))
     stop = SETTLE + per_segment * UI + LATENCY_MARGIN
     count = int(np.ceil(stop / UI)) + 16
     count -= count % 4
-    floor_code = int(np.ceil(THRESHOLD_FLOOR_MV / THRESHOLD_STEP_MV))
-    codes = {"strobe": 0, "threshold": floor_code, "trims": [TRIM_CODE] * 4, "sent": prbs7(count, VICTIM_SEED),
-             "tx_delay": AGGRESSOR_DELAY}
-    log(f"placement run: {PLACEMENT_STOP * 1e9:.0f} ns at strobe code 0")
-    _, used = run_ngspice([(folder, "placement.sp",
-                            deck_text(env, netlist, codes, PLACEMENT_STOP, True, arguments))], 3600)
-    cpu += used
-    try:
-        strobe_code, peak, wanted = placement(read_raw(os.path.join(folder, "lane.raw")), env["vdd"],
-                                              env["vdd_rx"], table)
-        threshold_code = max(floor_code, int(round(THRESHOLD_SHARE * peak * 1e3 / THRESHOLD_STEP_MV)))
-        threshold_code = min(threshold_code, 31)
-        log(f"main lobe {peak * 1e3:.1f} mV, strobe moved {wanted * 1e12:.0f} ps: strobe code {strobe_code}, "
-            f"threshold code {threshold_code}")
-    except LaneError as error:
-        # Run the PRBS all the same, so the corner reports its errors instead of no figure at all.
-        strobe_code, threshold_code, peak = 32, floor_code, 0.0
-        log(f"placement failed ({error}); PRBS7 runs at the mid strobe code and the threshold floor")
 
     # PRBS runs side by side, each from its own point of the PRBS7 sequence
     jobs, streams = [], []
@@ -471,16 +427,26 @@ def main():
         shift = SEGMENT_SHIFT * segment
         sent = prbs7(count + shift, VICTIM_SEED)[shift:]
         streams.append(sent)
-        segment_codes = dict(codes, strobe=strobe_code, threshold=threshold_code, sent=sent)
+        segment_codes = dict(codes, sent=sent)
         jobs.append((os.path.join(folder, f"segment{segment}"), "lane.sp",
-                     deck_text(env, netlist, segment_codes, stop, False, arguments)))
+                     deck_text(env, netlist, segment_codes, stop, arguments)))
     log(f"PRBS7 runs: {segments} of {per_segment} bits each, to {stop * 1e9:.0f} ns")
     wall, used = run_ngspice(jobs, 7200)
     cpu += used
 
-    errors, bits, drawn, span = 0, 0, {}, 0.0
+    # Report where the time went
+    for segment in range(segments):
+        cost = solver_cost(os.path.join(folder, f"segment{segment}", "lane.log"))
+        log(f"segment {segment} solver: {cost['points']:.0f} time points ({cost['points'] * UI / stop:.0f} a UI), "
+            f"{cost['rejected']:.0f} rejected, {cost['iterations'] / cost['points']:.2f} Newton iterations a point, "
+            f"device load {100 * cost['load_share']:.0f}% of {cost['analysis_s']:.0f} s")
+
+    errors, bits, drawn, span, windows, margins, peaks = 0, 0, {}, 0.0, [], [], []
     for segment, sent in enumerate(streams):
         waves = read_raw(os.path.join(folder, f"segment{segment}", "lane.raw"))
+        offsets, margin, peak = folded_eye(waves, sent, threshold, env["vdd"], stop)
+        margins.append(margin)
+        peaks.append(peak)
         try:
             received, edges = received_bits(waves, env["vdd_rx"])
         except LaneError as error:
@@ -494,6 +460,7 @@ def main():
         else:
             offset = find_offset(sent, received, 0, sent.size - per_segment, min(SEARCH_SPAN, per_segment))
             found = count_errors(sent, received, offset, per_segment)
+            windows.append(sent[offset:offset + per_segment])
             log(f"segment {segment}: received bit 0 is sent bit {offset}; {found} errors in {per_segment} bits")
         errors += found
         bits += per_segment
@@ -505,6 +472,23 @@ def main():
             drawn[block] = (rail, drawn.get(block, (rail, 0.0))[1] + amount)
         span += finish - start
 
+    # A run that lost its receive clock already counts all its bits as errors, so only a short cover with every
+    # run alive means the segments are placed wrongly.
+    covered = patterns_covered(windows)
+    log(f"the compared bits hold {covered} of the 127 PRBS7 patterns")
+    if covered < 127 and len(windows) == segments:
+        raise LaneError(f"the compared bits hold only {covered} of the 127 PRBS7 patterns")
+
+    # Model against transistors at the trained threshold
+    lane_eye, _ = eye_width(offsets, np.min(margins, axis=0))
+    lane_peak = float(np.median(peaks))
+    model = analyse(work["figures"], threshold_mv=threshold * 1e3)
+    if lane_eye <= 0 or lane_peak <= 0:
+        raise LaneError(f"the lane's folded eye is {lane_eye * 1e12:.0f} ps and its lobe {lane_peak * 1e3:.1f} mV, "
+                        "so the model has nothing to be compared with")
+    peak_error = abs(model["peak_mv"] - lane_peak * 1e3) / (lane_peak * 1e3) * 100
+    window_error = abs(model["eye_ps"] - lane_eye * 1e12) / (lane_eye * 1e12) * 100
+
     energy = sum(energy_per_bit_pj(drawn[block][0], [drawn[block][1]], bits) for block in DATA_PATH)
     print(f"prbs_errors = {errors}")
     print(f"prbs_bits = {bits}")
@@ -512,9 +496,18 @@ def main():
     for block in DATA_PATH + CLOCK_PATH:
         rail, amount = drawn[block]
         print(f"power_{block}_uw = {rail * amount / span * 1e6:.2f}")
-    print(f"lane_peak_mv = {peak * 1e3:.2f}")
-    print(f"strobe_code = {strobe_code}")
-    print(f"threshold_code = {threshold_code}")
+    print(f"peak_error_pct = {peak_error:.2f}")
+    print(f"window_error_pct = {window_error:.2f}")
+    print(f"lane_peak_mv = {lane_peak * 1e3:.2f}")
+    print(f"model_peak_mv = {model['peak_mv']:.2f}")
+    print(f"lane_eye_ps = {lane_eye * 1e12:.1f}")
+    print(f"model_eye_ps = {model['eye_ps']:.1f}")
+    print(f"threshold_mv = {threshold * 1e3:.2f}")
+    for name in ("strobe", "threshold", "width"):
+        print(f"{name}_code = {codes[name]}")
+    for index, code in enumerate(codes["trims"]):
+        print(f"trim{index}_code = {code}")
+    print(f"prbs_patterns = {covered}")
     print(f"cpu_s_per_bit = {used / (segments * stop / UI):.3f}")
     print(f"cpu_s = {cpu:.1f}")
     log(f"PRBS runs took {wall:.0f} s of wall time")

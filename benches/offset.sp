@@ -5,7 +5,7 @@
 * Each comparator has its own trim code and its own differential input (inp less inn),
 * so the four searches run side by side, one decision each a transient. The trim gates and
 * inputs are plain sources changed by alter between transients, because alterparam needs a
-* reset, which parses the netlist again and costs more than the transient.
+* reset, which parses and expands the netlist again at about the cost of a decision.
 
 * supply of the receiving die
 vrx vdd_rx 0 {vdd_rx}
@@ -112,8 +112,8 @@ vt34 t3_4 vss_rx 0
 * Both clocks start low, so every transient begins from the precharged state of its own
 * operating point. They rise together, since each comparator has its own input network,
 * and stay high to the end.
-vcke cke 0 pulse(0 {vdd_rx} 100p 40p 40p 4n 8n)
-vcko cko 0 pulse(0 {vdd_rx} 100p 40p 40p 4n 8n)
+vcke cke 0 pulse(0 {vdd_rx} 20p 40p 40p 4n 8n)
+vcko cko 0 pulse(0 {vdd_rx} 20p 40p 40p 4n 8n)
 xcke ck_even cke vdd_rx vss_rx sg13g2_buf_8
 xcko ck_odd cko vdd_rx vss_rx sg13g2_buf_8
 XCWE ck_even vss_rx cparasitic c=15f
@@ -160,8 +160,8 @@ set num_threads=1
 setplot const
 let level = @vrx[dc]
 let half = level/2
-let run_stop = 1.05e-9
-let read_at = 1e-9
+let run_stop = 0.87e-9
+let read_at = 0.82e-9
 let powers = 2^vector(5)
 let step = 0
 let weight = 8
@@ -172,12 +172,13 @@ let said = vector(4)*0
 let polarity = vector(4)*0
 let low = vector(4)*0 - 0.016
 let high_bound = vector(4)*0 + 0.016
+let failures = 0
 
 * eleven decisions: the sign, four magnitude bits, then six bisections of the input
 * A comparator says 1 when its outp is above half the supply at read_at, which leaves a
-* decision near the flip point about 900 ps after its clock edge to resolve (up to 680 ps
-* were seen at slow). A 20 ps step limit moved no flip point by more than one 0.5 mV
-* bisection step from the 10 ps runs.
+* decision near the flip point 800 ps after its clock edge to resolve (up to 680 ps were
+* seen at slow). Keep the 10 ps step, because a 20 ps one moved a flip point at fast by
+* over 0.75 mV, enough to change a trim bit.
 repeat 11
 
   * pick the trims and inputs of this decision
@@ -225,7 +226,10 @@ repeat 11
   alter vinn3 dc = input[3]/2
 
   * decide
-  tran 10p $&run_stop 0 20p
+  * A meas that fails leaves its old vector, so each decision starts from -1 and a step
+  * that ends with one still there counts as a failure.
+  let said = vector(4)*0 - 1
+  tran 10p $&run_stop
   meas tran high0 find v(set_even) at=$&read_at
   meas tran high1 find v(reset_even) at=$&read_at
   meas tran high2 find v(set_odd) at=$&read_at
@@ -236,6 +240,7 @@ repeat 11
   let said[3] = high3 gt half
   setplot const
   destroy all
+  let failures = failures + (vecmin(said) lt 0)
 
   * sign bit subtracts when the comparator said 1 with every trim at zero
   if step eq 0
@@ -262,7 +267,11 @@ repeat 11
   let step = step + 1
 end
 
-* print the trained codes and each flip point in mV
+* print the trained codes and each flip point in mV, unless a decision was not read
+if failures gt 0
+  echo "offset search: $&failures decisions were not read"
+  quit 1
+end
 let code0 = code[0]
 let code1 = code[1]
 let code2 = code[2]

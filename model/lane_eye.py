@@ -5,6 +5,42 @@ import numpy as np
 from model.measure import MeasurementError
 
 
+def bit_starts(time, dout, level, sent, ui, first, last):
+    """Start of every sent bit at the serialiser output.
+
+    The phase comes from the output's edges and the whole-UI latency from the one shift, up to 40 UI, at which
+    the output sampled mid-bit between first and last matches the bits sent. Any mismatch at that shift fails.
+    """
+    time = np.asarray(time, dtype=float)
+    dout = np.asarray(dout, dtype=float)
+    sent = np.asarray(sent)
+    if time.ndim != 1 or time.shape != dout.shape or time.size < 2:
+        raise MeasurementError("serialiser output trace is empty or its columns differ in length")
+    above = dout >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if change.size < 4:
+        raise MeasurementError("the serialiser output hardly changes")
+    edges = time[change] + (level - dout[change]) * (time[change + 1] - time[change]) / (dout[change + 1] - dout[change])
+    phase = np.angle(np.mean(np.exp(2j * np.pi * edges / ui))) % (2 * np.pi) / (2 * np.pi) * ui
+    index = np.arange(sent.size)
+    best = None
+    for shift in range(-1, 41):
+        starts = phase + (shift + index) * ui
+        middle = starts + ui / 2
+        inside = (middle >= first) & (middle <= last)
+        if inside.sum() < 8:
+            continue
+        seen = np.interp(middle[inside], time, dout) >= level
+        misses = int(np.count_nonzero(seen != (sent[inside] == 1)))
+        if best is None or misses < best[0]:
+            best = (misses, starts)
+    if best is None:
+        raise MeasurementError("too few bits lie between the first and last sampling times")
+    if best[0]:
+        raise MeasurementError(f"the serialiser output differs from the bits sent in {best[0]} places")
+    return best[1]
+
+
 def folded_margin(time, difference, launches, sent, threshold, span, step):
     """Worst margin against the threshold at each offset after the bits' launches.
 

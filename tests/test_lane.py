@@ -1,4 +1,4 @@
-"""Tests of the lane bench's bit sampling and strobe placement"""
+"""Tests of the lane bench's bit sampling, solver report and pattern cover"""
 
 import importlib.util
 import os
@@ -52,69 +52,56 @@ def test_dead_receive_clock_fails():
         lane.received_bits(waves, 1.2)
 
 
-# Strobe placement
-def doublet_waves(lobe_offset, strobe_offset, count=24):
-    """Lobes of 80 mV lasting 300 ps while up or dn drives, each followed by a return lobe of 90 mV."""
-    time = np.arange(0, count * UI + 4e-9, 2 * STEP)
-    bits = np.array([0, 1] * (count // 2))
-    dout = np.zeros_like(time)
-    up = np.zeros_like(time)
-    down = np.zeros_like(time)
-    difference = np.zeros_like(time)
-    for index in range(1, count):
-        start = index * UI
-        dout[time >= start] = 1.2 * bits[index]
-        sign = 1 if bits[index] else -1
-        drive = (time >= start + lobe_offset) & (time < start + lobe_offset + 300e-12)
-        back = (time >= start + lobe_offset + 300e-12) & (time < start + lobe_offset + 500e-12)
-        (up if bits[index] else down)[drive] = 1.2
-        difference[drive] += sign * 0.08
-        difference[back] -= sign * 0.09
-    strobe = square(time, 2 * UI, strobe_offset)
-    return {"time": time, "v(dout)": dout, "v(up)": up, "v(dn)": down, "v(rx_p)": 0.6 + difference / 2,
-            "v(rx_n)": 0.6 - difference / 2, "v(ck_even)": strobe, "v(ck_odd)": 1.2 - strobe}
+# Solver cost report
+RUSAGE = """Total analysis time (seconds) = 70.1
+Transient analysis time = 60.0
+Transient load time = 48.0
+Transient iterations = 2400
+Transient timepoints = 600
+Accepted timepoints = 590
+Rejected timepoints = 10
+"""
 
 
-TABLE = np.array([0, 200e-12, 400e-12, 600e-12, 787.5e-12])
+def test_solver_cost_reads_rusage(tmp_path):
+    path = tmp_path / "lane.log"
+    path.write_text("circuit: echocoil lane\n" + RUSAGE)
+    cost = lane.solver_cost(str(path))
+    assert cost["points"] == 600
+    assert cost["rejected"] == 10
+    assert cost["iterations"] / cost["points"] == pytest.approx(4.0)
+    assert cost["load_share"] == pytest.approx(0.8)
 
 
-# The strobe edges cross half supply 20 ps after the square starts, the lobes are centred 150 ps in,
-# and the comparators sample an aperture after their clock edge.
-@pytest.mark.parametrize("lobe_offset", [100e-12, 300e-12])
-def test_placement_finds_the_main_lobe_centre(lobe_offset):
-    wanted = lobe_offset + 150e-12 - 20e-12 - lane.APERTURE
-    waves = doublet_waves(lobe_offset, strobe_offset=0.0)
-    code, peak, moved = lane.placement(waves, 1.2, 1.2, TABLE)
-    assert moved == pytest.approx(wanted, abs=6e-12)
-    assert code == int(round(wanted / 12.5e-12))
-    assert peak == pytest.approx(0.08, rel=0.02)
-
-
-def test_placement_ignores_a_larger_return_lobe():
-    # The return lobe is larger than the main lobe and of the other sign, so a placement on the largest
-    # lobe of either sign would land 250 ps late.
-    waves = doublet_waves(100e-12, strobe_offset=0.0)
-    _, peak, moved = lane.placement(waves, 1.2, 1.2, TABLE)
-    assert moved == pytest.approx(100e-12 + 150e-12 - 20e-12 - lane.APERTURE, abs=6e-12)
-    assert peak == pytest.approx(0.08, rel=0.02)
-
-
-def test_placement_fails_on_a_silent_coil():
-    waves = doublet_waves(100e-12, 0.0)
-    waves["v(rx_p)"] = np.full_like(waves["time"], 0.6)
-    waves["v(rx_n)"] = np.full_like(waves["time"], 0.6)
+@pytest.mark.parametrize("text", ["", RUSAGE.replace("Rejected timepoints = 10\n", ""),
+                                  RUSAGE.replace("= 48.0", "= forty"), RUSAGE.replace("= 48.0", "= 99.0")])
+def test_solver_cost_fails_on_a_missing_or_garbled_report(tmp_path, text):
+    path = tmp_path / "lane.log"
+    path.write_text(text)
     with pytest.raises(lane.LaneError):
-        lane.placement(waves, 1.2, 1.2, TABLE)
+        lane.solver_cost(str(path))
 
 
-# Strobe table
-def test_strobe_table_pairs_edges_by_count():
-    time = np.arange(0, 14e-9, 2 * STEP)
-    waves = {"time": time, "v(ck)": square(time, 2 * UI, 1e-9)}
-    for code, delay in zip(lane.STROBE_PROBE_CODES, [0.9e-9, 1.3e-9, 1.7e-9, 2.1e-9, 2.45e-9]):
-        waves[f"v(out{code})"] = square(time, 2 * UI, 1e-9 + delay)
-    table = lane.strobe_table(waves, 1.2)
-    assert table == pytest.approx([0, 0.4e-9, 0.8e-9, 1.2e-9, 1.55e-9], abs=2e-12)
-    waves["v(out48)"] = square(time, 2 * UI, 1e-9 + 1.2e-9)
+def test_solver_cost_fails_on_a_missing_log(tmp_path):
     with pytest.raises(lane.LaneError):
-        lane.strobe_table(waves, 1.2)
+        lane.solver_cost(str(tmp_path / "absent.log"))
+
+
+# PRBS7 pattern cover
+def test_three_segments_cover_every_prbs7_pattern():
+    windows = []
+    for segment in range(lane.SEGMENTS):
+        shift = lane.SEGMENT_SHIFT * segment
+        sent = lane.prbs7(200 + shift, lane.VICTIM_SEED)[shift:]
+        windows.append(sent[30:30 + int(np.ceil(lane.BITS / lane.SEGMENTS))])
+    assert lane.SEGMENTS * len(windows[0]) >= lane.BITS
+    assert lane.patterns_covered(windows) == 127
+
+
+def test_one_period_misses_the_patterns_that_wrap():
+    # 127 bits hold 121 whole seven-bit words; the other six need the wrap, and 64 bits hold 58.
+    sequence = lane.prbs7(300, lane.VICTIM_SEED)
+    assert lane.patterns_covered([sequence[:127]]) == 121
+    assert lane.patterns_covered([sequence[:64]]) == 58
+    assert lane.patterns_covered([sequence[:64], sequence[:64]]) == 58
+    assert lane.patterns_covered([]) == 0

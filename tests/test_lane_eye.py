@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.lane_eye import eye_width, folded_margin, folded_peak
+from model.lane_eye import bit_starts, eye_width, folded_margin, folded_peak
 from model.measure import MeasurementError
 from model.prbs import prbs7
 
@@ -106,3 +106,31 @@ def test_folded_peak_needs_a_transition():
     time = np.arange(0.0, 60e-9, STEP)
     with pytest.raises(MeasurementError):
         folded_peak(time, np.zeros_like(time), 1e-9 + np.arange(60) * UI, bits, UI, STEP)
+
+
+# Bit starts at the serialiser output, 5 UI and 123 ps late
+def serialiser_output(bits, delay):
+    time = np.arange(0.0, (bits.size + 8) * UI, 5 * STEP)
+    index = np.floor((time - delay) / UI).astype(int)
+    level = np.where((index >= 0) & (index < bits.size), bits[np.clip(index, 0, bits.size - 1)], 0)
+    return time, 1.2 * level
+
+
+def test_bit_starts_find_phase_and_latency():
+    bits = prbs7(80)
+    delay = 5 * UI + 123e-12
+    time, dout = serialiser_output(bits, delay)
+    starts = bit_starts(time, dout, 0.6, bits, UI, 10 * UI, 70 * UI)
+    assert starts[0] == pytest.approx(delay, abs=3e-12)
+    assert starts[10] - starts[0] == pytest.approx(10 * UI)
+
+
+def test_bit_starts_fail_on_a_wrong_bit():
+    bits = prbs7(80)
+    time, dout = serialiser_output(bits, 2 * UI)
+    other = bits.copy()
+    other[30] ^= 1
+    with pytest.raises(MeasurementError):
+        bit_starts(time, dout, 0.6, other, UI, 10 * UI, 70 * UI)
+    with pytest.raises(MeasurementError):
+        bit_starts(time, np.zeros_like(dout), 0.6, bits, UI, 10 * UI, 70 * UI)

@@ -144,3 +144,13 @@ def test_deck_search_finds_known_trims(tmp_path, offsets):
         assert codes[index] == code, f"comparator {index}"
         assert residuals[index] == pytest.approx(-flip_mv, abs=1e-6), f"comparator {index}"
         assert abs(residuals[index] - 1e3 * (offset_v + (-1 if code & 16 else 1) * (code & 15) * TRIM_STEP)) <= 0.25
+
+
+def test_deck_search_with_an_unread_decision_prints_no_result(tmp_path):
+    deck = stand_in((1e-3, 2e-3, 3e-3, 4e-3))
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(("b2 ", "r2 ")))
+    (tmp_path / "search.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "search.sp"], capture_output=True, text=True, cwd=tmp_path)
+    assert "decisions were not read" in done.stdout
+    with pytest.raises(offset.OffsetError):
+        offset.residuals(done.stdout)

@@ -1,0 +1,523 @@
+#!/usr/bin/env python3
+"""echocoil model bench"""
+
+import argparse
+import importlib.util
+import json
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+# The model package shares this script's name, so the project root goes ahead of the benches folder.
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
+sys.path[:] = [ROOT] + [path for path in sys.path if os.path.abspath(path or ".") not in (ROOT, BENCHES)] + [BENCHES]
+
+import model_decks as decks  # noqa: E402
+import model_measure as measure  # noqa: E402
+from lane import UI, LaneError, check_log, environment, write_spiceinit  # noqa: E402
+from model.analysis import analyse, best_width  # noqa: E402
+from model.eye import ModelError  # noqa: E402
+from model.figures import (FigureError, at_width, load_figures, misaligned_coupling,  # noqa: E402
+                           misaligned_figures)
+from model.measure import MeasurementError  # noqa: E402
+from model.spiceraw import read_raw  # noqa: E402
+from model.table import TableError, write_table  # noqa: E402
+
+WORKERS = 3
+WIDTH_CODES = (0, 1, 2, 3)
+STROBE_CHUNKS = 4
+# The forwarded clock's gain control and the strobe line settle within about 8 ns of the first edge.
+CLOCK_SETTLE = 8e-9
+# The vernier measures the aperture's centre only; its width stays at the 40 ps that the lane bench assumes.
+APERTURE = 40e-12
+WORD_CLOCK_NS = 6.4
+WIDTH_REGISTER = 0x03
+THRESHOLD_REGISTER = 0x04
+UI_CODES_REGISTER = 0x05
+FIGURES_NAME = "figures.json"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+# Job pool
+class Job:
+    def __init__(self, name, deck, needs=()):
+        self.name = name
+        self.deck = deck
+        self.needs = set(needs)
+
+
+def run_jobs(jobs, folder, workers=WORKERS):
+    """Run each job's deck in its own folder, at most workers side by side; a job starts once its needs end.
+
+    A job's deck is a function of the finished jobs' folders, so a deck can be built from an earlier run.
+    """
+    pending = list(jobs)
+    running = {}
+    done = {}
+    try:
+        _schedule(pending, running, done, folder, workers)
+    finally:
+        for process, output, _, _ in running.values():
+            if process.poll() is None:
+                process.kill()
+            output.close()
+    return done
+
+
+def _schedule(pending, running, done, folder, workers):
+    while pending or running:
+        for job in list(pending):
+            if len(running) >= workers:
+                break
+            if job.needs - set(done):
+                continue
+            pending.remove(job)
+            place = os.path.join(folder, job.name)
+            os.makedirs(place, exist_ok=True)
+            write_spiceinit(place)
+            with open(os.path.join(place, "deck.sp"), "w") as handle:
+                handle.write(job.deck(done))
+            output = open(os.path.join(place, "deck.log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            running[job.name] = (process, output, place, time.time())
+            log(f"started {job.name}")
+        if not running:
+            missing = {need for job in pending for need in job.needs} - set(done)
+            raise BenchError(f"jobs wait for runs that never start: {', '.join(sorted(missing))}")
+        time.sleep(0.5)
+        for name, (process, output, place, started) in list(running.items()):
+            if process.poll() is None:
+                continue
+            output.close()
+            del running[name]
+            try:
+                check_log(os.path.join(place, "deck.log"), f"{name} deck", process.returncode)
+            except LaneError as error:
+                raise BenchError(str(error)) from error
+            done[name] = place
+            log(f"{name} done in {time.time() - started:.0f} s")
+
+
+def load_data(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != columns:
+        raise BenchError(f"{path} holds {data.shape[1]} columns of {data.shape[0]} rows, {columns} columns needed")
+    return data
+
+
+# Block measurements
+def strobe_results(done, vdd_rx):
+    rise, fall = [], []
+    for code in range(64):
+        place = done[f"strobe{code * STROBE_CHUNKS // 64}"]
+        waves = read_raw(os.path.join(place, f"strobe{code}.raw"))
+        try:
+            up, down = measure.paired_delay(waves["time"], waves["v(ck)"], waves["v(ck_strobe)"], vdd_rx / 2,
+                                            decks.STROBE_RISE_PAIRS, decks.STROBE_FALL_PAIRS)
+        except MeasurementError as error:
+            raise BenchError(f"strobe code {code}: {error}") from error
+        rise.append(up)
+        fall.append(down)
+    return measure.strobe_figures(rise, fall)
+
+
+def pulse_results(done, vdd):
+    results = {}
+    for width in WIDTH_CODES:
+        place = done[f"pulse{width // 2}"]
+        waves = read_raw(os.path.join(place, f"pulse{width}.raw"))
+        margin = 0.2e-9
+        results[width] = measure.pulse_figures(waves, vdd, (decks.RISE_AT, decks.RISE_AT + margin),
+                                               (decks.FALL_AT, decks.FALL_AT + margin), f"pulse at width code {width}")
+    return results
+
+
+def ramp_results(place, vdd_rx):
+    """Threshold step, zero-code threshold, trim step and the clock delay from the ramp run."""
+    waves = read_raw(os.path.join(place, "ramp.raw"))
+    time_axis = waves["time"]
+    difference = waves["v(rx_p)"] - waves["v(rx_n)"]
+    levels = {}
+    for clock in ("v(ck_even)", "v(ck_odd)"):
+        edges = measure.crossings(time_axis, waves[clock], vdd_rx / 2, +1)
+        edges = edges[edges >= decks.RAMP_START]
+        if edges.size < decks.RAMP_CYCLES - 2:
+            raise BenchError(f"ramp run: {edges.size} edges of {clock}, {decks.RAMP_CYCLES} expected")
+        # Read each decision just before the comparator's next clock edge, against the input at this edge's aperture
+        inputs = np.interp(edges[:-1] + 40e-12, time_axis, difference)
+        for name, polarity, wired, *_ in decks.RAMP_COMPARATORS:
+            if f"v({wired})" != clock:
+                continue
+            decided = np.interp(edges[1:] - 30e-12, time_axis, waves[f"v({name}_dec)"]) > vdd_rx / 2
+            try:
+                levels[name] = measure.flip_point(polarity * inputs, decided)
+            except MeasurementError as error:
+                raise BenchError(f"ramp run, comparator {name}: {error}") from error
+    low = (levels["low_set"][0], levels["low_reset"][0])
+    high = (levels["high_set"][0], levels["high_reset"][0])
+    step, zero = measure.threshold_step(low, high, decks.RAMP_THRESHOLDS)
+    trim = measure.trim_step(levels["low_set"][0], levels["plus_set"][0], levels["minus_set"][0], decks.RAMP_TRIM)
+    return {"threshold_step": step, "threshold_zero": zero, "trim_step": trim,
+            "band": max(width for _, width in levels.values())}
+
+
+def clock_delay(place, vdd_rx):
+    """Time from the clock source's edge to ck_even in the ramp run."""
+    waves = read_raw(os.path.join(place, "ramp.raw"))
+    edges = measure.crossings(waves["time"], waves["v(ck_even)"], vdd_rx / 2, +1)
+    edges = edges[edges >= decks.RAMP_START]
+    if edges.size == 0:
+        raise BenchError("ramp run: ck_even never rises")
+    return float(edges[0] - decks.RAMP_START)
+
+
+def vernier_results(place, vdd_rx):
+    """Aperture centre after the even clock edge, and the decision time."""
+    waves = read_raw(os.path.join(place, "vernier.raw"))
+    time_axis = waves["time"]
+    difference = waves["v(rx_p)"] - waves["v(rx_n)"]
+    edges = measure.crossings(time_axis, waves["v(ck_even)"], vdd_rx / 2, +1)
+    edges = edges[edges >= decks.VERNIER_START]
+    steps = measure.crossings(time_axis, difference, 0.0, +1)
+    delays = []
+    for edge in edges[:decks.VERNIER_CYCLES]:
+        near = steps[np.abs(steps - edge) < UI / 2]
+        if near.size != 1:
+            raise BenchError(f"vernier run: {near.size} input steps near the clock edge at {edge * 1e9:.2f} ns")
+        delays.append(near[0] - edge)
+    delays = np.array(delays)
+    count = delays.size
+    if count < decks.VERNIER_CYCLES - 1:
+        raise BenchError(f"vernier run: {count} clock edges of {decks.VERNIER_CYCLES}")
+    centres = []
+    for name, polarity in decks.VERNIER_COMPARATORS:
+        decided = np.interp(edges[1:count + 1] - 30e-12, time_axis, waves[f"v({name}_dec)"]) > vdd_rx / 2
+        # A set comparator decides 1 while the step comes early, a reset one while it comes late.
+        try:
+            point, _ = measure.flip_point(-polarity * delays[:decided.size], decided)
+        except MeasurementError as error:
+            raise BenchError(f"vernier run, comparator {name}: {error}") from error
+        centres.append(-polarity * point)
+    outputs = measure.crossings(time_axis, waves["v(centre_set_out)"], vdd_rx / 2, +1)
+    decisions = [outputs[(outputs > edge) & (outputs < edge + UI)][0] - edge for edge in edges[:count]
+                 if np.any((outputs > edge) & (outputs < edge + UI))]
+    if len(decisions) < 3:
+        raise BenchError("vernier run: the comparator's output rises in fewer than 3 cycles")
+    return {"centre": float(np.mean(centres)), "decision": float(np.median(decisions))}
+
+
+def clock_results(place, vdd, vdd_rx, centre):
+    waves = read_raw(os.path.join(place, "clock.raw"))
+    time_axis = waves["time"]
+    start = CLOCK_SETTLE
+    data = np.concatenate([measure.crossings(time_axis, waves["v(dout)"], vdd / 2, direction)
+                           for direction in (+1, -1)])
+    data = np.sort(data[data > start - 2 * UI])
+    code0 = []
+    for clock in ("v(ck_even)", "v(ck_odd)"):
+        edges = measure.crossings(time_axis, waves[clock], vdd_rx / 2, +1)
+        edges = edges[edges > start]
+        code0.append(measure.strobe_after_data(data, edges, centre, UI))
+    slopes = {}
+    for name, (output, tap) in {"set": ("ap", "tapn"), "reset": ("an", "tapp")}.items():
+        keys = [f"v(xclock_receiver.{output})", f"v(xclock_receiver.{tap})"]
+        for key in keys:
+            if key not in waves:
+                raise BenchError(f"clock run: {key} is missing; the clock receiver's detector nodes changed")
+        slopes[name] = measure.detector_slope(time_axis, waves[keys[0]] - waves[keys[1]], start)
+    return measure.halves(code0[0], code0[1], UI), slopes
+
+
+def small_signal_results(place, aperture):
+    victim = load_data(os.path.join(place, "ac_victim.txt"), 3)
+    aggressor = load_data(os.path.join(place, "ac_aggressor.txt"), 3)
+    integrating = load_data(os.path.join(place, "ac_integrating.txt"), 5)
+    frequency = victim[:, 0]
+    gain = (integrating[:, 1] + 1j * integrating[:, 2]) / (integrating[:, 3] + 1j * integrating[:, 4])
+    if np.any(np.abs(gain) == 0):
+        raise BenchError("small-signal run: no gain from the comparator input to its integrating nodes")
+    # The .noise axis steps up to 0.5% apart from the .ac axis, so the gain is interpolated onto it.
+    noise = {}
+    for name in ("input", "integrating", "set_detector", "reset_detector"):
+        spectrum = load_data(os.path.join(place, f"noise_{name}.txt"), 2)
+        ends = spectrum[[0, -1], 0] / frequency[[0, -1]]
+        if np.any(np.abs(ends - 1) > 0.01) or np.any(np.diff(spectrum[:, 0]) <= 0):
+            raise BenchError(f"small-signal run: noise_{name}.txt does not span the .ac axis")
+        noise[name] = spectrum[:, 1]
+    noise_axis = spectrum[:, 0]
+    gain = np.interp(np.log(noise_axis), np.log(frequency), np.abs(gain))
+    with open(os.path.join(place, "bias.txt")) as handle:
+        bias = dict(line.split(None, 1) for line in handle if line.strip())
+    try:
+        nodes = [float(value) for value in bias["integrating_nodes"].split()]
+        clock = float(bias["integrating_clock"])
+    except (KeyError, ValueError) as error:
+        raise BenchError("small-signal run: the integrating bias was not found") from error
+    # The termination's and the comparator's noise, referred to the comparator input through the integrating
+    # nodes' gain and averaged over the aperture.
+    referred = noise["integrating"] / np.abs(gain)
+    weight = measure.aperture_weight(noise_axis, aperture)
+    sigma = measure.rms(noise_axis, referred, weight)
+    coil_only = measure.rms(noise_axis, noise["input"], weight)
+    return {"frequency": frequency,
+            "victim": victim[:, 1] + 1j * victim[:, 2],
+            "aggressor": aggressor[:, 1] + 1j * aggressor[:, 2],
+            "sigma": sigma,
+            "sigma_termination": coil_only,
+            "set_detector": measure.rms(noise_axis, noise["set_detector"]),
+            "reset_detector": measure.rms(noise_axis, noise["reset_detector"]),
+            "integrating_clock": clock,
+            "integrating_nodes": nodes}
+
+
+# Jobs
+def bench_jobs(env, netlist):
+    chunk = 64 // STROBE_CHUNKS
+    jobs = [Job("ramp", lambda done: decks.ramp_deck(env, netlist)),
+            Job("clock", lambda done: decks.clock_path_deck(env, netlist, 1))]
+    for half in (0, 1):
+        widths = WIDTH_CODES[2 * half:2 * half + 2]
+        jobs.append(Job(f"pulse{half}", lambda done, widths=widths: decks.pulse_deck(env, netlist, widths)))
+    for index in range(STROBE_CHUNKS):
+        codes = range(index * chunk, (index + 1) * chunk)
+        jobs.append(Job(f"strobe{index}", lambda done, codes=codes: decks.strobe_deck(env, netlist, codes)))
+    jobs.append(Job("small", lambda done: decks.small_signal_deck(env, netlist)))
+    jobs.append(Job("vernier", lambda done: decks.vernier_deck(env, netlist, clock_delay(done["ramp"], env["vdd_rx"])),
+                    needs=["ramp"]))
+    return jobs
+
+
+def training_runner():
+    path = os.path.join(ROOT, "benches", "training.py")
+    if not os.path.exists(path):
+        raise BenchError("benches/training.py is missing, so the logic cannot be trained on the model")
+    spec = importlib.util.spec_from_file_location("training", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+
+    def train(table, folder, registers):
+        try:
+            return module.train(table, folder, registers=registers)
+        except module.TrainingError as error:
+            raise BenchError(f"training failed: {error}") from error
+    return train
+
+
+def printed(name, value):
+    print(f"{name} = {value}", flush=True)
+
+
+def block_figures(env, done, say=printed):
+    """Run every measurement and gather the block figures, with the bench's own extras.
+
+    The strobe line's and the transmitter's figures are reported as soon as they are measured, because they
+    do not depend on the receive clock path. The pulse peak is the smallest over the width codes, so it needs
+    no choice of width. A forwarded clock path that gives no strobe edge returns None: the window and the
+    training then have no figure, and their rows fail for want of one.
+    """
+    vdd, vdd_rx = env["vdd"], env["vdd_rx"]
+    step, reach, table = strobe_results(done, vdd_rx)
+    say("strobe_step_ps", f"{step * 1e12:.2f}")
+    say("strobe_range_ps", f"{reach * 1e12:.2f}")
+    pulses = pulse_results(done, vdd)
+    peaks = {code: min(pulse["positive_mv"], pulse["negative_mv"]) for code, pulse in pulses.items()}
+    for code, peak in sorted(peaks.items()):
+        say(f"pulse_peak_width{code}_mv", f"{peak:.2f}")
+    say("pulse_peak_mv", f"{min(peaks.values()):.2f}")
+
+    ramp = ramp_results(done["ramp"], vdd_rx)
+    log(f"threshold step {ramp['threshold_step'] * 1e3:.2f} mV, zero-code threshold "
+        f"{ramp['threshold_zero'] * 1e3:.1f} mV, trim step {ramp['trim_step'] * 1e3:.2f} mV, unsettled band "
+        f"{ramp['band'] * 1e3:.1f} mV")
+    vernier = vernier_results(done["vernier"], vdd_rx)
+    log(f"aperture centre {vernier['centre'] * 1e12:.1f} ps after ck_even, "
+        f"decision {vernier['decision'] * 1e12:.0f} ps")
+    try:
+        code0, slopes = clock_results(done["clock"], vdd, vdd_rx, vernier["centre"])
+    except (BenchError, MeasurementError) as error:
+        log(f"the forwarded clock path gives no strobe timing ({error}); no window and no training at this corner")
+        say("forwarded_clock_lost", 1)
+        return None
+    log(f"aperture centre at strobe code 0: {code0[0] * 1e12:.1f} ps (even), {code0[1] * 1e12:.1f} ps (odd) "
+        "after the data edge")
+    small = small_signal_results(done["small"], APERTURE)
+    # tau_j is the lobe detectors' rms noise at their operating point over the slope of their input at the
+    # tap crossing, the worse of set and reset. The strobe line's and clock buffers' own jitter is not in it.
+    tau_j = max(small["set_detector"] / slopes["set"], small["reset_detector"] / slopes["reset"])
+    log(f"sigma {small['sigma'] * 1e3:.3f} mV (termination and coil alone {small['sigma_termination'] * 1e3:.3f}), "
+        f"tau_j {tau_j * 1e12:.2f} ps, integrating bias {small['integrating_clock']:.3f} V")
+    k, k_misaligned = misaligned_coupling()
+
+    widths = {}
+    for code, pulse in pulses.items():
+        widths[str(code)] = {"coil_current_ma": {"rise": pulse["rise_ma"].tolist(), "fall": pulse["fall_ma"].tolist()},
+                             "pulse_peak_mv": min(pulse["positive_mv"], pulse["negative_mv"])}
+    first = pulses[WIDTH_CODES[0]]
+    return {
+        "corner": env["corner"],
+        "ui_ps": UI * 1e12,
+        "strength": 7,
+        "width": WIDTH_CODES[0],
+        "time_ps": first["time_ps"].tolist(),
+        "coil_current_ma": {"rise": first["rise_ma"].tolist(), "fall": first["fall_ma"].tolist()},
+        "widths": widths,
+        "frequency_hz": small["frequency"].tolist(),
+        "transimpedance_ohm": {"victim": [[z.real, z.imag] for z in small["victim"]],
+                               "aggressor": [[z.real, z.imag] for z in small["aggressor"]]},
+        "coupling": {"k": k, "k_misaligned": k_misaligned},
+        "strobe_delay_ps": (table * 1e12).tolist(),
+        "strobe_step_ps": step * 1e12,
+        "strobe_range_ps": reach * 1e12,
+        "strobe_code0_ps": [value * 1e12 for value in code0],
+        "comparator": {"aperture_ps": APERTURE * 1e12,
+                       "aperture_centre_ps": vernier["centre"] * 1e12,
+                       "threshold_step_mv": ramp["threshold_step"] * 1e3,
+                       "threshold_zero_mv": ramp["threshold_zero"] * 1e3,
+                       "trim_step_mv": ramp["trim_step"] * 1e3,
+                       "decision_ps": vernier["decision"] * 1e12},
+        "noise": {"sigma_mv": small["sigma"] * 1e3, "tau_j_ps": tau_j * 1e12},
+    }
+
+
+def rounded(value, digits=6):
+    """Floats in nested lists and dicts cut to a number of significant digits."""
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}")
+    if isinstance(value, list):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    return value
+
+
+def record(source, target):
+    """Copy a run's figures into a test case, with the command that made them as the first key."""
+    with open(source) as handle:
+        figures = rounded(json.load(handle))
+    for entry in figures.get("widths", {}).values():
+        if entry.get("time_ps") == figures.get("time_ps"):
+            del entry["time_ps"]
+    corner = figures.get("corner", "typical")
+    entry = {"generated_by": f"the model bench's block runs at the {corner} corner (benches/model.py, in the model "
+                             "or the lane bench under signoff sim), then python3 benches/model.py --record on the "
+                             "figures.json of that run"}
+    entry.update(figures)
+    with open(target, "w") as handle:
+        json.dump(entry, handle)
+        handle.write("\n")
+    log(f"recorded {target}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="echocoil model bench")
+    parser.add_argument("--record", metavar="FIGURES", help="copy a run's figures.json into tests/cases and stop")
+    arguments = parser.parse_args()
+    if arguments.record:
+        with open(arguments.record) as handle:
+            corner = json.load(handle).get("corner")
+        if corner not in ("typical", "slow", "fast"):
+            raise BenchError(f"{arguments.record} names no corner")
+        record(arguments.record, os.path.join(ROOT, "tests", "cases", f"figures_{corner}.json"))
+        return
+
+    env = environment()
+    log(f"{env['corner']} corner: block runs, {WORKERS} side by side")
+    train_on_model(env, env["netlist"], env["dir"])
+
+
+def evaluate(env, done, say=printed):
+    """Block figures from the finished runs, then the model, its table and the training.
+
+    Returns None when the forwarded clock path is dead, else the model's result at its width code, the
+    trained codes and the threshold they set at the comparator input.
+    """
+    folder = env["dir"]
+    raw = block_figures(env, done, say)
+    if raw is None:
+        return None
+    with open(os.path.join(folder, FIGURES_NAME), "w") as handle:
+        json.dump(raw, handle)
+    log(f"figures written to {os.path.join(folder, FIGURES_NAME)}")
+
+    # Run the model at every width code, and go on at the widest window
+    figures = load_figures(raw)
+    width, results = best_width(figures)
+    for code, result in sorted(results.items()):
+        log(f"width code {code}: window {result['window_ui']:.3f} UI, model peak {result['peak_mv']:.1f} mV, "
+            f"transistor peak {raw['widths'][str(code)]['pulse_peak_mv']:.1f} mV")
+    figures = at_width(figures, width)
+    result = results[width]
+    misaligned = analyse(misaligned_figures(figures))
+    table = os.path.join(folder, "table.txt")
+    write_table(table, figures, result)
+
+    # What the model assumed
+    say("window_ui", f"{result['window_ui']:.4f}")
+    say("window_misaligned_ui", f"{misaligned['window_ui']:.4f}")
+    say("width_code", width)
+    say("eye_ps", f"{result['eye_ps']:.1f}")
+    say("model_peak_mv", f"{result['peak_mv']:.2f}")
+    say("sigma_mv", f"{result['sigma_mv']:.4f}")
+    say("tau_j_ps", f"{result['tau_j_ps']:.3f}")
+    say("crosstalk_mv", f"{result['crosstalk_mv']:.3f}")
+    comparator = raw["comparator"]
+    for key in ("threshold_step_mv", "trim_step_mv", "aperture_centre_ps", "decision_ps"):
+        say(key, f"{comparator[key]:.3f}")
+    say("strobe_code0_even_ps", f"{raw['strobe_code0_ps'][0]:.1f}")
+    say("strobe_code0_odd_ps", f"{raw['strobe_code0_ps'][1]:.1f}")
+    say("model_threshold_code", result["threshold_code"])
+
+    # Train the logic on the model's table
+    registers = {WIDTH_REGISTER: width, THRESHOLD_REGISTER: result["threshold_floor_code"],
+                 UI_CODES_REGISTER: result["ui_codes"]}
+    say("thr_floor", registers[THRESHOLD_REGISTER])
+    say("ui_codes", registers[UI_CODES_REGISTER])
+    log(f"training against {table} with tx_width {width}, thr_floor {registers[THRESHOLD_REGISTER]} and ui_codes "
+        f"{registers[UI_CODES_REGISTER]}")
+    train = training_runner()
+    trained = train(table, os.path.join(folder, "training"), registers)
+    for key in ("strobe", "thr", "slip", "tx_code", "tx_width", "cycles", "status"):
+        say(f"trained_{key}", trained[key])
+    for index, trim in enumerate(trained["trims"]):
+        say(f"trained_trim{index}", trim)
+    if not trained["trained"]:
+        raise BenchError(f"training ended untrained, status 0x{trained['status']:02x}")
+    say("training_us", f"{trained['cycles'] * WORD_CLOCK_NS / 1000:.3f}")
+    threshold_mv = comparator["threshold_zero_mv"] + trained["thr"] * comparator["threshold_step_mv"]
+    return {"figures": figures, "width": width, "result": result, "trained": trained, "threshold_mv": threshold_mv}
+
+
+def train_on_model(env, netlist, folder, say=printed):
+    """The model bench's whole work at this corner, in its own folder: block runs, model and training."""
+    os.makedirs(folder, exist_ok=True)
+    work = dict(env, dir=folder)
+    wall = time.time()
+    done = run_jobs(bench_jobs(work, netlist), folder)
+    log(f"block runs took {time.time() - wall:.0f} s of wall time")
+    return evaluate(work, done, say)
+
+
+ERRORS = (BenchError, LaneError, MeasurementError, FigureError, ModelError, TableError, OSError)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ERRORS as error:
+        print(f"model: FAILED: {error}", file=sys.stderr)
+        sys.exit(1)

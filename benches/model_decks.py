@@ -1,0 +1,430 @@
+"""Model bench decks"""
+
+import os
+import sys
+
+if os.path.dirname(os.path.abspath(__file__)) not in sys.path:
+    sys.path.append(os.path.dirname(os.path.abspath(__file__)))
+
+from lane import EDGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bits_of, tie  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHANNEL = os.path.join(ROOT, "channel", "coupled_coils.sp")
+FRONTEND = os.path.join(ROOT, "blocks", "rx_frontend.sp")
+
+# Isolated transitions of the pulse deck, far enough apart for the ringing to die
+RISE_AT = 1.5e-9
+FALL_AT = 5.5e-9
+PULSE_STOP = 9.5e-9
+PULSE_CLOCK_DELAY = 0.3e-9
+
+STROBE_START = 0.4e-9
+# Rising edges through the line settle from the power-up charge of its plates more slowly than falling ones.
+STROBE_RISE_PAIRS = (2, 3)
+STROBE_FALL_PAIRS = (1, 2)
+# Bound on the time from the last paired clock edge to its edge out of the line at codes 0 and 63, below each
+# receive supply (slow, typical, fast). Each is the clock buffer's and the line's measured delay plus 0.4 ns.
+STROBE_DELAY_BOUNDS = ((1.17, 1.95e-9, 4.3e-9), (1.23, 1.45e-9, 2.95e-9), (float("inf"), 1.15e-9, 2.05e-9))
+# A 20 ps step limit moved the line's delays by 3 to 10 ps.
+STROBE_MAX_STEP = 10e-12
+
+CLOCK_PATH_STOP = 16e-9
+
+# Threshold and trim ramp
+RAMP_START = 2.0e-9
+RAMP_CYCLES = 60
+RAMP_SPAN = 0.09
+RAMP_THRESHOLDS = (1, 7)
+RAMP_TRIM = 6
+
+# Aperture vernier
+VERNIER_START = 2.0e-9
+VERNIER_FIRST = -40e-12
+VERNIER_STEP = 5e-12
+VERNIER_CYCLES = 40
+VERNIER_LEVEL = 0.06
+VERNIER_EDGE = 10e-12
+
+SOURCE_OHMS = 50
+# The StrongARM's dp and dn fall from the supply to about 0.6 of it over the aperture.
+INTEGRATING_LEVEL = 0.8
+FREQUENCY_START = 1e6
+FREQUENCY_STOP = 40e9
+FREQUENCY_POINTS = 40
+
+
+def _header(title, env, netlist, extra=()):
+    lines = [f"* {title}, {env['corner']} corner",
+             f".include {env['header']}",
+             f".include {netlist}",
+             f".include {STDCELLS}"]
+    lines += [f".include {path}" for path in extra]
+    return lines
+
+
+def _codes(value, width, high, low):
+    return " ".join(tie(bit, high, low) for bit in bits_of(value, width))
+
+
+def _trim_nets(trims):
+    return " ".join(_codes(code & 0x1F, 5, "vdd_rx", "vss_rx") for code in trims)
+
+
+def _pwl(points):
+    pairs = [f"{when:.6e} {value:.6g}" for when, value in points]
+    lines = [" ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def _idle_aggressors():
+    return ["xag1_bridge 0 0 vdd vdd vdd ag1_p ag1_n vdd 0 hbridge",
+            "xag2_bridge 0 0 vdd vdd vdd ag2_p ag2_n vdd 0 hbridge"]
+
+
+def _control(body):
+    return ["", ".control", "set num_threads=1", "set filetype=binary"] + body + [".endc", ".end", ""]
+
+
+# Pulse deck
+def pulse_deck(env, netlist, widths):
+    """Isolated rising and falling data edge through the code-7 transmitter, channel and clocked front end.
+
+    The width code is stepped by alter, one transient a code.
+    """
+    lines = _header("received pulse and coil current of one transition", env, netlist, [CHANNEL, FRONTEND])
+    lines += ["",
+              "* die supplies",
+              "vtx vdd 0 {vdd}",
+              "vrx vdd_rx vss_rx {vdd_rx}",
+              "vground_rx vss_rx 0 0",
+              "vbench vdd_bench 0 {vdd}",
+              "vbench_rx vdd_bench_rx vss_rx {vdd_rx}",
+              "",
+              "* data edges through a kit buffer",
+              f"vdata data 0 pulse(0 {{vdd}} {RISE_AT:.4e} {EDGE:.3e} {EDGE:.3e} "
+              f"{FALL_AT - RISE_AT - EDGE:.4e} 100n)",
+              "xdata din data vdd_bench 0 sg13g2_buf_2",
+              "xwire_din din 0 cparasitic c=5f",
+              "",
+              "* width code, stepped by alter",
+              "vwidth0 width0 0 0",
+              "vwidth1 width1 0 0",
+              "",
+              "* transmitter at strength code 7",
+              "xpulse din width0 width1 up dn vdd 0 pulse_generator",
+              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', '0')} tx_drive tx_n vdd 0 hbridge",
+              "vcoil tx_drive tx_p 0",
+              "",
+              "* channel with idle aggressor and clock transmitters"]
+    lines += _idle_aggressors()
+    lines += ["xclock_bridge 0 0 vdd vdd vdd ckt_p ckt_n vdd 0 hbridge short=1",
+              "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n 0 vss_rx coupled_coils",
+              "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
+              "xclock_receiver ckr_p ckr_n ck_idle vdd_rx vss_rx clock_receiver",
+              "",
+              "* comparator clocks through a kit buffer and the clock buffers",
+              f"vclock clock_source vss_rx pulse(0 {{vdd_rx}} {PULSE_CLOCK_DELAY:.4e} {EDGE:.3e} {EDGE:.3e} "
+              f"{UI - EDGE:.4e} {2 * UI:.4e})",
+              "xclock ck clock_source vdd_bench_rx vss_rx sg13g2_buf_4",
+              "xbuffers ck ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers",
+              "",
+              "* receive front end at the threshold floor",
+              f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
+              f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
+              "xload_nrz nrz vss_rx cparasitic c=10f"]
+    saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) v(ck_even) v(ck_odd)"
+    lines += ["", f".save {saved}"]
+    body = []
+    for width in widths:
+        levels = bits_of(width, 2)
+        body += [f"alter vwidth0 dc = {levels[0] * env['vdd']:.4g}",
+                 f"alter vwidth1 dc = {levels[1] * env['vdd']:.4g}",
+                 f"tran 1p {PULSE_STOP:.4e} 0 5p",
+                 f"write pulse{width}.raw {saved}",
+                 "destroy all"]
+    return "\n".join(lines + _control(body))
+
+
+# Strobe deck
+def strobe_stop(env, code):
+    """End of one code's run, about 0.4 ns after the last paired edge leaves the line.
+
+    The line's delay grows nearly linearly with code (1.39 to 3.72 ns at slow, 0.94 to 2.40 ns at typical and
+    0.65 to 1.55 ns at fast), so each run stops at a straight-line bound on it instead of at code 63's.
+    """
+    last = max(STROBE_RISE_PAIRS[-1] * 2 * UI, STROBE_FALL_PAIRS[-1] * 2 * UI + UI)
+    first, final = next((low, high) for supply, low, high in STROBE_DELAY_BOUNDS if env["vdd_rx"] < supply)
+    return STROBE_START + last + first + (final - first) * code / 63
+
+
+def strobe_deck(env, netlist, codes=range(64)):
+    lines = _header("strobe line against code, loaded by the clock buffers", env, netlist)
+    lines += ["",
+              "* supplies",
+              "vrx vdd_rx 0 {vdd_rx}",
+              "vbench vdd_bench 0 {vdd_rx}",
+              "",
+              "* 625 MHz clock through a kit buffer",
+              f"vclock clock_source 0 pulse(0 {{vdd_rx}} {STROBE_START:.4e} {EDGE:.3e} {EDGE:.3e} "
+              f"{UI - EDGE:.4e} {2 * UI:.4e})",
+              "xclock ck clock_source vdd_bench 0 sg13g2_buf_4",
+              "",
+              "* code inputs, stepped by alter"]
+    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(6)]
+    lines += ["",
+              "* line under test and its own load",
+              "xstrobe ck code0 code1 code2 code3 code4 code5 ck_strobe vdd_rx 0 strobe_line",
+              "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx 0 clock_buffers",
+              "",
+              ".save v(ck) v(ck_strobe)",
+              "",
+              "* Go straight to gmin stepping, because plain Newton never finds this operating point and spent",
+              "* 100 iterations on each code first.",
+              ".option noopiter"]
+    body = []
+    for code in codes:
+        for bit, level in enumerate(bits_of(code, 6)):
+            body.append(f"alter vcode{bit} dc = {level * env['vdd_rx']:.4g}")
+        body += [f"tran 2p {strobe_stop(env, code):.4e} 0 {STROBE_MAX_STEP:.3e}",
+                 f"write strobe{code}.raw v(ck) v(ck_strobe)",
+                 "destroy all"]
+    return "\n".join(lines + _control(body))
+
+
+# Forwarded clock path
+def clock_path_deck(env, netlist, width):
+    """The lane's transmit phases and forwarded clock, the serialiser toggling every UI, and the receive clock path.
+
+    The nibble is held at 1010, so dout changes at the start of every UI. The strobe line is at code 0.
+    """
+    lines = _header("forwarded clock path at strobe code 0", env, netlist, [CHANNEL, FRONTEND])
+    lines += ["",
+              "* die supplies",
+              "vtx vdd 0 {vdd}",
+              "vrx vdd_rx vss_rx {vdd_rx}",
+              "vground_rx vss_rx 0 0",
+              "vbench vdd_bench 0 {vdd}",
+              "",
+              "* quarter-rate phases and forwarded clock through kit buffers, as the lane launches them"]
+    for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        delay = START + index * UI
+        lines.append(f"vphase_{name} phase_{name} 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{QUARTER / 2 - EDGE:.4e} {QUARTER:.4e})")
+        lines.append(f"xphase_{name} {name} phase_{name} vdd_bench 0 sg13g2_buf_4")
+    lines.append(f"vforward forward 0 pulse(0 {{vdd}} {START:.4e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {2 * UI:.4e})")
+    lines.append("xforward clock_tx forward vdd_bench 0 sg13g2_buf_4")
+    lines += ["", "* nibble 1010 through kit buffers"]
+    for bit, level in enumerate((1, 0, 1, 0)):
+        lines.append(f"xnibble{bit} d{bit} {'vdd_bench' if level else '0'} vdd_bench 0 sg13g2_buf_2")
+        lines.append(f"xwire_d{bit} d{bit} 0 cparasitic c=15f")
+    width_bits = bits_of(width, 2)
+    lines += ["",
+              "* data transmitter",
+              "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd 0 serialiser",
+              f"xpulse dout {tie(width_bits[0], 'vdd', '0')} {tie(width_bits[1], 'vdd', '0')} up dn vdd 0 "
+              "pulse_generator",
+              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', '0')} tx_p tx_n vdd 0 hbridge",
+              "",
+              "* forwarded clock transmitter, short on-time, full strength",
+              "xclock_pulse clock_tx 0 0 clock_up clock_dn vdd 0 pulse_generator short=1",
+              "xclock_bridge clock_up clock_dn vdd vdd vdd ckt_p ckt_n vdd 0 hbridge short=1",
+              "",
+              "* channel with idle aggressors"]
+    lines += _idle_aggressors()
+    lines += ["xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n 0 vss_rx coupled_coils",
+              "",
+              "* receive clock path at strobe code 0",
+              "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
+              "xclock_receiver ckr_p ckr_n ck vdd_rx vss_rx clock_receiver",
+              f"xstrobe ck {_codes(0, 6, 'vdd_rx', 'vss_rx')} ck_strobe vdd_rx vss_rx strobe_line",
+              "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers",
+              "",
+              "* receive front end as the clock buffers' load",
+              f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
+              f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
+              "xload_nrz nrz vss_rx cparasitic c=10f"]
+    saved = ["v(dout)", "v(ck)", "v(ck_even)", "v(ck_odd)", "v(ckr_p)", "v(ckr_n)",
+             "v(xclock_receiver.ap)", "v(xclock_receiver.an)", "v(xclock_receiver.tapp)", "v(xclock_receiver.tapn)"]
+    body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 5p", "write clock.raw " + " ".join(saved)]
+    return "\n".join(lines + ["", ".save " + " ".join(saved), ".options method=gear reltol=1e-3"] + _control(body))
+
+
+# Comparator decks
+def _comparator(name, polarity, clock, trim, threshold):
+    """One StrongARM wired as rx_frontend wires it: set comparators see rx_p on inp, reset ones rx_n."""
+    inputs = "rx_p rx_n" if polarity > 0 else "rx_n rx_p"
+    return [f"x{name} {inputs} {clock} {_trim_nets([trim])} {_codes(threshold, 5, 'vdd_rx', 'vss_rx')} "
+            f"{name}_out {name}_miss {name}_dec vdd_rx vss_rx strongarm",
+            f"xwire_{name}_out {name}_out vss_rx cparasitic c=6f",
+            f"xwire_{name}_miss {name}_miss vss_rx cparasitic c=1f",
+            f"xwire_{name}_dec {name}_dec vss_rx cparasitic c=5f"]
+
+
+def _driven_input(env, points):
+    """Differential bench source at half the receive supply, through 50 ohm a side into the termination."""
+    half = [(when, value / 2) for when, value in points]
+    return ["* differential input through the source resistance",
+            f"vinput_p source_p common {_pwl(half)}",
+            f"vinput_n common source_n {_pwl(half)}",
+            "vcommon common vss_rx {vdd_rx/2}",
+            f"rsource_p source_p rx_p {SOURCE_OHMS}",
+            f"rsource_n source_n rx_n {SOURCE_OHMS}",
+            "xtermination rx_p rx_n vdd_rx vss_rx termination",
+            "xwire_p rx_p vss_rx cparasitic c=15f",
+            "xwire_n rx_n vss_rx cparasitic c=15f"]
+
+
+def _comparator_clocks(delay):
+    return ["* comparator clocks through a kit buffer and the clock buffers",
+            f"vclock clock_source vss_rx pulse(0 {{vdd_rx}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+            f"{UI - EDGE:.4e} {2 * UI:.4e})",
+            "xclock ck clock_source vdd_rx vss_rx sg13g2_buf_4",
+            "xbuffers ck ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers"]
+
+
+RAMP_COMPARATORS = (
+    # name, polarity, clock, trim, threshold code
+    ("low_set", +1, "ck_even", 0, RAMP_THRESHOLDS[0]),
+    ("low_reset", -1, "ck_even", 0, RAMP_THRESHOLDS[0]),
+    ("high_set", +1, "ck_odd", 0, RAMP_THRESHOLDS[1]),
+    ("high_reset", -1, "ck_odd", 0, RAMP_THRESHOLDS[1]),
+    ("plus_set", +1, "ck_even", RAMP_TRIM, RAMP_THRESHOLDS[0]),
+    ("minus_set", +1, "ck_odd", 0x10 | RAMP_TRIM, RAMP_THRESHOLDS[0]),
+)
+
+
+def ramp_stop():
+    return RAMP_START + (RAMP_CYCLES + 1) * 2 * UI
+
+
+def ramp_deck(env, netlist):
+    """A slow differential ramp, one decision a comparator each clock period, at two thresholds and two trims."""
+    stop = ramp_stop()
+    points = [(0.0, -RAMP_SPAN), (RAMP_START, -RAMP_SPAN), (stop, RAMP_SPAN)]
+    lines = _header("comparator threshold and trim steps", env, netlist)
+    lines += ["", "* supplies", "vrx vdd_rx vss_rx {vdd_rx}", "vground_rx vss_rx 0 0", ""]
+    lines += _driven_input(env, points) + [""] + _comparator_clocks(RAMP_START) + [""]
+    lines += ["* comparators at two threshold codes and two trims"]
+    for name, polarity, clock, trim, threshold in RAMP_COMPARATORS:
+        lines += _comparator(name, polarity, clock, trim, threshold)
+    saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)"]
+    saved += [f"v({name}_dec)" for name, *_ in RAMP_COMPARATORS]
+    body = [f"tran 2p {stop:.4e} 0 10p", "write ramp.raw " + " ".join(saved)]
+    return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))
+
+
+def vernier_delay(cycle):
+    return VERNIER_FIRST + cycle * VERNIER_STEP
+
+
+def vernier_stop():
+    return VERNIER_START + (VERNIER_CYCLES + 1) * 2 * UI
+
+
+VERNIER_COMPARATORS = (
+    # name, polarity
+    ("centre_set", +1),
+    ("centre_reset", -1),
+)
+
+
+def vernier_deck(env, netlist, clock_delay):
+    """An input step from -level to +level that comes VERNIER_STEP later each clock period across the even edge.
+
+    clock_delay is the time from the clock source's edge to ck_even, from the ramp run. At threshold code 0
+    a set comparator decides 1 while the step comes before its aperture centre, and a reset comparator
+    while it comes after, so the cycle at which each decision changes gives the centre.
+    """
+    points = [(0.0, -VERNIER_LEVEL)]
+    for cycle in range(VERNIER_CYCLES):
+        edge = VERNIER_START + cycle * 2 * UI + clock_delay
+        step = edge + vernier_delay(cycle)
+        points += [(edge - UI / 2, -VERNIER_LEVEL), (edge - UI / 2 + VERNIER_EDGE, -VERNIER_LEVEL)]
+        points += [(step - VERNIER_EDGE / 2, -VERNIER_LEVEL), (step + VERNIER_EDGE / 2, VERNIER_LEVEL)]
+        points += [(edge + UI / 2, VERNIER_LEVEL), (edge + UI / 2 + VERNIER_EDGE, -VERNIER_LEVEL)]
+    lines = _header("comparator aperture", env, netlist)
+    lines += ["", "* supplies", "vrx vdd_rx vss_rx {vdd_rx}", "vground_rx vss_rx 0 0", ""]
+    lines += _driven_input(env, points) + [""] + _comparator_clocks(VERNIER_START) + [""]
+    lines += ["* comparators of both polarities on the even clock"]
+    for name, polarity in VERNIER_COMPARATORS:
+        lines += _comparator(name, polarity, "ck_even", 0, 0)
+    saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)"]
+    saved += [f"v({name}_dec)" for name, _ in VERNIER_COMPARATORS] + ["v(centre_set_out)"]
+    body = [f"tran 1p {vernier_stop():.4e} 0 5p", "write vernier.raw " + " ".join(saved)]
+    return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))
+
+
+# Small-signal deck
+def small_signal_deck(env, netlist):
+    """Transimpedance, termination and comparator noise, and the clock receiver's noise at its operating point.
+
+    Copy v drives the victim tx coil and copy a the first aggressor coil, each with an ac current in series
+    with its idle bridge, so the coil current is exactly the source. The comparators of copy v sit in
+    reset, as they load the coil between decisions. Copy n holds its even clock where the tail and the
+    precharge devices both conduct and the integrating nodes sit at INTEGRATING_LEVEL of the supply, so the
+    input pair is in saturation as it is halfway through its aperture. It feeds its front end through a
+    differential ac source for the gain to the integrating nodes.
+    """
+    lines = _header("transimpedance and noise", env, netlist, [CHANNEL, FRONTEND])
+    lines += ["",
+              "* die supplies",
+              "vtx vdd 0 {vdd}",
+              "vrx vdd_rx vss_rx {vdd_rx}",
+              "vground_rx vss_rx 0 0",
+              "vbias_even bias_even vss_rx 0"]
+    for tag in ("v", "a", "n"):
+        drive_victim = "ac 1" if tag == "v" else "ac 0"
+        drive_aggressor = "ac 1" if tag == "a" else "ac 0"
+        rx = f"{tag}rx"
+        frontend_in = (f"{tag}fe_p {tag}fe_n" if tag == "n" else f"{rx}_p {rx}_n")
+        clock_even = "bias_even" if tag == "n" else "vss_rx"
+        lines += ["",
+                  f"* copy {tag}",
+                  f"xbridge_{tag} 0 0 vdd vdd vdd {tag}tx_b {tag}tx_n vdd 0 hbridge",
+                  f"itest_{tag} {tag}tx_b {tag}tx_p dc 0 {drive_victim}",
+                  f"xag1_bridge_{tag} 0 0 vdd vdd vdd {tag}ag1_b {tag}ag1_n vdd 0 hbridge",
+                  f"iaggressor_{tag} {tag}ag1_b {tag}ag1_p dc 0 {drive_aggressor}",
+                  f"xag2_bridge_{tag} 0 0 vdd vdd vdd {tag}ag2_p {tag}ag2_n vdd 0 hbridge",
+                  f"xclock_bridge_{tag} 0 0 vdd vdd vdd {tag}ckt_p {tag}ckt_n vdd 0 hbridge short=1",
+                  f"xchannel_{tag} {tag}tx_p {tag}tx_n {rx}_p {rx}_n {tag}ag1_p {tag}ag1_n {tag}ag2_p {tag}ag2_n "
+                  f"{tag}ckt_p {tag}ckt_n {tag}ckr_p {tag}ckr_n 0 vss_rx coupled_coils",
+                  f"xclock_termination_{tag} {tag}ckr_p {tag}ckr_n vdd_rx vss_rx termination",
+                  f"xclock_receiver_{tag} {tag}ckr_p {tag}ckr_n {tag}ck vdd_rx vss_rx clock_receiver",
+                  f"xload_{tag}ck {tag}ck vss_rx cparasitic c=10f"]
+        if tag == "n":
+            lines += [f"vin_p {rx}_p nfe_p dc 0 ac 0.5", f"vin_n nfe_n {rx}_n dc 0 ac 0.5"]
+        threshold = 0 if tag == "n" else 5
+        lines += [f"xfrontend_{tag} {frontend_in} {clock_even} vss_rx {_trim_nets([0, 0, 0, 0])} "
+                  f"{_codes(threshold, 5, 'vdd_rx', 'vss_rx')} {tag}nrz {tag}dec0 {tag}dec1 {tag}dec2 {tag}dec3 "
+                  f"vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
+                  f"xload_{tag}nrz {tag}nrz vss_rx cparasitic c=10f"]
+    sweep = f"dec {FREQUENCY_POINTS} {FREQUENCY_START:.3e} {FREQUENCY_STOP:.3e}"
+    integrating = "xfrontend_n.xcmp0"
+    receiver = "xclock_receiver_v"
+    target = INTEGRATING_LEVEL * env["vdd_rx"]
+    body = [f"dc vbias_even 0 {env['vdd_rx']:.4g} 0.002",
+            f"meas dc integrating_clock when v({integrating}.dp)={target:.4g} fall=1",
+            "set integrating_clock = \"$&integrating_clock\"",
+            "alter vbias_even dc = $integrating_clock",
+            "op",
+            "echo integrating_clock $integrating_clock > bias.txt",
+            f"echo integrating_nodes $&v({integrating}.dp) $&v({integrating}.dn) >> bias.txt",
+            f"ac {sweep}",
+            "set wr_singlescale",
+            "wrdata ac_victim.txt v(vrx_p)-v(vrx_n)",
+            "wrdata ac_aggressor.txt v(arx_p)-v(arx_n)",
+            f"wrdata ac_integrating.txt v({integrating}.dp)-v({integrating}.dn) v(nfe_p)-v(nfe_n)",
+            f"noise v(vrx_p,vrx_n) vin_p {sweep}",
+            "setplot previous",
+            "wrdata noise_input.txt onoise_spectrum",
+            f"noise v({integrating}.dp,{integrating}.dn) vin_p {sweep}",
+            "setplot previous",
+            "wrdata noise_integrating.txt onoise_spectrum",
+            f"noise v({receiver}.ap,{receiver}.tapn) vin_p {sweep}",
+            "setplot previous",
+            "wrdata noise_set_detector.txt onoise_spectrum",
+            f"noise v({receiver}.an,{receiver}.tapp) vin_p {sweep}",
+            "setplot previous",
+            "wrdata noise_reset_detector.txt onoise_spectrum",
+            "echo small_signal_done"]
+    return "\n".join(lines + _control(body))

@@ -1,0 +1,239 @@
+"""Model bench measurements"""
+
+import numpy as np
+
+from model.measure import MeasurementError
+
+# Resampled transition record
+RECORD_STEP = 2e-12
+RECORD_LENGTH = 3.8e-9
+# The received lobe may trail the bridge's drive pulse by the coil's own delay.
+LOBE_LAG = 100e-12
+# Slope of a detector crossing, fitted over this span either side
+SLOPE_SPAN = 4e-12
+
+
+def crossings(time, value, level, direction):
+    """Times at which value crosses level, linearly interpolated; direction +1 rising, -1 falling."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    above = value >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    change = change[above[change + 1]] if direction > 0 else change[~above[change + 1]]
+    v0, v1 = value[change], value[change + 1]
+    return time[change] + (level - v0) * (time[change + 1] - time[change]) / (v1 - v0)
+
+
+def _trace(waves, name, source):
+    if name not in waves:
+        raise MeasurementError(f"{source}: {name} is missing")
+    values = np.asarray(waves[name], dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{source}: {name} is empty or holds a value that is not finite")
+    return values
+
+
+def _one(edges, what):
+    if edges.size != 1:
+        raise MeasurementError(f"{what}: {edges.size} edges found where one is expected")
+    return float(edges[0])
+
+
+# Strobe line
+def paired_delay(time, clock, line, level, rise_pairs, fall_pairs):
+    """Mean delay of the line's n-th edges after the clock's n-th edges, for rising and for falling edges.
+
+    The clock and the line's output both start low, so the n-th output edge belongs to the n-th input
+    edge however long the line is. The earlier edges are left out, because the line's load plates start
+    from their power-up charge.
+    """
+    delays = []
+    for direction, pairs in ((+1, rise_pairs), (-1, fall_pairs)):
+        reference = crossings(time, clock, level, direction)
+        edges = crossings(time, line, level, direction)
+        if reference.size:
+            edges = edges[edges > reference[0]]
+        if edges.size < pairs[-1] + 1 or reference.size < pairs[-1] + 1:
+            raise MeasurementError(f"the line passes {edges.size} edges of {reference.size}, "
+                                   f"{pairs[-1] + 1} are needed")
+        delays.append(float(np.mean([edges[n] - reference[n] for n in pairs])))
+    return delays
+
+
+def strobe_figures(rise, fall):
+    """Step, range and the table of delays after code 0 from every code's rising and falling delay.
+
+    The step is the largest change between neighbouring codes on either edge, either way. The range is
+    the smaller of the two edges' last code less first. The table is the mean of both edges, because
+    the even comparators strobe on the rising edge and the odd ones on the falling edge.
+    """
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if rise.shape != (64,) or fall.shape != (64,):
+        raise MeasurementError(f"strobe delays of {rise.size} and {fall.size} codes, 64 are needed")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasurementError("a strobe delay is not a finite number")
+    step = max(np.max(np.abs(np.diff(rise))), np.max(np.abs(np.diff(fall))))
+    reach = min(rise[-1] - rise[0], fall[-1] - fall[0])
+    table = 0.5 * (rise + fall)
+    return float(step), float(reach), table - table[0]
+
+
+# Pulse
+def main_lobe(time, difference, drive, level, sign, start, stop):
+    """Peak of sign * difference while the drive pulse that begins in [start, stop] is high, plus the lag."""
+    rises = crossings(time, drive, level, +1)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size == 0:
+        raise MeasurementError(f"no drive pulse between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    falls = crossings(time, drive, level, -1)
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasurementError("the drive pulse never ends")
+    inside = (time >= rises[0]) & (time <= falls[0] + LOBE_LAG)
+    peak = float(np.max(sign * difference[inside]))
+    if peak <= 0:
+        raise MeasurementError(f"no main lobe of sign {sign:+d} while the bridge drives the coil")
+    return peak
+
+
+def transition_record(time, current, edge):
+    """The current on a uniform axis from the data edge, RECORD_LENGTH long."""
+    axis = np.arange(0.0, RECORD_LENGTH + RECORD_STEP / 2, RECORD_STEP)
+    if edge + axis[-1] > time[-1]:
+        raise MeasurementError("the run ends before the transition's record does")
+    return axis, np.interp(edge + axis, time, current)
+
+
+def pulse_figures(waves, vdd, rise_window, fall_window, source="pulse"):
+    """Coil current of the isolated rise and fall, and the received main lobe of each polarity, in mA and mV."""
+    time = _trace(waves, "time", source)
+    din = _trace(waves, "v(din)", source)
+    difference = _trace(waves, "v(rx_p)", source) - _trace(waves, "v(rx_n)", source)
+    current = _trace(waves, "i(vcoil)", source)
+    level = vdd / 2
+    rise = _one(crossings(time, din, level, +1), f"{source}: rising data edge")
+    fall = _one(crossings(time, din, level, -1), f"{source}: falling data edge")
+    if not (rise_window[0] <= rise <= rise_window[1] and fall_window[0] <= fall <= fall_window[1]):
+        raise MeasurementError(f"{source}: data edges at {rise * 1e9:.2f} and {fall * 1e9:.2f} ns, "
+                               "outside their windows")
+    axis, rise_current = transition_record(time, current, rise)
+    _, fall_current = transition_record(time, current, fall)
+    positive = main_lobe(time, difference, _trace(waves, "v(up)", source), level, +1, rise, rise + 0.5e-9)
+    negative = main_lobe(time, difference, _trace(waves, "v(dn)", source), level, -1, fall, fall + 0.5e-9)
+    return {"time_ps": axis * 1e12,
+            "rise_ma": rise_current * 1e3,
+            "fall_ma": fall_current * 1e3,
+            "positive_mv": positive * 1e3,
+            "negative_mv": negative * 1e3}
+
+
+# Forwarded clock
+def strobe_after_data(data_edges, strobe_edges, aperture, ui):
+    """Mean time from the data edge that starts each sampled UI to the aperture centre after a strobe edge.
+
+    The data toggle every UI, so the latest data edge before each aperture centre starts the UI it samples.
+    """
+    data_edges = np.sort(np.asarray(data_edges, dtype=float))
+    gaps = np.diff(data_edges)
+    if data_edges.size < 4 or np.any(np.abs(gaps - ui) > 0.2 * ui):
+        raise MeasurementError("the serialiser output does not change once every UI")
+    times = []
+    for edge in strobe_edges:
+        centre = edge + aperture
+        before = data_edges[data_edges <= centre]
+        if before.size and centre - before[-1] <= ui * 1.2:
+            times.append(centre - before[-1])
+    if len(times) < 2:
+        raise MeasurementError(f"only {len(times)} strobe edges fall among the data edges")
+    return float(np.mean(times))
+
+
+def halves(even, odd, ui):
+    """Even and odd sampling times within a UI, the odd one unwrapped to within half a UI of the even one."""
+    even = float(np.mod(even, ui))
+    odd = float(np.mod(odd, ui))
+    odd += ui * np.round((even - odd) / ui)
+    return [even, odd]
+
+
+def detector_slope(time, difference, start):
+    """Median slope of the rising zero crossings of a lobe detector's input, after start."""
+    edges = crossings(time, difference, 0.0, +1)
+    edges = edges[edges > start]
+    if edges.size < 2:
+        raise MeasurementError(f"the lobe detector crosses its tap {edges.size} times after settling")
+    slopes = []
+    for edge in edges:
+        after = np.interp(edge + SLOPE_SPAN, time, difference)
+        before = np.interp(edge - SLOPE_SPAN, time, difference)
+        slopes.append((after - before) / (2 * SLOPE_SPAN))
+    slope = float(np.median(slopes))
+    if slope <= 0:
+        raise MeasurementError("the lobe detector's input does not rise through its tap")
+    return slope
+
+
+# Noise
+def rms(frequency, density, weight=None):
+    """rms value of a noise density (V/sqrt(Hz)) over its frequency axis, optionally weighted in power."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasurementError("noise spectrum is empty or its columns differ in length")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasurementError("noise spectrum has a falling frequency axis or a bad density")
+    power = density ** 2 if weight is None else density ** 2 * weight
+    return float(np.sqrt(np.trapezoid(power, frequency)))
+
+
+def aperture_weight(frequency, aperture):
+    """Power weight of a comparator that integrates its input evenly over the aperture."""
+    return np.sinc(np.asarray(frequency) * aperture) ** 2
+
+
+# Comparator
+def flip_point(x, decisions):
+    """Level of x above which a comparator decides 1, and the width of its unsettled band.
+
+    The level is midway between the largest x decided 0 and the smallest x decided 1, and both must occur.
+    A comparator whose decision depends on the one before widens the band, and the level stays at its middle.
+    """
+    x = np.asarray(x, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if x.shape != decisions.shape or x.size < 4:
+        raise MeasurementError("decisions and inputs differ in count or are too few")
+    if decisions.all() or not decisions.any():
+        raise MeasurementError("the comparator decided the same way over the whole sweep")
+    highest_zero = x[~decisions].max()
+    lowest_one = x[decisions].min()
+    if highest_zero < lowest_one:
+        return float(0.5 * (highest_zero + lowest_one)), 0.0
+    return float(0.5 * (highest_zero + lowest_one)), float(highest_zero - lowest_one)
+
+
+def threshold_step(low, high, codes):
+    """Threshold step from each threshold code's (set level, reset level) pair; offsets cancel in the pair."""
+    low_level = 0.5 * (low[0] + low[1])
+    high_level = 0.5 * (high[0] + high[1])
+    step = (high_level - low_level) / (codes[1] - codes[0])
+    if step <= 0:
+        raise MeasurementError(f"the threshold falls as its code rises ({step * 1e3:.2f} mV a code)")
+    return step, low_level - codes[0] * step
+
+
+def trim_step(level, plus, minus, magnitude):
+    """Trim step from a set comparator's level at trim 0, at +magnitude and at -magnitude (sign bit set).
+
+    A positive trim adds to the comparator's input, so it lowers the level; the sign bit raises it.
+    """
+    lowered = (level - plus) / magnitude
+    raised = (minus - level) / magnitude
+    if lowered <= 0 or raised <= 0:
+        raise MeasurementError(f"the trim moves the threshold by {-lowered * 1e3:+.2f} mV a code with the sign "
+                               f"clear and {raised * 1e3:+.2f} with it set; a positive code must lower it and "
+                               "the sign must raise it")
+    if max(lowered, raised) > 2 * min(lowered, raised):
+        raise MeasurementError(f"the trim's two signs differ by more than 2:1 ({lowered * 1e3:.2f} and "
+                               f"{raised * 1e3:.2f} mV a code)")
+    return 0.5 * (lowered + raised)
