@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/echocoil.toml
 CORNER ?= typical
 
-.PHONY: all channel check-channel lane bench unit test signoff pending clean
+.PHONY: all channel check-channel lane bench crossed crossed-corners unit test signoff pending clean rtl-check
 
 all: test
 
@@ -23,6 +23,23 @@ lane:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Window of a slow transmitting die with a fast receiving die, from the model bench's figures at each corner.
+# The bench writes its figures before it trains the logic, so a failed row at either corner still leaves them.
+crossed:
+	-signoff sim $(CONFIG) model --corner slow --out build/crossed/slow
+	-signoff sim $(CONFIG) model --corner fast --out build/crossed/fast
+	$(PYTHON) -m model build/crossed/slow/spec/model/slow/figures.json \
+		--receiver build/crossed/fast/spec/model/fast/figures.json
+
+# Run each block's shortest bench at the corners that cross the locked ones (slow and cold, fast and hot at low
+# supply, passives against transistors), outside sign-off
+crossed-corners:
+	$(PYTHON) benches/crossed_corners.py
+
+# Synthesise the lane logic and fail on any error, latch or netlist problem
+rtl-check:
+	yosys -q -p 'read_slang rtl/*.sv --top lane_logic; synth -top lane_logic; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_* t:$$sr; check -assert'
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -31,7 +48,7 @@ pending:
 	@cat signoff/pending
 
 # Unit tests, then the whole sign-off run
-test: unit pending
+test: unit rtl-check pending
 	signoff run $(CONFIG)
 
 clean:
