@@ -112,10 +112,13 @@ vt34 t3_4 vss_rx 0
 * Both clocks start low, so every transient begins from the precharged state of its own
 * operating point. They rise together, since each comparator has its own input network,
 * and stay high to the end.
-vcke cke 0 pulse(0 {vdd_rx} 20p 40p 40p 4n 8n)
-vcko cko 0 pulse(0 {vdd_rx} 20p 40p 40p 4n 8n)
-xcke ck_even cke vdd_rx vss_rx sg13g2_buf_8
-xcko ck_odd cko vdd_rx vss_rx sg13g2_buf_8
+* The two clock buffers have a bench supply of their own at vdd, which equals vdd_rx at every
+* corner of the locked set, so the comparators' supply carries only the comparators.
+vclock vdd_clock 0 {vdd}
+vcke cke 0 pulse(0 {vdd} 20p 40p 40p 4n 8n)
+vcko cko 0 pulse(0 {vdd} 20p 40p 40p 4n 8n)
+xcke ck_even cke vdd_clock vss_rx sg13g2_buf_8
+xcko ck_odd cko vdd_clock vss_rx sg13g2_buf_8
 XCWE ck_even vss_rx cparasitic c=15f
 XCWO ck_odd vss_rx cparasitic c=15f
 

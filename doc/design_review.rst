@@ -225,3 +225,5 @@ Each bench below was run once at each corner with ``signoff sim signoff/echocoil
      - 0.14
 
 Finding 1 holds at typical and fast. At slow the front end misses, because the main lobe there is short and the first-cut StrongARM decides slowly, which is the same miss as the lane's row prbs_corners at slow. Finding 3 holds at every corner with the corner's own width code. Finding 8 is covered with the transmitter at the receiver's own corner only; crossed transmitter and receiver corners are not run yet.
+
+The transmitter, the StrongARM, the termination and the serialiser have changed since those runs. On the current blocks (``signoff sim`` at each corner) ``frontend_pattern`` has no error at typical, slow or fast, with the latest nrz change 240, 351 and 169 ps after its strobe, ``clock_doublet`` misses no edge with duty errors of 1.7, 1.7 and 2.4 ps, and ``serialiser_boundary`` has no error with its narrowest pulse at 772.8, 757.7 and 774.1 ps. The lane carries 255 PRBS7 bits with no error at every corner. The same benches at the crossed corners are in ``doc/crossed_corners.md``: the clock receiver gives no edge at fast devices, 125 C and 1.14 V, which stands in ``signoff/pending``.

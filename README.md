@@ -14,76 +14,82 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet) and from one run: the CI run of commit ad34013, `.ci/run` on a clean clone with an empty HOME, which ended in SIGNOFF OPEN after 36 minutes on 8 cores. A second run on a clean clone of commit 0f79148 gave the same lane figures and took 30 minutes. The lane carried 254 PRBS7 bits at each corner. A short run proves no low error rate, and ngspice's devices are silent in transient, so no BER is claimed here; the BER estimate belongs to the model, which is not built yet.
+Every figure below comes from the CI run of commit 00d8c3a (`.ci/run` on a clean clone with an empty HOME), which ran every bench and fault, unless the row names another run. An earlier `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the same circuits gave the same lane and model figures. Commits after 00d8c3a changed the offset bench's clock-buffer supply (signoff run refused a deck that never uses vdd, and the offset row's limits are locked without a reason to cite), the benches' time limits, the pending list and the documents. The offset figures are from 20 mismatch samples a corner with `signoff sim` before that change, which moved no figure of the two samples a corner rerun after it. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
-| Figure | Value | Limit | Corner | Source |
-|---|---|---|---|---|
-| PRBS7 bit errors (row prbs_typical) | 0 of 254 | 0 | typical | schematic, lane bench |
-| PRBS7 bit errors (row prbs_corners) | 52 of 254, missed | 0 | slow | schematic, lane bench |
-| PRBS7 bit errors (row prbs_corners) | 0 of 254 | 0 | fast | schematic, lane bench |
-| Data-path energy (rows energy and energy_stretch) | 3.27 pJ/bit | 6.5, stretch 4.0 | typical | schematic, lane bench |
-| Data-path energy, for reference | 2.47 and 4.33 pJ/bit | none | slow, fast | schematic, lane bench |
-| Main lobe at the comparator input, code 7 | 90.1, 61.4, 135.0 mV | 60 at slow (row pulse_peak, model bench not built) | typical, slow, fast | schematic, lane bench's placement run |
-| Lane simulation cost | 7.8 s of CPU a simulated bit, 2911 s for the bench, missed | about 1 s a bit | typical | lane bench |
-| CI wall time | 36 and 30 minutes in two runs, at the aim at best | 30 minutes | all | `.ci/run` |
+| Figure | typical | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 bit errors (rows prbs_typical, prbs_corners) | 0 of 255 | 0 of 255 | 0 of 255 | 0 | schematic, lane bench |
+| Data-path energy (rows energy, energy_stretch) | 4.06 pJ/bit (stretch missed) | | | 6.5, stretch 4.0, typical only | schematic, lane bench |
+| Received main lobe at the comparator input, code 7 (row pulse_peak) | 110.5 mV | 74.5 mV | 147.8 mV | at least 60 | schematic, model bench, smallest over the four width codes |
+| Largest strobe step (row strobe_step) | 28.0 ps | 43.5 ps | 17.5 ps | at most 50 | schematic, model bench, all 64 codes |
+| Strobe range (row strobe_range) | 1445 ps | 2317 ps | 899 ps | at least 800 | schematic, model bench |
+| Sampling window at a BER estimate of 1e-12 (row window), missed | 0.198 UI | 0.098 UI | 0.255 UI | at least 0.3 | model |
+| Noiseless eye at the model's trained threshold | 181 ps | 136 ps | 219 ps | | model |
+| Window with a 30 um lateral misalignment (stretch row) | 0.211 UI | 0.059 UI | 0.247 UI | stretch 0.2 | model |
+| Noise N and jitter tau_j that the estimate assumes | 0.74 mV, 1.12 ps | 0.94 mV, 1.48 ps | 0.59 mV, 0.86 ps | | schematic .noise runs |
+| Worst crosstalk C of both aggressors | 15.7 mV | 13.7 mV | 15.8 mV | budget 8% of S | model |
+| Training from reset (row training) | 37.3 us | 24.4 us | 40.8 us | at most 50 | RTL against the model's table |
+| Trained strobe, threshold and width codes | 21, 11, 2 | 0, 4, 0 | 5, 11, 3 | | RTL against the model's table |
+| Peak, model against lane (row peak_agreement) | 1.7% | 2.8% | 2.2% | at most 20 | model and schematic |
+| Eye at the trained threshold, model against lane (row window_agreement), missed at typical and slow | 170 against 220 ps, 22.7% | 16 against 290 ps, 94.6% | 215 against 247 ps, 13.0% | at most 20 | model and schematic |
+| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 3.25 mV | 3.25 mV | at most 10 | schematic, offset bench |
+| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table |
+| Slow transmitting die with a fast receiving die (`make crossed`) | | 0.263 UI | | | model |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark), missed | 3.74 s | 3.47 s | 4.10 s | aim 2.5 | lane bench in the CI run |
+| CI wall time and CPU time | {CIWALL} | | | wall 45 min (aim 30), CPU 200 min | `.ci/run` |
 
-The lane holds about 1400 transistors once expanded, over half of them in the deserialiser, strobe line and serialiser, and every one is a PSP model evaluated at each of about 140 time points a UI, so a simulated bit costs several CPU seconds. The lane bench chose strobe code 20, 18 and 3 and threshold code 9, 6 and 14 at typical, slow and fast. Power at typical, from each block's supply over the 254 compared bits:
+The window row is missed at every corner and the window agreement at typical and slow. Both stand in `signoff/pending` with their reasons, and their attempts are in `doc/attempts/window_slow.md` and `doc/attempts/window_agreement.md`. The slow lobe stays above 80% of its peak for only 187 ps of its 401 ps on-time, and the crosstalk is about twice the plan's budget, so the model's noiseless eye at slow is 136 ps against the 330 ps that the window needs. The model's eye is a worst case over every bit pattern and every aggressor phase, while the lane runs its aggressors at one phase, which is why the lane carries 255 bits at slow without error at a threshold where the model finds almost no eye.
+
+Power at typical, from each block's supply over the compared bits of the CI run:
 
 | Block | Path | Power (uW) | Energy (pJ/bit) |
 |---|---|---|---|
-| serialiser | data | 114 | 0.09 |
-| pulse_generator | data | 392 | 0.31 |
-| hbridge, with the coil current | data | 2253 | 1.80 |
-| termination | data | 122 | 0.10 |
-| strongarm, four | data | 449 | 0.36 |
-| nrz_latch | data | 16 | 0.01 |
-| deserialiser | data | 91 | 0.07 |
-| strobe_line | data | 219 | 0.17 |
-| clock_buffers | data | 428 | 0.34 |
-| data path | | 4084 | 3.27 |
-| clock pulse_generator | shared clock | 1111 | |
-| clock hbridge | shared clock | 1944 | |
-| clock termination | shared clock | 122 | |
-| clock_receiver | shared clock | 972 | |
+| serialiser | data | 104 | 0.08 |
+| pulse_generator | data | 428 | 0.34 |
+| hbridge, with the coil current | data | 3121 | 2.50 |
+| termination | data | 73 | 0.06 |
+| strongarm, four | data | 578 | 0.46 |
+| nrz_latch | data | 18 | 0.01 |
+| deserialiser | data | 38 | 0.03 |
+| strobe_line | data | 220 | 0.18 |
+| clock_buffers | data | 494 | 0.39 |
+| data path | | 5073 | 4.06 |
+| clock pulse_generator | shared clock | 1127 | |
+| clock hbridge | shared clock | 1965 | |
+| clock termination | shared clock | 73 | |
+| clock_receiver | shared clock | 969 | |
 
-Figures that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints. The channel's transfer is in `doc/channel_loss.png` (made by `python3 channel/check_pulse.py` at typical).
+The bridge with its coil current is 62% of the data path. The four StrongARMs take 0.46 pJ/bit against the plan's 0.3, because the faster slow-corner comparator has wider latch devices and precharge, and the data path ends 1.5% over the 4.0 pJ/bit stretch at typical (2.77 and 4.62 pJ/bit at slow and fast, for reference).
 
 ## Running it
 
-You need the `signoff` command on your PATH (the project's sign-off tool, which this repository does not contain), ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed, with its reason, in `signoff/pending`.
+You need the `signoff` command on your PATH (the project's sign-off tool, which this repository does not contain), ngspice 45, Icarus Verilog and Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed, with its reason, in `signoff/pending`.
 
-Run the transistor lane at the typical corner and print its figures (about 25 minutes of wall time and 50 of CPU):
+Run the tests, which is what CI runs (the unit tests, the logic's synthesis check, the pending list, then `signoff run`):
 
 ```
 python3 -m pip install -r requirements.txt
-make lane
-```
-
-`make lane` prints the lane's figures and each of its rows. It exits non-zero while any row that the lane bench holds is open, which today means the two agreement rows, whose model is not built yet.
-
-Run the tests, which is what CI runs (the unit tests, the pending list, then `signoff run`, about 36 minutes on 8 cores):
-
-```
 make test
 ```
 
-`make bench BENCH=frontend_pattern CORNER=slow` runs one block bench at one corner, and `make check-channel` compares the channel's transient pulse with the inverse FFT of its AC response.
-
-## How the lane bench works
-
-`benches/lane.py` builds the corner's whole deck from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the serialiser, pulse generator and bridge of the victim lane, two aggressor transmitters on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser, every one as transistors. Quarter-rate phases, the 625 MHz clock, the nibble and the aggressor data enter through kit buffers with real edges. Each block has its own supply sense source on its die's supply.
-
-Until the logic exists, the bench sets the lane's codes itself:
-
-| Code | Procedure |
+| Command | What it runs |
 |---|---|
-| strength | 7 |
-| width | the code that puts the on-time inside 330 to 420 ps at the corner (bench `pulse_ontime`): 1 at typical, 0 at slow, 3 at fast |
-| strobe | a 20 ns run at code 0 finds the centre of each main lobe while up or dn drives the coil, and a short run of the strobe line at codes 0, 16, 32, 48 and 63 gives the delay table; the code puts the comparators' aperture, 40 ps after the clock edge, at the mean lobe centre |
-| threshold | 0.45 of the median main lobe at 4.4 mV a code (the StrongARM's measured step below code 15), at least the 20 mV floor |
-| trim | 0, since nominal transistors have no mismatch |
+| `make lane CORNER=slow` | the lane bench at one corner: the model bench's block runs, the model, the logic's training on the model's table, then 255 PRBS7 bits through the transistor lane with the trained codes |
+| `make bench BENCH=model CORNER=fast` | one bench at one corner (model, offset, logic or any block bench) |
+| `make crossed` | the model bench at slow and at fast, then the model's window for a slow transmitting die with a fast receiving die |
+| `make crossed-corners` | each block's shortest bench at slow and cold, fast and hot at low supply, and the transistor corners against the opposite passive corners, outside sign-off |
+| `make rtl-check` | Yosys synthesis of `lane_logic`, failing on any latch or netlist problem |
+| `make check-channel` | the channel's transient pulse against the inverse FFT of its AC response (`doc/channel_loss.png` shows the channel's transfer at typical) |
 
-The PRBS7 stream then runs in two transients side by side. Each settles for 20 ns and compares 127 bits, starting 64 bits apart on the sequence, so the 254 compared bits hold every PRBS7 pattern twice. The deserialiser's q0..q3 are read at each ck_nibble rising edge, and the fixed latency and word offset are searched once, on the first 64 bits, against the bits sent. Bits that a dead receive clock never delivers count as errors. The energy per bit is the data-path blocks' supply charge over the compared bits (strobe line and clock buffers included, the shared clock path apart).
+## How the benches work
+
+The model bench (`benches/model.py`) measures the blocks as transistors at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the received pulse and the coil current of one rising and one falling transition at each width code (kit buffer, pulse_generator, hbridge at code 7, channel and rx_frontend), the transimpedance from the coil current to the comparator input by an .ac run, all 64 codes of the strobe line loaded by the clock buffers, the forwarded clock path's timing at strobe code 0, the StrongARM's threshold and trim steps and aperture, and the noise of the termination and comparator and of the clock receiver by .noise runs. The model (`model/`) turns these into the received pulse, a peak-distortion eye at each strobe offset, and the pulse-link estimate BER = 1/2 erfc(tau/(4 sqrt(2) tau_j) sqrt(ln((S - C - N)/N))), with tau twice the distance to the nearer edge of the noiseless eye and a voltage margin S - C of at least 7.03 sigma. It picks the width code with the widest window and writes the table that the logic trains on: the noiseless comparator input at every strobe code for each cursor of the rising and falling transitions, the steps, the offsets and the noise.
+
+The logic (`rtl/`, top `lane_logic`) runs on each die's own word clock. The receiving die asks for the training pattern, calibrates its four comparators during the pattern's quiet preamble, sweeps the strobe coarsely, sets the threshold, aligns the words on the alignment word, trains the strobe finely within half a UI of the aligned code and re-centres the threshold. The logic bench (`benches/logic.py`) runs two instances in Icarus around a bit-level stand-in of the lane that samples the model's table with fixed-seed noise, and reports each case.
+
+The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor transmitters on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Quarter-rate phases, the 625 MHz clock, the nibble and the aggressor data enter through kit buffers with real edges. Three PRBS7 runs of 85 bits go side by side, started 43 bits apart so that the compared bits hold every PRBS7 pattern, under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
+
+The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude search on the four comparators of one mismatch sample, one decision a step, and bisects each residual offset.
 
 ## Deviations from the plan
 
@@ -95,6 +101,11 @@ The PRBS7 stream then runs in two transients side by side. Each settles for 20 n
 | `rx_frontend ... vdd vss` | `vdd_termination vdd_comparator vdd_latch vss` | the three supplies are joined at the pads, and apart in the block so that each block's power can be read |
 | `hbridge` with the strength code only | adds the subcircuit parameter `short` | a bridge shaped for a flat data lobe cannot give the clock's full-strength 100 ps pulse |
 | clock receiver with hysteresis near 0.6 of the lobe | fixed trip on a gain-controlled lobe | a fixed hysteresis followed the return lobes over the range of lobe amplitudes met at the corners |
+| self-biased inverter termination near vdd_rx/2 | rppd divider at 0.65 of vdd_rx, decoupled by 1 pF | at 0.58 V the StrongARM's nmos pair was starved at slow and decided too late |
+| trim on the StrongARM's input width with a 16-step sign segment | sign-magnitude trim, magnitude segments on both sides and the sign selecting the side | the first trim jumped 9.6 mV between codes -1 and 0 |
+| offset calibration on the training pattern | the training pattern opens with 768 quiet word cycles in which the receiver calibrates | at fast the strobe's code 0 lies inside the eye, and calibration on data left up to 12 mV of offset |
+| one width code a corner set by the user | the model picks the width code with the widest window at its corner | no single code keeps the on-time inside 330 to 420 ps at every corner |
+| pulse peak at the lane's width code | the smallest peak over the four width codes | the row needs no choice of width, and the bench reports it even when the forwarded clock path fails |
 
 ## Layout of the repository
 
@@ -102,9 +113,9 @@ The PRBS7 stream then runs in two transients side by side. Each settles for 20 n
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block, and the parent `rx_frontend` |
 | channel/ | the coupled-coil model and the script that computes it from the coil geometry |
-| benches/ | block benches (ngspice decks with their reduction scripts), the lane bench `lane.py`, and the behavioural stand-ins (`lane.py --standin`) that the deck and its measurements were first run on |
-| model/ | Python package: PRBS7, the lane measurements and the raw-file reader; the lane model itself is not built yet |
+| benches/ | block benches (ngspice decks with their reduction scripts), the model, lane, offset and logic benches, the logic's testbench and lane stand-in under benches/logic/, and the behavioural stand-ins (`lane.py --standin`) that the lane deck was first run on |
+| model/ | Python package: the lane model (received pulse, peak-distortion eye, pulse-link estimate, the logic's table), PRBS7, the lane measurements and the raw-file reader |
+| rtl/ | the lane logic in SystemVerilog, top `lane_logic` |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, attempts at missed limits, and the channel plot |
+| doc/ | design review, crossed-corner runs, design failures, attempts at missed limits, and the channel plot |
 | tests/ | unit tests; project-written inputs go in tests/cases/, outside files in tests/fixtures/ |
-| rtl/ | the lane logic, not built yet |
