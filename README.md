@@ -14,7 +14,7 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below comes from the CI run of commit 00d8c3a (`.ci/run` on a clean clone with an empty HOME), which ran every bench and fault, unless the row names another run. An earlier `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the same circuits gave the same lane and model figures. Commits after 00d8c3a changed the offset bench's clock-buffer supply (signoff run refused a deck that never uses vdd, and the offset row's limits are locked without a reason to cite), the benches' time limits, the pending list and the documents. The offset figures are from 20 mismatch samples a corner with `signoff sim` before that change, which moved no figure of the two samples a corner rerun after it. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit 00d8c3a (`.ci/run` on a clean clone with an empty HOME), which ran every bench and fault, unless the row names another run. An earlier `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the same circuits gave the same lane and model figures. Commits after 00d8c3a changed the offset bench's clock-buffer supply (signoff run refused a deck that never uses vdd, and the offset row's limits are locked without a reason to cite), the benches' time limits, the pending list and the documents. The offset figures are from `signoff run` of the offset row and the trim-sign fault after that change (a configuration holding only the offset bench and that fault, 60 samples in 117 s on 8 cores, the fault caught), and the CI run's CPU count, which ran `times` in a subshell and printed 0.0, was mended after it. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -32,11 +32,12 @@ Every figure below comes from the CI run of commit 00d8c3a (`.ci/run` on a clean
 | Trained strobe, threshold and width codes | 21, 11, 2 | 0, 4, 0 | 5, 11, 3 | | RTL against the model's table |
 | Peak, model against lane (row peak_agreement) | 1.7% | 2.8% | 2.2% | at most 20 | model and schematic |
 | Eye at the trained threshold, model against lane (row window_agreement), missed at typical and slow | 170 against 220 ps, 22.7% | 16 against 290 ps, 94.6% | 215 against 247 ps, 13.0% | at most 20 | model and schematic |
-| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 3.25 mV | 3.25 mV | at most 10 | schematic, offset bench |
+| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 3.25 mV | 3.25 mV | at most 10 | schematic, offset bench under `signoff run` after commit 00d8c3a |
 | Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table |
-| Slow transmitting die with a fast receiving die (`make crossed`) | | 0.263 UI | | | model |
+| Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.263 UI (noiseless eye 230 ps, lobe 63.2 mV) | | 0.3 at slow applies to the locked corners | model, `python3 -m model` on the CI run's slow and fast figures |
 | Lane simulation cost (`cpu_s_per_bit`, a benchmark), missed | 3.74 s | 3.47 s | 4.10 s | aim 2.5 | lane bench in the CI run |
-| CI wall time and CPU time | {CIWALL} | | | wall 45 min (aim 30), CPU 200 min | `.ci/run` |
+| CI wall time, missed | 48 min on 8 cores | | | 45 min (aim 30) | CI run of commit 00d8c3a, whose offset row stopped at once |
+| CI CPU time, missed | not captured; the three lane benches alone report 147 CPU minutes | | | 200 min | CI run of commit 00d8c3a |
 
 The window row is missed at every corner and the window agreement at typical and slow. Both stand in `signoff/pending` with their reasons, and their attempts are in `doc/attempts/window_slow.md` and `doc/attempts/window_agreement.md`. The slow lobe stays above 80% of its peak for only 187 ps of its 401 ps on-time, and the crosstalk is about twice the plan's budget, so the model's noiseless eye at slow is 136 ps against the 330 ps that the window needs. The model's eye is a worst case over every bit pattern and every aggressor phase, while the lane runs its aggressors at one phase, which is why the lane carries 255 bits at slow without error at a threshold where the model finds almost no eye.
 
