@@ -39,7 +39,7 @@ The first lane ran gear integration at reltol 1e-3 with a 20 ps step limit. The 
 
 Against the gear run itself the trapezoidal run moves the strobe edges by up to 5.7 ps and the rebuilt clock by up to 2.1 ps, the lobe extremes by up to 1.6 mV (1.3%) and the supply charge by 0.02% (0.9% in the worst block). The strobe edges therefore do not match the gear run within 1 ps, but the gear run is itself 16 ps from the converged one. The trapezoidal run is nearer to it on the strobe edges, the lobes and the placement, equal on the rebuilt clock and 0.02% further on the total supply charge, at 54% of the Newton iterations. Most of the strobe-edge error is a fixed offset in the strobe line's delay: run alone at codes 0, 16, 32, 48 and 63, the line of attempt 2 of the strobe step came out 6.1, 5.0, 4.3, 3.8 and 2.3 ps late against a converged run, the most at code 0 where 63 of its load plates float. The lane measures its strobe table with the same integration, so the offset largely cancels in the chosen code. The trapezoidal setting is kept.
 
-A whole typical PRBS run (the first of the three, 100 ns, strobe code 21, threshold code 9) was repeated under gear with everything else the same. The 100 received bits were identical, and the gear run took 53642 Newton iterations against 27910. Over the run the gear strobe edges came 5.4 ps later on average (9.0 ps at worst), the rebuilt clock moved by 2.9 ps at worst, the 185 lobe extremes over 30 mV differed by 2.8 mV at worst (largest lobe 128.6 mV), and the data-path charge over the 85 compared bits by 0.20% (0.46% in the worst block). The runs are `signoff sim signoff/echocoil.toml lane --corner typical --out build/work/lanecost/typ` and its first PRBS deck with `.options method=gear reltol=1e-3`.
+A whole typical PRBS run (the first of the three, 100 ns, strobe code 21, threshold code 9) was repeated under gear with everything else the same. The 100 received bits were identical, and the gear run took 53642 Newton iterations against 27910. Over the run the gear strobe edges came 5.4 ps later on average (9.0 ps at worst), the rebuilt clock moved by 2.9 ps at worst, the 185 lobe extremes over 30 mV differed by 2.8 mV at worst (largest lobe 128.6 mV), and the data-path charge over the 85 compared bits by 0.20% (0.46% in the worst block). The runs are `signoff sim signoff/echocoil.toml lane --corner typical` and its first PRBS deck with `.options method=gear reltol=1e-3`.
 
 In the first 10 ns of the placement run (the first lane's blocks), loosening the Newton tolerances (abstol 1e-10, vntol 1e-5) saved under 2% of the iterations. With a 50 ps step limit, raising reltol to 2e-3 or trtol to 40 cut the iterations by a further fifth but moved the strobe edges by up to 56 ps from the gear run, and gear with trtol 20 rejected a quarter of its points and needed more iterations than the trapezoidal run, so none of them is used.
 
@@ -52,7 +52,7 @@ The three corners run side by side in CI on 8 cores. Each PRBS run settles for 2
 | Attempt | Change | cpu_s_per_bit | PRBS7 result | Wall time of the bench | Run |
 |---|---|---|---|---|---|
 | 0 | first lane: gear, 1401 devices, two runs of 127 bits | 7.8 at typical | 0 errors in 254 bits | 27 min | CI run of commit ad34013 |
-| 1 | clocked-inverter flip-flops and a pass-gate select (1165 devices), trapezoidal integration with trtol 20 and rshunt, three runs of 85 bits | 4.11 at typical, 4.67 at fast | 0 errors in 255 bits at each, all 127 patterns | 13 min at typical, 18 min at fast | `signoff sim signoff/echocoil.toml lane --corner typical --out build/work/lanecost/typ2` and `signoff sim signoff/echocoil.toml lane --corner fast --out build/work/lanecost/fast2` |
+| 1 | clocked-inverter flip-flops and a pass-gate select (1165 devices), trapezoidal integration with trtol 20 and rshunt, three runs of 85 bits | 4.11 at typical, 4.67 at fast | 0 errors in 255 bits at each, all 127 patterns | 13 min at typical, 18 min at fast | `signoff sim signoff/echocoil.toml lane --corner typical` and `signoff sim signoff/echocoil.toml lane --corner fast` |
 
 The figure is still above the 2.5 s aim. Both runs of attempt 1 shared the machine with other simulations (load average 5 to 15 on 8 cores). In an earlier typical run of the same blocks without rshunt (4.33 s a bit, 0 errors) a Newton iteration cost 16.6 us a device, against 13.5 us in a run of the first lane's deck on a lighter load, so the CPU seconds of attempt 1 are inflated by up to a quarter. Counted by Newton iterations and devices, which do not depend on the load, attempt 1 does 0.54 of gear's iterations on 0.83 of the first lane's devices, which puts it near 3.5 s a bit under the first lane's conditions. The typical run carried a 108.9 mV main lobe and chose strobe code 21 and threshold code 11, with an energy of 3.64 pJ/bit. The fast run carried 153.1 mV, chose codes 3 and 16 and gave 4.64 pJ/bit. Both include the transmitter and front-end changes made in the same tree at the time, which raised the bridge's power.
 
