@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model.analysis import analyse  # noqa: E402
 from model.lane_eye import bit_starts, eye_width, folded_margin, folded_peak  # noqa: E402
+from model.lane_prediction import input_edges, predicted_input  # noqa: E402
 from model.measure import MeasurementError, charge, count_errors, energy_per_bit_pj, find_offset  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.spiceraw import read_raw  # noqa: E402
@@ -31,11 +32,11 @@ SETTLE = 20e-9
 LATENCY_MARGIN = 12e-9
 BITS = 254
 SEARCH_SPAN = 64
-# Three runs side by side per corner put nine single-threaded runs on the eight CI cores, which gives the
-# shortest wall time once the settling and latency overheads of each run are counted. Starting them 43 bits
-# apart on the sequence makes their compared bits cover every PRBS7 pattern.
-SEGMENTS = 3
-SEGMENT_SHIFT = 43
+# Each run pays its settling and latency margin again, so one run of 254 bits a corner costs the least CPU, and
+# its compared bits cover every PRBS7 pattern. More runs side by side shorten the wall time (--segments); runs
+# after the first start 64 bits further on the sequence.
+SEGMENTS = 1
+SEGMENT_SHIFT = 64
 PATTERN_LENGTH = 7
 VICTIM_SEED = 0x7F
 AGGRESSOR_SEEDS = (0x35, 0x5A)
@@ -87,17 +88,38 @@ def tie(bit, high, low):
     return high if bit else low
 
 
-def pwl(bits, start, period, level, edge=EDGE):
-    """PWL points for an NRZ stream whose bit k starts at start + k * period."""
+def strobe_ties(code, high, low):
+    """The strobe line's thermometer inputs on1 to on63: segment k loads the line while the code is k or more."""
+    return " ".join(high if segment <= code else low for segment in range(1, 64))
+
+
+def nrz_points(bits, start, period, level, edge=EDGE):
+    """Corners of an NRZ stream whose bit k starts at start + k * period."""
     points = [(0.0, level * bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             when = start + index * period
             points.append((when, level * bits[index - 1]))
             points.append((when + edge, level * bits[index]))
-    pairs = [f"{when:.6e} {value:.4g}" for when, value in points]
-    lines = [" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-    return "pwl(" + "\n+ ".join(lines) + ")"
+    return points
+
+
+def stimulus(name, node, points):
+    """A behavioural source that follows the corners of points.
+
+    A PWL source sets a breakpoint at each corner, where ngspice takes a point, falls back to first order and
+    cuts its step. The data sources' corners fall between the clock edges, and in the lane they cost about a
+    tenth of the Newton iterations. A function of time sets none, and the kit buffer behind it gives the edge
+    that the blocks see. The clocks keep their pulse sources: without their breakpoints the strobe edges moved
+    about 5 ps further from a converged run, and with them the edges stay within 3 ps of a run with every source a
+    PWL.
+    """
+    times = [when for when, _ in points]
+    if not times or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise LaneError(f"source {name} needs corners at rising times")
+    pairs = [f"{when:.6e}, {value:.4g}" for when, value in points]
+    lines = [", ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
+    return f"b{name} {node} 0 v = pwl(time, " + ",\n+ ".join(lines) + ")"
 
 
 def netlist_with_standins(source, target, standins):
@@ -136,8 +158,12 @@ def check_log(log_path, deck_name, returncode):
 # nearer a converged run than gear's do. A step limit above 20 ps moved the rebuilt clock by tens of ps.
 # The clocked-inverter flip-flops leave one node of each flip-flop floating while the clocks stand still at the
 # operating point, which failed gmin and source stepping in one fast-corner run. rshunt gives every node a DC
-# path of 1e12 ohm, far above any junction leakage in the lane, and the operating point then converges.
+# path of 1e12 ohm, far above any junction leakage in the lane.
 INTEGRATION = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
+# With the strobe line's off plates floating, Newton, gmin and source stepping each found or missed the
+# operating point depending on reltol and the integration method. A 4 ns transient with every source held at
+# its start value found it where they failed, so the lane starts from that.
+OPERATING_POINT = "optran 0 0 0 20p 4n 0"
 MAX_STEP = 20e-12
 COST_FIELDS = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
                "iterations": "Transient iterations", "load_s": "Transient load time",
@@ -210,7 +236,6 @@ def run_ngspice(jobs, limit_s):
 # Deck
 def deck_text(env, netlist, codes, stop, paths):
     vdd = env["vdd"]
-    strobe = bits_of(codes["strobe"], 6)
     threshold = bits_of(codes["threshold"], 5)
     trims = [bits_of(code & 0x1F, 5) for code in codes["trims"]]
     strength = bits_of(STRENGTH_CODE, 3)
@@ -252,7 +277,7 @@ def deck_text(env, netlist, codes, stop, paths):
     nibbles = len(sent) // 4
     for bit in range(4):
         stream = [sent[4 * n + bit] for n in range(nibbles)]
-        lines.append(f"vnibble{bit} nibble{bit} 0 {pwl(stream, START + NIBBLE_LAUNCH, QUARTER, vdd)}")
+        lines.append(stimulus(f"nibble{bit}", f"nibble{bit}", nrz_points(stream, START + NIBBLE_LAUNCH, QUARTER, vdd)))
         lines.append(f"xnibble{bit} d{bit} nibble{bit} vdd_bench 0 sg13g2_buf_2")
         lines.append(f"xwire_d{bit} d{bit} 0 cparasitic c=15f")
 
@@ -267,7 +292,8 @@ def deck_text(env, netlist, codes, stop, paths):
     lines += ["", "* aggressor transmitters on their own PRBS7 seeds"]
     for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
         stream = prbs7(len(sent), seed)
-        lines.append(f"vaggressor{index} aggressor{index}_data 0 {pwl(stream, START + codes['tx_delay'], UI, vdd)}")
+        lines.append(stimulus(f"aggressor{index}", f"aggressor{index}_data",
+                              nrz_points(stream, START + codes["tx_delay"], UI, vdd)))
         lines.append(f"xaggressor{index}_buffer aggressor{index}_din aggressor{index}_data vdd_bench 0 sg13g2_buf_2")
         lines.append(f"xaggressor{index}_pulse aggressor{index}_din {tie(width[0], 'vdd', '0')} "
                      f"{tie(width[1], 'vdd', '0')} aggressor{index}_up aggressor{index}_dn vdd_bench 0 pulse_generator")
@@ -287,7 +313,7 @@ def deck_text(env, netlist, codes, stop, paths):
     lines += ["", "* receive clock path",
               "xclock_termination ckr_p ckr_n vdd_clock_termination vss_rx termination",
               "xclock_receiver ckr_p ckr_n ck vdd_clock_receiver vss_rx clock_receiver",
-              f"xstrobe ck {' '.join(tie(b, 'vdd_rx', 'vss_rx') for b in strobe)} ck_strobe vdd_strobe_line vss_rx "
+              f"xstrobe ck {strobe_ties(codes['strobe'], 'vdd_rx', 'vss_rx')} ck_strobe vdd_strobe_line vss_rx "
               "strobe_line",
               "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_clock_buffers vss_rx clock_buffers"]
 
@@ -306,13 +332,14 @@ def deck_text(env, netlist, codes, stop, paths):
         lines.append(f"xload_{net} {net} vss_rx cparasitic c=5f")
 
     saved = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(ck_nibble)", "v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)",
-             "v(nrz)", "v(dout)", "v(ck)"]
+             "v(nrz)", "v(dout)", "v(ck)", "v(aggressor1_din)", "v(aggressor2_din)"]
     saved += [f"i(vsense_{block})" for block in DATA_PATH + CLOCK_PATH]
     lines += ["", ".save " + " ".join(saved),
               INTEGRATION,
               ".control",
               "set num_threads=1",
               "set filetype=binary",
+              OPERATING_POINT,
               f"tran 1p {stop:.4e} 0 {MAX_STEP:.3e}",
               "rusage all",
               "write lane.raw " + " ".join(saved),
@@ -350,6 +377,28 @@ def folded_eye(waves, sent, threshold, vdd, stop):
                                     FOLD_STEP)
     peak = folded_peak(waves["time"], difference, starts[keep], sent[keep], FOLD_SPAN, FOLD_STEP)
     return offsets, margin, peak
+
+
+def model_folded_margin(waves, sent, figures, threshold, vdd, stop):
+    """Margin of the model's comparator input under one PRBS run's own stimulus, folded as the lane's input is.
+
+    Every transition of the victim and of each aggressor starts where its own pulse generator's input crosses
+    half the supply, so the model meets the aggressors at the lane's phase and the serialiser's edges as they
+    are. Each input must first match its bit stream.
+    """
+    starts = bit_starts(waves["time"], waves["v(dout)"], vdd / 2, sent, UI, SETTLE, stop - UI)
+    aggressors = []
+    for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
+        name = f"v(aggressor{index}_din)"
+        if name not in waves:
+            raise LaneError(f"aggressor input {name} is missing from the raw file")
+        bit_starts(waves["time"], waves[name], vdd / 2, prbs7(sent.size, seed), UI, SETTLE, stop - UI)
+        aggressors.append(input_edges(waves["time"], waves[name], vdd / 2))
+    keep = (starts >= SETTLE) & (starts + FOLD_SPAN <= stop)
+    time_axis = np.arange(starts[keep][0], starts[keep][-1] + FOLD_SPAN + FOLD_STEP, FOLD_STEP)
+    victim = input_edges(waves["time"], waves["v(dout)"], vdd / 2)
+    predicted = predicted_input(time_axis, figures, victim, aggressors)
+    return folded_margin(time_axis, predicted, starts[keep], sent[keep], threshold, FOLD_SPAN, FOLD_STEP)
 
 
 def received_bits(waves, vdd_rx):
@@ -487,7 +536,15 @@ def main():
         raise LaneError(f"the lane's folded eye is {lane_eye * 1e12:.0f} ps and its lobe {lane_peak * 1e3:.1f} mV, "
                         "so the model has nothing to be compared with")
     peak_error = abs(model["peak_mv"] - lane_peak * 1e3) / (lane_peak * 1e3) * 100
-    window_error = abs(model["eye_ps"] - lane_eye * 1e12) / (lane_eye * 1e12) * 100
+
+    # Judge the window on the model's prediction of these very runs, since the worst case meets other crosstalk
+    predicted = []
+    for segment, sent in enumerate(streams):
+        waves = read_raw(os.path.join(folder, f"segment{segment}", "lane.raw"))
+        model_offsets, margin = model_folded_margin(waves, sent, work["figures"], threshold, env["vdd"], stop)
+        predicted.append(margin)
+    stimulus_eye, _ = eye_width(model_offsets, np.min(predicted, axis=0))
+    window_error = abs(stimulus_eye - lane_eye) / lane_eye * 100
 
     energy = sum(energy_per_bit_pj(drawn[block][0], [drawn[block][1]], bits) for block in DATA_PATH)
     print(f"prbs_errors = {errors}")
@@ -502,6 +559,7 @@ def main():
     print(f"model_peak_mv = {model['peak_mv']:.2f}")
     print(f"lane_eye_ps = {lane_eye * 1e12:.1f}")
     print(f"model_eye_ps = {model['eye_ps']:.1f}")
+    print(f"model_lane_stimulus_eye_ps = {stimulus_eye * 1e12:.1f}")
     print(f"threshold_mv = {threshold * 1e3:.2f}")
     for name in ("strobe", "threshold", "width"):
         print(f"{name}_code = {codes[name]}")

@@ -121,25 +121,30 @@ def load_data(path, columns):
 
 
 # Block measurements
-def strobe_results(done, vdd_rx):
+def strobe_codes(index):
+    chunk = 64 // STROBE_CHUNKS
+    return range(index * chunk, (index + 1) * chunk)
+
+
+def strobe_results(done, env):
     rise, fall = [], []
-    for code in range(64):
-        place = done[f"strobe{code * STROBE_CHUNKS // 64}"]
-        waves = read_raw(os.path.join(place, f"strobe{code}.raw"))
-        try:
-            up, down = measure.paired_delay(waves["time"], waves["v(ck)"], waves["v(ck_strobe)"], vdd_rx / 2,
-                                            decks.STROBE_RISE_PAIRS, decks.STROBE_FALL_PAIRS)
-        except MeasurementError as error:
-            raise BenchError(f"strobe code {code}: {error}") from error
-        rise.append(up)
-        fall.append(down)
+    for index in range(STROBE_CHUNKS):
+        for run in decks.strobe_runs(strobe_codes(index)):
+            try:
+                waves = read_raw(os.path.join(done[f"strobe{index}"], f"strobe{run[0]}.raw"))
+                up, down = measure.swept_delays(waves["time"], waves["v(ck)"], waves["v(ck_strobe)"],
+                                                env["vdd_rx"] / 2, decks.strobe_windows(env, run))
+            except MeasurementError as error:
+                raise BenchError(f"strobe codes {run[0]} to {run[-1]}: {error}") from error
+            rise += list(up)
+            fall += list(down)
     return measure.strobe_figures(rise, fall)
 
 
 def pulse_results(done, vdd):
     results = {}
     for width in WIDTH_CODES:
-        place = done[f"pulse{width // 2}"]
+        place = done["pulse"]
         waves = read_raw(os.path.join(place, f"pulse{width}.raw"))
         margin = 0.2e-9
         results[width] = measure.pulse_figures(waves, vdd, (decks.RISE_AT, decks.RISE_AT + margin),
@@ -244,10 +249,18 @@ def clock_results(place, vdd, vdd_rx, centre):
 
 
 def small_signal_results(place, aperture):
-    victim = load_data(os.path.join(place, "ac_victim.txt"), 3)
-    aggressor = load_data(os.path.join(place, "ac_aggressor.txt"), 3)
+    transimpedance = {}
+    for coil in ("victim", "aggressor"):
+        transimpedance[coil] = {}
+        for terminal in ("tx_p", "tx_n"):
+            data = load_data(os.path.join(place, f"ac_{coil}_{terminal}.txt"), 3)
+            transimpedance[coil][terminal] = (data[:, 0], data[:, 1] + 1j * data[:, 2])
+    frequency = transimpedance["victim"]["tx_p"][0]
+    for coil, terminals in transimpedance.items():
+        for terminal, (axis, _) in terminals.items():
+            if axis.shape != frequency.shape or np.any(np.abs(axis / frequency - 1) > 1e-6):
+                raise BenchError(f"small-signal run: the {coil} {terminal} transimpedance has another frequency axis")
     integrating = load_data(os.path.join(place, "ac_integrating.txt"), 5)
-    frequency = victim[:, 0]
     gain = (integrating[:, 1] + 1j * integrating[:, 2]) / (integrating[:, 3] + 1j * integrating[:, 4])
     if np.any(np.abs(gain) == 0):
         raise BenchError("small-signal run: no gain from the comparator input to its integrating nodes")
@@ -275,8 +288,8 @@ def small_signal_results(place, aperture):
     sigma = measure.rms(noise_axis, referred, weight)
     coil_only = measure.rms(noise_axis, noise["input"], weight)
     return {"frequency": frequency,
-            "victim": victim[:, 1] + 1j * victim[:, 2],
-            "aggressor": aggressor[:, 1] + 1j * aggressor[:, 2],
+            "victim": {terminal: z for terminal, (_, z) in transimpedance["victim"].items()},
+            "aggressor": {terminal: z for terminal, (_, z) in transimpedance["aggressor"].items()},
             "sigma": sigma,
             "sigma_termination": coil_only,
             "set_detector": measure.rms(noise_axis, noise["set_detector"]),
@@ -287,14 +300,11 @@ def small_signal_results(place, aperture):
 
 # Jobs
 def bench_jobs(env, netlist):
-    chunk = 64 // STROBE_CHUNKS
     jobs = [Job("ramp", lambda done: decks.ramp_deck(env, netlist)),
             Job("clock", lambda done: decks.clock_path_deck(env, netlist, 1))]
-    for half in (0, 1):
-        widths = WIDTH_CODES[2 * half:2 * half + 2]
-        jobs.append(Job(f"pulse{half}", lambda done, widths=widths: decks.pulse_deck(env, netlist, widths)))
+    jobs.append(Job("pulse", lambda done: decks.pulse_deck(env, netlist, WIDTH_CODES)))
     for index in range(STROBE_CHUNKS):
-        codes = range(index * chunk, (index + 1) * chunk)
+        codes = strobe_codes(index)
         jobs.append(Job(f"strobe{index}", lambda done, codes=codes: decks.strobe_deck(env, netlist, codes)))
     jobs.append(Job("small", lambda done: decks.small_signal_deck(env, netlist)))
     jobs.append(Job("vernier", lambda done: decks.vernier_deck(env, netlist, clock_delay(done["ramp"], env["vdd_rx"])),
@@ -331,7 +341,7 @@ def block_figures(env, done, say=printed):
     training then have no figure, and their rows fail for want of one.
     """
     vdd, vdd_rx = env["vdd"], env["vdd_rx"]
-    step, reach, table = strobe_results(done, vdd_rx)
+    step, reach, table = strobe_results(done, env)
     say("strobe_step_ps", f"{step * 1e12:.2f}")
     say("strobe_range_ps", f"{reach * 1e12:.2f}")
     pulses = pulse_results(done, vdd)
@@ -363,9 +373,16 @@ def block_figures(env, done, say=printed):
         f"tau_j {tau_j * 1e12:.2f} ps, integrating bias {small['integrating_clock']:.3f} V")
     k, k_misaligned = misaligned_coupling()
 
+    def listed(current):
+        return {terminal: {edge: values.tolist() for edge, values in edges.items()}
+                for terminal, edges in current.items()}
+
+    def pairs(transimpedance):
+        return {terminal: [[z.real, z.imag] for z in values] for terminal, values in transimpedance.items()}
+
     widths = {}
     for code, pulse in pulses.items():
-        widths[str(code)] = {"coil_current_ma": {"rise": pulse["rise_ma"].tolist(), "fall": pulse["fall_ma"].tolist()},
+        widths[str(code)] = {"coil_current_ma": listed(pulse["current_ma"]),
                              "pulse_peak_mv": min(pulse["positive_mv"], pulse["negative_mv"])}
     first = pulses[WIDTH_CODES[0]]
     return {
@@ -374,11 +391,10 @@ def block_figures(env, done, say=printed):
         "strength": 7,
         "width": WIDTH_CODES[0],
         "time_ps": first["time_ps"].tolist(),
-        "coil_current_ma": {"rise": first["rise_ma"].tolist(), "fall": first["fall_ma"].tolist()},
+        "coil_current_ma": listed(first["current_ma"]),
         "widths": widths,
         "frequency_hz": small["frequency"].tolist(),
-        "transimpedance_ohm": {"victim": [[z.real, z.imag] for z in small["victim"]],
-                               "aggressor": [[z.real, z.imag] for z in small["aggressor"]]},
+        "transimpedance_ohm": {"victim": pairs(small["victim"]), "aggressor": pairs(small["aggressor"])},
         "coupling": {"k": k, "k_misaligned": k_misaligned},
         "strobe_delay_ps": (table * 1e12).tolist(),
         "strobe_step_ps": step * 1e12,

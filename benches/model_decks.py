@@ -6,7 +6,7 @@ import sys
 if os.path.dirname(os.path.abspath(__file__)) not in sys.path:
     sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 
-from lane import EDGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bits_of, tie  # noqa: E402
+from lane import EDGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bits_of, strobe_ties, tie  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHANNEL = os.path.join(ROOT, "channel", "coupled_coils.sp")
@@ -17,18 +17,29 @@ RISE_AT = 1.5e-9
 FALL_AT = 5.5e-9
 PULSE_STOP = 9.5e-9
 PULSE_CLOCK_DELAY = 0.3e-9
+# A 10 ps step limit moved the main lobe by under 0.2 mV from a 5 ps one, and a 15 ps limit by 0.3 mV at fast.
+PULSE_MAX_STEP = 10e-12
 
 STROBE_START = 0.4e-9
-# Rising edges through the line settle from the power-up charge of its plates more slowly than falling ones.
-STROBE_RISE_PAIRS = (2, 3)
-STROBE_FALL_PAIRS = (1, 2)
-# Bound on the time from the last paired clock edge to its edge out of the line at codes 0 and 63, below each
-# receive supply (slow, typical, fast). Each is the clock buffer's and the line's measured delay plus 0.4 ns.
-STROBE_DELAY_BOUNDS = ((1.17, 1.95e-9, 4.3e-9), (1.23, 1.45e-9, 2.95e-9), (float("inf"), 1.15e-9, 2.05e-9))
+# Clock edges are counted from the first rising edge at the source, rising on even counts. The first code of a run
+# is measured on edges 4 and 5, after its plates have settled from their power-up charge over two periods.
+STROBE_FIRST_EDGE = 4
+# Time from the end of a code step to the next measured clock edge, for the new plate and its node to settle
+STROBE_SETTLE = 0.2e-9
+# Codes in one continuous run. The floating plates of the segments that are off settle for about 100 ns after the
+# operating point, so at slow the later codes of a 16-code run read up to 2.1 ps from their own fresh runs, and
+# the second code of a run within 0.9 ps.
+STROBE_RUN_CODES = 2
+# Bound on the time from a clock edge at the source to its edge out of the line at codes 0 and 63, below each
+# receive supply (slow, typical, fast). Each is the kit buffer's and the line's measured delay plus 0.4 to 0.7 ns.
+STROBE_DELAY_BOUNDS = ((1.17, 1.75e-9, 4.4e-9), (1.23, 1.35e-9, 3.0e-9), (float("inf"), 1.05e-9, 2.1e-9))
 # A 20 ps step limit moved the line's delays by 3 to 10 ps.
 STROBE_MAX_STEP = 10e-12
 
-CLOCK_PATH_STOP = 16e-9
+# Three strobe edges of each phase follow the 8 ns in which the receive clock settles.
+CLOCK_PATH_STOP = 12.8e-9
+# A 20 ps step limit moved the strobe edges by 12 ps at fast.
+CLOCK_PATH_MAX_STEP = 10e-12
 
 # Threshold and trim ramp
 RAMP_START = 2.0e-9
@@ -36,18 +47,27 @@ RAMP_CYCLES = 60
 RAMP_SPAN = 0.09
 RAMP_THRESHOLDS = (1, 7)
 RAMP_TRIM = 6
+# A 12.5 ps step limit moved the high threshold's flip at fast by one ramp step, and a 5 ps one moved no flip.
+RAMP_MAX_STEP = 10e-12
 
 # Aperture vernier
 VERNIER_START = 2.0e-9
-VERNIER_FIRST = -40e-12
+# The step sweeps 15 to 130 ps after ck_even, at least 33 ps beyond the centres met at the corners (49 to 97 ps).
+VERNIER_FIRST = 15e-12
 VERNIER_STEP = 5e-12
-VERNIER_CYCLES = 40
+VERNIER_CYCLES = 24
 VERNIER_LEVEL = 0.06
 VERNIER_EDGE = 10e-12
+VERNIER_MAX_STEP = 10e-12
 
 SOURCE_OHMS = 50
 # The StrongARM's dp and dn fall from the supply to about 0.6 of it over the aperture.
 INTEGRATING_LEVEL = 0.8
+# The integrating bias is found on a coarse sweep of the even clock, then on a fine one across the coarse crossing.
+# The fine sweep's points lie on the grid of a fine sweep from 0 V, so the interpolated bias is the same as that
+# sweep's.
+BIAS_COARSE = 0.02
+BIAS_FINE = 0.002
 FREQUENCY_START = 1e6
 FREQUENCY_STOP = 40e9
 FREQUENCY_POINTS = 40
@@ -89,7 +109,8 @@ def _control(body):
 def pulse_deck(env, netlist, widths):
     """Isolated rising and falling data edge through the code-7 transmitter, channel and clocked front end.
 
-    The width code is stepped by alter, one transient a code.
+    The width code is stepped by alter, one transient a code. The current into the coil is recorded at both
+    terminals, because part of it charges the coil's capacitance to ground on the way.
     """
     lines = _header("received pulse and coil current of one transition", env, netlist, [CHANNEL, FRONTEND])
     lines += ["",
@@ -112,8 +133,9 @@ def pulse_deck(env, netlist, widths):
               "",
               "* transmitter at strength code 7",
               "xpulse din width0 width1 up dn vdd 0 pulse_generator",
-              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', '0')} tx_drive tx_n vdd 0 hbridge",
+              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', '0')} tx_drive tx_return vdd 0 hbridge",
               "vcoil tx_drive tx_p 0",
+              "vcoil_n tx_return tx_n 0",
               "",
               "* channel with idle aggressor and clock transmitters"]
     lines += _idle_aggressors()
@@ -132,33 +154,72 @@ def pulse_deck(env, netlist, widths):
               f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
               f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
               "xload_nrz nrz vss_rx cparasitic c=10f"]
-    saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) v(ck_even) v(ck_odd)"
+    saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) i(vcoil_n) v(ck_even) v(ck_odd)"
     lines += ["", f".save {saved}"]
     body = []
     for width in widths:
         levels = bits_of(width, 2)
         body += [f"alter vwidth0 dc = {levels[0] * env['vdd']:.4g}",
                  f"alter vwidth1 dc = {levels[1] * env['vdd']:.4g}",
-                 f"tran 1p {PULSE_STOP:.4e} 0 5p",
+                 f"tran 1p {PULSE_STOP:.4e} 0 {PULSE_MAX_STEP:.3e}",
                  f"write pulse{width}.raw {saved}",
                  "destroy all"]
     return "\n".join(lines + _control(body))
 
 
 # Strobe deck
-def strobe_stop(env, code):
-    """End of one code's run, about 0.4 ns after the last paired edge leaves the line.
+def strobe_bound(env, code):
+    """Bound on the time from a clock edge to its edge out of the line at this code.
 
-    The line's delay grows nearly linearly with code (1.39 to 3.72 ns at slow, 0.94 to 2.40 ns at typical and
-    0.65 to 1.55 ns at fast), so each run stops at a straight-line bound on it instead of at code 63's.
+    The line's delay grows nearly linearly with code, so the bound is a straight line between codes 0 and 63.
     """
-    last = max(STROBE_RISE_PAIRS[-1] * 2 * UI, STROBE_FALL_PAIRS[-1] * 2 * UI + UI)
     first, final = next((low, high) for supply, low, high in STROBE_DELAY_BOUNDS if env["vdd_rx"] < supply)
-    return STROBE_START + last + first + (final - first) * code / 63
+    return first + (final - first) * code / 63
 
 
-def strobe_deck(env, netlist, codes=range(64)):
-    lines = _header("strobe line against code, loaded by the clock buffers", env, netlist)
+def strobe_schedule(env, codes):
+    """Steps of one continuous run over consecutive rising codes, and the run's stop time.
+
+    Each step is (code, time at which its segment starts to switch on, first of its two measured clock edges);
+    the first code has no change time, because it is the operating point's. A code holds until its second
+    measured edge has left the line, so no measured edge is ever inside the line while a segment switches.
+    """
+    codes = list(codes)
+    if not codes or any(later != earlier + 1 for earlier, later in zip(codes, codes[1:])):
+        raise ValueError(f"a strobe run steps up one code at a time, which {codes} does not")
+    steps = []
+    edge = STROBE_FIRST_EDGE
+    change = None
+    for code in codes:
+        steps.append((code, change, edge))
+        change = STROBE_START + (edge + 1) * UI + strobe_bound(env, code)
+        while STROBE_START + edge * UI < change + EDGE + STROBE_SETTLE:
+            edge += 1
+    return steps, change
+
+
+def strobe_windows(env, codes):
+    """For each code of a run, the span in which it holds (from the end of its step to the next step) and its
+    first measured clock edge."""
+    steps, stop = strobe_schedule(env, codes)
+    changes = [change for _, change, _ in steps[1:]] + [stop]
+    return [(0.0 if change is None else change + EDGE, until, edge)
+            for (_, change, edge), until in zip(steps, changes)]
+
+
+def strobe_runs(codes):
+    """Consecutive codes split into the continuous runs of one deck."""
+    codes = list(codes)
+    return [codes[index:index + STROBE_RUN_CODES] for index in range(0, len(codes), STROBE_RUN_CODES)]
+
+
+def strobe_deck(env, netlist, codes):
+    """The line loaded by the clock buffers, one transient a run of consecutive codes.
+
+    Each run starts from the operating point at its first code and switches one more segment on for each
+    later code. Every segment input has its own PWL source, set by alter before each run.
+    """
+    lines = _header("strobe line stepped through its codes, loaded by the clock buffers", env, netlist)
     lines += ["",
               "* supplies",
               "vrx vdd_rx 0 {vdd_rx}",
@@ -169,24 +230,32 @@ def strobe_deck(env, netlist, codes=range(64)):
               f"{UI - EDGE:.4e} {2 * UI:.4e})",
               "xclock ck clock_source vdd_bench 0 sg13g2_buf_4",
               "",
-              "* code inputs, stepped by alter"]
-    lines += [f"vcode{bit} code{bit} 0 0" for bit in range(6)]
+              "* segment inputs, set by alter"]
+    lines += [f"von{segment} on{segment} 0 pwl(0 0 1 0)" for segment in range(1, 64)]
     lines += ["",
               "* line under test and its own load",
-              "xstrobe ck code0 code1 code2 code3 code4 code5 ck_strobe vdd_rx 0 strobe_line",
+              f"xstrobe ck {' '.join(f'on{segment}' for segment in range(1, 64))} ck_strobe vdd_rx 0 strobe_line",
               "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx 0 clock_buffers",
               "",
               ".save v(ck) v(ck_strobe)",
               "",
-              "* Go straight to gmin stepping, because plain Newton never finds this operating point and spent",
-              "* 100 iterations on each code first.",
+              "* Go straight to gmin stepping, because plain Newton never finds this operating point.",
               ".option noopiter"]
+    high = env["vdd_rx"]
+    levels = {segment: "0 0 1 0" for segment in range(1, 64)}
     body = []
-    for code in codes:
-        for bit, level in enumerate(bits_of(code, 6)):
-            body.append(f"alter vcode{bit} dc = {level * env['vdd_rx']:.4g}")
-        body += [f"tran 2p {strobe_stop(env, code):.4e} 0 {STROBE_MAX_STEP:.3e}",
-                 f"write strobe{code}.raw v(ck) v(ck_strobe)",
+    for run in strobe_runs(codes):
+        steps, stop = strobe_schedule(env, run)
+        wanted = {segment: (f"0 {high:.4g} 1 {high:.4g}" if segment <= run[0] else "0 0 1 0")
+                  for segment in range(1, 64)}
+        for code, change, _ in steps[1:]:
+            wanted[code] = f"0 0 {change:.6e} 0 {change + EDGE:.6e} {high:.4g}"
+        for segment in range(1, 64):
+            if wanted[segment] != levels[segment]:
+                body.append(f"alter @von{segment}[pwl] = [ {wanted[segment]} ]")
+        levels = wanted
+        body += [f"tran 2p {stop:.4e} 0 {STROBE_MAX_STEP:.3e}",
+                 f"write strobe{run[0]}.raw v(ck) v(ck_strobe)",
                  "destroy all"]
     return "\n".join(lines + _control(body))
 
@@ -236,7 +305,7 @@ def clock_path_deck(env, netlist, width):
               "* receive clock path at strobe code 0",
               "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
               "xclock_receiver ckr_p ckr_n ck vdd_rx vss_rx clock_receiver",
-              f"xstrobe ck {_codes(0, 6, 'vdd_rx', 'vss_rx')} ck_strobe vdd_rx vss_rx strobe_line",
+              f"xstrobe ck {strobe_ties(0, 'vdd_rx', 'vss_rx')} ck_strobe vdd_rx vss_rx strobe_line",
               "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers",
               "",
               "* receive front end as the clock buffers' load",
@@ -245,8 +314,9 @@ def clock_path_deck(env, netlist, width):
               "xload_nrz nrz vss_rx cparasitic c=10f"]
     saved = ["v(dout)", "v(ck)", "v(ck_even)", "v(ck_odd)", "v(ckr_p)", "v(ckr_n)",
              "v(xclock_receiver.ap)", "v(xclock_receiver.an)", "v(xclock_receiver.tapp)", "v(xclock_receiver.tapn)"]
-    body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 5p", "write clock.raw " + " ".join(saved)]
-    return "\n".join(lines + ["", ".save " + " ".join(saved), ".options method=gear reltol=1e-3"] + _control(body))
+    body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}", "write clock.raw " + " ".join(saved)]
+    options = ".options method=trap reltol=1e-3 trtol=20"
+    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
 
 
 # Comparator decks
@@ -309,7 +379,7 @@ def ramp_deck(env, netlist):
         lines += _comparator(name, polarity, clock, trim, threshold)
     saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)"]
     saved += [f"v({name}_dec)" for name, *_ in RAMP_COMPARATORS]
-    body = [f"tran 2p {stop:.4e} 0 10p", "write ramp.raw " + " ".join(saved)]
+    body = [f"tran 2p {stop:.4e} 0 {RAMP_MAX_STEP:.3e}", "write ramp.raw " + " ".join(saved)]
     return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))
 
 
@@ -350,7 +420,7 @@ def vernier_deck(env, netlist, clock_delay):
         lines += _comparator(name, polarity, "ck_even", 0, 0)
     saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)"]
     saved += [f"v({name}_dec)" for name, _ in VERNIER_COMPARATORS] + ["v(centre_set_out)"]
-    body = [f"tran 1p {vernier_stop():.4e} 0 5p", "write vernier.raw " + " ".join(saved)]
+    body = [f"tran 1p {vernier_stop():.4e} 0 {VERNIER_MAX_STEP:.3e}", "write vernier.raw " + " ".join(saved)]
     return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))
 
 
@@ -358,9 +428,11 @@ def vernier_deck(env, netlist, clock_delay):
 def small_signal_deck(env, netlist):
     """Transimpedance, termination and comparator noise, and the clock receiver's noise at its operating point.
 
-    Copy v drives the victim tx coil and copy a the first aggressor coil, each with an ac current in series
-    with its idle bridge, so the coil current is exactly the source. The comparators of copy v sit in
-    reset, as they load the coil between decisions. Copy n holds its even clock where the tail and the
+    Copy v measures the transimpedance from each terminal of the victim tx coil and copy a from each terminal
+    of the first aggressor coil. The driven coil's own bridge is removed and every other bridge holds its
+    coil, as in the lane, and an ac current from ground enters one terminal at a time, tx_p in the first .ac
+    run and tx_n in the second. rshunt gives the floating coil its DC path. The comparators of copy v sit
+    in reset, as they load the coil between decisions. Copy n holds its even clock where the tail and the
     precharge devices both conduct and the integrating nodes sit at INTEGRATING_LEVEL of the supply, so the
     input pair is in saturation as it is halfway through its aperture. It feeds its front end through a
     differential ac source for the gain to the integrating nodes.
@@ -373,18 +445,18 @@ def small_signal_deck(env, netlist):
               "vground_rx vss_rx 0 0",
               "vbias_even bias_even vss_rx 0"]
     for tag in ("v", "a", "n"):
-        drive_victim = "ac 1" if tag == "v" else "ac 0"
-        drive_aggressor = "ac 1" if tag == "a" else "ac 0"
         rx = f"{tag}rx"
         frontend_in = (f"{tag}fe_p {tag}fe_n" if tag == "n" else f"{rx}_p {rx}_n")
         clock_even = "bias_even" if tag == "n" else "vss_rx"
-        lines += ["",
-                  f"* copy {tag}",
-                  f"xbridge_{tag} 0 0 vdd vdd vdd {tag}tx_b {tag}tx_n vdd 0 hbridge",
-                  f"itest_{tag} {tag}tx_b {tag}tx_p dc 0 {drive_victim}",
-                  f"xag1_bridge_{tag} 0 0 vdd vdd vdd {tag}ag1_b {tag}ag1_n vdd 0 hbridge",
-                  f"iaggressor_{tag} {tag}ag1_b {tag}ag1_p dc 0 {drive_aggressor}",
-                  f"xag2_bridge_{tag} 0 0 vdd vdd vdd {tag}ag2_p {tag}ag2_n vdd 0 hbridge",
+        lines += ["", f"* copy {tag}"]
+        for coil, driven in (("tx", tag == "v"), ("ag1", tag == "a")):
+            bridge = "bridge" if coil == "tx" else "ag1_bridge"
+            if driven:
+                lines += [f"i{coil}_p 0 {tag}{coil}_p dc 0 ac 1",
+                          f"i{coil}_n 0 {tag}{coil}_n dc 0 ac 0"]
+            else:
+                lines.append(f"x{bridge}_{tag} 0 0 vdd vdd vdd {tag}{coil}_p {tag}{coil}_n vdd 0 hbridge")
+        lines += [f"xag2_bridge_{tag} 0 0 vdd vdd vdd {tag}ag2_p {tag}ag2_n vdd 0 hbridge",
                   f"xclock_bridge_{tag} 0 0 vdd vdd vdd {tag}ckt_p {tag}ckt_n vdd 0 hbridge short=1",
                   f"xchannel_{tag} {tag}tx_p {tag}tx_n {rx}_p {rx}_n {tag}ag1_p {tag}ag1_n {tag}ag2_p {tag}ag2_n "
                   f"{tag}ckt_p {tag}ckt_n {tag}ckr_p {tag}ckr_n 0 vss_rx coupled_coils",
@@ -402,7 +474,11 @@ def small_signal_deck(env, netlist):
     integrating = "xfrontend_n.xcmp0"
     receiver = "xclock_receiver_v"
     target = INTEGRATING_LEVEL * env["vdd_rx"]
-    body = [f"dc vbias_even 0 {env['vdd_rx']:.4g} 0.002",
+    body = [f"dc vbias_even 0 {env['vdd_rx']:.4g} {BIAS_COARSE:g}",
+            f"meas dc coarse_clock when v({integrating}.dp)={target:.4g} fall=1",
+            f"let bias_low = floor(coarse_clock / {BIAS_COARSE:g}) * {BIAS_COARSE:g} - {BIAS_COARSE:g}",
+            f"let bias_high = bias_low + {3 * BIAS_COARSE:g}",
+            f"dc vbias_even $&bias_low $&bias_high {BIAS_FINE:g}",
             f"meas dc integrating_clock when v({integrating}.dp)={target:.4g} fall=1",
             "set integrating_clock = \"$&integrating_clock\"",
             "alter vbias_even dc = $integrating_clock",
@@ -411,9 +487,16 @@ def small_signal_deck(env, netlist):
             f"echo integrating_nodes $&v({integrating}.dp) $&v({integrating}.dn) >> bias.txt",
             f"ac {sweep}",
             "set wr_singlescale",
-            "wrdata ac_victim.txt v(vrx_p)-v(vrx_n)",
-            "wrdata ac_aggressor.txt v(arx_p)-v(arx_n)",
+            "wrdata ac_victim_tx_p.txt v(vrx_p)-v(vrx_n)",
+            "wrdata ac_aggressor_tx_p.txt v(arx_p)-v(arx_n)",
             f"wrdata ac_integrating.txt v({integrating}.dp)-v({integrating}.dn) v(nfe_p)-v(nfe_n)",
+            "alter @itx_p[acmag] = 0",
+            "alter @iag1_p[acmag] = 0",
+            "alter @itx_n[acmag] = 1",
+            "alter @iag1_n[acmag] = 1",
+            f"ac {sweep}",
+            "wrdata ac_victim_tx_n.txt v(vrx_p)-v(vrx_n)",
+            "wrdata ac_aggressor_tx_n.txt v(arx_p)-v(arx_n)",
             f"noise v(vrx_p,vrx_n) vin_p {sweep}",
             "setplot previous",
             "wrdata noise_input.txt onoise_spectrum",
@@ -427,4 +510,5 @@ def small_signal_deck(env, netlist):
             "setplot previous",
             "wrdata noise_reset_detector.txt onoise_spectrum",
             "echo small_signal_done"]
+    lines += ["", "* DC path of the coils whose bridge is removed", ".options rshunt=1e12"]
     return "\n".join(lines + _control(body))

@@ -40,24 +40,44 @@ def _one(edges, what):
 
 
 # Strobe line
-def paired_delay(time, clock, line, level, rise_pairs, fall_pairs):
-    """Mean delay of the line's n-th edges after the clock's n-th edges, for rising and for falling edges.
+def swept_delays(time, clock, line, level, windows):
+    """Rising and falling delay through the line at each code of a stepped run.
 
-    The clock and the line's output both start low, so the n-th output edge belongs to the n-th input
-    edge however long the line is. The earlier edges are left out, because the line's load plates start
-    from their power-up charge.
+    windows holds, for each code, the span in which it holds and the count of its first measured clock edge
+    (rising on even counts, falling on odd ones); the code's rising and falling delays come from that edge and
+    the next. The line's output and the clock both start low, so the n-th output edge of a direction belongs
+    to the clock's n-th edge of that direction. An edge that enters the line before its code holds or leaves
+    after the code's span fails, and so does an output pulse or gap far from half a period, which a swallowed
+    or extra edge would leave.
     """
-    delays = []
-    for direction, pairs in ((+1, rise_pairs), (-1, fall_pairs)):
+    time = np.asarray(time, dtype=float)
+    found = {}
+    for direction in (+1, -1):
         reference = crossings(time, clock, level, direction)
+        if reference.size < 2:
+            raise MeasurementError(f"the clock has {reference.size} edges of that direction, at least 2 are needed")
         edges = crossings(time, line, level, direction)
-        if reference.size:
-            edges = edges[edges > reference[0]]
-        if edges.size < pairs[-1] + 1 or reference.size < pairs[-1] + 1:
-            raise MeasurementError(f"the line passes {edges.size} edges of {reference.size}, "
-                                   f"{pairs[-1] + 1} are needed")
-        delays.append(float(np.mean([edges[n] - reference[n] for n in pairs])))
-    return delays
+        found[direction] = (reference, edges[edges > reference[0]])
+    period = float(np.median(np.diff(found[+1][0])))
+    widths = np.diff(np.sort(np.concatenate([found[+1][1], found[-1][1]])))
+    if widths.size and (widths.min() < 0.25 * period or widths.max() > 0.75 * period):
+        raise MeasurementError(f"the line's output holds a pulse or gap of {widths.min() * 1e12:.0f} to "
+                               f"{widths.max() * 1e12:.0f} ps in a {period * 1e12:.0f} ps clock")
+    delays = {+1: [], -1: []}
+    for start, end, first in windows:
+        for count in (first, first + 1):
+            direction = +1 if count % 2 == 0 else -1
+            reference, edges = found[direction]
+            index = count // 2
+            if index >= reference.size or index >= edges.size:
+                raise MeasurementError(f"clock edge {count} never leaves the line")
+            enter, leave = reference[index], edges[index]
+            if enter < start or leave > end:
+                raise MeasurementError(f"clock edge {count} is in the line from {enter * 1e9:.3f} to "
+                                       f"{leave * 1e9:.3f} ns, outside its code's span of {start * 1e9:.3f} to "
+                                       f"{end * 1e9:.3f} ns")
+            delays[direction].append(leave - enter)
+    return np.array(delays[+1]), np.array(delays[-1])
 
 
 def strobe_figures(rise, fall):
@@ -105,25 +125,32 @@ def transition_record(time, current, edge):
     return axis, np.interp(edge + axis, time, current)
 
 
+# Current into the coil at each terminal: vcoil feeds tx_p and vcoil_n feeds tx_n from the bridge
+TERMINAL_CURRENTS = {"tx_p": "i(vcoil)", "tx_n": "i(vcoil_n)"}
+
+
 def pulse_figures(waves, vdd, rise_window, fall_window, source="pulse"):
-    """Coil current of the isolated rise and fall, and the received main lobe of each polarity, in mA and mV."""
+    """Current into the coil at each terminal for the isolated rise and fall, and the received main lobe of each
+    polarity, in mA and mV."""
     time = _trace(waves, "time", source)
     din = _trace(waves, "v(din)", source)
     difference = _trace(waves, "v(rx_p)", source) - _trace(waves, "v(rx_n)", source)
-    current = _trace(waves, "i(vcoil)", source)
+    currents = {terminal: _trace(waves, name, source) for terminal, name in TERMINAL_CURRENTS.items()}
     level = vdd / 2
     rise = _one(crossings(time, din, level, +1), f"{source}: rising data edge")
     fall = _one(crossings(time, din, level, -1), f"{source}: falling data edge")
     if not (rise_window[0] <= rise <= rise_window[1] and fall_window[0] <= fall <= fall_window[1]):
         raise MeasurementError(f"{source}: data edges at {rise * 1e9:.2f} and {fall * 1e9:.2f} ns, "
                                "outside their windows")
-    axis, rise_current = transition_record(time, current, rise)
-    _, fall_current = transition_record(time, current, fall)
+    records = {}
+    for terminal, current in currents.items():
+        axis, rise_current = transition_record(time, current, rise)
+        _, fall_current = transition_record(time, current, fall)
+        records[terminal] = {"rise": rise_current * 1e3, "fall": fall_current * 1e3}
     positive = main_lobe(time, difference, _trace(waves, "v(up)", source), level, +1, rise, rise + 0.5e-9)
     negative = main_lobe(time, difference, _trace(waves, "v(dn)", source), level, -1, fall, fall + 0.5e-9)
     return {"time_ps": axis * 1e12,
-            "rise_ma": rise_current * 1e3,
-            "fall_ma": fall_current * 1e3,
+            "current_ma": records,
             "positive_mv": positive * 1e3,
             "negative_mv": negative * 1e3}
 

@@ -13,12 +13,7 @@ Vhalf half 0 {vdd_rx/2}
 * 625 MHz clock and a fixed mid strobe code
 Vck cksrc 0 PULSE(0 {vdd_rx} 1n 50p 50p 750p 1.6n)
 Xbck ckin cksrc vdd_bench 0 sg13g2_buf_2
-Vcode5 code5 0 {vdd_rx}
-Vcode4 code4 0 0
-Vcode3 code3 0 0
-Vcode2 code2 0 0
-Vcode1 code1 0 0
-Vcode0 code0 0 0
+Vcode code_high 0 {vdd_rx}
 
 * PRBS7 on nrz
 * Bit n starts at nd + 10 ns + n UI. The control section sets nd so that every nrz change
@@ -34,7 +29,13 @@ Vsel2 sel2 0 0
 Vdec dec 0 0
 
 * blocks under test
-Xline ckin code0 code1 code2 code3 code4 code5 ckout vdd_strobe 0 strobe_line
+* strobe code 32, the first 32 segments on
+* Give the floating plates of the segments that are off a DC path, so the operating point converges.
+.option rshunt=1e12
+Xline ckin
++ code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ ckout vdd_strobe 0 strobe_line
 Xbuf ckout ck_even ck_odd ck0 ck90 ck180 ck270 vdd_buf 0 clock_buffers
 Xdes nrz dec dec dec dec sel0 sel1 sel2 ck0 ck90 ck180 ck270 q0 q1 q2 q3 ck_nibble vdd_des 0 deserialiser
 

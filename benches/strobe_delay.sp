@@ -14,16 +14,76 @@ Vbench vdd_bench 0 {vdd_rx}
 Vck cksrc 0 PULSE(0 {vdd_rx} 0.1n 50p 50p 750p 1.6n)
 Xbck ckin cksrc vdd_bench 0 sg13g2_buf_2
 
-* code inputs, set by the control section
-Vc0 code0 0 0
-Vc1 code1 0 0
-Vc2 code2 0 0
-Vc3 code3 0 0
-Vc4 code4 0 0
-Vc5 code5 0 0
+* thermometer inputs, raised one a code by the control section
+Von1 on1 0 0
+Von2 on2 0 0
+Von3 on3 0 0
+Von4 on4 0 0
+Von5 on5 0 0
+Von6 on6 0 0
+Von7 on7 0 0
+Von8 on8 0 0
+Von9 on9 0 0
+Von10 on10 0 0
+Von11 on11 0 0
+Von12 on12 0 0
+Von13 on13 0 0
+Von14 on14 0 0
+Von15 on15 0 0
+Von16 on16 0 0
+Von17 on17 0 0
+Von18 on18 0 0
+Von19 on19 0 0
+Von20 on20 0 0
+Von21 on21 0 0
+Von22 on22 0 0
+Von23 on23 0 0
+Von24 on24 0 0
+Von25 on25 0 0
+Von26 on26 0 0
+Von27 on27 0 0
+Von28 on28 0 0
+Von29 on29 0 0
+Von30 on30 0 0
+Von31 on31 0 0
+Von32 on32 0 0
+Von33 on33 0 0
+Von34 on34 0 0
+Von35 on35 0 0
+Von36 on36 0 0
+Von37 on37 0 0
+Von38 on38 0 0
+Von39 on39 0 0
+Von40 on40 0 0
+Von41 on41 0 0
+Von42 on42 0 0
+Von43 on43 0 0
+Von44 on44 0 0
+Von45 on45 0 0
+Von46 on46 0 0
+Von47 on47 0 0
+Von48 on48 0 0
+Von49 on49 0 0
+Von50 on50 0 0
+Von51 on51 0 0
+Von52 on52 0 0
+Von53 on53 0 0
+Von54 on54 0 0
+Von55 on55 0 0
+Von56 on56 0 0
+Von57 on57 0 0
+Von58 on58 0 0
+Von59 on59 0 0
+Von60 on60 0 0
+Von61 on61 0 0
+Von62 on62 0 0
+Von63 on63 0 0
 
 * device under test, loaded like the clock_buffers input
-Xline ckin code0 code1 code2 code3 code4 code5 ckout vdd_strobe 0 strobe_line
+Xline ckin
++ on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32
++ on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63
++ ckout vdd_strobe 0 strobe_line
 Xload ckbuf ckout vdd_bench 0 sg13g2_inv_1
 
 .control
@@ -35,13 +95,8 @@ let window_start = window_end - 1.6e-9
 echo code in_rise out_rise in_fall out_fall energy > delays.txt
 let code = 0
 while code < 64
-  let bit = code
-  let index = 0
-  while index < 6
-    let level = supply * (bit - 2 * floor(bit / 2))
-    alter vc$&index dc = $&level
-    let bit = floor(bit / 2)
-    let index = index + 1
+  if code > 0
+    alter von$&code dc = $&supply
   end
   tran 20p $&stop_time
   * Measure the second edges, so the first period settles any plate left floating by the new code.

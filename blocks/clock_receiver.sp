@@ -2,10 +2,10 @@
 .subckt clock_receiver ckp ckn ck vdd vss
 
 * The trip follows the lobe through gain control and not through a peak-set threshold.
-* A peak detector on the second-stage outputs steals reference current from the first
-* stage, which holds the lobe at the detectors within about 2:1 over a 3.2:1 input range,
-* so the fixed tap trip stays above the return lobe. Blanking after each ck edge was
-* left out because a return lobe above the trip is a stable lock with or without it.
+* A peak detector on the second-stage outputs is compared with a replica of their rest
+* level, and the difference steals reference current from the first stage, so the fixed
+* tap trip stays above the return lobe. Blanking after each ck edge was left out because
+* a return lobe above the trip is a stable lock with or without it.
 
 * input routing from the termination, about 40 um each
 XCW1 ckp vss cparasitic c=6f
@@ -74,11 +74,33 @@ XMN29 pk nref vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u p
 * 54 fF
 XCPK pk vss cap_cmim w=6u l=6u
 
+* common-mode replica
+* A quarter of the reference through 80 squares sits about 0.7 of the second stage's load
+* drop below vdd, so the gain-control threshold follows the loads, the tails and the supply.
+XMN31 cmref nref vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XR13 vdd cmref vss rppd w=0.5u l=39.9u b=0
+* 12u at the whole bleed matches the two 6u peak followers sharing theirs
+XMN32 vdd cmref pkr vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.04p as=4.08p pd=12.68u ps=25.36u
+XMN33 pkr nref vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XCPR pkr vss cap_cmim w=6u l=6u
+
 * gain control
-* 6u holds the lobe at ap, an between 0.25 V (51 mV in) and 0.49 V (164 mV in) at typical.
-* A 10u stealer regulated harder, but it lost 76 mV lobes at the slow corner and spread
-* the edges by 22 ps at the fast corner. 12u followers with a 12u stealer lost the 48 mV lobe.
-XMN30 nref1 pk vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* A stealer driven by pk alone rests at vdd less the load drop and two thresholds, which
+* passes its own threshold at fast devices, 125 C and 1.14 V and takes the whole first-stage
+* reference. The pair compares pk with the replica instead, so the stealer takes little
+* current at rest at every corner.
+* quarter of the reference, about 14 uA, for the pair's tail
+XMN34 pref nref vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP15 pref pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP16 gcs pref vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* pmos pair, because pk sits only 0.34 V above vss at slow devices and -40 C
+* 8u near weak inversion switches within about 100 mV
+XMP17 dgc pkr gcs vdd sg13_lv_pmos w=8u l=0.26u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XMP18 vss pk gcs vdd sg13_lv_pmos w=8u l=0.26u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+* 6:1 steals up to about 80 uA, more than the first-stage reference. At 10:1 the loop
+* hunted from cycle to cycle and spread the edges by up to 37 ps.
+XMN35 dgc dgc vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN30 nref1 dgc vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u
 
 * set detector
 * ap against tapn, sb low during a positive main lobe

@@ -36,11 +36,7 @@ XMH3 dn thr3 auxtail vss sg13_lv_nmos w=1.2u l=0.75u ng=1 ad=0.408p as=0.408p pd
 XMH4 dn thr4 auxtail vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ twice XMH3
 
 * threshold dummies on dp
-XMDH0 dp vss auxtail vss sg13_lv_nmos w=0.15u l=0.75u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same junction load as XMH0
-XMDH1 dp vss auxtail vss sg13_lv_nmos w=0.3u l=0.75u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same junction load as XMH1
-XMDH2 dp vss auxtail vss sg13_lv_nmos w=0.6u l=0.75u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same junction load as XMH2
-XMDH3 dp vss auxtail vss sg13_lv_nmos w=1.2u l=0.75u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ same junction load as XMH3
-XMDH4 dp vss auxtail vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ same junction load as XMH4
+XMDH dp vss auxtail vss sg13_lv_nmos w=4.65u l=0.75u ng=1 ad=1.581p as=1.581p pd=12.7u ps=12.7u $ off, with the junctions and overlap of XMH0 to XMH4 together, so dp carries the same load as dn
 
 * trim sign
 * The trim is sign and magnitude. trim0..trim3 switch binary input segments beside the pair,

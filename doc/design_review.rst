@@ -30,12 +30,12 @@ The lane plan was reviewed before design work by reviewers who had only the requ
    * - 4
      - The pulse-link estimate compared against zero passes wherever the raw pulse exceeds about 2.25 N. It gives 0.35 UI on paper while the comparators at a 30 to 45 mV threshold see 70 to 120 ps.
      - high
-     - S in the estimate is the distance from the trained threshold, in transition and quiet UIs. The agreement rows compare the model's noiseless eye with the eye folded from the lane at the same threshold.
-     - ``tests/test_model.py`` (a flat lobe whose window is worked by hand, a low flat lobe with no window, the worst polarity and half in both orders). The lane bench's ``window_agreement`` row, which folds the eye from the lane's comparator input at the trained threshold (``model/lane_eye.py``, ``tests/test_lane_eye.py``).
+     - S in the estimate is the distance from the trained threshold, in transition and quiet UIs. The agreement rows compare the model's noiseless eye with the eye folded from the lane at the same threshold. For the comparison the model predicts the lane's own runs (its bit streams and aggressor phase, superposed from the model's transition responses, which sum the current at both coil terminals through each terminal's transimpedance), while the window row keeps the worst ISI and crosstalk.
+     - ``tests/test_model.py`` (a flat lobe whose window is worked by hand, a low flat lobe with no window, the worst polarity and half in both orders). The lane bench's ``window_agreement`` row, which folds the eye from the lane's comparator input at the trained threshold (``model/lane_eye.py``, ``model/lane_prediction.py``, ``tests/test_lane_eye.py``, ``tests/test_model_lane.py``).
    * - 5
      - Threshold setting before strobe training sets a threshold below the ISI band at fast and times out a healthy link at slow. A bounded search also ends whatever it sees, so the weak-code time-out never fires.
      - high
-     - Training runs offset calibration, a coarse strobe sweep at a 20 mV floor, a threshold search that passes only at or above the floor, fine strobe training, a threshold re-centre and word alignment.
+     - Training runs offset calibration, a coarse strobe sweep at a 20 mV floor, a threshold search that passes only at or above the floor, fine strobe training, a threshold re-centre and word alignment. The threshold step's time-out (640 cycles) covers the strobe's walk back from the last coarse code and up to six dirty codes above the floor, because at slow the quiet band can leave the floor dirty.
      - Logic bench cases ``bringup``, ``weak_code`` (flagged time-out of the threshold step) and ``slow_copies``. The model bench's ``training`` row at every corner.
    * - 6
      - Re-latching the whole nibble on ck180 races the 4:1 mux, whose window boundary is ck180 itself. About one nibble in four shows a 100 to 250 ps runt that fires both an up and a dn pulse.

@@ -3,18 +3,16 @@
 import numpy as np
 
 from model.eye import (HALF, OFFSET_STEP_PS, POLARITY, aperture_average, ber, centre, crosstalk, cursors,
-                       floor_code, levels, noiseless_eye, received_pulse, signal, tau, trained_threshold, width, window)
-from model.figures import at_width
+                       floor_code, levels, noiseless_eye, signal, tau, terminal_sum, trained_threshold, width, window)
+from model.figures import at_width, edge_currents
 
 
-def _responses(figures, z21):
-    """Received pulse of a rising and of a falling transition."""
-    t = figures["time_ps"]
-    current = figures["coil_current_ma"]
+def _responses(figures, transimpedances):
+    """Received pulse of a rising and of a falling transition of one coil."""
     pulses = {}
     for edge in ("rise", "fall"):
-        t_v, v = received_pulse(t, current[edge], figures["frequency_hz"], z21)
-        pulses[edge] = v
+        t_v, pulses[edge] = terminal_sum(figures["time_ps"], edge_currents(figures, edge), figures["frequency_hz"],
+                                         transimpedances)
     return t_v, pulses
 
 
@@ -44,12 +42,12 @@ def analyse(figures, threshold_mv=None):
     # Add both aggressors
     C = 0.0
     worst = {}
-    for z21 in figures["aggressor_ohm"]:
-        if id(z21) not in worst:
-            t_g, aggressor = _responses(figures, z21)
+    for coil in figures["aggressor_ohm"]:
+        if id(coil) not in worst:
+            t_g, aggressor = _responses(figures, coil)
             g = [cursors(t_g, aperture_average(t_g, aggressor[edge], a), ui, offset)[0] for edge in ("rise", "fall")]
-            worst[id(z21)] = crosstalk(*g)
-        C += worst[id(z21)]
+            worst[id(coil)] = crosstalk(*g)
+        C += worst[id(coil)]
 
     # Judge the eye at the threshold
     step = figures["threshold_step_mv"]

@@ -56,6 +56,21 @@ def received_pulse(t, i, f, z21):
     return t[0] + (np.arange(count) - padding) * dt, v
 
 
+def terminal_sum(t, currents, f, transimpedances):
+    """v(t) = sum over the coil's terminals T of IFFT(Z_T(f) I_T(f)), in mV on a time axis in ps.
+
+    I_T is the current into the coil at terminal T in mA, and Z_T the transimpedance from T with the
+    coil's own bridge removed, so a bridge that drives both terminals is counted at each.
+    """
+    if set(currents) != set(transimpedances) or not currents:
+        raise ModelError(f"coil currents at {sorted(currents)} but transimpedances from {sorted(transimpedances)}")
+    total = None
+    for terminal in sorted(currents):
+        t_v, v = received_pulse(t, currents[terminal], f, transimpedances[terminal])
+        total = v if total is None else total + v
+    return t_v, total
+
+
 def aperture_average(t, v, a):
     """v_a(t), the mean of v over the comparator's aperture a centred on t."""
     if a <= 0:

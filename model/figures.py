@@ -9,6 +9,8 @@ import numpy as np
 STROBE_CODES = 64
 COMPARATORS = 4
 UNIFORM_TOLERANCE = 0.01
+# Current into the coil at each terminal: a rising transition drives tx_p positive and tx_n negative.
+TERMINALS = {"tx_p": +1, "tx_n": -1}
 # Refuse a coil current that is not back within this share of its peak by the end of its record.
 SETTLED_SHARE = 0.05
 
@@ -64,35 +66,50 @@ def _time(raw, key, name):
 
 
 def _current(raw, prefix, time):
+    """Current into the coil at each terminal, for a rising and a falling transition."""
+    name = f"{prefix}coil_current_ma"
+    table = _lookup(raw, "coil_current_ma", name)
+    if isinstance(table, dict) and ("rise" in table or "fall" in table):
+        raise FigureError(f"block figure {name} holds the current at one coil terminal; the model needs "
+                          f"{name}.tx_p and {name}.tx_n from a model bench run that records both")
     current = {}
-    for edge in ("rise", "fall"):
-        name = f"{prefix}coil_current_ma.{edge}"
-        values = _array(_lookup(raw, f"coil_current_ma.{edge}", name), name, length=time.size)
-        swing = values - values[0]
-        peak = swing[np.argmax(np.abs(swing))]
-        if peak == 0:
-            raise FigureError(f"block figure {name} holds no pulse")
-        if abs(swing[-1]) > SETTLED_SHARE * abs(peak):
-            raise FigureError(f"block figure {name} has not returned to its start value by the end of its record")
-        if (peak > 0) != (edge == "rise"):
-            raise FigureError(f"block figure {name} runs the wrong way for a {edge} (rise and fall swapped?)")
-        current[edge] = values
+    for terminal, sign in TERMINALS.items():
+        current[terminal] = {}
+        for edge in ("rise", "fall"):
+            key = f"{terminal}.{edge}"
+            values = _array(_lookup(table, key, f"{name}.{key}"), f"{name}.{key}", length=time.size)
+            swing = values - values[0]
+            peak = swing[np.argmax(np.abs(swing))]
+            if peak == 0:
+                raise FigureError(f"block figure {name}.{key} holds no pulse")
+            if abs(swing[-1]) > SETTLED_SHARE * abs(peak):
+                raise FigureError(f"block figure {name}.{key} has not returned to its start value by the end "
+                                  "of its record")
+            if (sign * peak > 0) != (edge == "rise"):
+                raise FigureError(f"block figure {name}.{key} runs the wrong way for a {edge} at {terminal} "
+                                  "(rise and fall or the terminals swapped?)")
+            current[terminal][edge] = values
     return current
 
 
 def _transimpedance(value, name, frequency):
-    pair = _array(value, name, columns=2, length=frequency.size)
-    return pair[:, 0] + 1j * pair[:, 1]
+    """Transimpedance from each terminal of one coil to the comparator input, with that coil's bridge removed."""
+    if not isinstance(value, dict):
+        raise FigureError(f"block figure {name} holds no transimpedance for each coil terminal; the model needs "
+                          f"{name}.tx_p and {name}.tx_n from a model bench run that measures both")
+    result = {}
+    for terminal in TERMINALS:
+        key = f"{name}.{terminal}"
+        pair = _array(_lookup(value, terminal, key), key, columns=2, length=frequency.size)
+        result[terminal] = pair[:, 0] + 1j * pair[:, 1]
+    return result
 
 
 def _aggressors(raw, frequency):
-    """One aggressor coil's transimpedance, used for both neighbours, or a list of two."""
+    """One aggressor coil's transimpedances, used for both neighbours, or a list of two coils."""
     name = "transimpedance_ohm.aggressor"
     value = _lookup(raw, name, name)
-    depth, first = 0, value
-    while isinstance(first, list) and first:
-        depth, first = depth + 1, first[0]
-    if depth != 3:
+    if not isinstance(value, list) or not all(isinstance(entry, dict) for entry in value):
         return [_transimpedance(value, name, frequency)] * 2
     if len(value) != 2:
         raise FigureError(f"block figure {name} holds {len(value)} coils, not one or two")
@@ -118,8 +135,10 @@ def load_figures(source):
     """Validated block figures from a dict or a JSON file; every error names the figure.
 
     time_ps counts from the nominal start of the bit whose transition the coil current carries, the
-    same origin as strobe_code0_ps. strobe_code0_ps may be a list of the even and the odd half's
-    times, and transimpedance_ohm.aggressor a list of two coils where the neighbours differ.
+    same origin as strobe_code0_ps. coil_current_ma holds the current into the coil at tx_p and at tx_n,
+    and each transimpedance one entry for each of those terminals. strobe_code0_ps may be a list of the
+    even and the odd half's times, and transimpedance_ohm.aggressor a list of two coils where the
+    neighbours differ.
     """
     raw = _read(source)
 
@@ -204,13 +223,19 @@ def crossed_figures(transmitter, receiver):
     return result
 
 
+def edge_currents(figures, edge):
+    """Current into the coil at each terminal for one transition, rise or fall."""
+    return {terminal: figures["coil_current_ma"][terminal][edge] for terminal in TERMINALS}
+
+
 def misaligned_figures(figures):
-    """Figures with the victim transimpedance scaled by k_misaligned / k."""
+    """Figures with the victim transimpedances scaled by k_misaligned / k."""
     for key in ("k", "k_misaligned"):
         if figures[key] is None:
             raise FigureError(f"block figure coupling.{key} is missing")
     result = copy.deepcopy(figures)
-    result["victim_ohm"] = figures["victim_ohm"] * figures["k_misaligned"] / figures["k"]
+    result["victim_ohm"] = {terminal: z * figures["k_misaligned"] / figures["k"]
+                            for terminal, z in figures["victim_ohm"].items()}
     result["corner"] = f"{figures['corner']}, misaligned"
     return result
 

@@ -4,8 +4,8 @@ import math
 
 import numpy as np
 
-from model.eye import aperture_average, received_pulse
-from model.figures import COMPARATORS, STROBE_CODES
+from model.eye import aperture_average, terminal_sum
+from model.figures import COMPARATORS, STROBE_CODES, edge_currents
 
 FORMAT_VERSION = 1
 TABLE_STRENGTH = 7
@@ -22,8 +22,8 @@ class TableError(ValueError):
 
 def falling_response(figures):
     """Time axis and aperture-averaged received pulse of one falling transition, in ps and mV."""
-    t, v = received_pulse(figures["time_ps"], figures["coil_current_ma"]["fall"], figures["frequency_hz"],
-                          figures["victim_ohm"])
+    t, v = terminal_sum(figures["time_ps"], edge_currents(figures, "fall"), figures["frequency_hz"],
+                        figures["victim_ohm"])
     return t, aperture_average(t, v, figures["aperture_ps"])
 
 

@@ -27,6 +27,7 @@ module lane_logic #(
   output logic [4:0] trim3,
   output logic [4:0] thr,
   output logic [5:0] strobe,
+  output logic [63:1] strobe_on,
   output logic [2:0] cal_sel,
 
   output logic       train_request,
@@ -253,6 +254,15 @@ module lane_logic #(
     .trained_thr        (trained_thr),
     .training_cycles    (training_cycles),
     .margin_map         (margin_map)
+  );
+
+  // Strobe line inputs
+
+  strobe_thermometer strobe_decode (
+    .clk   (clk_word),
+    .rst_n (word_rst_n),
+    .code  (strobe),
+    .on    (strobe_on)
   );
 
   assign trim0 = trims[4:0];

@@ -75,9 +75,12 @@ module lane_sequencer #(
   localparam int PATTERN_START     = PREAMBLE_WORDS + 64;
 
   // Time-outs sit above each step's longest normal run
+  // The threshold step first walks the strobe back from the last coarse code (up to 60
+  // cycles), and at slow the quiet band can leave several codes above the floor dirty
+  // before the five-probe search, so its limit covers the walk and twelve probes.
   localparam logic [11:0] CALIBRATE_LIMIT = 12'd640;
   localparam logic [11:0] COARSE_LIMIT    = 12'd840;
-  localparam logic [11:0] THRESHOLD_LIMIT = 12'd400;
+  localparam logic [11:0] THRESHOLD_LIMIT = 12'd640;
   localparam logic [11:0] ALIGN_LIMIT     = 12'd400;
   localparam logic [11:0] FINE_LIMIT      = 12'd2900;
   localparam logic [11:0] RECENTRE_LIMIT  = 12'd360;

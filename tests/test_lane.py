@@ -88,13 +88,15 @@ def test_solver_cost_fails_on_a_missing_log(tmp_path):
 
 
 # PRBS7 pattern cover
-def test_three_segments_cover_every_prbs7_pattern():
+@pytest.mark.parametrize("segments", [lane.SEGMENTS, 2, 3])
+def test_the_segments_cover_every_prbs7_pattern(segments):
     windows = []
-    for segment in range(lane.SEGMENTS):
+    per_segment = int(np.ceil(lane.BITS / segments))
+    for segment in range(segments):
         shift = lane.SEGMENT_SHIFT * segment
-        sent = lane.prbs7(200 + shift, lane.VICTIM_SEED)[shift:]
-        windows.append(sent[30:30 + int(np.ceil(lane.BITS / lane.SEGMENTS))])
-    assert lane.SEGMENTS * len(windows[0]) >= lane.BITS
+        sent = lane.prbs7(30 + per_segment + shift, lane.VICTIM_SEED)[shift:]
+        windows.append(sent[30:30 + per_segment])
+    assert segments * len(windows[0]) >= lane.BITS
     assert lane.patterns_covered(windows) == 127
 
 
@@ -105,3 +107,24 @@ def test_one_period_misses_the_patterns_that_wrap():
     assert lane.patterns_covered([sequence[:64]]) == 58
     assert lane.patterns_covered([sequence[:64], sequence[:64]]) == 58
     assert lane.patterns_covered([]) == 0
+
+
+# Breakpoint-free sources
+def test_nrz_points_change_only_at_transitions():
+    points = np.array(lane.nrz_points([0, 1, 1, 0], 1e-9, 0.8e-9, 1.2, edge=60e-12))
+    expected = [(0.0, 0.0), (1.8e-9, 0.0), (1.86e-9, 1.2), (3.4e-9, 1.2), (3.46e-9, 0.0)]
+    assert points == pytest.approx(np.array(expected))
+
+
+def test_stimulus_follows_every_corner():
+    text = lane.stimulus("data", "node", [(0.0, 0.0), (1e-9, 0.0), (1.06e-9, 1.2)])
+    assert text.startswith("bdata node 0 v = pwl(time, ")
+    values = [float(item) for item in text.split("pwl(time, ")[1].rstrip(")").replace("+", "").split(",")]
+    assert values == pytest.approx([0.0, 0.0, 1e-9, 0.0, 1.06e-9, 1.2])
+
+
+def test_stimulus_fails_on_corners_out_of_order():
+    with pytest.raises(lane.LaneError):
+        lane.stimulus("data", "node", [(0.0, 0.0), (2e-9, 1.2), (1e-9, 0.0)])
+    with pytest.raises(lane.LaneError):
+        lane.stimulus("data", "node", [])

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.analysis import analyse, best_width
-from model.eye import aperture_average, levels, received_pulse, trained_threshold
+from model.eye import ModelError, aperture_average, levels, received_pulse, terminal_sum, trained_threshold
 from model.figures import (FigureError, crossed_figures, load_figures, misaligned_coupling,
                            misaligned_figures)
 from model.table import TableError, read_table, write_table
@@ -28,23 +28,33 @@ def ramp(points, sign=1):
     return (sign * np.interp(TIME, times, values)).tolist()
 
 
+def coil(m_nh):
+    """A coil whose two terminals each carry half of the mutual inductance, for a current in at tx_p and out at tx_n."""
+    return {"tx_p": difference(m_nh / 2), "tx_n": difference(-m_nh / 2)}
+
+
+def currents(rise, fall):
+    """The same current in at tx_p and out at tx_n."""
+    return {"tx_p": {"rise": ramp(rise), "fall": ramp(fall, -1)},
+            "tx_n": {"rise": ramp(rise, -1), "fall": ramp(fall)}}
+
+
 # A 400 ps ramp of 0.025 mA/ps into 2.4 nH gives a 60 mV main lobe from 100 to 500 ps, and the
 # 100 ps release a -240 mV return lobe.
 LOBE = [(0, 0), (100, 0), (500, 10), (600, 0), (3000, 0)]
 
 
 def raw_figures(rise=LOBE, fall=LOBE, aggressor=0.02, sigma=1.0, tau_j=5.0, aperture=0.0):
-    aggressor_ohm = (difference(-aggressor) if np.isscalar(aggressor)
-                     else [difference(-value) for value in aggressor])
+    aggressor_ohm = coil(-aggressor) if np.isscalar(aggressor) else [coil(-value) for value in aggressor]
     return {
         "corner": "typical",
         "ui_ps": 800.0,
         "strength": 7,
         "width": 1,
         "time_ps": TIME.tolist(),
-        "coil_current_ma": {"rise": ramp(rise), "fall": ramp(fall, -1)},
+        "coil_current_ma": currents(rise, fall),
         "frequency_hz": FREQUENCY.tolist(),
-        "transimpedance_ohm": {"victim": difference(2.4), "aggressor": aggressor_ohm},
+        "transimpedance_ohm": {"victim": coil(2.4), "aggressor": aggressor_ohm},
         "coupling": {"k": 0.22, "k_misaligned": 0.2123},
         "strobe_delay_ps": (20.0 * np.arange(64)).tolist(),
         "strobe_code0_ps": 50.0,
@@ -82,6 +92,45 @@ def test_received_pulse_needs_the_current_bandwidth():
     low = FREQUENCY[FREQUENCY < 1e9]
     with pytest.raises(RuntimeError, match="bandwidth"):
         received_pulse(TIME, np.array(ramp(LOBE)), low, 2j * np.pi * low * 2e-9)
+
+
+def test_terminal_sum_adds_each_terminal_through_its_own_transimpedance():
+    # 10 mA over 400 ps is 0.025 mA/ps. In at tx_p through 1.5 nH gives 37.5 mV, and the 0.4 share that
+    # leaves at tx_n through -0.9 nH gives another 0.4 x 22.5 = 9 mV: 46.5 mV on the lobe. The return
+    # lobe is 4 times as steep, -186 mV.
+    print("unequal terminal currents through unequal transimpedances")
+    z = {"tx_p": 2j * np.pi * FREQUENCY * 1.5e-9, "tx_n": 2j * np.pi * FREQUENCY * -0.9e-9}
+    inward = np.array(ramp(LOBE))
+    t, v = terminal_sum(TIME, {"tx_p": inward, "tx_n": -0.4 * inward}, FREQUENCY, z)
+    lobe = (t > 200) & (t < 400)
+    back = (t > 530) & (t < 570)
+    assert np.allclose(v[lobe], 46.5, rtol=0.01)
+    assert np.allclose(v[back], -186.0, rtol=0.02)
+
+    # The terminals' currents swapped give -0.4 x 1.5 x 25 - 0.9 x 25 = -37.5 mV.
+    t, v = terminal_sum(TIME, {"tx_p": -0.4 * inward, "tx_n": inward}, FREQUENCY, z)
+    assert np.allclose(v[lobe], -37.5, rtol=0.01)
+
+
+def test_terminal_sum_needs_both_terminals_on_both_sides():
+    z = {"tx_p": 2j * np.pi * FREQUENCY * 1.5e-9, "tx_n": 2j * np.pi * FREQUENCY * -0.9e-9}
+    inward = np.array(ramp(LOBE))
+    with pytest.raises(ModelError, match="tx_n"):
+        terminal_sum(TIME, {"tx_p": inward}, FREQUENCY, z)
+    with pytest.raises(ModelError, match="tx_n"):
+        terminal_sum(TIME, {"tx_p": inward, "tx_n": -inward}, FREQUENCY, {"tx_p": z["tx_p"]})
+
+
+def test_window_of_a_coil_driven_unequally_at_its_terminals():
+    # The victim takes 1.8 nH from tx_p and -0.6 nH from tx_n, and tx_n returns only half of the current:
+    # 0.025 mA/ps x (1.8 + 0.3) nH = 52.5 mV on the lobe, where tx_p alone would give 45 mV and the
+    # terminals swapped 0.025 x (0.9 + 0.6) = 37.5 mV.
+    raw = raw_figures()
+    raw["transimpedance_ohm"]["victim"] = {"tx_p": difference(1.8), "tx_n": difference(-0.6)}
+    for edge, sign in (("rise", 1), ("fall", -1)):
+        raw["coil_current_ma"]["tx_n"][edge] = ramp(LOBE, -0.5 * sign)
+    result = analyse(load_figures(raw), 30.0)
+    assert result["peak_mv"] == pytest.approx(52.5, abs=0.2)
 
 
 def test_aperture_averages_a_step_into_a_ramp():
@@ -291,8 +340,7 @@ def test_misaligned_coupling_from_the_channel():
 def test_width_code_with_the_widest_window_wins(order):
     raw = raw_figures()
     shapes = dict(zip(order, (NARROW, WIDE)))
-    raw["widths"] = {str(code): {"coil_current_ma": {"rise": ramp(shape), "fall": ramp(shape, -1)}}
-                     for code, shape in shapes.items()}
+    raw["widths"] = {str(code): {"coil_current_ma": currents(shape, shape)} for code, shape in shapes.items()}
     code, results = best_width(load_figures(raw), 30.0)
     assert code == order[1]
     assert results[order[1]]["window_ps"] > results[order[0]]["window_ps"] + 50
@@ -307,8 +355,10 @@ def drop(raw, key):
     del target[parts[-1]]
 
 
-REQUIRED = ["ui_ps", "time_ps", "coil_current_ma.rise", "coil_current_ma.fall", "frequency_hz",
-            "transimpedance_ohm.victim", "transimpedance_ohm.aggressor", "strobe_delay_ps", "strobe_code0_ps",
+REQUIRED = ["ui_ps", "time_ps", "coil_current_ma.tx_p.rise", "coil_current_ma.tx_p.fall", "coil_current_ma.tx_n.rise",
+            "coil_current_ma.tx_n.fall", "frequency_hz", "transimpedance_ohm.victim.tx_p",
+            "transimpedance_ohm.victim.tx_n", "transimpedance_ohm.aggressor.tx_p", "transimpedance_ohm.aggressor.tx_n",
+            "strobe_delay_ps", "strobe_code0_ps",
             "comparator.aperture_ps", "comparator.threshold_step_mv", "comparator.trim_step_mv",
             "noise.sigma_mv", "noise.tau_j_ps"]
 
@@ -325,14 +375,17 @@ GARBLED = {
     "strobe_delay_ps": (lambda raw: raw["strobe_delay_ps"].pop(), "64 values needed"),
     "noise.sigma_mv": (lambda raw: raw["noise"].update(sigma_mv="1.5"), "not a finite number"),
     "noise.tau_j_ps": (lambda raw: raw["noise"].update(tau_j_ps=0.0), "above zero"),
-    "coil_current_ma.rise": (lambda raw: raw["coil_current_ma"]["rise"].__setitem__(7, float("nan")),
-                             "not a finite number"),
+    "coil_current_ma.tx_p.rise": (lambda raw: raw["coil_current_ma"]["tx_p"]["rise"].__setitem__(7, float("nan")),
+                                  "not a finite number"),
     "time_ps": (lambda raw: raw["time_ps"].__setitem__(5, 4.5), "uniform"),
-    "transimpedance_ohm.victim": (lambda raw: raw["transimpedance_ohm"]["victim"].pop(), "values"),
-    "coil_current_ma.fall": (lambda raw: raw["coil_current_ma"].update(fall=ramp(LOBE)), "swapped"),
-    "widths.2.coil_current_ma.rise": (lambda raw: raw.update(widths={"2": {"coil_current_ma": {
-        "rise": ramp([(0, 0), (100, 0), (500, 10), (600, 1), (3000, 1)]), "fall": ramp(LOBE, -1)}}}),
-        "not returned"),
+    "transimpedance_ohm.victim.tx_n": (lambda raw: raw["transimpedance_ohm"]["victim"]["tx_n"].pop(), "values"),
+    "transimpedance_ohm.aggressor[1].tx_p": (lambda raw: raw["transimpedance_ohm"].update(
+        aggressor=[coil(0.02), {"tx_p": difference(0.02)[:-1], "tx_n": difference(-0.01)}]), "values"),
+    "coil_current_ma.tx_p.fall": (lambda raw: raw["coil_current_ma"]["tx_p"].update(fall=ramp(LOBE)), "swapped"),
+    "coil_current_ma.tx_n.rise": (lambda raw: raw["coil_current_ma"]["tx_n"].update(rise=ramp(LOBE)), "swapped"),
+    "widths.2.coil_current_ma.tx_p.rise": (lambda raw: raw.update(widths={"2": {"coil_current_ma": {
+        "tx_p": {"rise": ramp([(0, 0), (100, 0), (500, 10), (600, 1), (3000, 1)]), "fall": ramp(LOBE, -1)},
+        "tx_n": {"rise": ramp(LOBE, -1), "fall": ramp(LOBE)}}}}), "not returned"),
 }
 
 
@@ -344,6 +397,24 @@ def test_garbled_figure_is_named(key):
     with pytest.raises(FigureError) as error:
         load_figures(raw)
     assert key in str(error.value) and reason in str(error.value)
+
+
+ONE_TERMINAL = {
+    "coil_current_ma": lambda raw: raw.update(coil_current_ma={"rise": ramp(LOBE), "fall": ramp(LOBE, -1)}),
+    "transimpedance_ohm.victim": lambda raw: raw["transimpedance_ohm"].update(victim=difference(2.4)),
+    "transimpedance_ohm.aggressor": lambda raw: raw["transimpedance_ohm"].update(aggressor=difference(-0.02)),
+    "widths.1.coil_current_ma": lambda raw: raw.update(widths={"1": {"coil_current_ma": {
+        "rise": ramp(LOBE), "fall": ramp(LOBE, -1)}}}),
+}
+
+
+@pytest.mark.parametrize("key", sorted(ONE_TERMINAL))
+def test_figures_of_one_terminal_are_refused(key):
+    raw = raw_figures()
+    ONE_TERMINAL[key](raw)
+    with pytest.raises(FigureError) as error:
+        load_figures(raw)
+    assert f"{key} holds" in str(error.value) and "tx_n" in str(error.value)
 
 
 def test_missing_or_broken_file_fails(tmp_path):

@@ -3,6 +3,7 @@
 import importlib.util
 import json
 import os
+import re
 
 import numpy as np
 import pytest
@@ -28,36 +29,122 @@ def square(time, period, delay, high=0.5, level=1.2, edge=40e-12):
 
 
 # Strobe line
-def test_paired_delay_reads_each_edge_apart():
-    time = np.arange(0, 12e-9, STEP)
-    clock = square(time, 1.6e-9, 0.4e-9)
-    # The line delays rising edges by 1.30 ns and falling ones by 1.25 ns, so its high time is 50 ps shorter.
-    line = square(time, 1.6e-9, 0.4e-9 + 1.30e-9, high=(0.8e-9 - 0.05e-9) / 1.6e-9)
-    rise, fall = measure.paired_delay(time, clock, line, 0.6, (2, 3), (1, 2))
-    assert rise == pytest.approx(1.30e-9, abs=1e-12)
-    assert fall == pytest.approx(1.25e-9, abs=1e-12)
+def edges_to_wave(time, rising, falling, level=1.2, edge=40e-12):
+    """Waveform that starts low and rises and falls through level / 2 at the given times."""
+    points = sorted([(when, +1) for when in rising] + [(when, -1) for when in falling])
+    wave = np.zeros_like(time)
+    for when, direction in points:
+        ramp = np.clip((time - when) / edge + 0.5, 0, 1)
+        wave = np.where(time >= when - edge / 2, ramp if direction > 0 else 1 - ramp, wave)
+    return level * wave
 
 
-def test_paired_delay_fails_when_the_line_passes_too_few_edges():
-    time = np.arange(0, 6e-9, STEP)
-    clock = square(time, 1.6e-9, 0.4e-9)
-    line = square(time, 1.6e-9, 0.4e-9 + 3.9e-9)
+def stepped_line(time, windows, rise_delays, fall_delays, extra=()):
+    """Clock from 0.4 ns and a line whose delays follow the code held when each clock edge enters."""
+    clock_rising = 0.4e-9 + 1.6e-9 * np.arange(40)
+    clock_falling = clock_rising + UI
+    clock = edges_to_wave(time, clock_rising, clock_falling)
+
+    def delayed(edges, delays):
+        out = []
+        for when in edges:
+            held = [index for index, (start, _, _) in enumerate(windows) if when >= start]
+            out.append(when + delays[held[-1] if held else 0])
+        return [when for when in out if when < time[-1]]
+    rising = delayed(clock_rising, rise_delays) + list(extra)
+    falling = delayed(clock_falling, fall_delays) + [when + 0.1e-9 for when in extra]
+    return clock, edges_to_wave(time, rising, falling)
+
+
+# Three codes, each measured on two clock edges; the edges counted from the clock's first rising edge
+WINDOWS = [(0.0, 7.0e-9, 4), (7.1e-9, 13.0e-9, 11), (13.1e-9, 19.5e-9, 18)]
+
+
+def test_swept_delays_read_each_code_apart():
+    time = np.arange(0, 20e-9, STEP)
+    # Rising edges take 40 ps a code and falling ones 25 ps, from 1.30 and 1.25 ns at the first code.
+    rise_delays = [1.30e-9, 1.34e-9, 1.38e-9]
+    fall_delays = [1.25e-9, 1.275e-9, 1.30e-9]
+    clock, line = stepped_line(time, WINDOWS, rise_delays, fall_delays)
+    rise, fall = measure.swept_delays(time, clock, line, 0.6, WINDOWS)
+    assert rise == pytest.approx(rise_delays, abs=1e-12)
+    assert fall == pytest.approx(fall_delays, abs=1e-12)
+
+    # the same line with the two edges' delays the other way round
+    clock, line = stepped_line(time, WINDOWS, fall_delays, rise_delays)
+    rise, fall = measure.swept_delays(time, clock, line, 0.6, WINDOWS)
+    assert rise == pytest.approx(fall_delays, abs=1e-12)
+    assert fall == pytest.approx(rise_delays, abs=1e-12)
+
+
+def test_swept_delays_fail_when_a_measured_edge_is_in_the_line_at_a_step():
+    time = np.arange(0, 20e-9, STEP)
+    clock, line = stepped_line(time, WINDOWS, [1.30e-9] * 3, [1.25e-9] * 3)
+    # The second code's falling edge 11 enters at 9.2 ns and leaves at 10.45 ns, after this span ends.
+    short = [WINDOWS[0], (7.1e-9, 10.3e-9, 11), WINDOWS[2]]
     with pytest.raises(MeasurementError):
-        measure.paired_delay(time, clock, line, 0.6, (2, 3), (1, 2))
+        measure.swept_delays(time, clock, line, 0.6, short)
+    # A code whose first measured edge enters before its step has ended
+    early = [WINDOWS[0], (9.3e-9, 13.0e-9, 11), WINDOWS[2]]
+    with pytest.raises(MeasurementError):
+        measure.swept_delays(time, clock, line, 0.6, early)
 
 
-def test_strobe_run_ends_after_the_last_paired_edge_at_each_supply():
+def test_swept_delays_fail_on_an_extra_pulse_or_a_missing_edge():
+    time = np.arange(0, 20e-9, STEP)
+    clock, line = stepped_line(time, WINDOWS, [1.30e-9] * 3, [1.25e-9] * 3, extra=[8.4e-9])
+    with pytest.raises(MeasurementError):
+        measure.swept_delays(time, clock, line, 0.6, WINDOWS)
+    clock, line = stepped_line(time, WINDOWS, [1.30e-9] * 3, [1.25e-9] * 3)
+    with pytest.raises(MeasurementError):
+        measure.swept_delays(time[:15000], clock[:15000], line[:15000], 0.6, WINDOWS)
+    with pytest.raises(MeasurementError):
+        measure.swept_delays(time, np.zeros_like(time), line, 0.6, WINDOWS)
+
+
+def test_strobe_schedule_holds_each_code_until_its_edges_have_left():
     decks = bench.decks
-    assert decks.strobe_stop({"vdd_rx": 1.14}, 0) == pytest.approx(7.15e-9)
-    assert decks.strobe_stop({"vdd_rx": 1.14}, 63) == pytest.approx(9.5e-9)
-    assert decks.strobe_stop({"vdd_rx": 1.2}, 63) == pytest.approx(8.15e-9)
-    assert decks.strobe_stop({"vdd_rx": 1.26}, 63) == pytest.approx(7.25e-9)
-    # Last paired edge out of the line at codes 0, 31 and 63, from the transistor runs at slow, typical and fast
-    measured = {1.14: (6.706e-9, 7.857e-9, 9.039e-9), 1.2: (6.235e-9, 6.954e-9, 7.694e-9),
-                1.26: (5.929e-9, 6.374e-9, 6.833e-9)}
-    for supply, edges in measured.items():
-        for code, edge in zip((0, 31, 63), edges):
-            assert 0.35e-9 <= decks.strobe_stop({"vdd_rx": supply}, code) - edge <= 0.6e-9, (supply, code)
+    steps, stop = decks.strobe_schedule({"vdd_rx": 1.2}, range(0, 2))
+    # Code 1 switches on at the bound after edge 5 (0.4 + 5 x 0.8 + 1.35 ns) and is measured from edge 8 on.
+    assert steps[0] == (0, None, 4)
+    assert steps[1][0] == 1 and steps[1][1] == pytest.approx(5.75e-9) and steps[1][2] == 8
+    assert stop == pytest.approx(0.4e-9 + 9 * UI + 1.35e-9 + 1.65e-9 / 63)
+    windows = decks.strobe_windows({"vdd_rx": 1.2}, range(0, 2))
+    assert windows[0] == (0.0, pytest.approx(5.75e-9), 4)
+    assert windows[1][0] == pytest.approx(5.81e-9) and windows[1][1] == pytest.approx(stop)
+    for supply in (1.14, 1.2, 1.26):
+        steps, stop = decks.strobe_schedule({"vdd_rx": supply}, range(16, 32))
+        assert [code for code, _, _ in steps] == list(range(16, 32))
+        for (code, _, edge), (_, change, _) in zip(steps, steps[1:]):
+            assert change >= 0.4e-9 + (edge + 1) * UI + decks.strobe_bound({"vdd_rx": supply}, code)
+    with pytest.raises(ValueError):
+        decks.strobe_schedule({"vdd_rx": 1.2}, [3, 5])
+    with pytest.raises(ValueError):
+        decks.strobe_schedule({"vdd_rx": 1.2}, [])
+
+
+def test_strobe_deck_runs_each_pair_of_codes_from_its_own_operating_point():
+    decks = bench.decks
+    assert decks.strobe_runs(range(16, 21)) == [[16, 17], [18, 19], [20]]
+    text = decks.strobe_deck({"vdd_rx": 1.2, "corner": "typical", "header": "header.spice"}, "cells.spice",
+                             range(16, 20))
+    body = text[text.index(".control"):].splitlines()
+    assert [line.split()[1] for line in body if line.startswith("write")] == ["strobe16.raw", "strobe18.raw"]
+    assert sum(line.startswith("tran") for line in body) == 2
+    first = body[:body.index(next(line for line in body if line.startswith("tran")))]
+    # Segments 1 to 16 are on from the start, 17 switches on after code 16's edges, and the rest stay off.
+    assert sum("1.2 1 1.2" in line for line in first) == 16
+    assert any(line.startswith("alter @von17[pwl] = [ 0 0 ") for line in first)
+    assert not any("@von18" in line or "@von63" in line for line in first)
+
+
+def test_strobe_bound_clears_the_line_at_each_supply():
+    decks = bench.decks
+    # The line's delay from the clock source at codes 0 and 63, from the transistor runs at slow, typical and fast
+    measured = {1.14: (1.33e-9, 3.72e-9), 1.2: (0.92e-9, 2.42e-9), 1.26: (0.65e-9, 1.59e-9)}
+    for supply, delays in measured.items():
+        for code, delay in zip((0, 63), delays):
+            assert 0.35e-9 <= decks.strobe_bound({"vdd_rx": supply}, code) - delay <= 0.8e-9, (supply, code)
 
 
 def test_strobe_figures_take_the_worst_step_of_either_edge():
@@ -106,8 +193,9 @@ def pulse_waves(rise_at=1.5e-9, fall_at=5.5e-9, main=0.080, back=0.120):
     difference += 0.3 * ((time > 0.5e-9) & (time < 0.52e-9))
     current = 0.02 * np.clip((time - rise_at) / 0.4e-9, 0, 1) * (time < rise_at + 0.6e-9)
     current -= 0.02 * np.clip((time - fall_at) / 0.4e-9, 0, 1) * (time < fall_at + 0.6e-9)
+    # Three quarters of the current returns through tx_n, the rest through the coil's capacitance to ground.
     return {"time": time, "v(din)": din, "v(up)": up, "v(dn)": dn, "v(rx_p)": 0.6 + difference / 2,
-            "v(rx_n)": 0.6 - difference / 2, "i(vcoil)": current}
+            "v(rx_n)": 0.6 - difference / 2, "i(vcoil)": current, "i(vcoil_n)": -0.75 * current}
 
 
 def test_pulse_figures_read_each_lobe_and_current():
@@ -118,9 +206,12 @@ def test_pulse_figures_read_each_lobe_and_current():
     assert time[1] - time[0] == pytest.approx(2.0)
     # The record starts at the data edge's mid-point, 20 ps into its 40 ps ramp, so 200 ps later the current
     # has ramped for 220 ps of its 400 ps to 20 mA.
-    assert np.interp(200.0, time, result["rise_ma"]) == pytest.approx(11.0, abs=0.05)
-    assert np.interp(200.0, time, result["fall_ma"]) == pytest.approx(-11.0, abs=0.05)
-    assert result["rise_ma"][-1] == pytest.approx(0.0, abs=1e-6)
+    current = result["current_ma"]
+    assert np.interp(200.0, time, current["tx_p"]["rise"]) == pytest.approx(11.0, abs=0.05)
+    assert np.interp(200.0, time, current["tx_p"]["fall"]) == pytest.approx(-11.0, abs=0.05)
+    assert np.interp(200.0, time, current["tx_n"]["rise"]) == pytest.approx(-8.25, abs=0.05)
+    assert np.interp(200.0, time, current["tx_n"]["fall"]) == pytest.approx(8.25, abs=0.05)
+    assert current["tx_p"]["rise"][-1] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_pulse_figures_keep_each_polarity_apart():
@@ -143,11 +234,15 @@ def test_pulse_figures_keep_each_polarity_apart():
     assert (result["positive_mv"], result["negative_mv"]) == pytest.approx((50.0, 80.0), abs=0.01)
 
 
-def test_pulse_figures_fail_on_a_missing_trace_or_a_lost_edge():
+@pytest.mark.parametrize("trace", ["i(vcoil)", "i(vcoil_n)"])
+def test_pulse_figures_fail_without_either_terminal_current(trace):
     waves = pulse_waves()
-    del waves["i(vcoil)"]
-    with pytest.raises(MeasurementError, match="i\\(vcoil\\)"):
+    del waves[trace]
+    with pytest.raises(MeasurementError, match=re.escape(trace)):
         measure.pulse_figures(waves, 1.2, (1.5e-9, 1.7e-9), (5.5e-9, 5.7e-9))
+
+
+def test_pulse_figures_fail_on_a_lost_edge():
     waves = pulse_waves()
     waves["v(din)"] = np.zeros_like(waves["time"])
     with pytest.raises(MeasurementError):
@@ -156,6 +251,91 @@ def test_pulse_figures_fail_on_a_missing_trace_or_a_lost_edge():
     waves["v(rx_p)"] = waves["v(rx_n)"].copy()
     with pytest.raises(MeasurementError, match="main lobe"):
         measure.pulse_figures(waves, 1.2, (1.5e-9, 1.7e-9), (5.5e-9, 5.7e-9))
+
+
+ENV = {"corner": "typical", "header": "header.spice", "vdd": 1.2, "vdd_rx": 1.2}
+
+
+def test_pulse_deck_records_the_current_at_both_terminals():
+    text = bench.decks.pulse_deck(ENV, "cells.spice", [0])
+    lines = text.splitlines()
+    bridge = next(line.split() for line in lines if line.startswith("xbridge "))
+    assert f"vcoil {bridge[-5]} tx_p 0" in lines and f"vcoil_n {bridge[-4]} tx_n 0" in lines
+    assert all("i(vcoil) i(vcoil_n)" in line for line in lines if line.startswith((".save", "write")))
+
+
+def small_signal_copies():
+    """Lines of each copy of the small-signal deck, and the whole deck."""
+    text = bench.decks.small_signal_deck(ENV, "cells.spice")
+    copies, tag = {}, None
+    for line in text[:text.index(".control")].splitlines():
+        if line.startswith("* copy "):
+            tag = line.split()[2]
+            copies[tag] = []
+        elif tag and line.strip():
+            copies[tag].append(line.split())
+    return copies, text
+
+
+def test_small_signal_deck_drives_each_terminal_with_its_bridge_removed():
+    copies, text = small_signal_copies()
+    for tag, coil, other in (("v", "tx", "ag1"), ("a", "ag1", "tx")):
+        # The driven coil has no bridge, and an ac current from ground at each terminal.
+        terminals = {f"{tag}{coil}_p", f"{tag}{coil}_n"}
+        assert not any("hbridge" in line and terminals & set(line) for line in copies[tag])
+        for terminal in ("p", "n"):
+            source = next(line for line in copies[tag] if line[0] == f"i{coil}_{terminal}")
+            assert source[1:3] == ["0", f"{tag}{coil}_{terminal}"]
+        # Every other coil is held by its own bridge, as in the lane.
+        held = next(line for line in copies[tag] if "hbridge" in line and f"{tag}{other}_n" in line)
+        assert f"{tag}{other}_p" in held
+        assert not any(line[0].startswith("r") for line in copies[tag])
+    assert ".options rshunt=1e12" in text.splitlines()
+    body = text[text.index(".control"):].splitlines()
+    runs = [index for index, line in enumerate(body) if line.startswith("ac ")]
+    assert len(runs) == 2
+    between = body[runs[0]:runs[1]]
+    assert "alter @itx_p[acmag] = 0" in between and "alter @itx_n[acmag] = 1" in between
+    assert "alter @iag1_p[acmag] = 0" in between and "alter @iag1_n[acmag] = 1" in between
+    assert "wrdata ac_victim_tx_p.txt v(vrx_p)-v(vrx_n)" in body[runs[0]:runs[1]]
+    assert "wrdata ac_victim_tx_n.txt v(vrx_p)-v(vrx_n)" in body[runs[1]:]
+
+
+def small_signal_folder(folder, frequency, skip=None):
+    """Files of a small-signal run whose transimpedances are 1, 2, 3 and 4 ohm, and flat noise."""
+    for value, name in enumerate(("victim_tx_p", "victim_tx_n", "aggressor_tx_p", "aggressor_tx_n"), start=1):
+        if name != skip:
+            np.savetxt(folder / f"ac_{name}.txt", np.column_stack((frequency, np.full(frequency.size, value),
+                                                                   np.zeros(frequency.size))))
+    ones, zeros = np.ones(frequency.size), np.zeros(frequency.size)
+    np.savetxt(folder / "ac_integrating.txt", np.column_stack((frequency, 2 * ones, zeros, ones, zeros)))
+    for name in ("input", "integrating", "set_detector", "reset_detector"):
+        np.savetxt(folder / f"noise_{name}.txt", np.column_stack((frequency, 1e-9 * ones)))
+    (folder / "bias.txt").write_text("integrating_clock 0.61\nintegrating_nodes 0.96 0.96\n")
+
+
+def test_small_signal_results_keep_each_coil_and_terminal_apart(tmp_path):
+    frequency = np.logspace(6, 10, 50)
+    small_signal_folder(tmp_path, frequency)
+    small = bench.small_signal_results(str(tmp_path), 40e-12)
+    assert small["victim"]["tx_p"] == pytest.approx(np.full(50, 1.0))
+    assert small["victim"]["tx_n"] == pytest.approx(np.full(50, 2.0))
+    assert small["aggressor"]["tx_p"] == pytest.approx(np.full(50, 3.0))
+    assert small["aggressor"]["tx_n"] == pytest.approx(np.full(50, 4.0))
+
+
+@pytest.mark.parametrize("skip", ["victim_tx_n", "aggressor_tx_p"])
+def test_small_signal_results_fail_without_a_terminal(tmp_path, skip):
+    small_signal_folder(tmp_path, np.logspace(6, 10, 50), skip=skip)
+    with pytest.raises(bench.BenchError, match=skip):
+        bench.small_signal_results(str(tmp_path), 40e-12)
+
+
+def test_small_signal_results_fail_on_a_garbled_terminal(tmp_path):
+    small_signal_folder(tmp_path, np.logspace(6, 10, 50))
+    (tmp_path / "ac_aggressor_tx_n.txt").write_text("1e6 1.0\n2e6 two 0\n")
+    with pytest.raises(bench.BenchError, match="aggressor_tx_n"):
+        bench.small_signal_results(str(tmp_path), 40e-12)
 
 
 # Forwarded clock

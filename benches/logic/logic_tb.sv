@@ -69,6 +69,7 @@ module logic_tb;
   logic       tx_rx_valid;
   logic [4:0] tx_trim0, tx_trim1, tx_trim2, tx_trim3, tx_thr;
   logic [5:0] tx_strobe;
+  logic [63:1] tx_strobe_on;
   logic [2:0] tx_cal_sel;
   logic       tx_train_request, tx_ring_enable;
 
@@ -80,6 +81,7 @@ module logic_tb;
   logic       rx_valid;
   logic [4:0] trim0, trim1, trim2, trim3, thr;
   logic [5:0] strobe;
+  logic [63:1] strobe_on;
   logic [2:0] cal_sel;
   logic       train_request;
   logic       rx_grant = 0;
@@ -100,7 +102,7 @@ module logic_tb;
     .tx_word(tx_word), .tx_nibble(tx_nibble), .tx_code(tx_code), .tx_width(tx_width),
     .rx_nibble(4'b0), .rx_word(tx_rx_word), .rx_valid(tx_rx_valid),
     .trim0(tx_trim0), .trim1(tx_trim1), .trim2(tx_trim2), .trim3(tx_trim3), .thr(tx_thr),
-    .strobe(tx_strobe), .cal_sel(tx_cal_sel), .train_request(tx_train_request), .train_grant(tx_grant),
+    .strobe(tx_strobe), .strobe_on(tx_strobe_on), .cal_sel(tx_cal_sel), .train_request(tx_train_request), .train_grant(tx_grant),
     .ring_enable(tx_ring_enable), .ring(1'b0), .status(tx_status), .clock_enable(clock_enable),
     .reg_addr(tx_addr), .reg_wdata(tx_wdata), .reg_write(tx_write), .reg_rdata(tx_rdata)
   );
@@ -110,7 +112,7 @@ module logic_tb;
     .tx_word(8'h00), .tx_nibble(rx_tx_nibble), .tx_code(rx_tx_code), .tx_width(rx_tx_width),
     .rx_nibble(rx_nibble), .rx_word(rx_word), .rx_valid(rx_valid),
     .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .thr(thr),
-    .strobe(strobe), .cal_sel(cal_sel), .train_request(train_request), .train_grant(rx_grant),
+    .strobe(strobe), .strobe_on(strobe_on), .cal_sel(cal_sel), .train_request(train_request), .train_grant(rx_grant),
     .ring_enable(ring_enable), .ring(ring), .status(status), .clock_enable(rx_clock_enable),
     .reg_addr(rx_addr), .reg_wdata(rx_wdata), .reg_write(rx_write), .reg_rdata(rx_rdata)
   );

@@ -26,6 +26,7 @@ module reset_tb;
     logic [4:0] trim3;
     logic [4:0] thr;
     logic [5:0] strobe;
+    logic [63:1] strobe_on;
     logic [2:0] cal_sel;
     logic       train_request;
     logic       ring_enable;
@@ -42,7 +43,7 @@ module reset_tb;
     .tx_word(8'hA5), .tx_nibble(clocked.tx_nibble), .tx_code(clocked.tx_code), .tx_width(clocked.tx_width),
     .rx_nibble(rx_nibble), .rx_word(clocked.rx_word), .rx_valid(clocked.rx_valid),
     .trim0(clocked.trim0), .trim1(clocked.trim1), .trim2(clocked.trim2), .trim3(clocked.trim3),
-    .thr(clocked.thr), .strobe(clocked.strobe), .cal_sel(clocked.cal_sel),
+    .thr(clocked.thr), .strobe(clocked.strobe), .strobe_on(clocked.strobe_on), .cal_sel(clocked.cal_sel),
     .train_request(clocked.train_request), .train_grant(train_grant), .ring_enable(clocked.ring_enable),
     .ring(1'b0), .status(clocked.status), .clock_enable(clocked.clock_enable),
     .reg_addr(reg_addr), .reg_wdata(8'h00), .reg_write(1'b0), .reg_rdata(clocked.reg_rdata)
@@ -54,7 +55,7 @@ module reset_tb;
     .tx_word(8'hA5), .tx_nibble(quiet.tx_nibble), .tx_code(quiet.tx_code), .tx_width(quiet.tx_width),
     .rx_nibble(4'b0000), .rx_word(quiet.rx_word), .rx_valid(quiet.rx_valid),
     .trim0(quiet.trim0), .trim1(quiet.trim1), .trim2(quiet.trim2), .trim3(quiet.trim3),
-    .thr(quiet.thr), .strobe(quiet.strobe), .cal_sel(quiet.cal_sel),
+    .thr(quiet.thr), .strobe(quiet.strobe), .strobe_on(quiet.strobe_on), .cal_sel(quiet.cal_sel),
     .train_request(quiet.train_request), .train_grant(train_grant), .ring_enable(quiet.ring_enable),
     .ring(1'b0), .status(quiet.status), .clock_enable(quiet.clock_enable),
     .reg_addr(reg_addr), .reg_wdata(8'h00), .reg_write(1'b0), .reg_rdata(quiet.reg_rdata)
@@ -85,6 +86,7 @@ module reset_tb;
     if ($isunknown(value.trim3)) names = {names, " trim3"};
     if ($isunknown(value.thr)) names = {names, " thr"};
     if ($isunknown(value.strobe)) names = {names, " strobe"};
+    if ($isunknown(value.strobe_on)) names = {names, " strobe_on"};
     if ($isunknown(value.cal_sel)) names = {names, " cal_sel"};
     if ($isunknown(value.train_request)) names = {names, " train_request"};
     if ($isunknown(value.ring_enable)) names = {names, " ring_enable"};

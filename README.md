@@ -14,53 +14,53 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below comes from the CI run of commit 00d8c3a (`.ci/run` on a clean clone with an empty HOME), which ran every bench and fault, unless the row names another run. An earlier `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the same circuits gave the same lane and model figures. Commits after 00d8c3a changed the offset bench's clock-buffer supply (signoff run refused a deck that never uses vdd, and the offset row's limits are locked without a reason to cite), the benches' time limits, the pending list and the documents. The offset figures are from `signoff run` of the offset row and the trim-sign fault after that change (a configuration holding only the offset bench and that fault, 60 samples in 117 s on 8 cores, the fault caught), and the CI run's CPU count, which ran `times` in a subshell and printed 0.0, was mended after it. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the circuits and benches of this commit, whose model stage repeats the model bench's work at each corner, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors (rows prbs_typical, prbs_corners) | 0 of 255 | 0 of 255 | 0 of 255 | 0 | schematic, lane bench |
-| Data-path energy (rows energy, energy_stretch) | 4.06 pJ/bit (stretch missed) | | | 6.5, stretch 4.0, typical only | schematic, lane bench |
-| Received main lobe at the comparator input, code 7 (row pulse_peak) | 110.5 mV | 74.5 mV | 147.8 mV | at least 60 | schematic, model bench, smallest over the four width codes |
-| Largest strobe step (row strobe_step) | 28.0 ps | 43.5 ps | 17.5 ps | at most 50 | schematic, model bench, all 64 codes |
-| Strobe range (row strobe_range) | 1445 ps | 2317 ps | 899 ps | at least 800 | schematic, model bench |
-| Sampling window at a BER estimate of 1e-12 (row window), missed | 0.198 UI | 0.098 UI | 0.255 UI | at least 0.3 | model |
-| Noiseless eye at the model's trained threshold | 181 ps | 136 ps | 219 ps | | model |
-| Window with a 30 um lateral misalignment (stretch row) | 0.211 UI | 0.059 UI | 0.247 UI | stretch 0.2 | model |
-| Noise N and jitter tau_j that the estimate assumes | 0.74 mV, 1.12 ps | 0.94 mV, 1.48 ps | 0.59 mV, 0.86 ps | | schematic .noise runs |
-| Worst crosstalk C of both aggressors | 15.7 mV | 13.7 mV | 15.8 mV | budget 8% of S | model |
-| Training from reset (row training) | 37.3 us | 24.4 us | 40.8 us | at most 50 | RTL against the model's table |
-| Trained strobe, threshold and width codes | 21, 11, 2 | 0, 4, 0 | 5, 11, 3 | | RTL against the model's table |
-| Peak, model against lane (row peak_agreement) | 1.7% | 2.8% | 2.2% | at most 20 | model and schematic |
-| Eye at the trained threshold, model against lane (row window_agreement), missed at typical and slow | 170 against 220 ps, 22.7% | 16 against 290 ps, 94.6% | 215 against 247 ps, 13.0% | at most 20 | model and schematic |
-| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 3.25 mV | 3.25 mV | at most 10 | schematic, offset bench under `signoff run` after commit 00d8c3a |
-| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table |
-| Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.263 UI (noiseless eye 230 ps, lobe 63.2 mV) | | 0.3 at slow applies to the locked corners | model, `python3 -m model` on the CI run's slow and fast figures |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark), missed | 3.74 s | 3.47 s | 4.10 s | aim 2.5 | lane bench in the CI run |
-| CI wall time, missed | 48 min on 8 cores | | | 45 min (aim 30) | CI run of commit 00d8c3a, whose offset row stopped at once |
-| CI CPU time, missed | not captured; the three lane benches alone report 147 CPU minutes | | | 200 min | CI run of commit 00d8c3a |
+| PRBS7 bit errors (rows prbs_typical, prbs_corners, prbs_bits) | 0 of 254 | 0 of 254 | 0 of 254 | 0 in at least 254 | schematic, lane bench |
+| Data-path energy (rows energy, energy_stretch) | 4.50 pJ/bit (stretch missed) | | | 6.5, stretch 4.0, typical only | schematic, lane bench |
+| Received main lobe at the comparator input, code 7 (row pulse_peak) | 110.6 mV | 74.6 mV | 147.7 mV | at least 60 | schematic, model bench, smallest over the four width codes |
+| Largest strobe step (row strobe_step) | 26.2 ps | 42.6 ps | 16.4 ps | at most 50 | schematic, model bench, all 64 codes |
+| Strobe range (row strobe_range) | 1504 ps | 2392 ps | 936 ps | at least 800 | schematic, model bench |
+| Sampling window at a BER estimate of 1e-12 (row window), missed at slow and fast | 0.310 UI | 0.281 UI | 0.285 UI | at least 0.3 | model |
+| Noiseless eye at the model's trained threshold | 270 ps | 260 ps | 244 ps | | model |
+| Window with a 30 um lateral misalignment (stretch row) | 0.302 UI | 0.268 UI | 0.277 UI | stretch 0.2 | model |
+| Noise N and jitter tau_j that the estimate assumes | 0.74 mV, 1.18 ps | 0.94 mV, 1.46 ps | 0.59 mV, 0.90 ps | | schematic .noise runs |
+| Worst crosstalk C of both aggressors | 9.3 mV | 8.3 mV | 11.1 mV | budget 8% of S | model |
+| Training from reset (row training) | 37.4 us | 25.3 us | 41.5 us | at most 50 | RTL against the model's table |
+| Trained strobe, threshold and width codes | 26, 9, 3 | 3, 7, 1 | 9, 12, 3 | | RTL against the model's table |
+| Peak, model against lane (row peak_agreement) | 3.2% (113.5 mV against 109.9) | 2.9% (76.1 against 73.9) | 4.1% (156.0 against 149.5) | at most 20 | model and schematic |
+| Eye at the trained threshold, model against lane (row window_agreement) | 6.1% (280.9 against 264.7 ps) | 2.7% (278.2 against 270.9 ps) | 1.1% (233.9 against 236.5 ps) | at most 20 | model and schematic |
+| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 4.75 mV | 3.25 mV | at most 10 | schematic, `signoff sim signoff/echocoil.toml offset --corner typical,slow,fast` |
+| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table, `signoff sim signoff/echocoil.toml logic` |
+| Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.408 UI (noiseless eye 350 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, `python3 -m model` on the slow and fast figures of the lane runs above |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark), missed | 3.41 s | 3.20 s | 3.53 s | aim 2.5 | lane bench, run with nothing else on the machine's 8 cores but the three lanes |
 
-The window row is missed at every corner and the window agreement at typical and slow. Both stand in `signoff/pending` with their reasons, and their attempts are in `doc/attempts/window_slow.md` and `doc/attempts/window_agreement.md`. The slow lobe stays above 80% of its peak for only 187 ps of its 401 ps on-time, and the crosstalk is about twice the plan's budget, so the model's noiseless eye at slow is 136 ps against the 330 ps that the window needs. The model's eye is a worst case over every bit pattern and every aggressor phase, while the lane runs its aggressors at one phase, which is why the lane carries 255 bits at slow without error at a threshold where the model finds almost no eye.
+The window row is met at typical and missed at slow and fast. It stands in `signoff/pending` with its reason, and its attempts are in `doc/attempts/window_slow.md`. The model now takes the coil current at both terminals of the transmit coil, each through its own transimpedance; with the current at one terminal it had given the return lobe a ringing that the transistors do not have, and twice the crosstalk (`doc/failures/model-one-terminal-coil-current.md`). The window agreement compares the model's prediction of the lane's own runs (the same bit streams and aggressor phase) with the eye folded from the lane, while the window row keeps the worst ISI and crosstalk (`doc/attempts/window_agreement.md`).
 
-Power at typical, from each block's supply over the compared bits of the CI run:
+The lane costs 3.2 to 3.5 CPU seconds a simulated bit, against the 2.5 that the CI budget of the architecture (section Verification) aims at, and its attempts are in `doc/attempts/lane_cost.md`. CI's last whole run, on commit b107ad1, took 51 minutes of wall time on 8 cores, over the 45-minute limit, and its CPU time was not captured. This commit cuts the model bench's block runs by about half (`doc/attempts/bench_cost.md`), the lane's devices by a seventh, its Newton iterations a bit by a tenth and its simulated bits by a fifth.
+
+Power at typical, from each block's supply over the compared bits of the typical lane run above:
 
 | Block | Path | Power (uW) | Energy (pJ/bit) |
 |---|---|---|---|
 | serialiser | data | 104 | 0.08 |
-| pulse_generator | data | 428 | 0.34 |
-| hbridge, with the coil current | data | 3121 | 2.50 |
+| pulse_generator | data | 444 | 0.36 |
+| hbridge, with the coil current | data | 3655 | 2.92 |
 | termination | data | 73 | 0.06 |
-| strongarm, four | data | 578 | 0.46 |
+| strongarm, four | data | 570 | 0.46 |
 | nrz_latch | data | 18 | 0.01 |
 | deserialiser | data | 38 | 0.03 |
-| strobe_line | data | 220 | 0.18 |
+| strobe_line | data | 235 | 0.19 |
 | clock_buffers | data | 494 | 0.39 |
-| data path | | 5073 | 4.06 |
-| clock pulse_generator | shared clock | 1127 | |
-| clock hbridge | shared clock | 1965 | |
+| data path | | 5629 | 4.50 |
+| clock pulse_generator | shared clock | 1126 | |
+| clock hbridge | shared clock | 1955 | |
 | clock termination | shared clock | 73 | |
-| clock_receiver | shared clock | 969 | |
+| clock_receiver | shared clock | 1043 | |
 
-The bridge with its coil current is 62% of the data path. The four StrongARMs take 0.46 pJ/bit against the plan's 0.3, because the faster slow-corner comparator has wider latch devices and precharge, and the data path ends 1.5% over the 4.0 pJ/bit stretch at typical (2.77 and 4.62 pJ/bit at slow and fast, for reference).
+The bridge with its coil current is 65% of the data path. The model picks width code 3 at typical, the longest on-time, because it gives the widest window, and the bridge's energy rises with it (2.50 pJ/bit at width code 2 in the CI run of commit 00d8c3a). The four StrongARMs take 0.46 pJ/bit against the plan's 0.3, because the faster slow-corner comparator has wider latch devices and precharge. The data path ends 12.6% over the 4.0 pJ/bit stretch at typical (3.20 and 4.63 pJ/bit at slow and fast, for reference). The clock receiver's gain control now compares its peak detector with a replica of the second stage's rest level, which keeps its gain at fast devices, 125 C and 1.14 V, and costs about 70 uW more at typical.
 
 ## Running it
 
@@ -75,7 +75,7 @@ make test
 
 | Command | What it runs |
 |---|---|
-| `make lane CORNER=slow` | the lane bench at one corner: the model bench's block runs, the model, the logic's training on the model's table, then 255 PRBS7 bits through the transistor lane with the trained codes |
+| `make lane CORNER=slow` | the lane bench at one corner: the model bench's block runs, the model, the logic's training on the model's table, then 254 PRBS7 bits through the transistor lane with the trained codes |
 | `make bench BENCH=model CORNER=fast` | one bench at one corner (model, offset, logic or any block bench) |
 | `make crossed` | the model bench at slow and at fast, then the model's window for a slow transmitting die with a fast receiving die |
 | `make crossed-corners` | each block's shortest bench at slow and cold, fast and hot at low supply, and the transistor corners against the opposite passive corners, outside sign-off |
@@ -84,11 +84,11 @@ make test
 
 ## How the benches work
 
-The model bench (`benches/model.py`) measures the blocks as transistors at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the received pulse and the coil current of one rising and one falling transition at each width code (kit buffer, pulse_generator, hbridge at code 7, channel and rx_frontend), the transimpedance from the coil current to the comparator input by an .ac run, all 64 codes of the strobe line loaded by the clock buffers, the forwarded clock path's timing at strobe code 0, the StrongARM's threshold and trim steps and aperture, and the noise of the termination and comparator and of the clock receiver by .noise runs. The model (`model/`) turns these into the received pulse, a peak-distortion eye at each strobe offset, and the pulse-link estimate BER = 1/2 erfc(tau/(4 sqrt(2) tau_j) sqrt(ln((S - C - N)/N))), with tau twice the distance to the nearer edge of the noiseless eye and a voltage margin S - C of at least 7.03 sigma. It picks the width code with the widest window and writes the table that the logic trains on: the noiseless comparator input at every strobe code for each cursor of the rising and falling transitions, the steps, the offsets and the noise.
+The model bench (`benches/model.py`) measures the blocks as transistors at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the received pulse and the coil current at both coil terminals for one rising and one falling transition at each width code (kit buffer, pulse_generator, hbridge at code 7, channel and rx_frontend), the transimpedance from each terminal of the victim's and of an aggressor's transmit coil to the comparator input by .ac runs with that coil's bridge removed, all 64 codes of the strobe line loaded by the clock buffers (stepped up in pairs of codes, each pair from its own operating point), the forwarded clock path's timing at strobe code 0, the StrongARM's threshold and trim steps and aperture, and the noise of the termination and comparator and of the clock receiver by .noise runs. The model (`model/`) turns these into the received pulse, a peak-distortion eye at each strobe offset, and the pulse-link estimate BER = 1/2 erfc(tau/(4 sqrt(2) tau_j) sqrt(ln((S - C - N)/N))), with tau twice the distance to the nearer edge of the noiseless eye and a voltage margin S - C of at least 7.03 sigma. It picks the width code with the widest window and writes the table that the logic trains on: the noiseless comparator input at every strobe code for each cursor of the rising and falling transitions, the steps, the offsets and the noise.
 
 The logic (`rtl/`, top `lane_logic`) runs on each die's own word clock. The receiving die asks for the training pattern, calibrates its four comparators during the pattern's quiet preamble, sweeps the strobe coarsely, sets the threshold, aligns the words on the alignment word, trains the strobe finely within half a UI of the aligned code and re-centres the threshold. The logic bench (`benches/logic.py`) runs two instances in Icarus around a bit-level stand-in of the lane that samples the model's table with fixed-seed noise, and reports each case.
 
-The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor transmitters on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Quarter-rate phases, the 625 MHz clock, the nibble and the aggressor data enter through kit buffers with real edges. Three PRBS7 runs of 85 bits go side by side, started 43 bits apart so that the compared bits hold every PRBS7 pattern, under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
+The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor transmitters on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Quarter-rate phases, the 625 MHz clock, the nibble and the aggressor data enter through kit buffers with real edges; the data sources are functions of time, which set no breakpoints, and the clocks are pulse sources. One PRBS7 run of 254 bits, whose compared bits hold every PRBS7 pattern, starts from an operating point found by a 4 ns transient with the sources held and runs under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
 
 The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude search on the four comparators of one mismatch sample, one decision a step, and bisects each residual offset.
 
@@ -107,6 +107,8 @@ The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude sea
 | offset calibration on the training pattern | the training pattern opens with 768 quiet word cycles in which the receiver calibrates | at fast the strobe's code 0 lies inside the eye, and calibration on data left up to 12 mV of offset |
 | one width code a corner set by the user | the model picks the width code with the widest window at its corner | no single code keeps the on-time inside 330 to 420 ps at every corner |
 | pulse peak at the lane's width code | the smallest peak over the four width codes | the row needs no choice of width, and the bench reports it even when the forwarded clock path fails |
+| `strobe_line ckin code0..code5 ckout vdd vss`, a row and column decode | `strobe_line ckin on1..on63 ckout vdd vss`, one switch a segment, with a registered thermometer decode in `lane_logic` (`strobe_thermometer`, port `strobe_on`) | about 100 of the decoded line's 264 devices were static decode, which ngspice evaluates at every time point of every model and lane run, while in the logic it costs 63 flip-flops; a one-code step still changes exactly one enable, so the line sees no glitch and stays monotonic by construction |
+| threshold step within 400 cycles | time-out of 640 cycles for the threshold step | the step first walks the strobe back from the last coarse code, up to 60 cycles, and at slow the quiet band can leave codes above the floor dirty before the five-probe search |
 
 ## Layout of the repository
 

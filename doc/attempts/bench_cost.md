@@ -1,8 +1,6 @@
-# Offset and strobe bench cost
+# Bench cost
 
-CI runs the three corners side by side on 8 cores and should stay under 200 CPU minutes in all. The offset bench (20 mismatch samples a corner, and as many again for the trim-sign fault) and the model bench's strobe runs (all 64 codes of the transistor strobe line at each corner) were the two largest items after the lane. Both keep their procedures and their figures, so only the way ngspice is driven changed.
-
-Every figure below was measured on a machine that other simulations shared (load average 8 to 12 on 8 cores), and the CPU seconds of one deck moved by up to a third with the load. The runs that went side by side or one after the other are named as such. Newton iterations and time points do not depend on the load.
+CI runs the three corners side by side on 8 cores and should stay under 200 CPU minutes in all. The model bench runs nine times in CI (as itself, inside the lane bench, which repeats its work, and under the H-bridge fault, at three corners each), and the offset bench twice (as itself and under the trim-sign fault), so after the lane's own PRBS runs these are the largest items. Each keeps its procedure and its figures, so only the way ngspice is driven changed, except where a section says otherwise.
 
 ## Offset bench
 
@@ -30,3 +28,66 @@ Each code gets its own transient from the operating point, because the line's pl
 | 2 | each code stops 0.4 ns after a straight-line bound on its last paired edge, gmin stepping from the start | the same step and range, and every entry of the delay table within 1e-7 ps, at each corner | 51545, 57902 and 47413 | 56.1 s for codes 0, 21, 42 and 63 at slow, side by side with attempt 0; 775, 816 and 744 s for all 64 codes at typical, slow and fast | the strobe jobs of the model bench, run alone at each corner |
 
 Up to its stop a run of attempt 2 takes exactly the steps of attempt 0, because the first step and the step limit do not depend on the stop time, so the measured edges are the same. The saving is 11% to 20%, and the rest is set by the 10 ps step limit and the settling edges that the measurement needs.
+
+## Strobe runs in pairs of codes
+
+The thermometer-driven strobe line (attempt 4 of the strobe step attempts) has 99 transistors instead of 264, and its runs no longer start every code from the operating point. A run starts at one code and holds it until its two measured clock edges, one rising and one falling, have left the line by the straight-line delay bound of attempt 2. It then switches the next segment on with a 60 ps PWL edge and measures that code from the first clock edge 0.2 ns after the edge ends. No measured edge is ever inside the line while a segment switches. The measurement fails if one was, or if an output pulse or gap differs from half a period by more than a quarter period, which a swallowed or extra edge would leave.
+
+Each run was compared with fresh runs of the same line at the same corner, measured as attempt 2 measures them (mean of the third and fourth rising and of the second and third falling edges), at codes 0, 1, 7, 8, 15, 16, 17, 31, 32, 33, 47, 48, 62 and 63.
+
+| Attempt | Change | Worst difference from the fresh runs at slow, typical and fast | CPU for 64 codes at slow, typical and fast | Run |
+|---|---|---|---|---|
+| 3 | every code from the operating point, as in attempt 2, on the thermometer line | | 361, 357 and 238 s (14 codes timed, scaled to 64) | the fresh runs of the comparison, 7 codes a deck |
+| 4 | runs of 16 codes, one a deck | 2.13 ps (code 15, rising edge), 0.79 ps and 0.39 ps, rejected | 193, 164 and 150 s | four decks a corner |
+| 5 | runs of 2 codes, eight of them in each of the bench's four decks | 0.86 ps (code 1, falling edge), 0.28 ps and 0.13 ps | 245, 208 and 198 s | the strobe decks of `signoff sim signoff/echocoil.toml model --corner CORNER`, timed again outside the bench, three decks at a time |
+
+The plates of the segments that are off float. On the nodes that are high at the operating point, the first falling edge pulls them below ground, and they settle back over about 100 ns. A fresh run measures its edges within 6 ns of the operating point, so the later codes of a long run, whose plates have settled further, came out faster on rising edges and slower on falling ones. At slow, rising edges differed by 0.84 ps after one step and by 2.1 ps after fifteen. Codes 62 and 63, with one plate off or none, agree within 0.01 ps at every corner. Runs of two codes keep every compared delay within 1 ps, and runs of 16 do not, so the bench runs pairs. Their step and range are within 0.1 ps of the 16-code runs at every corner.
+
+The decoded line's four decks at typical took 676 s when timed in the same batch as attempt 5, against the 788 s of attempt 2. The step limit stays at 10 ps.
+
+## Block runs of the model bench
+
+Besides its strobe runs, the model bench runs five decks at each corner: the pulse deck (four width codes), the forwarded clock path, the threshold and trim ramp, the aperture vernier and the small-signal deck. At typical they cost 742 CPU s on an idle machine: 106 and 116 s for the two pulse jobs, 180 s for the clock path, 204 s for the ramp, 82 s for the vernier and 54 s for the small-signal deck. `rusage all` shows every transient held at its step limit. The pulse, clock-path and vernier runs took a point every 4.6 to 4.8 ps against a 5 ps limit and the ramp one every 9.3 ps against 10 ps, at about three Newton iterations a point, with nine tenths of the time in device load. The integration method and trtol therefore change little, and the cost falls only with the step limit, the length of a run and the cycles it spends. The small-signal deck spent most of its time in a 2 mV DC sweep of the even clock across the whole supply, which only finds the bias at which the integrating nodes sit at 0.8 of the supply.
+
+Each change was run against the present decks on the same netlist and the same strobe table, and compared entry by entry in figures.json and in the printed figures. It was accepted with the main lobe within 0.5 mV, the threshold and trim steps within 2%, the aperture centre and the clock path's sampling times within 2 ps, the noise figures within 2% and the same trained codes. The single-deck runs are the decks of attempt 0 with the change made, run alone with `ngspice -b`.
+
+| Attempt | Change | Figures against attempt 0 | CPU a deck | Run |
+|---|---|---|---|---|
+| 0 | present decks | | 106 + 116, 180, 204, 82 and 54 s at typical (742 s); 112 + 116, 179, 191, 93 and 48 s at slow (738 s) | `signoff sim signoff/echocoil.toml model --corner typical` on an idle machine; the slow decks two side by side |
+| 1 | pulse deck at a 10 ps step limit | main lobes within 0.10 mV at codes 0 and 1 at slow, coil current within 0.09 mA of 7.7 mA | 48 s against 112 s (two codes) | slow pulse deck alone |
+| 2 | clock path under trapezoidal integration (reltol 1e-3, trtol 20) at a 10 ps step limit, stopped at 12.8 ns instead of 16 ns | sampling times at strobe code 0 within 0.4 ps, lobe detector slopes within 0.4% at slow | 78 s against 179 s | slow clock-path deck alone |
+| 3 | as attempt 2 at a 20 ps step limit, rejected | sampling times at strobe code 0 later by 12 and 10 ps at fast | 67 s | fast clock-path deck alone |
+| 4 | ramp at a 20 ps step limit, rejected | every flip on the same ramp step at slow. At fast the high threshold's set comparator flipped one step lower (threshold step 1.2% smaller, zero-code threshold 6.7% higher), and the ramp's clock delay moved by 3.4 ps, which moved the vernier's centre by 2.8 ps. The trained strobe and threshold codes changed from 5 and 11 to 57 and 12. | 101 s against 191 s at slow | slow ramp deck alone, then the five decks at each corner |
+| 5 | ramp at 15 and at 12.5 ps step limits, rejected | the same flip one step lower at fast, threshold step 1.7% and 1.9% smaller | 98 and 129 s at fast | fast ramp deck alone |
+| 6 | ramp at a 5 ps step limit, a check on attempt 0 | every flip on the same step as at 10 ps at fast, threshold step within 0.3% and trim step within 0.2% | 244 s at fast | fast ramp deck alone |
+| 7 | ramp over two copies of the input on the same clock buffers, each comparator on the copy that holds its flip, 36 periods instead of 61, rejected | flip levels moved by up to 1.9 mV at fast, trim step 6.3% larger, threshold step 2.7% larger | 121 s at fast | fast ramp deck alone |
+| 8 | vernier at a 10 ps step limit | aperture centre within 0.12 ps at slow and 0.6 ps at fast | 51 s against 93 s at slow | vernier deck alone |
+| 9 | vernier at a 20 ps step limit, not used | aperture centre within 0.03 ps at fast but 1.0 ps at typical | 37 s at typical | vernier deck alone |
+| 10 | integrating bias found on a 20 mV sweep, then on a 2 mV sweep over three coarse steps around its crossing | the same bias, noise and transimpedance in every printed digit at slow | 37 s against 48 s | slow small-signal deck alone |
+| 11 | attempts 1, 2, 8 and 10, the vernier's 24 cycles from 15 ps instead of 40 from -40 ps, the four width codes in one pulse job, and the ramp of attempt 0 | the table below | pulse 112, 117 and 120 s, clock path 79, 67 and 69 s, vernier 28, 24 and 20 s, small-signal 27, 32 and 40 s at typical, slow and fast | the four changed decks at each corner, one at a time beside another corner's, with the ramp run of attempt 0 |
+
+The ramp runs exactly as in attempt 0, so attempt 11 keeps its threshold and trim steps, and its vernier steps on the same grid, which is anchored on the ramp's clock delay.
+
+| Figure, attempt 11 against attempt 0 | typical | slow | fast | Acceptance |
+|---|---|---|---|---|
+| Main lobe, worst width code | +0.19 mV | +0.09 mV | +0.17 mV | 0.5 mV |
+| pulse_peak_mv | 110.48 to 110.59 | 74.54 to 74.62 | 147.80 to 147.70 | |
+| Threshold and trim steps | the same | the same | the same | 2% |
+| Aperture centre | -0.26 ps | +0.12 ps | -0.59 ps | 2 ps |
+| Sampling times at strobe code 0 | 0.16 ps | 0.50 ps | 0.21 ps | 2 ps |
+| Noise sigma | the same | the same | the same | 2% |
+| tau_j | +1.3% | +0.3% | +0.6% | 2% |
+| window_ui | 0.1983 to 0.1971 | 0.0979 to 0.0976 | 0.2548 to 0.2544 | |
+| window_misaligned_ui | 0.2111 to 0.2102 | 0.0593, the same | 0.2471 to 0.2467 | |
+| training_us | 37.267, the same | 24.429, the same | 40.762, the same | |
+| Trained strobe, threshold and width codes | 21, 11, 2, the same | 0, 4, 0, the same | 5, 11, 3, the same | the same |
+| Coil current record, worst sample | 0.24 of 10.1 mA | 0.09 of 7.7 mA | 0.58 of 11.7 mA | |
+| Decision time, printed only | +13.4 ps | +15.3 ps | +12.2 ps | |
+
+The decision time is the median over the cycles in which the set comparator decides 1, and the shorter vernier drops the early cycles that decide fastest. The model does not use it. The coil current's worst sample lies on the steep edge of the rise, and the model's window moved by 0.0012 UI at most.
+
+At slow the clock path, pulse deck and vernier of attempt 11 take 48%, 57% and 35% of attempt 0's Newton iterations (4800 against 10043, 13547 against 23656, 15127 against 43323). With the ramp the five decks cost about 450 CPU s a corner (246 + 204 s at typical, 240 + 191 s at slow), against 742 s, and miss the 400 s aim by about 50 s. The rest is the ramp, whose span and step limit are both set by the fast corner. There the high threshold's reset comparator flips within the ramp's first three decisions and its set comparator within its last three, so the span cannot narrow, and every step limit above 10 ps moved the set comparator's flip. Splitting the comparators over two shorter copies of the ramp changed the kickback at each input and moved the flips (attempt 7). Note that the reset comparator's flip at fast has no margin at the ramp's start, so a fast comparator with a higher threshold would fail the ramp run.
+
+The runs of attempts 1 to 11 shared the machine with other simulations (load average 7 to 9 on 8 cores), so their CPU seconds are high by up to a quarter against attempt 0 at typical. The time points and Newton iterations do not depend on the load.
+
+With the strobe runs of the rebuilt strobe line, the whole model bench (block runs, model and training) took 583, 641 and 546 CPU s at typical, slow and fast (`signoff sim signoff/echocoil.toml model --corner CORNER`, two runs side by side, 5 to 6 minutes each), against 884, 798 and 759 s for the same bench with the decks of attempt 0. On that line the two agree as in the table above: pulse_peak_mv 110.59, 74.62 and 147.70 against 110.48, 74.54 and 147.80 mV, window_ui 0.2063, 0.1050 and 0.2317 against 0.2075, 0.1054 and 0.2322, sampling times at strobe code 0 within 0.5 ps, and the same trained codes.

@@ -45,7 +45,7 @@ In the first 10 ns of the placement run (the first lane's blocks), loosening the
 
 ## Segments
 
-The three corners run side by side in CI on 8 cores. Each PRBS run settles for 20 ns and carries 12 ns of latency margin on top of its compared bits, and the strobe table and the placement run come first, one at a time. Three runs of 85 bits a corner (100 ns each) put nine single-threaded runs on the eight cores and give the shortest wall time: two runs of 127 bits need 134 ns each, and four runs of 64 bits need 83 ns each but twelve runs share eight cores. The runs start 43 bits apart on the PRBS7 sequence, so the 255 compared bits hold all 127 seven-bit patterns, which the bench checks.
+Each PRBS run settles for 20 ns and carries 12 ns of latency margin on top of its compared bits, and each run pays them again. One run of 254 bits a corner (235 ns) simulates 12% fewer UIs than two runs of 127 bits (134 ns each) and 22% fewer than three of 85 (100 ns each), at a longer wall time of the bench. CI is held by its CPU time more than by its wall time, so the bench runs one, and `--segments` runs more side by side, each starting 64 bits further on the sequence. The bench checks that the compared bits hold all 127 seven-bit PRBS7 patterns.
 
 ## Attempts
 
@@ -53,7 +53,29 @@ The three corners run side by side in CI on 8 cores. Each PRBS run settles for 2
 |---|---|---|---|---|---|
 | 0 | first lane: gear, 1401 devices, two runs of 127 bits | 7.8 at typical | 0 errors in 254 bits | 27 min | CI run of commit ad34013 |
 | 1 | clocked-inverter flip-flops and a pass-gate select (1165 devices), trapezoidal integration with trtol 20 and rshunt, three runs of 85 bits | 4.11 at typical, 4.67 at fast | 0 errors in 255 bits at each, all 127 patterns | 13 min at typical, 18 min at fast | `signoff sim signoff/echocoil.toml lane --corner typical` and `signoff sim signoff/echocoil.toml lane --corner fast` |
+| 2 | strobe line with one switch a segment and one StrongARM dummy (985 devices), data sources with no breakpoint, operating point by a held transient, one run of 254 bits | 3.41 at typical, 3.20 at slow, 3.53 at fast | 0 errors in 254 bits at each, all 127 patterns | 23 min for the three corners side by side, 17.5 min of it the PRBS run at fast | `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast`, the three corners alone on the machine |
 
-The figure is still above the 2.5 s aim. Both runs of attempt 1 shared the machine with other simulations (load average 5 to 15 on 8 cores). In an earlier typical run of the same blocks without rshunt (4.33 s a bit, 0 errors) a Newton iteration cost 16.6 us a device, against 13.5 us in a run of the first lane's deck on a lighter load, so the CPU seconds of attempt 1 are inflated by up to a quarter. Counted by Newton iterations and devices, which do not depend on the load, attempt 1 does 0.54 of gear's iterations on 0.83 of the first lane's devices, which puts it near 3.5 s a bit under the first lane's conditions. The typical run carried a 108.9 mV main lobe and chose strobe code 21 and threshold code 11, with an energy of 3.64 pJ/bit. The fast run carried 153.1 mV, chose codes 3 and 16 and gave 4.64 pJ/bit. Both include the transmitter and front-end changes made in the same tree at the time, which raised the bridge's power.
+The figure is still above the 2.5 s aim after attempt 2, which is described in the section below the table. Both runs of attempt 1 shared the machine with other simulations (load average 5 to 15 on 8 cores). In an earlier typical run of the same blocks without rshunt (4.33 s a bit, 0 errors) a Newton iteration cost 16.6 us a device, against 13.5 us in a run of the first lane's deck on a lighter load, so the CPU seconds of attempt 1 are inflated by up to a quarter. Counted by Newton iterations and devices, which do not depend on the load, attempt 1 does 0.54 of gear's iterations on 0.83 of the first lane's devices, which puts it near 3.5 s a bit under the first lane's conditions. The typical run carried a 108.9 mV main lobe and chose strobe code 21 and threshold code 11, with an energy of 3.64 pJ/bit. The fast run carried 153.1 mV, chose codes 3 and 16 and gave 4.64 pJ/bit. Both include the transmitter and front-end changes made in the same tree at the time, which raised the bridge's power.
 
 The rest of the cost is in blocks whose size is set by their function here: the four transmitters (308 devices), the front end (211) and the strobe line (264). The step limit is held at 20 ps by the clock receiver and the strobe line, whose edges moved most with a longer step. A strobe line whose off loads sit at a defined potential, with no floating plate, would remove the largest timing error of the simulation and let a longer step limit be tried.
+
+## Second attempt
+
+The comparisons below are the first 40 ns of the typical PRBS deck of the CI run of commit b107ad1 (strobe code 21), each against a converged run of the same deck (gear, reltol 1e-4, 5 ps step limit) over the edges from 8 to 39 ns. Newton iterations do not depend on the machine's load; CPU seconds of runs made side by side are compared only with each other.
+
+| Change | Newton iterations | Worst shift from the converged run: rebuilt clock, strobe edges | Kept |
+|---|---|---|---|
+| the lane as in attempt 1 (20 ps step limit) | 11105 | 4.1 ps, 10.0 ps | |
+| 30 ps step limit | 9168 | 10.3 ps, 26.2 ps | no |
+| 40 ps step limit | 9125 | 17.2 ps, 39.1 ps | no |
+| trtol 10 and a 30 ps step limit | 11692 | 5.5 ps, 14.6 ps | no |
+| trtol 7 and a 40 ps step limit | 14161 | 5.8 ps, 16.6 ps | no |
+| reltol 2e-3 | 10513 | 4.8 ps, 11.1 ps | no, and it lost the operating point with the new strobe line |
+| every source a function of time, with no breakpoint | 9134 | 6.9 ps, 15.1 ps | no |
+| the data sources (nibble and aggressors) a function of time, the clocks pulse sources | 10139 | 4.3 ps, 10.1 ps | yes |
+
+A PWL or pulse source sets a breakpoint at each corner of its ramps, where ngspice takes a point, drops to first order and cuts its step to a tenth. The data sources' corners fall between the clock edges, so they added points of their own without making any edge more accurate. The clocks' breakpoints do hold the rebuilt clock and the strobe edges, so the clocks keep their pulse sources. Smooth clocks with no corner (a tanh of a sine with the same 10 to 90% edge, on the new strobe line over the first 16 ns) took 7% fewer iterations than pulse clocks but ended 5.5 ps and 13.8 ps from their own converged run on the rebuilt clock and the strobe edges, against 4.1 ps and 9.6 ps, so they are not used either. `.options bypass=1` left the iterations and the time unchanged, since the kit's transistors are OSDI devices, and the KLU solver could save at most the matrix factor time, 6% of the run.
+
+The strobe line with one switch a segment and its thermometer decode in the logic (see the strobe step attempts) has 99 transistors against 264, and the lane 1001 against 1165. Run side by side over the first 16 ns of the same deck, it took the same Newton iterations (4245 against 4248) at 86% of the CPU time. The StrongARM's five dummy devices, which balance the threshold bank's junctions on the other integrating node, became one device with their summed width, junction area and perimeter, 16 devices fewer in the lane. With the floating plates of the new line, plain Newton, gmin and source stepping found or missed the lane's operating point depending on reltol and the integration method, so the lane now takes its operating point from a 4 ns transient with every source held at its start value (`optran`), which found it in each of the three decks tried.
+
+Attempt 2 runs 47 to 48 time points a UI (55 in attempt 1) at 4.0 to 4.6 Newton iterations a point, and a Newton iteration costs about 16 us a device, as in attempt 1. The iterations a UI fell by a tenth and the devices by a seventh, which leaves the typical lane at 3.41 s a bit, against 3.95 s in the CI run of commit b107ad1. The rest of the way to 2.5 s would take a third fewer device evaluations a UI. The step limit and the tolerances cannot give it within the accuracy that the strobe and the window agreement need (the table above), and the blocks that are left are the lane itself: four transmitters of 77 devices, the front end (about 210), serialiser and deserialiser (116 each), the strobe line (99), clock buffers (60) and clock receiver (about 55).

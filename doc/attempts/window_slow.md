@@ -7,15 +7,16 @@ The specification asks for a sampling window of at least 0.3 UI (240 ps) at a BE
 | 1 | first model on block figures measured with the first lane's transmitter, whose dn pulse trailed up by 69 ps at slow | 0.035 UI | 70 ps (the falling lobe alone gave 63 ps, the rising one 267 ps) | `python3 -m model` on the figures of a model bench run at slow made before the transmitter was balanced |
 | 2 | the same figures, with the worst ISI taken over bit patterns whose transitions alternate, as NRZ data must, in place of every cursor taking its worst sign alone | 0.044 UI | 147 ps | `python3 -m model` on the same figures |
 | 3 | balanced up and dn paths and a 74 mV lobe at slow (attempt 6 of the main-lobe record), a StrongARM that decides in 280 to 310 ps at 10 mV at slow, and a divider termination at 0.65 of the supply | 0.098 UI (0.198 at typical, 0.255 at fast) | 136 ps at 47.6 mV (threshold code 9) | `signoff sim signoff/echocoil.toml model --corner slow`, and the lane bench's own model work at slow |
+| 4 | the received pulse from the current at both coil terminals, each through the transimpedance from its own terminal with that coil's bridge removed and every other bridge holding its coil, for the victim and the aggressors (attempt 3 in "Model against transistors on the sampling window") | 0.281 UI at width code 1 (0.310 at typical and 0.285 at fast, both at width code 3) | 260 ps at 37.0 mV (threshold code 7), worst crosstalk 8.3 mV (9.3 and 11.1 mV at typical and fast) | `signoff sim signoff/echocoil.toml model --corner CORNER` at each corner |
 
-Attempt 2 corrects the estimate and changes no circuit. It is listed because it moved the figure.
+Attempts 2 and 4 correct the model and change no circuit. They are listed because they moved the figure. Attempt 4 removes the ringing that the one-terminal pulse carried into the next UI and about 40% of the crosstalk, and the row is now met at typical.
 
 ## What stands in the way
 
-The plan's timing budget needs a noiseless eye of about 330 ps at the trained threshold at slow, so that 5 ps of jitter still leaves 240 ps. Three things hold the eye to 136 ps.
+The plan's timing budget needs a noiseless eye of about 330 ps at the trained threshold at slow, so that 5 ps of jitter still leaves 240 ps. At the noise and jitter that the estimate now assumes at slow (0.94 mV and 1.46 ps), the window is the eye less about 35 ps, so an eye of 275 ps would meet the row. Three things hold the eye to 260 ps.
 
 - The lobe is not flat. At slow it stays above 80% of its 74 mV peak for 187 ps of the 401 ps on-time, because the step gates of the bridge slew slowly at slow. The eye at a threshold near half the lobe can be no wider than the span above that threshold.
-- Crosstalk is 13.7 mV, 18% of the lobe, against a budget of 8%. The model takes it as the worst sum of both aggressors' responses over their bit patterns at the worst phase, so their return lobes and ringing count as well as their main lobes.
+- Crosstalk is 8.3 mV, 11% of the lobe, against a budget of 8%. The model takes it as the worst sum of both aggressors' responses over their bit patterns at the worst phase, so their return lobes and ringing count as well as their main lobes.
 - The return lobe of the victim's own transition is as large as its main lobe and bounds the eye's late edge in the next UI.
 
 A next attempt should make the lobe flat over most of the on-time at slow, with step gates whose slew follows the passives, and cut the crosstalk, for example with a wider pitch than 450 um between lanes. The row stays in `signoff/pending` with its best figure.
