@@ -14,7 +14,7 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the circuits and benches of this commit, whose model stage repeats the model bench's work at each corner, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the circuits and benches of commit c0c699b, whose model stage repeats the model bench's work at each corner, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -35,11 +35,13 @@ Every figure below comes from `signoff sim signoff/echocoil.toml lane --corner t
 | Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 4.75 mV | 3.25 mV | at most 10 | schematic, `signoff sim signoff/echocoil.toml offset --corner typical,slow,fast` |
 | Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table, `signoff sim signoff/echocoil.toml logic` |
 | Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.408 UI (noiseless eye 350 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, `python3 -m model` on the slow and fast figures of the lane runs above |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark), missed | 3.41 s | 3.20 s | 3.53 s | aim 2.5 | lane bench, run with nothing else on the machine's 8 cores but the three lanes |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark), missed | 3.36 s | 3.17 s | 3.58 s | aim 2.5 | lane bench in the CI run of commit c0c699b (3.41, 3.20 and 3.53 s in the lane runs above) |
+| CI wall time | 43.9 min on 8 cores | | | 45 min (aim 30) | CI run of commit c0c699b (`.ci/run` on a clean clone with an empty HOME) |
+| CI CPU time, missed | 218.2 min | | | 200 min | CI run of commit c0c699b |
 
 The window row is met at typical and missed at slow and fast. It stands in `signoff/pending` with its reason, and its attempts are in `doc/attempts/window_slow.md`. The model now takes the coil current at both terminals of the transmit coil, each through its own transimpedance; with the current at one terminal it had given the return lobe a ringing that the transistors do not have, and twice the crosstalk (`doc/failures/model-one-terminal-coil-current.md`). The window agreement compares the model's prediction of the lane's own runs (the same bit streams and aggressor phase) with the eye folded from the lane, while the window row keeps the worst ISI and crosstalk (`doc/attempts/window_agreement.md`).
 
-The lane costs 3.2 to 3.5 CPU seconds a simulated bit, against the 2.5 that the CI budget of the architecture (section Verification) aims at, and its attempts are in `doc/attempts/lane_cost.md`. CI's last whole run, on commit b107ad1, took 51 minutes of wall time on 8 cores, over the 45-minute limit, and its CPU time was not captured. This commit cuts the model bench's block runs by about half (`doc/attempts/bench_cost.md`), the lane's devices by a seventh, its Newton iterations a bit by a tenth and its simulated bits by a fifth.
+The CI run of commit c0c699b ended SIGNOFF OPEN with the three faults caught and every row met except the window at slow and fast and the flow's three rows, all in `signoff/pending`. Its figures are the same as those of the runs above. It took 43.9 minutes of wall time on 8 cores and 218.2 minutes of CPU time, 9% over the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The three lane benches took 88 CPU minutes, about 50 of them in their PRBS runs at 3.2 to 3.6 CPU seconds a simulated bit (aim 2.5). The model bench's work costs about 13 CPU minutes a corner and runs nine times (as itself, inside each lane bench, and under the H-bridge fault), and the offset bench about 18 CPU minutes twice (as itself and under the trim-sign fault). The attempts on both are in `doc/attempts/lane_cost.md` and `doc/attempts/bench_cost.md`. The lane bench's PRBS run at fast is the longest path of the run, so two runs of 127 bits side by side would cut about 7 minutes of wall time for about 7 more CPU minutes.
 
 Power at typical, from each block's supply over the compared bits of the typical lane run above:
 
