@@ -14,8 +14,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model.analysis import analyse  # noqa: E402
-from model.lane_eye import bit_starts, eye_width, folded_margin, folded_peak  # noqa: E402
-from model.lane_prediction import input_edges, predicted_input  # noqa: E402
+from model.lane_eye import bit_starts, eye_width, folded_margin, folded_peak, input_edges  # noqa: E402
+from model.lane_prediction import predicted_input  # noqa: E402
 from model.measure import MeasurementError, charge, count_errors, energy_per_bit_pj, find_offset  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.spiceraw import read_raw  # noqa: E402
@@ -490,12 +490,16 @@ def main():
             f"{cost['rejected']:.0f} rejected, {cost['iterations'] / cost['points']:.2f} Newton iterations a point, "
             f"device load {100 * cost['load_share']:.0f}% of {cost['analysis_s']:.0f} s")
 
-    errors, bits, drawn, span, windows, margins, peaks = 0, 0, {}, 0.0, [], [], []
+    errors, bits, drawn, span, windows, margins, peaks, predicted = 0, 0, {}, 0.0, [], [], [], []
     for segment, sent in enumerate(streams):
         waves = read_raw(os.path.join(folder, f"segment{segment}", "lane.raw"))
         offsets, margin, peak = folded_eye(waves, sent, threshold, env["vdd"], stop)
         margins.append(margin)
         peaks.append(peak)
+
+        # The model's prediction of this very run, since the worst case meets other crosstalk
+        model_offsets, margin = model_folded_margin(waves, sent, work["figures"], threshold, env["vdd"], stop)
+        predicted.append(margin)
         try:
             received, edges = received_bits(waves, env["vdd_rx"])
         except LaneError as error:
@@ -537,12 +541,7 @@ def main():
                         "so the model has nothing to be compared with")
     peak_error = abs(model["peak_mv"] - lane_peak * 1e3) / (lane_peak * 1e3) * 100
 
-    # Judge the window on the model's prediction of these very runs, since the worst case meets other crosstalk
-    predicted = []
-    for segment, sent in enumerate(streams):
-        waves = read_raw(os.path.join(folder, f"segment{segment}", "lane.raw"))
-        model_offsets, margin = model_folded_margin(waves, sent, work["figures"], threshold, env["vdd"], stop)
-        predicted.append(margin)
+    # Judge the window on the model's prediction of the same runs
     stimulus_eye, _ = eye_width(model_offsets, np.min(predicted, axis=0))
     window_error = abs(stimulus_eye - lane_eye) / lane_eye * 100
 

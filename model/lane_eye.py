@@ -5,6 +5,27 @@ import numpy as np
 from model.measure import MeasurementError
 
 
+def input_edges(time, trace, level):
+    """Time t_k and direction d_k of every crossing of level by a logic trace, such as a pulse generator's input.
+
+    Each edge is placed where the trace crosses level, by linear interpolation, so the data-dependent delay of
+    the driver that feeds the pulse generator stays in the stimulus.
+    """
+    time = np.asarray(time, dtype=float)
+    trace = np.asarray(trace, dtype=float)
+    if time.ndim != 1 or time.shape != trace.shape or time.size < 2:
+        raise MeasurementError("input trace is empty or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(trace))):
+        raise MeasurementError("input trace holds a non-finite value")
+    above = trace >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if change.size == 0:
+        raise MeasurementError("the input never crosses its threshold")
+    launches = time[change] + (level - trace[change]) * (time[change + 1] - time[change]) / (
+        trace[change + 1] - trace[change])
+    return launches, np.where(above[change + 1], 1, -1)
+
+
 def bit_starts(time, dout, level, sent, ui, first, last):
     """Start of every sent bit at the serialiser output.
 
@@ -14,13 +35,9 @@ def bit_starts(time, dout, level, sent, ui, first, last):
     time = np.asarray(time, dtype=float)
     dout = np.asarray(dout, dtype=float)
     sent = np.asarray(sent)
-    if time.ndim != 1 or time.shape != dout.shape or time.size < 2:
-        raise MeasurementError("serialiser output trace is empty or its columns differ in length")
-    above = dout >= level
-    change = np.nonzero(above[1:] != above[:-1])[0]
-    if change.size < 4:
+    edges, _ = input_edges(time, dout, level)
+    if edges.size < 4:
         raise MeasurementError("the serialiser output hardly changes")
-    edges = time[change] + (level - dout[change]) * (time[change + 1] - time[change]) / (dout[change + 1] - dout[change])
     phase = np.angle(np.mean(np.exp(2j * np.pi * edges / ui))) % (2 * np.pi) / (2 * np.pi) * ui
     index = np.arange(sent.size)
     best = None

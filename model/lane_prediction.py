@@ -9,27 +9,6 @@ from model.measure import MeasurementError
 EDGES = ("rise", "fall")
 
 
-def input_edges(time, trace, level):
-    """Launch time t_k and direction d_k of every crossing of level by a pulse generator's input.
-
-    Each edge is placed where the trace crosses level, by linear interpolation, so the data-dependent delay of
-    the driver that feeds the pulse generator stays in the stimulus.
-    """
-    time = np.asarray(time, dtype=float)
-    trace = np.asarray(trace, dtype=float)
-    if time.ndim != 1 or time.shape != trace.shape or time.size < 2:
-        raise MeasurementError("input trace is empty or its columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(trace))):
-        raise MeasurementError("input trace holds a non-finite value")
-    above = trace >= level
-    change = np.nonzero(above[1:] != above[:-1])[0]
-    if change.size == 0:
-        raise MeasurementError("the input never crosses its threshold")
-    launches = time[change] + (level - trace[change]) * (time[change + 1] - time[change]) / (
-        trace[change + 1] - trace[change])
-    return launches, np.where(above[change + 1], 1, -1)
-
-
 def transition_responses(figures, transimpedances):
     """h_rise(t) and h_fall(t) of one coil, in V on an axis in s from the pulse generator's input edge.
 

@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from model.figures import load_figures
-from model.lane_eye import eye_width, folded_margin
-from model.lane_prediction import input_edges, predicted_input, superposed_input
+from model.lane_eye import eye_width, folded_margin, input_edges
+from model.lane_prediction import predicted_input, superposed_input
 from model.measure import MeasurementError
 from model.prbs import prbs7
 
@@ -190,12 +190,10 @@ def test_aggressor_streams_must_match_the_coils():
 
 
 # Lane bench: the aggressors' inputs must be in the run and match their own streams
-def lane_bench():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    spec = importlib.util.spec_from_file_location("lane", os.path.join(root, "benches", "lane.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("lane", os.path.join(ROOT, "benches", "lane.py"))
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
 
 
 def digital(time, bits, first, level):
@@ -203,7 +201,7 @@ def digital(time, bits, first, level):
     return level * np.where((index >= 0) & (index < bits.size), bits[np.clip(index, 0, bits.size - 1)], 0)
 
 
-def lane_waves(lane, sent, seeds, stop):
+def lane_waves(sent, seeds, stop):
     time = np.arange(0.0, stop, 5 * STEP)
     waves = {"time": time, "v(dout)": digital(time, sent, 10 * UI + 37e-12, 1.2)}
     for index, seed in enumerate(seeds, start=1):
@@ -215,10 +213,9 @@ def lane_waves(lane, sent, seeds, stop):
 # 1 mV to it, so at 40 mV the eye is 400 ps centred at 300 ps.
 def test_lane_prediction_folds_from_the_serialiser_edges():
     print("lane bench prediction on digital inputs")
-    lane = lane_bench()
     sent = prbs7(140)
     stop = lane.SETTLE + 85 * UI + lane.LATENCY_MARGIN
-    waves = lane_waves(lane, sent, lane.AGGRESSOR_SEEDS, stop)
+    waves = lane_waves(sent, lane.AGGRESSOR_SEEDS, stop)
     offsets, margin = lane.model_folded_margin(waves, sent, figures(), THRESHOLD, 1.2, stop)
     width, centre = eye_width(offsets, margin)
     assert width == pytest.approx(400e-12, abs=3e-12)
@@ -226,20 +223,18 @@ def test_lane_prediction_folds_from_the_serialiser_edges():
 
 
 def test_lane_prediction_fails_without_an_aggressor_input():
-    lane = lane_bench()
     sent = prbs7(140)
     stop = lane.SETTLE + 85 * UI + lane.LATENCY_MARGIN
-    waves = lane_waves(lane, sent, lane.AGGRESSOR_SEEDS, stop)
+    waves = lane_waves(sent, lane.AGGRESSOR_SEEDS, stop)
     del waves["v(aggressor2_din)"]
     with pytest.raises(lane.LaneError):
         lane.model_folded_margin(waves, sent, figures(), THRESHOLD, 1.2, stop)
 
 
 def test_lane_prediction_fails_on_an_aggressor_input_off_its_stream():
-    lane = lane_bench()
     sent = prbs7(140)
     stop = lane.SETTLE + 85 * UI + lane.LATENCY_MARGIN
-    waves = lane_waves(lane, sent, lane.AGGRESSOR_SEEDS, stop)
+    waves = lane_waves(sent, lane.AGGRESSOR_SEEDS, stop)
     inside = (waves["time"] > 60e-9) & (waves["time"] < 60e-9 + UI)
     waves["v(aggressor1_din)"][inside] = 1.2 - waves["v(aggressor1_din)"][inside]
     with pytest.raises(MeasurementError):
