@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/echocoil.toml
 CORNER ?= typical
 
-.PHONY: all channel check-channel lane bench crossed crossed-corners unit test signoff pending clean rtl-check
+.PHONY: all channel check-channel lane bench crossed crossed-corners aggressor-replay unit test signoff pending clean rtl-check
 
 all: test
 
@@ -35,6 +35,12 @@ crossed:
 # supply, passives against transistors), outside sign-off
 crossed-corners:
 	$(PYTHON) benches/crossed_corners.py
+
+# Crosstalk of a transistor aggressor against the lane's replay of its terminal voltages, at each corner of a
+# lane run (make aggressor-replay LANE_RUN=build/signoff/echocoil/spec/lane)
+LANE_RUN ?= build/signoff/echocoil/spec/lane
+aggressor-replay:
+	for corner in typical slow fast; do $(PYTHON) benches/aggressor_replay.py $(LANE_RUN)/$$corner || exit 1; done
 
 # Synthesise the lane logic and fail on any error, latch or netlist problem
 rtl-check:

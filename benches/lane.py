@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model.analysis import analyse  # noqa: E402
 from model.lane_eye import bit_starts, eye_width, folded_margin, folded_peak, input_edges  # noqa: E402
-from model.lane_prediction import predicted_input  # noqa: E402
+from model.lane_prediction import predicted_input, superposed_input  # noqa: E402
 from model.measure import MeasurementError, charge, count_errors, energy_per_bit_pj, find_offset  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.spiceraw import read_raw  # noqa: E402
@@ -45,6 +45,16 @@ NIBBLE_LAUNCH = 250e-12
 AGGRESSOR_DELAY = QUARTER + 300e-12
 
 STRENGTH_CODE = 7
+# Aggressor coils: each terminal's voltage after one isolated edge of the transistor transmitter, recorded from
+# RECORD_BEFORE ahead of the edge at the pulse generator's input to RECORD_AFTER past it, tapered to zero over
+# its last RECORD_TAPER, and replayed on a REPLAY_STEP grid within REPLAY_TOLERANCE.
+RECORD_BEFORE = 0.2e-9
+RECORD_AFTER = 3.6e-9
+RECORD_TAPER = 0.4e-9
+REPLAY_STEP = 5e-12
+REPLAY_TOLERANCE = 2e-3
+# The fall's record starts from the level that the rise left; a larger step means the rise had not settled.
+IDLE_MISMATCH = 10e-3
 # Fold the comparator input over four UIs after each bit's start at the serialiser output.
 FOLD_SPAN = 4 * UI
 FOLD_STEP = 1e-12
@@ -109,10 +119,9 @@ def stimulus(name, node, points):
 
     A PWL source sets a breakpoint at each corner, where ngspice takes a point, falls back to first order and
     cuts its step. The data sources' corners fall between the clock edges, and in the lane they cost about a
-    tenth of the Newton iterations. A function of time sets none, and the kit buffer behind it gives the edge
-    that the blocks see. The clocks keep their pulse sources: without their breakpoints the strobe edges moved
-    about 5 ps further from a converged run, and with them the edges stay within 3 ps of a run with every source a
-    PWL.
+    tenth of the Newton iterations. A function of time sets none. The clocks keep their pulse sources: without
+    their breakpoints the strobe edges moved about 5 ps further from a converged run, and with them the edges stay
+    within 3 ps of a run with every source a PWL.
     """
     times = [when for when, _ in points]
     if not times or any(later <= earlier for earlier, later in zip(times, times[1:])):
@@ -120,6 +129,82 @@ def stimulus(name, node, points):
     pairs = [f"{when:.6e}, {value:.4g}" for when, value in points]
     lines = [", ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
     return f"b{name} {node} 0 v = pwl(time, " + ",\n+ ".join(lines) + ")"
+
+
+def kept_corners(time, value, tolerance):
+    """Indices of the samples to keep so that straight lines between them stay within tolerance of every sample.
+
+    A line from the last kept sample grows to the next sample while its slope passes within tolerance of every
+    sample on the way; otherwise the sample before is kept and the next line starts there.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise LaneError("a replayed trace needs at least two samples at rising times")
+    kept = [0]
+    anchor, upper, lower = 0, np.inf, -np.inf
+    for index in range(1, time.size):
+        slope = (value[index] - value[anchor]) / (time[index] - time[anchor])
+        if not lower <= slope <= upper:
+            anchor = index - 1
+            kept.append(anchor)
+            upper, lower = np.inf, -np.inf
+        span = time[index] - time[anchor]
+        upper = min(upper, (value[index] + tolerance - value[anchor]) / span)
+        lower = max(lower, (value[index] - tolerance - value[anchor]) / span)
+    kept.append(time.size - 1)
+    return np.array(kept)
+
+
+def terminal_records(waves, vdd):
+    """The transmitter's voltage at each coil terminal after its isolated rise and fall, from a pulse-deck run.
+
+    Returns the record axis (s from the edge at the pulse generator's input), the idle level of each terminal
+    and each terminal's rise and fall records less that level, tapered to zero at their ends.
+    """
+    for name in ("time", "v(din)", "v(tx_p)", "v(tx_n)"):
+        if name not in waves:
+            raise LaneError(f"the pulse run has no {name}")
+    time = waves["time"]
+    launches, directions = input_edges(time, waves["v(din)"], vdd / 2)
+    if directions.tolist() != [1, -1]:
+        raise LaneError(f"the pulse run has {launches.size} data edges, not one rise and one fall")
+    rise, fall = launches
+    axis = np.arange(-RECORD_BEFORE, RECORD_AFTER + REPLAY_STEP / 2, REPLAY_STEP)
+    if rise + axis[0] < time[0] or fall + axis[-1] > time[-1] or rise + axis[-1] > fall + axis[0]:
+        raise LaneError("the pulse run is too short for the terminal records")
+    taper = np.clip((axis[-1] - axis) / RECORD_TAPER, 0.0, 1.0)
+    idle, records = {}, {}
+    for terminal in ("tx_p", "tx_n"):
+        trace = waves[f"v({terminal})"]
+        idle[terminal] = float(np.interp(rise + axis[0], time, trace))
+        settled = float(np.interp(fall + axis[0], time, trace))
+        if abs(settled - idle[terminal]) > IDLE_MISMATCH:
+            raise LaneError(f"{terminal} stands {1e3 * (settled - idle[terminal]):.1f} mV from its idle level "
+                            "before the fall, so the rise had not settled")
+        records[terminal] = {edge: (np.interp(when + axis, time, trace) - idle[terminal]) * taper
+                             for edge, when in (("rise", rise), ("fall", fall))}
+    return axis, idle, records
+
+
+def aggressor_drive(records, launches, directions, stop):
+    """Corners of each terminal's voltage for an aggressor whose transitions start at launches:
+    v(t) = v_idle + sum over k of h_(d_k)(t - t_k)."""
+    axis, idle, responses = records
+    time = np.arange(0.0, stop + REPLAY_STEP / 2, REPLAY_STEP)
+    drive = {}
+    for terminal in ("tx_p", "tx_n"):
+        value = idle[terminal] + superposed_input(time, launches, directions, axis, responses[terminal])
+        kept = kept_corners(time, value, REPLAY_TOLERANCE)
+        drive[terminal] = list(zip(time[kept], value[kept]))
+    return drive
+
+
+def nrz_edges(bits, start, period, edge=EDGE):
+    """Mid-edge times and directions of the stream that nrz_points draws."""
+    bits = np.asarray(bits)
+    changed = np.nonzero(bits[1:] != bits[:-1])[0] + 1
+    return start + changed * period + edge / 2, np.where(bits[changed] > 0, 1, -1)
 
 
 def netlist_with_standins(source, target, standins):
@@ -262,7 +347,9 @@ def deck_text(env, netlist, codes, stop, paths):
         rail = "vdd_rx" if block in RECEIVE_SUPPLIES else "vdd"
         lines.append(f"vsense_{block} {rail} vdd_{block} 0")
 
-    # Transmit phases and nibble through kit cells
+    # Transmit phases and forwarded clock through kit cells. The serialiser's rise and fall balance is set with
+    # these edges: with 60 ps ramps at its phase inputs, its rising output edges came 6 to 13 ps earlier against
+    # its falling ones.
     lines += ["", "* quarter-rate phases and forwarded clock through kit buffers"]
     for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
         delay = START + index * UI
@@ -272,14 +359,13 @@ def deck_text(env, netlist, codes, stop, paths):
     lines.append(f"vforward forward 0 pulse(0 {{vdd}} {START:.4e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {2 * UI:.4e})")
     lines.append("xforward clock_tx forward vdd_bench 0 sg13g2_buf_4")
 
-    # The 8:4 stage's registers launch on ck0; the nibble changes a clock-to-Q after it.
-    lines += ["", "* nibble through kit buffers, changing as the 8:4 stage's registers on ck0 would"]
+    # The 8:4 stage's registers launch on ck0; the nibble changes a clock-to-Q after it. Only the capture on
+    # ck270 sees its edges, long after they settle, so it needs no driver of its own.
+    lines += ["", "* nibble, changing as the 8:4 stage's registers on ck0 would"]
     nibbles = len(sent) // 4
     for bit in range(4):
         stream = [sent[4 * n + bit] for n in range(nibbles)]
-        lines.append(stimulus(f"nibble{bit}", f"nibble{bit}", nrz_points(stream, START + NIBBLE_LAUNCH, QUARTER, vdd)))
-        lines.append(f"xnibble{bit} d{bit} nibble{bit} vdd_bench 0 sg13g2_buf_2")
-        lines.append(f"xwire_d{bit} d{bit} 0 cparasitic c=15f")
+        lines.append(stimulus(f"nibble{bit}", f"d{bit}", nrz_points(stream, START + NIBBLE_LAUNCH, QUARTER, vdd)))
 
     # Victim transmitter
     lines += ["", "* victim transmitter",
@@ -288,17 +374,18 @@ def deck_text(env, netlist, codes, stop, paths):
               "pulse_generator",
               f"xbridge up dn {' '.join(tie(b, 'vdd', '0') for b in strength)} tx_p tx_n vdd_hbridge 0 hbridge"]
 
-    # Aggressor transmitters
-    lines += ["", "* aggressor transmitters on their own PRBS7 seeds"]
+    # Aggressor coils, driven at both terminals with the transistor transmitter's recorded voltages
+    lines += ["", "* aggressor coils on their own PRBS7 seeds: the terminal voltages of the code-7 transmitter at the",
+              "* lane's width code after each edge, from this bench's pulse run, placed at each transition of",
+              "* aggressorN_din"]
     for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
         stream = prbs7(len(sent), seed)
-        lines.append(stimulus(f"aggressor{index}", f"aggressor{index}_data",
+        lines.append(stimulus(f"aggressor{index}", f"aggressor{index}_din",
                               nrz_points(stream, START + codes["tx_delay"], UI, vdd)))
-        lines.append(f"xaggressor{index}_buffer aggressor{index}_din aggressor{index}_data vdd_bench 0 sg13g2_buf_2")
-        lines.append(f"xaggressor{index}_pulse aggressor{index}_din {tie(width[0], 'vdd', '0')} "
-                     f"{tie(width[1], 'vdd', '0')} aggressor{index}_up aggressor{index}_dn vdd_bench 0 pulse_generator")
-        lines.append(f"xaggressor{index}_bridge aggressor{index}_up aggressor{index}_dn vdd vdd vdd "
-                     f"ag{index}_p ag{index}_n vdd_bench 0 hbridge")
+        launches, directions = nrz_edges(stream, START + codes["tx_delay"], UI)
+        drive = aggressor_drive(codes["aggressor_records"], launches, directions, stop)
+        for terminal, node in (("tx_p", f"ag{index}_p"), ("tx_n", f"ag{index}_n")):
+            lines.append(stimulus(f"ag{index}_{terminal}", node, drive[terminal]))
 
     # Forwarded clock transmitter
     lines += ["", "* forwarded clock transmitter, short on-time, full strength",
@@ -458,8 +545,13 @@ def main():
     if work is None:
         raise LaneError("the forwarded clock path gives no strobe timing, so the logic has nothing to train on")
     trained = work["trained"]
+    pulse_run = os.path.join(folder, "model", "pulse", f"pulse{work['width']}.raw")
+    try:
+        records = terminal_records(read_raw(pulse_run), env["vdd"])
+    except (OSError, MeasurementError) as error:
+        raise LaneError(f"aggressor records from {pulse_run}: {error}") from error
     codes = {"strobe": trained["strobe"], "threshold": trained["thr"], "trims": trained["trims"],
-             "width": work["width"], "tx_delay": AGGRESSOR_DELAY}
+             "width": work["width"], "tx_delay": AGGRESSOR_DELAY, "aggressor_records": records}
     threshold = work["threshold_mv"] * 1e-3
     log(f"trained codes: strobe {codes['strobe']}, threshold {codes['threshold']} ({threshold * 1e3:.1f} mV), "
         f"trims {', '.join(str(code) for code in codes['trims'])}, width {codes['width']}, strength {STRENGTH_CODE}")

@@ -28,8 +28,10 @@ STROBE_FIRST_EDGE = 4
 STROBE_SETTLE = 0.2e-9
 # Codes in one continuous run. The floating plates of the segments that are off settle for about 100 ns after the
 # operating point, so at slow the later codes of a 16-code run read up to 2.1 ps from their own fresh runs, and
-# the second code of a run within 0.9 ps.
-STROBE_RUN_CODES = 2
+# the second code of a run within 0.9 ps. Runs of four read each delay within 1.7 ps of runs of two at slow,
+# about 4% of its 41 ps step there, with the same step and range, in 12 to 17% less simulated time and half the
+# operating points.
+STROBE_RUN_CODES = 4
 # Bound on the time from a clock edge at the source to its edge out of the line at codes 0 and 63, below each
 # receive supply (slow, typical, fast). Each is the kit buffer's and the line's measured delay plus 0.4 to 0.7 ns.
 STROBE_DELAY_BOUNDS = ((1.17, 1.75e-9, 4.4e-9), (1.23, 1.35e-9, 3.0e-9), (float("inf"), 1.05e-9, 2.1e-9))
@@ -97,8 +99,12 @@ def _pwl(points):
 
 
 def _idle_aggressors():
-    return ["xag1_bridge 0 0 vdd vdd vdd ag1_p ag1_n vdd 0 hbridge",
-            "xag2_bridge 0 0 vdd vdd vdd ag2_p ag2_n vdd 0 hbridge"]
+    """Aggressor coils held at ground at both terminals, as an idle bridge's low sides hold them.
+
+    Idle bridges in their place moved the pulse deck's lobes by under 0.05 mV and the clock path's sampling
+    times by under 0.05 ps at slow and fast, and cost 102 transistors at every time point.
+    """
+    return [f"vag{index}_{side} ag{index}_{side} 0 0" for index in (1, 2) for side in ("p", "n")]
 
 
 def _control(body):
@@ -137,12 +143,13 @@ def pulse_deck(env, netlist, widths):
               "vcoil tx_drive tx_p 0",
               "vcoil_n tx_return tx_n 0",
               "",
-              "* channel with idle aggressor and clock transmitters"]
+              "* channel with idle aggressor and clock coils: the transmitting coils held at ground, the",
+              "* receiving clock coil on its termination"]
     lines += _idle_aggressors()
-    lines += ["xclock_bridge 0 0 vdd vdd vdd ckt_p ckt_n vdd 0 hbridge short=1",
+    lines += ["vckt_p ckt_p 0 0",
+              "vckt_n ckt_n 0 0",
               "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n 0 vss_rx coupled_coils",
               "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
-              "xclock_receiver ckr_p ckr_n ck_idle vdd_rx vss_rx clock_receiver",
               "",
               "* comparator clocks through a kit buffer and the clock buffers",
               f"vclock clock_source vss_rx pulse(0 {{vdd_rx}} {PULSE_CLOCK_DELAY:.4e} {EDGE:.3e} {EDGE:.3e} "
@@ -154,7 +161,8 @@ def pulse_deck(env, netlist, widths):
               f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
               f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
               "xload_nrz nrz vss_rx cparasitic c=10f"]
-    saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) i(vcoil_n) v(ck_even) v(ck_odd)"
+    # The terminal voltages serve the lane bench, which drives its aggressor coils with them.
+    saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) i(vcoil_n) v(tx_p) v(tx_n) v(ck_even) v(ck_odd)"
     lines += ["", f".save {saved}"]
     body = []
     for width in widths:

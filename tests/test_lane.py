@@ -128,3 +128,71 @@ def test_stimulus_fails_on_corners_out_of_order():
         lane.stimulus("data", "node", [(0.0, 0.0), (2e-9, 1.2), (1e-9, 0.0)])
     with pytest.raises(lane.LaneError):
         lane.stimulus("data", "node", [])
+
+
+# Aggressor coils
+def test_kept_corners_stay_within_tolerance():
+    time = np.arange(0, 20e-9, 5e-12)
+    value = 0.6 * np.sin(2 * np.pi * time / 1.6e-9) * (time > 5e-9)
+    kept = lane.kept_corners(time, value, 2e-3)
+    assert kept[0] == 0 and kept[-1] == time.size - 1 and np.all(np.diff(kept) > 0)
+    assert np.max(np.abs(np.interp(time, time[kept], value[kept]) - value)) <= 2e-3 + 1e-12
+    # The flat first 5 ns needs no corner of its own
+    assert np.count_nonzero(time[kept] < 5e-9) <= 2
+    assert kept.size < time.size / 3
+
+
+def test_kept_corners_fails_on_samples_out_of_order():
+    with pytest.raises(lane.LaneError):
+        lane.kept_corners([0.0, 2e-9, 1e-9], [0.0, 1.0, 0.0], 1e-3)
+
+
+def test_nrz_edges_sit_at_mid_edge_of_the_drawn_stream():
+    bits = [0, 1, 1, 0, 1]
+    launches, directions = lane.nrz_edges(bits, 1e-9, UI, edge=60e-12)
+    assert launches == pytest.approx([1e-9 + UI + 30e-12, 1e-9 + 3 * UI + 30e-12, 1e-9 + 4 * UI + 30e-12])
+    assert directions.tolist() == [1, -1, 1]
+    points = np.array(lane.nrz_points(bits, 1e-9, UI, 1.2, edge=60e-12))
+    time = np.arange(0, 5e-9, STEP)
+    found, _ = lane.input_edges(time, np.interp(time, points[:, 0], points[:, 1]), 0.6)
+    assert found == pytest.approx(launches, abs=2 * STEP)
+
+
+def pulse_run(settle_fall=True):
+    """A pulse run with one rise at 1.5 ns and one fall at 5.5 ns, and a terminal pulse after each."""
+    time = np.arange(0, 9.5e-9, 2e-12)
+    din = 1.2 * np.clip((time - 1.47e-9) / 60e-12, 0, 1) * np.clip((5.53e-9 - time) / 60e-12, 0, 1)
+    pulse = lambda at: np.exp(-((time - at - 0.3e-9) / 0.1e-9) ** 2)  # noqa: E731
+    tail = 0.0 if settle_fall else 0.05 * (time > 1.5e-9)
+    return {"time": time, "v(din)": din, "v(tx_p)": 0.01 + pulse(1.5e-9) + tail, "v(tx_n)": 0.01 + pulse(5.5e-9)}
+
+
+def test_terminal_records_start_each_edge_from_the_idle_level():
+    axis, idle, records = lane.terminal_records(pulse_run(), 1.2)
+    assert idle["tx_p"] == pytest.approx(0.01) and idle["tx_n"] == pytest.approx(0.01)
+    peak = np.argmax(records["tx_p"]["rise"])
+    assert axis[peak] == pytest.approx(0.3e-9, abs=5e-12)
+    assert records["tx_p"]["rise"].max() == pytest.approx(1.0, abs=1e-3)
+    assert np.max(np.abs(records["tx_p"]["fall"])) < 1e-6
+    assert records["tx_n"]["fall"].max() == pytest.approx(1.0, abs=1e-3)
+    assert records["tx_p"]["rise"][-1] == 0.0
+
+
+def test_terminal_records_fail_on_an_unsettled_rise_or_a_missing_trace():
+    with pytest.raises(lane.LaneError, match="not settled"):
+        lane.terminal_records(pulse_run(settle_fall=False), 1.2)
+    waves = pulse_run()
+    del waves["v(tx_n)"]
+    with pytest.raises(lane.LaneError, match="tx_n"):
+        lane.terminal_records(waves, 1.2)
+
+
+def test_aggressor_drive_places_one_record_at_each_transition():
+    records = lane.terminal_records(pulse_run(), 1.2)
+    drive = lane.aggressor_drive(records, np.array([2e-9, 4e-9]), np.array([1, -1]), 8e-9)
+    points = np.array(drive["tx_p"])
+    time = np.arange(0, 8e-9, 1e-12)
+    value = np.interp(time, points[:, 0], points[:, 1])
+    assert value[np.argmin(np.abs(time - 2.3e-9))] == pytest.approx(1.01, abs=5e-3)
+    assert value[np.argmin(np.abs(time - 4.3e-9))] == pytest.approx(0.01, abs=5e-3)
+    assert np.array(drive["tx_n"])[:, 1].max() == pytest.approx(1.01, abs=5e-3)

@@ -123,19 +123,20 @@ def test_strobe_schedule_holds_each_code_until_its_edges_have_left():
         decks.strobe_schedule({"vdd_rx": 1.2}, [])
 
 
-def test_strobe_deck_runs_each_pair_of_codes_from_its_own_operating_point():
+def test_strobe_deck_runs_each_four_codes_from_their_own_operating_point():
     decks = bench.decks
-    assert decks.strobe_runs(range(16, 21)) == [[16, 17], [18, 19], [20]]
+    assert decks.strobe_runs(range(16, 25)) == [[16, 17, 18, 19], [20, 21, 22, 23], [24]]
     text = decks.strobe_deck({"vdd_rx": 1.2, "corner": "typical", "header": "header.spice"}, "cells.spice",
-                             range(16, 20))
+                             range(16, 24))
     body = text[text.index(".control"):].splitlines()
-    assert [line.split()[1] for line in body if line.startswith("write")] == ["strobe16.raw", "strobe18.raw"]
+    assert [line.split()[1] for line in body if line.startswith("write")] == ["strobe16.raw", "strobe20.raw"]
     assert sum(line.startswith("tran") for line in body) == 2
     first = body[:body.index(next(line for line in body if line.startswith("tran")))]
-    # Segments 1 to 16 are on from the start, 17 switches on after code 16's edges, and the rest stay off.
+    # Segments 1 to 16 are on from the start, 17 to 19 switch on one after another, and the rest stay off.
     assert sum("1.2 1 1.2" in line for line in first) == 16
-    assert any(line.startswith("alter @von17[pwl] = [ 0 0 ") for line in first)
-    assert not any("@von18" in line or "@von63" in line for line in first)
+    for segment in (17, 18, 19):
+        assert any(line.startswith(f"alter @von{segment}[pwl] = [ 0 0 ") for line in first)
+    assert not any("@von20" in line or "@von63" in line for line in first)
 
 
 def test_strobe_bound_clears_the_line_at_each_supply():

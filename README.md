@@ -86,11 +86,11 @@ make test
 
 ## How the benches work
 
-The model bench (`benches/model.py`) measures the blocks as transistors at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the received pulse and the coil current at both coil terminals for one rising and one falling transition at each width code (kit buffer, pulse_generator, hbridge at code 7, channel and rx_frontend), the transimpedance from each terminal of the victim's and of an aggressor's transmit coil to the comparator input by .ac runs with that coil's bridge removed, all 64 codes of the strobe line loaded by the clock buffers (stepped up in pairs of codes, each pair from its own operating point), the forwarded clock path's timing at strobe code 0, the StrongARM's threshold and trim steps and aperture, and the noise of the termination and comparator and of the clock receiver by .noise runs. The model (`model/`) turns these into the received pulse, a peak-distortion eye at each strobe offset, and the pulse-link estimate BER = 1/2 erfc(tau/(4 sqrt(2) tau_j) sqrt(ln((S - C - N)/N))), with tau twice the distance to the nearer edge of the noiseless eye and a voltage margin S - C of at least 7.03 sigma. It picks the width code with the widest window and writes the table that the logic trains on: the noiseless comparator input at every strobe code for each cursor of the rising and falling transitions, the steps, the offsets and the noise.
+The model bench (`benches/model.py`) measures the blocks as transistors at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the received pulse and the coil current at both coil terminals for one rising and one falling transition at each width code (kit buffer, pulse_generator, hbridge at code 7, channel and rx_frontend, with the other transmitting coils held at ground as idle bridges hold them), the transimpedance from each terminal of the victim's and of an aggressor's transmit coil to the comparator input by .ac runs with that coil's bridge removed, all 64 codes of the strobe line loaded by the clock buffers (stepped up in runs of four codes, each run from its own operating point), the forwarded clock path's timing at strobe code 0, the StrongARM's threshold and trim steps and aperture, and the noise of the termination and comparator and of the clock receiver by .noise runs. The model (`model/`) turns these into the received pulse, a peak-distortion eye at each strobe offset, and the pulse-link estimate BER = 1/2 erfc(tau/(4 sqrt(2) tau_j) sqrt(ln((S - C - N)/N))), with tau twice the distance to the nearer edge of the noiseless eye and a voltage margin S - C of at least 7.03 sigma. It picks the width code with the widest window and writes the table that the logic trains on: the noiseless comparator input at every strobe code for each cursor of the rising and falling transitions, the steps, the offsets and the noise.
 
 The logic (`rtl/`, top `lane_logic`) runs on each die's own word clock. The receiving die asks for the training pattern, calibrates its four comparators during the pattern's quiet preamble, sweeps the strobe coarsely, sets the threshold, aligns the words on the alignment word, trains the strobe finely within half a UI of the aligned code and re-centres the threshold. The logic bench (`benches/logic.py`) runs two instances in Icarus around a bit-level stand-in of the lane that samples the model's table with fixed-seed noise, and reports each case.
 
-The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor transmitters on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Quarter-rate phases, the 625 MHz clock, the nibble and the aggressor data enter through kit buffers with real edges; the data sources are functions of time, which set no breakpoints, and the clocks are pulse sources. One PRBS7 run of 254 bits, whose compared bits hold every PRBS7 pattern, starts from an operating point found by a 4 ns transient with the sources held and runs under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
+The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor coils on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Quarter-rate phases and the 625 MHz clock enter through kit buffers with real edges, as pulse sources; the nibble is a function of time, which sets no breakpoints, and only the serialiser's capture flip-flops see its edges. Each aggressor coil is driven at both terminals with the voltage that the code-7 transistor transmitter puts there after one isolated edge at the lane's width code, taken from this bench's own pulse run at its corner and placed at every transition of the aggressor's stream (a deviation from the plan, below). One PRBS7 run of 254 bits, whose compared bits hold every PRBS7 pattern, starts from an operating point found by a 4 ns transient with the sources held and runs under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
 
 The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude search on the four comparators of one mismatch sample, one decision a step, and bisects each residual offset.
 
@@ -110,6 +110,7 @@ The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude sea
 | one width code a corner set by the user | the model picks the width code with the widest window at its corner | no single code keeps the on-time inside 330 to 420 ps at every corner |
 | pulse peak at the lane's width code | the smallest peak over the four width codes | the row needs no choice of width, and the bench reports it even when the forwarded clock path fails |
 | `strobe_line ckin code0..code5 ckout vdd vss`, a row and column decode | `strobe_line ckin on1..on63 ckout vdd vss`, one switch a segment, with a registered thermometer decode in `lane_logic` (`strobe_thermometer`, port `strobe_on`) | about 100 of the decoded line's 264 devices were static decode, which ngspice evaluates at every time point of every model and lane run, while in the logic it costs 63 flip-flops; a one-code step still changes exactly one enable, so the line sees no glitch and stays monotonic by construction |
+| two aggressor transmitters in the lane | two aggressor coils driven at both terminals with the transistor transmitter's recorded terminal voltages, one rise or fall record (the model bench's pulse run at the lane's width code and corner) at each of their transitions | the two transmitters were 174 of the lane's 1045 transistors, evaluated at every Newton iteration, and the lane has to stay near 2.5 CPU s a bit; run against a transistor aggressor on the same channel at slow, the replay gave the same crosstalk within 0.6 mV (peak 3.62 against 3.72 mV), and the model's crosstalk rests on the same transmitter figures |
 | threshold step within 400 cycles | time-out of 640 cycles for the threshold step | the step first walks the strobe back from the last coarse code, up to 60 cycles, and at slow the quiet band can leave codes above the floor dirty before the five-probe search |
 
 ## Layout of the repository

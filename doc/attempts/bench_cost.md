@@ -91,3 +91,15 @@ At slow the clock path, pulse deck and vernier of attempt 11 take 48%, 57% and 3
 The runs of attempts 1 to 11 shared the machine with other simulations (load average 7 to 9 on 8 cores), so their CPU seconds are high by up to a quarter against attempt 0 at typical. The time points and Newton iterations do not depend on the load.
 
 With the strobe runs of the rebuilt strobe line, the whole model bench (block runs, model and training) took 583, 641 and 546 CPU s at typical, slow and fast (`signoff sim signoff/echocoil.toml model --corner CORNER`, two runs side by side, 5 to 6 minutes each), against 884, 798 and 759 s for the same bench with the decks of attempt 0. On that line the two agree as in the table above: pulse_peak_mv 110.59, 74.62 and 147.70 against 110.48, 74.54 and 147.80 mV, window_ui 0.2063, 0.1050 and 0.2317 against 0.2075, 0.1054 and 0.2322, sampling times at strobe code 0 within 0.5 ps, and the same trained codes.
+
+## Idle coils and runs of four strobe codes
+
+The pulse deck carried two idle aggressor bridges, an idle clock bridge and an idle clock receiver, 206 of its 582 transistors, only to hold their coils, and the clock-path deck the two idle aggressor bridges. Each transmitting coil is now held at ground at both terminals, as an idle bridge's low sides hold it, and the receiving clock coil stays on its termination. The decks of the CI run of commit 13c6354 were run both ways at slow and fast with `ngspice -b`, side by side with other simulations, and compared through the bench's own reduction.
+
+| Change | Figures against the idle transistors | CPU a deck | Kept |
+|---|---|---|---|
+| pulse deck: idle aggressor and clock bridges and the idle clock receiver left out, their coils held at ground | main lobes within 0.04 mV at every width code (74.6 mV at slow, 147.7 to 151.2 mV at fast), coil current within 0.007 mA | 73.9 against 122.8 s at slow, 79.2 against 128.7 s at fast | yes |
+| clock-path deck: idle aggressor bridges left out, their coils held at ground | sampling times at strobe code 0 within 0.03 ps, lobe detector slopes within 0.03% | 68.6 against 69.9 s at slow, 61.5 against 75.8 s at fast | yes |
+| clock-path deck: also the data bridge left out, its coil held at ground | sampling times 3.6 and 4.4 ps later at slow, slopes 3.2 and 3.5% larger | 59.4 against 69.9 s at slow | no: the comparators' decisions on the toggling data load the clock buffers |
+
+The strobe decks run four codes a run instead of two. At slow, where the floating plates move the later codes of a run most, the 64 delays of runs of four lay within 1.67 ps (rising) and 0.35 ps (falling) of the pair runs of the lane run below, and within 0.23 and 0.04 ps at fast; the step (41.11 ps at slow) and the range (2392.8 ps) came out the same to 0.01 ps. A run of four simulates 12 to 17% less time than two runs of two at the three corners (the schedule of `strobe_schedule`) and starts from half as many operating points. The pair runs are those of `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the tree of this change before it (its model stage); the runs of four are the same decks written with four codes a run and run with `ngspice -b`.

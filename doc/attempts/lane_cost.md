@@ -54,8 +54,9 @@ Each PRBS run settles for 20 ns and carries 12 ns of latency margin on top of it
 | 0 | first lane: gear, 1401 devices, two runs of 127 bits | 7.8 at typical | 0 errors in 254 bits | 27 min | CI run of commit ad34013 |
 | 1 | clocked-inverter flip-flops and a pass-gate select (1165 devices), trapezoidal integration with trtol 20 and rshunt, three runs of 85 bits | 4.11 at typical, 4.67 at fast | 0 errors in 255 bits at each, all 127 patterns | 13 min at typical, 18 min at fast | `signoff sim signoff/echocoil.toml lane --corner typical` and `signoff sim signoff/echocoil.toml lane --corner fast` |
 | 2 | strobe line with one switch a segment and one StrongARM dummy (985 devices), data sources with no breakpoint, operating point by a held transient, one run of 254 bits | 3.41 at typical, 3.20 at slow, 3.53 at fast | 0 errors in 254 bits at each, all 127 patterns | 23 min for the three corners side by side, 17.5 min of it the PRBS run at fast | `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast`, the three corners alone on the machine |
+| 3 | aggressor coils driven with the transistor transmitter's recorded terminal voltages instead of two aggressor transmitters, the nibble without kit buffers (855 devices), idle coils held at ground in the model bench's pulse and clock-path decks | 2.387 at typical, 2.266 at slow, 2.916 at fast | 0 errors in 254 bits at each, all 127 patterns | 29 min for the three corners side by side with the model bench at the three corners | `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` and `signoff sim signoff/echocoil.toml model --corner typical,slow,fast` started together |
 
-The figure is still above the 2.5 s aim after attempt 2, which is described in the section below the table. Both runs of attempt 1 shared the machine with other simulations (load average 5 to 15 on 8 cores). In an earlier typical run of the same blocks without rshunt (4.33 s a bit, 0 errors) a Newton iteration cost 16.6 us a device, against 13.5 us in a run of the first lane's deck on a lighter load, so the CPU seconds of attempt 1 are inflated by up to a quarter. Counted by Newton iterations and devices, which do not depend on the load, attempt 1 does 0.54 of gear's iterations on 0.83 of the first lane's devices, which puts it near 3.5 s a bit under the first lane's conditions. The typical run carried a 108.9 mV main lobe and chose strobe code 21 and threshold code 11, with an energy of 3.64 pJ/bit. The fast run carried 153.1 mV, chose codes 3 and 16 and gave 4.64 pJ/bit. Both include the transmitter and front-end changes made in the same tree at the time, which raised the bridge's power.
+After attempt 2 the figure was still above the 2.5 s aim (section Second attempt). Attempt 3 (section Third attempt) brings the typical lane under it. Both runs of attempt 1 shared the machine with other simulations (load average 5 to 15 on 8 cores). In an earlier typical run of the same blocks without rshunt (4.33 s a bit, 0 errors) a Newton iteration cost 16.6 us a device, against 13.5 us in a run of the first lane's deck on a lighter load, so the CPU seconds of attempt 1 are inflated by up to a quarter. Counted by Newton iterations and devices, which do not depend on the load, attempt 1 does 0.54 of gear's iterations on 0.83 of the first lane's devices, which puts it near 3.5 s a bit under the first lane's conditions. The typical run carried a 108.9 mV main lobe and chose strobe code 21 and threshold code 11, with an energy of 3.64 pJ/bit. The fast run carried 153.1 mV, chose codes 3 and 16 and gave 4.64 pJ/bit. Both include the transmitter and front-end changes made in the same tree at the time, which raised the bridge's power.
 
 The rest of the cost is in blocks whose size is set by their function here: the four transmitters (308 devices), the front end (211) and the strobe line (264). The step limit is held at 20 ps by the clock receiver and the strobe line, whose edges moved most with a longer step. A strobe line whose off loads sit at a defined potential, with no floating plate, would remove the largest timing error of the simulation and let a longer step limit be tried.
 
@@ -79,3 +80,11 @@ A PWL or pulse source sets a breakpoint at each corner of its ramps, where ngspi
 The strobe line with one switch a segment and its thermometer decode in the logic (see the strobe step attempts) has 99 transistors against 264, and the lane 1001 against 1165. Run side by side over the first 16 ns of the same deck, it took the same Newton iterations (4245 against 4248) at 86% of the CPU time. The StrongARM's five dummy devices, which balance the threshold bank's junctions on the other integrating node, became one device with their summed width, junction area and perimeter, 16 devices fewer in the lane. With the floating plates of the new line, plain Newton, gmin and source stepping found or missed the lane's operating point depending on reltol and the integration method, so the lane now takes its operating point from a 4 ns transient with every source held at its start value (`optran`), which found it in each of the three decks tried.
 
 Attempt 2 runs 47 to 48 time points a UI (55 in attempt 1) at 4.0 to 4.6 Newton iterations a point, and a Newton iteration costs about 16 us a device, as in attempt 1. The iterations a UI fell by a tenth and the devices by a seventh, which leaves the typical lane at 3.41 s a bit, against 3.95 s in the CI run of commit b107ad1. The rest of the way to 2.5 s would take a third fewer device evaluations a UI. The step limit and the tolerances cannot give it within the accuracy that the strobe and the window agreement need (the table above), and the blocks that are left are the lane itself: four transmitters of 77 devices, the front end (about 210), serialiser and deserialiser (116 each), the strobe line (99), clock buffers (60) and clock receiver (about 55).
+
+## Third attempt
+
+The two aggressor transmitters (two pulse generators, two bridges and their kit buffers, 174 transistors) and the four kit buffers of the nibble (16) left the lane, which now has 855 transistors against 1045. Each aggressor coil is driven at both terminals by a source that follows the voltage that the code-7 transmitter puts on its coil terminals after one isolated edge at the lane's width code, recorded in the bench's own pulse run at its corner (`terminal_records` in `benches/lane.py`), with one record placed at each transition of the aggressor's PRBS7 stream (`aggressor_drive`) and thinned to the corners that keep it within 2 mV (about 6000 a terminal over 235 ns). A voltage at the terminals keeps the coil's DC path to ground that the idle bridge's low sides give it. `make aggressor-replay` runs one aggressor coil alone on the channel at each corner of a lane run, first with the transistor transmitter and then with the replay at the same input edges: at slow (the lane run of attempt 3's tree before the kit buffers of the phases came back, whose pulse runs are the same) the peak crosstalk at the victim's comparator input was 3.72 mV from the transistors and 3.62 mV from the replay, at most 0.59 mV apart.
+
+The quarter-rate phases keep their kit buffers. Without them, driven by 60 ps ramps, the serialiser's rising output edges came 6 to 13 ps earlier against its falling ones (by the mean edge time in each of the four bit windows, over the typical and slow runs), and the lane's folded eye at slow fell from 270.9 to 256.5 ps. The nibble reaches only the capture flip-flops on ck270, more than 1 ns after its edges, so it needs no driver.
+
+The Newton iterations a UI are unchanged (4.0 to 4.6 a point, 47 to 48 points a UI), so the saving is the devices: 18% fewer. In the same conditions as attempt 2 (three corners side by side) the typical lane took 2.44 s a bit in the first run of this change (phases without buffers, with other simulations beside it during its model stage) and 2.39 s in the second. The fast lane took 2.55 s and then 2.92 s a bit for Newton iterations 0.5% apart (63778 and 64122), so the CPU time of a Newton iteration moved by 15% between two runs on this machine, which is the resolution of the figure. The figures against the lane of the CI run of commit 13c6354: main lobe 113.37, 76.25 and 156.02 mV (113.49, 76.10, 155.97), folded eye 265.0, 264.2 and 236.2 ps (264.7, 270.9, 236.5), window_error_pct 6.24, 3.15 and 1.43 (6.11, 2.69, 1.10), energy 4.503 pJ/bit at typical (4.503). The aggressors now launch one kit-buffer delay earlier against the victim, and the model's prediction of the same runs moved with the lane (272.5 against 278.2 ps at slow).
