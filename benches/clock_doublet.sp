@@ -15,7 +15,7 @@ xclk clk clksrc vdd_tx 0 sg13g2_buf_2
 
 * clock transmitter, short on-time at full strength
 Xpg clk 0 0 up dn vdd_tx 0 pulse_generator short=1
-Xhb up dn vdd_tx vdd_tx vdd_tx coilp coiln vdd_tx 0 hbridge short=1
+Xhb up dn coilp coiln vdd_tx 0 clock_hbridge
 
 * channel with the data and aggressor coils loaded
 Xch rtxp rtxn rrxp rrxn ag1p ag1n ag2p ag2n coilp coiln ckp ckn 0 vss_rx coupled_coils

@@ -304,7 +304,7 @@ def clock_path_deck(env, netlist, width):
               "",
               "* forwarded clock transmitter, short on-time, full strength",
               "xclock_pulse clock_tx 0 0 clock_up clock_dn vdd 0 pulse_generator short=1",
-              "xclock_bridge clock_up clock_dn vdd vdd vdd ckt_p ckt_n vdd 0 hbridge short=1",
+              "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd 0 clock_hbridge",
               "",
               "* channel with idle aggressors"]
     lines += _idle_aggressors()
@@ -465,7 +465,7 @@ def small_signal_deck(env, netlist):
             else:
                 lines.append(f"x{bridge}_{tag} 0 0 vdd vdd vdd {tag}{coil}_p {tag}{coil}_n vdd 0 hbridge")
         lines += [f"xag2_bridge_{tag} 0 0 vdd vdd vdd {tag}ag2_p {tag}ag2_n vdd 0 hbridge",
-                  f"xclock_bridge_{tag} 0 0 vdd vdd vdd {tag}ckt_p {tag}ckt_n vdd 0 hbridge short=1",
+                  f"xclock_bridge_{tag} 0 0 {tag}ckt_p {tag}ckt_n vdd 0 clock_hbridge",
                   f"xchannel_{tag} {tag}tx_p {tag}tx_n {rx}_p {rx}_n {tag}ag1_p {tag}ag1_n {tag}ag2_p {tag}ag2_n "
                   f"{tag}ckt_p {tag}ckt_n {tag}ckr_p {tag}ckr_n 0 vss_rx coupled_coils",
                   f"xclock_termination_{tag} {tag}ckr_p {tag}ckr_n vdd_rx vss_rx termination",

@@ -1,6 +1,7 @@
 * pulse generator on-time against width code, with bridge and coil load
 .include $ROOT/blocks/pulse_generator.sp
 .include $ROOT/blocks/hbridge.sp
+.include $ROOT/blocks/clock_hbridge.sp
 .include $ROOT/channel/coupled_coils.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -52,7 +53,7 @@ RR3n rn3 vss 200
 * clock setting at width code 0, with the bridge in its clock setting
 XBck dinck src vdd vss sg13g2_buf_2
 XPck dinck vss vss upck dnck vdd vss pulse_generator short=1
-XHck upck dnck vdd vdd vdd cpck cnck vdd vss hbridge short=1
+XHck upck dnck cpck cnck vdd vss clock_hbridge
 XKck cpck cnck rpck rnck ack ack ack ack ack ack ack ack vss vss coupled_coils
 RAck ack vss 50
 RRckp rpck vss 200

@@ -21,6 +21,8 @@ The locked corners pair slow devices with a low supply, high temperature and slo
 | strobe_delay: largest step, range (at most 50 ps, at least 800 ps), line with one switch a segment | 40.7 ps, 2353 ps | 21.9 ps, 1177 ps | 30.5 ps, 1720 ps | 22.8 ps, 1278 ps |
 | rx_clocking: bit errors, swept sample margin, even/odd strobe error | 0, 175 ps, 12.6 ps | 0, 166 ps, 9.1 ps | 0, 172 ps, 13.2 ps | 0, 167 ps, 10.2 ps |
 
+The forwarded clock's bridge later became its own block, `clock_hbridge` (failure note "hbridge: the clock setting's unused steps left out with .if came back at the data sizes"). clock_doublet and pulse_ontime ran again on it at the four crossings, with `signoff sim` on a configuration written by `configuration()` of `benches/crossed_corners.py` for those two benches: 0 missed clock edges at each, duty errors 0.7, 8.4, 3.1 and 4.0 ps and main lobes 141.3, 132.0, 119.0 and 182.6 mV (slow_cold, fast_hot_low, slow_devices_fast_passives, fast_devices_slow_passives), and the clock's on-time 137.8, 105.9, 115.5 and 118.4 ps against 134.8, 104.3, 112.9 and 117.2 ps before. The clock_doublet row above is from the earlier bridge.
+
 ## What failed
 
 - **clock_receiver at fast_hot_low.** With fast devices at 125 C and 1.14 V the first receiver gave no output edge for the 35 transmitted clock edges, although the lobe at its pins was 126.6 mV. Its gain control stole the whole first-stage reference at rest, so the gain chain had no gain (failure note "clock_receiver: gain control starved the first stage at fast, hot and low supply"). The gain control now compares the peak detector with a replica of the second stage's rest level. The clock_doublet row above is from the receiver after that change, run with `signoff sim` on the configuration that `make crossed-corners` writes, for bench clock_doublet at the four crossings. Before the change the other three crossings gave duty errors of 1.8, 3.5 and 3.2 ps. At fast_hot_low the threshold probe now needs 95.9 mV of the 126.6 mV lobe, against 64.5 mV at the other crossings, because the gain chain has the least gain there. The delay is taken from the main lobe's peak at the receiver's pins to the middle of the ck edge, averaged over both edges, from the bench's waveforms.
