@@ -14,7 +14,7 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the circuits and benches of commit c0c699b, whose model stage repeats the model bench's work at each corner, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit c06a91e (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches at their corners, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -23,27 +23,27 @@ Every figure below comes from `signoff sim signoff/echocoil.toml lane --corner t
 | Received main lobe at the comparator input, code 7 (row pulse_peak) | 110.6 mV | 74.6 mV | 147.7 mV | at least 60 | schematic, model bench, smallest over the four width codes |
 | Largest strobe step (row strobe_step) | 26.2 ps | 42.6 ps | 16.4 ps | at most 50 | schematic, model bench, all 64 codes |
 | Strobe range (row strobe_range) | 1504 ps | 2392 ps | 936 ps | at least 800 | schematic, model bench |
-| Sampling window at a BER estimate of 1e-12 (row window), missed at slow and fast | 0.310 UI | 0.281 UI | 0.285 UI | at least 0.3 | model |
+| Sampling window at a BER estimate of 1e-12 (row window), missed at slow and fast | 0.3095 UI | 0.281 UI | 0.285 UI | at least 0.3 | model |
 | Noiseless eye at the model's trained threshold | 270 ps | 260 ps | 244 ps | | model |
-| Window with a 30 um lateral misalignment (stretch row) | 0.302 UI | 0.268 UI | 0.277 UI | stretch 0.2 | model |
-| Noise N and jitter tau_j that the estimate assumes | 0.74 mV, 1.18 ps | 0.94 mV, 1.46 ps | 0.59 mV, 0.90 ps | | schematic .noise runs |
+| Window with a 30 um lateral misalignment (stretch row) | 0.301 UI | 0.268 UI | 0.278 UI | stretch 0.2 | model |
+| Noise N and jitter tau_j that the estimate assumes | 0.74 mV, 1.21 ps | 0.94 mV, 1.46 ps | 0.59 mV, 0.91 ps | | schematic .noise runs |
 | Worst crosstalk C of both aggressors | 9.3 mV | 8.3 mV | 11.1 mV | budget 8% of S | model |
-| Training from reset (row training) | 37.4 us | 25.3 us | 41.5 us | at most 50 | RTL against the model's table |
-| Trained strobe, threshold and width codes | 26, 9, 3 | 3, 7, 1 | 9, 12, 3 | | RTL against the model's table |
-| Peak, model against lane (row peak_agreement) | 3.2% (113.5 mV against 109.9) | 2.9% (76.1 against 73.9) | 4.1% (156.0 against 149.5) | at most 20 | model and schematic |
-| Eye at the trained threshold, model against lane (row window_agreement) | 6.1% (280.9 against 264.7 ps) | 2.7% (278.2 against 270.9 ps) | 1.1% (233.9 against 236.5 ps) | at most 20 | model and schematic |
-| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 4.75 mV | 3.25 mV | at most 10 | schematic, `signoff sim signoff/echocoil.toml offset --corner typical,slow,fast` |
-| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table, `signoff sim signoff/echocoil.toml logic` |
-| Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.408 UI (noiseless eye 350 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, `python3 -m model` on the slow and fast figures of the lane runs above |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark), missed | 3.36 s | 3.17 s | 3.58 s | aim 2.5 | lane bench in the CI run of commit c0c699b (3.41, 3.20 and 3.53 s in the lane runs above) |
-| CI wall time | 43.9 min on 8 cores | | | 45 min (aim 30) | CI run of commit c0c699b (`.ci/run` on a clean clone with an empty HOME) |
-| CI CPU time, missed | 218.2 min | | | 200 min | CI run of commit c0c699b |
+| Training from reset (row training) | 37.4 us | 28.9 us | 41.5 us | at most 50 | RTL against the model's table |
+| Trained strobe, threshold and width codes | 26, 9, 3 | 24, 7, 1 | 9, 12, 3 | | RTL against the model's table |
+| Peak, model against lane (row peak_agreement) | 4.0% (114.5 mV against 109.9) | 0.7% (74.4 against 73.9) | 4.3% (156.3 against 149.5) | at most 20 | model and schematic |
+| Eye at the trained threshold, model against lane (row window_agreement) | 6.3% (281.4 against 264.8 ps) | 3.7% (272.5 against 262.8 ps) | 1.4% (232.8 against 236.1 ps) | at most 20 | model and schematic |
+| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 4.75 mV | 3.25 mV | at most 10 | schematic, offset bench |
+| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
+| Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.409 UI (noiseless eye 351 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, `python3 -m model` on the slow and fast figures of the CI run's lane benches |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 2.26 s | 2.12 s | 2.43 s | aim 2.5 at typical | lane bench |
+| CI wall time | 30.7 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 156.5 min | | | 200 min | `.ci/run` |
 
 The window row is met at typical and missed at slow and fast. It stands in `signoff/pending` with its reason, and its attempts are in `doc/attempts/window_slow.md`. The model now takes the coil current at both terminals of the transmit coil, each through its own transimpedance; with the current at one terminal it had given the return lobe a ringing that the transistors do not have, and twice the crosstalk (`doc/failures/model-one-terminal-coil-current.md`). The window agreement compares the model's prediction of the lane's own runs (the same bit streams and aggressor phase) with the eye folded from the lane, while the window row keeps the worst ISI and crosstalk (`doc/attempts/window_agreement.md`).
 
-The CI run of commit c0c699b ended SIGNOFF OPEN with the three faults caught and every row met except the window at slow and fast and the flow's three rows, all in `signoff/pending`. Its figures are the same as those of the runs above. It took 43.9 minutes of wall time on 8 cores and 218.2 minutes of CPU time, 9% over the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The three lane benches took 88 CPU minutes, about 50 of them in their PRBS runs at 3.2 to 3.6 CPU seconds a simulated bit (aim 2.5). The model bench's work costs about 13 CPU minutes a corner and runs nine times (as itself, inside each lane bench, and under the H-bridge fault), and the offset bench about 18 CPU minutes twice (as itself and under the trim-sign fault). The attempts on both are in `doc/attempts/lane_cost.md` and `doc/attempts/bench_cost.md`. The lane bench's PRBS run at fast is the longest path of the run, so two runs of 127 bits side by side would cut about 7 minutes of wall time for about 7 more CPU minutes.
+The CI run of commit c06a91e ended SIGNOFF OPEN with the three faults caught and every row met except the window at slow and fast and the flow's three rows, all in `signoff/pending`. It took 30.7 minutes of wall time on 8 cores and 156.5 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The three lane benches took 61 CPU minutes, 33 of them in their PRBS runs at 2.1 to 2.4 CPU seconds a simulated bit. The lane's aggressor coils are driven with the transistor transmitter's recorded terminal voltages, a deviation from the plan (below), and the forwarded clock has its own bridge; the model bench's pulse and clock-path runs hold the idle coils at ground, and its strobe runs take four codes a run. The attempts are in `doc/attempts/lane_cost.md` and `doc/attempts/bench_cost.md`. The figure moves with the machine's load: the same typical lane took 2.39 and 2.44 s a bit, and 2.54 s in the CI run of commit 020e043 before the clock bridge change, with three corners side by side each time.
 
-Power at typical, from each block's supply over the compared bits of the typical lane run above:
+Power at typical, from each block's supply over the compared bits of the CI run's typical lane bench:
 
 | Block | Path | Power (uW) | Energy (pJ/bit) |
 |---|---|---|---|
@@ -55,14 +55,14 @@ Power at typical, from each block's supply over the compared bits of the typical
 | nrz_latch | data | 18 | 0.01 |
 | deserialiser | data | 38 | 0.03 |
 | strobe_line | data | 235 | 0.19 |
-| clock_buffers | data | 494 | 0.39 |
-| data path | | 5629 | 4.50 |
-| clock pulse_generator | shared clock | 1126 | |
-| clock hbridge | shared clock | 1955 | |
+| clock_buffers | data | 493 | 0.39 |
+| data path | | 5630 | 4.50 |
+| clock pulse_generator | shared clock | 1117 | |
+| clock_hbridge | shared clock | 1959 | |
 | clock termination | shared clock | 73 | |
-| clock_receiver | shared clock | 1043 | |
+| clock_receiver | shared clock | 1041 | |
 
-The bridge with its coil current is 65% of the data path. The model picks width code 3 at typical, the longest on-time, because it gives the widest window, and the bridge's energy rises with it (2.50 pJ/bit at width code 2 in the CI run of commit 00d8c3a). The four StrongARMs take 0.46 pJ/bit against the plan's 0.3, because the faster slow-corner comparator has wider latch devices and precharge. The data path ends 12.6% over the 4.0 pJ/bit stretch at typical (3.20 and 4.63 pJ/bit at slow and fast, for reference). The clock receiver's gain control now compares its peak detector with a replica of the second stage's rest level, which keeps its gain at fast devices, 125 C and 1.14 V, and costs about 70 uW more at typical.
+The bridge with its coil current is 65% of the data path. The model picks width code 3 at typical, the longest on-time, because it gives the widest window, and the bridge's energy rises with it (2.50 pJ/bit at width code 2 in the CI run of commit 00d8c3a). The four StrongARMs take 0.46 pJ/bit against the plan's 0.3, because the faster slow-corner comparator has wider latch devices and precharge. The data path ends 12.6% over the 4.0 pJ/bit stretch at typical (3.26 and 4.63 pJ/bit at slow and fast, for reference). The clock receiver's gain control now compares its peak detector with a replica of the second stage's rest level, which keeps its gain at fast devices, 125 C and 1.14 V, and costs about 70 uW more at typical.
 
 ## Running it
 
@@ -81,6 +81,7 @@ make test
 | `make bench BENCH=model CORNER=fast` | one bench at one corner (model, offset, logic or any block bench) |
 | `make crossed` | the model bench at slow and at fast, then the model's window for a slow transmitting die with a fast receiving die |
 | `make crossed-corners` | each block's shortest bench at slow and cold, fast and hot at low supply, and the transistor corners against the opposite passive corners, outside sign-off |
+| `make aggressor-replay LANE_RUN=build/signoff/echocoil/spec/lane` | the crosstalk of one aggressor coil from the transistor transmitter against the lane's replay of its terminal voltages, at each corner of a finished lane run |
 | `make rtl-check` | Yosys synthesis of `lane_logic`, failing on any latch or netlist problem |
 | `make check-channel` | the channel's transient pulse against the inverse FFT of its AC response (`doc/channel_loss.png` shows the channel's transfer at typical) |
 
@@ -110,7 +111,7 @@ The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude sea
 | one width code a corner set by the user | the model picks the width code with the widest window at its corner | no single code keeps the on-time inside 330 to 420 ps at every corner |
 | pulse peak at the lane's width code | the smallest peak over the four width codes | the row needs no choice of width, and the bench reports it even when the forwarded clock path fails |
 | `strobe_line ckin code0..code5 ckout vdd vss`, a row and column decode | `strobe_line ckin on1..on63 ckout vdd vss`, one switch a segment, with a registered thermometer decode in `lane_logic` (`strobe_thermometer`, port `strobe_on`) | about 100 of the decoded line's 264 devices were static decode, which ngspice evaluates at every time point of every model and lane run, while in the logic it costs 63 flip-flops; a one-code step still changes exactly one enable, so the line sees no glitch and stays monotonic by construction |
-| two aggressor transmitters in the lane | two aggressor coils driven at both terminals with the transistor transmitter's recorded terminal voltages, one rise or fall record (the model bench's pulse run at the lane's width code and corner) at each of their transitions | the two transmitters were 174 of the lane's 1045 transistors, evaluated at every Newton iteration, and the lane has to stay near 2.5 CPU s a bit; run against a transistor aggressor on the same channel at slow, the replay gave the same crosstalk within 0.6 mV (peak 3.62 against 3.72 mV), and the model's crosstalk rests on the same transmitter figures |
+| two aggressor transmitters in the lane | two aggressor coils driven at both terminals with the transistor transmitter's recorded terminal voltages, one rise or fall record (the model bench's pulse run at the lane's width code and corner) at each of their transitions | the two transmitters were 174 of the lane's 1045 transistors, evaluated at every Newton iteration, and the lane has to stay near 2.5 CPU s a bit; run against a transistor aggressor on the same channel (`make aggressor-replay` on the CI run's lane benches), the replay's peak crosstalk at the comparator input was 4.21, 3.62 and 4.54 mV against 4.34, 3.72 and 4.65 mV at typical, slow and fast, at most 0.75 mV apart at any instant, and the model's crosstalk rests on the same transmitter figures |
 | threshold step within 400 cycles | time-out of 640 cycles for the threshold step | the step first walks the strobe back from the last coarse code, up to 60 cycles, and at slow the quiet band can leave codes above the floor dirty before the five-probe search |
 
 ## Layout of the repository

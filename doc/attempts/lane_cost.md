@@ -54,9 +54,9 @@ Each PRBS run settles for 20 ns and carries 12 ns of latency margin on top of it
 | 0 | first lane: gear, 1401 devices, two runs of 127 bits | 7.8 at typical | 0 errors in 254 bits | 27 min | CI run of commit ad34013 |
 | 1 | clocked-inverter flip-flops and a pass-gate select (1165 devices), trapezoidal integration with trtol 20 and rshunt, three runs of 85 bits | 4.11 at typical, 4.67 at fast | 0 errors in 255 bits at each, all 127 patterns | 13 min at typical, 18 min at fast | `signoff sim signoff/echocoil.toml lane --corner typical` and `signoff sim signoff/echocoil.toml lane --corner fast` |
 | 2 | strobe line with one switch a segment and one StrongARM dummy (985 devices), data sources with no breakpoint, operating point by a held transient, one run of 254 bits | 3.41 at typical, 3.20 at slow, 3.53 at fast | 0 errors in 254 bits at each, all 127 patterns | 23 min for the three corners side by side, 17.5 min of it the PRBS run at fast | `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast`, the three corners alone on the machine |
-| 3 | aggressor coils driven with the transistor transmitter's recorded terminal voltages instead of two aggressor transmitters, the nibble without kit buffers (855 devices), idle coils held at ground in the model bench's pulse and clock-path decks | 2.387 at typical, 2.266 at slow, 2.916 at fast | 0 errors in 254 bits at each, all 127 patterns | 29 min for the three corners side by side with the model bench at the three corners | `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` and `signoff sim signoff/echocoil.toml model --corner typical,slow,fast` started together |
+| 3 | aggressor coils driven with the transistor transmitter's recorded terminal voltages instead of two aggressor transmitters, the nibble without kit buffers, and the forwarded clock's own bridge (`clock_hbridge`, 13 transistors against 51): 817 devices | 2.257 at typical, 2.124 at slow, 2.430 at fast | 0 errors in 254 bits at each, all 127 patterns | 666, 627 and 716 s for the PRBS runs, side by side | CI run of commit c06a91e |
 
-After attempt 2 the figure was still above the 2.5 s aim (section Second attempt). Attempt 3 (section Third attempt) brings the typical lane under it. Both runs of attempt 1 shared the machine with other simulations (load average 5 to 15 on 8 cores). In an earlier typical run of the same blocks without rshunt (4.33 s a bit, 0 errors) a Newton iteration cost 16.6 us a device, against 13.5 us in a run of the first lane's deck on a lighter load, so the CPU seconds of attempt 1 are inflated by up to a quarter. Counted by Newton iterations and devices, which do not depend on the load, attempt 1 does 0.54 of gear's iterations on 0.83 of the first lane's devices, which puts it near 3.5 s a bit under the first lane's conditions. The typical run carried a 108.9 mV main lobe and chose strobe code 21 and threshold code 11, with an energy of 3.64 pJ/bit. The fast run carried 153.1 mV, chose codes 3 and 16 and gave 4.64 pJ/bit. Both include the transmitter and front-end changes made in the same tree at the time, which raised the bridge's power.
+After attempt 2 the figure was still above the 2.5 s aim (section Second attempt). Attempt 3 (section Third attempt) brings the typical lane under it in the CI run. Both runs of attempt 1 shared the machine with other simulations (load average 5 to 15 on 8 cores). In an earlier typical run of the same blocks without rshunt (4.33 s a bit, 0 errors) a Newton iteration cost 16.6 us a device, against 13.5 us in a run of the first lane's deck on a lighter load, so the CPU seconds of attempt 1 are inflated by up to a quarter. Counted by Newton iterations and devices, which do not depend on the load, attempt 1 does 0.54 of gear's iterations on 0.83 of the first lane's devices, which puts it near 3.5 s a bit under the first lane's conditions. The typical run carried a 108.9 mV main lobe and chose strobe code 21 and threshold code 11, with an energy of 3.64 pJ/bit. The fast run carried 153.1 mV, chose codes 3 and 16 and gave 4.64 pJ/bit. Both include the transmitter and front-end changes made in the same tree at the time, which raised the bridge's power.
 
 The rest of the cost is in blocks whose size is set by their function here: the four transmitters (308 devices), the front end (211) and the strobe line (264). The step limit is held at 20 ps by the clock receiver and the strobe line, whose edges moved most with a longer step. A strobe line whose off loads sit at a defined potential, with no floating plate, would remove the largest timing error of the simulation and let a longer step limit be tried.
 
@@ -87,4 +87,8 @@ The two aggressor transmitters (two pulse generators, two bridges and their kit 
 
 The quarter-rate phases keep their kit buffers. Without them, driven by 60 ps ramps, the serialiser's rising output edges came 6 to 13 ps earlier against its falling ones (by the mean edge time in each of the four bit windows, over the typical and slow runs), and the lane's folded eye at slow fell from 270.9 to 256.5 ps. The nibble reaches only the capture flip-flops on ck270, more than 1 ns after its edges, so it needs no driver.
 
-The Newton iterations a UI are unchanged (4.0 to 4.6 a point, 47 to 48 points a UI), so the saving is the devices: 18% fewer. In the same conditions as attempt 2 (three corners side by side) the typical lane took 2.44 s a bit in the first run of this change (phases without buffers, with other simulations beside it during its model stage) and 2.39 s in the second. The fast lane took 2.55 s and then 2.92 s a bit for Newton iterations 0.5% apart (63778 and 64122), so the CPU time of a Newton iteration moved by 15% between two runs on this machine, which is the resolution of the figure. The figures against the lane of the CI run of commit 13c6354: main lobe 113.37, 76.25 and 156.02 mV (113.49, 76.10, 155.97), folded eye 265.0, 264.2 and 236.2 ps (264.7, 270.9, 236.5), window_error_pct 6.24, 3.15 and 1.43 (6.11, 2.69, 1.10), energy 4.503 pJ/bit at typical (4.503). The aggressors now launch one kit-buffer delay earlier against the victim, and the model's prediction of the same runs moved with the lane (272.5 against 278.2 ps at slow).
+The forwarded clock's bridge had carried the data bridge's steps 1 and 2 and its low-side helper as minimum devices that stay off, and its strength decode, at full strength: it is now `clock_hbridge`, step 0 and the low sides at the clock's sizes with the three unit rails merged, 13 transistors against 51 (failure note "hbridge: the clock setting's unused steps left out with .if came back at the data sizes"). The lane has 817 transistors against 1045.
+
+The Newton iterations a UI are unchanged (4.0 to 4.6 a point, 47 to 48 points a UI), so the saving is the devices: 22% fewer. In the same conditions as attempt 2 (three corners side by side) the typical lane took 2.44 s a bit in the first run of the aggressor change (phases without buffers, with other simulations beside it during its model stage), 2.39 s in the second (phases through kit buffers) and 2.54 s in the CI run of commit 020e043 on the same circuits; with the clock bridge it took 2.26 s in the CI run of commit c06a91e. The fast lane took 2.55 s and then 2.92 s a bit for Newton iterations 0.5% apart (63778 and 64122), so the CPU time of a Newton iteration moved by 15% between two runs on this machine, which is the resolution of the figure. The figures of the second run against the lane of the CI run of commit 13c6354: main lobe 113.37, 76.25 and 156.02 mV (113.49, 76.10, 155.97), folded eye 265.0, 264.2 and 236.2 ps (264.7, 270.9, 236.5), window_error_pct 6.24, 3.15 and 1.43 (6.11, 2.69, 1.10), energy 4.503 pJ/bit at typical (4.503). The aggressors now launch one kit-buffer delay earlier against the victim, and the model's prediction of the same runs moved with the lane (272.5 against 278.2 ps at slow).
+
+`make aggressor-replay` on the lane benches of the CI run of commit c06a91e gave a peak crosstalk of 4.34, 3.72 and 4.65 mV from the transistor transmitter and 4.21, 3.62 and 4.54 mV from the replay at typical, slow and fast, at most 0.75 mV apart at any instant: the replay carries about 3% less crosstalk at its peak than the transistors.
