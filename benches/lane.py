@@ -200,11 +200,11 @@ def aggressor_drive(records, launches, directions, stop):
     return drive
 
 
-def nrz_edges(bits, start, period, edge=EDGE):
-    """Mid-edge times and directions of the stream that nrz_points draws."""
-    bits = np.asarray(bits)
-    changed = np.nonzero(bits[1:] != bits[:-1])[0] + 1
-    return start + changed * period + edge / 2, np.where(bits[changed] > 0, 1, -1)
+def nrz_edges(points, level):
+    """Times and directions at which a stream drawn by nrz_points crosses level, found as the lane's runs find
+    the pulse generator's input edges."""
+    times, values = np.array(points, dtype=float).T
+    return input_edges(times, values, level)
 
 
 def netlist_with_standins(source, target, standins):
@@ -379,10 +379,9 @@ def deck_text(env, netlist, codes, stop, paths):
               "* lane's width code after each edge, from this bench's pulse run, placed at each transition of",
               "* aggressorN_din"]
     for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
-        stream = prbs7(len(sent), seed)
-        lines.append(stimulus(f"aggressor{index}", f"aggressor{index}_din",
-                              nrz_points(stream, START + codes["tx_delay"], UI, vdd)))
-        launches, directions = nrz_edges(stream, START + codes["tx_delay"], UI)
+        points = nrz_points(prbs7(len(sent), seed), START + codes["tx_delay"], UI, vdd)
+        lines.append(stimulus(f"aggressor{index}", f"aggressor{index}_din", points))
+        launches, directions = nrz_edges(points, vdd / 2)
         drive = aggressor_drive(codes["aggressor_records"], launches, directions, stop)
         for terminal, node in (("tx_p", f"ag{index}_p"), ("tx_n", f"ag{index}_n")):
             lines.append(stimulus(f"ag{index}_{terminal}", node, drive[terminal]))
@@ -548,7 +547,7 @@ def main():
     pulse_run = os.path.join(folder, "model", "pulse", f"pulse{work['width']}.raw")
     try:
         records = terminal_records(read_raw(pulse_run), env["vdd"])
-    except (OSError, MeasurementError) as error:
+    except MeasurementError as error:
         raise LaneError(f"aggressor records from {pulse_run}: {error}") from error
     codes = {"strobe": trained["strobe"], "threshold": trained["thr"], "trims": trained["trims"],
              "width": work["width"], "tx_delay": AGGRESSOR_DELAY, "aggressor_records": records}

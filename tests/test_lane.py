@@ -149,7 +149,7 @@ def test_kept_corners_fails_on_samples_out_of_order():
 
 def test_nrz_edges_sit_at_mid_edge_of_the_drawn_stream():
     bits = [0, 1, 1, 0, 1]
-    launches, directions = lane.nrz_edges(bits, 1e-9, UI, edge=60e-12)
+    launches, directions = lane.nrz_edges(lane.nrz_points(bits, 1e-9, UI, 1.2, edge=60e-12), 0.6)
     assert launches == pytest.approx([1e-9 + UI + 30e-12, 1e-9 + 3 * UI + 30e-12, 1e-9 + 4 * UI + 30e-12])
     assert directions.tolist() == [1, -1, 1]
     points = np.array(lane.nrz_points(bits, 1e-9, UI, 1.2, edge=60e-12))
