@@ -14,7 +14,7 @@ vclk clksrc 0 pulse(0 {vdd} 3.4n 30p 30p 770p 1.6n)
 xclk clk clksrc vdd_tx 0 sg13g2_buf_2
 
 * clock transmitter, short on-time at full strength
-Xpg clk 0 0 up dn vdd_tx 0 pulse_generator short=1
+Xpg clk up dn vdd_tx 0 clock_pulse_generator
 Xhb up dn coilp coiln vdd_tx 0 clock_hbridge
 
 * channel with the data and aggressor coils loaded

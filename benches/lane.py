@@ -388,7 +388,7 @@ def deck_text(env, netlist, codes, stop, paths):
 
     # Forwarded clock transmitter
     lines += ["", "* forwarded clock transmitter, short on-time, full strength",
-              "xclock_pulse clock_tx 0 0 clock_up clock_dn vdd_clock_pulse_generator 0 pulse_generator short=1",
+              "xclock_pulse clock_tx clock_up clock_dn vdd_clock_pulse_generator 0 clock_pulse_generator",
               "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd_clock_hbridge 0 clock_hbridge"]
 
     # Channel

@@ -303,7 +303,7 @@ def clock_path_deck(env, netlist, width):
               f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', '0')} tx_p tx_n vdd 0 hbridge",
               "",
               "* forwarded clock transmitter, short on-time, full strength",
-              "xclock_pulse clock_tx 0 0 clock_up clock_dn vdd 0 pulse_generator short=1",
+              "xclock_pulse clock_tx clock_up clock_dn vdd 0 clock_pulse_generator",
               "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd 0 clock_hbridge",
               "",
               "* channel with idle aggressors"]

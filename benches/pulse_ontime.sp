@@ -52,7 +52,7 @@ RR3n rn3 vss 200
 
 * clock setting at width code 0, with the bridge in its clock setting
 XBck dinck src vdd vss sg13g2_buf_2
-XPck dinck vss vss upck dnck vdd vss pulse_generator short=1
+XPck dinck upck dnck vdd vss clock_pulse_generator
 XHck upck dnck cpck cnck vdd vss clock_hbridge
 XKck cpck cnck rpck rnck ack ack ack ack ack ack ack ack vss vss coupled_coils
 RAck ack vss 50

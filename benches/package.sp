@@ -1,0 +1,22 @@
+* die packages and pads
+
+* supply and ground of one die
+* Two bonds for the supply and two for the ground, each 1.5 mm of 25 um gold wire (about 1 nH/mm
+* and 50 mohm/mm), side by side with no mutual coupling counted, which overstates the loop a little.
+* The 80 um pad's Metal1 plate sits over field oxide at about 35 aF/um2 (the kit's extraction
+* rules), 224 fF with its edge to 240 fF; the ground pad's plate is on its own net.
+.subckt die_package board_vdd board_vss die_vdd die_vss
+Lvdd board_vdd vdd_bond 0.75n
+Rvdd vdd_bond die_vdd 0.0375
+Lvss board_vss vss_bond 0.75n
+Rvss vss_bond die_vss 0.0375
+XCpad_vdd die_vdd die_vss cparasitic c=240f
+.ends die_package
+
+* one signal into a die
+* One bond of 1.5 mm and an 80 um pad, as above.
+.subckt signal_pad board die die_vss
+Lbond board bond 1.5n
+Rbond bond die 0.075
+XCpad die die_vss cparasitic c=240f
+.ends signal_pad
