@@ -1,31 +1,48 @@
 # echocoil
-PYTHON ?= python3
 CONFIG = signoff/echocoil.toml
 CORNER ?= typical
 
-.PHONY: all channel check-channel lane bench crossed crossed-corners aggressor-replay unit test signoff pending clean rtl-check
+# Python environment
+# Every target runs inside build/venv, made from requirements.txt when it is missing, because the system
+# Python refuses pip installs (PEP 668). signoff starts the benches with python3 from PATH, so the venv goes
+# first on it.
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLCONFIGDIR ?= $(abspath build/matplotlib)
+
+.PHONY: all venv channel check-channel lane bench crossed crossed-corners aggressor-replay unit test signoff pending clean rtl-check
 
 all: test
 
+# Make the venv once, and again when requirements.txt changes
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
 # Regenerate the channel netlist from the coil geometry
-channel:
+channel: venv
 	$(PYTHON) channel/coils.py
 
 # Compare the channel's transient pulse with the inverse FFT of its AC response
-check-channel:
+check-channel: venv
 	$(PYTHON) channel/check_pulse.py --corner $(CORNER)
 
 # Run the transistor lane at one corner and print its figures
-lane:
+lane: venv
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # Run one block bench at one corner (make bench BENCH=frontend_pattern)
-bench:
+bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Window of a slow transmitting die with a fast receiving die, from the model bench's figures at each corner.
 # The bench writes its figures before it trains the logic, so a failed row at either corner still leaves them.
-crossed:
+crossed: venv
 	-signoff sim $(CONFIG) model --corner slow --out build/crossed/slow
 	-signoff sim $(CONFIG) model --corner fast --out build/crossed/fast
 	$(PYTHON) -m model build/crossed/slow/spec/model/slow/figures.json \
@@ -33,20 +50,20 @@ crossed:
 
 # Run each block's shortest bench at the corners that cross the locked ones (slow and cold, fast and hot at low
 # supply, passives against transistors), outside sign-off
-crossed-corners:
+crossed-corners: venv
 	$(PYTHON) benches/crossed_corners.py
 
 # Crosstalk of a transistor aggressor against the lane's replay of its terminal voltages, at each corner of a
 # lane run (make aggressor-replay LANE_RUN=build/signoff/echocoil/spec/lane)
 LANE_RUN ?= build/signoff/echocoil/spec/lane
-aggressor-replay:
+aggressor-replay: venv
 	for corner in typical slow fast; do $(PYTHON) benches/aggressor_replay.py $(LANE_RUN)/$$corner || exit 1; done
 
 # Synthesise the lane logic and fail on any error, latch or netlist problem
 rtl-check:
 	yosys -q -p 'read_slang rtl/*.sv --top lane_logic; synth -top lane_logic; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_* t:$$sr; check -assert'
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
 pending:

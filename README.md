@@ -66,14 +66,16 @@ The bridge with its coil current is 65% of the data path. The model picks width 
 
 ## Running it
 
-You need the `signoff` command on your PATH (the project's sign-off tool, which this repository does not contain), ngspice 45, Icarus Verilog and Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed, with its reason, in `signoff/pending`.
+You need the `signoff` command on your PATH (the project's sign-off tool, which this repository does not contain), ngspice 45, Icarus Verilog and Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with its venv module. The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed, with its reason, in `signoff/pending`.
 
-Run the tests, which is what CI runs (the unit tests, the logic's synthesis check, the pending list, then `signoff run`):
+Two commands cover the normal work. Each makes `build/venv` from `requirements.txt` when it is missing and runs inside it:
 
 ```
-python3 -m pip install -r requirements.txt
-make test
+make lane      # the transistor lane at the typical corner (CORNER=slow or fast for the others)
+make test      # what CI runs: the unit tests, the logic's synthesis check, the pending list, then signoff run
 ```
+
+`signoff sim` prints a bench's lines only when the bench ends, and a lane takes 10 to 15 minutes. You can follow a run as it goes in the bench's `command.log`, for example `tail -f build/signoff/echocoil.sim.lane/spec/lane/typical/command.log`, and the PRBS run's own ngspice log in `segment0/lane.log` beside it.
 
 | Command | What it runs |
 |---|---|
