@@ -7,7 +7,7 @@ echocoil is an inductive die-to-die PHY lane in IHP SG13G2. A transmitting die s
  d0..d3 -->[serialiser]-->[pulse_generator]-->[hbridge]==coil~k~coil==[termination]-->[4 strongarm]-RZ->[nrz_latch]-->[deserialiser]--> q0..q3
             ck0..ck270      RC on-time, 2-bit  3-bit code   |                       trim, thr     ^ ck_even, ck_odd         ^ ck0..ck270
                                                             | aggressor lanes at 450 um          |                          |
- 625 MHz -->[pulse_generator, short]-->[hbridge, short]==coil~k~coil==[termination]-->[clock_receiver]-->[strobe_line]-->[clock_buffers]
+ 625 MHz -->[clock_pulse_generator]-->[clock_hbridge]==coil~k~coil==[termination]-->[clock_receiver]-->[strobe_line]-->[clock_buffers]
 ```
 
 The transmitter turns its H-bridge segments on one after another within an RC-timed on-time, so the coil current ramps nearly linearly and the received main lobe stays flat. The receiver samples the coil voltage only at the strobe instant, with no continuous-time amplifier in the data path, and rejects the doublet's return lobe by timing. Even and odd comparators at a plus and a minus threshold give return-to-zero detections that set and reset `nrz_latch`.
@@ -105,7 +105,7 @@ The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude sea
 | k of 0.22 across 80 um | coil model raised to a magnetic spacing of 101.8 um, where the Neumann sum gives 0.22 | the sum gives 0.283 at 80 um; the couplings to the aggressors and the clock are computed at the same spacing, and the capacitance between the dies uses the real 80 um |
 | `nrz_latch set_even set_odd reset_even reset_odd nrz` | adds `ck_even ck_odd` | a comparator output counts only while its own clock is high, because the StrongARM outputs take 200 to 350 ps to return to zero |
 | `rx_frontend ... vdd vss` | `vdd_termination vdd_comparator vdd_latch vss` | the three supplies are joined at the pads, and apart in the block so that each block's power can be read |
-| one `hbridge` for data and clock | `hbridge` for the data lanes, `clock_hbridge` for the forwarded clock, and `pulse_generator` with the subcircuit parameter `short` for the clock's on-time | a bridge shaped for a flat data lobe cannot give the clock's full-strength 100 ps pulse; the clock's bridge is the data bridge's step 0 and low sides at the clock's sizes with its three unit rails merged, 13 transistors against 51, since the clock pulse is over before a slewed step would switch and its strength is fixed |
+| one `hbridge` and `pulse_generator` for data and clock | `hbridge` and `pulse_generator` for the data lanes, `clock_hbridge` and `clock_pulse_generator` for the forwarded clock | a bridge shaped for a flat data lobe cannot give the clock's full-strength 100 ps pulse; the clock's bridge is the data bridge's step 0 and low sides at the clock's sizes with its three unit rails merged, 13 transistors against 51, since the clock pulse is over before a slewed step would switch and its strength is fixed; the clock's pulse generator is the data one's edge detector at larger sizes with a fixed on-time near 115 ps at typical and no width code |
 | clock receiver with hysteresis near 0.6 of the lobe | fixed trip on a gain-controlled lobe | a fixed hysteresis followed the return lobes over the range of lobe amplitudes met at the corners |
 | self-biased inverter termination near vdd_rx/2 | rppd divider at 0.65 of vdd_rx, decoupled by 1 pF | at 0.58 V the StrongARM's nmos pair was starved at slow and decided too late |
 | trim on the StrongARM's input width with a 16-step sign segment | sign-magnitude trim, magnitude segments on both sides and the sign selecting the side | the first trim jumped 9.6 mV between codes -1 and 0 |
