@@ -103,7 +103,7 @@ def main():
         fail(str(error))
     needed = ["v(din)", "v(rxp)", "v(rxn)", "v(ck_even)", "v(ck_odd)", "v(xfe.set_even)",
               "v(xfe.set_odd)", "v(xfe.reset_even)", "v(xfe.reset_odd)", "v(nrz)",
-              "v(vdd_rx)", "v(vdd_tx)"]
+              "v(vdd_rx)", "v(vdd)"]
     missing = [name for name in needed if name not in waves]
     if missing:
         fail("waveform lacks " + ", ".join(missing))
@@ -114,7 +114,7 @@ def main():
 
     # Find the sent bits and the strobes
     half_rx = np.median(waves["v(vdd_rx)"]) / 2
-    half_tx = np.median(waves["v(vdd_tx)"]) / 2
+    half_tx = np.median(waves["v(vdd)"]) / 2
     try:
         bits = sent_bits(time, waves["v(din)"], half_tx)
     except WaveformError as error:

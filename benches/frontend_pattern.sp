@@ -1,24 +1,31 @@
 * frontend_pattern: isolated 010 and 101 through transmitter, channel and receiver front end
-
+.include $ROOT/benches/package.sp
 .include $ROOT/channel/coupled_coils.sp
 .include $ROOT/blocks/rx_frontend.sp
 
 * strobe placement
-* tstrobe is the delay from a data edge at the bench source to the ck_even or ck_odd
-* edge at its source. It puts the comparator clock edge 30 to 55 ps ahead of the middle of
-* the received main lobe, because the StrongARM's aperture centre lies 35 ps (fast) to
-* 65 ps (slow) after its edge. The transmitter latency moves by about 300 ps over the
-* corners, more than the lobe is wide, so each corner gets its own value, picked by its
-* receive supply. Each value comes from strobe_after_lobe_centre_ps of a run of this deck
-* at that corner.
+* tstrobe is the delay from a data edge at the bench source to the matching edge of the receive
+* clock source, ahead of its kit buffer and clock_buffers. It puts the ck_even or ck_odd edge at the
+* comparators 40 ps ahead of the middle of the received main lobe, because the StrongARM's aperture
+* centre lies 35 ps (fast) to 65 ps (slow) after its edge. The transmitter latency moves by about
+* 300 ps over the corners, more than the lobe is wide, so each corner gets its own value, picked by
+* its receive supply. Each value is the one before less the strobe_after_lobe_centre_ps (plus 40 ps)
+* of a run of this deck at that corner.
 .param ui=800p t0=2n
-.param tstrobe={vdd_rx < 1.17 ? 620e-12 : vdd_rx > 1.23 ? 385e-12 : 510e-12}
+.param tstrobe={vdd_rx < 1.17 ? 370e-12 : vdd_rx > 1.23 ? 245e-12 : 262e-12}
 
-* supplies of the two dies
-vtx vdd_tx 0 {vdd}
-vrx vdd_rx 0 {vdd_rx}
-vck vdd_ck 0 {vdd_rx}
-vgnd vss_rx 0 0
+* transmitting die supply
+Vtx board_vdd 0 {vdd}
+Xpackage board_vdd 0 vdd vss die_package
+Xdecoupling vdd vss decoupling
+
+* receiving die supply
+Vrx board_vdd_rx 0 {vdd_rx}
+Xpackage_rx board_vdd_rx 0 vdd_rx vss_rx die_package
+Xdecoupling_rx vdd_rx vss_rx decoupling
+
+* front end supply sense
+Vfe vdd_fe vdd_rx 0
 
 * serial data, bits 0 to 65 starting at t0
 * Isolated ones sit at bits 6, 11, 16 and 21 and isolated zeros at 32, 37, 42 and 47,
@@ -30,36 +37,34 @@ vdata data 0 pwl(
 + 32.38n 0 32.42n {vdd} 35.58n {vdd} 35.62n 0 36.38n 0 36.42n {vdd} 39.58n {vdd} 39.62n 0
 + 40.38n 0 40.42n {vdd} 43.58n {vdd} 43.62n 0 46.78n 0 46.82n {vdd} 47.58n {vdd} 47.62n 0
 + 48.38n 0 48.42n {vdd} 49.18n {vdd} 49.22n 0 49.98n 0 50.02n {vdd} 50.78n {vdd} 50.82n 0)
-xdata din data vdd_tx 0 sg13g2_buf_2
+
+* data through a pad and a kit buffer
+Rdata data board_data 50
+Xpad_data board_data pin_data vss signal_pad
+xdata din pin_data vdd vss sg13g2_buf_2
 
 * transmitter at width code 1 and strength code 7
-Xpg din vdd_tx 0 up dn vdd_tx 0 pulse_generator
-Xhb up dn vdd_tx vdd_tx vdd_tx coilp coiln vdd_tx 0 hbridge
+Xpg din vdd vss up dn vdd vss pulse_generator
+Xhb up dn vdd vdd vdd coilp coiln vdd vss hbridge
 
-* channel with the other coils loaded
-Xch coilp coiln rxp rxn ag1p ag1n ag2p ag2n cktp cktn ckrp ckrn 0 vss_rx coupled_coils
-ra1p ag1p 0 50
-ra1n ag1n 0 50
-ra2p ag2p 0 50
-ra2n ag2n 0 50
-rctp cktp 0 50
-rctn cktn 0 50
-rcrp ckrp vss_rx 50
-rcrn ckrn vss_rx 50
+* channel
+* The aggressor and clock transmit coils are tied to vss, as their idle bridges' low sides hold them
+* (idle bridges in their place moved the model bench's lobes by under 0.05 mV). The clock receive
+* coil sits on its own termination.
+Xch coilp coiln rxp rxn vss vss vss vss vss vss ckrp ckrn vss vss_rx coupled_coils
+Xckterm ckrp ckrn vdd_rx vss_rx termination
 
-* comparator clocks, complementary at 625 MHz
-* Both clocks stay low until the first strobe so that no comparator starts in the
-* balanced state that the operating point would otherwise find. Each phase drives two
-* comparators, which slow a buf_2 edge to about 200 ps, so the buffers are buf_8.
-vcke cke 0 pulse(0 {vdd_rx} {t0+tstrobe-20p} 40p 40p {ui-40p} {2*ui})
-vcko cko 0 pulse(0 {vdd_rx} {t0+tstrobe+ui-20p} 40p 40p {ui-40p} {2*ui})
-xcke ck_even cke vdd_ck vss_rx sg13g2_buf_8
-xcko ck_odd cko vdd_ck vss_rx sg13g2_buf_8
+* comparator and deserialiser clocks
+* A 625 MHz clock through a kit buffer and clock_buffers, as the strobe line drives them in the lane,
+* so ck_even and ck_odd are complementary and the deserialiser gets its four phases. The source stays
+* low until the first strobe, so ck_even is low and ck_odd high at the operating point.
+vck cksrc vss_rx pulse(0 {vdd_rx} {t0+tstrobe-20p} 40p 40p {ui-40p} {2*ui})
+xck ck cksrc vdd_rx vss_rx sg13g2_buf_4
+Xbuf ck ck_even ck_odd ck0 ck90 ck180 ck270 vdd_rx vss_rx clock_buffers
 
 * threshold code of the corner
-* Each corner takes the code nearest 0.45 of its lobe_at_strobe_mv, as the lane bench does,
-* at the comparator's measured step. With lobes of 55, 89 and 121 mV that gave 7 at slow
-* (3.6 mV a code), 8 at typical (4.8 mV) and 10 at fast (5.7 mV).
+* Each corner takes the code nearest 0.45 of its lobe_at_strobe_mv, as the lane bench does, at the
+* comparator's measured step (3.6 mV a code at slow, 4.8 mV at typical and 5.7 mV at fast).
 .param threshold={vdd_rx < 1.17 ? 7 : vdd_rx > 1.23 ? 10 : 8}
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 vthr0 thr0 vss_rx {vdd_rx*bit(threshold, 0)}
@@ -75,27 +80,36 @@ Xfe rxp rxn ck_even ck_odd
 + vss_rx vss_rx vss_rx vss_rx vss_rx
 + vss_rx vss_rx vss_rx vss_rx vss_rx
 + thr0 thr1 thr2 thr3 thr4
-+ nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend
++ nrz dec0 dec1 dec2 dec3 vdd_fe vdd_fe vdd_fe vss_rx rx_frontend
 
-* deserialiser input and its wire (about 50 um)
-cnrz nrz vss_rx 10f
+* deserialiser on nrz, calibration mux passing nrz, and its wire (about 50 um)
+* Give the nodes of its clocked-inverter flip-flops a DC path, so the operating point converges.
+.option rshunt=1e12
 XCWN nrz vss_rx cparasitic c=7.5f
+Xdes nrz dec0 dec1 dec2 dec3 vss_rx vss_rx vss_rx ck0 ck90 ck180 ck270 q0 q1 q2 q3 ck_nibble vdd_rx vss_rx deserialiser
+
+* 4:8 stage inputs and clock wire
+XCQ0 q0 vss_rx cparasitic c=3f
+XCQ1 q1 vss_rx cparasitic c=3f
+XCQ2 q2 vss_rx cparasitic c=3f
+XCQ3 q3 vss_rx cparasitic c=3f
+XCNB ck_nibble vss_rx cparasitic c=10f
 
 .control
 set num_threads=1
-tran 5p 55.6n
+tran 5p 55.6n 0 10p
 
 * measure the termination bias
 * the clocks are static before t0, so the front end supply then carries the termination alone
 meas tran term_cm_v avg v(xfe.xterm.cm) from=1n to=2n
-let supply_current = -i(vrx)
+let supply_current = -i(vfe)
 meas tran term_current avg supply_current from=1n to=2n
 let term_current_ua = term_current*1e6
 print term_current_ua
 
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(din) v(rxp) v(rxn) v(ck_even) v(ck_odd) v(xfe.set_even) v(xfe.set_odd) v(xfe.reset_even) v(xfe.reset_odd) v(nrz) v(vdd_rx) v(vdd_tx)
+wrdata waves.txt v(din) v(rxp) v(rxn) v(ck_even) v(ck_odd) v(xfe.set_even) v(xfe.set_odd) v(xfe.reset_even) v(xfe.reset_odd) v(nrz) v(vdd_rx) v(vdd) v(vss_rx)
 .endc
 
 .end

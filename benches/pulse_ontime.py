@@ -78,6 +78,16 @@ def width_code(result):
     return best
 
 
+def nearest_ontime(result):
+    """Worse on-time of the width code whose worse on-time lies nearest the middle of the window."""
+    middle = 0.5 * (ONTIME_LOW + ONTIME_HIGH)
+    worst = []
+    for code in range(4):
+        widths = [width for _, width in result[str(code)].values()]
+        worst.append(max(widths, key=lambda width: abs(width - middle)))
+    return min(worst, key=lambda width: abs(width - middle))
+
+
 def report(result, glitch):
     lines = []
     for tag in TAGS:
@@ -91,6 +101,7 @@ def report(result, glitch):
         skew = abs(result[tag]["up"][0] - result[tag]["dn"][0])
         lines.append(("clock_start_skew_ps" if tag == "ck" else f"start_skew_{name}_ps", skew * 1e12))
     lines.append(("width_code", width_code(result)))
+    lines.append(("ontime_nearest_ps", nearest_ontime(result) * 1e12))
     lines.append(("glitch_pulses", glitch))
     return lines
 

@@ -1,10 +1,11 @@
 # serialiser boundary bits
+import os
 import sys
 
 import numpy as np
 
-sys.path.insert(0, "benches")
-from waveform import crossings, read_run, sample
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waveform import WaveformError, crossings, read_wrdata, sample  # noqa: E402
 
 UI = 800e-12
 PERIOD = 4 * UI
@@ -13,14 +14,16 @@ PRBS_FIRST = 18
 SETTLE_NIBBLES = 2
 
 
+class SerialiserError(RuntimeError):
+    pass
+
+
 def fail(message):
-    print(f"serialiser_boundary: {message}", file=sys.stderr)
-    sys.exit(1)
+    raise SerialiserError(message)
 
 
-def main():
-    waves, path = read_run("serialiser_boundary")
-
+def measure(waves):
+    """Narrowest dout pulse, bit errors, latency and energy of the boundary and PRBS7 nibbles."""
     # find the columns
     time = waves["time"]
     columns = {name.lower(): values for name, values in waves.items()}
@@ -99,10 +102,21 @@ def main():
     bits = 4 * (NIBBLES - PRBS_FIRST)
     energy = vdd * charge / bits
 
-    print(f"min_pulse_ps = {min_pulse * 1e12:.1f}")
-    print(f"bit_errors = {errors}")
-    print(f"latency_ps = {latency * 1e12:.1f}")
-    print(f"serialiser_pj_per_bit = {energy * 1e12:.4f}")
+    return {"min_pulse_ps": min_pulse * 1e12, "bit_errors": errors, "latency_ps": latency * 1e12,
+            "serialiser_pj_per_bit": energy * 1e12}
+
+
+def main():
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
+    print(f"serialiser_boundary: reading {path}")
+    try:
+        figures = measure(read_wrdata(path))
+    except (WaveformError, SerialiserError) as error:
+        sys.exit(f"serialiser_boundary: {error}")
+    print(f"min_pulse_ps = {figures['min_pulse_ps']:.1f}")
+    print(f"bit_errors = {figures['bit_errors']}")
+    print(f"latency_ps = {figures['latency_ps']:.1f}")
+    print(f"serialiser_pj_per_bit = {figures['serialiser_pj_per_bit']:.4f}")
 
 
 if __name__ == "__main__":

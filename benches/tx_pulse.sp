@@ -1,4 +1,5 @@
 * transmit pulse through the channel into the receive front end, code 7 at the corner's width code
+.include $ROOT/benches/package.sp
 .include $ROOT/blocks/pulse_generator.sp
 .include $ROOT/blocks/hbridge.sp
 .include $ROOT/blocks/termination.sp
@@ -13,37 +14,42 @@
 * the corner is recognised by its transmit supply, as in the front-end bench.
 .param width={vdd < 1.17 ? 0 : vdd > 1.23 ? 3 : 1}
 
-* supplies
-* The pulse generator and the bridge have their own supplies so that each block's energy can be read.
-* The stimulus buffer has its own supply too.
-Vpulse vdd_pulse 0 {vdd}
-Vbridge vdd 0 {vdd}
-Vbuf vdd_buf 0 {vdd}
-Vss vss 0 0
-Vdr vdd_rx 0 {vdd_rx}
-Vsr vss_rx 0 0
+* transmitting die supply
+Vtx board_vdd 0 {vdd}
+Xpackage board_vdd 0 vdd vss die_package
+Xdecoupling vdd vss decoupling
+
+* receiving die supply
+Vrx board_vdd_rx 0 {vdd_rx}
+Xpackage_rx board_vdd_rx 0 vdd_rx vss_rx die_package
+Xdecoupling_rx vdd_rx vss_rx decoupling
+
+* block supply senses
+* The pulse generator and the bridge are fed through their own sense sources so that each block's energy can be read.
+Vpulse vdd_pulse vdd 0
+Vbridge vdd_bridge vdd 0
 
 * width code lines
-Vw0 width0 0 {(width == 1 || width == 3) ? vdd : 0}
-Vw1 width1 0 {width >= 2 ? vdd : 0}
+Vw0 width0 vss {(width == 1 || width == 3) ? vdd : 0}
+Vw1 width1 vss {width >= 2 ? vdd : 0}
 
-* one rising and one falling edge, 3 ns apart
+* one rising and one falling edge, 3 ns apart, through a pad
 Vdata src 0 PULSE(0 {vdd} 1n 60p 60p 3n 100n)
-XB din src vdd_buf vss sg13g2_buf_2
+Rdata src board_data 50
+Xpad_data board_data pin_data vss signal_pad
+XB din pin_data vdd vss sg13g2_buf_2
 
 * transmitter at strength code 7
 XP din width0 width1 up dn vdd_pulse vss pulse_generator
-XH up dn vdd vdd vdd coilp coiln vdd vss hbridge
+XH up dn vdd vdd vdd coilp coiln vdd_bridge vss hbridge
 Vcoil coilp coilp_sense 0
 
-* channel with the unused coils tied off
-XK coilp_sense coiln rxp rxn agp agn agp agn ckp ckn ckrp ckrn vss vss_rx coupled_coils
-RAG agp vss 50
-RAN agn vss 50
-RCP ckp vss 50
-RCN ckn vss 50
-RRP ckrp vss_rx 50
-RRN ckrn vss_rx 50
+* channel
+* The aggressor and clock transmit coils are tied to vss, as their idle bridges' low sides hold them
+* (idle bridges in their place moved the model bench's lobes by under 0.05 mV). The clock receive
+* coil sits on its own termination.
+XK coilp_sense coiln rxp rxn vss vss vss vss vss vss ckrp ckrn vss vss_rx coupled_coils
+Xckterm ckrp ckrn vdd_rx vss_rx termination
 
 * receive front end as the load, clocks held low, threshold and trims at code 0
 Xfe rxp rxn vss_rx vss_rx
@@ -55,6 +61,7 @@ Xfe rxp rxn vss_rx vss_rx
 + nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend
 
 * deserialiser input and its wire (about 50 um)
+* With the comparator clocks held low nrz never moves, so the deserialiser is stood in for by its load.
 XCN nrz vss_rx cparasitic c=17.5f
 
 .control
