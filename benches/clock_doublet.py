@@ -12,6 +12,7 @@ HALF_PERIOD = 800e-12
 SETTLE = 6.6e-9
 PROBE_START = 3.4e-9
 LOBE_WINDOW = 600e-12
+STROBE_SETTLE = 4e-9
 SIGNALS = ("v(clk)", "v(ckp)", "v(ckn)", "v(ck)", "v(ckp2)", "v(ckn2)", "v(ck2)", "v(ck_even)", "v(ck_odd)",
            "v(ckp_slow)", "v(ckn_slow)", "v(ck_slow)", "v(ckp_fast)", "v(ckn_fast)", "v(ck_fast)", "v(vdd_rx)",
            "v(vss_rx)")
@@ -128,9 +129,10 @@ def measure(waves):
     figures["duty_error_ps"] = duty * 1e12
 
     # Compare even and odd strobe edges after the strobe line and buffers
+    # The line at code 32 delays ck by up to about 2.4 ns, so its edges are taken from STROBE_SETTLE later.
     strobes = np.sort(np.concatenate([crossings(time, waves[name], level_rx, +1) for name in ("v(ck_even)",
                                                                                                 "v(ck_odd)")]))
-    strobes = strobes[(strobes > sent_rise[0]) & (strobes < end)]
+    strobes = strobes[(strobes > sent_rise[0] + STROBE_SETTLE) & (strobes < end)]
     if strobes.size < 6:
         raise DoubletError(f"only {strobes.size} strobe edges after settling")
     figures["strobe_duty_error_ps"] = np.max(np.abs(np.diff(strobes) - HALF_PERIOD)) * 1e12

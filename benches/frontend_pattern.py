@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, "benches")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import WaveformError, crossings, read_wrdata, sample  # noqa: E402
 
 # Bit timing of the deck's data source
@@ -95,6 +95,26 @@ def delays_after(events, references):
     return np.array(delays)
 
 
+def case_errors(bits, received, first):
+    """Wrong bits around every 010 and 101 from bit first on, by pattern and by the parity of its middle bit.
+
+    The middle bit of an even case is strobed on ck_even. Each case counts the wrong bits among its three.
+    """
+    errors = {f"errors_{kind}_{parity}": 0 for kind in ("010", "101") for parity in ("even", "odd")}
+    cases = dict.fromkeys(errors, 0)
+    wrong = np.asarray(received) != np.asarray(bits)
+    for middle in range(max(first, 0) + 1, len(bits) - 1):
+        if bits[middle - 1] == bits[middle] or bits[middle + 1] == bits[middle]:
+            continue
+        name = f"errors_{'010' if bits[middle] else '101'}_{'odd' if middle % 2 else 'even'}"
+        cases[name] += 1
+        errors[name] += int(np.count_nonzero(wrong[middle - 1:middle + 2]))
+    short = [name for name, count in cases.items() if count < 2]
+    if short:
+        raise WaveformError("the pattern has fewer than two cases of " + ", ".join(short))
+    return errors
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -177,6 +197,12 @@ def main():
         print("frontend_pattern: wrong bits", " ".join(map(str, wrong)))
     print(f"pattern_bits = {BIT_COUNT - first}")
     print(f"pattern_errors = {len(wrong)}")
+    try:
+        errors = case_errors(bits, received, first)
+    except WaveformError as error:
+        fail(str(error))
+    for name, count in errors.items():
+        print(f"{name} = {count}")
 
 
 if __name__ == "__main__":

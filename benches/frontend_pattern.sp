@@ -12,7 +12,7 @@
 * its receive supply. Each value is the one before less the strobe_after_lobe_centre_ps (plus 40 ps)
 * of a run of this deck at that corner.
 .param ui=800p t0=2n
-.param tstrobe={vdd_rx < 1.17 ? 370e-12 : vdd_rx > 1.23 ? 245e-12 : 262e-12}
+.param tstrobe={vdd_rx < 1.17 ? 330e-12 : vdd_rx > 1.23 ? 245e-12 : 262e-12}
 
 * transmitting die supply
 Vtx board_vdd 0 {vdd}

@@ -1,10 +1,11 @@
 # receive clocking and deserialiser
+import os
 import sys
 
 import numpy as np
 
-sys.path.insert(0, "benches")
-sys.path.insert(0, ".")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model.prbs import prbs7  # noqa: E402
 from waveform import crossings, read_run, sample  # noqa: E402
 
@@ -18,6 +19,40 @@ NRZ_DELAY = (150e-12, 550e-12)
 def fail(message):
     print(f"rx_clocking: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def strobe_duty_error(strobes):
+    """Largest departure of the spacing of merged even and odd strobe edges from one UI."""
+    return float(np.max(np.abs(np.diff(strobes) - UI)))
+
+
+def swept_margin(offsets):
+    """Smallest distance from a sampling edge to an nrz change anywhere in NRZ_DELAY after either strobe edge.
+
+    Each offset is a sampling edge's time after the strobe edge before it. A sampling edge inside the span
+    after its own strobe edge has no margin.
+    """
+    margins = []
+    for offset in offsets:
+        if NRZ_DELAY[0] <= offset <= NRZ_DELAY[1]:
+            margins.append(0.0)
+        else:
+            margins.append(min(abs(offset - NRZ_DELAY[0]), abs(offset - NRZ_DELAY[1]),
+                               UI + NRZ_DELAY[0] - offset, offset + UI - NRZ_DELAY[1]))
+    return float(min(margins))
+
+
+def align_errors(sent, received):
+    """Errors at the offset between the streams with fewest, its offset and the bits compared."""
+    best = None
+    for offset in range(MIN_BITS - len(received), len(sent) - MIN_BITS + 1):
+        first = max(0, -offset)
+        last = min(len(received), len(sent) - offset)
+        count = last - first
+        errors = int(np.sum(received[first:last] != sent[first + offset:last + offset]))
+        if best is None or errors < best[0]:
+            best = (errors, offset, count)
+    return best
 
 
 def main():
@@ -61,7 +96,7 @@ def main():
     strobe_spacing = np.diff(strobes)
     print(f"sampling edge spacing {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps")
     print(f"strobe edge spacing {strobe_spacing.min() * 1e12:.1f} to {strobe_spacing.max() * 1e12:.1f} ps")
-    print(f"strobe_duty_error_ps = {np.max(np.abs(strobe_spacing - UI)) * 1e12:.1f}")
+    print(f"strobe_duty_error_ps = {strobe_duty_error(strobes) * 1e12:.1f}")
 
     # margin between sampling edges and nrz changes
     usable = samples[samples < changes[-1]]
@@ -77,14 +112,7 @@ def main():
     # margin against nrz changes anywhere in the comparator delay range
     # An nrz change after strobe edge k can land at any delay in NRZ_DELAY, so every sampling edge
     # must clear that span after its own strobe edge and after the one before it.
-    margins = []
-    for offset in offsets:
-        if NRZ_DELAY[0] <= offset <= NRZ_DELAY[1]:
-            margins.append(0.0)
-        else:
-            margins.append(min(abs(offset - NRZ_DELAY[0]), abs(offset - NRZ_DELAY[1]),
-                               UI + NRZ_DELAY[0] - offset, offset + UI - NRZ_DELAY[1]))
-    print(f"sample_margin_swept_ps = {min(margins) * 1e12:.1f}")
+    print(f"sample_margin_swept_ps = {swept_margin(offsets) * 1e12:.1f}")
 
     # comparator clock edges, 20 to 80 percent
     edge_times = []
@@ -133,14 +161,7 @@ def main():
     # align once and count errors
     # Try every offset between the two streams. A dead or shuffled output gives about half its
     # bits wrong at the best offset.
-    best = None
-    for offset in range(MIN_BITS - len(received), len(sent) - MIN_BITS + 1):
-        first = max(0, -offset)
-        last = min(len(received), len(sent) - offset)
-        count = last - first
-        errors = int(np.sum(received[first:last] != sent[first + offset:last + offset]))
-        if best is None or errors < best[0]:
-            best = (errors, offset, count)
+    best = align_errors(sent, received)
     if best is None:
         fail("too few received bits to align")
     errors, offset, count = best

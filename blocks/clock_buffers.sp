@@ -9,11 +9,12 @@ XMP1 s en_n d vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u 
 XMN2 s_n en d_n vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ pass, overwrites the keeper
 XMP2 s_n en_n d_n vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 1.5 times the nmos for balanced edges
 * Skew the two keepers on purpose, because an exactly symmetric pair lets the divider sit at
-* its mid-rail balance point after power-up and never start.
+* its mid-rail balance point after power-up and never start. The nmos are equal, and the pmos
+* that drives s is twice the one that drives s_n.
 XMN3 s_n s vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, the pass gates win
 XMP3 s_n s vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u $ weak keeper
-XMN4 s s_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ pulls up harder than its partner to break the balance point
-XMP4 s s_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ weak keeper
+XMN4 s s_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, same as XMN3
+XMP4 s s_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ twice XMP3, pulls s up harder to break the balance point
 * buffer outputs
 XMN5 q s_n vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ drives the next latch pass gates and a phase driver
 XMP5 q s_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ 1.5 times the nmos for balanced edges

@@ -12,8 +12,9 @@ XCW1 ckp vss cparasitic c=6f
 XCW2 ckn vss cparasitic c=6f
 
 * AC coupling
-* The coil sits at vdd/2, which leaves an NMOS pair no room for a tail,
-* so the inputs are AC coupled and the gates re-biased near 0.75*vdd.
+* The termination holds the coil at 0.65 of vdd. The inputs are AC coupled and the gates re-biased
+* at 0.75 of vdd by their own divider, which gives the long tail devices more headroom and keeps the
+* pair's bias apart from the termination's.
 * 216 fF is about ten times the pair gate load, so the lobe loses about 10%.
 XC1 ckp gp cap_cmim w=12u l=12u
 XC2 ckn gn cap_cmim w=12u l=12u

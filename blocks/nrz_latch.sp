@@ -6,7 +6,9 @@
 * half's decision, so each pulse is gated with its clock in the stacks below.
 
 * merge gated set pulses
-* the aoi output only has to fall fast, so its nmos stacks are 2u and the pmos stay small
+* An AOI22 gives setb. Each clock half has its own stack of two 2u nmos (set and its clock), and
+* the pmos are 0.8u, two parallel pairs in series. Only setb's fall has to be fast, because it
+* turns XMUP on, so the pmos are kept small.
 XMSN1 setb set_even seta vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMSN2 seta ck_even vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMSN3 setb set_odd setc vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -21,7 +23,9 @@ XMSP4 setb ck_odd setm vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p 
 XMUP nrz setb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 
 * pull nrz low on a gated reset
-* stacks of two 1.5u nmos match the single pmos above
+* Each clock half has its own stack of two 1.5u nmos (reset and its clock), which is weaker than
+* XMUP's 3u. The reset path has no gate ahead of it, so nrz still falls sooner after reset than it
+* rises after set (64 against 84 ps in frontend_pattern at typical).
 XMDN1 nrz reset_even resa vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMDN2 resa ck_even vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XMDN3 nrz reset_odd resc vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
