@@ -60,8 +60,8 @@ XC270 ck270 vss_rx cparasitic c=5f
 * raised-cosine return lobe, with the main lobe's peak and half-height width and the return lobe's
 * ratio and half-height width of this bench's own received doublet at that corner (main_lobe_mv,
 * main_lobe_width_ps, return_lobe_ratio and return_lobe_width_ps).
-.param lobe_slow=0.14 width_slow=100p ratio_slow=0.25 back_slow=150p
-.param lobe_fast=0.19 width_fast=80p ratio_fast=0.25 back_fast=120p
+.param lobe_slow=123.2m width_slow=130.4p ratio_slow=0.362 back_slow=152.2p
+.param lobe_fast=168.5m width_fast=126.5p ratio_fast=0.142 back_fast=223p
 .func phase() {time - 3.4n - 0.8n*floor((time - 3.4n)/0.8n)}
 .func polarity() {1 - 2*(floor((time - 3.4n)/0.8n) - 2*floor((time - 3.4n)/1.6n))}
 .func doublet(x, lobe, width, ratio, back) {x < 2*width ? lobe*(1 - cos(pi*x/width))/2 :

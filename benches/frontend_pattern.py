@@ -16,6 +16,10 @@ BIT_COUNT = 66
 # Longest strobe-to-nrz delay that still counts as the same bit
 DELAY_LIMIT = 0.75 * UNIT_INTERVAL
 
+# StrongARM aperture centre after its clock edge, picked by the receive supply as the deck picks its corner
+APERTURE = {"slow": 65e-12, "typical": 50e-12, "fast": 35e-12}
+SHIFTS = np.arange(-200, 201, 5) * 1e-12
+
 
 def fail(message):
     print(f"frontend_pattern: {message}", file=sys.stderr)
@@ -95,6 +99,19 @@ def delays_after(events, references):
     return np.array(delays)
 
 
+def aperture_of(supply):
+    return APERTURE["slow" if supply < 1.17 else "fast" if supply > 1.23 else "typical"]
+
+
+def lobe_at_aperture(time, differential, strobes, bits, aperture):
+    """Smallest main lobe at the aperture of every transition, and the strobe shift that would make it largest."""
+    change = np.concatenate(([False], bits[1:] != bits[:-1]))
+    sign = np.where(bits[change] == 1, 1, -1)
+    smallest = [np.min(sign * sample(time, differential, strobes[change] + shift + aperture)) for shift in SHIFTS]
+    at_zero = smallest[int(np.argmin(np.abs(SHIFTS)))]
+    return at_zero, SHIFTS[int(np.argmax(smallest))]
+
+
 def case_errors(bits, received, first):
     """Wrong bits around every 010 and 101 from bit first on, by pattern and by the parity of its middle bit.
 
@@ -159,6 +176,11 @@ def main():
                for strobe, sign in zip(strobes[change], np.where(bits[change] == 1, 1, -1))]
     print(f"strobe_after_lobe_centre_ps = {np.mean(offsets) * 1e12:.1f}")
     print(f"quiet_at_strobe_mv = {np.abs(at_strobe[~change]).max() * 1e3:.1f}")
+    aperture = aperture_of(2 * half_rx)
+    lobe, shift = lobe_at_aperture(time, differential, strobes, bits, aperture)
+    print(f"frontend_pattern: aperture taken {aperture * 1e12:.0f} ps after the clock edge")
+    print(f"lobe_at_aperture_mv = {lobe * 1e3:.1f}")
+    print(f"best_strobe_shift_ps = {shift * 1e12:.1f}")
 
     # Measure the overlap of set and reset
     set_any = np.maximum(waves["v(xfe.set_even)"], waves["v(xfe.set_odd)"])
