@@ -99,7 +99,7 @@ XCK2 ck2 vss_rx cparasitic c=17.5f
 
 .control
 set num_threads=1
-tran 2p 36n 0 5p
+tran 2p 36n 0 10p
 rusage all
 
 * receiver power over whole clock cycles

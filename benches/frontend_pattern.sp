@@ -13,7 +13,7 @@
 * centre moves with the strobe, so there the aperture, 65 ps after the edge, is put within 10 ps of
 * where the pattern's smallest lobe is largest (best_strobe_shift_ps).
 .param ui=800p t0=2n
-.param tstrobe={vdd_rx < 1.17 ? 306e-12 : vdd_rx > 1.23 ? 225e-12 : 255e-12}
+.param tstrobe={vdd_rx < 1.17 ? 296e-12 : vdd_rx > 1.23 ? 200e-12 : 239e-12}
 
 * transmitting die supply
 Vtx board_vdd 0 {vdd}
@@ -31,7 +31,7 @@ Vfe vdd_fe vdd_rx 0
 * serial data, bits 0 to 65 starting at t0
 * Isolated ones sit at bits 6, 11, 16 and 21 and isolated zeros at 32, 37, 42 and 47,
 * so each of 010 and 101 lands twice on an even and twice on an odd bit. Bits 56 to 61 alternate.
-vdata data 0 pwl(
+vdata data vss pwl(
 + 0 0 6.78n 0 6.82n {vdd} 7.58n {vdd} 7.62n 0 10.78n 0 10.82n {vdd} 11.58n {vdd} 11.62n 0
 + 14.78n 0 14.82n {vdd} 15.58n {vdd} 15.62n 0 18.78n 0 18.82n {vdd} 19.58n {vdd} 19.62n 0
 + 22.78n 0 22.82n {vdd} 27.58n {vdd} 27.62n 0 28.38n 0 28.42n {vdd} 31.58n {vdd} 31.62n 0
@@ -39,10 +39,9 @@ vdata data 0 pwl(
 + 40.38n 0 40.42n {vdd} 43.58n {vdd} 43.62n 0 46.78n 0 46.82n {vdd} 47.58n {vdd} 47.62n 0
 + 48.38n 0 48.42n {vdd} 49.18n {vdd} 49.22n 0 49.98n 0 50.02n {vdd} 50.78n {vdd} 50.82n 0)
 
-* data through a pad and a kit buffer
-Rdata data board_data 50
-Xpad_data board_data pin_data vss signal_pad
-xdata din pin_data vdd vss sg13g2_buf_2
+* data through a kit buffer
+* The data stand in for the serialiser on the same die, so they are referred to vss and need no pad.
+xdata din data vdd vss sg13g2_buf_2
 
 * transmitter at width code 1 and strength code 7
 Xpg din vdd vss up dn vdd vss pulse_generator

@@ -19,12 +19,9 @@ Xpackage_rx board_vdd_rx 0 vdd_rx vss_rx die_package
 Xdecoupling_rx vdd_rx vss_rx decoupling
 
 * one rising and one falling edge, then a 150 ps glitch (counted, since there is no glitch filter)
-Vdata src 0 PULSE(0 {vdd} 1n 60p 60p 2n 100n)
-Rdata src board_data 50
-Xpad_data board_data pin_data vss signal_pad
-Vglitch srcg 0 PWL(0 0 1n 0 1.06n {vdd} 1.15n {vdd} 1.21n 0)
-Rglitch srcg board_glitch 50
-Xpad_glitch board_glitch pin_glitch vss signal_pad
+* The data stand in for the serialiser on the same die, so they are referred to vss and need no pad.
+Vdata pin_data vss PULSE(0 {vdd} 1n 60p 60p 2n 100n)
+Vglitch pin_glitch vss PWL(0 0 1n 0 1.06n {vdd} 1.15n {vdd} 1.21n 0)
 
 * width code 0
 * Each channel's aggressor and clock transmit coils are tied to vss, as their idle bridges' low sides hold them.

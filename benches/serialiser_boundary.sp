@@ -33,22 +33,13 @@ Xbck270 ck270 pin_ck270 vdd vss sg13g2_buf_2
 Xbnib clk_nibble pin_ck0 vdd vss sg13g2_buf_1
 
 * nibble pattern
-* Each nibble is set up half a period ahead of the ck0 edge that loads it. Nibbles 0 to 17
-* place a transition at every boundary, nibbles 18 to 29 carry 48 bits of PRBS7.
-Vpat0 srcpat0 0 PWL(0 0 6.80n 0 6.85n {vdd} 10.00n {vdd} 10.05n 0 22.80n 0 22.85n {vdd} 26.00n {vdd} 26.05n 0 29.20n 0 29.25n {vdd} 42.00n {vdd} 42.05n 0 51.60n 0 51.65n {vdd} 58.00n {vdd} 58.05n 0 67.60n 0 67.65n {vdd} 70.80n {vdd} 70.85n 0 74.00n 0 74.05n {vdd} 80.40n {vdd} 80.45n 0 86.80n 0 86.85n {vdd})
-Vpat1 srcpat1 0 PWL(0 0 10.00n 0 10.05n {vdd} 13.20n {vdd} 13.25n 0 22.80n 0 22.85n {vdd} 29.20n {vdd} 29.25n 0 32.40n 0 32.45n {vdd} 42.00n {vdd} 42.05n 0 45.20n 0 45.25n {vdd} 51.60n {vdd} 51.65n 0 67.60n 0 67.65n {vdd} 70.80n {vdd} 70.85n 0 77.20n 0 77.25n {vdd} 80.40n {vdd} 80.45n 0 86.80n 0 86.85n {vdd} 93.20n {vdd} 93.25n 0)
-Vpat2 srcpat2 0 PWL(0 0 13.20n 0 13.25n {vdd} 16.40n {vdd} 16.45n 0 22.80n 0 22.85n {vdd} 32.40n {vdd} 32.45n 0 35.60n 0 35.65n {vdd} 42.00n {vdd} 42.05n 0 51.60n 0 51.65n {vdd} 58.00n {vdd} 58.05n 0 61.20n 0 61.25n {vdd} 64.40n {vdd} 64.45n 0 70.80n 0 70.85n {vdd} 74.00n {vdd} 74.05n 0 77.20n 0 77.25n {vdd} 86.80n {vdd} 86.85n 0 90.00n 0 90.05n {vdd})
-Vpat3 srcpat3 0 PWL(0 0 16.40n 0 16.45n {vdd} 19.60n {vdd} 19.65n 0 22.80n 0 22.85n {vdd} 35.60n {vdd} 35.65n 0 38.80n 0 38.85n {vdd} 42.00n {vdd} 42.05n 0 45.20n 0 45.25n {vdd} 51.60n {vdd} 51.65n 0 77.20n 0 77.25n {vdd} 80.40n {vdd} 80.45n 0)
-
-* nibble pattern through the pads
-Rpat0 srcpat0 board_pat0 50
-Rpat1 srcpat1 board_pat1 50
-Rpat2 srcpat2 board_pat2 50
-Rpat3 srcpat3 board_pat3 50
-Xpad_pat0 board_pat0 pat0 vss signal_pad
-Xpad_pat1 board_pat1 pat1 vss signal_pad
-Xpad_pat2 board_pat2 pat2 vss signal_pad
-Xpad_pat3 board_pat3 pat3 vss signal_pad
+* The nibble comes from the die's own logic, so its sources are referred to vss and reach the
+* registers without a pad. Each nibble is set up half a period ahead of the ck0 edge that loads
+* it. Nibbles 0 to 17 place a transition at every boundary, nibbles 18 to 29 carry 48 bits of PRBS7.
+Vpat0 pat0 vss PWL(0 0 6.80n 0 6.85n {vdd} 10.00n {vdd} 10.05n 0 22.80n 0 22.85n {vdd} 26.00n {vdd} 26.05n 0 29.20n 0 29.25n {vdd} 42.00n {vdd} 42.05n 0 51.60n 0 51.65n {vdd} 58.00n {vdd} 58.05n 0 67.60n 0 67.65n {vdd} 70.80n {vdd} 70.85n 0 74.00n 0 74.05n {vdd} 80.40n {vdd} 80.45n 0 86.80n 0 86.85n {vdd})
+Vpat1 pat1 vss PWL(0 0 10.00n 0 10.05n {vdd} 13.20n {vdd} 13.25n 0 22.80n 0 22.85n {vdd} 29.20n {vdd} 29.25n 0 32.40n 0 32.45n {vdd} 42.00n {vdd} 42.05n 0 45.20n 0 45.25n {vdd} 51.60n {vdd} 51.65n 0 67.60n 0 67.65n {vdd} 70.80n {vdd} 70.85n 0 77.20n 0 77.25n {vdd} 80.40n {vdd} 80.45n 0 86.80n 0 86.85n {vdd} 93.20n {vdd} 93.25n 0)
+Vpat2 pat2 vss PWL(0 0 13.20n 0 13.25n {vdd} 16.40n {vdd} 16.45n 0 22.80n 0 22.85n {vdd} 32.40n {vdd} 32.45n 0 35.60n 0 35.65n {vdd} 42.00n {vdd} 42.05n 0 51.60n 0 51.65n {vdd} 58.00n {vdd} 58.05n 0 61.20n 0 61.25n {vdd} 64.40n {vdd} 64.45n 0 70.80n 0 70.85n {vdd} 74.00n {vdd} 74.05n 0 77.20n 0 77.25n {vdd} 86.80n {vdd} 86.85n 0 90.00n 0 90.05n {vdd})
+Vpat3 pat3 vss PWL(0 0 16.40n 0 16.45n {vdd} 19.60n {vdd} 19.65n 0 22.80n 0 22.85n {vdd} 35.60n {vdd} 35.65n 0 38.80n 0 38.85n {vdd} 42.00n {vdd} 42.05n 0 45.20n 0 45.25n {vdd} 51.60n {vdd} 51.65n 0 77.20n 0 77.25n {vdd} 80.40n {vdd} 80.45n 0)
 
 * nibble registers
 Xreg0 d0 clk_nibble pat0 vdd vdd vss sg13g2_dfrbpq_1

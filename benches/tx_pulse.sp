@@ -33,11 +33,10 @@ Vbridge vdd_bridge vdd 0
 Vw0 width0 vss {(width == 1 || width == 3) ? vdd : 0}
 Vw1 width1 vss {width >= 2 ? vdd : 0}
 
-* one rising and one falling edge, 3 ns apart, through a pad
-Vdata src 0 PULSE(0 {vdd} 1n 60p 60p 3n 100n)
-Rdata src board_data 50
-Xpad_data board_data pin_data vss signal_pad
-XB din pin_data vdd vss sg13g2_buf_2
+* one rising and one falling edge, 3 ns apart
+* The data stand in for the serialiser on the same die, so they are referred to vss and need no pad.
+Vdata src vss PULSE(0 {vdd} 1n 60p 60p 3n 100n)
+XB din src vdd vss sg13g2_buf_2
 
 * transmitter at strength code 7
 XP din width0 width1 up dn vdd_pulse vss pulse_generator
