@@ -8,10 +8,10 @@
 * clock source, ahead of its kit buffer and clock_buffers. The transmitter latency moves by about
 * 300 ps over the corners, more than the lobe is wide, so each corner gets its own value, picked by
 * its receive supply. At typical and fast it puts the ck_even or ck_odd edge about 40 ps ahead of
-* the half-height centre of the main lobe (strobe_after_lobe_centre_ps), so the StrongARM's aperture,
-* 50 and 35 ps after its edge, sits on the centre. The slow lobe is not flat and its half-height
-* centre moves with the strobe, so there the aperture, 65 ps after the edge, is put within 10 ps of
-* where the pattern's smallest lobe is largest (best_strobe_shift_ps).
+* the half-height centre of the main lobe (strobe_after_lobe_centre_ps), so the StrongARM's
+* aperture, 50 and 35 ps after its edge, lies within 10 ps of the centre. The slow lobe is not flat
+* and its half-height centre moves with the strobe, so there the aperture, 65 ps after the edge, is
+* put within 10 ps of where the pattern's smallest lobe is largest (best_strobe_shift_ps).
 .param ui=800p t0=2n
 .param tstrobe={vdd_rx < 1.17 ? 296e-12 : vdd_rx > 1.23 ? 200e-12 : 239e-12}
 
@@ -65,7 +65,7 @@ Xbuf ck ck_even ck_odd ck0 ck90 ck180 ck270 vdd_rx vss_rx clock_buffers
 * threshold code of the corner
 * Each corner takes the code nearest 0.45 of its lobe_at_aperture_mv, as the lane bench sets it
 * against its lobe, at the comparator's measured step (3.6 mV a code at slow, 4.8 mV at typical and
-* 5.7 mV at fast) and not under the 20 mV floor. Lobes of 50.6, 82.1 and 122.7 mV gave 6, 8 and 10.
+* 5.7 mV at fast) and not under the 20 mV floor. Lobes of 51.8, 82.8 and 122.4 mV gave 6, 8 and 10.
 .param threshold={vdd_rx < 1.17 ? 6 : vdd_rx > 1.23 ? 10 : 8}
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 vthr0 thr0 vss_rx {vdd_rx*bit(threshold, 0)}
