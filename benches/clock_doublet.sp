@@ -1,4 +1,4 @@
-* clock_doublet: forwarded clock through transmitter, clock coils, termination and clock_receiver, whole path at one corner, and the receiver on the doublets of a slow and a fast transmitter
+* clock_doublet: forwarded clock path at one corner, and the receiver on slow and fast transmitter doublets
 .include $ROOT/benches/package.sp
 .include $ROOT/channel/coupled_coils.sp
 .include $ROOT/blocks/strobe_line.sp
@@ -25,13 +25,12 @@ xclk clk pin_clk vdd vss sg13g2_buf_2
 * clock transmitter, short on-time at full strength
 Xpg clk up dn vdd vss clock_pulse_generator
 Xhb up dn coilp coiln vdd vss clock_hbridge
-Vcoil coilp coilp_sense 0
 
 * channel
 * The data and aggressor transmit coils are tied to vss, as their idle bridges' low sides hold them
 * (idle bridges in their place moved the model bench's sampling times by under 0.05 ps). The data
 * receive coil sits on its own termination.
-Xch vss vss rrxp rrxn vss vss vss vss coilp_sense coiln ckp ckn vss vss_rx coupled_coils
+Xch vss vss rrxp rrxn vss vss vss vss coilp coiln ckp ckn vss vss_rx coupled_coils
 Xdterm rrxp rrxn vdd_rx vss_rx termination
 
 * clock termination and receiver
@@ -60,8 +59,8 @@ XC270 ck270 vss_rx cparasitic c=5f
 * raised-cosine return lobe, with the main lobe's peak and half-height width and the return lobe's
 * ratio and half-height width of this bench's own received doublet at that corner (main_lobe_mv,
 * main_lobe_width_ps, return_lobe_ratio and return_lobe_width_ps).
-.param lobe_slow=123.2m width_slow=130.4p ratio_slow=0.362 back_slow=152.2p
-.param lobe_fast=168.5m width_fast=126.5p ratio_fast=0.142 back_fast=223p
+.param lobe_slow=122.4m width_slow=128.8p ratio_slow=0.362 back_slow=150.8p
+.param lobe_fast=167.7m width_fast=121.9p ratio_fast=0.143 back_fast=221p
 .func phase() {time - 3.4n - 0.8n*floor((time - 3.4n)/0.8n)}
 .func polarity() {1 - 2*(floor((time - 3.4n)/0.8n) - 2*floor((time - 3.4n)/1.6n))}
 .func doublet(x, lobe, width, ratio, back) {x < 2*width ? lobe*(1 - cos(pi*x/width))/2 :
@@ -108,7 +107,7 @@ meas tran receiver_power_w avg receiver_draw from=6.6n to=35.4n
 
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(ckp) v(ckn) v(ck) v(ckp2) v(ckn2) v(ck2) i(vcoil) v(ck_even) v(ck_odd) v(ckp_slow) v(ckn_slow) v(ck_slow) v(ckp_fast) v(ckn_fast) v(ck_fast) v(vdd_rx) v(vss_rx)
+wrdata waves.txt v(clk) v(ckp) v(ckn) v(ck) v(ckp2) v(ckn2) v(ck2) v(ck_even) v(ck_odd) v(ckp_slow) v(ckn_slow) v(ck_slow) v(ckp_fast) v(ckn_fast) v(ck_fast) v(vdd_rx) v(vss_rx)
 .endc
 
 .end
