@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, "benches")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import WaveformError, crossings, read_wrdata, sample  # noqa: E402
 
 # Bit timing of the deck's data source
@@ -15,6 +15,10 @@ BIT_COUNT = 66
 
 # Longest strobe-to-nrz delay that still counts as the same bit
 DELAY_LIMIT = 0.75 * UNIT_INTERVAL
+
+# StrongARM aperture centre after its clock edge, picked by the receive supply as the deck picks its corner
+APERTURE = {"slow": 65e-12, "typical": 50e-12, "fast": 35e-12}
+SHIFTS = np.arange(-200, 201, 5) * 1e-12
 
 
 def fail(message):
@@ -95,6 +99,39 @@ def delays_after(events, references):
     return np.array(delays)
 
 
+def aperture_of(supply):
+    return APERTURE["slow" if supply < 1.17 else "fast" if supply > 1.23 else "typical"]
+
+
+def lobe_at_aperture(time, differential, strobes, bits, aperture):
+    """Smallest main lobe at the aperture of every transition, and the strobe shift that would make it largest."""
+    change = np.concatenate(([False], bits[1:] != bits[:-1]))
+    sign = np.where(bits[change] == 1, 1, -1)
+    smallest = [np.min(sign * sample(time, differential, strobes[change] + shift + aperture)) for shift in SHIFTS]
+    at_zero = smallest[int(np.argmin(np.abs(SHIFTS)))]
+    return at_zero, SHIFTS[int(np.argmax(smallest))]
+
+
+def case_errors(bits, received, first):
+    """Wrong bits around every 010 and 101 from bit first on, by pattern and by the parity of its middle bit.
+
+    The middle bit of an even case is strobed on ck_even. Each case counts the wrong bits among its three.
+    """
+    errors = {f"errors_{kind}_{parity}": 0 for kind in ("010", "101") for parity in ("even", "odd")}
+    cases = dict.fromkeys(errors, 0)
+    wrong = np.asarray(received) != np.asarray(bits)
+    for middle in range(max(first, 0) + 1, len(bits) - 1):
+        if bits[middle - 1] == bits[middle] or bits[middle + 1] == bits[middle]:
+            continue
+        name = f"errors_{'010' if bits[middle] else '101'}_{'odd' if middle % 2 else 'even'}"
+        cases[name] += 1
+        errors[name] += int(np.count_nonzero(wrong[middle - 1:middle + 2]))
+    short = [name for name, count in cases.items() if count < 2]
+    if short:
+        raise WaveformError("the pattern has fewer than two cases of " + ", ".join(short))
+    return errors
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -103,7 +140,7 @@ def main():
         fail(str(error))
     needed = ["v(din)", "v(rxp)", "v(rxn)", "v(ck_even)", "v(ck_odd)", "v(xfe.set_even)",
               "v(xfe.set_odd)", "v(xfe.reset_even)", "v(xfe.reset_odd)", "v(nrz)",
-              "v(vdd_rx)", "v(vdd_tx)"]
+              "v(vdd_rx)", "v(vdd)"]
     missing = [name for name in needed if name not in waves]
     if missing:
         fail("waveform lacks " + ", ".join(missing))
@@ -114,7 +151,7 @@ def main():
 
     # Find the sent bits and the strobes
     half_rx = np.median(waves["v(vdd_rx)"]) / 2
-    half_tx = np.median(waves["v(vdd_tx)"]) / 2
+    half_tx = np.median(waves["v(vdd)"]) / 2
     try:
         bits = sent_bits(time, waves["v(din)"], half_tx)
     except WaveformError as error:
@@ -139,6 +176,11 @@ def main():
                for strobe, sign in zip(strobes[change], np.where(bits[change] == 1, 1, -1))]
     print(f"strobe_after_lobe_centre_ps = {np.mean(offsets) * 1e12:.1f}")
     print(f"quiet_at_strobe_mv = {np.abs(at_strobe[~change]).max() * 1e3:.1f}")
+    aperture = aperture_of(2 * half_rx)
+    lobe, shift = lobe_at_aperture(time, differential, strobes, bits, aperture)
+    print(f"frontend_pattern: aperture taken {aperture * 1e12:.0f} ps after the clock edge")
+    print(f"lobe_at_aperture_mv = {lobe * 1e3:.1f}")
+    print(f"best_strobe_shift_ps = {shift * 1e12:.1f}")
 
     # Measure the overlap of set and reset
     set_any = np.maximum(waves["v(xfe.set_even)"], waves["v(xfe.set_odd)"])
@@ -177,6 +219,12 @@ def main():
         print("frontend_pattern: wrong bits", " ".join(map(str, wrong)))
     print(f"pattern_bits = {BIT_COUNT - first}")
     print(f"pattern_errors = {len(wrong)}")
+    try:
+        errors = case_errors(bits, received, first)
+    except WaveformError as error:
+        fail(str(error))
+    for name, count in errors.items():
+        print(f"{name} = {count}")
 
 
 if __name__ == "__main__":
