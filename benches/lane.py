@@ -23,6 +23,7 @@ from model.spiceraw import read_raw  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+PACKAGE = os.path.join(ROOT, "benches", "package.sp")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 UI = 800e-12
@@ -55,6 +56,24 @@ REPLAY_STEP = 5e-12
 REPLAY_TOLERANCE = 2e-3
 # The fall's record starts from the level that the rise left; a larger step means the rise had not settled.
 IDLE_MISMATCH = 10e-3
+# The aggressor bridges' output resistance is fitted where both low sides hold the coil, from RELEASE_GUARD after
+# up and dn fall (the low sides' gates need about 40 ps) and while the tail current is above CURRENT_FLOOR of
+# its peak, so that the terminal voltage is well above the record's noise.
+RELEASE_GUARD = 100e-12
+CURRENT_FLOOR = 0.2
+MINIMUM_FIT_SAMPLES = 20
+FIT_STEP = 2e-12
+
+# Bench sources enter a die through their own source resistance and a pad.
+SOURCE_OHMS = 50
+NIBBLE_LOAD = "15f"
+
+# Ground-offset runs: the receiving die's board return moved against the bench reference
+OFFSET_EDGE = 100e-12
+OFFSET_PERIOD = 50e-9
+OFFSET_FIRST = 30e-9
+DISTURBANCE_STEP = 1e-12
+
 # Fold the comparator input over four UIs after each bit's start at the serialiser output.
 FOLD_SPAN = 4 * UI
 FOLD_STEP = 1e-12
@@ -63,6 +82,8 @@ FOLD_STEP = 1e-12
 DATA_PATH = ["serialiser", "pulse_generator", "hbridge", "termination", "strongarm", "nrz_latch",
              "deserialiser", "strobe_line", "clock_buffers"]
 CLOCK_PATH = ["clock_pulse_generator", "clock_hbridge", "clock_termination", "clock_receiver"]
+# On-die rails at the victim's bridge and at the front end, and each die's ground
+SUPPLY_NODES = ("vdd_hbridge", "vss", "vdd_strongarm", "vss_rx")
 RECEIVE_SUPPLIES = {"termination", "strongarm", "nrz_latch", "deserialiser", "strobe_line", "clock_buffers",
                     "clock_termination", "clock_receiver"}
 
@@ -114,7 +135,7 @@ def nrz_points(bits, start, period, level, edge=EDGE):
     return points
 
 
-def stimulus(name, node, points):
+def stimulus(name, node, points, reference="0"):
     """A behavioural source that follows the corners of points.
 
     A PWL source sets a breakpoint at each corner, where ngspice takes a point, falls back to first order and
@@ -128,7 +149,7 @@ def stimulus(name, node, points):
         raise LaneError(f"source {name} needs corners at rising times")
     pairs = [f"{when:.6e}, {value:.4g}" for when, value in points]
     lines = [", ".join(pairs[i:i + 6]) for i in range(0, len(pairs), 6)]
-    return f"b{name} {node} 0 v = pwl(time, " + ",\n+ ".join(lines) + ")"
+    return f"b{name} {node} {reference} v = pwl(time, " + ",\n+ ".join(lines) + ")"
 
 
 def kept_corners(time, value, tolerance):
@@ -156,17 +177,69 @@ def kept_corners(time, value, tolerance):
     return np.array(kept)
 
 
-def terminal_records(waves, vdd):
-    """The transmitter's voltage at each coil terminal after its isolated rise and fall, from a pulse-deck run.
+TERMINAL_CURRENTS = {"tx_p": "i(vcoil)", "tx_n": "i(vcoil_n)"}
 
+
+def terminal_traces(waves):
+    """Each coil terminal's voltage against the transmitting die's own ground, and the current into the coil there."""
+    for name in ("time", "v(din)", "v(vss)", "v(tx_p)", "v(tx_n)", *TERMINAL_CURRENTS.values()):
+        if name not in waves:
+            raise LaneError(f"the pulse run has no {name}")
+    ground = waves["v(vss)"]
+    return {terminal: (waves[f"v({terminal})"] - ground, waves[current])
+            for terminal, current in TERMINAL_CURRENTS.items()}
+
+
+def bridge_output_resistance(waves, vdd):
+    """Output resistance of the code-7 bridge at idle, from a pulse-deck run.
+
+    Where up and dn are both low the low sides hold each terminal, whose open-circuit voltage is then the die's
+    ground, so the terminal voltage is -R times the current into the coil while the tail of each pulse decays.
+    R is the least-squares fit over both terminals on a uniform grid.
+    """
+    for name in ("v(up)", "v(dn)"):
+        if name not in waves:
+            raise LaneError(f"the pulse run has no {name}")
+    traces = terminal_traces(waves)
+    time = waves["time"]
+    grid = np.arange(time[0], time[-1], FIT_STEP)
+    ground = np.interp(grid, time, waves["v(vss)"])
+    idle = np.ones(grid.size, dtype=bool)
+    for name in ("v(up)", "v(dn)"):
+        drive = np.interp(grid, time, waves[name]) - ground
+        idle &= drive < vdd / 2
+        for release in crossings(time, waves[name] - waves["v(vss)"], vdd / 2, -1):
+            idle &= ~((grid >= release) & (grid < release + RELEASE_GUARD))
+    voltages, currents = [], []
+    for voltage, current in traces.values():
+        voltage = np.interp(grid, time, voltage)
+        current = np.interp(grid, time, current)
+        floor = CURRENT_FLOOR * np.max(np.abs(current))
+        keep = idle & (np.abs(current) > floor)
+        voltages.append(voltage[keep])
+        currents.append(current[keep])
+    voltage, current = np.concatenate(voltages), np.concatenate(currents)
+    if voltage.size < MINIMUM_FIT_SAMPLES:
+        raise LaneError(f"the pulse run has {voltage.size} idle samples with coil current to fit the bridge's "
+                        f"output resistance, at least {MINIMUM_FIT_SAMPLES} are needed")
+    resistance = -float(np.dot(voltage, current) / np.dot(current, current))
+    if not resistance > 0:
+        raise LaneError(f"the bridge's fitted output resistance is {resistance:.2f} ohm")
+    return resistance
+
+
+def terminal_records(waves, vdd, resistance):
+    """The transmitter's open-circuit voltage at each coil terminal after its isolated rise and fall, from a
+    pulse-deck run, for a replay through its output resistance.
+
+    The open-circuit voltage is the terminal voltage plus resistance times the current into the coil, so that
+    through that resistance the replayed terminal stays at the recorded voltage while nothing else couples in.
     Returns the record axis (s from the edge at the pulse generator's input), the idle level of each terminal
     and each terminal's rise and fall records less that level, tapered to zero at their ends.
     """
-    for name in ("time", "v(din)", "v(tx_p)", "v(tx_n)"):
-        if name not in waves:
-            raise LaneError(f"the pulse run has no {name}")
+    traces = terminal_traces(waves)
     time = waves["time"]
-    launches, directions = input_edges(time, waves["v(din)"], vdd / 2)
+    launches, directions = input_edges(time, waves["v(din)"] - waves["v(vss)"], vdd / 2)
     if directions.tolist() != [1, -1]:
         raise LaneError(f"the pulse run has {launches.size} data edges, not one rise and one fall")
     rise, fall = launches
@@ -175,8 +248,8 @@ def terminal_records(waves, vdd):
         raise LaneError("the pulse run is too short for the terminal records")
     taper = np.clip((axis[-1] - axis) / RECORD_TAPER, 0.0, 1.0)
     idle, records = {}, {}
-    for terminal in ("tx_p", "tx_n"):
-        trace = waves[f"v({terminal})"]
+    for terminal, (voltage, current) in traces.items():
+        trace = voltage + resistance * current
         idle[terminal] = float(np.interp(rise + axis[0], time, trace))
         settled = float(np.interp(fall + axis[0], time, trace))
         if abs(settled - idle[terminal]) > IDLE_MISMATCH:
@@ -318,8 +391,54 @@ def run_ngspice(jobs, limit_s):
     return time.time() - wall, used
 
 
+# Supplies, pads and bench sources
+def die_supplies(transmit=True, receive=True, ground_offset="0"):
+    """Each die's bench supply on the board, reaching the die through its own package, with decoupling on the die.
+
+    The transmitting die's board ground is the bench reference. The receiving die's board return reaches it
+    through vreturn_rx, whose value moves that die's ground against the other's (0 in every normal run).
+    """
+    lines = []
+    if transmit:
+        lines += ["* transmitting die: board supply, package and decoupling",
+                  "vtx board_vdd 0 {vdd}",
+                  "xpackage board_vdd 0 vdd vss die_package",
+                  "xdecoupling vdd vss decoupling"]
+    if receive:
+        lines += ["* receiving die: board supply and return, package and decoupling",
+                  f"vreturn_rx board_vss_rx 0 {ground_offset}",
+                  "vrx board_vdd_rx board_vss_rx {vdd_rx}",
+                  "xpackage_rx board_vdd_rx board_vss_rx vdd_rx vss_rx die_package",
+                  "xdecoupling_rx vdd_rx vss_rx decoupling"]
+    return lines
+
+
+def padded_clock(name, node, wave, board_ground, die_supply, die_ground, cell="sg13g2_buf_4"):
+    """A bench clock on the board, through its source resistance, a bond and pad, then a kit buffer on the die."""
+    return [f"v{name} {name}_source {board_ground} {wave}",
+            f"r{name} {name}_source {name}_board {SOURCE_OHMS}",
+            f"xpad_{name} {name}_board {name}_pad {die_ground} signal_pad",
+            f"x{name} {node} {name}_pad {die_supply} {die_ground} {cell}"]
+
+
+def clock_wave(level, delay, high, period):
+    return f"pulse(0 {level} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {high - EDGE:.4e} {period:.4e})"
+
+
+def ground_offset_source(shape, level):
+    """vreturn_rx's value for a ground-offset run: a DC offset, or steps of level every OFFSET_PERIOD."""
+    if shape == "none":
+        return "0"
+    if shape == "dc":
+        return f"{level:.4g}"
+    if shape == "step":
+        return (f"pulse(0 {level:.4g} {OFFSET_FIRST:.4e} {OFFSET_EDGE:.3e} {OFFSET_EDGE:.3e} "
+                f"{OFFSET_PERIOD - OFFSET_EDGE:.4e} {2 * OFFSET_PERIOD:.4e})")
+    raise LaneError(f"no ground offset of shape {shape}")
+
+
 # Deck
-def deck_text(env, netlist, codes, stop, paths):
+def deck_text(env, netlist, codes, stop, paths, ground_offset="0"):
     vdd = env["vdd"]
     threshold = bits_of(codes["threshold"], 5)
     trims = [bits_of(code & 0x1F, 5) for code in codes["trims"]]
@@ -332,13 +451,9 @@ def deck_text(env, netlist, codes, stop, paths):
              f".include {STDCELLS}",
              f".include {paths.channel}",
              f".include {paths.frontend}",
-             "",
-             "* die supplies and grounds",
-             "vtx vdd 0 {vdd}",
-             "vrx vdd_rx vss_rx {vdd_rx}",
-             "vground_rx vss_rx 0 0",
-             "vbench vdd_bench 0 {vdd}",
-             ]
+             f".include {PACKAGE}",
+             ""]
+    lines += die_supplies(ground_offset=ground_offset)
 
     # Supply sense per block
     lines.append("")
@@ -350,50 +465,52 @@ def deck_text(env, netlist, codes, stop, paths):
     # Transmit phases and forwarded clock through kit cells. The serialiser's rise and fall balance is set with
     # these edges: with 60 ps ramps at its phase inputs, its rising output edges came 6 to 13 ps earlier against
     # its falling ones.
-    lines += ["", "* quarter-rate phases and forwarded clock through kit buffers"]
+    lines += ["", "* quarter-rate phases and forwarded clock from the board, through pads and kit buffers"]
     for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = START + index * UI
-        lines.append(f"vphase_{name} phase_{name} 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{QUARTER / 2 - EDGE:.4e} {QUARTER:.4e})")
-        lines.append(f"xphase_{name} {name} phase_{name} vdd_bench 0 sg13g2_buf_4")
-    lines.append(f"vforward forward 0 pulse(0 {{vdd}} {START:.4e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {2 * UI:.4e})")
-    lines.append("xforward clock_tx forward vdd_bench 0 sg13g2_buf_4")
+        wave = clock_wave("{vdd}", START + index * UI, QUARTER / 2, QUARTER)
+        lines += padded_clock(f"phase_{name}", name, wave, "0", "vdd", "vss")
+    lines += padded_clock("forward", "clock_tx", clock_wave("{vdd}", START, UI, 2 * UI), "0", "vdd", "vss")
 
     # The 8:4 stage's registers launch on ck0; the nibble changes a clock-to-Q after it. Only the capture on
-    # ck270 sees its edges, long after they settle, so it needs no driver of its own.
-    lines += ["", "* nibble, changing as the 8:4 stage's registers on ck0 would"]
+    # ck270 sees its edges, long after they settle.
+    lines += ["", "* nibble, changing as the 8:4 stage's registers on ck0 would, through kit buffers"]
     nibbles = len(sent) // 4
     for bit in range(4):
         stream = [sent[4 * n + bit] for n in range(nibbles)]
-        lines.append(stimulus(f"nibble{bit}", f"d{bit}", nrz_points(stream, START + NIBBLE_LAUNCH, QUARTER, vdd)))
+        lines.append(stimulus(f"nibble{bit}", f"nibble{bit}", nrz_points(stream, START + NIBBLE_LAUNCH, QUARTER, vdd),
+                              reference="vss"))
+        lines.append(f"xnibble{bit} d{bit} nibble{bit} vdd vss sg13g2_buf_2")
+        lines.append(f"xwire_d{bit} d{bit} vss cparasitic c={NIBBLE_LOAD}")
 
     # Victim transmitter
     lines += ["", "* victim transmitter",
-              "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd_serialiser 0 serialiser",
-              f"xpulse dout {tie(width[0], 'vdd', '0')} {tie(width[1], 'vdd', '0')} up dn vdd_pulse_generator 0 "
-              "pulse_generator",
-              f"xbridge up dn {' '.join(tie(b, 'vdd', '0') for b in strength)} tx_p tx_n vdd_hbridge 0 hbridge"]
+              "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd_serialiser vss serialiser",
+              f"xpulse dout {tie(width[0], 'vdd', 'vss')} {tie(width[1], 'vdd', 'vss')} up dn vdd_pulse_generator "
+              "vss pulse_generator",
+              f"xbridge up dn {' '.join(tie(b, 'vdd', 'vss') for b in strength)} tx_p tx_n vdd_hbridge vss hbridge"]
 
-    # Aggressor coils, driven at both terminals with the transistor transmitter's recorded voltages
-    lines += ["", "* aggressor coils on their own PRBS7 seeds: the terminal voltages of the code-7 transmitter at the",
-              "* lane's width code after each edge, from this bench's pulse run, placed at each transition of",
-              "* aggressorN_din"]
+    # Aggressor coils, each terminal driven through the bridge's output resistance from its open-circuit voltage
+    resistance = codes["aggressor_ohms"]
+    lines += ["", "* aggressor coils on their own PRBS7 seeds: the open-circuit voltages of the code-7 transmitter at",
+              "* the lane's width code after each edge, from this bench's pulse run, placed at each transition of",
+              f"* aggressorN_din, behind the bridge's output resistance of {resistance:.2f} ohm from the same run"]
     for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
         points = nrz_points(prbs7(len(sent), seed), START + codes["tx_delay"], UI, vdd)
         lines.append(stimulus(f"aggressor{index}", f"aggressor{index}_din", points))
         launches, directions = nrz_edges(points, vdd / 2)
         drive = aggressor_drive(codes["aggressor_records"], launches, directions, stop)
         for terminal, node in (("tx_p", f"ag{index}_p"), ("tx_n", f"ag{index}_n")):
-            lines.append(stimulus(f"ag{index}_{terminal}", node, drive[terminal]))
+            lines.append(stimulus(f"ag{index}_{terminal}", f"{node}_open", drive[terminal], reference="vss"))
+            lines.append(f"rag{index}_{terminal} {node}_open {node} {resistance:.4g}")
 
     # Forwarded clock transmitter
     lines += ["", "* forwarded clock transmitter, short on-time, full strength",
-              "xclock_pulse clock_tx clock_up clock_dn vdd_clock_pulse_generator 0 clock_pulse_generator",
-              "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd_clock_hbridge 0 clock_hbridge"]
+              "xclock_pulse clock_tx clock_up clock_dn vdd_clock_pulse_generator vss clock_pulse_generator",
+              "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd_clock_hbridge vss clock_hbridge"]
 
     # Channel
     lines += ["", "* coupled coils",
-              "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n 0 vss_rx coupled_coils"]
+              "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils"]
 
     # Receive clock path
     lines += ["", "* receive clock path",
@@ -419,6 +536,7 @@ def deck_text(env, netlist, codes, stop, paths):
 
     saved = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(ck_nibble)", "v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)",
              "v(nrz)", "v(dout)", "v(ck)", "v(aggressor1_din)", "v(aggressor2_din)"]
+    saved += [f"v({node})" for node in SUPPLY_NODES]
     saved += [f"i(vsense_{block})" for block in DATA_PATH + CLOCK_PATH]
     lines += ["", ".save " + " ".join(saved),
               INTEGRATION,
@@ -432,6 +550,42 @@ def deck_text(env, netlist, codes, stop, paths):
               ".endc",
               ".end", ""]
     return "\n".join(lines)
+
+
+def on_die(waves, name, ground):
+    """A node's voltage against its own die's ground."""
+    for key in (f"v({name})", f"v({ground})"):
+        if key not in waves:
+            raise LaneError(f"{key} is missing from the raw file")
+    return waves[f"v({name})"] - waves[f"v({ground})"]
+
+
+def supply_droop(waves, rail, ground, nominal, start, stop):
+    """Largest fall of a die's on-die supply (rail against its own ground) below its bench setting, in start
+    to stop."""
+    supply = on_die(waves, rail, ground)
+    time_axis = waves["time"]
+    inside = (time_axis >= start) & (time_axis <= stop)
+    if stop <= start or np.count_nonzero(inside) < 2:
+        raise LaneError(f"no samples of {rail} from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    ends = np.interp([start, stop], time_axis, supply)
+    return float(nominal - min(np.min(supply[inside]), np.min(ends)))
+
+
+def disturbance(reference, moved, start, stop):
+    """Largest difference of the comparator input (rx_p - rx_n) of a run from that of its reference run, in
+    start to stop."""
+    traces = []
+    for waves in (reference, moved):
+        for name in ("time", "v(rx_p)", "v(rx_n)"):
+            if name not in waves:
+                raise LaneError(f"{name} is missing from a ground-offset run's raw file")
+        if waves["time"][0] > start or waves["time"][-1] < stop or stop <= start:
+            raise LaneError(f"a ground-offset run does not span {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+        traces.append(waves)
+    grid = np.arange(start, stop, DISTURBANCE_STEP)
+    difference = [np.interp(grid, waves["time"], waves["v(rx_p)"] - waves["v(rx_n)"]) for waves in traces]
+    return float(np.max(np.abs(difference[1] - difference[0])))
 
 
 def crossings(time_axis, value, level, direction):
@@ -456,7 +610,7 @@ def folded_eye(waves, sent, threshold, vdd, stop):
     Each bit is folded from its start at the serialiser output, so the fold holds the pulse generator, bridge
     and coil delay whatever the serialiser's latency.
     """
-    starts = bit_starts(waves["time"], waves["v(dout)"], vdd / 2, sent, UI, SETTLE, stop - UI)
+    starts = bit_starts(waves["time"], on_die(waves, "dout", "vss"), vdd / 2, sent, UI, SETTLE, stop - UI)
     keep = (starts >= SETTLE) & (starts + FOLD_SPAN <= stop)
     difference = waves["v(rx_p)"] - waves["v(rx_n)"]
     offsets, margin = folded_margin(waves["time"], difference, starts[keep], sent[keep], threshold, FOLD_SPAN,
@@ -472,7 +626,8 @@ def model_folded_margin(waves, sent, figures, threshold, vdd, stop):
     half the supply, so the model meets the aggressors at the lane's phase and the serialiser's edges as they
     are. Each input must first match its bit stream.
     """
-    starts = bit_starts(waves["time"], waves["v(dout)"], vdd / 2, sent, UI, SETTLE, stop - UI)
+    dout = on_die(waves, "dout", "vss")
+    starts = bit_starts(waves["time"], dout, vdd / 2, sent, UI, SETTLE, stop - UI)
     aggressors = []
     for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
         name = f"v(aggressor{index}_din)"
@@ -482,22 +637,43 @@ def model_folded_margin(waves, sent, figures, threshold, vdd, stop):
         aggressors.append(input_edges(waves["time"], waves[name], vdd / 2))
     keep = (starts >= SETTLE) & (starts + FOLD_SPAN <= stop)
     time_axis = np.arange(starts[keep][0], starts[keep][-1] + FOLD_SPAN + FOLD_STEP, FOLD_STEP)
-    victim = input_edges(waves["time"], waves["v(dout)"], vdd / 2)
+    victim = input_edges(waves["time"], dout, vdd / 2)
     predicted = predicted_input(time_axis, figures, victim, aggressors)
     return folded_margin(time_axis, predicted, starts[keep], sent[keep], threshold, FOLD_SPAN, FOLD_STEP)
 
 
 def received_bits(waves, vdd_rx):
     time_axis = waves["time"]
-    edges = crossings(time_axis, waves["v(ck_nibble)"], vdd_rx / 2, +1)
+    edges = crossings(time_axis, on_die(waves, "ck_nibble", "vss_rx"), vdd_rx / 2, +1)
     edges = edges[edges >= SETTLE]
     if edges.size == 0:
         raise LaneError("no ck_nibble edge after settling: the receive clock is dead")
+    outputs = [on_die(waves, name, "vss_rx") for name in ("q0", "q1", "q2", "q3")]
     bits = []
     for edge in edges:
-        for name in ("v(q0)", "v(q1)", "v(q2)", "v(q3)"):
-            bits.append(int(np.interp(edge, time_axis, waves[name]) > vdd_rx / 2))
+        for output in outputs:
+            bits.append(int(np.interp(edge, time_axis, output) > vdd_rx / 2))
     return np.array(bits, dtype=np.uint8), edges
+
+
+def compared_bits(waves, sent, count, vdd_rx, name):
+    """Errors in count bits received in one run, the sent bits they are compared with, and the ck_nibble edges.
+
+    A dead or short receive clock loses the bits it never delivered, so each of them counts as an error and no
+    window is returned.
+    """
+    try:
+        received, edges = received_bits(waves, vdd_rx)
+    except LaneError as error:
+        log(f"{name}: {error}")
+        return count, None, np.array([SETTLE])
+    if received.size < count:
+        log(f"{name}: only {received.size} bits received after settling; all {count} count as errors")
+        return count, None, edges
+    offset = find_offset(sent, received, 0, sent.size - count, min(SEARCH_SPAN, count))
+    found = count_errors(sent, received, offset, count)
+    log(f"{name}: received bit 0 is sent bit {offset}; {found} errors in {count} bits")
+    return found, sent[offset:offset + count], edges
 
 
 def block_powers(waves, supply, start, stop):
@@ -518,7 +694,12 @@ def main():
     parser.add_argument("--segments", type=int, default=SEGMENTS, help="PRBS7 runs side by side")
     parser.add_argument("--channel", default=os.path.join(ROOT, "channel", "coupled_coils.sp"))
     parser.add_argument("--frontend", default=os.path.join(ROOT, "blocks", "rx_frontend.sp"))
+    parser.add_argument("--ground-offset", type=float, default=0.0, metavar="VOLTS",
+                        help="also run the lane with the receiving die's board ground moved by this much, as a DC "
+                             "offset and as steps every 50 ns, against the same run without it")
     arguments = parser.parse_args()
+    if arguments.ground_offset and arguments.segments != 1:
+        raise LaneError("the ground-offset runs compare one PRBS run with its reference, so --segments must be 1")
     env = environment()
     folder = env["dir"]
     os.makedirs(folder, exist_ok=True)
@@ -528,7 +709,6 @@ def main():
     if standins:
         log("behavioural stand-ins for " + ", ".join(standins) + "; this is no transistor lane")
     cpu = 0.0
-
 
     # Codes from the logic trained on the model at this corner
     log("model bench work at this corner: block runs, the model and the logic's training on its table")
@@ -546,11 +726,16 @@ def main():
     trained = work["trained"]
     pulse_run = os.path.join(folder, "model", "pulse", f"pulse{work['width']}.raw")
     try:
-        records = terminal_records(read_raw(pulse_run), env["vdd"])
+        pulse_waves = read_raw(pulse_run)
+        resistance = bridge_output_resistance(pulse_waves, env["vdd"])
+        records = terminal_records(pulse_waves, env["vdd"], resistance)
     except MeasurementError as error:
         raise LaneError(f"aggressor records from {pulse_run}: {error}") from error
+    log(f"aggressor coils driven through the bridge's output resistance of {resistance:.2f} ohm, fitted on the "
+        f"pulse run at width code {work['width']}")
     codes = {"strobe": trained["strobe"], "threshold": trained["thr"], "trims": trained["trims"],
-             "width": work["width"], "tx_delay": AGGRESSOR_DELAY, "aggressor_records": records}
+             "width": work["width"], "tx_delay": AGGRESSOR_DELAY, "aggressor_records": records,
+             "aggressor_ohms": resistance}
     threshold = work["threshold_mv"] * 1e-3
     log(f"trained codes: strobe {codes['strobe']}, threshold {codes['threshold']} ({threshold * 1e3:.1f} mV), "
         f"trims {', '.join(str(code) for code in codes['trims'])}, width {codes['width']}, strength {STRENGTH_CODE}")
@@ -571,17 +756,26 @@ def main():
         jobs.append((os.path.join(folder, f"segment{segment}"), "lane.sp",
                      deck_text(env, netlist, segment_codes, stop, arguments)))
     log(f"PRBS7 runs: {segments} of {per_segment} bits each, to {stop * 1e9:.0f} ns")
+
+    # The same run with the receiving die's ground moved, beside it
+    shapes = ("dc", "step") if arguments.ground_offset else ()
+    for shape in shapes:
+        source = ground_offset_source(shape, arguments.ground_offset)
+        jobs.append((os.path.join(folder, f"ground_{shape}"), "lane.sp",
+                     deck_text(env, netlist, dict(codes, sent=streams[0]), stop, arguments, source)))
+        log(f"ground-offset run {shape}: vreturn_rx = {source}")
     wall, used = run_ngspice(jobs, 7200)
     cpu += used
 
     # Report where the time went
-    for segment in range(segments):
-        cost = solver_cost(os.path.join(folder, f"segment{segment}", "lane.log"))
-        log(f"segment {segment} solver: {cost['points']:.0f} time points ({cost['points'] * UI / stop:.0f} a UI), "
+    for place, _, _ in jobs:
+        cost = solver_cost(os.path.join(place, "lane.log"))
+        log(f"{os.path.basename(place)} solver: {cost['points']:.0f} time points ({cost['points'] * UI / stop:.0f} a UI), "
             f"{cost['rejected']:.0f} rejected, {cost['iterations'] / cost['points']:.2f} Newton iterations a point, "
             f"device load {100 * cost['load_share']:.0f}% of {cost['analysis_s']:.0f} s")
 
     errors, bits, drawn, span, windows, margins, peaks, predicted = 0, 0, {}, 0.0, [], [], [], []
+    droops = {"vdd": [], "vdd_rx": []}
     for segment, sent in enumerate(streams):
         waves = read_raw(os.path.join(folder, f"segment{segment}", "lane.raw"))
         offsets, margin, peak = folded_eye(waves, sent, threshold, env["vdd"], stop)
@@ -591,30 +785,20 @@ def main():
         # The model's prediction of this very run, since the worst case meets other crosstalk
         model_offsets, margin = model_folded_margin(waves, sent, work["figures"], threshold, env["vdd"], stop)
         predicted.append(margin)
-        try:
-            received, edges = received_bits(waves, env["vdd_rx"])
-        except LaneError as error:
-            received, edges = np.zeros(0, dtype=np.uint8), np.array([SETTLE])
-            log(f"segment {segment}: {error}")
-        if received.size < per_segment:
-            # A dead or short receive clock loses the bits it never delivered: each counts as an error.
-            found = per_segment
-            log(f"segment {segment}: only {received.size} bits received after settling; all {per_segment} count "
-                "as errors")
-        else:
-            offset = find_offset(sent, received, 0, sent.size - per_segment, min(SEARCH_SPAN, per_segment))
-            found = count_errors(sent, received, offset, per_segment)
-            windows.append(sent[offset:offset + per_segment])
-            log(f"segment {segment}: received bit 0 is sent bit {offset}; {found} errors in {per_segment} bits")
+        found, window, edges = compared_bits(waves, sent, per_segment, env["vdd_rx"], f"segment {segment}")
+        if window is not None:
+            windows.append(window)
         errors += found
         bits += per_segment
 
-        # Supply charge over the compared bits
+        # Supply charge and droop over the compared bits
         start = edges[0]
         finish = start + per_segment * UI
         for block, (rail, amount) in block_powers(waves, env, start, finish).items():
             drawn[block] = (rail, drawn.get(block, (rail, 0.0))[1] + amount)
         span += finish - start
+        droops["vdd"].append(supply_droop(waves, "vdd_hbridge", "vss", env["vdd"], start, finish))
+        droops["vdd_rx"].append(supply_droop(waves, "vdd_strongarm", "vss_rx", env["vdd_rx"], start, finish))
 
     # A run that lost its receive clock already counts all its bits as errors, so only a short cover with every
     # run alive means the segments are placed wrongly.
@@ -656,7 +840,19 @@ def main():
     for index, code in enumerate(codes["trims"]):
         print(f"trim{index}_code = {code}")
     print(f"prbs_patterns = {covered}")
-    print(f"cpu_s_per_bit = {used / (segments * stop / UI):.3f}")
+    print(f"droop_vdd_mv = {1e3 * max(droops['vdd']):.2f}")
+    print(f"droop_vdd_rx_mv = {1e3 * max(droops['vdd_rx']):.2f}")
+    print(f"aggressor_ohms = {resistance:.3f}")
+
+    # Ground-offset runs against the reference run
+    if shapes:
+        reference = read_raw(os.path.join(folder, "segment0", "lane.raw"))
+        for shape in shapes:
+            moved = read_raw(os.path.join(folder, f"ground_{shape}", "lane.raw"))
+            found, _, _ = compared_bits(moved, streams[0], per_segment, env["vdd_rx"], f"ground {shape}")
+            print(f"ground_{shape}_errors = {found}")
+            print(f"ground_{shape}_disturbance_mv = {1e3 * disturbance(reference, moved, SETTLE, stop):.3f}")
+    print(f"cpu_s_per_bit = {used / (len(jobs) * stop / UI):.3f}")
     print(f"cpu_s = {cpu:.1f}")
     log(f"PRBS runs took {wall:.0f} s of wall time")
 

@@ -132,8 +132,11 @@ def strobe_results(done, env):
         for run in decks.strobe_runs(strobe_codes(index)):
             try:
                 waves = read_raw(os.path.join(done[f"strobe{index}"], f"strobe{run[0]}.raw"))
-                up, down = measure.swept_delays(waves["time"], waves["v(ck)"], waves["v(ck_strobe)"],
+                ground = waves["v(vss_rx)"]
+                up, down = measure.swept_delays(waves["time"], waves["v(ck)"] - ground, waves["v(ck_strobe)"] - ground,
                                                 env["vdd_rx"] / 2, decks.strobe_windows(env, run))
+            except KeyError as error:
+                raise BenchError(f"strobe codes {run[0]} to {run[-1]}: {error} is missing from the run") from error
             except MeasurementError as error:
                 raise BenchError(f"strobe codes {run[0]} to {run[-1]}: {error}") from error
             rise += list(up)
@@ -230,12 +233,16 @@ def clock_results(place, vdd, vdd_rx, centre):
     waves = read_raw(os.path.join(place, "clock.raw"))
     time_axis = waves["time"]
     start = CLOCK_SETTLE
-    data = np.concatenate([measure.crossings(time_axis, waves["v(dout)"], vdd / 2, direction)
-                           for direction in (+1, -1)])
+    for key in ("v(dout)", "v(vss)", "v(ck_even)", "v(ck_odd)", "v(vss_rx)"):
+        if key not in waves:
+            raise BenchError(f"clock run: {key} is missing")
+    # Each die's nodes are read against its own ground.
+    dout = waves["v(dout)"] - waves["v(vss)"]
+    data = np.concatenate([measure.crossings(time_axis, dout, vdd / 2, direction) for direction in (+1, -1)])
     data = np.sort(data[data > start - 2 * UI])
     code0 = []
     for clock in ("v(ck_even)", "v(ck_odd)"):
-        edges = measure.crossings(time_axis, waves[clock], vdd_rx / 2, +1)
+        edges = measure.crossings(time_axis, waves[clock] - waves["v(vss_rx)"], vdd_rx / 2, +1)
         edges = edges[edges > start]
         code0.append(measure.strobe_after_data(data, edges, centre, UI))
     slopes = {}

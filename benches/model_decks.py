@@ -6,7 +6,8 @@ import sys
 if os.path.dirname(os.path.abspath(__file__)) not in sys.path:
     sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 
-from lane import EDGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bits_of, strobe_ties, tie  # noqa: E402
+from lane import (EDGE, PACKAGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bits_of, clock_wave,  # noqa: E402
+                  die_supplies, padded_clock, strobe_ties, tie)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHANNEL = os.path.join(ROOT, "channel", "coupled_coils.sp")
@@ -99,12 +100,13 @@ def _pwl(points):
 
 
 def _idle_aggressors():
-    """Aggressor coils held at ground at both terminals, as an idle bridge's low sides hold them.
+    """Aggressor coils held at the transmitting die's ground at both terminals, as an idle bridge's low sides
+    hold them.
 
     Idle bridges in their place moved the pulse deck's lobes by under 0.05 mV and the clock path's sampling
     times by under 0.05 ps at slow and fast, and cost 102 transistors at every time point.
     """
-    return [f"vag{index}_{side} ag{index}_{side} 0 0" for index in (1, 2) for side in ("p", "n")]
+    return [f"vag{index}_{side} ag{index}_{side} vss 0" for index in (1, 2) for side in ("p", "n")]
 
 
 def _control(body):
@@ -118,51 +120,43 @@ def pulse_deck(env, netlist, widths):
     The width code is stepped by alter, one transient a code. The current into the coil is recorded at both
     terminals, because part of it charges the coil's capacitance to ground on the way.
     """
-    lines = _header("received pulse and coil current of one transition", env, netlist, [CHANNEL, FRONTEND])
+    lines = _header("received pulse and coil current of one transition", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
+    lines += [""] + die_supplies()
     lines += ["",
-              "* die supplies",
-              "vtx vdd 0 {vdd}",
-              "vrx vdd_rx vss_rx {vdd_rx}",
-              "vground_rx vss_rx 0 0",
-              "vbench vdd_bench 0 {vdd}",
-              "vbench_rx vdd_bench_rx vss_rx {vdd_rx}",
-              "",
-              "* data edges through a kit buffer",
-              f"vdata data 0 pulse(0 {{vdd}} {RISE_AT:.4e} {EDGE:.3e} {EDGE:.3e} "
-              f"{FALL_AT - RISE_AT - EDGE:.4e} 100n)",
-              "xdata din data vdd_bench 0 sg13g2_buf_2",
-              "xwire_din din 0 cparasitic c=5f",
+              "* data edges from the board, through a pad and a kit buffer"]
+    lines += padded_clock("data", "din", f"pulse(0 {{vdd}} {RISE_AT:.4e} {EDGE:.3e} {EDGE:.3e} "
+                                         f"{FALL_AT - RISE_AT - EDGE:.4e} 100n)", "0", "vdd", "vss", "sg13g2_buf_2")
+    lines += ["xwire_din din vss cparasitic c=5f",
               "",
               "* width code, stepped by alter",
-              "vwidth0 width0 0 0",
-              "vwidth1 width1 0 0",
+              "vwidth0 width0 vss 0",
+              "vwidth1 width1 vss 0",
               "",
               "* transmitter at strength code 7",
-              "xpulse din width0 width1 up dn vdd 0 pulse_generator",
-              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', '0')} tx_drive tx_return vdd 0 hbridge",
+              "xpulse din width0 width1 up dn vdd vss pulse_generator",
+              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', 'vss')} tx_drive tx_return vdd vss hbridge",
               "vcoil tx_drive tx_p 0",
               "vcoil_n tx_return tx_n 0",
               "",
-              "* channel with idle aggressor and clock coils: the transmitting coils held at ground, the",
-              "* receiving clock coil on its termination"]
+              "* channel with idle aggressor and clock coils: the transmitting coils held at their die's ground,",
+              "* the receiving clock coil on its termination"]
     lines += _idle_aggressors()
-    lines += ["vckt_p ckt_p 0 0",
-              "vckt_n ckt_n 0 0",
-              "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n 0 vss_rx coupled_coils",
+    lines += ["vckt_p ckt_p vss 0",
+              "vckt_n ckt_n vss 0",
+              "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils",
               "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
               "",
-              "* comparator clocks through a kit buffer and the clock buffers",
-              f"vclock clock_source vss_rx pulse(0 {{vdd_rx}} {PULSE_CLOCK_DELAY:.4e} {EDGE:.3e} {EDGE:.3e} "
-              f"{UI - EDGE:.4e} {2 * UI:.4e})",
-              "xclock ck clock_source vdd_bench_rx vss_rx sg13g2_buf_4",
-              "xbuffers ck ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers",
+              "* comparator clocks from the receiving die's board, through a pad, a kit buffer and the clock buffers"]
+    lines += padded_clock("clock", "ck", clock_wave("{vdd_rx}", PULSE_CLOCK_DELAY, UI, 2 * UI), "board_vss_rx",
+                          "vdd_rx", "vss_rx")
+    lines += ["xbuffers ck ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers",
               "",
               "* receive front end at the threshold floor",
               f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
               f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
               "xload_nrz nrz vss_rx cparasitic c=10f"]
     # The terminal voltages serve the lane bench, which drives its aggressor coils with them.
-    saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) i(vcoil_n) v(tx_p) v(tx_n) v(ck_even) v(ck_odd)"
+    saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) i(vcoil_n) v(tx_p) v(tx_n) v(vss) v(ck_even) v(ck_odd)"
     lines += ["", f".save {saved}"]
     body = []
     for width in widths:
@@ -227,28 +221,22 @@ def strobe_deck(env, netlist, codes):
     Each run starts from the operating point at its first code and switches one more segment on for each
     later code. Every segment input has its own PWL source, set by alter before each run.
     """
-    lines = _header("strobe line stepped through its codes, loaded by the clock buffers", env, netlist)
-    lines += ["",
-              "* supplies",
-              "vrx vdd_rx 0 {vdd_rx}",
-              "vbench vdd_bench 0 {vdd_rx}",
-              "",
-              "* 625 MHz clock through a kit buffer",
-              f"vclock clock_source 0 pulse(0 {{vdd_rx}} {STROBE_START:.4e} {EDGE:.3e} {EDGE:.3e} "
-              f"{UI - EDGE:.4e} {2 * UI:.4e})",
-              "xclock ck clock_source vdd_bench 0 sg13g2_buf_4",
-              "",
-              "* segment inputs, set by alter"]
-    lines += [f"von{segment} on{segment} 0 pwl(0 0 1 0)" for segment in range(1, 64)]
+    lines = _header("strobe line stepped through its codes, loaded by the clock buffers", env, netlist, [PACKAGE])
+    lines += [""] + die_supplies(transmit=False)
+    lines += ["", "* 625 MHz clock from the board, through a pad and a kit buffer"]
+    lines += padded_clock("clock", "ck", clock_wave("{vdd_rx}", STROBE_START, UI, 2 * UI), "board_vss_rx", "vdd_rx",
+                          "vss_rx")
+    lines += ["", "* segment inputs, set by alter"]
+    lines += [f"von{segment} on{segment} vss_rx pwl(0 0 1 0)" for segment in range(1, 64)]
     lines += ["",
               "* line under test and its own load",
-              f"xstrobe ck {' '.join(f'on{segment}' for segment in range(1, 64))} ck_strobe vdd_rx 0 strobe_line",
-              "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx 0 clock_buffers",
+              f"xstrobe ck {' '.join(f'on{segment}' for segment in range(1, 64))} ck_strobe vdd_rx vss_rx strobe_line",
+              "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers",
               "",
-              ".save v(ck) v(ck_strobe)",
+              ".save v(ck) v(ck_strobe) v(vss_rx)",
               "",
-              "* Go straight to gmin stepping, because plain Newton never finds this operating point.",
-              ".option noopiter"]
+              "* Plain Newton misses this operating point and gmin stepping after it finds it. With the die's",
+              "* package in the deck, gmin stepping straight away (noopiter) missed it at code 20."]
     high = env["vdd_rx"]
     levels = {segment: "0 0 1 0" for segment in range(1, 64)}
     body = []
@@ -263,7 +251,7 @@ def strobe_deck(env, netlist, codes):
                 body.append(f"alter @von{segment}[pwl] = [ {wanted[segment]} ]")
         levels = wanted
         body += [f"tran 2p {stop:.4e} 0 {STROBE_MAX_STEP:.3e}",
-                 f"write strobe{run[0]}.raw v(ck) v(ck_strobe)",
+                 f"write strobe{run[0]}.raw v(ck) v(ck_strobe) v(vss_rx)",
                  "destroy all"]
     return "\n".join(lines + _control(body))
 
@@ -274,41 +262,33 @@ def clock_path_deck(env, netlist, width):
 
     The nibble is held at 1010, so dout changes at the start of every UI. The strobe line is at code 0.
     """
-    lines = _header("forwarded clock path at strobe code 0", env, netlist, [CHANNEL, FRONTEND])
-    lines += ["",
-              "* die supplies",
-              "vtx vdd 0 {vdd}",
-              "vrx vdd_rx vss_rx {vdd_rx}",
-              "vground_rx vss_rx 0 0",
-              "vbench vdd_bench 0 {vdd}",
-              "",
-              "* quarter-rate phases and forwarded clock through kit buffers, as the lane launches them"]
+    lines = _header("forwarded clock path at strobe code 0", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
+    lines += [""] + die_supplies()
+    lines += ["", "* quarter-rate phases and forwarded clock from the board, through pads and kit buffers, as the lane",
+              "* launches them"]
     for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = START + index * UI
-        lines.append(f"vphase_{name} phase_{name} 0 pulse(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{QUARTER / 2 - EDGE:.4e} {QUARTER:.4e})")
-        lines.append(f"xphase_{name} {name} phase_{name} vdd_bench 0 sg13g2_buf_4")
-    lines.append(f"vforward forward 0 pulse(0 {{vdd}} {START:.4e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {2 * UI:.4e})")
-    lines.append("xforward clock_tx forward vdd_bench 0 sg13g2_buf_4")
+        wave = clock_wave("{vdd}", START + index * UI, QUARTER / 2, QUARTER)
+        lines += padded_clock(f"phase_{name}", name, wave, "0", "vdd", "vss")
+    lines += padded_clock("forward", "clock_tx", clock_wave("{vdd}", START, UI, 2 * UI), "0", "vdd", "vss")
     lines += ["", "* nibble 1010 through kit buffers"]
     for bit, level in enumerate((1, 0, 1, 0)):
-        lines.append(f"xnibble{bit} d{bit} {'vdd_bench' if level else '0'} vdd_bench 0 sg13g2_buf_2")
-        lines.append(f"xwire_d{bit} d{bit} 0 cparasitic c=15f")
+        lines.append(f"xnibble{bit} d{bit} {'vdd' if level else 'vss'} vdd vss sg13g2_buf_2")
+        lines.append(f"xwire_d{bit} d{bit} vss cparasitic c=15f")
     width_bits = bits_of(width, 2)
     lines += ["",
               "* data transmitter",
-              "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd 0 serialiser",
-              f"xpulse dout {tie(width_bits[0], 'vdd', '0')} {tie(width_bits[1], 'vdd', '0')} up dn vdd 0 "
+              "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss serialiser",
+              f"xpulse dout {tie(width_bits[0], 'vdd', 'vss')} {tie(width_bits[1], 'vdd', 'vss')} up dn vdd vss "
               "pulse_generator",
-              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', '0')} tx_p tx_n vdd 0 hbridge",
+              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', 'vss')} tx_p tx_n vdd vss hbridge",
               "",
               "* forwarded clock transmitter, short on-time, full strength",
-              "xclock_pulse clock_tx clock_up clock_dn vdd 0 clock_pulse_generator",
-              "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd 0 clock_hbridge",
+              "xclock_pulse clock_tx clock_up clock_dn vdd vss clock_pulse_generator",
+              "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd vss clock_hbridge",
               "",
               "* channel with idle aggressors"]
     lines += _idle_aggressors()
-    lines += ["xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n 0 vss_rx coupled_coils",
+    lines += ["xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils",
               "",
               "* receive clock path at strobe code 0",
               "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
@@ -320,7 +300,7 @@ def clock_path_deck(env, netlist, width):
               f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
               f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
               "xload_nrz nrz vss_rx cparasitic c=10f"]
-    saved = ["v(dout)", "v(ck)", "v(ck_even)", "v(ck_odd)", "v(ckr_p)", "v(ckr_n)",
+    saved = ["v(dout)", "v(ck)", "v(ck_even)", "v(ck_odd)", "v(ckr_p)", "v(ckr_n)", "v(vss)", "v(vss_rx)",
              "v(xclock_receiver.ap)", "v(xclock_receiver.an)", "v(xclock_receiver.tapp)", "v(xclock_receiver.tapn)"]
     body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}", "write clock.raw " + " ".join(saved)]
     options = ".options method=trap reltol=1e-3 trtol=20"
@@ -438,20 +418,16 @@ def small_signal_deck(env, netlist):
 
     Copy v measures the transimpedance from each terminal of the victim tx coil and copy a from each terminal
     of the first aggressor coil. The driven coil's own bridge is removed and every other bridge holds its
-    coil, as in the lane, and an ac current from ground enters one terminal at a time, tx_p in the first .ac
+    coil, as in the lane, and an ac current from the transmitting die's ground enters one terminal at a time, tx_p in the first .ac
     run and tx_n in the second. rshunt gives the floating coil its DC path. The comparators of copy v sit
     in reset, as they load the coil between decisions. Copy n holds its even clock where the tail and the
     precharge devices both conduct and the integrating nodes sit at INTEGRATING_LEVEL of the supply, so the
     input pair is in saturation as it is halfway through its aperture. It feeds its front end through a
     differential ac source for the gain to the integrating nodes.
     """
-    lines = _header("transimpedance and noise", env, netlist, [CHANNEL, FRONTEND])
-    lines += ["",
-              "* die supplies",
-              "vtx vdd 0 {vdd}",
-              "vrx vdd_rx vss_rx {vdd_rx}",
-              "vground_rx vss_rx 0 0",
-              "vbias_even bias_even vss_rx 0"]
+    lines = _header("transimpedance and noise", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
+    lines += [""] + die_supplies()
+    lines += ["vbias_even bias_even vss_rx 0"]
     for tag in ("v", "a", "n"):
         rx = f"{tag}rx"
         frontend_in = (f"{tag}fe_p {tag}fe_n" if tag == "n" else f"{rx}_p {rx}_n")
@@ -460,14 +436,14 @@ def small_signal_deck(env, netlist):
         for coil, driven in (("tx", tag == "v"), ("ag1", tag == "a")):
             bridge = "bridge" if coil == "tx" else "ag1_bridge"
             if driven:
-                lines += [f"i{coil}_p 0 {tag}{coil}_p dc 0 ac 1",
-                          f"i{coil}_n 0 {tag}{coil}_n dc 0 ac 0"]
+                lines += [f"i{coil}_p vss {tag}{coil}_p dc 0 ac 1",
+                          f"i{coil}_n vss {tag}{coil}_n dc 0 ac 0"]
             else:
-                lines.append(f"x{bridge}_{tag} 0 0 vdd vdd vdd {tag}{coil}_p {tag}{coil}_n vdd 0 hbridge")
-        lines += [f"xag2_bridge_{tag} 0 0 vdd vdd vdd {tag}ag2_p {tag}ag2_n vdd 0 hbridge",
-                  f"xclock_bridge_{tag} 0 0 {tag}ckt_p {tag}ckt_n vdd 0 clock_hbridge",
+                lines.append(f"x{bridge}_{tag} vss vss vdd vdd vdd {tag}{coil}_p {tag}{coil}_n vdd vss hbridge")
+        lines += [f"xag2_bridge_{tag} vss vss vdd vdd vdd {tag}ag2_p {tag}ag2_n vdd vss hbridge",
+                  f"xclock_bridge_{tag} vss vss {tag}ckt_p {tag}ckt_n vdd vss clock_hbridge",
                   f"xchannel_{tag} {tag}tx_p {tag}tx_n {rx}_p {rx}_n {tag}ag1_p {tag}ag1_n {tag}ag2_p {tag}ag2_n "
-                  f"{tag}ckt_p {tag}ckt_n {tag}ckr_p {tag}ckr_n 0 vss_rx coupled_coils",
+                  f"{tag}ckt_p {tag}ckt_n {tag}ckr_p {tag}ckr_n vss vss_rx coupled_coils",
                   f"xclock_termination_{tag} {tag}ckr_p {tag}ckr_n vdd_rx vss_rx termination",
                   f"xclock_receiver_{tag} {tag}ckr_p {tag}ckr_n {tag}ck vdd_rx vss_rx clock_receiver",
                   f"xload_{tag}ck {tag}ck vss_rx cparasitic c=10f"]

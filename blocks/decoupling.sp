@@ -2,10 +2,16 @@
 .subckt decoupling vdd vss
 
 * gate-oxide capacitors
-* About 12.7 fF/um2 at 1.2 V, ten times cap_cmim, so 300 pF takes about 0.024 mm2 beside the bridge.
-* The 12 um fingers keep each channel's series resistance near an ohm, which damps the bond
-* inductance against this capacitance.
-XMC1 vss vdd vss vss sg13_lv_nmos w=1000u l=12u ng=100 $ 150 pF
+* About 12.7 fF/um2 at 1.2 V, ten times cap_cmim. The kit's transistor model carries no channel
+* resistance for a gate capacitor, so the 12 um fingers damp nothing in simulation.
+XMC1 vss vdd vss vss sg13_lv_nmos w=1000u l=12u ng=100 $ 150 pF, carries each pulse's charge
 XMC2 vss vdd vss vss sg13_lv_nmos w=1000u l=12u ng=100 $ 150 pF
+
+* damping branch
+* The two 0.75 nH bonds against 300 pF alone ring at 240 MHz with a Q near 20, so a PRBS run of
+* transitions raised a 46 ohm peak. Three times that capacitance behind about sqrt(L/C) of rppd
+* holds the peak near 2 ohm, with 0.4 ohm left at 1.25 GHz.
+XRD vdd damp vss rppd w=270u l=0.5u b=0 $ about 1.5 ohm, heads included
+XMD vss damp vss vss sg13_lv_nmos w=6000u l=12u ng=600 $ 900 pF
 
 .ends decoupling

@@ -281,12 +281,12 @@ def small_signal_copies():
 def test_small_signal_deck_drives_each_terminal_with_its_bridge_removed():
     copies, text = small_signal_copies()
     for tag, coil, other in (("v", "tx", "ag1"), ("a", "ag1", "tx")):
-        # The driven coil has no bridge, and an ac current from ground at each terminal.
+        # The driven coil has no bridge, and an ac current from its die's ground at each terminal.
         terminals = {f"{tag}{coil}_p", f"{tag}{coil}_n"}
         assert not any("hbridge" in line and terminals & set(line) for line in copies[tag])
         for terminal in ("p", "n"):
             source = next(line for line in copies[tag] if line[0] == f"i{coil}_{terminal}")
-            assert source[1:3] == ["0", f"{tag}{coil}_{terminal}"]
+            assert source[1:3] == ["vss", f"{tag}{coil}_{terminal}"]
         # Every other coil is held by its own bridge, as in the lane.
         held = next(line for line in copies[tag] if "hbridge" in line and f"{tag}{other}_n" in line)
         assert f"{tag}{other}_p" in held
@@ -453,3 +453,45 @@ def test_record_puts_the_command_first(tmp_path):
 def test_rounded_keeps_six_significant_digits_everywhere():
     value = {"a": [1.23456789, {"b": -0.000123456789}], "c": 7, "d": "text"}
     assert bench.rounded(value) == {"a": [1.23457, {"b": -0.000123457}], "c": 7, "d": "text"}
+
+
+def deck_lines(name):
+    env = dict(ENV)
+    decks = bench.decks
+    text = {"pulse": lambda: decks.pulse_deck(env, "cells.spice", [0, 1]),
+            "strobe": lambda: decks.strobe_deck(env, "cells.spice", range(0, 4)),
+            "clock": lambda: decks.clock_path_deck(env, "cells.spice", 1),
+            "small": lambda: decks.small_signal_deck(env, "cells.spice")}[name]()
+    return [line.split() for line in text[:text.index(".control")].splitlines()
+            if line.strip() and not line.startswith(("*", "+", "."))]
+
+
+def nodes(line):
+    if line[0][0] in "vbri":
+        return line[1:3]
+    names = [token for token in line[1:] if "=" not in token]
+    return names[:-1]
+
+
+@pytest.mark.parametrize("name, sources", [
+    ("pulse", ["vtx", "xpackage", "vreturn_rx", "vdata"]),
+    ("strobe", ["vreturn_rx"]),
+    ("clock", ["vtx", "xpackage", "vreturn_rx", "vphase_ck0", "vphase_ck90", "vphase_ck180", "vphase_ck270",
+               "vforward"]),
+    ("small", ["vtx", "xpackage", "vreturn_rx"])])
+def test_each_die_reaches_the_bench_reference_only_through_its_package(name, sources):
+    print(f"{name} deck: dies apart")
+    lines = deck_lines(name)
+    assert sorted(line[0] for line in lines if "0" in nodes(line)) == sorted(sources)
+    instances = {line[0]: line[1:] for line in lines}
+    assert instances["xpackage_rx"] == ["board_vdd_rx", "board_vss_rx", "vdd_rx", "vss_rx", "die_package"]
+    assert instances["xdecoupling_rx"] == ["vdd_rx", "vss_rx", "decoupling"]
+    if name != "strobe":
+        assert instances["xpackage"] == ["board_vdd", "0", "vdd", "vss", "die_package"]
+        assert instances["xdecoupling"] == ["vdd", "vss", "decoupling"]
+    # Receive-side bench clocks are referred to the receiving die's board return and enter through a pad
+    clock = instances.get("vclock")
+    if clock:
+        assert clock[1] == "board_vss_rx"
+        assert instances["xpad_clock"] == ["clock_board", "clock_pad", "vss_rx", "signal_pad"]
+        assert instances["xclock"][2:4] == ["vdd_rx", "vss_rx"]

@@ -203,7 +203,9 @@ def digital(time, bits, first, level):
 
 def lane_waves(sent, seeds, stop):
     time = np.arange(0.0, stop, 5 * STEP)
-    waves = {"time": time, "v(dout)": digital(time, sent, 10 * UI + 37e-12, 1.2)}
+    # The serialiser output is read against the transmitting die's own ground.
+    ground = np.full(time.shape, 0.2)
+    waves = {"time": time, "v(vss)": ground, "v(dout)": ground + digital(time, sent, 10 * UI + 37e-12, 1.2)}
     for index, seed in enumerate(seeds, start=1):
         waves[f"v(aggressor{index}_din)"] = digital(time, prbs7(sent.size, seed), lane.START + 5 * UI + 300e-12, 1.2)
     return waves
