@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG = signoff/echocoil.toml
 CORNER ?= typical
 
-.PHONY: all channel check-channel lane bench crossed crossed-corners aggressor-replay unit test signoff pending clean rtl-check
+.PHONY: all channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
 
 all: test
 
@@ -41,6 +41,11 @@ crossed-corners:
 LANE_RUN ?= build/signoff/echocoil/spec/lane
 aggressor-replay:
 	for corner in typical slow fast; do $(PYTHON) benches/aggressor_replay.py $(LANE_RUN)/$$corner || exit 1; done
+
+# Lane at typical with the receiving die's board ground moved 200 mV against the transmitting die's, as a DC offset
+# and as 100 ps steps every 50 ns, each against the same run without it; outside CI
+ground-offset:
+	signoff sim $(CONFIG) lane_ground_offset --corner typical --out build/ground_offset
 
 # Synthesise the lane logic and fail on any error, latch or netlist problem
 rtl-check:

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Crosstalk of one aggressor coil: transistor transmitter against the lane's replay of its terminal voltages
 
-Runs the channel twice at one corner of a finished lane run, with the victim's transmit coil and the other coils
-held at ground and the receive coils on their terminations. First the aggressor coil is driven by the transistor
-transmitter (kit buffer, pulse_generator, hbridge at code 7 and the lane's width code) from a PRBS7 stream, then by
-the lane bench's replay of its recorded terminal voltages placed at the same input edges. Prints the peak
-crosstalk at the victim's comparator input of each and their largest difference.
+Runs the channel twice at one corner of a finished lane run, each die on its own package and decoupling as in the
+lane, with the victim's transmit coil and the other coils held at the transmitting die's ground and the receive
+coils on their terminations. First the aggressor coil is driven by the transistor transmitter (kit buffer,
+pulse_generator, hbridge at code 7 and the lane's width code) from a PRBS7 stream, then by the lane bench's replay
+of its recorded open-circuit voltages, placed at the same input edges, through the bridge's fitted output
+resistance. Prints the peak crosstalk at the victim's comparator input of each and their largest difference.
 
     python3 benches/aggressor_replay.py build/.../spec/lane/slow
 """
@@ -54,12 +55,11 @@ def deck(folder, drive, saved):
         f".include {os.path.join(folder, 'lane_cells.spice')}",
         f".include {lane.STDCELLS}",
         f".include {os.path.join(ROOT, 'channel', 'coupled_coils.sp')}",
-        "vtx vdd 0 {vdd}",
-        "vrx vdd_rx vss_rx {vdd_rx}",
-        "vground_rx vss_rx 0 0",
-        "vtx_p tx_p 0 0", "vtx_n tx_n 0 0", "vag2_p ag2_p 0 0", "vag2_n ag2_n 0 0",
-        "vckt_p ckt_p 0 0", "vckt_n ckt_n 0 0",
-        "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n 0 vss_rx coupled_coils",
+        f".include {lane.PACKAGE}",
+        *lane.die_supplies(),
+        "vtx_p tx_p vss 0", "vtx_n tx_n vss 0", "vag2_p ag2_p vss 0", "vag2_n ag2_n vss 0",
+        "vckt_p ckt_p vss 0", "vckt_n ckt_n vss 0",
+        "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils",
         "xtermination rx_p rx_n vdd_rx vss_rx termination",
         "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
         drive,
@@ -86,29 +86,35 @@ def main():
     folder = os.path.abspath(arguments.folder)
     vdd = corner_supply(folder)
     width = trained_width(folder)
-    levels = [("vdd" if (width >> bit) & 1 else "0") for bit in range(2)]
+    levels = [("vdd" if (width >> bit) & 1 else "vss") for bit in range(2)]
 
     # Transistor transmitter
     stream = lane.prbs7(BITS, lane.AGGRESSOR_SEEDS[0])
-    source = lane.stimulus("data", "data", lane.nrz_points(stream, FIRST, lane.UI, vdd))
+    source = lane.stimulus("data", "data", lane.nrz_points(stream, FIRST, lane.UI, vdd), reference="vss")
     transistor = run(os.path.join(folder, "replay_check", "transistor"), deck(folder, "\n".join([
         source,
-        "xbuffer din data vdd 0 sg13g2_buf_2",
-        f"xpulse din {levels[0]} {levels[1]} up dn vdd 0 pulse_generator",
-        "xbridge up dn vdd vdd vdd ag1_p ag1_n vdd 0 hbridge"]), "v(rx_p) v(rx_n) v(din)"))
+        "xbuffer din data vdd vss sg13g2_buf_2",
+        f"xpulse din {levels[0]} {levels[1]} up dn vdd vss pulse_generator",
+        "xbridge up dn vdd vdd vdd ag1_p ag1_n vdd vss hbridge"]), "v(rx_p) v(rx_n) v(din) v(vss)"))
 
-    # Replay at the transistor run's own input edges
-    launches, directions = lane.input_edges(transistor["time"], transistor["v(din)"], vdd / 2)
-    records = lane.terminal_records(read_raw(os.path.join(folder, "model", "pulse", f"pulse{width}.raw")), vdd)
+    # Replay at the transistor run's own input edges, through the bridge's output resistance
+    pulse = read_raw(os.path.join(folder, "model", "pulse", f"pulse{width}.raw"))
+    resistance = lane.bridge_output_resistance(pulse, vdd)
+    records = lane.terminal_records(pulse, vdd, resistance)
+    launches, directions = lane.input_edges(transistor["time"], transistor["v(din)"] - transistor["v(vss)"], vdd / 2)
     drive = lane.aggressor_drive(records, launches, directions, STOP)
-    replay = run(os.path.join(folder, "replay_check", "replay"), deck(folder, "\n".join(
-        lane.stimulus(f"ag1_{terminal}", f"ag1_{terminal[-1]}", drive[terminal]) for terminal in ("tx_p", "tx_n")),
-        "v(rx_p) v(rx_n)"))
+    lines = []
+    for terminal in ("tx_p", "tx_n"):
+        node = f"ag1_{terminal[-1]}"
+        lines += [lane.stimulus(f"ag1_{terminal}", f"{node}_open", drive[terminal], reference="vss"),
+                  f"rag1_{terminal} {node}_open {node} {resistance:.4g}"]
+    replay = run(os.path.join(folder, "replay_check", "replay"), deck(folder, "\n".join(lines), "v(rx_p) v(rx_n)"))
 
     time = np.arange(COMPARED[0], COMPARED[1], 1e-12)
     crosstalk = {name: np.interp(time, waves["time"], waves["v(rx_p)"] - waves["v(rx_n)"])
                  for name, waves in (("transistor", transistor), ("replay", replay))}
     print(f"width_code = {width}")
+    print(f"aggressor_ohms = {resistance:.3f}")
     print(f"transistor_crosstalk_mv = {1e3 * np.max(np.abs(crosstalk['transistor'])):.3f}")
     print(f"replay_crosstalk_mv = {1e3 * np.max(np.abs(crosstalk['replay'])):.3f}")
     print(f"largest_difference_mv = {1e3 * np.max(np.abs(crosstalk['transistor'] - crosstalk['replay'])):.3f}")
