@@ -57,10 +57,11 @@ REPLAY_TOLERANCE = 2e-3
 # The fall's record starts from the level that the rise left; a larger step means the rise had not settled.
 IDLE_MISMATCH = 10e-3
 # The aggressor bridges' output resistance is fitted where both low sides hold the coil, from RELEASE_GUARD after
-# up and dn fall (the low sides' gates need about 40 ps) and while the tail current is above CURRENT_FLOOR of
-# its peak, so that the terminal voltage is well above the record's noise.
-RELEASE_GUARD = 100e-12
-CURRENT_FLOOR = 0.2
+# up and dn fall and while the tail current is above CURRENT_FLOOR of its peak. For about 250 ps after the
+# release the side that had sunk the current still stands up to 0.7 V above ground, which read 39 to 40 ohm
+# with a 100 ps guard at typical against 25.4 to 26.0 ohm from guards of 300 and 400 ps.
+RELEASE_GUARD = 300e-12
+CURRENT_FLOOR = 0.05
 MINIMUM_FIT_SAMPLES = 20
 FIT_STEP = 2e-12
 

@@ -183,7 +183,8 @@ def pulse_run(settle_fall=True, ground=0.0):
 
     up drives tx_p high for 350 ps after the rise and dn drives tx_n after the fall. The coil current ramps to
     10 mA while a side drives and then decays with a 150 ps time constant through the idle low sides of
-    IDLE_OHMS, so each idle terminal is at -IDLE_OHMS times the current into the coil there.
+    IDLE_OHMS, so each idle terminal is at -IDLE_OHMS times the current into the coil there, except for a
+    release step on tx_n that the fit must leave out.
     """
     time = np.arange(0, 9.5e-9, 2e-12)
     din = 1.2 * np.clip((time - 1.47e-9) / 60e-12, 0, 1) * np.clip((5.53e-9 - time) / 60e-12, 0, 1)
@@ -199,6 +200,8 @@ def pulse_run(settle_fall=True, ground=0.0):
     driving_p, driving_n = up > 0.6, dn > 0.6
     tx_p = np.where(driving_p, 1.0 - DRIVE_OHMS * current, -IDLE_OHMS * current)
     tx_n = np.where(driving_n, 1.0 + DRIVE_OHMS * current, IDLE_OHMS * current)
+    # The side that sank the current stands 0.5 V up for 200 ps after the release, as the bridge's does.
+    tx_n = tx_n + 0.5 * ((time >= 1.9e-9) & (time < 2.1e-9))
     tail = 0.0 if settle_fall else 0.05 * (time > 1.5e-9)
     return {"time": time, "v(vss)": np.full(time.shape, ground), "v(din)": ground + din, "v(up)": ground + up,
             "v(dn)": ground + dn, "v(tx_p)": ground + 0.01 + tx_p + tail, "v(tx_n)": ground + 0.01 + tx_n,
