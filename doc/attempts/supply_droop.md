@@ -45,4 +45,4 @@ Schematic figures of the lane bench, one PRBS7 run of 254 bits at each corner, a
 | aggressor_ohms | 25.65 | 36.01 | 21.75 |
 | cpu_s_per_bit | 1.300 (1.253) | 1.246 (1.142) | 1.431 (1.350) |
 
-Figures in parentheses are those of the tied dies. The transmitting die's ground moves by up to 50 mV against the bench reference once the lane has settled, mostly with the return current of the bench clocks' 60 ps edges into their pads, while the receiving die's stays within 5 mV. At the start of each run both supplies ring through the packages (down to 0.89 V at slow within 10 ns) and settle within the run's 20 ns before the compared bits. The lane's folded eye narrows by 14 ps at slow and 9 ps at fast; the window agreement and every other met row stay met.
+Figures in parentheses are those of the tied dies. Once the lane has settled, the transmitting die's ground moves by up to 50 mV against the bench reference, within 150 ps of each edge of the bench clock sources (typical, folded on their 800 ps grid), so it is the return current of their 60 ps edges into the pads through the ground bonds. The receiving die's ground stays within 5 mV. At the start of each run both supplies ring through the packages (down to 0.89 V at slow within 10 ns) and settle within the run's 20 ns before the compared bits. The lane's folded eye narrows by 14 ps at slow and 9 ps at fast; the window agreement and every other met row stay met.
