@@ -852,7 +852,7 @@ def main():
             moved = read_raw(os.path.join(folder, f"ground_{shape}", "lane.raw"))
             found, _, _ = compared_bits(moved, streams[0], per_segment, env["vdd_rx"], f"ground {shape}")
             print(f"ground_{shape}_errors = {found}")
-            print(f"ground_{shape}_disturbance_mv = {1e3 * disturbance(reference, moved, SETTLE, stop):.3f}")
+            print(f"ground_{shape}_disturbance_mv = {1e3 * disturbance(reference, moved, SETTLE, stop - UI):.3f}")
     print(f"cpu_s_per_bit = {used / (len(jobs) * stop / UI):.3f}")
     print(f"cpu_s = {cpu:.1f}")
     log(f"PRBS runs took {wall:.0f} s of wall time")
