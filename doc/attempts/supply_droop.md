@@ -46,3 +46,14 @@ Schematic figures of the lane bench, one PRBS7 run of 254 bits at each corner, a
 | cpu_s_per_bit | 1.300 (1.253) | 1.246 (1.142) | 1.431 (1.350) |
 
 Figures in parentheses are those of the tied dies. Once the lane has settled, the transmitting die's ground moves by up to 50 mV against the bench reference, within 150 ps of each edge of the bench clock sources (typical, folded on their 800 ps grid), so it is the return current of their 60 ps edges into the pads through the ground bonds. The receiving die's ground stays within 5 mV. At the start of each run both supplies ring through the packages (down to 0.89 V at slow within 10 ns) and settle within the run's 20 ns before the compared bits. The lane's folded eye narrows by 14 ps at slow and 9 ps at fast; the window agreement and every other met row stay met.
+
+## Ground offset
+
+`make ground-offset` runs the lane bench at typical with `--ground-offset 0.2`, which adds two PRBS runs beside the normal one with the same codes and bits: the receiving die's board return (vreturn_rx) held 200 mV above the bench reference, and stepped between 0 and 200 mV with 100 ps edges every 50 ns from 30 ns on. Each prints its bit errors and the largest difference of the comparator input (rx_p - rx_n) from the normal run after the 20 ns of settling. It needs the bench entry `lane_ground_offset` in the sign-off configuration, and no row uses it.
+
+| Run | Bit errors of 254 | Largest disturbance at the comparator input |
+|---|---|---|
+| 200 mV DC | 0 | 2.26 mV |
+| 200 mV steps, 100 ps edges every 50 ns | 0 | 1.96 mV |
+
+These are schematic figures of one run at typical (`signoff sim` of the bench `lane_ground_offset` at typical), whose normal run gave the same figures as the lane bench at typical above. Against the 60.6 mV threshold and the 114 mV lobe, either disturbance is under 4% of the threshold.
