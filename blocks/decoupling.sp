@@ -8,9 +8,9 @@ XMC1 vss vdd vss vss sg13_lv_nmos w=1000u l=12u ng=100 $ 150 pF, carries each pu
 XMC2 vss vdd vss vss sg13_lv_nmos w=1000u l=12u ng=100 $ 150 pF
 
 * damping branch
-* The two 0.75 nH bonds against 300 pF alone ring at 240 MHz with a Q near 20, so a PRBS run of
-* transitions raised a 46 ohm peak. Three times that capacitance behind about sqrt(L/C) of rppd
-* holds the peak to 2.8 ohm at 120 MHz, with 0.35 ohm left at 1.25 GHz.
+* The two 0.75 nH bonds against 300 pF alone gave a 46 ohm peak at 240 MHz, where a PRBS stream's
+* bursts of bridge current have much of their spectrum. Three times that capacitance behind about
+* sqrt(L/C) of rppd holds the peak to 2.8 ohm at 120 MHz, with 0.35 ohm left at 1.25 GHz.
 XRD vdd damp vss rppd w=270u l=0.5u b=0 $ about 1.5 ohm, heads included
 XMD vss damp vss vss sg13_lv_nmos w=6000u l=12u ng=600 $ 900 pF
 
