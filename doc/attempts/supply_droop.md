@@ -57,3 +57,18 @@ Figures in parentheses are those of the tied dies. Once the lane has settled, th
 | 200 mV steps, 100 ps edges every 50 ns | 0 | 1.96 mV |
 
 These are schematic figures of one run at typical (`signoff sim` of the bench `lane_ground_offset` at typical), whose normal run gave the same figures as the lane bench at typical above. Against the 60.6 mV threshold and the 114 mV lobe, either disturbance is under 4% of the threshold.
+
+## Where the slow eye went
+
+The lane's folded eye at slow narrowed from 263.0 to 249.1 ps with the dies apart, although no row moved out of its limit. The PRBS deck of that slow lane run was rerun with one change at a time (same codes, bits and step limit), and each run's comparator input folded at the trained threshold (39.9 mV) as the lane bench folds it.
+
+| Change to the slow PRBS deck | Folded eye | Lobe |
+|---|---|---|
+| none (the lane run) | 249.1 ps | 75.05 mV |
+| bench clocks and phases referred to the transmitting die's own ground, so their return current leaves the ground bonds | 253.4 ps | 74.89 mV |
+| transmitting die on an ideal supply at its pins, pads and buffers kept | 260.7 ps | 74.99 mV |
+| receiving die on an ideal supply at its pins | 249.3 ps | 74.99 mV |
+| direct decoupling doubled to 600 pF on both dies, damping branch unchanged | 215.9 ps | 75.00 mV |
+| four bonds for the transmitting die's supply and four for its ground (0.375 nH a pair) | 257.1 ps | 75.08 mV |
+
+The transmitting die's package costs about 12 ps of the eye at slow, a third of it through the bench clocks' return current, and the receiving die's none. More direct capacitance against the same damping branch lowers the resonance and makes the eye worse, while halving the bond inductance recovers 8 ps. The next attempt, should the window at slow need it, is four supply and four ground bonds on the transmitting die with the damping branch resized for the halved inductance; it was not run through the whole lane.
