@@ -2,6 +2,12 @@
 
 .subckt strongarm inp inn clk trim0 trim1 trim2 trim3 trim4 thr0 thr1 thr2 thr3 thr4 outp outn dec vdd vss
 
+* Junctions are those that the kit's Magic generator draws. Every device is at least 0.3u wide,
+* a contact with its enclosure, so none is drawn as a dogbone, and each contacted end of a
+* single-finger device is 0.34u long, which gives ad = as = 0.34u x w and pd = ps = 2 (w + 0.34u).
+* Between two fingers the generator shares a 0.38u diffusion, and a device of an even finger
+* count has its drain on the shared ones, as the kit's own netlist formulas take it.
+
 * clocked tail
 XMT tail clk vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ as wide as the pair, so the tail node falls within the clock edge
 
@@ -29,14 +35,21 @@ XMRDN dn clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.0
 XMTA auxtail clk vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide, so the top threshold codes drop little across it
 
 * threshold bank on dn
-XMH0 dn thr0 auxtail vss sg13_lv_nmos w=0.15u l=0.75u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ about 4.8 mV a code at typical and 3.6 at slow, with the gate at the code bit
-XMH1 dn thr1 auxtail vss sg13_lv_nmos w=0.3u l=0.75u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ twice XMH0
-XMH2 dn thr2 auxtail vss sg13_lv_nmos w=0.6u l=0.75u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMH1
-XMH3 dn thr3 auxtail vss sg13_lv_nmos w=1.2u l=0.75u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ twice XMH2
-XMH4 dn thr4 auxtail vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ twice XMH3
+* The bank is binary in width at one length. The step falls steeply with length, because the
+* channel charge of a long device is still moving during the aperture (a 1.5u unit gave an
+* eighth of the step), so 1u at twice the old 0.15u width keeps about 4.8 mV a code.
+XMH0 dn thr0 auxtail vss sg13_lv_nmos w=0.3u l=1.0u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 4.8 mV a code at typical and 3.6 at slow, with the gate at the code bit
+XMH1 dn thr1 auxtail vss sg13_lv_nmos w=0.6u l=1.0u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMH0
+XMH2 dn thr2 auxtail vss sg13_lv_nmos w=1.2u l=1.0u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ twice XMH1
+XMH3 dn thr3 auxtail vss sg13_lv_nmos w=2.4u l=1.0u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ twice XMH2
+XMH4 dn thr4 auxtail vss sg13_lv_nmos w=4.8u l=1.0u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ twice XMH3
 
 * threshold dummies on dp
-XMDH dp vss auxtail vss sg13_lv_nmos w=4.65u l=0.75u ng=1 ad=1.581p as=1.581p pd=12.7u ps=12.7u $ off, with the junctions and overlap of XMH0 to XMH4 together, so dp carries the same load as dn
+XMDH0 dp vss auxtail vss sg13_lv_nmos w=0.3u l=1.0u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off, mirrors XMH0, so dp carries the junction and overlap of dn
+XMDH1 dp vss auxtail vss sg13_lv_nmos w=0.6u l=1.0u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off, mirrors XMH1
+XMDH2 dp vss auxtail vss sg13_lv_nmos w=1.2u l=1.0u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ off, mirrors XMH2
+XMDH3 dp vss auxtail vss sg13_lv_nmos w=2.4u l=1.0u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ off, mirrors XMH3
+XMDH4 dp vss auxtail vss sg13_lv_nmos w=4.8u l=1.0u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ off, mirrors XMH4
 
 * trim sign
 * The trim is sign and magnitude. trim0..trim3 switch binary input segments beside the pair,
@@ -44,33 +57,38 @@ XMDH dp vss auxtail vss sg13_lv_nmos w=4.65u l=0.75u ng=1 ad=1.581p as=1.581p pd
 * zero and the offset moves monotonically from -15 to +15 steps. Switched input width is used
 * rather than bank current, because a current bank on dp or dn changes its step with the
 * charge that its floating source node keeps from the reset phase.
-XMSGN trimb trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static inverter, minimum
-XMSGP trimb trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static inverter, minimum
-XMSP sidep trimb tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ as wide as the pair, because a narrower one compressed the top codes of the inp side
-XMSN siden trim4 tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ matches XMSP
+* Each side switch has a local inverter of its own of one size. The falling tail pulls on the
+* 12u switch gate through its overlap, and a gate driven by a weaker inverter than the other
+* side's lost part of its step (0.8 times the inn side's).
+XMSGN trimb trim4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the gate of XMSP through the tail's fall
+XMSGP trimb trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the nmos
+XMSHN trimbb trimb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XMSGN, so both side switches see the same drive
+XMSHP trimbb trimb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMSGP
+XMSP sidep trimb tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ as wide as the pair, because a narrower one compressed the top codes
+XMSN siden trimbb tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ matches XMSP
 
 * trim segments on inp, add to the input while trim4 is low
-* A step moves the flip point about 0.6 times as far on this side as on the inn side. Wider
-* inp segments were tried and left dp with more junction than dn, which shifted every
-* comparator's offset by roughly -10 to -15 mV, so the two sides stay equal.
-XMAP0 dp inp segp0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ one step, about 1.1 mV at typical
-XMWP0 segp0 trim0 sidep vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ twice its segment, so the switch costs little of the step
-XMAP1 dp inp segp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 2 steps
-XMWP1 segp1 trim1 sidep vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ twice its segment, so the switch costs little of the step
-XMAP2 dp inp segp2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 4 steps
-XMWP2 segp2 trim2 sidep vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ twice its segment, so the switch costs little of the step
-XMAP3 dp inp segp3 vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ 8 steps
-XMWP3 segp3 trim3 sidep vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ twice its segment, so the switch costs little of the step
+* Every bit is made of 0.9u segment fingers and 1.8u switch fingers, one finger for each step.
+* With a single finger a bit, the 0.6u step fell short of its share and the 3 to 4 carry was
+* 6.2 mV against 2.5 mV for the step below it in one mismatch sample.
+XMAP0 dp inp segp0 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ one step, 4.4 mV at typical, and the steps shrink to about 2 mV at the top codes
+XMWP0 segp0 trim0 sidep vss sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u $ twice its segment, so the switch costs little of the step
+XMAP1 dp inp segp1 vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u $ 2 steps
+XMWP1 segp1 trim1 sidep vss sg13_lv_nmos w=3.6u l=0.13u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.56u $ twice its segment, so the switch costs little of the step
+XMAP2 dp inp segp2 vss sg13_lv_nmos w=3.6u l=0.13u ng=4 ad=0.684p as=0.954p pd=5.12u ps=7.52u $ 4 steps
+XMWP2 segp2 trim2 sidep vss sg13_lv_nmos w=7.2u l=0.13u ng=4 ad=1.368p as=1.908p pd=8.72u ps=12.92u $ twice its segment, so the switch costs little of the step
+XMAP3 dp inp segp3 vss sg13_lv_nmos w=7.2u l=0.13u ng=8 ad=1.368p as=1.638p pd=10.24u ps=12.64u $ 8 steps
+XMWP3 segp3 trim3 sidep vss sg13_lv_nmos w=14.4u l=0.13u ng=8 ad=2.736p as=3.276p pd=17.44u ps=21.64u $ twice its segment, so the switch costs little of the step
 
 * trim segments on inn, subtract while trim4 is high
-XMAN0 dn inn segn0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u $ one step, about 2 mV at typical
-XMWN0 segn0 trim0 siden vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ twice its segment
-XMAN1 dn inn segn1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 2 steps
-XMWN1 segn1 trim1 siden vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ twice its segment
-XMAN2 dn inn segn2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 4 steps
-XMWN2 segn2 trim2 siden vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ twice its segment
-XMAN3 dn inn segn3 vss sg13_lv_nmos w=3.2u l=0.13u ng=1 ad=1.088p as=1.088p pd=7.08u ps=7.08u $ 8 steps
-XMWN3 segn3 trim3 siden vss sg13_lv_nmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u $ twice its segment
+XMAN0 dn inn segn0 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ matches XMAP0
+XMWN0 segn0 trim0 siden vss sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u $ matches XMWP0
+XMAN1 dn inn segn1 vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u $ matches XMAP1
+XMWN1 segn1 trim1 siden vss sg13_lv_nmos w=3.6u l=0.13u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.56u $ matches XMWP1
+XMAN2 dn inn segn2 vss sg13_lv_nmos w=3.6u l=0.13u ng=4 ad=0.684p as=0.954p pd=5.12u ps=7.52u $ matches XMAP2
+XMWN2 segn2 trim2 siden vss sg13_lv_nmos w=7.2u l=0.13u ng=4 ad=1.368p as=1.908p pd=8.72u ps=12.92u $ matches XMWP2
+XMAN3 dn inn segn3 vss sg13_lv_nmos w=7.2u l=0.13u ng=8 ad=1.368p as=1.638p pd=10.24u ps=12.64u $ matches XMAP3
+XMWN3 segn3 trim3 siden vss sg13_lv_nmos w=14.4u l=0.13u ng=8 ad=2.736p as=3.276p pd=17.44u ps=21.64u $ matches XMWP3
 
 * wire loads, clk 13 um, auxtail 10 um, dp and dn 7 um each
 XCW1 clk vss cparasitic c=2f
