@@ -153,31 +153,41 @@ def pulse_results(done, vdd):
 
 
 def ramp_results(place, vdd_rx):
-    """Threshold step, zero-code threshold, trim step and the clock delay from the ramp run."""
+    """Threshold step, zero-code threshold and trim step from the ramp run.
+
+    Each comparator's decision at a clock edge is read just before its next edge and set against the input read
+    40 ps after the edge, within its aperture. The rising half gives every comparator's level at threshold
+    code 1, and the falling half the even comparators' levels at code 7.
+    """
     waves = read_raw(os.path.join(place, "ramp.raw"))
     time_axis = waves["time"]
     difference = waves["v(rx_p)"] - waves["v(rx_n)"]
     levels = {}
-    for clock in ("v(ck_even)", "v(ck_odd)"):
-        edges = measure.crossings(time_axis, waves[clock], vdd_rx / 2, +1)
-        edges = edges[edges >= decks.RAMP_START]
-        if edges.size < decks.RAMP_CYCLES - 2:
-            raise BenchError(f"ramp run: {edges.size} edges of {clock}, {decks.RAMP_CYCLES} expected")
-        # Read each decision just before the comparator's next clock edge, against the input at this edge's aperture
-        inputs = np.interp(edges[:-1] + 40e-12, time_axis, difference)
-        for name, polarity, wired, *_ in decks.RAMP_COMPARATORS:
-            if f"v({wired})" != clock:
+    for half, (start, end) in enumerate(decks.ramp_bounds()):
+        for name, polarity, clock, _, codes in decks.RAMP_COMPARATORS:
+            if codes[half] is None:
                 continue
-            decided = np.interp(edges[1:] - 30e-12, time_axis, waves[f"v({name}_dec)"]) > vdd_rx / 2
+            edges = measure.crossings(time_axis, waves[f"v({clock})"], vdd_rx / 2, +1)
+            edges = edges[(edges >= start) & (edges <= end + 2 * UI)]
+            if edges.size < decks.RAMP_CYCLES - 2:
+                raise BenchError(f"ramp run: {edges.size} edges of {clock} in half {half}, "
+                                 f"{decks.RAMP_CYCLES} expected")
+            inputs = np.interp(edges[:-1] + 40e-12, time_axis, difference)
+            decided = np.interp(edges[1:] - 30e-12, time_axis, waves[f"v(dec_{name})"]) > vdd_rx / 2
             try:
-                levels[name] = measure.flip_point(polarity * inputs, decided)
+                levels[name, codes[half]] = measure.flip_point(polarity * inputs, decided)
             except MeasurementError as error:
-                raise BenchError(f"ramp run, comparator {name}: {error}") from error
-    low = (levels["low_set"][0], levels["low_reset"][0])
-    high = (levels["high_set"][0], levels["high_reset"][0])
+                raise BenchError(f"ramp run, comparator {name} at threshold code {codes[half]}: {error}") from error
+    low_code, high_code = decks.RAMP_THRESHOLDS
+    low = (levels["set_even", low_code][0], levels["reset_even", low_code][0])
+    high = (levels["set_even", high_code][0], levels["reset_even", high_code][0])
     step, zero = measure.threshold_step(low, high, decks.RAMP_THRESHOLDS)
-    trim = measure.trim_step(levels["low_set"][0], levels["plus_set"][0], levels["minus_set"][0], decks.RAMP_TRIM)
+    # The odd comparators' trims are taken against the even ones of the same polarity at trim 0.
+    plus = levels["set_odd", low_code][0] - low[0]
+    minus = levels["reset_odd", low_code][0] - low[1]
+    trim = measure.trim_step(0.0, plus, minus, decks.RAMP_TRIM)
     return {"threshold_step": step, "threshold_zero": zero, "trim_step": trim,
+            "trim_plus": -plus / decks.RAMP_TRIM, "trim_minus": minus / decks.RAMP_TRIM,
             "band": max(width for _, width in levels.values())}
 
 
@@ -211,14 +221,14 @@ def vernier_results(place, vdd_rx):
         raise BenchError(f"vernier run: {count} clock edges of {decks.VERNIER_CYCLES}")
     centres = []
     for name, polarity in decks.VERNIER_COMPARATORS:
-        decided = np.interp(edges[1:count + 1] - 30e-12, time_axis, waves[f"v({name}_dec)"]) > vdd_rx / 2
+        decided = np.interp(edges[1:count + 1] - 30e-12, time_axis, waves[f"v(dec_{name})"]) > vdd_rx / 2
         # A set comparator decides 1 while the step comes early, a reset one while it comes late.
         try:
             point, _ = measure.flip_point(-polarity * delays[:decided.size], decided)
         except MeasurementError as error:
             raise BenchError(f"vernier run, comparator {name}: {error}") from error
         centres.append(-polarity * point)
-    outputs = measure.crossings(time_axis, waves["v(centre_set_out)"], vdd_rx / 2, +1)
+    outputs = measure.crossings(time_axis, waves["v(xfrontend.set_even)"], vdd_rx / 2, +1)
     decisions = [outputs[(outputs > edge) & (outputs < edge + UI)][0] - edge for edge in edges[:count]
                  if np.any((outputs > edge) & (outputs < edge + UI))]
     if len(decisions) < 3:
@@ -352,8 +362,9 @@ def block_figures(env, done, say=printed):
 
     ramp = ramp_results(done["ramp"], vdd_rx)
     log(f"threshold step {ramp['threshold_step'] * 1e3:.2f} mV, zero-code threshold "
-        f"{ramp['threshold_zero'] * 1e3:.1f} mV, trim step {ramp['trim_step'] * 1e3:.2f} mV, unsettled band "
-        f"{ramp['band'] * 1e3:.1f} mV")
+        f"{ramp['threshold_zero'] * 1e3:.1f} mV, trim step {ramp['trim_step'] * 1e3:.2f} mV "
+        f"({ramp['trim_plus'] * 1e3:.2f} mV a step up and {ramp['trim_minus'] * 1e3:.2f} down over "
+        f"{decks.RAMP_TRIM} steps), unsettled band {ramp['band'] * 1e3:.1f} mV")
     vernier = vernier_results(done["vernier"], vdd_rx)
     log(f"aperture centre {vernier['centre'] * 1e12:.1f} ps after ck_even, "
         f"decision {vernier['decision'] * 1e12:.0f} ps")

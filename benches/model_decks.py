@@ -44,9 +44,13 @@ CLOCK_PATH_STOP = 12.8e-9
 CLOCK_PATH_MAX_STEP = 10e-12
 
 # Threshold and trim ramp
+# The test current rises over the first half of the run at threshold code 1 and falls over the second at code 7.
+# RAMP_SPAN is the input it gives through the coil's 25 C metal; the slow corner's hot coil gives about a third more
+# and the fast corner's cold one a fifth less, which still covers code 7.
 RAMP_START = 2.0e-9
-RAMP_CYCLES = 60
-RAMP_SPAN = 0.09
+RAMP_CYCLES = 50
+RAMP_SETTLE = 3
+RAMP_SPAN = 0.06
 RAMP_THRESHOLDS = (1, 7)
 RAMP_TRIM = 6
 # A 12.5 ps step limit moved the high threshold's flip at fast by one ramp step, and a 5 ps one moved no flip.
@@ -59,10 +63,13 @@ VERNIER_FIRST = 15e-12
 VERNIER_STEP = 5e-12
 VERNIER_CYCLES = 24
 VERNIER_LEVEL = 0.06
-VERNIER_EDGE = 10e-12
 VERNIER_MAX_STEP = 10e-12
 
-SOURCE_OHMS = 50
+# Input per unit of test current across the receive coil at 25 C: the coil's 11.46 ohm metal beside the 240 ohm
+# termination
+COIL_OHMS = 10.94
+# Mutual inductance of the transmit and receive coils, k 0.22 of 11.5 nH
+MUTUAL = 2.53e-9
 # The StrongARM's dp and dn fall from the supply to about 0.6 of it over the aperture.
 INTEGRATING_LEVEL = 0.8
 # The integrating bias is found on a coarse sweep of the even clock, then on a fine one across the coarse crossing.
@@ -328,67 +335,128 @@ def clock_path_deck(env, netlist, width):
 
 
 # Comparator decks
-def _comparator(name, polarity, clock, trim, threshold):
-    """One StrongARM wired as rx_frontend wires it: set comparators see rx_p on inp, reset ones rx_n."""
-    inputs = "rx_p rx_n" if polarity > 0 else "rx_n rx_p"
-    return [f"x{name} {inputs} {clock} {_trim_nets([trim])} {_codes(threshold, 5, 'vdd_rx', 'vss_rx')} "
-            f"{name}_out {name}_miss {name}_dec vdd_rx vss_rx strongarm",
-            f"xwire_{name}_out {name}_out vss_rx cparasitic c=6f",
-            f"xwire_{name}_miss {name}_miss vss_rx cparasitic c=1f",
-            f"xwire_{name}_dec {name}_dec vss_rx cparasitic c=5f"]
+def _comparator(trims, threshold):
+    """One rx_frontend with its own trim for each comparator, loaded by the deserialiser and the calibration mux.
+
+    threshold is a code or the names of the five threshold nets. The decisions come out on dec_set_even,
+    dec_reset_even, dec_set_odd and dec_reset_odd.
+    """
+    if isinstance(threshold, int):
+        threshold = _codes(threshold, 5, "vdd_rx", "vss_rx")
+    decisions = " ".join(f"dec_{name}" for name in COMPARATOR_NAMES)
+    lines = ["* front end, comparators 0 to 3 set and reset on ck_even, then set and reset on ck_odd",
+             f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets(trims)} {threshold} nrz {decisions} "
+             "vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
+             "xwire_nrz nrz vss_rx cparasitic c=7.5f"]
+    lines += [f"xwire_dec_{name} dec_{name} vss_rx cparasitic c=5f" for name in COMPARATOR_NAMES]
+    return lines
 
 
-def _driven_input(env, points):
-    """Differential bench source at half the receive supply, through 50 ohm a side into the termination."""
-    half = [(when, value / 2) for when, value in points]
-    return ["* differential input through the source resistance",
-            f"vinput_p source_p common {_pwl(half)}",
-            f"vinput_n common source_n {_pwl(half)}",
-            "vcommon common vss_rx {vdd_rx/2}",
-            f"rsource_p source_p rx_p {SOURCE_OHMS}",
-            f"rsource_n source_n rx_n {SOURCE_OHMS}",
-            "xtermination rx_p rx_n vdd_rx vss_rx termination",
-            "xwire_p rx_p vss_rx cparasitic c=15f",
-            "xwire_n rx_n vss_rx cparasitic c=15f"]
+def _driven_input(env, receive=None, transmit=None):
+    """Both dies through their packages, the coils, and a test current across the receive coil or in the transmit coil.
+
+    receive is a PWL of current into rx_p and out of rx_n, referred to vss_rx. transmit is a PWL of current
+    through the transmit coil from tx_p to tx_n, with 10 kohm from each terminal to vss for its DC level.
+    Every other transmit-side terminal is held at vss through 50 ohm, as an idle bridge's low sides hold it.
+    """
+    lines = ["* die supplies through their packages",
+             "vtx board_vdd 0 {vdd}",
+             "xpackage_tx board_vdd 0 vdd vss die_package",
+             "xdecoupling_tx vdd vss decoupling",
+             "vrx board_vdd_rx 0 {vdd_rx}",
+             "xpackage_rx board_vdd_rx 0 vdd_rx vss_rx die_package",
+             "xdecoupling_rx vdd_rx vss_rx decoupling",
+             "",
+             "* coils",
+             "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils"]
+    for terminal in ("ag1_p", "ag1_n", "ag2_p", "ag2_n", "ckt_p", "ckt_n"):
+        lines.append(f"r{terminal} {terminal} vss 50")
+    lines += ["rckr_p ckr_p vss_rx 50", "rckr_n ckr_n vss_rx 50"]
+    if transmit is None:
+        lines += ["rtx_p tx_p vss 50", "rtx_n tx_n vss 50"]
+    else:
+        lines += ["* test current in the transmit coil",
+                  f"itransmit_p vss tx_p {_pwl(transmit)}",
+                  f"itransmit_n tx_n vss {_pwl(transmit)}",
+                  "rtx_p tx_p vss 10k",
+                  "rtx_n tx_n vss 10k"]
+    if receive is not None:
+        lines += ["* test current across the receive coil",
+                  f"ireceive_p vss_rx rx_p {_pwl(receive)}",
+                  f"ireceive_n rx_n vss_rx {_pwl(receive)}"]
+    return lines
 
 
 def _comparator_clocks(delay):
-    return ["* comparator clocks through a kit buffer and the clock buffers",
-            f"vclock clock_source vss_rx pulse(0 {{vdd_rx}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+    """A 625 MHz clock from the board through 50 ohm and a pad, a kit buffer and the clock buffers."""
+    return ["* comparator clocks through a pad, a kit buffer and the clock buffers",
+            f"vclock clock_board 0 pulse(0 {{vdd_rx}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
             f"{UI - EDGE:.4e} {2 * UI:.4e})",
-            "xclock ck clock_source vdd_rx vss_rx sg13g2_buf_4",
+            "rclock clock_board clock_bond 50",
+            "xclock_pad clock_bond clock_pad vss_rx signal_pad",
+            "xclock ck clock_pad vdd_rx vss_rx sg13g2_buf_4",
             "xbuffers ck ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers"]
 
 
+# Comparators of rx_frontend in port order
+COMPARATOR_NAMES = ("set_even", "reset_even", "set_odd", "reset_odd")
+
 RAMP_COMPARATORS = (
-    # name, polarity, clock, trim, threshold code
-    ("low_set", +1, "ck_even", 0, RAMP_THRESHOLDS[0]),
-    ("low_reset", -1, "ck_even", 0, RAMP_THRESHOLDS[0]),
-    ("high_set", +1, "ck_odd", 0, RAMP_THRESHOLDS[1]),
-    ("high_reset", -1, "ck_odd", 0, RAMP_THRESHOLDS[1]),
-    ("plus_set", +1, "ck_even", RAMP_TRIM, RAMP_THRESHOLDS[0]),
-    ("minus_set", +1, "ck_odd", 0x10 | RAMP_TRIM, RAMP_THRESHOLDS[0]),
+    # name, polarity, clock, trim, threshold code of each half of the ramp (None: not read)
+    ("set_even", +1, "ck_even", 0, (RAMP_THRESHOLDS[0], RAMP_THRESHOLDS[1])),
+    ("reset_even", -1, "ck_even", 0, (RAMP_THRESHOLDS[0], RAMP_THRESHOLDS[1])),
+    ("set_odd", +1, "ck_odd", RAMP_TRIM, (RAMP_THRESHOLDS[0], None)),
+    ("reset_odd", -1, "ck_odd", 0x10 | RAMP_TRIM, (RAMP_THRESHOLDS[0], None)),
 )
 
 
+def ramp_half():
+    """Length of each half of the ramp, which begins RAMP_SETTLE periods after RAMP_START."""
+    return RAMP_CYCLES * 2 * UI
+
+
+def ramp_bounds():
+    """Start and end of the rising and the falling half, in that order."""
+    rise = RAMP_START + RAMP_SETTLE * 2 * UI
+    fall = rise + ramp_half() + RAMP_SETTLE * 2 * UI
+    return (rise, rise + ramp_half()), (fall, fall + ramp_half())
+
+
 def ramp_stop():
-    return RAMP_START + (RAMP_CYCLES + 1) * 2 * UI
+    return ramp_bounds()[1][1] + 2 * UI
 
 
 def ramp_deck(env, netlist):
-    """A slow differential ramp, one decision a comparator each clock period, at two thresholds and two trims."""
-    stop = ramp_stop()
-    points = [(0.0, -RAMP_SPAN), (RAMP_START, -RAMP_SPAN), (stop, RAMP_SPAN)]
-    lines = _header("comparator threshold and trim steps", env, netlist)
-    lines += ["", "* supplies", "vrx vdd_rx vss_rx {vdd_rx}", "vground_rx vss_rx 0 0", ""]
-    lines += _driven_input(env, points) + [""] + _comparator_clocks(RAMP_START) + [""]
-    lines += ["* comparators at two threshold codes and two trims"]
-    for name, polarity, clock, trim, threshold in RAMP_COMPARATORS:
-        lines += _comparator(name, polarity, clock, trim, threshold)
+    """A slow input ramp up at threshold code 1 and down at code 7, one decision a comparator each clock period.
+
+    The set and reset comparators of ck_even keep trim 0 and give the two thresholds; those of ck_odd carry
+    +RAMP_TRIM and -RAMP_TRIM and give the trim step against them on the rising half. The threshold bits
+    that differ between the codes change in the pause between the halves, through a 50 ps edge.
+    """
+    (rise_start, rise_end), (fall_start, fall_end) = ramp_bounds()
+    current = RAMP_SPAN / COIL_OHMS
+    points = [(0.0, -current), (rise_start, -current), (rise_end, current), (fall_start, current),
+              (fall_end, -current)]
+    change = rise_end + RAMP_SETTLE * UI
+    package = os.path.join(ROOT, "benches", "package.sp")
+    lines = _header("comparator threshold and trim steps", env, netlist, [CHANNEL, FRONTEND, package])
+    lines += [""] + _driven_input(env, receive=points) + [""] + _comparator_clocks(RAMP_START) + [""]
+    lines += ["* threshold code, 1 then 7"]
+    nets = []
+    for bit, (first, second) in enumerate(zip(bits_of(RAMP_THRESHOLDS[0], 5), bits_of(RAMP_THRESHOLDS[1], 5))):
+        if first == second:
+            nets.append(tie(first, "vdd_rx", "vss_rx"))
+            continue
+        low, high = ("0", "{vdd_rx}") if second else ("{vdd_rx}", "0")
+        lines.append(f"vthreshold{bit} threshold{bit} vss_rx pwl(0 {low} {change:.4e} {low} "
+                     f"{change + 50e-12:.4e} {high})")
+        nets.append(f"threshold{bit}")
+    lines += [""] + _comparator([trim for _, _, _, trim, _ in RAMP_COMPARATORS], " ".join(nets))
     saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)"]
-    saved += [f"v({name}_dec)" for name, *_ in RAMP_COMPARATORS]
-    body = [f"tran 2p {stop:.4e} 0 {RAMP_MAX_STEP:.3e}", "write ramp.raw " + " ".join(saved)]
-    return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))
+    saved += [f"v(dec_{name})" for name in COMPARATOR_NAMES]
+    body = [f"tran 2p {ramp_stop():.4e} 0 {RAMP_MAX_STEP:.3e}", "write ramp.raw " + " ".join(saved)]
+    options = ".options method=trap trtol=20"
+    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
 
 
 def vernier_delay(cycle):
@@ -401,9 +469,30 @@ def vernier_stop():
 
 VERNIER_COMPARATORS = (
     # name, polarity
-    ("centre_set", +1),
-    ("centre_reset", -1),
+    ("set_even", +1),
+    ("reset_even", -1),
 )
+
+
+def vernier_current(clock_delay):
+    """Transmit coil current whose slope flips sign at each input step, so the coil induces a square wave.
+
+    The input rises VERNIER_STEP later each clock period across the even edge and falls half a period after, so
+    the square's period is 2 UI + VERNIER_STEP and the current, centred on zero, stays bounded.
+    """
+    period = 2 * UI + VERNIER_STEP
+    slope = VERNIER_LEVEL / MUTUAL
+    first = VERNIER_START + clock_delay + VERNIER_FIRST
+    rises = [first + cycle * period for cycle in range(-int(first // period), VERNIER_CYCLES + 2)]
+    turns = sorted(rises + [rise + period / 2 for rise in rises])
+    times = [0.0] + [when for when in turns if when > 0] + [vernier_stop()]
+    current = [0.0]
+    for start, end in zip(times[:-1], times[1:]):
+        middle = 0.5 * (start + end)
+        rising = any(rise <= middle < rise + period / 2 for rise in rises)
+        current.append(current[-1] + (slope if rising else -slope) * (end - start))
+    centre = 0.5 * (max(current) + min(current))
+    return [(when, value - centre) for when, value in zip(times, current)]
 
 
 def vernier_deck(env, netlist, clock_delay):
@@ -411,25 +500,19 @@ def vernier_deck(env, netlist, clock_delay):
 
     clock_delay is the time from the clock source's edge to ck_even, from the ramp run. At threshold code 0
     a set comparator decides 1 while the step comes before its aperture centre, and a reset comparator
-    while it comes after, so the cycle at which each decision changes gives the centre.
+    while it comes after, so the cycle at which each decision changes gives the centre. The step comes from
+    the transmit coil, as a received lobe does, and the bench reads its actual crossing on the comparator input.
     """
-    points = [(0.0, -VERNIER_LEVEL)]
-    for cycle in range(VERNIER_CYCLES):
-        edge = VERNIER_START + cycle * 2 * UI + clock_delay
-        step = edge + vernier_delay(cycle)
-        points += [(edge - UI / 2, -VERNIER_LEVEL), (edge - UI / 2 + VERNIER_EDGE, -VERNIER_LEVEL)]
-        points += [(step - VERNIER_EDGE / 2, -VERNIER_LEVEL), (step + VERNIER_EDGE / 2, VERNIER_LEVEL)]
-        points += [(edge + UI / 2, VERNIER_LEVEL), (edge + UI / 2 + VERNIER_EDGE, -VERNIER_LEVEL)]
-    lines = _header("comparator aperture", env, netlist)
-    lines += ["", "* supplies", "vrx vdd_rx vss_rx {vdd_rx}", "vground_rx vss_rx 0 0", ""]
-    lines += _driven_input(env, points) + [""] + _comparator_clocks(VERNIER_START) + [""]
-    lines += ["* comparators of both polarities on the even clock"]
-    for name, polarity in VERNIER_COMPARATORS:
-        lines += _comparator(name, polarity, "ck_even", 0, 0)
-    saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)"]
-    saved += [f"v({name}_dec)" for name, _ in VERNIER_COMPARATORS] + ["v(centre_set_out)"]
+    package = os.path.join(ROOT, "benches", "package.sp")
+    lines = _header("comparator aperture", env, netlist, [CHANNEL, FRONTEND, package])
+    lines += [""] + _driven_input(env, transmit=vernier_current(clock_delay)) + [""]
+    lines += _comparator_clocks(VERNIER_START) + [""]
+    lines += _comparator([0, 0, 0, 0], 0)
+    saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)", "v(xfrontend.set_even)"]
+    saved += [f"v(dec_{name})" for name, _ in VERNIER_COMPARATORS]
     body = [f"tran 1p {vernier_stop():.4e} 0 {VERNIER_MAX_STEP:.3e}", "write vernier.raw " + " ".join(saved)]
-    return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))
+    options = ".options method=trap trtol=20"
+    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
 
 
 # Small-signal deck

@@ -6,10 +6,10 @@ import re
 import sys
 
 COMPARATORS = 4
+TRIM_END = 15
 
-# Half-width of the deck's bisection of each input, in mV
-SEARCH_SPAN_MV = 16.0
-SEARCH_STEP_MV = SEARCH_SPAN_MV * 2 / 2 ** 6
+# Half-width of the deck's search for each flip point, in mV
+SEARCH_SPAN_MV = 12.0
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -48,6 +48,16 @@ def residuals(text):
     return codes, offsets
 
 
+def signed_trim(code):
+    """Trim in steps of a 5-bit sign-magnitude code; the sign bit subtracts."""
+    return -(code & 0xF) if code & 0x10 else code & 0xF
+
+
+def at_end(codes):
+    """How many codes sit at the end of the trim range, magnitude 15 of either sign."""
+    return sum(1 for code in codes if code & 0xF == TRIM_END)
+
+
 def worst(offsets):
     """Index and value of the largest residual by magnitude."""
     if not offsets:
@@ -63,17 +73,20 @@ def main():
         with open(path) as handle:
             text = handle.read()
         codes, offsets = residuals(text)
+        band = read_value(text, "band_mv")
     except (OSError, OffsetError) as error:
         print(f"offset: {error}", file=sys.stderr)
         sys.exit(1)
 
     # Report each comparator
     for index, (code, offset) in enumerate(zip(codes, offsets)):
-        sign = -1 if code & 0x10 else 1
-        print(f"offset: comparator {index} trim {sign * (code & 0xF):+d} (code 0x{code:02X}), residual {offset:+.3f} mV")
+        print(f"offset: comparator {index} trim {signed_trim(code):+d} (code 0x{code:02X}), residual {offset:+.3f} mV")
+        print(f"trim{index} = {signed_trim(code)}")
         print(f"residual{index}_mv = {offset:.4f}")
-        if abs(offset) > SEARCH_SPAN_MV - SEARCH_STEP_MV:
+        if abs(offset) > SEARCH_SPAN_MV - band:
             print(f"offset: comparator {index} flips at the edge of the +-{SEARCH_SPAN_MV:.0f} mV search, so its offset is at least that")
+    print(f"offset: flip points known within {band:.3f} mV")
+    print(f"trim_at_end = {at_end(codes)}")
 
     # Judge the worst
     index, value = worst(offsets)

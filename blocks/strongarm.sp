@@ -35,9 +35,8 @@ XMRDN dn clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.0
 XMTA auxtail clk vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide, so the top threshold codes drop little across it
 
 * threshold bank on dn
-* The bank is binary in width at one length. The step falls steeply with length, because the
-* channel charge of a long device is still moving during the aperture (a 1.5u unit gave an
-* eighth of the step), so 1u at twice the old 0.15u width keeps about 4.8 mV a code.
+* The bank is binary in width at one length. The step falls steeply with length (a 1.5u unit
+* gave an eighth of it), so 1u at twice the old 0.15u width keeps about 4.8 mV a code.
 XMH0 dn thr0 auxtail vss sg13_lv_nmos w=0.3u l=1.0u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 4.8 mV a code at typical and 3.6 at slow, with the gate at the code bit
 XMH1 dn thr1 auxtail vss sg13_lv_nmos w=0.6u l=1.0u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMH0
 XMH2 dn thr2 auxtail vss sg13_lv_nmos w=1.2u l=1.0u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ twice XMH1
@@ -64,31 +63,31 @@ XMSGN trimb trim4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 XMSGP trimb trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the nmos
 XMSHN trimbb trimb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XMSGN, so both side switches see the same drive
 XMSHP trimbb trimb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMSGP
-XMSP sidep trimb tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ as wide as the pair, because a narrower one compressed the top codes
-XMSN siden trimbb tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ matches XMSP
+XMSP sidep trimb tail vss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ twice the pair, because the segments' current through a 12u one compressed the top codes by a tenth
+XMSN siden trimbb tail vss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ matches XMSP
 
 * trim segments on inp, add to the input while trim4 is low
-* Every bit is made of 0.9u segment fingers and 1.8u switch fingers, one finger for each step.
+* Every bit is made of 0.75u segment fingers and 1.5u switch fingers, one finger for each step.
 * With a single finger a bit, the 0.6u step fell short of its share and the 3 to 4 carry was
 * 6.2 mV against 2.5 mV for the step below it in one mismatch sample.
-XMAP0 dp inp segp0 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ one step, 4.4 mV at typical, and the steps shrink to about 2 mV at the top codes
-XMWP0 segp0 trim0 sidep vss sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u $ twice its segment, so the switch costs little of the step
-XMAP1 dp inp segp1 vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u $ 2 steps
-XMWP1 segp1 trim1 sidep vss sg13_lv_nmos w=3.6u l=0.13u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.56u $ twice its segment, so the switch costs little of the step
-XMAP2 dp inp segp2 vss sg13_lv_nmos w=3.6u l=0.13u ng=4 ad=0.684p as=0.954p pd=5.12u ps=7.52u $ 4 steps
-XMWP2 segp2 trim2 sidep vss sg13_lv_nmos w=7.2u l=0.13u ng=4 ad=1.368p as=1.908p pd=8.72u ps=12.92u $ twice its segment, so the switch costs little of the step
-XMAP3 dp inp segp3 vss sg13_lv_nmos w=7.2u l=0.13u ng=8 ad=1.368p as=1.638p pd=10.24u ps=12.64u $ 8 steps
-XMWP3 segp3 trim3 sidep vss sg13_lv_nmos w=14.4u l=0.13u ng=8 ad=2.736p as=3.276p pd=17.44u ps=21.64u $ twice its segment, so the switch costs little of the step
+XMAP0 dp inp segp0 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ one step, about 3.5 mV at typical, shrinking to about 2 mV at the top codes
+XMWP0 segp0 trim0 sidep vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ twice its segment, so the switch costs little of the step
+XMAP1 dp inp segp1 vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u $ 2 steps
+XMWP1 segp1 trim1 sidep vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ twice its segment, so the switch costs little of the step
+XMAP2 dp inp segp2 vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u $ 4 steps
+XMWP2 segp2 trim2 sidep vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ twice its segment, so the switch costs little of the step
+XMAP3 dp inp segp3 vss sg13_lv_nmos w=6u l=0.13u ng=8 ad=1.14p as=1.365p pd=9.04u ps=11.14u $ 8 steps
+XMWP3 segp3 trim3 sidep vss sg13_lv_nmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u $ twice its segment, so the switch costs little of the step
 
 * trim segments on inn, subtract while trim4 is high
-XMAN0 dn inn segn0 vss sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ matches XMAP0
-XMWN0 segn0 trim0 siden vss sg13_lv_nmos w=1.8u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u $ matches XMWP0
-XMAN1 dn inn segn1 vss sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.342p as=0.612p pd=2.56u ps=4.96u $ matches XMAP1
-XMWN1 segn1 trim1 siden vss sg13_lv_nmos w=3.6u l=0.13u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.56u $ matches XMWP1
-XMAN2 dn inn segn2 vss sg13_lv_nmos w=3.6u l=0.13u ng=4 ad=0.684p as=0.954p pd=5.12u ps=7.52u $ matches XMAP2
-XMWN2 segn2 trim2 siden vss sg13_lv_nmos w=7.2u l=0.13u ng=4 ad=1.368p as=1.908p pd=8.72u ps=12.92u $ matches XMWP2
-XMAN3 dn inn segn3 vss sg13_lv_nmos w=7.2u l=0.13u ng=8 ad=1.368p as=1.638p pd=10.24u ps=12.64u $ matches XMAP3
-XMWN3 segn3 trim3 siden vss sg13_lv_nmos w=14.4u l=0.13u ng=8 ad=2.736p as=3.276p pd=17.44u ps=21.64u $ matches XMWP3
+XMAN0 dn inn segn0 vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ matches XMAP0
+XMWN0 segn0 trim0 siden vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matches XMWP0
+XMAN1 dn inn segn1 vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u $ matches XMAP1
+XMWN1 segn1 trim1 siden vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ matches XMWP1
+XMAN2 dn inn segn2 vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u $ matches XMAP2
+XMWN2 segn2 trim2 siden vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ matches XMWP2
+XMAN3 dn inn segn3 vss sg13_lv_nmos w=6u l=0.13u ng=8 ad=1.14p as=1.365p pd=9.04u ps=11.14u $ matches XMAP3
+XMWN3 segn3 trim3 siden vss sg13_lv_nmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u $ matches XMWP3
 
 * wire loads, clk 13 um, auxtail 10 um, dp and dn 7 um each
 XCW1 clk vss cparasitic c=2f
