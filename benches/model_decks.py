@@ -485,7 +485,8 @@ def vernier_current(clock_delay):
     first = VERNIER_START + clock_delay + VERNIER_FIRST
     rises = [first + cycle * period for cycle in range(-int(first // period), VERNIER_CYCLES + 2)]
     turns = sorted(rises + [rise + period / 2 for rise in rises])
-    times = [0.0] + [when for when in turns if when > 0] + [vernier_stop()]
+    stop = vernier_stop()
+    times = [0.0] + [when for when in turns if 0 < when < stop] + [stop]
     current = [0.0]
     for start, end in zip(times[:-1], times[1:]):
         middle = 0.5 * (start + end)

@@ -1,6 +1,9 @@
 * set/reset latch for nrz
 .subckt nrz_latch set_even set_odd reset_even reset_odd ck_even ck_odd nrz vdd vss
 
+* Junctions are those that the kit's Magic generator draws: 0.34u for each contacted end of a
+* finger and 0.38u for a diffusion shared by two, with the drain on the shared one.
+
 * A comparator output is honoured only while its own clock is high. The outputs take
 * up to 350 ps to return to zero after their clock falls, which overlaps the next
 * half's decision, so each pulse is gated with its clock in the stacks below.
@@ -18,7 +21,7 @@ XMSP4 setb ck_odd setm vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p 
 
 * pull nrz high on a set
 * 3u pmos into about 20 fF of load gives an edge near 30 ps
-XMUP nrz setb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+XMUP nrz setb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 
 * pull nrz low on a gated reset
 * stacks of two 1.5u nmos match the single pmos above
@@ -31,8 +34,10 @@ XMDN4 resc ck_odd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=
 XMKN1 hold nrz vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMKP1 hold nrz vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * long and narrow feedback so that either driver overrides it at a few percent of its current
-XMKN2 nrz hold vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMKP2 nrz hold vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* 0.3u is the narrowest width that the kit's generator draws without a dogbone, so the length
+* doubles to keep the old 0.15u by 1u strength.
+XMKN2 nrz hold vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMKP2 nrz hold vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * local wiring
 XCW1 setb vss cparasitic c=1f

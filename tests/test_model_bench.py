@@ -434,6 +434,87 @@ def test_trim_step_follows_the_sign_magnitude_convention():
         measure.trim_step(17e-3, 14e-3, 29e-3, 6)
 
 
+ENV = {"corner": "typical", "header": "header.spice", "vdd": 1.2, "vdd_rx": 1.2}
+
+
+def test_ramp_deck_wires_one_front_end_and_switches_only_the_differing_threshold_bits():
+    deck = bench.decks.ramp_deck(ENV, "cells.spice")
+    fronts = [line for line in deck.splitlines() if line.startswith("xfrontend ")]
+    assert len(fronts) == 1 and "strongarm" not in deck.replace("rx_frontend", "")
+    nets = fronts[0].split()
+    trims = [nets[5 + 5 * index:10 + 5 * index] for index in range(4)]
+    high = [[net == "vdd_rx" for net in trim] for trim in trims]
+    assert high[0] == high[1] == [False] * 5
+    assert high[2] == [False, True, True, False, False]
+    assert high[3] == [False, True, True, False, True]
+    assert nets[25:30] == ["vdd_rx", "threshold1", "threshold2", "vss_rx", "vss_rx"]
+    changes = [line for line in deck.splitlines() if line.startswith("vthreshold")]
+    assert len(changes) == 2 and all("pwl(0 0 " in line for line in changes)
+    assert "ireceive_p vss_rx rx_p" in deck and "ireceive_n rx_n vss_rx" in deck
+    assert "die_package" in deck and "signal_pad" in deck and "clock_buffers" in deck
+
+
+def test_vernier_current_induces_the_level_and_turns_at_each_step():
+    delay = 0.3e-9
+    points = bench.decks.vernier_current(delay)
+    times = np.array([when for when, _ in points])
+    current = np.array([value for _, value in points])
+    assert np.all(np.diff(times) > 0)
+    slopes = np.diff(current) / np.diff(times)
+    assert np.allclose(np.abs(slopes) * bench.decks.MUTUAL, bench.decks.VERNIER_LEVEL)
+    # The slope turns up at each step and down half a period later, so the current stays within one swing.
+    rises = times[1:-1][(slopes[1:] > 0) & (slopes[:-1] < 0)]
+    for cycle in range(bench.decks.VERNIER_CYCLES):
+        step = bench.decks.VERNIER_START + cycle * 2 * UI + delay + bench.decks.vernier_delay(cycle)
+        assert np.min(np.abs(rises - step)) < 1e-15
+    swing = bench.decks.VERNIER_LEVEL / bench.decks.MUTUAL * (UI + bench.decks.VERNIER_STEP / 2)
+    assert np.max(np.abs(current)) <= swing / 2 + 1e-9
+
+
+def ramp_waves(levels, threshold_step=4.5e-3, offset=0.5e-3, trim=3e-3):
+    """Ramp run of ideal comparators: threshold code c at c steps, the odd ones trimmed by +-6 steps."""
+    (rise_start, rise_end), (fall_start, fall_end) = bench.decks.ramp_bounds()
+    stop = bench.decks.ramp_stop()
+    time = np.arange(0.0, stop, 5e-12)
+    span = 0.06
+    difference = np.interp(time, [0, rise_start, rise_end, fall_start, fall_end, stop],
+                           [-span, -span, span, span, -span, -span])
+    even = square(time, 2 * UI, bench.decks.RAMP_START + 0.2e-9)
+    odd = square(time, 2 * UI, bench.decks.RAMP_START + 0.2e-9 + UI)
+    code = np.where(time < rise_end + UI, 1, 7)
+    waves = {"time": time, "v(rx_p)": difference / 2, "v(rx_n)": -difference / 2,
+             "v(ck_even)": even, "v(ck_odd)": odd}
+    trims = {"set_even": 0, "reset_even": 0, "set_odd": 6 * trim, "reset_odd": -6 * trim}
+    for name, polarity, clock, _, _ in bench.decks.RAMP_COMPARATORS:
+        wave = waves[f"v({clock})"]
+        edges = measure.crossings(time, wave, 0.6, +1)
+        dec = np.zeros_like(time)
+        for edge, after in zip(edges, list(edges[1:]) + [stop]):
+            seen = polarity * np.interp(edge + 40e-12, time, difference)
+            level = code[np.searchsorted(time, edge)] * threshold_step + offset - trims[name]
+            dec[(time >= edge + 100e-12) & (time < after)] = 1.2 * (seen > level)
+        waves[f"v(dec_{name})"] = dec
+    return waves
+
+
+def test_ramp_results_read_known_threshold_and_trim_steps(tmp_path, monkeypatch):
+    waves = ramp_waves({})
+    monkeypatch.setattr(bench, "read_raw", lambda path: waves)
+    found = bench.ramp_results(str(tmp_path), 1.2)
+    assert found["threshold_step"] == pytest.approx(4.5e-3, abs=0.35e-3)
+    assert found["threshold_zero"] == pytest.approx(0.5e-3, abs=2e-3)
+    assert found["trim_step"] == pytest.approx(3e-3, abs=0.5e-3)
+    assert found["trim_plus"] > 0 and found["trim_minus"] > 0
+
+
+def test_ramp_results_fail_when_a_comparator_never_flips(tmp_path, monkeypatch):
+    waves = ramp_waves({})
+    waves["v(dec_reset_odd)"] = np.zeros_like(waves["time"])
+    monkeypatch.setattr(bench, "read_raw", lambda path: waves)
+    with pytest.raises(bench.BenchError, match="reset_odd"):
+        bench.ramp_results(str(tmp_path), 1.2)
+
+
 # Bench plumbing
 def test_jobs_that_wait_for_a_missing_run_fail(tmp_path):
     job = bench.Job("vernier", lambda done: "", needs=["ramp"])

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 
@@ -14,11 +15,12 @@ offset = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(offset)
 
 
-def log(codes, flips):
+def log(codes, flips, band=0.375):
     """A run log in the form the deck prints, with older values above the final ones."""
-    lines = ["calibration_step1 1 0 1 0", "code0 = 0.0000000000e+00"]
+    lines = ["calibration_sign 0 1 0 1 0", "code0 = 0.0000000000e+00"]
     lines += [f"code{index} = {code:.10e}" for index, code in enumerate(codes)]
     lines += [f"flip{index}_mv = {flip:.10e}" for index, flip in enumerate(flips)]
+    lines.append(f"band_mv = {band:.10e}")
     return "\n".join(lines) + "\n"
 
 
@@ -50,11 +52,34 @@ def test_script_prints_worst_residual(tmp_path):
     assert "residual0_mv = -1.5000" in done.stdout
 
 
-def test_script_flags_a_flip_at_the_search_edge(tmp_path):
-    done = run_post(tmp_path, log([31, 3, 0, 16], [-15.75, 0.25, 0.5, 0.125]))
+def test_script_prints_signed_trims_and_counts_those_at_the_end(tmp_path):
+    done = run_post(tmp_path, log([0x1F, 15, 0x13, 14], [0.5, -0.5, 0.25, 0.0]))
     assert done.returncode == 0, done.stderr
-    assert "offset_mv = 15.7500" in done.stdout
+    assert "trim0 = -15" in done.stdout
+    assert "trim1 = 15" in done.stdout
+    assert "trim2 = -3" in done.stdout
+    assert "trim3 = 14" in done.stdout
+    assert "trim_at_end = 2" in done.stdout
+
+
+def test_signed_trim_and_end_count():
+    assert [offset.signed_trim(code) for code in (0, 0x10, 1, 0x11, 15, 0x1F)] == [0, 0, 1, -1, 15, -15]
+    assert offset.at_end([0, 0x10, 14, 0x1E]) == 0
+    assert offset.at_end([15, 0x1F, 0x0F, 1]) == 3
+
+
+def test_script_flags_a_flip_at_the_search_edge(tmp_path):
+    done = run_post(tmp_path, log([31, 3, 0, 16], [-11.8, 0.25, 0.5, 0.125]))
+    assert done.returncode == 0, done.stderr
+    assert "offset_mv = 11.8000" in done.stdout
     assert "at least" in done.stdout
+
+
+def test_script_without_the_band_fails(tmp_path):
+    text = log([1, 2, 3, 4], [0.1, 0.2, 0.3, 0.4]).replace("band_mv", "band")
+    done = run_post(tmp_path, text)
+    assert done.returncode != 0
+    assert "offset_mv" not in done.stdout
 
 
 # Missing or garbled input
@@ -90,67 +115,74 @@ def test_empty_log_fails(tmp_path):
 
 # Search in the deck, run by ngspice on stand-in comparators
 TRIM_STEP = 2e-3
+SIDES = (1, -1, 1, -1)
 
 
 def stand_in(offsets):
-    """Four ideal comparators with known offsets and a 2 mV sign-magnitude trim, wired as the deck's sources."""
-    lines = ["* offset search on stand-in comparators", "vrx vdd_rx 0 1.2", "vgnd vss_rx 0 0"]
-    outputs = ["set_even", "reset_even", "set_odd", "reset_odd"]
-    for index, (offset_v, output) in enumerate(zip(offsets, outputs)):
-        lines += [f"vcmp{index} rxp{index} 0 0.6", f"vcmn{index} rxn{index} 0 0.6"]
-        if index % 2:
-            lines += [f"vinp{index} inp{index} rxn{index} 0", f"vinn{index} rxp{index} inn{index} 0"]
-        else:
-            lines += [f"vinp{index} inp{index} rxp{index} 0", f"vinn{index} rxn{index} inn{index} 0"]
-        lines += [f"vt{index}{bit} t{index}_{bit} vss_rx 0" for bit in range(5)]
-        magnitude = " + ".join(f"{2 ** bit}*u(v(t{index}_{bit}) - 0.6)" for bit in range(4))
-        trim = f"(1 - 2*u(v(t{index}_4) - 0.6))*({magnitude})*{TRIM_STEP}"
-        lines.append(f"b{index} {output} 0 v = (v(inp{index}) - v(inn{index}) + {offset_v} + {trim} > 0) ? 1.2 : 0")
-        lines.append(f"r{index} {output} 0 1k")
+    """Four ideal comparators with known offsets and a 2 mV sign-magnitude trim, wired to the deck's sources.
+
+    Each samples its decision in the 50 ps after its clock's rising edge and holds it on its dec node, as
+    the StrongARM's decision latch does. The test currents flow into 11 ohm across rx_p and rx_n.
+    """
     with open(os.path.join(ROOT, "benches", "offset.sp")) as handle:
         deck = handle.read()
+    sources = [line for line in deck.splitlines() if re.match(r"iinput_|vt\d\d ", line)]
+    lines = ["* offset search on stand-in comparators", "vrx vdd_rx 0 1.2", "vgnd vss_rx 0 0",
+             "vcke ck_even 0 pulse(0 1.2 0.4n 40p 40p 760p 1.6n)",
+             "vcko ck_odd 0 pulse(1.2 0 0.4n 40p 40p 760p 1.6n)",
+             "rde ck_even ckd_even 50", "cde ckd_even 0 1p", "rdo ck_odd ckd_odd 50", "cdo ckd_odd 0 1p",
+             "rdiff rx_p rx_n 11", "rcp rx_p cm 1k", "rcn rx_n cm 1k", "vcm cm 0 0.6"] + sources
+    for index, offset_v in enumerate(offsets):
+        clock = "even" if index < 2 else "odd"
+        own = f"{SIDES[index]}*(v(rx_p) - v(rx_n))"
+        magnitude = " + ".join(f"{2 ** bit}*u(v(t{index}_{bit}) - 0.6)" for bit in range(4))
+        trim = f"(1 - 2*u(v(t{index}_4) - 0.6))*({magnitude})*{TRIM_STEP}"
+        target = f"(({own} + {offset_v} + {trim}) > 0 ? 1.2 : 0)"
+        window = f"u(v(ck_{clock}) - 0.6)*u(0.6 - v(ckd_{clock}))"
+        lines += [f"b{index} 0 dec{index} i = 0.01*{window}*({target} - v(dec{index}))",
+                  f"c{index} dec{index} 0 10f", f"r{index} dec{index} 0 1g"]
     control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
-    return "\n".join(lines) + "\n" + control + "\n.end\n"
+    return "\n".join(lines) + "\n.options method=trap\n" + control + "\n.end\n"
 
 
-def expected(offset_v):
-    """Trim code and printed flip point (mV) of the same search done in Python."""
-    def says(code, given):
-        sign = -1 if code & 16 else 1
-        return given + offset_v + sign * (code & 15) * TRIM_STEP > 0
-    polarity = says(0, 0.0)
-    code = 16 * polarity
-    for weight in (8, 4, 2, 1):
-        if says(code + weight, 0.0) == polarity:
-            code += weight
-    low, high = -16e-3, 16e-3
-    for _ in range(6):
-        middle = (low + high) / 2
-        if says(code, middle):
-            high = middle
-        else:
-            low = middle
-    return code, 500 * (low + high)
+def expected_codes(offsets):
+    """Trim codes of the same sign and magnitude search done in Python."""
+    codes = []
+    for offset_v in offsets:
+        def says(code):
+            sign = -1 if code & 16 else 1
+            return offset_v + sign * (code & 15) * TRIM_STEP > 0
+        polarity = says(0)
+        code = 16 * polarity
+        for weight in (8, 4, 2, 1):
+            if says(code + weight) == polarity:
+                code += weight
+        codes.append(code)
+    return codes
+
+
+def run_stand_in(tmp_path, deck):
+    (tmp_path / "search.sp").write_text(deck)
+    return subprocess.run(["ngspice", "-b", "search.sp"], capture_output=True, text=True, cwd=tmp_path)
 
 
 @pytest.mark.parametrize("offsets", [(7.3e-3, -3.1e-3, 0.9e-3, -12.9e-3), (-12.9e-3, 0.9e-3, -3.1e-3, 7.3e-3)])
-def test_deck_search_finds_known_trims(tmp_path, offsets):
-    (tmp_path / "search.sp").write_text(stand_in(offsets))
-    done = subprocess.run(["ngspice", "-b", "search.sp"], capture_output=True, text=True, cwd=tmp_path)
-    assert done.returncode == 0, done.stdout[-2000:]
+def test_deck_search_finds_known_trims_and_residuals(tmp_path, offsets):
+    done = run_stand_in(tmp_path, stand_in(offsets))
+    assert done.returncode == 0, done.stdout[-3000:]
     codes, residuals = offset.residuals(done.stdout)
-    for index, offset_v in enumerate(offsets):
-        code, flip_mv = expected(offset_v)
-        assert codes[index] == code, f"comparator {index}"
-        assert residuals[index] == pytest.approx(-flip_mv, abs=1e-6), f"comparator {index}"
-        assert abs(residuals[index] - 1e3 * (offset_v + (-1 if code & 16 else 1) * (code & 15) * TRIM_STEP)) <= 0.25
+    band = offset.read_value(done.stdout, "band_mv")
+    assert 0 < band <= 1.0
+    assert codes == expected_codes(offsets)
+    for index, (code, offset_v) in enumerate(zip(codes, offsets)):
+        truth = 1e3 * (offset_v + (-1 if code & 16 else 1) * (code & 15) * TRIM_STEP)
+        assert abs(residuals[index] - truth) <= band / 2 + 0.05, f"comparator {index}"
 
 
 def test_deck_search_with_an_unread_decision_prints_no_result(tmp_path):
     deck = stand_in((1e-3, 2e-3, 3e-3, 4e-3))
-    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(("b2 ", "r2 ")))
-    (tmp_path / "search.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "search.sp"], capture_output=True, text=True, cwd=tmp_path)
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(("b2 ", "c2 ", "r2 ")))
+    done = run_stand_in(tmp_path, deck)
     assert "decisions were not read" in done.stdout
     with pytest.raises(offset.OffsetError):
         offset.residuals(done.stdout)
