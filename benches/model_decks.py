@@ -58,10 +58,12 @@ RAMP_MAX_STEP = 10e-12
 
 # Aperture vernier
 VERNIER_START = 2.0e-9
-# The step sweeps 15 to 130 ps after ck_even, at least 33 ps beyond the centres met at the corners (49 to 97 ps).
-VERNIER_FIRST = 15e-12
+# The induced step sweeps from 110 ps before ck_even to 65 ps after it. The coil and termination delay its crossing
+# on the comparator input by about 140 ps at slow, so the crossings sweep about 30 to 205 ps after the edge, beyond
+# the centres met at the corners (49 to 97 ps) on either side.
+VERNIER_FIRST = -110e-12
 VERNIER_STEP = 5e-12
-VERNIER_CYCLES = 24
+VERNIER_CYCLES = 36
 VERNIER_LEVEL = 0.06
 VERNIER_MAX_STEP = 10e-12
 

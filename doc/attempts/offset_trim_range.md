@@ -7,11 +7,11 @@ The trim must reach at least 5 sigma of the comparator's own offset on both side
 | 1 | one finger a bit, 0.4u unit, sign switch gates from trim4 and a minimum inverter | 16.5 mV on the inp side and about 30 mV on the inn side (isolated comparator, typical) | 3.25 to 4.75 mV (old bench, a coil each) | CI run of commit c06a91e |
 | 2 | a matched inverter for each sign switch, 0.6u unit | symmetric, 32 mV at slow for an isolated comparator | 6.6 mV at typical, from a 3 to 4 carry of 6.2 mV | `signoff sim signoff/echocoil.toml offset --corner typical --samples 3` |
 | 3 | every bit of 0.75u fingers, one a step, 24u sign switches | 24 mV in the wired front end (36 mV isolated) | 6.2 (typical), 4.8 (slow), 8.0 mV (fast) | `signoff sim signoff/echocoil.toml offset --corner C` |
-| 4 | 1u fingers | 31 mV in the wired front end | see below | the same, and the model bench for the steps |
+| 4 | 1u fingers | 31 mV in the wired front end | 6.5 (typical), 7.4 (slow), 7.25 mV (fast), no code past 8 steps | the same |
 | 5 | 1.5u fingers (not kept) | 35 mV in the wired front end | not run | a forced-code copy of the offset bench, 3 samples at slow |
 
-The reach in the wired front end is the flip point at trim +15 and -15 less the one at trim 0, in a copy of the offset bench that forces the codes after the search and bisects over +-80 mV (3 samples, 12 comparators, at slow). It is about two thirds of an isolated comparator's reach on ideal inputs, and it saturates as the unit grows, because the trimmed comparator's own kickback through the 120 ohm legs grows with the segments it switches in and opposes the trim. The bench reads its input at the clock edge, before that kick.
+The reach in the wired front end is the flip point at trim +15 and -15 less the one at trim 0, in a copy of the offset bench that forces the codes after the search and bisects over +-80 mV (3 samples, 12 comparators, at slow). It is about two thirds of an isolated comparator's reach on ideal inputs, and it grows little as the unit grows. The likely cause is the trimmed comparator's own kickback through the 120 ohm legs, which grows with the segments it switches in and opposes the trim, because the bench reads its input at the clock edge, before that kick.
 
 ## Where it stands
 
-The untrimmed offset of the wired comparators has a sigma of 7.45 mV at slow (24 comparators of 6 samples, bisected at trim 0 over +-40 mV in the same copy of the bench). Five sigma is 37 mV, so at slow the 31 mV reach of attempt 4 covers about 4.2 sigma and no sample of 20 at any corner needs more than 8 of the 15 steps. Meeting 5 sigma with margin at slow needs a trim that does not load the inputs, such as switched capacitance on dp and dn, or a tail that does not limit the segments' current.
+The untrimmed offset of the wired comparators has a sigma of 7.45 mV at slow (24 comparators of 6 samples, bisected at trim 0 over +-40 mV in the same copy of the bench). Five sigma is 37 mV, so at slow the 31 mV reach of attempt 4 covers about 4.2 sigma and no sample of 20 at any corner needs more than 8 of the 15 steps. Meeting 5 sigma with margin at slow needs a trim that does not load the inputs, such as switched capacitance on dp and dn.
