@@ -89,13 +89,6 @@ XCW14 dec3 vss_rx cparasitic c=5f
 * decisions and inputs read by the search
 .save v(vdd_rx) v(vss_rx) v(rx_p) v(rx_n) v(ck_even) v(ck_odd) v(dec0) v(dec1) v(dec2) v(dec3)
 
-* Go straight to gmin stepping at each operating point. Plain Newton never converges from
-* the precharged start and spent 100 iterations before the stepping began.
-.option noopiter
-
-* decisions and inputs read by the search
-.save v(vdd_rx) v(vss_rx) v(rx_p) v(rx_n) v(ck_even) v(ck_odd) v(dec0) v(dec1) v(dec2) v(dec3)
-
 * Go straight to gmin stepping at the operating point. Plain Newton never converges from
 * the precharged start and spent 100 iterations before the stepping began.
 .option noopiter
