@@ -8,10 +8,12 @@ The trim must reach at least 5 sigma of the comparator's own offset on both side
 | 2 | a matched inverter for each sign switch, 0.6u unit | symmetric, 32 mV at slow for an isolated comparator | 6.6 mV at typical, from a 3 to 4 carry of 6.2 mV | `signoff sim signoff/echocoil.toml offset --corner typical --samples 3` |
 | 3 | every bit of 0.75u fingers, one a step, 24u sign switches | 24 mV in the wired front end (36 mV isolated) | 6.2 (typical), 4.8 (slow), 8.0 mV (fast) | `signoff sim signoff/echocoil.toml offset --corner C` |
 | 4 | 1u fingers | 31 mV in the wired front end | 6.5 (typical), 7.4 (slow), 7.25 mV (fast), no code past 8 steps | the same |
-| 5 | 1.5u fingers (not kept) | 35 mV in the wired front end | not run | a forced-code copy of the offset bench, 3 samples at slow |
+| 5 | 1.5u fingers | 35 mV | not run | a forced-code copy of the offset bench, 3 samples at slow |
+| 6 | 1u fingers with 3u switch fingers, or with 36u sign switches | 23 and 29 mV | not run | the same |
+| 7 | switch fingers as wide as the segment fingers, at 1u, 1.3u and 1.5u | 35, 42 and 46 mV | at 1.5u, 8.2 mV at fast, where no sample needed more than 2 steps | the same, and `signoff sim signoff/echocoil.toml offset --corner fast` |
 
-The reach in the wired front end is the flip point at trim +15 and -15 less the one at trim 0, in a copy of the offset bench that forces the codes after the search and bisects over +-80 mV (3 samples, 12 comparators, at slow). It is about two thirds of an isolated comparator's reach on ideal inputs, and it grows little as the unit grows. The likely cause is the trimmed comparator's own kickback through the 120 ohm legs, which grows with the segments it switches in and opposes the trim, because the bench reads its input at the clock edge, before that kick.
+The reach in the wired front end is the flip point at trim +15 and -15 less the one at trim 0, in a copy of the offset bench that forces the codes after the search and bisects over +-80 mV (3 samples, 12 comparators, at slow). It is about two thirds of an isolated comparator's reach on ideal inputs, it grows little as the segments grow, and wider switches shorten it. The likely cause is the charge that the trimmed comparator draws through its segments and switches from rx_p and rx_n, which the 120 ohm legs turn into a kick against the trim, because the bench reads its input at the clock edge, before that kick.
 
 ## Where it stands
 
-The untrimmed offset of the wired comparators has a sigma of 7.45 mV at slow (24 comparators of 6 samples, bisected at trim 0 over +-40 mV in the same copy of the bench). Five sigma is 37 mV, so at slow the 31 mV reach of attempt 4 covers about 4.2 sigma and no sample of 20 at any corner needs more than 8 of the 15 steps. Meeting 5 sigma with margin at slow needs a trim that does not load the inputs, such as switched capacitance on dp and dn.
+Attempt 7 at 1.5u is kept. The untrimmed offset of the wired comparators has a sigma of 7.00 mV at typical, 7.45 mV at slow and 6.99 mV at fast (24 comparators of 6 samples at each corner, bisected at trim 0 over +-40 mV in the same copy of the bench). Five sigma is 37.3 mV at slow, where the trim reaches 45.6 mV on average and 40.0 mV for the shortest of 12 comparators, which leaves 2.7 mV for the systematic offset of the drawn block. Typical and fast reach further. The residual is set less by the step than by the kickback between the two comparators of a phase (see "Offset bench on the wired front end"), and stays near 8 mV at fast for every unit tried.
