@@ -67,27 +67,27 @@ XMSP sidep trimb tail vss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=4
 XMSN siden trimbb tail vss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ matches XMSP
 
 * trim segments on inp, add to the input while trim4 is low
-* Every bit is made of 1.5u segment fingers and 1.5u switch fingers, one finger for each step.
+* Every bit is made of 1u segment fingers and 2u switch fingers, one finger for each step.
 * With a single finger a bit, the 0.6u step fell short of its share and the 3 to 4 carry was
 * 6.2 mV against 2.5 mV for the step below it in one mismatch sample.
-XMAP0 dp inp segp0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ one step, about 5 mV at typical, shrinking at the top codes
-XMWP0 segp0 trim0 sidep vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as wide as its segment, because wider switches load the inputs and shortened the range
-XMAP1 dp inp segp1 vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ 2 steps
-XMWP1 segp1 trim1 sidep vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ as wide as its segment, because wider switches load the inputs and shortened the range
-XMAP2 dp inp segp2 vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ 4 steps
-XMWP2 segp2 trim2 sidep vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ as wide as its segment, because wider switches load the inputs and shortened the range
-XMAP3 dp inp segp3 vss sg13_lv_nmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u $ 8 steps
-XMWP3 segp3 trim3 sidep vss sg13_lv_nmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u $ as wide as its segment, because wider switches load the inputs and shortened the range
+XMAP0 dp inp segp0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ one step, 3.5 mV on average over the first six at typical and 2.2 at slow
+XMWP0 segp0 trim0 sidep vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice its segment, because wider switches load the inputs and shorten the range
+XMAP1 dp inp segp1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ 2 steps
+XMWP1 segp1 trim1 sidep vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ twice its segment, because wider switches load the inputs and shorten the range
+XMAP2 dp inp segp2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ 4 steps
+XMWP2 segp2 trim2 sidep vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ twice its segment, because wider switches load the inputs and shorten the range
+XMAP3 dp inp segp3 vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ 8 steps
+XMWP3 segp3 trim3 sidep vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ twice its segment, because wider switches load the inputs and shorten the range
 
 * trim segments on inn, subtract while trim4 is high
-XMAN0 dn inn segn0 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matches XMAP0
-XMWN0 segn0 trim0 siden vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ matches XMWP0
-XMAN1 dn inn segn1 vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ matches XMAP1
-XMWN1 segn1 trim1 siden vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ matches XMWP1
-XMAN2 dn inn segn2 vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ matches XMAP2
-XMWN2 segn2 trim2 siden vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u $ matches XMWP2
-XMAN3 dn inn segn3 vss sg13_lv_nmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u $ matches XMAP3
-XMWN3 segn3 trim3 siden vss sg13_lv_nmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u $ matches XMWP3
+XMAN0 dn inn segn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XMAP0
+XMWN0 segn0 trim0 siden vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMWP0
+XMAN1 dn inn segn1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ matches XMAP1
+XMWN1 segn1 trim1 siden vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ matches XMWP1
+XMAN2 dn inn segn2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u $ matches XMAP2
+XMWN2 segn2 trim2 siden vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ matches XMWP2
+XMAN3 dn inn segn3 vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ matches XMAP3
+XMWN3 segn3 trim3 siden vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ matches XMWP3
 
 * wire loads, clk 13 um, auxtail 10 um, dp and dn 7 um each
 XCW1 clk vss cparasitic c=2f

@@ -9,7 +9,7 @@ Each sample runs the logic's search (sign, then four magnitude bits, one decisio
 | 1 | a coil and termination for each comparator, both clocks rising together from kit buffers, one transient a decision | 3.75, 4.75, 3.25 mV | about 8 s | CI run of commit c06a91e |
 | 2 | one front end, one transient of two clock edges a decision, gear integration | not finished | about 75 s at typical | `signoff sim signoff/echocoil.toml offset --corner typical --samples 2` |
 | 3 | one front end, a running clock with stops between decisions, trapezoidal integration, trims of 0.75u fingers | 6.2, 4.8, 8.0 mV | about 20 s at typical | `signoff sim signoff/echocoil.toml offset --corner C` |
-| 4 | trims of 1u fingers | 6.5, 7.4, 7.25 mV | about 20 s at typical | the same |
+| 4 | trims of 1u fingers (kept) | 6.5, 7.4, 7.25 mV | about 20 s at typical | the same |
 
 The residuals grew with the wired front end. A comparator whose input sits at its own flip point resolves slowly, while its partner in the same aperture, far from its own flip point, resolves fast and kicks the shared rx_p and rx_n through the 120 ohm legs. During the search both sit near zero input and resolve slowly together, so the code found there is off by up to a step or two from the flip point that the bisection then finds with the partner deciding hard. The bisection's condition is the one that data gives in the lane.
 
