@@ -341,14 +341,7 @@ def _driven_input(env, receive=None, transmit=None):
     through the transmit coil from tx_p to tx_n, with 10 kohm from each terminal to vss for its DC level.
     Every other transmit-side terminal is held at vss through 50 ohm, as an idle bridge's low sides hold it.
     """
-    lines = ["* die supplies through their packages",
-             "vtx board_vdd 0 {vdd}",
-             "xpackage_tx board_vdd 0 vdd vss die_package",
-             "xdecoupling_tx vdd vss decoupling",
-             "vrx board_vdd_rx 0 {vdd_rx}",
-             "xpackage_rx board_vdd_rx 0 vdd_rx vss_rx die_package",
-             "xdecoupling_rx vdd_rx vss_rx decoupling",
-             "",
+    lines = die_supplies() + ["",
              "* coils",
              "xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils"]
     for terminal in ("ag1_p", "ag1_n", "ag2_p", "ag2_n", "ckt_p", "ckt_n"):
@@ -371,13 +364,9 @@ def _driven_input(env, receive=None, transmit=None):
 
 def _comparator_clocks(delay):
     """A 625 MHz clock from the board through 50 ohm and a pad, a kit buffer and the clock buffers."""
-    return ["* comparator clocks through a pad, a kit buffer and the clock buffers",
-            f"vclock clock_board 0 pulse(0 {{vdd_rx}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
-            f"{UI - EDGE:.4e} {2 * UI:.4e})",
-            "rclock clock_board clock_bond 50",
-            "xclock_pad clock_bond clock_pad vss_rx signal_pad",
-            "xclock ck clock_pad vdd_rx vss_rx sg13g2_buf_4",
-            "xbuffers ck ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers"]
+    return (["* comparator clocks through a pad, a kit buffer and the clock buffers"]
+            + padded_clock("clock", "ck", clock_wave("{vdd_rx}", delay, UI, 2 * UI), "board_vss_rx", "vdd_rx", "vss_rx")
+            + ["xbuffers ck ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers"])
 
 
 # Comparators of rx_frontend in port order
@@ -420,8 +409,7 @@ def ramp_deck(env, netlist):
     points = [(0.0, -current), (rise_start, -current), (rise_end, current), (fall_start, current),
               (fall_end, -current)]
     change = rise_end + RAMP_SETTLE * UI
-    package = os.path.join(ROOT, "benches", "package.sp")
-    lines = _header("comparator threshold and trim steps", env, netlist, [CHANNEL, FRONTEND, package])
+    lines = _header("comparator threshold and trim steps", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
     lines += [""] + _driven_input(env, receive=points) + [""] + _comparator_clocks(RAMP_START) + [""]
     lines += ["* threshold code, 1 then 7"]
     nets = []
@@ -486,8 +474,7 @@ def vernier_deck(env, netlist, clock_delay):
     while it comes after, so the cycle at which each decision changes gives the centre. The step comes from
     the transmit coil, as a received lobe does, and the bench reads its actual crossing on the comparator input.
     """
-    package = os.path.join(ROOT, "benches", "package.sp")
-    lines = _header("comparator aperture", env, netlist, [CHANNEL, FRONTEND, package])
+    lines = _header("comparator aperture", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
     lines += [""] + _driven_input(env, transmit=vernier_current(clock_delay)) + [""]
     lines += _comparator_clocks(VERNIER_START) + [""]
     lines += _comparator([0, 0, 0, 0], 0)
