@@ -321,8 +321,10 @@ def check_log(log_path, deck_name, returncode):
 INTEGRATION = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
 # With the strobe line's off plates floating, Newton, gmin and source stepping each found or missed the
 # operating point depending on reltol and the integration method. A 4 ns transient with every source held at
-# its start value found it where they failed, so the lane starts from that.
-OPERATING_POINT = "optran 0 0 0 20p 4n 0"
+# its start value found it where they failed, so the lane starts from that. The transient must outlast the ringing
+# of the bond inductance against each die's decoupling (about 120 MHz, settled in about 30 ns): a 4 ns one left
+# both supplies at 1.63 V at slow, and they rang down to 0.89 V and back through the first compared bits.
+OPERATING_POINT = "optran 0 0 0 50p 48n 0"
 MAX_STEP = 20e-12
 COST_FIELDS = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
                "iterations": "Transient iterations", "load_s": "Transient load time",

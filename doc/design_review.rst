@@ -148,82 +148,79 @@ After the first transistor lane the plan took in cases 11 to 16 and the strobe r
      - A new reference count is taken at the end of every retrain.
      - Logic bench case ``drift_retrain``: one retrain and none at the next check.
 
-Runs of findings 1, 3, 6 and 8
-------------------------------
+Review of the trained lane
+--------------------------
 
-Each bench below was run once at each corner with ``signoff sim signoff/echocoil.toml BENCH --corner CORNER`` on commit 35eebd8 (the serialiser and pulse_ontime benches and their blocks are unchanged since commit ad34013, on which they ran). Every figure is from the schematic (hand-written netlists with estimated wire loads). These benches carry no row of the specification, so ``signoff run`` does not run them.
+After the lane trained itself on the model and carried PRBS7 at every corner, its netlists, decks and logic and a CI run on a clean clone were reviewed, and twelve more cases were found. Findings 27 to 30 and 32 concern the logic and the timing budget and are open. Each row names the run that covers it. Figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 22 30 14 14 14
+   :widths: 4 34 8 30 24
 
    * - #
-     - Bench
-     - Figure
-     - typical
-     - slow
-     - fast
-   * - 1
-     - ``frontend_pattern``
-     - pattern errors in 60 bits of 010 and 101 on even and odd UIs (transmitter, channel and front end as transistors)
-     - 0
-     - fails: an nrz change comes more than 0.75 UI after its strobe edge
-     - 0
-   * - 1
-     - ``frontend_pattern``
-     - longest overlap of a set and a reset input at the latch, ps (harmless, because the latch counts each input only while its own clock is high)
-     - 86.5
-     - 118.0
-     - 65.0
-   * - 1
-     - ``frontend_pattern``
-     - strobe edge to nrz change, ps
-     - 291
-     - over 600
-     - 191
-   * - 3
-     - ``pulse_ontime``
-     - on-time at width codes 0, 1, 2, 3 (worst of up and dn), ps
-     - 312, 357, 400, 444
-     - 401, 459, 510, 568
-     - 243, 277, 308, 340
-   * - 3
-     - ``pulse_ontime``
-     - width code inside 330 to 420 ps
-     - 1 (357 ps)
-     - 0 (401 ps)
-     - 3 (340 ps)
-   * - 6
-     - ``serialiser_boundary``
-     - narrowest dout pulse, ps (at least 700)
-     - 772
-     - 757
-     - 773
-   * - 6
-     - ``serialiser_boundary``
-     - bit errors over the boundary patterns and 48 PRBS7 bits
-     - 0
-     - 0
-     - 0
-   * - 8
-     - ``clock_doublet``
-     - missed or extra clock edges, about 36 edges (transmitter at the receiver's corner)
-     - 0
-     - 0
-     - 0
-   * - 8
-     - ``clock_doublet``
-     - duty error, ps (at most 20)
-     - 8.3
-     - 9.2
-     - 2.2
-   * - 8
-     - ``clock_doublet``
-     - return lobe over main lobe of the clock doublet (under 0.36)
-     - 0.23
-     - 0.34
-     - 0.14
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - No deck had a pad. Every deck tied the receiving die's ground to the transmitting die's through a 0 V source, some receive-side sources were referred to the transmitting die's ground, the offset bench powered the receive clock buffers from the transmit supply, and every supply was ideal at the block pins.
+     - high
+     - Each die's bench supply reaches the die through its own package (two supply and two ground bonds of 1.5 mm, pads of 240 fF, ``benches/package.sp``) and the on-die ``decoupling`` block (300 pF of gate oxide, and 900 pF behind 1.5 ohm of rppd that damps the bond resonance). The transmitting die's blocks sit on their own ``vss``. The forwarded clock, the phases and the bench clocks enter through 50 ohm, a bond and a pad, then a kit buffer on the die. Receive-side sources are referred to ``vss_rx`` and ``vdd_rx``. The two grounds meet only at the bench reference, through the two packages.
+     - Every deck (lane, model, offset and the seven block benches) at every corner. The lane prints the droop of vdd at the bridge and of vdd_rx at the front end. ``make ground-offset``: the receiving die's ground 200 mV off, DC and in 100 ps steps every 50 ns, at typical (``doc/attempts/supply_droop.md``). Unit tests of the decks' topology.
+   * - 23
+     - The nibble entered the lane from behavioural sources with no source impedance, and the aggressor coils were held at their replayed terminal voltages through 0 ohm, so the current that the victim induces in them saw no bridge.
+     - medium
+     - The nibble passes through kit buffers on the transmitting die. Each aggressor terminal is driven through the bridge's idle output resistance, fitted on the pulse run at the lane's width code, by the recorded terminal voltage plus the recorded current times that resistance.
+     - The lane at every corner prints ``aggressor_ohms``. ``make aggressor-replay`` on a lane run at each corner: within 1 mV of a transistor aggressor.
+   * - 24
+     - The offset bench gave each comparator its own coil and termination and clocked all four together, and the threshold and aperture decks fed six comparators from 50 ohm sources. In the front end four comparators share rx_p and rx_n, and one phase's precharge kick lands in the other's aperture.
+     - high
+     - Offset, threshold step, trim step and aperture are measured on one ``rx_frontend``, fed through the coil model and its termination by a test current across the receive coil (or in the transmit coil for the aperture), with ck_even and ck_odd from ``clock_buffers``. The bench reads the actual comparator input at each decision. The offset bench runs the logic's search with the clock running, so the other three comparators clock as in calibration.
+     - The ``offset`` row at every corner over 20 mismatch samples. The model bench's threshold and aperture figures. The same decks will take the extracted block unchanged.
+   * - 25
+     - The trim reached 16.5 mV on the inp side and about 30 mV on the inn side, and comparators needed +14 or +15 of 15 steps in one sample of 20 at each corner, about 3.7 sigma of the pair.
+     - high
+     - Each sign switch has its own matched driver, so both sides step alike, and every magnitude bit is made of identical 1 um fingers, one a step. In the wired front end the trim reaches 41.5, 31.4 and 47.6 mV on either side at typical, slow and fast, 5.9, 4.2 and 6.8 sigma of the comparator's untrimmed offset (7.00, 7.45 and 6.99 mV). 5 sigma at slow is not reached and stands in ``signoff/pending`` with its attempts (``doc/attempts/offset_trim_range.md``).
+     - The offset bench prints every sample's trim codes and ``trim_at_end``, the count at the end of the range, held at zero by the row ``trim_at_end`` at every corner.
+   * - 26
+     - ``XMDH`` was one 4.65 um dummy carrying the perimeter of five devices, and ``XMH0`` and ``XMH1`` were narrower than a contact with its enclosure, so the kit's generator would draw them as dogbones and the extracted dn would be heavier than dp.
+     - high
+     - The threshold bank is built of 0.3 um by 1 um units, and five dummies on dp mirror its five devices one for one with their gates off. No device is narrower than 0.30 um, the width below which the kit's Magic generator draws a dogbone, and every drain and source takes the generator's geometry (0.34 um for a contacted end, 0.38 um for a shared one).
+     - The offset bench and the model bench on the schematic. Extraction of the drawn block follows.
+   * - 27
+     - A retrain searches within half a UI of the code set at word alignment, which no fine pass moves, so a drift of +13 codes on the slow table ends on the eye's copy one UI away with rx_word shifted by a bit.
+     - high
+     - Open: the aligned code is to follow the trained code after every fine pass.
+     - Logic bench cases of drifts of +13 and -12 codes, not yet built.
+   * - 28
+     - The step timer stops while train_grant is low and the margin scan has no step limit, so a grant that never comes hangs bring-up with no flag.
+     - medium
+     - Open: a grant-wait limit with its own status code, and a step limit on the scan.
+     - Logic bench cases with the grant held low, not yet built.
+   * - 29
+     - The ring counter and its reset run on ring, a fourth clock, and the constraint comments use set_max_delay -datapath_only, which OpenSTA refuses.
+     - medium
+     - Open: ring becomes a clock of the flow's constraints, and the crossings take -ignore_clock_latency with set_false_path -hold.
+     - The flow bench, not yet built (``signoff/pending``).
+   * - 30
+     - The timing budget has no term for supply noise on the receive clock path.
+     - medium
+     - Open: the model bench is to print the clock path's delay sensitivity to vdd_rx.
+     - Model bench figure, not yet built.
+   * - 31
+     - Block benches loaded blocks with ideal capacitors and resistors where the next stage exists, and three comments contradicted their devices.
+     - low
+     - ``frontend_pattern``'s nrz drives the deserialiser, ``clock_doublet``'s ck drives the strobe line and clock buffers and its data coil the termination, and every other load is the next stage or a kit cparasitic with its reason. The forwarded clock's pulse generator is its own block, ``clock_pulse_generator``. The comments on ``clock_buffers`` XMN4, the clock receiver's common mode and ``nrz_latch``'s stacks now describe their devices.
+     - The seven block benches at every corner in CI.
+   * - 32
+     - tau_j counts only the clock receiver's lobe detectors, and the strobe line, the clock buffers and both transmit paths are left out.
+     - high
+     - Open: tau_j is to be the quadrature sum of every stage's jitter from .noise runs.
+     - Model bench figure and the window row, not yet built.
+   * - 33
+     - ``signoff run`` ran no block bench, since no row used them, so the review's block cases were held on no landing.
+     - medium
+     - Rows of the project's own in ``signoff/echocoil.toml`` on the plan's budgets at every corner: narrowest serialiser pulse, on-time reach, ISI one UI after the lobe, front-end pattern errors on even and odd UIs, missed clock edges and duty error for the corner's own, a slow and a fast transmitter's doublet, a monotonic strobe line, the deserialiser's sampling margin and the even and odd strobe spacing.
+     - The block benches in CI at every corner.
 
-Finding 1 holds at typical and fast. At slow the front end misses, because the main lobe there is short and the first-cut StrongARM decides slowly, which is the same miss as the lane's row prbs_corners at slow. Finding 3 holds at every corner with the corner's own width code. Finding 8 is covered with the transmitter at the receiver's own corner only; crossed transmitter and receiver corners are not run yet.
-
-The transmitter, the StrongARM, the termination and the serialiser have changed since those runs. On the current blocks (``signoff sim`` at each corner) ``frontend_pattern`` has no error at typical, slow or fast, with the latest nrz change 240, 351 and 169 ps after its strobe, ``clock_doublet`` misses no edge with duty errors of 1.7, 1.7 and 2.4 ps, and ``serialiser_boundary`` has no error with its narrowest pulse at 772.8, 757.7 and 774.1 ps. The lane carries 255 PRBS7 bits with no error at every corner. The same benches at the crossed corners are in ``doc/crossed_corners.md``: the clock receiver gives no edge at fast devices, 125 C and 1.14 V, which stands in ``signoff/pending``.
+RUNS_PLACEHOLDER

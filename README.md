@@ -84,6 +84,7 @@ make test      # what CI runs: the unit tests, the logic's synthesis check, the 
 | `make crossed` | the model bench at slow and at fast, then the model's window for a slow transmitting die with a fast receiving die |
 | `make crossed-corners` | each block's shortest bench at slow and cold, fast and hot at low supply, and the transistor corners against the opposite passive corners, outside sign-off |
 | `make aggressor-replay LANE_RUN=build/signoff/echocoil/spec/lane` | the crosstalk of one aggressor coil from the transistor transmitter against the lane's replay of its terminal voltages, at each corner of a finished lane run |
+| `make ground-offset` | the lane at typical with the receiving die's ground 200 mV off the transmitting die's, as a DC offset and as 100 ps steps every 50 ns, against the same run without it, outside CI |
 | `make rtl-check` | Yosys synthesis of `lane_logic`, failing on any latch or netlist problem |
 | `make check-channel` | the channel's transient pulse against the inverse FFT of its AC response (`doc/channel_loss.png` shows the channel's transfer at typical) |
 
@@ -93,9 +94,11 @@ The model bench (`benches/model.py`) measures the blocks as transistors at its c
 
 The logic (`rtl/`, top `lane_logic`) runs on each die's own word clock. The receiving die asks for the training pattern, calibrates its four comparators during the pattern's quiet preamble, sweeps the strobe coarsely, sets the threshold, aligns the words on the alignment word, trains the strobe finely within half a UI of the aligned code and re-centres the threshold. The logic bench (`benches/logic.py`) runs two instances in Icarus around a bit-level stand-in of the lane that samples the model's table with fixed-seed noise, and reports each case.
 
-The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor coils on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Quarter-rate phases and the 625 MHz clock enter through kit buffers with real edges, as pulse sources; the nibble is a function of time, which sets no breakpoints, and only the serialiser's capture flip-flops see its edges. Each aggressor coil is driven at both terminals with the voltage that the code-7 transistor transmitter puts there after one isolated edge at the lane's width code, taken from this bench's own pulse run at its corner and placed at every transition of the aggressor's stream (a deviation from the plan, below). One PRBS7 run of 254 bits, whose compared bits hold every PRBS7 pattern, starts from an operating point found by a 4 ns transient with the sources held and runs under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
+The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor coils on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Each die's bench supply reaches the die through its own package (two supply and two ground bonds of 1.5 mm and 80 um pads, `benches/package.sp`) and the on-die `decoupling` block, and the two dies' grounds meet only at the bench's reference, through the two packages. Quarter-rate phases and the 625 MHz clock come from pulse sources on the board through 50 ohm, a bond and a pad, then kit buffers on the transmitting die. The nibble is a function of time, which sets no breakpoints, behind kit buffers on the transmitting die. Each aggressor coil is driven at both terminals, through the bridge's idle output resistance fitted on this bench's own pulse run, with the voltage that the code-7 transistor transmitter puts there after one isolated edge at the lane's width code plus its recorded current times that resistance, placed at every transition of the aggressor's stream (a deviation from the plan, below). The bench prints the largest droop of vdd at the bridge and of vdd_rx at the front end. One PRBS7 run of 254 bits, whose compared bits hold every PRBS7 pattern, starts from an operating point found by a 4 ns transient with the sources held and runs under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
 
-The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude search on the four comparators of one mismatch sample, one decision a step, and bisects each residual offset.
+The offset bench (`benches/offset.sp`) calibrates the four comparators of one `rx_frontend`, fed through the coil model and its termination, with ck_even and ck_odd from `clock_buffers`, so the comparators share rx_p and rx_n and each other's kickback as in the lane. A test current across the receive coil sets the input, and the bench reads the actual comparator input at each clock edge. The clock runs through the whole sample, so the other three comparators clock while one decides. Each of the 20 mismatch samples runs the logic's 5-bit sign-magnitude search, one decision a step, then bisects each comparator's residual offset, and prints every trained trim code and the count that sit at the end of the range. The model bench's threshold and aperture decks use the same wiring, so they will take the drawn block's extracted netlist unchanged.
+
+The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `frontend_pattern`, `clock_doublet`, `strobe_delay`, `rx_clocking`) keep each die on its own package and load each block with its next stage. Rows of the project's own in `signoff/echocoil.toml` hold their figures at every corner on the plan's budgets: the narrowest serialiser pulse (at least 700 ps), an on-time of 330 to 420 ps at some width code, ISI one UI after the lobe (at most 10%), no pattern error of 010 and 101 on even and odd UIs, no missed clock edge and a duty error of at most 20 ps for the corner's own, a slow and a fast transmitter's clock doublet, a monotonic strobe line, and the deserialiser's sampling point at least 150 ps from any NRZ change.
 
 ## Deviations from the plan
 
@@ -113,7 +116,7 @@ The offset bench (`benches/offset.sp`) runs the logic's 5-bit sign-magnitude sea
 | one width code a corner set by the user | the model picks the width code with the widest window at its corner | no single code keeps the on-time inside 330 to 420 ps at every corner |
 | pulse peak at the lane's width code | the smallest peak over the four width codes | the row needs no choice of width, and the bench reports it even when the forwarded clock path fails |
 | `strobe_line ckin code0..code5 ckout vdd vss`, a row and column decode | `strobe_line ckin on1..on63 ckout vdd vss`, one switch a segment, with a registered thermometer decode in `lane_logic` (`strobe_thermometer`, port `strobe_on`) | about 100 of the decoded line's 264 devices were static decode, which ngspice evaluates at every time point of every model and lane run, while in the logic it costs 63 flip-flops; a one-code step still changes exactly one enable, so the line sees no glitch and stays monotonic by construction |
-| two aggressor transmitters in the lane | two aggressor coils driven at both terminals with the transistor transmitter's recorded terminal voltages, one rise or fall record (the model bench's pulse run at the lane's width code and corner) at each of their transitions | the two transmitters were 174 of the lane's 1045 transistors, evaluated at every Newton iteration, and the lane has to stay near 2.5 CPU s a bit; run against a transistor aggressor on the same channel (`make aggressor-replay` on the CI run's lane benches), the replay's peak crosstalk at the comparator input was 4.21, 3.62 and 4.54 mV against 4.34, 3.72 and 4.65 mV at typical, slow and fast, at most 0.75 mV apart at any instant, and the model's crosstalk rests on the same transmitter figures |
+| two aggressor transmitters in the lane | two aggressor coils driven at both terminals, through the bridge's idle output resistance, with the transistor transmitter's recorded open-circuit terminal voltages, one rise or fall record (the model bench's pulse run at the lane's width code and corner) at each of their transitions | the two transmitters were 174 of the lane's 1045 transistors, evaluated at every Newton iteration, and the lane has to stay near 2.5 CPU s a bit; run against a transistor aggressor on the same channel (`make aggressor-replay` on lane runs of commit a0e6345 at each corner, with the dies apart), the replay's peak crosstalk at the comparator input was 4.28, 3.66 and 4.54 mV against 4.36, 3.73 and 4.63 mV at typical, slow and fast, at most 0.75 mV apart at any instant, and the model's crosstalk rests on the same transmitter figures |
 | threshold step within 400 cycles | time-out of 640 cycles for the threshold step | the step first walks the strobe back from the last coarse code, up to 60 cycles, and at slow the quiet band can leave codes above the floor dirty before the five-probe search |
 
 ## Layout of the repository

@@ -20,3 +20,15 @@ The plan's timing budget needs a noiseless eye of about 330 ps at the trained th
 - The return lobe of the victim's own transition is as large as its main lobe and bounds the eye's late edge in the next UI.
 
 A next attempt should make the lobe flat over most of the on-time at slow, with step gates whose slew follows the passives, and cut the crosstalk, for example with a wider pitch than 450 um between lanes. The row stays in `signoff/pending` with its best figure.
+
+## After the front end was characterised as it is wired
+
+The offset, threshold and aperture decks now measure one `rx_frontend` fed through the coils and termination, with its clocks from `clock_buffers`, and every deck keeps the two dies on their own packages. No circuit change was aimed at the window, but the row moved at every corner (model on the block figures of the lane benches' own model work before the CI run of the final commit, `signoff sim signoff/echocoil.toml lane --corner CORNER`):
+
+| Corner | Window before | Window now | Noiseless eye now | Threshold code (mV) |
+|---|---|---|---|---|
+| typical | 0.3095 UI | 0.2968 UI | 259 ps | 16 (59.5) |
+| slow | 0.281 UI | 0.2841 UI | 260 ps | 10 (36.0) |
+| fast | 0.285 UI | 0.2759 UI | 237 ps | 19 (81.9) |
+
+Typical falls below the row. Swapping one group of figures at a time between the typical figures before and after (`python3 -m model` on mixed figure files) gives the causes. The threshold DAC reads 3.72 mV a code on the wired front end against 6.37 mV on separate comparators fed from 50 ohm, and the old block read 3.32 mV a code on the wired deck too, so the coarser step was the bench's. With the finer step the logic's re-centre, which takes the code nearest the midpoint between the quiet band and the lobe at the eye centre, lands on 59.5 mV where the coarser step had rounded down to 57.3 mV. On the same figures the window is 0.3047 UI at 57.3 mV and 0.3126 UI at 55 mV, so the midpoint is not the best threshold for a lobe that is not flat. The strobe's even and odd sampling points at code 0 now lie 17.0 ps apart against 12.5 ps, which costs about 0.006 UI. The row stays pending, and the next attempt (a flatter lobe at slow, a longer on-time at fast and a wider lane pitch) starts from these figures.
