@@ -26,6 +26,6 @@ The forwarded clock's bridge later became its own block, `clock_hbridge` (failur
 ## What failed
 
 - **clock_receiver at fast_hot_low.** With fast devices at 125 C and 1.14 V the first receiver gave no output edge for the 35 transmitted clock edges, although the lobe at its pins was 126.6 mV. Its gain control stole the whole first-stage reference at rest, so the gain chain had no gain (failure note "clock_receiver: gain control starved the first stage at fast, hot and low supply"). The gain control now compares the peak detector with a replica of the second stage's rest level. The clock_doublet row above is from the receiver after that change, run with `signoff sim` on the configuration that `make crossed-corners` writes, for bench clock_doublet at the four crossings. Before the change the other three crossings gave duty errors of 1.8, 3.5 and 3.2 ps. At fast_hot_low the threshold probe now needs 95.9 mV of the 126.6 mV lobe, against 64.5 mV at the other crossings, because the gain chain has the least gain there. The delay is taken from the main lobe's peak at the receiver's pins to the middle of the ck edge, averaged over both edges, from the bench's waveforms.
-- **frontend_pattern at fast_hot_low.** The bench places its strobe by a delay keyed to the receive supply, and at 1.14 V it takes the slow corner's value, so the strobe lands 127 ps after the lobe centre where the lobe has fallen to 33 mV. This shows the bench's fixed strobe and not the front end. The lane trains its strobe, but it has not been run there, because the clock receiver gave no clock at that corner until its gain control was changed. It is listed with the clock receiver.
+- **frontend_pattern at fast_hot_low.** The bench places its strobe by a delay keyed to the receive supply, and at 1.14 V it takes the slow corner's value, so the strobe lands 127 ps after the lobe centre where the lobe has fallen to 33 mV. This shows the bench's fixed strobe and not the front end. The lane trains its strobe, but it has not been run there, because the clock receiver gave no clock at that corner until its gain control was changed. It is listed with the clock receiver. After the front end was characterised as it is wired and the bench moved its clocks behind `clock_buffers`, a run of frontend_pattern and clock_doublet at fast_hot_low alone (`signoff sim` on the configuration that `configuration()` of `benches/crossed_corners.py` writes for those two benches, commit of the review repairs) gave no pattern error, with the lobe at the comparators' aperture at 55.3 mV, and no missed clock edge with a duty error of 7.4 ps. The other crossings were not run again.
 - **rx_clocking at slow_cold and slow_devices_fast_passives.** In the first run ngspice found no operating point ("timestep too small"), so the bench gave no figure there. The deserialiser's clocked-inverter flip-flops leave nodes with no DC path while the clocks are static, and the lane's decks carried `rshunt=1e12` for that reason (`doc/failures/lane-floating-dynamic-nodes.md`), but this block bench did not. The bench now carries the same shunt, and with it and the strobe line of one switch a segment it carries its bits with no error at all four crossings (the rx_clocking and strobe_delay rows above, `signoff sim build/crossed_corners/crossed_receive_die.toml rx_clocking strobe_delay` at the four corners).
 - **tx_pulse and pulse_ontime.** The width code depends on the corner, and no code keeps the on-time inside 330 to 420 ps at every crossing the same way: fast_hot_low needs code 3 (367 ps) and slow_cold code 0 (415 ps). The tx_pulse bench picks its code by supply, so at fast_hot_low it ran code 0 (265 ps). In the lane the model picks the width code from the measured currents at every code. The slow_cold lobe of 68.4 mV is under the 70 mV design target on the schematic and above the specification's 60 mV.
