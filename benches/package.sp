@@ -8,10 +8,14 @@
 * The resistor across each bond's inductance keeps the trapezoidal rule from ringing at the bond's
 * inner node, which stopped the strobe deck at a segment switch. It sets the bond's impedance only
 * above 20 GHz, where skin effect already raises the wire's own loss.
+* The supply and ground bonds run side by side, about 40 fF/mm apart, so 60 fF joins their middles. It also
+* gives the nodes between inductance and resistance a charge of their own, without which a transient could stop
+* at its first step there.
 .subckt die_package board_vdd board_vss die_vdd die_vss
 Lvdd board_vdd vdd_bond 0.75n
 Rvdd_loss board_vdd vdd_bond 100
 Rvdd vdd_bond die_vdd 0.0375
+XCbond vdd_bond vss_bond cparasitic c=60f
 Lvss board_vss vss_bond 0.75n
 Rvss_loss board_vss vss_bond 100
 Rvss vss_bond die_vss 0.0375
