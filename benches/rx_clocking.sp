@@ -64,6 +64,10 @@ echo nrz alignment $&nd_new
 alterparam nd = $&nd_new
 reset
 
+* Set KLU again, because reset drops it, and the operating point at typical with the receiving die on its
+* package failed under the sparse solver.
+option klu
+
 * run the pattern
 tran 10p 119.6n
 set wr_singlescale

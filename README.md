@@ -14,55 +14,68 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below comes from the CI run of commit c06a91e (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches at their corners, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit COMMIT (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors (rows prbs_typical, prbs_corners, prbs_bits) | 0 of 254 | 0 of 254 | 0 of 254 | 0 in at least 254 | schematic, lane bench |
-| Data-path energy (rows energy, energy_stretch) | 4.50 pJ/bit (stretch missed) | | | 6.5, stretch 4.0, typical only | schematic, lane bench |
-| Received main lobe at the comparator input, code 7 (row pulse_peak) | 110.6 mV | 74.6 mV | 147.7 mV | at least 60 | schematic, model bench, smallest over the four width codes |
-| Largest strobe step (row strobe_step) | 26.2 ps | 42.6 ps | 16.4 ps | at most 50 | schematic, model bench, all 64 codes |
-| Strobe range (row strobe_range) | 1504 ps | 2392 ps | 936 ps | at least 800 | schematic, model bench |
-| Sampling window at a BER estimate of 1e-12 (row window), missed at slow and fast | 0.3095 UI | 0.281 UI | 0.285 UI | at least 0.3 | model |
-| Noiseless eye at the model's trained threshold | 270 ps | 260 ps | 244 ps | | model |
-| Window with a 30 um lateral misalignment (stretch row) | 0.301 UI | 0.268 UI | 0.278 UI | stretch 0.2 | model |
-| Noise N and jitter tau_j that the estimate assumes | 0.74 mV, 1.21 ps | 0.94 mV, 1.46 ps | 0.59 mV, 0.91 ps | | schematic .noise runs |
+| Data-path energy (rows energy, energy_stretch) | 4.75 pJ/bit (stretch missed) | | | 6.5, stretch 4.0, typical only | schematic, lane bench |
+| Received main lobe at the comparator input, code 7 (row pulse_peak) | 110.8 mV | 74.5 mV | 147.7 mV | at least 60 | schematic, model bench, smallest over the four width codes |
+| Largest strobe step (row strobe_step) | 25.7 ps | 42.2 ps | 16.7 ps | at most 50 | schematic, model bench, all 64 codes |
+| Strobe range (row strobe_range) | 1504 ps | 2393 ps | 936 ps | at least 800 | schematic, model bench |
+| Sampling window at a BER estimate of 1e-12 (row window), missed | 0.2968 UI | 0.2841 UI | 0.2760 UI | at least 0.3 | model |
+| Noiseless eye at the model's trained threshold | 259 ps | 260 ps | 237 ps | | model |
+| Window with a 30 um lateral misalignment (stretch row) | 0.301 UI | 0.272 UI | 0.278 UI | stretch 0.2 | model |
+| Noise N and jitter tau_j that the estimate assumes | 0.69 mV, 1.18 ps | 0.88 mV, 1.46 ps | 0.56 mV, 0.91 ps | | schematic .noise runs |
 | Worst crosstalk C of both aggressors | 9.3 mV | 8.3 mV | 11.1 mV | budget 8% of S | model |
-| Training from reset (row training) | 37.4 us | 28.9 us | 41.5 us | at most 50 | RTL against the model's table |
-| Trained strobe, threshold and width codes | 26, 9, 3 | 24, 7, 1 | 9, 12, 3 | | RTL against the model's table |
-| Peak, model against lane (row peak_agreement) | 4.0% (114.5 mV against 109.9) | 0.7% (74.4 against 73.9) | 4.3% (156.3 against 149.5) | at most 20 | model and schematic |
-| Eye at the trained threshold, model against lane (row window_agreement) | 6.3% (281.4 against 264.8 ps) | 3.7% (272.5 against 262.8 ps) | 1.4% (232.8 against 236.1 ps) | at most 20 | model and schematic |
-| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 3.75 mV | 4.75 mV | 3.25 mV | at most 10 | schematic, offset bench |
+| Training from reset (row training) | 37.4 us | 26.4 us | 43.9 us | at most 50 | RTL against the model's table |
+| Trained strobe, threshold and width codes | 27, 16, 3 | 3, 11, 1 | 10, 19, 3 | | RTL against the model's table |
+| Peak, model against lane (row peak_agreement) | 6.4% (109.6 mV against 117.1) | 1.0% (73.7 against 74.4) | 3.2% (149.2 against 154.1) | at most 20 | model and schematic |
+| Eye at the trained threshold, model against lane (row window_agreement) | 5.1% (264.3 against 251.6 ps) | 2.6% (234.6 against 228.5 ps) | 0.3% (235.5 against 234.9 ps) | at most 20 | model and schematic |
+| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 8.30 mV | 7.00 mV | 7.24 mV | at most 10 | schematic, offset bench on one wired front end |
+| Trained trim codes over 20 samples, and codes at the end of the range (row trim_at_end) | -4 to +4, none | -8 to +5, none | -3 to +3, none | none at 15 | schematic, offset bench |
+| Trim reach on either side in the wired front end | 41.5 mV, 5.9 sigma | 31.4 mV, 4.2 sigma | 47.6 mV, 6.8 sigma | 5 sigma, missed at slow | schematic, a forced-code copy of the offset bench, 3 samples (`doc/attempts/offset_trim_range.md`) |
+| Largest supply droop over the compared bits, vdd at the bridge and vdd_rx at the front end | 13.2 mV, 0.8 mV | 9.8 mV, 0.5 mV | 11.8 mV, 1.1 mV | | schematic, lane bench |
+| Bridge's idle output resistance behind the aggressor coils | 25.7 ohm | 36.0 ohm | 21.8 ohm | | schematic, lane bench's pulse run |
+| Narrowest serialiser pulse at the boundary bit (row serialiser_min_pulse) | 777.7 ps | 768.7 ps | 788.7 ps | at least 700 | schematic, serialiser_boundary |
+| On-time at the width code nearest 375 ps (row pulse_ontime_window) | 365.3 ps (code 1) | 406.3 ps (code 0) | 347.8 ps (code 3) | 330 to 420 | schematic, pulse_ontime |
+| ISI one UI after the lobe centre (row tx_pulse_isi) | 5.1% | 3.0% | 7.7% | at most 10 | schematic, tx_pulse |
+| Front-end pattern errors, 010 and 101 on even and odd UIs (rows frontend_*) | 0 | 0 | 0 | 0 | schematic, frontend_pattern |
+| Missed clock edges and duty error, own, slow and fast transmitter's doublet (rows clock_*) | 0; 1.8, 3.2, 3.3 ps | 0; 0.3, 6.1, 6.2 ps | 0; 2.5, 3.0, 2.8 ps | 0; at most 20 | schematic, clock_doublet |
+| Strobe line decreasing steps and bad pulses over 64 codes (rows strobe_monotonic, strobe_bad_pulses) | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, strobe_delay |
+| Deserialiser sampling point from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | SAMPLE_TYP | 173.6 ps, 12.0 ps | 165.3 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
+| Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b (disturbance at the comparator input against the same run without the offset) |
 | Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
-| Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.409 UI (noiseless eye 351 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, `python3 -m model` on the slow and fast figures of the CI run's lane benches |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 2.26 s | 2.12 s | 2.43 s | aim 2.5 at typical | lane bench |
-| CI wall time | 30.7 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 156.5 min | | | 200 min | `.ci/run` |
+| Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.409 UI (noiseless eye 351 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, on the CI run of commit c06a91e, not run again |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.61 s | 1.45 s | 1.72 s | aim 2.5 at typical | lane bench |
+| CI wall time | WALL min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | CPU min | | | 200 min | `.ci/run` |
 
-The window row is met at typical and missed at slow and fast. It stands in `signoff/pending` with its reason, and its attempts are in `doc/attempts/window_slow.md`. The model now takes the coil current at both terminals of the transmit coil, each through its own transimpedance; with the current at one terminal it had given the return lobe a ringing that the transistors do not have, and twice the crosstalk (`doc/failures/model-one-terminal-coil-current.md`). The window agreement compares the model's prediction of the lane's own runs (the same bit streams and aggressor phase) with the eye folded from the lane, while the window row keeps the worst ISI and crosstalk (`doc/attempts/window_agreement.md`).
+The window row is missed at every corner and stands in `signoff/pending` with its reason. It was met at typical (0.3095 UI) until the offset, threshold and aperture decks moved onto one wired front end: the threshold DAC reads 3.72 mV a code there against 6.37 mV on separate comparators, so the logic's re-centred threshold now lands on the midpoint between the quiet band and the lobe (59.5 mV) where the coarser step had rounded it down to 57.3 mV, and the window at that midpoint is 0.2968 UI. The analysis and the earlier attempts are in `doc/attempts/window_slow.md`. The trim reaches 5 sigma of the comparator's offset at typical and fast but 4.2 sigma at slow, which also stands in `signoff/pending`. The residual offset grew from 3 to 5 mV on separate comparators to 7 to 8.3 mV on the wired front end, because a comparator at its flip point resolves slowly while its partner of the same phase kicks the shared inputs (`doc/attempts/offset_frontend.md`).
 
-The CI run of commit c06a91e ended SIGNOFF OPEN with the three faults caught and every row met except the window at slow and fast and the flow's three rows, all in `signoff/pending`. It took 30.7 minutes of wall time on 8 cores and 156.5 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The three lane benches took 61 CPU minutes, 33 of them in their PRBS runs at 2.1 to 2.4 CPU seconds a simulated bit. The lane's aggressor coils are driven with the transistor transmitter's recorded terminal voltages, a deviation from the plan (below), and the forwarded clock has its own bridge; the model bench's pulse and clock-path runs hold the idle coils at ground, and its strobe runs take four codes a run. The attempts are in `doc/attempts/lane_cost.md` and `doc/attempts/bench_cost.md`. The figure moves with the machine's load: the same typical lane took 2.39 and 2.44 s a bit, and 2.54 s in the CI run of commit 020e043 before the clock bridge change, with three corners side by side each time.
+The CI run ended SIGNOFF OPEN with the three faults caught and every row met except the window and the flow's three rows, all in `signoff/pending`. It took WALL minutes of wall time on 8 cores and CPU minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The lane benches ran at 1.45 to 1.72 CPU seconds a simulated bit on this machine. The figure moves with the machine and its load: the same lane ran at 1.14 to 1.35 s a bit here with ideal supplies, and at 2.1 to 2.4 s on the machine of the CI run of commit c06a91e (`doc/attempts/lane_cost.md`).
 
 Power at typical, from each block's supply over the compared bits of the CI run's typical lane bench:
 
 | Block | Path | Power (uW) | Energy (pJ/bit) |
 |---|---|---|---|
 | serialiser | data | 104 | 0.08 |
-| pulse_generator | data | 444 | 0.36 |
+| pulse_generator | data | 443 | 0.35 |
 | hbridge, with the coil current | data | 3655 | 2.92 |
 | termination | data | 73 | 0.06 |
-| strongarm, four | data | 570 | 0.46 |
-| nrz_latch | data | 18 | 0.01 |
+| strongarm, four | data | 870 | 0.70 |
+| nrz_latch | data | 24 | 0.02 |
 | deserialiser | data | 38 | 0.03 |
-| strobe_line | data | 235 | 0.19 |
+| strobe_line | data | 238 | 0.19 |
 | clock_buffers | data | 493 | 0.39 |
-| data path | | 5630 | 4.50 |
-| clock pulse_generator | shared clock | 1117 | |
-| clock_hbridge | shared clock | 1959 | |
+| data path | | 5938 | 4.75 |
+| clock_pulse_generator | shared clock | 1112 | |
+| clock_hbridge | shared clock | 1943 | |
 | clock termination | shared clock | 73 | |
-| clock_receiver | shared clock | 1041 | |
+| clock_receiver | shared clock | 1042 | |
+| decoupling, each die | supply | not sensed | |
 
-The bridge with its coil current is 65% of the data path. The model picks width code 3 at typical, the longest on-time, because it gives the widest window, and the bridge's energy rises with it (2.50 pJ/bit at width code 2 in the CI run of commit 00d8c3a). The four StrongARMs take 0.46 pJ/bit against the plan's 0.3, because the faster slow-corner comparator has wider latch devices and precharge. The data path ends 12.6% over the 4.0 pJ/bit stretch at typical (3.26 and 4.63 pJ/bit at slow and fast, for reference). The clock receiver's gain control now compares its peak detector with a replica of the second stage's rest level, which keeps its gain at fast devices, 125 C and 1.14 V, and costs about 70 uW more at typical.
+The bridge with its coil current is 62% of the data path. The model picks width code 3 at typical, the longest on-time, because it gives the widest window, and the bridge's energy rises with it. The four StrongARMs take 0.70 pJ/bit against the plan's 0.3: their trim segments are now 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision (0.46 pJ/bit with the earlier 0.4 um trim). The data path ends 19% over the 4.0 pJ/bit stretch at typical (3.37 and 4.94 pJ/bit at slow and fast, for reference). The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.
 
 ## Running it
 
