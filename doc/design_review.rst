@@ -223,4 +223,44 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
      - Rows of the project's own in ``signoff/echocoil.toml`` on the plan's budgets at every corner: narrowest serialiser pulse, on-time reach, ISI one UI after the lobe, front-end pattern errors on even and odd UIs, missed clock edges and duty error for the corner's own, a slow and a fast transmitter's doublet, a monotonic strobe line, the deserialiser's sampling margin and the even and odd strobe spacing.
      - The block benches in CI at every corner.
 
-RUNS_PLACEHOLDER
+Block cases in CI
+-----------------
+
+Findings 1, 3, 6 and 8 are held by rows of the project's own on the block benches, at every corner, in ``signoff/echocoil.toml``. The figures below are from the CI run of commit 7579d63, on the schematic, with each die on its own package.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 30 14 14 14
+
+   * - #
+     - Bench
+     - Figure (limit)
+     - typical
+     - slow
+     - fast
+   * - 1
+     - ``frontend_pattern``
+     - wrong bits of 010 and 101 on even and odd UIs, transmitter, channel, front end and deserialiser as transistors (0)
+     - 0
+     - 0
+     - 0
+   * - 3
+     - ``pulse_ontime``
+     - on-time at the width code nearest 375 ps (330 to 420 ps)
+     - 365.3 ps, code 1
+     - 406.3 ps, code 0
+     - 347.8 ps, code 3
+   * - 6
+     - ``serialiser_boundary``
+     - narrowest dout pulse (at least 700 ps) and bit errors (0)
+     - 777.7 ps, 0
+     - 768.7 ps, 0
+     - 788.7 ps, 0
+   * - 8
+     - ``clock_doublet``
+     - missed clock edges (0) and duty error (at most 20 ps) for the corner's own transmitter and a slow and a fast transmitter's doublet
+     - 0; 1.8, 3.2, 3.3 ps
+     - 0; 0.3, 6.1, 6.2 ps
+     - 0; 2.5, 3.0, 2.8 ps
+
+The slow and fast transmitters' doublets are bench waveforms shaped on this bench's own slow and fast runs, because one deck runs one process corner. The clock doublet's return lobe is 0.235, 0.357 and 0.143 of its main lobe at typical, slow and fast, against the plan's 0.36. The same benches at the crossed corners are in ``doc/crossed_corners.md``.

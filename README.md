@@ -14,7 +14,7 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below comes from the CI run of commit COMMIT (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit 7579d63 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -43,17 +43,17 @@ Every figure below comes from the CI run of commit COMMIT (`.ci/run` on a clean 
 | Front-end pattern errors, 010 and 101 on even and odd UIs (rows frontend_*) | 0 | 0 | 0 | 0 | schematic, frontend_pattern |
 | Missed clock edges and duty error, own, slow and fast transmitter's doublet (rows clock_*) | 0; 1.8, 3.2, 3.3 ps | 0; 0.3, 6.1, 6.2 ps | 0; 2.5, 3.0, 2.8 ps | 0; at most 20 | schematic, clock_doublet |
 | Strobe line decreasing steps and bad pulses over 64 codes (rows strobe_monotonic, strobe_bad_pulses) | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, strobe_delay |
-| Deserialiser sampling point from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | SAMPLE_TYP | 173.6 ps, 12.0 ps | 165.3 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
+| Deserialiser sampling point from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | 171.5 ps, 13.3 ps | 173.6 ps, 12.0 ps | 165.3 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
 | Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b (disturbance at the comparator input against the same run without the offset) |
 | Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
 | Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.409 UI (noiseless eye 351 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, on the CI run of commit c06a91e, not run again |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.61 s | 1.45 s | 1.72 s | aim 2.5 at typical | lane bench |
-| CI wall time | WALL min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | CPU min | | | 200 min | `.ci/run` |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.29 s | 1.19 s | 1.38 s | aim 2.5 at typical | lane bench |
+| CI wall time | 27.1 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 145.7 min | | | 200 min | `.ci/run` |
 
 The window row is missed at every corner and stands in `signoff/pending` with its reason. It was met at typical (0.3095 UI) until the offset, threshold and aperture decks moved onto one wired front end: the threshold DAC reads 3.72 mV a code there against 6.37 mV on separate comparators, so the logic's re-centred threshold now lands on the midpoint between the quiet band and the lobe (59.5 mV) where the coarser step had rounded it down to 57.3 mV, and the window at that midpoint is 0.2968 UI. The analysis and the earlier attempts are in `doc/attempts/window_slow.md`. The trim reaches 5 sigma of the comparator's offset at typical and fast but 4.2 sigma at slow, which also stands in `signoff/pending`. The residual offset grew from 3 to 5 mV on separate comparators to 7 to 8.3 mV on the wired front end, because a comparator at its flip point resolves slowly while its partner of the same phase kicks the shared inputs (`doc/attempts/offset_frontend.md`).
 
-The CI run ended SIGNOFF OPEN with the three faults caught and every row met except the window and the flow's three rows, all in `signoff/pending`. It took WALL minutes of wall time on 8 cores and CPU minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The lane benches ran at 1.45 to 1.72 CPU seconds a simulated bit on this machine. The figure moves with the machine and its load: the same lane ran at 1.14 to 1.35 s a bit here with ideal supplies, and at 2.1 to 2.4 s on the machine of the CI run of commit c06a91e (`doc/attempts/lane_cost.md`).
+The CI run ended SIGNOFF OPEN with the three faults caught and every row met except the window and the flow's three rows, all in `signoff/pending`. It took 27.1 minutes of wall time on 8 cores and 145.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The lane benches ran at 1.19 to 1.38 CPU seconds a simulated bit on this machine. The figure moves with the machine and its load: the same lane ran at 1.14 to 1.35 s a bit here with ideal supplies, and at 2.1 to 2.4 s on the machine of the CI run of commit c06a91e (`doc/attempts/lane_cost.md`).
 
 Power at typical, from each block's supply over the compared bits of the CI run's typical lane bench:
 
@@ -138,7 +138,7 @@ The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `fro
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block, and the parent `rx_frontend` |
 | channel/ | the coupled-coil model and the script that computes it from the coil geometry |
-| benches/ | block benches (ngspice decks with their reduction scripts), the model, lane, offset and logic benches, the logic's testbench and lane stand-in under benches/logic/, and the behavioural stand-ins (`lane.py --standin`) that the lane deck was first run on |
+| benches/ | block benches (ngspice decks with their reduction scripts), the die packages and pads (`package.sp`), the model, lane, offset and logic benches, the logic's testbench and lane stand-in under benches/logic/, and the behavioural stand-ins (`lane.py --standin`) that the lane deck was first run on |
 | model/ | Python package: the lane model (received pulse, peak-distortion eye, pulse-link estimate, the logic's table), PRBS7, the lane measurements and the raw-file reader |
 | rtl/ | the lane logic in SystemVerilog, top `lane_logic` |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
