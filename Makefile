@@ -11,7 +11,13 @@ PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR ?= $(abspath build/matplotlib)
 
-.PHONY: all venv channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
+# Magic with the kit's set-up
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Every configuration that sign-off runs
+CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
+
+.PHONY: all venv layout channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
 
 all: test
 
@@ -23,6 +29,15 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
+
+# Draw the receive front end. Magic leaves the EXTBlock layer of the rppd resistors out of its GDS, so it is
+# added afterwards.
+layout: build/layout/rx_frontend.gds
+
+build/layout/rx_frontend.gds: layout/rx_frontend.tcl layout/extblock.py $(VENV)/installed
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(abspath layout/rx_frontend.tcl) < /dev/null
+	$(PYTHON) layout/extblock.py $@
 
 # Regenerate the channel netlist from the coil geometry
 channel: venv
@@ -75,9 +90,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Unit tests, then the whole sign-off run
-test: unit rtl-check pending
-	signoff run $(CONFIG)
+# Unit tests, the layout, then the whole sign-off run of every configuration
+test: unit rtl-check pending layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

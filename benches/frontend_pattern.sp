@@ -2,6 +2,12 @@
 .include $ROOT/benches/package.sp
 .include $ROOT/channel/coupled_coils.sp
 .include $ROOT/blocks/rx_frontend.sp
+.include $ROOT/blocks/pulse_generator.sp
+.include $ROOT/blocks/hbridge.sp
+.include $ROOT/blocks/termination.sp
+.include $ROOT/blocks/clock_buffers.sp
+.include $ROOT/blocks/deserialiser.sp
+.include $ROOT/blocks/decoupling.sp
 
 * strobe placement
 * tstrobe is the delay from a data edge at the bench source to the matching edge of the receive

@@ -287,7 +287,10 @@ def netlist_with_standins(source, target, standins):
         text = handle.read()
     for block in standins:
         pattern = re.compile(rf"^\.subckt\s+{block}\b.*?^\.ends\b[^\n]*\n", re.S | re.M | re.I)
-        text = pattern.sub("", text)
+        text, found = pattern.subn("", text)
+        # The drawn front end comes in flat from its extraction, so its comparators and latch can't be swapped
+        if not found:
+            raise LaneError(f"{block} is not a subcircuit of its own in the cells' netlist, so it has no stand-in")
         with open(os.path.join(ROOT, "benches", "standins", block + ".sp")) as handle:
             text += "\n" + handle.read()
     with open(target, "w") as handle:
@@ -453,7 +456,6 @@ def deck_text(env, netlist, codes, stop, paths, ground_offset="0"):
              f".include {netlist}",
              f".include {STDCELLS}",
              f".include {paths.channel}",
-             f".include {paths.frontend}",
              f".include {PACKAGE}",
              ""]
     lines += die_supplies(ground_offset=ground_offset)
@@ -696,7 +698,6 @@ def main():
     parser.add_argument("--bits", type=int, default=BITS, help="PRBS7 bits to compare")
     parser.add_argument("--segments", type=int, default=SEGMENTS, help="PRBS7 runs side by side")
     parser.add_argument("--channel", default=os.path.join(ROOT, "channel", "coupled_coils.sp"))
-    parser.add_argument("--frontend", default=os.path.join(ROOT, "blocks", "rx_frontend.sp"))
     parser.add_argument("--ground-offset", type=float, default=0.0, metavar="VOLTS",
                         help="also run the lane with the receiving die's board ground moved by this much, as a DC "
                              "offset and as steps every 50 ns, against the same run without it")

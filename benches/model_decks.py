@@ -1,6 +1,7 @@
 """Model bench decks"""
 
 import os
+import re
 import sys
 
 if os.path.dirname(os.path.abspath(__file__)) not in sys.path:
@@ -11,7 +12,6 @@ from lane import (EDGE, PACKAGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bi
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHANNEL = os.path.join(ROOT, "channel", "coupled_coils.sp")
-FRONTEND = os.path.join(ROOT, "blocks", "rx_frontend.sp")
 
 # Isolated transitions of the pulse deck, far enough apart for the ringing to die
 RISE_AT = 1.5e-9
@@ -129,7 +129,7 @@ def pulse_deck(env, netlist, widths):
     The width code is stepped by alter, one transient a code. The current into the coil is recorded at both
     terminals, because part of it charges the coil's capacitance to ground on the way.
     """
-    lines = _header("received pulse and coil current of one transition", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
+    lines = _header("received pulse and coil current of one transition", env, netlist, [CHANNEL, PACKAGE])
     lines += [""] + die_supplies()
     lines += ["",
               "* data edges from the board, through a pad and a kit buffer"]
@@ -271,7 +271,7 @@ def clock_path_deck(env, netlist, width):
 
     The nibble is held at 1010, so dout changes at the start of every UI. The strobe line is at code 0.
     """
-    lines = _header("forwarded clock path at strobe code 0", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
+    lines = _header("forwarded clock path at strobe code 0", env, netlist, [CHANNEL, PACKAGE])
     lines += [""] + die_supplies()
     lines += ["", "* quarter-rate phases and forwarded clock from the board, through pads and kit buffers, as the lane",
               "* launches them"]
@@ -409,7 +409,7 @@ def ramp_deck(env, netlist):
     points = [(0.0, -current), (rise_start, -current), (rise_end, current), (fall_start, current),
               (fall_end, -current)]
     change = rise_end + RAMP_SETTLE * UI
-    lines = _header("comparator threshold and trim steps", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
+    lines = _header("comparator threshold and trim steps", env, netlist, [CHANNEL, PACKAGE])
     lines += [""] + _driven_input(env, receive=points) + [""] + _comparator_clocks(RAMP_START) + [""]
     lines += ["* threshold code, 1 then 7"]
     nets = []
@@ -474,7 +474,7 @@ def vernier_deck(env, netlist, clock_delay):
     while it comes after, so the cycle at which each decision changes gives the centre. The step comes from
     the transmit coil, as a received lobe does, and the bench reads its actual crossing on the comparator input.
     """
-    lines = _header("comparator aperture", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
+    lines = _header("comparator aperture", env, netlist, [CHANNEL, PACKAGE])
     lines += [""] + _driven_input(env, transmit=vernier_current(clock_delay)) + [""]
     lines += _comparator_clocks(VERNIER_START) + [""]
     lines += _comparator([0, 0, 0, 0], 0)
@@ -483,6 +483,22 @@ def vernier_deck(env, netlist, clock_delay):
     body = [f"tran 1p {vernier_stop():.4e} 0 {VERNIER_MAX_STEP:.3e}", "write vernier.raw " + " ".join(saved)]
     options = ".options method=trap trtol=20"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
+
+
+# Inner nodes of the front end
+def frontend_node(netlist, instance, path):
+    """Name of a node inside an rx_frontend instance, such as xcmp0.dp.
+
+    The drawn front end comes in flat from its extraction, where signoff names a comparator's node xcmp0_dp;
+    its schematic keeps the hierarchy.
+    """
+    with open(netlist) as handle:
+        text = handle.read()
+    body = re.search(r"^\.subckt\s+rx_frontend\b(.*?)^\.ends", text, re.S | re.M | re.I)
+    if body is None:
+        raise ValueError(f"{netlist} has no rx_frontend subcircuit")
+    hierarchical = re.search(r"^x\S*\s.*\sstrongarm\s*$", body.group(1), re.M | re.I) is not None
+    return f"{instance}.{path}" if hierarchical else f"{instance}.{path.replace('.', '_')}"
 
 
 # Small-signal deck
@@ -498,7 +514,7 @@ def small_signal_deck(env, netlist):
     input pair is in saturation as it is halfway through its aperture. It feeds its front end through a
     differential ac source for the gain to the integrating nodes.
     """
-    lines = _header("transimpedance and noise", env, netlist, [CHANNEL, FRONTEND, PACKAGE])
+    lines = _header("transimpedance and noise", env, netlist, [CHANNEL, PACKAGE])
     lines += [""] + die_supplies()
     lines += ["vbias_even bias_even vss_rx 0"]
     for tag in ("v", "a", "n"):
@@ -528,25 +544,26 @@ def small_signal_deck(env, netlist):
                   f"vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
                   f"xload_{tag}nrz {tag}nrz vss_rx cparasitic c=10f"]
     sweep = f"dec {FREQUENCY_POINTS} {FREQUENCY_START:.3e} {FREQUENCY_STOP:.3e}"
-    integrating = "xfrontend_n.xcmp0"
+    integrating_p = frontend_node(netlist, "xfrontend_n", "xcmp0.dp")
+    integrating_n = frontend_node(netlist, "xfrontend_n", "xcmp0.dn")
     receiver = "xclock_receiver_v"
     target = INTEGRATING_LEVEL * env["vdd_rx"]
     body = [f"dc vbias_even 0 {env['vdd_rx']:.4g} {BIAS_COARSE:g}",
-            f"meas dc coarse_clock when v({integrating}.dp)={target:.4g} fall=1",
+            f"meas dc coarse_clock when v({integrating_p})={target:.4g} fall=1",
             f"let bias_low = floor(coarse_clock / {BIAS_COARSE:g}) * {BIAS_COARSE:g} - {BIAS_COARSE:g}",
             f"let bias_high = bias_low + {3 * BIAS_COARSE:g}",
             f"dc vbias_even $&bias_low $&bias_high {BIAS_FINE:g}",
-            f"meas dc integrating_clock when v({integrating}.dp)={target:.4g} fall=1",
+            f"meas dc integrating_clock when v({integrating_p})={target:.4g} fall=1",
             "set integrating_clock = \"$&integrating_clock\"",
             "alter vbias_even dc = $integrating_clock",
             "op",
             "echo integrating_clock $integrating_clock > bias.txt",
-            f"echo integrating_nodes $&v({integrating}.dp) $&v({integrating}.dn) >> bias.txt",
+            f"echo integrating_nodes $&v({integrating_p}) $&v({integrating_n}) >> bias.txt",
             f"ac {sweep}",
             "set wr_singlescale",
             "wrdata ac_victim_tx_p.txt v(vrx_p)-v(vrx_n)",
             "wrdata ac_aggressor_tx_p.txt v(arx_p)-v(arx_n)",
-            f"wrdata ac_integrating.txt v({integrating}.dp)-v({integrating}.dn) v(nfe_p)-v(nfe_n)",
+            f"wrdata ac_integrating.txt v({integrating_p})-v({integrating_n}) v(nfe_p)-v(nfe_n)",
             "alter @itx_p[acmag] = 0",
             "alter @iag1_p[acmag] = 0",
             "alter @itx_n[acmag] = 1",
@@ -557,7 +574,7 @@ def small_signal_deck(env, netlist):
             f"noise v(vrx_p,vrx_n) vin_p {sweep}",
             "setplot previous",
             "wrdata noise_input.txt onoise_spectrum",
-            f"noise v({integrating}.dp,{integrating}.dn) vin_p {sweep}",
+            f"noise v({integrating_p},{integrating_n}) vin_p {sweep}",
             "setplot previous",
             "wrdata noise_integrating.txt onoise_spectrum",
             f"noise v({receiver}.ap,{receiver}.tapn) vin_p {sweep}",

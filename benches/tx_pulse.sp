@@ -3,8 +3,6 @@
 .include $ROOT/blocks/pulse_generator.sp
 .include $ROOT/blocks/hbridge.sp
 .include $ROOT/blocks/termination.sp
-.include $ROOT/blocks/strongarm.sp
-.include $ROOT/blocks/nrz_latch.sp
 .include $ROOT/blocks/rx_frontend.sp
 .include $ROOT/channel/coupled_coils.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

@@ -28,20 +28,4 @@ Xcmp3 rxn rxp ck_odd trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 thr0 thr1 thr2 thr3
 * nrz rebuild
 Xlatch set_even set_odd reset_even reset_odd ck_even ck_odd nrz vdd_latch vss nrz_latch
 
-* input wiring from the coil taps to four comparators (about 100 um each side)
-XCW1 rxp vss cparasitic c=15f
-XCW2 rxn vss cparasitic c=15f
-
-* comparator outputs to the latch (about 40 um each)
-XCW3 set_even vss cparasitic c=6f
-XCW4 set_odd vss cparasitic c=6f
-XCW5 reset_even vss cparasitic c=6f
-XCW6 reset_odd vss cparasitic c=6f
-
-* outn of every comparator goes unused apart from its own dec latch
-XCW7 miss0 vss cparasitic c=1f
-XCW8 miss1 vss cparasitic c=1f
-XCW9 miss2 vss cparasitic c=1f
-XCW10 miss3 vss cparasitic c=1f
-
 .ends rx_frontend

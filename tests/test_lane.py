@@ -406,3 +406,15 @@ def test_the_nibble_and_the_aggressors_have_a_source_impedance():
 def test_the_ground_offset_sits_in_the_receiving_die_return():
     lines = [line.split() for line in lane_deck(lane.ground_offset_source("dc", 0.2))]
     assert ["vreturn_rx", "board_vss_rx", "0", "0.2"] in lines
+
+
+def test_standin_needs_the_block_as_a_subcircuit_of_its_own(tmp_path):
+    # The drawn front end arrives flat, so its comparator has no subcircuit to swap.
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt rx_frontend rxp rxn\nX0 a rxp b vss sg13_lv_nmos w=3u l=0.13u\n.ends rx_frontend\n"
+                      ".subckt hbridge a b\n.ends hbridge\n")
+    target = tmp_path / "lane_cells.spice"
+    with pytest.raises(lane.LaneError, match="strongarm"):
+        lane.netlist_with_standins(str(source), str(target), ["strongarm"])
+    lane.netlist_with_standins(str(source), str(target), ["hbridge"])
+    assert ".subckt hbridge" in target.read_text().lower()

@@ -19,6 +19,19 @@ measure = bench.measure
 STEP = 1e-12
 UI = 800e-12
 
+# Cells' netlist with the front end as its extraction gives it, flat
+FLAT_FRONTEND = """.subckt rx_frontend rxp rxn ck_even ck_odd
+X0 xcmp0_dp rxp xcmp0_tail vss sg13_lv_nmos w=3u l=0.13u
+.ends rx_frontend
+"""
+
+
+@pytest.fixture(scope="module")
+def flat_netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlist") / "cells.spice"
+    path.write_text(FLAT_FRONTEND)
+    return str(path)
+
 
 def square(time, period, delay, high=0.5, level=1.2, edge=40e-12):
     """Clock that starts low and rises at delay + n period, high for high * period."""
@@ -265,9 +278,9 @@ def test_pulse_deck_records_the_current_at_both_terminals():
     assert all("i(vcoil) i(vcoil_n)" in line for line in lines if line.startswith((".save", "write")))
 
 
-def small_signal_copies():
+def small_signal_copies(netlist):
     """Lines of each copy of the small-signal deck, and the whole deck."""
-    text = bench.decks.small_signal_deck(ENV, "cells.spice")
+    text = bench.decks.small_signal_deck(ENV, netlist)
     copies, tag = {}, None
     for line in text[:text.index(".control")].splitlines():
         if line.startswith("* copy "):
@@ -278,8 +291,8 @@ def small_signal_copies():
     return copies, text
 
 
-def test_small_signal_deck_drives_each_terminal_with_its_bridge_removed():
-    copies, text = small_signal_copies()
+def test_small_signal_deck_drives_each_terminal_with_its_bridge_removed(flat_netlist):
+    copies, text = small_signal_copies(flat_netlist)
     for tag, coil, other in (("v", "tx", "ag1"), ("a", "ag1", "tx")):
         # The driven coil has no bridge, and an ac current from its die's ground at each terminal.
         terminals = {f"{tag}{coil}_p", f"{tag}{coil}_n"}
@@ -536,13 +549,13 @@ def test_rounded_keeps_six_significant_digits_everywhere():
     assert bench.rounded(value) == {"a": [1.23457, {"b": -0.000123457}], "c": 7, "d": "text"}
 
 
-def deck_lines(name):
+def deck_lines(name, netlist="cells.spice"):
     env = dict(ENV)
     decks = bench.decks
     text = {"pulse": lambda: decks.pulse_deck(env, "cells.spice", [0, 1]),
             "strobe": lambda: decks.strobe_deck(env, "cells.spice", range(0, 4)),
             "clock": lambda: decks.clock_path_deck(env, "cells.spice", 1),
-            "small": lambda: decks.small_signal_deck(env, "cells.spice")}[name]()
+            "small": lambda: decks.small_signal_deck(env, netlist)}[name]()
     return [line.split() for line in text[:text.index(".control")].splitlines()
             if line.strip() and not line.startswith(("*", "+", "."))]
 
@@ -560,9 +573,9 @@ def nodes(line):
     ("clock", ["vtx", "xpackage", "vreturn_rx", "vphase_ck0", "vphase_ck90", "vphase_ck180", "vphase_ck270",
                "vforward"]),
     ("small", ["vtx", "xpackage", "vreturn_rx"])])
-def test_each_die_reaches_the_bench_reference_only_through_its_package(name, sources):
+def test_each_die_reaches_the_bench_reference_only_through_its_package(name, sources, flat_netlist):
     print(f"{name} deck: dies apart")
-    lines = deck_lines(name)
+    lines = deck_lines(name, flat_netlist)
     assert sorted(line[0] for line in lines if "0" in nodes(line)) == sorted(sources)
     instances = {line[0]: line[1:] for line in lines}
     assert instances["xpackage_rx"] == ["board_vdd_rx", "board_vss_rx", "vdd_rx", "vss_rx", "die_package"]
@@ -576,3 +589,17 @@ def test_each_die_reaches_the_bench_reference_only_through_its_package(name, sou
         assert clock[1] == "board_vss_rx"
         assert instances["xpad_clock"] == ["clock_board", "clock_pad", "vss_rx", "signal_pad"]
         assert instances["xclock"][2:4] == ["vdd_rx", "vss_rx"]
+
+
+def test_frontend_node_follows_the_netlist(tmp_path, flat_netlist):
+    # The extraction is flat, the schematic keeps each comparator's own subcircuit.
+    assert bench.decks.frontend_node(flat_netlist, "xfrontend_n", "xcmp0.dp") == "xfrontend_n.xcmp0_dp"
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt rx_frontend rxp rxn ck_even ck_odd\n"
+                         "Xcmp0 rxp rxn ck_even t0 t1 t2 t3 t4 h0 h1 h2 h3 h4 set_even miss0 dec0 vdd vss strongarm\n"
+                         ".ends rx_frontend\n")
+    assert bench.decks.frontend_node(str(schematic), "xfrontend_n", "xcmp0.dp") == "xfrontend_n.xcmp0.dp"
+    missing = tmp_path / "missing.spice"
+    missing.write_text(".subckt strongarm a b\n.ends strongarm\n")
+    with pytest.raises(ValueError):
+        bench.decks.frontend_node(str(missing), "xfrontend_n", "xcmp0.dp")
