@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
 
 all: test
 
@@ -38,6 +38,13 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl layout/extblock.py $(VENV)/
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(abspath layout/rx_frontend.tcl) < /dev/null
 	$(PYTHON) layout/extblock.py $@
+
+# Extract the drawn front end and merge its parallel fingers, the netlist that the benches simulate
+extracted: build/layout/rx_frontend.spice
+
+build/layout/rx_frontend.spice: build/layout/rx_frontend.gds layout/merge_fingers.py $(wildcard blocks/*.sp)
+	signoff extract signoff/rx_frontend.toml rx_frontend
+	$(PYTHON) layout/merge_fingers.py build/extracted/rx_frontend.spice $@
 
 # Regenerate the channel netlist from the coil geometry
 channel: venv
@@ -91,7 +98,7 @@ pending:
 	@cat signoff/pending
 
 # Unit tests, the layout, then the whole sign-off run of every configuration
-test: unit rtl-check pending layout
+test: unit rtl-check pending layout extracted
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
