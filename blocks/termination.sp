@@ -19,7 +19,4 @@ XC1 cm vss cap_cmim w=26u l=26u $ 1 pF, below 200 ohm above 1 GHz and a 30 MHz c
 XR1 cm rxp vss rppd w=4u l=1.6u b=0 $ 120 ohm
 XR2 cm rxn vss rppd w=4u l=1.6u b=0 $ 120 ohm
 
-* cm wiring between the legs (about 20 um)
-XCW1 cm vss cparasitic c=3f
-
 .ends termination
