@@ -43,8 +43,4 @@ XMKP1 hold nrz vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1
 XMKN2 nrz hold vss vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XMKP2 nrz hold vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* local wiring
-XCW1 setb vss cparasitic c=1f
-XCW2 hold vss cparasitic c=0.5f
-
 .ends nrz_latch
