@@ -2,24 +2,23 @@
 
 .subckt strongarm inp inn clk trim0 trim1 trim2 trim3 trim4 thr0 thr1 thr2 thr3 thr4 outp outn dec vdd vss
 
-* Junctions are those that the kit's Magic generator draws. Every device is at least 0.3u wide,
-* a contact with its enclosure, so none is drawn as a dogbone, and each contacted end of a
-* single-finger device is 0.34u long, which gives ad = as = 0.34u x w and pd = ps = 2 (w + 0.34u).
-* Between two fingers the generator shares a 0.38u diffusion, and a device of an even finger
-* count has its drain on the shared ones, as the kit's own netlist formulas take it.
+* Junctions and finger counts are those of the drawn cell. Every finger is at least 0.3u wide,
+* a contact with its enclosure, so none is drawn as a dogbone. A contacted end is 0.34u long and
+* a diffusion shared by two fingers 0.38u. Devices of an even finger count are drawn with the
+* drain on the shared diffusions, as the kit's own netlist formulas take it.
 
 * clocked tail
-XMT tail clk vss vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ as wide as the pair, so the tail node falls within the clock edge
+XMT tail clk vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ as wide as the pair, so the tail node falls within the clock edge
 
 * input pair
 * The termination puts the inputs at 0.65 of the supply, which gives this minimum-length
 * pair enough current to integrate in under 100 ps at the slow corner.
-XMIP dp inp tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ offset sigma 3.1 mV a device (Avt 3.9 mV.um)
-XMIN dn inn tail vss sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ matches XMIP
+XMIP dp inp tail vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ offset sigma 3.1 mV a device (Avt 3.9 mV.um)
+XMIN dn inn tail vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u $ matches XMIP
 
 * cross-coupled latch
-XMLNP xp xn dp vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ a quarter of the pair, so the latch nodes stay light
-XMLNN xn xp dn vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ matches XMLNP
+XMLNP xp xn dp vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ a quarter of the pair, so the latch nodes stay light
+XMLNN xn xp dn vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ matches XMLNP
 XMLPP xp xn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ restores the winning node, and a wider one slowed the split in trials
 XMLPN xn xp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMLPP
 
@@ -32,7 +31,7 @@ XMRDP dp clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.0
 XMRDN dn clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ matches XMRDP
 
 * auxiliary tail
-XMTA auxtail clk vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide, so the top threshold codes drop little across it
+XMTA auxtail clk vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ wide, so the top threshold codes drop little across it
 
 * threshold bank on dn
 * The bank is binary in width at one length. The step falls steeply with length (a 1.5u unit
@@ -40,15 +39,15 @@ XMTA auxtail clk vss vss sg13_lv_nmos w=10u l=0.13u ng=1 ad=3.4p as=3.4p pd=20.6
 XMH0 dn thr0 auxtail vss sg13_lv_nmos w=0.3u l=1.0u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ about 3.7 mV a code at typical and 3.6 at slow on the front end's inputs, with the gate at the code bit
 XMH1 dn thr1 auxtail vss sg13_lv_nmos w=0.6u l=1.0u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ twice XMH0
 XMH2 dn thr2 auxtail vss sg13_lv_nmos w=1.2u l=1.0u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ twice XMH1
-XMH3 dn thr3 auxtail vss sg13_lv_nmos w=2.4u l=1.0u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ twice XMH2
-XMH4 dn thr4 auxtail vss sg13_lv_nmos w=4.8u l=1.0u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ twice XMH3
+XMH3 dn thr3 auxtail vss sg13_lv_nmos w=2.4u l=1.0u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u $ twice XMH2
+XMH4 dn thr4 auxtail vss sg13_lv_nmos w=4.8u l=1.0u ng=4 ad=0.912p as=1.272p pd=6.32u ps=9.32u $ twice XMH3
 
 * threshold dummies on dp
 XMDH0 dp vss auxtail vss sg13_lv_nmos w=0.3u l=1.0u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ off, mirrors XMH0, so dp carries the junction and overlap of dn
 XMDH1 dp vss auxtail vss sg13_lv_nmos w=0.6u l=1.0u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ off, mirrors XMH1
 XMDH2 dp vss auxtail vss sg13_lv_nmos w=1.2u l=1.0u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u $ off, mirrors XMH2
-XMDH3 dp vss auxtail vss sg13_lv_nmos w=2.4u l=1.0u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u $ off, mirrors XMH3
-XMDH4 dp vss auxtail vss sg13_lv_nmos w=4.8u l=1.0u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u $ off, mirrors XMH4
+XMDH3 dp vss auxtail vss sg13_lv_nmos w=2.4u l=1.0u ng=2 ad=0.456p as=0.816p pd=3.16u ps=6.16u $ off, mirrors XMH3
+XMDH4 dp vss auxtail vss sg13_lv_nmos w=4.8u l=1.0u ng=4 ad=0.912p as=1.272p pd=6.32u ps=9.32u $ off, mirrors XMH4
 
 * trim sign
 * The trim is sign and magnitude. trim0..trim3 switch binary input segments beside the pair,
@@ -63,8 +62,8 @@ XMSGN trimb trim4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.
 XMSGP trimb trim4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the nmos
 XMSHN trimbb trimb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ matches XMSGN, so both side switches see the same drive
 XMSHP trimbb trimb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ matches XMSGP
-XMSP sidep trimb tail vss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ twice the pair, because the segments' current through a 12u one compressed the top codes by a tenth
-XMSN siden trimbb tail vss sg13_lv_nmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u $ matches XMSP
+XMSP sidep trimb tail vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u $ twice the pair, because the segments' current through a 12u one compressed the top codes by a tenth
+XMSN siden trimbb tail vss sg13_lv_nmos w=24u l=0.13u ng=8 ad=4.56p as=5.46p pd=27.04u ps=33.64u $ matches XMSP
 
 * trim segments on inp, add to the input while trim4 is low
 * Every bit is made of 1u segment fingers and 2u switch fingers, one finger for each step.
@@ -88,12 +87,6 @@ XMAN2 dn inn segn2 vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u
 XMWN2 segn2 trim2 siden vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u $ matches XMWP2
 XMAN3 dn inn segn3 vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u $ matches XMAP3
 XMWN3 segn3 trim3 siden vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u $ matches XMWP3
-
-* wire loads, clk 13 um, auxtail 10 um, dp and dn 7 um each
-XCW1 clk vss cparasitic c=2f
-XCW2 auxtail vss cparasitic c=1.5f
-XCW3 dp vss cparasitic c=1f
-XCW4 dn vss cparasitic c=1f
 
 * output inverters
 XMOPN outp xp vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u $ rail to rail into 10 fF of latch input and wire
