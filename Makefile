@@ -43,7 +43,7 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl layout/extblock.py $(VENV)/
 extracted: build/layout/rx_frontend.spice
 
 build/layout/rx_frontend.spice: build/layout/rx_frontend.gds layout/merge_fingers.py $(wildcard blocks/*.sp)
-	signoff extract signoff/rx_frontend.toml rx_frontend
+	signoff extract -D merged= signoff/rx_frontend.toml rx_frontend
 	$(PYTHON) layout/merge_fingers.py build/extracted/rx_frontend.spice $@
 
 # Regenerate the channel netlist from the coil geometry
