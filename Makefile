@@ -39,12 +39,13 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl layout/extblock.py $(VENV)/
 	cd build/layout && $(MAGIC) $(abspath layout/rx_frontend.tcl) < /dev/null
 	$(PYTHON) layout/extblock.py $@
 
-# Extract the drawn front end and merge its parallel fingers, the netlist that the benches simulate
+# Extract the drawn front end, merge its parallel fingers and drop its capacitors under 10 aF: the netlist that
+# the benches simulate
 extracted: build/layout/rx_frontend.spice
 
-build/layout/rx_frontend.spice: build/layout/rx_frontend.gds layout/merge_fingers.py $(wildcard blocks/*.sp)
+build/layout/rx_frontend.spice: build/layout/rx_frontend.gds layout/reduce_netlist.py $(wildcard blocks/*.sp)
 	signoff extract -D merged= signoff/rx_frontend.toml rx_frontend
-	$(PYTHON) layout/merge_fingers.py build/extracted/rx_frontend.spice $@
+	$(PYTHON) layout/reduce_netlist.py build/extracted/rx_frontend.spice $@
 
 # Regenerate the channel netlist from the coil geometry
 channel: venv

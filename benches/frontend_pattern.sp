@@ -31,7 +31,7 @@ Vrx board_vdd_rx 0 {vdd_rx}
 Xpackage_rx board_vdd_rx 0 vdd_rx vss_rx die_package
 Xdecoupling_rx vdd_rx vss_rx decoupling
 
-* front end supply sense
+* termination supply sense
 Vfe vdd_fe vdd_rx 0
 
 * serial data, bits 0 to 65 starting at t0
@@ -87,7 +87,7 @@ Xfe rxp rxn ck_even ck_odd
 + vss_rx vss_rx vss_rx vss_rx vss_rx
 + vss_rx vss_rx vss_rx vss_rx vss_rx
 + thr0 thr1 thr2 thr3 thr4
-+ nrz dec0 dec1 dec2 dec3 vdd_fe vdd_fe vdd_fe vss_rx rx_frontend
++ nrz dec0 dec1 dec2 dec3 vdd_fe vdd_rx vdd_rx vss_rx rx_frontend
 
 * deserialiser on nrz, calibration mux passing nrz, and its wire (about 50 um)
 * Give the nodes of its clocked-inverter flip-flops a DC path, so the operating point converges.
@@ -107,7 +107,7 @@ set num_threads=1
 tran 5p 55.6n 0 10p
 
 * measure the termination bias
-* the clocks are static before t0, so the front end supply then carries the termination alone
+* termination bias before the clocks start
 meas tran term_cm_v avg v(xfe.xterm.cm) from=1n to=2n
 let supply_current = -i(vfe)
 meas tran term_current avg supply_current from=1n to=2n

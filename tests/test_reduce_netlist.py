@@ -1,4 +1,4 @@
-"""Tests of the finger merge of the extracted front end"""
+"""Tests of the extracted front end's reduction for simulation"""
 
 import importlib.util
 import os
@@ -6,9 +6,9 @@ import os
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-spec = importlib.util.spec_from_file_location("merge_fingers", os.path.join(ROOT, "layout", "merge_fingers.py"))
-merge_fingers = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(merge_fingers)
+spec = importlib.util.spec_from_file_location("reduce_netlist", os.path.join(ROOT, "layout", "reduce_netlist.py"))
+reduce_netlist = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(reduce_netlist)
 
 NETLIST = """* tinv, extracted by Magic
 .subckt tinv a y vdd vss
@@ -18,21 +18,24 @@ X3 y y vdd vdd sg13_lv_pmos ad=0.5p pd=3u as=0.5p ps=3u w=1.5u l=0.13u pre_layou
 X4 vss vss vss vss sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=0.13u pre_layout=0
 X5 y a vss vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=1u pre_layout=0
 Cw0 a y 1e-15
+Cw1 a vss 3.2e-18
 .ends tinv
 """
 
 
 def devices(text):
-    return {line.split()[0]: line for line in text.splitlines() if merge_fingers.transistor(line)}
+    return {line.split()[0]: line for line in text.splitlines() if reduce_netlist.transistor(line)}
 
 
 def test_parallel_fingers_become_one_device_with_their_junctions():
     print("merge: two fingers of one nmos, either way round")
-    text, before, after, dropped = merge_fingers.merge(NETLIST)
+    text, before, after, dropped, floor = reduce_netlist.merge(NETLIST)
     assert (before, after, dropped) == (5, 3, 1)
-    merged = merge_fingers.transistor(devices(text)["X1"])
+    assert floor["count"] == 1 and floor["farad"] == pytest.approx(3.2e-18)
+    assert "Cw1" not in text
+    merged = reduce_netlist.transistor(devices(text)["X1"])
     assert merged["nets"] == ("vss", "a", "y", "vss")
-    values = {key: merge_fingers.number(value) for key, value in merged["parameters"].items()
+    values = {key: reduce_netlist.number(value) for key, value in merged["parameters"].items()
               if key in ("w", "ng", "ad", "as", "pd", "ps")}
     assert values["w"] == pytest.approx(2e-6)
     assert values["ng"] == 2
@@ -47,20 +50,20 @@ def test_parallel_fingers_become_one_device_with_their_junctions():
 
 def test_other_lengths_and_gates_stay_apart():
     print("merge: a longer device and a diode-connected one stay devices of their own")
-    text, _, _, _ = merge_fingers.merge(NETLIST)
+    text, _, _, _, _ = reduce_netlist.merge(NETLIST)
     names = devices(text)
     assert set(names) == {"X1", "X3", "X5"}
     assert "l=1u" in names["X5"] and "ng=1" in names["X5"]
     # drain and source on one net keep their whole junction once
-    pmos = merge_fingers.transistor(names["X3"])["parameters"]
-    assert merge_fingers.number(pmos["ad"]) + merge_fingers.number(pmos["as"]) == pytest.approx(1e-12)
+    pmos = reduce_netlist.transistor(names["X3"])["parameters"]
+    assert reduce_netlist.number(pmos["ad"]) + reduce_netlist.number(pmos["as"]) == pytest.approx(1e-12)
 
 
 def test_a_garbled_device_fails():
     print("merge: a transistor line with a missing net or width fails")
-    with pytest.raises(merge_fingers.NetlistError):
-        merge_fingers.merge(".subckt t a\nX1 a b c sg13_lv_nmos w=1u l=0.13u\n.ends t\n")
-    with pytest.raises(merge_fingers.NetlistError):
-        merge_fingers.merge(".subckt t a\nX1 a b c d sg13_lv_nmos l=0.13u\n.ends t\n")
-    with pytest.raises(merge_fingers.NetlistError):
-        merge_fingers.number("1.0q")
+    with pytest.raises(reduce_netlist.NetlistError):
+        reduce_netlist.merge(".subckt t a\nX1 a b c sg13_lv_nmos w=1u l=0.13u\n.ends t\n")
+    with pytest.raises(reduce_netlist.NetlistError):
+        reduce_netlist.merge(".subckt t a\nX1 a b c d sg13_lv_nmos l=0.13u\n.ends t\n")
+    with pytest.raises(reduce_netlist.NetlistError):
+        reduce_netlist.number("1.0q")
