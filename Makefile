@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout extracted channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted layout-plot channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
 
 all: test
 
@@ -46,6 +46,10 @@ extracted: build/layout/rx_frontend.spice
 build/layout/rx_frontend.spice: build/layout/rx_frontend.gds layout/reduce_netlist.py $(wildcard blocks/*.sp)
 	signoff extract -D merged= signoff/rx_frontend.toml rx_frontend
 	$(PYTHON) layout/reduce_netlist.py build/extracted/rx_frontend.spice $@
+
+# Draw the front end's layout as a small PNG for the documents
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/rx_frontend.gds doc/rx_frontend_layout.png
 
 # Regenerate the channel netlist from the coil geometry
 channel: venv
