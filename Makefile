@@ -39,8 +39,7 @@ build/layout/rx_frontend.gds: layout/rx_frontend.tcl layout/extblock.py $(VENV)/
 	cd build/layout && $(MAGIC) $(abspath layout/rx_frontend.tcl) < /dev/null
 	$(PYTHON) layout/extblock.py $@
 
-# Extract the drawn front end, merge its parallel fingers and drop its capacitors under 10 aF: the netlist that
-# the benches simulate
+# Extract the drawn front end and merge its parallel fingers, the netlist that the benches simulate
 extracted: build/layout/rx_frontend.spice
 
 build/layout/rx_frontend.spice: build/layout/rx_frontend.gds layout/reduce_netlist.py $(wildcard blocks/*.sp)

@@ -93,6 +93,8 @@ Xfe rxp rxn ck_even ck_odd
 * Give the nodes of its clocked-inverter flip-flops a DC path, so the operating point converges.
 .option rshunt=1e12
 XCWN nrz vss_rx cparasitic c=7.5f
+* The set/reset latch has no reset; it starts low rather than balanced halfway.
+.nodeset v(nrz)=0
 Xdes nrz dec0 dec1 dec2 dec3 vss_rx vss_rx vss_rx ck0 ck90 ck180 ck270 q0 q1 q2 q3 ck_nibble vdd_rx vss_rx deserialiser
 
 * 4:8 stage inputs and clock wire

@@ -13,6 +13,12 @@ from lane import (EDGE, PACKAGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bi
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHANNEL = os.path.join(ROOT, "channel", "coupled_coils.sp")
 
+# The set/reset latch has no reset, and the operating point can leave it balanced halfway, where its first time
+# step failed to converge on the extracted front end. It starts low.
+def nrz_start(node="nrz"):
+    return f".nodeset v({node})=0"
+
+
 # Isolated transitions of the pulse deck, far enough apart for the ringing to die
 RISE_AT = 1.5e-9
 FALL_AT = 5.5e-9
@@ -163,7 +169,8 @@ def pulse_deck(env, netlist, widths):
               "* receive front end at the threshold floor",
               f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
               f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
-              "xload_nrz nrz vss_rx cparasitic c=10f"]
+              "xload_nrz nrz vss_rx cparasitic c=10f",
+              nrz_start()]
     # The terminal voltages serve the lane bench, which drives its aggressor coils with them.
     saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) i(vcoil_n) v(tx_p) v(tx_n) v(vss) v(ck_even) v(ck_odd)"
     lines += ["", f".save {saved}"]
@@ -308,7 +315,8 @@ def clock_path_deck(env, netlist, width):
               "* receive front end as the clock buffers' load",
               f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
               f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
-              "xload_nrz nrz vss_rx cparasitic c=10f"]
+              "xload_nrz nrz vss_rx cparasitic c=10f",
+              nrz_start()]
     saved = ["v(dout)", "v(ck)", "v(ck_even)", "v(ck_odd)", "v(ckr_p)", "v(ckr_n)", "v(vss)", "v(vss_rx)",
              "v(xclock_receiver.ap)", "v(xclock_receiver.an)", "v(xclock_receiver.tapp)", "v(xclock_receiver.tapn)"]
     body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}", "write clock.raw " + " ".join(saved)]
@@ -329,7 +337,8 @@ def _comparator(trims, threshold):
     lines = ["* front end, comparators 0 to 3 set and reset on ck_even, then set and reset on ck_odd",
              f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets(trims)} {threshold} nrz {decisions} "
              "vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
-             "xwire_nrz nrz vss_rx cparasitic c=7.5f"]
+             "xwire_nrz nrz vss_rx cparasitic c=7.5f",
+             nrz_start()]
     lines += [f"xwire_dec_{name} dec_{name} vss_rx cparasitic c=5f" for name in COMPARATOR_NAMES]
     return lines
 
@@ -542,7 +551,8 @@ def small_signal_deck(env, netlist):
         lines += [f"xfrontend_{tag} {frontend_in} {clock_even} vss_rx {_trim_nets([0, 0, 0, 0])} "
                   f"{_codes(threshold, 5, 'vdd_rx', 'vss_rx')} {tag}nrz {tag}dec0 {tag}dec1 {tag}dec2 {tag}dec3 "
                   f"vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
-                  f"xload_{tag}nrz {tag}nrz vss_rx cparasitic c=10f"]
+                  f"xload_{tag}nrz {tag}nrz vss_rx cparasitic c=10f",
+                  nrz_start(f"{tag}nrz")]
     sweep = f"dec {FREQUENCY_POINTS} {FREQUENCY_START:.3e} {FREQUENCY_STOP:.3e}"
     integrating_p = frontend_node(netlist, "xfrontend_n", "xcmp0.dp")
     integrating_n = frontend_node(netlist, "xfrontend_n", "xcmp0.dn")

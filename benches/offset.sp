@@ -81,6 +81,8 @@ Xfe rx_p rx_n ck_even ck_odd
 
 * next stages, the deserialiser and the calibration mux
 XCWZ nrz vss_rx cparasitic c=7.5f
+* The set/reset latch has no reset; it starts low rather than balanced halfway.
+.nodeset v(nrz)=0
 XCW11 dec0 vss_rx cparasitic c=5f
 XCW12 dec1 vss_rx cparasitic c=5f
 XCW13 dec2 vss_rx cparasitic c=5f

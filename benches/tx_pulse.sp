@@ -60,6 +60,8 @@ Xfe rxp rxn vss_rx vss_rx
 * deserialiser input and its wire (about 50 um)
 * With the comparator clocks held low nrz never moves, so the deserialiser is stood in for by its load.
 XCN nrz vss_rx cparasitic c=17.5f
+* The set/reset latch has no reset; it starts low rather than balanced halfway.
+.nodeset v(nrz)=0
 
 .control
 set num_threads=1

@@ -1,14 +1,10 @@
-"""Extracted netlist for simulation"""
+"""Extracted fingers as one transistor"""
 
 # Magic extracts every finger of a transistor as a device of its own, and ngspice evaluates each one at every time
 # point, so a lane with the drawn front end would cost about twice the device evaluations of its schematic. Fingers
 # in parallel (one type, L, gate and bulk, drain and source either way round) become one device of their summed
 # width with ng fingers, whose junction at each end sums the fingers' junctions on that net, as the schematic
 # writes a multi-finger device. A device with every terminal on one net carries no current and is dropped.
-#
-# Capacitors under 10 aF are dropped, as an extractor's coupling threshold would. About 300 of them, 1 fF in all
-# out of 1.3 pF, stopped the model bench's pulse deck at slow with a time step too small at its first time point.
-CAPACITANCE_FLOOR = 1e-17
 
 import argparse
 import re
@@ -86,22 +82,11 @@ def merged(devices):
 
 
 def merge(text):
-    """The netlist with parallel fingers merged and the smallest capacitors dropped.
-
-    Returns it, the transistor counts before and after, the shorted dummies dropped, and the count and sum of the
-    capacitors dropped.
-    """
+    """The netlist with parallel fingers merged; returns it, the transistor counts before and after, and the
+    shorted dummies dropped."""
     output, groups, order = [], {}, []
     before = dropped = 0
-    floor = {"count": 0, "farad": 0.0}
     for line in joined_lines(text):
-        words = line.split()
-        if words and words[0][0] in "cC" and len(words) >= 4:
-            value = number(words[3])
-            if value < CAPACITANCE_FLOOR:
-                floor["count"] += 1
-                floor["farad"] += value
-                continue
         device = transistor(line)
         if device is None:
             if line.lower().startswith(".ends"):
@@ -122,27 +107,26 @@ def merge(text):
     if groups:
         raise NetlistError("devices after the last .ends")
     after = sum(1 for line in output if transistor(line))
-    return "\n".join(output) + "\n", before, after, dropped, floor
+    return "\n".join(output) + "\n", before, after, dropped
 
 
 def main():
-    parser = argparse.ArgumentParser(description="merge the parallel fingers and drop the smallest capacitors of an extracted netlist")
+    parser = argparse.ArgumentParser(description="merge the parallel fingers of an extracted netlist")
     parser.add_argument("source")
     parser.add_argument("target")
     arguments = parser.parse_args()
     with open(arguments.source) as handle:
         text = handle.read()
     try:
-        result, before, after, dropped, floor = merge(text)
+        result, before, after, dropped = merge(text)
     except NetlistError as error:
         sys.exit(f"reduce_netlist: {error}")
     if before == 0:
         sys.exit(f"reduce_netlist: {arguments.source} has no transistor")
     with open(arguments.target, "w") as handle:
         handle.write(result)
-    print(f"reduce_netlist: {before} extracted transistors, {dropped} shorted dummies dropped, {after} devices; "
-          f"{floor['count']} capacitors under {CAPACITANCE_FLOOR * 1e18:.0f} aF dropped, "
-          f"{floor['farad'] * 1e15:.2f} fF in all; written to {arguments.target}")
+    print(f"reduce_netlist: {before} extracted transistors, {dropped} shorted dummies dropped, "
+          f"{after} devices written to {arguments.target}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Tests of the extracted front end's reduction for simulation"""
+"""Tests of the finger merge of the extracted front end"""
 
 import importlib.util
 import os
@@ -18,7 +18,6 @@ X3 y y vdd vdd sg13_lv_pmos ad=0.5p pd=3u as=0.5p ps=3u w=1.5u l=0.13u pre_layou
 X4 vss vss vss vss sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=0.13u pre_layout=0
 X5 y a vss vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=1u pre_layout=0
 Cw0 a y 1e-15
-Cw1 a vss 3.2e-18
 .ends tinv
 """
 
@@ -29,10 +28,8 @@ def devices(text):
 
 def test_parallel_fingers_become_one_device_with_their_junctions():
     print("merge: two fingers of one nmos, either way round")
-    text, before, after, dropped, floor = reduce_netlist.merge(NETLIST)
+    text, before, after, dropped = reduce_netlist.merge(NETLIST)
     assert (before, after, dropped) == (5, 3, 1)
-    assert floor["count"] == 1 and floor["farad"] == pytest.approx(3.2e-18)
-    assert "Cw1" not in text
     merged = reduce_netlist.transistor(devices(text)["X1"])
     assert merged["nets"] == ("vss", "a", "y", "vss")
     values = {key: reduce_netlist.number(value) for key, value in merged["parameters"].items()
@@ -50,7 +47,7 @@ def test_parallel_fingers_become_one_device_with_their_junctions():
 
 def test_other_lengths_and_gates_stay_apart():
     print("merge: a longer device and a diode-connected one stay devices of their own")
-    text, _, _, _, _ = reduce_netlist.merge(NETLIST)
+    text, _, _, _ = reduce_netlist.merge(NETLIST)
     names = devices(text)
     assert set(names) == {"X1", "X3", "X5"}
     assert "l=1u" in names["X5"] and "ng=1" in names["X5"]
