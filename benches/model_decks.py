@@ -53,11 +53,12 @@ CLOCK_PATH_MAX_STEP = 10e-12
 # Threshold and trim ramp
 # The test current rises over the first half of the run at threshold code 1 and falls over the second at code 7.
 # RAMP_SPAN is the input it gives through the coil's 25 C metal; the slow corner's hot coil gives about a third more
-# and the fast corner's cold one a fifth less, which still covers code 7.
+# and the fast corner's cold one a fifth less. On the extracted front end a trim step on the inn side reached
+# 6.6 mV at slow, and six of them at fast ran past a 60 mV span, so the span is 90 mV.
 RAMP_START = 2.0e-9
 RAMP_CYCLES = 50
 RAMP_SETTLE = 3
-RAMP_SPAN = 0.06
+RAMP_SPAN = 0.09
 RAMP_THRESHOLDS = (1, 7)
 RAMP_TRIM = 6
 # A 12.5 ps step limit moved the high threshold's flip at fast by one ramp step, and a 5 ps one moved no flip.

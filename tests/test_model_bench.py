@@ -489,7 +489,7 @@ def ramp_waves(levels, threshold_step=4.5e-3, offset=0.5e-3, trim=3e-3):
     (rise_start, rise_end), (fall_start, fall_end) = bench.decks.ramp_bounds()
     stop = bench.decks.ramp_stop()
     time = np.arange(0.0, stop, 5e-12)
-    span = 0.06
+    span = 0.09
     difference = np.interp(time, [0, rise_start, rise_end, fall_start, fall_end, stop],
                            [-span, -span, span, span, -span, -span])
     even = square(time, 2 * UI, bench.decks.RAMP_START + 0.2e-9)
