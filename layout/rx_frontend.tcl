@@ -1065,7 +1065,8 @@ proc rx_frontend_top {} {
 
     # channel A buses
     set x [expr {$xterm + $tx2 + 1.5}]
-    foreach net {rxp rxn vss vdd_comparator ck_even ck_odd thr0 thr1 thr2 thr3 thr4} {
+    # The coil taps run between the two supply buses, one each side, so both see the same neighbours.
+    foreach net {vss rxp rxn vdd_comparator ck_even ck_odd thr0 thr1 thr2 thr3 thr4} {
         set width [expr {$net in {vss vdd_comparator} ? 1.0 : 0.21}]
         set BUS($net) [expr {$x + $width / 2.0}]
         dict set widths $BUS($net) $width
