@@ -77,15 +77,36 @@ Power at typical, from each block's supply over the compared bits of the CI run'
 
 The bridge with its coil current is 62% of the data path. The model picks width code 3 at typical, the longest on-time, because it gives the widest window, and the bridge's energy rises with it. The four StrongARMs take 0.70 pJ/bit against the plan's 0.3: their trim segments are now 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision (0.46 pJ/bit with the earlier 0.4 um trim). The data path ends 19% over the 4.0 pJ/bit stretch at typical (3.37 and 4.94 pJ/bit at slow and fast, for reference). The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.
 
+## Layout
+
+The receive front end is the project's one drawn block. `layout/rx_frontend.tcl` places the kit's own Magic device generators and draws every wire as explicit Metal1 to Metal4 paths and vias; Metal5 and TopMetal1 carry only the MIM capacitor's plates. The termination sits on the left between the coil taps and the comparators, with its rppd divider and damping legs under the 1 pF cm capacitor. The four StrongARMs are one cell placed four times in one column, all in the same orientation. Each has its input pair in the middle of a row with a dummy on both sides and at both row ends, the threshold units beside dn and their dummies beside dp, and the trim segments of each side beside that side's pair device, mirrored about the pair. Two channels of vertical Metal4 buses join the cells: the coil taps, clocks, threshold bits and supplies between the termination and the comparators, and the comparator outputs, clocks and latch supply between the comparators and `nrz_latch`. The coil taps run between the two supply buses so that rxp and rxn see the same neighbours.
+
+![Receive front end layout](doc/rx_frontend_layout.png)
+
+`doc/rx_frontend_layout.png` is drawn by `make layout-plot` from the built GDS.
+
+| Figure | Value | Source |
+|---|---|---|
+| Area (rx_frontend.area_um2) | 12535 um2, 134.5 by 93.2 um | extracted layout |
+| DRC in the kit's KLayout deck, and LVS against the block's schematic | 0 errors, match | `signoff run signoff/rx_frontend.toml` |
+| Wiring capacitance (rx_frontend.wiring_fF) | 1322 fF | extracted layout |
+| rxp, rxn | 99.0 fF, 99.0 fF, of which 34.5 fF between them | extracted layout |
+| ck_even, ck_odd | 73.6 fF, 79.2 fF | extracted layout |
+| A comparator's dp and dn, xp and xn, tail | 24.7 and 24.7 fF, 9.3 and 9.2 fF, 46.2 fF | extracted layout |
+| nrz | 8.1 fF | extracted layout |
+
+Magic extracts every finger of a transistor as a device of its own, 586 in the front end, which ngspice would evaluate one by one. `make extracted` merges each set of parallel fingers into one device of their summed width and junctions with ng fingers, as the schematic writes them, and drops the 16 shorted dummies, which leaves 233 devices and every one of Magic's capacitors. signoff holds this netlist to the schematic, and the model, lane and offset benches and the front-end pattern bench simulate it at every corner. The configuration of kind analog, `signoff/rx_frontend.toml`, holds the block's own row (no wrong bit around any isolated one or zero on even and odd UIs, on the front-end pattern bench through the project's transmitter blocks and coil model) and the layout fault, a via left out of the first comparator's clock, which LVS catches.
+
 ## Running it
 
-You need the `signoff` command on your PATH (the project's sign-off tool, which this repository does not contain), ngspice 45, Icarus Verilog and Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with its venv module. The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed, with its reason, in `signoff/pending`.
+You need the `signoff` command on your PATH (the project's sign-off tool, which this repository does not contain), ngspice 45, Icarus Verilog, Yosys and Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with its venv module (KLayout's Python module comes from `requirements.txt`). The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed, with its reason, in `signoff/pending`.
 
 Two commands cover the normal work. Each makes `build/venv` from `requirements.txt` when it is missing and runs inside it:
 
 ```
 make lane      # the transistor lane at the typical corner (CORNER=slow or fast for the others)
-make test      # what CI runs: the unit tests, the logic's synthesis check, the pending list, then signoff run
+make test      # what CI runs: the unit tests, the logic's synthesis check, the pending list, the front end's layout
+               # and extraction, then signoff run on signoff/echocoil.toml and signoff/rx_frontend.toml
 ```
 
 `signoff sim` prints a bench's lines only when the bench ends, and a lane takes 10 to 15 minutes. You can follow a run as it goes in the bench's `command.log`, for example `tail -f build/signoff/echocoil.sim.lane/spec/lane/typical/command.log`, and the PRBS run's own ngspice log in `segment0/lane.log` beside it.
@@ -99,6 +120,9 @@ make test      # what CI runs: the unit tests, the logic's synthesis check, the 
 | `make aggressor-replay LANE_RUN=build/signoff/echocoil/spec/lane` | the crosstalk of one aggressor coil from the transistor transmitter against the lane's replay of its terminal voltages, at each corner of a finished lane run |
 | `make ground-offset` | the lane at typical with the receiving die's ground 200 mV off the transmitting die's, as a DC offset and as 100 ps steps every 50 ns, against the same run without it, outside CI |
 | `make rtl-check` | Yosys synthesis of `lane_logic`, failing on any latch or netlist problem |
+| `make layout` | Magic draws the receive front end from `layout/rx_frontend.tcl` into `build/layout/rx_frontend.gds` |
+| `make extracted` | `signoff extract` of the drawn front end, then `layout/reduce_netlist.py` merges each transistor's fingers into one device; the benches simulate `build/layout/rx_frontend.spice` |
+| `make layout-plot` | KLayout draws the built GDS as `doc/rx_frontend_layout.png` |
 | `make check-channel` | the channel's transient pulse against the inverse FFT of its AC response (`doc/channel_loss.png` shows the channel's transfer at typical) |
 
 ## How the benches work
@@ -109,7 +133,7 @@ The logic (`rtl/`, top `lane_logic`) runs on each die's own word clock. The rece
 
 The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor coils on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Each die's bench supply reaches the die through its own package (two supply and two ground bonds of 1.5 mm and 80 um pads, `benches/package.sp`) and the on-die `decoupling` block, and the two dies' grounds meet only at the bench's reference, through the two packages. Quarter-rate phases and the 625 MHz clock come from pulse sources on the board through 50 ohm, a bond and a pad, then kit buffers on the transmitting die. The nibble is a function of time, which sets no breakpoints, behind kit buffers on the transmitting die. Each aggressor coil is driven at both terminals, through the bridge's idle output resistance fitted on this bench's own pulse run, with the voltage that the code-7 transistor transmitter puts there after one isolated edge at the lane's width code plus its recorded current times that resistance, placed at every transition of the aggressor's stream (a deviation from the plan, below). The bench prints the largest droop of vdd at the bridge and of vdd_rx at the front end. One PRBS7 run of 254 bits, whose compared bits hold every PRBS7 pattern, starts from an operating point found by a 4 ns transient with the sources held and runs under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
 
-The offset bench (`benches/offset.sp`) calibrates the four comparators of one `rx_frontend`, fed through the coil model and its termination, with ck_even and ck_odd from `clock_buffers`, so the comparators share rx_p and rx_n and each other's kickback as in the lane. A test current across the receive coil sets the input, and the bench reads the actual comparator input at each clock edge. The clock runs through the whole sample, so the other three comparators clock while one decides. Each of the 20 mismatch samples runs the logic's 5-bit sign-magnitude search, one decision a step, then bisects each comparator's residual offset, and prints every trained trim code and the count that sit at the end of the range. The model bench's threshold and aperture decks use the same wiring, so they will take the drawn block's extracted netlist unchanged.
+The offset bench (`benches/offset.sp`) calibrates the four comparators of one `rx_frontend`, fed through the coil model and its termination, with ck_even and ck_odd from `clock_buffers`, so the comparators share rx_p and rx_n and each other's kickback as in the lane. A test current across the receive coil sets the input, and the bench reads the actual comparator input at each clock edge. The clock runs through the whole sample, so the other three comparators clock while one decides. Each of the 20 mismatch samples runs the logic's 5-bit sign-magnitude search, one decision a step, then bisects each comparator's residual offset, and prints every trained trim code and the count that sit at the end of the range. The model bench's threshold and aperture decks use the same wiring. Every deck that holds the front end simulates its extraction and starts the set/reset latch low with a `.nodeset`, because the latch has no reset and an operating point at its balance point stalled the first time steps.
 
 The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `frontend_pattern`, `clock_doublet`, `strobe_delay`, `rx_clocking`) keep each die on its own package and load each block with its next stage. Rows of the project's own in `signoff/echocoil.toml` hold their figures at every corner on the plan's budgets: the narrowest serialiser pulse (at least 700 ps), an on-time of 330 to 420 ps at some width code, ISI one UI after the lobe (at most 10%), no pattern error of 010 and 101 on even and odd UIs, no missed clock edge and a duty error of at most 20 ps for the corner's own, a slow and a fast transmitter's clock doublet, a monotonic strobe line, and the deserialiser's sampling point at least 150 ps from any NRZ change.
 
@@ -137,10 +161,11 @@ The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `fro
 | Folder | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block, and the parent `rx_frontend` |
+| layout/ | the front end's Magic Tcl layout script, the GDS step that adds the resistors' EXTBlock, the finger merge of its extraction, and the layout plot |
 | channel/ | the coupled-coil model and the script that computes it from the coil geometry |
 | benches/ | block benches (ngspice decks with their reduction scripts), the die packages and pads (`package.sp`), the model, lane, offset and logic benches, the logic's testbench and lane stand-in under benches/logic/, and the behavioural stand-ins (`lane.py --standin`) that the lane deck was first run on |
 | model/ | Python package: the lane model (received pulse, peak-distortion eye, pulse-link estimate, the logic's table), PRBS7, the lane measurements and the raw-file reader |
 | rtl/ | the lane logic in SystemVerilog, top `lane_logic` |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, crossed-corner runs, design failures, attempts at missed limits, and the channel plot |
+| doc/ | design review, crossed-corner runs, design failures, attempts at missed limits, the channel plot and the layout plot |
 | tests/ | unit tests; project-written inputs go in tests/cases/, outside files in tests/fixtures/ |
