@@ -154,6 +154,7 @@ The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `fro
 | pulse peak at the lane's width code | the smallest peak over the four width codes | the row needs no choice of width, and the bench reports it even when the forwarded clock path fails |
 | `strobe_line ckin code0..code5 ckout vdd vss`, a row and column decode | `strobe_line ckin on1..on63 ckout vdd vss`, one switch a segment, with a registered thermometer decode in `lane_logic` (`strobe_thermometer`, port `strobe_on`) | about 100 of the decoded line's 264 devices were static decode, which ngspice evaluates at every time point of every model and lane run, while in the logic it costs 63 flip-flops; a one-code step still changes exactly one enable, so the line sees no glitch and stays monotonic by construction |
 | two aggressor transmitters in the lane | two aggressor coils driven at both terminals, through the bridge's idle output resistance, with the transistor transmitter's recorded open-circuit terminal voltages, one rise or fall record (the model bench's pulse run at the lane's width code and corner) at each of their transitions | the two transmitters were 174 of the lane's 1045 transistors, evaluated at every Newton iteration, and the lane has to stay near 2.5 CPU s a bit; run against a transistor aggressor on the same channel (`make aggressor-replay` on lane runs of commit a0e6345 at each corner, with the dies apart), the replay's peak crosstalk at the comparator input was 4.28, 3.66 and 4.54 mV against 4.36, 3.73 and 4.63 mV at typical, slow and fast, at most 0.75 mV apart at any instant, and the model's crosstalk rests on the same transmitter figures |
+| a trim DAC with a swapped sign as the trim fault | the trim buses of two comparators crossed at the front end's top level, in the schematic and the layout alike (`tests/faults/trim_crossed.patch`), which the offset row catches | the simulated comparator is now the drawn one, so a fault in the schematic alone no longer reaches any bench, and the sign switches' gate routes lie deep inside the drawn StrongARM cell, where a patch would have to redraw them; a slip at the block's top level is the place where a layout and its schematic go wrong together |
 | threshold step within 400 cycles | time-out of 640 cycles for the threshold step | the step first walks the strobe back from the last coarse code, up to 60 cycles, and at slow the quiet band can leave codes above the floor dirty before the five-probe search |
 
 ## Layout of the repository
