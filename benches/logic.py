@@ -16,8 +16,9 @@ from training import BENCH, ROOT, TESTBENCH, TrainingError, compile_top, rtl_sou
 
 # Longest cases first, so they overlap the rest
 CASES = [
-    "drift_retrain", "word_offsets", "frame_phases", "slow_copies", "margin_scan", "fast_offsets", "bringup", "weak_code",
-    "late_clock", "tx_reset_training", "tx_reset_trained", "rx_reset", "dead_link_0", "dead_link_1",
+    "drift_retrain", "slow_drift_slower", "slow_drift_faster", "word_offsets", "frame_phases", "grant_scan", "slow_copies",
+    "margin_scan", "fast_offsets", "bringup", "weak_code", "grant_bringup", "late_clock", "tx_reset_training",
+    "tx_reset_trained", "rx_reset", "dead_link_0", "dead_link_1",
 ]
 RESET_CASE = "reset_unknown"
 TYPICAL_FIGURES = os.path.join(ROOT, "tests", "cases", "figures_typical.json")

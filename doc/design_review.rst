@@ -190,18 +190,18 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
    * - 27
      - A retrain searches within half a UI of the code set at word alignment, which no fine pass moves, so a drift of +13 codes on the slow table ends on the eye's copy one UI away with rx_word shifted by a bit.
      - high
-     - Open: the aligned code is to follow the trained code after every fine pass.
-     - Logic bench cases of drifts of +13 and -12 codes, not yet built.
+     - ``aligned_code`` follows the trained code at the end of every fine pass, and a sweep whose best run is cut by its own window is repeated around what it found. Before the threshold re-centre the sequencer then looks for the alignment word in the words at frame positions 127, 0 and 1. Found one bit early or late, the strobe sits on a copy of the eye one UI away, so the slip moves by one bit (a hop). The eye's position alone cannot decide the hop, because on the slow table (22 codes a UI) a move of +13 codes leaves the same copies in the window as a move of -9.
+     - Logic bench cases ``slow_drift_slower`` (+13 codes, retrained from strobe 12 and slip 2 to strobe 20 and slip 1) and ``slow_drift_faster`` (-12 codes, to strobe 24 and slip 2), each comparing rx_word with tx_word over 1024 words. Without the fix the +13 case ended at strobe 19 with slip 2, and rx_word was tx_word shifted by a bit while the checker read 0 errors.
    * - 28
      - The step timer stops while train_grant is low and the margin scan has no step limit, so a grant that never comes hangs bring-up with no flag.
      - medium
-     - Open: a grant-wait limit with its own status code, and a step limit on the scan.
-     - Logic bench cases with the grant held low, not yet built.
+     - A training step that waits 2048 cycles for the grant and its preamble stops with that step in status bits 3:1 and status bit 8 set. A margin scan stops at 8192 cycles, restores the trained codes and sets scan done with status bit 9. Bits 8 and 9 read as bits 0 and 1 of register 0x14.
+     - Logic bench cases ``grant_bringup`` (flagged 2119 cycles after reset, then a restart with the grant back trains) and ``grant_scan`` (flagged 8194 cycles after the scan request with the trained codes restored and payload clean, then a scan with the grant back ends normally).
    * - 29
      - The ring counter and its reset run on ring, a fourth clock, and the constraint comments use set_max_delay -datapath_only, which OpenSTA refuses.
      - medium
-     - Open: ring becomes a clock of the flow's constraints, and the crossings take -ignore_clock_latency with set_false_path -hold.
-     - The flow bench, not yet built (``signoff/pending``).
+     - The constraint comments of ``ring_counter`` and ``rx_gearbox`` name ring as a clock (its period taken by the flow from strobe_ring's figures) and bound the ring count, the FIFO pointers and the FIFO storage with set_max_delay -ignore_clock_latency and set_false_path -hold. Each reset synchroniser's assertion is a false path, and no clock pair is declared asynchronous, since that would override the max delays. Each crossing keeps a source half and a destination half on their own clocks and resets.
+     - The flow bench, not yet built (``signoff/pending``), will take these constraints over. Until then no tool reads them.
    * - 30
      - The timing budget has no term for supply noise on the receive clock path.
      - medium

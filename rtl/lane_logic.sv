@@ -2,8 +2,9 @@
 
 // Clock domains: clk_word (sequencer, registers, checker, FIFO read side),
 // clk_nibble_tx (8:4 stage), clk_nibble_rx (4:8 stage, FIFO write side) and ring
-// (strobe_ring edge counter). Each domain releases its own reset. The crossings
-// and their constraints are described in tx_gearbox, rx_gearbox and ring_counter.
+// (strobe_ring edge counter). Each is a clock of the flow's constraints, and each
+// domain releases its own reset. The crossings and their constraints are given in
+// tx_gearbox, rx_gearbox and ring_counter.
 module lane_logic #(
   parameter int DRIFT_LIMIT = 32
 ) (
@@ -34,7 +35,7 @@ module lane_logic #(
   input  logic       train_grant,
   output logic       ring_enable,
   input  logic       ring,
-  output logic [7:0] status,
+  output logic [9:0] status,
   output logic       clock_enable,
 
   input  logic [6:0] reg_addr,

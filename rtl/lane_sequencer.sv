@@ -1,13 +1,22 @@
 // Lane bring-up sequencer
 
 // Step numbers double as the time-out codes in status[3:1]. The steps that need
-// the training pattern wait while train_grant is low, and their timers stop with them.
+// the training pattern wait while train_grant is low, and their timers stop with them,
+// so a separate grant-wait count and the scan's own limit end a wait that never ends.
 module lane_sequencer #(
   // Ring count change over 256 cycles that starts a retrain. It must be set from
   // the model bench's ring and strobe figures once strobe_ring is drawn.
   parameter int DRIFT_LIMIT = 32,
   // Words of the transmitting die's quiet preamble after each rise of the grant
-  parameter int PREAMBLE_WORDS = 768
+  parameter int PREAMBLE_WORDS = 768,
+  // Cycles a training step may wait for the grant and the preamble behind it. The
+  // preamble holds a step for up to 832 cycles after the grant rises, which leaves
+  // the user's control path at least 1200 cycles (7.7 us) to carry the request, and
+  // a bring-up that waits that long still ends inside the 7812-cycle (50 us) budget.
+  parameter int GRANT_WAIT_LIMIT = 2048,
+  // Cycles a margin scan may take, grant wait included. A scan of 128 cells takes
+  // about 4400 of them with the preamble, and the limit leaves room for a slow grant.
+  parameter int SCAN_LIMIT = 8192
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -36,7 +45,7 @@ module lane_sequencer #(
   output logic [2:0]   slip,
   output logic         train_request,
   output logic         ring_enable,
-  output logic [7:0]   status,
+  output logic [9:0]   status,
   output logic [7:0]   error_count,
   output logic [5:0]   trained_strobe,
   output logic [4:0]   trained_thr,
@@ -65,6 +74,7 @@ module lane_sequencer #(
   localparam int SWEEP_WORDS       = 32;
   localparam int RECENTRE_WORDS    = 16;
   localparam int SCAN_WORDS        = 16;
+  localparam logic [3:0] FRAME_SETTLE = 4'd15;
 
   // Preamble timing, counted from this die's grant
   // The other die's grant may rise up to about 48 cycles earlier or later, and the
@@ -93,6 +103,12 @@ module lane_sequencer #(
   logic        training_step;
   logic        needs_grant;
   logic        hold;
+  logic [11:0] grant_wait;
+  logic        grant_timed_out;
+  logic        grant_stop;
+  logic [13:0] scan_timer;
+  logic        scan_timed_out;
+  logic        scan_stop;
 
   logic [4:0]  grant_count;
   logic        grant_ok;
@@ -144,6 +160,8 @@ module lane_sequencer #(
   logic [5:0]  fine_high;
 
   logic        candidate_valid;
+  logic [3:0]  check_count;
+  logic [15:0] frame_seen;
   logic [2:0]  candidate_slip;
   logic [6:0]  candidate_distance;
   logic [6:0]  frame_position;
@@ -219,7 +237,9 @@ module lane_sequencer #(
     endcase
   end
 
-  assign timed_out = training_step && step_timer == step_limit;
+  assign timed_out       = training_step && step_timer == step_limit;
+  assign grant_timed_out = grant_wait == 12'(GRANT_WAIT_LIMIT);
+  assign scan_timed_out  = state == SCAN && phase != 2'd1 && scan_timer == 14'(SCAN_LIMIT);
 
   always_comb begin
     case (state)
@@ -258,6 +278,11 @@ module lane_sequencer #(
   logic [8:0]  copy_above;
   logic        hop_up;
   logic        hop_down;
+  logic        cut_by_window;
+  logic [23:0] frame_window;
+  logic        frame_kept;
+  logic        frame_later;
+  logic        frame_earlier;
   logic [12:0] scan_strobe_code;
   logic [11:0] scan_thr_code;
   logic [1:0]  scan_class;
@@ -320,6 +345,20 @@ module lane_sequencer #(
   assign hop_down   = retraining && !hopped && fine_high == 6'd63 &&
                       best_start_next + best_length_next == 7'd64 && {2'd0, fine_centre} >= ui_codes;
 
+  // Sweep again around an eye that the window itself cuts
+  assign cut_by_window = !hopped &&
+                         ((best_start_next == {1'b0, fine_low} && fine_low != 6'd0) ||
+                          (best_start_next + best_length_next == {1'b0, fine_high} + 7'd1 && fine_high != 6'd63));
+
+  // Judge the slip by where the alignment word lies
+  // frame_window holds the matches of the words at frame positions 127, 0 and 1, so bit
+  // 8 + slip is the alignment word where the slip expects it. A strobe on the copy of the
+  // eye one UI later sees every bit one slot earlier and finds it a bit lower.
+  assign frame_window  = {alignment_match, frame_seen};
+  assign frame_kept    = frame_window[5'd8 + 5'(slip)];
+  assign frame_later   = frame_window[5'd7 + 5'(slip)];
+  assign frame_earlier = frame_window[5'd9 + 5'(slip)];
+
   // Place the scan cell
   assign scan_strobe_code = {5'd0, scan_strobe_start} + 13'({4'd0, index[3:0]} * {4'd0, scan_strobe_stride});
   assign scan_thr_code    = {4'd0, scan_thr_start} + 12'({5'd0, index[6:4]} * {3'd0, scan_thr_stride});
@@ -363,6 +402,20 @@ module lane_sequencer #(
       if (!grant)                                   preamble_count <= 11'd0;
       else if (!pattern_ready)                      preamble_count <= preamble_count + 11'd1;
     end
+  end
+
+  // Count the wait for the grant and the preamble
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                     grant_wait <= 12'd0;
+    else if (!training_step || !hold)               grant_wait <= 12'd0;
+    else if (grant_wait != 12'(GRANT_WAIT_LIMIT))   grant_wait <= grant_wait + 12'd1;
+  end
+
+  // Count the cycles of a margin scan, held or not
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                     scan_timer <= 14'd0;
+    else if (state != SCAN)                         scan_timer <= 14'd0;
+    else if (scan_timer != 14'(SCAN_LIMIT))         scan_timer <= scan_timer + 14'd1;
   end
 
   // Step the strobe one code a cycle
@@ -411,6 +464,8 @@ module lane_sequencer #(
       training_cycles    <= 16'd0;
       trained            <= 1'b0;
       timeout_step       <= 3'd0;
+      grant_stop         <= 1'b0;
+      scan_stop          <= 1'b0;
       drift_seen         <= 1'b0;
       scan_done          <= 1'b0;
       scan_pending       <= 1'b0;
@@ -448,6 +503,8 @@ module lane_sequencer #(
       trained_strobe     <= 6'd0;
       trained_thr        <= 5'd0;
       candidate_valid    <= 1'b0;
+      check_count        <= 4'd0;
+      frame_seen         <= 16'd0;
       candidate_slip     <= 3'd0;
       candidate_distance <= 7'd0;
       ring_timer         <= 9'd0;
@@ -470,16 +527,19 @@ module lane_sequencer #(
         cycle_count       <= 16'd0;
         trained           <= 1'b0;
         timeout_step      <= 3'd0;
+        grant_stop        <= 1'b0;
         scan_done         <= 1'b0;
+        scan_stop         <= 1'b0;
         retraining        <= 1'b0;
         checking_drift    <= 1'b0;
         train_request     <= 1'b0;
         ring_enable       <= 1'b0;
         cal_sel           <= 3'd0;
         probe_outstanding <= 1'b0;
-      end else if (timed_out) begin
+      end else if (timed_out || grant_timed_out) begin
         state             <= STOPPED;
         timeout_step      <= state[2:0];
+        grant_stop        <= grant_timed_out;
         trained           <= 1'b0;
         retraining        <= 1'b0;
         train_request     <= 1'b0;
@@ -645,7 +705,66 @@ module lane_sequencer #(
 
           // Sweep the strobe one code at a time around the aligned code
           FINE: begin
-            if (!probe_outstanding) begin
+            if (phase == 2'd2) begin
+              // Let words strobed at the found code reach the aligner
+              if (hold || !strobe_ready) begin
+                check_count <= 4'd0;
+              end else if (check_count != FRAME_SETTLE) begin
+                check_count <= check_count + 4'd1;
+              end else begin
+                candidate_valid <= 1'b0;
+                phase           <= 2'd3;
+              end
+            end else if (phase == 2'd3) begin
+              // Find the alignment word in the words at frame positions 127, 0 and 1
+              if (hold) begin
+                check_count <= 4'd0;
+                phase       <= 2'd2;
+              end else if (word_valid && frame_position == 7'd127) begin
+                frame_seen      <= {8'd0, alignment_match};
+                candidate_valid <= 1'b1;
+              end else if (word_valid && frame_position == 7'd0) begin
+                frame_seen[15:8] <= alignment_match;
+              end else if (word_valid && frame_position == 7'd1 && candidate_valid) begin
+                candidate_valid <= 1'b0;
+                if (frame_kept || ((frame_later || frame_earlier) && hopped)) begin
+                  if (frame_later) begin
+                    slip <= slip - 3'd1;
+                    if (slip == 3'd0) frame_advance <= 1'b1;
+                  end else if (frame_earlier) begin
+                    slip <= slip + 3'd1;
+                    if (slip == 3'd7) frame_retreat <= 1'b1;
+                  end
+                  aligned_code   <= strobe_target;
+                  trained_strobe <= strobe_target;
+                  thr_work       <= thr;
+                  search_low     <= thr;
+                  search_high    <= 5'd31;
+                  phase          <= 2'd0;
+                  state          <= RECENTRE;
+                  step_timer     <= 12'd0;
+                end else if (frame_later) begin
+                  // The eye found is the copy one UI later, so slip back a bit as a hop up
+                  // would, and sweep again around it
+                  slip         <= slip - 3'd1;
+                  if (slip == 3'd0) frame_advance <= 1'b1;
+                  aligned_code <= strobe_target;
+                  hopped       <= 1'b1;
+                  phase        <= 2'd1;
+                  step_timer   <= 12'd0;
+                end else if (frame_earlier) begin
+                  slip         <= slip + 3'd1;
+                  if (slip == 3'd7) frame_retreat <= 1'b1;
+                  aligned_code <= strobe_target;
+                  hopped       <= 1'b1;
+                  phase        <= 2'd1;
+                  step_timer   <= 12'd0;
+                end else begin
+                  check_count <= 4'd0;
+                  phase       <= 2'd2;
+                end
+              end
+            end else if (!probe_outstanding) begin
               if (phase == 2'd1) begin
                 index       <= {1'b0, fine_low};
                 run_length  <= 7'd0;
@@ -687,15 +806,17 @@ module lane_sequencer #(
                 step_timer   <= 12'd0;
                 slip         <= slip + 3'd1;
                 if (slip == 3'd7) frame_retreat <= 1'b1;
+              end else if (cut_by_window) begin
+                // A move of about half a UI leaves the eye cut by the sweep's own end,
+                // so sweep once more around what was found before judging the slip
+                aligned_code <= fine_centre;
+                hopped       <= 1'b1;
+                phase        <= 2'd1;
+                step_timer   <= 12'd0;
               end else begin
-                trained_strobe <= fine_centre;
-                strobe_target  <= fine_centre;
-                thr_work       <= thr;
-                search_low     <= thr;
-                search_high    <= 5'd31;
-                phase          <= 2'd0;
-                state          <= RECENTRE;
-                step_timer     <= 12'd0;
+                strobe_target <= fine_centre;
+                check_count   <= 4'd0;
+                phase         <= 2'd2;
               end
             end
           end
@@ -788,6 +909,7 @@ module lane_sequencer #(
             if (scan_pending && !grant && grant_steady == ERROR_GUARD[5:0]) begin
               scan_pending  <= 1'b0;
               scan_done     <= 1'b0;
+              scan_stop     <= 1'b0;
               train_request <= 1'b1;
               index         <= 7'd0;
               phase         <= 2'd0;
@@ -804,7 +926,15 @@ module lane_sequencer #(
 
           // Map errors over 16 strobe columns and 8 threshold rows
           SCAN: begin
-            if (phase == 2'd1) begin
+            if (scan_timed_out) begin
+              // Give up on the map and restore the trained codes through the drain below
+              scan_stop         <= 1'b1;
+              probe_outstanding <= 1'b0;
+              strobe_target     <= trained_strobe;
+              thr               <= trained_thr;
+              start_count       <= 7'd0;
+              phase             <= 2'd1;
+            end else if (phase == 2'd1) begin
               // Let the last cell's words drain before errors count again
               if (!strobe_ready) begin
                 start_count <= 7'd0;
@@ -847,7 +977,19 @@ module lane_sequencer #(
     end
   end
 
+  // Status bits
+  //   0    trained
+  //   3:1  step that stopped: 1 calibrate, 2 coarse, 3 threshold, 4 align,
+  //        5 fine, 6 recentre, 7 ring
+  //   4    forwarded clock lost
+  //   5    drift retrain seen
+  //   6    margin scan done, trained codes restored
+  //   7    training in progress
+  //   8    the stop in 3:1 came from the grant-wait limit, not the step's time-out
+  //   9    the last margin scan ended at its limit, so its map is incomplete
   assign status = {
+    scan_stop,
+    grant_stop,
     (training_step && !checking_drift) || (state == START && clock_running),
     scan_done,
     drift_seen,

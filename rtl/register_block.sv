@@ -19,7 +19,7 @@ module register_block (
   output logic [7:0]   scan_thr_start,
   output logic [7:0]   scan_thr_stride,
 
-  input  logic [7:0]   status,
+  input  logic [9:0]   status,
   input  logic [5:0]   strobe,
   input  logic [4:0]   thr,
   input  logic [19:0]  trims,
@@ -69,6 +69,8 @@ module register_block (
   logic [4:0] trim3;
   logic [7:0] cycles_low;
   logic [7:0] cycles_high;
+  logic [7:0] status_low;
+  logic [7:0] status_high;
 
   assign map_selected = address >= 7'h20 && address <= 7'h3f;
   assign map_byte     = margin_map[address[4:0] * 8 +: 8];
@@ -78,6 +80,8 @@ module register_block (
   assign trim3        = trims[19:15];
   assign cycles_low   = training_cycles[7:0];
   assign cycles_high  = training_cycles[15:8];
+  assign status_low   = status[7:0];
+  assign status_high  = {6'd0, status[9:8]};
 
   // Read any address
   always_comb begin
@@ -86,7 +90,7 @@ module register_block (
       read_data = map_byte;
     end else begin
       case (address)
-        7'h01:   read_data = status;
+        7'h01:   read_data = status_low;
         7'h02:   read_data = {5'd0, tx_code};
         7'h03:   read_data = {6'd0, tx_width};
         7'h04:   read_data = thr_floor;
@@ -105,6 +109,7 @@ module register_block (
         7'h11:   read_data = scan_thr_stride;
         7'h12:   read_data = cycles_low;
         7'h13:   read_data = cycles_high;
+        7'h14:   read_data = status_high;
         default: read_data = 8'd0;
       endcase
     end

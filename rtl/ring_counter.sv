@@ -1,10 +1,20 @@
 // Ring edge counter
 
-// Source half of the ring crossing, clocked by the strobe_ring output. Only the
-// Gray register crosses, into a two-flop synchroniser on clk_word.
-// Constraints: set_max_delay -datapath_only from count_gray to the clk_word
-// synchroniser of one ring period, so the bits stay within one code of each other.
-// The asynchronous reset input is a false path.
+// Source half of the ring crossing, on ring with its own reset from ring_reset in
+// lane_logic. Only the Gray register crosses, into ring_synchronizer on clk_word,
+// the destination half.
+// Constraints:
+//   create_clock -name ring -period $ring_period [get_ports ring]
+//   set_max_delay -ignore_clock_latency $ring_period -from [get_clocks ring] \
+//     -through [get_nets *ring_gray*] -to [get_clocks clk_word]
+//   set_false_path -hold -from [get_clocks ring] -through [get_nets *ring_gray*] \
+//     -to [get_clocks clk_word]
+//   set_false_path -through [get_nets word_rst_n] -to [get_clocks ring]
+// The flow takes $ring_period from strobe_ring's figures at its fastest corner. One
+// ring period keeps the Gray bits within one code of each other at the capture flops.
+// ring_reset asserts from word_rst_n at any time and releases on ring, so that path
+// is false. Never put ring and clk_word in set_clock_groups -asynchronous, because it
+// overrides the max delay.
 module ring_counter (
   input  logic        clk,
   input  logic        rst_n,

@@ -1,18 +1,25 @@
 // Receive 4:8 stage and FIFO write side
 
-// Source half of the receive crossing, on clk_nibble_rx. Nibbles are paired into
-// bytes (first nibble in bits 3:0) and written into an eight-entry FIFO with Gray
-// pointers. rx_fifo_read is the destination half on clk_word.
-// Constraints, as for any Gray-pointer FIFO:
-//   set_max_delay -datapath_only from write_pointer_gray to the clk_word
-//   synchroniser, and from read_pointer_gray to this side's synchroniser, of one
-//   period of the faster clock (3.2 ns), so the pointer bits stay within one code
-//   of each other at the capture flops.
-//   set_max_delay -datapath_only from the storage to the clk_word read registers
-//   of two clk_word periods. An entry is written two destination cycles before its
-//   pointer can arrive, so it never changes while it is read.
-//   The asynchronous reset is a false path. Its release is synchronised to
-//   clk_nibble_rx in lane_logic.
+// Source half of the receive crossing, on clk_nibble_rx with its own reset from
+// nibble_rx_reset in lane_logic. Nibbles are paired into bytes (first nibble in
+// bits 3:0) and written into an eight-entry FIFO with Gray pointers. rx_fifo_read
+// is the destination half on clk_word.
+// Constraints:
+//   set_max_delay -ignore_clock_latency 3.2 -from [get_clocks clk_nibble_rx] \
+//     -through [get_nets *write_pointer_gray*] -to [get_clocks clk_word]
+//   set_max_delay -ignore_clock_latency 3.2 -from [get_clocks clk_word] \
+//     -through [get_nets *read_pointer_gray*] -to [get_clocks clk_nibble_rx]
+//   set_max_delay -ignore_clock_latency 12.8 -from [get_clocks clk_nibble_rx] \
+//     -through [get_nets *fifo_storage*] -to [get_clocks clk_word]
+//   set_false_path -hold -from [get_clocks clk_nibble_rx] -to [get_clocks clk_word]
+//   set_false_path -hold -from [get_clocks clk_word] -to [get_clocks clk_nibble_rx]
+//   set_false_path -through [get_nets word_rst_n] -to [get_clocks clk_nibble_rx]
+// The pointers get one period of the faster clock (3.2 ns), so their bits stay within
+// one code of each other at the capture flops. The storage gets two clk_word periods,
+// because an entry is written two destination cycles before its pointer can arrive
+// and never changes while it is read. nibble_rx_reset asserts from word_rst_n at any
+// time and releases on clk_nibble_rx, so that path is false. Never put the two clocks
+// in set_clock_groups -asynchronous, because it overrides the max delays.
 // Word framing is left to the reader, which slips bits after the crossing, so no
 // control signal crosses back into this domain.
 module rx_gearbox (

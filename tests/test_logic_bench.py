@@ -349,3 +349,10 @@ def test_offsets_of_a_missing_table_fail(tmp_path):
 
 def test_offset_case_runs_in_the_bench():
     assert "fast_offsets" in logic.CASES
+
+
+def test_drift_and_grant_cases_run_in_the_bench():
+    print("bench cases: slow-table drifts past half a UI, grant held low in bring-up and in a scan")
+    for name in ("slow_drift_slower", "slow_drift_faster", "grant_bringup", "grant_scan"):
+        assert name in logic.CASES
+    assert len(set(logic.CASES)) == len(logic.CASES)

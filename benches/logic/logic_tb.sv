@@ -11,6 +11,9 @@ module logic_tb;
   // Cycle limits of the receive die's clk_word, about twice the training budget of 7812
   localparam int TRAIN_LIMIT = 16000;
   localparam int SCAN_LIMIT = 200000;
+  // The sequencer's own limits on a wait for the grant and on a margin scan
+  localparam int GRANT_WAIT_CYCLES = 2048;
+  localparam int SCAN_STOP_CYCLES = 8192;
   localparam int FLAG_LIMIT = 2000;
   localparam int WATCHDOG_CYCLES = 600000;
   // Receive die released this long after the transmit die, once its clock lane is enabled
@@ -21,6 +24,10 @@ module logic_tb;
   // Receive clock path 60 ps slower, with the ring 6% slower
   localparam int DRIFT_CODES = 3;
   localparam int DRIFT_RING_HALF_PS = 900;
+  // Slow table moved by more than half a UI (22 codes a UI), with the ring slower or faster
+  localparam int SLOWER_CODES = 13;
+  localparam int FASTER_CODES = -12;
+  localparam int FASTER_RING_HALF_PS = 800;
 
   // Registers
   localparam logic [6:0] CONTROL = 7'h00;
@@ -38,6 +45,7 @@ module logic_tb;
   localparam logic [6:0] SCAN_THR_STRIDE = 7'h11;
   localparam logic [6:0] CYCLES_LOW = 7'h12;
   localparam logic [6:0] CYCLES_HIGH = 7'h13;
+  localparam logic [6:0] STATUS_HIGH = 7'h14;
   localparam logic [6:0] MAP = 7'h20;
 
   localparam int TRAINED = 1;
@@ -64,7 +72,7 @@ module logic_tb;
   logic [7:0] tx_wdata = 0;
   logic       tx_write = 0;
   logic [7:0] tx_rdata;
-  logic [7:0] tx_status;
+  logic [9:0] tx_status;
   logic [7:0] tx_rx_word;
   logic       tx_rx_valid;
   logic [4:0] tx_trim0, tx_trim1, tx_trim2, tx_trim3, tx_thr;
@@ -87,7 +95,7 @@ module logic_tb;
   logic       rx_grant = 0;
   logic       ring_enable;
   logic       ring = 0;
-  logic [7:0] status;
+  logic [9:0] status;
   logic [6:0] rx_addr = 0;
   logic [7:0] rx_wdata = 0;
   logic       rx_write = 0;
@@ -160,12 +168,13 @@ module logic_tb;
     end
   end
 
-  // Training request through the user's control path
+  // Training request through the user's control path, which a case can block
   logic [2:0] request_path = 0;
   logic [1:0] grant_sync = 0;
+  bit grant_blocked = 0;
   always @(posedge clk_word_rx) begin
     request_path <= {request_path[1:0], train_request === 1'b1};
-    rx_grant <= request_path[2];
+    rx_grant <= request_path[2] && !grant_blocked;
   end
   always @(posedge clk_word_tx) begin
     grant_sync <= {grant_sync[0], rx_grant};
@@ -248,6 +257,7 @@ module logic_tb;
   integer floor_code;
   integer ui_codes;
   bit verdict_given = 0;
+  integer rx_release_cycle = 0;
 
   task pass(input string details);
     $display("case %s PASS %s", case_name, details);
@@ -356,6 +366,7 @@ module logic_tb;
     end
     @(negedge clk_word_rx);
     rx_rst_n = 1;
+    rx_release_cycle = rx_cycles;
     rx_table_registers();
     if (tx_late_cycles > 0) begin
       repeat (tx_late_cycles) @(posedge clk_word_tx);
@@ -365,11 +376,34 @@ module logic_tb;
     wait_outcome(TRAIN_LIMIT, outcome, waited);
   endtask
 
+  // Name the stop and the flags in a status word
+  function string status_text(input logic [9:0] value);
+    string text;
+    case (value[3:1])
+      3'd0:    text = "no stop";
+      3'd1:    text = "stopped in calibrate";
+      3'd2:    text = "stopped in coarse";
+      3'd3:    text = "stopped in threshold";
+      3'd4:    text = "stopped in align";
+      3'd5:    text = "stopped in fine";
+      3'd6:    text = "stopped in recentre";
+      default: text = "stopped in ring";
+    endcase
+    if (value[3:1] != 3'd0) text = {text, value[8] ? " at the grant-wait limit" : " at its time-out"};
+    if (value[0]) text = {text, ", trained"};
+    if (value[4]) text = {text, ", clock lost"};
+    if (value[5]) text = {text, ", drift retrain seen"};
+    if (value[6]) text = {text, ", scan done"};
+    if (value[9]) text = {text, " at the scan limit"};
+    if (value[7]) text = {text, ", training"};
+    return $sformatf("status 0x%03h, %s", value, text);
+  endfunction
+
   function string outcome_text(input integer outcome, input integer waited);
     if (outcome == TRAINED) return $sformatf("trained after %0d cycles", waited);
     if (outcome == TIMED_OUT)
-      return $sformatf("time-out of step %0d (status 0x%02h) after %0d cycles", status[3:1], status, waited);
-    return $sformatf("no outcome within %0d cycles (status 0x%02h)", waited, status);
+      return $sformatf("time-out of step %0d (%s) after %0d cycles", status[3:1], status_text(status), waited);
+    return $sformatf("no outcome within %0d cycles (%s)", waited, status_text(status));
   endfunction
 
   // Trained codes and the true eye centre of the table at the trained threshold
@@ -561,7 +595,7 @@ module logic_tb;
     bit ok, seen;
     string text, failures;
     integer strobe_start, thr_start, column, row, code, level, expected_clean, expected_dirty, wrong;
-    integer saved_strobe, saved_thr;
+    integer saved_strobe, saved_thr, scan_cycles;
     logic [7:0] value;
     real margin, reach, size;
 
@@ -582,9 +616,15 @@ module logic_tb;
     rx_set_register(SCAN_THR_START, thr_start[7:0]);
     rx_set_register(SCAN_THR_STRIDE, 8'd2);
     rx_write_register(CONTROL, 8'h01);
+    scan_cycles = rx_cycles;
     wait_status(6, 1'b1, SCAN_LIMIT, seen);
+    scan_cycles = rx_cycles - scan_cycles;
     if (!seen) begin
-      miss($sformatf("scan not done within %0d cycles (status 0x%02h)", SCAN_LIMIT, status));
+      miss($sformatf("scan not done within %0d cycles (%s)", SCAN_LIMIT, status_text(status)));
+      return;
+    end
+    if (status[9] !== 1'b0) begin
+      miss($sformatf("scan ended at its limit after %0d cycles (%s)", scan_cycles, status_text(status)));
       return;
     end
 
@@ -667,8 +707,8 @@ module logic_tb;
       miss({"after the scan: ", text});
       return;
     end
-    pass($sformatf("trained point (%0d,%0d) clean with its neighbours, %0d plain cells agree, codes restored, %s",
-                   saved_strobe, saved_thr, expected_clean + expected_dirty, text));
+    pass($sformatf("scan of %0d cycles, trained point (%0d,%0d) clean with its neighbours, %0d plain cells agree, codes restored, %s",
+                   scan_cycles, saved_strobe, saved_thr, expected_clean + expected_dirty, text));
   endtask
 
   task case_word_offsets();
@@ -931,6 +971,140 @@ module logic_tb;
     else pass({"one drift retrain to ", centre_text, ", ", link_text, ", none in the next check"});
   endtask
 
+  // A grant that never comes stops bring-up at the grant-wait limit, and a restart with the grant
+  // back trains
+  task case_grant_bringup();
+    integer outcome, waited, stopped;
+    logic [7:0] high;
+    bit centre_ok, link_ok;
+    string centre_text, link_text, flagged;
+    grant_blocked = 1;
+    bring_up(7, 0, outcome, waited);
+    stopped = rx_cycles - rx_release_cycle;
+    rx_read_register(STATUS_HIGH, high);
+    flagged = $sformatf("%s after %0d cycles from reset, train_request %b, status register 0x14 reads 0x%02h",
+                        status_text(status), stopped, train_request, high);
+    if (outcome != TIMED_OUT || status[8] !== 1'b1 || status[3:1] !== 3'd1 || status[0] !== 1'b0 || status[7] !== 1'b0
+        || train_request !== 1'b0 || high !== 8'h01) begin
+      miss({"grant held low: ", outcome_text(outcome, waited), "; ", flagged});
+      return;
+    end
+    if (stopped < GRANT_WAIT_CYCLES || stopped > GRANT_WAIT_CYCLES + 256) begin
+      miss($sformatf("grant-wait flag after %0d cycles, not within 256 cycles past the %0d-cycle limit", stopped,
+                     GRANT_WAIT_CYCLES));
+      return;
+    end
+    $display("logic_tb: grant held low: %s", flagged);
+
+    // Restart with the grant back
+    grant_blocked = 0;
+    rx_write_register(CONTROL, 8'h02);
+    wait_outcome(TRAIN_LIMIT, outcome, waited);
+    if (outcome != TRAINED || status[8] !== 1'b0) begin
+      miss({"restart with the grant back: ", outcome_text(outcome, waited)});
+      return;
+    end
+    judge_centre(1.0, centre_ok, centre_text);
+    check_link(512, link_ok, link_text);
+    if (centre_ok && link_ok) pass({"grant held low: ", flagged, "; restarted: ", centre_text, ", ", link_text});
+    else miss({"restart with the grant back: ", centre_text, ", ", link_text});
+  endtask
+
+  // A grant that never comes ends a margin scan at its limit with the trained codes restored
+  task case_grant_scan();
+    bit ok, seen;
+    string text, flagged;
+    integer start, waited, saved_strobe, saved_thr;
+    logic [7:0] high;
+    trained_link(512, ok, text);
+    if (!ok) begin
+      miss({"bring-up: ", text});
+      return;
+    end
+    saved_strobe = trained_strobe;
+    saved_thr = trained_thr;
+    grant_blocked = 1;
+    rx_write_register(CONTROL, 8'h01);
+    start = rx_cycles;
+    wait_status(9, 1'b1, SCAN_STOP_CYCLES + FLAG_LIMIT, seen);
+    waited = rx_cycles - start;
+    if (!seen) begin
+      miss($sformatf("no scan-limit flag within %0d cycles (%s)", SCAN_STOP_CYCLES + FLAG_LIMIT, status_text(status)));
+      return;
+    end
+    if (waited < SCAN_STOP_CYCLES || waited > SCAN_STOP_CYCLES + 128) begin
+      miss($sformatf("scan-limit flag after %0d cycles, not within 128 cycles past the %0d-cycle limit", waited,
+                     SCAN_STOP_CYCLES));
+      return;
+    end
+    wait_status(6, 1'b1, FLAG_LIMIT, seen);
+    rx_read_register(STATUS_HIGH, high);
+    read_trained();
+    flagged = $sformatf("%s after %0d cycles, status register 0x14 reads 0x%02h, strobe %0d thr %0d",
+                        status_text(status), waited, high, strobe, thr);
+    if (!seen || status[0] !== 1'b1 || status[3:1] !== 3'd0 || status[7] !== 1'b0 || train_request !== 1'b0
+        || high !== 8'h02 || strobe != saved_strobe || thr != saved_thr || trained_strobe != saved_strobe
+        || trained_thr != saved_thr) begin
+      miss({"grant held low in a scan: ", flagged});
+      return;
+    end
+    $display("logic_tb: grant held low in a scan: %s", flagged);
+
+    // Carry payload on the restored codes, then scan again with the grant back
+    grant_blocked = 0;
+    check_link(512, ok, text);
+    if (!ok) begin
+      miss({"after the stopped scan: ", text});
+      return;
+    end
+    rx_write_register(CONTROL, 8'h01);
+    start = rx_cycles;
+    wait_status(6, 1'b0, FLAG_LIMIT, seen);
+    if (seen) wait_status(6, 1'b1, SCAN_STOP_CYCLES, seen);
+    waited = rx_cycles - start;
+    if (!seen || status[9] !== 1'b0) begin
+      miss($sformatf("second scan with the grant back: %s after %0d cycles", status_text(status), waited));
+      return;
+    end
+    pass($sformatf("grant held low in a scan: %s; %s; a scan with the grant back ended in %0d cycles with the flag clear",
+                   flagged, text, waited));
+  endtask
+
+  // A move of the slow table by more than half a UI during traffic must end in one retrain with
+  // rx_word still equal to tx_word
+  task slow_drift_case(input integer codes, input integer ring_half);
+    integer outcome, waited, strobe_before, slip_before;
+    bit ok, seen, centre_ok;
+    string text, centre_text;
+    load_table(slow_table_path);
+    trained_link(1024, ok, text);
+    if (!ok) begin
+      miss({"bring-up on the slow table: ", text});
+      return;
+    end
+    strobe_before = trained_strobe;
+    slip_before = trained_slip;
+    $display("logic_tb: trained before the move: %s", text);
+    lane.code_shift = codes;
+    ring_half_ps = ring_half;
+    wait_status(5, 1'b1, DRIFT_CHECK_CYCLES + FLAG_LIMIT, seen);
+    if (!seen) begin
+      miss($sformatf("no drift retrain within %0d cycles (%s)", DRIFT_CHECK_CYCLES + FLAG_LIMIT, status_text(status)));
+      return;
+    end
+    wait_outcome(TRAIN_LIMIT, outcome, waited);
+    if (outcome != TRAINED) begin
+      miss({"drift retrain: ", outcome_text(outcome, waited)});
+      return;
+    end
+    judge_centre(1.0, centre_ok, centre_text);
+    check_link(1024, ok, text);
+    text = $sformatf("move of %0d codes: strobe %0d slip %0d before, retrained in %0d cycles to %s, %s", codes,
+                     strobe_before, slip_before, waited, centre_text, text);
+    if (centre_ok && ok) pass(text);
+    else miss(text);
+  endtask
+
   // Bring-up only, for the training runner
   task run_training();
     integer handle, address, value, outcome, waited, count;
@@ -1018,6 +1192,10 @@ module logic_tb;
     else if (case_name == "dead_link_0") dead_link_case(0);
     else if (case_name == "dead_link_1") dead_link_case(1);
     else if (case_name == "drift_retrain") case_drift_retrain();
+    else if (case_name == "slow_drift_slower") slow_drift_case(SLOWER_CODES, DRIFT_RING_HALF_PS);
+    else if (case_name == "slow_drift_faster") slow_drift_case(FASTER_CODES, FASTER_RING_HALF_PS);
+    else if (case_name == "grant_bringup") case_grant_bringup();
+    else if (case_name == "grant_scan") case_grant_scan();
     else if (case_name == "training") run_training();
     else $display("logic_tb: unknown case %s", case_name);
     $finish;

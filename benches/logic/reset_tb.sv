@@ -30,7 +30,7 @@ module reset_tb;
     logic [2:0] cal_sel;
     logic       train_request;
     logic       ring_enable;
-    logic [7:0] status;
+    logic [9:0] status;
     logic       clock_enable;
     logic [7:0] reg_rdata;
   } outputs_t;
