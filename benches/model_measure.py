@@ -159,7 +159,9 @@ def pulse_figures(waves, vdd, rise_window, fall_window, source="pulse"):
 def strobe_after_data(data_edges, strobe_edges, aperture, ui):
     """Mean time from the data edge that starts each sampled UI to the aperture centre after a strobe edge.
 
-    The data toggle every UI, so the latest data edge before each aperture centre starts the UI it samples.
+    The data toggle every UI, so the latest data edge before each aperture centre starts the UI it samples. The
+    times are averaged as phases of the UI, because a centre that falls on a data edge reads just after it at one
+    strobe edge and a UI later at the next, and their plain mean lands half a UI away from both.
     """
     data_edges = np.sort(np.asarray(data_edges, dtype=float))
     gaps = np.diff(data_edges)
@@ -173,7 +175,8 @@ def strobe_after_data(data_edges, strobe_edges, aperture, ui):
             times.append(centre - before[-1])
     if len(times) < 2:
         raise MeasurementError(f"only {len(times)} strobe edges fall among the data edges")
-    return float(np.mean(times))
+    phase = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(times) / ui)))
+    return float(np.mod(phase, 2 * np.pi) * ui / (2 * np.pi))
 
 
 def halves(even, odd, ui):

@@ -360,6 +360,10 @@ def test_strobe_after_data_counts_from_the_edge_that_starts_the_ui():
     # A centre 10 ps into the next UI counts from that UI's edge, not from the one before.
     strobes = 1.1e-9 + UI - 30e-12 + np.arange(10) * 2 * UI
     assert measure.strobe_after_data(data, strobes, 40e-12, UI) == pytest.approx(10e-12)
+    # Centres on the data edge, 3 ps before it at one strobe edge and 3 ps after at the next, average to the edge
+    strobes = 1.1e-9 + 2 * UI - 40e-12 + np.arange(8) * 2 * UI + np.where(np.arange(8) % 2, 3e-12, -3e-12)
+    assert min(measure.strobe_after_data(data, strobes, 40e-12, UI), UI - measure.strobe_after_data(
+        data, strobes, 40e-12, UI)) == pytest.approx(0.0, abs=1e-13)
 
 
 def test_strobe_after_data_needs_data_that_change_every_ui():
