@@ -19,7 +19,7 @@ sys.path[:] = [ROOT] + [path for path in sys.path if os.path.abspath(path or "."
 import model_decks as decks  # noqa: E402
 import model_measure as measure  # noqa: E402
 from lane import UI, LaneError, check_log, environment, write_spiceinit  # noqa: E402
-from model.analysis import analyse, best_width  # noqa: E402
+from model.analysis import analyse, best_width, centre_code  # noqa: E402
 from model.eye import ModelError  # noqa: E402
 from model.figures import (FigureError, at_width, load_figures, misaligned_coupling,  # noqa: E402
                            misaligned_figures)
@@ -39,6 +39,12 @@ WIDTH_REGISTER = 0x03
 THRESHOLD_REGISTER = 0x04
 UI_CODES_REGISTER = 0x05
 FIGURES_NAME = "figures.json"
+# CPU seconds of each finished job, for the bench's cost record
+CPU_SECONDS = {}
+# A stage's output must sit this close to its switching point at its noise bias.
+BIAS_TOLERANCE = 0.02
+# Transmit slopes are read after the first serialised nibble.
+TRANSMIT_SETTLE = 2e-9
 
 
 class BenchError(RuntimeError):
@@ -69,8 +75,9 @@ def run_jobs(jobs, folder, workers=WORKERS):
         _schedule(pending, running, done, folder, workers)
     finally:
         for process, output, _, _ in running.values():
-            if process.poll() is None:
+            if process.returncode is None:
                 process.kill()
+                process.wait()
             output.close()
     return done
 
@@ -98,8 +105,10 @@ def _schedule(pending, running, done, folder, workers):
             raise BenchError(f"jobs wait for runs that never start: {', '.join(sorted(missing))}")
         time.sleep(0.5)
         for name, (process, output, place, started) in list(running.items()):
-            if process.poll() is None:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid == 0:
                 continue
+            process.returncode = os.waitstatus_to_exitcode(status)
             output.close()
             del running[name]
             try:
@@ -107,7 +116,8 @@ def _schedule(pending, running, done, folder, workers):
             except LaneError as error:
                 raise BenchError(str(error)) from error
             done[name] = place
-            log(f"{name} done in {time.time() - started:.0f} s")
+            CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+            log(f"{name} done in {time.time() - started:.0f} s, {CPU_SECONDS[name]:.1f} CPU s")
 
 
 def load_data(path, columns):
@@ -315,15 +325,87 @@ def small_signal_results(place, aperture):
             "integrating_nodes": nodes}
 
 
+def stage_noise(place, groups, level):
+    """Each stage's rms output noise at its switching point, from a stage jitter run."""
+    names = [name for name, _, _ in decks.unique_stages(groups)]
+    try:
+        with open(os.path.join(place, "bias.txt")) as handle:
+            measure.stage_biases(handle.readlines(), names, level, BIAS_TOLERANCE)
+        noise = {}
+        for name in names:
+            spectrum = load_data(os.path.join(place, f"noise_{name}.txt"), 2)
+            noise[name] = measure.log_rms(spectrum[:, 0], spectrum[:, 1])
+    except (OSError, MeasurementError) as error:
+        raise BenchError(f"stage noise run in {place}: {error}") from error
+    return noise
+
+
+def path_jitter(groups, noise, waves, ground, level, start, source):
+    """Each group's jitter, the stages' noise over their output slopes summed in quadrature, and each stage's."""
+    stages = {}
+    for name, _, output in decks.unique_stages(groups):
+        key = f"v({output})"
+        if key not in waves or ground not in waves:
+            raise BenchError(f"{source}: {key} is missing, so stage {name} has no slope")
+        try:
+            slope = measure.edge_slope(waves["time"], waves[key] - waves[ground], level, start)
+            stages[name] = measure.stage_jitter(noise[name], slope)
+        except MeasurementError as error:
+            raise BenchError(f"{source}, stage {name} at {output}: {error}") from error
+    totals = {group: measure.quadrature(stages[name] for name, _, _ in members) for group, members in groups.items()}
+    return totals, stages
+
+
+def transmit_jitter(done, vdd):
+    """Jitter of the data and the clock transmitters, with each stage's share."""
+    noise = stage_noise(done["transmit_jitter"], decks.TRANSMIT_STAGES, vdd / 2)
+    waves = read_raw(os.path.join(done["clock"], "clock.raw"))
+    return path_jitter(decks.TRANSMIT_STAGES, noise, waves, "v(vss)", vdd / 2, TRANSMIT_SETTLE, "clock run")
+
+
+def receive_jitter(done, vdd_rx):
+    """Jitter of the strobe line and the clock buffers (the worse of the even and odd paths)."""
+    noise = stage_noise(done["receive_jitter"], decks.RECEIVE_STAGES, vdd_rx / 2)
+    waves = read_raw(os.path.join(done["clock_supply"], "supply_nominal.raw"))
+    totals, stages = path_jitter(decks.RECEIVE_STAGES, noise, waves, "v(vss_rx)", vdd_rx / 2, CLOCK_SETTLE,
+                                 "supply run")
+    buffers = max(totals.pop("clock_buffers_even"), totals.pop("clock_buffers_odd"))
+    totals["clock_buffers"] = buffers
+    return totals, stages
+
+
+def supply_sensitivity(place, vdd_rx):
+    """Shift of the strobe edges at the comparators when the receiving die's supply rises by SUPPLY_STEP.
+
+    Negative when the edges come earlier. Both runs are read at the nominal half supply.
+    """
+    runs = {}
+    for run in ("nominal", "raised"):
+        waves = read_raw(os.path.join(place, f"supply_{run}.raw"))
+        for key in ("v(ck_even)", "v(ck_odd)", "v(vss_rx)"):
+            if key not in waves:
+                raise BenchError(f"supply run: {key} is missing")
+        edges = []
+        for clock in ("v(ck_even)", "v(ck_odd)"):
+            found = measure.crossings(waves["time"], waves[clock] - waves["v(vss_rx)"], vdd_rx / 2, +1)
+            edges.append(found[found > CLOCK_SETTLE])
+        runs[run] = np.concatenate(edges)
+    try:
+        return measure.supply_shift(runs["nominal"], runs["raised"], UI)
+    except MeasurementError as error:
+        raise BenchError(f"supply run: {error}") from error
+
+
 # Jobs
 def bench_jobs(env, netlist):
     jobs = [Job("ramp", lambda done: decks.ramp_deck(env, netlist)),
-            Job("clock", lambda done: decks.clock_path_deck(env, netlist, 1))]
+            Job("clock", lambda done: decks.clock_path_deck(env, netlist))]
     jobs.append(Job("pulse", lambda done: decks.pulse_deck(env, netlist, WIDTH_CODES)))
     for index in range(STROBE_CHUNKS):
         codes = strobe_codes(index)
         jobs.append(Job(f"strobe{index}", lambda done, codes=codes: decks.strobe_deck(env, netlist, codes)))
     jobs.append(Job("small", lambda done: decks.small_signal_deck(env, netlist)))
+    jobs.append(Job("transmit_jitter", lambda done: decks.transmit_jitter_deck(env, netlist)))
     jobs.append(Job("vernier", lambda done: decks.vernier_deck(env, netlist, clock_delay(done["ramp"], env["vdd_rx"])),
                     needs=["ramp"]))
     return jobs
@@ -384,11 +466,17 @@ def block_figures(env, done, say=printed):
     log(f"aperture centre at strobe code 0: {code0[0] * 1e12:.1f} ps (even), {code0[1] * 1e12:.1f} ps (odd) "
         "after the data edge")
     small = small_signal_results(done["small"], APERTURE)
-    # tau_j is the lobe detectors' rms noise at their operating point over the slope of their input at the
-    # tap crossing, the worse of set and reset. The strobe line's and clock buffers' own jitter is not in it.
-    tau_j = max(small["set_detector"] / slopes["set"], small["reset_detector"] / slopes["reset"])
+    # The clock receiver's jitter is its lobe detectors' rms noise at their operating point over the slope of
+    # their input at the tap crossing, the worse of set and reset.
+    jitter = {"clock_receiver": max(small["set_detector"] / slopes["set"], small["reset_detector"] / slopes["reset"])}
+    transmit, stages = transmit_jitter(done, vdd)
+    jitter.update(transmit)
+    for name, value in stages.items():
+        log(f"stage {name}: {value * 1e15:.1f} fs")
+    tau_j = measure.quadrature(jitter.values())
     log(f"sigma {small['sigma'] * 1e3:.3f} mV (termination and coil alone {small['sigma_termination'] * 1e3:.3f}), "
-        f"tau_j {tau_j * 1e12:.2f} ps, integrating bias {small['integrating_clock']:.3f} V")
+        f"transmitters and clock receiver alone give tau_j {tau_j * 1e12:.2f} ps, integrating bias "
+        f"{small['integrating_clock']:.3f} V")
     k, k_misaligned = misaligned_coupling()
 
     def listed(current):
@@ -424,7 +512,8 @@ def block_figures(env, done, say=printed):
                        "threshold_zero_mv": ramp["threshold_zero"] * 1e3,
                        "trim_step_mv": ramp["trim_step"] * 1e3,
                        "decision_ps": vernier["decision"] * 1e12},
-        "noise": {"sigma_mv": small["sigma"] * 1e3, "tau_j_ps": tau_j * 1e12},
+        "noise": {"sigma_mv": small["sigma"] * 1e3, "tau_j_ps": tau_j * 1e12,
+                  "jitter_ps": {name: value * 1e12 for name, value in jitter.items()}},
     }
 
 
@@ -484,6 +573,7 @@ def evaluate(env, done, say=printed):
     raw = block_figures(env, done, say)
     if raw is None:
         return None
+    receive_clock_path(env, raw, say)
     with open(os.path.join(folder, FIGURES_NAME), "w") as handle:
         json.dump(raw, handle)
     log(f"figures written to {os.path.join(folder, FIGURES_NAME)}")
@@ -536,10 +626,51 @@ def evaluate(env, done, say=printed):
     return {"figures": figures, "width": width, "result": result, "trained": trained, "threshold_mv": threshold_mv}
 
 
+JITTER_ORDER = ("transmit_data", "transmit_clock", "clock_receiver", "strobe_line", "clock_buffers")
+
+
+def receive_clock_path(env, raw, say=printed):
+    """Add the strobe line's and clock buffers' jitter to tau_j, and measure the clock path's supply sensitivity.
+
+    Both are taken at the strobe code in the middle of the eye of a first model run on the other figures,
+    because the logic trains only after the model's table is written.
+    """
+    figures = load_figures(raw)
+    width, results = best_width(figures)
+    code = centre_code(results[width], at_width(figures, width))
+    if code is None:
+        code = 0
+        log("the first model run finds no eye; strobe line jitter and supply sensitivity at strobe code 0")
+    else:
+        log(f"strobe line jitter and supply sensitivity at strobe code {code}, the middle of the model's eye "
+            f"at width code {width} (the logic's trained code is not known yet)")
+    say("jitter_strobe_code", code)
+    netlist = env["netlist"]
+    jobs = [Job("receive_jitter", lambda done: decks.receive_jitter_deck(env, netlist, code)),
+            Job("clock_supply", lambda done: decks.clock_supply_deck(env, netlist, code))]
+    done = run_jobs(jobs, env["dir"])
+    totals, stages = receive_jitter(done, env["vdd_rx"])
+    for name, value in stages.items():
+        log(f"stage {name}: {value * 1e15:.1f} fs")
+    jitter = {name: value * 1e-12 for name, value in raw["noise"]["jitter_ps"].items()}
+    jitter.update(totals)
+    for name in JITTER_ORDER:
+        say(f"tau_j_{name}_ps", f"{jitter[name] * 1e12:.3f}")
+    tau_j = measure.quadrature(jitter[name] for name in JITTER_ORDER)
+    raw["noise"]["tau_j_ps"] = tau_j * 1e12
+    raw["noise"]["jitter_ps"] = {name: jitter[name] * 1e12 for name in JITTER_ORDER}
+    raw["noise"]["jitter_strobe_code"] = code
+    shift = supply_sensitivity(done["clock_supply"], env["vdd_rx"])
+    raw["clock_path_ps_per_10mv"] = shift * 1e12 * 0.01 / decks.SUPPLY_STEP
+    say("clock_path_ps_per_10mv", f"{raw['clock_path_ps_per_10mv']:.2f}")
+    added = sum(CPU_SECONDS.get(name, 0.0) for name in ("transmit_jitter", "receive_jitter", "clock_supply"))
+    log(f"stage jitter and supply runs took {added:.0f} CPU s of the bench's {sum(CPU_SECONDS.values()):.0f}")
+
+
 def train_on_model(env, netlist, folder, say=printed):
     """The model bench's whole work at this corner, in its own folder: block runs, model and training."""
     os.makedirs(folder, exist_ok=True)
-    work = dict(env, dir=folder)
+    work = dict(env, dir=folder, netlist=netlist)
     wall = time.time()
     done = run_jobs(bench_jobs(work, netlist), folder)
     log(f"block runs took {time.time() - wall:.0f} s of wall time")

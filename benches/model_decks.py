@@ -274,31 +274,46 @@ def strobe_deck(env, netlist, codes):
 
 
 # Forwarded clock path
-def clock_path_deck(env, netlist, width):
-    """The lane's transmit phases and forwarded clock, the serialiser toggling every UI, and the receive clock path.
+# Transmit nodes whose slopes time a data or clock edge, read by the jitter measurement
+TRANSMIT_SLOPE_NODES = ["ck0", "xserialiser.ck0_n", "xserialiser.c0", "xserialiser.t0", "xserialiser.pair01",
+                        "xserialiser.merged_n", "dout", "xpulse.dinb", "xpulse.dinp", "xpulse.upb", "up",
+                        "xbridge.p_g0", "clock_tx", "xclock_pulse.dinb", "xclock_pulse.dinp", "xclock_pulse.upb",
+                        "clock_up", "xclock_bridge.p_g0"]
 
-    The nibble is held at 1010, so dout changes at the start of every UI. The strobe line is at code 0.
+
+def _clock_path_lines(env, netlist, code, data):
+    """Both dies with the forwarded clock's transmitter, the coils and the receive clock path at a strobe code.
+
+    With data the serialiser, toggling every UI, feeds the data transmitter; without it the data coil is held at
+    the transmitting die's ground, as an idle bridge's low sides hold it.
     """
-    lines = _header("forwarded clock path at strobe code 0", env, netlist, [CHANNEL, PACKAGE])
+    title = f"forwarded clock path at strobe code {code}" + ("" if data else ", data transmitter idle")
+    lines = _header(title, env, netlist, [CHANNEL, PACKAGE])
     lines += [""] + die_supplies()
-    lines += ["", "* quarter-rate phases and forwarded clock from the board, through pads and kit buffers, as the lane",
-              "* launches them"]
-    for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        wave = clock_wave("{vdd}", START + index * UI, QUARTER / 2, QUARTER)
-        lines += padded_clock(f"phase_{name}", name, wave, "0", "vdd", "vss")
+    if data:
+        lines += ["", "* quarter-rate phases and forwarded clock from the board, through pads and kit buffers, as "
+                  "the lane", "* launches them"]
+        for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+            wave = clock_wave("{vdd}", START + index * UI, QUARTER / 2, QUARTER)
+            lines += padded_clock(f"phase_{name}", name, wave, "0", "vdd", "vss")
+    else:
+        lines += ["", "* forwarded clock from the board, through a pad and a kit buffer, as the lane launches it"]
     lines += padded_clock("forward", "clock_tx", clock_wave("{vdd}", START, UI, 2 * UI), "0", "vdd", "vss")
-    lines += ["", "* nibble 1010 through kit buffers"]
-    for bit, level in enumerate((1, 0, 1, 0)):
-        lines.append(f"xnibble{bit} d{bit} {'vdd' if level else 'vss'} vdd vss sg13g2_buf_2")
-        lines.append(f"xwire_d{bit} d{bit} vss cparasitic c=15f")
-    width_bits = bits_of(width, 2)
+    if data:
+        lines += ["", "* nibble 1010 through kit buffers"]
+        for bit, level in enumerate((1, 0, 1, 0)):
+            lines.append(f"xnibble{bit} d{bit} {'vdd' if level else 'vss'} vdd vss sg13g2_buf_2")
+            lines.append(f"xwire_d{bit} d{bit} vss cparasitic c=15f")
+        width_bits = bits_of(DATA_WIDTH, 2)
+        lines += ["",
+                  "* data transmitter",
+                  "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss serialiser",
+                  f"xpulse dout {tie(width_bits[0], 'vdd', 'vss')} {tie(width_bits[1], 'vdd', 'vss')} up dn vdd vss "
+                  "pulse_generator",
+                  f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', 'vss')} tx_p tx_n vdd vss hbridge"]
+    else:
+        lines += ["", "* idle data coil", "vtx_p tx_p vss 0", "vtx_n tx_n vss 0"]
     lines += ["",
-              "* data transmitter",
-              "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss serialiser",
-              f"xpulse dout {tie(width_bits[0], 'vdd', 'vss')} {tie(width_bits[1], 'vdd', 'vss')} up dn vdd vss "
-              "pulse_generator",
-              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', 'vss')} tx_p tx_n vdd vss hbridge",
-              "",
               "* forwarded clock transmitter, short on-time, full strength",
               "xclock_pulse clock_tx clock_up clock_dn vdd vss clock_pulse_generator",
               "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd vss clock_hbridge",
@@ -307,10 +322,10 @@ def clock_path_deck(env, netlist, width):
     lines += _idle_aggressors()
     lines += ["xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils",
               "",
-              "* receive clock path at strobe code 0",
+              f"* receive clock path at strobe code {code}",
               "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
               "xclock_receiver ckr_p ckr_n ck vdd_rx vss_rx clock_receiver",
-              f"xstrobe ck {strobe_ties(0, 'vdd_rx', 'vss_rx')} ck_strobe vdd_rx vss_rx strobe_line",
+              f"xstrobe ck {strobe_ties(code, 'vdd_rx', 'vss_rx')} ck_strobe vdd_rx vss_rx strobe_line",
               "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers",
               "",
               "* receive front end as the clock buffers' load",
@@ -318,11 +333,236 @@ def clock_path_deck(env, netlist, width):
               f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
               "xload_nrz nrz vss_rx cparasitic c=10f",
               nrz_start()]
+    return lines
+
+
+# Width code of the data transmitter in the clock path deck
+DATA_WIDTH = 1
+
+
+def clock_path_deck(env, netlist, width=DATA_WIDTH):
+    """The lane's transmit phases and forwarded clock, the serialiser toggling every UI, and the receive clock path.
+
+    The nibble is held at 1010, so dout changes at the start of every UI. The strobe line is at code 0.
+    """
+    if width != DATA_WIDTH:
+        raise ValueError(f"the clock path deck runs the data transmitter at width code {DATA_WIDTH}")
+    lines = _clock_path_lines(env, netlist, 0, data=True)
     saved = ["v(dout)", "v(ck)", "v(ck_even)", "v(ck_odd)", "v(ckr_p)", "v(ckr_n)", "v(vss)", "v(vss_rx)",
              "v(xclock_receiver.ap)", "v(xclock_receiver.an)", "v(xclock_receiver.tapp)", "v(xclock_receiver.tapn)"]
+    saved += [f"v({node})" for node in TRANSMIT_SLOPE_NODES if f"v({node})" not in saved]
     body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}", "write clock.raw " + " ".join(saved)]
     options = ".options method=trap reltol=1e-3 trtol=20"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
+
+
+# Receive nodes whose slopes time a strobe edge at the comparators
+RECEIVE_SLOPE_NODES = (["ck"] + [f"xstrobe.n{stage}" for stage in range(17)]
+                       + ["ck_strobe", "xbuffers.ckb", "xbuffers.ckd", "xbuffers.o2", "xbuffers.e1", "xbuffers.e2",
+                          "ck_even", "ck_odd"])
+# The receiving die's supply step of the sensitivity run
+SUPPLY_STEP = 0.01
+# Two strobe edges of each phase follow the 8 ns in which the receive clock settles.
+CLOCK_SUPPLY_STOP = 11.4e-9
+
+
+def clock_supply_deck(env, netlist, code):
+    """The receive clock path at a strobe code, at the receiving die's supply and again 10 mV above it.
+
+    The data transmitter is left out, because the strobe edges are timed against the forwarded clock's source,
+    whose die does not move. The first run's waveforms also give the slopes of the strobe line and clock
+    buffers at this code.
+    """
+    lines = _clock_path_lines(env, netlist, code, data=False)
+    saved = ["v(vss_rx)"] + [f"v({node})" for node in RECEIVE_SLOPE_NODES]
+    raised = env["vdd_rx"] + SUPPLY_STEP
+    body = [f"tran 1p {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
+            "write supply_nominal.raw " + " ".join(saved),
+            "destroy all",
+            f"alter vrx dc = {raised:.6g}",
+            f"tran 1p {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
+            "write supply_raised.raw " + " ".join(saved)]
+    options = ".options method=trap reltol=1e-3 trtol=20"
+    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
+
+
+# Stage jitter decks
+# Each stage is (name, input node, output node); every stage inverts. A stage is measured with its input held
+# through a 1 mohm pin at the level that puts its output at half its die's supply, so the stages before it add
+# no noise of their own to its output.
+TRANSMIT_STAGES = {
+    "transmit_data": [
+        ("serialiser_phase_input", "ck0", "xserialiser.ck0_n"),
+        ("serialiser_phase_driver", "xserialiser.ck0_n", "xserialiser.c0"),
+        ("serialiser_window", "xserialiser.c0", "xserialiser.t0"),
+        ("serialiser_pair", "xserialiser.t0", "xserialiser.pair01"),
+        ("serialiser_merge", "xserialiser.pair01", "xserialiser.merged_n"),
+        ("serialiser_output", "xserialiser.merged_n", "dout"),
+        ("pulse_input", "dout", "xpulse.dinb"),
+        ("pulse_buffer", "xpulse.dinb", "xpulse.dinp"),
+        ("pulse_gate", "xpulse.dinp", "xpulse.upb"),
+        ("pulse_output", "xpulse.upb", "up"),
+        ("bridge_drive", "up", "xbridge.p_g0"),
+    ],
+    "transmit_clock": [
+        ("clock_pulse_input", "clock_tx", "xclock_pulse.dinb"),
+        ("clock_pulse_buffer", "xclock_pulse.dinb", "xclock_pulse.dinp"),
+        ("clock_pulse_gate", "xclock_pulse.dinp", "xclock_pulse.upb"),
+        ("clock_pulse_output", "xclock_pulse.upb", "clock_up"),
+        ("clock_bridge_drive", "clock_up", "xclock_bridge.p_g0"),
+    ],
+}
+# Nodes held for the whole transmit deck, so each stage's other inputs let it switch as it does on a rising
+# edge: the window's data bit high, the ramps at their start (a held ramp follows dinp at DC and would close
+# the output gate), and the falling edge's drive low.
+TRANSMIT_HOLDS = [("xserialiser.q0", "{vdd}"), ("xpulse.xr", "0"), ("dn", "0"), ("xclock_pulse.xr", "0"),
+                  ("clock_dn", "0")]
+RECEIVE_STAGES = {
+    "strobe_line": ([("strobe_input", "ck", "xstrobe.n0")]
+                    + [(f"strobe_stage{stage}", f"xstrobe.n{stage - 1}", f"xstrobe.n{stage}") for stage in range(1, 17)]
+                    + [("strobe_drive", "xstrobe.n16", "ck_strobe")]),
+    "clock_buffers_even": [
+        ("buffer_input", "ck_strobe", "xbuffers.ckb"),
+        ("buffer_clock", "xbuffers.ckb", "xbuffers.ckd"),
+        ("buffer_even_predriver", "xbuffers.o1", "xbuffers.o2"),
+        ("buffer_even_driver", "xbuffers.o2", "ck_even"),
+    ],
+    "clock_buffers_odd": [
+        ("buffer_input", "ck_strobe", "xbuffers.ckb"),
+        ("buffer_clock", "xbuffers.ckb", "xbuffers.ckd"),
+        ("buffer_odd_splitter", "xbuffers.ckd", "xbuffers.e1"),
+        ("buffer_odd_predriver", "xbuffers.e1", "xbuffers.e2"),
+        ("buffer_odd_driver", "xbuffers.e2", "ck_odd"),
+    ],
+}
+PIN_ON = 1e-3
+PIN_OFF = 1e12
+# Every stage trips between a fifth and four fifths of its supply. The fine sweep's 5 mV steps put the output
+# within a few mV of half the supply, which the bench checks.
+JITTER_COARSE = 0.05
+JITTER_FINE = 0.005
+JITTER_SWEEP = "dec 6 1e6 1e11"
+# The strobe line's inner stages are one cell on one supply, so they trip at the first one's bias, which the
+# bench still checks at each stage's output.
+SAME_BIAS = {f"strobe_stage{stage}": "strobe_stage1" for stage in range(2, 17)}
+
+
+def unique_stages(groups):
+    """Every stage of the groups once, in order."""
+    seen = {}
+    for stages in groups.values():
+        for stage in stages:
+            seen.setdefault(stage[0], stage)
+    return list(seen.values())
+
+
+def _pin_lines(stages, ground):
+    lines = []
+    for name, node, _ in stages:
+        lines += [f"vpin_{name} pin_{name} {ground} dc 0 ac 0", f"rpin_{name} pin_{name} {node} {PIN_OFF:g}"]
+    return lines
+
+
+def _stage_control(stages, supply, ground):
+    """Find each stage's bias on a coarse and a fine sweep of its pin, then its output noise there.
+
+    Each stage writes its pin level and output voltage to bias.txt, which the bench checks, because a
+    measurement that fails in ngspice leaves no error behind.
+    """
+    level = supply / 2
+    body = []
+    for name, _, output in stages:
+        source = f"vpin_{name}"
+        same = SAME_BIAS.get(name)
+        if same is not None:
+            body += [f"alter rpin_{name} = {PIN_ON:g}",
+                     f"set bias_{name} = $bias_{same}",
+                     f"alter {source} dc = $bias_{name}"]
+        else:
+            body += [f"alter rpin_{name} = {PIN_ON:g}",
+                     f"dc {source} {0.2 * supply:.4g} {0.8 * supply:.4g} {JITTER_COARSE:g}",
+                     f"let swept_{name} = v({output}) - v({ground})",
+                     f"meas dc coarse_{name} when swept_{name}={level:.4g} fall=1",
+                     f"let low_{name} = coarse_{name} - {JITTER_COARSE:g}",
+                     f"let high_{name} = coarse_{name} + {JITTER_COARSE:g}",
+                     f"dc {source} $&low_{name} $&high_{name} {JITTER_FINE:g}",
+                     f"let fine_{name} = v({output}) - v({ground})",
+                     f"meas dc bias_{name} when fine_{name}={level:.4g} fall=1",
+                     f"set bias_{name} = \"$&bias_{name}\"",
+                     f"alter {source} dc = $bias_{name}"]
+        body += ["op",
+                 f"let output_{name} = v({output}) - v({ground})",
+                 f"echo {name} $bias_{name} $&output_{name} >> bias.txt",
+                 f"noise v({output},{ground}) {source} {JITTER_SWEEP}",
+                 "setplot previous",
+                 f"wrdata noise_{name}.txt onoise_spectrum",
+                 f"alter rpin_{name} = {PIN_OFF:g}",
+                 f"alter {source} dc = 0"]
+    return body + ["echo stages_done"]
+
+
+def transmit_jitter_deck(env, netlist):
+    """The data and clock transmitters on their die, each stage in turn held at its switching point for .noise.
+
+    The phases, forwarded clock and nibble stand at DC behind their pads and kit buffers: ck0 low, ck90 and
+    ck180 low and ck270 high, so window 0 alone can open the serialiser's output. The bridges drive the coils
+    and the receiving die's terminations.
+    """
+    lines = _header("transmit stage noise at the switching points", env, netlist, [CHANNEL, PACKAGE])
+    lines += [""] + die_supplies()
+    lines += ["", "* phases and forwarded clock standing still, through pads and kit buffers"]
+    for name, level in (("ck0", "0"), ("ck90", "0"), ("ck180", "0"), ("ck270", "{vdd}")):
+        lines += padded_clock(f"phase_{name}", name, f"dc {level}", "0", "vdd", "vss")
+    lines += padded_clock("forward", "clock_tx", "dc 0", "0", "vdd", "vss")
+    lines += ["", "* nibble 1010 through kit buffers"]
+    for bit, level in enumerate((1, 0, 1, 0)):
+        lines.append(f"xnibble{bit} d{bit} {'vdd' if level else 'vss'} vdd vss sg13g2_buf_2")
+        lines.append(f"xwire_d{bit} d{bit} vss cparasitic c=15f")
+    width_bits = bits_of(DATA_WIDTH, 2)
+    lines += ["",
+              "* data and clock transmitters",
+              "xserialiser d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss serialiser",
+              f"xpulse dout {tie(width_bits[0], 'vdd', 'vss')} {tie(width_bits[1], 'vdd', 'vss')} up dn vdd vss "
+              "pulse_generator",
+              f"xbridge up dn {_codes(STRENGTH_CODE, 3, 'vdd', 'vss')} tx_p tx_n vdd vss hbridge",
+              "xclock_pulse clock_tx clock_up clock_dn vdd vss clock_pulse_generator",
+              "xclock_bridge clock_up clock_dn ckt_p ckt_n vdd vss clock_hbridge",
+              "",
+              "* coils and the receiving die's terminations"]
+    lines += _idle_aggressors()
+    lines += ["xchannel tx_p tx_n rx_p rx_n ag1_p ag1_n ag2_p ag2_n ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils",
+              "xtermination rx_p rx_n vdd_rx vss_rx termination",
+              "xclock_termination ckr_p ckr_n vdd_rx vss_rx termination",
+              "",
+              "* held nodes"]
+    for index, (node, level) in enumerate(TRANSMIT_HOLDS):
+        lines += [f"vhold{index} hold{index} vss dc {level}", f"rhold{index} hold{index} {node} {PIN_ON:g}"]
+    stages = unique_stages(TRANSMIT_STAGES)
+    lines += ["", "* stage pins, each released until its stage is measured"] + _pin_lines(stages, "vss")
+    lines += ["", ".options noopiter rshunt=1e12"]
+    return "\n".join(lines + _control(_stage_control(stages, env["vdd"], "vss")))
+
+
+def receive_jitter_deck(env, netlist, code):
+    """The strobe line at a code and the clock buffers on the receiving die, each stage in turn held at its
+    switching point for .noise. The front end loads the clock buffers, with its inputs on a termination."""
+    lines = _header(f"strobe line and clock buffer stage noise at strobe code {code}", env, netlist, [PACKAGE])
+    lines += [""] + die_supplies(transmit=False)
+    lines += ["", "* strobe clock standing still, through a pad and a kit buffer"]
+    lines += padded_clock("clock", "ck", "dc 0", "board_vss_rx", "vdd_rx", "vss_rx")
+    lines += ["",
+              f"* strobe line at code {code}, clock buffers and front end",
+              f"xstrobe ck {strobe_ties(code, 'vdd_rx', 'vss_rx')} ck_strobe vdd_rx vss_rx strobe_line",
+              "xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers",
+              "xtermination rx_p rx_n vdd_rx vss_rx termination",
+              f"xfrontend rx_p rx_n ck_even ck_odd {_trim_nets([0, 0, 0, 0])} "
+              f"{_codes(5, 5, 'vdd_rx', 'vss_rx')} nrz dec0 dec1 dec2 dec3 vdd_rx vdd_rx vdd_rx vss_rx rx_frontend",
+              "xload_nrz nrz vss_rx cparasitic c=10f",
+              nrz_start()]
+    stages = unique_stages(RECEIVE_STAGES)
+    lines += ["", "* stage pins, each released until its stage is measured"] + _pin_lines(stages, "vss_rx")
+    lines += ["", ".options noopiter rshunt=1e12"]
+    return "\n".join(lines + _control(_stage_control(stages, env["vdd_rx"], "vss_rx")))
 
 
 # Comparator decks

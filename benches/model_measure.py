@@ -264,3 +264,97 @@ def trim_step(level, plus, minus, magnitude):
         raise MeasurementError(f"the trim's two signs differ by more than 2:1 ({lowered * 1e3:.2f} and "
                                f"{raised * 1e3:.2f} mV a code)")
     return 0.5 * (lowered + raised)
+
+
+# Stage jitter
+def log_rms(frequency, density):
+    """rms value of a noise density on a logarithmic frequency axis, integrated over ln f.
+
+    Over ln f a single pole's spectrum is a smooth bell, so a few points a decade integrate it closely.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasurementError("noise spectrum is empty or its columns differ in length")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("noise spectrum has a frequency axis that is not positive and rising")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise MeasurementError("noise spectrum holds a bad density")
+    return float(np.sqrt(np.trapezoid(density ** 2 * frequency, np.log(frequency))))
+
+
+def edge_slope(time, value, level, start):
+    """Slope of value through level after start: the smaller of the median rising and median falling slope."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    medians = []
+    for direction in (+1, -1):
+        edges = crossings(time, value, level, direction)
+        edges = edges[edges > start]
+        if edges.size == 0:
+            word = "rises" if direction > 0 else "falls"
+            raise MeasurementError(f"the node never {word} through {level:.3f} V after {start * 1e9:.2f} ns")
+        slopes = [abs(np.interp(edge + SLOPE_SPAN, time, value) - np.interp(edge - SLOPE_SPAN, time, value))
+                  / (2 * SLOPE_SPAN) for edge in edges]
+        medians.append(float(np.median(slopes)))
+    slope = min(medians)
+    if slope <= 0:
+        raise MeasurementError("the node has no slope at its crossings")
+    return slope
+
+
+def stage_jitter(noise, slope):
+    """Timing jitter of a stage: its rms output noise at the switching point over its output slope there."""
+    if not (np.isfinite(noise) and noise > 0):
+        raise MeasurementError(f"stage noise of {noise!r} V rms")
+    if not (np.isfinite(slope) and slope > 0):
+        raise MeasurementError(f"stage slope of {slope!r} V/s")
+    return float(noise / slope)
+
+
+def quadrature(values):
+    """Root of the sum of squares of independent rms contributions."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0:
+        raise MeasurementError("no contributions to sum")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise MeasurementError("a contribution is negative or not a finite number")
+    return float(np.sqrt(np.sum(values ** 2)))
+
+
+def stage_biases(lines, names, level, tolerance):
+    """Pin level of each stage from its 'name pin output' lines, each output within tolerance of level."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise MeasurementError(f"stage bias line '{line.strip()}' does not hold a name, a pin and an output")
+        try:
+            found[fields[0]] = (float(fields[1]), float(fields[2]))
+        except ValueError:
+            raise MeasurementError(f"stage bias line '{line.strip()}' holds no numbers") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"no bias for stages {', '.join(missing)}")
+    for name in names:
+        pin, output = found[name]
+        if abs(output - level) > tolerance:
+            raise MeasurementError(f"stage {name} sits at {output:.3f} V, not at its switching point of "
+                                   f"{level:.3f} V (pin {pin:.3f} V)")
+    return {name: found[name][0] for name in names}
+
+
+# Supply sensitivity
+def supply_shift(nominal, raised, ui):
+    """Mean time by which each edge of the nominal run moves in the raised run; every edge must have its match
+    within half a UI."""
+    nominal = np.asarray(nominal, dtype=float)
+    raised = np.asarray(raised, dtype=float)
+    if nominal.size == 0 or raised.size != nominal.size:
+        raise MeasurementError(f"{nominal.size} edges at the nominal supply against {raised.size} at the raised one")
+    shifts = raised - nominal
+    if np.any(np.abs(shifts) > ui / 2):
+        raise MeasurementError("an edge of the raised run has no match within half a UI")
+    return float(np.mean(shifts))
