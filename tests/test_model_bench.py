@@ -555,6 +555,9 @@ def deck_lines(name, netlist="cells.spice"):
     text = {"pulse": lambda: decks.pulse_deck(env, "cells.spice", [0, 1]),
             "strobe": lambda: decks.strobe_deck(env, "cells.spice", range(0, 4)),
             "clock": lambda: decks.clock_path_deck(env, "cells.spice", 1),
+            "supply": lambda: decks.clock_supply_deck(env, "cells.spice", 20),
+            "transmit_jitter": lambda: decks.transmit_jitter_deck(env, "cells.spice"),
+            "receive_jitter": lambda: decks.receive_jitter_deck(env, "cells.spice", 20),
             "small": lambda: decks.small_signal_deck(env, netlist)}[name]()
     return [line.split() for line in text[:text.index(".control")].splitlines()
             if line.strip() and not line.startswith(("*", "+", "."))]
@@ -572,6 +575,10 @@ def nodes(line):
     ("strobe", ["vreturn_rx"]),
     ("clock", ["vtx", "xpackage", "vreturn_rx", "vphase_ck0", "vphase_ck90", "vphase_ck180", "vphase_ck270",
                "vforward"]),
+    ("supply", ["vtx", "xpackage", "vreturn_rx", "vforward"]),
+    ("transmit_jitter", ["vtx", "xpackage", "vreturn_rx", "vphase_ck0", "vphase_ck90", "vphase_ck180",
+                         "vphase_ck270", "vforward"]),
+    ("receive_jitter", ["vreturn_rx"]),
     ("small", ["vtx", "xpackage", "vreturn_rx"])])
 def test_each_die_reaches_the_bench_reference_only_through_its_package(name, sources, flat_netlist):
     print(f"{name} deck: dies apart")
@@ -580,7 +587,7 @@ def test_each_die_reaches_the_bench_reference_only_through_its_package(name, sou
     instances = {line[0]: line[1:] for line in lines}
     assert instances["xpackage_rx"] == ["board_vdd_rx", "board_vss_rx", "vdd_rx", "vss_rx", "die_package"]
     assert instances["xdecoupling_rx"] == ["vdd_rx", "vss_rx", "decoupling"]
-    if name != "strobe":
+    if name not in ("strobe", "receive_jitter"):
         assert instances["xpackage"] == ["board_vdd", "0", "vdd", "vss", "die_package"]
         assert instances["xdecoupling"] == ["vdd", "vss", "decoupling"]
     # Receive-side bench clocks are referred to the receiving die's board return and enter through a pad
@@ -603,3 +610,166 @@ def test_frontend_node_follows_the_netlist(tmp_path, flat_netlist):
     missing.write_text(".subckt strongarm a b\n.ends strongarm\n")
     with pytest.raises(ValueError):
         bench.decks.frontend_node(str(missing), "xfrontend_n", "xcmp0.dp")
+
+
+# Stage jitter
+def test_log_rms_of_a_single_pole_spectrum():
+    print("single pole at 1 GHz, 10 nV/rtHz, 6 points a decade")
+    frequency = np.logspace(6, 11, 31)
+    density = 10e-9 / np.sqrt(1 + (frequency / 1e9) ** 2)
+    expected = 10e-9 * np.sqrt(1e9 * (np.arctan(100) - np.arctan(1e-3)))
+    assert measure.log_rms(frequency, density) == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("damage", ["short", "falling", "negative", "zero_frequency"])
+def test_log_rms_refuses_a_garbled_spectrum(damage):
+    frequency = np.logspace(6, 11, 31)
+    density = np.full(31, 1e-9)
+    if damage == "short":
+        density = density[:-1]
+    elif damage == "falling":
+        frequency = frequency[::-1]
+    elif damage == "negative":
+        density[3] = -1e-9
+    else:
+        frequency[0] = 0.0
+    with pytest.raises(MeasurementError):
+        measure.log_rms(frequency, density)
+
+
+def test_edge_slope_takes_the_slower_direction():
+    print("rises in 100 ps and falls in 50 ps through 1.2 V")
+    time = np.arange(0.0, 4e-9, STEP)
+    corners = [(0.0, 0.0)]
+    for rise, fall in ((0.5e-9, 1.3e-9), (2.1e-9, 2.9e-9)):
+        corners += [(rise - 50e-12, 0.0), (rise + 50e-12, 1.0), (fall - 25e-12, 1.0), (fall + 25e-12, 0.0)]
+    corners.append((4e-9, 0.0))
+    wave = np.interp(time, *zip(*corners))
+    slope = measure.edge_slope(time, 1.2 * wave, 0.6, 0.0)
+    assert slope == pytest.approx(1.2 / 100e-12, rel=0.01)
+
+
+def test_edge_slope_needs_both_directions_after_the_start():
+    time = np.arange(0.0, 2e-9, STEP)
+    wave = 1.2 * np.clip((time - 1e-9) / 100e-12, 0, 1)
+    with pytest.raises(MeasurementError):
+        measure.edge_slope(time, wave, 0.6, 0.0)
+
+
+def test_stage_jitter_is_noise_over_slope():
+    assert measure.stage_jitter(1e-3, 10e-3 / 1e-12) == pytest.approx(0.1e-12)
+    for noise, slope in ((0.0, 1e10), (1e-3, 0.0), (float("nan"), 1e10), (1e-3, -1e10)):
+        with pytest.raises(MeasurementError):
+            measure.stage_jitter(noise, slope)
+
+
+def test_quadrature_of_independent_contributions():
+    assert measure.quadrature([3.0, 4.0]) == pytest.approx(5.0)
+    assert measure.quadrature([1e-12] * 4) == pytest.approx(2e-12)
+    for values in ([], [1.0, -1.0], [1.0, float("inf")]):
+        with pytest.raises(MeasurementError):
+            measure.quadrature(values)
+
+
+def test_stage_biases_check_every_stage_at_its_switching_point():
+    lines = ["first 0.62 0.601\n", "second 0.55 0.598\n", "\n"]
+    assert measure.stage_biases(lines, ["first", "second"], 0.6, 0.02) == {"first": 0.62, "second": 0.55}
+    with pytest.raises(MeasurementError):
+        measure.stage_biases(lines, ["first", "second", "third"], 0.6, 0.02)
+    with pytest.raises(MeasurementError):
+        measure.stage_biases(["first 0.62 0.95\n"], ["first"], 0.6, 0.02)
+    with pytest.raises(MeasurementError):
+        measure.stage_biases(["first 0.62\n"], ["first"], 0.6, 0.02)
+    with pytest.raises(MeasurementError):
+        measure.stage_biases(["first low 0.6\n"], ["first"], 0.6, 0.02)
+
+
+def test_supply_shift_keeps_its_sign():
+    nominal = np.array([8.1e-9, 9.7e-9, 11.3e-9])
+    assert measure.supply_shift(nominal, nominal - 5e-12, UI) == pytest.approx(-5e-12)
+    assert measure.supply_shift(nominal, nominal + 2e-12, UI) == pytest.approx(2e-12)
+    with pytest.raises(MeasurementError):
+        measure.supply_shift(nominal, nominal[:2], UI)
+    with pytest.raises(MeasurementError):
+        measure.supply_shift(nominal, nominal + UI, UI)
+
+
+def ramps(time, slope, period=1.6e-9, level=1.2):
+    """A clock through level / 2 with the same slope on both edges."""
+    rise = level / slope
+    return square(time, period, 0.2e-9, level=level, edge=rise)
+
+
+GROUPS = {"path": [("first", "a", "n1"), ("second", "n1", "n2")], "other": [("first", "a", "n1")]}
+
+
+def test_path_jitter_sums_each_group_in_quadrature():
+    print("stages of 1 and 2 mV at 10 and 20 mV/ps: 0.1 ps each")
+    time = np.arange(0.0, 5e-9, STEP)
+    waves = {"time": time, "v(vss)": np.zeros_like(time), "v(n1)": ramps(time, 10e-3 / 1e-12),
+             "v(n2)": ramps(time, 20e-3 / 1e-12)}
+    totals, stages = bench.path_jitter(GROUPS, {"first": 1e-3, "second": 2e-3}, waves, "v(vss)", 0.6, 0.0, "test")
+    assert stages["first"] == pytest.approx(0.1e-12, rel=0.02)
+    assert stages["second"] == pytest.approx(0.1e-12, rel=0.02)
+    assert totals["path"] == pytest.approx(np.sqrt(2) * 0.1e-12, rel=0.02)
+    assert totals["other"] == pytest.approx(0.1e-12, rel=0.02)
+    del waves["v(n2)"]
+    with pytest.raises(bench.BenchError):
+        bench.path_jitter(GROUPS, {"first": 1e-3, "second": 2e-3}, waves, "v(vss)", 0.6, 0.0, "test")
+
+
+def write_stage_run(place, biases, density=10e-9):
+    frequency = np.logspace(6, 11, 31)
+    with open(place / "bias.txt", "w") as handle:
+        for name, output in biases.items():
+            handle.write(f"{name} 0.6 {output}\n")
+    for name in biases:
+        np.savetxt(place / f"noise_{name}.txt", np.column_stack((frequency, np.full(31, density))))
+
+
+def test_stage_noise_reads_each_stage(tmp_path):
+    write_stage_run(tmp_path, {"first": 0.6, "second": 0.601})
+    noise = bench.stage_noise(str(tmp_path), GROUPS, 0.6)
+    expected = 10e-9 * np.sqrt(1e11 - 1e6)
+    assert noise["first"] == pytest.approx(expected, rel=0.05)
+    assert set(noise) == {"first", "second"}
+
+
+def test_stage_noise_fails_off_its_switching_point_or_without_a_spectrum(tmp_path):
+    write_stage_run(tmp_path, {"first": 0.6, "second": 0.9})
+    with pytest.raises(bench.BenchError):
+        bench.stage_noise(str(tmp_path), GROUPS, 0.6)
+    write_stage_run(tmp_path, {"first": 0.6, "second": 0.6})
+    os.remove(tmp_path / "noise_second.txt")
+    with pytest.raises(bench.BenchError):
+        bench.stage_noise(str(tmp_path), GROUPS, 0.6)
+
+
+@pytest.mark.parametrize("deck", ["transmit", "receive"])
+def test_jitter_decks_pin_each_stage_only_while_it_is_measured(deck):
+    decks = bench.decks
+    env = dict(ENV)
+    if deck == "transmit":
+        text, groups = decks.transmit_jitter_deck(env, "cells.spice"), decks.TRANSMIT_STAGES
+    else:
+        text, groups = decks.receive_jitter_deck(env, "cells.spice", 20), decks.RECEIVE_STAGES
+    control = text[text.index(".control"):].splitlines()
+    for name, node, output in decks.unique_stages(groups):
+        assert f"rpin_{name} pin_{name} {node} {decks.PIN_OFF:g}" in text
+        engaged = control.index(f"alter rpin_{name} = {decks.PIN_ON:g}")
+        released = control.index(f"alter rpin_{name} = {decks.PIN_OFF:g}")
+        between = control[engaged:released]
+        assert any(line.startswith(f"noise v({output},") for line in between)
+        assert not any(line.startswith("alter rpin_") and line.endswith(f"{decks.PIN_ON:g}")
+                       for line in between[1:])
+    if deck == "receive":
+        assert f"xstrobe ck {bench.decks.strobe_ties(20, 'vdd_rx', 'vss_rx')} ck_strobe" in text
+
+
+def test_centre_code_sits_in_the_longest_run_of_the_first_copy():
+    from model.analysis import centre_code
+    figures = {"ui_ps": 800.0, "strobe_delay_ps": 20.0 * np.arange(64), "strobe_code0_ps": np.array([50.0, 50.0])}
+    # Codes 13 to 22 and 53 to 62 sample 310 to 490 ps after the data edge.
+    assert centre_code({"eye_span_ps": (300.0, 500.0)}, figures) == 17
+    assert centre_code({"eye_span_ps": (700.0, 900.0)}, figures) == 37
+    assert centre_code({"eye_span_ps": None}, figures) is None
