@@ -437,7 +437,8 @@ RECEIVE_STAGES = {
 }
 PIN_ON = 1e-3
 PIN_OFF = 1e12
-# Every stage trips between a fifth and four fifths of its supply. The fine sweep's 5 mV steps put the output
+# Every stage trips between a twentieth and nineteen twentieths of its supply (the pulse generator's pass gate
+# stage near a fifth at slow). The fine sweep's 5 mV steps put the output
 # within a few mV of half the supply, which the bench checks.
 JITTER_COARSE = 0.05
 JITTER_FINE = 0.005
@@ -463,16 +464,35 @@ def _pin_lines(stages, ground):
     return lines
 
 
-def _stage_control(stages, supply, ground):
+def stage_clamps(groups):
+    """For each stage, the pin two stages on in its chain, which holds the next stage's output low.
+
+    With every stage behind a pinned one left free, the whole chain sat near its trip points at once, and at
+    fast the DC sweep stopped with a time step too small. The next stage's output is held where it stands
+    before the edge (low, since each stage inverts and the sweep rises), so the stage keeps its real load.
+    """
+    clamps = {}
+    for stages in groups.values():
+        for index, (name, _, _) in enumerate(stages):
+            if index + 2 < len(stages):
+                clamps.setdefault(name, stages[index + 2][0])
+    return clamps
+
+
+def _stage_control(groups, supply, ground):
     """Find each stage's bias on a coarse and a fine sweep of its pin, then its output noise there.
 
     Each stage writes its pin level and output voltage to bias.txt, which the bench checks, because a
     measurement that fails in ngspice leaves no error behind.
     """
     level = supply / 2
+    clamps = stage_clamps(groups)
     body = []
-    for name, _, output in stages:
+    for name, _, output in unique_stages(groups):
         source = f"vpin_{name}"
+        clamp = clamps.get(name)
+        if clamp is not None:
+            body.append(f"alter rpin_{clamp} = {PIN_ON:g}")
         same = SAME_BIAS.get(name)
         if same is not None:
             body += [f"alter rpin_{name} = {PIN_ON:g}",
@@ -480,7 +500,7 @@ def _stage_control(stages, supply, ground):
                      f"alter {source} dc = $bias_{name}"]
         else:
             body += [f"alter rpin_{name} = {PIN_ON:g}",
-                     f"dc {source} {0.2 * supply:.4g} {0.8 * supply:.4g} {JITTER_COARSE:g}",
+                     f"dc {source} {0.05 * supply:.4g} {0.95 * supply:.4g} {JITTER_COARSE:g}",
                      f"let swept_{name} = v({output}) - v({ground})",
                      f"meas dc coarse_{name} when swept_{name}={level:.4g} fall=1",
                      f"let low_{name} = coarse_{name} - {JITTER_COARSE:g}",
@@ -498,6 +518,8 @@ def _stage_control(stages, supply, ground):
                  f"wrdata noise_{name}.txt onoise_spectrum",
                  f"alter rpin_{name} = {PIN_OFF:g}",
                  f"alter {source} dc = 0"]
+        if clamp is not None:
+            body.append(f"alter rpin_{clamp} = {PIN_OFF:g}")
     return body + ["echo stages_done"]
 
 
@@ -540,7 +562,7 @@ def transmit_jitter_deck(env, netlist):
     stages = unique_stages(TRANSMIT_STAGES)
     lines += ["", "* stage pins, each released until its stage is measured"] + _pin_lines(stages, "vss")
     lines += ["", ".options noopiter rshunt=1e12"]
-    return "\n".join(lines + _control(_stage_control(stages, env["vdd"], "vss")))
+    return "\n".join(lines + _control(_stage_control(TRANSMIT_STAGES, env["vdd"], "vss")))
 
 
 def receive_jitter_deck(env, netlist, code):
@@ -562,7 +584,7 @@ def receive_jitter_deck(env, netlist, code):
     stages = unique_stages(RECEIVE_STAGES)
     lines += ["", "* stage pins, each released until its stage is measured"] + _pin_lines(stages, "vss_rx")
     lines += ["", ".options noopiter rshunt=1e12"]
-    return "\n".join(lines + _control(_stage_control(stages, env["vdd_rx"], "vss_rx")))
+    return "\n".join(lines + _control(_stage_control(RECEIVE_STAGES, env["vdd_rx"], "vss_rx")))
 
 
 # Comparator decks

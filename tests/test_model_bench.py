@@ -754,14 +754,18 @@ def test_jitter_decks_pin_each_stage_only_while_it_is_measured(deck):
     else:
         text, groups = decks.receive_jitter_deck(env, "cells.spice", 20), decks.RECEIVE_STAGES
     control = text[text.index(".control"):].splitlines()
+    clamps = decks.stage_clamps(groups)
     for name, node, output in decks.unique_stages(groups):
         assert f"rpin_{name} pin_{name} {node} {decks.PIN_OFF:g}" in text
-        engaged = control.index(f"alter rpin_{name} = {decks.PIN_ON:g}")
-        released = control.index(f"alter rpin_{name} = {decks.PIN_OFF:g}")
-        between = control[engaged:released]
-        assert any(line.startswith(f"noise v({output},") for line in between)
-        assert not any(line.startswith("alter rpin_") and line.endswith(f"{decks.PIN_ON:g}")
-                       for line in between[1:])
+        noise = next(index for index, line in enumerate(control) if line.startswith(f"noise v({output},"))
+        engaged = max(index for index in range(noise) if control[index] == f"alter rpin_{name} = {decks.PIN_ON:g}")
+        released = noise + control[noise:].index(f"alter rpin_{name} = {decks.PIN_OFF:g}")
+        others = [line for line in control[engaged + 1:released]
+                  if line.startswith("alter rpin_") and line.endswith(f" = {decks.PIN_ON:g}")]
+        assert others == []
+        if name in clamps:
+            clamp = f"alter rpin_{clamps[name]} = {decks.PIN_ON:g}"
+            assert control[engaged - 1] == clamp
     if deck == "receive":
         assert f"xstrobe ck {bench.decks.strobe_ties(20, 'vdd_rx', 'vss_rx')} ck_strobe" in text
 
@@ -773,3 +777,15 @@ def test_centre_code_sits_in_the_longest_run_of_the_first_copy():
     assert centre_code({"eye_span_ps": (300.0, 500.0)}, figures) == 17
     assert centre_code({"eye_span_ps": (700.0, 900.0)}, figures) == 37
     assert centre_code({"eye_span_ps": None}, figures) is None
+
+
+def test_stage_clamps_hold_the_output_two_stages_on_within_each_chain():
+    decks = bench.decks
+    groups = {"chain": [("first", "a", "b"), ("second", "b", "c"), ("third", "c", "d"), ("fourth", "d", "e")]}
+    assert decks.stage_clamps(groups) == {"first": "third", "second": "fourth"}
+    control = decks._stage_control(groups, 1.2, "vss")
+    engaged = control.index(f"alter rpin_third = {decks.PIN_ON:g}")
+    measured = control.index(f"alter rpin_first = {decks.PIN_ON:g}")
+    released = control.index(f"alter rpin_third = {decks.PIN_OFF:g}")
+    assert engaged < measured < released
+    assert any(line.startswith("noise v(b,vss)") for line in control[engaged:released])
