@@ -115,7 +115,7 @@ def summary(result):
         f"noiseless eye: {result['eye_ps']:.0f} ps",
         f"threshold: {threshold}",
         f"assumed noise N: {result['sigma_mv']:.2f} mV rms (termination and comparator)",
-        f"assumed jitter tau_j: {result['tau_j_ps']:.2f} ps rms (clock path)",
+        f"assumed jitter tau_j: {result['tau_j_ps']:.2f} ps rms (both transmitters and the receive clock path)",
         f"worst crosstalk C of both aggressors: {result['crosstalk_mv']:.2f} mV",
         f"received main lobe, smaller polarity: {result['peak_mv']:.1f} mV",
     ]
