@@ -5,6 +5,7 @@ import argparse
 import importlib.util
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -39,6 +40,9 @@ WIDTH_REGISTER = 0x03
 THRESHOLD_REGISTER = 0x04
 UI_CODES_REGISTER = 0x05
 FIGURES_NAME = "figures.json"
+# gmin stepping in a stage noise run can meet a singular matrix on its way and still converge. The run's own bias
+# check proves each operating point, so those warnings alone do not fail it.
+STAGE_TOLERATE = re.compile(r"^Warning: singular matrix")
 # CPU seconds of each finished job, for the bench's cost record
 CPU_SECONDS = {}
 # A stage's output must sit this close to its switching point at its noise bias.
@@ -57,10 +61,11 @@ def log(message):
 
 # Job pool
 class Job:
-    def __init__(self, name, deck, needs=()):
+    def __init__(self, name, deck, needs=(), tolerate=None):
         self.name = name
         self.deck = deck
         self.needs = set(needs)
+        self.tolerate = tolerate
 
 
 def run_jobs(jobs, folder, workers=WORKERS):
@@ -74,7 +79,7 @@ def run_jobs(jobs, folder, workers=WORKERS):
     try:
         _schedule(pending, running, done, folder, workers)
     finally:
-        for process, output, _, _ in running.values():
+        for process, output, _, _, _ in running.values():
             if process.returncode is None:
                 process.kill()
                 process.wait()
@@ -98,21 +103,28 @@ def _schedule(pending, running, done, folder, workers):
             output = open(os.path.join(place, "deck.log"), "w")
             process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=output,
                                        stderr=subprocess.STDOUT)
-            running[job.name] = (process, output, place, time.time())
+            running[job.name] = (process, output, place, time.time(), job.tolerate)
             log(f"started {job.name}")
         if not running:
             missing = {need for job in pending for need in job.needs} - set(done)
             raise BenchError(f"jobs wait for runs that never start: {', '.join(sorted(missing))}")
         time.sleep(0.5)
-        for name, (process, output, place, started) in list(running.items()):
+        for name, (process, output, place, started, tolerate) in list(running.items()):
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid == 0:
                 continue
             process.returncode = os.waitstatus_to_exitcode(status)
             output.close()
             del running[name]
+            checked = os.path.join(place, "deck.log")
+            if tolerate is not None:
+                with open(checked) as handle:
+                    kept = [line for line in handle if not tolerate.search(line)]
+                checked = os.path.join(place, "deck_checked.log")
+                with open(checked, "w") as handle:
+                    handle.writelines(kept)
             try:
-                check_log(os.path.join(place, "deck.log"), f"{name} deck", process.returncode)
+                check_log(checked, f"{name} deck", process.returncode)
             except LaneError as error:
                 raise BenchError(str(error)) from error
             done[name] = place
@@ -405,7 +417,8 @@ def bench_jobs(env, netlist):
         codes = strobe_codes(index)
         jobs.append(Job(f"strobe{index}", lambda done, codes=codes: decks.strobe_deck(env, netlist, codes)))
     jobs.append(Job("small", lambda done: decks.small_signal_deck(env, netlist)))
-    jobs.append(Job("transmit_jitter", lambda done: decks.transmit_jitter_deck(env, netlist)))
+    jobs.append(Job("transmit_jitter", lambda done: decks.transmit_jitter_deck(env, netlist),
+                    tolerate=STAGE_TOLERATE))
     jobs.append(Job("vernier", lambda done: decks.vernier_deck(env, netlist, clock_delay(done["ramp"], env["vdd_rx"])),
                     needs=["ramp"]))
     return jobs
@@ -646,7 +659,8 @@ def receive_clock_path(env, raw, say=printed):
             f"at width code {width} (the logic's trained code is not known yet)")
     say("jitter_strobe_code", code)
     netlist = env["netlist"]
-    jobs = [Job("receive_jitter", lambda done: decks.receive_jitter_deck(env, netlist, code)),
+    jobs = [Job("receive_jitter", lambda done: decks.receive_jitter_deck(env, netlist, code),
+                tolerate=STAGE_TOLERATE),
             Job("clock_supply", lambda done: decks.clock_supply_deck(env, netlist, code))]
     done = run_jobs(jobs, env["dir"])
     totals, stages = receive_jitter(done, env["vdd_rx"])

@@ -465,7 +465,7 @@ def _pin_lines(stages, ground):
 
 
 def stage_clamps(groups):
-    """For each stage, the pin two stages on in its chain, which holds the next stage's output low.
+    """For each stage, the pins two stages on in each chain it belongs to, which hold the next stages' outputs low.
 
     With every stage behind a pinned one left free, the whole chain sat near its trip points at once, and at
     fast the DC sweep stopped with a time step too small. The next stage's output is held where it stands
@@ -474,9 +474,10 @@ def stage_clamps(groups):
     clamps = {}
     for stages in groups.values():
         for index, (name, _, _) in enumerate(stages):
-            if index + 2 < len(stages):
-                clamps.setdefault(name, stages[index + 2][0])
-    return clamps
+            held = clamps.setdefault(name, [])
+            if index + 2 < len(stages) and stages[index + 2][0] not in held:
+                held.append(stages[index + 2][0])
+    return {name: held for name, held in clamps.items() if held}
 
 
 def _stage_control(groups, supply, ground):
@@ -490,9 +491,8 @@ def _stage_control(groups, supply, ground):
     body = []
     for name, _, output in unique_stages(groups):
         source = f"vpin_{name}"
-        clamp = clamps.get(name)
-        if clamp is not None:
-            body.append(f"alter rpin_{clamp} = {PIN_ON:g}")
+        held = clamps.get(name, [])
+        body += [f"alter rpin_{clamp} = {PIN_ON:g}" for clamp in held]
         same = SAME_BIAS.get(name)
         if same is not None:
             body += [f"alter rpin_{name} = {PIN_ON:g}",
@@ -518,8 +518,7 @@ def _stage_control(groups, supply, ground):
                  f"wrdata noise_{name}.txt onoise_spectrum",
                  f"alter rpin_{name} = {PIN_OFF:g}",
                  f"alter {source} dc = 0"]
-        if clamp is not None:
-            body.append(f"alter rpin_{clamp} = {PIN_OFF:g}")
+        body += [f"alter rpin_{clamp} = {PIN_OFF:g}" for clamp in held]
     return body + ["echo stages_done"]
 
 

@@ -763,9 +763,8 @@ def test_jitter_decks_pin_each_stage_only_while_it_is_measured(deck):
         others = [line for line in control[engaged + 1:released]
                   if line.startswith("alter rpin_") and line.endswith(f" = {decks.PIN_ON:g}")]
         assert others == []
-        if name in clamps:
-            clamp = f"alter rpin_{clamps[name]} = {decks.PIN_ON:g}"
-            assert control[engaged - 1] == clamp
+        held = [f"alter rpin_{clamp} = {decks.PIN_ON:g}" for clamp in clamps.get(name, [])]
+        assert control[engaged - len(held):engaged] == held
     if deck == "receive":
         assert f"xstrobe ck {bench.decks.strobe_ties(20, 'vdd_rx', 'vss_rx')} ck_strobe" in text
 
@@ -782,7 +781,9 @@ def test_centre_code_sits_in_the_longest_run_of_the_first_copy():
 def test_stage_clamps_hold_the_output_two_stages_on_within_each_chain():
     decks = bench.decks
     groups = {"chain": [("first", "a", "b"), ("second", "b", "c"), ("third", "c", "d"), ("fourth", "d", "e")]}
-    assert decks.stage_clamps(groups) == {"first": "third", "second": "fourth"}
+    assert decks.stage_clamps(groups) == {"first": ["third"], "second": ["fourth"]}
+    branched = dict(groups, other=[("first", "a", "b"), ("second", "b", "c"), ("side", "c", "f")])
+    assert decks.stage_clamps(branched)["first"] == ["third", "side"]
     control = decks._stage_control(groups, 1.2, "vss")
     engaged = control.index(f"alter rpin_third = {decks.PIN_ON:g}")
     measured = control.index(f"alter rpin_first = {decks.PIN_ON:g}")
