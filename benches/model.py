@@ -40,9 +40,11 @@ WIDTH_REGISTER = 0x03
 THRESHOLD_REGISTER = 0x04
 UI_CODES_REGISTER = 0x05
 FIGURES_NAME = "figures.json"
-# gmin stepping in a stage noise run can meet a singular matrix on its way and still converge. The run's own bias
-# check proves each operating point, so those warnings alone do not fail it.
-STAGE_TOLERATE = re.compile(r"^Warning: singular matrix")
+# A stage noise run's bias sweeps only find the pin level, and can stop past the crossing where a divider latch
+# flips (slow), or meet a singular matrix in gmin stepping and still converge. The bias check proves each
+# stage's own operating point and a failed .noise stays fatal, so these lines alone do not fail the run.
+STAGE_TOLERATE = re.compile(r"^(Warning: singular matrix|doAnalyses: DC:|dc simulation\(s\) aborted|"
+                            r"Error: Transient op failed|Error: The operating point could not be simulated)")
 # CPU seconds of each finished job, for the bench's cost record
 CPU_SECONDS = {}
 # A stage's output must sit this close to its switching point at its noise bias.
