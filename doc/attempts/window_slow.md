@@ -32,3 +32,15 @@ The offset, threshold and aperture decks now measure one `rx_frontend` fed throu
 | fast | 0.285 UI | 0.2759 UI | 237 ps | 19 (81.9) |
 
 Typical falls below the row. Swapping one group of figures at a time between the typical figures before and after (`python3 -m model` on mixed figure files) gives the causes. The threshold DAC reads 3.72 mV a code on the wired front end against 6.37 mV on separate comparators fed from 50 ohm, and the old block read 3.32 mV a code on the wired deck too, so the coarser step was the bench's. With the finer step the logic's re-centre, which takes the code nearest the midpoint between the quiet band and the lobe at the eye centre, lands on 59.5 mV where the coarser step had rounded down to 57.3 mV. On the same figures the window is 0.3047 UI at 57.3 mV and 0.3126 UI at 55 mV, so the midpoint is not the best threshold for a lobe that is not flat. The strobe's even and odd sampling points at code 0 now lie 17.0 ps apart against 12.5 ps, which costs about 0.006 UI. The row stays pending, and the next attempt (a flatter lobe at slow, a longer on-time at fast and a wider lane pitch) starts from these figures.
+
+## With the jitter of every stage in tau_j
+
+tau_j now sums in quadrature the jitter of both transmitters, the clock receiver's lobe detectors, the strobe line and the clock buffers. Each stage's jitter is its output noise from .noise at its switching point over its output slope in the clock path run, and the strobe line and clock buffers are taken at the strobe code in the middle of the model's eye. No circuit changed, so this is not an attempt on the row, but the row moved at every corner. The figures are from the schematic blocks with the extracted front end (`signoff sim signoff/echocoil.toml model --corner CORNER --out build/sim/model_CORNER`).
+
+| Corner | tau_j before | tau_j now | Window before | Window now | Noiseless eye | Strobe code of the stage runs |
+|---|---|---|---|---|---|---|
+| typical | 1.175 ps | 1.845 ps | 0.0556 UI | 0.0434 UI | 65.9 ps | 31 |
+| slow | 1.463 ps | 2.284 ps | 0.2786 UI | 0.2691 UI | 260.6 ps | 3 |
+| fast | 0.912 ps | 1.145 ps | 0.2698 UI | 0.2656 UI | 231.9 ps | 8 |
+
+The figures before are from the model bench at the same circuit without the new stages. The strobe line (1.42 ps at slow) and the clock receiver (1.46 ps) are the two largest shares, and the data transmitter adds 0.84 ps at slow. At typical the odd strobe phase samples 262 ps away from the even one at strobe code 0 (1.4 and -260.3 ps after the data edge), which had already cut the eye to 66 ps before this change. The row stays pending.
