@@ -20,7 +20,7 @@ sys.path[:] = [ROOT] + [path for path in sys.path if os.path.abspath(path or "."
 import model_decks as decks  # noqa: E402
 import model_measure as measure  # noqa: E402
 from lane import UI, LaneError, check_log, environment, write_spiceinit  # noqa: E402
-from model.analysis import analyse, best_width, centre_code  # noqa: E402
+from model.analysis import analyse, best_width  # noqa: E402
 from model.eye import ModelError  # noqa: E402
 from model.figures import (FigureError, at_width, load_figures, misaligned_coupling,  # noqa: E402
                            misaligned_figures)
@@ -588,38 +588,19 @@ def evaluate(env, done, say=printed):
     raw = block_figures(env, done, say)
     if raw is None:
         return None
-    receive_clock_path(env, raw, say)
-    with open(os.path.join(folder, FIGURES_NAME), "w") as handle:
-        json.dump(raw, handle)
-    log(f"figures written to {os.path.join(folder, FIGURES_NAME)}")
+    write_figures(folder, raw)
 
-    # Run the model at every width code, and go on at the widest window
+    # Run the model at every width code, and go on at the widest window. The strobe line's and clock buffers'
+    # jitter is taken at the trained strobe code, so this first pass has the other stages' jitter alone.
     figures = load_figures(raw)
     width, results = best_width(figures)
     for code, result in sorted(results.items()):
-        log(f"width code {code}: window {result['window_ui']:.3f} UI, model peak {result['peak_mv']:.1f} mV, "
-            f"transistor peak {raw['widths'][str(code)]['pulse_peak_mv']:.1f} mV")
+        log(f"width code {code}: window {result['window_ui']:.3f} UI before the receive clock path's jitter, "
+            f"model peak {result['peak_mv']:.1f} mV, transistor peak {raw['widths'][str(code)]['pulse_peak_mv']:.1f} mV")
     figures = at_width(figures, width)
     result = results[width]
-    misaligned = analyse(misaligned_figures(figures))
     table = os.path.join(folder, "table.txt")
     write_table(table, figures, result)
-
-    # What the model assumed
-    say("window_ui", f"{result['window_ui']:.4f}")
-    say("window_misaligned_ui", f"{misaligned['window_ui']:.4f}")
-    say("width_code", width)
-    say("eye_ps", f"{result['eye_ps']:.1f}")
-    say("model_peak_mv", f"{result['peak_mv']:.2f}")
-    say("sigma_mv", f"{result['sigma_mv']:.4f}")
-    say("tau_j_ps", f"{result['tau_j_ps']:.3f}")
-    say("crosstalk_mv", f"{result['crosstalk_mv']:.3f}")
-    comparator = raw["comparator"]
-    for key in ("threshold_step_mv", "trim_step_mv", "aperture_centre_ps", "decision_ps"):
-        say(key, f"{comparator[key]:.3f}")
-    say("strobe_code0_even_ps", f"{raw['strobe_code0_ps'][0]:.1f}")
-    say("strobe_code0_odd_ps", f"{raw['strobe_code0_ps'][1]:.1f}")
-    say("model_threshold_code", result["threshold_code"])
 
     # Train the logic on the model's table
     registers = {WIDTH_REGISTER: width, THRESHOLD_REGISTER: result["threshold_floor_code"],
@@ -637,28 +618,46 @@ def evaluate(env, done, say=printed):
     if not trained["trained"]:
         raise BenchError(f"training ended untrained, status 0x{trained['status']:02x}")
     say("training_us", f"{trained['cycles'] * WORD_CLOCK_NS / 1000:.3f}")
+
+    # Every stage's jitter, with the strobe line at the trained code, then the model again at the chosen width
+    receive_clock_path(env, raw, trained["strobe"], say)
+    write_figures(folder, raw)
+    figures = at_width(load_figures(raw), width)
+    result = analyse(figures)
+    misaligned = analyse(misaligned_figures(figures))
+
+    # What the model assumed
+    say("window_ui", f"{result['window_ui']:.4f}")
+    say("window_misaligned_ui", f"{misaligned['window_ui']:.4f}")
+    say("width_code", width)
+    say("eye_ps", f"{result['eye_ps']:.1f}")
+    say("model_peak_mv", f"{result['peak_mv']:.2f}")
+    say("sigma_mv", f"{result['sigma_mv']:.4f}")
+    say("tau_j_ps", f"{result['tau_j_ps']:.3f}")
+    say("crosstalk_mv", f"{result['crosstalk_mv']:.3f}")
+    comparator = raw["comparator"]
+    for key in ("threshold_step_mv", "trim_step_mv", "aperture_centre_ps", "decision_ps"):
+        say(key, f"{comparator[key]:.3f}")
+    say("strobe_code0_even_ps", f"{raw['strobe_code0_ps'][0]:.1f}")
+    say("strobe_code0_odd_ps", f"{raw['strobe_code0_ps'][1]:.1f}")
+    say("model_threshold_code", result["threshold_code"])
     threshold_mv = comparator["threshold_zero_mv"] + trained["thr"] * comparator["threshold_step_mv"]
     return {"figures": figures, "width": width, "result": result, "trained": trained, "threshold_mv": threshold_mv}
+
+
+def write_figures(folder, raw):
+    with open(os.path.join(folder, FIGURES_NAME), "w") as handle:
+        json.dump(raw, handle)
+    log(f"figures written to {os.path.join(folder, FIGURES_NAME)}")
 
 
 JITTER_ORDER = ("transmit_data", "transmit_clock", "clock_receiver", "strobe_line", "clock_buffers")
 
 
-def receive_clock_path(env, raw, say=printed):
-    """Add the strobe line's and clock buffers' jitter to tau_j, and measure the clock path's supply sensitivity.
-
-    Both are taken at the strobe code in the middle of the eye of a first model run on the other figures,
-    because the logic trains only after the model's table is written.
-    """
-    figures = load_figures(raw)
-    width, results = best_width(figures)
-    code = centre_code(results[width], at_width(figures, width))
-    if code is None:
-        code = 0
-        log("the first model run finds no eye; strobe line jitter and supply sensitivity at strobe code 0")
-    else:
-        log(f"strobe line jitter and supply sensitivity at strobe code {code}, the middle of the model's eye "
-            f"at width code {width} (the logic's trained code is not known yet)")
+def receive_clock_path(env, raw, code, say=printed):
+    """Add the strobe line's and clock buffers' jitter at strobe code code to tau_j, and measure the clock
+    path's supply sensitivity there."""
+    log(f"strobe line jitter and supply sensitivity at the trained strobe code {code}")
     say("jitter_strobe_code", code)
     netlist = env["netlist"]
     jobs = [Job("receive_jitter", lambda done: decks.receive_jitter_deck(env, netlist, code),

@@ -122,28 +122,3 @@ def summary(result):
     if result["tx_pulse_peak_mv"] is not None:
         lines.append(f"transistor main lobe, for reference: {result['tx_pulse_peak_mv']:.1f} mV")
     return lines
-
-
-def centre_code(result, figures):
-    """Strobe code at the middle of the longest run of codes inside the noiseless eye, the first on a tie.
-
-    This is where the logic's sweep settles, since it keeps the longest clean run it meets. None if there is
-    no eye.
-    """
-    span = result["eye_span_ps"]
-    if span is None:
-        return None
-    ui = figures["ui_ps"]
-    offset = np.mod(figures["strobe_code0_ps"][0] + figures["strobe_delay_ps"], ui)
-    inside = np.mod(offset - span[0], ui) <= span[1] - span[0]
-    best_start, best_length, start = 0, 0, None
-    for code, flag in enumerate(list(inside) + [False]):
-        if flag and start is None:
-            start = code
-        elif not flag and start is not None:
-            if code - start > best_length:
-                best_start, best_length = start, code - start
-            start = None
-    if best_length == 0:
-        return None
-    return int(best_start + (best_length - 1) // 2)

@@ -773,15 +773,6 @@ def test_jitter_decks_pin_each_stage_only_while_it_is_measured(deck):
         assert f"xstrobe ck {bench.decks.strobe_ties(20, 'vdd_rx', 'vss_rx')} ck_strobe" in text
 
 
-def test_centre_code_sits_in_the_longest_run_of_the_first_copy():
-    from model.analysis import centre_code
-    figures = {"ui_ps": 800.0, "strobe_delay_ps": 20.0 * np.arange(64), "strobe_code0_ps": np.array([50.0, 50.0])}
-    # Codes 13 to 22 and 53 to 62 sample 310 to 490 ps after the data edge.
-    assert centre_code({"eye_span_ps": (300.0, 500.0)}, figures) == 17
-    assert centre_code({"eye_span_ps": (700.0, 900.0)}, figures) == 37
-    assert centre_code({"eye_span_ps": None}, figures) is None
-
-
 def test_stage_clamps_hold_the_output_two_stages_on_within_each_chain():
     decks = bench.decks
     groups = {"chain": [("first", "a", "b"), ("second", "b", "c"), ("third", "c", "d"), ("fourth", "d", "e")]}
