@@ -382,7 +382,9 @@ def clock_supply_deck(env, netlist, code):
             f"alter vrx dc = {raised:.6g}",
             f"tran 1p {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
             "write supply_raised.raw " + " ".join(saved)]
-    options = ".options method=trap reltol=1e-3 trtol=20"
+    # At slow and strobe code 23 the first time step failed to converge without it: the strobe line's off
+    # plates float, as in the lane, and rshunt gives them the lane's 1e12 ohm path.
+    options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
 
 
