@@ -501,15 +501,17 @@ def _stage_control(groups, supply, ground):
                      f"set bias_{name} = $bias_{same}",
                      f"alter {source} dc = $bias_{name}"]
         else:
+            # Each sweep runs down from the supply. At slow and strobe code 23 the clock buffers' input stage found
+            # no operating point at the bottom of an upward sweep, and the downward one found it.
             body += [f"alter rpin_{name} = {PIN_ON:g}",
-                     f"dc {source} {0.05 * supply:.4g} {0.95 * supply:.4g} {JITTER_COARSE:g}",
+                     f"dc {source} {0.95 * supply:.4g} {0.05 * supply:.4g} {-JITTER_COARSE:g}",
                      f"let swept_{name} = v({output}) - v({ground})",
-                     f"meas dc coarse_{name} when swept_{name}={level:.4g} fall=1",
+                     f"meas dc coarse_{name} when swept_{name}={level:.4g} rise=1",
                      f"let low_{name} = coarse_{name} - {JITTER_COARSE:g}",
                      f"let high_{name} = coarse_{name} + {JITTER_COARSE:g}",
-                     f"dc {source} $&low_{name} $&high_{name} {JITTER_FINE:g}",
+                     f"dc {source} $&high_{name} $&low_{name} {-JITTER_FINE:g}",
                      f"let fine_{name} = v({output}) - v({ground})",
-                     f"meas dc bias_{name} when fine_{name}={level:.4g} fall=1",
+                     f"meas dc bias_{name} when fine_{name}={level:.4g} rise=1",
                      f"set bias_{name} = \"$&bias_{name}\"",
                      f"alter {source} dc = $bias_{name}"]
         body += ["op",
