@@ -151,7 +151,7 @@ After the first transistor lane the plan took in cases 11 to 16 and the strobe r
 Review of the trained lane
 --------------------------
 
-After the lane trained itself on the model and carried PRBS7 at every corner, its netlists, decks and logic and a CI run on a clean clone were reviewed, and twelve more cases were found. Findings 27 to 30 and 32 concern the logic and the timing budget and are open. Each row names the run that covers it. Figures are from the schematic.
+After the lane trained itself on the model and carried PRBS7 at every corner, its netlists, decks and logic and a CI run on a clean clone were reviewed, and twelve more cases were found. Each row names the run that covers it. Figures are from the schematic blocks, with the receive front end as its extracted layout since it was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
      - The offset bench gave each comparator its own coil and termination and clocked all four together, and the threshold and aperture decks fed six comparators from 50 ohm sources. In the front end four comparators share rx_p and rx_n, and one phase's precharge kick lands in the other's aperture.
      - high
      - Offset, threshold step, trim step and aperture are measured on one ``rx_frontend``, fed through the coil model and its termination by a test current across the receive coil (or in the transmit coil for the aperture), with ck_even and ck_odd from ``clock_buffers``. The bench reads the actual comparator input at each decision. The offset bench runs the logic's search with the clock running, so the other three comparators clock as in calibration.
-     - The ``offset`` row at every corner over 20 mismatch samples. The model bench's threshold and aperture figures. The same decks will take the extracted block unchanged.
+     - The ``offset`` row at every corner over 20 mismatch samples. The model bench's threshold and aperture figures. The same decks now simulate the drawn block's extraction.
    * - 25
      - The trim reached 16.5 mV on the inp side and about 30 mV on the inn side, and comparators needed +14 or +15 of 15 steps in one sample of 20 at each corner, about 3.7 sigma of the pair.
      - high
@@ -186,7 +186,7 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
      - ``XMDH`` was one 4.65 um dummy carrying the perimeter of five devices, and ``XMH0`` and ``XMH1`` were narrower than a contact with its enclosure, so the kit's generator would draw them as dogbones and the extracted dn would be heavier than dp.
      - high
      - The threshold bank is built of 0.3 um by 1 um units, and five dummies on dp mirror its five devices one for one with their gates off. No device is narrower than 0.30 um, the width below which the kit's Magic generator draws a dogbone, and every drain and source takes the generator's geometry (0.34 um for a contacted end, 0.38 um for a shared one).
-     - The offset bench and the model bench on the schematic. Extraction of the drawn block follows.
+     - The drawn front end passes LVS with these devices, and the offset and model benches simulate its extraction, in which dp and dn carry 24.7 fF of wiring each.
    * - 27
      - A retrain searches within half a UI of the code set at word alignment, which no fine pass moves, so a drift of +13 codes on the slow table ends on the eye's copy one UI away with rx_word shifted by a bit.
      - high
@@ -205,8 +205,8 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
    * - 30
      - The timing budget has no term for supply noise on the receive clock path.
      - medium
-     - Open: the model bench is to print the clock path's delay sensitivity to vdd_rx.
-     - Model bench figure, not yet built.
+     - The model bench runs the receive clock path (clock receiver, strobe line at the trained strobe code, clock buffers, with the front end as their load) at vdd_rx and 10 mV above it, and prints the shift of the strobe edges as ``clock_path_ps_per_10mv``: -33.2, -52.9 and -16.4 ps at typical, slow and fast (the edges come earlier as the supply rises). The data reach the comparators through the coils, so this shift moves the strobe against the eye one for one.
+     - Model bench figure at every corner, in the README's results table. Unit test of the shift's sign and scale.
    * - 31
      - Block benches loaded blocks with ideal capacitors and resistors where the next stage exists, and three comments contradicted their devices.
      - low
@@ -215,8 +215,8 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
    * - 32
      - tau_j counts only the clock receiver's lobe detectors, and the strobe line, the clock buffers and both transmit paths are left out.
      - high
-     - Open: tau_j is to be the quadrature sum of every stage's jitter from .noise runs.
-     - Model bench figure and the window row, not yet built.
+     - tau_j is the quadrature sum of every stage's jitter: each stage is held at its switching point for a .noise run, and its output noise over its output slope in the clock path run is its jitter. The stages are the serialiser's, the pulse generator's and the bridge's drive for the data, the clock pulse generator's and the clock bridge's drive for the forwarded clock, the clock receiver's lobe detectors, the strobe line's stages at the trained strobe code and the clock buffers' worse phase. tau_j is 1.79, 2.75 and 1.15 ps at typical, slow and fast, against 1.18, 1.46 and 0.91 ps from the detectors alone, and the strobe line gives 1.19, 2.09 and 0.56 ps of it.
+     - Model bench figures ``tau_j_transmit_data_ps``, ``tau_j_transmit_clock_ps``, ``tau_j_clock_receiver_ps``, ``tau_j_strobe_line_ps``, ``tau_j_clock_buffers_ps`` and ``tau_j_ps`` at every corner, and the window row, which stays in ``signoff/pending``. Unit tests of each measurement and of the sum.
    * - 33
      - ``signoff run`` ran no block bench, since no row used them, so the review's block cases were held on no landing.
      - medium

@@ -33,14 +33,18 @@ The offset, threshold and aperture decks now measure one `rx_frontend` fed throu
 
 Typical falls below the row. Swapping one group of figures at a time between the typical figures before and after (`python3 -m model` on mixed figure files) gives the causes. The threshold DAC reads 3.72 mV a code on the wired front end against 6.37 mV on separate comparators fed from 50 ohm, and the old block read 3.32 mV a code on the wired deck too, so the coarser step was the bench's. With the finer step the logic's re-centre, which takes the code nearest the midpoint between the quiet band and the lobe at the eye centre, lands on 59.5 mV where the coarser step had rounded down to 57.3 mV. On the same figures the window is 0.3047 UI at 57.3 mV and 0.3126 UI at 55 mV, so the midpoint is not the best threshold for a lobe that is not flat. The strobe's even and odd sampling points at code 0 now lie 17.0 ps apart against 12.5 ps, which costs about 0.006 UI. The row stays pending, and the next attempt (a flatter lobe at slow, a longer on-time at fast and a wider lane pitch) starts from these figures.
 
+## On the extracted front end
+
+The front end is now drawn, and every bench simulates its extraction. The threshold DAC reads 5.57, 5.56 and 5.53 mV a code at typical, slow and fast (3.72, 3.60 and 4.31 mV on the schematic), so the logic's re-centred threshold lands on other codes, and the comparator's aperture moved to 78 ps after ck_even at typical. On the CI run of commit 0598068 (model, extracted front end, tau_j of the clock receiver alone) the window was 0.3039, 0.2786 and 0.2698 UI at typical, slow and fast, with noiseless eyes of 265.5, 260.6 and 231.9 ps and trained thresholds of codes 11, 7 and 15. Typical met the row again. The CI run before it read 0.0556 UI at typical because the strobe's place in the UI was averaged across a data edge (`doc/failures/model-strobe-phase-wrap.md`); the lane carried its bits without error there.
+
 ## With the jitter of every stage in tau_j
 
-tau_j now sums in quadrature the jitter of both transmitters, the clock receiver's lobe detectors, the strobe line and the clock buffers. Each stage's jitter is its output noise from .noise at its switching point over its output slope in the clock path run, and the strobe line and clock buffers are taken at the strobe code in the middle of the model's eye. No circuit changed, so this is not an attempt on the row, but the row moved at every corner. The figures are from the schematic blocks with the extracted front end (`signoff sim signoff/echocoil.toml model --corner CORNER --out build/sim/model_CORNER`).
+tau_j now sums in quadrature the jitter of both transmitters, the clock receiver's lobe detectors, the strobe line at the logic's trained strobe code and the clock buffers. Each stage's jitter is its output noise from .noise at its switching point over its output slope in the clock path run. The model picks the width code and writes the logic's table with the other stages' jitter, the logic trains, and the strobe line and buffers are then measured at the trained code for the window (model bench at commit 7511d9e, `build/sim/m3_<corner>`, the commit of the final CI run).
 
-| Corner | tau_j before | tau_j now | Window before | Window now | Noiseless eye | Strobe code of the stage runs |
-|---|---|---|---|---|---|---|
-| typical | 1.175 ps | 1.845 ps | 0.0556 UI | 0.0434 UI | 65.9 ps | 31 |
-| slow | 1.463 ps | 2.284 ps | 0.2786 UI | 0.2691 UI | 260.6 ps | 3 |
-| fast | 0.912 ps | 1.145 ps | 0.2698 UI | 0.2656 UI | 231.9 ps | 8 |
+| Corner | tau_j before | tau_j now | Strobe line's share | Window before | Window now | Noiseless eye | Trained strobe code |
+|---|---|---|---|---|---|---|---|
+| typical | 1.175 ps | 1.789 ps | 1.189 ps | 0.3039 UI | 0.2923 UI | 265.5 ps | 25 |
+| slow | 1.463 ps | 2.749 ps | 2.087 ps | 0.2786 UI | 0.2600 UI | 260.6 ps | 23 |
+| fast | 0.912 ps | 1.145 ps | 0.563 ps | 0.2698 UI | 0.2656 UI | 231.9 ps | 8 |
 
-The figures before are from the model bench at the same circuit without the new stages. The strobe line (1.42 ps at slow) and the clock receiver (1.46 ps) are the two largest shares, and the data transmitter adds 0.84 ps at slow. At typical the odd strobe phase samples 262 ps away from the even one at strobe code 0 (1.4 and -260.3 ps after the data edge), which had already cut the eye to 66 ps before this change. The row stays pending.
+The strobe line at slow, 23 codes and about 1 ns of delay, is the largest share, then the clock receiver (1.46 ps) and the data transmitter (0.84 ps). With the real jitter the row is missed at every corner again, typical by 0.008 UI. Nothing was tuned to hold it. The row stays in `signoff/pending`; its next attempt (a wider lane pitch, a longer on-time at fast and a flatter lobe at slow) comes after the rest of the specification is built.
