@@ -504,19 +504,20 @@ def _stage_control(groups, supply, ground):
             # Each sweep runs up from ground and, where it finds no crossing, down from the supply in a circuit
             # read afresh with this stage's pins set again. At slow the clock buffers' input stage found no
             # operating point at the bottom of an upward sweep at strobe code 23, and at code 3 none at the top
-            # of a downward one, whose failed solution then stalled the stages after it. A failed meas leaves no
-            # vector, so its value is copied into one set just before it, in the sweep's own plot.
+            # of a downward one, whose failed solution then stalled the stages after it. A failed meas keeps the
+            # value that its vector was given in the sweep's own plot just before it.
             restart = (["reset"] + [f"alter rpin_{clamp} = {PIN_ON:g}" for clamp in held]
                        + [f"alter rpin_{name} = {PIN_ON:g}"])
             body += [f"alter rpin_{name} = {PIN_ON:g}",
                      f"dc {source} {0.05 * supply:.4g} {0.95 * supply:.4g} {JITTER_COARSE:g}",
-                     f"let coarse_{name} = -1",
+                     f"let found_{name} = -1",
                      f"let swept_{name} = v({output}) - v({ground})",
                      f"meas dc found_{name} when swept_{name}={level:.4g} fall=1",
                      f"let coarse_{name} = found_{name}",
                      f"if coarse_{name} < 0",
                      *restart,
                      f"dc {source} {0.95 * supply:.4g} {0.05 * supply:.4g} {-JITTER_COARSE:g}",
+                     f"let found_{name} = -1",
                      f"let swept_{name} = v({output}) - v({ground})",
                      f"meas dc found_{name} when swept_{name}={level:.4g} rise=1",
                      f"let coarse_{name} = found_{name}",
@@ -524,13 +525,14 @@ def _stage_control(groups, supply, ground):
                      f"let low_{name} = coarse_{name} - {JITTER_COARSE:g}",
                      f"let high_{name} = coarse_{name} + {JITTER_COARSE:g}",
                      f"dc {source} $&low_{name} $&high_{name} {JITTER_FINE:g}",
-                     f"let bias_{name} = -1",
+                     f"let found_{name} = -1",
                      f"let fine_{name} = v({output}) - v({ground})",
                      f"meas dc found_{name} when fine_{name}={level:.4g} fall=1",
                      f"let bias_{name} = found_{name}",
                      f"if bias_{name} < 0",
                      *restart,
                      f"dc {source} $&high_{name} $&low_{name} {-JITTER_FINE:g}",
+                     f"let found_{name} = -1",
                      f"let fine_{name} = v({output}) - v({ground})",
                      f"meas dc found_{name} when fine_{name}={level:.4g} rise=1",
                      f"let bias_{name} = found_{name}",
