@@ -226,7 +226,7 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
 Block cases in CI
 -----------------
 
-Findings 1, 3, 6 and 8 are held by rows of the project's own on the block benches, at every corner, in ``signoff/echocoil.toml``. The figures below are from the CI run of commit 7579d63, on the schematic, with each die on its own package.
+Findings 1, 3, 6 and 8 are held by rows of the project's own on the block benches, at every corner, in ``signoff/echocoil.toml``. The figures below are from the spec phase of the CI run of commit 7511d9e, on the schematic blocks with the receive front end as its extracted layout, with each die on its own package.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ Findings 1, 3, 6 and 8 are held by rows of the project's own on the block benche
    * - 8
      - ``clock_doublet``
      - missed clock edges (0) and duty error (at most 20 ps) for the corner's own transmitter and a slow and a fast transmitter's doublet
-     - 0; 1.8, 3.2, 3.3 ps
+     - 0; 1.8, 3.1, 3.3 ps
      - 0; 0.3, 6.1, 6.2 ps
      - 0; 2.5, 3.0, 2.8 ps
 

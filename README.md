@@ -14,46 +14,50 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below comes from the CI run of commit 7579d63 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists with estimated wire loads; nothing is drawn or extracted yet), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the spec phase of the CI run of commit 7511d9e (`.ci/run` on a clean clone with an empty HOME; its fault phase was stopped, see below), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors (rows prbs_typical, prbs_corners, prbs_bits) | 0 of 254 | 0 of 254 | 0 of 254 | 0 in at least 254 | schematic, lane bench |
-| Data-path energy (rows energy, energy_stretch) | 4.75 pJ/bit (stretch missed) | | | 6.5, stretch 4.0, typical only | schematic, lane bench |
-| Received main lobe at the comparator input, code 7 (row pulse_peak) | 110.8 mV | 74.5 mV | 147.7 mV | at least 60 | schematic, model bench, smallest over the four width codes |
+| PRBS7 bit errors (rows prbs_typical, prbs_corners, prbs_bits) | 0 of 254 | 0 of 254 | 0 of 254 | 0 in at least 254 | schematic blocks and extracted front end, lane bench |
+| Data-path energy (rows energy, energy_stretch) | 4.78 pJ/bit (stretch missed) |  |  | 6.5, stretch 4.0, typical only | schematic blocks and extracted front end, lane bench |
+| Received main lobe at the comparator input, code 7 (row pulse_peak) | 112.2 mV | 75.3 mV | 149.0 mV | at least 60 | schematic transmitter, extracted front end, model bench, smallest over the four width codes |
 | Largest strobe step (row strobe_step) | 25.7 ps | 42.2 ps | 16.7 ps | at most 50 | schematic, model bench, all 64 codes |
 | Strobe range (row strobe_range) | 1504 ps | 2393 ps | 936 ps | at least 800 | schematic, model bench |
-| Sampling window at a BER estimate of 1e-12 (row window), missed | 0.2968 UI | 0.2841 UI | 0.2760 UI | at least 0.3 | model |
-| Noiseless eye at the model's trained threshold | 259 ps | 260 ps | 237 ps | | model |
-| Window with a 30 um lateral misalignment (stretch row) | 0.301 UI | 0.272 UI | 0.278 UI | stretch 0.2 | model |
-| Noise N and jitter tau_j that the estimate assumes | 0.69 mV, 1.18 ps | 0.88 mV, 1.46 ps | 0.56 mV, 0.91 ps | | schematic .noise runs |
-| Worst crosstalk C of both aggressors | 9.3 mV | 8.3 mV | 11.1 mV | budget 8% of S | model |
-| Training from reset (row training) | 37.4 us | 26.4 us | 43.9 us | at most 50 | RTL against the model's table |
-| Trained strobe, threshold and width codes | 27, 16, 3 | 3, 11, 1 | 10, 19, 3 | | RTL against the model's table |
-| Peak, model against lane (row peak_agreement) | 6.4% (109.6 mV against 117.1) | 1.0% (73.7 against 74.4) | 3.2% (149.2 against 154.1) | at most 20 | model and schematic |
-| Eye at the trained threshold, model against lane (row window_agreement) | 5.1% (264.3 against 251.6 ps) | 2.6% (234.6 against 228.5 ps) | 0.3% (235.5 against 234.9 ps) | at most 20 | model and schematic |
-| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 8.30 mV | 7.00 mV | 7.24 mV | at most 10 | schematic, offset bench on one wired front end |
-| Trained trim codes over 20 samples, and codes at the end of the range (row trim_at_end) | -4 to +4, none | -8 to +5, none | -3 to +3, none | none at 15 | schematic, offset bench |
-| Trim reach on either side in the wired front end | 41.5 mV, 5.9 sigma | 31.4 mV, 4.2 sigma | 47.6 mV, 6.8 sigma | 5 sigma, missed at slow | schematic, a forced-code copy of the offset bench, 3 samples (`doc/attempts/offset_trim_range.md`) |
-| Largest supply droop over the compared bits, vdd at the bridge and vdd_rx at the front end | 13.2 mV, 0.8 mV | 9.8 mV, 0.5 mV | 11.8 mV, 1.1 mV | | schematic, lane bench |
-| Bridge's idle output resistance behind the aggressor coils | 25.7 ohm | 36.0 ohm | 21.8 ohm | | schematic, lane bench's pulse run |
+| Sampling window at a BER estimate of 1e-12 (row window), missed | 0.2923 UI | 0.2600 UI | 0.2656 UI | at least 0.3 | model |
+| Noiseless eye at the trained threshold | 265.5 ps | 260.6 ps | 231.9 ps |  | model |
+| Window with a 30 um lateral misalignment (stretch row) | 0.304 UI | 0.249 UI | 0.271 UI | stretch 0.2 | model |
+| Noise N and jitter tau_j that the estimate assumes | 0.76 mV, 1.79 ps | 0.96 mV, 2.75 ps | 0.61 mV, 1.15 ps |  | extracted front end and schematic blocks, .noise runs |
+| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.18, 1.19, 0.35 ps | 0.84, 0.20, 1.46, 2.09, 0.57 ps | 0.33, 0.08, 0.91, 0.56, 0.22 ps | plan: 5 ps for both paths | schematic blocks, .noise at each stage's switching point over its slope, summed in quadrature |
+| Receive clock path's strobe shift for vdd_rx 10 mV higher (a figure) | -33.2 ps | -52.9 ps | -16.4 ps |  | schematic, model bench's supply runs at the trained strobe code |
+| Worst crosstalk C of both aggressors | 9.5 mV | 8.4 mV | 11.3 mV | budget 8% of S | model |
+| Training from reset (row training) | 37.3 us | 30.7 us | 41.4 us | at most 50 | RTL against the model's table |
+| Trained strobe, threshold and width codes | 25, 11, 3 | 23, 7, 3 | 8, 15, 3 |  | RTL against the model's table |
+| Threshold and trim step of the comparators | 5.57 mV, 6.10 mV | 5.56 mV, 5.78 mV | 5.53 mV, 7.39 mV |  | extracted front end, model bench's ramp |
+| Peak, model against lane (row peak_agreement) | 3.7% (111.9 mV against 116.2) | 3.2% (74.8 mV against 72.5) | 0.7% (151.9 mV against 152.9) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Eye at the trained threshold, model against lane (row window_agreement) | 5.3% (251.0 against 250.5 ps) | 2.3% (189.9 against 221.6 ps) | 0.7% (222.6 against 231.6 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 6.71 mV | 7.16 mV | 8.47 mV | at most 10 | extracted front end, offset bench |
+| Trained trim codes over 20 samples, and codes at the end of the range (row trim_at_end) | 0 to +1, none | -1 to +1, none | 0 to +1, none | none at 15 | extracted front end, offset bench |
+| Trim reach on either side in the wired front end | 41.5 mV, 5.9 sigma | 31.4 mV, 4.2 sigma | 47.6 mV, 6.8 sigma | 5 sigma, missed at slow | schematic front end, a forced-code copy of the offset bench, 3 samples (`doc/attempts/offset_trim_range.md`), not run on the extracted front end |
+| Largest supply droop over the compared bits, vdd at the bridge and vdd_rx at the front end | 13.2 mV, 0.8 mV | 11.3 mV, 0.6 mV | 11.8 mV, 1.1 mV |  | lane bench |
+| Bridge's idle output resistance behind the aggressor coils | 25.7 ohm | 36.2 ohm | 21.7 ohm |  | schematic, lane bench's pulse run |
 | Narrowest serialiser pulse at the boundary bit (row serialiser_min_pulse) | 777.7 ps | 768.7 ps | 788.7 ps | at least 700 | schematic, serialiser_boundary |
 | On-time at the width code nearest 375 ps (row pulse_ontime_window) | 365.3 ps (code 1) | 406.3 ps (code 0) | 347.8 ps (code 3) | 330 to 420 | schematic, pulse_ontime |
-| ISI one UI after the lobe centre (row tx_pulse_isi) | 5.1% | 3.0% | 7.7% | at most 10 | schematic, tx_pulse |
-| Front-end pattern errors, 010 and 101 on even and odd UIs (rows frontend_*) | 0 | 0 | 0 | 0 | schematic, frontend_pattern |
-| Missed clock edges and duty error, own, slow and fast transmitter's doublet (rows clock_*) | 0; 1.8, 3.2, 3.3 ps | 0; 0.3, 6.1, 6.2 ps | 0; 2.5, 3.0, 2.8 ps | 0; at most 20 | schematic, clock_doublet |
+| ISI one UI after the lobe centre (row tx_pulse_isi) | 5.3% | 4.3% | 7.5% | at most 10 | schematic transmitter, extracted front end, tx_pulse |
+| Front-end pattern errors, 010 and 101 on even and odd UIs (rows frontend_*, and pattern_errors of the front end's own configuration) | 0 | 0 | 0 | 0 | extracted front end, frontend_pattern |
+| Missed clock edges and duty error, own, slow and fast transmitter's doublet (rows clock_*) | 0; 1.8, 3.1, 3.3 ps | 0; 0.3, 6.1, 6.2 ps | 0; 2.5, 3.0, 2.8 ps | 0; at most 20 | schematic, clock_doublet |
 | Strobe line decreasing steps and bad pulses over 64 codes (rows strobe_monotonic, strobe_bad_pulses) | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, strobe_delay |
 | Deserialiser sampling point from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | 171.5 ps, 13.3 ps | 173.6 ps, 12.0 ps | 165.3 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
+| Receive front end's area and wiring capacitance (figures rx_frontend.area_um2, rx_frontend.wiring_fF), with DRC and LVS | 12535 um2, 1319 fF; 0 DRC errors, LVS match | | | | extracted layout, `signoff/rx_frontend.toml` |
 | Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b (disturbance at the comparator input against the same run without the offset) |
-| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 15 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
+| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 19 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
 | Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.409 UI (noiseless eye 351 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, on the CI run of commit c06a91e, not run again |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.29 s | 1.19 s | 1.38 s | aim 2.5 at typical | lane bench |
-| CI wall time | 27.1 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 145.7 min | | | 200 min | `.ci/run` |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.00 s | 0.90 s | 1.04 s | aim 2.5 at typical | lane bench |
+| CI wall time | 30.9 min on 8 cores (commit 0598068, before the stage jitter) | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 153.3 min (commit 0598068, before the stage jitter) | | | 200 min | `.ci/run` |
 
-The window row is missed at every corner and stands in `signoff/pending` with its reason. It was met at typical (0.3095 UI) until the offset, threshold and aperture decks moved onto one wired front end: the threshold DAC reads 3.72 mV a code there against 6.37 mV on separate comparators, so the logic's re-centred threshold now lands on the midpoint between the quiet band and the lobe (59.5 mV) where the coarser step had rounded it down to 57.3 mV, and the window at that midpoint is 0.2968 UI. The analysis and the earlier attempts are in `doc/attempts/window_slow.md`. The trim reaches 5 sigma of the comparator's offset at typical and fast but 4.2 sigma at slow, which also stands in `signoff/pending`. The residual offset grew from 3 to 5 mV on separate comparators to 7 to 8.3 mV on the wired front end, because a comparator at its flip point resolves slowly while its partner of the same phase kicks the shared inputs (`doc/attempts/offset_frontend.md`).
+The window row is missed at every corner and stands in `signoff/pending` with its reason. With the front end extracted and tau_j from the clock receiver alone it was 0.3039, 0.2786 and 0.2698 UI (CI run of commit 0598068), and typical met the row. tau_j is now the quadrature sum of every stage's jitter, 1.79, 2.75 and 1.15 ps, with the strobe line at its trained code the largest share at slow, and the window falls to 0.2923, 0.2600 and 0.2656 UI. The analysis and the attempts are in `doc/attempts/window_slow.md`. The trim's reach of 5 sigma was measured on the schematic front end only, and stands in `signoff/pending` until it is measured on the extracted one. The residual offset after trim stays within 10 mV at every corner on the extracted front end.
 
-The CI run ended SIGNOFF OPEN with the three faults caught and every row met except the window and the flow's three rows, all in `signoff/pending`. It took 27.1 minutes of wall time on 8 cores and 145.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The lane benches ran at 1.19 to 1.38 CPU seconds a simulated bit on this machine. The figure moves with the machine and its load: the same lane ran at 1.14 to 1.35 s a bit here with ideal supplies, and at 2.1 to 2.4 s on the machine of the CI run of commit c06a91e (`doc/attempts/lane_cost.md`).
+The CI run of commit 0598068, with the drawn front end and the logic repairs but before the stage jitter, ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window at slow and fast and the flow's three rows, all in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 294 unit tests passed. It took 30.9 minutes of wall time on 8 cores and 153.3 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The stage jitter and supply runs add about two CPU minutes to each model bench run, which CI makes nine times (the model and lane benches at each corner, and the bridge fault's pulse row). In the run of commit 7511d9e the bridge fault's model run then stalled at slow in the receive stage deck, and a run of commit dc3a1b9 stopped on an error that the deck's sweep fallback left in its log; both are mended (`doc/failures/model-stage-sweep-direction.md`). The lane benches ran at 0.90 to 1.04 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`).
 
 Power at typical, from each block's supply over the compared bits of the CI run's typical lane bench:
 
@@ -63,19 +67,19 @@ Power at typical, from each block's supply over the compared bits of the CI run'
 | pulse_generator | data | 443 | 0.35 |
 | hbridge, with the coil current | data | 3655 | 2.92 |
 | termination | data | 73 | 0.06 |
-| strongarm, four | data | 870 | 0.70 |
-| nrz_latch | data | 24 | 0.02 |
+| strongarm, four | data | 813 | 0.65 |
+| nrz_latch | data | 32 | 0.03 |
 | deserialiser | data | 38 | 0.03 |
-| strobe_line | data | 238 | 0.19 |
-| clock_buffers | data | 493 | 0.39 |
-| data path | | 5938 | 4.75 |
+| strobe_line | data | 231 | 0.18 |
+| clock_buffers | data | 583 | 0.47 |
+| data path | | 5972 | 4.78 |
 | clock_pulse_generator | shared clock | 1112 | |
 | clock_hbridge | shared clock | 1943 | |
 | clock termination | shared clock | 73 | |
 | clock_receiver | shared clock | 1042 | |
 | decoupling, each die | supply | not sensed | |
 
-The bridge with its coil current is 62% of the data path. The model picks width code 3 at typical, the longest on-time, because it gives the widest window, and the bridge's energy rises with it. The four StrongARMs take 0.70 pJ/bit against the plan's 0.3: their trim segments are now 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision (0.46 pJ/bit with the earlier 0.4 um trim). The data path ends 19% over the 4.0 pJ/bit stretch at typical (3.37 and 4.94 pJ/bit at slow and fast, for reference). The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.
+The bridge with its coil current is 61% of the data path. The model picks width code 3 at every corner, the longest on-time, because it gives the widest window, and the bridge's energy rises with it. The four StrongARMs take 0.65 pJ/bit on the extracted front end against the plan's 0.3: their trim segments are 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision. The data path ends 19% over the 4.0 pJ/bit stretch at typical. The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.
 
 ## Layout
 
@@ -89,7 +93,7 @@ The receive front end is the project's one drawn block. `layout/rx_frontend.tcl`
 |---|---|---|
 | Area (rx_frontend.area_um2) | 12535 um2, 134.5 by 93.2 um | extracted layout |
 | DRC in the kit's KLayout deck, and LVS against the block's schematic | 0 errors, match | `signoff run signoff/rx_frontend.toml` |
-| Wiring capacitance (rx_frontend.wiring_fF) | 1322 fF | extracted layout |
+| Wiring capacitance (rx_frontend.wiring_fF) | 1319 fF | extracted layout |
 | rxp, rxn | 99.0 fF, 99.0 fF, of which 34.5 fF between them | extracted layout |
 | ck_even, ck_odd | 73.6 fF, 79.2 fF | extracted layout |
 | A comparator's dp and dn, xp and xn, tail | 24.7 and 24.7 fF, 9.3 and 9.2 fF, 46.2 fF | extracted layout |
