@@ -226,7 +226,7 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
 Block cases in CI
 -----------------
 
-Findings 1, 3, 6 and 8 are held by rows of the project's own on the block benches, at every corner, in ``signoff/echocoil.toml``. The figures below are from the spec phase of the CI run of commit 7511d9e, on the schematic blocks with the receive front end as its extracted layout, with each die on its own package.
+Findings 1, 3, 6 and 8 are held by rows of the project's own on the block benches, at every corner, in ``signoff/echocoil.toml``. The figures below are from the CI run of commit f9910c9, on the schematic blocks with the receive front end as its extracted layout, with each die on its own package.
 
 .. list-table::
    :header-rows: 1

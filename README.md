@@ -14,7 +14,7 @@ The transmitter turns its H-bridge segments on one after another within an RC-ti
 
 ## Results
 
-Every figure below comes from the spec phase of the CI run of commit 7511d9e (`.ci/run` on a clean clone with an empty HOME; its fault phase was stopped, see below), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit f9910c9 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -23,11 +23,11 @@ Every figure below comes from the spec phase of the CI run of commit 7511d9e (`.
 | Received main lobe at the comparator input, code 7 (row pulse_peak) | 112.2 mV | 75.3 mV | 149.0 mV | at least 60 | schematic transmitter, extracted front end, model bench, smallest over the four width codes |
 | Largest strobe step (row strobe_step) | 25.7 ps | 42.2 ps | 16.7 ps | at most 50 | schematic, model bench, all 64 codes |
 | Strobe range (row strobe_range) | 1504 ps | 2393 ps | 936 ps | at least 800 | schematic, model bench |
-| Sampling window at a BER estimate of 1e-12 (row window), missed | 0.2923 UI | 0.2600 UI | 0.2656 UI | at least 0.3 | model |
+| Sampling window at a BER estimate of 1e-12 (row window), missed | 0.2923 UI | 0.2599 UI | 0.2656 UI | at least 0.3 | model |
 | Noiseless eye at the trained threshold | 265.5 ps | 260.6 ps | 231.9 ps |  | model |
 | Window with a 30 um lateral misalignment (stretch row) | 0.304 UI | 0.249 UI | 0.271 UI | stretch 0.2 | model |
 | Noise N and jitter tau_j that the estimate assumes | 0.76 mV, 1.79 ps | 0.96 mV, 2.75 ps | 0.61 mV, 1.15 ps |  | extracted front end and schematic blocks, .noise runs |
-| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.18, 1.19, 0.35 ps | 0.84, 0.20, 1.46, 2.09, 0.57 ps | 0.33, 0.08, 0.91, 0.56, 0.22 ps | plan: 5 ps for both paths | schematic blocks, .noise at each stage's switching point over its slope, summed in quadrature |
+| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.18, 1.19, 0.35 ps | 0.83, 0.20, 1.46, 2.09, 0.57 ps | 0.33, 0.08, 0.91, 0.56, 0.22 ps | plan: 5 ps for both paths | schematic blocks, .noise at each stage's switching point over its slope, summed in quadrature |
 | Receive clock path's strobe shift for vdd_rx 10 mV higher (a figure) | -33.2 ps | -52.9 ps | -16.4 ps |  | schematic, model bench's supply runs at the trained strobe code |
 | Worst crosstalk C of both aggressors | 9.5 mV | 8.4 mV | 11.3 mV | budget 8% of S | model |
 | Training from reset (row training) | 37.3 us | 30.7 us | 41.4 us | at most 50 | RTL against the model's table |
@@ -51,13 +51,13 @@ Every figure below comes from the spec phase of the CI run of commit 7511d9e (`.
 | Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b (disturbance at the comparator input against the same run without the offset) |
 | Logic testbench (rows logic_failures, logic_cases) | 0 failures in 19 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
 | Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.409 UI (noiseless eye 351 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, on the CI run of commit c06a91e, not run again |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.00 s | 0.90 s | 1.04 s | aim 2.5 at typical | lane bench |
-| CI wall time | 30.9 min on 8 cores (commit 0598068, before the stage jitter) | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 153.3 min (commit 0598068, before the stage jitter) | | | 200 min | `.ci/run` |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 0.85 s | 0.78 s | 0.88 s | aim 2.5 at typical | lane bench |
+| CI wall time | 22.0 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 128.7 min | | | 200 min | `.ci/run` |
 
-The window row is missed at every corner and stands in `signoff/pending` with its reason. With the front end extracted and tau_j from the clock receiver alone it was 0.3039, 0.2786 and 0.2698 UI (CI run of commit 0598068), and typical met the row. tau_j is now the quadrature sum of every stage's jitter, 1.79, 2.75 and 1.15 ps, with the strobe line at its trained code the largest share at slow, and the window falls to 0.2923, 0.2600 and 0.2656 UI. The analysis and the attempts are in `doc/attempts/window_slow.md`. The trim's reach of 5 sigma was measured on the schematic front end only, and stands in `signoff/pending` until it is measured on the extracted one. The residual offset after trim stays within 10 mV at every corner on the extracted front end.
+The window row is missed at every corner and stands in `signoff/pending` with its reason. With the front end extracted and tau_j from the clock receiver alone it was 0.3039, 0.2786 and 0.2698 UI (CI run of commit 0598068), and typical met the row. tau_j is now the quadrature sum of every stage's jitter, 1.79, 2.75 and 1.15 ps, with the strobe line at its trained code the largest share at slow, and the window falls to 0.2923, 0.2599 and 0.2656 UI. The analysis and the attempts are in `doc/attempts/window_slow.md`. The trim's reach of 5 sigma was measured on the schematic front end only, and stands in `signoff/pending` until it is measured on the extracted one. The residual offset after trim stays within 10 mV at every corner on the extracted front end.
 
-The CI run of commit 0598068, with the drawn front end and the logic repairs but before the stage jitter, ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window at slow and fast and the flow's three rows, all in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 294 unit tests passed. It took 30.9 minutes of wall time on 8 cores and 153.3 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The stage jitter and supply runs add about two CPU minutes to each model bench run, which CI makes nine times (the model and lane benches at each corner, and the bridge fault's pulse row). In the run of commit 7511d9e the bridge fault's model run then stalled at slow in the receive stage deck, and a run of commit dc3a1b9 stopped on an error that the deck's sweep fallback left in its log; both are mended (`doc/failures/model-stage-sweep-direction.md`). The lane benches ran at 0.90 to 1.04 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`).
+The CI run ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window and the flow's three rows, all in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 314 unit tests passed. It took 22.0 minutes of wall time on 8 cores and 128.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The stage jitter and supply runs add about two CPU minutes to each model bench run, which CI makes nine times (the model and lane benches at each corner, and the bridge fault's pulse row). Two earlier runs of the stage jitter did not finish: in the run of commit 7511d9e the bridge fault's model run stalled at slow in the receive stage deck, and a run of commit dc3a1b9 stopped on an error that the deck's sweep fallback left in its log (`doc/failures/model-stage-sweep-direction.md`). The lane benches ran at 0.78 to 0.88 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`).
 
 Power at typical, from each block's supply over the compared bits of the CI run's typical lane bench:
 
