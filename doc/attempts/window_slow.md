@@ -39,7 +39,7 @@ The front end is now drawn, and every bench simulates its extraction. The thresh
 
 ## With the jitter of every stage in tau_j
 
-tau_j now sums in quadrature the jitter of both transmitters, the clock receiver's lobe detectors, the strobe line at the logic's trained strobe code and the clock buffers. Each stage's jitter is its output noise from .noise at its switching point over its output slope in the clock path run. The model picks the width code and writes the logic's table with the other stages' jitter, the logic trains, and the strobe line and buffers are then measured at the trained code for the window (model bench at commit 7511d9e, `build/sim/m3_<corner>`, the commit of the final CI run).
+tau_j now sums in quadrature the jitter of both transmitters, the clock receiver's lobe detectors, the strobe line at the logic's trained strobe code and the clock buffers. Each stage's jitter is its output noise from .noise at its switching point over its output slope in the clock path run. The model picks the width code and writes the logic's table with the other stages' jitter, the logic trains, and the strobe line and buffers are then measured at the trained code for the window (model bench at commit 7511d9e, `build/sim/m3_<corner>`; the CI run of commit f9910c9, whose sweeps fall back to the other direction, gives the same figures but 0.2599 UI at slow).
 
 | Corner | tau_j before | tau_j now | Strobe line's share | Window before | Window now | Noiseless eye | Trained strobe code |
 |---|---|---|---|---|---|---|---|
