@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout extracted layout-plot channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
 
 all: test
 
@@ -50,6 +50,18 @@ build/layout/rx_frontend.spice: build/layout/rx_frontend.gds layout/reduce_netli
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/rx_frontend.gds doc/rx_frontend_layout.png
 
+# Draw the documents' plots from a finished sign-off run (make plots RUN=folder). LOGIC names another folder for
+# the logic bench's margin_scan.csv and training_trace.csv.
+RUN ?=
+PLOT_RUN = $(or $(RUN),build/signoff/echocoil)
+LOGIC ?=
+plots: venv layout-plot
+	$(PYTHON) benches/plots.py --run $(PLOT_RUN) $(if $(LOGIC),--logic $(LOGIC))
+
+# Window against lateral misalignment of the coil pair at each corner, from a run's model figures
+misalignment: venv
+	$(PYTHON) benches/plots.py misalignment --run $(PLOT_RUN)
+
 # Regenerate the channel netlist from the coil geometry
 channel: venv
 	$(PYTHON) channel/coils.py
@@ -66,13 +78,17 @@ lane: venv
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Window of a slow transmitting die with a fast receiving die, from the model bench's figures at each corner.
-# The bench writes its figures before it trains the logic, so a failed row at either corner still leaves them.
+# Window of a slow transmitting die with a fast receiving die and of the reverse pair, from the model bench's
+# figures at each corner. Without RUN both corners' model benches are run first. The bench writes its figures
+# before it trains the logic, so a failed row at either corner still leaves them.
+CROSSED_FIGURES = $(if $(RUN),$(RUN)/spec/model/$(1)/figures.json,build/crossed/$(1)/spec/model/$(1)/figures.json)
 crossed: venv
+ifeq ($(RUN),)
 	-signoff sim $(CONFIG) model --corner slow --out build/crossed/slow
 	-signoff sim $(CONFIG) model --corner fast --out build/crossed/fast
-	$(PYTHON) -m model build/crossed/slow/spec/model/slow/figures.json \
-		--receiver build/crossed/fast/spec/model/fast/figures.json
+endif
+	$(PYTHON) -m model $(call CROSSED_FIGURES,slow) --receiver $(call CROSSED_FIGURES,fast)
+	$(PYTHON) -m model $(call CROSSED_FIGURES,fast) --receiver $(call CROSSED_FIGURES,slow)
 
 # Run each block's shortest bench at the corners that cross the locked ones (slow and cold, fast and hot at low
 # supply, passives against transistors), outside sign-off
