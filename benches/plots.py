@@ -27,7 +27,7 @@ from model.figures import FigureError, at_width, load_figures  # noqa: E402
 from model.lane_eye import bit_starts, eye_width, folded_margin, input_edges  # noqa: E402
 from model.lane_prediction import predicted_input  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
-from model.misalignment import CORNERS, SweepError, bench_log, sweep, table_lines  # noqa: E402
+from model.misalignment import CORNERS, WINDOW_TOLERANCE_UI, SweepError, bench_log, sweep, table_lines  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 from model.spiceraw import read_raw  # noqa: E402
 
@@ -255,7 +255,7 @@ def model_result(run, corner):
     except SweepError as error:
         raise PlotError(str(error)) from None
     result = analyse(at_width(load_figures(os.path.join(folder, "figures.json")), logged["width_code"]))
-    if abs(result["window_ui"] - logged["window_ui"]) > 5e-4:
+    if abs(result["window_ui"] - logged["window_ui"]) > WINDOW_TOLERANCE_UI:
         raise PlotError(f"the model gives {result['window_ui']:.4f} UI at {corner} here, but "
                         f"{logged['window_ui']:.4f} UI in {folder}/command.log")
     return result, netlist_kind(folder)
