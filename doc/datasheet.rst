@@ -1,0 +1,1005 @@
+echocoil lane datasheet
+=======================
+
+echocoil is an inductive die-to-die PHY lane in IHP SG13G2 (sg13_lv devices, rppd resistors and cap_cmim capacitors). It carries 1.25 Gb/s NRZ from a transmitting die to a receiving die stacked face-to-back above it. Each data transition becomes a shaped current pulse in a 300 um coil, and the coil above it on the other die sees the pulse as a voltage doublet. A forwarded 625 MHz clock crosses on its own coil pair, is rebuilt by a clock receiver, placed by a trained strobe line, and clocks four StrongARM comparators at half rate. Even and odd comparators look for the doublet's main lobe at a plus and a minus threshold, and their return-to-zero detections set and reset a latch that rebuilds the NRZ. A 1:4 deserialiser and the lane logic return 8-bit words on the receiving die's own word clock.
+
+The lane has no TSV, level shifter or ESD device. Each die has its own 1.2 V supply and its own ground (vdd and vss on the transmitting die, vdd_rx and vss_rx on the receiving die). The lane needs no connection between the two grounds, and in the benches they meet only at the board reference, through each die's package.
+
+Two techniques set the lane apart. The transmitter turns its H-bridge segments on one after another within an on-time set by an rppd and cap_cmim delay, so the coil current ramps nearly linearly and the received main lobe stays flat for much of the pulse. The receiver samples the coil voltage only at the strobe instant, with no continuous-time amplifier in the data path, and rejects the doublet's return lobe by timing. Its offsets, threshold and strobe are trained on the link itself.
+
+.. list-table:: Lane summary
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Item
+     - Value
+   * - Data rate
+     - 1.25 Gb/s NRZ, a unit interval (UI) of 800 ps
+   * - Forwarded clock
+     - 625 MHz, on its own coil pair at least 600 um from any data lane
+   * - Logic clocks
+     - word clock 156.25 MHz (8-bit words), nibble clock and quarter-rate phases 312.5 MHz
+   * - Coils
+     - 300 um across, 5 turns of 5 um TopMetal2 at a 6.3 um space, 11.5 nH, Q of 4 at 1 GHz
+   * - Coupling
+     - k of 0.22, with two aggressor lanes at 450 um pitch
+   * - Supplies
+     - 1.2 V ±5% on each die, with its own ground
+   * - Temperature
+     - -40 to 125 °C
+
+The channel is the project's own coupled-coil model. It holds k at the specification's 0.22, although a Neumann sum across the real 80 um of die and glue gives 0.283, and it computes the couplings to the aggressors and the clock pair at the same magnetic spacing. No compliance with any standard is claimed.
+
+Connecting the lane
+-------------------
+
+Analog blocks
+~~~~~~~~~~~~~
+
+Every block is a hand-written SPICE subcircuit in ``blocks/``. The receive front end, ``rx_frontend``, is the one drawn block. It contains the data coil's termination, the four StrongARMs and ``nrz_latch``, and you connect it as one cell.
+
+.. list-table:: Block ports
+   :header-rows: 1
+   :widths: 18 8 40 34
+
+   * - Block
+     - Die
+     - Ports
+     - Connection
+   * - serialiser
+     - TX
+     - d0 d1 d2 d3 ck0 ck90 ck180 ck270 dout vdd vss
+     - d0..d3 from ``tx_nibble``, ck0..ck270 the 312.5 MHz quarter-rate phases, dout to pulse_generator din
+   * - pulse_generator
+     - TX
+     - din width0 width1 up dn vdd vss
+     - width0, width1 from ``tx_width``, up and dn to hbridge
+   * - hbridge
+     - TX
+     - up dn code0 code1 code2 coilp coiln vdd vss
+     - code0..code2 from ``tx_code`` (units 1, 2 and 4), coilp and coiln to the data coil
+   * - clock_pulse_generator
+     - TX
+     - din up dn vdd vss
+     - din is the 625 MHz clock, gated by ``clock_enable``. The on-time is fixed and has no width code.
+   * - clock_hbridge
+     - TX
+     - up dn coilp coiln vdd vss
+     - drives the clock coil at a fixed strength
+   * - termination
+     - RX
+     - rxp rxn vdd vss
+     - the clock coil's termination (the data coil's is inside rx_frontend)
+   * - clock_receiver
+     - RX
+     - ckp ckn ck vdd vss
+     - ckp and ckn from the clock coil, ck to strobe_line
+   * - strobe_line
+     - RX
+     - ckin on1..on63 ckout vdd vss
+     - on1..on63 from ``strobe_on``, a thermometer code, and ckout to clock_buffers
+   * - clock_buffers
+     - RX
+     - ck ck_even ck_odd ck0 ck90 ck180 ck270 vdd vss
+     - ck_even and ck_odd to rx_frontend, ck0..ck270 to the deserialiser
+   * - rx_frontend
+     - RX
+     - rxp rxn ck_even ck_odd trim0_0..trim3_4 thr0..thr4 nrz dec0..dec3 vdd_termination vdd_comparator vdd_latch vss
+     - trimN_0..trimN_4 from ``trimN``, thr0..thr4 from ``thr``, nrz and dec0..dec3 to the deserialiser. Join the three supplies at the pads.
+   * - deserialiser
+     - RX
+     - nrz dec0..dec3 sel0 sel1 sel2 ck0 ck90 ck180 ck270 q0..q3 ck_nibble vdd vss
+     - sel0..sel2 from ``cal_sel``, q0..q3 to ``rx_nibble``, ck_nibble to ``clk_nibble_rx``
+   * - decoupling
+     - both
+     - vdd vss
+     - one on each die's supply
+
+.. FILL: strobe_ring's port row (die RX, its ports, ring_enable and ring to lane_logic)
+
+In rx_frontend, comparator 0 drives set_even, 1 reset_even, 2 set_odd and 3 reset_odd, and ``trim0`` to ``trim3`` and ``dec0`` to ``dec3`` follow the same order. Bit 4 of each trim code is the sign and bits 3 to 0 are the magnitude, so codes 0x00 and 0x10 are both zero trim.
+
+The figures in this datasheet assume that each die reaches its board supply through its own package of two supply and two ground bonds of 1.5 mm with 80 um pads, with the decoupling block on the die (1.2 nF of gate oxide, 300 pF direct and 900 pF behind 1.5 ohm of rppd). The bench clocks and data enter the transmitting die through 50 ohm, a bond and a pad, then kit buffers.
+
+lane_logic
+~~~~~~~~~~
+
+``lane_logic`` (``rtl/``) is one SystemVerilog top that serves both dies. The transmitting die uses its transmit side and the receiving die its receive side. On the transmitting die, tie ``clk_nibble_rx``, ``rx_nibble`` and ``ring`` low, so its receive side waits in its start step and never raises ``train_request``. On the receiving die, tie ``tx_word`` low and leave ``tx_nibble`` open.
+
+.. list-table:: lane_logic ports
+   :header-rows: 1
+   :widths: 26 8 16 50
+
+   * - Port
+     - Dir
+     - Clock
+     - Function
+   * - clk_word
+     - in
+     -
+     - the die's own 156.25 MHz word clock. Both dies take it from the package reference, so the two word clocks share one frequency at an unknown phase.
+   * - clk_nibble_tx
+     - in
+     -
+     - 312.5 MHz, from the same source as clk_word (transmitting die)
+   * - clk_nibble_rx
+     - in
+     -
+     - ck_nibble from the deserialiser (receiving die)
+   * - rst_n
+     - in
+     - async
+     - active-low reset, released synchronously in each clock domain
+   * - tx_word[7:0]
+     - in
+     - clk_word
+     - payload
+   * - tx_nibble[3:0]
+     - out
+     - clk_nibble_tx
+     - to serialiser d0..d3, bit k to dk, bit 0 sent first
+   * - tx_code[2:0], tx_width[1:0]
+     - out
+     - clk_word
+     - strength and width codes from registers 0x02 and 0x03
+   * - rx_nibble[3:0]
+     - in
+     - clk_nibble_rx
+     - from deserialiser q0..q3, bit k from qk
+   * - rx_word[7:0], rx_valid
+     - out
+     - clk_word
+     - aligned word and its valid flag
+   * - trim0..trim3[4:0], thr[4:0]
+     - out
+     - clk_word
+     - comparator trims and threshold to rx_frontend
+   * - strobe[5:0]
+     - out
+     - clk_word
+     - the strobe code in binary, for observation
+   * - strobe_on[63:1]
+     - out
+     - clk_word
+     - the strobe code as a registered thermometer to strobe_line on1..on63. One code step changes exactly one bit.
+   * - cal_sel[2:0]
+     - out
+     - clk_word
+     - deserialiser calibration select. Bit 2 high passes the held decision of comparator cal_sel[1:0].
+   * - train_request
+     - out
+     - clk_word
+     - the receiving die asks for the training pattern
+   * - train_grant
+     - in
+     - async
+     - the training pattern is sent while it is high (synchronised inside)
+   * - ring_enable, ring
+     - out, in
+     - ring
+     - strobe_ring control and output, counted in its own domain and read through Gray code
+   * - status[9:0]
+     - out
+     - clk_word
+     - status bits, also in registers 0x01 and 0x14
+   * - clock_enable
+     - out
+     - clk_word
+     - transmitting die only. Low during reset and for 128 word cycles after it.
+   * - reg_addr[6:0], reg_wdata[7:0], reg_write, reg_rdata[7:0]
+     - in, out
+     - clk_word
+     - register bus. A write takes effect on the clock edge with reg_write high, and reg_rdata follows reg_addr.
+
+The parameter ``DRIFT_LIMIT`` sets the reset value of register 0x15. In the logic testbench, ``rx_word`` repeated ``tx_word`` 7 to 8 words later (RTL, on a bit-level stand-in of the lane).
+
+Registers
+---------
+
+Every register sits on the die's word clock. Unlisted addresses read 0. The transmitting die uses 0x02 and 0x03, and the receiving die the rest.
+
+.. list-table:: Register map
+   :header-rows: 1
+   :widths: 9 9 9 14 59
+
+   * - Address
+     - Bits
+     - Access
+     - Reset
+     - Function
+   * - 0x00
+     - 0
+     - W
+     - 0
+     - writing 1 requests a margin scan
+   * - 0x00
+     - 1
+     - W
+     - 0
+     - writing 1 restarts training from the start step (0x00 reads 0)
+   * - 0x01
+     - 7:0
+     - R
+     - 0x00
+     - status[7:0]
+   * - 0x02
+     - 2:0
+     - RW
+     - 7
+     - ``tx_code``, the H-bridge strength
+   * - 0x03
+     - 1:0
+     - RW
+     - 1
+     - ``tx_width``, the pulse width code
+   * - 0x04
+     - 7:0
+     - RW
+     - 5
+     - ``thr_floor``, the lowest threshold code that training may use (values above 31 act as 31)
+   * - 0x05
+     - 7:0
+     - RW
+     - 32
+     - ``ui_codes``, the number of strobe codes in one UI
+   * - 0x06
+     - 5:0
+     - R
+     - 0
+     - trained strobe code
+   * - 0x07
+     - 4:0
+     - R
+     - 0
+     - trained threshold code
+   * - 0x08 to 0x0b
+     - 4:0
+     - R
+     - 0
+     - trim codes of comparators 0 to 3 (bit 4 the sign)
+   * - 0x0c
+     - 2:0
+     - R
+     - 0
+     - word alignment slip in bits
+   * - 0x0d
+     - 7:0
+     - R
+     - 0
+     - PRBS7 checker bit errors since the last training or retrain ended, saturating at 255. Sixteen received zeros in a row also set it to 255.
+   * - 0x0e
+     - 7:0
+     - RW
+     - 0
+     - margin scan's first strobe code
+   * - 0x0f
+     - 7:0
+     - RW
+     - 4
+     - margin scan's strobe stride
+   * - 0x10
+     - 7:0
+     - RW
+     - 0
+     - margin scan's first threshold code
+   * - 0x11
+     - 7:0
+     - RW
+     - 4
+     - margin scan's threshold stride
+   * - 0x12, 0x13
+     - 7:0
+     - R
+     - 0
+     - word cycles that the last full training took from reset, restart or a lost clock, low and high byte, saturating at 0xffff
+   * - 0x14
+     - 1:0
+     - R
+     - 0
+     - status[9:8]
+   * - 0x15
+     - 7:0
+     - RW
+     - ``DRIFT_LIMIT``
+     - drift limit, the change of the ring count over 256 cycles that starts a retrain
+   * - 0x16
+     - 0
+     - RW
+     - 1
+     - drift monitor enable. With it cleared no drift check runs.
+   * - 0x20 to 0x3f
+     - 7:0
+     - R
+     - 0
+     - margin map, 256 bits
+
+The checker is a self-synchronising PRBS7 checker, so register 0x0d counts meaningful errors only while the words carry PRBS7 (the training pattern, or a PRBS7 payload of your own).
+
+.. list-table:: Status bits
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Bit
+     - Meaning
+   * - 0
+     - Trained. Set when training ends and kept through a drift retrain. Cleared by a restart, a lost forwarded clock or a time-out.
+   * - 3:1
+     - The step that stopped training (1 calibrate, 2 coarse, 3 threshold, 4 align, 5 fine, 6 re-centre, 7 ring), or 0. Cleared by a restart or a lost forwarded clock.
+   * - 4
+     - Forwarded clock lost. High while the FIFO has seen no write for 64 word cycles.
+   * - 5
+     - A drift retrain has run since reset.
+   * - 6
+     - Margin scan done and the trained codes restored. Cleared when the next scan starts or training restarts.
+   * - 7
+     - Training in progress, from the forwarded clock's arrival to the end of the ring step, and during a drift retrain.
+   * - 8
+     - The stop in bits 3:1 came from 2048 cycles of waiting for the grant, not from the step's own time-out.
+   * - 9
+     - The last margin scan ran 8192 cycles and stopped, so its map is incomplete.
+
+Bring-up and training
+---------------------
+
+Before training
+~~~~~~~~~~~~~~~
+
+Your control path must carry the receiving die's ``train_request`` to ``train_grant`` on both dies, and drop the grant when the request falls. The two grants must rise within 48 word cycles of each other, because the receiving die times its calibration from its own grant against the transmitting die's preamble. A step that waits for the grant stops after 2048 cycles, and the preamble takes up to 832 of them, so the grant must rise within 1200 word cycles (7.7 us) of the request. The training times in this datasheet come from the logic testbench, whose control path raises both grants within five word cycles of the request.
+
+After releasing reset, write the transmitting die's 0x03 with width code 3. The model finds the widest window at width code 3 at every corner. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (800 ps times 63 over the strobe range). The model bench gives both for its corner (thr_floor 4 at every corner, ui_codes 34, 21 and 54 at typical, slow and fast), and every training figure in this datasheet used those values. Write all three as soon as each die leaves reset. Training first reads them at the end of calibration, so a later write takes effect only after a restart.
+
+Reset order
+~~~~~~~~~~~
+
+There is no required order, and either die can be reset alone. The transmitting die holds ``clock_enable`` low during its reset and for 128 word cycles after it. The receiving die waits until the forwarded clock has written its FIFO for 64 cycles, then raises ``train_request`` and starts training. Because the forwarded clock does not pass through lane_logic, the 128-cycle gap is how the receiving die learns of a transmitter reset.
+
+Training steps
+~~~~~~~~~~~~~~
+
+Every rise of the grant makes the transmitting die send a quiet preamble of 768 words with no transitions, then PRBS7 with the alignment word 0xF0 every 128 words. The receiving die runs the steps below in order. A step's timer counts only while the step is not waiting for the grant or the preamble. A time-out stops the sequencer with the step's code in status bits 3:1, and it stays stopped until you restart it.
+
+.. list-table:: Training steps
+   :header-rows: 1
+   :widths: 14 8 60 18
+
+   * - Step
+     - Code
+     - What runs
+     - Time-out (word cycles)
+   * - Start
+     - 
+     - waits for 64 cycles of FIFO writes from the forwarded clock
+     - none
+   * - Calibrate
+     - 1
+     - a 5-bit sign-magnitude trim search on each comparator in turn, through the deserialiser's calibration mux, during the quiet preamble
+     - 640
+   * - Coarse
+     - 2
+     - every fourth strobe code at the threshold floor, 32 words a code
+     - 840
+   * - Threshold
+     - 3
+     - the lowest clean threshold at or above the floor at the best coarse code, then the highest
+     - 640
+   * - Align
+     - 4
+     - bit slip until the alignment word arrives twice, 128 words apart
+     - 400
+   * - Fine
+     - 5
+     - every strobe code within half a UI of the aligned code, 32 words a code with the alignment word skipped, then a check that the alignment word still sits in its frame position
+     - 2900
+   * - Re-centre
+     - 6
+     - the threshold midway between the quiet band and the lobe at the trained strobe. After the first re-centre the fine sweep runs once more at the new threshold.
+     - 360
+   * - Ring
+     - 7
+     - the ring reference count, 256 cycles after 16 of warm-up
+     - 300
+
+If the fine step finds the alignment word one bit off, its strobe has moved onto the copy of the eye one UI away, and the slip moves by a bit with it. The threshold step passes only where the lobe clears the floor, so a transmit code too weak to be detected ends in a time-out of step 3 (status 0x006 in the logic testbench at ``tx_code`` 1).
+
+.. FILL: doc/training_trace.png, a bring-up trace (strobe, threshold and status against word cycles) with the run that made it
+
+If training stops, read 0x01 and 0x14. Bit 8 set means your grant never came, so check the control path. A stop in step 3 means that no threshold at or above the floor was clean, which a weak transmit code or too high a floor causes. Write 0x00 with bit 1 set to restart.
+
+Margin scan
+~~~~~~~~~~~
+
+Once trained, write 0x00 with bit 0 set. A request made during training waits until training ends. The scan starts once the grant has been low for 32 cycles, raises ``train_request`` and so interrupts your payload, then measures 16 strobe columns against 8 threshold rows, 16 words a cell. Column c runs at strobe code start + c × stride (registers 0x0e and 0x0f), capped at 63, and row r at threshold code start + r × stride (registers 0x10 and 0x11), capped at 31. When the scan ends it restores the trained codes, drops the request and sets status bit 6. A scan took 4338 word cycles in the logic testbench, and one that reaches 8192 cycles stops and sets bit 9 as well.
+
+Each cell holds a 2-bit class. The cell of column c and row r is in register 0x20 + 4r + c/4 (integer division), in bits 2(c mod 4) + 1 and 2(c mod 4).
+
+.. list-table:: Margin map classes
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Class
+     - Bit errors in the cell's 16 words
+   * - 0
+     - none
+   * - 1
+     - 1 to 3
+   * - 2
+     - 4 to 15
+   * - 3
+     - 16 or more, or a dead cell (16 zeros in a row)
+
+With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. The trained point should sit in a block of class 0 cells. In the logic testbench the scan found the trained point (strobe 26, threshold 9) clean with its neighbours.
+
+.. FILL: doc/margin_scan.png, a margin map read back after training, with the run that made it
+
+Drift monitor and retrain
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` every 65536 word cycles (0.42 ms) and counts its edges for 256 cycles. Your payload keeps flowing during the count. When the count has moved from the reference taken at training by more than the drift limit in 0x15, the logic raises ``train_request``, re-runs the fine strobe step and the threshold re-centre within half a UI of the aligned code, and takes a new reference. Status bit 5 records it. If drift has carried the eye past an end of the strobe range, the strobe moves to the neighbouring copy of the eye and the slip moves by a bit. A retrain interrupts the payload for about 3300 word cycles plus your grant path (3310 cycles, 21.2 us, in the logic testbench's slow drift cases).
+
+.. FILL: strobe_ring figures (ring period and count over 256 cycles at each corner, count change per strobe code) and the drift limit written to DRIFT_LIMIT, with source and run
+
+Lost forwarded clock
+~~~~~~~~~~~~~~~~~~~~
+
+When the FIFO sees no write for 64 word cycles, status bit 4 rises, the trained flag clears, and the sequencer returns to its start step. When the clock returns, a full training runs, word alignment included. A reset of the transmitting die reaches the receiving die this way. A reset of the receiving die alone needs nothing from you beyond the grant path, because the transmitting die sends the pattern whenever its grant is high.
+
+Electrical characteristics
+--------------------------
+
+Every figure in this section comes from the signoff run of commit f9910c9 in CI at the three corners below, unless its row names another run. The Bench column names the bench of that run. Source says what was simulated:
+
+- schematic, the hand-written block netlists with junction areas and estimated wire loads
+- extracted, the receive front end as Magic's extraction of its layout with wiring capacitance (every deck that holds rx_frontend simulates it)
+- model, the Python lane model on block figures from the same bench and corner
+- RTL, lane_logic in Icarus against the model's table
+
+.. list-table:: Corners (both dies at the same corner)
+   :header-rows: 1
+   :widths: 16 14 22 16 32
+
+   * - Corner
+     - Devices
+     - vdd and vdd_rx
+     - Temperature
+     - rppd, cap_cmim, HBT
+   * - typical
+     - tt
+     - 1.2 V
+     - 25 °C
+     - typical
+   * - slow
+     - ss
+     - 1.14 V
+     - 125 °C
+     - wcs
+   * - fast
+     - ff
+     - 1.26 V
+     - -40 °C
+     - bcs
+
+Specification rows
+~~~~~~~~~~~~~~~~~~
+
+Each row is judged at every corner unless its limit says otherwise, and some bind at one corner. The window rows are model estimates at a BER of 1e-12, and the two rows below them give the noise and jitter that the estimate assumes.
+
+.. list-table:: The specification's rows
+   :header-rows: 1
+   :widths: 28 14 10 10 10 18 10
+
+   * - Row
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Source
+     - Bench
+   * - Received main lobe at the comparator input, code 7, smallest over the four width codes (mV)
+     - at least 60, binds at slow
+     - 112.2
+     - 75.3
+     - 149.0
+     - schematic transmitter, extracted front end
+     - model
+   * - Comparator offset after trim, worst of four over 20 mismatch samples (mV)
+     - at most 10
+     - 6.71
+     - 7.16
+     - 8.47
+     - extracted
+     - offset
+   * - Largest strobe step (ps)
+     - at most 50, binds at slow
+     - 25.7
+     - 42.2
+     - 16.7
+     - schematic
+     - model
+   * - Strobe range (ps)
+     - at least 800, binds at fast
+     - 1504
+     - 2393
+     - 936
+     - schematic
+     - model
+   * - Data-path energy, PRBS7 (pJ/bit)
+     - at most 6.5 at typical only, stretch 4.0
+     - 4.78, stretch missed
+     -
+     -
+     - schematic, extracted front end
+     - lane
+   * - Sampling window (UI)
+     - at least 0.3, binds at slow
+     - 0.2923, missed
+     - 0.2599, missed
+     - 0.2656, missed
+     - model
+     - model
+   * - Sampling window with a 30 um lateral misalignment (UI)
+     - stretch, at least 0.2
+     - 0.3036
+     - 0.2490
+     - 0.2707
+     - model
+     - model
+   * - Noise sigma N assumed by both windows (mV)
+     -
+     - 0.76
+     - 0.96
+     - 0.61
+     - extracted front end, .noise
+     - model
+   * - Random jitter tau_j assumed by both windows (ps)
+     -
+     - 1.79
+     - 2.75
+     - 1.15
+     - schematic and extracted, .noise
+     - model
+   * - Training from reset (us)
+     - at most 50
+     - 37.28
+     - 30.73
+     - 41.37
+     - RTL
+     - model
+   * - Pulse peak, model against lane (%)
+     - at most 20
+     - 3.71
+     - 3.21
+     - 0.66
+     - model, schematic, extracted
+     - lane
+   * - Eye at the trained threshold, model against lane (%)
+     - at most 20
+     - 5.30
+     - 2.33
+     - 0.73
+     - model, schematic, extracted
+     - lane
+   * - PRBS7 bit errors in the transistor lane
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, extracted front end
+     - lane
+   * - PRBS7 bits compared
+     - at least 254
+     - 254
+     - 254
+     - 254
+     - schematic, extracted front end
+     - lane
+   * - Logic testbench failures and cases
+     - 0, at least 4
+     - 0 in 19
+     -
+     -
+     - RTL, on the model's typical table
+     - logic
+
+.. FILL: the logic's flow figures (setup and hold slack at slow and fast with the 5% derate, route violations, cell count, area), with the run that made them
+
+The eye comparison sets the lane's eye, folded from its comparator input at the trained threshold, against the model's prediction of the same runs. At typical, slow and fast the lane's eye was 250.5, 221.6 and 231.6 ps against 263.8, 226.8 and 233.3 ps, and the lane's main lobe 116.19, 72.51 and 152.90 mV against the model's 111.88, 74.84 and 151.89 mV.
+
+Transistor lane
+~~~~~~~~~~~~~~~
+
+The lane bench trains lane_logic on the model's table, puts the trained codes into the whole transistor lane (the data transmitter, the forwarded clock path, the coupled-coil channel with two aggressor coils on their own PRBS7 seeds, rx_frontend as extracted and the deserialiser) and compares the deserialiser's words with the bits sent. The aggressor coils are driven at both terminals with the code-7 transistor transmitter's recorded terminal voltages through the bridge's idle output resistance, which the bench fits on its own pulse run.
+
+.. list-table:: PRBS7 runs on transistors (lane bench)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Bits simulated and compared
+     - 254
+     - 254
+     - 254
+   * - Bit errors
+     - 0
+     - 0
+     - 0
+   * - PRBS7 patterns held by the compared bits
+     - 127 of 127
+     - 127 of 127
+     - 127 of 127
+   * - Trained strobe code
+     - 25
+     - 23
+     - 8
+   * - Trained threshold code (mV at the comparator input)
+     - 11 (66.2)
+     - 7 (45.2)
+     - 15 (88.0)
+   * - Width and strength codes
+     - 3, 7
+     - 3, 7
+     - 3, 7
+   * - Trim codes of the four comparators
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+     - 0, 0, 0, 0
+   * - Largest droop of vdd at the bridge (mV)
+     - 13.17
+     - 11.32
+     - 11.81
+   * - Largest droop of vdd_rx at the front end (mV)
+     - 0.81
+     - 0.55
+     - 1.08
+   * - Bridge's idle output resistance (ohm)
+     - 25.65
+     - 36.21
+     - 21.75
+
+A run of 254 bits proves no low error rate, and ngspice's devices add no noise in a transient run. This datasheet therefore claims no error rate from the lane. Every BER figure here is a model estimate with the noise and jitter stated beside it.
+
+Sampling window and jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model builds the received pulse from the block figures, a peak-distortion eye with the worst ISI and crosstalk of both aggressors at the trained threshold, and the pulse-link estimate BER = 1/2 erfc(tau/(4 sqrt(2) tau_j) sqrt(ln((S - C - N)/N))). Here S is the signal's distance from the threshold at each strobe offset, C the crosstalk, N the noise sigma, and tau twice the distance to the nearer edge of the noiseless eye. A strobe offset also needs S - C of at least 7.03 sigma. The window is the span of offsets that meet both at 1e-12.
+
+tau_j is the quadrature sum of each stage's jitter. Each stage is held at its switching point for a .noise run, and its output noise over its output slope is its jitter. The strobe line and clock buffers are taken at the trained strobe code.
+
+.. list-table:: Jitter, eye and crosstalk behind the window (model bench)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Data transmitter jitter (ps)
+     - 0.51
+     - 0.84
+     - 0.33
+   * - Clock transmitter jitter (ps)
+     - 0.12
+     - 0.20
+     - 0.08
+   * - Clock receiver jitter (ps)
+     - 1.18
+     - 1.46
+     - 0.91
+   * - Strobe line jitter (ps)
+     - 1.19
+     - 2.09
+     - 0.56
+   * - Clock buffers jitter (ps)
+     - 0.36
+     - 0.57
+     - 0.22
+   * - Strobe code of the two rows above
+     - 25
+     - 23
+     - 8
+   * - Noiseless eye at the model's trained threshold (ps)
+     - 265.5
+     - 260.6
+     - 231.9
+   * - Worst crosstalk of both aggressors (mV)
+     - 9.50
+     - 8.41
+     - 11.31
+   * - Threshold step and trim step at the comparator input (mV)
+     - 5.57, 6.10
+     - 5.56, 5.78
+     - 5.53, 7.39
+   * - Strobe shift for vdd_rx 10 mV higher (ps)
+     - -33.2
+     - -52.9
+     - -16.4
+
+The stage jitter is from the schematic blocks and the noise sigma from the extracted front end. The steps are from the extracted front end and the supply shift from the schematic receive clock path.
+
+The window includes no supply noise. A change of vdd_rx moves the strobe by the figure in the last row for every 10 mV, so every millivolt of noise on vdd_rx can cost up to 5.3 ps of window at slow (0.0066 UI).
+
+.. FILL: doc/eye.png, the lane's folded eye against the model's at the trained threshold, with the run that made it
+.. FILL: doc/bathtub.png, the model's BER against strobe offset at each corner, with the noise sigma and tau_j it assumes and the run that made it
+
+Block figures
+~~~~~~~~~~~~~
+
+These are the project's own rows on the block benches. Each bench keeps the two dies on their own packages and loads each block with its next stage.
+
+.. list-table:: Block bench rows
+   :header-rows: 1
+   :widths: 34 14 10 10 10 12 10
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+     - Source
+     - Bench
+   * - Narrowest serialiser output pulse, boundary bit (ps), and bit errors
+     - at least 700, 0
+     - 777.7, 0
+     - 768.7, 0
+     - 788.7, 0
+     - schematic
+     - serialiser_boundary
+   * - Data on-time at width codes 0, 1, 2 and 3 (ps)
+     - 330 to 420 at one code
+     - 319.1, 365.3, 407.3, 452.2
+     - 406.3, 466.3, 518.3, 576.9
+     - 247.4, 282.2, 313.9, 347.8
+     - schematic
+     - pulse_ontime
+   * - Forwarded clock's on-time (ps)
+     -
+     - 118.1
+     - 139.1
+     - 96.5
+     - schematic
+     - pulse_ontime
+   * - ISI one UI after the lobe centre, against the lobe (%)
+     - at most 10
+     - 5.32
+     - 4.30
+     - 7.55
+     - schematic transmitter, extracted front end
+     - tx_pulse
+   * - Wrong bits around isolated ones and zeros on even and odd UIs
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic transmitter, extracted front end
+     - frontend_pattern
+   * - Missed clock edges for the corner's own, a slow and a fast clock transmitter
+     - 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - schematic
+     - clock_doublet
+   * - Duty error of ck for the same three transmitters (ps)
+     - at most 20
+     - 1.8, 3.1, 3.3
+     - 0.3, 6.1, 6.2
+     - 2.5, 3.0, 2.8
+     - schematic
+     - clock_doublet
+   * - Strobe steps that decrease, and codes with a bad pulse, over 64 codes
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - schematic
+     - strobe_delay
+   * - Deserialiser sampling point from the nearest NRZ change (ps), and bit errors
+     - at least 150, 0
+     - 171.5, 0
+     - 173.6, 0
+     - 165.3, 0
+     - schematic
+     - rx_clocking
+   * - Even and odd strobe spacing against one UI (ps)
+     - at most 20
+     - 13.3
+     - 12.0
+     - 9.4
+     - schematic
+     - rx_clocking
+   * - Trained trim codes over 20 samples, and codes at the end of the range
+     - none at 15
+     - 0 to +1, none
+     - -1 to +1, none
+     - 0 to +1, none
+     - extracted
+     - offset
+
+The on-time row is met by width code 1, 0 and 3 at typical, slow and fast. The lane trains at width code 3 at every corner, whose on-time lies outside 330 to 420 ps at typical and slow, because that code gives the widest window there.
+
+Power
+~~~~~
+
+Power is each block's supply charge over the compared bits of the lane bench, at the trained codes. The data path holds the strobe line and clock buffers. The shared clock path (clock transmitter, clock coil termination and clock receiver) is reported apart and is not in the data-path energy. The decoupling draws only its gate leakage, which no figure below holds.
+
+.. list-table:: Power by block, PRBS7 at 1.25 Gb/s (lane bench, schematic blocks and extracted front end)
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Block
+     - Path
+     - typical (uW)
+     - slow (uW)
+     - fast (uW)
+   * - serialiser
+     - data
+     - 104
+     - 93
+     - 116
+   * - pulse_generator
+     - data
+     - 443
+     - 394
+     - 496
+   * - hbridge, with the coil current
+     - data
+     - 3655
+     - 3214
+     - 3612
+   * - termination (in rx_frontend)
+     - data
+     - 73
+     - 59
+     - 90
+   * - four strongarm (in rx_frontend)
+     - data
+     - 813
+     - 684
+     - 971
+   * - nrz_latch (in rx_frontend)
+     - data
+     - 32
+     - 28
+     - 36
+   * - deserialiser
+     - data
+     - 38
+     - 34
+     - 41
+   * - strobe_line
+     - data
+     - 231
+     - 211
+     - 180
+   * - clock_buffers
+     - data
+     - 583
+     - 517
+     - 659
+   * - Data path
+     - data
+     - 5972
+     - 5234
+     - 6200
+   * - Data-path energy (pJ/bit)
+     - data
+     - 4.78
+     - 4.19
+     - 4.96
+   * - clock_pulse_generator
+     - shared clock
+     - 1112
+     - 949
+     - 1293
+   * - clock_hbridge
+     - shared clock
+     - 1943
+     - 1483
+     - 2314
+   * - termination of the clock coil
+     - shared clock
+     - 73
+     - 59
+     - 90
+   * - clock_receiver
+     - shared clock
+     - 1042
+     - 804
+     - 1358
+   * - Shared clock path
+     - shared clock
+     - 4170
+     - 3294
+     - 5055
+
+The bridge with its coil current takes 61% of the data path at typical, and it grows with the width code. The four StrongARMs take 0.65 pJ/bit at typical, because their trim segments and sign switches are charged at every decision.
+
+Receive front end layout
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit f9910c9 on the front end's own configuration.
+
+.. list-table:: rx_frontend layout (extracted)
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Area
+     - 12535 um2 (134.5 by 93.2 um)
+   * - Wiring capacitance
+     - 1319 fF
+   * - DRC in the kit's KLayout deck
+     - no violation (density and antenna rules not run)
+   * - LVS against the block's schematic
+     - 254 devices and 38 ports match
+   * - Wrong bits around isolated ones and zeros (the configuration's own row)
+     - 0 at typical, slow and fast
+
+.. FILL: doc/rx_frontend_layout.png, the drawn front end, with the commit of the GDS it was drawn from
+
+Special cases
+-------------
+
+Two dies at different corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. FILL: the crossed pair of dies both ways (slow transmitting die with a fast receiving die, and fast with slow): window, noiseless eye, lobe, noise sigma and tau_j, with source and run
+
+Lateral misalignment
+~~~~~~~~~~~~~~~~~~~~
+
+.. FILL: the misalignment sweep, window against 0 to 60 um of lateral offset at each corner, with the noise sigma and tau_j it assumes and the run that made it
+.. FILL: doc/misalignment.png, the window against lateral misalignment, with the run that made it
+
+Temperature and supply drift after training
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. FILL: the temperature-and-supply drift run (trained at one extreme, carrying data at the other): drift retrains, errors, strobe codes, with source and run
+
+What is not met
+---------------
+
+The items below are open in the signoff run of commit f9910c9. A binding row that stands open holds back a release.
+
+.. list-table:: Open items
+   :header-rows: 1
+   :widths: 20 24 14 42
+
+   * - Item
+     - Best figure
+     - Limit
+     - Reason
+   * - Sampling window (binding)
+     - 0.2599 UI at slow (model), 0.2923 at typical and 0.2656 at fast
+     - at least 0.3 UI at slow
+     - The main lobe is not flat over the on-time, so the noiseless eye at the trained threshold is 260.6 ps at slow. The crosstalk of both aggressors is 11.2% of the lobe at slow against a budget of 8%. The attempts are recorded in "Sampling window at the slow corner".
+   * - Logic flow slack and route violations (binding)
+     - not measured in this run
+     - at least 0 ns setup and hold at slow and fast, no violation
+     - The OpenROAD flow of lane_logic was not part of the run.
+   * - Strobe drift tracking
+     - not measured in this run
+     - 
+     - The strobe_ring block, its drift limit and the run that trains at one extreme of temperature and supply and carries data at the other were not part of the run. The logic testbench's drift cases pass on a stand-in ring.
+   * - StrongARM trim reach
+     - 4.2 sigma at slow (31.4 mV against 5 sigma of 7.45 mV), 5.9 at typical, 6.8 at fast
+     - 5 sigma of the comparator's offset on both sides
+     - Measured on the schematic front end only, in a forced-code copy of the offset bench with 3 samples ("Trim range of the StrongARM in the wired front end", attempt 4). The reach on the extracted front end has not been measured. The residual offset after trim meets the row at every corner on the extracted front end.
+   * - A circuit fault that moves a row of the model
+     - both circuit faults are caught by transistor rows (pulse peak and offset)
+     - one fault
+     - The window row already fails without a fault, so a fault aimed at it would be caught by a row that fails anyway.
+   * - Data-path energy (stretch)
+     - 4.78 pJ/bit at typical
+     - at most 4.0
+     - The bridge and its coil current take 2.92 pJ/bit at width code 3. A stretch row gates nothing.
+
+Verification
+------------
+
+The signoff run of commit f9910c9 ended SIGNOFF OPEN on the lane's configuration, with every row met except those above, and SIGNOFF PASS on the front end's configuration. Its planted faults were all caught: an H-bridge unit left unconnected (pulse peak 49.34 mV at slow), the trim buses of two comparators crossed (offset 13.35 mV at slow), a sequencer time-out that never fires (one logic testbench failure) and a via left out of the first comparator's clock in the layout (LVS). 314 unit tests passed. The run took 22.0 minutes of wall time and 128.7 minutes of CPU time on 8 cores.
+
+.. FILL: the release check's output, with its commit

@@ -12,6 +12,8 @@ echocoil is an inductive die-to-die PHY lane in IHP SG13G2. A transmitting die s
 
 The transmitter turns its H-bridge segments on one after another within an RC-timed on-time, so the coil current ramps nearly linearly and the received main lobe stays flat. The receiver samples the coil voltage only at the strobe instant, with no continuous-time amplifier in the data path, and rejects the doublet's return lobe by timing. Even and odd comparators at a plus and a minus threshold give return-to-zero detections that set and reset `nrz_latch`.
 
+The [datasheet](doc/datasheet.rst) is the user guide: ports, registers, bring-up and training, and every figure with its source and run.
+
 ## Results
 
 Every figure below comes from the CI run of commit f9910c9 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
