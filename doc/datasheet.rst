@@ -1,9 +1,9 @@
 echocoil lane datasheet
 =======================
 
-echocoil is an inductive die-to-die PHY lane in IHP SG13G2 (sg13_lv devices, rppd resistors and cap_cmim capacitors). It carries 1.25 Gb/s NRZ from a transmitting die to a receiving die stacked face-to-back above it. Each data transition becomes a shaped current pulse in a 300 um coil, and the coil above it on the other die sees the pulse as a voltage doublet. A forwarded 625 MHz clock crosses on its own coil pair, is rebuilt by a clock receiver, placed by a trained strobe line, and clocks four StrongARM comparators at half rate. Even and odd comparators look for the doublet's main lobe at a plus and a minus threshold, and their return-to-zero detections set and reset a latch that rebuilds the NRZ. A 1:4 deserialiser and the lane logic return 8-bit words on the receiving die's own word clock.
+echocoil is an inductive die-to-die PHY lane in IHP SG13G2 (sg13_lv devices, rppd resistors and cap_cmim capacitors). It carries NRZ data from a transmitting die to a receiving die stacked face-to-back above it. Each data transition becomes a shaped current pulse in a coil, and the coil above it on the other die sees the pulse as a voltage doublet. A forwarded half-rate clock crosses on its own coil pair, is rebuilt by a clock receiver, placed by a trained strobe line, and clocks four StrongARM comparators. Even and odd comparators look for the doublet's main lobe at a plus and a minus threshold, and their return-to-zero detections set and reset a latch that rebuilds the NRZ. A 1:4 deserialiser and the lane logic return 8-bit words on the receiving die's own word clock.
 
-The lane has no TSV, level shifter or ESD device. Each die has its own 1.2 V supply and its own ground (vdd and vss on the transmitting die, vdd_rx and vss_rx on the receiving die). The lane needs no connection between the two grounds, and in the benches they meet only at the board reference, through each die's package.
+The lane has no TSV, level shifter or ESD device. Each die has its own supply and its own ground (vdd and vss on the transmitting die, vdd_rx and vss_rx on the receiving die). The lane needs no connection between the two grounds, and in the benches they meet only at the board reference, through each die's package.
 
 Two techniques set the lane apart. The transmitter turns its H-bridge segments on one after another within an on-time set by an rppd and cap_cmim delay, so the coil current ramps nearly linearly and the received main lobe stays flat for much of the pulse. The receiver samples the coil voltage only at the strobe instant, with no continuous-time amplifier in the data path, and rejects the doublet's return lobe by timing. Its offsets, threshold and strobe are trained on the link itself.
 
@@ -28,7 +28,7 @@ Two techniques set the lane apart. The transmitter turns its H-bridge segments o
    * - Temperature
      - -40 to 125 °C
 
-The channel is the project's own coupled-coil model. It holds k at the specification's 0.22, although a Neumann sum across the real 80 um of die and glue gives 0.283, and it computes the couplings to the aggressors and the clock pair at the same magnetic spacing. No compliance with any standard is claimed.
+The channel is the project's own coupled-coil model. It holds k at the specification's figure, although a Neumann sum across the real 80 um of die and glue gives 0.283, and it computes the couplings to the aggressors and the clock pair at the same magnetic spacing. No compliance with any standard is claimed.
 
 Connecting the lane
 -------------------
@@ -607,7 +607,7 @@ The eye comparison sets the lane's eye, folded from its comparator input at the 
 Transistor lane
 ~~~~~~~~~~~~~~~
 
-The lane bench trains lane_logic on the model's table, puts the trained codes into the whole transistor lane (the data transmitter, the forwarded clock path, the coupled-coil channel with two aggressor coils on their own PRBS7 seeds, rx_frontend as extracted and the deserialiser) and compares the deserialiser's words with the bits sent. The aggressor coils are driven at both terminals with the code-7 transistor transmitter's recorded terminal voltages through the bridge's idle output resistance, which the bench fits on its own pulse run.
+The lane bench trains lane_logic on the model's table, puts the trained codes into the whole transistor lane (the data transmitter, the forwarded clock path, the coupled-coil channel with two aggressor coils on their own PRBS7 seeds, rx_frontend as extracted and the deserialiser) and compares the deserialiser's words with the bits sent. The bits compared and their errors at each corner are the PRBS7 rows of the specification's table above. The aggressor coils are driven at both terminals with the code-7 transistor transmitter's recorded terminal voltages through the bridge's idle output resistance, which the bench fits on its own pulse run.
 
 .. list-table:: PRBS7 runs on transistors (lane bench)
    :header-rows: 1
@@ -617,14 +617,6 @@ The lane bench trains lane_logic on the model's table, puts the trained codes in
      - typical
      - slow
      - fast
-   * - Bits simulated and compared
-     - 254
-     - 254
-     - 254
-   * - Bit errors
-     - 0
-     - 0
-     - 0
    * - PRBS7 patterns held by the compared bits
      - 127 of 127
      - 127 of 127
@@ -665,7 +657,7 @@ Sampling window and jitter
 
 The model builds the received pulse from the block figures, a peak-distortion eye with the worst ISI and crosstalk of both aggressors at the trained threshold, and the pulse-link estimate BER = 1/2 erfc(tau/(4 sqrt(2) tau_j) sqrt(ln((S - C - N)/N))). Here S is the signal's distance from the threshold at each strobe offset, C the crosstalk, N the noise sigma, and tau twice the distance to the nearer edge of the noiseless eye. A strobe offset also needs S - C of at least 7.03 sigma. The window is the span of offsets that meet both at 1e-12.
 
-tau_j is the quadrature sum of each stage's jitter. Each stage is held at its switching point for a .noise run, and its output noise over its output slope is its jitter. The strobe line and clock buffers are taken at the trained strobe code.
+tau_j is the quadrature sum of each stage's jitter. Each stage is held at its switching point for a .noise run, and its output noise over its output slope is its jitter. The strobe line and clock buffers are taken at the trained strobe code in the transistor lane table above.
 
 .. list-table:: Jitter, eye and crosstalk behind the window (model bench)
    :header-rows: 1
@@ -695,11 +687,11 @@ tau_j is the quadrature sum of each stage's jitter. Each stage is held at its sw
      - 0.36
      - 0.57
      - 0.22
-   * - Strobe code of the two rows above
-     - 25
-     - 23
-     - 8
-   * - Noiseless eye at the model's trained threshold (ps)
+   * - Threshold code at which the model judges the eye and the window
+     - 11
+     - 6
+     - 15
+   * - Noiseless eye at that threshold (ps)
      - 265.5
      - 260.6
      - 231.9
@@ -973,9 +965,9 @@ The items below are open in the signoff run of commit f9910c9. A binding row tha
      - Limit
      - Reason
    * - Sampling window (binding)
-     - 0.2599 UI at slow (model), 0.2923 at typical and 0.2656 at fast
+     - 0.2599 UI at slow (model), and missed at typical and fast as well
      - at least 0.3 UI at slow
-     - The main lobe is not flat over the on-time, so the noiseless eye at the trained threshold is 260.6 ps at slow. The crosstalk of both aggressors is 11.2% of the lobe at slow against a budget of 8%. The attempts are recorded in "Sampling window at the slow corner".
+     - The main lobe is not flat over the on-time, which holds the noiseless eye at slow to the figure in the jitter table. The crosstalk of both aggressors is 11.2% of the lobe at slow against a budget of 8%. The attempts are recorded in "Sampling window at the slow corner".
    * - Logic flow slack and route violations (binding)
      - not measured in this run
      - at least 0 ns setup and hold at slow and fast, no violation
