@@ -61,7 +61,7 @@ Every block is a hand-written SPICE subcircuit in ``blocks/``. The receive front
    * - clock_pulse_generator
      - TX
      - din up dn vdd vss
-     - din is the 625 MHz clock, gated by ``clock_enable``. The on-time is fixed and has no width code.
+     - din is the forwarded clock, gated by ``clock_enable``. The on-time is fixed and has no width code.
    * - clock_hbridge
      - TX
      - up dn coilp coiln vdd vss
@@ -185,7 +185,7 @@ lane_logic
    * - clock_enable
      - out
      - clk_word
-     - transmitting die only. Low during reset and for 128 word cycles after it.
+     - transmitting die only. Gates the forwarded clock and is held low during and after reset (see Reset order).
    * - reg_addr[6:0], reg_wdata[7:0], reg_write, reg_rdata[7:0]
      - in, out
      - clk_word
@@ -315,28 +315,46 @@ Every register sits on the die's word clock. Unlisted addresses read 0. The tran
 
 The checker is a self-synchronising PRBS7 checker, so register 0x0d counts meaningful errors only while the words carry PRBS7 (the training pattern, or a PRBS7 payload of your own).
 
-.. list-table:: Status bits
+.. list-table:: Status bits (read only, reset 0)
    :header-rows: 1
-   :widths: 8 92
+   :widths: 10 12 10 68
 
-   * - Bit
-     - Meaning
+   * - status
+     - Address
+     - Bits
+     - Function
    * - 0
+     - 0x01
+     - 0
      - Trained. Set when training ends and kept through a drift retrain. Cleared by a restart, a lost forwarded clock or a time-out.
    * - 3:1
+     - 0x01
+     - 3:1
      - The step that stopped training (1 calibrate, 2 coarse, 3 threshold, 4 align, 5 fine, 6 re-centre, 7 ring), or 0. Cleared by a restart or a lost forwarded clock.
    * - 4
-     - Forwarded clock lost. High while the FIFO has seen no write for 64 word cycles.
+     - 0x01
+     - 4
+     - Forwarded clock lost (see Lost forwarded clock).
    * - 5
+     - 0x01
+     - 5
      - A drift retrain has run since reset.
    * - 6
+     - 0x01
+     - 6
      - Margin scan done and the trained codes restored. Cleared when the next scan starts or training restarts.
    * - 7
+     - 0x01
+     - 7
      - Training in progress, from the forwarded clock's arrival to the end of the ring step, and during a drift retrain.
    * - 8
-     - The stop in bits 3:1 came from 2048 cycles of waiting for the grant, not from the step's own time-out.
+     - 0x14
+     - 0
+     - The stop in bits 3:1 came from the limit on waiting for the grant, not from the step's own time-out. Cleared with bits 3:1.
    * - 9
-     - The last margin scan ran 8192 cycles and stopped, so its map is incomplete.
+     - 0x14
+     - 1
+     - The last margin scan reached its cycle limit and stopped, so its map is incomplete. Cleared when the next scan starts or training restarts.
 
 Bring-up and training
 ---------------------
@@ -346,12 +364,12 @@ Before training
 
 Your control path must carry the receiving die's ``train_request`` to ``train_grant`` on both dies, and drop the grant when the request falls. The two grants must rise within 48 word cycles of each other, because the receiving die times its calibration from its own grant against the transmitting die's preamble. A step that waits for the grant stops after 2048 cycles, and the preamble takes up to 832 of them, so the grant must rise within 1200 word cycles (7.7 us) of the request. The training times in this datasheet come from the logic testbench, whose control path raises both grants within five word cycles of the request.
 
-After releasing reset, write the transmitting die's 0x03 with width code 3. The model finds the widest window at width code 3 at every corner. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (800 ps times 63 over the strobe range). The model bench gives both for its corner (thr_floor 4 at every corner, ui_codes 34, 21 and 54 at typical, slow and fast), and every training figure in this datasheet used those values. Write all three as soon as each die leaves reset. Training first reads them at the end of calibration, so a later write takes effect only after a restart.
+After releasing reset, write the transmitting die's 0x03 with width code 3. The model finds the widest window at width code 3 at every corner. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). The model bench gives both for its corner (thr_floor 4 at every corner, ui_codes 34, 21 and 54 at typical, slow and fast), and every training figure in this datasheet used those values. Write all three as soon as each die leaves reset. Training first reads them at the end of calibration, so a later write takes effect only after a restart.
 
 Reset order
 ~~~~~~~~~~~
 
-There is no required order, and either die can be reset alone. The transmitting die holds ``clock_enable`` low during its reset and for 128 word cycles after it. The receiving die waits until the forwarded clock has written its FIFO for 64 cycles, then raises ``train_request`` and starts training. Because the forwarded clock does not pass through lane_logic, the 128-cycle gap is how the receiving die learns of a transmitter reset.
+There is no required order, and either die can be reset alone. The transmitting die holds ``clock_enable`` low during its reset and for 128 word cycles after it. The receiving die waits for the forwarded clock, then raises ``train_request`` and starts training. Because the forwarded clock does not pass through lane_logic, the 128-cycle gap is how the receiving die learns of a transmitter reset.
 
 Training steps
 ~~~~~~~~~~~~~~
@@ -816,7 +834,7 @@ Power
 
 Power is each block's supply charge over the compared bits of the lane bench, at the trained codes. The data path holds the strobe line and clock buffers. The shared clock path (clock transmitter, clock coil termination and clock receiver) is reported apart and is not in the data-path energy. The decoupling draws only its gate leakage, which no figure below holds.
 
-.. list-table:: Power by block, PRBS7 at 1.25 Gb/s (lane bench, schematic blocks and extracted front end)
+.. list-table:: Power by block, PRBS7 (lane bench, schematic blocks and extracted front end)
    :header-rows: 1
    :widths: 34 18 16 16 16
 
