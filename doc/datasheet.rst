@@ -3,7 +3,7 @@ echocoil lane datasheet
 
 echocoil is an inductive die-to-die PHY lane in IHP SG13G2 (sg13_lv devices, rppd resistors and cap_cmim capacitors). It carries NRZ data from a transmitting die to a receiving die stacked face-to-back above it. Each data transition becomes a shaped current pulse in a coil, and the coil above it on the other die sees the pulse as a voltage doublet. A forwarded half-rate clock crosses on its own coil pair, is rebuilt by a clock receiver, placed by a trained strobe line, and clocks four StrongARM comparators. Even and odd comparators look for the doublet's main lobe at a plus and a minus threshold, and their return-to-zero detections set and reset a latch that rebuilds the NRZ. A 1:4 deserialiser and the lane logic return 8-bit words on the receiving die's own word clock.
 
-The lane has no TSV, level shifter or ESD device. Each die has its own supply and its own ground (vdd and vss on the transmitting die, vdd_rx and vss_rx on the receiving die). The lane needs no connection between the two grounds, and in the benches they meet only at the board reference, through each die's package.
+The lane has no TSV, level shifter or ESD device. Each die has its own supply and its own ground (vdd and vss on the transmitting die, vdd_rx and vss_rx on the receiving die). The lane carries no ground between the dies, and in the benches the two grounds meet only at the board reference, through each die's package.
 
 Two techniques set the lane apart. The transmitter turns its H-bridge segments on one after another within an on-time set by an rppd and cap_cmim delay, so the coil current ramps nearly linearly and the received main lobe stays flat for much of the pulse. The receiver samples the coil voltage only at the strobe instant, with no continuous-time amplifier in the data path, and rejects the doublet's return lobe by timing. Its offsets, threshold and strobe are trained on the link itself.
 
@@ -364,7 +364,7 @@ Before training
 
 Your control path must carry the receiving die's ``train_request`` to ``train_grant`` on both dies, and drop the grant when the request falls. The two grants must rise within 48 word cycles of each other, because the receiving die times its calibration from its own grant against the transmitting die's preamble. A step that waits for the grant stops after 2048 cycles, and the preamble takes up to 832 of them, so the grant must rise within 1200 word cycles (7.7 us) of the request. The training times in this datasheet come from the logic testbench, whose control path raises both grants within five word cycles of the request.
 
-After releasing reset, write the transmitting die's 0x03 with width code 3. The model finds the widest window at width code 3 at every corner. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). The model bench gives both for its corner (thr_floor 4 at every corner, ui_codes 34, 21 and 54 at typical, slow and fast), and every training figure in this datasheet used those values. Write all three as soon as each die leaves reset. Training first reads them at the end of calibration, so a later write takes effect only after a restart.
+After releasing reset, write the transmitting die's 0x03 with width code 3. The model finds the widest window at width code 3 at every corner. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). The model bench gives both for its corner (thr_floor 4 at every corner, ui_codes 34, 21 and 54 at typical, slow and fast), and every training figure in this datasheet used those values. Write these registers as soon as each die leaves reset. The receiving die first reads 0x04 and 0x05 at the end of calibration, so a later write there takes effect only after a restart.
 
 Reset order
 ~~~~~~~~~~~
