@@ -16,7 +16,7 @@ from training import BENCH, ROOT, TESTBENCH, TrainingError, compile_top, rtl_sou
 
 # Longest cases first, so they overlap the rest
 CASES = [
-    "drift_retrain", "slow_drift_slower", "slow_drift_faster", "word_offsets", "frame_phases", "grant_scan", "slow_copies",
+    "corner_drift", "range_end_slip", "drift_retrain", "slow_drift_slower", "slow_drift_faster", "word_offsets", "frame_phases", "grant_scan", "slow_copies",
     "margin_scan", "fast_offsets", "bringup", "weak_code", "grant_bringup", "late_clock", "tx_reset_training",
     "tx_reset_trained", "rx_reset", "dead_link_0", "dead_link_1",
 ]
@@ -29,8 +29,25 @@ FAST_FIGURES = os.path.join(ROOT, "tests", "cases", "figures_fast.json")
 FAST_OFFSETS_UV = (11000, -12500, 600, -400)
 SLOW_TABLE = os.path.join(ROOT, "tests", "cases", "table_slow.txt")
 SLOW_LATE_TABLE = os.path.join(ROOT, "tests", "cases", "table_slow_late.txt")
+# Folder of the synthetic tables that make_tables.py writes, the drifted ones among them
+SYNTHETIC_TABLES = os.path.join(ROOT, "tests", "cases")
+SYNTHETIC_NAMES = ("typical", "typical_slower", "slow", "slow_slower", "slow_faster", "fast", "fast_slower")
 JOBS = 4
 CASE_LINE = re.compile(r"^case (?P<name>\S+) (?P<verdict>PASS|MISS)(?: (?P<text>.*))?$")
+DRIFT_LINE = re.compile(
+    r"^drift_run monitor (?P<monitor>[01]) strobe_before (?P<strobe_before>\d+) slip_before (?P<slip_before>\d+) "
+    r"strobe_after (?P<strobe_after>\d+) slip_after (?P<slip_after>\d+) retrains (?P<retrains>\d+) "
+    r"words (?P<words>\d+) word_errors (?P<word_errors>\d+) checker_before (?P<checker_before>\d+) "
+    r"checker_after (?P<checker_after>\d+)$")
+UNUSABLE_LINE = re.compile(r"^logic_tb: table (?P<path>\S+) unusable: (?P<reason>.*)$")
+
+# Records for plots, with the rows each must hold
+MARGIN_SCAN = "margin_scan.csv"
+MARGIN_HEADER = "strobe_code,thr_code,error_class"
+MARGIN_FIRST = re.compile(r"^# trained strobe (?P<strobe>\d+) thr (?P<thr>\d+)$")
+MARGIN_CELLS = 128
+TRAINING_TRACE = "training_trace.csv"
+TRACE_HEADER = "time_us,step,strobe,thr,trim0,trim1,trim2,trim3"
 
 
 class LogicBenchError(RuntimeError):
@@ -76,6 +93,81 @@ def with_offsets(path, offsets, copy):
     return copy
 
 
+def read_record(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise LogicBenchError(f"record {path} cannot be read: {error}") from None
+
+
+def integers(path, number, line, count):
+    fields = line.split(",")
+    try:
+        values = [int(field) for field in fields]
+    except ValueError:
+        values = []
+    if len(values) != count:
+        raise LogicBenchError(f"{path} line {number}: {line!r} is not {count} integers")
+    return values
+
+
+def check_margin_scan(path):
+    """Return the trained point and the (strobe, thr, class) cells of a margin scan record."""
+    lines = read_record(path)
+    first = MARGIN_FIRST.match(lines[0]) if lines else None
+    if not first:
+        raise LogicBenchError(f"{path} does not begin with '# trained strobe S thr T'")
+    if len(lines) < 2 or lines[1] != MARGIN_HEADER:
+        raise LogicBenchError(f"{path} has no header line {MARGIN_HEADER}")
+    cells = [integers(path, number + 3, line, 3) for number, line in enumerate(lines[2:])]
+    if len(cells) != MARGIN_CELLS:
+        raise LogicBenchError(f"{path} holds {len(cells)} cells, not {MARGIN_CELLS}")
+    for strobe, thr, error_class in cells:
+        if not (0 <= strobe <= 63 and 0 <= thr <= 31 and 0 <= error_class <= 3):
+            raise LogicBenchError(f"{path} holds a cell out of range: {strobe},{thr},{error_class}")
+    return (int(first.group("strobe")), int(first.group("thr"))), cells
+
+
+def check_training_trace(path):
+    """Return the rows of a training trace record as (time_us, step, strobe, thr, trims)."""
+    lines = read_record(path)
+    if not lines or lines[0] != TRACE_HEADER:
+        raise LogicBenchError(f"{path} has no header line {TRACE_HEADER}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            time_us = float(fields[0])
+        except ValueError:
+            raise LogicBenchError(f"{path} line {number}: time {fields[0]!r} is not a number") from None
+        step, strobe, thr, *trims = integers(path, number, ",".join(fields[1:]), 7)
+        if rows and time_us < rows[-1][0]:
+            raise LogicBenchError(f"{path} line {number}: time runs backwards")
+        if not (time_us >= 0 and 0 <= step <= 10 and 0 <= strobe <= 63 and 0 <= thr <= 31
+                and all(-15 <= trim <= 15 for trim in trims)):
+            raise LogicBenchError(f"{path} line {number}: {line!r} is out of range")
+        rows.append((time_us, step, strobe, thr, trims))
+    if len(rows) < 2:
+        raise LogicBenchError(f"{path} holds {len(rows)} rows, not a bring-up")
+    return rows
+
+
+def parse_drift_run(output):
+    """Return the fields of the one drift_run line, or raise with the testbench's reason."""
+    for line in output.splitlines():
+        unusable = UNUSABLE_LINE.match(line.strip())
+        if unusable:
+            raise LogicBenchError(f"table {unusable.group('path')} cannot be used: {unusable.group('reason')}")
+    lines = [line.strip() for line in output.splitlines() if line.startswith("drift_run ")]
+    if len(lines) != 1:
+        raise LogicBenchError(f"the drift run printed {len(lines)} result lines:\n" + "\n".join(output.splitlines()[-5:]))
+    match = DRIFT_LINE.match(lines[0])
+    if not match:
+        raise LogicBenchError(f"unreadable drift run line: {lines[0]}")
+    return {key: int(value) for key, value in match.groupdict().items()}
+
+
 def run_case(image, name, arguments, folder):
     start = time.monotonic()
     try:
@@ -88,26 +180,90 @@ def run_case(image, name, arguments, folder):
     return name, passed, text, time.monotonic() - start
 
 
+def drift_run(train_table, run_table, folder, jobs):
+    """Train on one table, move to another during traffic with the drift monitor off and on, and print both."""
+    for path in (train_table, run_table):
+        if not os.path.isfile(path):
+            raise LogicBenchError(f"table {path} not found")
+    log(f"compiling rtl/*.sv and the testbench in {folder}")
+    try:
+        image = compile_top("logic_tb", rtl_sources() + TESTBENCH, folder)
+    except TrainingError as error:
+        raise LogicBenchError(str(error)) from None
+    arguments = [f"+train_table={os.path.abspath(train_table)}", f"+run_table={os.path.abspath(run_table)}"]
+
+    def run(monitor):
+        log(f"drift run with the drift monitor {'on' if monitor else 'off'}")
+        try:
+            output = run_image(image, ["+case=drift_run", f"+monitor={monitor}"] + arguments)
+        except TrainingError as error:
+            raise LogicBenchError(str(error)) from None
+        with open(os.path.join(folder, f"drift_run_monitor{monitor}.log"), "w") as handle:
+            handle.write(output)
+        if "drift_run failed" in output:
+            raise LogicBenchError(next(line for line in output.splitlines() if line.startswith("drift_run failed")))
+        return parse_drift_run(output)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
+        off, on = pool.map(run, (0, 1))
+    for name, result in (("without_retrain", off), ("with_retrain", on)):
+        checker = result["checker_after"] - result["checker_before"]
+        saturated = " (saturated)" if result["checker_after"] == 255 else ""
+        print(f"errors_{name} = {result['word_errors']}")
+        print(f"checker_errors_{name} = {checker}{saturated}")
+        print(f"retrains_{name} = {result['retrains']}")
+        print(f"strobe_{name} = {result['strobe_before']} -> {result['strobe_after']}, "
+              f"slip {result['slip_before']} -> {result['slip_after']}")
+    log(f"errors counted over {on['words']} words from {train_table} moved to {run_table}")
+    return off, on
+
+
+def check_records(folder, cases):
+    """Fail unless the bring-up and margin scan cases left their records in the run folder."""
+    if "bringup" in cases:
+        rows = check_training_trace(os.path.join(folder, TRAINING_TRACE))
+        log(f"{TRAINING_TRACE}: {len(rows)} rows over {rows[-1][0]:.1f} us")
+    if "margin_scan" in cases:
+        (strobe, thr), cells = check_margin_scan(os.path.join(folder, MARGIN_SCAN))
+        log(f"{MARGIN_SCAN}: {len(cells)} cells around strobe {strobe} thr {thr}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--figures", default=TYPICAL_FIGURES, help="typical block figures the model's table is built from")
     parser.add_argument("--table", help="typical table to use in place of the model's")
-    parser.add_argument("--fast-figures", default=FAST_FIGURES, help="fast block figures for the offset case")
-    parser.add_argument("--fast-table", help="fast table to use in place of the model's in the offset case")
+    parser.add_argument("--fast-figures", default=FAST_FIGURES,
+                        help="fast block figures for the offset and corner drift cases")
+    parser.add_argument("--fast-table", help="fast table to use in place of the model's")
     parser.add_argument("--slow-table", default=SLOW_TABLE, help="table with three copies of the eye")
     parser.add_argument("--slow-late-table", default=SLOW_LATE_TABLE,
                         help="slow table whose first copy of the eye is cut at code 0")
+    parser.add_argument("--synthetic-tables", default=SYNTHETIC_TABLES,
+                        help="folder of make_tables.py's tables for the drift cases")
+    parser.add_argument("--drift-run", nargs=2, metavar=("TRAIN_TABLE", "RUN_TABLE"),
+                        help="only train on one table and move to the other with the drift monitor off and on")
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
     parser.add_argument("--case", action="append", help="run only these cases")
     arguments = parser.parse_args()
 
+    if arguments.drift_run:
+        folder = os.path.abspath(arguments.out)
+        os.makedirs(folder, exist_ok=True)
+        try:
+            drift_run(*arguments.drift_run, folder, arguments.jobs)
+        except LogicBenchError as error:
+            log(str(error))
+            return 1
+        return 0
+
     cases = arguments.case or CASES + [RESET_CASE]
     unknown = [name for name in cases if name not in CASES + [RESET_CASE]]
     if unknown:
         parser.error("unknown case " + ", ".join(unknown))
-    for path in (arguments.table or arguments.figures, arguments.fast_table or arguments.fast_figures, arguments.slow_table,
-                 arguments.slow_late_table):
+    synthetic = [os.path.join(arguments.synthetic_tables, f"table_{name}.txt") for name in SYNTHETIC_NAMES]
+    for path in [arguments.table or arguments.figures, arguments.fast_table or arguments.fast_figures, arguments.slow_table,
+                 arguments.slow_late_table] + synthetic:
         if not os.path.isfile(path):
             log(f"{path} not found")
             return 1
@@ -122,15 +278,15 @@ def main():
         else:
             log(f"writing the model's typical table from {arguments.figures}")
             table = model_table(arguments.figures, folder)
-        if "fast_offsets" in cases:
+        fast_table = fast_offset_table = ""
+        if "fast_offsets" in cases or "corner_drift" in cases:
             if arguments.fast_table:
                 fast_table = arguments.fast_table
             else:
                 log(f"writing the model's fast table from {arguments.fast_figures}")
                 fast_table = model_table(arguments.fast_figures, folder, "table_fast.txt")
+        if "fast_offsets" in cases:
             fast_offset_table = with_offsets(fast_table, FAST_OFFSETS_UV, os.path.join(folder, "table_fast_offsets.txt"))
-        else:
-            fast_offset_table = ""
         log(f"compiling rtl/*.sv and the testbench in {folder}")
         sources = rtl_sources()
         image = compile_top("logic_tb", sources + TESTBENCH, folder)
@@ -142,7 +298,10 @@ def main():
     table_arguments = [f"+table={os.path.abspath(table)}",
                        f"+slow_table={os.path.abspath(arguments.slow_table)}",
                        f"+slow_late_table={os.path.abspath(arguments.slow_late_table)}",
-                       f"+fast_offset_table={fast_offset_table}"]
+                       f"+fast_offset_table={fast_offset_table}",
+                       f"+fast_table={os.path.abspath(fast_table) if fast_table else ''}",
+                       f"+cases={os.path.abspath(arguments.synthetic_tables)}",
+                       f"+records={folder}"]
     log(f"running {len(cases)} cases, {arguments.jobs} at a time, on {table}")
     results = {}
     try:
@@ -158,6 +317,13 @@ def main():
                 results[name] = passed
                 log(f"{name} done in {seconds:.0f} s")
                 print(f"case {name} {'PASS' if passed else 'MISS'} {text}", flush=True)
+    except LogicBenchError as error:
+        log(str(error))
+        return 1
+
+    # Check the records for plots
+    try:
+        check_records(folder, cases)
     except LogicBenchError as error:
         log(str(error))
         return 1

@@ -62,6 +62,12 @@ def write_table(path, figures, result):
     if figures["strength"] is not None and figures["strength"] != TABLE_STRENGTH:
         raise TableError(f"the table is written at strength code {TABLE_STRENGTH}, "
                          f"the figures are at {figures['strength']:g}")
+    ring_period = figures.get("ring_period_ps")
+    if ring_period is None:
+        raise TableError("the figures hold no ring_period_ps, the strobe_ring period that the table's ring line "
+                         "carries")
+    if not ring_period > 0:
+        raise TableError(f"the figures' ring_period_ps is {ring_period}, not a positive period")
     v, v_fall = table_cursors(figures, result, falling_response(figures))
     delay = figures["strobe_delay_ps"] - figures["strobe_delay_ps"][0]
     lines = [
@@ -76,6 +82,7 @@ def write_table(path, figures, result):
         f"crosstalk_uv {_microvolts([result['crosstalk_mv']])[0]}",
         "offset_uv " + " ".join(map(str, _microvolts(figures["offset_mv"]))),
         "delay_ps " + " ".join(str(int(round(value))) for value in delay),
+        f"ring_period_ps {int(round(ring_period))}",
     ]
     cursors = np.array([_microvolts(row) for row in v], dtype=int)
     falls = np.array([_microvolts(row) for row in v_fall], dtype=int)
@@ -116,6 +123,9 @@ def read_table(path):
         raise TableError(f"table {path} has {table['codes']} codes, not {STROBE_CODES}")
     table["offset_uv"] = take("offset_uv", COMPARATORS)
     table["delay_ps"] = take("delay_ps", STROBE_CODES)
+    table["ring_period_ps"] = take("ring_period_ps", 1)[0]
+    if table["ring_period_ps"] <= 0:
+        raise TableError(f"table {path} has a ring period of {table['ring_period_ps']} ps")
     table["cursor"] = []
     for k in range(table["cursors"]):
         row = take("cursor", STROBE_CODES + 1)

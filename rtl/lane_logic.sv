@@ -6,6 +6,9 @@
 // domain releases its own reset. The crossings and their constraints are given in
 // tx_gearbox, rx_gearbox and ring_counter.
 module lane_logic #(
+  // Reset value of the drift limit register, the ring count change over 256 cycles
+  // that starts a retrain. It must be set from the model bench's ring and strobe
+  // figures once strobe_ring is drawn, and fit in 8 bits.
   parameter int DRIFT_LIMIT = 32
 ) (
   input  logic       clk_word,
@@ -77,6 +80,8 @@ module lane_logic #(
   logic [7:0]   scan_strobe_stride;
   logic [7:0]   scan_thr_start;
   logic [7:0]   scan_thr_stride;
+  logic [7:0]   drift_limit;
+  logic         drift_monitor;
   logic [19:0]  trims;
   logic [7:0]   error_count;
   logic [5:0]   trained_strobe;
@@ -194,7 +199,7 @@ module lane_logic #(
 
   // Control
 
-  register_block registers (
+  register_block #(.DRIFT_LIMIT(DRIFT_LIMIT)) registers (
     .clk                (clk_word),
     .rst_n              (word_rst_n),
     .address            (reg_addr),
@@ -211,6 +216,8 @@ module lane_logic #(
     .scan_strobe_stride (scan_strobe_stride),
     .scan_thr_start     (scan_thr_start),
     .scan_thr_stride    (scan_thr_stride),
+    .drift_limit        (drift_limit),
+    .drift_monitor      (drift_monitor),
     .status             (status),
     .strobe             (trained_strobe),
     .thr                (trained_thr),
@@ -221,10 +228,7 @@ module lane_logic #(
     .margin_map         (margin_map)
   );
 
-  lane_sequencer #(
-    .DRIFT_LIMIT    (DRIFT_LIMIT),
-    .PREAMBLE_WORDS (PREAMBLE_WORDS)
-  ) sequencer (
+  lane_sequencer #(.PREAMBLE_WORDS(PREAMBLE_WORDS)) sequencer (
     .clk                (clk_word),
     .rst_n              (word_rst_n),
     .thr_floor          (thr_floor),
@@ -233,6 +237,8 @@ module lane_logic #(
     .scan_strobe_stride (scan_strobe_stride),
     .scan_thr_start     (scan_thr_start),
     .scan_thr_stride    (scan_thr_stride),
+    .drift_limit        (drift_limit),
+    .drift_monitor      (drift_monitor),
     .scan_request       (scan_request),
     .restart_request    (restart_request),
     .grant              (grant),

@@ -4,9 +4,6 @@
 // the training pattern wait while train_grant is low, and their timers stop with them,
 // so a separate grant-wait count and the scan's own limit end a wait that never ends.
 module lane_sequencer #(
-  // Ring count change over 256 cycles that starts a retrain. It must be set from
-  // the model bench's ring and strobe figures once strobe_ring is drawn.
-  parameter int DRIFT_LIMIT = 32,
   // Words of the transmitting die's quiet preamble after each rise of the grant
   parameter int PREAMBLE_WORDS = 768,
   // Cycles a training step may wait for the grant and the preamble behind it. The
@@ -27,6 +24,8 @@ module lane_sequencer #(
   input  logic [7:0]   scan_strobe_stride,
   input  logic [7:0]   scan_thr_start,
   input  logic [7:0]   scan_thr_stride,
+  input  logic [7:0]   drift_limit,
+  input  logic         drift_monitor,
   input  logic         scan_request,
   input  logic         restart_request,
 
@@ -377,7 +376,7 @@ module lane_sequencer #(
 
   assign ring_delta = ring_count - ring_start;
   assign ring_drift = ring_delta - ring_reference;
-  assign drifted    = ring_drift[15] ? (-ring_drift > 16'(DRIFT_LIMIT)) : (ring_drift > 16'(DRIFT_LIMIT));
+  assign drifted    = ring_drift[15] ? (-ring_drift > {8'd0, drift_limit}) : (ring_drift > {8'd0, drift_limit});
 
   always_comb begin
     word_error_bits = 4'd0;
@@ -914,7 +913,7 @@ module lane_sequencer #(
               index         <= 7'd0;
               phase         <= 2'd0;
               state         <= SCAN;
-            end else if (drift_timer == 16'hffff) begin
+            end else if (drift_timer == 16'hffff && drift_monitor) begin
               checking_drift <= 1'b1;
               step_timer     <= 12'd0;
               ring_enable    <= 1'b1;

@@ -1,6 +1,8 @@
 // Lane register block
 
-module register_block (
+module register_block #(
+  parameter int DRIFT_LIMIT = 32
+) (
   input  logic         clk,
   input  logic         rst_n,
   input  logic [6:0]   address,
@@ -18,6 +20,8 @@ module register_block (
   output logic [7:0]   scan_strobe_stride,
   output logic [7:0]   scan_thr_start,
   output logic [7:0]   scan_thr_stride,
+  output logic [7:0]   drift_limit,
+  output logic         drift_monitor,
 
   input  logic [9:0]   status,
   input  logic [5:0]   strobe,
@@ -42,6 +46,8 @@ module register_block (
       scan_strobe_stride <= 8'd4;
       scan_thr_start     <= 8'd0;
       scan_thr_stride    <= 8'd4;
+      drift_limit        <= 8'(DRIFT_LIMIT);
+      drift_monitor      <= 1'b1;
     end else begin
       scan_request    <= write && address == 7'h00 && write_data[0];
       restart_request <= write && address == 7'h00 && write_data[1];
@@ -55,6 +61,8 @@ module register_block (
           7'h0f:   scan_strobe_stride <= write_data;
           7'h10:   scan_thr_start     <= write_data;
           7'h11:   scan_thr_stride    <= write_data;
+          7'h15:   drift_limit        <= write_data;
+          7'h16:   drift_monitor      <= write_data[0];
           default: ;
         endcase
       end
@@ -110,6 +118,8 @@ module register_block (
         7'h12:   read_data = cycles_low;
         7'h13:   read_data = cycles_high;
         7'h14:   read_data = status_high;
+        7'h15:   read_data = drift_limit;
+        7'h16:   read_data = {7'd0, drift_monitor};
         default: read_data = 8'd0;
       endcase
     end

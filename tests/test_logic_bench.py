@@ -111,9 +111,10 @@ def test_written_table_matches_the_format(tmp_path):
     text = tables.table_text("typical", tables.TABLES["typical"])
     rows = [line.split() for line in text.splitlines() if not line.startswith("#")]
     assert rows[0] == ["echocoil_table", "1"] and rows[-1] == ["end"]
-    assert [row[0] for row in rows[1:10]] == ["corner", "codes", "cursors", "threshold_step_uv", "trim_step_uv",
-                                              "sigma_uv", "crosstalk_uv", "offset_uv", "delay_ps"]
+    assert [row[0] for row in rows[1:11]] == ["corner", "codes", "cursors", "threshold_step_uv", "trim_step_uv",
+                                              "sigma_uv", "crosstalk_uv", "offset_uv", "delay_ps", "ring_period_ps"]
     assert len(rows[9]) == 65
+    assert rows[10] == ["ring_period_ps", "2308"]
     cursor_rows = [row for row in rows if row[0] == "cursor"]
     assert len(cursor_rows) == int(rows[3][1]) and all(len(row) == 66 for row in cursor_rows)
 
@@ -143,6 +144,8 @@ GARBLED = {
     "unknown keyword": lambda text: text.replace("crosstalk_uv", "crosstalk_mv"),
     "value not a number": lambda text: text.replace("threshold_step_uv 4400", "threshold_step_uv x4400"),
     "no end": lambda text: text.replace("\nend\n", "\n"),
+    "no ring period": lambda text: text.replace("ring_period_ps 2308\n", ""),
+    "ring period zero": lambda text: text.replace("ring_period_ps 2308", "ring_period_ps 0"),
 }
 
 
@@ -165,6 +168,7 @@ def test_missing_table_fails(tmp_path):
 # Lane stand-in against known answers
 STEP_CURSORS = (50000, -20000, 7000)
 STEP_OFFSETS = (3000, -3000, 0, 0)
+STEP_RING_PS = 3001
 
 
 # A falling response unlike the negated rising one, so a swapped or negated line shows
@@ -174,7 +178,8 @@ STEP_FALLS = (-40000, 25000, -6000)
 def step_table(falls=None):
     lines = ["echocoil_table 1", "corner 9", "codes 64", f"cursors {len(STEP_CURSORS)}", "threshold_step_uv 4400",
              "trim_step_uv 2000", "sigma_uv 0", "crosstalk_uv 0",
-             "offset_uv " + " ".join(map(str, STEP_OFFSETS)), "delay_ps " + " ".join(str(10 * c) for c in range(64))]
+             "offset_uv " + " ".join(map(str, STEP_OFFSETS)), "delay_ps " + " ".join(str(10 * c) for c in range(64)),
+             f"ring_period_ps {STEP_RING_PS}"]
     lines += [f"cursor {k} " + " ".join([str(value)] * 64) for k, value in enumerate(STEP_CURSORS)]
     if falls:
         lines += [f"fall {k} " + " ".join([str(value)] * 64) for k, value in enumerate(falls)]
@@ -356,3 +361,143 @@ def test_drift_and_grant_cases_run_in_the_bench():
     for name in ("slow_drift_slower", "slow_drift_faster", "grant_bringup", "grant_scan"):
         assert name in logic.CASES
     assert len(set(logic.CASES)) == len(logic.CASES)
+
+
+def test_standin_runs_the_ring_at_each_table_period(standin):
+    print("ring at the step table's 3001 ps, then at the typical table's 2308 ps, low once disabled")
+    rows = standin_rows(standin, "ring")
+    assert len(rows) == 2
+    # An odd period splits into 1500 ps low and 1501 ps high
+    assert [float(row[2]) for row in rows] == [STEP_RING_PS, 2308.0]
+    assert [float(row[4]) for row in rows] == [STEP_RING_PS - STEP_RING_PS // 2, 2308.0 / 2]
+    assert [row[6] for row in rows] == ["0", "0"]
+
+
+# Drifted synthetic tables
+@pytest.mark.parametrize("name", sorted(tables.DRIFTS))
+def test_drift_scales_the_step_and_the_ring_together(name):
+    base, factor = tables.DRIFTS[name]
+    shape = tables.drifted(base, factor)
+    original = tables.TABLES[base]
+    assert shape["step_ps"] == pytest.approx(original["step_ps"] * factor)
+    assert tables.ring_period(shape) == pytest.approx(tables.ring_period(original) * factor, abs=1)
+    # A slower path samples later at every code, by the factor less one times path and delay
+    moved = shape["reference_ps"] - original["reference_ps"]
+    assert moved == pytest.approx((factor - 1.0) * tables.PATH_PS[base])
+    assert (moved > 0) == (factor > 1)
+
+
+def test_ring_period_follows_the_step_from_its_basis():
+    assert tables.ring_period({"step_ps": 26.0}) == 3000
+    assert tables.ring_period({"step_ps": 13.0}) == 1500
+    assert tables.ring_period(tables.TABLES["slow"]) == 4269
+
+
+def test_drifted_tables_are_the_ones_written():
+    for name in list(tables.TABLES) + list(tables.DRIFTS):
+        path = os.path.join(ROOT, "tests", "cases", f"table_{name}.txt")
+        shape = tables.drifted(*tables.DRIFTS[name]) if name in tables.DRIFTS else tables.TABLES[name]
+        assert open(path).read() == tables.table_text(name, shape), f"{path} is stale, run make_tables.py"
+
+
+def test_drift_cases_name_tables_that_exist():
+    print("every synthetic table of the drift cases is in tests/cases")
+    for name in logic.SYNTHETIC_NAMES:
+        assert os.path.isfile(os.path.join(logic.SYNTHETIC_TABLES, f"table_{name}.txt"))
+    for name in ("corner_drift", "range_end_slip", "drift_retrain"):
+        assert name in logic.CASES
+
+
+# Records for plots
+def margin_text(cells=128, first="# trained strobe 26 thr 9", header=logic.MARGIN_HEADER, error_class=None):
+    rows = [first, header]
+    for index in range(cells):
+        value = error_class if error_class is not None and index == 5 else index % 4
+        rows.append(f"{10 + 2 * (index % 16)},{1 + 2 * (index // 16)},{value}")
+    return "\n".join(rows) + "\n"
+
+
+def test_margin_scan_record_is_read(tmp_path):
+    path = tmp_path / "margin_scan.csv"
+    path.write_text(margin_text())
+    trained, cells = logic.check_margin_scan(str(path))
+    assert trained == (26, 9)
+    assert len(cells) == 128 and cells[0] == [10, 1, 0] and cells[127] == [40, 15, 3]
+
+
+@pytest.mark.parametrize("damage", ["127 cells", "129 cells", "no first line", "no header", "class 4", "text"])
+def test_garbled_margin_scan_record_fails(tmp_path, damage):
+    text = {
+        "127 cells": margin_text(cells=127),
+        "129 cells": margin_text(cells=129),
+        "no first line": margin_text(first="# trained strobe 26"),
+        "no header": margin_text(header="strobe,thr,class"),
+        "class 4": margin_text(error_class=4),
+        "text": margin_text().replace("12,1,1", "12,1,x"),
+    }[damage]
+    path = tmp_path / "margin_scan.csv"
+    path.write_text(text)
+    with pytest.raises(logic.LogicBenchError):
+        logic.check_margin_scan(str(path))
+
+
+def test_missing_records_fail(tmp_path):
+    with pytest.raises(logic.LogicBenchError):
+        logic.check_margin_scan(str(tmp_path / "margin_scan.csv"))
+    with pytest.raises(logic.LogicBenchError):
+        logic.check_training_trace(str(tmp_path / "training_trace.csv"))
+    with pytest.raises(logic.LogicBenchError):
+        logic.check_records(str(tmp_path), ["bringup"])
+
+
+TRACE = logic.TRACE_HEADER + "\n0.0032,0,0,0,0,0,0,0\n0.4448,1,0,0,-8,0,0,0\n12.5,8,26,9,-3,1,15,-15\n"
+
+
+def test_training_trace_record_is_read(tmp_path):
+    path = tmp_path / "training_trace.csv"
+    path.write_text(TRACE)
+    rows = logic.check_training_trace(str(path))
+    assert rows[1] == (0.4448, 1, 0, 0, [-8, 0, 0, 0])
+    assert rows[2] == (12.5, 8, 26, 9, [-3, 1, 15, -15])
+
+
+@pytest.mark.parametrize("damage", ["no header", "time backwards", "one row", "trim out of range", "short row"])
+def test_garbled_training_trace_fails(tmp_path, damage):
+    text = {
+        "no header": TRACE.replace("time_us,", "time,"),
+        "time backwards": TRACE.replace("12.5,", "0.1,"),
+        "one row": "\n".join(TRACE.splitlines()[:2]) + "\n",
+        "trim out of range": TRACE.replace("-15\n", "-16\n"),
+        "short row": TRACE.replace(",-8,0,0,0", ",-8,0,0"),
+    }[damage]
+    path = tmp_path / "training_trace.csv"
+    path.write_text(text)
+    with pytest.raises(logic.LogicBenchError):
+        logic.check_training_trace(str(path))
+
+
+# Drift run
+DRIFT_OUTPUT = ("logic_tb: case drift_run\n"
+                "drift_run monitor 0 strobe_before 26 slip_before 1 strobe_after 26 slip_after 1 retrains 0 words 4096 "
+                "word_errors 3817 checker_before 0 checker_after 255\n")
+
+
+def test_drift_run_line_is_read():
+    result = logic.parse_drift_run(DRIFT_OUTPUT)
+    assert result["monitor"] == 0 and result["word_errors"] == 3817 and result["retrains"] == 0
+    assert (result["strobe_before"], result["strobe_after"], result["checker_after"]) == (26, 26, 255)
+
+
+def test_drift_run_fails_with_the_table_reason():
+    output = "logic_tb: table /x/run.txt unusable: ring_period_ps missing or not a period\n"
+    with pytest.raises(logic.LogicBenchError, match="ring_period_ps missing"):
+        logic.parse_drift_run(output)
+    with pytest.raises(logic.LogicBenchError):
+        logic.parse_drift_run(DRIFT_OUTPUT.replace("retrains 0", "retrains x"))
+    with pytest.raises(logic.LogicBenchError):
+        logic.parse_drift_run("logic_tb: case drift_run\n")
+
+
+def test_drift_run_of_a_missing_table_fails(tmp_path):
+    with pytest.raises(logic.LogicBenchError, match="not found"):
+        logic.drift_run(TYPICAL, str(tmp_path / "none.txt"), str(tmp_path), 2)

@@ -13,8 +13,10 @@ module lane_standin (
   input  logic [4:0] thr,
   input  logic [5:0] strobe,
   input  logic [2:0] cal_sel,
+  input  logic       ring_enable,
   output logic [3:0] rx_nibble,
-  output logic       clk_nibble_rx
+  output logic       clk_nibble_rx,
+  output logic       ring
 );
   localparam int UI_PS = 800;
   localparam int CODES = 64;
@@ -39,6 +41,7 @@ module lane_standin (
   integer crosstalk_uv;
   integer offset_uv [4];
   integer delay_ps [CODES];
+  integer ring_period_ps;
   integer cursor_uv [MAX_CURSORS][CODES];
   // Falling transition's response; a table without fall lines gives the negative of the rising one
   integer fall_uv [MAX_CURSORS][CODES];
@@ -47,9 +50,6 @@ module lane_standin (
   // Case settings, set by the testbench before the dies leave reset
   integer frame_offset = 0;
   integer hold_latch = -1;
-  // Drift of the receive clock path in whole strobe codes; a slower path is positive and moves the
-  // eye to lower codes
-  integer code_shift = 0;
   integer noise_seed = 1;
   integer aggressor_seed = 2;
 
@@ -90,10 +90,10 @@ module lane_standin (
   task automatic load(input string path, output bit ok, output string reason);
     integer handle, value, row, cursor_rows, fall_rows;
     string word, rest;
-    bit seen_version, seen_codes, seen_sigma, seen_crosstalk, seen_offset, seen_delay, seen_end;
+    bit seen_version, seen_codes, seen_sigma, seen_crosstalk, seen_offset, seen_delay, seen_ring, seen_end;
     ok = 0;
     reason = "";
-    {seen_version, seen_codes, seen_sigma, seen_crosstalk, seen_offset, seen_delay, seen_end} = 0;
+    {seen_version, seen_codes, seen_sigma, seen_crosstalk, seen_offset, seen_delay, seen_ring, seen_end} = 0;
     threshold_step_uv = 0;
     trim_step_uv = 0;
     cursor_rows = 0;
@@ -152,6 +152,9 @@ module lane_standin (
       end else if (word == "crosstalk_uv") begin
         crosstalk_uv = value;
         seen_crosstalk = 1;
+      end else if (word == "ring_period_ps") begin
+        ring_period_ps = value;
+        seen_ring = 1;
       end else reason = {"unknown keyword ", word};
     end
     $fclose(handle);
@@ -165,6 +168,7 @@ module lane_standin (
     else if (!seen_crosstalk || crosstalk_uv < 0) reason = "crosstalk_uv missing or negative";
     else if (!seen_offset) reason = "no offset_uv line";
     else if (!seen_delay || delay_ps[0] != 0) reason = "delay_ps missing or not 0 at code 0";
+    else if (!seen_ring || ring_period_ps < 2) reason = "ring_period_ps missing or not a period";
     else begin
       if (fall_rows == 0)
         for (int k = 0; k < cursor_count; k++)
@@ -276,9 +280,7 @@ module lane_standin (
 
   // Codes as integers, unknown read as zero
   always @* begin
-    strobe_code = ($isunknown(strobe) ? 0 : int'(strobe)) + code_shift;
-    if (strobe_code < 0) strobe_code = 0;
-    if (strobe_code > CODES - 1) strobe_code = CODES - 1;
+    strobe_code = $isunknown(strobe) ? 0 : int'(strobe);
     level_uv = $isunknown(thr) ? 0 : int'(thr) * threshold_step_uv;
     scale = $isunknown(tx_code) ? 0.0 : tx_code / 7.0;
     trim_effect_uv[0] = $isunknown(trim0) ? 0 : (trim0[4] ? -1 : 1) * int'(trim0[3:0]) * trim_step_uv;
@@ -293,6 +295,18 @@ module lane_standin (
     seed = noise_seed;
     for (int i = 0; i < NOISE_SAMPLES; i++) noise_uv[i] = $dist_normal(seed, 0, sigma_uv);
   endtask
+
+  // Run strobe_ring at the table's period while it is enabled
+  initial ring = 1'b0;
+  always begin
+    if (ring_enable === 1'b1 && loaded) begin
+      #(ring_period_ps / 2) ring = 1'b1;
+      #(ring_period_ps - ring_period_ps / 2) ring = 1'b0;
+    end else begin
+      ring = 1'b0;
+      @(ring_enable or loaded);
+    end
+  end
 
   // Serialise each nibble, bit 0 first, and keep each bit's transition
   always @(posedge clk_nibble_tx) begin

@@ -21,13 +21,9 @@ module logic_tb;
   localparam int LATE_CLOCK_CYCLES = 10000;
   localparam int RESET_CYCLES = 64;
   localparam int DRIFT_CHECK_CYCLES = 65536;
-  // Receive clock path 60 ps slower, with the ring 6% slower
-  localparam int DRIFT_CODES = 3;
-  localparam int DRIFT_RING_HALF_PS = 900;
-  // Slow table moved by more than half a UI (22 codes a UI), with the ring slower or faster
-  localparam int SLOWER_CODES = 13;
-  localparam int FASTER_CODES = -12;
-  localparam int FASTER_RING_HALF_PS = 800;
+  // The sequencer counts ring edges over 256 word cycles
+  localparam real RING_WINDOW_PS = 256.0 * WORD_PS;
+  localparam int DRIFT_RUN_WORDS = 4096;
 
   // Registers
   localparam logic [6:0] CONTROL = 7'h00;
@@ -46,6 +42,8 @@ module logic_tb;
   localparam logic [6:0] CYCLES_LOW = 7'h12;
   localparam logic [6:0] CYCLES_HIGH = 7'h13;
   localparam logic [6:0] STATUS_HIGH = 7'h14;
+  localparam logic [6:0] DRIFT_LIMIT = 7'h15;
+  localparam logic [6:0] DRIFT_MONITOR = 7'h16;
   localparam logic [6:0] MAP = 7'h20;
 
   localparam int TRAINED = 1;
@@ -94,7 +92,7 @@ module logic_tb;
   logic       train_request;
   logic       rx_grant = 0;
   logic       ring_enable;
-  logic       ring = 0;
+  logic       ring;
   logic [9:0] status;
   logic [6:0] rx_addr = 0;
   logic [7:0] rx_wdata = 0;
@@ -128,7 +126,7 @@ module logic_tb;
   lane_standin lane (
     .clk_nibble_tx(clk_nibble_tx), .tx_nibble(tx_nibble), .tx_code(tx_code), .clock_enable(clock_enable),
     .trim0(trim0), .trim1(trim1), .trim2(trim2), .trim3(trim3), .thr(thr), .strobe(strobe),
-    .cal_sel(cal_sel), .rx_nibble(rx_nibble), .clk_nibble_rx(clk_nibble_rx)
+    .cal_sel(cal_sel), .ring_enable(ring_enable), .rx_nibble(rx_nibble), .clk_nibble_rx(clk_nibble_rx), .ring(ring)
   );
 
   // Transmitting die's word and nibble clocks from one source
@@ -155,16 +153,6 @@ module logic_tb;
         #(rx_shift_ps);
         rx_shift_ps = 0;
       end
-    end
-  end
-
-  // Strobe ring stand-in, a free-running oscillator while enabled
-  integer ring_half_ps = 850;
-  always begin
-    if (ring_enable === 1'b1) #(ring_half_ps) ring = ~ring;
-    else begin
-      ring = 0;
-      @(ring_enable);
     end
   end
 
@@ -252,12 +240,18 @@ module logic_tb;
   string slow_table_path;
   string slow_late_table_path;
   string fast_offset_table_path;
+  string fast_table_path;
+  string cases_path;
+  string records_path;
+  string train_table_path;
+  string run_table_path;
   string registers_path;
   integer seed = 1;
   integer floor_code;
   integer ui_codes;
   bit verdict_given = 0;
   integer rx_release_cycle = 0;
+  realtime rx_release_time = 0;
 
   task pass(input string details);
     $display("case %s PASS %s", case_name, details);
@@ -367,6 +361,7 @@ module logic_tb;
     @(negedge clk_word_rx);
     rx_rst_n = 1;
     rx_release_cycle = rx_cycles;
+    rx_release_time = $realtime;
     rx_table_registers();
     if (tx_late_cycles > 0) begin
       repeat (tx_late_cycles) @(posedge clk_word_tx);
@@ -433,8 +428,7 @@ module logic_tb;
   task judge_centre(input real scale, output bit ok, output string text);
     real tolerance, distance;
     read_trained();
-    lane.eye_centre(trained_thr, trained_strobe + lane.code_shift, scale, eye_centre, eye_width);
-    if (eye_centre >= 0.0) eye_centre -= lane.code_shift;
+    lane.eye_centre(trained_thr, trained_strobe, scale, eye_centre, eye_width);
     tolerance = ui_codes / 10.0;
     if (tolerance < 2.0) tolerance = 2.0;
     distance = trained_strobe - eye_centre;
@@ -520,11 +514,48 @@ module logic_tb;
     text = {centre_text, ", ", link_text};
   endtask
 
+  // Trace the sequencer's step and codes during bring-up, a row at each change
+  integer trace_handle = 0;
+  logic [3:0] traced_step;
+  logic [5:0] traced_strobe;
+  logic [4:0] traced_thr;
+  logic [19:0] traced_trims;
+
+  function automatic integer trim_value(input logic [4:0] code);
+    return code[4] ? -int'(code[3:0]) : int'(code[3:0]);
+  endfunction
+
+  always @(posedge clk_word_rx) begin
+    #1;
+    if (trace_handle != 0 && rx_rst_n === 1'b1 &&
+        ({rx_die.sequencer.state, strobe, thr, trim3, trim2, trim1, trim0} !==
+         {traced_step, traced_strobe, traced_thr, traced_trims})) begin
+      $fdisplay(trace_handle, "%0.4f,%0d,%0d,%0d,%0d,%0d,%0d,%0d", ($realtime - rx_release_time) / 1.0e6,
+                rx_die.sequencer.state, strobe, thr, trim_value(trim0), trim_value(trim1), trim_value(trim2),
+                trim_value(trim3));
+      {traced_step, traced_strobe, traced_thr, traced_trims} = {rx_die.sequencer.state, strobe, thr, trim3, trim2,
+                                                               trim1, trim0};
+    end
+  end
+
+  // Open a record in the run folder
+  task open_record(input string name, output integer handle);
+    handle = 0;
+    if (records_path == "") return;
+    handle = $fopen({records_path, "/", name}, "w");
+    if (handle == 0) $display("logic_tb: cannot write %s/%s", records_path, name);
+  endtask
+
   // Cases
   task case_bringup();
     bit ok;
     string text;
+    open_record("training_trace.csv", trace_handle);
+    if (trace_handle != 0) $fdisplay(trace_handle, "time_us,step,strobe,thr,trim0,trim1,trim2,trim3");
+    {traced_step, traced_strobe, traced_thr, traced_trims} = 'x;
     trained_link(2048, ok, text);
+    if (trace_handle != 0) $fclose(trace_handle);
+    trace_handle = 0;
     if (ok) pass(text);
     else miss(text);
   endtask
@@ -595,7 +626,7 @@ module logic_tb;
     bit ok, seen;
     string text, failures;
     integer strobe_start, thr_start, column, row, code, level, expected_clean, expected_dirty, wrong;
-    integer saved_strobe, saved_thr, scan_cycles;
+    integer saved_strobe, saved_thr, scan_cycles, handle;
     logic [7:0] value;
     real margin, reach, size;
 
@@ -637,6 +668,18 @@ module logic_tb;
       text = "";
       for (column = 0; column < 16; column++) text = {text, $sformatf("%0d", map_cell[column][row])};
       $display("logic_tb: map row %0d (thr %0d) %s", row, thr_start + 2 * row, text);
+    end
+
+    // Record the map with the codes that the sequencer scanned
+    open_record("margin_scan.csv", handle);
+    if (handle != 0) begin
+      $fdisplay(handle, "# trained strobe %0d thr %0d", saved_strobe, saved_thr);
+      $fdisplay(handle, "strobe_code,thr_code,error_class");
+      for (row = 0; row < 8; row++)
+        for (column = 0; column < 16; column++)
+          $fdisplay(handle, "%0d,%0d,%0d", strobe_start + 2 * column > 63 ? 63 : strobe_start + 2 * column,
+                    thr_start + 2 * row > 31 ? 31 : thr_start + 2 * row, map_cell[column][row]);
+      $fclose(handle);
     end
 
     // Compare each cell with the noiseless eye where the answer is plain
@@ -929,48 +972,6 @@ module logic_tb;
     else miss($sformatf("latch held at %0d for 512 words, checker errors read %0d", level, errors));
   endtask
 
-  // Drift after training must end in exactly one retrain at the moved eye
-  task case_drift_retrain();
-    integer outcome, waited, retrains;
-    bit ok, seen, centre_ok, link_ok, was_training;
-    string text, centre_text, link_text;
-    trained_link(512, ok, text);
-    if (!ok) begin
-      miss({"bring-up: ", text});
-      return;
-    end
-    lane.code_shift = DRIFT_CODES;
-    ring_half_ps = DRIFT_RING_HALF_PS;
-    wait_status(5, 1'b1, DRIFT_CHECK_CYCLES + FLAG_LIMIT, seen);
-    if (!seen) begin
-      miss($sformatf("no drift retrain within %0d cycles (status 0x%02h)", DRIFT_CHECK_CYCLES + FLAG_LIMIT, status));
-      return;
-    end
-    wait_outcome(TRAIN_LIMIT, outcome, waited);
-    if (outcome != TRAINED) begin
-      miss({"drift retrain: ", outcome_text(outcome, waited)});
-      return;
-    end
-    judge_centre(1.0, centre_ok, centre_text);
-    check_link(1024, link_ok, link_text);
-    if (!centre_ok || !link_ok) begin
-      miss({"after the drift retrain: ", centre_text, ", ", link_text});
-      return;
-    end
-
-    // Count retrains over the next drift check
-    retrains = 0;
-    was_training = 0;
-    for (int cycle = 0; cycle < DRIFT_CHECK_CYCLES + FLAG_LIMIT; cycle++) begin
-      @(posedge clk_word_rx);
-      #1;
-      if (status[7] === 1'b1 && !was_training) retrains++;
-      was_training = status[7] === 1'b1;
-    end
-    if (retrains != 0) miss($sformatf("%0d more retrains on a steady lane after the drift retrain", retrains));
-    else pass({"one drift retrain to ", centre_text, ", ", link_text, ", none in the next check"});
-  endtask
-
   // A grant that never comes stops bring-up at the grant-wait limit, and a restart with the grant
   // back trains
   task case_grant_bringup();
@@ -1070,26 +1071,77 @@ module logic_tb;
                    flagged, text, waited));
   endtask
 
-  // A move of the slow table by more than half a UI during traffic must end in one retrain with
-  // rx_word still equal to tx_word
-  task slow_drift_case(input integer codes, input integer ring_half);
-    integer outcome, waited, strobe_before, slip_before;
-    bit ok, seen, centre_ok;
-    string text, centre_text;
-    load_table(slow_table_path);
+  // Retrains seen while counting, each a rise of the training flag
+  bit count_retrains = 0;
+  integer retrains = 0;
+  bit was_training = 0;
+  always @(posedge clk_word_rx) begin
+    #1;
+    if (count_retrains && status[7] === 1'b1 && !was_training) retrains++;
+    was_training = status[7] === 1'b1;
+  end
+
+  function string synthetic(input string name);
+    return {cases_path, "/table_", name, ".txt"};
+  endfunction
+
+  // Wait for ring_enable to read a value, by cycle count
+  task wait_ring(input logic value, input integer limit, output bit seen);
+    seen = 0;
+    for (int cycle = 0; cycle < limit && !seen; cycle++) begin
+      @(posedge clk_word_rx);
+      #1;
+      if (ring_enable === value) seen = 1;
+    end
+  endtask
+
+  // Compare the ring counts of two periods with the drift limit register. The count of one window
+  // can fall one edge either side of its mean, so the change must clear the limit by two.
+  task drift_premise(input integer from_ps, input integer to_ps, output bit ok, output string text);
+    logic [7:0] limit;
+    real change;
+    rx_read_register(DRIFT_LIMIT, limit);
+    change = RING_WINDOW_PS / from_ps - RING_WINDOW_PS / to_ps;
+    if (change < 0.0) change = -change;
+    ok = change > limit + 2.0;
+    text = $sformatf("ring %0d ps to %0d ps, a count change of %0.1f against a drift limit of %0d", from_ps, to_ps,
+                     change, limit);
+  endtask
+
+  // A link trained on one table moves to another during traffic. It must retrain exactly once, stay
+  // within half a UI of the aligned code or hop to the neighbouring copy with a one-bit slip, carry
+  // the words unchanged, and take a new ring reference so that the next drift check finds no drift.
+  // hop is 1 where the move must end on the neighbouring copy, 0 where the slip must stay, and -1
+  // where either will do.
+  task drift_case(input string train_path, input string run_path, input integer hop);
+    integer outcome, waited, strobe_before, slip_before, from_ps, moved, start;
+    bit ok, seen, centre_ok, link_ok, premise_ok;
+    string text, centre_text, link_text, premise_text;
+    load_table(train_path);
     trained_link(1024, ok, text);
     if (!ok) begin
-      miss({"bring-up on the slow table: ", text});
+      miss({"bring-up: ", text});
       return;
     end
     strobe_before = trained_strobe;
     slip_before = trained_slip;
+    from_ps = lane.ring_period_ps;
     $display("logic_tb: trained before the move: %s", text);
-    lane.code_shift = codes;
-    ring_half_ps = ring_half;
+
+    // Move during traffic and count retrains from here on
+    retrains = 0;
+    count_retrains = 1;
+    load_table(run_path);
+    drift_premise(from_ps, lane.ring_period_ps, premise_ok, premise_text);
+    if (!premise_ok) begin
+      miss({premise_text, ", so no drift check can see the move"});
+      return;
+    end
+    start = rx_cycles;
     wait_status(5, 1'b1, DRIFT_CHECK_CYCLES + FLAG_LIMIT, seen);
     if (!seen) begin
-      miss($sformatf("no drift retrain within %0d cycles (%s)", DRIFT_CHECK_CYCLES + FLAG_LIMIT, status_text(status)));
+      miss($sformatf("no drift retrain within %0d cycles (%s), %s", DRIFT_CHECK_CYCLES + FLAG_LIMIT,
+                     status_text(status), premise_text));
       return;
     end
     wait_outcome(TRAIN_LIMIT, outcome, waited);
@@ -1097,12 +1149,100 @@ module logic_tb;
       miss({"drift retrain: ", outcome_text(outcome, waited)});
       return;
     end
+    waited = rx_cycles - start;
     judge_centre(1.0, centre_ok, centre_text);
-    check_link(1024, ok, text);
-    text = $sformatf("move of %0d codes: strobe %0d slip %0d before, retrained in %0d cycles to %s, %s", codes,
-                     strobe_before, slip_before, waited, centre_text, text);
-    if (centre_ok && ok) pass(text);
-    else miss(text);
+    check_link(1024, link_ok, link_text);
+    text = $sformatf("strobe %0d slip %0d before, retrained %0d cycles after the move to %s, %s, %s", strobe_before,
+                     slip_before, waited, centre_text, link_text, premise_text);
+    if (!centre_ok || !link_ok) begin
+      miss({"after the drift retrain: ", text});
+      return;
+    end
+
+    // Let the next drift check run on the steady table
+    wait_ring(1'b1, DRIFT_CHECK_CYCLES + FLAG_LIMIT, seen);
+    if (seen) wait_ring(1'b0, FLAG_LIMIT, seen);
+    if (!seen) begin
+      miss({"no drift check after the retrain: ", text});
+      return;
+    end
+    repeat (FLAG_LIMIT) @(posedge clk_word_rx);
+    count_retrains = 0;
+    if (retrains != 1) begin
+      miss($sformatf("%0d retrains where one belongs: %s", retrains, text));
+      return;
+    end
+
+    // Judge the copy by the slip, which moves back a bit on a hop to the copy one UI later
+    moved = (slip_before - trained_slip + 8) % 8;
+    if (hop == 1 && !((moved == 1 && trained_strobe > strobe_before) || (moved == 7 && trained_strobe < strobe_before)))
+      miss({"no hop to the neighbouring copy with a one-bit slip: ", text});
+    else if (hop == 0 && moved != 0)
+      miss({"the slip moved: ", text});
+    else
+      pass({"one retrain, none at the next check: ", text});
+  endtask
+
+  // Count received words that differ from those sent, at the best latency up to MAX_LATENCY words
+  // in each chunk; a word that never arrives counts as wrong
+  task count_word_errors(input integer count, output integer errors);
+    integer start, best, mismatches, limit, anchor;
+    errors = 0;
+    for (int chunk = 0; chunk < count / CHUNK; chunk++) begin
+      start = received_count;
+      limit = 2 * CHUNK + 200;
+      while (received_count < start + CHUNK && limit > 0) begin
+        @(posedge clk_word_rx);
+        limit--;
+      end
+      if (received_count < start + CHUNK) begin
+        errors += CHUNK;
+        continue;
+      end
+      anchor = received_sent[start % HISTORY];
+      best = CHUNK;
+      for (int latency = 0; latency <= MAX_LATENCY; latency++) begin
+        mismatches = 0;
+        for (int i = 0; i < CHUNK; i++)
+          if (sent[(anchor - latency + i) % HISTORY] !== received[(start + i) % HISTORY]) mismatches++;
+        if (mismatches < best) best = mismatches;
+      end
+      errors += best;
+    end
+  endtask
+
+  // Train on one table, move to another during traffic with the drift monitor on or off, and count
+  // the errors once a drift check and a retrain have had their time
+  task run_drift();
+    integer monitor, strobe_before, slip_before, word_errors;
+    logic [7:0] errors_before, errors_after;
+    bit ok;
+    string text;
+    if (!$value$plusargs("monitor=%d", monitor)) monitor = 1;
+    load_table(train_table_path);
+    trained_link(1024, ok, text);
+    verdict_given = 1;
+    if (!ok) begin
+      $display("drift_run failed bring-up on %s: %s", train_table_path, text);
+      return;
+    end
+    if (monitor == 0) rx_set_register(DRIFT_MONITOR, 8'd0);
+    strobe_before = trained_strobe;
+    slip_before = trained_slip;
+    $display("logic_tb: trained before the move: %s", text);
+
+    retrains = 0;
+    count_retrains = 1;
+    load_table(run_table_path);
+    repeat (DRIFT_CHECK_CYCLES + TRAIN_LIMIT) @(posedge clk_word_rx);
+    rx_read_register(ERRORS, errors_before);
+    count_word_errors(DRIFT_RUN_WORDS, word_errors);
+    rx_read_register(ERRORS, errors_after);
+    count_retrains = 0;
+    read_trained();
+    $display("drift_run monitor %0d strobe_before %0d slip_before %0d strobe_after %0d slip_after %0d retrains %0d words %0d word_errors %0d checker_before %0d checker_after %0d",
+             monitor, strobe_before, slip_before, strobe, trained_slip, retrains, DRIFT_RUN_WORDS, word_errors,
+             errors_before, errors_after);
   endtask
 
   // Bring-up only, for the training runner
@@ -1172,6 +1312,11 @@ module logic_tb;
     if (!$value$plusargs("slow_late_table=%s", slow_late_table_path))
       slow_late_table_path = "tests/cases/table_slow_late.txt";
     if (!$value$plusargs("fast_offset_table=%s", fast_offset_table_path)) fast_offset_table_path = "";
+    if (!$value$plusargs("fast_table=%s", fast_table_path)) fast_table_path = "";
+    if (!$value$plusargs("cases=%s", cases_path)) cases_path = "tests/cases";
+    if (!$value$plusargs("records=%s", records_path)) records_path = "";
+    if (!$value$plusargs("train_table=%s", train_table_path)) train_table_path = "";
+    if (!$value$plusargs("run_table=%s", run_table_path)) run_table_path = "";
     if (!$value$plusargs("registers=%s", registers_path)) registers_path = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     trace = $test$plusargs("trace");
@@ -1191,9 +1336,12 @@ module logic_tb;
     else if (case_name == "rx_reset") case_rx_reset();
     else if (case_name == "dead_link_0") dead_link_case(0);
     else if (case_name == "dead_link_1") dead_link_case(1);
-    else if (case_name == "drift_retrain") case_drift_retrain();
-    else if (case_name == "slow_drift_slower") slow_drift_case(SLOWER_CODES, DRIFT_RING_HALF_PS);
-    else if (case_name == "slow_drift_faster") slow_drift_case(FASTER_CODES, FASTER_RING_HALF_PS);
+    else if (case_name == "drift_retrain") drift_case(synthetic("typical"), synthetic("typical_slower"), 0);
+    else if (case_name == "slow_drift_slower") drift_case(synthetic("slow"), synthetic("slow_slower"), 1);
+    else if (case_name == "slow_drift_faster") drift_case(synthetic("slow"), synthetic("slow_faster"), 0);
+    else if (case_name == "corner_drift") drift_case(table_path, fast_table_path, 0);
+    else if (case_name == "range_end_slip") drift_case(synthetic("fast"), synthetic("fast_slower"), 1);
+    else if (case_name == "drift_run") run_drift();
     else if (case_name == "grant_bringup") case_grant_bringup();
     else if (case_name == "grant_scan") case_grant_scan();
     else if (case_name == "training") run_training();

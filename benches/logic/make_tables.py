@@ -28,6 +28,29 @@ TABLES = {
 # The same slow lane with its receive clock path 550 ps later, so the first copy of the eye is cut
 # at code 0 and training must use a later one
 TABLES["slow_late"] = dict(TABLES["slow"], reference_ps=TABLES["slow"]["reference_ps"] + 550.0)
+
+# A fast lane whose strobe range holds about 1.3 copies of the eye, the first at code 10
+TABLES["fast"] = {
+    "lobe_uv": 110000.0, "lobe_start_ps": 220.0, "lobe_width_ps": 280.0, "return_uv": 110000.0,
+    "return_width_ps": 380.0, "tail_uv": 5000.0, "step_ps": 16.5, "reference_ps": -605.0,
+    "offsets_uv": (2500, -3000, 1500, -2000),
+}
+
+# Receive clock path up to the strobe line, per lane
+PATH_PS = {"typical": 1000.0, "slow": 2000.0, "fast": 1200.0}
+
+# Drifted copies of a lane. Every stage of the receive clock path, the strobe line and the ring slows
+# by the same factor, so the strobe at code c moves by (factor - 1) x (path + delay of c).
+DRIFTS = {
+    "typical_slower": ("typical", 1.10),
+    "slow_slower": ("slow", 1.25),
+    "slow_faster": ("slow", 0.82),
+    "fast_slower": ("fast", 1.11),
+}
+
+# Ring period at the basis step; the ring is made of strobe line stages, so it scales with the step
+RING_BASIS_PS = 3000.0
+RING_BASIS_STEP_PS = 26.0
 THRESHOLD_STEP_UV = 4400
 TRIM_STEP_UV = 2000
 SIGMA_UV = 1500
@@ -70,13 +93,30 @@ def cursors(shape, delays):
     return np.round(doublet(elapsed, shape)).astype(int)
 
 
+def drifted(base, factor):
+    """A lane whose receive clock path, strobe line and ring all run slower by a factor."""
+    shape = TABLES[base]
+    return dict(shape, step_ps=shape["step_ps"] * factor,
+                reference_ps=shape["reference_ps"] + (factor - 1.0) * PATH_PS[base], drift=(base, factor))
+
+
+def ring_period(shape):
+    return int(round(RING_BASIS_PS * shape["step_ps"] / RING_BASIS_STEP_PS))
+
+
 def table_text(name, shape):
     delays = strobe_delays(shape)
     values = cursors(shape, delays)
     lines = [
         f"# Synthetic {name.replace('_', ' ')} table written by benches/logic/make_tables.py, not by the model.",
         f"# Doublet of {shape['lobe_uv'] / 1000:.0f} mV for {shape['lobe_width_ps']:.0f} ps with a return lobe of the",
-        f"# other sign, and a strobe line of about {shape['step_ps']:.0f} ps a code.",
+        f"# other sign, and a strobe line of about {shape['step_ps']:.1f} ps a code. The ring period is",
+        f"# {RING_BASIS_PS:.0f} ps at a {RING_BASIS_STEP_PS:.0f} ps step, scaled with the step.",
+    ]
+    if "drift" in shape:
+        base, factor = shape["drift"]
+        lines.append(f"# The {base} lane with the delays of its receive clock path, strobe line and ring scaled by {factor:g}.")
+    lines += [
         "echocoil_table 1",
         f"corner {SYNTHETIC_CORNER}",
         f"codes {CODES}",
@@ -87,6 +127,7 @@ def table_text(name, shape):
         f"crosstalk_uv {CROSSTALK_UV}",
         "offset_uv " + " ".join(str(value) for value in shape["offsets_uv"]),
         "delay_ps " + " ".join(str(value) for value in delays),
+        f"ring_period_ps {ring_period(shape)}",
     ]
     for index, row in enumerate(values):
         lines.append(f"cursor {index} " + " ".join(str(value) for value in row))
@@ -98,7 +139,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=os.path.join(ROOT, "tests", "cases"))
     arguments = parser.parse_args()
-    for name, shape in TABLES.items():
+    shapes = dict(TABLES)
+    shapes.update({name: drifted(base, factor) for name, (base, factor) in DRIFTS.items()})
+    for name, shape in shapes.items():
         path = os.path.join(arguments.out, f"table_{name}.txt")
         with open(path, "w") as handle:
             handle.write(table_text(name, shape))

@@ -13,11 +13,13 @@ module standin_tb;
   logic [2:0] cal_sel = 0;
   logic [3:0] rx_nibble;
   logic       clk_nibble_rx;
+  logic       ring_enable = 0;
+  logic       ring;
 
   lane_standin lane (
     .clk_nibble_tx(clk_nibble_tx), .tx_nibble(tx_nibble), .tx_code(tx_code), .clock_enable(1'b1),
     .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .thr(thr), .strobe(strobe),
-    .cal_sel(cal_sel), .rx_nibble(rx_nibble), .clk_nibble_rx(clk_nibble_rx)
+    .cal_sel(cal_sel), .ring_enable(ring_enable), .rx_nibble(rx_nibble), .clk_nibble_rx(clk_nibble_rx), .ring(ring)
   );
 
   always #1600 clk_nibble_tx = ~clk_nibble_tx;
@@ -40,6 +42,25 @@ module standin_tb;
     thr = thr_code;
     repeat (3) @(negedge clk_nibble_tx);
     $display("standin: decision %0d trim 0x%02h thr %0d is %0d", comparator, trim_code, thr_code, lane.held[comparator]);
+  endtask
+
+  // Time ten ring periods, then check that the ring stops low once disabled
+  task measure_ring();
+    realtime first, last, high_start, high_time;
+    ring_enable = 1;
+    @(posedge ring);
+    first = $realtime;
+    high_time = 0;
+    repeat (10) begin
+      high_start = $realtime;
+      @(negedge ring);
+      high_time += $realtime - high_start;
+      @(posedge ring);
+    end
+    last = $realtime;
+    ring_enable = 0;
+    repeat (2) @(negedge clk_nibble_tx);
+    $display("standin: ring period %0.0f high %0.0f stopped %b", (last - first) / 10, high_time / 10, ring);
   endtask
 
   initial begin
@@ -100,6 +121,7 @@ module standin_tb;
     repeat (4) @(negedge clk_nibble_tx);
     $display("standin: cal_sel 5 gives %b", rx_nibble);
     cal_sel = 0;
+    measure_ring();
 
     // Eye of the synthetic typical table and the noise of its sigma
     lane.noise_seed = 5;
@@ -108,6 +130,7 @@ module standin_tb;
       $display("standin: typical table unusable: %s", reason);
       $finish;
     end
+    measure_ring();
     for (int code = 0; code < 64; code++)
       $display("standin: margin code %0d thr 10 is %0.0f", code, lane.eye_margin(code, 10, 1.0));
     lane.eye_centre(10, 5, 1.0, centre, width);
