@@ -32,7 +32,7 @@ SLOW_LATE_TABLE = os.path.join(ROOT, "tests", "cases", "table_slow_late.txt")
 # Folder of the synthetic tables that make_tables.py writes, the drifted ones among them
 SYNTHETIC_TABLES = os.path.join(ROOT, "tests", "cases")
 SYNTHETIC_NAMES = ("typical", "typical_slower", "slow", "slow_slower", "slow_faster", "fast", "fast_slower")
-JOBS = 4
+JOBS = 3
 CASE_LINE = re.compile(r"^case (?P<name>\S+) (?P<verdict>PASS|MISS)(?: (?P<text>.*))?$")
 DRIFT_LINE = re.compile(
     r"^drift_run monitor (?P<monitor>[01]) strobe_before (?P<strobe_before>\d+) slip_before (?P<slip_before>\d+) "
@@ -207,10 +207,11 @@ def drift_run(train_table, run_table, folder, jobs):
     with ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as pool:
         off, on = pool.map(run, (0, 1))
     for name, result in (("without_retrain", off), ("with_retrain", on)):
-        checker = result["checker_after"] - result["checker_before"]
-        saturated = " (saturated)" if result["checker_after"] == 255 else ""
         print(f"errors_{name} = {result['word_errors']}")
-        print(f"checker_errors_{name} = {checker}{saturated}")
+        if result["checker_after"] == 255:
+            print(f"checker_errors_{name} = 255 (saturated, {result['checker_before']} before the count)")
+        else:
+            print(f"checker_errors_{name} = {result['checker_after'] - result['checker_before']}")
         print(f"retrains_{name} = {result['retrains']}")
         print(f"strobe_{name} = {result['strobe_before']} -> {result['strobe_after']}, "
               f"slip {result['slip_before']} -> {result['slip_after']}")

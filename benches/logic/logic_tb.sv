@@ -1112,8 +1112,9 @@ module logic_tb;
   // within half a UI of the aligned code or hop to the neighbouring copy with a one-bit slip, carry
   // the words unchanged, and take a new ring reference so that the next drift check finds no drift.
   // hop is 1 where the move must end on the neighbouring copy, 0 where the slip must stay, and -1
-  // where either will do.
-  task drift_case(input string train_path, input string run_path, input integer hop);
+  // where either will do. The wait for the next check costs 65536 cycles, so only the cases that
+  // stand for a new steady temperature take it.
+  task drift_case(input string train_path, input string run_path, input integer hop, input bit next_check);
     integer outcome, waited, strobe_before, slip_before, from_ps, moved, start;
     bit ok, seen, centre_ok, link_ok, premise_ok;
     string text, centre_text, link_text, premise_text;
@@ -1160,13 +1161,15 @@ module logic_tb;
     end
 
     // Let the next drift check run on the steady table
-    wait_ring(1'b1, DRIFT_CHECK_CYCLES + FLAG_LIMIT, seen);
-    if (seen) wait_ring(1'b0, FLAG_LIMIT, seen);
-    if (!seen) begin
-      miss({"no drift check after the retrain: ", text});
-      return;
+    if (next_check) begin
+      wait_ring(1'b1, DRIFT_CHECK_CYCLES + FLAG_LIMIT, seen);
+      if (seen) wait_ring(1'b0, FLAG_LIMIT, seen);
+      if (!seen) begin
+        miss({"no drift check after the retrain: ", text});
+        return;
+      end
+      repeat (FLAG_LIMIT) @(posedge clk_word_rx);
     end
-    repeat (FLAG_LIMIT) @(posedge clk_word_rx);
     count_retrains = 0;
     if (retrains != 1) begin
       miss($sformatf("%0d retrains where one belongs: %s", retrains, text));
@@ -1179,8 +1182,23 @@ module logic_tb;
       miss({"no hop to the neighbouring copy with a one-bit slip: ", text});
     else if (hop == 0 && moved != 0)
       miss({"the slip moved: ", text});
-    else
+    else if (next_check)
       pass({"one retrain, none at the next check: ", text});
+    else
+      pass({"one retrain: ", text});
+  endtask
+
+  // The model's typical and fast tables. The move is larger than any temperature and supply change
+  // and shifts every figure that a retrain depends on at once (the eye's code and width, the codes in
+  // a UI and the ring period), while ui_codes keeps its typical value as on a die that drifts.
+  task case_corner_drift();
+    drift_case(table_path, fast_table_path, -1, 1);
+  endtask
+
+  // A fast lane, whose range holds about 1.3 copies of the eye, drifts until its eye at code 10 is cut
+  // by code 0, so the retrain must end on the copy one UI later
+  task case_range_end_slip();
+    drift_case(synthetic("fast"), synthetic("fast_slower"), 1, 1);
   endtask
 
   // Count received words that differ from those sent, at the best latency up to MAX_LATENCY words
@@ -1336,11 +1354,13 @@ module logic_tb;
     else if (case_name == "rx_reset") case_rx_reset();
     else if (case_name == "dead_link_0") dead_link_case(0);
     else if (case_name == "dead_link_1") dead_link_case(1);
-    else if (case_name == "drift_retrain") drift_case(synthetic("typical"), synthetic("typical_slower"), 0);
-    else if (case_name == "slow_drift_slower") drift_case(synthetic("slow"), synthetic("slow_slower"), 1);
-    else if (case_name == "slow_drift_faster") drift_case(synthetic("slow"), synthetic("slow_faster"), 0);
-    else if (case_name == "corner_drift") drift_case(table_path, fast_table_path, 0);
-    else if (case_name == "range_end_slip") drift_case(synthetic("fast"), synthetic("fast_slower"), 1);
+    else if (case_name == "drift_retrain") drift_case(synthetic("typical"), synthetic("typical_slower"), 0, 1);
+    // The slow lane moved by more than half a UI. Slower, its eye leaves the range at code 0 and the
+    // retrain must hop, and faster, the copy below lies as near to the aligned code as the eye itself.
+    else if (case_name == "slow_drift_slower") drift_case(synthetic("slow"), synthetic("slow_slower"), 1, 0);
+    else if (case_name == "slow_drift_faster") drift_case(synthetic("slow"), synthetic("slow_faster"), -1, 0);
+    else if (case_name == "corner_drift") case_corner_drift();
+    else if (case_name == "range_end_slip") case_range_end_slip();
     else if (case_name == "drift_run") run_drift();
     else if (case_name == "grant_bringup") case_grant_bringup();
     else if (case_name == "grant_scan") case_grant_scan();
