@@ -1237,6 +1237,9 @@ module logic_tb;
     bit ok;
     string text;
     if (!$value$plusargs("monitor=%d", monitor)) monitor = 1;
+
+    // Read the run table first, so that an unusable one stops the run before training
+    load_table(run_table_path);
     load_table(train_table_path);
     trained_link(1024, ok, text);
     verdict_given = 1;
