@@ -16,7 +16,8 @@ from training import BENCH, ROOT, TESTBENCH, TrainingError, compile_top, rtl_sou
 
 # Longest cases first, so they overlap the rest
 CASES = [
-    "corner_drift", "range_end_slip", "drift_retrain", "slow_drift_slower", "slow_drift_faster", "word_offsets", "frame_phases", "grant_scan", "slow_copies",
+    "corner_drift", "range_end_slip", "drift_retrain", "drift_limit", "slow_drift_slower", "slow_drift_faster",
+    "word_offsets", "frame_phases", "grant_scan", "slow_copies",
     "margin_scan", "fast_offsets", "bringup", "weak_code", "grant_bringup", "late_clock", "tx_reset_training",
     "tx_reset_trained", "rx_reset", "dead_link_0", "dead_link_1",
 ]

@@ -404,7 +404,7 @@ def test_drift_cases_name_tables_that_exist():
     print("every synthetic table of the drift cases is in tests/cases")
     for name in logic.SYNTHETIC_NAMES:
         assert os.path.isfile(os.path.join(logic.SYNTHETIC_TABLES, f"table_{name}.txt"))
-    for name in ("corner_drift", "range_end_slip", "drift_retrain"):
+    for name in ("corner_drift", "range_end_slip", "drift_retrain", "drift_limit"):
         assert name in logic.CASES
 
 

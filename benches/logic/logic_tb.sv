@@ -1095,12 +1095,10 @@ module logic_tb;
     end
   endtask
 
-  // Compare the ring counts of two periods with the drift limit register. The count of one window
-  // can fall one edge either side of its mean, so the change must clear the limit by two.
-  task drift_premise(input integer from_ps, input integer to_ps, output bit ok, output string text);
-    logic [7:0] limit;
-    real change;
-    rx_read_register(DRIFT_LIMIT, limit);
+  // Compare the ring counts of two periods with a drift limit. The count of one window can fall one
+  // edge either side of its mean, so the change must clear the limit by two.
+  task drift_premise(input integer from_ps, input integer to_ps, input integer limit, output bit ok,
+                     output string text, output real change);
     change = RING_WINDOW_PS / from_ps - RING_WINDOW_PS / to_ps;
     if (change < 0.0) change = -change;
     ok = change > limit + 2.0;
@@ -1118,6 +1116,8 @@ module logic_tb;
     integer outcome, waited, strobe_before, slip_before, from_ps, moved, start;
     bit ok, seen, centre_ok, link_ok, premise_ok;
     string text, centre_text, link_text, premise_text;
+    logic [7:0] limit;
+    real change;
     load_table(train_path);
     trained_link(1024, ok, text);
     if (!ok) begin
@@ -1130,10 +1130,11 @@ module logic_tb;
     $display("logic_tb: trained before the move: %s", text);
 
     // Move during traffic and count retrains from here on
+    rx_read_register(DRIFT_LIMIT, limit);
     retrains = 0;
     count_retrains = 1;
     load_table(run_path);
-    drift_premise(from_ps, lane.ring_period_ps, premise_ok, premise_text);
+    drift_premise(from_ps, lane.ring_period_ps, limit, premise_ok, premise_text, change);
     if (!premise_ok) begin
       miss({premise_text, ", so no drift check can see the move"});
       return;
@@ -1199,6 +1200,47 @@ module logic_tb;
   // by code 0, so the retrain must end on the copy one UI later
   task case_range_end_slip();
     drift_case(synthetic("fast"), synthetic("fast_slower"), 1, 1);
+  endtask
+
+  // A limit written above the count change of a move must hold the strobe through the next drift
+  // check, so the sequencer compares with register 0x15 rather than its reset value
+  task case_drift_limit();
+    integer from_ps, strobe_before;
+    bit ok, seen;
+    string text, premise_text;
+    logic [7:0] reset_limit;
+    real change;
+    load_table(synthetic("typical"));
+    trained_link(512, ok, text);
+    if (!ok) begin
+      miss({"bring-up: ", text});
+      return;
+    end
+    strobe_before = trained_strobe;
+    from_ps = lane.ring_period_ps;
+    rx_read_register(DRIFT_LIMIT, reset_limit);
+    rx_set_register(DRIFT_LIMIT, 8'd255);
+
+    retrains = 0;
+    count_retrains = 1;
+    load_table(synthetic("typical_slower"));
+    drift_premise(from_ps, lane.ring_period_ps, reset_limit, ok, premise_text, change);
+    if (!ok || change > 253.0) begin
+      miss({premise_text, ", so the written limit of 255 decides nothing"});
+      return;
+    end
+    wait_ring(1'b1, DRIFT_CHECK_CYCLES + FLAG_LIMIT, seen);
+    if (seen) wait_ring(1'b0, FLAG_LIMIT, seen);
+    if (!seen) begin
+      miss("no drift check after the move");
+      return;
+    end
+    repeat (FLAG_LIMIT) @(posedge clk_word_rx);
+    count_retrains = 0;
+    text = $sformatf("limit 255 written, %s; %0d retrains, strobe %0d then %0d", premise_text, retrains, strobe_before,
+                     strobe);
+    if (retrains == 0 && strobe == strobe_before) pass(text);
+    else miss(text);
   endtask
 
   // Count received words that differ from those sent, at the best latency up to MAX_LATENCY words
@@ -1363,6 +1405,7 @@ module logic_tb;
     else if (case_name == "slow_drift_slower") drift_case(synthetic("slow"), synthetic("slow_slower"), 1, 0);
     else if (case_name == "slow_drift_faster") drift_case(synthetic("slow"), synthetic("slow_faster"), -1, 0);
     else if (case_name == "corner_drift") case_corner_drift();
+    else if (case_name == "drift_limit") case_drift_limit();
     else if (case_name == "range_end_slip") case_range_end_slip();
     else if (case_name == "drift_run") run_drift();
     else if (case_name == "grant_bringup") case_grant_bringup();
