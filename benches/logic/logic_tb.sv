@@ -1199,7 +1199,7 @@ module logic_tb;
   // A fast lane, whose range holds about 1.3 copies of the eye, drifts until its eye at code 10 is cut
   // by code 0, so the retrain must end on the copy one UI later
   task case_range_end_slip();
-    drift_case(synthetic("fast"), synthetic("fast_slower"), 1, 1);
+    drift_case(synthetic("fast"), synthetic("fast_slower"), 1, 0);
   endtask
 
   // A limit written above the count change of a move must hold the strobe through the next drift
