@@ -21,6 +21,7 @@ import model_decks as decks  # noqa: E402
 import model_measure as measure  # noqa: E402
 from lane import UI, LaneError, check_log, environment, write_spiceinit  # noqa: E402
 from model.analysis import analyse, best_width  # noqa: E402
+from model.drift import DriftError, ring_count, strobe_position  # noqa: E402
 from model.eye import ModelError  # noqa: E402
 from model.figures import (FigureError, at_width, load_figures, misaligned_coupling,  # noqa: E402
                            misaligned_figures)
@@ -218,6 +219,57 @@ def ramp_results(place, vdd_rx):
             "band": max(width for _, width in levels.values())}
 
 
+def ring_results(place, env):
+    """Period of strobe_ring from its run."""
+    waves = read_raw(os.path.join(place, "ring.raw"))
+    on, off, _ = decks.ring_schedule(env)
+    try:
+        return measure.ring_period(waves["time"], waves["v(ring)"] - waves["v(vss_rx)"], env["vdd_rx"] / 2, on, off,
+                                   decks.RING_SETTLE_EDGES, decks.RING_CYCLES)
+    except KeyError as error:
+        raise BenchError(f"ring run: {error} is missing from the run") from error
+    except MeasurementError as error:
+        raise BenchError(f"ring run: {error}") from error
+
+
+# Receive clock path from the clock receiver's output to ck_even, each node inverting
+RECEIVE_CHAIN = (["v(ck)"] + [f"v(xstrobe.n{stage})" for stage in range(17)]
+                 + ["v(ck_strobe)", "v(xbuffers.ckb)", "v(xbuffers.ckd)", "v(xbuffers.o2)", "v(ck_even)"])
+
+
+def receive_path_delay(place, vdd_rx):
+    """Mean delay from the clock receiver's input lobe to each settled rising edge of ck_even, in the nominal
+    supply run at the trained strobe code.
+
+    Each ck_even edge is traced back through the strobe line and clock buffers to its clock receiver output
+    edge, and the lobe that fired that edge is taken where it first reaches half its peak.
+    """
+    waves = read_raw(os.path.join(place, "supply_nominal.raw"))
+    for key in RECEIVE_CHAIN + ["v(ckr_p)", "v(ckr_n)", "v(vss_rx)"]:
+        if key not in waves:
+            raise BenchError(f"supply run: {key} is missing")
+    time_axis = waves["time"]
+    ground = waves["v(vss_rx)"]
+    traces = [waves[key] - ground for key in RECEIVE_CHAIN]
+    level = vdd_rx / 2
+    edges = measure.crossings(time_axis, traces[-1], level, +1)
+    edges = edges[edges > CLOCK_SETTLE]
+    if edges.size == 0:
+        raise BenchError("supply run: ck_even never rises after the clock settles")
+    delays = []
+    try:
+        for edge in edges:
+            start, direction = measure.chain_start(time_axis, traces, level, edge, +1)
+            if direction != +1:
+                raise BenchError("supply run: the receive chain's inversions no longer pair a rising ck with a "
+                                 "rising ck_even")
+            arrival = measure.lobe_arrival(time_axis, waves["v(ckr_p)"] - waves["v(ckr_n)"], start, UI / 2, UI / 4)
+            delays.append(edge - arrival)
+    except MeasurementError as error:
+        raise BenchError(f"supply run: {error}") from error
+    return float(np.mean(delays))
+
+
 def clock_delay(place, vdd_rx):
     """Time from the clock source's edge to ck_even in the ramp run."""
     waves = read_raw(os.path.join(place, "ramp.raw"))
@@ -411,7 +463,7 @@ def supply_sensitivity(place, vdd_rx):
 
 
 # Jobs
-def bench_jobs(env, netlist):
+def bench_jobs(env, netlist, ring=False):
     jobs = [Job("ramp", lambda done: decks.ramp_deck(env, netlist)),
             Job("clock", lambda done: decks.clock_path_deck(env, netlist))]
     jobs.append(Job("pulse", lambda done: decks.pulse_deck(env, netlist, WIDTH_CODES)))
@@ -419,6 +471,8 @@ def bench_jobs(env, netlist):
         codes = strobe_codes(index)
         jobs.append(Job(f"strobe{index}", lambda done, codes=codes: decks.strobe_deck(env, netlist, codes)))
     jobs.append(Job("small", lambda done: decks.small_signal_deck(env, netlist)))
+    if ring:
+        jobs.append(Job("ring", lambda done: decks.ring_deck(env, netlist)))
     jobs.append(Job("transmit_jitter", lambda done: decks.transmit_jitter_deck(env, netlist),
                     tolerate=STAGE_TOLERATE))
     jobs.append(Job("vernier", lambda done: decks.vernier_deck(env, netlist, clock_delay(done["ramp"], env["vdd_rx"])),
@@ -463,6 +517,13 @@ def block_figures(env, done, say=printed):
     for code, peak in sorted(peaks.items()):
         say(f"pulse_peak_width{code}_mv", f"{peak:.2f}")
     say("pulse_peak_mv", f"{min(peaks.values()):.2f}")
+    period = None
+    if "ring" in done:
+        period = ring_results(done["ring"], env)
+        say("ring_period_ps", f"{period * 1e12:.1f}")
+        say("ring_count", f"{ring_count(period * 1e12):.1f}")
+    else:
+        log("strobe_ring is not in this bench's netlist, so it has no ring figures")
 
     ramp = ramp_results(done["ramp"], vdd_rx)
     log(f"threshold step {ramp['threshold_step'] * 1e3:.2f} mV, zero-code threshold "
@@ -506,7 +567,7 @@ def block_figures(env, done, say=printed):
         widths[str(code)] = {"coil_current_ma": listed(pulse["current_ma"]),
                              "pulse_peak_mv": min(pulse["positive_mv"], pulse["negative_mv"])}
     first = pulses[WIDTH_CODES[0]]
-    return {
+    figures = {
         "corner": env["corner"],
         "ui_ps": UI * 1e12,
         "strength": 7,
@@ -530,6 +591,9 @@ def block_figures(env, done, say=printed):
         "noise": {"sigma_mv": small["sigma"] * 1e3, "tau_j_ps": tau_j * 1e12,
                   "jitter_ps": {name: value * 1e12 for name, value in jitter.items()}},
     }
+    if period is not None:
+        figures["ring_period_ps"] = period * 1e12
+    return figures
 
 
 def rounded(value, digits=6):
@@ -575,7 +639,7 @@ def main():
 
     env = environment()
     log(f"{env['corner']} corner: block runs, {WORKERS} side by side")
-    train_on_model(env, env["netlist"], env["dir"])
+    train_on_model(env, env["netlist"], env["dir"], ring=True)
 
 
 def evaluate(env, done, say=printed):
@@ -625,6 +689,8 @@ def evaluate(env, done, say=printed):
     figures = at_width(load_figures(raw), width)
     result = analyse(figures)
     misaligned = analyse(misaligned_figures(figures))
+    drift_figures(raw, result, trained["strobe"], say)
+    write_figures(folder, raw)
 
     # What the model assumed
     say("window_ui", f"{result['window_ui']:.4f}")
@@ -643,6 +709,23 @@ def evaluate(env, done, say=printed):
     say("model_threshold_code", result["threshold_code"])
     threshold_mv = comparator["threshold_zero_mv"] + trained["thr"] * comparator["threshold_step_mv"]
     return {"figures": figures, "width": width, "result": result, "trained": trained, "threshold_mv": threshold_mv}
+
+
+def drift_figures(raw, result, code, say=printed):
+    """Figures that the drift monitor's limit is set from, added to the block figures.
+
+    strobe_position_ps is the even aperture centre's time after the model's eye centre with the strobe line
+    at the trained code, within half a UI. A drift between corners takes the running corner's position at
+    the training corner's code, from its own delay table (model/drift.py).
+    """
+    raw["trained_strobe_code"] = int(code)
+    raw["window_ui"] = result["window_ui"]
+    if result["eye_centre_ps"] is None:
+        log("no noiseless eye, so no strobe position")
+        return
+    raw["eye_centre_ps"] = result["eye_centre_ps"]
+    raw["strobe_position_ps"] = strobe_position(raw, int(code))
+    say("strobe_position_ps", f"{raw['strobe_position_ps']:.1f}")
 
 
 def write_figures(folder, raw):
@@ -678,21 +761,26 @@ def receive_clock_path(env, raw, code, say=printed):
     shift = supply_sensitivity(done["clock_supply"], env["vdd_rx"])
     raw["clock_path_ps_per_10mv"] = shift * 1e12 * 0.01 / decks.SUPPLY_STEP
     say("clock_path_ps_per_10mv", f"{raw['clock_path_ps_per_10mv']:.2f}")
+    raw["receive_clock_path_ps"] = receive_path_delay(done["clock_supply"], env["vdd_rx"]) * 1e12
+    say("receive_clock_path_ps", f"{raw['receive_clock_path_ps']:.1f}")
     added = sum(CPU_SECONDS.get(name, 0.0) for name in ("transmit_jitter", "receive_jitter", "clock_supply"))
     log(f"stage jitter and supply runs took {added:.0f} CPU s of the bench's {sum(CPU_SECONDS.values()):.0f}")
 
 
-def train_on_model(env, netlist, folder, say=printed):
-    """The model bench's whole work at this corner, in its own folder: block runs, model and training."""
+def train_on_model(env, netlist, folder, say=printed, ring=False):
+    """The model bench's whole work at this corner, in its own folder: block runs, model and training.
+
+    ring adds the strobe_ring run, whose cell the lane bench's netlist does not hold.
+    """
     os.makedirs(folder, exist_ok=True)
     work = dict(env, dir=folder, netlist=netlist)
     wall = time.time()
-    done = run_jobs(bench_jobs(work, netlist), folder)
+    done = run_jobs(bench_jobs(work, netlist, ring), folder)
     log(f"block runs took {time.time() - wall:.0f} s of wall time")
     return evaluate(work, done, say)
 
 
-ERRORS = (BenchError, LaneError, MeasurementError, FigureError, ModelError, TableError, OSError)
+ERRORS = (BenchError, LaneError, MeasurementError, FigureError, ModelError, TableError, DriftError, OSError)
 
 
 if __name__ == "__main__":

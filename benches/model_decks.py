@@ -371,10 +371,10 @@ def clock_supply_deck(env, netlist, code):
 
     The data transmitter is left out, because the strobe edges are timed against the forwarded clock's source,
     whose die does not move. The first run's waveforms also give the slopes of the strobe line and clock
-    buffers at this code.
+    buffers at this code, and the delay from the clock receiver's input to ck_even.
     """
     lines = _clock_path_lines(env, netlist, code, data=False)
-    saved = ["v(vss_rx)"] + [f"v({node})" for node in RECEIVE_SLOPE_NODES]
+    saved = ["v(vss_rx)", "v(ckr_p)", "v(ckr_n)"] + [f"v({node})" for node in RECEIVE_SLOPE_NODES]
     raised = env["vdd_rx"] + SUPPLY_STEP
     body = [f"tran 1p {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
             "write supply_nominal.raw " + " ".join(saved),
@@ -887,3 +887,51 @@ def small_signal_deck(env, netlist):
             "echo small_signal_done"]
     lines += ["", "* DC path of the coils whose bridge is removed", ".options rshunt=1e12"]
     return "\n".join(lines + _control(body))
+
+
+# Strobe ring
+RING_ENABLE_AT = 1e-9
+# Rising edges dropped after enable, and the edges timed after them
+RING_SETTLE_EDGES = 2
+RING_CYCLES = 4
+# Bound on the ring's period below each receive supply (slow, typical, fast), about a fifth above the
+# schematic's period at the locked corners
+RING_PERIOD_BOUNDS = ((1.17, 8.0e-9), (1.23, 5.2e-9), (float("inf"), 3.6e-9))
+# Against a 5 ps step limit, a 20 ps limit lengthened the period by 16 ps at fast and a 10 ps limit by 3 ps.
+RING_MAX_STEP = 10e-12
+# Kit flip-flop whose clock input loads the ring, as the ring counter's flip-flops do
+RING_LOAD_CELL = "sg13g2_dfrbp_1"
+
+
+def ring_period_bound(env):
+    return next(bound for supply, bound in RING_PERIOD_BOUNDS if env["vdd_rx"] < supply)
+
+
+def ring_schedule(env):
+    """Times at which the enable rises and falls, and the run's stop time.
+
+    The ring runs its settling and timed edges plus one period of margin at its bound, then stops, so the run
+    also shows that a low enable holds it.
+    """
+    bound = ring_period_bound(env)
+    off = RING_ENABLE_AT + (RING_SETTLE_EDGES + RING_CYCLES + 1) * bound
+    return RING_ENABLE_AT, off, off + 1.5 * bound
+
+
+def ring_deck(env, netlist):
+    """strobe_ring on the receiving die, enabled through a kit buffer, loaded by a kit flip-flop's clock input."""
+    on, off, stop = ring_schedule(env)
+    lines = _header("strobe ring period", env, netlist, [PACKAGE])
+    lines += [""] + die_supplies(transmit=False)
+    lines += ["",
+              "* enable from the logic, through a kit buffer",
+              f"vring_enable ring_enable_source vss_rx pwl(0 0 {on:.4e} 0 {on + EDGE:.4e} {{vdd_rx}} {off:.4e} {{vdd_rx}} "
+              f"{off + EDGE:.4e} 0)",
+              "xenable ring_enable ring_enable_source vdd_rx vss_rx sg13g2_buf_1",
+              "",
+              "* ring and a counter flip-flop toggling on it",
+              "xring ring_enable ring vdd_rx vss_rx strobe_ring",
+              f"xcounter count count_n ring count_n vdd_rx vdd_rx vss_rx {RING_LOAD_CELL}"]
+    saved = ["v(ring)", "v(ring_enable)", "v(vss_rx)"]
+    body = [f"tran 2p {stop:.4e} 0 {RING_MAX_STEP:.3e}", "write ring.raw " + " ".join(saved)]
+    return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))

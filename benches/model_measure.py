@@ -361,3 +361,84 @@ def supply_shift(nominal, raised, ui):
     if np.any(np.abs(shifts) > ui / 2):
         raise MeasurementError("an edge of the raised run has no match within half a UI")
     return float(np.mean(shifts))
+
+
+# Strobe ring
+# Intervals between timed ring edges may differ from their median by this share of it.
+RING_REGULARITY = 0.05
+
+
+def ring_period(time, ring, level, enable_on, enable_off, settle, cycles):
+    """Mean period of the ring's rising edges while enabled, after settle edges, over cycles periods.
+
+    The ring must sit below level before the enable rises, and after it falls the ring must stop low within
+    one period, so a ring that idles high or runs on with enable low fails.
+    """
+    time = np.asarray(time, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    if time.shape != ring.shape or time.size < 2:
+        raise MeasurementError("the ring trace and its time axis differ in length or are empty")
+    idle = ring[time < enable_on]
+    if idle.size == 0 or np.any(idle >= level):
+        raise MeasurementError("the ring is not held low before its enable rises")
+    edges = crossings(time, ring, level, +1)
+    running = edges[(edges > enable_on) & (edges < enable_off)]
+    if running.size < settle + cycles + 1:
+        raise MeasurementError(f"the ring rises {running.size} times while enabled, {settle + cycles + 1} are needed")
+    timed = running[settle:settle + cycles + 1]
+    intervals = np.diff(timed)
+    middle = float(np.median(intervals))
+    if np.any(np.abs(intervals - middle) > RING_REGULARITY * middle):
+        raise MeasurementError(f"the ring's periods spread from {intervals.min() * 1e12:.0f} to "
+                               f"{intervals.max() * 1e12:.0f} ps")
+    period = float((timed[-1] - timed[0]) / cycles)
+    late = edges[edges > enable_off + period]
+    if late.size or ring[-1] >= level or time[-1] < enable_off + period:
+        raise MeasurementError("the ring does not stop low within a period of its enable falling")
+    return period
+
+
+# Receive clock path delay
+def chain_start(time, traces, level, edge, direction):
+    """Time of the edge at the first trace that leads to an edge at the last one, through inverting stages.
+
+    traces lists the node voltages from the chain's input to its output, edge is the output's edge time and
+    direction its direction. Each earlier node's edge is its latest crossing before the next node's, in the
+    opposite direction.
+    """
+    when = edge
+    for trace in reversed(traces[:-1]):
+        direction = -direction
+        found = crossings(time, trace, level, direction)
+        found = found[found < when]
+        if found.size == 0:
+            raise MeasurementError(f"a stage input has no edge before its output's at {when * 1e9:.3f} ns")
+        when = float(found[-1])
+    return when, direction
+
+
+def lobe_arrival(time, difference, edge, before, after):
+    """Time at which the largest lobe near an edge first reaches half its peak.
+
+    The lobe is the largest magnitude of difference from before ahead of edge to after past it, and the
+    arrival must come ahead of edge.
+    """
+    time = np.asarray(time, dtype=float)
+    magnitude = np.abs(np.asarray(difference, dtype=float))
+    inside = np.nonzero((time >= edge - before) & (time <= edge + after))[0]
+    if inside.size < 3:
+        raise MeasurementError(f"no samples of the clock receiver's input near {edge * 1e9:.3f} ns")
+    peak = int(inside[np.argmax(magnitude[inside])])
+    half = 0.5 * magnitude[peak]
+    if half <= 0:
+        raise MeasurementError(f"no lobe at the clock receiver's input near {edge * 1e9:.3f} ns")
+    index = peak
+    while index > inside[0] and magnitude[index - 1] >= half:
+        index -= 1
+    if index == inside[0]:
+        raise MeasurementError(f"the lobe near {edge * 1e9:.3f} ns starts before its search window")
+    low, high = magnitude[index - 1], magnitude[index]
+    arrival = time[index - 1] + (half - low) * (time[index] - time[index - 1]) / (high - low)
+    if arrival >= edge:
+        raise MeasurementError(f"the clock edge at {edge * 1e9:.3f} ns comes before its input lobe")
+    return float(arrival)

@@ -2,8 +2,8 @@
 
 * Ring of strobe_line delay stages, so its period follows the receive clock path over process, supply
 * and temperature. Every node carries two of the line's load segments, switched on, which is the line's
-* mean load per node at code 32 (four segments on each pair of nodes), so device and plate share the
-* delay as they do near the middle of the range. Segments that are off are left out, because their
+* mean load per node at code 32 (32 of its 63 segments over its 16 loaded nodes), so device and plate
+* share the delay as they do near the middle of the range. Segments that are off are left out, because their
 * plates float at DC and add only the switch's junction through the plate.
 .subckt strobe_ring enable ring vdd vss
 

@@ -1,0 +1,160 @@
+"""Strobe drift and the ring count"""
+
+import json
+import math
+
+# The logic counts ring edges over 256 cycles of the 6.4 ns word clock.
+COUNT_WINDOW_PS = 256 * 6400.0
+STROBE_CODES = 64
+
+
+class DriftError(ValueError):
+    pass
+
+
+def _figure(figures, key, source):
+    if key not in figures:
+        raise DriftError(f"{source}: figure {key} is missing; run the model bench with strobe_ring")
+    value = figures[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DriftError(f"{source}: figure {key} is not a finite number ({value!r})")
+    return float(value)
+
+
+def _code(figures, source):
+    code = figures.get("trained_strobe_code")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < STROBE_CODES:
+        raise DriftError(f"{source}: figure trained_strobe_code is missing or not a strobe code ({code!r})")
+    return code
+
+
+def _table(figures, source):
+    table = figures.get("strobe_delay_ps")
+    if not isinstance(table, list) or len(table) != STROBE_CODES:
+        raise DriftError(f"{source}: figure strobe_delay_ps does not hold {STROBE_CODES} delays")
+    try:
+        values = [float(value) for value in table]
+    except (TypeError, ValueError):
+        raise DriftError(f"{source}: figure strobe_delay_ps holds a value that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise DriftError(f"{source}: figure strobe_delay_ps holds a value that is not finite")
+    return values
+
+
+def _even_code0(figures, source):
+    code0 = figures.get("strobe_code0_ps")
+    if isinstance(code0, list):
+        code0 = code0[0] if code0 else None
+    if code0 is None:
+        raise DriftError(f"{source}: figure strobe_code0_ps is missing")
+    return _figure({"strobe_code0_ps": code0}, "strobe_code0_ps", source)
+
+
+def nearest_copy(delta_ps, ui_ps):
+    """A time difference moved by whole UIs to within half a UI of zero, since the eye repeats every UI."""
+    if ui_ps <= 0:
+        raise DriftError(f"a UI of {ui_ps} ps")
+    return (delta_ps + ui_ps / 2) % ui_ps - ui_ps / 2
+
+
+def ring_count(period_ps):
+    """Ring edges over the logic's count window: 1638.4 ns over the period."""
+    if not period_ps > 0:
+        raise DriftError(f"a ring period of {period_ps} ps")
+    return COUNT_WINDOW_PS / period_ps
+
+
+def strobe_position(figures, code, source="figures"):
+    """Aperture centre against the eye centre at a strobe code, within half a UI.
+
+    The even half's aperture centre lies strobe_code0_ps plus the code's table entry after the start of
+    the bit, and the model's eye centre eye_centre_ps in the same frame.
+    """
+    ui = _figure(figures, "ui_ps", source)
+    table = _table(figures, source)
+    if not 0 <= code < STROBE_CODES:
+        raise DriftError(f"{source}: strobe code {code} is out of range")
+    placed = _even_code0(figures, source) + table[code]
+    return nearest_copy(placed - _figure(figures, "eye_centre_ps", source), ui)
+
+
+def strobe_drift(train, run, train_source="training figures", run_source="running figures"):
+    """Move of the strobe against the eye when a link trained at one corner runs at another, in ps.
+
+    The strobe stays at the code trained at the first corner, so the second corner's position is taken at
+    that code from its own delay table. The drift is taken to the nearest copy of the eye.
+    """
+    code = _code(train, train_source)
+    ui = _figure(train, "ui_ps", train_source)
+    return nearest_copy(strobe_position(run, code, run_source) - strobe_position(train, code, train_source), ui)
+
+
+def clock_path_at(figures, code, source="figures"):
+    """Receive clock path delay at a strobe code, from the delay at the trained code and the line's table."""
+    table = _table(figures, source)
+    trained = _code(figures, source)
+    return _figure(figures, "receive_clock_path_ps", source) + table[code] - table[trained]
+
+
+def ring_count_change(train, run, train_source="training figures", run_source="running figures"):
+    """Ring counts at each corner and their change, running less training."""
+    first = ring_count(_figure(train, "ring_period_ps", train_source))
+    second = ring_count(_figure(run, "ring_period_ps", run_source))
+    return first, second, second - first
+
+
+def ps_per_count(train, run, train_source="training figures", run_source="running figures"):
+    """Move of the receive clock path at the trained code for each count of ring change between the corners."""
+    code = _code(train, train_source)
+    moved = clock_path_at(run, code, run_source) - clock_path_at(train, code, train_source)
+    _, _, change = ring_count_change(train, run, train_source, run_source)
+    if abs(change) < 1:
+        raise DriftError("the ring count changes by under one count between the corners")
+    return moved / change
+
+
+def drift_limit(window_ui, ui_ps, per_count):
+    """Count change that moves the receive clock path by a quarter of the window."""
+    if not window_ui > 0:
+        raise DriftError(f"a window of {window_ui} UI leaves no drift limit")
+    if per_count == 0:
+        raise DriftError("the clock path does not move with the ring count")
+    return window_ui * ui_ps / 4 / abs(per_count)
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            figures = json.load(handle)
+    except OSError as error:
+        raise DriftError(f"{path} cannot be read: {error}") from None
+    except json.JSONDecodeError as error:
+        raise DriftError(f"{path} is not valid JSON: {error}") from None
+    if not isinstance(figures, dict):
+        raise DriftError(f"{path} does not hold a JSON object")
+    return figures
+
+
+def report(train, run, train_source="training figures", run_source="running figures"):
+    """Every drift figure between a training and a running corner, in print order.
+
+    The limit takes the narrower of the two corners' windows, which is the slow corner's between the
+    locked corners.
+    """
+    first, second, change = ring_count_change(train, run, train_source, run_source)
+    per_count = ps_per_count(train, run, train_source, run_source)
+    code = _code(train, train_source)
+    window_ui = min(_figure(train, "window_ui", train_source), _figure(run, "window_ui", run_source))
+    ui = _figure(train, "ui_ps", train_source)
+    return [
+        ("trained_strobe_code", code),
+        ("drift_ps", strobe_drift(train, run, train_source, run_source)),
+        ("ring_count_train", first),
+        ("ring_count_run", second),
+        ("ring_count_change", change),
+        ("clock_path_train_ps", clock_path_at(train, code, train_source)),
+        ("clock_path_run_ps", clock_path_at(run, code, run_source)),
+        ("ps_per_count", per_count),
+        ("window_ui", window_ui),
+        ("drift_limit_counts", drift_limit(window_ui, ui, per_count)),
+    ]
