@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout extracted layout-plot channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted layout-plot channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset drift-limit drift-run unit test signoff pending clean rtl-check
 
 all: test
 
@@ -73,6 +73,18 @@ crossed: venv
 	-signoff sim $(CONFIG) model --corner fast --out build/crossed/fast
 	$(PYTHON) -m model build/crossed/slow/spec/model/slow/figures.json \
 		--receiver build/crossed/fast/spec/model/fast/figures.json
+
+# Strobe drift from fast to slow and the drift monitor's limit in ring counts, from the model bench at each corner
+drift-limit: venv
+	signoff sim $(CONFIG) model --corner fast --out build/drift/fast
+	signoff sim $(CONFIG) model --corner slow --out build/drift/slow
+	$(PYTHON) -m model build/drift/fast/spec/model/fast/figures.json \
+		--drift build/drift/slow/spec/model/slow/figures.json
+
+# Model bench at typical process, cold with a high supply and hot with a low one, the drift between them, and
+# the logic carrying data from one table to the other; outside CI
+drift-run: venv
+	$(PYTHON) benches/drift_run.py
 
 # Run each block's shortest bench at the corners that cross the locked ones (slow and cold, fast and hot at low
 # supply, passives against transistors), outside sign-off

@@ -894,9 +894,9 @@ RING_ENABLE_AT = 1e-9
 # Rising edges dropped after enable, and the edges timed after them
 RING_SETTLE_EDGES = 2
 RING_CYCLES = 4
-# Bound on the ring's period below each receive supply (slow, typical, fast), about a fifth above the
-# schematic's period at the locked corners
-RING_PERIOD_BOUNDS = ((1.17, 8.0e-9), (1.23, 5.2e-9), (float("inf"), 3.6e-9))
+# Bound on the ring's period below each receive supply, a fifth above the schematic's period at slow and at
+# typical. The high supply keeps typical's bound, so that typical process there fits too.
+RING_PERIOD_BOUNDS = ((1.17, 8.0e-9), (float("inf"), 5.2e-9))
 # Against a 5 ps step limit, a 20 ps limit lengthened the period by 16 ps at fast and a 10 ps limit by 3 ps.
 RING_MAX_STEP = 10e-12
 # Kit flip-flop whose clock input loads the ring, as the ring counter's flip-flops do

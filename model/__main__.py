@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from model.analysis import analyse, best_width, summary
+from model.drift import DriftError, load as load_drift_figures, report as drift_report
 from model.eye import ModelError
 from model.figures import FigureError, at_width, crossed_figures, load_figures, misaligned_figures
 from model.table import TableError, write_table
@@ -15,7 +16,20 @@ def main():
     parser.add_argument("--receiver", help="block figures of the receiving die at another corner")
     parser.add_argument("--threshold-mv", type=float, help="threshold to judge the eye at (default: trained)")
     parser.add_argument("--table", help="write the table for the logic here")
+    parser.add_argument("--drift", metavar="RUN_FIGURES",
+                        help="strobe drift and ring counts of a link trained on the first figures and run at these")
     args = parser.parse_args()
+
+    if args.drift:
+        try:
+            lines = drift_report(load_drift_figures(args.figures), load_drift_figures(args.drift), args.figures,
+                                 args.drift)
+        except DriftError as error:
+            print(f"model: error: {error}", file=sys.stderr)
+            return 1
+        for name, value in lines:
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+        return 0
 
     try:
         # Load and combine the corners
