@@ -242,7 +242,8 @@ def receive_path_delay(place, vdd_rx):
     supply run at the trained strobe code.
 
     Each ck_even edge is traced back through the strobe line and clock buffers to its clock receiver output
-    edge, and the lobe that fired that edge is taken where it first reaches half its peak.
+    edge, and the positive lobe that fired that edge is taken where it first reaches half its peak. The
+    search reaches a whole UI back, because the receiver's own delay came to about 420 ps at slow.
     """
     waves = read_raw(os.path.join(place, "supply_nominal.raw"))
     for key in RECEIVE_CHAIN + ["v(ckr_p)", "v(ckr_n)", "v(vss_rx)"]:
@@ -263,7 +264,7 @@ def receive_path_delay(place, vdd_rx):
             if direction != +1:
                 raise BenchError("supply run: the receive chain's inversions no longer pair a rising ck with a "
                                  "rising ck_even")
-            arrival = measure.lobe_arrival(time_axis, waves["v(ckr_p)"] - waves["v(ckr_n)"], start, UI / 2, UI / 4)
+            arrival = measure.lobe_arrival(time_axis, waves["v(ckr_p)"] - waves["v(ckr_n)"], start, UI, UI / 4)
             delays.append(edge - arrival)
     except MeasurementError as error:
         raise BenchError(f"supply run: {error}") from error

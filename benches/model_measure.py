@@ -417,27 +417,27 @@ def chain_start(time, traces, level, edge, direction):
     return when, direction
 
 
-def lobe_arrival(time, difference, edge, before, after):
-    """Time at which the largest lobe near an edge first reaches half its peak.
+def lobe_arrival(time, difference, edge, before, after, sign=+1):
+    """Time at which the largest lobe of one sign near an edge first reaches half its peak.
 
-    The lobe is the largest magnitude of difference from before ahead of edge to after past it, and the
-    arrival must come ahead of edge.
+    The lobe is the largest value of sign * difference from before ahead of edge to after past it, and
+    the arrival must come ahead of edge.
     """
     time = np.asarray(time, dtype=float)
-    magnitude = np.abs(np.asarray(difference, dtype=float))
+    signed = sign * np.asarray(difference, dtype=float)
     inside = np.nonzero((time >= edge - before) & (time <= edge + after))[0]
     if inside.size < 3:
         raise MeasurementError(f"no samples of the clock receiver's input near {edge * 1e9:.3f} ns")
-    peak = int(inside[np.argmax(magnitude[inside])])
-    half = 0.5 * magnitude[peak]
+    peak = int(inside[np.argmax(signed[inside])])
+    half = 0.5 * signed[peak]
     if half <= 0:
-        raise MeasurementError(f"no lobe at the clock receiver's input near {edge * 1e9:.3f} ns")
+        raise MeasurementError(f"no lobe of sign {sign:+d} at the clock receiver's input near {edge * 1e9:.3f} ns")
     index = peak
-    while index > inside[0] and magnitude[index - 1] >= half:
+    while index > inside[0] and signed[index - 1] >= half:
         index -= 1
     if index == inside[0]:
         raise MeasurementError(f"the lobe near {edge * 1e9:.3f} ns starts before its search window")
-    low, high = magnitude[index - 1], magnitude[index]
+    low, high = signed[index - 1], signed[index]
     arrival = time[index - 1] + (half - low) * (time[index] - time[index - 1]) / (high - low)
     if arrival >= edge:
         raise MeasurementError(f"the clock edge at {edge * 1e9:.3f} ns comes before its input lobe")

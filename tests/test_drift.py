@@ -191,7 +191,12 @@ def test_lobe_arrival():
     time = np.arange(0.0, 2e-9, 1e-12)
     lobe = 0.1 * np.exp(-((time - 1.0e-9) / 50e-12) ** 2)
     # Half the peak is reached sqrt(ln 2) * 50 ps ahead of it.
-    arrival = measure.lobe_arrival(time, -lobe, 1.1e-9, 0.4e-9, 0.2e-9)
+    # A smaller lobe of the other sign 200 ps later is passed over.
+    wave = lobe - 0.04 * np.exp(-((time - 1.2e-9) / 50e-12) ** 2)
+    arrival = measure.lobe_arrival(time, wave, 1.1e-9, 0.8e-9, 0.2e-9)
     assert arrival == pytest.approx(1.0e-9 - np.sqrt(np.log(2)) * 50e-12, abs=1e-12)
+    assert measure.lobe_arrival(time, -wave, 1.3e-9, 0.8e-9, 0.2e-9, sign=-1) == pytest.approx(arrival, abs=1e-12)
     with pytest.raises(MeasurementError):
-        measure.lobe_arrival(time, lobe, 0.95e-9, 0.4e-9, 0.2e-9)
+        measure.lobe_arrival(time, wave, 0.95e-9, 0.4e-9, 0.2e-9)
+    with pytest.raises(MeasurementError):
+        measure.lobe_arrival(time, -lobe, 1.1e-9, 0.4e-9, 0.2e-9)
