@@ -184,6 +184,7 @@ def load_figures(source):
     figures["tx_pulse_peak_mv"] = _number(raw, "tx_pulse_peak_mv", optional=True)
     figures["k"] = _number(raw, "coupling.k", positive=True, optional=True)
     figures["k_misaligned"] = _number(raw, "coupling.k_misaligned", positive=True, optional=True)
+    figures["ring_period_ps"] = _number(raw, "ring_period_ps", positive=True, optional=True)
     widths = raw.get("widths", {})
     if not isinstance(widths, dict):
         raise FigureError("block figure widths is not a table of width codes")

@@ -200,3 +200,16 @@ def test_lobe_arrival():
         measure.lobe_arrival(time, wave, 0.95e-9, 0.4e-9, 0.2e-9)
     with pytest.raises(MeasurementError):
         measure.lobe_arrival(time, -lobe, 1.1e-9, 0.4e-9, 0.2e-9)
+
+
+# Ring period among the model's figures
+def test_model_figures_carry_the_ring_period():
+    from model.figures import FigureError, load_figures
+
+    with open(os.path.join(ROOT, "tests", "cases", "figures_typical.json")) as handle:
+        raw = json.load(handle)
+    raw["ring_period_ps"] = 4277.7
+    assert load_figures(raw)["ring_period_ps"] == pytest.approx(4277.7)
+    raw["ring_period_ps"] = -1.0
+    with pytest.raises(FigureError):
+        load_figures(raw)
