@@ -113,6 +113,22 @@ def ps_per_count(train, run, train_source="training figures", run_source="runnin
     return moved / change
 
 
+def ps_per_count_at_slower(train, run, train_source="training figures", run_source="running figures"):
+    """Move of the receive clock path for one count at the corner with the longer ring period.
+
+    The count is the window over the period, so a count is worth more of the path where the ring is slow.
+    The path is taken as linear in the period between the two corners, which gives its slope there as the
+    path's change over the period's change, times the period squared over the window.
+    """
+    code = _code(train, train_source)
+    moved = clock_path_at(run, code, run_source) - clock_path_at(train, code, train_source)
+    first = _figure(train, "ring_period_ps", train_source)
+    second = _figure(run, "ring_period_ps", run_source)
+    if abs(second - first) < 1e-6 * max(first, second):
+        raise DriftError("the ring period is the same at both corners")
+    return -moved / (second - first) * max(first, second) ** 2 / COUNT_WINDOW_PS
+
+
 def drift_limit(window_ui, ui_ps, per_count):
     """Count change that moves the receive clock path by a quarter of the window."""
     if not window_ui > 0:
@@ -139,10 +155,13 @@ def report(train, run, train_source="training figures", run_source="running figu
     """Every drift figure between a training and a running corner, in print order.
 
     The limit takes the narrower of the two corners' windows, which is the slow corner's between the
-    locked corners.
+    locked corners. drift_limit_counts rests on the mean ps per count between the corners, and
+    drift_limit_at_slower_counts on the ps per count at the corner with the longer ring period, which is
+    the smaller limit.
     """
     first, second, change = ring_count_change(train, run, train_source, run_source)
     per_count = ps_per_count(train, run, train_source, run_source)
+    slower = ps_per_count_at_slower(train, run, train_source, run_source)
     code = _code(train, train_source)
     window_ui = min(_figure(train, "window_ui", train_source), _figure(run, "window_ui", run_source))
     ui = _figure(train, "ui_ps", train_source)
@@ -157,4 +176,6 @@ def report(train, run, train_source="training figures", run_source="running figu
         ("ps_per_count", per_count),
         ("window_ui", window_ui),
         ("drift_limit_counts", drift_limit(window_ui, ui, per_count)),
+        ("ps_per_count_at_slower", slower),
+        ("drift_limit_at_slower_counts", drift_limit(window_ui, ui, slower)),
     ]

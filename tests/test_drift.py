@@ -81,6 +81,17 @@ def test_ps_per_count_and_limit():
     assert 9 < limit < 11
 
 
+def test_ps_per_count_at_the_slower_corner():
+    # The path moves 1600 ps over 3700 ps of period, and at 6500 ps a count is 6500**2 / 1638400 ps of period.
+    slope = drift.ps_per_count_at_slower(FAST, SLOW)
+    assert slope == pytest.approx(-1600 / 3700 * 6500 ** 2 / 1638400)
+    assert abs(drift.ps_per_count_at_slower(SLOW, FAST)) > abs(drift.ps_per_count(SLOW, FAST))
+    same = copy.deepcopy(SLOW)
+    same["ring_period_ps"] = FAST["ring_period_ps"]
+    with pytest.raises(drift.DriftError):
+        drift.ps_per_count_at_slower(FAST, same)
+
+
 def test_report_lists_every_figure():
     names = [name for name, _ in drift.report(FAST, SLOW)]
     for name in ("drift_ps", "ring_count_train", "ring_count_run", "ring_count_change", "drift_limit_counts"):
