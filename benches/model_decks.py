@@ -352,7 +352,9 @@ def clock_path_deck(env, netlist, width=DATA_WIDTH):
              "v(xclock_receiver.ap)", "v(xclock_receiver.an)", "v(xclock_receiver.tapp)", "v(xclock_receiver.tapn)"]
     saved += [f"v({node})" for node in TRANSMIT_SLOPE_NODES if f"v({node})" not in saved]
     body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}", "write clock.raw " + " ".join(saved)]
-    options = ".options method=trap reltol=1e-3 trtol=20"
+    # At typical process, -40 C and 1.26 V the operating point failed in gmin and source stepping without it:
+    # at code 0 every plate of the strobe line floats, and rshunt gives them the lane's 1e12 ohm path.
+    options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
 
 
