@@ -42,6 +42,9 @@ STROBE_RUN_CODES = 4
 # Bound on the time from a clock edge at the source to its edge out of the line at codes 0 and 63, below each
 # receive supply (slow, typical, fast). Each is the kit buffer's and the line's measured delay plus 0.4 to 0.7 ns.
 STROBE_DELAY_BOUNDS = ((1.17, 1.75e-9, 4.4e-9), (1.23, 1.35e-9, 3.0e-9), (float("inf"), 1.05e-9, 2.1e-9))
+# The drift run's cold corner has typical process at the fast supply. Its line is slower than the fast corner's,
+# whose bound left edge 17 of codes 48 to 51 still inside the line, so it takes typical's bound.
+STROBE_CORNER_BOUNDS = {"cold_high": (1.35e-9, 3.0e-9)}
 # A 20 ps step limit moved the line's delays by 3 to 10 ps.
 STROBE_MAX_STEP = 10e-12
 
@@ -192,7 +195,8 @@ def strobe_bound(env, code):
 
     The line's delay grows nearly linearly with code, so the bound is a straight line between codes 0 and 63.
     """
-    first, final = next((low, high) for supply, low, high in STROBE_DELAY_BOUNDS if env["vdd_rx"] < supply)
+    first, final = STROBE_CORNER_BOUNDS.get(env.get("corner")) or next(
+        (low, high) for supply, low, high in STROBE_DELAY_BOUNDS if env["vdd_rx"] < supply)
     return first + (final - first) * code / 63
 
 

@@ -224,3 +224,10 @@ def test_model_figures_carry_the_ring_period():
     raw["ring_period_ps"] = -1.0
     with pytest.raises(FigureError):
         load_figures(raw)
+
+
+def test_drift_corner_takes_the_typical_strobe_bound():
+    decks = bench.decks
+    cold = decks.strobe_bound({"vdd_rx": 1.26, "corner": "cold_high"}, 63)
+    assert cold == pytest.approx(decks.strobe_bound({"vdd_rx": 1.2, "corner": "typical"}, 63))
+    assert cold > decks.strobe_bound({"vdd_rx": 1.26, "corner": "fast"}, 63)
