@@ -524,7 +524,7 @@ def block_figures(env, done, say=printed):
         say("ring_period_ps", f"{period * 1e12:.1f}")
         say("ring_count", f"{ring_count(period * 1e12):.1f}")
     else:
-        log("strobe_ring is not in this bench's netlist, so it has no ring figures")
+        log("strobe_ring is not run here, so there are no ring figures")
 
     ramp = ramp_results(done["ramp"], vdd_rx)
     log(f"threshold step {ramp['threshold_step'] * 1e3:.2f} mV, zero-code threshold "
@@ -717,7 +717,7 @@ def drift_figures(raw, result, code, say=printed):
 
     strobe_position_ps is the even aperture centre's time after the model's eye centre with the strobe line
     at the trained code, within half a UI. A drift between corners takes the running corner's position at
-    the training corner's code, from its own delay table (model/drift.py).
+    the training corner's code, from its own delay table.
     """
     raw["trained_strobe_code"] = int(code)
     raw["window_ui"] = result["window_ui"]
