@@ -30,16 +30,18 @@ Over the five corners the ratio stays within 6% of its mean at code 8 and within
 
 ## Drift limit
 
-The drift limit is the count change that moves the receive clock path by a quarter of the slow corner's window, 0.2599 UI times 800 ps over 4, or 52.0 ps. Because the count is the window over the period, a count is worth more of the path where the ring is slow, so the ps per count depends on where it is taken. `python3 -m model TRAIN --drift RUN` prints both readings: the mean over the two corners (drift_limit_counts) and the slope at the corner with the longer period, with the path taken as linear in the period between the corners (drift_limit_at_slower_counts).
+The drift limit is the count change that moves the receive clock path by a quarter of the slow corner's window, 0.2599 UI times 800 ps over 4, or 52.0 ps. The figures below are from the model bench runs in the table above (`python3 -m model TRAIN --drift RUN` on their figures.json). Because the count is the window over the period, a count is worth more of the path where the ring is slow, so the ps per count depends on where it is taken. `python3 -m model TRAIN --drift RUN` prints both readings: the mean over the two corners (drift_limit_counts) and the slope at the corner with the longer period, with the path taken as linear in the period between the corners (drift_limit_at_slower_counts).
 
 | Trained at | Running at | Strobe drift | Count change | Mean ps per count | Limit from the mean | ps per count at the slower corner | Limit there |
 |---|---|---|---|---|---|---|---|
 | fast | slow | 202.5 ps | -335.1 | -3.67 | 14.2 | -8.61 | 6.0 |
-| slow | fast | 245.1 ps | 335.1 | -4.72 | 11.0 | -11.08 | 4.7 |
+| slow | fast | 245.0 ps | 335.1 | -4.72 | 11.0 | -11.08 | 4.7 |
+| typical | slow | 52.6 ps | -133.9 | -7.45 | 7.0 | -11.46 | 4.5 |
+| slow | typical | -24.5 ps | 133.9 | -7.25 | 7.2 | -11.14 | 4.7 |
 | cold_high | hot_low | 334.4 ps | -95.8 | -4.04 | 12.1 | -5.19 | 9.5 |
 | hot_low | cold_high | 390.0 ps | 95.8 | -4.83 | 10.2 | -6.20 | 7.9 |
 
-The smallest limit, 4.7 counts, belongs to a link trained at slow, where the line sits at a high code and a count is worth 11 ps of path. A limit of 4 counts retrains before the path has moved by 5 counts, about 55 ps at slow, which is the quarter window with the count's own quantisation of one edge. A limit from the mean ps per count between fast and slow (11 to 14 counts) would let the path move by up to 150 ps at slow before a retrain, beyond half of the slow window.
+Between the locked corners the slower corner is slow, where a count is worth 8.6 to 11.5 ps of path at the trained codes, and the smallest limit is 4.5 counts. A limit of 4 counts retrains once the count has moved by 5, which is 57 ps of path at slow, and the count's own quantisation of one edge puts the retrain between 4 and 6 counts. A limit from the mean ps per count between fast and slow (11 to 14 counts) would let the path move by about 150 ps at slow before a retrain, more than half of the slow window.
 
 The strobe drift also holds the change of the data's arrival, which the ring does not see. Between cold_high and hot_low the strobe moves by 334 to 390 ps against the eye, so a link that trained at one end and settled at the other must retrain on the way.
 
