@@ -91,7 +91,7 @@ XSEG22B n22 vdd vss strobe_line_segment
 * Tap n21, which is low while enable is low, so ring idles low and its first edge rises.
 XMNO1 tap n21 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ a stage's input load on the tapped node
 XMPO1 tap n21 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos, as in a stage
-XMNO2 ring tap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives 100 um of wire and a flip-flop clock in about 40 ps
+XMNO2 ring tap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives 100 um of wire and a flip-flop clock, 84 ps edges (10 to 90%) at typical
 XMPO2 ring tap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the nmos for balanced edges
 
 * wire loads
