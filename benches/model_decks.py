@@ -42,6 +42,9 @@ STROBE_RUN_CODES = 4
 # Bound on the time from a clock edge at the source to its edge out of the line at codes 0 and 63, below each
 # receive supply (slow, typical, fast). Each is the kit buffer's and the line's measured delay plus 0.4 to 0.7 ns.
 STROBE_DELAY_BOUNDS = ((1.17, 1.75e-9, 4.4e-9), (1.23, 1.35e-9, 3.0e-9), (float("inf"), 1.05e-9, 2.1e-9))
+# The drift run's cold corner has typical process at the fast supply. Its line is slower than the fast corner's,
+# whose bound left edge 17 of codes 48 to 51 still inside the line, so it takes typical's bound.
+STROBE_CORNER_BOUNDS = {"cold_high": (1.35e-9, 3.0e-9)}
 # A 20 ps step limit moved the line's delays by 3 to 10 ps.
 STROBE_MAX_STEP = 10e-12
 
@@ -192,7 +195,8 @@ def strobe_bound(env, code):
 
     The line's delay grows nearly linearly with code, so the bound is a straight line between codes 0 and 63.
     """
-    first, final = next((low, high) for supply, low, high in STROBE_DELAY_BOUNDS if env["vdd_rx"] < supply)
+    first, final = STROBE_CORNER_BOUNDS.get(env.get("corner")) or next(
+        (low, high) for supply, low, high in STROBE_DELAY_BOUNDS if env["vdd_rx"] < supply)
     return first + (final - first) * code / 63
 
 
@@ -352,7 +356,9 @@ def clock_path_deck(env, netlist, width=DATA_WIDTH):
              "v(xclock_receiver.ap)", "v(xclock_receiver.an)", "v(xclock_receiver.tapp)", "v(xclock_receiver.tapn)"]
     saved += [f"v({node})" for node in TRANSMIT_SLOPE_NODES if f"v({node})" not in saved]
     body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}", "write clock.raw " + " ".join(saved)]
-    options = ".options method=trap reltol=1e-3 trtol=20"
+    # At typical process, -40 C and 1.26 V the operating point failed in gmin and source stepping without it:
+    # at code 0 every plate of the strobe line floats, and rshunt gives them the lane's 1e12 ohm path.
+    options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
 
 
@@ -371,10 +377,10 @@ def clock_supply_deck(env, netlist, code):
 
     The data transmitter is left out, because the strobe edges are timed against the forwarded clock's source,
     whose die does not move. The first run's waveforms also give the slopes of the strobe line and clock
-    buffers at this code.
+    buffers at this code, and the delay from the clock receiver's input to ck_even.
     """
     lines = _clock_path_lines(env, netlist, code, data=False)
-    saved = ["v(vss_rx)"] + [f"v({node})" for node in RECEIVE_SLOPE_NODES]
+    saved = ["v(vss_rx)", "v(ckr_p)", "v(ckr_n)"] + [f"v({node})" for node in RECEIVE_SLOPE_NODES]
     raised = env["vdd_rx"] + SUPPLY_STEP
     body = [f"tran 1p {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
             "write supply_nominal.raw " + " ".join(saved),
@@ -887,3 +893,51 @@ def small_signal_deck(env, netlist):
             "echo small_signal_done"]
     lines += ["", "* DC path of the coils whose bridge is removed", ".options rshunt=1e12"]
     return "\n".join(lines + _control(body))
+
+
+# Strobe ring
+RING_ENABLE_AT = 1e-9
+# Rising edges dropped after enable, and the edges timed after them
+RING_SETTLE_EDGES = 2
+RING_CYCLES = 4
+# Bound on the ring's period below each receive supply, a fifth above the schematic's period at slow and at
+# typical. The high supply keeps typical's bound, so that typical process there fits too.
+RING_PERIOD_BOUNDS = ((1.17, 8.0e-9), (float("inf"), 5.2e-9))
+# Against a 5 ps step limit, a 20 ps limit lengthened the period by 16 ps at fast and a 10 ps limit by 3 ps.
+RING_MAX_STEP = 10e-12
+# Kit flip-flop whose clock input loads the ring, as the ring counter's flip-flops do
+RING_LOAD_CELL = "sg13g2_dfrbp_1"
+
+
+def ring_period_bound(env):
+    return next(bound for supply, bound in RING_PERIOD_BOUNDS if env["vdd_rx"] < supply)
+
+
+def ring_schedule(env):
+    """Times at which the enable rises and falls, and the run's stop time.
+
+    The ring runs its settling and timed edges plus one period of margin at its bound, then stops, so the run
+    also shows that a low enable holds it.
+    """
+    bound = ring_period_bound(env)
+    off = RING_ENABLE_AT + (RING_SETTLE_EDGES + RING_CYCLES + 1) * bound
+    return RING_ENABLE_AT, off, off + 1.5 * bound
+
+
+def ring_deck(env, netlist):
+    """strobe_ring on the receiving die, enabled through a kit buffer, loaded by a kit flip-flop's clock input."""
+    on, off, stop = ring_schedule(env)
+    lines = _header("strobe ring period", env, netlist, [PACKAGE])
+    lines += [""] + die_supplies(transmit=False)
+    lines += ["",
+              "* enable from the logic, through a kit buffer",
+              f"vring_enable ring_enable_source vss_rx pwl(0 0 {on:.4e} 0 {on + EDGE:.4e} {{vdd_rx}} {off:.4e} {{vdd_rx}} "
+              f"{off + EDGE:.4e} 0)",
+              "xenable ring_enable ring_enable_source vdd_rx vss_rx sg13g2_buf_1",
+              "",
+              "* ring and a counter flip-flop toggling on it",
+              "xring ring_enable ring vdd_rx vss_rx strobe_ring",
+              f"xcounter count count_n ring count_n vdd_rx vdd_rx vss_rx {RING_LOAD_CELL}"]
+    saved = ["v(ring)", "v(ring_enable)", "v(vss_rx)"]
+    body = [f"tran 2p {stop:.4e} 0 {RING_MAX_STEP:.3e}", "write ring.raw " + " ".join(saved)]
+    return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))
