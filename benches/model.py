@@ -464,7 +464,7 @@ def supply_sensitivity(place, vdd_rx):
 
 
 # Jobs
-def bench_jobs(env, netlist, ring=False):
+def bench_jobs(env, netlist):
     jobs = [Job("ramp", lambda done: decks.ramp_deck(env, netlist)),
             Job("clock", lambda done: decks.clock_path_deck(env, netlist))]
     jobs.append(Job("pulse", lambda done: decks.pulse_deck(env, netlist, WIDTH_CODES)))
@@ -472,8 +472,7 @@ def bench_jobs(env, netlist, ring=False):
         codes = strobe_codes(index)
         jobs.append(Job(f"strobe{index}", lambda done, codes=codes: decks.strobe_deck(env, netlist, codes)))
     jobs.append(Job("small", lambda done: decks.small_signal_deck(env, netlist)))
-    if ring:
-        jobs.append(Job("ring", lambda done: decks.ring_deck(env, netlist)))
+    jobs.append(Job("ring", lambda done: decks.ring_deck(env, netlist)))
     jobs.append(Job("transmit_jitter", lambda done: decks.transmit_jitter_deck(env, netlist),
                     tolerate=STAGE_TOLERATE))
     jobs.append(Job("vernier", lambda done: decks.vernier_deck(env, netlist, clock_delay(done["ramp"], env["vdd_rx"])),
@@ -518,13 +517,9 @@ def block_figures(env, done, say=printed):
     for code, peak in sorted(peaks.items()):
         say(f"pulse_peak_width{code}_mv", f"{peak:.2f}")
     say("pulse_peak_mv", f"{min(peaks.values()):.2f}")
-    period = None
-    if "ring" in done:
-        period = ring_results(done["ring"], env)
-        say("ring_period_ps", f"{period * 1e12:.1f}")
-        say("ring_count", f"{ring_count(period * 1e12):.1f}")
-    else:
-        log("strobe_ring is not run here, so there are no ring figures")
+    period = ring_results(done["ring"], env)
+    say("ring_period_ps", f"{period * 1e12:.1f}")
+    say("ring_count", f"{ring_count(period * 1e12):.1f}")
 
     ramp = ramp_results(done["ramp"], vdd_rx)
     log(f"threshold step {ramp['threshold_step'] * 1e3:.2f} mV, zero-code threshold "
@@ -592,8 +587,7 @@ def block_figures(env, done, say=printed):
         "noise": {"sigma_mv": small["sigma"] * 1e3, "tau_j_ps": tau_j * 1e12,
                   "jitter_ps": {name: value * 1e12 for name, value in jitter.items()}},
     }
-    if period is not None:
-        figures["ring_period_ps"] = period * 1e12
+    figures["ring_period_ps"] = period * 1e12
     return figures
 
 
@@ -640,7 +634,7 @@ def main():
 
     env = environment()
     log(f"{env['corner']} corner: block runs, {WORKERS} side by side")
-    train_on_model(env, env["netlist"], env["dir"], ring=True)
+    train_on_model(env, env["netlist"], env["dir"])
 
 
 def evaluate(env, done, say=printed):
@@ -768,15 +762,12 @@ def receive_clock_path(env, raw, code, say=printed):
     log(f"stage jitter and supply runs took {added:.0f} CPU s of the bench's {sum(CPU_SECONDS.values()):.0f}")
 
 
-def train_on_model(env, netlist, folder, say=printed, ring=False):
-    """The model bench's whole work at this corner, in its own folder: block runs, model and training.
-
-    ring adds the strobe_ring run, whose cell the lane bench's netlist does not hold.
-    """
+def train_on_model(env, netlist, folder, say=printed):
+    """The model bench's whole work at this corner, in its own folder: block runs, model and training."""
     os.makedirs(folder, exist_ok=True)
     work = dict(env, dir=folder, netlist=netlist)
     wall = time.time()
-    done = run_jobs(bench_jobs(work, netlist, ring), folder)
+    done = run_jobs(bench_jobs(work, netlist), folder)
     log(f"block runs took {time.time() - wall:.0f} s of wall time")
     return evaluate(work, done, say)
 
