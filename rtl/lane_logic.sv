@@ -7,9 +7,9 @@
 // tx_gearbox, rx_gearbox and ring_counter.
 module lane_logic #(
   // Reset value of the drift limit register, the ring count change over 256 cycles
-  // that starts a retrain. It must be set from the model bench's ring and strobe
-  // figures once strobe_ring is drawn, and fit in 8 bits.
-  parameter int DRIFT_LIMIT = 32
+  // that starts a retrain. At slow a count moves the receive clock path by 8.6 to
+  // 11.5 ps, so 4 counts keep a drift under a quarter of the slow window (52 ps).
+  parameter int DRIFT_LIMIT = 4
 ) (
   input  logic       clk_word,
   input  logic       clk_nibble_tx,

@@ -285,7 +285,9 @@ module lane_sequencer #(
   logic [12:0] scan_strobe_code;
   logic [11:0] scan_thr_code;
   logic [1:0]  scan_class;
+  logic [15:0] ring_binary;
   logic [15:0] ring_delta;
+  logic [15:0] ring_delta_taken;
   logic [15:0] ring_drift;
   logic        drifted;
   logic [3:0]  word_error_bits;
@@ -371,12 +373,26 @@ module lane_sequencer #(
 
   // Convert the ring count from Gray code
   for (genvar j = 0; j < 16; j++) begin : gray_to_binary
-    assign ring_count[j] = ^ring_count_gray[15:j];
+    assign ring_binary[j] = ^ring_count_gray[15:j];
   end
 
-  assign ring_delta = ring_count - ring_start;
+  // Register the count, its change and the drift decision one stage each, because the
+  // whole chain missed clk_word at slow. The window's end waits out the three stages.
   assign ring_drift = ring_delta - ring_reference;
-  assign drifted    = ring_drift[15] ? (-ring_drift > {8'd0, drift_limit}) : (ring_drift > {8'd0, drift_limit});
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ring_count       <= 16'd0;
+      ring_delta       <= 16'd0;
+      ring_delta_taken <= 16'd0;
+      drifted          <= 1'b0;
+    end else begin
+      ring_count       <= ring_binary;
+      ring_delta       <= ring_count - ring_start;
+      ring_delta_taken <= ring_delta;
+      drifted          <= ring_drift[15] ? (-ring_drift > {8'd0, drift_limit}) : (ring_drift > {8'd0, drift_limit});
+    end
+  end
 
   always_comb begin
     word_error_bits = 4'd0;
@@ -871,7 +887,7 @@ module lane_sequencer #(
                 ring_timer <= 9'd0;
                 phase      <= 2'd1;
               end
-            end else if (ring_timer == 9'(RING_WINDOW - 1)) begin
+            end else if (ring_timer == 9'(RING_WINDOW + 1)) begin
               ring_enable <= 1'b0;
               drift_timer <= 16'd0;
               if (checking_drift && drifted) begin
@@ -888,7 +904,7 @@ module lane_sequencer #(
                 best_length       <= 7'd0;
               end else begin
                 if (!checking_drift) begin
-                  ring_reference <= ring_delta;
+                  ring_reference <= ring_delta_taken;
                   if (!retraining) training_cycles <= cycle_count;
                 end
                 checking_drift <= 1'b0;

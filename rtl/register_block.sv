@@ -1,7 +1,7 @@
 // Lane register block
 
 module register_block #(
-  parameter int DRIFT_LIMIT = 32
+  parameter int DRIFT_LIMIT = 4
 ) (
   input  logic         clk,
   input  logic         rst_n,
