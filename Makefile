@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout extracted layout-plot channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted layout-plot channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset unit test signoff pending clean rtl-check flow
 
 all: test
 
@@ -93,6 +93,10 @@ ground-offset: venv
 # Synthesise the lane logic and fail on any error, latch or netlist problem
 rtl-check:
 	yosys -q -p 'read_slang rtl/*.sv --top lane_logic; synth -top lane_logic; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_* t:$$sr; check -assert'
+
+# Take the lane logic through the stock OpenROAD flow and print its slack and violations
+flow: venv
+	signoff sim $(CONFIG) flow --out build/flow_run
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -5,6 +5,13 @@
 // (strobe_ring edge counter). Each is a clock of the flow's constraints, and each
 // domain releases its own reset. The crossings and their constraints are given in
 // tx_gearbox, rx_gearbox and ring_counter.
+// Constraints:
+//   set_input_delay 0 -clock clk_word [get_ports {rst_n train_grant}]
+//   set_max_delay -ignore_clock_latency $word_period -from [get_ports {rst_n train_grant}]
+//   set_false_path -hold -from [get_ports {rst_n train_grant}]
+// rst_n and train_grant come from the user's side with no fixed phase to clk_word and
+// each enters a synchroniser, so they keep one clk_word period for their spread and
+// no hold check. The zero input delay only gives the timer a start for that bound.
 module lane_logic #(
   parameter int DRIFT_LIMIT = 32
 ) (

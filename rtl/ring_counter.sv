@@ -6,14 +6,15 @@
 // Constraints:
 //   create_clock -name ring -period $ring_period [get_ports ring]
 //   set_max_delay -ignore_clock_latency $ring_period -from [get_clocks ring] \
-//     -through [get_nets *ring_gray*] -to [get_clocks clk_word]
-//   set_false_path -hold -from [get_clocks ring] -through [get_nets *ring_gray*] \
-//     -to [get_clocks clk_word]
-//   set_false_path -through [get_nets word_rst_n] -to [get_clocks ring]
+//     -to [get_cells *ring_synchronizer.first*]
+//   set_false_path -hold -from [get_clocks ring] -to [get_cells *ring_synchronizer.first*]
+//   set_false_path -from [get_cells *word_reset.stages*] -to [get_clocks ring]
 // The flow takes $ring_period from strobe_ring's figures at its fastest corner. One
 // ring period keeps the Gray bits within one code of each other at the capture flops.
 // ring_reset asserts from word_rst_n at any time and releases on ring, so that path
-// is false. Never put ring and clk_word in set_clock_groups -asynchronous, because it
+// is false. The constraints name the flat netlist's registers, because synthesis
+// renames the nets between them and merges the top Gray bit with the binary one.
+// Never put ring and clk_word in set_clock_groups -asynchronous, because it
 // overrides the max delay.
 module ring_counter (
   input  logic        clk,

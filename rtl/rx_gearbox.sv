@@ -5,21 +5,22 @@
 // bits 3:0) and written into an eight-entry FIFO with Gray pointers. rx_fifo_read
 // is the destination half on clk_word.
 // Constraints:
-//   set_max_delay -ignore_clock_latency 3.2 -from [get_clocks clk_nibble_rx] \
-//     -through [get_nets *write_pointer_gray*] -to [get_clocks clk_word]
-//   set_max_delay -ignore_clock_latency 3.2 -from [get_clocks clk_word] \
-//     -through [get_nets *read_pointer_gray*] -to [get_clocks clk_nibble_rx]
-//   set_max_delay -ignore_clock_latency 12.8 -from [get_clocks clk_nibble_rx] \
-//     -through [get_nets *fifo_storage*] -to [get_clocks clk_word]
+//   set_max_delay -ignore_clock_latency $nibble_period -from [get_clocks clk_nibble_rx] \
+//     -to [get_cells *fifo_read.write_pointer_synchronizer.first*]
+//   set_max_delay -ignore_clock_latency $nibble_period -from [get_clocks clk_word] \
+//     -to [get_cells *receive_gearbox.read_pointer_synchronizer.first*]
+//   set_max_delay -ignore_clock_latency [expr {2 * $word_period}] \
+//     -from [get_cells *receive_gearbox.storage*] -to [get_clocks clk_word]
 //   set_false_path -hold -from [get_clocks clk_nibble_rx] -to [get_clocks clk_word]
 //   set_false_path -hold -from [get_clocks clk_word] -to [get_clocks clk_nibble_rx]
-//   set_false_path -through [get_nets word_rst_n] -to [get_clocks clk_nibble_rx]
-// The pointers get one period of the faster clock (3.2 ns), so their bits stay within
+//   set_false_path -from [get_cells *word_reset.stages*] -to [get_clocks clk_nibble_rx]
+// The pointers get one period of the faster clock (clk_nibble_rx), so their bits stay within
 // one code of each other at the capture flops. The storage gets two clk_word periods,
 // because an entry is written two destination cycles before its pointer can arrive
 // and never changes while it is read. nibble_rx_reset asserts from word_rst_n at any
 // time and releases on clk_nibble_rx, so that path is false. Never put the two clocks
-// in set_clock_groups -asynchronous, because it overrides the max delays.
+// in set_clock_groups -asynchronous, because it overrides the max delays. The
+// constraints name the flat netlist's registers, as in ring_counter.
 // Word framing is left to the reader, which slips bits after the crossing, so no
 // control signal crosses back into this domain.
 module rx_gearbox (
