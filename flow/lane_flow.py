@@ -99,8 +99,10 @@ def write_sdc(path, sources=None):
     text = head.rstrip() + "\n"
     for name, block in blocks:
         text += f"\n# Crossings of {name}\n" + "\n".join(block) + "\n"
-    with open(path, "w") as handle:
-        handle.write(text)
+    # Keep an unchanged file as it is, so that make does not rerun the flow for it
+    if not os.path.isfile(path) or open(path).read() != text:
+        with open(path, "w") as handle:
+            handle.write(text)
     return periods, blocks
 
 
@@ -112,16 +114,16 @@ def run_logged(command, log_path, env, cwd):
         raise FlowError(f"{' '.join(command[:3])} ... failed with code {result.returncode}, see {log_path}:\n{tail}")
 
 
-def run(folder):
-    """Run the flow in folder and return a dict of its paths and costs."""
+def run(folder, keep=False):
+    """Run the flow in folder and return a dict of its paths and costs; keep reuses the steps still up to date."""
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise FlowError("FLOW_HOME does not point at an ORFS flow folder")
     folder = os.path.abspath(folder)
     work = os.path.join(folder, "orfs")
-    if os.path.isdir(work):
+    if os.path.isdir(work) and not keep:
         shutil.rmtree(work)
-    os.makedirs(work)
+    os.makedirs(work, exist_ok=True)
 
     # Gather the constraints
     sdc = os.path.join(folder, "lane_logic.sdc")
@@ -149,11 +151,12 @@ def run(folder):
         ("placement", "place", os.path.join(results, "3_place.odb")),
         ("clock tree", "cts", os.path.join(results, "4_cts.odb")),
         ("routing", "route", os.path.join(results, "5_route.odb")),
-        ("final report", os.path.join(logs, "6_report.log"), os.path.join(results, "6_final.odb")),
+        ("final report", f"{os.path.join(logs, '6_report.log')} {os.path.join(results, '6_final.sdc')}",
+         os.path.join(results, "6_final.odb")),
     ]
     for name, target, result in steps:
         log(f"{name} ({time.monotonic() - start:.0f} s)")
-        run_logged(make + [target], os.path.join(folder, f"make_{name.replace(' ', '_')}.log"), env, folder)
+        run_logged(make + target.split(), os.path.join(folder, f"make_{name.replace(' ', '_')}.log"), env, folder)
         if not os.path.isfile(result):
             raise FlowError(f"{name} left no {result}")
         for path in sorted(glob.glob(os.path.join(logs, "*.log"))):
@@ -202,6 +205,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.path.join(ROOT, "build", "flow"))
     parser.add_argument("--sdc-only", action="store_true", help="write the gathered SDC into the folder and stop")
+    parser.add_argument("--keep", action="store_true", help="reuse the folder's flow steps that are still up to date")
     arguments = parser.parse_args()
     os.makedirs(arguments.folder, exist_ok=True)
     try:
@@ -210,7 +214,7 @@ def main():
             write_sdc(path)
             log(f"wrote {path}")
         else:
-            paths = run(arguments.folder)
+            paths = run(arguments.folder, arguments.keep)
             log(f"finished in {paths['wall_s']:.0f} s wall, {paths['cpu_s']:.0f} s CPU")
     except FlowError as error:
         print(f"flow: error: {error}", file=sys.stderr)
