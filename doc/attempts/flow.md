@@ -1,0 +1,21 @@
+# Lane logic flow closure
+
+The flow bench runs lane_logic through the stock ORFS flow on ihp-sg13g2 and times the routed database with the OpenRCX parasitics of the platform, one corner's Liberty at a time, with the 5% derate. The rows are setup slack and hold slack of at least 0 and no route or antenna violation. Each attempt below is one whole run of `python3 flow/lane_flow.py FOLDER` from the project root, and its figures come from the extracted routed layout (OpenRCX) unless the line says otherwise.
+
+| Run folder | Change | Setup slow (ns) | Setup fast (ns) | Hold slow / fast (ns) | Route and antenna violations | Wall / CPU (s) |
+|---|---|---|---|---|---|---|
+| build/flow_try1 | Utilisation 40%, density 0.60, port budgets 40% | -0.81 after CTS, -0.99 after global routing (placement and global-route estimates) | not reached | not reached | 793 after the second routing iteration, then stopped | not reached |
+| build/flow_try2 | Utilisation 30%, density 0.50, port budgets 30%, zero input delay on rst_n and train_grant | -0.384 | 1.490 | 0.179 / 0.074 | 0 | 624 / 1137 |
+| build/flow_try3 | Synthesis against the slow Liberty, setup margin 0.1 ns, CTS buffer distance 60 um | -0.274 | 1.502 | 0.187 / 0.111 | 0 | 586 / 1072 |
+
+## Attempt 1
+
+The first complete placement missed setup on reg_rdata by 0.81 ns after clock tree repair. The register read is combinational from reg_addr through the 256-bit margin map, and port budgets of 40% of clk_word on each side left it 1.28 ns. The detailed router needed about two minutes an iteration at 46% utilisation and still had 793 violations after the second, so the run was stopped.
+
+## Attempt 2
+
+Port budgets of 30% give the register read 2.56 ns, and reg_rdata no longer fails. Utilisation of 30% routed clean in seven iterations. The worst setup paths all run from `ring_synchronizer.destination` through the sequencer's drift check into its state registers. The global-route estimate put them at -1.04 ns, so the repair there gave up, and the extracted parasitics then gave -0.384 ns. The root buffer of clk_nibble_rx drove 16 sinks against the Liberty fanout limit of 8.
+
+## Attempt 3
+
+Mapping and sizing against the slow Liberty with a larger setup margin recovered 0.11 ns, and a CTS buffer distance of 60 um removed the fanout violation at the clock root. The same sequencer paths still fail, so the remaining miss is in the RTL (see the failure note on the sequencer's drift path).
