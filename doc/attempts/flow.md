@@ -7,6 +7,8 @@ The flow bench runs lane_logic through the stock ORFS flow on ihp-sg13g2 and tim
 | build/flow_try1 | Utilisation 40%, density 0.60, port budgets 40% | -0.81 after CTS, -0.99 after global routing (placement and global-route estimates) | not reached | not reached | 793 after the second routing iteration, then stopped | not reached |
 | build/flow_try2 | Utilisation 30%, density 0.50, port budgets 30%, zero input delay on rst_n and train_grant | -0.384 | 1.490 | 0.179 / 0.074 | 0 | 624 / 1137 |
 | build/flow_try3 | Synthesis against the slow Liberty, setup margin 0.1 ns, CTS buffer distance 60 um | -0.274 | 1.502 | 0.187 / 0.111 | 0 | 586 / 1072 |
+| build/flow_try4 | Placement density 0.65 | -0.385 | 1.455 | 0.154 / 0.112 | 0 | 697 / 1284 |
+| build/flow_run/spec/flow/typical | The settings of attempt 3, run by `make flow` | -0.274 | 1.502 | 0.187 / 0.111 | 0 | 568 / 1042 |
 
 ## Attempt 1
 
@@ -19,3 +21,7 @@ Port budgets of 30% give the register read 2.56 ns, and reg_rdata no longer fail
 ## Attempt 3
 
 Mapping and sizing against the slow Liberty with a larger setup margin recovered 0.11 ns, and a CTS buffer distance of 60 um removed the fanout violation at the clock root. The same sequencer paths still fail, so the remaining miss is in the RTL (see the failure note on the sequencer's drift path).
+
+## Attempt 4
+
+A placement density of 0.65 at the same utilisation packed the cells closer and brought the clock tree repair to -0.05 ns on its placement estimate, but the routed result was 0.11 ns worse than attempt 3, the ring counter fell to -0.002 ns, and routing cost 200 s more CPU. The density went back to 0.50, and `make flow` with the settings of attempt 3 gave the same figures as attempt 3.
