@@ -106,6 +106,16 @@ def write_sdc(path, sources=None):
     return periods, blocks
 
 
+def check_derates(sdc_text):
+    """Fail unless the SDC that the flow wrote still sets the early and late derates of the head."""
+    head = open(SDC_HEAD).read()
+    for kind in ("early", "late"):
+        wanted = re.search(rf"set_timing_derate -{kind} ([0-9.]+)", head)
+        written = re.findall(rf"set_timing_derate -{kind} ([0-9.]+)", sdc_text)
+        if not wanted or [float(value) for value in written] != [float(wanted.group(1))]:
+            raise FlowError(f"the routed database's SDC does not set exactly the {kind} derate of the head")
+
+
 def run_logged(command, log_path, env, cwd):
     with open(log_path, "w") as handle:
         result = subprocess.run(command, cwd=cwd, env=env, stdout=handle, stderr=subprocess.STDOUT)
@@ -171,6 +181,7 @@ def run(folder, keep=False):
     for path in (odb, spef, final_sdc):
         if not os.path.isfile(path):
             raise FlowError(f"the final report left no {path}")
+    check_derates(open(final_sdc).read())
     corner_reports = {}
     for corner, liberty in CORNERS.items():
         log(f"timing the routed database at {corner} ({time.monotonic() - start:.0f} s)")

@@ -157,3 +157,11 @@ def test_period_set_twice_fails():
         lane_flow.clock_periods("set word_period 6.4\nset word_period 6.0\n")
     with pytest.raises(lane_flow.FlowError):
         lane_flow.clock_periods("create_clock -period 6.4 [get_ports clk]\n")
+
+
+def test_derates_must_survive_in_the_routed_sdc():
+    lane_flow.check_derates("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n")
+    with pytest.raises(lane_flow.FlowError, match="late"):
+        lane_flow.check_derates("set_timing_derate -early 0.9500\n")
+    with pytest.raises(lane_flow.FlowError, match="early"):
+        lane_flow.check_derates("set_timing_derate -early 0.9000\nset_timing_derate -late 1.0500\n")
