@@ -60,6 +60,7 @@ def raw_figures(rise=LOBE, fall=LOBE, aggressor=0.02, sigma=1.0, tau_j=5.0, aper
         "strobe_code0_ps": 50.0,
         "comparator": {"aperture_ps": aperture, "threshold_step_mv": 4.4, "trim_step_mv": 2.0},
         "noise": {"sigma_mv": sigma, "tau_j_ps": tau_j},
+        "ring_period_ps": 4000.0,
     }
 
 

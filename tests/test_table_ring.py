@@ -17,8 +17,7 @@ spec.loader.exec_module(model_tests)
 
 def figures_with_ring(period):
     figures = load_figures(model_tests.raw_figures())
-    if period is not None:
-        figures["ring_period_ps"] = period
+    figures["ring_period_ps"] = period
     return figures
 
 
