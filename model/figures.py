@@ -13,6 +13,8 @@ UNIFORM_TOLERANCE = 0.01
 TERMINALS = {"tx_p": +1, "tx_n": -1}
 # Refuse a coil current that is not back within this share of its peak by the end of its record.
 SETTLED_SHARE = 0.05
+# Jitter stages on the transmitting die, the rest being on the receiving die
+TRANSMIT_JITTER = ("transmit_data", "transmit_clock")
 
 
 class FigureError(ValueError):
@@ -179,6 +181,13 @@ def load_figures(source):
     figures["offset_mv"] = _array(offsets, "comparator.offset_mv", length=COMPARATORS)
     figures["sigma_mv"] = _number(raw, "noise.sigma_mv", positive=True)
     figures["tau_j_ps"] = _number(raw, "noise.tau_j_ps", positive=True)
+    stages = raw["noise"].get("jitter_ps")
+    if stages is not None:
+        if not isinstance(stages, dict) or not stages:
+            raise FigureError("block figure noise.jitter_ps is not a table of stages")
+        figures["jitter_ps"] = {name: _number(stages, name, positive=True) for name in stages}
+    else:
+        figures["jitter_ps"] = None
 
     # Read the optional figures
     figures["tx_pulse_peak_mv"] = _number(raw, "tx_pulse_peak_mv", optional=True)
@@ -221,6 +230,17 @@ def crossed_figures(transmitter, receiver):
         result[key] = copy.deepcopy(transmitter[key])
     result["corner"] = f"{transmitter['corner']} transmitter, {receiver['corner']} receiver"
     result["tx_pulse_peak_mv"] = None
+
+    # Take each die's own stages into tau_j
+    if transmitter["jitter_ps"] is None or receiver["jitter_ps"] is None:
+        raise FigureError("crossed dies need each die's stage jitter (noise.jitter_ps) to share out tau_j")
+    stages = dict(receiver["jitter_ps"])
+    for name in TRANSMIT_JITTER:
+        if name not in transmitter["jitter_ps"] or name not in stages:
+            raise FigureError(f"block figure noise.jitter_ps has no {name} stage")
+        stages[name] = transmitter["jitter_ps"][name]
+    result["jitter_ps"] = stages
+    result["tau_j_ps"] = float(np.sqrt(sum(value ** 2 for value in stages.values())))
     return result
 
 

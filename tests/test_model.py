@@ -44,6 +44,10 @@ def currents(rise, fall):
 LOBE = [(0, 0), (100, 0), (500, 10), (600, 0), (3000, 0)]
 
 
+# Stage shares of tau_j, whose squares add up to one
+JITTER_SHARES = {"transmit_data": 0.6, "transmit_clock": 0.48, "clock_receiver": 0.64}
+
+
 def raw_figures(rise=LOBE, fall=LOBE, aggressor=0.02, sigma=1.0, tau_j=5.0, aperture=0.0):
     aggressor_ohm = coil(-aggressor) if np.isscalar(aggressor) else [coil(-value) for value in aggressor]
     return {
@@ -59,7 +63,8 @@ def raw_figures(rise=LOBE, fall=LOBE, aggressor=0.02, sigma=1.0, tau_j=5.0, aper
         "strobe_delay_ps": (20.0 * np.arange(64)).tolist(),
         "strobe_code0_ps": 50.0,
         "comparator": {"aperture_ps": aperture, "threshold_step_mv": 4.4, "trim_step_mv": 2.0},
-        "noise": {"sigma_mv": sigma, "tau_j_ps": tau_j},
+        "noise": {"sigma_mv": sigma, "tau_j_ps": tau_j,
+                  "jitter_ps": {name: share * tau_j for name, share in JITTER_SHARES.items()}},
         "ring_period_ps": 4000.0,
     }
 
@@ -321,6 +326,20 @@ def test_crossed_pair_takes_the_current_from_the_transmitter():
         analyse(load_figures(raw_figures(rise=NARROW, fall=NARROW)), 30.0)["window_ps"], abs=0.5)
     assert pair["sigma_mv"] == 1.0
     assert pair["corner"] == "slow transmitter, typical receiver"
+
+
+def test_crossed_pair_takes_each_die_s_own_jitter():
+    print("transmit stages from a 10 ps die, the clock receiver from a 5 ps die: tau_j 8.32 ps")
+    transmitter = load_figures(raw_figures(tau_j=10.0))
+    receiver = load_figures(raw_figures(tau_j=5.0))
+    assert crossed_figures(transmitter, receiver)["tau_j_ps"] == pytest.approx(np.sqrt(36.0 + 23.04 + 10.24))
+    assert crossed_figures(receiver, transmitter)["tau_j_ps"] == pytest.approx(np.sqrt(9.0 + 5.76 + 40.96))
+
+    # Refuse a die without its stages
+    bare = raw_figures()
+    del bare["noise"]["jitter_ps"]
+    with pytest.raises(FigureError, match="jitter_ps"):
+        crossed_figures(load_figures(bare), receiver)
 
 
 def test_misalignment_scales_the_victim_pulse():
