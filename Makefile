@@ -90,14 +90,17 @@ endif
 	$(PYTHON) -m model $(call CROSSED_FIGURES,slow) --receiver $(call CROSSED_FIGURES,fast)
 	$(PYTHON) -m model $(call CROSSED_FIGURES,fast) --receiver $(call CROSSED_FIGURES,slow)
 
-# Strobe drift from fast to slow and the drift monitor's limit in ring counts, from the model bench at each corner.
-# signoff sim ends in an error while a row such as the window is missed, so its status is ignored here, and the
-# last step fails by itself on a run that left no drift figures.
+# Strobe drift from fast to slow and the drift monitor's limit in ring counts, from the model bench at each corner
+# (or from a finished run's, make drift-limit RUN=folder). signoff sim ends in an error while a row such as the
+# window is missed, so its status is ignored here, and the last step fails by itself on a run that left no drift
+# figures.
+DRIFT_FIGURES = $(if $(RUN),$(RUN)/spec/model/$(1)/figures.json,build/drift/$(1)/spec/model/$(1)/figures.json)
 drift-limit: venv
+ifeq ($(RUN),)
 	-signoff sim $(CONFIG) model --corner fast --out build/drift/fast
 	-signoff sim $(CONFIG) model --corner slow --out build/drift/slow
-	$(PYTHON) -m model build/drift/fast/spec/model/fast/figures.json \
-		--drift build/drift/slow/spec/model/slow/figures.json
+endif
+	$(PYTHON) -m model $(call DRIFT_FIGURES,fast) --drift $(call DRIFT_FIGURES,slow)
 
 # Model bench at typical process, cold with a high supply and hot with a low one, the drift between them, and
 # the logic carrying data from one table to the other; outside CI

@@ -66,7 +66,7 @@ The lane plan was reviewed before design work by reviewers who had only the requ
 Second review
 -------------
 
-A second reading of the plan and the specification found six more cases. None was simulated when it was found. Each held for the plan as written, so each is kept here with the rule that the design now carries. Case 11 waits for the strobe ring and stands in ``signoff/pending``.
+A second reading of the plan and the specification found six more cases. None was simulated when it was found. Each held for the plan as written, so each is kept here with the rule that the design now carries.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ A second reading of the plan and the specification found six more cases. None wa
      - The strobe is trained once. Trained at -40 C and 1.26 V and then run at 125 C and 1.14 V, an open-loop strobe line moves by a large share of the 740 ps that separates its mid code at the fast and slow corners, and the window is only about 240 ps wide.
      - high
      - A ring of strobe-line cells is counted against ``clk_word``, and the strobe code steps as the count drifts.
-     - Logic bench case ``drift_retrain`` (the RTL counts a ring against ``clk_word`` and retrains once). The strobe_ring block and the run that trains at one extreme of temperature and supply and carries data at the other are not built yet (``logic_strobe_tracking``).
+     - The strobe_ring block (22 strobe line stages) runs in the model bench at every corner, which prints its period, its count over 256 cycles and the strobe position; the drift limit of 4 counts comes from those figures (``doc/attempts/strobe_ring.md``). Logic bench case ``corner_drift`` moves a link trained on the model's typical table to its fast table during traffic and ends in one retrain with no word error after it. ``make drift-run`` trains at -40 C and 1.26 V and carries data at 125 C and 1.14 V, and the reverse: 4096 of 4096 words wrong with the drift monitor off, none with it on after one retrain (datasheet, drift section).
    * - 12
      - A self-synchronising PRBS7 checker sees no error in a stream of zeros, so a dead cell of the margin scan, or a dead strobe code, reads as clean when the latch holds 0.
      - high
@@ -126,7 +126,7 @@ After the first transistor lane the plan took in cases 11 to 16 and the strobe r
      - The strobe range holds about three copies of the eye at slow and 1.3 at fast. A retrain over all 64 codes can pick the copy one UI away, every word then shifts by a bit, and the self-synchronising checker still passes.
      - high
      - Fine training, every retrain and every drift step stay within half a UI (register ``ui_codes``) of the code at which the words were aligned. Past either end of the range the strobe moves to the neighbouring copy and the 4:8 stage slips one bit.
-     - Logic bench cases ``slow_copies`` (three copies, and a first copy cut at code 0) and ``drift_retrain``. The hop to the copy below code 63 is not exercised by any case.
+     - Logic bench cases ``slow_copies`` (three copies, and a first copy cut at code 0), ``range_end_slip`` (the fast table's eye carried past code 0 ends on the next copy at code 45 with one bit of slip and rx_word equal to tx_word), ``slow_drift_slower`` and ``slow_drift_faster``. The hop to the copy below code 63 is not exercised by any case.
    * - 18
      - With N at 7.03 sigma inside the log, a 70 mV lobe at slow gives a window of 93 ps, and none at 60 mV.
      - high
@@ -146,7 +146,7 @@ After the first transistor lane the plan took in cases 11 to 16 and the strobe r
      - The ring reference is taken only in training, so a die that settles at a new temperature retrains every 0.42 ms against a stale reference.
      - medium
      - A new reference count is taken at the end of every retrain.
-     - Logic bench case ``drift_retrain``: one retrain and none at the next check.
+     - Logic bench cases ``corner_drift`` and ``drift_retrain``: one retrain and none at the next check. Case ``drift_limit`` holds the strobe when register 0x15 is written above the count change.
 
 Review of the trained lane
 --------------------------
@@ -201,7 +201,7 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
      - The ring counter and its reset run on ring, a fourth clock, and the constraint comments use set_max_delay -datapath_only, which OpenSTA refuses.
      - medium
      - The constraint comments of ``ring_counter`` and ``rx_gearbox`` name ring as a clock (its period taken by the flow from strobe_ring's figures) and bound the ring count, the FIFO pointers and the FIFO storage with set_max_delay -ignore_clock_latency and set_false_path -hold. Each reset synchroniser's assertion is a false path, and no clock pair is declared asynchronous, since that would override the max delays. Each crossing keeps a source half and a destination half on their own clocks and resets.
-     - The flow bench, not yet built (``signoff/pending``), will take these constraints over. Until then no tool reads them.
+     - The flow bench gathers every constraint comment of ``rtl/`` into the SDC that it hands the stock OpenROAD flow, with ring at 2.5 ns against strobe_ring's 2.80 ns at fast, and fails where a pattern matches nothing; the comments now name the flat netlist's registers, because synthesis renames the nets between them (``doc/failures/flow-crossing-net-names.md``).
    * - 30
      - The timing budget has no term for supply noise on the receive clock path.
      - medium

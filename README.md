@@ -105,7 +105,7 @@ Magic extracts every finger of a transistor as a device of its own, 586 in the f
 
 ## Running it
 
-You need the `signoff` command on your PATH (the project's sign-off tool, which this repository does not contain), ngspice 45, Icarus Verilog, Yosys and Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with its venv module (KLayout's Python module comes from `requirements.txt`). The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed, with its reason, in `signoff/pending`.
+You need the `signoff` command on your PATH (the project's sign-off tool, which this repository does not contain), ngspice 45, Icarus Verilog, Yosys, Magic 8.3, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with its venv module (KLayout's Python module comes from `requirements.txt`). The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed is listed, with its reason, in `signoff/pending`.
 
 Two commands cover the normal work. Each makes `build/venv` from `requirements.txt` when it is missing and runs inside it:
 
@@ -121,7 +121,12 @@ make test      # what CI runs: the unit tests, the logic's synthesis check, the 
 |---|---|
 | `make lane CORNER=slow` | the lane bench at one corner: the model bench's block runs, the model, the logic's training on the model's table, then 254 PRBS7 bits through the transistor lane with the trained codes |
 | `make bench BENCH=model CORNER=fast` | one bench at one corner (model, offset, logic or any block bench) |
-| `make crossed` | the model bench at slow and at fast, then the model's window for a slow transmitting die with a fast receiving die |
+| `make crossed` | the model bench at slow and at fast, then the model's window for a slow transmitting die with a fast receiving die and for the reverse pair (`RUN=build/signoff/echocoil` takes the model figures of a finished run instead) |
+| `make misalignment` | the model's window against a lateral offset of the coil pair from 0 to 60 um at each corner, from a finished run's model figures, and `doc/misalignment.png` |
+| `make drift-limit` | the model bench at fast and at slow (or a finished run's figures with `RUN=`), then the strobe drift between them, the ring counts and the drift limit |
+| `make drift-run` | the model bench at typical process at -40 C and 1.26 V and at 125 C and 1.14 V, the drift between them, and the logic trained at one and carrying data at the other, with the drift monitor off and on |
+| `make flow` | the flow bench: the stock OpenROAD flow on `lane_logic` with the slow and fast Liberty and a 5% derate, then the worst setup and hold slack and the route and antenna violations |
+| `make plots` | the documents' plots from a finished sign-off run (`RUN=`, default `build/signoff/echocoil`): `doc/eye.png`, `doc/bathtub.png`, `doc/margin_scan.png`, `doc/training_trace.png`, `doc/misalignment.png` and the layout |
 | `make crossed-corners` | each block's shortest bench at slow and cold, fast and hot at low supply, and the transistor corners against the opposite passive corners, outside sign-off |
 | `make aggressor-replay LANE_RUN=build/signoff/echocoil/spec/lane` | the crosstalk of one aggressor coil from the transistor transmitter against the lane's replay of its terminal voltages, at each corner of a finished lane run |
 | `make ground-offset` | the lane at typical with the receiving die's ground 200 mV off the transmitting die's, as a DC offset and as 100 ps steps every 50 ns, against the same run without it, outside CI |
@@ -162,6 +167,7 @@ The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `fro
 | two aggressor transmitters in the lane | two aggressor coils driven at both terminals, through the bridge's idle output resistance, with the transistor transmitter's recorded open-circuit terminal voltages, one rise or fall record (the model bench's pulse run at the lane's width code and corner) at each of their transitions | the two transmitters were 174 of the lane's 1045 transistors, evaluated at every Newton iteration, and the lane has to stay near 2.5 CPU s a bit; run against a transistor aggressor on the same channel (`make aggressor-replay` on lane runs of commit a0e6345 at each corner, with the dies apart), the replay's peak crosstalk at the comparator input was 4.28, 3.66 and 4.54 mV against 4.36, 3.73 and 4.63 mV at typical, slow and fast, at most 0.75 mV apart at any instant, and the model's crosstalk rests on the same transmitter figures |
 | a trim DAC with a swapped sign as the trim fault | the trim buses of two comparators crossed at the front end's top level, in the schematic and the layout alike (`tests/faults/trim_crossed.patch`), which the offset row catches | the simulated comparator is now the drawn one, so a fault in the schematic alone no longer reaches any bench, and the sign switches' gate routes lie deep inside the drawn StrongARM cell, where a patch would have to redraw them; a slip at the block's top level is the place where a layout and its schematic go wrong together |
 | `status[7:0]` | `status[9:0]`, with bits 8 and 9 also in register 0x14 | a training step that waits 2048 cycles for the grant sets bit 8, and a margin scan that runs 8192 cycles stops and sets bit 9, so a grant that never comes ends in a flag rather than a hang |
+| a drift limit fixed in the logic | register 0x15 holds the drift limit (reset 4 counts, the `DRIFT_LIMIT` parameter) and bit 0 of register 0x16 switches the drift monitor | a drift of a quarter of the slow window is 4.5 counts on the ring's slope at slow, where a count is worth 8.6 to 11.5 ps of the receive clock path, but 11 to 14 counts on the mean slope between fast and slow (`doc/attempts/strobe_ring.md`); a user who knows the die's temperature range can widen it, and a user who must hold the strobe still can switch the monitor off |
 | threshold step within 400 cycles | time-out of 640 cycles for the threshold step | the step first walks the strobe back from the last coarse code, up to 60 cycles, and at slow the quiet band can leave codes above the floor dirty before the five-probe search |
 
 ## Layout of the repository
@@ -173,7 +179,8 @@ The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `fro
 | channel/ | the coupled-coil model and the script that computes it from the coil geometry |
 | benches/ | block benches (ngspice decks with their reduction scripts), the die packages and pads (`package.sp`), the model, lane, offset and logic benches, the logic's testbench and lane stand-in under benches/logic/, and the behavioural stand-ins (`lane.py --standin`) that the lane deck was first run on |
 | model/ | Python package: the lane model (received pulse, peak-distortion eye, pulse-link estimate, the logic's table), PRBS7, the lane measurements and the raw-file reader |
-| rtl/ | the lane logic in SystemVerilog, top `lane_logic` |
+| rtl/ | the lane logic in SystemVerilog, top `lane_logic`, with each crossing's constraints beside its module |
+| flow/ | the script that runs the stock OpenROAD flow on `lane_logic`, its configuration, the SDC head and the report script |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | design review, crossed-corner runs, design failures, attempts at missed limits, the channel plot and the layout plot |
 | tests/ | unit tests; project-written inputs go in tests/cases/, outside files in tests/fixtures/ |
