@@ -86,8 +86,11 @@ def main():
         log(f"trained at {train}, running at {running}")
         run([sys.executable, "-m", "model", figures[train], "--drift", figures[running]])
 
-    # Carry data across the drift in the logic
-    run([sys.executable, os.path.join("benches", "logic.py"), "--drift-run", tables[first], tables[second]])
+    # Carry data across the drift in the logic, each way
+    for train, running in ((first, second), (second, first)):
+        log(f"logic trained at {train}, carrying data at {running}")
+        run([sys.executable, os.path.join("benches", "logic.py"), "--drift-run", tables[train], tables[running],
+             "--out", os.path.join(out, f"logic_{train}_to_{running}")])
 
 
 if __name__ == "__main__":
