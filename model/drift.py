@@ -1,7 +1,8 @@
 """Strobe drift and the ring count"""
 
-import json
 import math
+
+from model.figures import FigureError, read_raw
 
 # The logic counts ring edges over 256 cycles of the 6.4 ns word clock.
 COUNT_WINDOW_PS = 256 * 6400.0
@@ -140,15 +141,9 @@ def drift_limit(window_ui, ui_ps, per_count):
 
 def load(path):
     try:
-        with open(path) as handle:
-            figures = json.load(handle)
-    except OSError as error:
-        raise DriftError(f"{path} cannot be read: {error}") from None
-    except json.JSONDecodeError as error:
-        raise DriftError(f"{path} is not valid JSON: {error}") from None
-    if not isinstance(figures, dict):
-        raise DriftError(f"{path} does not hold a JSON object")
-    return figures
+        return read_raw(path)
+    except FigureError as error:
+        raise DriftError(str(error)) from None
 
 
 def report(train, run, train_source="training figures", run_source="running figures"):

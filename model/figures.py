@@ -118,7 +118,8 @@ def _aggressors(raw, frequency):
     return [_transimpedance(entry, f"{name}[{index}]", frequency) for index, entry in enumerate(value)]
 
 
-def _read(source):
+def read_raw(source):
+    """The raw figures of a JSON file, or the dict itself."""
     if isinstance(source, dict):
         return source
     try:
@@ -142,7 +143,7 @@ def load_figures(source):
     even and the odd half's times, and transimpedance_ohm.aggressor a list of two coils where the
     neighbours differ.
     """
-    raw = _read(source)
+    raw = read_raw(source)
 
     # Read the pulse and channel
     time = _time(raw, "time_ps", "time_ps")
