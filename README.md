@@ -16,7 +16,7 @@ The [datasheet](doc/datasheet.rst) is the user guide: ports, registers, bring-up
 
 ## Results
 
-Every figure below comes from the CI run of commit f9910c9 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset and logic benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit fc820b3 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset, logic and flow benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -29,14 +29,14 @@ Every figure below comes from the CI run of commit f9910c9 (`.ci/run` on a clean
 | Noiseless eye at the trained threshold | 265.5 ps | 260.6 ps | 231.9 ps |  | model |
 | Window with a 30 um lateral misalignment (stretch row) | 0.304 UI | 0.249 UI | 0.271 UI | stretch 0.2 | model |
 | Noise N and jitter tau_j that the estimate assumes | 0.76 mV, 1.79 ps | 0.96 mV, 2.75 ps | 0.61 mV, 1.15 ps |  | extracted front end and schematic blocks, .noise runs |
-| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.18, 1.19, 0.35 ps | 0.83, 0.20, 1.46, 2.09, 0.57 ps | 0.33, 0.08, 0.91, 0.56, 0.22 ps | plan: 5 ps for both paths | schematic blocks, .noise at each stage's switching point over its slope, summed in quadrature |
+| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.18, 1.19, 0.35 ps | 0.84, 0.20, 1.46, 2.09, 0.57 ps | 0.33, 0.08, 0.91, 0.56, 0.22 ps | plan: 5 ps for both paths | schematic blocks, .noise at each stage's switching point over its slope, summed in quadrature |
 | Receive clock path's strobe shift for vdd_rx 10 mV higher (a figure) | -33.2 ps | -52.9 ps | -16.4 ps |  | schematic, model bench's supply runs at the trained strobe code |
 | Worst crosstalk C of both aggressors | 9.5 mV | 8.4 mV | 11.3 mV | budget 8% of S | model |
 | Training from reset (row training) | 37.3 us | 30.7 us | 41.4 us | at most 50 | RTL against the model's table |
 | Trained strobe, threshold and width codes | 25, 11, 3 | 23, 7, 3 | 8, 15, 3 |  | RTL against the model's table |
 | Threshold and trim step of the comparators | 5.57 mV, 6.10 mV | 5.56 mV, 5.78 mV | 5.53 mV, 7.39 mV |  | extracted front end, model bench's ramp |
 | Peak, model against lane (row peak_agreement) | 3.7% (111.9 mV against 116.2) | 3.2% (74.8 mV against 72.5) | 0.7% (151.9 mV against 152.9) | at most 20 | model, and the lane's schematic blocks and extracted front end |
-| Eye at the trained threshold, model against lane (row window_agreement) | 5.3% (251.0 against 250.5 ps) | 2.3% (189.9 against 221.6 ps) | 0.7% (222.6 against 231.6 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Eye at the trained threshold, the model's prediction of the same lane runs against the lane (row window_agreement) | 5.3% (263.8 against 250.5 ps) | 2.3% (226.8 against 221.6 ps) | 0.7% (233.3 against 231.6 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
 | Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 6.71 mV | 7.16 mV | 8.47 mV | at most 10 | extracted front end, offset bench |
 | Trained trim codes over 20 samples, and codes at the end of the range (row trim_at_end) | 0 to +1, none | -1 to +1, none | 0 to +1, none | none at 15 | extracted front end, offset bench |
 | Trim reach on either side in the wired front end | 41.5 mV, 5.9 sigma | 31.4 mV, 4.2 sigma | 47.6 mV, 6.8 sigma | 5 sigma, missed at slow | schematic front end, a forced-code copy of the offset bench, 3 samples (`doc/attempts/offset_trim_range.md`), not run on the extracted front end |
@@ -51,15 +51,18 @@ Every figure below comes from the CI run of commit f9910c9 (`.ci/run` on a clean
 | Deserialiser sampling point from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | 171.5 ps, 13.3 ps | 173.6 ps, 12.0 ps | 165.3 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
 | Receive front end's area and wiring capacitance (figures rx_frontend.area_um2, rx_frontend.wiring_fF), with DRC and LVS | 12535 um2, 1319 fF; 0 DRC errors, LVS match | | | | extracted layout, `signoff/rx_frontend.toml` |
 | Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b (disturbance at the comparator input against the same run without the offset) |
-| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 19 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
-| Slow transmitting die with a fast receiving die (`make crossed`), window | | 0.409 UI (noiseless eye 351 ps, lobe 62.8 mV) | | 0.3 at slow applies to the locked corners | model, on the CI run of commit c06a91e, not run again |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 0.85 s | 0.78 s | 0.88 s | aim 2.5 at typical | lane bench |
-| CI wall time | 22.0 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 128.7 min | | | 200 min | `.ci/run` |
+| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 22 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
+| Routed lane logic, worst setup and hold slack over the slow and fast Liberty with a 5% derate, and route and antenna violations (rows setup_slack, hold_slack, route_violations) | 0.051 ns at slow, 0.072 ns at fast, 0 violations | | | at least 0, at least 0, 0 | stock OpenROAD flow, routed layout with OpenRCX parasitics, flow bench |
+| strobe_ring period and count over 256 word cycles | 4277.7 ps, 383.0 | 6576.8 ps, 249.1 | 2804.3 ps, 584.3 | flow's ring clock 2.5 ns | schematic, model bench |
+| Crossed dies (`make crossed`), window: slow transmitter with fast receiver, and fast with slow | | 0.369 UI, 0.204 UI | | 0.3 applies to the locked corners | model |
+| Trained at -40 C and 1.26 V, carrying data at 125 C and 1.14 V, and the reverse (`make drift-run`), words wrong over 4096 | drift monitor off: 4096 and 4096; on: 0 and 0 after one retrain | | | | RTL against the model's tables at the two corners, model runs of commit ece10ae and logic runs of fc820b3 |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 0.82 s | 0.75 s | 0.88 s | aim 2.5 at typical | lane bench |
+| CI wall time | 26.2 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 150.7 min | | | 200 min | `.ci/run` |
 
 The window row is missed at every corner and stands in `signoff/pending` with its reason. With the front end extracted and tau_j from the clock receiver alone it was 0.3039, 0.2786 and 0.2698 UI (CI run of commit 0598068), and typical met the row. tau_j is now the quadrature sum of every stage's jitter, 1.79, 2.75 and 1.15 ps, with the strobe line at its trained code the largest share at slow, and the window falls to 0.2923, 0.2599 and 0.2656 UI. The analysis and the attempts are in `doc/attempts/window_slow.md`. The trim's reach of 5 sigma was measured on the schematic front end only, and stands in `signoff/pending` until it is measured on the extracted one. The residual offset after trim stays within 10 mV at every corner on the extracted front end.
 
-The CI run ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window and the flow's three rows, all in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 314 unit tests passed. It took 22.0 minutes of wall time on 8 cores and 128.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The stage jitter and supply runs add about two CPU minutes to each model bench run, which CI makes nine times (the model and lane benches at each corner, and the bridge fault's pulse row). Two earlier runs of the stage jitter did not finish: in the run of commit 7511d9e the bridge fault's model run stalled at slow in the receive stage deck, and a run of commit dc3a1b9 stopped on an error that the deck's sweep fallback left in its log (`doc/failures/model-stage-sweep-direction.md`). The lane benches ran at 0.78 to 0.88 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`).
+The CI run ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window, which stands in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 416 unit tests passed. It took 26.2 minutes of wall time on 8 cores and 150.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The flow bench, which runs the stock OpenROAD flow on `lane_logic` with two threads, took 828 s of wall time and 20.4 CPU minutes of it. The flow's first runs missed setup at slow by 0.27 ns on the sequencer's drift check, which decoded the ring count from Gray code, subtracted twice and compared in one clk_word cycle; the check is now registered in three stages (`doc/failures/flow-sequencer-drift-path.md`, `doc/attempts/flow.md`). The lane benches ran at 0.75 to 0.88 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`).
 
 Power at typical, from each block's supply over the compared bits of the CI run's typical lane bench:
 

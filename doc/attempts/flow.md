@@ -9,6 +9,7 @@ The flow bench runs lane_logic through the stock ORFS flow on ihp-sg13g2 and tim
 | build/flow_try3 | Synthesis against the slow Liberty, setup margin 0.1 ns, CTS buffer distance 60 um | -0.274 | 1.502 | 0.187 / 0.111 | 0 | 586 / 1072 |
 | build/flow_try4 | Placement density 0.65 | -0.385 | 1.455 | 0.154 / 0.112 | 0 | 697 / 1284 |
 | build/flow_run/spec/flow/typical | The settings of attempt 3, run by `make flow` | -0.274 | 1.502 | 0.187 / 0.111 | 0 | 568 / 1042 |
+| build/flow_run/spec/flow/typical (commit a7bddec) | Drift check registered in three stages in the RTL, settings of attempt 3 | 0.051 | 1.498 | 0.151 / 0.072 | 0 | 655 / 1210 |
 
 ## Attempt 1
 
@@ -25,3 +26,7 @@ Mapping and sizing against the slow Liberty with a larger setup margin recovered
 ## Attempt 4
 
 A placement density of 0.65 at the same utilisation packed the cells closer and brought the clock tree repair to -0.05 ns on its placement estimate, but the routed result was 0.11 ns worse than attempt 3, the ring counter fell to -0.002 ns, and routing cost 200 s more CPU. The density went back to 0.50, and `make flow` with the settings of attempt 3 gave the same figures as attempt 3.
+
+## Attempt 5 (RTL)
+
+The drift check in lane_sequencer is registered in three stages (binary count, count change, drift decision), with the window's end two cycles later so that the count still spans 256 cycles. With the flow settings of attempt 3 the routed logic met setup with 0.051 ns at slow and 1.498 ns at fast and hold with 0.151 and 0.072 ns, with no route or antenna violation, 7502 cells at 34.7% utilisation (`build/flow_run`, commit a7bddec; the CI run of commit fc820b3 gave the same figures in 828 s of wall time and 1225 CPU s).
