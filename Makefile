@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench crossed crossed-corners aggressor-replay ground-offset drift-limit drift-run flow unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench bathtub crossed crossed-corners aggressor-replay ground-offset drift-limit drift-run flow unit test signoff pending clean rtl-check
 
 all: test
 
@@ -77,6 +77,20 @@ lane: venv
 # Run one block bench at one corner (make bench BENCH=frontend_pattern)
 bench: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Errors of the transistor lane at each strobe code across the model's eye, at one corner, and their plot
+# (make bathtub CORNER=slow). The lane bench does the model work and the training first and its run gives the
+# trained codes, netlists and pulse run to every deck; RUN names a finished run whose lane bench is taken
+# instead. The lane bench exits non-zero while one of its rows is missed, so its status is ignored here, and
+# the sweep fails by itself on a run that left no lane files.
+BATHTUB = build/bathtub/$(CORNER)
+BATHTUB_LANE = $(or $(RUN),$(BATHTUB)/lane)/spec/lane/$(CORNER)
+bathtub: venv
+ifeq ($(RUN),)
+	-signoff sim $(CONFIG) lane --corner $(CORNER) --out $(BATHTUB)/lane
+endif
+	$(PYTHON) benches/bathtub.py $(BATHTUB_LANE) --out $(BATHTUB)/sweep
+	$(PYTHON) benches/plots.py bathtub_transistor --bathtub $(BATHTUB)/sweep
 
 # Window of a slow transmitting die with a fast receiving die and of the reverse pair, from the model bench's
 # figures at each corner. Without RUN both corners' model benches are run first. The bench writes its figures

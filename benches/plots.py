@@ -468,20 +468,127 @@ def plot_misalignment(run, path, command, commit):
     finish(figure, path, command, run, commit, "spec/model/CORNER/figures.json and command.log")
 
 
+# Transistor bathtub
+
+BATHTUB_KEYS = ("corner", "lane_run", "command", "threshold_mv", "bits", "points", "span", "model", "decks_commit")
+BATHTUB_MODEL_KEYS = ("eye", "eye_ps", "window", "window_ps", "margin_offset_ps", "margin_mv", "sigma_mv",
+                      "tau_j_ps")
+
+
+def read_bathtub(folder):
+    """A strobe sweep's bathtub.json, with every key the plot needs and at least one point."""
+    path = os.path.join(folder, "bathtub.json")
+    try:
+        sweep = json.loads(read_text(path, "strobe sweep"))
+    except json.JSONDecodeError as error:
+        raise PlotError(f"strobe sweep {path} is not JSON: {error}") from None
+    missing = [key for key in BATHTUB_KEYS if key not in sweep]
+    missing += [f"model.{key}" for key in BATHTUB_MODEL_KEYS if key not in sweep.get("model", {})]
+    if missing:
+        raise PlotError(f"strobe sweep {path} has no {', '.join(missing)}")
+    if not sweep["points"]:
+        raise PlotError(f"strobe sweep {path} holds no point")
+    for point in sweep["points"]:
+        if not {"code", "position_ps", "errors", "bits"} <= set(point):
+            raise PlotError(f"strobe sweep {path} holds a point without code, position_ps, errors or bits")
+    return sweep
+
+
+def plot_bathtub_transistor(folder, path, command):
+    sweep = read_bathtub(folder)
+    model = sweep["model"]
+    points = sorted(sweep["points"], key=lambda point: point["code"])
+    kind = netlist_kind(sweep["lane_run"])
+    figure, (errors, margin) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": (3, 2)})
+
+    # Model eye and window behind both panels
+    for axes in (errors, margin):
+        axes.axvspan(*model["eye"], color="tab:blue", alpha=0.12, label=f"model noiseless eye {model['eye_ps']:.0f} ps")
+        if model["window"] is not None:
+            axes.axvspan(*model["window"], color="tab:blue", alpha=0.25,
+                         label=f"model window at BER 1e-12, {model['window_ps']:.0f} ps")
+
+    # Errors at each code
+    run = [point for point in points if point["errors"] is not None]
+    failed = [point for point in points if point["errors"] is None]
+    clean = [point for point in run if point["errors"] == 0]
+    wrong = [point for point in run if point["errors"] > 0]
+    errors.plot([point["position_ps"] for point in run], [point["errors"] for point in run], color="0.5",
+                linewidth=0.8)
+    errors.plot([point["position_ps"] for point in clean], [0] * len(clean), "o", color="tab:green", markersize=4,
+                label="no error")
+    errors.plot([point["position_ps"] for point in wrong], [point["errors"] for point in wrong], "o", color="tab:red",
+                markersize=4, label=f"errors in {sweep['bits']} PRBS7 bits")
+    top = max([sweep["bits"]] + [point["errors"] for point in run])
+    for point in failed:
+        errors.plot(point["position_ps"], top, "x", color="k", markersize=6)
+        errors.annotate("deck failed", (point["position_ps"], top), fontsize=5, rotation=90, va="top")
+    for point in points:
+        errors.annotate(str(point["code"]), (point["position_ps"], 0), xytext=(0, -9), textcoords="offset points",
+                        fontsize=5, ha="center", color="0.3")
+    span = sweep["span"]
+    if span is not None:
+        first = next(point for point in points if point["code"] == span["first_code"])
+        last = next(point for point in points if point["code"] == span["last_code"])
+        errors.hlines(-0.35, first["position_ps"], last["position_ps"], color="tab:green", linewidth=2.5,
+                      label=f"error-free codes {span['first_code']} to {span['last_code']}: {span['span_ps']:.0f} ps")
+    errors.set_yscale("symlog", linthresh=1)
+    errors.set_ylim(-0.6, top * 30)
+    errors.set_ylabel("errors", fontsize=8)
+    errors.legend(fontsize=6, loc="upper center", ncol=2)
+
+    # Model margin at the trained threshold
+    margin.plot(model["margin_offset_ps"], model["margin_mv"], color="tab:blue", linewidth=1.0,
+                label="model S - C, noiseless")
+    margin.axhline(0, color="k", linewidth=0.6)
+    margin.set_ylabel("margin (mV)", fontsize=8)
+    margin.set_xlabel("strobe aperture from the model's eye centre (ps); strobe codes under the points", fontsize=8)
+    margin.legend(fontsize=6, loc="lower center")
+    positions = [point["position_ps"] for point in points]
+    low, high = min(positions) - 20, max(positions) + 20
+    margin.set_xlim(low, high)
+    offsets, values = np.array(model["margin_offset_ps"]), np.array(model["margin_mv"])
+    shown = values[(offsets >= low) & (offsets <= high)]
+    if shown.size:
+        reach = max(abs(shown.min()), abs(shown.max()), 1.0)
+        margin.set_ylim(max(shown.min(), -2 * reach) - 0.1 * reach, shown.max() + 0.6 * reach)
+    for axes in (errors, margin):
+        axes.tick_params(labelsize=7)
+    errors.set_title(f"{sweep['corner']}: errors from the transistor lane at each strobe code, at the trained "
+                     f"threshold ({sweep['threshold_mv']:.1f} mV), trims and width\n(lane: {kind})\n"
+                     f"Eye and window from the model on that run's block figures (N {model['sigma_mv']:.2f} mV, "
+                     f"tau_j {model['tau_j_ps']:.2f} ps)", fontsize=7)
+    figure.subplots_adjust(left=0.09, right=0.98, top=0.87, bottom=0.2, hspace=0.08)
+    finish(figure, path, command, folder, sweep["decks_commit"],
+           f"bathtub.json of {sweep['command']}; lane bench run {sweep['lane_run']} (commit "
+           f"{sweep.get('lane_run_commit') or 'not recorded'})")
+
+
 def main():
     parser = argparse.ArgumentParser(description="echocoil plots from a sign-off run folder")
     parser.add_argument("plots", nargs="*", metavar="PLOT",
-                        help="eye, bathtub, margin_scan, training_trace or misalignment; default: " + " ".join(PLOTS))
+                        help="eye, bathtub, margin_scan, training_trace, misalignment or bathtub_transistor; "
+                             "default: " + " ".join(PLOTS))
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "echocoil"),
                         help="sign-off run folder")
     parser.add_argument("--logic", help="folder of margin_scan.csv and training_trace.csv (default: the run's "
                                         "spec/logic/typical)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs")
+    parser.add_argument("--bathtub", help="a strobe sweep's folder, for bathtub_transistor")
     arguments = parser.parse_args()
-    unknown = [name for name in arguments.plots if name not in PLOTS + ("misalignment",)]
+    unknown = [name for name in arguments.plots if name not in PLOTS + ("misalignment", "bathtub_transistor")]
     if unknown:
         parser.error("no plot named " + ", ".join(unknown))
     command = shlex.join(["benches/plots.py"] + sys.argv[1:])
+
+    # Draw the transistor bathtub from its own sweep folder
+    if "bathtub_transistor" in arguments.plots:
+        if arguments.plots != ["bathtub_transistor"] or not arguments.bathtub:
+            parser.error("bathtub_transistor is drawn alone, from --bathtub FOLDER")
+        corner = read_bathtub(arguments.bathtub)["corner"]
+        plot_bathtub_transistor(arguments.bathtub, os.path.join(arguments.out, f"bathtub_transistor_{corner}.png"),
+                                command)
+        return
     run = arguments.run
     if not os.path.isdir(os.path.join(run, "spec")):
         raise PlotError(f"{run} is not a finished sign-off run folder (no spec folder)")
