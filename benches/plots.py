@@ -558,10 +558,10 @@ def plot_bathtub_transistor(folder, path, command):
                      f"threshold ({sweep['threshold_mv']:.1f} mV), trims and width\n(lane: {kind})\n"
                      f"Eye and window from the model on that run's block figures (N {model['sigma_mv']:.2f} mV, "
                      f"tau_j {model['tau_j_ps']:.2f} ps)", fontsize=7)
-    figure.subplots_adjust(left=0.09, right=0.98, top=0.87, bottom=0.2, hspace=0.08)
+    figure.subplots_adjust(left=0.09, right=0.98, top=0.87, bottom=0.22, hspace=0.08)
     finish(figure, path, command, folder, sweep["decks_commit"],
-           f"bathtub.json of {sweep['command']}; lane bench run {sweep['lane_run']} (commit "
-           f"{sweep.get('lane_run_commit') or 'not recorded'})")
+           f"bathtub.json of {sweep['command']}\nlane bench run (netlists, trained codes, model figures): "
+           f"{sweep['lane_run']}, commit {sweep.get('lane_run_commit') or 'not recorded in its report'}")
 
 
 def main():
