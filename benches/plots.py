@@ -531,7 +531,8 @@ def plot_bathtub_transistor(folder, path, command):
         first = next(point for point in points if point["code"] == span["first_code"])
         last = next(point for point in points if point["code"] == span["last_code"])
         errors.hlines(-0.35, first["position_ps"], last["position_ps"], color="tab:green", linewidth=2.5,
-                      label=f"error-free codes {span['first_code']} to {span['last_code']}: {span['span_ps']:.0f} ps")
+                      label=f"error-free codes {span['first_code']} to {span['last_code']}: {span['span_ps']:.0f} ps"
+                      + (", sweep ends error-free" if span.get("bound_ps") is None else ""))
     errors.set_yscale("symlog", linthresh=1)
     errors.set_ylim(-0.6, top * 30)
     errors.set_ylabel("errors", fontsize=8)
