@@ -94,8 +94,10 @@ Every block is a hand-written SPICE subcircuit in ``blocks/``. The receive front
      - both
      - vdd vss
      - one on each die's supply
-
-.. FILL: strobe_ring's port row (die RX, its ports, ring_enable and ring to lane_logic)
+   * - strobe_ring
+     - RX
+     - enable ring vdd vss
+     - enable from ``ring_enable``, ring to ``ring``, on vdd_rx beside the strobe line so that both see the same supply and temperature
 
 In rx_frontend, comparator 0 drives set_even, 1 reset_even, 2 set_odd and 3 reset_odd, and ``trim0`` to ``trim3`` and ``dec0`` to ``dec3`` follow the same order. Bit 4 of each trim code is the sign and bits 3 to 0 are the magnitude, so codes 0x00 and 0x10 are both zero trim.
 
@@ -419,7 +421,10 @@ Every rise of the grant makes the transmitting die send a quiet preamble of 768 
 
 If the fine step finds the alignment word one bit off, its strobe has moved onto the copy of the eye one UI away, and the slip moves by a bit with it. The threshold step passes only where the lobe clears the floor, so a transmit code too weak to be detected ends in a time-out of step 3 (status 0x006 in the logic testbench at ``tx_code`` 1).
 
-.. FILL: doc/training_trace.png, a bring-up trace (strobe, threshold and status against word cycles) with the run that made it
+.. figure:: training_trace.png
+   :width: 100%
+
+   Codes against time during bring-up in the logic testbench's bringup case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit fc820b3. The trims move during calibration in step 1, the strobe sweeps coarsely in step 2, and the fine sweeps and threshold re-centres of steps 5 and 6 run twice.
 
 If training stops, read 0x01 and 0x14. Bit 8 set means your grant never came, so check the control path. A stop in step 3 means that no threshold at or above the floor was clean, which a weak transmit code or too high a floor causes. Write 0x00 with bit 1 set to restart.
 
@@ -445,16 +450,50 @@ Each cell holds a 2-bit class. The cell of column c and row r is in register 0x2
    * - 3
      - 16 or more, or a dead cell (16 zeros in a row)
 
-With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. The trained point should sit in a block of class 0 cells. In the logic testbench the scan found the trained point (strobe 26, threshold 9) clean with its neighbours.
+With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. The trained point should sit in a block of class 0 cells. In the logic testbench the scan found the trained point (strobe 25, threshold 11) clean with its neighbours.
 
-.. FILL: doc/margin_scan.png, a margin map read back after training, with the run that made it
+.. figure:: margin_scan.png
+   :width: 100%
+
+   Margin map read back after training in the logic testbench's margin_scan case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit fc820b3.
 
 Drift monitor and retrain
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` every 65536 word cycles (0.42 ms) and counts its edges for 256 cycles. Your payload keeps flowing during the count. When the count has moved from the reference taken at training by more than the drift limit in 0x15, the logic raises ``train_request``, re-runs the fine strobe step and the threshold re-centre within half a UI of the aligned code, and takes a new reference. Status bit 5 records it. If drift has carried the eye past an end of the strobe range, the strobe moves to the neighbouring copy of the eye and the slip moves by a bit. A retrain interrupts the payload for about 3300 word cycles plus your grant path (3310 cycles, 21.2 us, in the logic testbench's slow drift cases).
+After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` every 65536 word cycles (0.42 ms) and counts its edges for 256 cycles. Your payload keeps flowing during the count. When the count has moved from the reference taken at training by more than the drift limit in 0x15, the logic raises ``train_request``, re-runs the fine strobe step and the threshold re-centre within half a UI of the aligned code, and takes a new reference. Status bit 5 records it. If drift has carried the eye past an end of the strobe range, the strobe moves to the neighbouring copy of the eye and the slip moves by a bit. A retrain interrupts the payload for about 3300 word cycles plus your grant path.
 
-.. FILL: strobe_ring figures (ring period and count over 256 cycles at each corner, count change per strobe code) and the drift limit written to DRIFT_LIMIT, with source and run
+``strobe_ring`` is a ring of 22 strobe line stages closed through a NAND gate, with two of the line's load segments on at every node, so its period follows the receive clock path over process, supply and temperature. The model bench runs it at each corner and prints its period, its count over 256 word cycles, the receive clock path's delay at the trained strobe code and the strobe's place against the model's eye centre.
+
+.. list-table:: Drift monitor (model bench, schematic, CI run of commit fc820b3)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Ring period (ps)
+     - 4277.7
+     - 6576.8
+     - 2804.3
+   * - Ring count over 256 word cycles
+     - 383.0
+     - 249.1
+     - 584.3
+   * - Trained strobe code
+     - 25
+     - 23
+     - 8
+   * - Receive clock path at the trained code (ps)
+     - 2020.2
+     - 2943.0
+     - 1133.2
+   * - Strobe against the model's eye centre (ps)
+     - -7.2
+     - -29.9
+     - -11.8
+
+The drift limit is the count change that moves the receive clock path by a quarter of the slow window (0.2599 UI, 52.0 ps). Because the count is the 256-cycle window over the ring period, a count is worth more of the path where the ring is slow: 8.6 to 11.5 ps at slow, which gives 4.5 counts, against 11 to 14 counts on the mean slope between fast and slow (``make drift-limit``). The reset value of register 0x15 is therefore 4, and a retrain starts once the count has moved by 5. If you know your dies stay near one corner, you can write a larger limit and retrain less often.
 
 Lost forwarded clock
 ~~~~~~~~~~~~~~~~~~~~
@@ -464,7 +503,7 @@ When the FIFO sees no write for 64 word cycles, status bit 4 rises, the trained 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the signoff run of commit f9910c9 in CI at the three corners below, unless its row names another run. The Bench column names the bench of that run. Source says what was simulated:
+Every figure in this section comes from the signoff run of commit fc820b3 in CI at the three corners below, unless its row names another run. The Bench column names the bench of that run. Source says what was simulated:
 
 - schematic, the hand-written block netlists with junction areas and estimated wire loads
 - extracted, the receive front end as Magic's extraction of its layout with wiring capacitance (every deck that holds rx_frontend simulates it)
@@ -577,9 +616,9 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - model
    * - Training from reset (us)
      - at most 50
-     - 37.28
-     - 30.73
-     - 41.37
+     - 37.29
+     - 30.74
+     - 41.38
      - RTL
      - model
    * - Pulse peak, model against lane (%)
@@ -612,13 +651,43 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - lane
    * - Logic testbench failures and cases
      - 0, at least 4
-     - 0 in 19
+     - 0 in 22
      -
      -
      - RTL, on the model's typical table
      - logic
 
-.. FILL: the logic's flow figures (setup and hold slack at slow and fast with the 5% derate, route violations, cell count, area), with the run that made them
+.. list-table:: lane_logic through the stock OpenROAD flow (flow bench, routed layout with the platform's OpenRCX parasitics, 5% derate)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - slow
+     - fast
+     - Limit
+     - Row
+   * - Worst setup slack (ns)
+     - 0.051
+     - 1.498
+     - at least 0
+     - setup_slack
+   * - Worst hold slack (ns)
+     - 0.151
+     - 0.072
+     - at least 0
+     - hold_slack
+   * - Detailed-route and antenna violations
+     - 0
+     -
+     - 0
+     - route_violations
+   * - Slew, capacitance and fanout violations
+     - 0
+     - 0
+     -
+     -
+
+The flow times clk_word at 6.4 ns, clk_nibble_tx and clk_nibble_rx at 3.2 ns and the drift monitor's ring at 2.5 ns, below strobe_ring's shortest period of 2.80 ns at fast. The crossing constraints come from the comments beside each module in ``rtl/``. The routed block holds 7502 cells on a core of 0.382 mm2 at 34.7% utilisation. The worst setup paths at slow are the combinational register read from ``reg_addr`` to ``reg_rdata``, which the flow gives 30% of clk_word at each port, and the ring counter's increment. The flow took 828 s of wall time and 20.4 CPU minutes in the CI run of commit fc820b3.
 
 The eye comparison sets the lane's eye, folded from its comparator input at the trained threshold, against the model's prediction of the same runs. At typical, slow and fast the lane's eye was 250.5, 221.6 and 231.6 ps against 263.8, 226.8 and 233.3 ps, and the lane's main lobe 116.19, 72.51 and 152.90 mV against the model's 111.88, 74.84 and 151.89 mV.
 
@@ -730,8 +799,15 @@ The stage jitter is from the schematic blocks and the noise sigma from the extra
 
 The window includes no supply noise. A change of vdd_rx moves the strobe by the figure in the last row for every 10 mV, so every millivolt of noise on vdd_rx can cost up to 5.3 ps of window at slow (0.0066 UI).
 
-.. FILL: doc/eye.png, the lane's folded eye against the model's at the trained threshold, with the run that made it
-.. FILL: doc/bathtub.png, the model's BER against strobe offset at each corner, with the noise sigma and tau_j it assumes and the run that made it
+.. figure:: eye.png
+   :width: 100%
+
+   Comparator input folded on the serialiser's bit starts at each corner: the transistor lane (rx_frontend extracted, every other block schematic) above, the model on the same run's block figures and bit streams below, with the eye at the trained threshold shaded. Drawn by ``make plots`` from the CI run of commit fc820b3.
+
+.. figure:: bathtub.png
+   :width: 100%
+
+   The model's BER estimate against strobe offset at each corner, with the noise sigma and tau_j of the jitter table in its legend and the 1e-12 window marked. Drawn by ``make plots`` from the CI run of commit fc820b3. It is a model estimate, and no error rate is claimed from the lane.
 
 Block figures
 ~~~~~~~~~~~~~
@@ -929,7 +1005,7 @@ The bridge with its coil current takes 61% of the data path at typical, and it g
 Receive front end layout
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit f9910c9 on the front end's own configuration.
+``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit fc820b3 on the front end's own configuration.
 
 .. list-table:: rx_frontend layout (extracted)
    :header-rows: 1
@@ -948,7 +1024,10 @@ Receive front end layout
    * - Wrong bits around isolated ones and zeros (the configuration's own row)
      - 0 at typical, slow and fast
 
-.. FILL: doc/rx_frontend_layout.png, the drawn front end, with the commit of the GDS it was drawn from
+.. figure:: rx_frontend_layout.png
+   :width: 100%
+
+   The drawn receive front end, by ``make layout-plot`` from the GDS that ``make layout`` builds. The layout script has not changed since commit f9910c9.
 
 Special cases
 -------------
@@ -956,23 +1035,144 @@ Special cases
 Two dies at different corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. FILL: the crossed pair of dies both ways (slow transmitting die with a fast receiving die, and fast with slow): window, noiseless eye, lobe, noise sigma and tau_j, with source and run
+``make crossed`` gives the window of a transmitting die at one corner with a receiving die at another, from the model bench's block figures at the two corners. The coil current comes from the transmitting die, everything else from the receiving die, and tau_j sums the transmitting die's transmit stages with the receiving die's clock path. The figures below are the model on the CI run of commit fc820b3 (``make crossed RUN=build/signoff/echocoil``).
+
+.. list-table:: Crossed dies (model)
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - slow transmitter, fast receiver
+     - fast transmitter, slow receiver
+   * - Window at 1e-12
+     - 0.369 UI (295 ps)
+     - 0.204 UI (163 ps)
+   * - Noiseless eye at the trained threshold
+     - 322 ps at 33.2 mV (code 6)
+     - 205 ps at 94.6 mV (code 17)
+   * - Main lobe, crosstalk C
+     - 62.9 mV, 6.51 mV
+     - 178.5 mV, 13.40 mV
+   * - Noise N and jitter tau_j assumed
+     - 0.61 mV, 1.39 ps
+     - 0.96 mV, 2.63 ps
+   * - Window with 30 um misalignment
+     - 0.393 UI
+     - 0.207 UI
+
+A fast transmitting die into a slow receiving die gives a tall, narrow lobe, and the threshold that the logic re-centres midway between the quiet band and the lobe sits where the lobe is only 205 ps wide. The pair misses 0.3 UI. A lower threshold would recover most of it (0.270 UI at 55.6 mV, computed with the receiving die's jitter for both dies), as would a weaker transmit code on a fast transmitting die. Neither is in the design, and neither was run on transistors.
 
 Lateral misalignment
 ~~~~~~~~~~~~~~~~~~~~
 
-.. FILL: the misalignment sweep, window against 0 to 60 um of lateral offset at each corner, with the noise sigma and tau_j it assumes and the run that made it
-.. FILL: doc/misalignment.png, the window against lateral misalignment, with the run that made it
+``make misalignment`` scales the coupling of the coil pair with a lateral offset from the channel's Neumann sum and runs the model at each offset, with the threshold retrained, on the model bench's figures of the CI run of commit fc820b3. Noise and jitter stay those of the jitter table. The specification's stretch row asks for 0.2 UI at 30 um.
+
+.. list-table:: Window against lateral misalignment (model)
+   :header-rows: 1
+   :widths: 16 12 24 24 24
+
+   * - Offset
+     - k
+     - typical (peak, window)
+     - slow
+     - fast
+   * - 0 um
+     - 0.2200
+     - 111.9 mV, 0.2923 UI
+     - 74.8 mV, 0.2599 UI
+     - 151.9 mV, 0.2656 UI
+   * - 10 um
+     - 0.2191
+     - 111.4 mV, 0.2912 UI
+     - 74.5 mV, 0.2588 UI
+     - 151.3 mV, 0.2646 UI
+   * - 20 um
+     - 0.2165
+     - 110.1 mV, 0.2880 UI
+     - 73.7 mV, 0.2552 UI
+     - 149.5 mV, 0.2748 UI
+   * - 30 um
+     - 0.2123
+     - 108.0 mV, 0.3036 UI
+     - 72.2 mV, 0.2490 UI
+     - 146.6 mV, 0.2707 UI
+   * - 40 um
+     - 0.2066
+     - 105.1 mV, 0.2967 UI
+     - 70.3 mV, 0.2401 UI
+     - 142.6 mV, 0.2648 UI
+   * - 50 um
+     - 0.1996
+     - 101.5 mV, 0.2875 UI
+     - 67.9 mV, 0.2279 UI
+     - 137.8 mV, 0.2710 UI
+   * - 60 um
+     - 0.1915
+     - 97.4 mV, 0.2995 UI
+     - 65.2 mV, 0.2085 UI
+     - 132.2 mV, 0.2619 UI
+
+The window at slow falls steadily with the offset and still meets the stretch row's 0.2 UI at 60 um. At typical and fast it moves up and down by a few hundredths of a UI, because the retrained threshold steps by 5.5 mV a code.
+
+.. figure:: misalignment.png
+   :width: 100%
+
+   Window against lateral misalignment at each corner (model), drawn by ``make misalignment`` from the CI run of commit fc820b3.
 
 Temperature and supply drift after training
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. FILL: the temperature-and-supply drift run (trained at one extreme, carrying data at the other): drift retrains, errors, strobe codes, with source and run
+``make drift-run`` runs the model bench at typical process on both dies at -40 °C with 1.26 V supplies (cold_high) and at 125 °C with 1.14 V (hot_low), writes the logic's table at each, and then trains the logic on one table and moves the stand-in to the other during traffic, once with the drift monitor off (0x16 = 0) and once with it on. Words are counted over 4096 words after the move. The model figures come from the model bench runs of commit ece10ae and the logic runs from commit fc820b3, which changes only documents and the drift run's loop over both directions.
+
+.. list-table:: Drift corners (model bench, schematic with the extracted front end)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - cold_high
+     - hot_low
+   * - Ring period, count over 256 cycles
+     - 3767.7 ps, 434.9
+     - 4831.9 ps, 339.1
+   * - Trained strobe code, receive clock path there
+     - 2, 1298.2 ps
+     - 15, 2032.4 ps
+   * - Window at 1e-12, noiseless eye
+     - 0.288 UI, 253 ps
+     - 0.245 UI, 233 ps
+   * - Noise N and jitter tau_j assumed
+     - 0.66 mV, 1.33 ps
+     - 0.91 mV, 2.07 ps
+   * - Main lobe, crosstalk C
+     - 132.3 mV, 10.02 mV
+     - 96.1 mV, 8.07 mV
+
+.. list-table:: Trained at one end, carrying data at the other (RTL against the model's tables)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Move
+     - Strobe drift against the eye
+     - Ring count change
+     - Monitor off
+     - Monitor on
+   * - cold_high to hot_low
+     - 334.4 ps
+     - -95.8
+     - 4096 of 4096 words wrong, no retrain, strobe stays at 2
+     - 0 words wrong after one retrain, strobe 2 to 15, slip 2 to 1
+   * - hot_low to cold_high
+     - 390.0 ps
+     - +95.8
+     - 4096 of 4096 words wrong, no retrain, strobe stays at 15
+     - 0 words wrong after one retrain, strobe 15 to 35
+
+A link trained at one end of the temperature and supply range loses every word at the other unless it retrains, and one retrain brings it back. At cold_high the first training ends at strobe code 2, 103 ps from the model's eye centre, on a copy of the eye that code 0 cuts, while the retrain from hot_low ends on the whole copy at code 35. At hot_low the window is 0.245 UI, below the 0.3 UI that the specification sets at its locked corners.
 
 What is not met
 ---------------
 
-The items below are open in the signoff run of commit f9910c9. A binding row that stands open holds back a release.
+The items below are open in the signoff run of commit fc820b3. A binding row that stands open holds back a release.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -986,14 +1186,6 @@ The items below are open in the signoff run of commit f9910c9. A binding row tha
      - 0.2599 UI at slow (model), and missed at typical and fast as well
      - at least 0.3 UI at slow
      - The main lobe is not flat over the on-time, which holds the noiseless eye at slow to the figure in the jitter table. The crosstalk of both aggressors is 11.2% of the lobe at slow against a budget of 8%. The attempts are recorded in "Sampling window at the slow corner".
-   * - Logic flow slack and route violations (binding)
-     - not measured in this run
-     - at least 0 ns setup and hold at slow and fast, no violation
-     - The OpenROAD flow of lane_logic was not part of the run.
-   * - Strobe drift tracking
-     - not measured in this run
-     - 
-     - The strobe_ring block, its drift limit and the run that trains at one extreme of temperature and supply and carries data at the other were not part of the run. The logic testbench's drift cases pass on a stand-in ring.
    * - StrongARM trim reach
      - 4.2 sigma at slow (31.4 mV against 5 sigma of 7.45 mV), 5.9 at typical, 6.8 at fast
      - 5 sigma of the comparator's offset on both sides
@@ -1010,6 +1202,6 @@ The items below are open in the signoff run of commit f9910c9. A binding row tha
 Verification
 ------------
 
-The signoff run of commit f9910c9 ended SIGNOFF OPEN on the lane's configuration, with every row met except those above, and SIGNOFF PASS on the front end's configuration. Its planted faults were all caught: an H-bridge unit left unconnected (pulse peak 49.34 mV at slow), the trim buses of two comparators crossed (offset 13.35 mV at slow), a sequencer time-out that never fires (one logic testbench failure) and a via left out of the first comparator's clock in the layout (LVS). 314 unit tests passed. The run took 22.0 minutes of wall time and 128.7 minutes of CPU time on 8 cores.
+The signoff run of commit fc820b3 ended SIGNOFF OPEN on the lane's configuration, with every row met except those above, and SIGNOFF PASS on the front end's configuration. Its planted faults were all caught: an H-bridge unit left unconnected (pulse peak 49.34 mV at slow), the trim buses of two comparators crossed (offset 13.35 mV at slow), a sequencer time-out that never fires (one logic testbench failure) and a via left out of the first comparator's clock in the layout (LVS). 416 unit tests passed. The run took 26.2 minutes of wall time and 150.7 minutes of CPU time on 8 cores.
 
 .. FILL: the release check's output, with its commit
