@@ -46,7 +46,13 @@ def main_lobe(time, received, start, sign):
 
     flat_start, flat_end = span(0.8 * peak)
     half_start, half_end = span(0.5 * peak)
-    return peak, flat_end - flat_start, half_start, half_end
+
+    # Take the return lobe as the largest swing of the other sign up to one UI after the centre
+    after = np.nonzero((time > half_end) & (time <= 0.5 * (half_start + half_end) + UI))[0]
+    if len(after) < 3:
+        raise PulseError(f"no samples after the lobe that follows {start * 1e9:.2f} ns")
+    back = max(0.0, -signed[after].min())
+    return peak, flat_end - flat_start, half_start, half_end, back
 
 
 def drive_pulse(time, drive, edge, half):
@@ -89,7 +95,7 @@ def measure(waves):
             raise PulseError(f"the run ends within two UI of the {name} edge")
 
         # Measure the lobe and the drive pulse from the data edge
-        peak, flat, half_start, half_end = main_lobe(time, received, edge, sign)
+        peak, flat, half_start, half_end, back = main_lobe(time, received, edge, sign)
         centre = 0.5 * (half_start + half_end)
         later = sign * np.interp(centre + UI, time, received)
         drive_start, ontime = drive_pulse(time, waves[drive], edge, half)
@@ -98,7 +104,7 @@ def measure(waves):
         window = (time >= edge) & (time <= edge + 2 * UI)
         pulse_energy = np.trapezoid(pulse_current[window] * supply, time[window])
         bridge_energy = np.trapezoid(bridge_current[window] * supply, time[window])
-        edges[name] = dict(peak=peak, flat=flat, start=half_start - edge, centre=centre - edge,
+        edges[name] = dict(peak=peak, flat=flat, back=back, start=half_start - edge, centre=centre - edge,
                            isi=abs(later) / peak * 100, ontime=ontime, drive=drive_start - edge,
                            pulse_energy=pulse_energy, bridge_energy=bridge_energy,
                            coil=np.abs(waves["i(vcoil)"][window]).max())
@@ -114,6 +120,8 @@ def figures(edges, code):
         ("peak_rise_mv", rise["peak"] * 1e3), ("peak_fall_mv", fall["peak"] * 1e3),
         ("peak_min_mv", min(rise["peak"], fall["peak"]) * 1e3),
         ("flat_ps", min(rise["flat"], fall["flat"]) * 1e12),
+        ("return_mv", max(rise["back"], fall["back"]) * 1e3),
+        ("return_ratio", max(rise["back"] / rise["peak"], fall["back"] / fall["peak"])),
         ("start_rise_ps", rise["start"] * 1e12), ("start_fall_ps", fall["start"] * 1e12),
         ("centre_rise_ps", rise["centre"] * 1e12), ("centre_fall_ps", fall["centre"] * 1e12),
         ("start_skew_ps", abs(rise["start"] - fall["start"]) * 1e12),
@@ -129,8 +137,9 @@ def figures(edges, code):
     ]
 
 
-def synthetic(rise_peak=0.07, fall_peak=0.07, fall_lag=0.0, garble=None):
-    """Waveforms of a known pair of lobes: a 300 ps flat top with 50 ps cosine edges, 400 ps after each edge."""
+def synthetic(rise_peak=0.07, fall_peak=0.07, fall_lag=0.0, spike=0.0, garble=None):
+    """Waveforms of a known pair of lobes: a 300 ps flat top with 50 ps cosine edges, 400 ps after each edge,
+    and optionally a cosine return spike of the given fraction of the peak 500 to 700 ps after the lobe starts."""
     time = np.arange(0, 7e-9, 1e-12)
     supply = 1.2
     din = supply * np.clip((time - 1e-9) / 60e-12, 0, 1) * np.clip((4.06e-9 - time) / 60e-12, 0, 1)
@@ -140,7 +149,9 @@ def synthetic(rise_peak=0.07, fall_peak=0.07, fall_lag=0.0, garble=None):
         fall = np.clip((start + 400e-12 - time) / 50e-12, 0, 1)
         shape = 0.5 - 0.5 * np.cos(np.pi * np.minimum(rise, fall))
         tail = -0.05 * peak * ((time > start + UI) & (time < start + 2 * UI))
-        return peak * shape + tail
+        phase = np.clip((time - start - 500e-12) / 200e-12, 0, 1)
+        back = -spike * peak * (0.5 - 0.5 * np.cos(2 * np.pi * phase))
+        return peak * shape + tail + back
 
     def pulse(start, width):
         return supply * ((time > start) & (time < start + width))
@@ -180,6 +191,7 @@ def self_test():
         ("pulse generator energy", values["pulse_generator_pj_per_transition"], 1e-3 * 1.2 * 2 * UI * 1e12, 0.05),
         ("bridge energy", values["hbridge_pj_per_transition"], 2e-3 * 1.2 * 2 * UI * 1e12, 0.05),
         ("skew", values["centre_skew_ps"], 0.0, 1.0),
+        ("return of the tail alone", values["return_mv"], 3.5, 0.1),
         ("width code", values["width_code"], 2, 0),
     ]
     for name, value in dict(figures(*measure(synthetic(fall_lag=30e-12)))).items():
@@ -188,6 +200,9 @@ def self_test():
     for name, value in dict(figures(*measure(synthetic(fall_lag=-30e-12)))).items():
         if name == "start_skew_ps":
             checks.append(("skew of an early fall", value, 30.0, 1.0))
+    spiked = dict(figures(*measure(synthetic(spike=1.5))))
+    checks.append(("return spike", spiked["return_mv"], 105.0, 0.5))
+    checks.append(("return ratio", spiked["return_ratio"], 1.5, 0.01))
     checks.append(("smaller fall", dict(figures(*measure(synthetic(0.08, 0.06))))["peak_min_mv"], 60.0, 0.5))
     checks.append(("smaller rise", dict(figures(*measure(synthetic(0.06, 0.08))))["peak_min_mv"], 60.0, 0.5))
     failed = 0
@@ -231,7 +246,7 @@ def main():
         if name == "width_code":
             print(f"{name} = {value}")
         else:
-            print(f"{name} = {value:.2f}" if name.endswith(("pct", "ma", "transition")) else f"{name} = {value:.1f}")
+            print(f"{name} = {value:.2f}" if name.endswith(("pct", "ma", "transition", "ratio")) else f"{name} = {value:.1f}")
 
 
 if __name__ == "__main__":

@@ -70,12 +70,26 @@ XMPPH42 coilp p_g2 rail4 vdd sg13_lv_pmos w=92u l=0.13u ng=18 ad=15.64p as=17.37
 * The low side is on at idle and off while this side drives. The 8/4 um inverter turns it on
 * within about 40 ps of the end of the pulse, so coilp swings only about 0.2 V below ground.
 * The 25 um low sides of both ends set the decay after the pulse. At 30 um the lobe one UI after
-* the centre was 10.2% of the peak at fast. The 5 um helper is on only while the other side
-* drives, so the drive current still sees 30 um and the flat part of the lobe keeps its height.
+* the centre was 10.2% of the peak at fast.
 XMPPL p_lg up vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMNPL p_lg up vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMNPLS coilp p_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.04u ps=32.04u
-XMNPLX coilp dn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* p side return helper
+* The helper carries the drive current of the other side to ground beside the 25 um low side.
+* It is 30 um because the return end carries up to 13 mA at slow, and with 5 um the pair
+* saturated above about 8 mA, so coilp rose to 0.9 V and the slow lobe sagged after 300 ps.
+* Its gate falls through the rppd, so it lets go about 160 to 240 ps after dn falls and the
+* return end stays low while the coil current decays. A longer hold gives a smaller return
+* spike but a longer tail (rppd 6 um: 9.0% one UI after the centre at fast, 3 um: 8.5%).
+* The 2/1 um inverter keeps the load on dn small. The 6 um pull-up turns the helper on 80 to
+* 150 ps after dn rises, while the coil current is still small.
+XMPPXA p_hb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNPXA p_hb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPPXB p_h p_hb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMNPXB p_h p_hb p_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRPXB p_hs vss vss rppd w=1u l=3u b=0
+XMNPLX coilp p_h vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=6.12p as=6.12p pd=38.45u ps=38.45u
 
 * n side step drivers
 * Same sizes and timing as the p side.
@@ -111,6 +125,14 @@ XMPNH42 coiln n_g2 rail4 vdd sg13_lv_pmos w=92u l=0.13u ng=18 ad=15.64p as=17.37
 XMPNL n_lg dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMNNL n_lg dn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMNNLS coiln n_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.04u ps=32.04u
-XMNNLX coiln up vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* n side return helper
+* Same as the p side, driven by up.
+XMPNXA n_hb up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNNXA n_hb up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPNXB n_h n_hb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XMNNXB n_h n_hb n_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRNXB n_hs vss vss rppd w=1u l=3u b=0
+XMNNLX coiln n_h vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=6.12p as=6.12p pd=38.45u ps=38.45u
 
 .ends hbridge
