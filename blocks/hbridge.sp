@@ -79,15 +79,15 @@ XMNPLS coilp p_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.
 * The helper carries the drive current of the other side to ground beside the 25 um low side.
 * It is 30 um because the return end carries up to 13 mA at slow, and with 5 um the pair
 * saturated above about 8 mA, so coilp rose to 0.9 V and the slow lobe sagged after 300 ps.
-* Its gate falls through the rppd, so it lets go about 160 to 240 ps after dn falls and the
-* return end stays low while the coil current decays. A longer hold gives a smaller return
-* spike but a longer tail (rppd 6 um: 9.0% one UI after the centre at fast, 3 um: 8.5%).
-* The 2/1 um inverter keeps the load on dn small. The 6 um pull-up turns the helper on 80 to
-* 150 ps after dn rises, while the coil current is still small.
-XMPPXA p_hb dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNPXA p_hb dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPPXB p_h p_hb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMNPXB p_h p_hb p_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Its gate is the inverse of the n side's step 0 gate and falls through the rppd, so it lets go
+* about 150 to 220 ps after dn falls and the return end stays low while the coil current decays.
+* A longer hold gives a smaller return spike but a longer tail (rppd 6 um: 9.0% one UI after the
+* centre at fast, 3 um: 8.5%). The 3 um pull-up turns the helper on 60 to 110 ps after dn rises,
+* while the coil current is still small, and 6 um moved the slow lobe's peak earlier.
+* A separate inverter on dn in place of n_g0 stopped the model bench's pulse deck at its first
+* time step at typical and fast.
+XMPPXB p_h n_g0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNPXB p_h n_g0 p_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRPXB p_hs vss vss rppd w=1u l=3u b=0
 XMNPLX coilp p_h vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=6.12p as=6.12p pd=38.45u ps=38.45u
 
@@ -128,10 +128,8 @@ XMNNLS coiln n_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.
 
 * n side return helper
 * Same as the p side, driven by up.
-XMPNXA n_hb up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNNXA n_hb up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPNXB n_h n_hb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMNNXB n_h n_hb n_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMPNXB n_h p_g0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMNNXB n_h p_g0 n_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRNXB n_hs vss vss rppd w=1u l=3u b=0
 XMNNLX coiln n_h vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=6.12p as=6.12p pd=38.45u ps=38.45u
 
