@@ -82,11 +82,11 @@ XMNPLS coilp p_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.
 * Its gate is the inverse of the n side's step 0 gate and falls through the rppd, so it lets go
 * about 150 to 220 ps after dn falls and the return end stays low while the coil current decays.
 * A longer hold gives a smaller return spike but a longer tail (rppd 6 um: 9.0% one UI after the
-* centre at fast, 3 um: 8.5%). The 3 um pull-up turns the helper on 60 to 110 ps after dn rises,
-* while the coil current is still small, and 6 um moved the slow lobe's peak earlier.
-* A separate inverter on dn in place of n_g0 stopped the model bench's pulse deck at its first
-* time step at typical and fast.
-XMPPXB p_h n_g0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* centre at fast, 3 um: 8.5%). The 6 um pull-up turns the helper on 60 to 110 ps after dn rises,
+* while the coil current is still small.
+* Keep the gate on n_g0 and the pull-up at 6 um. A separate inverter on dn, or a 3 um pull-up,
+* stopped the model bench's pulse deck at its first time step at typical or fast.
+XMPPXB p_h n_g0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMNPXB p_h n_g0 p_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRPXB p_hs vss vss rppd w=1u l=3u b=0
 XMNPLX coilp p_h vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=6.12p as=6.12p pd=38.45u ps=38.45u
@@ -128,7 +128,7 @@ XMNNLS coiln n_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.
 
 * n side return helper
 * Same as the p side, driven by up.
-XMPNXB n_h p_g0 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMPNXB n_h p_g0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 XMNNXB n_h p_g0 n_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRNXB n_hs vss vss rppd w=1u l=3u b=0
 XMNNLX coiln n_h vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=6.12p as=6.12p pd=38.45u ps=38.45u
