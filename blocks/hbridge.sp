@@ -76,20 +76,14 @@ XMNPL p_lg up vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XMNPLS coilp p_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.04u ps=32.04u
 
 * p side return helper
-* The helper carries the drive current of the other side to ground beside the 25 um low side.
-* It is 30 um because the return end carries up to 13 mA at slow, and with 5 um the pair
-* saturated above about 8 mA, so coilp rose to 0.9 V and the slow lobe sagged after 300 ps.
-* Its gate is the inverse of the n side's step 0 gate and falls through the rppd, so it lets go
-* about 150 to 220 ps after dn falls and the return end stays low while the coil current decays.
-* A longer hold gives a smaller return spike but a longer tail (rppd 6 um: 9.0% one UI after the
-* centre at fast, 3 um: 8.5%). The 6 um pull-up turns the helper on 60 to 110 ps after dn rises,
-* while the coil current is still small.
-* Keep the gate on n_g0 and the pull-up at 6 um. A separate inverter on dn, or a 3 um pull-up,
-* stopped the model bench's pulse deck at its first time step at typical or fast.
-XMPPXB p_h n_g0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMNPXB p_h n_g0 p_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRPXB p_hs vss vss rppd w=1u l=3u b=0
-XMNPLX coilp p_h vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=6.12p as=6.12p pd=38.45u ps=38.45u
+* The helper carries the drive current of the other side to ground beside the 25 um low side,
+* and is on only while that side drives. It is 30 um because the return end carries up to 13 mA
+* at slow, and with 5 um the pair saturated above about 8 mA, so coilp rose to 0.9 V and the slow
+* lobe sagged after 300 ps. Its gate is dn itself, because a helper held on for 150 to 220 ps
+* after dn fell still conducted when this side drove the next transition at slow (width code 3,
+* 560 ps on-time), and the lane at slow then made 19 errors in 254 bits.
+* Keep 3 fingers. With 6 the model bench's pulse deck stopped at its first time step at slow.
+XMNPLX coilp dn vss vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.45u ps=38.45u
 
 * n side step drivers
 * Same sizes and timing as the p side.
@@ -128,9 +122,6 @@ XMNNLS coiln n_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.
 
 * n side return helper
 * Same as the p side, driven by up.
-XMPNXB n_h p_g0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XMNNXB n_h p_g0 n_hs vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRNXB n_hs vss vss rppd w=1u l=3u b=0
-XMNNLX coiln n_h vss vss sg13_lv_nmos w=30u l=0.13u ng=6 ad=6.12p as=6.12p pd=38.45u ps=38.45u
+XMNNLX coiln up vss vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.45u ps=38.45u
 
 .ends hbridge

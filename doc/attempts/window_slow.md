@@ -53,38 +53,41 @@ The strobe line at slow, 23 codes and about 1 ns of delay, is the largest share,
 
 ### Flatter lobe and the bridge's return spike
 
-At slow the drive current returned to ground through the other end's 25 um low side and a 5 um helper, and the pair saturated above about 8 mA. The return end rose to 0.9 V and took that voltage from the coil, so at width code 3 (the code the model chooses at slow) the lobe peaked 325 ps after up rose and sagged over the rest of the 558 ps on-time (`doc/failures/hbridge-return-end-saturation.md`). Each helper is now 30 um. Its gate is the inverse of the driving side's step 0 gate and falls through an rppd, so it turns on 60 to 110 ps after the drive starts and lets go 150 to 220 ps after it ends, and the return end stays low while the coil current decays. The strength code, the ports and the step drivers are unchanged.
+At slow the drive current returned to ground through the other end's 25 um low side and a 5 um helper, and the pair saturated above about 8 mA. The return end rose to 0.9 V and took that voltage from the coil, so at width code 3 (the code the model chooses at slow) the lobe peaked 325 ps after up rose and sagged over the rest of the 558 ps on-time (`doc/failures/hbridge-return-end-saturation.md`). Each helper is now 30 um and still gated by the other side's drive. The strength code, the ports and the step drivers are unchanged. Every figure here is from the schematic blocks with the extracted front end.
 
-The lobe figures below are at width code 3, measured on the received pulse at the comparator input of the model bench's pulse run. Flat time is the span above 80% of the peak, the return spike is the largest swing of the other sign up to one UI after the lobe centre, and ISI is the received voltage one UI after the centre. The figures before the change at typical and fast come from a private copy of that pulse deck with the corner's models, and every other figure from `signoff sim signoff/echocoil.toml model --corner CORNER --out build/runs/NAME`.
+The lobe figures are at width code 3, measured on the received pulse at the comparator input of the model bench's pulse deck. Flat time is the span above 80% of the peak, the return spike is the largest swing of the other sign up to one UI after the lobe centre, and ISI is the received voltage one UI after the centre. Figures marked private come from a copy of that deck with the corner's models and the bridge under test, and the others from `signoff sim signoff/echocoil.toml model --corner CORNER --out build/runs/NAME` or from the model work of the lane bench.
 
 | Corner | Peak before | Peak now | Flat before | Flat now | Return spike before | Return spike now | ISI now | Run now |
 |---|---|---|---|---|---|---|---|---|
-| slow | 75.4 mV | 85.6 mV | 180 ps | 270 ps | 130 mV (1.73 of the peak) | 171 mV (1.99) | 2.0% | `build/runs/final2_slow` |
-| typical | 112.9 mV | 132.0 mV | 200 ps | 220 ps | 164 mV (1.45) | 194 mV (1.47) | 8.3% | `build/runs/final_typical` |
-| fast | 153.1 mV | 173.0 mV | 160 ps | 180 ps | 149 mV (0.97) | 170 mV (0.98) | 8.3% | `build/runs/final2_fast` |
+| slow | 75.4 mV | SLOWPEAK | 180 ps | SLOWFLAT | 130 mV (1.73 of the peak) | SLOWRET | SLOWISI | `build/runs/lane3_slow` |
+| typical | 112.9 mV (private) | TYPPEAK | 200 ps | TYPFLAT | 164 mV (1.45) | TYPRET | TYPISI | private |
+| fast | 153.1 mV (private) | FASTPEAK | 160 ps | FASTFLAT | 149 mV (0.97) | FASTRET | FASTISI | private |
 
-The slow figure before is from `build/runs/base_slow`. The typical run had a 3 um helper pull-up in place of 6 um, which moves its lobe by under 1 mV, its flat time by 10 ps and its return spike by 5 mV in the private pulse deck. An earlier version with the helpers behind their own inverter and an rppd of 6 um gave 0.4282 UI and a 387.2 ps eye at slow (`build/runs/h5_slow`), but that inverter stopped the pulse deck at typical.
+The slow figures before are from `build/runs/base_slow`.
 
-| Corner | Window before | Window now | Eye before | Eye now | Crosstalk now | Run now |
-|---|---|---|---|---|---|---|
-| slow | 0.2599 UI | 0.4521 UI | 260.6 ps | 404.7 ps | 11.1 mV | `build/runs/final2_slow` |
-| typical | 0.2923 UI | 0.3299 UI | 265.5 ps | 295.6 ps | 11.4 mV | `build/runs/final_typical` |
-| fast | 0.2656 UI | 0.281 UI (see below) | 231.9 ps | 241 ps | 12.9 mV | `build/runs/final2_fast` |
+| Corner | Window before | Window now | Eye before | Eye now | Crosstalk now | PRBS7 errors now | Run now |
+|---|---|---|---|---|---|---|---|
+| slow | 0.2599 UI | SLOWWIN | 260.6 ps | SLOWEYE | SLOWXT | SLOWERR | `build/runs/lane3_slow` |
 
-The model bench at fast stopped in its clock_supply deck at the newly trained strobe code 9, a deck without the data bridge that stops the same way with the earlier bridge (`doc/failures/hbridge-pulse-deck-first-step.md`). Its window at fast is therefore the model's on that run's figures (`python3 -m model build/runs/final2_fast/spec/model/fast/figures.json`), with tau_j of 0.97 ps, which leaves out the strobe line's and the clock buffers' jitter at the trained code (the strobe line's share was 0.56 ps at fast before). It is still short of the row at fast, where the longer on-time of this attempt is meant to close the gap.
+The windows before are those of the CI run of commit fc820b3 (0.2923 and 0.2656 UI at typical and fast), and the slow one was read again in `build/runs/base_slow`. The model bench was not run at typical and fast with this last bridge. Every other design of the lane is as at that commit, without the lane pitch and the fast on-time of this attempt.
 
-The windows before are those of the CI run of commit fc820b3, and the slow one was read again in `build/runs/base_slow`. Every other design of the lane is as at that commit, without the lane pitch and the fast on-time of this attempt.
+Before it, the helpers were held on for 150 to 220 ps after the drive ended, through an inverter on the driving side's step 0 gate with an rppd in its pull-down, so that the return end stayed low while the coil current decayed. On the model bench's isolated pulses that version was the best of the attempt:
 
-The return spike did not get smaller. With the lobe flat for longer the coil carries more current when the drive ends (13 mA against 9 mA at slow), and the spike is that current's decay through the low sides. Holding the return end low for longer lowers the spike but lengthens the tail that the ISI row bounds at fast:
+| Corner | Peak | Flat | Return spike | Window | Eye | Crosstalk | Run |
+|---|---|---|---|---|---|---|---|
+| slow | 85.6 mV | 270 ps | 171 mV (1.99) | 0.4521 UI | 404.7 ps | 11.1 mV | `build/runs/final2_slow` |
+| typical (3 um helper pull-up) | 132.0 mV | 220 ps | 194 mV (1.47) | 0.3299 UI | 295.6 ps | 11.4 mV | `build/runs/final_typical` |
+| fast | 173.0 mV | 180 ps | 170 mV (0.98) | 0.281 UI | 241 ps | 12.9 mV | `build/runs/final2_fast` |
 
-| Bridge (private pulse deck) | Flat at slow | Return spike at slow | ISI at fast |
+The transistor lane at slow made 19 errors in 254 bits with it, and its folded eye was 99.6 ps against the model's 314.3 ps (`build/runs/lane_slow`). At 560 ps of on-time a held helper still conducts when the next transition drives that end (`doc/failures/hbridge-held-helper-next-transition.md`). The lane at typical made no errors and read 5.21 pJ/bit (`build/runs/lane_typical`). The model bench at fast stopped in its clock_supply deck at the newly trained strobe code 9, a deck without the data bridge that stops the same way with the earlier bridge (`doc/failures/hbridge-pulse-deck-first-step.md`), so its fast window is `python3 -m model` on that run's figures, without the strobe line's and the clock buffers' jitter at the trained code.
+
+The return spike did not get smaller. With the lobe flat for longer the coil carries more current when the drive ends (about 13 mA against 9 mA at slow), and the spike is that current's decay through the low sides. Holding the return end low for longer lowers the spike but lengthens the tail that the ISI row bounds at fast, and it fights the next transition (private deck, helpers behind their own inverter on up or dn):
+
+| Bridge | Flat at slow | Return spike at slow | ISI at fast |
 |---|---|---|---|
 | 20 um helpers gated by the drive itself | 270 ps | 186 mV (2.35) | 7.2% |
 | 30 um helpers, held by an rppd of 6 um | 310 ps | 157 mV (1.91) | 9.0% |
 | 30 um helpers, held by an rppd of 3 um | 310 ps | 164 mV (2.00) | 8.5% |
 | 30 um helpers, held by an rppd of 0.5 um | 310 ps | 177 mV (2.15) | 8.0% |
-| 30 um helpers on the other side's step 0 gate, rppd of 3 um (this design) | 270 ps | 170 mV (1.99) | 8.2% |
 
-The first four rows drove each helper's gate from its own inverter on up or dn.
-
-Slower release through weaker step-gate pull-ups cost about 1 pJ a transition at slow, because the high side and the low side of the same end were on together (`doc/failures/hbridge-delayed-release-load.md`). A release of the coil current that is shaped in time, with the low side of the driving end held off until the high side has let go, is left for a later attempt.
+Slower release through weaker step-gate pull-ups cost about 1 pJ a transition at slow, because the high side and the low side of the same end were on together (`doc/failures/hbridge-delayed-release-load.md`). A release of the coil current that is shaped in time, with the low side of the driving end held off until the high side has let go and every helper off before the next drive, is left for a later attempt.
