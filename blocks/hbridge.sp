@@ -70,20 +70,12 @@ XMPPH42 coilp p_g2 rail4 vdd sg13_lv_pmos w=92u l=0.13u ng=18 ad=15.64p as=17.37
 * The low side is on at idle and off while this side drives. The 8/4 um inverter turns it on
 * within about 40 ps of the end of the pulse, so coilp swings only about 0.2 V below ground.
 * The 25 um low sides of both ends set the decay after the pulse. At 30 um the lobe one UI after
-* the centre was 10.2% of the peak at fast.
+* the centre was 10.2% of the peak at fast. The 5 um helper is on only while the other side
+* drives, so the drive current still sees 30 um and the flat part of the lobe keeps its height.
 XMPPL p_lg up vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMNPL p_lg up vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMNPLS coilp p_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.04u ps=32.04u
-
-* p side return helper
-* The helper carries the drive current of the other side to ground beside the 25 um low side,
-* and is on only while that side drives. It is 30 um because the return end carries up to 13 mA
-* at slow, and with 5 um the pair saturated above about 8 mA, so coilp rose to 0.9 V and the slow
-* lobe sagged after 300 ps. Its gate is dn itself, because a helper held on for 150 to 220 ps
-* after dn fell still conducted when this side drove the next transition at slow (width code 3,
-* 560 ps on-time), and the lane at slow then made 19 errors in 254 bits.
-* Keep 3 fingers. With 6 the model bench's pulse deck stopped at its first time step at slow.
-XMNPLX coilp dn vss vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.45u ps=38.45u
+XMNPLX coilp dn vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * n side step drivers
 * Same sizes and timing as the p side.
@@ -119,9 +111,6 @@ XMPNH42 coiln n_g2 rail4 vdd sg13_lv_pmos w=92u l=0.13u ng=18 ad=15.64p as=17.37
 XMPNL n_lg dn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMNNL n_lg dn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMNNLS coiln n_lg vss vss sg13_lv_nmos w=25u l=0.13u ng=5 ad=5.1p as=5.1p pd=32.04u ps=32.04u
-
-* n side return helper
-* Same as the p side, driven by up.
-XMNNLX coiln up vss vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.45u ps=38.45u
+XMNNLX coiln up vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 .ends hbridge

@@ -53,25 +53,25 @@ The strobe line at slow, 23 codes and about 1 ns of delay, is the largest share,
 
 ### Flatter lobe and the bridge's return spike
 
-At slow the drive current returned to ground through the other end's 25 um low side and a 5 um helper, and the pair saturated above about 8 mA. The return end rose to 0.9 V and took that voltage from the coil, so at width code 3 (the code the model chooses at slow) the lobe peaked 325 ps after up rose and sagged over the rest of the 558 ps on-time (`doc/failures/hbridge-return-end-saturation.md`). Each helper is now 30 um and still gated by the other side's drive. The strength code, the ports and the step drivers are unchanged. Every figure here is from the schematic blocks with the extracted front end.
+At slow the drive current returns to ground through the other end's 25 um low side and a 5 um helper, and the pair saturates above about 8 mA. The return end rises to 0.9 V and takes that voltage from the coil, so at width code 3 (the code the model chooses at slow) the lobe peaks 325 ps after up rises and sags over the rest of the 558 ps on-time (`doc/failures/hbridge-return-end-saturation.md`). Wider helpers were tried, first held on after the drive and then gated by the drive alone, with the strength code, the ports and the step drivers unchanged. Neither is kept, and the bridge stays as at commit fc820b3, because each broke a row that the lane had met. Every figure here is from the schematic blocks with the extracted front end.
 
 The lobe figures are at width code 3, measured on the received pulse at the comparator input of the model bench's pulse deck. Flat time is the span above 80% of the peak, the return spike is the largest swing of the other sign up to one UI after the lobe centre, and ISI is the received voltage one UI after the centre. Figures marked private come from a copy of that deck with the corner's models and the bridge under test, and the others from `signoff sim signoff/echocoil.toml model --corner CORNER --out build/runs/NAME` or from the model work of the lane bench.
 
-| Corner | Peak before | Peak now | Flat before | Flat now | Return spike before | Return spike now | ISI now | Run now |
+| Corner | Peak before | Peak, 30 um helpers | Flat before | Flat, 30 um helpers | Return spike before | Return spike, 30 um helpers | ISI, 30 um helpers | Run |
 |---|---|---|---|---|---|---|---|---|
-| slow | 75.4 mV | SLOWPEAK | 180 ps | SLOWFLAT | 130 mV (1.73 of the peak) | SLOWRET | SLOWISI | `build/runs/lane3_slow` |
-| typical | 112.9 mV (private) | TYPPEAK | 200 ps | TYPFLAT | 164 mV (1.45) | TYPRET | TYPISI | private |
-| fast | 153.1 mV (private) | FASTPEAK | 160 ps | FASTFLAT | 149 mV (0.97) | FASTRET | FASTISI | private |
+| slow | 75.4 mV | 80.5 mV | 180 ps | 300 ps | 130 mV (1.73 of the peak) | 206 mV (2.56) | 6.7% | `build/runs/lane3_slow` |
+| typical | 112.9 mV (private) | 129.5 mV (private) | 200 ps | 200 ps | 164 mV (1.45) | 214 mV (1.65) | 6.7% | private |
+| fast | 153.1 mV (private) | 171.0 mV (private) | 160 ps | 160 ps | 149 mV (0.97) | 171 mV (1.00) | 7.0% | private |
 
 The slow figures before are from `build/runs/base_slow`.
 
-| Corner | Window before | Window now | Eye before | Eye now | Crosstalk now | PRBS7 errors now | Run now |
+| Corner | Window before | Window, 30 um helpers | Eye before | Eye, 30 um helpers | Crosstalk, 30 um helpers | Lane | Run |
 |---|---|---|---|---|---|---|---|
-| slow | 0.2599 UI | SLOWWIN | 260.6 ps | SLOWEYE | SLOWXT | SLOWERR | `build/runs/lane3_slow` |
+| slow | 0.2599 UI | 0.2779 UI (width code 2) | 260.6 ps | 264.4 ps | 12.0 mV | stopped before its PRBS7 run (below) | `build/runs/lane3_slow` |
 
-The windows before are those of the CI run of commit fc820b3 (0.2923 and 0.2656 UI at typical and fast), and the slow one was read again in `build/runs/base_slow`. The model bench was not run at typical and fast with this last bridge. Every other design of the lane is as at that commit, without the lane pitch and the fast on-time of this attempt.
+The windows before are those of the CI run of commit fc820b3 (0.2923 and 0.2656 UI at typical and fast), and the slow one was read again in `build/runs/base_slow`. The model bench was not run at typical and fast with the 30 um helpers gated by the drive. The lane bench at slow stopped after its model work, because its pulse run had no idle samples with coil current from which to fit the bridge's output resistance for the aggressors, and the cause was not looked into. Every other design of the lane is as at that commit, without the lane pitch and the fast on-time of this attempt.
 
-Before it, the helpers were held on for 150 to 220 ps after the drive ended, through an inverter on the driving side's step 0 gate with an rppd in its pull-down, so that the return end stayed low while the coil current decayed. On the model bench's isolated pulses that version was the best of the attempt:
+Before that, the helpers were held on for 150 to 220 ps after the drive ended, through an inverter on the driving side's step 0 gate with an rppd in its pull-down, so that the return end stayed low while the coil current decayed. On the model bench's isolated pulses that version was the best of the attempt:
 
 | Corner | Peak | Flat | Return spike | Window | Eye | Crosstalk | Run |
 |---|---|---|---|---|---|---|---|
@@ -90,4 +90,4 @@ The return spike did not get smaller. With the lobe flat for longer the coil car
 | 30 um helpers, held by an rppd of 3 um | 310 ps | 164 mV (2.00) | 8.5% |
 | 30 um helpers, held by an rppd of 0.5 um | 310 ps | 177 mV (2.15) | 8.0% |
 
-Slower release through weaker step-gate pull-ups cost about 1 pJ a transition at slow, because the high side and the low side of the same end were on together (`doc/failures/hbridge-delayed-release-load.md`). A release of the coil current that is shaped in time, with the low side of the driving end held off until the high side has let go and every helper off before the next drive, is left for a later attempt.
+Slower release through weaker step-gate pull-ups cost about 1 pJ a transition at slow, because the high side and the low side of the same end were on together (`doc/failures/hbridge-delayed-release-load.md`). The return spike, not the flat time, now bounds the window at slow. The held helper took 0.18 UI off it on the model, so the next step is a hold that ends when the next drive of that end starts, for example a helper gate that is the held signal gated by the inverse of that end's own drive, checked on the transistor lane at slow before the model. A release of the coil current that is shaped in time is left for a later attempt as well.

@@ -13,4 +13,4 @@ Two versions of the return helpers' gate drive stopped the model bench's pulse d
 
 With the last drive the model bench at fast got past its pulse deck and training, and then its clock_supply deck stopped the same way, at strobe code 9 (`build/runs/final2_fast`). That deck holds no data bridge. The same deck with the earlier bridge's netlist stops at the same time point, so the fault is the deck's at that strobe code, which the flatter lobe moved the logic's training to (code 8 before). The window at fast can only be read with `python3 -m model` on that run's figures, which lack the strobe line's and the clock buffers' jitter at the trained code.
 
-The cause was not found. The deck is sensitive to details that do not change the circuit's function, such as the order of the subcircuits in the netlist, so a private copy of the deck reproduced the failures only once the bridge was placed in the netlist exactly where the bench places it. Even the finger count of one device flips the result, which points at the deck's start rather than at the bridge. The bridge keeps the last row. A later change to the bridge or the package should be run through the pulse deck at every corner and width code before anything else.
+The cause was not found. The deck is sensitive to details that do not change the circuit's function, such as the order of the subcircuits in the netlist, so a private copy of the deck reproduced the failures only once the bridge was placed in the netlist exactly where the bench places it. Even the finger count of one device flips the result, which points at the deck's start rather than at the bridge. None of these bridges is kept. A later change to the bridge or the package should be run through the pulse deck at every corner and width code before anything else.
