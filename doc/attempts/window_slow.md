@@ -48,3 +48,46 @@ tau_j now sums in quadrature the jitter of both transmitters, the clock receiver
 | fast | 0.912 ps | 1.145 ps | 0.563 ps | 0.2698 UI | 0.2656 UI | 231.9 ps | 8 |
 
 The strobe line at slow, 23 codes and about 1 ns of delay, is the largest share, then the clock receiver (1.46 ps) and the data transmitter (0.84 ps). With the real jitter the row is missed at every corner again, typical by 0.008 UI. Nothing was tuned to hold it. The row stays in `signoff/pending`; its next attempt (a wider lane pitch, a longer on-time at fast and a flatter lobe at slow) comes after the rest of the specification is built.
+
+## Attempt 5
+
+### Flatter lobe and the bridge's return spike
+
+At slow the drive current returns to ground through the other end's 25 um low side and a 5 um helper, and the pair saturates above about 8 mA. The return end rises to 0.9 V and takes that voltage from the coil, so at width code 3 (the code the model chooses at slow) the lobe peaks 325 ps after up rises and sags over the rest of the 558 ps on-time (`doc/failures/hbridge-return-end-saturation.md`). Wider helpers were tried, first held on after the drive and then gated by the drive alone, with the strength code, the ports and the step drivers unchanged. Neither is kept, and the bridge stays as at commit fc820b3, because each broke a row that the lane had met. Every figure here is from the schematic blocks with the extracted front end.
+
+The lobe figures are at width code 3, measured on the received pulse at the comparator input of the model bench's pulse deck. Flat time is the span above 80% of the peak, the return spike is the largest swing of the other sign up to one UI after the lobe centre, and ISI is the received voltage one UI after the centre. Figures marked private come from a copy of that deck with the corner's models and the bridge under test, and the others from `signoff sim signoff/echocoil.toml model --corner CORNER --out build/runs/NAME` or from the model work of the lane bench.
+
+| Corner | Peak before | Peak, 30 um helpers | Flat before | Flat, 30 um helpers | Return spike before | Return spike, 30 um helpers | ISI, 30 um helpers | Run |
+|---|---|---|---|---|---|---|---|---|
+| slow | 75.4 mV | 80.5 mV | 180 ps | 300 ps | 130 mV (1.73 of the peak) | 206 mV (2.56) | 6.7% | `build/runs/lane3_slow` |
+| typical | 112.9 mV (private) | 129.5 mV (private) | 200 ps | 200 ps | 164 mV (1.45) | 214 mV (1.65) | 6.7% | private |
+| fast | 153.1 mV (private) | 171.0 mV (private) | 160 ps | 160 ps | 149 mV (0.97) | 171 mV (1.00) | 7.0% | private |
+
+The slow figures before are from `build/runs/base_slow`.
+
+| Corner | Window before | Window, 30 um helpers | Eye before | Eye, 30 um helpers | Crosstalk, 30 um helpers | Lane | Run |
+|---|---|---|---|---|---|---|---|
+| slow | 0.2599 UI | 0.2779 UI (width code 2) | 260.6 ps | 264.4 ps | 12.0 mV | stopped before its PRBS7 run (below) | `build/runs/lane3_slow` |
+
+The windows before are those of the CI run of commit fc820b3 (0.2923 and 0.2656 UI at typical and fast), and the slow one was read again in `build/runs/base_slow`. The model bench was not run at typical and fast with the 30 um helpers gated by the drive. The lane bench at slow stopped after its model work, because its pulse run had no idle samples with coil current from which to fit the bridge's output resistance for the aggressors, and the cause was not looked into. Every other design of the lane is as at that commit, without the lane pitch and the fast on-time of this attempt.
+
+Before that, the helpers were held on for 150 to 220 ps after the drive ended, through an inverter on the driving side's step 0 gate with an rppd in its pull-down, so that the return end stayed low while the coil current decayed. On the model bench's isolated pulses that version was the best of the attempt:
+
+| Corner | Peak | Flat | Return spike | Window | Eye | Crosstalk | Run |
+|---|---|---|---|---|---|---|---|
+| slow | 85.6 mV | 270 ps | 171 mV (1.99) | 0.4521 UI | 404.7 ps | 11.1 mV | `build/runs/final2_slow` |
+| typical (3 um helper pull-up) | 132.0 mV | 220 ps | 194 mV (1.47) | 0.3299 UI | 295.6 ps | 11.4 mV | `build/runs/final_typical` |
+| fast | 173.0 mV | 180 ps | 170 mV (0.98) | 0.281 UI | 241 ps | 12.9 mV | `build/runs/final2_fast` |
+
+The transistor lane at slow made 19 errors in 254 bits with it, and its folded eye was 99.6 ps against the model's 314.3 ps (`build/runs/lane_slow`). At 560 ps of on-time a held helper still conducts when the next transition drives that end (`doc/failures/hbridge-held-helper-next-transition.md`). The lane at typical made no errors and read 5.21 pJ/bit (`build/runs/lane_typical`). The model bench at fast stopped in its clock_supply deck at the newly trained strobe code 9, a deck without the data bridge that stops the same way with the earlier bridge (`doc/failures/hbridge-pulse-deck-first-step.md`), so its fast window is `python3 -m model` on that run's figures, without the strobe line's and the clock buffers' jitter at the trained code.
+
+The return spike did not get smaller. With the lobe flat for longer the coil carries more current when the drive ends (about 13 mA against 9 mA at slow), and the spike is that current's decay through the low sides. Holding the return end low for longer lowers the spike but lengthens the tail that the ISI row bounds at fast, and it fights the next transition (private deck, helpers behind their own inverter on up or dn):
+
+| Bridge | Flat at slow | Return spike at slow | ISI at fast |
+|---|---|---|---|
+| 20 um helpers gated by the drive itself | 270 ps | 186 mV (2.35) | 7.2% |
+| 30 um helpers, held by an rppd of 6 um | 310 ps | 157 mV (1.91) | 9.0% |
+| 30 um helpers, held by an rppd of 3 um | 310 ps | 164 mV (2.00) | 8.5% |
+| 30 um helpers, held by an rppd of 0.5 um | 310 ps | 177 mV (2.15) | 8.0% |
+
+Slower release through weaker step-gate pull-ups cost about 1 pJ a transition at slow, because the high side and the low side of the same end were on together (`doc/failures/hbridge-delayed-release-load.md`). The return spike, not the flat time, now bounds the window at slow. The held helper took 0.18 UI off it on the model, so the next step is a hold that ends when the next drive of that end starts, for example a helper gate that is the held signal gated by the inverse of that end's own drive, checked on the transistor lane at slow before the model. A release of the coil current that is shaped in time is left for a later attempt as well.
