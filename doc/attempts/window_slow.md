@@ -91,3 +91,76 @@ The return spike did not get smaller. With the lobe flat for longer the coil car
 | 30 um helpers, held by an rppd of 0.5 um | 310 ps | 177 mV (2.15) | 8.0% |
 
 Slower release through weaker step-gate pull-ups cost about 1 pJ a transition at slow, because the high side and the low side of the same end were on together (`doc/failures/hbridge-delayed-release-load.md`). The return spike, not the flat time, now bounds the window at slow. The held helper took 0.18 UI off it on the model, so the next step is a hold that ends when the next drive of that end starts, for example a helper gate that is the held signal gated by the inverse of that end's own drive, checked on the transistor lane at slow before the model. A release of the coil current that is shaped in time is left for a later attempt as well.
+
+### Lane pitch
+
+The data lanes moved from 450 to 590 um apart, so that the model's crosstalk C of both aggressors stays well within the budget of 8% of S at every corner, with room for a flatter lobe at slow and a longer on-time at fast. Scaling the aggressor transimpedances of the CI run of commit fc820b3 by the Neumann ratio of the couplings, and rerunning `python3 -m model` on those figures, gave C at slow of 6.6%, 5.8% and 5.1% of S at 550, 575 and 600 um, and a window at slow of 0.283, 0.287 and 0.290 UI. Beyond 600 um the window gains only about 0.002 UI for every 25 um, while the area of a lane grows as the pitch squared.
+
+The first choice was 600 um. Typical and fast ran, but the slow model bench stopped in its pulse deck's first time step. At 590 um the slow model bench ran, and the lane bench at fast stopped in the same way in its clock_supply deck, which stops with the 450 um netlist too (`doc/failures/channel-pitch-first-step.md`). On its branch (`pitch`) the pitch is 590 um and the clock pair stays at 600 um. The figures are the model's, on the schematic blocks' figures and the extracted front end.
+
+| Pitch | Corner | Window | Noiseless eye | C | C over S | Run |
+|---|---|---|---|---|---|---|
+| 450 um | typical | 0.2923 UI | 265.5 ps | 9.50 mV | 8.5% | CI run of commit fc820b3 |
+| 450 um | slow | 0.2599 UI | 260.6 ps | 8.41 mV | 11.2% | CI run of commit fc820b3 |
+| 450 um | fast | 0.2656 UI | 231.9 ps | 11.31 mV | 7.4% | CI run of commit fc820b3 |
+| 600 um | typical | 0.3095 UI | 278.9 ps | 4.68 mV | 4.2% | `build/runs/pitch600_typical` |
+| 600 um | slow | no value | | | | `build/runs/pitch600_slow`, pulse deck stopped |
+| 600 um | fast | 0.2792 UI | 243 ps | 5.34 mV | 3.5% | `build/runs/pitch600_fast` |
+| 590 um | slow | 0.2870 UI | 281.8 ps | 4.22 mV | 5.6% | `build/runs/pitch590_slow` |
+| 590 um | typical | 0.3088 UI | 278.3 ps | 4.90 mV | 4.4% | `build/runs/pitch590_typical` |
+| 590 um | fast | no value | | | | `build/runs/pitch590_fast`, clock_supply deck stopped |
+
+At fast the 600 um figures with the aggressor transimpedance scaled by the ratio of the couplings (1.050) give an estimate of 0.279 UI and C of 5.61 mV (3.7% of S) at 590 um. C fell by a factor of 0.50 at slow and 0.52 at typical from 450 um, a little less than the coupling's 0.480, because the transimpedance also carries the path through the victim's own transmit coil. The window moved by +0.017 UI at typical, +0.027 at slow and by an estimated +0.013 at fast, and the row is still missed at slow (0.287 UI) and fast. The rest is left to the flatter lobe at slow and the longer on-time at fast.
+
+The transistor lane at slow carried 254 PRBS7 bits without error at 590 um, with the model and the lane agreeing within 0.26% on the peak and 6.06% on the window (`signoff sim signoff/echocoil.toml lane --corner slow`, `build/runs/pitch590_lane_slow`). The lane at fast stopped in its model work, in the clock_supply deck as above (`build/runs/pitch590_lane_fast`), and the lane at typical was not run.
+
+In a row of square cells, one pitch on a side, a lane takes 0.348 mm^2 at 590 um against 0.203 mm^2 at 450 um (1.72 times).
+
+### On-time at fast
+
+Width code 3 was the longest on-time and gave the widest window at every corner, but at fast it reached only 347.8 ps against 452.2 ps at typical, and the fast eye was 232 ps against 266 ps at typical. The model bench at fast on the design as it was (`build/runs/before_fast`) showed the window still widening with each code, so the longest code was too short there. The trim caps were enlarged from 17 and 33 fF to 32 and 62 fF (4.6 and 6.4 um cap_cmim), with the base cap and the rppd unchanged, so code 0 keeps its on-time and the slow corners keep a code within 330 to 420 ps.
+
+On-time, the worse of up and dn, from bench pulse_ontime on the schematic (runs `build/runs/ontime_before_CORNER` and `build/runs/ontime_new_CORNER`, the slow figures before are the datasheet's, from the CI run of commit fc820b3):
+
+| Corner | Codes 0 to 3 before (ps) | Codes 0 to 3 now (ps) | Row pulse_ontime_window now |
+|---|---|---|---|
+| typical | 319.1, 365.3, 407.3, 452.2 | 319.0, 403.6, 468.9, 555.0 | 403.6 ps (code 1) |
+| slow | 406.3, 466.3, 518.3, 576.9 | 405.9, 513.6, 583.5, 701.5 | 405.9 ps (code 0) |
+| fast | 247.4, 282.2, 313.9, 347.8 | 247.3, 311.1, 362.3, 427.1 | 362.3 ps (code 2) |
+
+Window at each width code at fast, from the model on the figures of the two runs (`python3 -m model`). The model bench at fast with the new caps stopped in its clock supply deck (failure note "model bench: the supply sensitivity deck stopped at its first step at fast"), so the figures after the change carry the clock path's jitter of the run before (tau_j 1.15 ps at strobe code 8) and the row is not measured there.
+
+| Code | On-time before | Window before | Eye before | On-time now | Window now | Eye now | Crosstalk now |
+|---|---|---|---|---|---|---|---|
+| 0 | 247 ps | 0.190 UI | 171 ps | 247 ps | 0.191 UI | 171 ps | 10.5 mV |
+| 1 | 282 ps | 0.226 UI | 200 ps | 311 ps | 0.252 UI | 221 ps | 11.1 mV |
+| 2 | 314 ps | 0.254 UI | 222 ps | 362 ps | 0.275 UI | 239 ps | 11.4 mV |
+| 3 | 348 ps | 0.266 UI | 232 ps | 427 ps | 0.295 UI | 256 ps | 11.9 mV |
+
+Window at the model's width code at each corner (model bench on the schematic blocks with the extracted front end, before from the CI run of commit fc820b3):
+
+| Corner | Window before | Window now | Noiseless eye before | Noiseless eye now | Width code now | Crosstalk now | Run |
+|---|---|---|---|---|---|---|---|
+| typical | 0.2923 UI | 0.2962 UI | 265.5 ps | 269.1 ps | 3 (555 ps) | 9.5 mV | `build/runs/new_typical` |
+| slow | 0.2599 UI | 0.2616 UI | 260.6 ps | 262.1 ps | 2 (584 ps) | 8.3 mV | `build/runs/new_slow` |
+| fast | 0.2656 UI | 0.295 UI (model on the run's figures, see above) | 231.9 ps | 256.1 ps | 3 (427 ps) | 11.9 mV | `build/runs/new_fast` |
+
+The fast window gains 0.029 UI and the eye 24 ps. Typical gains 0.004 UI, because its window at codes 2 and 3 (469 and 555 ps) differs by only 0.002 UI. At slow the model now takes code 2, whose 584 ps is close to the old code 3, and code 3 at 702 ps gives 0.241 UI. No corner meets the row on this part alone.
+
+Bench tx_pulse runs the width code that its deck keys to the supply (1, 0 and 3 at typical, slow and fast). ISI one UI after the lobe rose from 5.3% to 6.19% at typical (code 1, 400 ps) and from 7.5% to 9.72% at fast (code 3, 423 ps), close to the row's 10%, and stayed at 4.3% at slow, whose code 0 did not move (`build/runs/txpulse_new_CORNER`). The bridge's energy rises with the on-time. The lane at typical, which trains at code 3 (555 ps), gave 5.66 pJ/bit against 4.78 before, within the specification's 6.5 but further from the 4.0 stretch, and carried its 254 PRBS7 bits with no error (`build/runs/lane_new_typical`). The lane at slow trained at code 2 and carried its 254 bits with no error (`build/runs/lane_new_slow`). The lane at fast stopped in its model work at the same clock supply deck (`build/runs/lane_new_fast`), so its PRBS7 bits were not run on this design.
+
+At the crossed corners (`signoff sim` on the configuration that `configuration()` of `benches/crossed_corners.py` writes, outside sign-off, `build/crossed_ontime/run`) the code nearest 375 ps still lies within 330 to 420 ps, but two of them lie close to the upper bound:
+
+| Corner | Codes 0 to 3 (ps) | Code nearest 375 ps |
+|---|---|---|
+| slow_cold | 417.9, 542.2, 641.3, 763.0 | 0 (417.9 ps) |
+| fast_hot_low | 265.9, 331.5, 376.8, 449.3 | 2 (376.8 ps) |
+| slow_devices_fast_passives | 302.0, 384.2, 444.1, 526.8 | 1 (384.2 ps) |
+| fast_devices_slow_passives | 328.0, 417.6, 488.0, 578.5 | 1 (417.6 ps) |
+
+A trial with 35 and 68 fF (`build/runs/ontime_x2_CORNER`) gave 440.0 ps at code 3 at fast, but already 409.0 ps at code 1 at typical, and scaled by the typical steps it would put code 1 at fast devices with slow passives near 423 ps (not run there). Its model bench at fast stopped in the pulse deck at code 1 (`build/runs/x2_fast`). A longer on-time at fast is therefore held by the single step that typical and fast devices with slow passives need, which a third width bit could ease with finer steps, and by ISI at fast, which leaves little room beyond 427 ps whatever the code.
+
+
+### Where attempt 5 stands
+
+The three parts were made side by side, each measured with the other two as they were at commit fc820b3. The lane pitch of 590 um (branch `pitch`) and the trim caps of 32 and 62 fF (branch `ontime`) each widen the window, and a first estimate of the two together, adding their gains, is about 0.31 UI at typical, 0.289 UI at slow and 0.31 UI at fast, so slow would still miss the row. Neither is merged yet. With each of them the model bench or the lane's model work stops at fast in a deck's first time step (the clock supply deck at strobe code 9, and once the pulse deck), a start that also fails with the 450 um netlist and the present bridge on a copy of the deck, so the decks' start must be mended first. That mend moves every figure that the benches print, and the two changes then need their runs at every corner again. The bridge stays as it was. The window row stays in `signoff/pending` with its best figure from the CI run of commit fc820b3.
