@@ -64,6 +64,8 @@ The window row is missed at every corner and stands in `signoff/pending` with it
 
 The CI run ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window, which stands in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 416 unit tests passed. It took 26.2 minutes of wall time on 8 cores and 150.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The flow bench, which runs the stock OpenROAD flow on `lane_logic` with two threads, took 828 s of wall time and 20.4 CPU minutes of it. The flow's first runs missed setup at slow by 0.27 ns on the sequencer's drift check, which decoded the ring count from Gray code, subtracted twice and compared in one clk_word cycle; the check is now registered in three stages (`doc/failures/flow-sequencer-drift-path.md`, `doc/attempts/flow.md`). The lane benches ran at 0.75 to 0.88 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`).
 
+The transistor bathtub (`make bathtub CORNER=slow` and `CORNER=fast` with `RUN=` the CI run of commit fc820b3, whose design is the one here) reran the transistor lane, 254 PRBS7 bits a code, across the model's eye with the trained threshold, trim and width codes. At slow the lane made no error at codes 21 to 25, a span of 151.8 ps centred 22.5 ps before the model's eye centre, against the model's noiseless eye of 189.8 ps and its window of 129.3 ps, which lies inside the error-free codes; code 26, 3 ps inside the model's eye edge, made one error. At fast codes 0 to 16 made no error (232.6 ps, open at code 0, the end of the strobe range), against the model's eye of 222.6 ps and window of 203.0 ps; the late edge agrees within a code, and codes 6, 7, 9, 10, 12 and 13 were not run. The errors are the comparators' decisions in the transistor lane with the extracted front end, the eye and window the model's (`doc/bathtub_transistor_slow.png`, `doc/bathtub_transistor_fast.png`).
+
 Power at typical, from each block's supply over the compared bits of the CI run's typical lane bench:
 
 | Block | Path | Power (uW) | Energy (pJ/bit) |
@@ -128,6 +130,7 @@ make test      # what CI runs: the unit tests, the logic's synthesis check, the 
 | `make misalignment` | the model's window against a lateral offset of the coil pair from 0 to 60 um at each corner, from a finished run's model figures, and `doc/misalignment.png` |
 | `make drift-limit` | the model bench at fast and at slow (or a finished run's figures with `RUN=`), then the strobe drift between them, the ring counts and the drift limit |
 | `make drift-run` | the model bench at typical process at -40 C and 1.26 V and at 125 C and 1.14 V, the drift between them, and the logic trained at one and carrying data at the other, with the drift monitor off and on |
+| `make bathtub CORNER=slow` | the transistor lane at one corner at each strobe code across the model's eye with the trained threshold, trim and width codes, its PRBS7 errors at each code against the model's noiseless eye and window, and `doc/bathtub_transistor_CORNER.png` (`RUN=` takes the lane bench of a finished run instead of running the lane first) |
 | `make flow` | the flow bench: the stock OpenROAD flow on `lane_logic` with the slow and fast Liberty and a 5% derate, then the worst setup and hold slack and the route and antenna violations |
 | `make plots` | the documents' plots from a finished sign-off run (`RUN=`, default `build/signoff/echocoil`): `doc/eye.png`, `doc/bathtub.png`, `doc/margin_scan.png`, `doc/training_trace.png`, `doc/misalignment.png` and the layout |
 | `make crossed-corners` | each block's shortest bench at slow and cold, fast and hot at low supply, and the transistor corners against the opposite passive corners, outside sign-off |
