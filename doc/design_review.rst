@@ -31,7 +31,7 @@ The lane plan was reviewed before design work by reviewers who had only the requ
      - The pulse-link estimate compared against zero passes wherever the raw pulse exceeds about 2.25 N. It gives 0.35 UI on paper while the comparators at a 30 to 45 mV threshold see 70 to 120 ps.
      - high
      - S in the estimate is the distance from the trained threshold, in transition and quiet UIs. The agreement rows compare the model's noiseless eye with the eye folded from the lane at the same threshold. For the comparison the model predicts the lane's own runs (its bit streams and aggressor phase, superposed from the model's transition responses, which sum the current at both coil terminals through each terminal's transimpedance), while the window row keeps the worst ISI and crosstalk.
-     - ``tests/test_model.py`` (a flat lobe whose window is worked by hand, a low flat lobe with no window, the worst polarity and half in both orders). The lane bench's ``window_agreement`` row, which folds the eye from the lane's comparator input at the trained threshold (``model/lane_eye.py``, ``model/lane_prediction.py``, ``tests/test_lane_eye.py``, ``tests/test_model_lane.py``).
+     - ``tests/test_model.py`` (a flat lobe whose window is worked by hand, a low flat lobe with no window, the worst polarity and half in both orders). The lane bench's ``window_agreement`` row, which folds the eye from the lane's comparator input at the trained threshold (``model/lane_eye.py``, ``model/lane_prediction.py``, ``tests/test_lane_eye.py``, ``tests/test_model_lane.py``). ``make bathtub`` counts the comparators' PRBS7 errors at each strobe code across the eye on the transistor lane: at slow the error-free codes span 151.8 ps around the model's 129.3 ps window, at fast 232.6 ps against its 203.0 ps window (README).
    * - 5
      - Threshold setting before strobe training sets a threshold below the ISI band at fast and times out a healthy link at slow. A bounded search also ends whatever it sees, so the weak-code time-out never fires.
      - high
