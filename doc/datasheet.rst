@@ -1204,4 +1204,4 @@ Verification
 
 The signoff run of commit fc820b3 ended SIGNOFF OPEN on the lane's configuration, with every row met except those above, and SIGNOFF PASS on the front end's configuration. Its planted faults were all caught: an H-bridge unit left unconnected (pulse peak 49.34 mV at slow), the trim buses of two comparators crossed (offset 13.35 mV at slow), a sequencer time-out that never fires (one logic testbench failure) and a via left out of the first comparator's clock in the layout (LVS). 416 unit tests passed. The run took 26.2 minutes of wall time and 150.7 minutes of CPU time on 8 cores.
 
-.. FILL: the release check's output, with its commit
+The release check, ``signoff run signoff/echocoil.toml --release`` on commit ff43b33, ended SIGNOFF FAIL: 37 of 38 rows passed and the three faults were caught, and the one row that failed is the window, 0.2599 UI at slow against 0.3 (0.2923 and 0.2656 UI at typical and fast). A release admits no open row, and the window has not yet been shown out of reach, so this lane is not released. The CI run of the same commit ended SIGNOFF OPEN with the same figures, 439 unit tests passed, in 26.3 minutes of wall time and 150.1 minutes of CPU time.

@@ -62,7 +62,7 @@ Every figure below comes from the CI run of commit fc820b3 (`.ci/run` on a clean
 
 The window row is missed at every corner and stands in `signoff/pending` with its reason. With the front end extracted and tau_j from the clock receiver alone it was 0.3039, 0.2786 and 0.2698 UI (CI run of commit 0598068), and typical met the row. tau_j is now the quadrature sum of every stage's jitter, 1.79, 2.75 and 1.15 ps, with the strobe line at its trained code the largest share at slow, and the window falls to 0.2923, 0.2599 and 0.2656 UI. The analysis and the attempts are in `doc/attempts/window_slow.md`. The trim's reach of 5 sigma was measured on the schematic front end only, and stands in `signoff/pending` until it is measured on the extracted one. The residual offset after trim stays within 10 mV at every corner on the extracted front end.
 
-The CI run ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window, which stands in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 416 unit tests passed. It took 26.2 minutes of wall time on 8 cores and 150.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The flow bench, which runs the stock OpenROAD flow on `lane_logic` with two threads, took 828 s of wall time and 20.4 CPU minutes of it. The flow's first runs missed setup at slow by 0.27 ns on the sequencer's drift check, which decoded the ring count from Gray code, subtracted twice and compared in one clk_word cycle; the check is now registered in three stages (`doc/failures/flow-sequencer-drift-path.md`, `doc/attempts/flow.md`). The lane benches ran at 0.75 to 0.88 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`).
+The CI run ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window, which stands in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 416 unit tests passed. It took 26.2 minutes of wall time on 8 cores and 150.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The flow bench, which runs the stock OpenROAD flow on `lane_logic` with two threads, took 828 s of wall time and 20.4 CPU minutes of it. The flow's first runs missed setup at slow by 0.27 ns on the sequencer's drift check, which decoded the ring count from Gray code, subtracted twice and compared in one clk_word cycle; the check is now registered in three stages (`doc/failures/flow-sequencer-drift-path.md`, `doc/attempts/flow.md`). The lane benches ran at 0.75 to 0.88 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`). The last CI run, of commit ff43b33 (the same design, with the transistor bathtub's target, the tx_pulse bench's return-spike figures, the flow bench's hour and the drift figures' reader added since), ended the same way with the same figures, 439 unit tests passed, in 26.3 minutes of wall time and 150.1 minutes of CPU time. The release check, `signoff run signoff/echocoil.toml --release` on that commit, printed SIGNOFF FAIL with 37 of 38 rows passed and the faults caught: the window row fails at slow (0.2599 UI against 0.3), and a release admits no open row, so nothing is released while the window stands.
 
 The transistor bathtub (`make bathtub CORNER=slow` and `CORNER=fast` with `RUN=` the CI run of commit fc820b3, whose design is the one here) reran the transistor lane, 254 PRBS7 bits a code, across the model's eye with the trained threshold, trim and width codes. At slow the lane made no error at codes 21 to 25, a span of 151.8 ps centred 22.5 ps before the model's eye centre, against the model's noiseless eye of 189.8 ps and its window of 129.3 ps, which lies inside the error-free codes; code 26, 3 ps inside the model's eye edge, made one error. At fast codes 0 to 16 made no error (232.6 ps, open at code 0, the end of the strobe range), against the model's eye of 222.6 ps and window of 203.0 ps; the late edge agrees within a code, and codes 6, 7, 9, 10, 12 and 13 were not run. The errors are the comparators' decisions in the transistor lane with the extracted front end, the eye and window the model's (`doc/bathtub_transistor_slow.png`, `doc/bathtub_transistor_fast.png`).
 
