@@ -7,8 +7,8 @@ import sys
 if os.path.dirname(os.path.abspath(__file__)) not in sys.path:
     sys.path.append(os.path.dirname(os.path.abspath(__file__)))
 
-from lane import (EDGE, PACKAGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bits_of, clock_wave,  # noqa: E402
-                  die_supplies, padded_clock, strobe_ties, tie)
+from lane import (EDGE, OPERATING_POINT, PACKAGE, QUARTER, START, STDCELLS, STRENGTH_CODE, UI, bits_of,  # noqa: E402
+                  clock_wave, die_supplies, padded_clock, strobe_ties, tie)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHANNEL = os.path.join(ROOT, "channel", "coupled_coils.sp")
@@ -132,6 +132,16 @@ def _control(body):
     return ["", ".control", "set num_threads=1", "set filetype=binary"] + body + [".endc", ".end", ""]
 
 
+def _transient_control(body):
+    """Control of a deck whose transients start on the packaged supplies, from the lane's operating point.
+
+    From Newton's operating point the clock supply deck at fast and the pulse deck once at slow stopped in
+    their first time step with timestep too small at xpackage.vdd_bond. The lane's held-source transient
+    settles the supplies and bonds first, and each transient of the deck starts from it.
+    """
+    return _control([OPERATING_POINT] + body)
+
+
 # Pulse deck
 def pulse_deck(env, netlist, widths):
     """Isolated rising and falling data edge through the code-7 transmitter, channel and clocked front end.
@@ -186,7 +196,7 @@ def pulse_deck(env, netlist, widths):
                  f"tran 1p {PULSE_STOP:.4e} 0 {PULSE_MAX_STEP:.3e}",
                  f"write pulse{width}.raw {saved}",
                  "destroy all"]
-    return "\n".join(lines + _control(body))
+    return "\n".join(lines + _transient_control(body))
 
 
 # Strobe deck
@@ -274,7 +284,7 @@ def strobe_deck(env, netlist, codes):
         body += [f"tran 2p {stop:.4e} 0 {STROBE_MAX_STEP:.3e}",
                  f"write strobe{run[0]}.raw v(ck) v(ck_strobe) v(vss_rx)",
                  "destroy all"]
-    return "\n".join(lines + _control(body))
+    return "\n".join(lines + _transient_control(body))
 
 
 # Forwarded clock path
@@ -359,7 +369,7 @@ def clock_path_deck(env, netlist, width=DATA_WIDTH):
     # At typical process, -40 C and 1.26 V the operating point failed in gmin and source stepping without it:
     # at code 0 every plate of the strobe line floats, and rshunt gives them the lane's 1e12 ohm path.
     options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
-    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
+    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
 
 # Receive nodes whose slopes time a strobe edge at the comparators
@@ -391,7 +401,7 @@ def clock_supply_deck(env, netlist, code):
     # At slow and strobe code 23 the first time step failed to converge without it: the strobe line's off
     # plates float, as in the lane, and rshunt gives them the lane's 1e12 ohm path.
     options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
-    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
+    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
 
 # Stage jitter decks
@@ -732,7 +742,7 @@ def ramp_deck(env, netlist):
     saved += [f"v(dec_{name})" for name in COMPARATOR_NAMES]
     body = [f"tran 2p {ramp_stop():.4e} 0 {RAMP_MAX_STEP:.3e}", "write ramp.raw " + " ".join(saved)]
     options = ".options method=trap trtol=20"
-    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
+    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
 
 def vernier_delay(cycle):
@@ -788,7 +798,7 @@ def vernier_deck(env, netlist, clock_delay):
     saved += [f"v(dec_{name})" for name, _ in VERNIER_COMPARATORS]
     body = [f"tran 1p {vernier_stop():.4e} 0 {VERNIER_MAX_STEP:.3e}", "write vernier.raw " + " ".join(saved)]
     options = ".options method=trap trtol=20"
-    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _control(body))
+    return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
 
 # Inner nodes of the front end
@@ -940,4 +950,4 @@ def ring_deck(env, netlist):
               f"xcounter count count_n ring count_n vdd_rx vdd_rx vss_rx {RING_LOAD_CELL}"]
     saved = ["v(ring)", "v(ring_enable)", "v(vss_rx)"]
     body = [f"tran 2p {stop:.4e} 0 {RING_MAX_STEP:.3e}", "write ring.raw " + " ".join(saved)]
-    return "\n".join(lines + ["", ".save " + " ".join(saved)] + _control(body))
+    return "\n".join(lines + ["", ".save " + " ".join(saved)] + _transient_control(body))

@@ -24,14 +24,15 @@ XCW2 dinn vss cparasitic c=3f
 
 * rise ramp
 * The rppd (8 um, about 2.1 kohm) into cap_cmim sets the on-time, so it follows the passives.
-* The trim caps of 17 and 33 fF add one and two steps of the width code (about 45 ps each).
+* The trim caps of 32 and 62 fF add one and two steps of the width code (about 60 ps each at fast,
+* 85 ps at typical), so that code 3 reaches about 430 ps at fast while code 0 keeps its on-time.
 * The 2 um reset clears the ramp within about 30 ps. It is gated by dinn, which falls as dinp
 * rises, so it lets go of the ramp as the charging starts.
 * The squaring inverter is 3/1.5 um because a minimum one added about 60 ps of transistor delay.
 XRR dinp xr vss rppd w=1u l=8u b=0
 XCR0 xr vss cap_cmim w=6.9u l=6.9u
-XCR1 xr xr_w0 cap_cmim w=3.35u l=3.35u
-XCR2 xr xr_w1 cap_cmim w=4.7u l=4.7u
+XCR1 xr xr_w0 cap_cmim w=4.6u l=4.6u
+XCR2 xr xr_w1 cap_cmim w=6.4u l=6.4u
 XMNRW0 xr_w0 width0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNRW1 xr_w1 width1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNRR xr dinn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -51,8 +52,8 @@ XMNRO up upb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u 
 * Same as the rise ramp, charged from dinn and cleared by dinp.
 XRF dinn xf vss rppd w=1u l=8u b=0
 XCF0 xf vss cap_cmim w=6.9u l=6.9u
-XCF1 xf xf_w0 cap_cmim w=3.35u l=3.35u
-XCF2 xf xf_w1 cap_cmim w=4.7u l=4.7u
+XCF1 xf xf_w0 cap_cmim w=4.6u l=4.6u
+XCF2 xf xf_w1 cap_cmim w=6.4u l=6.4u
 XMNFW0 xf_w0 width0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNFW1 xf_w1 width1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMNFR xf dinp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -12,8 +12,8 @@ python3 channel/coils.py
 |---|---|---|
 | tx_p, tx_n | victim transmit coil | vss |
 | rx_p, rx_n | victim receive coil, directly above tx | vss_rx |
-| ag1_p, ag1_n | aggressor transmit coil at x = -450 um | vss |
-| ag2_p, ag2_n | aggressor transmit coil at x = +450 um | vss |
+| ag1_p, ag1_n | aggressor transmit coil at x = -590 um | vss |
+| ag2_p, ag2_n | aggressor transmit coil at x = +590 um | vss |
 | ckt_p, ckt_n | clock transmit coil at y = 600 um | vss |
 | ckr_p, ckr_n | clock receive coil, directly above ckt | vss_rx |
 | vss | transmitting die ground | |
@@ -34,15 +34,15 @@ The Neumann sum gives k = 0.283 for the receive coil 80 um above the transmit co
 | Pair | k | Share of the main k |
 |---|---|---|
 | tx and rx, ckt and ckr | +0.2200 | 100% |
-| ag1 or ag2 and rx | -0.0088 | 4.0% |
-| ag1 or ag2 and tx | -0.0129 | 5.9% |
+| ag1 or ag2 and rx | -0.0042 | 1.9% |
+| ag1 or ag2 and tx | -0.0050 | 2.3% |
 | ckt and tx, ckr and rx | -0.0048 | 2.2% |
 | ckt and rx, ckr and tx | -0.0040 | 1.8% |
-| ag1 or ag2 and ckt | -0.0023 | 1.1% |
-| ag1 or ag2 and ckr | -0.0021 | 1.0% |
-| ag1 and ag2 | -0.0013 | 0.6% |
+| ag1 or ag2 and ckt | -0.0016 | 0.7% |
+| ag1 or ag2 and ckr | -0.0015 | 0.7% |
+| ag1 and ag2 | -0.0006 | 0.3% |
 
-The aggressor coupling falls as 1/R^3 beyond about 900 um. If the main k were instead scaled to 0.22 at 80 um, each aggressor would be 4.6% of the main coupling.
+At the earlier pitch of 450 um each aggressor's coupling to rx was -0.0088 (4.0% of the main k). The lanes moved to 590 um so that the crosstalk of both aggressors stays near 5% of the signal at every corner; beyond about 900 um the coupling falls as 1/R^3.
 
 For a lateral misalignment, call `coils.misaligned_coupling(offset)` with the offset in metres. A 30 um offset lowers the main k from 0.220 to 0.212 (3.5%).
 
