@@ -187,7 +187,9 @@ def pulse_deck(env, netlist, widths):
               nrz_start()]
     # The terminal voltages serve the lane bench, which drives its aggressor coils with them.
     saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) i(vcoil_n) v(tx_p) v(tx_n) v(vss) v(ck_even) v(ck_odd)"
-    lines += ["", f".save {saved}"]
+    # At fast and width code 3 the first step failed from both Newton's and the held-source operating point
+    # without rshunt, as the clock decks did before they took it.
+    lines += ["", f".save {saved}", ".options rshunt=1e12"]
     body = []
     for width in widths:
         levels = bits_of(width, 2)
