@@ -839,6 +839,7 @@ def main():
     print(f"model_eye_ps = {model['eye_ps']:.1f}")
     print(f"model_lane_stimulus_eye_ps = {stimulus_eye * 1e12:.1f}")
     print(f"threshold_mv = {threshold * 1e3:.2f}")
+    print(f"window_threshold_error_mv = {abs(work['result']['threshold_mv'] - threshold * 1e3):.3f}")
     for name in ("strobe", "threshold", "width"):
         print(f"{name}_code = {codes[name]}")
     for index, code in enumerate(codes["trims"]):

@@ -21,10 +21,10 @@ import model_decks as decks  # noqa: E402
 import model_measure as measure  # noqa: E402
 from lane import UI, LaneError, check_log, environment, write_spiceinit  # noqa: E402
 from model.analysis import analyse, best_width  # noqa: E402
-from model.drift import DriftError, ring_count, strobe_position  # noqa: E402
-from model.eye import ModelError  # noqa: E402
+from model.drift import DriftError, nearest_copy, ring_count, strobe_position  # noqa: E402
+from model.eye import SUPPLY_NOISE_MV, ModelError, threshold  # noqa: E402
 from model.figures import (FigureError, at_width, load_figures, misaligned_coupling,  # noqa: E402
-                           misaligned_figures)
+                           STROBE_CODES, misaligned_figures)
 from model.measure import MeasurementError  # noqa: E402
 from model.spiceraw import read_raw  # noqa: E402
 from model.table import TableError, write_table  # noqa: E402
@@ -678,11 +678,17 @@ def evaluate(env, done, say=printed):
         raise BenchError(f"training ended untrained, status 0x{trained['status']:02x}")
     say("training_us", f"{trained['cycles'] * WORD_CLOCK_NS / 1000:.3f}")
 
-    # Every stage's jitter, with the strobe line at the trained code, then the model again at the chosen width
+    # Measure every stage's jitter and the supply sensitivity at the trained strobe code and on the other copy
     receive_clock_path(env, raw, trained["strobe"], say)
+    other_copy(env, raw, trained["strobe"], result["ui_codes"], say)
     write_figures(folder, raw)
+
+    # Judge the window at the threshold that the logic trained, and the model's own choice beside it
     figures = at_width(load_figures(raw), width)
-    result = analyse(figures)
+    comparator = raw["comparator"]
+    threshold_mv = threshold(trained["thr"], comparator["threshold_step_mv"], comparator["threshold_zero_mv"])
+    result = analyse(figures, threshold_mv)
+    predicted = analyse(figures)
     misaligned = analyse(misaligned_figures(figures))
     drift_figures(raw, result, trained["strobe"], say)
     write_figures(folder, raw)
@@ -697,12 +703,15 @@ def evaluate(env, done, say=printed):
     say("tau_j_ps", f"{result['tau_j_ps']:.3f}")
     say("crosstalk_mv", f"{result['crosstalk_mv']:.3f}")
     comparator = raw["comparator"]
-    for key in ("threshold_step_mv", "trim_step_mv", "aperture_centre_ps", "decision_ps"):
+    for key in ("threshold_step_mv", "threshold_zero_mv", "trim_step_mv", "aperture_centre_ps", "decision_ps"):
         say(key, f"{comparator[key]:.3f}")
     say("strobe_code0_even_ps", f"{raw['strobe_code0_ps'][0]:.1f}")
     say("strobe_code0_odd_ps", f"{raw['strobe_code0_ps'][1]:.1f}")
-    say("model_threshold_code", result["threshold_code"])
-    threshold_mv = comparator["threshold_zero_mv"] + trained["thr"] * comparator["threshold_step_mv"]
+    say("window_threshold_mv", f"{result['threshold_mv']:.2f}")
+    say("supply_noise_mv", f"{SUPPLY_NOISE_MV:.1f}")
+    say("window_supply_shift_ps", f"{result['supply_shift_ps']:.2f}")
+    say("model_threshold_code", predicted["threshold_code"])
+    say("model_threshold_window_ui", f"{predicted['window_ui']:.4f}")
     return {"figures": figures, "width": width, "result": result, "trained": trained, "threshold_mv": threshold_mv}
 
 
@@ -721,6 +730,20 @@ def drift_figures(raw, result, code, say=printed):
     raw["eye_centre_ps"] = result["eye_centre_ps"]
     raw["strobe_position_ps"] = strobe_position(raw, int(code))
     say("strobe_position_ps", f"{raw['strobe_position_ps']:.1f}")
+    raw["window_margin_ps"] = window_margins(result, raw["strobe_position_ps"], raw["ui_ps"])
+    if raw["window_margin_ps"] is not None:
+        say("window_early_margin_ps", f"{raw['window_margin_ps'][0]:.1f}")
+        say("window_late_margin_ps", f"{raw['window_margin_ps'][1]:.1f}")
+
+
+def window_margins(result, position, ui):
+    """Early and late distance from the even aperture centre to the window's edges, in ps, or None."""
+    span = result["window_span_ps"]
+    if span is None:
+        return None
+    middle = 0.5 * (span[0] + span[1])
+    placed = middle + nearest_copy(result["eye_centre_ps"] + position - middle, ui)
+    return [placed - span[0], span[1] - placed]
 
 
 def write_figures(folder, raw):
@@ -732,34 +755,58 @@ def write_figures(folder, raw):
 JITTER_ORDER = ("transmit_data", "transmit_clock", "clock_receiver", "strobe_line", "clock_buffers")
 
 
-def receive_clock_path(env, raw, code, say=printed):
-    """Add the strobe line's and clock buffers' jitter at strobe code code to tau_j, and measure the clock
-    path's supply sensitivity there."""
-    log(f"strobe line jitter and supply sensitivity at the trained strobe code {code}")
-    say("jitter_strobe_code", code)
+def clock_path_at_code(env, raw, code, suffix=""):
+    """Every stage's jitter, tau_j, the supply sensitivity and the path delay with the strobe line at a code."""
     netlist = env["netlist"]
-    jobs = [Job("receive_jitter", lambda done: decks.receive_jitter_deck(env, netlist, code),
-                tolerate=STAGE_TOLERATE),
-            Job("clock_supply", lambda done: decks.clock_supply_deck(env, netlist, code))]
+    jitter_name, supply_name = "receive_jitter" + suffix, "clock_supply" + suffix
+    jobs = [Job(jitter_name, lambda done: decks.receive_jitter_deck(env, netlist, code), tolerate=STAGE_TOLERATE),
+            Job(supply_name, lambda done: decks.clock_supply_deck(env, netlist, code))]
     done = run_jobs(jobs, env["dir"])
+    done = {"receive_jitter": done[jitter_name], "clock_supply": done[supply_name]}
     totals, stages = receive_jitter(done, env["vdd_rx"])
     for name, value in stages.items():
         log(f"stage {name}: {value * 1e15:.1f} fs")
     jitter = {name: value * 1e-12 for name, value in raw["noise"]["jitter_ps"].items()}
     jitter.update(totals)
-    for name in JITTER_ORDER:
-        say(f"tau_j_{name}_ps", f"{jitter[name] * 1e12:.3f}")
-    tau_j = measure.quadrature(jitter[name] for name in JITTER_ORDER)
-    raw["noise"]["tau_j_ps"] = tau_j * 1e12
-    raw["noise"]["jitter_ps"] = {name: jitter[name] * 1e12 for name in JITTER_ORDER}
-    raw["noise"]["jitter_strobe_code"] = code
     shift = supply_sensitivity(done["clock_supply"], env["vdd_rx"])
-    raw["clock_path_ps_per_10mv"] = shift * 1e12 * 0.01 / decks.SUPPLY_STEP
+    added = sum(CPU_SECONDS.get(name, 0.0) for name in (jitter_name, supply_name))
+    log(f"clock path runs at strobe code {code} took {added:.0f} CPU s")
+    return {"jitter_ps": {name: jitter[name] * 1e12 for name in JITTER_ORDER},
+            "tau_j_ps": measure.quadrature(jitter[name] for name in JITTER_ORDER) * 1e12,
+            "ps_per_10mv": shift * 1e12 * 0.01 / decks.SUPPLY_STEP,
+            "path_ps": receive_path_delay(done["clock_supply"], env["vdd_rx"]) * 1e12}
+
+
+def receive_clock_path(env, raw, code, say=printed):
+    """Add the strobe line's and clock buffers' jitter at strobe code code to tau_j, and measure the clock
+    path's supply sensitivity there."""
+    log(f"strobe line jitter and supply sensitivity at the trained strobe code {code}")
+    say("jitter_strobe_code", code)
+    path = clock_path_at_code(env, raw, code)
+    for name in JITTER_ORDER:
+        say(f"tau_j_{name}_ps", f"{path['jitter_ps'][name]:.3f}")
+    raw["noise"]["tau_j_ps"] = path["tau_j_ps"]
+    raw["noise"]["jitter_ps"] = path["jitter_ps"]
+    raw["noise"]["jitter_strobe_code"] = code
+    raw["clock_path_ps_per_10mv"] = path["ps_per_10mv"]
     say("clock_path_ps_per_10mv", f"{raw['clock_path_ps_per_10mv']:.2f}")
-    raw["receive_clock_path_ps"] = receive_path_delay(done["clock_supply"], env["vdd_rx"]) * 1e12
+    raw["receive_clock_path_ps"] = path["path_ps"]
     say("receive_clock_path_ps", f"{raw['receive_clock_path_ps']:.1f}")
-    added = sum(CPU_SECONDS.get(name, 0.0) for name in ("transmit_jitter", "receive_jitter", "clock_supply"))
-    log(f"stage jitter and supply runs took {added:.0f} CPU s of the bench's {sum(CPU_SECONDS.values()):.0f}")
+
+
+def other_copy(env, raw, code, ui_codes, say=printed):
+    """tau_j and the supply sensitivity on the eye's copy one UI from the trained code, earlier where it fits."""
+    other = code - ui_codes if code - ui_codes >= 0 else code + ui_codes
+    if not 0 <= other < STROBE_CODES:
+        log(f"no copy of the eye one UI ({ui_codes} codes) from strobe code {code} within the line")
+        return
+    log(f"the clock path again at strobe code {other}, one UI from the trained code")
+    path = clock_path_at_code(env, raw, other, suffix="_other")
+    raw["other_copy"] = {"strobe_code": other, "tau_j_ps": path["tau_j_ps"], "ps_per_10mv": path["ps_per_10mv"],
+                         "path_ps": path["path_ps"]}
+    say("other_copy_strobe_code", other)
+    say("other_copy_tau_j_ps", f"{path['tau_j_ps']:.3f}")
+    say("other_copy_clock_path_ps_per_10mv", f"{path['ps_per_10mv']:.2f}")
 
 
 def train_on_model(env, netlist, folder, say=printed):

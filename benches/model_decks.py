@@ -132,6 +132,13 @@ def _control(body):
     return ["", ".control", "set num_threads=1", "set filetype=binary"] + body + [".endc", ".end", ""]
 
 
+# Every node's DC path in the transient decks that start on the packaged supplies. With the lane's 1e12 ohm the
+# first time step failed at fast from Newton's operating point and from the held-source one alike (pulse deck at
+# width code 3, clock supply deck at strobe code 9, timestep too small at xpackage.vdd_bond), and with 1e9 ohm both
+# ran. A nanoampere on a floating 10 fF node moves it by 1 mV over the decks' 12 ns.
+START_SHUNT = "1e9"
+
+
 def _transient_control(body):
     """Control of a deck whose transients start on the packaged supplies, from the lane's operating point.
 
@@ -187,9 +194,7 @@ def pulse_deck(env, netlist, widths):
               nrz_start()]
     # The terminal voltages serve the lane bench, which drives its aggressor coils with them.
     saved = "v(din) v(up) v(dn) v(rx_p) v(rx_n) i(vcoil) i(vcoil_n) v(tx_p) v(tx_n) v(vss) v(ck_even) v(ck_odd)"
-    # At fast and width code 3 the first step failed from both Newton's and the held-source operating point
-    # without rshunt, as the clock decks did before they took it.
-    lines += ["", f".save {saved}", ".options rshunt=1e12"]
+    lines += ["", f".save {saved}", f".options rshunt={START_SHUNT}"]
     body = []
     for width in widths:
         levels = bits_of(width, 2)
@@ -369,8 +374,8 @@ def clock_path_deck(env, netlist, width=DATA_WIDTH):
     saved += [f"v({node})" for node in TRANSMIT_SLOPE_NODES if f"v({node})" not in saved]
     body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}", "write clock.raw " + " ".join(saved)]
     # At typical process, -40 C and 1.26 V the operating point failed in gmin and source stepping without it:
-    # at code 0 every plate of the strobe line floats, and rshunt gives them the lane's 1e12 ohm path.
-    options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
+    # at code 0 every plate of the strobe line floats, and rshunt gives them a DC path.
+    options = f".options method=trap reltol=1e-3 trtol=20 rshunt={START_SHUNT}"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
 
@@ -401,8 +406,8 @@ def clock_supply_deck(env, netlist, code):
             f"tran 1p {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
             "write supply_raised.raw " + " ".join(saved)]
     # At slow and strobe code 23 the first time step failed to converge without it: the strobe line's off
-    # plates float, as in the lane, and rshunt gives them the lane's 1e12 ohm path.
-    options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
+    # plates float, as in the lane, and rshunt gives them a DC path.
+    options = f".options method=trap reltol=1e-3 trtol=20 rshunt={START_SHUNT}"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
 

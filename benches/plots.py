@@ -254,7 +254,8 @@ def model_result(run, corner):
         logged = bench_log(folder)
     except SweepError as error:
         raise PlotError(str(error)) from None
-    result = analyse(at_width(load_figures(os.path.join(folder, "figures.json")), logged["width_code"]))
+    result = analyse(at_width(load_figures(os.path.join(folder, "figures.json")), logged["width_code"]),
+                     logged["window_threshold_mv"])
     if abs(result["window_ui"] - logged["window_ui"]) > WINDOW_TOLERANCE_UI:
         raise PlotError(f"the model gives {result['window_ui']:.4f} UI at {corner} here, but "
                         f"{logged['window_ui']:.4f} UI in {folder}/command.log")

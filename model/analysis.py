@@ -2,8 +2,9 @@
 
 import numpy as np
 
-from model.eye import (HALF, OFFSET_STEP_PS, POLARITY, aperture_average, ber, centre, crosstalk, cursors,
-                       floor_code, levels, noiseless_eye, signal, tau, terminal_sum, trained_threshold, width, window)
+from model.eye import (HALF, OFFSET_STEP_PS, POLARITY, SUPPLY_NOISE_MV, aperture_average, ber, centre, crosstalk,
+                       cursors, floor_code, levels, noiseless_eye, signal, supply_shift, supply_window, tau,
+                       terminal_sum, threshold, trained_threshold, width, window)
 from model.figures import at_width, edge_currents
 
 
@@ -50,15 +51,21 @@ def analyse(figures, threshold_mv=None):
         C += worst[id(coil)]
 
     # Judge the eye at the threshold
-    step = figures["threshold_step_mv"]
+    step, zero = figures["threshold_step_mv"], figures["threshold_zero_mv"]
     N, tau_j = figures["sigma_mv"], figures["tau_j_ps"]
     code = None
     if threshold_mv is None:
-        code = trained_threshold(offset, L, Q, C, N, tau_j, step, ui)
-        threshold_mv = code * step
+        code = trained_threshold(offset, L, Q, C, step, zero, ui)
+        threshold_mv = threshold(code, step, zero)
     S = signal(L, Q, threshold_mv)
     eye = noiseless_eye(offset, S, C, ui)
     span = window(offset, S, C, N, tau_j, ui)
+
+    # Take the strobe's supply movement off the window
+    sensitivity = figures.get("clock_path_ps_per_10mv")
+    t_s = None if sensitivity is None else supply_shift(sensitivity)
+    if t_s is not None:
+        span = supply_window(span, t_s)
     delay = figures["strobe_delay_ps"]
     reach = delay[-1] - delay[0]
     code_offset = np.mod(figures["strobe_code0_ps"][0] + delay, ui)
@@ -66,7 +73,7 @@ def analyse(figures, threshold_mv=None):
         "corner": figures["corner"],
         "threshold_mv": float(threshold_mv),
         "threshold_code": code,
-        "threshold_floor_code": floor_code(step),
+        "threshold_floor_code": floor_code(step, zero),
         "ui_codes": int(round(ui * (delay.size - 1) / reach)) if reach > 0 else None,
         "eye_ps": width(eye),
         "eye_span_ps": eye,
@@ -78,6 +85,7 @@ def analyse(figures, threshold_mv=None):
         "crosstalk_mv": C,
         "sigma_mv": N,
         "tau_j_ps": tau_j,
+        "supply_shift_ps": t_s,
         "peak_mv": float(min(pulses["rise"].max(), -pulses["fall"].min())),
         "tx_pulse_peak_mv": figures["tx_pulse_peak_mv"],
         "offset_ps": offset,
@@ -109,6 +117,10 @@ def summary(result):
     threshold = f"{result['threshold_mv']:.1f} mV"
     if result["threshold_code"] is not None:
         threshold += f" (trained, code {result['threshold_code']})"
+    supply = "strobe movement with the supply: not in these figures (no clock_path_ps_per_10mv)"
+    if result["supply_shift_ps"] is not None:
+        supply = (f"strobe movement with {SUPPLY_NOISE_MV:g} mV of vdd_rx noise: {result['supply_shift_ps']:.1f} ps, "
+                  "taken off the window")
     lines = [
         f"corner: {result['corner']}",
         f"window at BER 1e-12: {result['window_ui']:.3f} UI ({result['window_ps']:.0f} ps)",
@@ -117,6 +129,7 @@ def summary(result):
         f"assumed noise N: {result['sigma_mv']:.2f} mV rms (termination and comparator)",
         f"assumed jitter tau_j: {result['tau_j_ps']:.2f} ps rms (both transmitters and the receive clock path)",
         f"worst crosstalk C of both aggressors: {result['crosstalk_mv']:.2f} mV",
+        supply,
         f"received main lobe, smaller polarity: {result['peak_mv']:.1f} mV",
     ]
     if result["tx_pulse_peak_mv"] is not None:

@@ -130,13 +130,22 @@ def ps_per_count_at_slower(train, run, train_source="training figures", run_sour
     return -moved / (second - first) * max(first, second) ** 2 / COUNT_WINDOW_PS
 
 
-def drift_limit(window_ui, ui_ps, per_count):
-    """Count change that moves the receive clock path by a quarter of the window."""
-    if not window_ui > 0:
-        raise DriftError(f"a window of {window_ui} UI leaves no drift limit")
+def smaller_margin(figures, source="figures"):
+    """The smaller of the early and late margins from the trained strobe to the window's edges, in ps."""
+    margins = figures.get("window_margin_ps")
+    if not isinstance(margins, list) or len(margins) != 2:
+        raise DriftError(f"{source}: figure window_margin_ps is missing; the window had no span at the trained code")
+    values = [_figure({"margin": value}, "margin", source) for value in margins]
+    return min(values)
+
+
+def drift_limit(margin_ps, per_count):
+    """Count change that moves the receive clock path by the smaller window margin, less one count."""
+    if not margin_ps > 0:
+        raise DriftError(f"a margin of {margin_ps} ps leaves no drift limit")
     if per_count == 0:
         raise DriftError("the clock path does not move with the ring count")
-    return window_ui * ui_ps / 4 / abs(per_count)
+    return margin_ps / abs(per_count) - 1
 
 
 def load(path):
@@ -149,17 +158,16 @@ def load(path):
 def report(train, run, train_source="training figures", run_source="running figures"):
     """Every drift figure between a training and a running corner, in print order.
 
-    The limit takes the narrower of the two corners' windows, which is the slow corner's between the
-    locked corners. drift_limit_counts rests on the mean ps per count between the corners, and
-    drift_limit_at_slower_counts on the ps per count at the corner with the longer ring period, which is
-    the smaller limit.
+    The limit takes the smaller of the two corners' margins from the trained strobe to the window's edges,
+    each at its own trained codes and threshold, less one count. drift_limit_counts rests on the mean ps
+    per count between the corners, and drift_limit_at_slower_counts on the ps per count at the corner with
+    the longer ring period, which is the smaller limit.
     """
     first, second, change = ring_count_change(train, run, train_source, run_source)
     per_count = ps_per_count(train, run, train_source, run_source)
     slower = ps_per_count_at_slower(train, run, train_source, run_source)
     code = _code(train, train_source)
-    window_ui = min(_figure(train, "window_ui", train_source), _figure(run, "window_ui", run_source))
-    ui = _figure(train, "ui_ps", train_source)
+    margin = min(smaller_margin(train, train_source), smaller_margin(run, run_source))
     return [
         ("trained_strobe_code", code),
         ("drift_ps", strobe_drift(train, run, train_source, run_source)),
@@ -169,8 +177,8 @@ def report(train, run, train_source="training figures", run_source="running figu
         ("clock_path_train_ps", clock_path_at(train, code, train_source)),
         ("clock_path_run_ps", clock_path_at(run, code, run_source)),
         ("ps_per_count", per_count),
-        ("window_ui", window_ui),
-        ("drift_limit_counts", drift_limit(window_ui, ui, per_count)),
+        ("window_margin_ps", margin),
+        ("drift_limit_counts", drift_limit(margin, per_count)),
         ("ps_per_count_at_slower", slower),
-        ("drift_limit_at_slower_counts", drift_limit(window_ui, ui, slower)),
+        ("drift_limit_at_slower_counts", drift_limit(margin, slower)),
     ]

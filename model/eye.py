@@ -8,6 +8,9 @@ from scipy.special import erfc, erfcinv
 BER_TARGET = 1e-12
 MARGIN_SIGMAS = 7.03
 THRESHOLD_FLOOR_MV = 20.0
+# Noise on the receiving die's supply that the clock path turns into strobe movement, peak to peak. The lane's
+# largest droop of vdd_rx at the front end was 1.1 mV, at fast.
+SUPPLY_NOISE_MV = 2.0
 THRESHOLD_CODES = 32
 OFFSET_STEP_PS = 0.5
 # Pad the record on each side so that the channel's ringing never wraps around.
@@ -199,6 +202,18 @@ def window(offset, S, C, N, tau_j, period):
     return widest_span(offset, margin, period)
 
 
+def supply_shift(ps_per_10mv, noise_mv=SUPPLY_NOISE_MV):
+    """t_s = |dt/dV| dV, the span over which the supply noise moves the strobe, in ps."""
+    return abs(ps_per_10mv) * noise_mv / 10.0
+
+
+def supply_window(span, t_s):
+    """The window with the strobe's supply movement taken off, t_s / 2 at each edge."""
+    if span is None or span[1] - span[0] <= t_s:
+        return None
+    return span[0] + t_s / 2, span[1] - t_s / 2
+
+
 def width(span):
     return 0.0 if span is None else span[1] - span[0]
 
@@ -207,30 +222,23 @@ def centre(span, period):
     return None if span is None else (0.5 * (span[0] + span[1])) % period
 
 
-def floor_code(step):
-    """Lowest threshold code at or above the 20 mV floor."""
-    return int(math.ceil(THRESHOLD_FLOOR_MV / step - 1e-9))
+def threshold(code, step, zero):
+    """Comparator threshold at a code, zero + code * step, in mV."""
+    return zero + code * step
 
 
-def trained_threshold(offset, L, Q, C, N, tau_j, step, period):
-    """Threshold code centred between the quiet band and the main lobe at the eye centre.
+def floor_code(step, zero):
+    """Lowest threshold code whose threshold is at or above the 20 mV floor."""
+    return max(0, int(math.ceil((THRESHOLD_FLOOR_MV - zero) / step - 1e-9)))
 
-    The eye moves with the threshold, so a code is taken only when it is centred in its own eye. Of
-    those codes the one with the widest window wins, then the widest eye, because a threshold that
-    suits a short stretch of low ISI can hide a wider eye higher up. Without a centred code every
-    code competes.
+
+def trained_threshold(offset, L, Q, C, step, zero, period):
+    """Threshold code with the widest noiseless eye, as the logic's widest clean strobe span picks it.
+
+    Every code from the floor up competes, and of equal eyes the lower code wins, as in the logic. Eyes within
+    one offset step of the widest count as equal, because the edges are interpolated from the margin.
     """
-    floor = floor_code(step)
-    codes = np.arange(floor, THRESHOLD_CODES)
-    ranks, centred = [], []
-    for code in codes:
-        S = signal(L, Q, code * step)
-        eye = noiseless_eye(offset, S, C, period)
-        ranks.append((width(window(offset, S, C, N, tau_j, period)), width(eye), -code))
-        if eye is None:
-            centred.append(False)
-            continue
-        index = int(np.argmin(np.abs(offset - centre(eye, period))))
-        centred.append(np.clip(round(0.5 * (L[index] + Q[index]) / step), floor, THRESHOLD_CODES - 1) == code)
-    choices = [index for index in range(codes.size) if centred[index]] or range(codes.size)
-    return int(codes[max(choices, key=lambda index: ranks[index])])
+    codes = np.arange(floor_code(step, zero), THRESHOLD_CODES)
+    widths = np.array([width(noiseless_eye(offset, signal(L, Q, threshold(code, step, zero)), C, period))
+                       for code in codes])
+    return int(codes[np.nonzero(widths >= widths.max() - OFFSET_STEP_PS)[0][0]])

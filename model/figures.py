@@ -177,6 +177,7 @@ def load_figures(source):
     if figures["aperture_ps"] < 0:
         raise FigureError("block figure comparator.aperture_ps is negative")
     figures["threshold_step_mv"] = _number(raw, "comparator.threshold_step_mv", positive=True)
+    figures["threshold_zero_mv"] = _number(raw, "comparator.threshold_zero_mv")
     figures["trim_step_mv"] = _number(raw, "comparator.trim_step_mv", positive=True)
     offsets = raw["comparator"].get("offset_mv", [0.0] * COMPARATORS)
     figures["offset_mv"] = _array(offsets, "comparator.offset_mv", length=COMPARATORS)
@@ -195,6 +196,7 @@ def load_figures(source):
     figures["k"] = _number(raw, "coupling.k", positive=True, optional=True)
     figures["k_misaligned"] = _number(raw, "coupling.k_misaligned", positive=True, optional=True)
     figures["ring_period_ps"] = _number(raw, "ring_period_ps", positive=True, optional=True)
+    figures["clock_path_ps_per_10mv"] = _number(raw, "clock_path_ps_per_10mv", optional=True)
     widths = raw.get("widths", {})
     if not isinstance(widths, dict):
         raise FigureError("block figure widths is not a table of width codes")

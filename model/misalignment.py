@@ -33,7 +33,11 @@ def couplings(offsets_um):
 
 
 def bench_log(folder):
-    """Width code and window of a model bench run, from its command.log."""
+    """Width code, windows and the window's threshold of a model bench run, from its command.log.
+
+    window_ui is judged at the threshold that the logic trained, and model_threshold_window_ui at the
+    model's own choice of threshold, which a sweep that lets the threshold follow the coupling repeats.
+    """
     path = os.path.join(folder, "command.log")
     try:
         with open(path) as handle:
@@ -41,7 +45,10 @@ def bench_log(folder):
     except OSError as error:
         raise SweepError(f"model bench log {path} cannot be read: {error}") from None
     values = {}
-    for key, pattern in (("width_code", r"^width_code = (\d+)$"), ("window_ui", r"^window_ui = ([0-9.]+)$")):
+    patterns = (("width_code", r"^width_code = (\d+)$"), ("window_ui", r"^window_ui = ([0-9.]+)$"),
+                ("model_threshold_window_ui", r"^model_threshold_window_ui = ([0-9.]+)$"),
+                ("window_threshold_mv", r"^window_threshold_mv = ([-0-9.]+)$"))
+    for key, pattern in patterns:
         found = re.findall(pattern, text, re.M)
         if not found:
             raise SweepError(f"model bench log {path} holds no {key} line")
@@ -74,8 +81,9 @@ def corner_sweep(folder, offsets_um, ks):
         rows.append({"offset_um": float(offset), "k": float(k), "peak_mv": result["peak_mv"],
                      "window_ui": result["window_ui"], "threshold_mv": result["threshold_mv"],
                      "eye_ps": result["eye_ps"]})
-    if offsets_um[0] == 0 and abs(rows[0]["window_ui"] - logged["window_ui"]) > WINDOW_TOLERANCE_UI:
-        raise SweepError(f"the aligned window is {rows[0]['window_ui']:.4f} UI here but {logged['window_ui']:.4f} UI "
+    aligned = logged["model_threshold_window_ui"]
+    if offsets_um[0] == 0 and abs(rows[0]["window_ui"] - aligned) > WINDOW_TOLERANCE_UI:
+        raise SweepError(f"the aligned window is {rows[0]['window_ui']:.4f} UI here but {aligned:.4f} UI "
                          f"in the run's log at {folder}")
     return {"figures": path, "width_code": logged["width_code"], "rows": rows}
 

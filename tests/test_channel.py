@@ -71,14 +71,14 @@ def test_aggressor_coupling_falls_as_inverse_cube(values):
     assert near < 0 and far < 0
     assert near / far == pytest.approx(8.0, rel=0.05)
     aggressor = abs(values["coupling"][("rx", "ag1")]) / coils.TARGET_K
-    assert 0.02 < aggressor < 0.06
+    assert 0.015 < aggressor < 0.025
 
 
-def test_clock_is_weaker_than_aggressors(values):
+def test_clock_couples_no_more_than_an_aggressor_to_the_victim_pair(values):
+    # At 600 um the clock pair couples to the victim about as an aggressor at 590 um does, each near 2%.
     for data in ("tx", "rx", "ag1", "ag2"):
         for clock in ("ckt", "ckr"):
-            key = (data, clock)
-            assert abs(values["coupling"][key]) < abs(values["coupling"][("rx", "ag1")])
+            assert abs(values["coupling"][(data, clock)]) < 0.025 * coils.TARGET_K
 
 
 def test_loss_and_resonance(values):

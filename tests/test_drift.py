@@ -22,16 +22,16 @@ measure = bench.measure
 UI = 800.0
 
 
-def corner(step, code0, eye, code, path, period, window=0.26):
+def corner(step, code0, eye, code, path, period, margins=(60.0, 80.0)):
     """Figures of one corner with a straight strobe table of step ps a code."""
     return {"ui_ps": UI, "strobe_delay_ps": [step * index for index in range(64)], "strobe_code0_ps": [code0, code0 + 3],
             "eye_centre_ps": eye, "trained_strobe_code": code, "receive_clock_path_ps": path,
-            "ring_period_ps": period, "window_ui": window}
+            "ring_period_ps": period, "window_margin_ps": list(margins)}
 
 
 # Fast trains at code 20 with the eye centre 10 ps before the strobe; slow has 40 ps steps.
 FAST = corner(15.0, 100.0, 390.0, 20, 1000.0, 2800.0)
-SLOW = corner(40.0, 300.0, 680.0, 10, 2200.0, 6500.0)
+SLOW = corner(40.0, 300.0, 680.0, 10, 2200.0, 6500.0, margins=(70.0, 52.0))
 
 
 # Positions and drift
@@ -76,9 +76,16 @@ def test_ps_per_count_and_limit():
     change = 1638400 / 6500 - 1638400 / 2800
     assert per_count == pytest.approx(1600 / change)
     assert per_count < 0
-    limit = drift.drift_limit(0.26, UI, per_count)
-    assert limit == pytest.approx(0.26 * 800 / 4 / abs(per_count))
-    assert 9 < limit < 11
+    limit = drift.drift_limit(52.0, per_count)
+    assert limit == pytest.approx(52.0 / abs(per_count) - 1)
+    assert 8 < limit < 10
+
+
+def test_limit_takes_the_smaller_margin_of_both_corners():
+    # Fast's margins are 60 and 80 ps, slow's 70 and 52 ps, so the limit rests on 52 ps.
+    found = dict(drift.report(FAST, SLOW))
+    assert found["window_margin_ps"] == pytest.approx(52.0)
+    assert found["drift_limit_counts"] == pytest.approx(52.0 / abs(found["ps_per_count"]) - 1)
 
 
 def test_ps_per_count_at_the_slower_corner():
@@ -99,7 +106,7 @@ def test_report_lists_every_figure():
 
 
 @pytest.mark.parametrize("key", ["ring_period_ps", "eye_centre_ps", "trained_strobe_code", "receive_clock_path_ps",
-                                 "strobe_delay_ps", "window_ui"])
+                                 "strobe_delay_ps", "window_margin_ps"])
 def test_missing_figure_fails(key):
     broken = copy.deepcopy(SLOW)
     del broken[key]
@@ -117,7 +124,7 @@ def test_garbled_figures_fail():
     with pytest.raises(drift.DriftError):
         drift.report(FAST, broken)
     with pytest.raises(drift.DriftError):
-        drift.drift_limit(0.0, UI, 5.0)
+        drift.drift_limit(0.0, 5.0)
 
 
 def test_command_line(tmp_path):

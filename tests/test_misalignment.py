@@ -19,7 +19,8 @@ def model_folder(tmp_path, width_code, window_ui):
     folder = tmp_path / "model"
     folder.mkdir()
     shutil.copy(FIGURES, folder / "figures.json")
-    (folder / "command.log").write_text(f"model: started\nwindow_ui = {window_ui:.4f}\nwidth_code = {width_code}\n")
+    (folder / "command.log").write_text(f"model: started\nwindow_ui = 0.1000\nwidth_code = {width_code}\n"
+                                        f"window_threshold_mv = 30.00\nmodel_threshold_window_ui = {window_ui:.4f}\n")
     return str(folder)
 
 

@@ -48,7 +48,7 @@ LOBE = [(0, 0), (100, 0), (500, 10), (600, 0), (3000, 0)]
 JITTER_SHARES = {"transmit_data": 0.6, "transmit_clock": 0.48, "clock_receiver": 0.64}
 
 
-def raw_figures(rise=LOBE, fall=LOBE, aggressor=0.02, sigma=1.0, tau_j=5.0, aperture=0.0):
+def raw_figures(rise=LOBE, fall=LOBE, aggressor=0.02, sigma=1.0, tau_j=5.0, aperture=0.0, zero=0.0):
     aggressor_ohm = coil(-aggressor) if np.isscalar(aggressor) else [coil(-value) for value in aggressor]
     return {
         "corner": "typical",
@@ -62,7 +62,7 @@ def raw_figures(rise=LOBE, fall=LOBE, aggressor=0.02, sigma=1.0, tau_j=5.0, aper
         "coupling": {"k": 0.22, "k_misaligned": 0.2123},
         "strobe_delay_ps": (20.0 * np.arange(64)).tolist(),
         "strobe_code0_ps": 50.0,
-        "comparator": {"aperture_ps": aperture, "threshold_step_mv": 4.4, "trim_step_mv": 2.0},
+        "comparator": {"aperture_ps": aperture, "threshold_step_mv": 4.4, "threshold_zero_mv": zero, "trim_step_mv": 2.0},
         "noise": {"sigma_mv": sigma, "tau_j_ps": tau_j,
                   "jitter_ps": {name: share * tau_j for name, share in JITTER_SHARES.items()}},
         "ring_period_ps": 4000.0,
@@ -195,27 +195,31 @@ def test_low_flat_lobe_has_no_window():
 
 
 # Threshold training
-def test_trained_threshold_centres_between_quiet_band_and_lobe():
-    # Lobe 60 mV, quiet band 0: centre 30 mV, 6.82 codes of 4.4 mV, so code 7.
+def test_trained_threshold_takes_the_widest_eye():
+    # A peaked 60 mV lobe over a quiet band near 0 opens widest at the lowest code, the 20 mV floor's code 5
+    # (22 mV at 4.4 mV a code), and narrows at every code above it.
     result = model(threshold_mv=None)
-    assert result["threshold_code"] == 7
-    assert result["threshold_mv"] == pytest.approx(30.8)
+    assert result["threshold_code"] == 5
+    assert result["threshold_mv"] == pytest.approx(22.0)
     assert result["threshold_floor_code"] == 5
     assert result["ui_codes"] == 40
+    above = model(threshold_mv=26.4)
+    assert above["eye_ps"] < result["eye_ps"]
 
 
-def test_trained_threshold_keeps_the_floor():
-    # A 30 mV lobe would centre at 15 mV, under the 20 mV floor, which is code 5 (22 mV).
-    low = [(0, 0), (100, 0), (500, 5), (600, 0), (3000, 0)]
-    result = model(threshold_mv=None, rise=low, fall=low)
-    assert result["threshold_code"] == 5
+def test_trained_threshold_counts_the_zero_code_threshold():
+    # At 6 mV for code 0 the floor is code 4 (23.6 mV), and the threshold is zero + code * step.
+    result = model(threshold_mv=None, zero=6.0)
+    assert result["threshold_floor_code"] == 4
+    assert result["threshold_code"] == 4
+    assert result["threshold_mv"] == pytest.approx(23.6)
 
 
 @pytest.mark.parametrize("wide_first", [True, False])
-def test_trained_threshold_takes_the_wider_of_two_centred_eyes(wide_first):
-    # Stretch A (100 ps): lobe 40, quiet band 6, centred at 23 mV, code 5 at 4.4 mV a code. Stretch B
-    # (250 ps): lobe 48, quiet band 20, centred at 34 mV, code 8. At code 5 only A is open
-    # (B leaves 22 - 20 = 2 mV, under C = 3), at code 8 both are, so code 8 with B's eye is taken.
+def test_trained_threshold_takes_the_wider_of_two_eyes(wide_first):
+    # Stretch A (100 ps): lobe 40, quiet band 6. Stretch B (250 ps): lobe 48, quiet band 20. At code 5 (22 mV)
+    # only A is open, since B leaves 22 - 20 = 2 mV under C = 3, and from code 6 (26.4 mV) B is open too, so
+    # code 6 is the lowest code with the widest eye.
     offset = np.arange(0.0, 800.0, 0.5)
     L, Q = np.full(offset.size, -50.0), np.full(offset.size, 50.0)
     narrow, wide = (offset >= 500) & (offset < 600), (offset >= 100) & (offset < 350)
@@ -223,22 +227,16 @@ def test_trained_threshold_takes_the_wider_of_two_centred_eyes(wide_first):
         narrow, wide = (offset >= 100) & (offset < 200), (offset >= 400) & (offset < 650)
     L[narrow], Q[narrow] = 40.0, 6.0
     L[wide], Q[wide] = 48.0, 20.0
-    assert trained_threshold(offset, L, Q, 3.0, 1.0, 1.0, 4.4, 800.0) == 8
+    assert trained_threshold(offset, L, Q, 3.0, 4.4, 0.0, 800.0) == 6
 
 
-@pytest.mark.parametrize("low_first", [True, False])
-def test_trained_threshold_stays_centred_when_a_lower_one_gives_more(low_first):
-    # Lobe 60 mV for 300 ps and 40 mV for 100 ps beside it, no quiet band, C = 3 mV. Code 7 (30.8 mV)
-    # opens all 400 ps and is centred on the middle (30 mV). Code 5 would pass the 40 mV stretch
-    # with more margin, but its eye's centre still asks for code 7, so the logic never stays there.
+def test_trained_threshold_takes_the_lower_of_equal_eyes():
+    # A flat 60 mV lobe over a quiet band at 0 opens the same 300 ps at every code from the floor to 12.
     offset = np.arange(0.0, 800.0, 0.5)
     L, Q = np.full(offset.size, -50.0), np.full(offset.size, 50.0)
-    high, low = (offset >= 200) & (offset < 500), (offset >= 500) & (offset < 600)
-    if low_first:
-        high, low = (offset >= 300) & (offset < 600), (offset >= 200) & (offset < 300)
-    L[high | low], Q[high | low] = 60.0, 0.0
-    L[low] = 40.0
-    assert trained_threshold(offset, L, Q, 3.0, 1.0, 1.0, 4.4, 800.0) == 7
+    inside = (offset >= 200) & (offset < 500)
+    L[inside], Q[inside] = 60.0, 0.0
+    assert trained_threshold(offset, L, Q, 3.0, 4.4, 0.0, 800.0) == 5
 
 
 # Worst of unequal eyes, in both orders

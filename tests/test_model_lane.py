@@ -166,7 +166,7 @@ def figures(aggressors=1):
         "transimpedance_ohm": {"victim": coil(2.4),
                                "aggressor": coil(-0.02) if aggressors == 1 else [coil(-0.02), coil(-0.04)]},
         "strobe_delay_ps": (20.0 * np.arange(64)).tolist(), "strobe_code0_ps": 50.0,
-        "comparator": {"aperture_ps": 0.0, "threshold_step_mv": 4.4, "trim_step_mv": 2.0},
+        "comparator": {"aperture_ps": 0.0, "threshold_step_mv": 4.4, "threshold_zero_mv": 0.0, "trim_step_mv": 2.0},
         "noise": {"sigma_mv": 1.0, "tau_j_ps": 5.0}})
 
 
