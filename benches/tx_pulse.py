@@ -9,6 +9,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__))))
 from waveform import WaveformError, crossings, read_wrdata
 
 UI = 800e-12
+# A flat slow lobe at width code 2 or 3 stays above half its peak until about 1.1 ns after the data edge.
+LOBE_SEARCH = 1.6e-9
 SIGNALS = ("v(vdd)", "v(rxp)", "v(rxn)", "v(din)", "v(up)", "v(dn)", "i(vcoil)", "i(vpulse)", "i(vbridge)",
            "v(width0)", "v(width1)")
 
@@ -18,10 +20,10 @@ class PulseError(RuntimeError):
 
 
 def main_lobe(time, received, start, sign):
-    """Peak, 80% span and half-height edges of the lobe of the given sign within 1 ns of start."""
-    index = np.nonzero((time >= start) & (time <= start + 1.0e-9))[0]
+    """Peak, 80% span and half-height edges of the lobe of the given sign within LOBE_SEARCH of start."""
+    index = np.nonzero((time >= start) & (time <= start + LOBE_SEARCH))[0]
     if len(index) < 3:
-        raise PulseError(f"no samples in the ns after {start * 1e9:.2f} ns")
+        raise PulseError(f"no samples in the {LOBE_SEARCH * 1e9:.1f} ns after {start * 1e9:.2f} ns")
     signed = sign * received
     top = index[np.argmax(signed[index])]
     peak = signed[top]

@@ -164,3 +164,43 @@ A trial with 35 and 68 fF (`build/runs/ontime_x2_CORNER`) gave 440.0 ps at code 
 ### Where attempt 5 stands
 
 The three parts were made side by side, each measured with the other two as they were at commit fc820b3. The lane pitch of 590 um (branch `pitch`) and the trim caps of 32 and 62 fF (branch `ontime`) each widen the window, and a first estimate of the two together, adding their gains, is about 0.31 UI at typical, 0.289 UI at slow and 0.31 UI at fast, so slow would still miss the row. Neither is merged yet. With each of them the model bench or the lane's model work stops at fast in a deck's first time step (the clock supply deck at strobe code 9, and once the pulse deck), a start that also fails with the 450 um netlist and the present bridge on a copy of the deck, so the decks' start must be mended first. That mend moves every figure that the benches print, and the two changes then need their runs at every corner again. The bridge stays as it was. The window row stays in `signoff/pending` with its best figure from the CI run of commit fc820b3.
+
+## Attempt 6: return end sized for slow
+
+At slow the return end of the bridge, the other end's 25 um low side with its 5 um helper, saturates above about 8 mA and takes up to 0.9 V from the coil, so the lobe peaks early and sags over the on-time. This attempt sized that low side and its gate driver for the slow peak current, with the strength code, the ports and the step drivers unchanged, and without further helpers. The drop aimed for was under 150 mV at the slow peak coil current, which with a stiff return end rises from 9.0 to about 15.9 mA at width code 2 (about 10 ohm, 120 um at a full gate). No version is kept, because none widened the slow lobe and kept both ISI within 10% and the model bench running. The bridge stays as on main.
+
+Every figure here is from the schematic blocks with the extracted front end. The lobe figures come from copies of the tx_pulse deck with the width code set and the bridge under test (`build/runs/bridge_private/runs/NAME`, made by `build/runs/bridge_private/priv.sh` from the bench's runs `build/runs/base_txpulse_CORNER`). Flat time is the span above 80% of the peak, the return spike is the largest swing of the other sign up to one UI after the lobe centre, and ISI is the received voltage one UI after the centre.
+
+| Corner and width code | Peak | Flat | Return spike | ISI | Coil peak | Run |
+|---|---|---|---|---|---|---|
+| slow, 2, main | 75.1 mV | 193 ps | 127 mV (1.69) | 0.2% | 9.0 mA | `base_s2` |
+| slow, 3, main | 75.1 mV | 193 ps | 95 mV (1.26) | 10.7% | 9.1 mA | `base_s3` |
+| typical, 3, main | 111.9 mV | 211 ps | 158 mV (1.40) | 8.0% | 13.6 mA | `base_t3` |
+| fast, 3, main | 152.1 mV | 190 ps | 168 mV (1.10) | 9.72% | 17.4 mA | `build/runs/base_txpulse_fast` |
+| slow, 2, 60 um two-level | 87.9 mV | 293 ps | 202 mV (2.29) | 8.9% | 14.1 mA | `b1_s2` |
+| slow, 3, 60 um two-level | 87.9 mV | 292 ps | 202 mV (2.29) | 23.4% | 15.1 mA | `b1_s3` |
+| typical, 3, 60 um two-level | 134.6 mV | 243 ps | 218 mV (1.62) | 4.8% | 20.6 mA | `b1_t3` |
+| fast, 3, 60 um two-level | 174.6 mV | 224 ps | 193 mV (1.10) | 4.9% | 23.3 mA | `b1_f3` |
+
+Two kinds of low side were tried (failure note "hbridge: a low side sized for the slow peak current lengthens the tail"). A plain wider low side flattens the slow lobe and lowers the return spike, but the coil current then decays slowly through both ends' idle low sides, and ISI reached 21.9% at slow and 19.7% at fast at 60 um. A low side whose gate is driven to vdd only while the other end drives, and sits at a lower idle level after, is the 60 um two-level version above. Its drop at slow is 0.34 V at 14 mA rather than the 150 mV aimed for, because at 120 um the larger gate held the return end strong for longer after the drive and ISI reached 19.0% at typical and fast. The 60 um version keeps ISI within 10% at the model's width code of each corner (2 at slow, 3 at typical and fast), but the return spike grows to 2.29 times the lobe at slow, as in attempt 5, because more current is released at the end of the pulse. Its energy at typical and code 3 is 10.12 pJ a transition against 8.34 pJ on main (`b1_t3`, `base_t3`), which would raise the lane's 5.66 pJ/bit by about 0.9 pJ/bit.
+
+The 60 um two-level version stopped the model bench's pulse deck at slow at every width code, at its first time step (`signoff sim signoff/echocoil.toml model --corner slow --out build/runs/bridge_model_slow`), and the only change found to let the deck run lost the ISI (failure note "hbridge: switched idle leak stopping the pulse deck at its first time step"). The model's window could therefore not be read on any version that meets the ISI row, and the model bench at typical and fast, the lane benches and the bench runs of tx_pulse were not run on a changed bridge.
+
+The model bench at slow on main's bridge, with the lane pitch of 590 um, the trim caps of 32 and 62 fF and the held-source start, ran to its end (`signoff sim signoff/echocoil.toml model --corner slow --out build/runs/bridge_model_base_slow`, model on the schematic blocks' figures with the extracted front end). It chose width code 2 and gave a window of 0.2901 UI, a noiseless eye of 284.1 ps, crosstalk of 4.16 mV and a model peak of 74.9 mV, at the trained threshold code 6 (33.4 mV) and a threshold floor of code 4. That threshold is code times step and leaves out the comparator's threshold at code 0 (6.28 mV on these figures). Read with it, at 6.28 mV plus code times 5.56 mV (`build/venv/bin/python -m model FIGURES --threshold-mv X` on that run's `figures.json`), the window is smaller:
+
+| Threshold code | Threshold | Window at width code 2 | Widest window and its width code | Noiseless eye there |
+|---|---|---|---|---|
+| 4 (the floor) | 28.5 mV | 0.320 UI | 0.320 UI (2) | 308 ps |
+| 5 | 34.1 mV | 0.285 UI | 0.288 UI (1) | 280 ps |
+| 6 (trained) | 39.7 mV | 0.248 UI | 0.257 UI (1) | 257 ps |
+| 7 | 45.2 mV | 0.205 UI | 0.222 UI (1) | 231 ps |
+
+The model bench was not run at typical and fast here. With the model's width codes of attempt 5 (3, 2 and 3 at typical, slow and fast, and 2 again at slow in the run above), tx_pulse now runs those codes. Its lobe search was widened from 1 ns to 1.6 ns after the data edge, because a flatter slow lobe at width code 2 still stood above half its peak 1 ns after the edge. On main's bridge (`signoff sim signoff/echocoil.toml tx_pulse --corner CORNER --out build/runs/bridge_txpulse_CORNER`):
+
+| Corner | Width code | Peak | Flat | Return spike | ISI (row tx_pulse_isi, at most 10%) |
+|---|---|---|---|---|---|
+| typical | 3 | 111.9 mV | 211 ps | 157.5 mV (1.40) | 7.97% |
+| slow | 2 | 75.1 mV | 193 ps | 126.6 mV (1.69) | 0.21% |
+| fast | 3 | 152.1 mV | 190 ps | 168.0 mV (1.10) | 9.72% |
+
+The lane benches were not run in this attempt. Sizing the return end for the slow peak current does not on its own widen the slow window within the ISI row: a low side that is strong at idle lengthens the tail, and one that is weak at idle releases the larger current as a return spike of more than twice the lobe. A release of the coil current that is shaped in time remains the next step, and the decks' start should first be mended for a switched gate load on the step 0 gates.
