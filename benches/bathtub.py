@@ -302,6 +302,14 @@ def main():
             log(f"strobe code {code}: {point['errors']} errors in {point['bits']} bits, {point['wall_s']:.0f} s")
         return point
 
+    # Put the model on the transistor sweep's terms: the lane's own stimulus and the codes' grid
+    inside = [code for code in range(positions.size) if abs(positions[code]) <= model["eye_ps"] / 2]
+    stimulus_eye = None
+    if reused:
+        waves = read_raw(os.path.join(reused, "lane.raw"))
+        offsets, margin = lane.model_folded_margin(waves, sent, figures, run["threshold_mv"] * 1e-3, vdd, stop)
+        stimulus_eye = lane.eye_width(offsets, margin)[0] * 1e12
+
     # Run the decks, at most two side by side
     before, wall = os.times(), time.time()
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
@@ -327,6 +335,13 @@ def main():
         print(f"error_free_bound_ps = {bound}")
         print(f"error_free_centre_ps = {span['centre_ps']:.1f}")
     print(f"model_eye_ps = {model['eye_ps']:.1f}")
+    if inside:
+        print(f"model_eye_codes = {inside[0]} to {inside[-1]}")
+        print(f"model_eye_code_span_ps = {positions[inside[-1]] - positions[inside[0]]:.1f}")
+    else:
+        print("model_eye_codes = none: no code lies inside the model's noiseless eye")
+    print("model_stimulus_eye_ps = " + ("none: the lane run keeps no segment0/lane.raw" if stimulus_eye is None
+                                        else f"{stimulus_eye:.1f}"))
     window = model["window"]
     print(f"model_window_ps = {model['window_ps']:.1f}")
     print(f"model_window_from_eye_centre_ps = "
@@ -341,7 +356,7 @@ def main():
               "threshold_mv": run["threshold_mv"], "bits": lane.BITS, "points": points, "span": span,
               "model": {key: (value.tolist() if isinstance(value, np.ndarray) else value)
                         for key, value in model.items()},
-              "cpu_s": cpu, "wall_s": wall}
+              "model_eye_codes": inside, "model_stimulus_eye_ps": stimulus_eye, "cpu_s": cpu, "wall_s": wall}
     with open(os.path.join(out, RESULT_NAME), "w") as handle:
         json.dump(result, handle, indent=1)
     log(f"wrote {os.path.join(out, RESULT_NAME)}")
