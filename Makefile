@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench bathtub crossed crossed-corners aggressor-replay ground-offset drift-limit drift-run flow unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench bathtub crossed crossed-corners trim-reach aggressor-replay ground-offset drift-limit drift-run flow unit test signoff pending clean rtl-check
 
 all: test
 
@@ -125,6 +125,15 @@ drift-run: venv
 # supply, passives against transistors), outside sign-off
 crossed-corners: venv
 	$(PYTHON) benches/crossed_corners.py
+
+# Flip points of the front end's comparators at trim 0, +15 and -15 over a fixed-seed mismatch run at one corner,
+# then the reach on each side against 5 sigma of the untrimmed offset plus its mean (make trim-reach CORNER=slow).
+# Two ngspice runs go side by side. A sample that fails still leaves the others for the summary, which then fails.
+SAMPLES ?= 12
+TRIM_REACH = $(or $(OUT),build/runs/trim_reach_$(CORNER))
+trim-reach: venv
+	signoff sim $(CONFIG) trim_reach --corner $(CORNER) --samples $(SAMPLES) -j 2 --out $(TRIM_REACH); \
+	status=$$?; $(PYTHON) benches/trim_reach.py --summary $(TRIM_REACH) --corner $(CORNER) && exit $$status
 
 # Crosstalk of a transistor aggressor against the lane's replay of its terminal voltages, at each corner of a
 # lane run (make aggressor-replay LANE_RUN=build/signoff/echocoil/spec/lane)

@@ -2,11 +2,12 @@
 
 import importlib.util
 import os
-import re
 import subprocess
 import sys
 
 import pytest
+
+from tests import comparator_standin
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "offset.py")
@@ -115,34 +116,10 @@ def test_empty_log_fails(tmp_path):
 
 # Search in the deck, run by ngspice on stand-in comparators
 TRIM_STEP = 2e-3
-SIDES = (1, -1, 1, -1)
 
 
 def stand_in(offsets):
-    """Four ideal comparators with known offsets and a 2 mV sign-magnitude trim, wired to the deck's sources.
-
-    Each samples its decision in the 50 ps after its clock's rising edge and holds it on its dec node, as
-    the StrongARM's decision latch does. The test currents flow into 11 ohm across rx_p and rx_n.
-    """
-    with open(os.path.join(ROOT, "benches", "offset.sp")) as handle:
-        deck = handle.read()
-    sources = [line for line in deck.splitlines() if re.match(r"iinput_|vt\d\d ", line)]
-    lines = ["* offset search on stand-in comparators", "vrx vdd_rx 0 1.2", "vgnd vss_rx 0 0",
-             "vcke ck_even 0 pulse(0 1.2 0.4n 40p 40p 760p 1.6n)",
-             "vcko ck_odd 0 pulse(1.2 0 0.4n 40p 40p 760p 1.6n)",
-             "rde ck_even ckd_even 50", "cde ckd_even 0 1p", "rdo ck_odd ckd_odd 50", "cdo ckd_odd 0 1p",
-             "rdiff rx_p rx_n 11", "rcp rx_p cm 1k", "rcn rx_n cm 1k", "vcm cm 0 0.6"] + sources
-    for index, offset_v in enumerate(offsets):
-        clock = "even" if index < 2 else "odd"
-        own = f"{SIDES[index]}*(v(rx_p) - v(rx_n))"
-        magnitude = " + ".join(f"{2 ** bit}*u(v(t{index}_{bit}) - 0.6)" for bit in range(4))
-        trim = f"(1 - 2*u(v(t{index}_4) - 0.6))*({magnitude})*{TRIM_STEP}"
-        target = f"(({own} + {offset_v} + {trim}) > 0 ? 1.2 : 0)"
-        window = f"u(v(ck_{clock}) - 0.6)*u(0.6 - v(ckd_{clock}))"
-        lines += [f"b{index} 0 dec{index} i = 0.01*{window}*({target} - v(dec{index}))",
-                  f"c{index} dec{index} 0 10f", f"r{index} dec{index} 0 1g"]
-    control = deck[deck.index(".control"):deck.index(".endc") + len(".endc")]
-    return "\n".join(lines) + "\n.options method=trap\n" + control + "\n.end\n"
+    return comparator_standin.stand_in("offset.sp", offsets, TRIM_STEP)
 
 
 def expected_codes(offsets):
@@ -162,8 +139,7 @@ def expected_codes(offsets):
 
 
 def run_stand_in(tmp_path, deck):
-    (tmp_path / "search.sp").write_text(deck)
-    return subprocess.run(["ngspice", "-b", "search.sp"], capture_output=True, text=True, cwd=tmp_path)
+    return comparator_standin.run(tmp_path, deck)
 
 
 @pytest.mark.parametrize("offsets", [(7.3e-3, -3.1e-3, 0.9e-3, -12.9e-3), (-12.9e-3, 0.9e-3, -3.1e-3, 7.3e-3)])

@@ -134,6 +134,7 @@ make test      # what CI runs: the unit tests, the logic's synthesis check, the 
 | `make flow` | the flow bench: the stock OpenROAD flow on `lane_logic` with the slow and fast Liberty and a 5% derate, then the worst setup and hold slack and the route and antenna violations |
 | `make plots` | the documents' plots from a finished sign-off run (`RUN=`, default `build/signoff/echocoil`): `doc/eye.png`, `doc/bathtub.png`, `doc/margin_scan.png`, `doc/training_trace.png`, `doc/misalignment.png` and the layout |
 | `make crossed-corners` | each block's shortest bench at slow and cold, fast and hot at low supply, and the transistor corners against the opposite passive corners, outside sign-off |
+| `make trim-reach CORNER=slow` | the comparators' flip points at trim 0, +15 and -15 over 12 fixed-seed mismatch samples of the extracted front end (`SAMPLES=` for another count, `OUT=` for the run folder), then the reach on each side against 5 sigma of the untrimmed offset plus its mean, outside CI |
 | `make aggressor-replay LANE_RUN=build/signoff/echocoil/spec/lane` | the crosstalk of one aggressor coil from the transistor transmitter against the lane's replay of its terminal voltages, at each corner of a finished lane run |
 | `make ground-offset` | the lane at typical with the receiving die's ground 200 mV off the transmitting die's, as a DC offset and as 100 ps steps every 50 ns, against the same run without it, outside CI |
 | `make rtl-check` | Yosys synthesis of `lane_logic`, failing on any latch or netlist problem |

@@ -19,3 +19,23 @@ Figures for an isolated comparator come from a scratch deck of comparators on id
 Attempt 4 is kept. The untrimmed offset of the wired comparators has a sigma of 7.00 mV at typical, 7.45 mV at slow and 6.99 mV at fast (24 comparators of 6 samples at each corner, bisected at trim 0 over +-40 mV in the same copy of the bench). With 1u fingers the trim reaches 41.5 mV at typical and 47.6 mV at fast on both sides (12 comparators each), 5.9 and 6.8 sigma, but only 31.4 mV at slow (27.7 mV for the shortest of 12), 4.2 sigma against the 5 asked for. No sample of 20 needed more than 8 of the 15 steps at any corner.
 
 Attempt 7 reaches 5 sigma at slow with 2.7 mV to spare at 1.5u, but its larger first step left a residual of 9.1 mV at typical, too near the 10 mV limit for CI's 60 samples. The residual is set as much by the kickback between the two comparators of a phase (see "Offset bench on the wired front end") as by the step, and stays between 7 and 9 mV at fast for every unit tried. Reaching 5 sigma at slow with a small step needs a trim that neither loads the inputs nor compresses, such as switched capacitance on dp and dn.
+
+## Reach on the extracted front end
+
+`make trim-reach CORNER=C` measures the reach on the merged extraction that every bench simulates (`benches/trim_reach.sp` on the offset bench's front end, with `benches/trim_reach.py` as its post and summary). Each of 12 fixed-seed mismatch samples (seeds 1 to 12, 8.7 to 9.4 CPU minutes a corner, two ngspice runs side by side) bisects every comparator's flip point in its own input at trim 0 over +-64 mV, at +15 over -224 to +32 mV and at -15 over -32 to +224 mV. The reach on a side is the flip point at +15 or -15 less the one at trim 0, counted positive in the direction that the trim moves it. The sigma and the systematic offset are the standard deviation and the mean of the 48 untrimmed offsets, and the verdict takes the smallest reach, less half the bands of its two flip points, against 5 sigma plus the size of the systematic offset.
+
+| Corner | Untrimmed sigma | Systematic | Reach at +15, mean and smallest | Reach at -15, mean and smallest | 5 sigma plus systematic | Smallest less its bands | Run |
+|---|---|---|---|---|---|---|---|
+| typical | 6.47 mV | -0.03 mV | 65.9, 58.7 mV | 76.7, 71.2 mV | 32.4 mV | 54.7 mV, met | `make trim-reach CORNER=typical OUT=build/runs/trim_reach_typical` |
+| slow | 6.27 mV | +0.08 mV | 59.1, 51.9 mV | 69.0, 61.7 mV | 31.4 mV | 46.2 mV, met | `make trim-reach CORNER=slow OUT=build/runs/trim_reach_slow` |
+| fast | 6.66 mV | +0.43 mV | 72.6, 65.8 mV | 85.5, 76.8 mV | 33.7 mV | 65.1 mV, met | `make trim-reach CORNER=fast OUT=build/runs/trim_reach_fast` |
+
+Every figure is from the extracted layout, and every run ended with its verdict met. The trim reaches beyond 8 sigma on both sides at every corner, against 4.2 to 6.8 sigma in the schematic figures above. Those came from a copy of the offset bench that is not kept and from 3 samples, so the two sets cannot be compared run for run. The model bench's ramp on the extracted front end, a trim step of 6.10, 5.78 and 7.39 mV at typical, slow and fast, points the same way. The untrimmed sigma of 6.3 to 6.7 mV is a little below the schematic's 7.0 to 7.45 mV, and with 48 comparators a sigma is known to about 10%.
+
+In the +15 and -15 passes the set comparators (0 and 2) sit at +15 while the reset comparators (1 and 3) sit at -15, and then the other way round. All four then flip near one input level, so the two phases' test levels stay close. The segments of both comparators of a phase then hang on the same input line, and each one's kick at its clock edge works against the other's trim, so this arrangement errs towards a short reach. A comparator trimmed alone, with the others at their trained codes near zero, was not measured.
+
+Note that a flip point is not one sharp level on this bench. The other phase's precharge kicks into each decision, and the test current rings the coil for a few mV at the clock edge after a large step, so a comparator's decisions disagree by 1 to 3 mV near its flip point and the bounds of a search can cross. The flip point is then the middle of the crossed bounds. The median band was 1.0, 1.3 and 0.7 mV at typical, slow and fast, but a few searches at typical and slow ended 10 to 26 mV wide after their 16 decisions, which is why the verdict subtracts the bands. The offset bench reads its band as the widest of high less low, so it misses crossed bounds.
+
+### Finger merge and width mismatch
+
+The merged netlist gives each transistor one device, and the kit draws its width deviation (4 nm) once a device, where drawn fingers would draw once a finger. Width mismatch is understated by about the square root of the finger count. From the kit's parameters with the square law (an Id/gm of at most 0.2 V on the input pair), the pair's width term is 0.09 mV merged against 0.19 mV drawn as 4 fingers of 3 um, and the pair's threshold term is 4.4 mV (3.9 mV um over the square root of 12 um by 0.13 um, for each device). Added in quadrature to a sigma of 6 to 7 mV, the difference is under 0.01 mV. The latch pair (3 um in 2 fingers) adds at most 0.01 mV more, even before the input pair's gain divides it. The length deviation (2 nm) is drawn once a device in the same way, so the merged netlist overstates length mismatch by the same factor. This was not simulated with the unmerged extraction.
