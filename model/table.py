@@ -7,7 +7,7 @@ import numpy as np
 from model.eye import aperture_average, terminal_sum
 from model.figures import COMPARATORS, STROBE_CODES, edge_currents
 
-FORMAT_VERSION = 1
+FORMAT_VERSION = 2
 TABLE_STRENGTH = 7
 CORNER_CODES = {"typical": 0, "slow": 1, "fast": 2}
 OTHER_CORNER = 9
@@ -68,6 +68,10 @@ def write_table(path, figures, result):
                          "carries")
     if not ring_period > 0:
         raise TableError(f"the figures' ring_period_ps is {ring_period}, not a positive period")
+    threshold_zero = figures.get("threshold_zero_mv")
+    if threshold_zero is None:
+        raise TableError("the figures hold no threshold_zero_mv, the comparator's threshold at code 0 that the "
+                         "table's threshold_zero_uv line carries")
     v, v_fall = table_cursors(figures, result, falling_response(figures))
     delay = figures["strobe_delay_ps"] - figures["strobe_delay_ps"][0]
     lines = [
@@ -77,6 +81,7 @@ def write_table(path, figures, result):
         f"codes {STROBE_CODES}",
         f"cursors {v.shape[0]}",
         f"threshold_step_uv {_microvolts([figures['threshold_step_mv']])[0]}",
+        f"threshold_zero_uv {_microvolts([threshold_zero])[0]}",
         f"trim_step_uv {_microvolts([figures['trim_step_mv']])[0]}",
         f"sigma_uv {_microvolts([figures['sigma_mv']])[0]}",
         f"crosstalk_uv {_microvolts([result['crosstalk_mv']])[0]}",
@@ -116,8 +121,13 @@ def read_table(path):
             raise TableError(f"table {path}: {keyword} holds a value that is not an integer") from None
 
     table = {"version": take("echocoil_table", 1)[0]}
-    for keyword in ("corner", "codes", "cursors", "threshold_step_uv", "trim_step_uv", "sigma_uv",
-                    "crosstalk_uv"):
+    if table["version"] == 1:
+        raise TableError(f"table {path} is format 1, which has no threshold_zero_uv line; write it again from its "
+                         f"figures to get format {FORMAT_VERSION}")
+    if table["version"] != FORMAT_VERSION:
+        raise TableError(f"table {path} is format {table['version']}, not {FORMAT_VERSION}")
+    for keyword in ("corner", "codes", "cursors", "threshold_step_uv", "threshold_zero_uv", "trim_step_uv",
+                    "sigma_uv", "crosstalk_uv"):
         table[keyword] = take(keyword, 1)[0]
     if table["codes"] != STROBE_CODES:
         raise TableError(f"table {path} has {table['codes']} codes, not {STROBE_CODES}")

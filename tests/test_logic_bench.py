@@ -110,11 +110,13 @@ def test_slow_range_holds_three_copies():
 def test_written_table_matches_the_format(tmp_path):
     text = tables.table_text("typical", tables.TABLES["typical"])
     rows = [line.split() for line in text.splitlines() if not line.startswith("#")]
-    assert rows[0] == ["echocoil_table", "1"] and rows[-1] == ["end"]
-    assert [row[0] for row in rows[1:11]] == ["corner", "codes", "cursors", "threshold_step_uv", "trim_step_uv",
-                                              "sigma_uv", "crosstalk_uv", "offset_uv", "delay_ps", "ring_period_ps"]
-    assert len(rows[9]) == 65
-    assert rows[10] == ["ring_period_ps", "2308"]
+    assert rows[0] == ["echocoil_table", "2"] and rows[-1] == ["end"]
+    assert [row[0] for row in rows[1:12]] == ["corner", "codes", "cursors", "threshold_step_uv", "threshold_zero_uv",
+                                              "trim_step_uv", "sigma_uv", "crosstalk_uv", "offset_uv", "delay_ps",
+                                              "ring_period_ps"]
+    assert rows[5] == ["threshold_zero_uv", str(tables.THRESHOLD_ZERO_UV)]
+    assert len(rows[10]) == 65
+    assert rows[11] == ["ring_period_ps", "2308"]
     cursor_rows = [row for row in rows if row[0] == "cursor"]
     assert len(cursor_rows) == int(rows[3][1]) and all(len(row) == 66 for row in cursor_rows)
 
@@ -146,6 +148,8 @@ GARBLED = {
     "no end": lambda text: text.replace("\nend\n", "\n"),
     "no ring period": lambda text: text.replace("ring_period_ps 2308\n", ""),
     "ring period zero": lambda text: text.replace("ring_period_ps 2308", "ring_period_ps 0"),
+    "format 1": lambda text: text.replace("echocoil_table 2", "echocoil_table 1").replace("threshold_zero_uv 5000\n", ""),
+    "no threshold at code 0": lambda text: text.replace("threshold_zero_uv 5000\n", ""),
 }
 
 
@@ -169,6 +173,7 @@ def test_missing_table_fails(tmp_path):
 STEP_CURSORS = (50000, -20000, 7000)
 STEP_OFFSETS = (3000, -3000, 0, 0)
 STEP_RING_PS = 3001
+STEP_ZERO_UV = 500
 
 
 # A falling response unlike the negated rising one, so a swapped or negated line shows
@@ -176,8 +181,8 @@ STEP_FALLS = (-40000, 25000, -6000)
 
 
 def step_table(falls=None):
-    lines = ["echocoil_table 1", "corner 9", "codes 64", f"cursors {len(STEP_CURSORS)}", "threshold_step_uv 4400",
-             "trim_step_uv 2000", "sigma_uv 0", "crosstalk_uv 0",
+    lines = ["echocoil_table 2", "corner 9", "codes 64", f"cursors {len(STEP_CURSORS)}", "threshold_step_uv 4400",
+             f"threshold_zero_uv {STEP_ZERO_UV}", "trim_step_uv 2000", "sigma_uv 0", "crosstalk_uv 0",
              "offset_uv " + " ".join(map(str, STEP_OFFSETS)), "delay_ps " + " ".join(str(10 * c) for c in range(64)),
              f"ring_period_ps {STEP_RING_PS}"]
     lines += [f"cursor {k} " + " ".join([str(value)] * 64) for k, value in enumerate(STEP_CURSORS)]
@@ -254,7 +259,7 @@ def test_standin_trims_are_sign_magnitude(standin):
     trim_uv = {0x00: 0, 0x11: -2000, 0x12: -4000, 0x10: 0, 0x02: 4000, 0x01: 2000}
     assert len(decisions) == 9
     for (comparator, trim, thr), decided in decisions.items():
-        level = STEP_OFFSETS[comparator] + trim_uv[trim] - 4400 * thr
+        level = STEP_OFFSETS[comparator] + trim_uv[trim] - STEP_ZERO_UV - 4400 * thr
         assert decided == int(level > 0), (comparator, trim, thr)
     assert [row[3] for row in standin_rows(standin, "cal_sel")] == ["1111", "0000"]
 
@@ -276,7 +281,7 @@ def typical_margins(thr):
     count = rows["cursors"][0]
     rise = np.array([rows[f"cursor {k}"] for k in range(count)], dtype=float)
     fall = -rise
-    level = thr * rows["threshold_step_uv"][0]
+    level = rows["threshold_zero_uv"][0] + thr * rows["threshold_step_uv"][0]
     crosstalk = rows["crosstalk_uv"][0]
     margins = np.full(64, np.inf)
     set_cursor, reset_cursor = np.argmax(rise, axis=0), np.argmin(fall, axis=0)

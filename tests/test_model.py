@@ -453,15 +453,28 @@ def test_figures_from_a_file_match_the_dict(tmp_path):
 
 
 # Table for the logic
+THRESHOLD_ZERO_MV = 6.2763
+
+
+def table_figures(raw=None):
+    """Loaded figures with the comparator's threshold at code 0, which the table carries."""
+    figures = load_figures(raw if raw is not None else raw_figures())
+    figures["threshold_zero_mv"] = THRESHOLD_ZERO_MV
+    return figures
+
+
 def test_table_reads_back(tmp_path):
-    print("table written and read back")
-    figures = load_figures(raw_figures())
+    print("table written and read back, format 2 with the threshold at code 0 after the step")
+    figures = table_figures()
     result = analyse(figures, 30.0)
     path = tmp_path / "table.txt"
     cursors, falls = write_table(path, figures, result)
     table = read_table(path)
-    assert table["corner"] == 0 and table["codes"] == 64
-    assert table["threshold_step_uv"] == 4400 and table["trim_step_uv"] == 2000
+    assert table["version"] == 2 and table["corner"] == 0 and table["codes"] == 64
+    assert table["threshold_step_uv"] == 4400 and table["threshold_zero_uv"] == 6276
+    assert table["trim_step_uv"] == 2000
+    keywords = [line.split()[0] for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert keywords[keywords.index("threshold_step_uv") + 1] == "threshold_zero_uv"
     assert table["sigma_uv"] == 1000 and table["crosstalk_uv"] == pytest.approx(4000, abs=30)
     assert table["offset_uv"] == [0, 0, 0, 0]
     assert table["delay_ps"] == [20 * code for code in range(64)]
@@ -480,7 +493,7 @@ def test_table_reads_back(tmp_path):
 def test_table_carries_the_falling_response(tmp_path):
     print("falling response written after the rising one, 60 ps later and two thirds as large")
     fall = [(0, 0), (160, 0), (560, 20 / 3), (660, 0), (3000, 0)]
-    figures = load_figures(raw_figures(fall=fall))
+    figures = table_figures(raw_figures(fall=fall))
     path = tmp_path / "table.txt"
     write_table(path, figures, analyse(figures, 30.0))
     table = read_table(path)
@@ -500,7 +513,7 @@ def test_table_carries_the_falling_response(tmp_path):
 
 
 def test_old_table_reads_its_fall_as_the_negative(tmp_path):
-    figures = load_figures(raw_figures())
+    figures = table_figures()
     path = tmp_path / "table.txt"
     write_table(path, figures, analyse(figures, 30.0))
     lines = [line for line in path.read_text().splitlines() if not line.startswith("fall ")]
@@ -512,14 +525,14 @@ def test_old_table_reads_its_fall_as_the_negative(tmp_path):
 def test_table_refuses_another_strength(tmp_path):
     raw = raw_figures()
     raw["strength"] = 5
-    figures = load_figures(raw)
+    figures = table_figures(raw)
     with pytest.raises(TableError, match="strength code 7"):
         write_table(tmp_path / "table.txt", figures, analyse(figures, 30.0))
 
 
 @pytest.mark.parametrize("damage", ["no_end", "short_cursor", "short_fall", "missing_fall", "text"])
 def test_garbled_table_fails(tmp_path, damage):
-    figures = load_figures(raw_figures())
+    figures = table_figures()
     path = tmp_path / "table.txt"
     write_table(path, figures, analyse(figures, 30.0))
     lines = path.read_text().splitlines()
@@ -537,4 +550,31 @@ def test_garbled_table_fails(tmp_path, damage):
         lines[5] = "trim_step_uv two"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(TableError):
+        read_table(path)
+
+
+def test_figures_without_the_threshold_at_code_0_write_no_table(tmp_path):
+    figures = table_figures()
+    del figures["threshold_zero_mv"]
+    with pytest.raises(TableError, match="threshold_zero_mv"):
+        write_table(tmp_path / "table.txt", figures, analyse(figures, 30.0))
+    assert not (tmp_path / "table.txt").exists()
+
+
+@pytest.mark.parametrize("damage", ["format 1", "no zero line", "format 3"])
+def test_table_without_the_threshold_at_code_0_fails(tmp_path, damage):
+    print(f"table refused: {damage}")
+    figures = table_figures()
+    path = tmp_path / "table.txt"
+    write_table(path, figures, analyse(figures, 30.0))
+    lines = path.read_text().splitlines()
+    if damage == "format 1":
+        lines = ["echocoil_table 1" if line == "echocoil_table 2" else line for line in lines
+                 if not line.startswith("threshold_zero_uv ")]
+    elif damage == "no zero line":
+        lines = [line for line in lines if not line.startswith("threshold_zero_uv ")]
+    else:
+        lines = ["echocoil_table 3" if line == "echocoil_table 2" else line for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(TableError, match="format 1" if damage == "format 1" else "threshold_zero_uv|format 3"):
         read_table(path)

@@ -6,7 +6,6 @@ import os
 import pytest
 
 from model.analysis import analyse
-from model.figures import load_figures
 from model.table import TableError, read_table, write_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,7 +15,7 @@ spec.loader.exec_module(model_tests)
 
 
 def figures_with_ring(period):
-    figures = load_figures(model_tests.raw_figures())
+    figures = model_tests.table_figures()
     figures["ring_period_ps"] = period
     return figures
 

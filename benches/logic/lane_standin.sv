@@ -36,6 +36,8 @@ module lane_standin (
   // Table
   integer cursor_count;
   integer threshold_step_uv;
+  // Threshold at code 0; code c sits at threshold_zero_uv + c x threshold_step_uv
+  integer threshold_zero_uv;
   integer trim_step_uv;
   integer sigma_uv;
   integer crosstalk_uv;
@@ -90,11 +92,12 @@ module lane_standin (
   task automatic load(input string path, output bit ok, output string reason);
     integer handle, value, row, cursor_rows, fall_rows;
     string word, rest;
-    bit seen_version, seen_codes, seen_sigma, seen_crosstalk, seen_offset, seen_delay, seen_ring, seen_end;
+    bit seen_version, seen_codes, seen_zero, seen_sigma, seen_crosstalk, seen_offset, seen_delay, seen_ring, seen_end;
     ok = 0;
     reason = "";
-    {seen_version, seen_codes, seen_sigma, seen_crosstalk, seen_offset, seen_delay, seen_ring, seen_end} = 0;
+    {seen_version, seen_codes, seen_zero, seen_sigma, seen_crosstalk, seen_offset, seen_delay, seen_ring, seen_end} = 0;
     threshold_step_uv = 0;
+    threshold_zero_uv = 0;
     trim_step_uv = 0;
     cursor_rows = 0;
     fall_rows = 0;
@@ -135,7 +138,8 @@ module lane_standin (
         fall_rows++;
       end else if ($fscanf(handle, "%d", value) != 1) reason = {word, " has no value"};
       else if (word == "echocoil_table") begin
-        if (value != 1) reason = "echocoil_table is not version 1";
+        if (value == 1) reason = "echocoil_table is version 1, which has no threshold_zero_uv line";
+        else if (value != 2) reason = "echocoil_table is not version 2";
         seen_version = 1;
       end else if (word == "corner") ;
       else if (word == "codes") begin
@@ -145,6 +149,10 @@ module lane_standin (
         if (value < 1 || value > MAX_CURSORS) reason = "cursors is out of range";
         cursor_count = value;
       end else if (word == "threshold_step_uv") threshold_step_uv = value;
+      else if (word == "threshold_zero_uv") begin
+        threshold_zero_uv = value;
+        seen_zero = 1;
+      end
       else if (word == "trim_step_uv") trim_step_uv = value;
       else if (word == "sigma_uv") begin
         sigma_uv = value;
@@ -164,6 +172,7 @@ module lane_standin (
     else if (cursor_count == 0 || cursor_rows != cursor_count) reason = "cursor lines do not match cursors";
     else if (fall_rows != 0 && fall_rows != cursor_count) reason = "fall lines do not match cursors";
     else if (threshold_step_uv <= 0 || trim_step_uv <= 0) reason = "threshold or trim step missing or not positive";
+    else if (!seen_zero) reason = "no threshold_zero_uv line";
     else if (!seen_sigma || sigma_uv < 0) reason = "sigma_uv missing or negative";
     else if (!seen_crosstalk || crosstalk_uv < 0) reason = "crosstalk_uv missing or negative";
     else if (!seen_offset) reason = "no offset_uv line";
@@ -184,9 +193,15 @@ module lane_standin (
     return (UI_PS * (CODES - 1) + delay_ps[CODES - 1] / 2) / delay_ps[CODES - 1];
   endfunction
 
-  // Threshold code of the 20 mV floor
+  // Threshold at a code
+  function automatic integer threshold_uv(input integer code);
+    return threshold_zero_uv + code * threshold_step_uv;
+  endfunction
+
+  // Lowest code at 20 mV or more
   function automatic integer floor_code();
-    return (20000 + threshold_step_uv - 1) / threshold_step_uv;
+    if (threshold_zero_uv >= 20000) return 0;
+    return (20000 - threshold_zero_uv + threshold_step_uv - 1) / threshold_step_uv;
   endfunction
 
   // Largest (or smallest) noiseless input at one code over every bit pattern the cursors reach, with
@@ -233,7 +248,7 @@ module lane_standin (
   function automatic real eye_margin(input integer code, input integer thr_code, input real scale);
     real level, worst, lobe, quiet;
     integer set_cursor, reset_cursor;
-    level = thr_code * threshold_step_uv;
+    level = threshold_uv(thr_code);
     set_cursor = 0;
     reset_cursor = 0;
     for (int k = 1; k < cursor_count; k++) begin
@@ -281,7 +296,7 @@ module lane_standin (
   // Codes as integers, unknown read as zero
   always @* begin
     strobe_code = $isunknown(strobe) ? 0 : int'(strobe);
-    level_uv = $isunknown(thr) ? 0 : int'(thr) * threshold_step_uv;
+    level_uv = threshold_zero_uv + ($isunknown(thr) ? 0 : int'(thr) * threshold_step_uv);
     scale = $isunknown(tx_code) ? 0.0 : tx_code / 7.0;
     trim_effect_uv[0] = $isunknown(trim0) ? 0 : (trim0[4] ? -1 : 1) * int'(trim0[3:0]) * trim_step_uv;
     trim_effect_uv[1] = $isunknown(trim1) ? 0 : (trim1[4] ? -1 : 1) * int'(trim1[3:0]) * trim_step_uv;

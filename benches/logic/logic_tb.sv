@@ -708,7 +708,7 @@ module logic_tb;
             wrong++;
             failures = {failures, $sformatf(" (%0d,%0d) class %0d where clean", code, level, map_cell[column][row])};
           end
-        end else if (reach < level * lane.threshold_step_uv - 4.0 * lane.sigma_uv - 2000.0) begin
+        end else if (reach < lane.threshold_uv(level) - 4.0 * lane.sigma_uv - 2000.0) begin
           expected_dirty++;
           if (map_cell[column][row] == 0) begin
             wrong++;

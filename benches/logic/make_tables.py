@@ -52,6 +52,8 @@ DRIFTS = {
 RING_BASIS_PS = 3000.0
 RING_BASIS_STEP_PS = 26.0
 THRESHOLD_STEP_UV = 4400
+# Comparator threshold at code 0, near the model bench's ramp figures of 4.9 to 6.3 mV
+THRESHOLD_ZERO_UV = 5000
 TRIM_STEP_UV = 2000
 SIGMA_UV = 1500
 CROSSTALK_UV = 3000
@@ -117,11 +119,12 @@ def table_text(name, shape):
         base, factor = shape["drift"]
         lines.append(f"# The {base} lane with the delays of its receive clock path, strobe line and ring scaled by {factor:g}.")
     lines += [
-        "echocoil_table 1",
+        "echocoil_table 2",
         f"corner {SYNTHETIC_CORNER}",
         f"codes {CODES}",
         f"cursors {CURSORS}",
         f"threshold_step_uv {THRESHOLD_STEP_UV}",
+        f"threshold_zero_uv {THRESHOLD_ZERO_UV}",
         f"trim_step_uv {TRIM_STEP_UV}",
         f"sigma_uv {SIGMA_UV}",
         f"crosstalk_uv {CROSSTALK_UV}",
