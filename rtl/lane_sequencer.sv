@@ -71,9 +71,13 @@ module lane_sequencer #(
   localparam int RING_WINDOW       = 256;
   localparam int CALIBRATE_WORDS   = 16;
   localparam int SWEEP_WORDS       = 32;
-  localparam int RECENTRE_WORDS    = 16;
   localparam int SCAN_WORDS        = 16;
   localparam logic [3:0] FRAME_SETTLE = 4'd15;
+
+  // What the re-centre measures
+  localparam logic [1:0] SPAN_DOWN   = 2'd0;
+  localparam logic [1:0] SPAN_UP     = 2'd1;
+  localparam logic [1:0] SPAN_COPY   = 2'd2;
 
   // Preamble timing, counted from this die's grant
   // The other die's grant may rise up to about 48 cycles earlier or later, and the
@@ -86,13 +90,15 @@ module lane_sequencer #(
   // Time-outs sit above each step's longest normal run
   // The threshold step first walks the strobe back from the last coarse code (up to 60
   // cycles), and at slow the quiet band can leave several codes above the floor dirty
-  // before the five-probe search, so its limit covers the walk and twelve probes.
+  // before the five-probe search, so its limit covers the walk and twelve probes. The
+  // re-centre restarts its timer at each threshold and each copy it measures, and an
+  // edge walk that crosses the whole window takes as long as a fine sweep.
   localparam logic [11:0] CALIBRATE_LIMIT = 12'd640;
   localparam logic [11:0] COARSE_LIMIT    = 12'd840;
   localparam logic [11:0] THRESHOLD_LIMIT = 12'd640;
   localparam logic [11:0] ALIGN_LIMIT     = 12'd400;
   localparam logic [11:0] FINE_LIMIT      = 12'd2900;
-  localparam logic [11:0] RECENTRE_LIMIT  = 12'd360;
+  localparam logic [11:0] RECENTRE_LIMIT  = 12'd2900;
   localparam logic [11:0] RING_LIMIT      = 12'd300;
 
   logic [3:0]  state;
@@ -127,7 +133,7 @@ module lane_sequencer #(
   logic        retraining;
   logic        checking_drift;
   logic        hopped;
-  logic        refined;
+  logic        copy_check;
   logic        frame_advance;
   logic        frame_retreat;
 
@@ -153,10 +159,21 @@ module lane_sequencer #(
   logic [4:0]  search_low;
   logic [4:0]  search_high;
   logic [4:0]  thr_work;
-  logic [4:0]  thr_top;
   logic [5:0]  aligned_code;
   logic [5:0]  fine_low;
   logic [5:0]  fine_high;
+
+  logic [1:0]  span_mode;
+  logic        span_upper;
+  logic        walk_started;
+  logic        walk_outward;
+  logic        span_cut;
+  logic        stepped_down;
+  logic [5:0]  span_centre;
+  logic [5:0]  span_low;
+  logic [4:0]  widest_thr;
+  logic [5:0]  widest_low;
+  logic [5:0]  widest_high;
 
   logic        candidate_valid;
   logic [3:0]  check_count;
@@ -243,7 +260,6 @@ module lane_sequencer #(
   always_comb begin
     case (state)
       CALIBRATE: meter_words = CALIBRATE_WORDS[5:0];
-      RECENTRE:  meter_words = RECENTRE_WORDS[5:0];
       SCAN:      meter_words = SCAN_WORDS[5:0];
       default:   meter_words = SWEEP_WORDS[5:0];
     endcase
@@ -270,8 +286,6 @@ module lane_sequencer #(
   logic [5:0]  coarse_best;
   logic [5:0]  fine_centre;
   logic [4:0]  upper_mid;
-  logic [4:0]  lower_mid;
-  logic [5:0]  recentred;
   logic [6:0]  half_ui;
   logic [7:0]  fine_top;
   logic [8:0]  copy_above;
@@ -329,8 +343,6 @@ module lane_sequencer #(
   assign fine_centre = best_start_next[5:0] + ((best_length_next[5:0] - 6'd1) >> 1);
 
   assign upper_mid = 5'(({1'b0, search_low} + {1'b0, search_high} + 6'd1) >> 1);
-  assign lower_mid = 5'(({1'b0, search_low} + {1'b0, search_high}) >> 1);
-  assign recentred = ({1'b0, search_high} + {1'b0, thr_top} + 6'd1) >> 1;
 
   // Fine training stays within half a UI of the aligned code
   assign half_ui  = ui_codes[7:1];
@@ -350,6 +362,85 @@ module lane_sequencer #(
   assign cut_by_window = !hopped &&
                          ((best_start_next == {1'b0, fine_low} && fine_low != 6'd0) ||
                           (best_start_next + best_length_next == {1'b0, fine_high} + 7'd1 && fine_high != 6'd63));
+
+  // Bound the edge walks to half a UI around the code they measure
+  logic [7:0]  span_top;
+  logic [5:0]  span_window_low;
+  logic [5:0]  span_window_high;
+  logic [6:0]  widest_length;
+  logic [5:0]  widest_centre;
+  logic [5:0]  guess_low;
+  logic [5:0]  guess_high;
+  logic        copy_below;
+
+  assign span_top         = {2'b00, span_centre} + {1'b0, half_ui};
+  assign span_window_low  = {1'b0, half_ui} < {1'b0, span_centre} ? 6'({1'b0, span_centre} - half_ui) : 6'd0;
+  assign span_window_high = span_top > 8'd63 ? 6'd63 : span_top[5:0];
+
+  assign widest_length = {1'b0, widest_high} - {1'b0, widest_low} + 7'd1;
+  assign widest_centre = 6'(({1'b0, widest_low} + {1'b0, widest_high}) >> 1);
+
+  // Start each walk at the widest span's edge, one UI lower when measuring the copy below
+  // A copy lies below only if its lower edge leaves a code at 0 or above to be dirty.
+  assign copy_below = {2'b00, widest_low} > ui_codes;
+
+  always_comb begin
+    logic [5:0] low, high;
+    low  = span_mode == SPAN_COPY ? 6'({2'b00, widest_low} - ui_codes) : widest_low;
+    high = span_mode == SPAN_COPY ? 6'({2'b00, widest_high} - ui_codes) : widest_high;
+    if (low < span_window_low)        guess_low = span_window_low;
+    else if (low > span_centre)       guess_low = span_centre;
+    else                              guess_low = low;
+    if (high > span_window_high)      guess_high = span_window_high;
+    else if (high < span_centre)      guess_high = span_centre;
+    else                              guess_high = high;
+  end
+
+  // Walk one edge of the clean span a code at a time
+  // The first probe sets the direction: clean walks away from the centre until a code is
+  // dirty, dirty walks towards it until a code is clean. A dirty centre leaves no span.
+  logic        walk_away;
+  logic        walk_done;
+  logic        walk_empty;
+  logic        walk_cut;
+  logic [5:0]  walk_edge;
+  logic [5:0]  walk_next;
+  logic [6:0]  span_length;
+  logic        span_as_long;
+  logic        span_longer;
+  logic        copy_whole;
+
+  always_comb begin
+    walk_away  = walk_started ? walk_outward : clean;
+    walk_done  = 1'b0;
+    walk_empty = 1'b0;
+    walk_cut   = 1'b0;
+    walk_edge  = strobe_target;
+    walk_next  = strobe_target;
+    if (walk_away && !clean) begin
+      walk_done = 1'b1;
+      walk_edge = span_upper ? strobe_target - 6'd1 : strobe_target + 6'd1;
+    end else if (walk_away) begin
+      if (strobe_target == (span_upper ? span_window_high : span_window_low)) begin
+        walk_done = 1'b1;
+        walk_cut  = 1'b1;
+      end else begin
+        walk_next = span_upper ? strobe_target + 6'd1 : strobe_target - 6'd1;
+      end
+    end else if (clean) begin
+      walk_done = 1'b1;
+    end else if (strobe_target == span_centre) begin
+      walk_done  = 1'b1;
+      walk_empty = 1'b1;
+    end else begin
+      walk_next = span_upper ? strobe_target - 6'd1 : strobe_target + 6'd1;
+    end
+  end
+
+  assign span_length  = {1'b0, walk_edge} - {1'b0, span_low} + 7'd1;
+  assign span_as_long = !walk_empty && span_length >= widest_length;
+  assign span_longer  = !walk_empty && span_length > widest_length;
+  assign copy_whole   = !walk_empty && !walk_cut && !span_cut;
 
   // Judge the slip by where the alignment word lies
   // frame_window holds the matches of the words at frame positions 127, 0 and 1, so bit
@@ -487,7 +578,7 @@ module lane_sequencer #(
       retraining         <= 1'b0;
       checking_drift     <= 1'b0;
       hopped             <= 1'b0;
-      refined            <= 1'b0;
+      copy_check         <= 1'b0;
       frame_advance      <= 1'b0;
       frame_retreat      <= 1'b0;
       strobe_target      <= 6'd0;
@@ -513,7 +604,17 @@ module lane_sequencer #(
       search_low         <= 5'd0;
       search_high        <= 5'd0;
       thr_work           <= 5'd0;
-      thr_top            <= 5'd0;
+      span_mode          <= SPAN_DOWN;
+      span_upper         <= 1'b0;
+      walk_started       <= 1'b0;
+      walk_outward       <= 1'b0;
+      span_cut           <= 1'b0;
+      stepped_down       <= 1'b0;
+      span_centre        <= 6'd0;
+      span_low           <= 6'd0;
+      widest_thr         <= 5'd0;
+      widest_low         <= 6'd0;
+      widest_high        <= 6'd0;
       aligned_code       <= 6'd0;
       trained_strobe     <= 6'd0;
       trained_thr        <= 5'd0;
@@ -702,7 +803,7 @@ module lane_sequencer #(
                 step_timer   <= 12'd0;
                 phase        <= 2'd0;
                 hopped       <= 1'b0;
-                refined      <= 1'b0;
+                copy_check   <= 1'b0;
                 index        <= {1'b0, fine_low};
                 run_length   <= 7'd0;
                 best_length  <= 7'd0;
@@ -750,14 +851,30 @@ module lane_sequencer #(
                     slip <= slip + 3'd1;
                     if (slip == 3'd7) frame_retreat <= 1'b1;
                   end
-                  aligned_code   <= strobe_target;
-                  trained_strobe <= strobe_target;
-                  thr_work       <= thr;
-                  search_low     <= thr;
-                  search_high    <= 5'd31;
-                  phase          <= 2'd0;
-                  state          <= RECENTRE;
-                  step_timer     <= 12'd0;
+                  aligned_code <= strobe_target;
+                  state        <= RECENTRE;
+                  step_timer   <= 12'd0;
+                  if (copy_check) begin
+                    phase <= 2'd3;
+                  end else begin
+                    // Take the fine sweep's run as the span at its threshold, then step down
+                    widest_thr   <= thr;
+                    widest_low   <= best_start[5:0];
+                    widest_high  <= 6'(best_start + best_length - 7'd1);
+                    span_centre  <= strobe_target;
+                    stepped_down <= 1'b0;
+                    if (thr > floor_code) begin
+                      span_mode <= SPAN_DOWN;
+                      thr       <= thr - 5'd1;
+                      phase     <= 2'd0;
+                    end else if (thr != 5'd31) begin
+                      span_mode <= SPAN_UP;
+                      thr       <= thr + 5'd1;
+                      phase     <= 2'd0;
+                    end else begin
+                      phase <= 2'd3;
+                    end
+                  end
                 end else if (frame_later) begin
                   // The eye found is the copy one UI later, so slip back a bit as a hop up
                   // would, and sweep again around it
@@ -836,44 +953,99 @@ module lane_sequencer #(
             end
           end
 
-          // Centre the threshold between the quiet band and the lobe
+          // Find the threshold with the widest clean strobe span, then the earliest copy
+          // The span is the run of clean codes around the aligned code. Thresholds are tried
+          // downwards while the span keeps its length, since a tie goes to the lower code, and
+          // upwards while it grows if the first step down lost width.
           RECENTRE: begin
             if (!probe_outstanding) begin
-              if (search_low != search_high) begin
-                thr               <= phase == 2'd0 ? upper_mid : lower_mid;
+              if (phase == 2'd0) begin
+                span_upper        <= 1'b0;
+                walk_started      <= 1'b0;
+                span_cut          <= 1'b0;
+                strobe_target     <= guess_low;
                 probe_outstanding <= 1'b1;
                 meter_start       <= 1'b1;
-              end else if (phase == 2'd0) begin
-                thr_top     <= search_low;
-                phase       <= 2'd1;
-                search_low  <= 5'd0;
-                search_high <= thr_work;
-              end else if (!retraining && !refined) begin
-                // Sweep once more at the re-centred threshold. The first sweep runs at a threshold
-                // found at the coarse code, which may sit on the eye's edge, and there the quiet band
-                // can cut the middle of the eye into pieces.
-                thr         <= recentred[4:0] < floor_code ? floor_code : recentred[4:0];
-                refined     <= 1'b1;
-                state       <= FINE;
-                step_timer  <= 12'd0;
-                phase       <= 2'd1;
-              end else begin
-                thr         <= recentred[4:0] < floor_code ? floor_code : recentred[4:0];
-                trained_thr <= recentred[4:0] < floor_code ? floor_code : recentred[4:0];
-                state       <= RING;
-                step_timer  <= 12'd0;
+                phase             <= 2'd1;
+                step_timer        <= 12'd0;
+              end else if (phase == 2'd3 && copy_below) begin
+                span_mode   <= SPAN_COPY;
+                span_centre <= 6'({2'b00, widest_centre} - ui_codes);
                 phase       <= 2'd0;
-                ring_timer  <= 9'd0;
-                ring_enable <= 1'b1;
+              end else begin
+                thr            <= widest_thr;
+                trained_thr    <= widest_thr;
+                strobe_target  <= widest_centre;
+                aligned_code   <= widest_centre;
+                trained_strobe <= widest_centre;
+                state          <= RING;
+                step_timer     <= 12'd0;
+                phase          <= 2'd0;
+                ring_timer     <= 9'd0;
+                ring_enable    <= 1'b1;
               end
             end else if (result_valid) begin
               probe_outstanding <= 1'b0;
-              if (phase == 2'd0) begin
-                if (clean) search_low  <= thr;
-                else       search_high <= thr - 5'd1;
+              walk_started      <= 1'b1;
+              if (!walk_started) walk_outward <= clean;
+              if (walk_cut) span_cut <= 1'b1;
+              if (!walk_done) begin
+                strobe_target     <= walk_next;
+                probe_outstanding <= 1'b1;
+                meter_start       <= 1'b1;
+              end else if (!span_upper && !walk_empty) begin
+                span_low          <= walk_edge;
+                span_upper        <= 1'b1;
+                walk_started      <= 1'b0;
+                strobe_target     <= guess_high;
+                probe_outstanding <= 1'b1;
+                meter_start       <= 1'b1;
+              end else if (span_mode == SPAN_COPY) begin
+                if (copy_whole) begin
+                  // A strobe one UI earlier sees every bit one slot later, so the slip moves
+                  // on a bit as a hop down does, and the frame check confirms it
+                  widest_low    <= span_low;
+                  widest_high   <= walk_edge;
+                  strobe_target <= 6'(({1'b0, span_low} + {1'b0, walk_edge}) >> 1);
+                  aligned_code  <= 6'(({1'b0, span_low} + {1'b0, walk_edge}) >> 1);
+                  slip          <= slip + 3'd1;
+                  if (slip == 3'd7) frame_retreat <= 1'b1;
+                  hopped        <= 1'b1;
+                  copy_check    <= 1'b1;
+                  check_count   <= 4'd0;
+                  state         <= FINE;
+                  step_timer    <= 12'd0;
+                  phase         <= 2'd2;
+                end else begin
+                  phase <= 2'd2;
+                end
+              end else if (span_mode == SPAN_DOWN && span_as_long) begin
+                widest_thr   <= thr;
+                widest_low   <= span_low;
+                widest_high  <= walk_edge;
+                stepped_down <= 1'b1;
+                if (thr > floor_code) begin
+                  thr   <= thr - 5'd1;
+                  phase <= 2'd0;
+                end else begin
+                  phase <= 2'd3;
+                end
+              end else if (span_mode == SPAN_DOWN && !stepped_down && widest_thr != 5'd31) begin
+                span_mode <= SPAN_UP;
+                thr       <= widest_thr + 5'd1;
+                phase     <= 2'd0;
+              end else if (span_mode == SPAN_UP && span_longer) begin
+                widest_thr  <= thr;
+                widest_low  <= span_low;
+                widest_high <= walk_edge;
+                if (thr != 5'd31) begin
+                  thr   <= thr + 5'd1;
+                  phase <= 2'd0;
+                end else begin
+                  phase <= 2'd3;
+                end
               end else begin
-                if (clean) search_high <= thr;
-                else       search_low  <= thr + 5'd1;
+                phase <= 2'd3;
               end
             end
           end
@@ -899,6 +1071,7 @@ module lane_sequencer #(
                 step_timer        <= 12'd0;
                 phase             <= 2'd0;
                 hopped            <= 1'b0;
+                copy_check        <= 1'b0;
                 index             <= {1'b0, fine_low};
                 run_length        <= 7'd0;
                 best_length       <= 7'd0;

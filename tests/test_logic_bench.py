@@ -506,3 +506,25 @@ def test_drift_run_fails_with_the_table_reason():
 def test_drift_run_of_a_missing_table_fails(tmp_path):
     with pytest.raises(logic.LogicBenchError, match="not found"):
         logic.drift_run(TYPICAL, str(tmp_path / "none.txt"), str(tmp_path), 2)
+
+
+# Threshold and copy training
+def test_training_cases_run_in_the_bench():
+    print("bench cases: widest-span threshold, earliest copy, training time on each corner's table")
+    for name in ("widest_threshold", "earliest_copy", "training_time"):
+        assert name in logic.CASES
+    assert "slow_uneven" in logic.SYNTHETIC_NAMES
+
+
+def test_listed_misses_name_cases_with_reasons():
+    for name, reason in logic.LISTED_MISSES.items():
+        assert name in logic.CASES and len(reason.split()) >= 5
+
+
+def test_uneven_strobe_steps_fall_across_the_range():
+    print("uneven slow line: first step about 1.3 times the mean, last about 0.7 times")
+    shape = tables.TABLES["slow_uneven"]
+    steps = np.diff(tables.strobe_delays(shape))
+    mean = tables.strobe_delays(shape)[-1] / (tables.CODES - 1)
+    assert steps[0] / mean == pytest.approx(1.3, abs=0.05)
+    assert steps[-1] / mean == pytest.approx(0.7, abs=0.05)

@@ -8,7 +8,8 @@ module logic_tb;
   localparam int CHUNK = 256;
   localparam int MAX_LATENCY = 15;
 
-  // Cycle limits of the receive die's clk_word, about twice the training budget of 7812
+  // Training budget of 50 us in word cycles, and the cycle limit of a wait for training, about twice it
+  localparam int TRAIN_BUDGET = 7812;
   localparam int TRAIN_LIMIT = 16000;
   localparam int SCAN_LIMIT = 200000;
   // The sequencer's own limits on a wait for the grant and on a margin scan
@@ -253,13 +254,23 @@ module logic_tb;
   integer rx_release_cycle = 0;
   realtime rx_release_time = 0;
 
+  // Longest training from reset, restart or a lost clock that the case saw, read from registers 0x12
+  // and 0x13. Every verdict of a case that trained ends with it.
+  integer longest_training = 0;
+
+  function string training_text();
+    if (longest_training == 0) return "";
+    return $sformatf(", longest training %0.1f us (%0d cycles)", longest_training * WORD_PS / 1.0e6,
+                     longest_training);
+  endfunction
+
   task pass(input string details);
-    $display("case %s PASS %s", case_name, details);
+    $display("case %s PASS %s%s", case_name, details, training_text());
     verdict_given = 1;
   endtask
 
   task miss(input string reason);
-    $display("case %s MISS %s", case_name, reason);
+    $display("case %s MISS %s%s", case_name, reason, training_text());
     verdict_given = 1;
   endtask
 
@@ -434,8 +445,10 @@ module logic_tb;
     distance = trained_strobe - eye_centre;
     if (distance < 0) distance = -distance;
     ok = eye_centre >= 0.0 && distance <= tolerance;
-    text = $sformatf("strobe %0d, eye centre %0.1f over %0d codes, thr %0d, slip %0d, %0d cycles",
-                     trained_strobe, eye_centre, eye_width, trained_thr, trained_slip, trained_cycles);
+    if (trained_cycles > longest_training) longest_training = trained_cycles;
+    text = $sformatf("strobe %0d, eye centre %0.1f over %0d codes, thr %0d, slip %0d, %0d cycles (%0.1f us)",
+                     trained_strobe, eye_centre, eye_width, trained_thr, trained_slip, trained_cycles,
+                     trained_cycles * WORD_PS / 1.0e6);
     if (eye_centre < 0.0) text = {text, ", the table has no eye at this threshold"};
   endtask
 
@@ -561,7 +574,9 @@ module logic_tb;
   endtask
 
   // Offset calibration at the fast corner, where strobe code 0 lies inside the eye, on several
-  // noise seeds. Each comparator's offset plus its trim must end within the 10 mV limit.
+  // noise seeds. Calibration runs at threshold code 0, so each comparator's offset and trim less
+  // the threshold at code 0 (its flip point there, which the offset bench measures) must end
+  // within the 10 mV limit.
   localparam int OFFSET_SEEDS = 8;
   localparam int RESIDUAL_LIMIT_UV = 10000;
 
@@ -586,10 +601,11 @@ module logic_tb;
         continue;
       end
 
-      // Add each trim to its comparator's offset
+      // Add each trim to its comparator's offset and take off the threshold at code 0
       for (int i = 0; i < 4; i++) begin
         magnitude = trained_trim[i] % 16;
-        residual = lane.offset_uv[i] + (trained_trim[i] >= 16 ? -magnitude : magnitude) * lane.trim_step_uv;
+        residual = lane.offset_uv[i] + (trained_trim[i] >= 16 ? -magnitude : magnitude) * lane.trim_step_uv
+                   - lane.threshold_zero_uv;
         residuals = {residuals, $sformatf(" %0d", residual)};
         if (residual < 0) residual = -residual;
         if (residual > worst) worst = residual;
@@ -1071,6 +1087,139 @@ module logic_tb;
                    flagged, text, waited));
   endtask
 
+  // Length of the open run of codes that holds a strobe code at a threshold, 0 where the code is shut
+  function automatic integer open_span(input integer code, input integer thr_code);
+    integer low, high;
+    if (lane.eye_margin(code, thr_code, 1.0) <= 0.0) return 0;
+    low = code;
+    high = code;
+    while (low > 0 && lane.eye_margin(low - 1, thr_code, 1.0) > 0.0) low--;
+    while (high < 63 && lane.eye_margin(high + 1, thr_code, 1.0) > 0.0) high++;
+    return high - low + 1;
+  endfunction
+
+  // The trained threshold against the noiseless spans of the table at the trained strobe. It must
+  // hold the widest span at or above the floor (one code short allowed for the noise at the span's
+  // edges) and beat the code midway between the lowest and highest open thresholds, which the
+  // re-centre chose before. A table on which the two rules agree decides nothing and misses.
+  task case_widest_threshold();
+    bit ok;
+    string text, spans;
+    integer span, widest, widest_code, lowest, highest, middle, trained_span, middle_span;
+    trained_link(1024, ok, text);
+    if (!ok) begin
+      miss({"bring-up: ", text});
+      return;
+    end
+    widest = 0;
+    widest_code = -1;
+    lowest = -1;
+    highest = -1;
+    spans = "";
+    for (int code = 0; code < 32; code++) begin
+      span = open_span(trained_strobe, code);
+      if (span > 0 && lowest < 0) lowest = code;
+      if (span > 0) highest = code;
+      if (code >= floor_code && span > widest) begin
+        widest = span;
+        widest_code = code;
+      end
+      if (code >= floor_code && span > 0) spans = {spans, $sformatf(" %0d:%0d", code, span)};
+    end
+    middle = (lowest + highest + 1) / 2;
+    if (middle < floor_code) middle = floor_code;
+    trained_span = open_span(trained_strobe, trained_thr);
+    middle_span = open_span(trained_strobe, middle);
+    text = $sformatf("thr %0d (%0.1f mV) holds %0d codes, the widest is %0d codes at thr %0d, the midpoint thr %0d holds %0d; spans (thr:codes)%s; %s",
+                     trained_thr, lane.threshold_uv(trained_thr) / 1000.0, trained_span, widest, widest_code, middle,
+                     middle_span, spans, text);
+    if (widest == 0) miss({"no open span at the trained strobe: ", text});
+    else if (middle_span >= widest) miss({"the midpoint holds the widest span too, so the table decides nothing: ", text});
+    else if (trained_thr < floor_code) miss({"trained below the floor: ", text});
+    else if (trained_span < widest - 1 || trained_span <= middle_span) miss({"not the widest span: ", text});
+    else pass(text);
+  endtask
+
+  // First open run of codes at a threshold with a shut code on each side, or -1
+  task earliest_copy(input integer thr_code, output integer first, output integer last);
+    integer start;
+    first = -1;
+    last = -1;
+    start = -1;
+    for (int code = 0; code <= 64 && first < 0; code++) begin
+      if (code < 64 && lane.eye_margin(code, thr_code, 1.0) > 0.0) begin
+        if (start < 0) start = code;
+      end else begin
+        if (start > 0 && code < 64) begin
+          first = start;
+          last = code - 1;
+        end
+        start = -1;
+      end
+    end
+  endtask
+
+  // The strobe must end on the earliest whole copy of the eye, with rx_word aligned. The slow table's
+  // coarse sweep finds that copy itself; the uneven table's finds the last one, two UIs later.
+  task case_earliest_copy();
+    bit ok, all_ok;
+    string text, failures, found, paths [2], names [2];
+    integer first, last;
+    paths = '{slow_table_path, synthetic("slow_uneven")};
+    names = '{"slow", "slow_uneven"};
+    all_ok = 1;
+    failures = "";
+    found = "";
+    for (int i = 0; i < 2; i++) begin
+      tx_rst_n = 0;
+      rx_rst_n = 0;
+      load_table(paths[i]);
+      trained_link(1024, ok, text);
+      earliest_copy(trained_thr, first, last);
+      text = $sformatf("%s: earliest whole copy at codes %0d to %0d, strobe line %0d ps at the trained code, %s", names[i],
+                       first, last, lane.delay_ps[trained_strobe], text);
+      $display("logic_tb: %s", text);
+      if (!ok || first < 0 || trained_strobe < first || trained_strobe > last) begin
+        all_ok = 0;
+        if (failures != "") failures = {failures, "; "};
+        failures = {failures, text};
+      end else begin
+        if (found != "") found = {found, "; "};
+        found = {found, text};
+      end
+    end
+    if (all_ok) pass({"trained on the earliest whole copy: ", found});
+    else miss(failures);
+  endtask
+
+  // Training from reset on each corner's table must end within the 50 us budget
+  task case_training_time();
+    bit ok, all_ok;
+    string text, results, paths [3], names [3];
+    paths = '{table_path, slow_table_path, fast_table_path};
+    names = '{"typical", "slow", "fast"};
+    all_ok = 1;
+    results = "";
+    for (int i = 0; i < 3; i++) begin
+      tx_rst_n = 0;
+      rx_rst_n = 0;
+      load_table(paths[i]);
+      trained_link(512, ok, text);
+      $display("logic_tb: %s table: %s", names[i], text);
+      if (!ok || trained_cycles > TRAIN_BUDGET) all_ok = 0;
+      if (i > 0) results = {results, ";"};
+      results = {results, $sformatf(" %s %0.1f us (%0d cycles), strobe %0d, thr %0d at %0.1f mV, trims %0d %0d %0d %0d, span %0d codes as measured and %0d noiseless",
+                                    names[i], trained_cycles * WORD_PS / 1.0e6, trained_cycles, trained_strobe,
+                                    trained_thr, lane.threshold_uv(trained_thr) / 1000.0, trim_value(trained_trim[0]),
+                                    trim_value(trained_trim[1]), trim_value(trained_trim[2]), trim_value(trained_trim[3]),
+                                    rx_die.sequencer.widest_high - rx_die.sequencer.widest_low + 1,
+                                    open_span(trained_strobe, trained_thr))};
+      if (!ok) results = {results, " ", text};
+    end
+    if (all_ok) pass($sformatf("every corner's table trained within %0d cycles:%s", TRAIN_BUDGET, results));
+    else miss($sformatf("a corner's table missed the %0d-cycle budget or did not train:%s", TRAIN_BUDGET, results));
+  endtask
+
   // Retrains seen while counting, each a rise of the training flag
   bit count_retrains = 0;
   integer retrains = 0;
@@ -1113,7 +1262,7 @@ module logic_tb;
   // where either will do. The wait for the next check costs 65536 cycles, so only the cases that
   // stand for a new steady temperature take it.
   task drift_case(input string train_path, input string run_path, input integer hop, input bit next_check);
-    integer outcome, waited, strobe_before, slip_before, from_ps, moved, start;
+    integer outcome, waited, strobe_before, slip_before, from_ps, moved, start, retrain;
     bit ok, seen, centre_ok, link_ok, premise_ok;
     string text, centre_text, link_text, premise_text;
     logic [7:0] limit;
@@ -1151,13 +1300,19 @@ module logic_tb;
       miss({"drift retrain: ", outcome_text(outcome, waited)});
       return;
     end
+    retrain = waited;
     waited = rx_cycles - start;
     judge_centre(1.0, centre_ok, centre_text);
     check_link(1024, link_ok, link_text);
-    text = $sformatf("strobe %0d slip %0d before, retrained %0d cycles after the move to %s, %s, %s", strobe_before,
-                     slip_before, waited, centre_text, link_text, premise_text);
+    text = $sformatf("strobe %0d slip %0d before, retrained %0d cycles after the move (the retrain %0d cycles, %0.1f us) to %s, %s, %s",
+                     strobe_before, slip_before, waited, retrain, retrain * WORD_PS / 1.0e6, centre_text, link_text,
+                     premise_text);
     if (!centre_ok || !link_ok) begin
       miss({"after the drift retrain: ", text});
+      return;
+    end
+    if (retrain > TRAIN_BUDGET) begin
+      miss($sformatf("the retrain took more than the %0d-cycle budget: %s", TRAIN_BUDGET, text));
       return;
     end
 
@@ -1410,6 +1565,9 @@ module logic_tb;
     else if (case_name == "drift_run") run_drift();
     else if (case_name == "grant_bringup") case_grant_bringup();
     else if (case_name == "grant_scan") case_grant_scan();
+    else if (case_name == "widest_threshold") case_widest_threshold();
+    else if (case_name == "earliest_copy") case_earliest_copy();
+    else if (case_name == "training_time") case_training_time();
     else if (case_name == "training") run_training();
     else $display("logic_tb: unknown case %s", case_name);
     $finish;

@@ -29,6 +29,10 @@ TABLES = {
 # at code 0 and training must use a later one
 TABLES["slow_late"] = dict(TABLES["slow"], reference_ps=TABLES["slow"]["reference_ps"] + 550.0)
 
+# The slow lane with a strobe line whose steps fall from 1.3 to 0.7 of their mean across the range. The
+# last copy of the eye spans the most codes, so the coarse sweep picks it, and two whole copies lie below.
+TABLES["slow_uneven"] = dict(TABLES["slow"], reference_ps=TABLES["slow"]["reference_ps"] - 100.0, bow=0.3)
+
 # A fast lane whose strobe range holds about 1.3 copies of the eye, the first at code 10
 TABLES["fast"] = {
     "lobe_uv": 110000.0, "lobe_start_ps": 220.0, "lobe_width_ps": 280.0, "return_uv": 110000.0,
@@ -58,6 +62,8 @@ TRIM_STEP_UV = 2000
 SIGMA_UV = 1500
 CROSSTALK_UV = 3000
 EDGE_PS = 50.0
+# Share by which the first strobe step exceeds the mean and the last falls short of it
+BOW = 0.04
 
 
 def smooth_step(x):
@@ -79,9 +85,9 @@ def doublet(elapsed_ps, shape):
 
 
 def strobe_delays(shape):
-    """Delay of each code after code 0, with a small bow so that the steps are unequal."""
+    """Delay of each code after code 0, with a bow so that the steps are unequal."""
     codes = np.arange(CODES)
-    bow = 0.04 * shape["step_ps"] * codes * (CODES - 1 - codes) / (CODES - 1)
+    bow = shape.get("bow", BOW) * shape["step_ps"] * codes * (CODES - 1 - codes) / (CODES - 1)
     return np.round(shape["step_ps"] * codes + bow).astype(int)
 
 
