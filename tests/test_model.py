@@ -553,9 +553,10 @@ def test_garbled_table_fails(tmp_path, damage):
 
 def test_figures_without_the_threshold_at_code_0_write_no_table(tmp_path):
     figures = table_figures()
+    result = analyse(figures, 30.0)
     del figures["threshold_zero_mv"]
     with pytest.raises(TableError, match="threshold_zero_mv"):
-        write_table(tmp_path / "table.txt", figures, analyse(figures, 30.0))
+        write_table(tmp_path / "table.txt", figures, result)
     assert not (tmp_path / "table.txt").exists()
 
 
