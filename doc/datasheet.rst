@@ -366,7 +366,9 @@ Before training
 
 Your control path must carry the receiving die's ``train_request`` to ``train_grant`` on both dies, and drop the grant when the request falls. The two grants must rise within 48 word cycles of each other, because the receiving die times its calibration from its own grant against the transmitting die's preamble. A step that waits for the grant stops after 2048 cycles, and the preamble takes up to 832 of them, so the grant must rise within 1200 word cycles (7.7 us) of the request. The training times in this datasheet come from the logic testbench, whose control path raises both grants within five word cycles of the request.
 
-After releasing reset, write the transmitting die's 0x03 with width code 3. The model finds the widest window at width code 3 at every corner. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). The model bench gives both for its corner (thr_floor 4 at every corner, ui_codes 34, 21 and 54 at typical, slow and fast), and every training figure in this datasheet used those values. Write these registers as soon as each die leaves reset. The receiving die first reads 0x04 and 0x05 at the end of calibration, so a later write there takes effect only after a restart.
+After releasing reset, write the transmitting die's 0x03 with width code 3. The model finds the widest window at width code 3 at every corner. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). The threshold at code c is the comparator's threshold at code 0 plus c threshold steps, so the floor is the code (20 mV - threshold at code 0) / step, rounded up. The model bench gives both registers for its corner. The CI run of commit fc820b3 used thr_floor 4 at every corner, from before the threshold at code 0 was counted, and ui_codes 34, 21 and 54 at typical, slow and fast. Counting it (4.9, 6.3 and 5.0 mV in the model bench runs of commit cde61a5), the floor is code 3 at every corner.
+
+Calibration runs at threshold code 0 and trims each comparator's flip point there towards zero, so it also takes out as much of the threshold at code 0 as whole trim steps allow. At typical and fast that is less than one trim step and the trims stay at 0. At slow (6.3 mV against a trim step of 5.8 mV) every trim takes +1 in the logic testbench, and code 3 then sits at about 17 mV rather than 23 mV. The floor does not account for this. Write these registers as soon as each die leaves reset. The receiving die first reads 0x04 and 0x05 at the end of calibration, so a later write there takes effect only after a restart.
 
 Reset order
 ~~~~~~~~~~~
@@ -408,18 +410,24 @@ Every rise of the grant makes the transmitting die send a quiet preamble of 768 
      - 400
    * - Fine
      - 5
-     - every strobe code within half a UI of the aligned code, 32 words a code with the alignment word skipped, then a check that the alignment word still sits in its frame position
+     - every strobe code within half a UI of the aligned code, 32 words a code with the alignment word skipped, then a check that the alignment word still sits in its frame position. It runs again for each move to an earlier copy of the eye, as the frame check alone.
      - 2900
    * - Re-centre
      - 6
-     - the threshold midway between the quiet band and the lobe at the trained strobe. After the first re-centre the fine sweep runs once more at the new threshold.
-     - 360
+     - the threshold code with the widest clean strobe span around the aligned code, from the floor up, the lower code on a tie. Then the strobe moves to the earliest whole copy of the eye.
+     - 2900 for each threshold and each copy
    * - Ring
      - 7
      - the ring reference count, 256 cycles after 16 of warm-up
      - 300
 
-If the fine step finds the alignment word one bit off, its strobe has moved onto the copy of the eye one UI away, and the slip moves by a bit with it. The threshold step passes only where the lobe clears the floor, so a transmit code too weak to be detected ends in a time-out of step 3 (status 0x006 in the logic testbench at ``tx_code`` 1).
+If the fine step finds the alignment word one bit off, its strobe has moved onto the copy of the eye one UI away, and the slip moves by a bit with it.
+
+The re-centre finds the clean span at a threshold by walking each edge a code at a time from the widest span found so far. A clean first code walks outward until a code is dirty, and a dirty one walks inward until a code is clean. It starts from the fine sweep's run, steps the threshold down while the span keeps its length, and stops at the first code that loses width or at the floor. If the first step down loses width, it steps up while the span grows. A threshold whose edges stay put takes four probes of 32 words. The strobe then takes the centre of the widest span. Only the edges are probed, so a dirty code inside the span is not seen.
+
+The strobe range holds more than a UI at typical and slow, so the eye repeats every ui_codes codes. While the widest span's lower edge lies more than ui_codes above code 0, the re-centre measures the copy one UI earlier in the same way, starting one UI below the present edges. A copy that is clean down to code 0, or out to the end of its half-UI window, is not whole and is not taken. A whole copy becomes the new strobe centre, the slip moves on by a bit, and the fine step's frame check confirms it before the next copy down is tried. Each code of strobe line left in the clock path adds its jitter and supply sensitivity, which is why the earliest copy is used.
+
+The threshold step passes only where the lobe clears the floor, so a transmit code too weak to be detected ends in a time-out of step 3 (status 0x006 in the logic testbench at ``tx_code`` 1).
 
 .. figure:: training_trace.png
    :width: 100%
@@ -450,7 +458,7 @@ Each cell holds a 2-bit class. The cell of column c and row r is in register 0x2
    * - 3
      - 16 or more, or a dead cell (16 zeros in a row)
 
-With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. The trained point should sit in a block of class 0 cells. In the logic testbench the scan found the trained point (strobe 25, threshold 11) clean with its neighbours.
+With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. The trained point should sit in a block of class 0 cells along the strobe. The re-centre takes the lowest threshold of the widest span, which can lie one code above the quiet band, so the cell two codes below the trained point can be dirty. In the logic testbench the scan found the trained point (strobe 25, threshold 11) clean with its neighbours.
 
 .. figure:: margin_scan.png
    :width: 100%
@@ -460,7 +468,7 @@ With the reset start and stride, the map covers strobe codes 0 to 60 and thresho
 Drift monitor and retrain
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` every 65536 word cycles (0.42 ms) and counts its edges for 256 cycles. Your payload keeps flowing during the count. When the count has moved from the reference taken at training by more than the drift limit in 0x15, the logic raises ``train_request``, re-runs the fine strobe step and the threshold re-centre within half a UI of the aligned code, and takes a new reference. Status bit 5 records it. If drift has carried the eye past an end of the strobe range, the strobe moves to the neighbouring copy of the eye and the slip moves by a bit. A retrain interrupts the payload for about 3300 word cycles plus your grant path.
+After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` every 65536 word cycles (0.42 ms) and counts its edges for 256 cycles. Your payload keeps flowing during the count. When the count has moved from the reference taken at training by more than the drift limit in 0x15, the logic raises ``train_request``, re-runs the fine strobe step and the threshold re-centre within half a UI of the aligned code, moves to the earliest whole copy, and takes a new reference. Status bit 5 records it. If drift has carried the eye past an end of the strobe range, the strobe moves to the neighbouring copy of the eye and the slip moves by a bit. A retrain interrupted the payload for 3144 to 4522 word cycles (20.1 to 28.9 us) in the logic testbench's drift cases, grant path included.
 
 ``strobe_ring`` is a ring of 22 strobe line stages closed through a NAND gate, with two of the line's load segments on at every node, so its period follows the receive clock path over process, supply and temperature. The model bench runs it at each corner and prints its period, its count over 256 word cycles, the receive clock path's delay at the trained strobe code and the strobe's place against the model's eye centre.
 
