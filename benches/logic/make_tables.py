@@ -29,6 +29,10 @@ TABLES = {
 # at code 0 and training must use a later one
 TABLES["slow_late"] = dict(TABLES["slow"], reference_ps=TABLES["slow"]["reference_ps"] + 550.0)
 
+# The slow lane with a strobe line whose steps fall from 1.3 to 0.7 of their mean across the range. The
+# last copy of the eye spans the most codes, so the coarse sweep picks it, and two whole copies lie below.
+TABLES["slow_uneven"] = dict(TABLES["slow"], reference_ps=TABLES["slow"]["reference_ps"] - 100.0, bow=0.3)
+
 # A fast lane whose strobe range holds about 1.3 copies of the eye, the first at code 10
 TABLES["fast"] = {
     "lobe_uv": 110000.0, "lobe_start_ps": 220.0, "lobe_width_ps": 280.0, "return_uv": 110000.0,
@@ -52,10 +56,14 @@ DRIFTS = {
 RING_BASIS_PS = 3000.0
 RING_BASIS_STEP_PS = 26.0
 THRESHOLD_STEP_UV = 4400
+# Comparator threshold at code 0, near the model bench's ramp figures of 4.9 to 6.3 mV
+THRESHOLD_ZERO_UV = 5000
 TRIM_STEP_UV = 2000
 SIGMA_UV = 1500
 CROSSTALK_UV = 3000
 EDGE_PS = 50.0
+# Share by which the first strobe step exceeds the mean and the last falls short of it
+BOW = 0.04
 
 
 def smooth_step(x):
@@ -77,9 +85,9 @@ def doublet(elapsed_ps, shape):
 
 
 def strobe_delays(shape):
-    """Delay of each code after code 0, with a small bow so that the steps are unequal."""
+    """Delay of each code after code 0, with a bow so that the steps are unequal."""
     codes = np.arange(CODES)
-    bow = 0.04 * shape["step_ps"] * codes * (CODES - 1 - codes) / (CODES - 1)
+    bow = shape.get("bow", BOW) * shape["step_ps"] * codes * (CODES - 1 - codes) / (CODES - 1)
     return np.round(shape["step_ps"] * codes + bow).astype(int)
 
 
@@ -117,11 +125,12 @@ def table_text(name, shape):
         base, factor = shape["drift"]
         lines.append(f"# The {base} lane with the delays of its receive clock path, strobe line and ring scaled by {factor:g}.")
     lines += [
-        "echocoil_table 1",
+        "echocoil_table 2",
         f"corner {SYNTHETIC_CORNER}",
         f"codes {CODES}",
         f"cursors {CURSORS}",
         f"threshold_step_uv {THRESHOLD_STEP_UV}",
+        f"threshold_zero_uv {THRESHOLD_ZERO_UV}",
         f"trim_step_uv {TRIM_STEP_UV}",
         f"sigma_uv {SIGMA_UV}",
         f"crosstalk_uv {CROSSTALK_UV}",
