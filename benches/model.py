@@ -24,7 +24,7 @@ from model.analysis import analyse, best_width  # noqa: E402
 from model.drift import DriftError, nearest_copy, ring_count, strobe_position  # noqa: E402
 from model.eye import SUPPLY_NOISE_MV, ModelError, threshold  # noqa: E402
 from model.figures import (FigureError, at_width, load_figures, misaligned_coupling,  # noqa: E402
-                           STROBE_CODES, misaligned_figures)
+                           STROBE_CODES, misaligned_figures, with_trims)
 from model.measure import MeasurementError  # noqa: E402
 from model.spiceraw import read_raw  # noqa: E402
 from model.table import TableError, write_table  # noqa: E402
@@ -684,7 +684,7 @@ def evaluate(env, done, say=printed):
     write_figures(folder, raw)
 
     # Judge the window at the threshold that the logic trained, and the model's own choice beside it
-    figures = at_width(load_figures(raw), width)
+    figures = with_trims(at_width(load_figures(raw), width), trained["trims"])
     comparator = raw["comparator"]
     threshold_mv = threshold(trained["thr"], comparator["threshold_step_mv"], comparator["threshold_zero_mv"])
     result = analyse(figures, threshold_mv)

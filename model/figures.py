@@ -252,6 +252,25 @@ def edge_currents(figures, edge):
     return {terminal: figures["coil_current_ma"][terminal][edge] for terminal in TERMINALS}
 
 
+def trim_effect(code, step):
+    """Input-referred shift of a 5-bit sign-magnitude trim code, in mV; the sign bit subtracts."""
+    return (-1 if code & 0x10 else 1) * (code & 0xF) * step
+
+
+def with_trims(figures, trims):
+    """Figures with each comparator's trained trim added to its offset, as the comparator sees its input.
+
+    Calibration runs at threshold code 0, so where the zero-code threshold exceeds half a trim step the
+    trims take part of it back, and the threshold that a comparator meets is no longer zero + code * step.
+    """
+    if len(trims) != COMPARATORS:
+        raise FigureError(f"{len(trims)} trim codes for {COMPARATORS} comparators")
+    result = copy.deepcopy(figures)
+    result["offset_mv"] = figures["offset_mv"] + np.array([trim_effect(int(code), figures["trim_step_mv"])
+                                                           for code in trims])
+    return result
+
+
 def misaligned_figures(figures):
     """Figures with the victim transimpedances scaled by k_misaligned / k."""
     for key in ("k", "k_misaligned"):

@@ -8,7 +8,7 @@ import pytest
 from model.analysis import analyse, best_width
 from model.eye import ModelError, aperture_average, levels, received_pulse, terminal_sum, trained_threshold
 from model.figures import (FigureError, crossed_figures, load_figures, misaligned_coupling,
-                           misaligned_figures)
+                           misaligned_figures, with_trims)
 from model.table import TableError, read_table, write_table
 
 STEP_S = 1e-12
@@ -577,3 +577,11 @@ def test_table_without_the_threshold_at_code_0_fails(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(TableError, match="format 1" if damage == "format 1" else "threshold_zero_uv|format 3"):
         read_table(path)
+
+
+def test_trims_move_each_comparator_by_its_code():
+    figures = load_figures(raw_figures())
+    trimmed = with_trims(figures, [1, 0x11, 0, 0x10])
+    assert list(trimmed["offset_mv"] - figures["offset_mv"]) == pytest.approx([2.0, -2.0, 0.0, 0.0])
+    with pytest.raises(FigureError):
+        with_trims(figures, [0, 0, 0])
