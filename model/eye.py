@@ -233,12 +233,17 @@ def floor_code(step, zero):
 
 
 def trained_threshold(offset, L, Q, C, step, zero, period):
-    """Threshold code with the widest noiseless eye, as the logic's widest clean strobe span picks it.
+    """Threshold code whose noiseless eye, held over its two neighbouring codes, is widest, as the logic picks it.
 
-    Every code from the floor up competes, and of equal eyes the lower code wins, as in the logic. Eyes within
-    one offset step of the widest count as equal, because the edges are interpolated from the margin.
+    Each code from the floor up is judged by the narrowest of its own eye and its neighbours' (the code below
+    the floor is measured, never taken), so the threshold keeps a code of voltage margin each way. Of equal
+    eyes the lower code wins; eyes within one offset step count as equal, because the edges are interpolated.
     """
-    codes = np.arange(floor_code(step, zero), THRESHOLD_CODES)
-    widths = np.array([width(noiseless_eye(offset, signal(L, Q, threshold(code, step, zero)), C, period))
-                       for code in codes])
-    return int(codes[np.nonzero(widths >= widths.max() - OFFSET_STEP_PS)[0][0]])
+    floor = floor_code(step, zero)
+    codes = np.arange(max(floor - 1, 0), THRESHOLD_CODES)
+    eyes = [width(noiseless_eye(offset, signal(L, Q, threshold(code, step, zero)), C, period)) for code in codes]
+    eyes = np.array(eyes + [0.0])
+    held = np.array([min(eyes[index - 1] if index else eyes[index], eyes[index], eyes[index + 1])
+                     for index in range(codes.size)])
+    held[codes < floor] = -1.0
+    return int(codes[np.nonzero(held >= held.max() - OFFSET_STEP_PS)[0][0]])

@@ -218,8 +218,8 @@ def test_trained_threshold_counts_the_zero_code_threshold():
 @pytest.mark.parametrize("wide_first", [True, False])
 def test_trained_threshold_takes_the_wider_of_two_eyes(wide_first):
     # Stretch A (100 ps): lobe 40, quiet band 6. Stretch B (250 ps): lobe 48, quiet band 20. At code 5 (22 mV)
-    # only A is open, since B leaves 22 - 20 = 2 mV under C = 3, and from code 6 (26.4 mV) B is open too, so
-    # code 6 is the lowest code with the widest eye.
+    # only A is open, since B leaves 22 - 20 = 2 mV under C = 3, and from code 6 (26.4 mV) B is open too. Code 6
+    # holds B's eye only upwards, so code 7 is the lowest whose eye and both neighbours' are B's.
     offset = np.arange(0.0, 800.0, 0.5)
     L, Q = np.full(offset.size, -50.0), np.full(offset.size, 50.0)
     narrow, wide = (offset >= 500) & (offset < 600), (offset >= 100) & (offset < 350)
@@ -227,7 +227,7 @@ def test_trained_threshold_takes_the_wider_of_two_eyes(wide_first):
         narrow, wide = (offset >= 100) & (offset < 200), (offset >= 400) & (offset < 650)
     L[narrow], Q[narrow] = 40.0, 6.0
     L[wide], Q[wide] = 48.0, 20.0
-    assert trained_threshold(offset, L, Q, 3.0, 4.4, 0.0, 800.0) == 6
+    assert trained_threshold(offset, L, Q, 3.0, 4.4, 0.0, 800.0) == 7
 
 
 def test_trained_threshold_takes_the_lower_of_equal_eyes():
