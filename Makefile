@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench bathtub crossed crossed-corners aggressor-replay ground-offset drift-limit drift-run flow unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench bathtub crossed crossed-corners aggressor-replay ground-offset drift-limit drift-run deck-start flow unit test signoff pending clean rtl-check
 
 all: test
 
@@ -136,6 +136,11 @@ aggressor-replay: venv
 # and as 100 ps steps every 50 ns, each against the same run without it; outside CI
 ground-offset: venv
 	signoff sim $(CONFIG) lane_ground_offset --corner typical --out build/ground_offset
+
+# The model bench's pulse deck at each width code and its clock supply deck at each strobe code, at slow and fast
+# and at 450 and 590 um, each in its own folder; fails if any deck stopped short of its end (outside CI)
+deck-start: venv
+	$(PYTHON) benches/deck_start.py --out build/deck_start
 
 # Synthesise the lane logic and fail on any error, latch or netlist problem
 rtl-check:

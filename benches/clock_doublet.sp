@@ -98,7 +98,11 @@ XCK2 ck2 vss_rx cparasitic c=17.5f
 
 .control
 set num_threads=1
-tran 2p 36n 0 10p
+* Start from a 48 ns transient with every source held, as the lane and the model bench do, and
+* print at 10 ps or more. ngspice's first time step is a hundredth of the print step, and first
+* steps of 10 fs stopped packaged decks with "timestep too small" at the supply bond.
+optran 0 0 0 50p 48n 0
+tran 10p 36n 0 10p
 rusage all
 
 * receiver power over whole clock cycles

@@ -132,24 +132,30 @@ def _control(body):
     return ["", ".control", "set num_threads=1", "set filetype=binary"] + body + [".endc", ".end", ""]
 
 
+# ngspice takes a hundredth of a transient's print step as its first time step. With a 1 ps print step the clock
+# supply deck at fast stopped in that 10 fs step, "timestep too small" at xpackage.vdd_bond, from a gmin-stepped
+# operating point and from the held-source transient alike, while 100 fs ran. Every transient prints at the step
+# limit of 10 ps, so its first step is 100 fs; the points of a run are ngspice's own time points either way.
+PRINT_STEP = 10e-12
+
+
 def _transient_control(body):
     """Control of a deck whose transients start on the packaged supplies, from the lane's operating point.
 
-    From Newton's operating point the clock supply deck at fast and the pulse deck once at slow stopped in
-    their first time step with timestep too small at xpackage.vdd_bond. The lane's held-source transient
-    settles the supplies and bonds first, and each transient of the deck starts from it.
+    The lane's held-source transient settles the supplies and bonds first, and each transient of the deck
+    starts from it.
     """
     return _control([OPERATING_POINT] + body)
 
 
 # Pulse deck
-def pulse_deck(env, netlist, widths):
+def pulse_deck(env, netlist, widths, channel=CHANNEL):
     """Isolated rising and falling data edge through the code-7 transmitter, channel and clocked front end.
 
     The width code is stepped by alter, one transient a code. The current into the coil is recorded at both
     terminals, because part of it charges the coil's capacitance to ground on the way.
     """
-    lines = _header("received pulse and coil current of one transition", env, netlist, [CHANNEL, PACKAGE])
+    lines = _header("received pulse and coil current of one transition", env, netlist, [channel, PACKAGE])
     lines += [""] + die_supplies()
     lines += ["",
               "* data edges from the board, through a pad and a kit buffer"]
@@ -193,7 +199,7 @@ def pulse_deck(env, netlist, widths):
         levels = bits_of(width, 2)
         body += [f"alter vwidth0 dc = {levels[0] * env['vdd']:.4g}",
                  f"alter vwidth1 dc = {levels[1] * env['vdd']:.4g}",
-                 f"tran 1p {PULSE_STOP:.4e} 0 {PULSE_MAX_STEP:.3e}",
+                 f"tran {PRINT_STEP:.3e} {PULSE_STOP:.4e} 0 {PULSE_MAX_STEP:.3e}",
                  f"write pulse{width}.raw {saved}",
                  "destroy all"]
     return "\n".join(lines + _transient_control(body))
@@ -281,7 +287,7 @@ def strobe_deck(env, netlist, codes):
             if wanted[segment] != levels[segment]:
                 body.append(f"alter @von{segment}[pwl] = [ {wanted[segment]} ]")
         levels = wanted
-        body += [f"tran 2p {stop:.4e} 0 {STROBE_MAX_STEP:.3e}",
+        body += [f"tran {PRINT_STEP:.3e} {stop:.4e} 0 {STROBE_MAX_STEP:.3e}",
                  f"write strobe{run[0]}.raw v(ck) v(ck_strobe) v(vss_rx)",
                  "destroy all"]
     return "\n".join(lines + _transient_control(body))
@@ -295,14 +301,14 @@ TRANSMIT_SLOPE_NODES = ["ck0", "xserialiser.ck0_n", "xserialiser.c0", "xserialis
                         "clock_up", "xclock_bridge.p_g0"]
 
 
-def _clock_path_lines(env, netlist, code, data):
+def _clock_path_lines(env, netlist, code, data, channel=CHANNEL):
     """Both dies with the forwarded clock's transmitter, the coils and the receive clock path at a strobe code.
 
     With data the serialiser, toggling every UI, feeds the data transmitter; without it the data coil is held at
     the transmitting die's ground, as an idle bridge's low sides hold it.
     """
     title = f"forwarded clock path at strobe code {code}" + ("" if data else ", data transmitter idle")
-    lines = _header(title, env, netlist, [CHANNEL, PACKAGE])
+    lines = _header(title, env, netlist, [channel, PACKAGE])
     lines += [""] + die_supplies()
     if data:
         lines += ["", "* quarter-rate phases and forwarded clock from the board, through pads and kit buffers, as "
@@ -365,7 +371,8 @@ def clock_path_deck(env, netlist, width=DATA_WIDTH):
     saved = ["v(dout)", "v(ck)", "v(ck_even)", "v(ck_odd)", "v(ckr_p)", "v(ckr_n)", "v(vss)", "v(vss_rx)",
              "v(xclock_receiver.ap)", "v(xclock_receiver.an)", "v(xclock_receiver.tapp)", "v(xclock_receiver.tapn)"]
     saved += [f"v({node})" for node in TRANSMIT_SLOPE_NODES if f"v({node})" not in saved]
-    body = [f"tran 1p {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}", "write clock.raw " + " ".join(saved)]
+    body = [f"tran {PRINT_STEP:.3e} {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
+            "write clock.raw " + " ".join(saved)]
     # At typical process, -40 C and 1.26 V the operating point failed in gmin and source stepping without it:
     # at code 0 every plate of the strobe line floats, and rshunt gives them the lane's 1e12 ohm path.
     options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
@@ -382,21 +389,21 @@ SUPPLY_STEP = 0.01
 CLOCK_SUPPLY_STOP = 11.4e-9
 
 
-def clock_supply_deck(env, netlist, code):
+def clock_supply_deck(env, netlist, code, channel=CHANNEL):
     """The receive clock path at a strobe code, at the receiving die's supply and again 10 mV above it.
 
     The data transmitter is left out, because the strobe edges are timed against the forwarded clock's source,
     whose die does not move. The first run's waveforms also give the slopes of the strobe line and clock
     buffers at this code, and the delay from the clock receiver's input to ck_even.
     """
-    lines = _clock_path_lines(env, netlist, code, data=False)
+    lines = _clock_path_lines(env, netlist, code, data=False, channel=channel)
     saved = ["v(vss_rx)", "v(ckr_p)", "v(ckr_n)"] + [f"v({node})" for node in RECEIVE_SLOPE_NODES]
     raised = env["vdd_rx"] + SUPPLY_STEP
-    body = [f"tran 1p {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
+    body = [f"tran {PRINT_STEP:.3e} {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
             "write supply_nominal.raw " + " ".join(saved),
             "destroy all",
             f"alter vrx dc = {raised:.6g}",
-            f"tran 1p {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
+            f"tran {PRINT_STEP:.3e} {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
             "write supply_raised.raw " + " ".join(saved)]
     # At slow and strobe code 23 the first time step failed to converge without it: the strobe line's off
     # plates float, as in the lane, and rshunt gives them the lane's 1e12 ohm path.
@@ -740,7 +747,7 @@ def ramp_deck(env, netlist):
     lines += [""] + _comparator([trim for _, _, _, trim, _ in RAMP_COMPARATORS], " ".join(nets))
     saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)"]
     saved += [f"v(dec_{name})" for name in COMPARATOR_NAMES]
-    body = [f"tran 2p {ramp_stop():.4e} 0 {RAMP_MAX_STEP:.3e}", "write ramp.raw " + " ".join(saved)]
+    body = [f"tran {PRINT_STEP:.3e} {ramp_stop():.4e} 0 {RAMP_MAX_STEP:.3e}", "write ramp.raw " + " ".join(saved)]
     options = ".options method=trap trtol=20"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
@@ -796,7 +803,8 @@ def vernier_deck(env, netlist, clock_delay):
     lines += _comparator([0, 0, 0, 0], 0)
     saved = ["v(rx_p)", "v(rx_n)", "v(ck_even)", "v(xfrontend.set_even)"]
     saved += [f"v(dec_{name})" for name, _ in VERNIER_COMPARATORS]
-    body = [f"tran 1p {vernier_stop():.4e} 0 {VERNIER_MAX_STEP:.3e}", "write vernier.raw " + " ".join(saved)]
+    body = [f"tran {PRINT_STEP:.3e} {vernier_stop():.4e} 0 {VERNIER_MAX_STEP:.3e}",
+            "write vernier.raw " + " ".join(saved)]
     options = ".options method=trap trtol=20"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
@@ -949,5 +957,5 @@ def ring_deck(env, netlist):
               "xring ring_enable ring vdd_rx vss_rx strobe_ring",
               f"xcounter count count_n ring count_n vdd_rx vdd_rx vss_rx {RING_LOAD_CELL}"]
     saved = ["v(ring)", "v(ring_enable)", "v(vss_rx)"]
-    body = [f"tran 2p {stop:.4e} 0 {RING_MAX_STEP:.3e}", "write ring.raw " + " ".join(saved)]
+    body = [f"tran {PRINT_STEP:.3e} {stop:.4e} 0 {RING_MAX_STEP:.3e}", "write ring.raw " + " ".join(saved)]
     return "\n".join(lines + ["", ".save " + " ".join(saved)] + _transient_control(body))

@@ -100,6 +100,10 @@ XCW14 dec3 vss_rx cparasitic c=5f
 
 .control
 set num_threads=1
+* Start from a 48 ns transient with every source held, as the lane and the model bench do, and
+* print at 10 ps or more. ngspice's first time step is a hundredth of the print step, and first
+* steps of 10 fs stopped packaged decks with "timestep too small" at the supply bond.
+optran 0 0 0 50p 48n 0
 
 * search state
 * Vectors made in the const plot outlive the run's own plot, which stays open between stops.

@@ -74,7 +74,11 @@ XTckg ckpg ckng vdd_rx vss_rx termination
 
 .control
 set num_threads=1
-tran 2p 5n
+* Start from a 48 ns transient with every source held, as the lane and the model bench do, and
+* print at 10 ps or more. ngspice's first time step is a hundredth of the print step, and first
+* steps of 10 fs stopped packaged decks with "timestep too small" at the supply bond.
+optran 0 0 0 50p 48n 0
+tran 10p 5n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(up0) v(dn0) v(up1) v(dn1) v(up2) v(dn2) v(up3) v(dn3) v(upck) v(dnck) v(upg) v(dng) v(din0) v(din1) v(din2) v(din3) v(dinck) v(ding)

@@ -52,6 +52,10 @@ Xcq3 q3 vss_rx cparasitic c=3f
 .control
 set num_threads=1
 option klu
+* Start from a 48 ns transient with every source held, as the lane and the model bench do, and
+* print at 10 ps or more. ngspice's first time step is a hundredth of the print step, and first
+* steps of 10 fs stopped packaged decks with "timestep too small" at the supply bond.
+optran 0 0 0 50p 48n 0
 
 * find the strobe phase and the nrz buffer delay
 tran 10p 16.0n
@@ -64,9 +68,10 @@ echo nrz alignment $&nd_new
 alterparam nd = $&nd_new
 reset
 
-* Set KLU again, because reset drops it, and the operating point at typical with the receiving die on its
-* package failed under the sparse solver.
+* Set KLU and the held-source start again, because reset drops both. The operating point at typical with
+* the receiving die on its package failed under the sparse solver.
 option klu
+optran 0 0 0 50p 48n 0
 
 * run the pattern
 tran 10p 119.6n

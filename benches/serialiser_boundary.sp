@@ -66,6 +66,10 @@ XCD dn vss cparasitic c=100f
 
 .control
 set num_threads=1
+* Start from a 48 ns transient with every source held, as the lane and the model bench do, and
+* print at 10 ps or more. ngspice's first time step is a hundredth of the print step, and first
+* steps of 10 fs stopped packaged decks with "timestep too small" at the supply bond.
+optran 0 0 0 50p 48n 0
 set wr_singlescale
 set wr_vecnames
 tran 50p 102.5n

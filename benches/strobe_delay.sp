@@ -97,6 +97,10 @@ XCload ckout vss_rx cparasitic c=6f
 .control
 set num_threads=1
 option klu
+* Start from a 48 ns transient with every source held, as the lane and the model bench do, and
+* print at 10 ps or more. ngspice's first time step is a hundredth of the print step, and first
+* steps of 10 fs stopped packaged decks with "timestep too small" at the supply bond.
+optran 0 0 0 50p 48n 0
 let half = supply / 2
 let window_end = stop_time - 0.1e-9
 let window_start = window_end - 1.6e-9

@@ -65,7 +65,11 @@ XCN nrz vss_rx cparasitic c=17.5f
 
 .control
 set num_threads=1
-tran 1p 7n
+* Start from a 48 ns transient with every source held, as the lane and the model bench do, and
+* print at 10 ps or more. ngspice's first time step is a hundredth of the print step, and first
+* steps of 10 fs stopped packaged decks with "timestep too small" at the supply bond.
+optran 0 0 0 50p 48n 0
+tran 10p 7n 0 1p
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(rxp) v(rxn) v(din) v(up) v(dn) i(Vcoil) i(Vpulse) i(Vbridge) v(width0) v(width1)

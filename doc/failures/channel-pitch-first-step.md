@@ -4,6 +4,8 @@ With the data lanes at 600 um, the model bench's pulse deck at slow stopped in i
 
 At 590 um the lane bench at fast then stopped in its model work, in the clock_supply deck's second run, again at the first step and at the same node (`build/runs/pitch590_lane_fast`). A copy of that deck stopped in its first run with the 450 um netlist, ran with the 600 um netlist, and ran with both netlists' couplings kept but its reltol set to 1e-4 in place of 1e-3.
 
-The circuit is not at fault. The first step after a gmin-stepped operating point sits on the edge of convergence in these decks, and a change in the fourth decimal of a coupling moves it across, at 450 um as well. No pitch clears every deck at every corner, so the fix belongs in the decks' start, for example a reltol of 1e-4 on the transients that begin on the packaged supplies. Until then any change in the channel or the transmitter can stop a corner's bench.
+The circuit is not at fault. Each transient of these decks began with a 10 fs step, a hundredth of its 1 ps print step, and that step sits on the edge of convergence against the decoupling's gate-oxide capacitors, so a change in the fourth decimal of a coupling moves a deck across it, at 450 um as well. The cause and the runs that show it are in "model bench: the supply sensitivity deck stopped at its first step at fast".
 
-The 590 um pitch waits on its branch (`pitch`) until the decks' start is mended; the lanes stay at 450 um meanwhile.
+The decks now start from the lane's held-source transient and print at 10 ps, so their first step is 100 fs. The lanes are at 590 um. `make deck-start` ran the pulse and clock supply decks at slow and fast with both the 590 um and the 450 um channel:
+
+All 272 decks ran to their end: at each of slow and fast and each of 450 and 590 um, the pulse deck at width codes 0 to 3 and the clock supply deck at strobe codes 0 to 63, with the 450 um deck at fast and code 9 among them. The sweep took 151.7 CPU minutes (one clock supply deck took 31 CPU s at slow, so the whole sweep was run and not the reduced one), on the model decks with the schematic blocks and the extracted front end (`make deck-start`, run folder `build/deck_start`).
