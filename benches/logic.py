@@ -18,15 +18,12 @@ from training import BENCH, ROOT, TESTBENCH, TrainingError, compile_top, rtl_sou
 CASES = [
     "corner_drift", "range_end_slip", "drift_retrain", "drift_limit", "slow_drift_slower", "slow_drift_faster",
     "word_offsets", "frame_phases", "grant_scan", "slow_copies", "training_time", "earliest_copy",
-    "margin_scan", "fast_offsets", "bringup", "widest_threshold", "weak_code", "grant_bringup", "late_clock",
+    "margin_scan", "fast_offsets", "bringup", "widest_threshold", "held_threshold", "weak_code", "grant_bringup", "late_clock",
     "tx_reset_training", "tx_reset_trained", "rx_reset", "dead_link_0", "dead_link_1",
 ]
 # Cases that miss for a reason given here. They run and print their verdict, but a listed miss does not
 # count as a failure, and a listed case that passes is named so that its listing can go.
-LISTED_MISSES = {
-    "margin_scan": "the widest-span threshold sits one code above the quiet band, so the scan's cell two codes "
-                   "below the trained point is dirty",
-}
+LISTED_MISSES = {}
 RESET_CASE = "reset_unknown"
 TYPICAL_FIGURES = os.path.join(ROOT, "tests", "cases", "figures_typical.json")
 FAST_FIGURES = os.path.join(ROOT, "tests", "cases", "figures_fast.json")
@@ -288,7 +285,7 @@ def main():
             log(f"writing the model's typical table from {arguments.figures}")
             table = model_table(arguments.figures, folder)
         fast_table = fast_offset_table = ""
-        if {"fast_offsets", "corner_drift", "training_time"} & set(cases):
+        if {"fast_offsets", "corner_drift", "training_time", "held_threshold"} & set(cases):
             if arguments.fast_table:
                 fast_table = arguments.fast_table
             else:

@@ -75,8 +75,7 @@ module lane_sequencer #(
   localparam logic [3:0] FRAME_SETTLE = 4'd15;
 
   // What the re-centre measures
-  localparam logic [1:0] SPAN_DOWN   = 2'd0;
-  localparam logic [1:0] SPAN_UP     = 2'd1;
+  localparam logic [1:0] SPAN_SWEEP  = 2'd0;
   localparam logic [1:0] SPAN_COPY   = 2'd2;
 
   // Preamble timing, counted from this die's grant
@@ -168,9 +167,16 @@ module lane_sequencer #(
   logic        walk_started;
   logic        walk_outward;
   logic        span_cut;
-  logic        stepped_down;
   logic [5:0]  span_centre;
   logic [5:0]  span_low;
+  logic [5:0]  guide_low;
+  logic [5:0]  guide_high;
+  logic [5:0]  older_low;
+  logic [5:0]  older_high;
+  logic [5:0]  last_low;
+  logic [5:0]  last_high;
+  logic [6:0]  peak_length;
+  logic [6:0]  held_length;
   logic [4:0]  widest_thr;
   logic [5:0]  widest_low;
   logic [5:0]  widest_high;
@@ -367,7 +373,6 @@ module lane_sequencer #(
   logic [7:0]  span_top;
   logic [5:0]  span_window_low;
   logic [5:0]  span_window_high;
-  logic [6:0]  widest_length;
   logic [5:0]  widest_centre;
   logic [5:0]  guess_low;
   logic [5:0]  guess_high;
@@ -377,23 +382,19 @@ module lane_sequencer #(
   assign span_window_low  = {1'b0, half_ui} < {1'b0, span_centre} ? 6'({1'b0, span_centre} - half_ui) : 6'd0;
   assign span_window_high = span_top > 8'd63 ? 6'd63 : span_top[5:0];
 
-  assign widest_length = {1'b0, widest_high} - {1'b0, widest_low} + 7'd1;
   assign widest_centre = 6'(({1'b0, widest_low} + {1'b0, widest_high}) >> 1);
 
-  // Start each walk at the widest span's edge, one UI lower when measuring the copy below
+  // Start each walk at the edges of the last span measured, one UI lower for the copy below
   // A copy lies below only if its lower edge leaves a code at 0 or above to be dirty.
   assign copy_below = {2'b00, widest_low} > ui_codes;
 
   always_comb begin
-    logic [5:0] low, high;
-    low  = span_mode == SPAN_COPY ? 6'({2'b00, widest_low} - ui_codes) : widest_low;
-    high = span_mode == SPAN_COPY ? 6'({2'b00, widest_high} - ui_codes) : widest_high;
-    if (low < span_window_low)        guess_low = span_window_low;
-    else if (low > span_centre)       guess_low = span_centre;
-    else                              guess_low = low;
-    if (high > span_window_high)      guess_high = span_window_high;
-    else if (high < span_centre)      guess_high = span_centre;
-    else                              guess_high = high;
+    if (guide_low < span_window_low)        guess_low = span_window_low;
+    else if (guide_low > span_centre)       guess_low = span_centre;
+    else                                    guess_low = guide_low;
+    if (guide_high > span_window_high)      guess_high = span_window_high;
+    else if (guide_high < span_centre)      guess_high = span_centre;
+    else                                    guess_high = guide_high;
   end
 
   // Walk one edge of the clean span a code at a time
@@ -406,8 +407,6 @@ module lane_sequencer #(
   logic [5:0]  walk_edge;
   logic [5:0]  walk_next;
   logic [6:0]  span_length;
-  logic        span_as_long;
-  logic        span_longer;
   logic        copy_whole;
 
   always_comb begin
@@ -437,10 +436,38 @@ module lane_sequencer #(
     end
   end
 
-  assign span_length  = {1'b0, walk_edge} - {1'b0, span_low} + 7'd1;
-  assign span_as_long = !walk_empty && span_length >= widest_length;
-  assign span_longer  = !walk_empty && span_length > widest_length;
+  assign span_length  = walk_empty ? 7'd0 : {1'b0, walk_edge} - {1'b0, span_low} + 7'd1;
   assign copy_whole   = !walk_empty && !walk_cut && !span_cut;
+
+  // Hold the span over the threshold below and above
+  // The codes clean at all three thresholds are the new span and the two before it, so the
+  // held span belongs to the code below the one just measured. An empty span is kept as
+  // low 63 and high 0, and its intersection with anything is empty.
+  logic [5:0]  new_low;
+  logic [5:0]  new_high;
+  logic [5:0]  held_low;
+  logic [5:0]  held_high;
+  logic [6:0]  held_next;
+  logic        held_wider;
+  logic        sweep_done;
+
+  always_comb begin
+    new_low   = walk_empty ? 6'd63 : span_low;
+    new_high  = walk_empty ? 6'd0 : walk_edge;
+    held_low  = older_low > last_low ? older_low : last_low;
+    held_high = older_high < last_high ? older_high : last_high;
+    if (new_low > held_low)   held_low  = new_low;
+    if (new_high < held_high) held_high = new_high;
+    held_next = held_high >= held_low ? {1'b0, held_high} - {1'b0, held_low} + 7'd1 : 7'd0;
+  end
+
+  // Only a code at or above the floor can be taken, and a tie keeps the lower code
+  assign held_wider = thr > floor_code && held_next > held_length;
+
+  // Stop once the span has fallen from its peak to no more than the best held span. With a
+  // single peak no higher code can then hold a wider one.
+  assign sweep_done = thr == 5'd31 ||
+                      (span_length < peak_length && span_length <= (held_wider ? held_next : held_length));
 
   // Judge the slip by where the alignment word lies
   // frame_window holds the matches of the words at frame positions 127, 0 and 1, so bit
@@ -604,14 +631,21 @@ module lane_sequencer #(
       search_low         <= 5'd0;
       search_high        <= 5'd0;
       thr_work           <= 5'd0;
-      span_mode          <= SPAN_DOWN;
+      span_mode          <= SPAN_SWEEP;
       span_upper         <= 1'b0;
       walk_started       <= 1'b0;
       walk_outward       <= 1'b0;
       span_cut           <= 1'b0;
-      stepped_down       <= 1'b0;
       span_centre        <= 6'd0;
       span_low           <= 6'd0;
+      guide_low          <= 6'd0;
+      guide_high         <= 6'd0;
+      older_low          <= 6'd63;
+      older_high         <= 6'd0;
+      last_low           <= 6'd63;
+      last_high          <= 6'd0;
+      peak_length        <= 7'd0;
+      held_length        <= 7'd0;
       widest_thr         <= 5'd0;
       widest_low         <= 6'd0;
       widest_high        <= 6'd0;
@@ -857,23 +891,23 @@ module lane_sequencer #(
                   if (copy_check) begin
                     phase <= 2'd3;
                   end else begin
-                    // Take the fine sweep's run as the span at its threshold, then step down
-                    widest_thr   <= thr;
-                    widest_low   <= best_start[5:0];
-                    widest_high  <= 6'(best_start + best_length - 7'd1);
-                    span_centre  <= strobe_target;
-                    stepped_down <= 1'b0;
-                    if (thr > floor_code) begin
-                      span_mode <= SPAN_DOWN;
-                      thr       <= thr - 5'd1;
-                      phase     <= 2'd0;
-                    end else if (thr != 5'd31) begin
-                      span_mode <= SPAN_UP;
-                      thr       <= thr + 5'd1;
-                      phase     <= 2'd0;
-                    end else begin
-                      phase <= 2'd3;
-                    end
+                    // Keep the fine sweep's run in case no threshold holds a span, then sweep
+                    // the thresholds up from the code below the floor
+                    widest_thr  <= thr;
+                    widest_low  <= best_start[5:0];
+                    widest_high <= 6'(best_start + best_length - 7'd1);
+                    guide_low   <= best_start[5:0];
+                    guide_high  <= 6'(best_start + best_length - 7'd1);
+                    span_centre <= strobe_target;
+                    span_mode   <= SPAN_SWEEP;
+                    thr         <= floor_code != 5'd0 ? floor_code - 5'd1 : 5'd0;
+                    older_low   <= 6'd63;
+                    older_high  <= 6'd0;
+                    last_low    <= 6'd63;
+                    last_high   <= 6'd0;
+                    peak_length <= 7'd0;
+                    held_length <= 7'd0;
+                    phase       <= 2'd0;
                   end
                 end else if (frame_later) begin
                   // The eye found is the copy one UI later, so slip back a bit as a hop up
@@ -953,10 +987,8 @@ module lane_sequencer #(
             end
           end
 
-          // Find the threshold with the widest clean strobe span, then the earliest copy
-          // The span is the run of clean codes around the aligned code. Thresholds are tried
-          // downwards while the span keeps its length, since a tie goes to the lower code, and
-          // upwards while it grows if the first step down lost width.
+          // Find the threshold whose span, held over its neighbours, is widest, then the earliest copy
+          // The span is the run of clean codes around the aligned code at one threshold.
           RECENTRE: begin
             if (!probe_outstanding) begin
               if (phase == 2'd0) begin
@@ -970,7 +1002,10 @@ module lane_sequencer #(
                 step_timer        <= 12'd0;
               end else if (phase == 2'd3 && copy_below) begin
                 span_mode   <= SPAN_COPY;
+                thr         <= widest_thr;
                 span_centre <= 6'({2'b00, widest_centre} - ui_codes);
+                guide_low   <= 6'({2'b00, widest_low} - ui_codes);
+                guide_high  <= 6'({2'b00, widest_high} - ui_codes);
                 phase       <= 2'd0;
               end else begin
                 thr            <= widest_thr;
@@ -1019,33 +1054,28 @@ module lane_sequencer #(
                 end else begin
                   phase <= 2'd2;
                 end
-              end else if (span_mode == SPAN_DOWN && span_as_long) begin
-                widest_thr   <= thr;
-                widest_low   <= span_low;
-                widest_high  <= walk_edge;
-                stepped_down <= 1'b1;
-                if (thr > floor_code) begin
-                  thr   <= thr - 5'd1;
-                  phase <= 2'd0;
-                end else begin
-                  phase <= 2'd3;
+              end else begin
+                if (held_wider) begin
+                  widest_thr  <= thr - 5'd1;
+                  widest_low  <= held_low;
+                  widest_high <= held_high;
+                  held_length <= held_next;
                 end
-              end else if (span_mode == SPAN_DOWN && !stepped_down && widest_thr != 5'd31) begin
-                span_mode <= SPAN_UP;
-                thr       <= widest_thr + 5'd1;
-                phase     <= 2'd0;
-              end else if (span_mode == SPAN_UP && span_longer) begin
-                widest_thr  <= thr;
-                widest_low  <= span_low;
-                widest_high <= walk_edge;
-                if (thr != 5'd31) begin
+                if (span_length > peak_length) peak_length <= span_length;
+                if (!walk_empty) begin
+                  guide_low  <= span_low;
+                  guide_high <= walk_edge;
+                end
+                older_low  <= last_low;
+                older_high <= last_high;
+                last_low   <= new_low;
+                last_high  <= new_high;
+                if (sweep_done) begin
+                  phase <= 2'd3;
+                end else begin
                   thr   <= thr + 5'd1;
                   phase <= 2'd0;
-                end else begin
-                  phase <= 2'd3;
                 end
-              end else begin
-                phase <= 2'd3;
               end
             end
           end

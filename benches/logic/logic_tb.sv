@@ -1098,46 +1098,121 @@ module logic_tb;
     return high - low + 1;
   endfunction
 
-  // The trained threshold against the noiseless spans of the table at the trained strobe. It must
-  // hold the widest span at or above the floor (one code short allowed for the noise at the span's
-  // edges) and beat the code midway between the lowest and highest open thresholds, which the
-  // re-centre chose before. A table on which the two rules agree decides nothing and misses.
-  task case_widest_threshold();
-    bit ok;
-    string text, spans;
-    integer span, widest, widest_code, lowest, highest, middle, trained_span, middle_span;
-    trained_link(1024, ok, text);
+  // Ends of the open run of codes that holds a strobe code at a threshold. A shut code or a
+  // threshold out of range gives a low end above the high end.
+  function automatic integer open_low(input integer code, input integer thr_code);
+    integer low;
+    if (thr_code < 0 || thr_code > 31 || lane.eye_margin(code, thr_code, 1.0) <= 0.0) return 64;
+    low = code;
+    while (low > 0 && lane.eye_margin(low - 1, thr_code, 1.0) > 0.0) low--;
+    return low;
+  endfunction
+
+  function automatic integer open_high(input integer code, input integer thr_code);
+    integer high;
+    if (thr_code < 0 || thr_code > 31 || lane.eye_margin(code, thr_code, 1.0) <= 0.0) return -1;
+    high = code;
+    while (high < 63 && lane.eye_margin(high + 1, thr_code, 1.0) > 0.0) high++;
+    return high;
+  endfunction
+
+  // Codes open at a threshold and at the thresholds a code either side of it, 0 where none
+  function automatic integer held_span(input integer code, input integer thr_code);
+    integer low, high;
+    low = open_low(code, thr_code);
+    high = open_high(code, thr_code);
+    for (int near = thr_code - 1; near <= thr_code + 1; near += 2) begin
+      if (open_low(code, near) > low) low = open_low(code, near);
+      if (open_high(code, near) < high) high = open_high(code, near);
+    end
+    return high >= low ? high - low + 1 : 0;
+  endfunction
+
+  // Threshold code at or above the floor whose held span at a strobe code is widest, the lower on a tie
+  function automatic integer widest_held(input integer code);
+    integer best;
+    best = floor_code;
+    for (int thr_code = floor_code; thr_code < 32; thr_code++)
+      if (held_span(code, thr_code) > held_span(code, best)) best = thr_code;
+    return best;
+  endfunction
+
+  // Threshold code at or above the floor whose own span at a strobe code is widest, the lower on a tie
+  function automatic integer widest_open(input integer code);
+    integer best;
+    best = floor_code;
+    for (int thr_code = floor_code; thr_code < 32; thr_code++)
+      if (open_span(code, thr_code) > open_span(code, best)) best = thr_code;
+    return best;
+  endfunction
+
+  // Judge the trained threshold against the noiseless spans of a table at the trained strobe. Its span
+  // held over the codes either side must be the widest held span at or above the floor (one code short
+  // allowed for the noise at the span's edges), and where the code with the widest span of its own
+  // differs, the trained code must hold more than that one does. differs tells the caller whether it did.
+  task judge_threshold(input string path, output bit ok, output bit differs, output string text);
+    string spans, link_text;
+    integer widest_code, held, held_code, trained_held, widest_held_span;
+    tx_rst_n = 0;
+    rx_rst_n = 0;
+    load_table(path);
+    differs = 0;
+    trained_link(1024, ok, link_text);
     if (!ok) begin
-      miss({"bring-up: ", text});
+      text = {"bring-up: ", link_text};
       return;
     end
-    widest = 0;
-    widest_code = -1;
-    lowest = -1;
-    highest = -1;
+    held_code = widest_held(trained_strobe);
+    held = held_span(trained_strobe, held_code);
+    widest_code = widest_open(trained_strobe);
+    widest_held_span = held_span(trained_strobe, widest_code);
+    differs = held_code != widest_code;
     spans = "";
-    for (int code = 0; code < 32; code++) begin
-      span = open_span(trained_strobe, code);
-      if (span > 0 && lowest < 0) lowest = code;
-      if (span > 0) highest = code;
-      if (code >= floor_code && span > widest) begin
-        widest = span;
-        widest_code = code;
-      end
-      if (code >= floor_code && span > 0) spans = {spans, $sformatf(" %0d:%0d", code, span)};
+    for (int code = floor_code > 0 ? floor_code - 1 : 0; code < 32; code++)
+      if (open_span(trained_strobe, code) > 0)
+        spans = {spans, $sformatf(" %0d:%0d/%0d", code, open_span(trained_strobe, code), held_span(trained_strobe, code))};
+    trained_held = held_span(trained_strobe, trained_thr);
+    text = $sformatf("thr %0d (%0.1f mV) holds %0d codes, %0d over its neighbours; the widest held span is %0d codes at thr %0d, the widest own span %0d codes at thr %0d (held %0d); spans (thr:own/held)%s; %s",
+                     trained_thr, lane.threshold_uv(trained_thr) / 1000.0, open_span(trained_strobe, trained_thr),
+                     trained_held, held, held_code, open_span(trained_strobe, widest_code), widest_code,
+                     widest_held_span, spans, link_text);
+    ok = 0;
+    if (held == 0) text = {"no held span at the trained strobe: ", text};
+    else if (trained_thr < floor_code) text = {"trained below the floor: ", text};
+    else if (trained_held < held - 1) text = {"not the widest held span: ", text};
+    else if (differs && trained_held <= widest_held_span) text = {"no wider held than the widest own span: ", text};
+    else ok = 1;
+  endtask
+
+  task case_widest_threshold();
+    bit ok, differs;
+    string text;
+    judge_threshold(table_path, ok, differs, text);
+    if (ok) pass(text);
+    else miss(text);
+  endtask
+
+  // On the typical and fast tables, the held span must beat the widest own span on at least one of
+  // them, or the case decides nothing
+  task case_held_threshold();
+    bit ok, differs, all_ok, any_differs;
+    string text, results, paths [2], names [2];
+    paths = '{table_path, fast_table_path};
+    names = '{"typical", "fast"};
+    all_ok = 1;
+    any_differs = 0;
+    results = "";
+    for (int i = 0; i < 2; i++) begin
+      judge_threshold(paths[i], ok, differs, text);
+      $display("logic_tb: %s table: %s", names[i], text);
+      all_ok &= ok;
+      any_differs |= differs;
+      if (i > 0) results = {results, "; "};
+      results = {results, names[i], differs ? " (own and held differ) " : " ", text};
     end
-    middle = (lowest + highest + 1) / 2;
-    if (middle < floor_code) middle = floor_code;
-    trained_span = open_span(trained_strobe, trained_thr);
-    middle_span = open_span(trained_strobe, middle);
-    text = $sformatf("thr %0d (%0.1f mV) holds %0d codes, the widest is %0d codes at thr %0d, the midpoint thr %0d holds %0d; spans (thr:codes)%s; %s",
-                     trained_thr, lane.threshold_uv(trained_thr) / 1000.0, trained_span, widest, widest_code, middle,
-                     middle_span, spans, text);
-    if (widest == 0) miss({"no open span at the trained strobe: ", text});
-    else if (middle_span >= widest) miss({"the midpoint holds the widest span too, so the table decides nothing: ", text});
-    else if (trained_thr < floor_code) miss({"trained below the floor: ", text});
-    else if (trained_span < widest - 1 || trained_span <= middle_span) miss({"not the widest span: ", text});
-    else pass(text);
+    if (!all_ok) miss(results);
+    else if (!any_differs) miss({"neither table tells the held span from the own span, so the case decides nothing: ", results});
+    else pass(results);
   endtask
 
   // First open run of codes at a threshold with a shut code on each side, or -1
@@ -1208,12 +1283,12 @@ module logic_tb;
       $display("logic_tb: %s table: %s", names[i], text);
       if (!ok || trained_cycles > TRAIN_BUDGET) all_ok = 0;
       if (i > 0) results = {results, ";"};
-      results = {results, $sformatf(" %s %0.1f us (%0d cycles), strobe %0d, thr %0d at %0.1f mV, trims %0d %0d %0d %0d, span %0d codes as measured and %0d noiseless",
+      results = {results, $sformatf(" %s %0.1f us (%0d cycles), strobe %0d, thr %0d at %0.1f mV, trims %0d %0d %0d %0d, held span %0d codes as measured and %0d noiseless, own span %0d noiseless",
                                     names[i], trained_cycles * WORD_PS / 1.0e6, trained_cycles, trained_strobe,
                                     trained_thr, lane.threshold_uv(trained_thr) / 1000.0, trim_value(trained_trim[0]),
                                     trim_value(trained_trim[1]), trim_value(trained_trim[2]), trim_value(trained_trim[3]),
                                     rx_die.sequencer.widest_high - rx_die.sequencer.widest_low + 1,
-                                    open_span(trained_strobe, trained_thr))};
+                                    held_span(trained_strobe, trained_thr), open_span(trained_strobe, trained_thr))};
       if (!ok) results = {results, " ", text};
     end
     if (all_ok) pass($sformatf("every corner's table trained within %0d cycles:%s", TRAIN_BUDGET, results));
@@ -1566,6 +1641,7 @@ module logic_tb;
     else if (case_name == "grant_bringup") case_grant_bringup();
     else if (case_name == "grant_scan") case_grant_scan();
     else if (case_name == "widest_threshold") case_widest_threshold();
+    else if (case_name == "held_threshold") case_held_threshold();
     else if (case_name == "earliest_copy") case_earliest_copy();
     else if (case_name == "training_time") case_training_time();
     else if (case_name == "training") run_training();

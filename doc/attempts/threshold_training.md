@@ -47,3 +47,33 @@ The corner_drift retrain on the a6 tables took 4522 cycles (28.9 us, `build/runs
 ## Cost to the vertical margin
 
 The widest span lies at the lowest threshold before the quiet band closes the eye, one code above it on the typical tables. The margin_scan case, which asks for clean cells two codes either side of the trained point, finds the cell below dirty and is listed as a miss in `benches/logic.py`. The flow bench was not rerun on the new sequencer, so its setup slack at slow is not known.
+
+## Held span
+
+The widest span on its own lands next to the quiet band, where the window's voltage margin is thin. The re-centre now judges each threshold code by its held span, the strobe codes clean at that code and at the codes one above and one below it, and takes the code with the widest held span from the floor up, the lower code on a tie. The chosen threshold so keeps a code of voltage margin (about 5.6 mV, six sigma of the noise) on each side. The code below the floor is measured and never taken. The model's `trained_threshold` judges the noiseless eyes by the same rule.
+
+The thresholds are measured upwards from the code below the floor, each span walked from the edges of the last one. The sweep stops at code 31, or once a span has fallen below the widest seen and is no wider than the best held span. As before, a span against the threshold with two separate peaks could leave the sweep on the lower one. The drift retrain runs the same sweep.
+
+### Results on the c6 tables
+
+The tables are those of the model bench runs c6_typical, c6_slow and c6_fast in the main worktree's `build/runs` (model, extracted front end, table format 2). The logic ran as `python3 benches/logic.py --table ... --slow-table ... --fast-table ... --case training_time --case held_threshold --case widest_threshold --case earliest_copy --case margin_scan --case corner_drift --out build/runs/logic7_c6`. W is the clean span at the trained threshold and W' the held span, both in strobe codes of the stand-in's noiseless eye at the trained strobe. The measured held span equalled the noiseless one at every corner.
+
+| Corner | Strobe code | Threshold code | W | W' | Training from reset |
+|---|---|---|---|---|---|
+| typical | 26 | 3 | 16 | 15 | 30.4 us, 4756 cycles |
+| slow | 23 | 3 | 8 | 8 | 26.7 us, 4167 cycles |
+| fast | 9 | 5 | 20 | 20 | 39.4 us, 6151 cycles |
+
+The model predicts codes 3, 4 and 5. At fast the widest span alone ties at codes 4 to 7 and took code 4 before, and the held span moves it to code 5. At slow the logic stays at code 3, one code below the model. The stand-in's spans at strobe 23 are 9, 8, 8, 8 and 6 codes at threshold codes 2 to 6, so the held spans at codes 3 and 4 are both 8 codes and the tie goes to code 3. The model's eyes at codes 2 to 4 (289, 315 and 320 ps) differ by less than a strobe code at slow (about 38 ps), which the logic cannot resolve.
+
+The margin_scan case misses on the c6 typical table, because its cell two codes below code 3 lies in the quiet band. On the bench's own tables (`signoff sim signoff/echocoil.toml logic --out build/runs/logic7_p1`) every case passed, margin_scan among them, so it is no longer a listed miss. There the typical table trains at code 4 and strobe 24, where the widest span alone would take code 3 (12 codes, held 9) against code 4 (12 codes, held 11). The held_threshold case asks for such a table among the typical and fast ones.
+
+| Drift retrain in build/runs/logic7_p1 | Retrain |
+|---|---|
+| corner_drift (model typical to fast) | 5461 cycles, 35.0 us |
+| range_end_slip | 6873 cycles, 44.0 us |
+| drift_retrain | 3664 cycles, 23.4 us |
+| slow_drift_slower | 4786 cycles, 30.6 us |
+| slow_drift_faster | 5026 cycles, 32.2 us |
+
+The corner_drift retrain on the c6 tables took 5680 cycles (36.4 us, `build/runs/logic7_c6`), where margin_scan was the one miss. The sweep from the code below the floor costs every retrain more than the step down from the trained code did, and range_end_slip is the longest at 44.0 us against the 50 us budget.
