@@ -18,7 +18,7 @@ from training import BENCH, ROOT, TESTBENCH, TrainingError, compile_top, rtl_sou
 CASES = [
     "corner_drift", "range_end_slip", "drift_retrain", "drift_limit", "slow_drift_slower", "slow_drift_faster",
     "word_offsets", "frame_phases", "grant_scan", "slow_copies", "training_time", "earliest_copy",
-    "margin_scan", "fast_offsets", "bringup", "widest_threshold", "held_threshold", "weak_code", "grant_bringup", "late_clock",
+    "margin_scan", "fast_offsets", "bringup", "widest_threshold", "held_threshold", "cut_copy", "weak_code", "grant_bringup", "late_clock",
     "tx_reset_training", "tx_reset_trained", "rx_reset", "dead_link_0", "dead_link_1",
 ]
 # Cases that miss for a reason given here. They run and print their verdict, but a listed miss does not
@@ -33,6 +33,8 @@ FAST_FIGURES = os.path.join(ROOT, "tests", "cases", "figures_fast.json")
 FAST_OFFSETS_UV = (16000, -12500, 600, -400)
 SLOW_TABLE = os.path.join(ROOT, "tests", "cases", "table_slow.txt")
 SLOW_LATE_TABLE = os.path.join(ROOT, "tests", "cases", "table_slow_late.txt")
+# The model's slow table of run c6_slow, whose first copy of the eye is cut by the line's end alone
+SLOW_MODEL_TABLE = os.path.join(ROOT, "tests", "cases", "table_slow_model.txt")
 # Folder of the synthetic tables that make_tables.py writes, the drifted ones among them
 SYNTHETIC_TABLES = os.path.join(ROOT, "tests", "cases")
 SYNTHETIC_NAMES = ("typical", "typical_slower", "slow", "slow_slower", "slow_faster", "slow_uneven", "fast",
@@ -244,6 +246,8 @@ def main():
     parser.add_argument("--slow-table", default=SLOW_TABLE, help="table with three copies of the eye")
     parser.add_argument("--slow-late-table", default=SLOW_LATE_TABLE,
                         help="slow table whose first copy of the eye is cut at code 0")
+    parser.add_argument("--slow-model-table", default=SLOW_MODEL_TABLE,
+                        help="model's slow table whose first copy of the eye is cut at code 0 alone")
     parser.add_argument("--synthetic-tables", default=SYNTHETIC_TABLES,
                         help="folder of make_tables.py's tables for the drift cases")
     parser.add_argument("--drift-run", nargs=2, metavar=("TRAIN_TABLE", "RUN_TABLE"),
@@ -269,7 +273,7 @@ def main():
         parser.error("unknown case " + ", ".join(unknown))
     synthetic = [os.path.join(arguments.synthetic_tables, f"table_{name}.txt") for name in SYNTHETIC_NAMES]
     for path in [arguments.table or arguments.figures, arguments.fast_table or arguments.fast_figures, arguments.slow_table,
-                 arguments.slow_late_table] + synthetic:
+                 arguments.slow_late_table, arguments.slow_model_table] + synthetic:
         if not os.path.isfile(path):
             log(f"{path} not found")
             return 1
@@ -304,6 +308,7 @@ def main():
     table_arguments = [f"+table={os.path.abspath(table)}",
                        f"+slow_table={os.path.abspath(arguments.slow_table)}",
                        f"+slow_late_table={os.path.abspath(arguments.slow_late_table)}",
+                       f"+slow_model_table={os.path.abspath(arguments.slow_model_table)}",
                        f"+fast_offset_table={fast_offset_table}",
                        f"+fast_table={os.path.abspath(fast_table) if fast_table else ''}",
                        f"+cases={os.path.abspath(arguments.synthetic_tables)}",

@@ -414,7 +414,7 @@ Every rise of the grant makes the transmitting die send a quiet preamble of 768 
      - 2900
    * - Re-centre
      - 6
-     - the threshold code, from the floor up, whose clean strobe span around the aligned code is widest when held over the codes either side of it, the lower code on a tie. Then the strobe moves to the earliest whole copy of the eye.
+     - the threshold code, from the floor up, whose clean strobe span around the aligned code is widest when held over the codes either side of it, the lower code on a tie. Then the strobe moves to the earliest copy of the eye that is whole or cut only by code 0.
      - 2900 for each threshold and each copy
    * - Ring
      - 7
@@ -428,6 +428,8 @@ The re-centre judges each threshold code by its held span, the strobe codes that
 The thresholds are measured upwards from the code below the floor. The search stops at code 31, or once a span has fallen below the widest seen so far and is no wider than the best held span, since no higher code can then hold a wider one while the span against the threshold has a single peak. The clean span at each threshold is found by walking each edge a code at a time from the last span measured. A clean first code walks outward until a code is dirty, and a dirty one walks inward until a code is clean. A threshold whose edges stay put takes four probes of 32 words. The strobe then takes the centre of the held span. Only the edges are probed, so a dirty code inside the span is not seen. If no threshold holds a span, the fine sweep's threshold and run are kept.
 
 The strobe range holds more than a UI at typical and slow, so the eye repeats every ui_codes codes. While the widest span's lower edge lies more than ui_codes above code 0, the re-centre measures the copy one UI earlier in the same way, starting one UI below the present edges. A copy that is clean down to code 0, or out to the end of its half-UI window, is not whole and is not taken. A whole copy becomes the new strobe centre, the slip moves on by a bit, and the fine step's frame check confirms it before the next copy down is tried. Each code of strobe line left in the clock path adds its jitter and supply sensitivity, which is why the earliest copy is used.
+
+A copy that is clean from code 0 up is cut by the end of the line, not by the eye, and it is taken when the held span, moved down to that copy's upper edge, starts at code 0 or above. The strobe then moves down by the distance between the two upper edges, so it sits at the copy's centre. That distance is used rather than ui_codes, because ui_codes is rounded to a whole code. The slip and the frame check follow as for a whole copy. On the model's slow table of run c6_slow the strobe moves from code 23 (871 ps of line) to code 3 (104 ps).
 
 The threshold step passes only where the lobe clears the floor, so a transmit code too weak to be detected ends in a time-out of step 3 (status 0x006 in the logic testbench at ``tx_code`` 1).
 
@@ -470,7 +472,7 @@ With the reset start and stride, the map covers strobe codes 0 to 60 and thresho
 Drift monitor and retrain
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` every 65536 word cycles (0.42 ms) and counts its edges for 256 cycles. Your payload keeps flowing during the count. When the count has moved from the reference taken at training by more than the drift limit in 0x15, the logic raises ``train_request``, re-runs the fine strobe step and the threshold re-centre within half a UI of the aligned code, moves to the earliest whole copy, and takes a new reference. Status bit 5 records it. If drift has carried the eye past an end of the strobe range, the strobe moves to the neighbouring copy of the eye and the slip moves by a bit. A retrain interrupted the payload for 3664 to 6873 word cycles (23.4 to 44.0 us) in the logic testbench's drift cases, grant path included (logic bench run ``logic7_p1``, RTL against the bench's tables).
+After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` every 65536 word cycles (0.42 ms) and counts its edges for 256 cycles. Your payload keeps flowing during the count. When the count has moved from the reference taken at training by more than the drift limit in 0x15, the logic raises ``train_request``, re-runs the fine strobe step and the threshold re-centre within half a UI of the aligned code, moves to the earliest copy, and takes a new reference. Status bit 5 records it. If drift has carried the eye past an end of the strobe range, the strobe moves to the neighbouring copy of the eye and the slip moves by a bit. A retrain interrupted the payload for 3664 to 6873 word cycles (23.4 to 44.0 us) in the logic testbench's drift cases, grant path included (logic bench run ``logic7_p2``, RTL against the bench's tables).
 
 ``strobe_ring`` is a ring of 22 strobe line stages closed through a NAND gate, with two of the line's load segments on at every node, so its period follows the receive clock path over process, supply and temperature. The model bench runs it at each corner and prints its period, its count over 256 word cycles, the receive clock path's delay at the trained strobe code and the strobe's place against the model's eye centre.
 

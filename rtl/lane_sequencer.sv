@@ -385,8 +385,8 @@ module lane_sequencer #(
   assign widest_centre = 6'(({1'b0, widest_low} + {1'b0, widest_high}) >> 1);
 
   // Start each walk at the edges of the last span measured, one UI lower for the copy below
-  // A copy lies below only if its lower edge leaves a code at 0 or above to be dirty.
-  assign copy_below = {2'b00, widest_low} > ui_codes;
+  // A copy lies below wherever its centre is on the line, and it can be cut at code 0.
+  assign copy_below = {2'b00, widest_centre} >= ui_codes;
 
   always_comb begin
     if (guide_low < span_window_low)        guess_low = span_window_low;
@@ -408,6 +408,9 @@ module lane_sequencer #(
   logic [5:0]  walk_next;
   logic [6:0]  span_length;
   logic        copy_whole;
+  logic [6:0]  widest_below;
+  logic [5:0]  copy_shift;
+  logic        copy_fits;
 
   always_comb begin
     walk_away  = walk_started ? walk_outward : clean;
@@ -438,6 +441,13 @@ module lane_sequencer #(
 
   assign span_length  = walk_empty ? 7'd0 : {1'b0, walk_edge} - {1'b0, span_low} + 7'd1;
   assign copy_whole   = !walk_empty && !walk_cut && !span_cut;
+
+  // Take a copy cut at code 0 where the present span, moved down to the copy's upper edge, starts at
+  // code 0 or above. The move is the distance between the upper edges rather than ui_codes, which is
+  // rounded and can leave the strobe a code or two off the copy's centre.
+  assign widest_below = {1'b0, widest_high} - {1'b0, widest_low};
+  assign copy_shift   = widest_high - walk_edge;
+  assign copy_fits    = !walk_empty && !walk_cut && span_low == 6'd0 && {1'b0, walk_edge} >= widest_below;
 
   // Hold the span over the threshold below and above
   // The codes clean at all three thresholds are the new span and the two before it, so the
@@ -1004,7 +1014,7 @@ module lane_sequencer #(
                 span_mode   <= SPAN_COPY;
                 thr         <= widest_thr;
                 span_centre <= 6'({2'b00, widest_centre} - ui_codes);
-                guide_low   <= 6'({2'b00, widest_low} - ui_codes);
+                guide_low   <= {2'b00, widest_low} > ui_codes ? 6'({2'b00, widest_low} - ui_codes) : 6'd0;
                 guide_high  <= 6'({2'b00, widest_high} - ui_codes);
                 phase       <= 2'd0;
               end else begin
@@ -1036,13 +1046,20 @@ module lane_sequencer #(
                 probe_outstanding <= 1'b1;
                 meter_start       <= 1'b1;
               end else if (span_mode == SPAN_COPY) begin
-                if (copy_whole) begin
+                if (copy_whole || copy_fits) begin
                   // A strobe one UI earlier sees every bit one slot later, so the slip moves
                   // on a bit as a hop down does, and the frame check confirms it
-                  widest_low    <= span_low;
-                  widest_high   <= walk_edge;
-                  strobe_target <= 6'(({1'b0, span_low} + {1'b0, walk_edge}) >> 1);
-                  aligned_code  <= 6'(({1'b0, span_low} + {1'b0, walk_edge}) >> 1);
+                  if (copy_whole) begin
+                    widest_low    <= span_low;
+                    widest_high   <= walk_edge;
+                    strobe_target <= 6'(({1'b0, span_low} + {1'b0, walk_edge}) >> 1);
+                    aligned_code  <= 6'(({1'b0, span_low} + {1'b0, walk_edge}) >> 1);
+                  end else begin
+                    widest_low    <= 6'({1'b0, walk_edge} - widest_below);
+                    widest_high   <= walk_edge;
+                    strobe_target <= widest_centre - copy_shift;
+                    aligned_code  <= widest_centre - copy_shift;
+                  end
                   slip          <= slip + 3'd1;
                   if (slip == 3'd7) frame_retreat <= 1'b1;
                   hopped        <= 1'b1;

@@ -511,7 +511,7 @@ def test_drift_run_of_a_missing_table_fails(tmp_path):
 # Threshold and copy training
 def test_training_cases_run_in_the_bench():
     print("bench cases: held-span threshold, earliest copy, training time on each corner's table")
-    for name in ("widest_threshold", "held_threshold", "earliest_copy", "training_time"):
+    for name in ("widest_threshold", "held_threshold", "earliest_copy", "cut_copy", "training_time"):
         assert name in logic.CASES
     assert "slow_uneven" in logic.SYNTHETIC_NAMES
 

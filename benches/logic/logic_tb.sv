@@ -240,6 +240,7 @@ module logic_tb;
   string table_path;
   string slow_table_path;
   string slow_late_table_path;
+  string slow_model_table_path;
   string fast_offset_table_path;
   string fast_table_path;
   string cases_path;
@@ -1215,27 +1216,38 @@ module logic_tb;
     else pass(results);
   endtask
 
-  // First open run of codes at a threshold with a shut code on each side, or -1
+  // First copy of the eye at a threshold, or -1: an open run with a shut code on each side, or a run
+  // from code 0 that is no more than a code shorter than the run after it, so cut only by the line's end
   task earliest_copy(input integer thr_code, output integer first, output integer last);
-    integer start;
+    integer start, starts [2], ends [2], runs;
     first = -1;
     last = -1;
     start = -1;
-    for (int code = 0; code <= 64 && first < 0; code++) begin
+    runs = 0;
+    for (int code = 0; code <= 64 && runs < 2; code++) begin
       if (code < 64 && lane.eye_margin(code, thr_code, 1.0) > 0.0) begin
         if (start < 0) start = code;
       end else begin
-        if (start > 0 && code < 64) begin
-          first = start;
-          last = code - 1;
+        if (start >= 0 && code < 64) begin
+          starts[runs] = start;
+          ends[runs] = code - 1;
+          runs++;
         end
         start = -1;
       end
     end
+    if (runs == 0) return;
+    if (starts[0] > 0 || (runs == 2 && ends[0] - starts[0] >= ends[1] - starts[1] - 1)) begin
+      first = starts[0];
+      last = ends[0];
+    end else if (runs == 2) begin
+      first = starts[1];
+      last = ends[1];
+    end
   endtask
 
-  // The strobe must end on the earliest whole copy of the eye, with rx_word aligned. The slow table's
-  // coarse sweep finds that copy itself; the uneven table's finds the last one, two UIs later.
+  // The strobe must end on the earliest copy of the eye, with rx_word aligned. The slow table's coarse
+  // sweep finds that copy itself, and the uneven table's finds the last one, two UIs later.
   task case_earliest_copy();
     bit ok, all_ok;
     string text, failures, found, paths [2], names [2];
@@ -1251,7 +1263,7 @@ module logic_tb;
       load_table(paths[i]);
       trained_link(1024, ok, text);
       earliest_copy(trained_thr, first, last);
-      text = $sformatf("%s: earliest whole copy at codes %0d to %0d, strobe line %0d ps at the trained code, %s", names[i],
+      text = $sformatf("%s: earliest copy at codes %0d to %0d, strobe line %0d ps at the trained code, %s", names[i],
                        first, last, lane.delay_ps[trained_strobe], text);
       $display("logic_tb: %s", text);
       if (!ok || first < 0 || trained_strobe < first || trained_strobe > last) begin
@@ -1263,8 +1275,25 @@ module logic_tb;
         found = {found, text};
       end
     end
-    if (all_ok) pass({"trained on the earliest whole copy: ", found});
+    if (all_ok) pass({"trained on the earliest copy: ", found});
     else miss(failures);
+  endtask
+
+  // On the model's slow table the first copy of the eye is clean from code 0 up, cut by the line's end
+  // alone. The strobe must end on it, less than a UI from code 0, with rx_word aligned.
+  task case_cut_copy();
+    bit ok;
+    string text;
+    integer first, last;
+    load_table(slow_model_table_path);
+    trained_link(1024, ok, text);
+    earliest_copy(trained_thr, first, last);
+    text = $sformatf("first copy at codes %0d to %0d, %0d codes a UI, strobe line %0d ps at the trained code, %s", first,
+                     last, ui_codes, lane.delay_ps[trained_strobe], text);
+    if (!ok) miss(text);
+    else if (first != 0) miss({"the table has no copy cut at code 0 alone, so the case decides nothing: ", text});
+    else if (trained_strobe > last) miss({"not on the copy cut at code 0: ", text});
+    else pass(text);
   endtask
 
   // Training from reset on each corner's table must end within the 50 us budget
@@ -1604,6 +1633,8 @@ module logic_tb;
     if (!$value$plusargs("slow_table=%s", slow_table_path)) slow_table_path = "tests/cases/table_slow.txt";
     if (!$value$plusargs("slow_late_table=%s", slow_late_table_path))
       slow_late_table_path = "tests/cases/table_slow_late.txt";
+    if (!$value$plusargs("slow_model_table=%s", slow_model_table_path))
+      slow_model_table_path = "tests/cases/table_slow_model.txt";
     if (!$value$plusargs("fast_offset_table=%s", fast_offset_table_path)) fast_offset_table_path = "";
     if (!$value$plusargs("fast_table=%s", fast_table_path)) fast_table_path = "";
     if (!$value$plusargs("cases=%s", cases_path)) cases_path = "tests/cases";
@@ -1643,6 +1674,7 @@ module logic_tb;
     else if (case_name == "widest_threshold") case_widest_threshold();
     else if (case_name == "held_threshold") case_held_threshold();
     else if (case_name == "earliest_copy") case_earliest_copy();
+    else if (case_name == "cut_copy") case_cut_copy();
     else if (case_name == "training_time") case_training_time();
     else if (case_name == "training") run_training();
     else $display("logic_tb: unknown case %s", case_name);

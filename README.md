@@ -147,7 +147,7 @@ make test      # what CI runs: the unit tests, the logic's synthesis check, the 
 
 The model bench (`benches/model.py`) measures the blocks as transistors at its corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the received pulse and the coil current at both coil terminals for one rising and one falling transition at each width code (kit buffer, pulse_generator, hbridge at code 7, channel and rx_frontend, with the other transmitting coils held at ground as idle bridges hold them), the transimpedance from each terminal of the victim's and of an aggressor's transmit coil to the comparator input by .ac runs with that coil's bridge removed, all 64 codes of the strobe line loaded by the clock buffers (stepped up in runs of four codes, each run from its own operating point), the forwarded clock path's timing at strobe code 0, the StrongARM's threshold and trim steps and aperture, the noise of the termination and comparator by .noise runs, and the jitter of every stage that times a data edge or a strobe edge: each stage is held at its switching point for a .noise run, and its output noise over its output slope is its jitter. The model (`model/`) turns these into the received pulse, a peak-distortion eye at each strobe offset, and the pulse-link estimate BER = 1/2 erfc(tau/(4 sqrt(2) tau_j) sqrt(ln((S - C - N)/N))), with tau twice the distance to the nearer edge of the noiseless eye and a voltage margin S - C of at least 7.03 sigma. It picks the width code with the widest window and writes the table that the logic trains on: the noiseless comparator input at every strobe code for each cursor of the rising and falling transitions, the steps, the offsets and the noise. The logic trains on it, and the bench then measures the strobe line's and clock buffers' jitter at the trained strobe code, adds it in quadrature to the transmitters' and the clock receiver's as tau_j, judges the window with it, and runs the receive clock path at vdd_rx and 10 mV above it for its supply sensitivity.
 
-The logic (`rtl/`, top `lane_logic`) runs on each die's own word clock. The receiving die asks for the training pattern, calibrates its four comparators during the pattern's quiet preamble, sweeps the strobe coarsely, sets the threshold, aligns the words on the alignment word, trains the strobe finely within half a UI of the aligned code, then takes the threshold code whose clean strobe span, held over the codes one above and one below it, is widest (the lower code on a tie) and moves the strobe to the earliest whole copy of the eye. The aligned code follows every fine pass, and before the re-centre the sequencer checks that the alignment word still sits in its frame position; found one bit off, the strobe has moved onto the eye's copy one UI away and the slip moves by a bit. The logic's table carries the comparator's threshold at code 0 (format 2), which the stand-in adds to every threshold. A step that waits for the grant stops after 2048 cycles and a margin scan after 8192, each with its own status bit. The logic bench (`benches/logic.py`) runs two instances in Icarus around a bit-level stand-in of the lane that samples the model's table with fixed-seed noise, and reports each case.
+The logic (`rtl/`, top `lane_logic`) runs on each die's own word clock. The receiving die asks for the training pattern, calibrates its four comparators during the pattern's quiet preamble, sweeps the strobe coarsely, sets the threshold, aligns the words on the alignment word, trains the strobe finely within half a UI of the aligned code, then takes the threshold code whose clean strobe span, held over the codes one above and one below it, is widest (the lower code on a tie) and moves the strobe to the earliest copy of the eye that is whole, or cut only by code 0 with room below its centre for half the eye. The aligned code follows every fine pass, and before the re-centre the sequencer checks that the alignment word still sits in its frame position; found one bit off, the strobe has moved onto the eye's copy one UI away and the slip moves by a bit. The logic's table carries the comparator's threshold at code 0 (format 2), which the stand-in adds to every threshold. A step that waits for the grant stops after 2048 cycles and a margin scan after 8192, each with its own status bit. The logic bench (`benches/logic.py`) runs two instances in Icarus around a bit-level stand-in of the lane that samples the model's table with fixed-seed noise, and reports each case.
 
 The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor coils on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Each die's bench supply reaches the die through its own package (two supply and two ground bonds of 1.5 mm and 80 um pads, `benches/package.sp`) and the on-die `decoupling` block, and the two dies' grounds meet only at the bench's reference, through the two packages. Quarter-rate phases and the 625 MHz clock come from pulse sources on the board through 50 ohm, a bond and a pad, then kit buffers on the transmitting die. The nibble is a function of time, which sets no breakpoints, behind kit buffers on the transmitting die. Each aggressor coil is driven at both terminals, through the bridge's idle output resistance fitted on this bench's own pulse run, with the voltage that the code-7 transistor transmitter puts there after one isolated edge at the lane's width code plus its recorded current times that resistance, placed at every transition of the aggressor's stream (a deviation from the plan, below). The bench prints the largest droop of vdd at the bridge and of vdd_rx at the front end. One PRBS7 run of 254 bits, whose compared bits hold every PRBS7 pattern, starts from an operating point found by a 4 ns transient with the sources held and runs under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
 

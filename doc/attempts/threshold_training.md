@@ -77,3 +77,17 @@ The margin_scan case misses on the c6 typical table, because its cell two codes 
 | slow_drift_faster | 5026 cycles, 32.2 us |
 
 The corner_drift retrain on the c6 tables took 5680 cycles (36.4 us, `build/runs/logic7_c6`), where margin_scan was the one miss. The sweep from the code below the floor costs every retrain more than the step down from the trained code did, and range_end_slip is the longest at 44.0 us against the 50 us budget.
+
+## Copy cut by the end of the line
+
+At slow about 21 strobe codes span a UI, and on the c6 slow table the held span at code 3 is clean at strobe codes 20 to 27 and again at 0 to 7. The copy at 0 to 7 is cut by the end of the line, not by the eye, so the whole-copy rule left the strobe at code 23 with 871 ps of line in the clock path. The re-centre now measures the copy one UI earlier wherever its centre lies on the line, and takes a copy that is clean down to code 0 when the held span, moved down to the copy's upper edge, still starts at code 0 or above. The strobe moves down by the distance between the two upper edges (20 codes here) rather than by ui_codes (21), which is rounded and would leave the strobe a code and a half below the copy's centre. The slip moves on by a bit and the fine step's frame check confirms the alignment, as for a whole copy.
+
+The cut_copy case trains on a copy of the c6 slow table (`tests/cases/table_slow_model.txt`, unchanged below its first line). The synthetic slow tables cannot stand in for it, because the coarse sweep on them finds a copy cut at code 0 directly, and the move is never needed.
+
+| c6 table (build/runs/logic7_c6_p2) | Strobe code | Threshold code | W | W' | Training from reset |
+|---|---|---|---|---|---|
+| typical | 26 | 3 | 16 | 15 | 30.4 us, 4756 cycles |
+| slow | 3 | 3 | 8 | 7 (8 measured) | 28.6 us, 4476 cycles |
+| fast | 9 | 5 | 20 | 20 | 39.4 us, 6151 cycles |
+
+W and W' are noiseless, from the stand-in at the trained strobe. The slow strobe now puts 104 ps of line into the clock path. The slow training takes 309 cycles more than on the later copy, for the copy's two edge walks and the frame check, and rx_word matched tx_word over 1024 words. On the bench's own tables (`signoff sim signoff/echocoil.toml logic --out build/runs/logic7_p2`) all 27 cases passed. The range_end_slip and slow_drift_slower retrains kept their codes and times. The slow_drift_faster retrain now also measures the copy below strobe 26, stays there, and took 5315 cycles (34.0 us) against 5026. The jitter and supply sensitivity of the shorter line were not measured here, and the model bench was not rerun at the new strobe code.
