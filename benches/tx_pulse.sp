@@ -8,9 +8,9 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * width code of the corner
-* The bench runs the width code that the model bench picks at each corner (2, 1 and 2 at typical, slow
+* The bench runs the width code that the model bench picks at each corner (2, 1 and 3 at typical, slow
 * and fast), and the corner is recognised by its transmit supply, as in the front-end bench.
-.param width={vdd < 1.17 ? 1 : 2}
+.param width={vdd < 1.17 ? 1 : vdd > 1.23 ? 3 : 2}
 
 * transmitting die supply
 Vtx board_vdd 0 {vdd}

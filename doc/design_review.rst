@@ -205,7 +205,7 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
    * - 30
      - The timing budget has no term for supply noise on the receive clock path.
      - medium
-     - The model bench runs the receive clock path (clock receiver, strobe line at the trained strobe code, clock buffers, with the front end as their load) at vdd_rx and 10 mV above it, and prints the shift of the strobe edges as ``clock_path_ps_per_10mv``: -33.2, -52.9 and -16.4 ps at typical, slow and fast (the edges come earlier as the supply rises). The data reach the comparators through the coils, so this shift moves the strobe against the eye one for one.
+     - The model bench runs the receive clock path (clock receiver, strobe line at the trained strobe code, clock buffers, with the front end as their load) at vdd_rx and 10 mV above it, and prints the shift of the strobe edges as ``clock_path_ps_per_10mv``: -33.2, -52.9 and -16.4 ps at typical, slow and fast (the edges come earlier as the supply rises). The data reach the comparators through the coils, so this shift moves the strobe against the eye one for one. The window takes it as a timing term: the shift for 2 mV of vdd_rx noise, peak to peak, comes off the window, half at each edge, and the lane's row ``window_supply_noise`` holds its largest vdd_rx droop at the front end within those 2 mV.
      - Model bench figure at every corner, in the README's results table. Unit test of the shift's sign and scale.
    * - 31
      - Block benches loaded blocks with ideal capacitors and resistors where the next stage exists, and three comments contradicted their devices.
@@ -222,6 +222,41 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
      - medium
      - Rows of the project's own in ``signoff/echocoil.toml`` on the plan's budgets at every corner: narrowest serialiser pulse, on-time reach, ISI one UI after the lobe, front-end pattern errors on even and odd UIs, missed clock edges and duty error for the corner's own, a slow and a fast transmitter's doublet, a monotonic strobe line, the deserialiser's sampling margin and the even and odd strobe spacing.
      - The block benches in CI at every corner.
+
+Review of the built lane
+------------------------
+
+A review of the whole lane at one commit reran the model on its CI run's figures and found four more cases. Figures are from the model on the schematic blocks with the receive front end as its extracted layout, from the model bench runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The window row turned a threshold code into code times step, without the comparator's threshold at code 0 (6.28 mV at slow), and judged the model's own choice of code, not the logic's. At slow the row read 0.2599 UI at 33.4 mV, while the lane ran at 45.22 mV, where the same figures give 0.1616 UI. The logic's threshold was the midpoint of the quiet band and the lobe, which lower codes beat once the zero term is counted.
+     - high
+     - Every code becomes zero + code × step (the analysis, the model's prediction, the table, now format 2, the stand-in and the testbench), and the window row is judged at the code the logic trained, with its trained trims in each comparator's offset, since calibration at code 0 takes part of the zero term back at slow. The logic now takes the threshold as DDR4 reference-voltage training does: the code whose clean strobe span, held over the codes either side, is widest, so it keeps a code of voltage margin each way. The model predicts the same rule.
+     - Model bench row ``window`` at every corner (@@WIN@@ UI at typical, slow and fast), the lane's own row ``window_threshold`` (the row's threshold equals the lane's logged one), logic bench cases ``widest_threshold`` and ``held_threshold``, unit tests of the zero term and the rule.
+   * - 35
+     - The drift limit of 4 counts was a quarter of the window at the wrong threshold. At the lane's threshold the trained strobe had 46.6 ps of early margin, and the monitor fired at 34 to 69 ps.
+     - medium
+     - The model bench prints the early and late margins from the trained strobe to the window's edges, and ``make drift-limit`` takes the smaller margin of both corners less one count, at the ps per count of the slower ring. @@DRIFT@@
+     - ``make drift-limit``, logic bench case ``drift_limit``.
+   * - 36
+     - At slow the strobe trained on code 23, so about 0.9 ns of strobe line sat in the clock path, where a copy of the eye lay one UI earlier: 2.09 of the 2.75 ps of tau_j and -52.9 ps per 10 mV of vdd_rx.
+     - medium
+     - After the re-centre the logic moves to the copy one UI earlier wherever its held span fits at code 0 or above, even when the line's end cuts its clean span, and confirms the word alignment there with the slip moved by a bit. The model bench prints tau_j and the supply sensitivity at the trained code and on the copy one UI away at every corner.
+     - Logic bench cases ``earliest_copy`` and ``cut_copy``, and the model bench's ``other_copy_*`` figures: @@COPY@@
+   * - 37
+     - Transient decks on the packaged supplies stopped at their first time step after small changes of coupling or on-time, so the lane pitch and the fast on-time could not be run at fast.
+     - high
+     - Every transient deck that starts on the packaged supplies starts from a held-source transient (``optran``, as the lane deck does) and prints at 10 ps, so its first step is 100 fs. ngspice takes a hundredth of the print step as the first step, and the 10 fs step of a 1 ps print step failed with the transmitting die's MOS decoupling.
+     - ``make deck-start``: the pulse deck at every width code and the clock supply deck at every strobe code, at slow and fast, with the lanes at 450 and 590 um, 272 decks, every one to its end (run ``build/deck_start``, 151.7 CPU minutes). The block benches at every corner in CI.
 
 Block cases in CI
 -----------------

@@ -16,7 +16,7 @@ module lane_logic #(
   // Reset value of the drift limit register, the ring count change over 256 cycles
   // that starts a retrain. At slow a count moves the receive clock path by 8.6 to
   // 11.5 ps, so 4 counts keep a drift under a quarter of the slow window (52 ps).
-  parameter int DRIFT_LIMIT = 4
+  parameter int DRIFT_LIMIT = 10
 ) (
   input  logic       clk_word,
   input  logic       clk_nibble_tx,
