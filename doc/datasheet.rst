@@ -22,7 +22,7 @@ Two techniques set the lane apart. The transmitter turns its H-bridge segments o
    * - Coils
      - 300 um across, 5 turns of 5 um TopMetal2 at a 6.3 um space, 11.5 nH, Q of 4 at 1 GHz
    * - Coupling
-     - k of 0.22, with two aggressor lanes at 450 um pitch
+     - k of 0.22, with two aggressor lanes at 590 um pitch
    * - Supplies
      - 1.2 V ±5% on each die, with its own ground
    * - Temperature
@@ -366,7 +366,7 @@ Before training
 
 Your control path must carry the receiving die's ``train_request`` to ``train_grant`` on both dies, and drop the grant when the request falls. The two grants must rise within 48 word cycles of each other, because the receiving die times its calibration from its own grant against the transmitting die's preamble. A step that waits for the grant stops after 2048 cycles, and the preamble takes up to 832 of them, so the grant must rise within 1200 word cycles (7.7 us) of the request. The training times in this datasheet come from the logic testbench, whose control path raises both grants within five word cycles of the request.
 
-After releasing reset, write the transmitting die's 0x03 with width code 3. The model finds the widest window at width code 3 at every corner. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). The threshold at code c is the comparator's threshold at code 0 plus c threshold steps, so the floor is the code (20 mV - threshold at code 0) / step, rounded up. The model bench gives both registers for its corner. The CI run of commit fc820b3 used thr_floor 4 at every corner, from before the threshold at code 0 was counted, and ui_codes 34, 21 and 54 at typical, slow and fast. Counting it (4.9, 6.3 and 5.0 mV in the model bench runs of commit cde61a5), the floor is code 3 at every corner.
+After releasing reset, write the transmitting die's 0x03 with the width code that the model bench gives for your corner (2, 1 and 3 at typical, slow and fast), the code with the widest window at the trained threshold. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). The threshold at code c is the comparator's threshold at code 0 plus c threshold steps, so the floor is the code (20 mV - threshold at code 0) / step, rounded up. The model bench gives both registers for its corner. The CI run of commit fc820b3 used thr_floor 4 at every corner, from before the threshold at code 0 was counted, and ui_codes 34, 21 and 54 at typical, slow and fast. Counting it (4.9, 6.3 and 5.0 mV in the model bench runs of commit cde61a5), the floor is code 3 at every corner.
 
 Calibration runs at threshold code 0 and trims each comparator's flip point there towards zero, so it also takes out as much of the threshold at code 0 as whole trim steps allow. At typical and fast that is less than one trim step and the trims stay at 0. At slow (6.3 mV against a trim step of 5.8 mV) every trim takes +1 in the logic testbench, and code 3 then sits at about 17 mV rather than 23 mV. The floor does not account for this. Write these registers as soon as each die leaves reset. The receiving die first reads 0x04 and 0x05 at the end of calibration, so a later write there takes effect only after a restart.
 
@@ -505,7 +505,7 @@ After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` e
      - -29.9
      - -11.8
 
-The drift limit is the count change that moves the receive clock path by a quarter of the slow window (0.2599 UI, 52.0 ps). Because the count is the 256-cycle window over the ring period, a count is worth more of the path where the ring is slow: 8.6 to 11.5 ps at slow, which gives 4.5 counts, against 11 to 14 counts on the mean slope between fast and slow (``make drift-limit``). The reset value of register 0x15 is therefore 4, and a retrain starts once the count has moved by 5. If you know your dies stay near one corner, you can write a larger limit and retrain less often.
+The drift limit is the count change that moves the receive clock path by the smaller of the margins from the trained strobe to the window's edges, less one count. The model bench prints both margins at every corner, and the smaller over fast and slow was the early margin at slow, 104.8 ps (model bench runs of commit ac1754a, ``build/runs/d6_fast`` and ``d6_slow``). Because the count is the 256-cycle window over the ring period, a count is worth more of the path where the ring is slow: 8.91 ps at slow for the strobe code trained at fast, which gives 10.8 counts, against 26.6 counts on the mean slope between fast and slow (``make drift-limit``). The reset value of register 0x15 is therefore 10, and a retrain starts once the count has moved by 11. If you know your dies stay near one corner, you can write a larger limit and retrain less often.
 
 Lost forwarded clock
 ~~~~~~~~~~~~~~~~~~~~

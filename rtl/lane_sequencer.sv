@@ -176,6 +176,10 @@ module lane_sequencer #(
   logic [5:0]  last_low;
   logic [5:0]  last_high;
   logic [6:0]  peak_length;
+  logic        span_taken;
+  logic        taken_empty;
+  logic [5:0]  taken_low;
+  logic [5:0]  taken_high;
   logic [6:0]  held_length;
   logic [4:0]  widest_thr;
   logic [5:0]  widest_low;
@@ -406,7 +410,6 @@ module lane_sequencer #(
   logic        walk_cut;
   logic [5:0]  walk_edge;
   logic [5:0]  walk_next;
-  logic [6:0]  span_length;
   logic        copy_whole;
   logic [6:0]  widest_below;
   logic [5:0]  copy_shift;
@@ -439,7 +442,6 @@ module lane_sequencer #(
     end
   end
 
-  assign span_length  = walk_empty ? 7'd0 : {1'b0, walk_edge} - {1'b0, span_low} + 7'd1;
   assign copy_whole   = !walk_empty && !walk_cut && !span_cut;
 
   // Take a copy cut at code 0 where the present span, moved down to the copy's upper edge, starts at
@@ -461,9 +463,13 @@ module lane_sequencer #(
   logic        held_wider;
   logic        sweep_done;
 
+  // The span just measured is registered first, since the walk that ends it already fills a cycle
+  logic [6:0]  taken_length;
+
   always_comb begin
-    new_low   = walk_empty ? 6'd63 : span_low;
-    new_high  = walk_empty ? 6'd0 : walk_edge;
+    new_low      = taken_empty ? 6'd63 : taken_low;
+    new_high     = taken_empty ? 6'd0 : taken_high;
+    taken_length = taken_empty ? 7'd0 : {1'b0, taken_high} - {1'b0, taken_low} + 7'd1;
     held_low  = older_low > last_low ? older_low : last_low;
     held_high = older_high < last_high ? older_high : last_high;
     if (new_low > held_low)   held_low  = new_low;
@@ -477,7 +483,7 @@ module lane_sequencer #(
   // Stop once the span has fallen from its peak to no more than the best held span. With a
   // single peak no higher code can then hold a wider one.
   assign sweep_done = thr == 5'd31 ||
-                      (span_length < peak_length && span_length <= (held_wider ? held_next : held_length));
+                      (taken_length < peak_length && taken_length <= (held_wider ? held_next : held_length));
 
   // Judge the slip by where the alignment word lies
   // frame_window holds the matches of the words at frame positions 127, 0 and 1, so bit
@@ -656,6 +662,10 @@ module lane_sequencer #(
       last_high          <= 6'd0;
       peak_length        <= 7'd0;
       held_length        <= 7'd0;
+      span_taken         <= 1'b0;
+      taken_empty        <= 1'b0;
+      taken_low          <= 6'd0;
+      taken_high         <= 6'd0;
       widest_thr         <= 5'd0;
       widest_low         <= 6'd0;
       widest_high        <= 6'd0;
@@ -1000,7 +1010,30 @@ module lane_sequencer #(
           // Find the threshold whose span, held over its neighbours, is widest, then the earliest copy
           // The span is the run of clean codes around the aligned code at one threshold.
           RECENTRE: begin
-            if (!probe_outstanding) begin
+            if (span_taken) begin
+              span_taken <= 1'b0;
+              if (held_wider) begin
+                widest_thr  <= thr - 5'd1;
+                widest_low  <= held_low;
+                widest_high <= held_high;
+                held_length <= held_next;
+              end
+              if (taken_length > peak_length) peak_length <= taken_length;
+              if (!taken_empty) begin
+                guide_low  <= taken_low;
+                guide_high <= taken_high;
+              end
+              older_low  <= last_low;
+              older_high <= last_high;
+              last_low   <= new_low;
+              last_high  <= new_high;
+              if (sweep_done) begin
+                phase <= 2'd3;
+              end else begin
+                thr   <= thr + 5'd1;
+                phase <= 2'd0;
+              end
+            end else if (!probe_outstanding) begin
               if (phase == 2'd0) begin
                 span_upper        <= 1'b0;
                 walk_started      <= 1'b0;
@@ -1072,27 +1105,10 @@ module lane_sequencer #(
                   phase <= 2'd2;
                 end
               end else begin
-                if (held_wider) begin
-                  widest_thr  <= thr - 5'd1;
-                  widest_low  <= held_low;
-                  widest_high <= held_high;
-                  held_length <= held_next;
-                end
-                if (span_length > peak_length) peak_length <= span_length;
-                if (!walk_empty) begin
-                  guide_low  <= span_low;
-                  guide_high <= walk_edge;
-                end
-                older_low  <= last_low;
-                older_high <= last_high;
-                last_low   <= new_low;
-                last_high  <= new_high;
-                if (sweep_done) begin
-                  phase <= 2'd3;
-                end else begin
-                  thr   <= thr + 5'd1;
-                  phase <= 2'd0;
-                end
+                span_taken  <= 1'b1;
+                taken_empty <= walk_empty;
+                taken_low   <= span_low;
+                taken_high  <= walk_edge;
               end
             end
           end

@@ -6,7 +6,7 @@ echocoil is an inductive die-to-die PHY lane in IHP SG13G2. A transmitting die s
  transmitting die (vdd, vss)                                       | receiving die (vdd_rx, vss_rx)
  d0..d3 -->[serialiser]-->[pulse_generator]-->[hbridge]==coil~k~coil==[termination]-->[4 strongarm]-RZ->[nrz_latch]-->[deserialiser]--> q0..q3
             ck0..ck270      RC on-time, 2-bit  3-bit code   |                       trim, thr     ^ ck_even, ck_odd         ^ ck0..ck270
-                                                            | aggressor lanes at 450 um          |                          |
+                                                            | aggressor lanes at 590 um          |                          |
  625 MHz -->[clock_pulse_generator]-->[clock_hbridge]==coil~k~coil==[termination]-->[clock_receiver]-->[strobe_line]-->[clock_buffers]
 ```
 
@@ -86,7 +86,7 @@ Power at typical, from each block's supply over the compared bits of the CI run'
 | clock_receiver | shared clock | 1042 | |
 | decoupling, each die | supply | not sensed | |
 
-The bridge with its coil current is 61% of the data path. The model picks width code 3 at every corner, the longest on-time, because it gives the widest window, and the bridge's energy rises with it. The four StrongARMs take 0.65 pJ/bit on the extracted front end against the plan's 0.3: their trim segments are 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision. The data path ends 19% over the 4.0 pJ/bit stretch at typical. The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.
+The bridge with its coil current is 61% of the data path. The model picks the width code with the widest window at the trained threshold (2, 1 and 3 at typical, slow and fast in the model bench runs of this design), and the bridge's energy rises with the on-time. The four StrongARMs take 0.65 pJ/bit on the extracted front end against the plan's 0.3: their trim segments are 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision. The data path ends 19% over the 4.0 pJ/bit stretch at typical. The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.
 
 ## Layout
 
@@ -175,7 +175,7 @@ The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `fro
 | two aggressor transmitters in the lane | two aggressor coils driven at both terminals, through the bridge's idle output resistance, with the transistor transmitter's recorded open-circuit terminal voltages, one rise or fall record (the model bench's pulse run at the lane's width code and corner) at each of their transitions | the two transmitters were 174 of the lane's 1045 transistors, evaluated at every Newton iteration, and the lane has to stay near 2.5 CPU s a bit; run against a transistor aggressor on the same channel (`make aggressor-replay` on lane runs of commit a0e6345 at each corner, with the dies apart), the replay's peak crosstalk at the comparator input was 4.28, 3.66 and 4.54 mV against 4.36, 3.73 and 4.63 mV at typical, slow and fast, at most 0.75 mV apart at any instant, and the model's crosstalk rests on the same transmitter figures |
 | a trim DAC with a swapped sign as the trim fault | the trim buses of two comparators crossed at the front end's top level, in the schematic and the layout alike (`tests/faults/trim_crossed.patch`), which the offset row catches | the simulated comparator is now the drawn one, so a fault in the schematic alone no longer reaches any bench, and the sign switches' gate routes lie deep inside the drawn StrongARM cell, where a patch would have to redraw them; a slip at the block's top level is the place where a layout and its schematic go wrong together |
 | `status[7:0]` | `status[9:0]`, with bits 8 and 9 also in register 0x14 | a training step that waits 2048 cycles for the grant sets bit 8, and a margin scan that runs 8192 cycles stops and sets bit 9, so a grant that never comes ends in a flag rather than a hang |
-| a drift limit fixed in the logic | register 0x15 holds the drift limit (reset 4 counts, the `DRIFT_LIMIT` parameter) and bit 0 of register 0x16 switches the drift monitor | a drift of a quarter of the slow window is 4.5 counts on the ring's slope at slow, where a count is worth 8.6 to 11.5 ps of the receive clock path, but 11 to 14 counts on the mean slope between fast and slow (`doc/attempts/strobe_ring.md`); a user who knows the die's temperature range can widen it, and a user who must hold the strobe still can switch the monitor off |
+| a drift limit fixed in the logic | register 0x15 holds the drift limit (reset 10 counts, the `DRIFT_LIMIT` parameter) and bit 0 of register 0x16 switches the drift monitor | the smaller window margin (104.8 ps, early at slow) less one count is 10.8 counts on the ring's slope at slow, where a count is worth 8.9 ps of the receive clock path, but 26.6 counts on the mean slope between fast and slow (`make drift-limit` on the model bench runs of commit ac1754a); a user who knows the die's temperature range can widen it, and a user who must hold the strobe still can switch the monitor off |
 | threshold step within 400 cycles | time-out of 640 cycles for the threshold step | the step first walks the strobe back from the last coarse code, up to 60 cycles, and at slow the quiet band can leave codes above the floor dirty before the five-probe search |
 
 ## Layout of the repository

@@ -204,3 +204,45 @@ The model bench was not run at typical and fast here. With the model's width cod
 | fast | 3 | 152.1 mV | 190 ps | 168.0 mV (1.10) | 9.72% |
 
 The lane benches were not run in this attempt. Sizing the return end for the slow peak current does not on its own widen the slow window within the ISI row: a low side that is strong at idle lengthens the tail, and one that is weak at idle releases the larger current as a return spike of more than twice the lobe. A release of the coil current that is shaped in time remains the next step, and the decks' start should first be mended for a switched gate load on the step 0 gates.
+
+### Deck start, lane pitch and on-time
+
+The transient decks that start on the packaged supplies now start from a held-source transient, as the lane does, and print at 10 ps, so that ngspice's first time step is 100 fs. The 10 fs first step of a 1 ps print step failed with the transmitting die's MOS decoupling, from Newton's operating point and from the held-source one alike (failure notes on the channel pitch, the clock supply deck and the pulse deck). `make deck-start` ran the pulse deck at every width code and the clock supply deck at every strobe code at slow and fast with the lanes at 450 and 590 um, 272 decks, each to its end (`build/deck_start`, 151.7 CPU minutes). With the start mended, the lane pitch of 590 um (clock pair at 600 um) and the width trim caps of 32 and 62 fF of attempt 5 are on main.
+
+### The row judged at the logic's threshold
+
+The window row had turned a code into code times step, without the comparator's threshold at code 0 (4.91, 6.28 and 4.96 mV at typical, slow and fast), and had judged the model's own code rather than the one the logic trained. It is now judged at zero + code × step for the code the logic trained, with each comparator's trained trim in its offset: calibration runs at code 0, so at slow, where the zero term exceeds half a trim step (5.78 mV), every trim takes +1 and gives most of it back. On the model bench runs of this design before the threshold rule changed (`build/runs/b6_CORNER`, the logic still taking the midpoint of quiet band and lobe), the row read 0.2648, 0.2084 and 0.2723 UI at codes 11, 7 and 15, while lower codes gave 0.407, 0.321 and 0.383 UI on the same figures.
+
+### Threshold on the widest held span
+
+The logic now takes the threshold as DDR4 reference-voltage training does: it sweeps the threshold from the code below the floor, measures the clean strobe span at each code, and takes the code whose span held over the codes on either side is widest, the lower on a tie, so the threshold keeps one code of voltage margin each way. The widest span alone (without the neighbours) chose the code next to the quiet band, where the window's 7-sigma voltage margin is thin: 0.282 UI at fast against 0.383 one code up (`build/runs/c6_fast`). The model predicts the same rule on its noiseless eyes. At slow the logic takes code 3 and the model code 4, because the eyes at codes 3 and 4 differ by 5 ps, less than one strobe code (`doc/attempts/threshold_training.md`).
+
+### Strobe on the earlier copy
+
+At slow the copy of the eye one UI earlier is clean from code 0, cut only by the line's end. The logic now moves there wherever the held span fits at code 0 or above, and confirms the word alignment with the slip moved by a bit. At slow the strobe trains at code 3 instead of 23, with 104 ps of line in place of 871 ps. The model bench prints tau_j and the clock path's supply sensitivity at the trained code and on the copy one UI away:
+
+| Corner | Trained strobe code | tau_j | Shift for 10 mV of vdd_rx | Other copy | tau_j there | Shift there |
+|---|---|---|---|---|---|---|
+| typical | 26 | 1.81 ps | -34.0 ps | 59 | 2.09 ps | -48.2 ps |
+| slow | 3 | 2.28 ps | -38.1 ps | 24 | 2.77 ps | -53.0 ps |
+| fast | 10 | 1.15 ps | -17.0 ps | none within the line (54 codes a UI) | | |
+
+### Supply noise in the budget
+
+The window takes the clock path's supply sensitivity times 2 mV of vdd_rx noise, peak to peak, as strobe movement, half off each edge: 6.80, 7.62 and 3.39 ps at typical, slow and fast. The 2 mV stands above the lane's largest droop of vdd_rx at the front end (1.1 mV at fast in earlier runs), and the lane's own row `window_supply_noise` holds that droop within it.
+
+### Result
+
+Model bench on the schematic blocks with the extracted front end, the logic trained on the model's table (`signoff sim signoff/echocoil.toml model --corner CORNER --out build/runs/d6_CORNER`, commit ac1754a):
+
+| Corner | Width code | Threshold code and threshold | Strobe code | Window | Noiseless eye | Crosstalk C | tau_j | Supply term | Margins early and late |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 2 | 3, 21.63 mV | 26 | 0.4070 UI | 363.4 ps | 4.97 mV | 1.81 ps | 6.80 ps | 176.5, 149.1 ps |
+| slow | 1 | 3, 22.96 mV (trims +1) | 3 | 0.3067 UI | 315.7 ps | 4.43 mV | 2.28 ps | 7.62 ps | 104.8, 140.5 ps |
+| fast | 3 | 6, 38.16 mV | 10 | 0.4163 UI | 356.3 ps | 5.88 mV | 1.15 ps | 3.39 ps | 169.9, 163.1 ps |
+
+The row is met at every corner, at slow by 0.0067 UI. The model's own code at slow (4) would give 0.3356 UI. The drift limit, sized on the smaller of the two corners' margins (104.8 ps at slow) less one count at the slower ring's 8.91 ps a count, is 10 counts (`python3 -m model build/runs/d6_fast/.../figures.json --drift build/runs/d6_slow/.../figures.json`: 10.8 counts), the reset value of register 0x15.
+
+### One eye at slow
+
+Three figures at slow were quoted for the same design before this attempt: the model bench's noiseless eye of 260.6 ps, the bathtub's model eye of 189.8 ps at the lane's threshold, and the transistor lane's error-free span of 151.8 ps (CI run of commit fc820b3). The first was taken at 33.4 mV, code 6 times the step without the zero term, and the other two at 45.22 mV, the zero term plus code 7, where the lobe is lower against the threshold, so 70.8 of the 108.8 ps between the first and the last are the threshold. The rest is the grid: the error-free span runs from the first to the last error-free code (21 to 25), while the eye's edges lie somewhere between those codes and their neighbours with errors, 38 to 42 ps further out on each side at slow, so the transistor eye lies between 151.8 ps and the span to the neighbouring codes. The model's eye is the worst case over every bit pattern and both aggressors at their worst phase, while 254 PRBS7 bits with the aggressors on their own seeds meet a milder one. `make bathtub` now prints, beside the error-free codes, the codes inside the model's eye (`model_eye_codes` and their span on the same grid) and the model's noiseless eye on the lane run's own bits and aggressor edges at the same threshold (`model_stimulus_eye_ps`), which is the like-for-like comparison; the lane bench's row `window_agreement` already compares that prediction with the lane's folded eye. The bathtub was not rerun on this design.
