@@ -164,7 +164,7 @@ unit: venv
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # Unit tests, the layout, then the whole sign-off run of every configuration
 test: unit rtl-check pending layout extracted

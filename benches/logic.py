@@ -24,11 +24,7 @@ CASES = [
 # Cases that miss for a reason given here. They run and print their verdict, but a listed miss does not
 # count as a failure, and a listed case that passes is named so that its listing can go.
 # Cases that fail and stay in, each with its reason. They are printed and counted, and fail no row.
-LISTED_MISSES = {
-    "margin_scan": "the threshold keeps one code of voltage margin each way, and the scan's rows step two codes, so on "
-                   "the model's typical table at width code 3 the row two codes below the trained point is in the "
-                   "quiet band",
-}
+LISTED_MISSES = {}
 RESET_CASE = "reset_unknown"
 TYPICAL_FIGURES = os.path.join(ROOT, "tests", "cases", "figures_typical.json")
 FAST_FIGURES = os.path.join(ROOT, "tests", "cases", "figures_fast.json")

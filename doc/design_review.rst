@@ -241,17 +241,17 @@ A review of the whole lane at one commit reran the model on its CI run's figures
      - The window row turned a threshold code into code times step, without the comparator's threshold at code 0 (6.28 mV at slow), and judged the model's own choice of code, not the logic's. At slow the row read 0.2599 UI at 33.4 mV, while the lane ran at 45.22 mV, where the same figures give 0.1616 UI. The logic's threshold was the midpoint of the quiet band and the lobe, which lower codes beat once the zero term is counted.
      - high
      - Every code becomes zero + code × step (the analysis, the model's prediction, the table, now format 2, the stand-in and the testbench), and the window row is judged at the code the logic trained, with its trained trims in each comparator's offset, since calibration at code 0 takes part of the zero term back at slow. The logic now takes the threshold as DDR4 reference-voltage training does: the code whose clean strobe span, held over the codes either side, is widest, so it keeps a code of voltage margin each way. The model predicts the same rule.
-     - Model bench row ``window`` at every corner (@@WIN@@ UI at typical, slow and fast), the lane's own row ``window_threshold`` (the row's threshold equals the lane's logged one), logic bench cases ``widest_threshold`` and ``held_threshold``, unit tests of the zero term and the rule.
+     - Model bench row ``window`` at every corner (0.4070, 0.3067 and 0.4163 UI at typical, slow and fast in the model bench runs of commit ac1754a, ``build/runs/d6_CORNER``), the lane's own row ``window_threshold`` (the row's threshold equals the lane's logged one), logic bench cases ``widest_threshold`` and ``held_threshold``, unit tests of the zero term and the rule.
    * - 35
      - The drift limit of 4 counts was a quarter of the window at the wrong threshold. At the lane's threshold the trained strobe had 46.6 ps of early margin, and the monitor fired at 34 to 69 ps.
      - medium
-     - The model bench prints the early and late margins from the trained strobe to the window's edges, and ``make drift-limit`` takes the smaller margin of both corners less one count, at the ps per count of the slower ring. @@DRIFT@@
+     - The model bench prints the early and late margins from the trained strobe to the window's edges, and ``make drift-limit`` takes the smaller margin of both corners less one count, at the ps per count of the slower ring. On the model bench runs of commit ac1754a the smaller margin is 104.8 ps, early at slow, and at 8.91 ps a count the limit is 10.8 counts, so register 0x15 resets to 10.
      - ``make drift-limit``, logic bench case ``drift_limit``.
    * - 36
      - At slow the strobe trained on code 23, so about 0.9 ns of strobe line sat in the clock path, where a copy of the eye lay one UI earlier: 2.09 of the 2.75 ps of tau_j and -52.9 ps per 10 mV of vdd_rx.
      - medium
      - After the re-centre the logic moves to the copy one UI earlier wherever its held span fits at code 0 or above, even when the line's end cuts its clean span, and confirms the word alignment there with the slip moved by a bit. The model bench prints tau_j and the supply sensitivity at the trained code and on the copy one UI away at every corner.
-     - Logic bench cases ``earliest_copy`` and ``cut_copy``, and the model bench's ``other_copy_*`` figures: @@COPY@@
+     - Logic bench cases ``earliest_copy`` and ``cut_copy``, and the model bench's ``other_copy_*`` figures: at slow the strobe now trains at code 3, with tau_j 2.28 ps and -38.1 ps per 10 mV, against 2.77 ps and -53.0 ps on the copy at code 24 (``build/runs/d6_slow``).
    * - 37
      - Transient decks on the packaged supplies stopped at their first time step after small changes of coupling or on-time, so the lane pitch and the fast on-time could not be run at fast.
      - high

@@ -177,6 +177,11 @@ module lane_sequencer #(
   logic [5:0]  last_high;
   logic [6:0]  peak_length;
   logic        span_taken;
+  logic        held_ready;
+  logic [5:0]  held_low_taken;
+  logic [5:0]  held_high_taken;
+  logic [6:0]  held_next_taken;
+  logic [6:0]  length_taken;
   logic        taken_empty;
   logic [5:0]  taken_low;
   logic [5:0]  taken_high;
@@ -478,12 +483,12 @@ module lane_sequencer #(
   end
 
   // Only a code at or above the floor can be taken, and a tie keeps the lower code
-  assign held_wider = thr > floor_code && held_next > held_length;
+  assign held_wider = thr > floor_code && held_next_taken > held_length;
 
   // Stop once the span has fallen from its peak to no more than the best held span. With a
   // single peak no higher code can then hold a wider one.
   assign sweep_done = thr == 5'd31 ||
-                      (taken_length < peak_length && taken_length <= (held_wider ? held_next : held_length));
+                      (length_taken < peak_length && length_taken <= (held_wider ? held_next_taken : held_length));
 
   // Judge the slip by where the alignment word lies
   // frame_window holds the matches of the words at frame positions 127, 0 and 1, so bit
@@ -663,6 +668,11 @@ module lane_sequencer #(
       peak_length        <= 7'd0;
       held_length        <= 7'd0;
       span_taken         <= 1'b0;
+      held_ready         <= 1'b0;
+      held_low_taken     <= 6'd0;
+      held_high_taken    <= 6'd0;
+      held_next_taken    <= 7'd0;
+      length_taken       <= 7'd0;
       taken_empty        <= 1'b0;
       taken_low          <= 6'd0;
       taken_high         <= 6'd0;
@@ -1011,14 +1021,13 @@ module lane_sequencer #(
           // The span is the run of clean codes around the aligned code at one threshold.
           RECENTRE: begin
             if (span_taken) begin
-              span_taken <= 1'b0;
-              if (held_wider) begin
-                widest_thr  <= thr - 5'd1;
-                widest_low  <= held_low;
-                widest_high <= held_high;
-                held_length <= held_next;
-              end
-              if (taken_length > peak_length) peak_length <= taken_length;
+              // Hold the span over its neighbours, then judge it in the next cycle
+              span_taken      <= 1'b0;
+              held_ready      <= 1'b1;
+              held_low_taken  <= held_low;
+              held_high_taken <= held_high;
+              held_next_taken <= held_next;
+              length_taken    <= taken_length;
               if (!taken_empty) begin
                 guide_low  <= taken_low;
                 guide_high <= taken_high;
@@ -1027,6 +1036,15 @@ module lane_sequencer #(
               older_high <= last_high;
               last_low   <= new_low;
               last_high  <= new_high;
+            end else if (held_ready) begin
+              held_ready <= 1'b0;
+              if (held_wider) begin
+                widest_thr  <= thr - 5'd1;
+                widest_low  <= held_low_taken;
+                widest_high <= held_high_taken;
+                held_length <= held_next_taken;
+              end
+              if (length_taken > peak_length) peak_length <= length_taken;
               if (sweep_done) begin
                 phase <= 2'd3;
               end else begin
