@@ -476,7 +476,7 @@ After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` e
 
 ``strobe_ring`` is a ring of 22 strobe line stages closed through a NAND gate, with two of the line's load segments on at every node, so its period follows the receive clock path over process, supply and temperature. The model bench runs it at each corner and prints its period, its count over 256 word cycles, the receive clock path's delay at the trained strobe code and the strobe's place against the model's eye centre.
 
-.. list-table:: Drift monitor (model bench, schematic, CI run of commit fc820b3)
+.. list-table:: Drift monitor (model bench, schematic, CI run of commit 87580aa)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -487,19 +487,19 @@ After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` e
    * - Ring period (ps)
      - 4277.7
      - 6576.8
-     - 2804.3
+     - 2804.2
    * - Ring count over 256 word cycles
      - 383.0
      - 249.1
      - 584.3
    * - Trained strobe code
-     - 25
-     - 23
-     - 8
+     - 26
+     - 3
+     - 10
    * - Receive clock path at the trained code (ps)
-     - 2020.2
-     - 2943.0
-     - 1133.2
+     - 2042.3
+     - 2170.8
+     - 1161.6
    * - Strobe against the model's eye centre (ps)
      - -7.2
      - -29.9
@@ -515,7 +515,7 @@ When the FIFO sees no write for 64 word cycles, status bit 4 rises, the trained 
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from the signoff run of commit fc820b3 in CI at the three corners below, unless its row names another run. The Bench column names the bench of that run. Source says what was simulated:
+Every table in this section comes from the signoff run of commit 87580aa in CI at the three corners below, unless it names another run. Paragraphs and plots that name the CI run of commit fc820b3 describe the design before the sixth window attempt (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold). The Bench column names the bench of that run. Source says what was simulated:
 
 - schematic, the hand-written block netlists with junction areas and estimated wire loads
 - extracted, the receive front end as Magic's extraction of its layout with wiring capacitance (every deck that holds rx_frontend simulates it)
@@ -565,9 +565,9 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - Bench
    * - Received main lobe at the comparator input, code 7, smallest over the four width codes (mV)
      - at least 60, binds at slow
-     - 112.2
-     - 75.3
-     - 149.0
+     - 112.5
+     - 75.4
+     - 149.3
      - schematic transmitter, extracted front end
      - model
    * - Comparator offset after trim, worst of four over 20 mismatch samples (mV)
@@ -579,37 +579,37 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - offset
    * - Largest strobe step (ps)
      - at most 50, binds at slow
-     - 25.7
+     - 25.8
      - 42.2
-     - 16.7
+     - 16.8
      - schematic
      - model
    * - Strobe range (ps)
      - at least 800, binds at fast
-     - 1504
-     - 2393
-     - 936
+     - 1507
+     - 2398
+     - 938
      - schematic
      - model
    * - Data-path energy, PRBS7 (pJ/bit)
      - at most 6.5 at typical only, stretch 4.0
-     - 4.78, stretch missed
+     - 4.87, stretch missed
      -
      -
      - schematic, extracted front end
      - lane
    * - Sampling window (UI)
      - at least 0.3, binds at slow
-     - 0.2923, missed
-     - 0.2599, missed
-     - 0.2656, missed
+     - 0.4070
+     - 0.3067
+     - 0.4163
      - model
      - model
    * - Sampling window with a 30 um lateral misalignment (UI)
      - stretch, at least 0.2
-     - 0.3036
-     - 0.2490
-     - 0.2707
+     - 0.4041
+     - 0.3318
+     - 0.4131
      - model
      - model
    * - Noise sigma N assumed by both windows (mV)
@@ -621,30 +621,30 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - model
    * - Random jitter tau_j assumed by both windows (ps)
      -
-     - 1.79
-     - 2.75
+     - 1.81
+     - 2.28
      - 1.15
      - schematic and extracted, .noise
      - model
    * - Training from reset (us)
      - at most 50
-     - 37.29
-     - 30.74
-     - 41.38
+     - 30.36
+     - 28.53
+     - 42.15
      - RTL
      - model
    * - Pulse peak, model against lane (%)
      - at most 20
-     - 3.71
-     - 3.21
-     - 0.66
+     - 4.12
+     - 2.31
+     - 3.34
      - model, schematic, extracted
      - lane
    * - Eye at the trained threshold, model against lane (%)
      - at most 20
-     - 5.30
-     - 2.33
-     - 0.73
+     - 2.01
+     - 2.59
+     - 1.10
      - model, schematic, extracted
      - lane
    * - PRBS7 bit errors in the transistor lane
@@ -663,7 +663,7 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - lane
    * - Logic testbench failures and cases
      - 0, at least 4
-     - 0 in 22
+     - 0 in 27
      -
      -
      - RTL, on the model's typical table
@@ -679,13 +679,13 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - Limit
      - Row
    * - Worst setup slack (ns)
-     - 0.051
-     - 1.498
+     - -0.706, missed
+     - 1.456
      - at least 0
      - setup_slack
    * - Worst hold slack (ns)
-     - 0.151
-     - 0.072
+     - 0.181
+     - 0.111
      - at least 0
      - hold_slack
    * - Detailed-route and antenna violations
@@ -699,9 +699,9 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      -
      -
 
-The flow times clk_word at 6.4 ns, clk_nibble_tx and clk_nibble_rx at 3.2 ns and the drift monitor's ring at 2.5 ns, below strobe_ring's shortest period of 2.80 ns at fast. The crossing constraints come from the comments beside each module in ``rtl/``. The routed block holds 7502 cells on a core of 0.382 mm2 at 34.7% utilisation. The worst setup paths at slow are the combinational register read from ``reg_addr`` to ``reg_rdata``, which the flow gives 30% of clk_word at each port, and the ring counter's increment. The flow took 828 s of wall time and 20.4 CPU minutes in the CI run of commit fc820b3.
+The flow times clk_word at 6.4 ns, clk_nibble_tx and clk_nibble_rx at 3.2 ns and the drift monitor's ring at 2.5 ns, below strobe_ring's shortest period of 2.80 ns at fast. The crossing constraints come from the comments beside each module in ``rtl/``. The routed block holds 9609 cells on a core of 0.464 mm2 at 34.2% utilisation (CI run of commit 87580aa). The worst setup paths at slow run from the sequencer's state through the threshold re-centre's edge walk to strobe_target, through about 40 buffers that the flow's timing repair inserted; that row stands in the open items.
 
-The eye comparison sets the lane's eye, folded from its comparator input at the trained threshold, against the model's prediction of the same runs. At typical, slow and fast the lane's eye was 250.5, 221.6 and 231.6 ps against 263.8, 226.8 and 233.3 ps, and the lane's main lobe 116.19, 72.51 and 152.90 mV against the model's 111.88, 74.84 and 151.89 mV.
+The eye comparison sets the lane's eye, folded from its comparator input at the trained threshold, against the model's prediction of the same runs. At typical, slow and fast the lane's eye was 370.2, 316.4, 355.7 ps against 377.6, 324.6, 359.6 ps, and the lane's main lobe 116.95, 76.69, 157.32 mV against the model's 112.12, 74.92, 152.06 mV.
 
 Transistor lane
 ~~~~~~~~~~~~~~~
@@ -721,33 +721,33 @@ The lane bench trains lane_logic on the model's table, puts the trained codes in
      - 127 of 127
      - 127 of 127
    * - Trained strobe code
-     - 25
-     - 23
-     - 8
+     - 26
+     - 3
+     - 10
    * - Trained threshold code (mV at the comparator input)
-     - 11 (66.2)
-     - 7 (45.2)
-     - 15 (88.0)
+     - 3 (21.6)
+     - 3 (23.0)
+     - 6 (38.2)
    * - Width and strength codes
-     - 3, 7
-     - 3, 7
+     - 2, 7
+     - 1, 7
      - 3, 7
    * - Trim codes of the four comparators
      - 0, 0, 0, 0
-     - 0, 0, 0, 0
+     - 1, 1, 1, 1
      - 0, 0, 0, 0
    * - Largest droop of vdd at the bridge (mV)
-     - 13.17
-     - 11.32
-     - 11.81
+     - 13.80
+     - 10.57
+     - 14.49
    * - Largest droop of vdd_rx at the front end (mV)
-     - 0.81
-     - 0.55
-     - 1.08
+     - 0.75
+     - 0.54
+     - 1.00
    * - Bridge's idle output resistance (ohm)
-     - 25.65
-     - 36.21
-     - 21.75
+     - 25.64
+     - 36.07
+     - 21.77
 
 A run of 254 bits proves no low error rate, and ngspice's devices add no noise in a transient run. This datasheet therefore claims no error rate from the lane. Every BER figure here is a model estimate with the noise and jitter stated beside it.
 
@@ -775,41 +775,49 @@ tau_j is the quadrature sum of each stage's jitter. Each stage is held at its sw
      - 0.20
      - 0.08
    * - Clock receiver jitter (ps)
-     - 1.18
-     - 1.46
+     - 1.20
+     - 1.47
      - 0.91
    * - Strobe line jitter (ps)
-     - 1.19
-     - 2.09
-     - 0.56
+     - 1.20
+     - 1.42
+     - 0.58
    * - Clock buffers jitter (ps)
-     - 0.36
-     - 0.57
+     - 0.35
+     - 0.56
      - 0.22
    * - Threshold code at which the model judges the eye and the window
-     - 11
-     - 6
-     - 15
+     - 3 (21.63 mV, trained)
+     - 3 (22.96 mV, trained)
+     - 6 (38.16 mV, trained)
    * - Noiseless eye at that threshold (ps)
-     - 265.5
-     - 260.6
-     - 231.9
+     - 363.4
+     - 315.7
+     - 356.3
    * - Worst crosstalk of both aggressors (mV)
-     - 9.50
-     - 8.41
-     - 11.31
+     - 4.97
+     - 4.43
+     - 5.88
    * - Threshold step and trim step at the comparator input (mV)
      - 5.57, 6.10
      - 5.56, 5.78
      - 5.53, 7.39
    * - Strobe shift for vdd_rx 10 mV higher (ps)
-     - -33.2
-     - -52.9
-     - -16.4
+     - -34.0
+     - -38.1
+     - -16.9
+   * - Strobe movement for 2 mV of vdd_rx noise, taken off the window (ps)
+     - 6.80
+     - 7.62
+     - 3.39
+   * - tau_j and strobe shift for 10 mV on the copy one UI away (strobe code)
+     - 2.09 ps, -48.2 ps (59)
+     - 2.77 ps, -53.0 ps (24)
+     - no copy within the line
 
 The stage jitter is from the schematic blocks and the noise sigma from the extracted front end. The steps are from the extracted front end and the supply shift from the schematic receive clock path.
 
-The window includes no supply noise. A change of vdd_rx moves the strobe by the figure in the last row for every 10 mV, so every millivolt of noise on vdd_rx can cost up to 5.3 ps of window at slow (0.0066 UI).
+The window takes the supply noise as a timing term. The clock path's shift for 2 mV of vdd_rx noise, peak to peak, is taken off the window, half at each edge, and the lane's row ``window_supply_noise`` holds its largest droop of vdd_rx at the front end within those 2 mV. The strobe trains on the earliest copy of the eye that the line reaches, because the line's own stages carry most of the clock path's jitter and supply sensitivity, and the last row gives both on the copy one UI away for comparison.
 
 .. figure:: eye.png
    :width: 100%
@@ -839,16 +847,16 @@ These are the project's own rows on the block benches. Each bench keeps the two 
      - Bench
    * - Narrowest serialiser output pulse, boundary bit (ps), and bit errors
      - at least 700, 0
-     - 777.7, 0
-     - 768.7, 0
-     - 788.7, 0
+     - 776.7, 0
+     - 769.4, 0
+     - 787.2, 0
      - schematic
      - serialiser_boundary
    * - Data on-time at width codes 0, 1, 2 and 3 (ps)
      - 330 to 420 at one code
-     - 319.1, 365.3, 407.3, 452.2
-     - 406.3, 466.3, 518.3, 576.9
-     - 247.4, 282.2, 313.9, 347.8
+     - 319.1, 403.8, 469.0, 555.1
+     - 406.0, 513.9, 583.6, 701.6
+     - 247.3, 311.2, 362.3, 427.1
      - schematic
      - pulse_ontime
    * - Forwarded clock's on-time (ps)
@@ -860,9 +868,9 @@ These are the project's own rows on the block benches. Each bench keeps the two 
      - pulse_ontime
    * - ISI one UI after the lobe centre, against the lobe (%)
      - at most 10
-     - 5.32
-     - 4.30
-     - 7.55
+     - 7.65
+     - 6.43
+     - 9.70
      - schematic transmitter, extracted front end
      - tx_pulse
    * - Wrong bits around isolated ones and zeros on even and odd UIs
@@ -882,7 +890,7 @@ These are the project's own rows on the block benches. Each bench keeps the two 
    * - Duty error of ck for the same three transmitters (ps)
      - at most 20
      - 1.8, 3.1, 3.3
-     - 0.3, 6.1, 6.2
+     - 0.4, 6.1, 6.2
      - 2.5, 3.0, 2.8
      - schematic
      - clock_doublet
@@ -895,15 +903,15 @@ These are the project's own rows on the block benches. Each bench keeps the two 
      - strobe_delay
    * - Deserialiser sampling point from the nearest NRZ change (ps), and bit errors
      - at least 150, 0
-     - 171.5, 0
-     - 173.6, 0
-     - 165.3, 0
+     - 171.4, 0
+     - 173.5, 0
+     - 164.9, 0
      - schematic
      - rx_clocking
    * - Even and odd strobe spacing against one UI (ps)
      - at most 20
-     - 13.3
-     - 12.0
+     - 13.2
+     - 11.9
      - 9.4
      - schematic
      - rx_clocking
@@ -915,7 +923,7 @@ These are the project's own rows on the block benches. Each bench keeps the two 
      - extracted
      - offset
 
-The on-time row is met by width code 1, 0 and 3 at typical, slow and fast. The lane trains at width code 3 at every corner, whose on-time lies outside 330 to 420 ps at typical and slow, because that code gives the widest window there.
+The on-time row is met by width code 1, 0 and 2 at typical, slow and fast (403.8, 406.0 and 362.3 ps). The lane trains at width codes 2, 1 and 3, whose on-times lie outside 330 to 420 ps, because those codes give the widest window at the trained threshold.
 
 Power
 ~~~~~
@@ -938,14 +946,14 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - 116
    * - pulse_generator
      - data
-     - 443
-     - 394
-     - 496
+     - 450
+     - 380
+     - 532
    * - hbridge, with the coil current
      - data
-     - 3655
-     - 3214
-     - 3612
+     - 3837
+     - 2742
+     - 4802
    * - termination (in rx_frontend)
      - data
      - 73
@@ -953,9 +961,9 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - 90
    * - four strongarm (in rx_frontend)
      - data
-     - 813
-     - 684
-     - 971
+     - 736
+     - 659
+     - 873
    * - nrz_latch (in rx_frontend)
      - data
      - 32
@@ -964,38 +972,38 @@ Power is each block's supply charge over the compared bits of the lane bench, at
    * - deserialiser
      - data
      - 38
-     - 34
+     - 35
      - 41
    * - strobe_line
      - data
-     - 231
-     - 211
-     - 180
+     - 235
+     - 136
+     - 187
    * - clock_buffers
      - data
-     - 583
-     - 517
-     - 659
+     - 582
+     - 516
+     - 658
    * - Data path
      - data
-     - 5972
-     - 5234
-     - 6200
+     - 6086
+     - 4648
+     - 7334
    * - Data-path energy (pJ/bit)
      - data
-     - 4.78
-     - 4.19
-     - 4.96
+     - 4.87
+     - 3.72
+     - 5.87
    * - clock_pulse_generator
      - shared clock
      - 1112
      - 949
-     - 1293
+     - 1292
    * - clock_hbridge
      - shared clock
      - 1943
      - 1483
-     - 2314
+     - 2313
    * - termination of the clock coil
      - shared clock
      - 73
@@ -1005,12 +1013,12 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - shared clock
      - 1042
      - 804
-     - 1358
+     - 1359
    * - Shared clock path
      - shared clock
      - 4170
      - 3294
-     - 5055
+     - 5053
 
 The bridge with its coil current takes 61% of the data path at typical, and it grows with the width code. The four StrongARMs take 0.65 pJ/bit at typical, because their trim segments and sign switches are charged at every decision.
 
@@ -1184,7 +1192,7 @@ A link trained at one end of the temperature and supply range loses every word a
 What is not met
 ---------------
 
-The items below are open in the signoff run of commit fc820b3. A binding row that stands open holds back a release.
+The items below are open after the signoff run of commit 87580aa. A binding row that stands open holds back a release.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -1194,26 +1202,22 @@ The items below are open in the signoff run of commit fc820b3. A binding row tha
      - Best figure
      - Limit
      - Reason
-   * - Sampling window (binding)
-     - 0.2599 UI at slow (model), and missed at typical and fast as well
-     - at least 0.3 UI at slow
-     - The main lobe is not flat over the on-time, which holds the noiseless eye at slow to the figure in the jitter table. The crosstalk of both aggressors is 11.2% of the lobe at slow against a budget of 8%. The attempts are recorded in "Sampling window at the slow corner".
-   * - StrongARM trim reach
-     - 4.2 sigma at slow (31.4 mV against 5 sigma of 7.45 mV), 5.9 at typical, 6.8 at fast
-     - 5 sigma of the comparator's offset on both sides
-     - Measured on the schematic front end only, in a forced-code copy of the offset bench with 3 samples ("Trim range of the StrongARM in the wired front end", attempt 4). The reach on the extracted front end has not been measured. The residual offset after trim meets the row at every corner on the extracted front end.
+   * - Setup slack of the routed lane logic
+     - -0.706 ns at slow, 1.456 ns at fast
+     - at least 0
+     - The threshold re-centre's edge walk, from the meter's result to the next strobe code, runs through about 40 buffers that the flow's timing repair inserted. The held span is already registered ("Flow" attempts 6 and 7).
    * - A circuit fault that moves a row of the model
-     - both circuit faults are caught by transistor rows (pulse peak and offset)
+     - the bridge unit fault fails pulse_peak on transistors
      - one fault
-     - The window row already fails without a fault, so a fault aimed at it would be caught by a row that fails anyway.
+     - The floating bridge unit widens the slow window, and the ramp resistor fault stopped a stage-noise deck at slow, so it was not counted.
    * - Data-path energy (stretch)
-     - 4.78 pJ/bit at typical
+     - 4.87 pJ/bit at typical
      - at most 4.0
-     - The bridge and its coil current take 2.92 pJ/bit at width code 3. A stretch row gates nothing.
+     - The bridge and its coil current take most of it, and the longer on-times that widened the window raised it from 4.78 pJ/bit. A stretch row gates nothing.
+
+The sampling window is met at every corner, at slow by 0.007 UI. The design changes behind it, and the five attempts before them, are in "Sampling window at the slow corner". The H-bridge unit left unconnected, the plan's circuit fault for pulse_peak and the window, lowers the lobe to 52 mV at slow but widens the slow window to 0.40 UI, because less current saturates the return end less.
 
 Verification
 ------------
 
-The signoff run of commit fc820b3 ended SIGNOFF OPEN on the lane's configuration, with every row met except those above, and SIGNOFF PASS on the front end's configuration. Its planted faults were all caught: an H-bridge unit left unconnected (pulse peak 49.34 mV at slow), the trim buses of two comparators crossed (offset 13.35 mV at slow), a sequencer time-out that never fires (one logic testbench failure) and a via left out of the first comparator's clock in the layout (LVS). 416 unit tests passed. The run took 26.2 minutes of wall time and 150.7 minutes of CPU time on 8 cores.
-
-The release check, ``signoff run signoff/echocoil.toml --release`` on commit ff43b33, ended SIGNOFF FAIL: 37 of 38 rows passed and the three faults were caught, and the one row that failed is the window, 0.2599 UI at slow against 0.3 (0.2923 and 0.2656 UI at typical and fast). A release admits no open row, and the window has not yet been shown out of reach, so this lane is not released. The CI run of the same commit ended SIGNOFF OPEN with the same figures, 439 unit tests passed, in 26.3 minutes of wall time and 150.1 minutes of CPU time.
+The signoff run of commit 87580aa in CI ended SIGNOFF FAIL on the lane's configuration, with 39 of 40 rows passed (setup slack at slow missed), and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure) and a via left out of the first comparator's clock in the layout (LVS) were caught. A pulse generator ramp resistor at half its length, aimed at the window, was not counted, because the model bench's transmit stage-noise deck stopped at slow with it; the bridge unit fault on pulse_peak is planted again in its place, and that configuration has not been run in CI. 484 unit tests passed. The run took 43.0 minutes of wall time and 253.3 minutes of CPU time on 8 cores, over the 200 minutes that CI allows a machine with 2 cores. The release check was not run.

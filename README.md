@@ -16,55 +16,56 @@ The [datasheet](doc/datasheet.rst) is the user guide: ports, registers, bring-up
 
 ## Results
 
-Every figure below comes from the CI run of commit fc820b3 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset, logic and flow benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit 87580aa (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset, logic and flow benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors (rows prbs_typical, prbs_corners, prbs_bits) | 0 of 254 | 0 of 254 | 0 of 254 | 0 in at least 254 | schematic blocks and extracted front end, lane bench |
-| Data-path energy (rows energy, energy_stretch) | 4.78 pJ/bit (stretch missed) |  |  | 6.5, stretch 4.0, typical only | schematic blocks and extracted front end, lane bench |
-| Received main lobe at the comparator input, code 7 (row pulse_peak) | 112.2 mV | 75.3 mV | 149.0 mV | at least 60 | schematic transmitter, extracted front end, model bench, smallest over the four width codes |
-| Largest strobe step (row strobe_step) | 25.7 ps | 42.2 ps | 16.7 ps | at most 50 | schematic, model bench, all 64 codes |
-| Strobe range (row strobe_range) | 1504 ps | 2393 ps | 936 ps | at least 800 | schematic, model bench |
-| Sampling window at a BER estimate of 1e-12 (row window), missed | 0.2923 UI | 0.2599 UI | 0.2656 UI | at least 0.3 | model |
-| Noiseless eye at the trained threshold | 265.5 ps | 260.6 ps | 231.9 ps |  | model |
-| Window with a 30 um lateral misalignment (stretch row) | 0.304 UI | 0.249 UI | 0.271 UI | stretch 0.2 | model |
-| Noise N and jitter tau_j that the estimate assumes | 0.76 mV, 1.79 ps | 0.96 mV, 2.75 ps | 0.61 mV, 1.15 ps |  | extracted front end and schematic blocks, .noise runs |
-| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.18, 1.19, 0.35 ps | 0.84, 0.20, 1.46, 2.09, 0.57 ps | 0.33, 0.08, 0.91, 0.56, 0.22 ps | plan: 5 ps for both paths | schematic blocks, .noise at each stage's switching point over its slope, summed in quadrature |
-| Receive clock path's strobe shift for vdd_rx 10 mV higher (a figure) | -33.2 ps | -52.9 ps | -16.4 ps |  | schematic, model bench's supply runs at the trained strobe code |
-| Worst crosstalk C of both aggressors | 9.5 mV | 8.4 mV | 11.3 mV | budget 8% of S | model |
-| Training from reset (row training) | 37.3 us | 30.7 us | 41.4 us | at most 50 | RTL against the model's table |
-| Trained strobe, threshold and width codes | 25, 11, 3 | 23, 7, 3 | 8, 15, 3 |  | RTL against the model's table |
+| Data-path energy (rows energy, energy_stretch) | 4.87 pJ/bit (stretch missed) |  |  | 6.5, stretch 4.0, typical only | schematic blocks and extracted front end, lane bench |
+| Received main lobe at the comparator input, code 7 (row pulse_peak) | 112.5 mV | 75.4 mV | 149.3 mV | at least 60 | schematic transmitter, extracted front end, model bench, smallest over the four width codes |
+| Largest strobe step (row strobe_step) | 25.8 ps | 42.2 ps | 16.8 ps | at most 50 | schematic, model bench, all 64 codes |
+| Strobe range (row strobe_range) | 1507 ps | 2398 ps | 938 ps | at least 800 | schematic, model bench |
+| Sampling window at a BER estimate of 1e-12 (row window), at the trained threshold | 0.4070 UI | 0.3067 UI | 0.4163 UI | at least 0.3 | model |
+| Noiseless eye at the trained threshold | 363.4 ps | 315.7 ps | 356.3 ps |  | model |
+| Trained threshold code and threshold, with the comparator's threshold at code 0 (row window_threshold: the lane's logged threshold against the row's) | 3, 21.63 mV (code 0: 4.91 mV) | 3, 22.96 mV (code 0: 6.28 mV) | 6, 38.16 mV (code 0: 4.96 mV) |  | RTL against the model's table; lane |
+| Window with a 30 um lateral misalignment (stretch row) | 0.404 UI | 0.332 UI | 0.413 UI | stretch 0.2 | model |
+| Noise N and jitter tau_j that the estimate assumes | 0.76 mV, 1.81 ps | 0.96 mV, 2.28 ps | 0.61 mV, 1.15 ps |  | extracted front end and schematic blocks, .noise runs |
+| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.20, 1.20, 0.35 ps | 0.84, 0.20, 1.47, 1.42, 0.56 ps | 0.33, 0.08, 0.91, 0.58, 0.22 ps | plan: 5 ps for both paths | schematic and extracted, .noise runs at the trained strobe code |
+| Receive clock path's strobe shift for vdd_rx 10 mV higher, at the trained code and on the copy one UI away, and the window's supply term for 2 mV | -34.0 ps; -48.2 ps at code 59; 6.80 ps | -38.1 ps; -53.0 ps at code 24; 7.62 ps | -16.9 ps; ? ps at code ?; 3.39 ps |  | schematic, model bench's supply runs |
+| Worst crosstalk C of both aggressors | 5.0 mV | 4.4 mV | 5.9 mV | budget 8% of S | model |
+| Training from reset (row training) | 30.4 us | 28.5 us | 42.1 us | at most 50 | RTL against the model's table |
+| Trained strobe, threshold and width codes | 26, 3, 2 | 3, 3, 1 | 10, 6, 3 |  | RTL against the model's table |
 | Threshold and trim step of the comparators | 5.57 mV, 6.10 mV | 5.56 mV, 5.78 mV | 5.53 mV, 7.39 mV |  | extracted front end, model bench's ramp |
-| Peak, model against lane (row peak_agreement) | 3.7% (111.9 mV against 116.2) | 3.2% (74.8 mV against 72.5) | 0.7% (151.9 mV against 152.9) | at most 20 | model, and the lane's schematic blocks and extracted front end |
-| Eye at the trained threshold, the model's prediction of the same lane runs against the lane (row window_agreement) | 5.3% (263.8 against 250.5 ps) | 2.3% (226.8 against 221.6 ps) | 0.7% (233.3 against 231.6 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
-| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 6.71 mV | 7.16 mV | 8.47 mV | at most 10 | extracted front end, offset bench |
+| Peak, model against lane (row peak_agreement) | 4.1% (112.1 mV against 117.0) | 2.3% (74.9 mV against 76.7) | 3.3% (152.1 mV against 157.3) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Eye at the trained threshold, the model's prediction of the same lane runs against the lane (row window_agreement) | 2.0% (377.6 against 370.2 ps) | 2.6% (324.6 against 316.4 ps) | 1.1% (359.6 against 355.7 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 7.27 mV | 5.90 mV | 8.46 mV | at most 10 | extracted front end, offset bench |
 | Trained trim codes over 20 samples, and codes at the end of the range (row trim_at_end) | 0 to +1, none | -1 to +1, none | 0 to +1, none | none at 15 | extracted front end, offset bench |
-| Trim reach on either side in the wired front end | 41.5 mV, 5.9 sigma | 31.4 mV, 4.2 sigma | 47.6 mV, 6.8 sigma | 5 sigma, missed at slow | schematic front end, a forced-code copy of the offset bench, 3 samples (`doc/attempts/offset_trim_range.md`), not run on the extracted front end |
-| Largest supply droop over the compared bits, vdd at the bridge and vdd_rx at the front end | 13.2 mV, 0.8 mV | 11.3 mV, 0.6 mV | 11.8 mV, 1.1 mV |  | lane bench |
-| Bridge's idle output resistance behind the aggressor coils | 25.7 ohm | 36.2 ohm | 21.7 ohm |  | schematic, lane bench's pulse run |
-| Narrowest serialiser pulse at the boundary bit (row serialiser_min_pulse) | 777.7 ps | 768.7 ps | 788.7 ps | at least 700 | schematic, serialiser_boundary |
-| On-time at the width code nearest 375 ps (row pulse_ontime_window) | 365.3 ps (code 1) | 406.3 ps (code 0) | 347.8 ps (code 3) | 330 to 420 | schematic, pulse_ontime |
-| ISI one UI after the lobe centre (row tx_pulse_isi) | 5.3% | 4.3% | 7.5% | at most 10 | schematic transmitter, extracted front end, tx_pulse |
+| Trim reach on either side in the wired front end, smallest of 48 comparators less the flip points' uncertainty, against 5 sigma of the untrimmed offset plus its mean (`make trim-reach`) | 54.7 mV against 32.4 mV (sigma 6.47 mV) | 46.2 mV against 31.4 mV (sigma 6.27 mV) | 65.1 mV against 33.7 mV (sigma 6.66 mV) | 5 sigma plus the systematic offset | extracted front end, 12 mismatch samples, runs `build/runs/trim_reach_CORNER` of commit cde61a5 (`doc/attempts/offset_trim_range.md`) |
+| Largest supply droop over the compared bits, vdd at the bridge and vdd_rx at the front end (row window_supply_noise on vdd_rx) | 13.8 mV, 0.8 mV | 10.6 mV, 0.5 mV | 14.5 mV, 1.0 mV | vdd_rx at most 2 | lane bench |
+| Bridge's idle output resistance behind the aggressor coils | 25.6 ohm | 36.1 ohm | 21.8 ohm |  | schematic, lane bench's pulse run |
+| Narrowest serialiser pulse at the boundary bit (row serialiser_min_pulse) | 776.7 ps | 769.4 ps | 787.2 ps | at least 700 | schematic, serialiser_boundary |
+| On-time at the width code nearest 375 ps (row pulse_ontime_window) | 403.8 ps | 406.0 ps | 362.3 ps | 330 to 420 | schematic, pulse_ontime |
+| ISI one UI after the lobe centre, at the model's width code (row tx_pulse_isi) | 7.65% | 6.43% | 9.70% | at most 10 | schematic transmitter, extracted front end, tx_pulse |
 | Front-end pattern errors, 010 and 101 on even and odd UIs (rows frontend_*, and pattern_errors of the front end's own configuration) | 0 | 0 | 0 | 0 | extracted front end, frontend_pattern |
 | Missed clock edges and duty error, own, slow and fast transmitter's doublet (rows clock_*) | 0; 1.8, 3.1, 3.3 ps | 0; 0.3, 6.1, 6.2 ps | 0; 2.5, 3.0, 2.8 ps | 0; at most 20 | schematic, clock_doublet |
 | Strobe line decreasing steps and bad pulses over 64 codes (rows strobe_monotonic, strobe_bad_pulses) | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, strobe_delay |
 | Deserialiser sampling point from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | 171.5 ps, 13.3 ps | 173.6 ps, 12.0 ps | 165.3 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
 | Receive front end's area and wiring capacitance (figures rx_frontend.area_um2, rx_frontend.wiring_fF), with DRC and LVS | 12535 um2, 1319 fF; 0 DRC errors, LVS match | | | | extracted layout, `signoff/rx_frontend.toml` |
-| Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b (disturbance at the comparator input against the same run without the offset) |
-| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 22 cases | | | 0, at least 4 | RTL against the model's typical table, logic bench |
-| Routed lane logic, worst setup and hold slack over the slow and fast Liberty with a 5% derate, and route and antenna violations (rows setup_slack, hold_slack, route_violations) | 0.051 ns at slow, 0.072 ns at fast, 0 violations | | | at least 0, at least 0, 0 | stock OpenROAD flow, routed layout with OpenRCX parasitics, flow bench |
-| strobe_ring period and count over 256 word cycles | 4277.7 ps, 383.0 | 6576.8 ps, 249.1 | 2804.3 ps, 584.3 | flow's ring clock 2.5 ns | schematic, model bench |
-| Crossed dies (`make crossed`), window: slow transmitter with fast receiver, and fast with slow | | 0.369 UI, 0.204 UI | | 0.3 applies to the locked corners | model |
-| Trained at -40 C and 1.26 V, carrying data at 125 C and 1.14 V, and the reverse (`make drift-run`), words wrong over 4096 | drift monitor off: 4096 and 4096; on: 0 and 0 after one retrain | | | | RTL against the model's tables at the two corners, model runs of commit ece10ae and logic runs of fc820b3 |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 0.82 s | 0.75 s | 0.88 s | aim 2.5 at typical | lane bench |
-| CI wall time | 26.2 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 150.7 min | | | 200 min | `.ci/run` |
+| Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b, an earlier design, not run since (disturbance at the comparator input against the same run without the offset) |
+| Logic testbench (rows logic_failures, logic_cases) | 0 failures in 27 cases, no listed miss | | | 0, at least 4 | RTL against the model's typical table, logic bench |
+| Routed lane logic, worst setup and hold slack over the slow and fast Liberty with a 5% derate, and route and antenna violations (rows setup_slack, hold_slack, route_violations) | setup -0.706 ns at slow (missed, pending) and 1.456 ns at fast, hold 0.111 ns, 0 violations; 9609 cells, 1418 s wall | | | at least 0, at least 0, 0 | stock OpenROAD flow, routed layout with OpenRCX parasitics, flow bench |
+| strobe_ring period and count over 256 word cycles | 4277.7 ps, 383.0 | 6576.8 ps, 249.1 | 2804.2 ps, 584.3 | flow's ring clock 2.5 ns | schematic, model bench |
+| Crossed dies (`make crossed`), window: slow transmitter with fast receiver, and fast with slow | | 0.430 UI, 0.328 UI | | 0.3 applies to the locked corners | model at its own threshold code (3 and 8), on the model bench runs of commit ac1754a (`build/runs/d6_slow`, `d6_fast`) |
+| Trained at -40 C and 1.26 V, carrying data at 125 C and 1.14 V, and the reverse (`make drift-run`), words wrong over 4096 | drift monitor off: 4096 and 4096; on: 0 and 0 after one retrain | | | | RTL against the model's tables at the two corners, model runs of commit ece10ae and logic runs of fc820b3, the design before attempt 6 (lanes at 450 um, the midpoint threshold), not run since |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.32 s | 1.00 s | 1.44 s | aim 2.5 at typical | lane bench |
+| CI wall time | 43.0 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 253.3 min, over | | | 200 min | `.ci/run` |
 
-The window row is missed at every corner and stands in `signoff/pending` with its reason. With the front end extracted and tau_j from the clock receiver alone it was 0.3039, 0.2786 and 0.2698 UI (CI run of commit 0598068), and typical met the row. tau_j is now the quadrature sum of every stage's jitter, 1.79, 2.75 and 1.15 ps, with the strobe line at its trained code the largest share at slow, and the window falls to 0.2923, 0.2599 and 0.2656 UI. The analysis and the attempts are in `doc/attempts/window_slow.md`. The trim's reach of 5 sigma was measured on the schematic front end only, and stands in `signoff/pending` until it is measured on the extracted one. The residual offset after trim stays within 10 mV at every corner on the extracted front end.
+The window row is met at every corner, at slow by 0.007 UI. Three changes made it (`doc/attempts/window_slow.md`, attempt 6). The lanes sit 590 um apart and the width trim caps are 32 and 62 fF, once the decks' first time step held. The row is now judged at the threshold that the logic trains, with the comparator's threshold at code 0 and the trained trims counted, and the logic takes that threshold as DDR4 reference-voltage training does: the code whose clean strobe span, held over the codes either side, is widest. At slow the strobe trains on the copy of the eye one UI earlier (code 3 in place of 23), so tau_j falls from 2.77 to 2.28 ps and the clock path's supply sensitivity from -53.0 to -38.1 ps per 10 mV. The window takes 2 mV of vdd_rx noise through that sensitivity as a timing term, and the lane's largest vdd_rx droop stays within it. The trim reaches more than 8 sigma of the untrimmed offset on either side at every corner on the extracted front end (`make trim-reach`, `doc/attempts/offset_trim_range.md`), and the residual offset after trim stays within 10 mV. The drift limit is 10 counts, the smaller window margin less one count. A bridge whose return end is sized for the slow peak current was tried and not kept, because every sizing that flattened the slow lobe broke the ISI row at fast or stopped the model bench.
 
-The CI run ended SIGNOFF OPEN on `signoff/echocoil.toml`, with its three faults caught and every row met except the window, which stands in `signoff/pending`, and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 416 unit tests passed. It took 26.2 minutes of wall time on 8 cores and 150.7 minutes of CPU time, within the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit. The flow bench, which runs the stock OpenROAD flow on `lane_logic` with two threads, took 828 s of wall time and 20.4 CPU minutes of it. The flow's first runs missed setup at slow by 0.27 ns on the sequencer's drift check, which decoded the ring count from Gray code, subtracted twice and compared in one clk_word cycle; the check is now registered in three stages (`doc/failures/flow-sequencer-drift-path.md`, `doc/attempts/flow.md`). The lane benches ran at 0.75 to 0.88 CPU seconds a simulated bit on this machine; the figure moves with the machine and its load (`doc/attempts/lane_cost.md`). The last CI run, of commit ff43b33 (the same design, with the transistor bathtub's target, the tx_pulse bench's return-spike figures, the flow bench's hour and the drift figures' reader added since), ended the same way with the same figures, 439 unit tests passed, in 26.3 minutes of wall time and 150.1 minutes of CPU time. The release check, `signoff run signoff/echocoil.toml --release` on that commit, printed SIGNOFF FAIL with 37 of 38 rows passed and the faults caught: the window row fails at slow (0.2599 UI against 0.3), and a release admits no open row, so nothing is released while the window stands.
+The CI run of commit 87580aa ended SIGNOFF FAIL on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 484 unit tests passed. On the lane, 39 of 40 rows passed: the flow bench missed setup at slow by 0.706 ns on the threshold re-centre's edge walk (the re-centre first missed by 1.08 ns and now registers each measured span and its hold over the neighbouring codes, `doc/failures/flow-recentre-held-span.md`, `doc/attempts/flow.md`), and that row now stands in `signoff/pending`. Of the three faults, the trim and logic faults were caught. The third, a pulse generator rise ramp resistor at half its length aimed at the window, stopped the model bench's transmit stage-noise deck at slow and so was not counted; the bridge unit left floating, which fails pulse_peak, is the circuit fault again, and a fault on a model row stands in `signoff/pending` (the floating unit widens the slow window to 0.40 UI). The run took 43.0 minutes of wall time on 8 cores and 253.3 minutes of CPU time, over the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit: the deck start added held-source transients to every block bench (strobe_delay alone runs 64), the model work of the model, lane and fault runs added the clock path on the second copy, and the lane ran at 1.2 CPU seconds a bit against 0.8 before. The commit after it, with the fault and the pending rows, was not run in CI.
 
-The transistor bathtub (`make bathtub CORNER=slow` and `CORNER=fast` with `RUN=` the CI run of commit fc820b3, whose design is the one here) reran the transistor lane, 254 PRBS7 bits a code, across the model's eye with the trained threshold, trim and width codes. At slow the lane made no error at codes 21 to 25, a span of 151.8 ps centred 22.5 ps before the model's eye centre, against the model's noiseless eye of 189.8 ps and its window of 129.3 ps, which lies inside the error-free codes; code 26, 3 ps inside the model's eye edge, made one error. At fast codes 0 to 16 made no error (232.6 ps, open at code 0, the end of the strobe range), against the model's eye of 222.6 ps and window of 203.0 ps; the late edge agrees within a code, and codes 6, 7, 9, 10, 12 and 13 were not run. The errors are the comparators' decisions in the transistor lane with the extracted front end, the eye and window the model's (`doc/bathtub_transistor_slow.png`, `doc/bathtub_transistor_fast.png`).
+The transistor bathtub was run on the design before attempt 6 (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold) and not again since (`make bathtub CORNER=slow` and `CORNER=fast` with `RUN=` the CI run of commit fc820b3) reran the transistor lane, 254 PRBS7 bits a code, across the model's eye with the trained threshold, trim and width codes. At slow the lane made no error at codes 21 to 25, a span of 151.8 ps centred 22.5 ps before the model's eye centre, against the model's noiseless eye of 189.8 ps and its window of 129.3 ps, which lies inside the error-free codes; code 26, 3 ps inside the model's eye edge, made one error. At fast codes 0 to 16 made no error (232.6 ps, open at code 0, the end of the strobe range), against the model's eye of 222.6 ps and window of 203.0 ps; the late edge agrees within a code, and codes 6, 7, 9, 10, 12 and 13 were not run. The errors are the comparators' decisions in the transistor lane with the extracted front end, the eye and window the model's (`doc/bathtub_transistor_slow.png`, `doc/bathtub_transistor_fast.png`).
 
 Power at typical, from each block's supply over the compared bits of the CI run's typical lane bench:
 

@@ -30,3 +30,11 @@ A placement density of 0.65 at the same utilisation packed the cells closer and 
 ## Attempt 5 (RTL)
 
 The drift check in lane_sequencer is registered in three stages (binary count, count change, drift decision), with the window's end two cycles later so that the count still spans 256 cycles. With the flow settings of attempt 3 the routed logic met setup with 0.051 ns at slow and 1.498 ns at fast and hold with 0.151 and 0.072 ns, with no route or antenna violation, 7502 cells at 34.7% utilisation (`build/flow_run`, commit a7bddec; the CI run of commit fc820b3 gave the same figures in 828 s of wall time and 1225 CPU s).
+
+## Attempt 6 (RTL)
+
+The widest-held-span re-centre put the span's walk, its intersection with the two spans before it and the sweep's stop into one clk_word cycle, and setup at slow fell to -1.08 ns (`build/runs/d6_flow`). Registering the measured span took it to -0.005 ns (`build/runs/f6_flow`), and a second register stage between the held span and its judgement is the change that CI ran (failure note on the re-centre's held span).
+
+## Attempt 7 (CI)
+
+With both register stages the CI run of commit 87580aa missed setup at slow by 0.706 ns, and fast met. The worst paths run from the sequencer's `state` to `strobe_target` and `phase` through about 40 single-fanout buffers that the flow's timing repair inserted before the edge walk's logic, so the held span is off the critical path and the walk's own cycle (meter result, clean flag, walk direction, next strobe code) is on it. The next step is to register the clean flag before the walk decides, as the span now is. The row stands in `signoff/pending` until then.

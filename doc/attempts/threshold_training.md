@@ -91,3 +91,7 @@ The cut_copy case trains on a copy of the c6 slow table (`tests/cases/table_slow
 | fast | 9 | 5 | 20 | 20 | 39.4 us, 6151 cycles |
 
 W and W' are noiseless, from the stand-in at the trained strobe. The slow strobe now puts 104 ps of line into the clock path. The slow training takes 309 cycles more than on the later copy, for the copy's two edge walks and the frame check, and rx_word matched tx_word over 1024 words. On the bench's own tables (`signoff sim signoff/echocoil.toml logic --out build/runs/logic7_p2`) all 27 cases passed. The range_end_slip and slow_drift_slower retrains kept their codes and times. The slow_drift_faster retrain now also measures the copy below strobe 26, stays there, and took 5315 cycles (34.0 us) against 5026. The jitter and supply sensitivity of the shorter line were not measured here, and the model bench was not rerun at the new strobe code.
+
+## Margin scan at the held threshold
+
+The held span keeps one code of voltage margin each way, and the margin scan's rows step two codes, so the cell two codes below the trained point lies near the quiet band. On the logic at commit ac1754a the bench's typical table (width code 3, the model's choice) left that cell dirty and margin_scan missed, with the trained point at strobe 25 and threshold 4 (`build/runs/d6_logic`). After the re-centre gained its two register stages the same point scanned clean with its neighbours (`build/runs/g6_logic`), because the training then ends a few cycles later and the stand-in's fixed-seed noise falls on other words. The case passes on the design that CI runs, but its margin below the trained point is one noise draw wide.

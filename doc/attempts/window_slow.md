@@ -246,3 +246,7 @@ The row is met at every corner, at slow by 0.0067 UI. The model's own code at sl
 ### One eye at slow
 
 Three figures at slow were quoted for the same design before this attempt: the model bench's noiseless eye of 260.6 ps, the bathtub's model eye of 189.8 ps at the lane's threshold, and the transistor lane's error-free span of 151.8 ps (CI run of commit fc820b3). The first was taken at 33.4 mV, code 6 times the step without the zero term, and the other two at 45.22 mV, the zero term plus code 7, where the lobe is lower against the threshold, so 70.8 of the 108.8 ps between the first and the last are the threshold. The rest is the grid: the error-free span runs from the first to the last error-free code (21 to 25), while the eye's edges lie somewhere between those codes and their neighbours with errors, 38 to 42 ps further out on each side at slow, so the transistor eye lies between 151.8 ps and the span to the neighbouring codes. The model's eye is the worst case over every bit pattern and both aggressors at their worst phase, while 254 PRBS7 bits with the aggressors on their own seeds meet a milder one. `make bathtub` now prints, beside the error-free codes, the codes inside the model's eye (`model_eye_codes` and their span on the same grid) and the model's noiseless eye on the lane run's own bits and aggressor edges at the same threshold (`model_stimulus_eye_ps`), which is the like-for-like comparison; the lane bench's row `window_agreement` already compares that prediction with the lane's folded eye. The bathtub was not rerun on this design.
+
+### Where attempt 6 stands
+
+The window row is met at every corner, and its row in `signoff/pending` is gone. The transistor lane at each corner carried its 254 PRBS7 bits without error on the trained codes of this design, with the model's eye within 2.6% of the lane's on the same runs (`signoff sim signoff/echocoil.toml lane --corner CORNER --out build/runs/e6_lane_CORNER`; slow trained strobe code 3, threshold code 3 at 22.96 mV with trims +1, width code 1). The slow margin is small, 0.0067 UI, and rests on the logic's choice of threshold code 3 where the model's rule would take code 4 (0.3356 UI). The next gains lie in the bridge at slow: with unit 4 of the bridge left floating the slow window grew to 0.40 UI (the model bench at slow on a copy of the design with the bridge fault that CI used to plant, since removed), because a smaller coil current saturates the return end less, which points at a strength code below 7 at slow as a trained setting. The bathtub was not rerun on this design.
