@@ -702,7 +702,6 @@ def evaluate(env, done, say=printed):
     say("sigma_mv", f"{result['sigma_mv']:.4f}")
     say("tau_j_ps", f"{result['tau_j_ps']:.3f}")
     say("crosstalk_mv", f"{result['crosstalk_mv']:.3f}")
-    comparator = raw["comparator"]
     for key in ("threshold_step_mv", "threshold_zero_mv", "trim_step_mv", "aperture_centre_ps", "decision_ps"):
         say(key, f"{comparator[key]:.3f}")
     say("strobe_code0_even_ps", f"{raw['strobe_code0_ps'][0]:.1f}")

@@ -374,7 +374,7 @@ def clock_path_deck(env, netlist, width=DATA_WIDTH):
     body = [f"tran {PRINT_STEP:.3e} {CLOCK_PATH_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
             "write clock.raw " + " ".join(saved)]
     # At typical process, -40 C and 1.26 V the operating point failed in gmin and source stepping without it:
-    # at code 0 every plate of the strobe line floats, and rshunt gives them a DC path.
+    # at code 0 every plate of the strobe line floats, and rshunt gives them the lane's 1e12 ohm path.
     options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
@@ -406,7 +406,7 @@ def clock_supply_deck(env, netlist, code, channel=CHANNEL):
             f"tran {PRINT_STEP:.3e} {CLOCK_SUPPLY_STOP:.4e} 0 {CLOCK_PATH_MAX_STEP:.3e}",
             "write supply_raised.raw " + " ".join(saved)]
     # At slow and strobe code 23 the first time step failed to converge without it: the strobe line's off
-    # plates float, as in the lane, and rshunt gives them a DC path.
+    # plates float, as in the lane, and rshunt gives them the lane's 1e12 ohm path.
     options = ".options method=trap reltol=1e-3 trtol=20 rshunt=1e12"
     return "\n".join(lines + ["", ".save " + " ".join(saved), options] + _transient_control(body))
 
