@@ -123,7 +123,7 @@ lane_logic
    * - clk_nibble_tx
      - in
      -
-     - 312.5 MHz, from the same source as clk_word (transmitting die)
+     - 312.5 MHz, from the same source as clk_word and in phase with ck0 (transmitting die). The serialiser captures the whole of tx_nibble on ck270, so a clock on another phase can change tx_nibble at the capture.
    * - clk_nibble_rx
      - in
      -
@@ -366,7 +366,7 @@ Before training
 
 Your control path must carry the receiving die's ``train_request`` to ``train_grant`` on both dies, and drop the grant when the request falls. The two grants must rise within 48 word cycles of each other, because the receiving die times its calibration from its own grant against the transmitting die's preamble. A step that waits for the grant stops after 2048 cycles, and the preamble takes up to 832 of them, so the grant must rise within 1200 word cycles (7.7 us) of the request. The training times in this datasheet come from the logic testbench, whose control path raises both grants within five word cycles of the request.
 
-After releasing reset, write the transmitting die's 0x03 with the width code that the model bench gives for your corner (2, 1 and 3 at typical, slow and fast), the code with the widest window at the trained threshold. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). The threshold at code c is the comparator's threshold at code 0 plus c threshold steps, so the floor is the code (20 mV - threshold at code 0) / step, rounded up. The model bench gives both registers for its corner. The CI run of commit fc820b3 used thr_floor 4 at every corner, from before the threshold at code 0 was counted, and ui_codes 34, 21 and 54 at typical, slow and fast. Counting it (4.9, 6.3 and 5.0 mV in the model bench runs of commit cde61a5), the floor is code 3 at every corner.
+After releasing reset, write the transmitting die's 0x03 with the width code that the model bench gives for your corner (2, 1 and 3 at typical, slow and fast), the code with the widest window at the trained threshold. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). Up to code 7, the threshold at code c is the comparator's threshold at code 0 plus c threshold steps, so the floor is the code (20 mV - threshold at code 0) / step, rounded up. The model bench measures the step between codes 1 and 7, which covers every code that training has used. Above code 7 the step shrinks, so a higher code gives less threshold than this rule. The model bench gives both registers for its corner. The CI run of commit fc820b3 used thr_floor 4 at every corner, from before the threshold at code 0 was counted, and ui_codes 34, 21 and 54 at typical, slow and fast. Counting it (4.9, 6.3 and 5.0 mV in the model bench runs of commit cde61a5), the floor is code 3 at every corner.
 
 Calibration runs at threshold code 0 and trims each comparator's flip point there towards zero, so it also takes out as much of the threshold at code 0 as whole trim steps allow. At typical and fast that is less than one trim step and the trims stay at 0. At slow (6.3 mV against a trim step of 5.8 mV) every trim takes +1 in the logic testbench, and code 3 then sits at about 17 mV rather than 23 mV. The floor does not account for this. Write these registers as soon as each die leaves reset. The receiving die first reads 0x04 and 0x05 at the end of calibration, so a later write there takes effect only after a restart.
 
@@ -431,7 +431,7 @@ The strobe range holds more than a UI at typical and slow, so the eye repeats ev
 
 A copy that is clean from code 0 up is cut by the end of the line, not by the eye, and it is taken when the held span, moved down to that copy's upper edge, starts at code 0 or above. The strobe then moves down by the distance between the two upper edges, so it sits at the copy's centre. That distance is used rather than ui_codes, because ui_codes is rounded to a whole code. The slip and the frame check follow as for a whole copy. On the model's slow table of run c6_slow the strobe moves from code 23 (871 ps of line) to code 3 (104 ps).
 
-The threshold step passes only where the lobe clears the floor, so a transmit code too weak to be detected ends in a time-out of step 3 (status 0x006 in the logic testbench at ``tx_code`` 1).
+The threshold step passes only where the lobe clears the floor, so a transmit code too weak to be detected ends in a time-out of step 3. The logic testbench shows this at ``tx_code`` 1 (status 0x006) on its stand-in, which scales the lobe by tx_code/7. That case tells nothing of the chip's weak codes. No transistor run here drives code 1, and it is not known to be too weak on the bridge.
 
 .. figure:: training_trace.png
    :width: 100%
@@ -462,7 +462,7 @@ Each cell holds a 2-bit class. The cell of column c and row r is in register 0x2
    * - 3
      - 16 or more, or a dead cell (16 zeros in a row)
 
-With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. The trained point should sit in a block of class 0 cells along the strobe. The re-centre keeps one code of threshold margin each way, so the cell two codes below the trained point can still lie in the quiet band and be dirty. In the logic testbench the scan found the trained point (strobe 25, threshold 11) clean with its neighbours.
+With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. A row's threshold follows the rule of code 0 plus code times step only up to code 7. Above it the step shrinks, so the upper rows lie closer together in voltage than their codes suggest. The trained point should sit in a block of class 0 cells along the strobe. The re-centre keeps one code of threshold margin each way, so the cell two codes below the trained point can still lie in the quiet band and be dirty. In the logic testbench the scan found the trained point (strobe 25, threshold 11) clean with its neighbours.
 
 .. figure:: margin_scan.png
    :width: 100%
@@ -798,7 +798,7 @@ tau_j is the quadrature sum of each stage's jitter. Each stage is held at its sw
      - 4.97
      - 4.43
      - 5.88
-   * - Threshold step and trim step at the comparator input (mV)
+   * - Threshold step (codes 1 to 7) and trim step at the comparator input (mV)
      - 5.57, 6.10
      - 5.56, 5.78
      - 5.53, 7.39
