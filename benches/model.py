@@ -637,11 +637,12 @@ def main():
     train_on_model(env, env["netlist"], env["dir"])
 
 
-def evaluate(env, done, say=printed):
+def evaluate(env, done, say=printed, second_copy=True):
     """Block figures from the finished runs, then the model, its table and the training.
 
     Returns None when the forwarded clock path is dead, else the model's result at its width code, the
-    trained codes and the threshold they set at the comparator input.
+    trained codes and the threshold they set at the comparator input. second_copy False leaves out the clock path
+    on the eye's copy one UI away, which only the model bench prints.
     """
     folder = env["dir"]
     raw = block_figures(env, done, say)
@@ -680,7 +681,8 @@ def evaluate(env, done, say=printed):
 
     # Measure every stage's jitter and the supply sensitivity at the trained strobe code and on the other copy
     receive_clock_path(env, raw, trained["strobe"], say)
-    other_copy(env, raw, trained["strobe"], result["ui_codes"], say)
+    if second_copy:
+        other_copy(env, raw, trained["strobe"], result["ui_codes"], say)
     write_figures(folder, raw)
 
     # Judge the window at the threshold that the logic trained, and the model's own choice beside it
@@ -808,14 +810,14 @@ def other_copy(env, raw, code, ui_codes, say=printed):
     say("other_copy_clock_path_ps_per_10mv", f"{path['ps_per_10mv']:.2f}")
 
 
-def train_on_model(env, netlist, folder, say=printed):
+def train_on_model(env, netlist, folder, say=printed, second_copy=True):
     """The model bench's whole work at this corner, in its own folder: block runs, model and training."""
     os.makedirs(folder, exist_ok=True)
     work = dict(env, dir=folder, netlist=netlist)
     wall = time.time()
     done = run_jobs(bench_jobs(work, netlist), folder)
     log(f"block runs took {time.time() - wall:.0f} s of wall time")
-    return evaluate(work, done, say)
+    return evaluate(work, done, say, second_copy)
 
 
 ERRORS = (BenchError, LaneError, MeasurementError, FigureError, ModelError, TableError, DriftError, OSError)
