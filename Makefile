@@ -17,7 +17,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Every configuration that sign-off runs
 CONFIGS = signoff/echocoil.toml signoff/rx_frontend.toml
 
-.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench bathtub crossed crossed-corners trim-reach aggressor-replay ground-offset drift-limit drift-run deck-start flow unit test signoff pending clean rtl-check
+.PHONY: all venv layout extracted layout-plot plots misalignment channel check-channel lane bench second-copy bathtub crossed crossed-corners trim-reach aggressor-replay ground-offset drift-limit drift-run deck-start flow unit test signoff pending clean rtl-check
 
 all: test
 
@@ -103,6 +103,11 @@ ifeq ($(RUN),)
 endif
 	$(PYTHON) -m model $(call CROSSED_FIGURES,slow) --receiver $(call CROSSED_FIGURES,fast)
 	$(PYTHON) -m model $(call CROSSED_FIGURES,fast) --receiver $(call CROSSED_FIGURES,slow)
+
+# The model bench with tau_j and the supply shift also on the eye's copy one UI from the trained strobe code, at
+# one corner (make second-copy CORNER=slow); outside CI
+second-copy: venv
+	signoff sim $(CONFIG) model_second_copy --corner $(CORNER) --out build/second_copy/$(CORNER)
 
 # Strobe drift from fast to slow and the drift monitor's limit in ring counts, from the model bench at each corner
 # (or from a finished run's, make drift-limit RUN=folder). signoff sim ends in an error while a row such as the

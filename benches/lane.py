@@ -720,7 +720,7 @@ def main():
     before = os.times()
     try:
         work = bench.train_on_model(env, netlist, os.path.join(folder, "model"),
-                                    say=lambda name, value: log(f"model: {name} = {value}"), second_copy=False)
+                                    say=lambda name, value: log(f"model: {name} = {value}"))
     except bench.ERRORS as error:
         raise LaneError(f"model bench work failed: {error}") from error
     after = os.times()

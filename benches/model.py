@@ -623,6 +623,8 @@ def record(source, target):
 def main():
     parser = argparse.ArgumentParser(description="echocoil model bench")
     parser.add_argument("--record", metavar="FIGURES", help="copy a run's figures.json into tests/cases and stop")
+    parser.add_argument("--second-copy", action="store_true",
+                        help="also measure the clock path on the eye's copy one UI from the trained strobe code")
     arguments = parser.parse_args()
     if arguments.record:
         with open(arguments.record) as handle:
@@ -634,15 +636,15 @@ def main():
 
     env = environment()
     log(f"{env['corner']} corner: block runs, {WORKERS} side by side")
-    train_on_model(env, env["netlist"], env["dir"])
+    train_on_model(env, env["netlist"], env["dir"], second_copy=arguments.second_copy)
 
 
-def evaluate(env, done, say=printed, second_copy=True):
+def evaluate(env, done, say=printed, second_copy=False):
     """Block figures from the finished runs, then the model, its table and the training.
 
     Returns None when the forwarded clock path is dead, else the model's result at its width code, the
-    trained codes and the threshold they set at the comparator input. second_copy False leaves out the clock path
-    on the eye's copy one UI away, which only the model bench prints.
+    trained codes and the threshold they set at the comparator input. second_copy adds the clock path on the
+    eye's copy one UI away, for comparison only.
     """
     folder = env["dir"]
     raw = block_figures(env, done, say)
@@ -679,7 +681,8 @@ def evaluate(env, done, say=printed, second_copy=True):
         raise BenchError(f"training ended untrained, status 0x{trained['status']:02x}")
     say("training_us", f"{trained['cycles'] * WORD_CLOCK_NS / 1000:.3f}")
 
-    # Measure every stage's jitter and the supply sensitivity at the trained strobe code and on the other copy
+    # Measure every stage's jitter and the supply sensitivity at the trained strobe code, and on the other copy
+    # when asked, because at a long strobe line its stage noise runs cost as much as the rest of the bench
     receive_clock_path(env, raw, trained["strobe"], say)
     if second_copy:
         other_copy(env, raw, trained["strobe"], result["ui_codes"], say)
@@ -810,7 +813,7 @@ def other_copy(env, raw, code, ui_codes, say=printed):
     say("other_copy_clock_path_ps_per_10mv", f"{path['ps_per_10mv']:.2f}")
 
 
-def train_on_model(env, netlist, folder, say=printed, second_copy=True):
+def train_on_model(env, netlist, folder, say=printed, second_copy=False):
     """The model bench's whole work at this corner, in its own folder: block runs, model and training."""
     os.makedirs(folder, exist_ok=True)
     work = dict(env, dir=folder, netlist=netlist)
