@@ -22,7 +22,7 @@ let level = @vrx[dc]
 let half = level/2
 let period = 1.6e-9
 let span = 0.012
-let cycles = 13
+let cycles = 15
 let events = 2*cycles
 let run_stop = 2e-9 + events*0.8e-9
 let powers = 2^vector(5)
@@ -35,7 +35,6 @@ let applied = vector(4)*0
 let polarity = vector(4)*0
 let said = vector(4)*0
 let seen = vector(4)*0
-let anchor = vector(4)*0
 let readout = vector(3)*0
 let low = vector(4)*0 - span
 let high_bound = vector(4)*0 + span
@@ -83,7 +82,7 @@ delete all
 stop when time > $&stop_at
 resume
 
-repeat 26
+repeat 30
 
   * read the decisions and the input at this phase's edge
   * A meas that fails leaves its old vector, so each is set to -1 first.
@@ -140,31 +139,27 @@ repeat 26
   if cycle eq 0
     let polarity = phase_mask*said + (1 - phase_mask)*polarity
     let code = 16*polarity
-    let anchor = phase_mask*own + (1 - phase_mask)*anchor
     let input_mv = 1e3*readout[2]
     echo "calibration_sign $&phase $&polarity"
     echo "input_at_zero_mv $&phase $&input_mv"
   end
 
   * keep a magnitude bit while the decision keeps the first polarity
-  * The input at the last kept code bounds the flip point from the polarity's side.
   if cycle gt 0
     if cycle lt 5
       let weight = 2^(4 - cycle)
       let kept = phase_mask*(said eq polarity)
       let code = code + weight*kept
-      let anchor = kept*own + (1 - kept)*anchor
       echo "calibration_bit $&weight $&code"
     end
   end
-  if cycle eq 4
-    let high_bound = phase_mask*(polarity*anchor + (1 - polarity)*span) + (1 - phase_mask)*high_bound
-    let low = phase_mask*((1 - polarity)*anchor - polarity*span) + (1 - phase_mask)*low
-  end
 
   * narrow both flip points of the phase from the side that the decision rules out
+  * Each bisection starts from the whole span at the trained code and takes no bound from the
+  * search, because code 0x10 is never tried there and can flip far from code 0x00.
   * A comparator's own input is side times v(rx_p) - v(rx_n) as read at its edge. That can
-  * land outside its interval, so a bound only ever moves inwards.
+  * land outside its interval, so a bound only ever moves inwards, and the other comparator's
+  * kickback can leave the two bounds crossed by up to about a mV.
   if cycle gt 4
     let upper = phase_mask*said*own + (1 - phase_mask*said)*high_bound
     let lower = phase_mask*(1 - said)*own + (1 - phase_mask*(1 - said))*low
@@ -360,7 +355,17 @@ let flip1_mv = 500*(low[1] + high_bound[1])
 let flip2_mv = 500*(low[2] + high_bound[2])
 let flip3_mv = 500*(low[3] + high_bound[3])
 print flip0_mv flip1_mv flip2_mv flip3_mv
-let band_mv = 1e3*vecmax(high_bound - low)
+let low0_mv = 1e3*low[0]
+let low1_mv = 1e3*low[1]
+let low2_mv = 1e3*low[2]
+let low3_mv = 1e3*low[3]
+let high0_mv = 1e3*high_bound[0]
+let high1_mv = 1e3*high_bound[1]
+let high2_mv = 1e3*high_bound[2]
+let high3_mv = 1e3*high_bound[3]
+print low0_mv low1_mv low2_mv low3_mv
+print high0_mv high1_mv high2_mv high3_mv
+let band_mv = 1e3*vecmax(abs(high_bound - low))
 print band_mv
 .endc
 

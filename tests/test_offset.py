@@ -118,8 +118,8 @@ def test_empty_log_fails(tmp_path):
 TRIM_STEP = 2e-3
 
 
-def stand_in(offsets):
-    return comparator_standin.stand_in("offset.sp", offsets, TRIM_STEP)
+def stand_in(offsets, sign_jumps=(0, 0, 0, 0)):
+    return comparator_standin.stand_in("offset.sp", offsets, TRIM_STEP, sign_jumps)
 
 
 def expected_codes(offsets):
@@ -153,6 +153,24 @@ def test_deck_search_finds_known_trims_and_residuals(tmp_path, offsets):
     for index, (code, offset_v) in enumerate(zip(codes, offsets)):
         truth = 1e3 * (offset_v + (-1 if code & 16 else 1) * (code & 15) * TRIM_STEP)
         assert abs(residuals[index] - truth) <= band / 2 + 0.05, f"comparator {index}"
+
+
+def test_deck_finds_a_flip_point_that_the_sign_bit_alone_moves(tmp_path):
+    # Comparator 0 ends at 0x10 with no magnitude, a code that the search never tries, and the sign bit
+    # moves its flip point up by 10 mV to +9 mV. Comparator 3's sign bit moves it down by 4 mV.
+    offsets = (1e-3, -3.1e-3, 0.9e-3, 2e-3)
+    jumps = (10e-3, 0.0, 0.0, -4e-3)
+    done = run_stand_in(tmp_path, stand_in(offsets, jumps))
+    assert done.returncode == 0, done.stdout[-3000:]
+    codes, residuals = offset.residuals(done.stdout)
+    band = offset.read_value(done.stdout, "band_mv")
+    assert codes[0] == 0x10
+    assert abs(-residuals[0] - 9.0) <= band / 2 + 0.05
+    for index, (code, offset_v, jump) in enumerate(zip(codes, offsets, jumps)):
+        sign = -1 if code & 16 else 1
+        truth = 1e3 * (offset_v + sign * (code & 15) * TRIM_STEP - (jump if code & 16 else 0))
+        assert abs(residuals[index] - truth) <= band / 2 + 0.05, f"comparator {index}"
+    assert offset.worst(residuals)[0] == 0
 
 
 def test_deck_search_with_an_unread_decision_prints_no_result(tmp_path):
