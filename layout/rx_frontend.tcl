@@ -8,13 +8,13 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # A kit transistor of total width wt in nf fingers, centred at x y, gate contacts on both ends (Metal1 only), fingers joined by the
-# generator's gate bars. Records its terminals: T(name,sd) = list of {x ylow yhigh}, one a strip from
-# the left, drains on even strips; T(name,g) = {x y} of the top gate bar at the first finger.
-proc mos {name type wt l nf x y} {
+# generator's gate bars, and any further generator parameters in extra. Records its terminals: T(name,sd) = list of {x ylow yhigh},
+# one a strip from the left, drains on even strips; T(name,g) = {x y} of the top gate bar at the first finger.
+proc mos {name type wt l nf x y {extra {}}} {
     global T
     set w [expr {$wt / double($nf)}]
     box values 0 0 0 0
-    set params [list w $w l $l nf $nf topc 1 botc 1 guard 0 viagate 0]
+    set params [list w $w l $l nf $nf topc 1 botc 1 guard 0 viagate 0 {*}$extra]
     if {$nf > 1} { lappend params conn_gates 1 }
     magic::gencell sg13g2::$type $name {*}$params
     # The generator names a cell by a hash of its parameters, and two different devices can get one name,
@@ -437,7 +437,7 @@ proc nrz_latch_cell {} {
 
 # StrongARM comparator cell
 # Place a device with its active edge or centre at y (mode b, t or c) and keep its finger geometry
-proc sa_dev {name type wt l nf x y mode} {
+proc sa_dev {name type wt l nf x y mode {extra {}}} {
     global SA
     set w [expr {$wt / double($nf)}]
     switch $mode {
@@ -445,7 +445,7 @@ proc sa_dev {name type wt l nf x y mode} {
         t { set yc [expr {$y - $w / 2.0}] }
         default { set yc $y }
     }
-    mos $name $type $wt $l $nf $x $yc
+    mos $name $type $wt $l $nf $x $yc $extra
     if {$nf == 1 && $l < 0.5} { set SA(bars) [lappend SA(bars) $name] }
     # The generator names its cells by a 30-bit hash of the parameters, and two of this cell's devices
     # collide, so the second would be drawn over the first. Each device keeps a cell of its own.
@@ -596,6 +596,8 @@ proc strongarm_cell {} {
     set b1 11.80
     set b2 12.24
     set b3 12.68
+    set rail(P) 13.17
+    set rail(N) 13.60
     set yvss1 14.25
     foreach j {1 2 3 4 5} v {14.9 15.34 15.78 16.22 16.66} { set d($j) $v }
     set d(6) 17.26
@@ -639,9 +641,13 @@ proc strongarm_cell {} {
         set x [sa_pack $specs [expr {$dir * 0.3}] $dir]
         sa_dev XMLN$s $nmos 3 0.13 2 $SA(XMLN$s,x) $yb3 b
         sa_dev XMO${s}N $nmos 0.7 0.13 1 $SA(XMO${s}N,x) $yb3 b
+        # Switch strips keep their contacts on the middle 30% and their via1 on the 40% at the end that
+        # meets their track, the segment's at the bottom and the rail's at the top. Full strips put
+        # 11.3 fF between the segment nodes and their own rail, which loads dp or dn by the sign code.
         foreach k {0 1 2 3} nf {1 2 4 8} {
+            set vias [expr {"$s$k" eq "P0" ? {viasrc -40 viadrn +40} : {viasrc +40 viadrn -40}}]
             sa_dev XMA$s$k $nmos $nf 0.13 $nf $SA(XMA$s$k,x) $yb3 b
-            sa_dev XMW$s$k $nmos [expr {2 * $nf}] 0.13 $nf $SA(XMW$s$k,x) $yb3 b
+            sa_dev XMW$s$k $nmos [expr {2 * $nf}] 0.13 $nf $SA(XMW$s$k,x) $yb3 b [list diffcov 30 {*}$vias]
         }
         set SA(end$side) $x
     }
@@ -760,7 +766,7 @@ proc strongarm_cell {} {
                 sa_sd $a $inner $b2
                 sa_sd $a $outer $b1
                 sa_sd $sw $inner $b1
-                sa_sd $sw $outer $b3
+                sa_sd $sw $outer $rail($side)
                 track $b1 [sdx $a $outer] [sdx $sw $inner]
             } else {
                 for {set j 0} {$j <= $nf} {incr j} {
@@ -769,7 +775,7 @@ proc strongarm_cell {} {
                         sa_sd $sw $j $b1
                     } else {
                         sa_sd $a $j $b1
-                        sa_sd $sw $j $b3
+                        sa_sd $sw $j $rail($side)
                     }
                 }
                 track $b1 [sdx $a 0] [sdx $a $nf]
@@ -786,8 +792,18 @@ proc strongarm_cell {} {
     }
     track $b2 [sdx XMAN3 0] [sdx XMLNN 2]
     track $b2 [sdx XMLNP 0] [sdx XMAP3 8]
-    track $b3 [sdx XMWN3 0] [sdx XMWN0 0]
-    track $b3 [sdx XMWP0 1] [sdx XMWP3 8]
+
+    # Side rails, each crossing to the other half and down beside that half's pair drain track
+    # The sign switch ties one rail to the tail and leaves the other floating, so dp and dn must
+    # couple about equally to both rails, or codes 0x00 and 0x10 flip at different inputs. The run
+    # on B3 from the unit switch to the link sets the balance.
+    set link 10.1
+    track $rail(P) [sdx XMWP3 8] [expr {-$link}]
+    track $rail(N) [sdx XMWN3 0] $link
+    track $b3 [sdx XMWN0 0] [expr {-$link}]
+    track $b3 [sdx XMWP0 1] $link
+    spine [expr {-$link}] $b3 $rail(P) [list $b3 $rail(P)]
+    spine $link $b3 $rail(N) [list $b3 $rail(N)]
     sa_pad [sdx XMLNN 1] $b3 -1
     sa_pad [sdx XMLNP 1] $b3 1
 
@@ -810,7 +826,7 @@ proc strongarm_cell {} {
     track $c(0) [expr {$xl + 0.645}] [sa_gx XMT]
 
     # Side spines
-    foreach name {XMSN XMSP} { spine $SA(spine,$name) $lside $b3 [list $lside $b3] }
+    foreach name {XMSN XMSP} side {N P} { spine $SA(spine,$name) $lside $rail($side) [list $lside $rail($side)] }
 
     # Output inverter nmos: drain and source on B1, each to its own spine
     set SA(outn) [sdx XMONN 0]
