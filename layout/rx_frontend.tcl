@@ -745,6 +745,14 @@ proc strongarm_cell {} {
     track $ld [sdx XMH0 0] [sdx XMIN 3]
     track $ld [sdx XMIP 1] [sdx XMDH0 1]
 
+    # Tail beside dn
+    # This run adds 3.5 fF from dn to the tail and holds the flip point at trim 0 and threshold code 0
+    # near -2 mV at typical, where the threshold training expects it. With the side rails balanced
+    # and no run, the flip point sat 5 mV higher and calibration took the threshold at code 0 out.
+    set tail_run -18.0
+    track [expr {$ld + 0.44}] 0 $tail_run
+    spine 0 $ltail [expr {$ld + 0.44}] [list $ltail [expr {$ld + 0.44}]]
+
     # Pair row gates
     foreach name {XMTA XMT} { sa_gup $name $c(0) }
     sa_gup XMSN $c(0)
