@@ -89,6 +89,11 @@ RECEIVE_SUPPLIES = {"termination", "strongarm", "nrz_latch", "deserialiser", "st
                     "clock_termination", "clock_receiver"}
 
 
+# The deserialiser's samplers: their clocks and their shared data input
+SAMPLER_CLOCKS = ("rck0", "rck90", "rck180", "rck270")
+SAMPLER_DATA = "xdeserialiser.data_n"
+
+
 class LaneError(RuntimeError):
     pass
 
@@ -541,7 +546,7 @@ def deck_text(env, netlist, codes, stop, paths, ground_offset="0"):
 
     saved = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(ck_nibble)", "v(rx_p)", "v(rx_n)", "v(ck_even)", "v(ck_odd)",
              "v(nrz)", "v(dout)", "v(ck)", "v(aggressor1_din)", "v(aggressor2_din)"]
-    saved += [f"v({node})" for node in SUPPLY_NODES]
+    saved += [f"v({node})" for node in SUPPLY_NODES + SAMPLER_CLOCKS + (SAMPLER_DATA,)]
     saved += [f"i(vsense_{block})" for block in DATA_PATH + CLOCK_PATH]
     lines += ["", ".save " + " ".join(saved),
               INTEGRATION,
@@ -681,6 +686,31 @@ def compared_bits(waves, sent, count, vdd_rx, name):
     return found, sent[offset:offset + count], edges
 
 
+def sampler_timing(waves, vdd_rx, start, stop):
+    """Setup and hold of the deserialiser's samplers in start to stop: from the last change of their data input
+    to each sampling edge, and from the edge to the next change. Also the spread of the setup over the edges
+    whose last change came within one UI, which is how far the comparators' decisions move."""
+    time_axis = waves["time"]
+    data = on_die(waves, SAMPLER_DATA, "vss_rx")
+    changes = np.sort(np.concatenate([crossings(time_axis, data, vdd_rx / 2, direction) for direction in (+1, -1)]))
+    setups, holds = [], []
+    for clock in SAMPLER_CLOCKS:
+        edges = crossings(time_axis, on_die(waves, clock, "vss_rx"), vdd_rx / 2, +1)
+        for edge in edges[(edges >= start) & (edges <= stop)]:
+            before = changes[changes < edge]
+            after = changes[changes > edge]
+            if len(before) and len(after):
+                setups.append(edge - before[-1])
+                holds.append(after[0] - edge)
+    if len(setups) < 4 * len(SAMPLER_CLOCKS):
+        raise LaneError(f"only {len(setups)} sampling edges with a data change on both sides")
+    setups = np.array(setups)
+    recent = setups[setups < UI]
+    if recent.size == 0:
+        raise LaneError("no data change within one UI of any sampling edge")
+    return float(setups.min()), float(min(holds)), float(recent.max() - recent.min())
+
+
 def block_powers(waves, supply, start, stop):
     powers = {}
     for block in DATA_PATH + CLOCK_PATH:
@@ -779,6 +809,7 @@ def main():
             f"device load {100 * cost['load_share']:.0f}% of {cost['analysis_s']:.0f} s")
 
     errors, bits, drawn, span, windows, margins, peaks, predicted = 0, 0, {}, 0.0, [], [], [], []
+    timings = []
     droops = {"vdd": [], "vdd_rx": []}
     for segment, sent in enumerate(streams):
         waves = read_raw(os.path.join(folder, f"segment{segment}", "lane.raw"))
@@ -803,6 +834,7 @@ def main():
         span += finish - start
         droops["vdd"].append(supply_droop(waves, "vdd_hbridge", "vss", env["vdd"], start, finish))
         droops["vdd_rx"].append(supply_droop(waves, "vdd_strongarm", "vss_rx", env["vdd_rx"], start, finish))
+        timings.append(sampler_timing(waves, env["vdd_rx"], start, finish))
 
     # A run that lost its receive clock already counts all its bits as errors, so only a short cover with every
     # run alive means the segments are placed wrongly.
@@ -848,6 +880,9 @@ def main():
     print(f"droop_vdd_mv = {1e3 * max(droops['vdd']):.2f}")
     print(f"droop_vdd_rx_mv = {1e3 * max(droops['vdd_rx']):.2f}")
     print(f"aggressor_ohms = {resistance:.3f}")
+    print(f"deserialiser_data_setup_ps = {1e12 * min(timing[0] for timing in timings):.1f}")
+    print(f"deserialiser_data_hold_ps = {1e12 * min(timing[1] for timing in timings):.1f}")
+    print(f"deserialiser_data_spread_ps = {1e12 * max(timing[2] for timing in timings):.1f}")
 
     # Ground-offset runs against the reference run
     if shapes:

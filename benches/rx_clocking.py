@@ -14,6 +14,7 @@ NIBBLE = 4 * UI
 SETTLE = 18e-9
 MIN_BITS = 100
 NRZ_DELAY = (150e-12, 550e-12)
+SAMPLERS = ["sampler0", "sampler90", "sampler180", "sampler270"]
 
 
 def fail(message):
@@ -42,6 +43,37 @@ def swept_margin(offsets):
     return float(min(margins))
 
 
+def data_delays(nrz_changes, data_changes):
+    """Delay from each nrz change to the samplers' data input change that follows it."""
+    delays = []
+    for change in nrz_changes:
+        after = data_changes[(data_changes > change) & (data_changes < change + UI / 2)]
+        if len(after) == 0:
+            raise ValueError(f"no data input change follows the nrz change at {change * 1e9:.3f} ns")
+        delays.append(after[0] - change)
+    return np.array(delays)
+
+
+def data_windows(edges, strobes, delays):
+    """Setup and hold of the samplers at each of their edges, against a data input change anywhere in NRZ_DELAY
+    after every strobe edge plus the deserialiser's own data delay.
+
+    An edge inside such a span has a negative setup and hold. Edges without a span on both sides are skipped.
+    """
+    starts = strobes + NRZ_DELAY[0] + np.min(delays)
+    ends = strobes + NRZ_DELAY[1] + np.max(delays)
+    setups, holds = [], []
+    for edge in edges:
+        before = ends[starts <= edge]
+        after = starts[ends >= edge]
+        if len(before) and len(after):
+            setups.append(edge - before.max())
+            holds.append(after.min() - edge)
+    if not setups:
+        raise ValueError("no sampling edge lies between strobe edges")
+    return float(min(setups)), float(min(holds))
+
+
 def align_errors(sent, received):
     """Errors at the offset between the streams with fewest, its offset and the bits compared."""
     best = None
@@ -65,6 +97,8 @@ def main():
              "nrz", "q0", "q1", "q2", "q3", "ck_nibble"]
     try:
         volts = {name: columns[f"v({name})"] for name in names}
+        volts["data"] = columns["sampler_data"]
+        volts.update({name: columns[name] for name in SAMPLERS})
         currents = {}
         for source in ["vbuf", "vdes", "vstrobe"]:
             currents[source] = columns.get(f"i({source})", columns.get(f"{source}#branch"))
@@ -113,6 +147,21 @@ def main():
     # An nrz change after strobe edge k can land at any delay in NRZ_DELAY, so every sampling edge
     # must clear that span after its own strobe edge and after the one before it.
     print(f"sample_margin_swept_ps = {swept_margin(offsets) * 1e12:.1f}")
+
+    # samplers' own data input against their own clocks
+    # The data input lags nrz by the deserialiser's data delay, so the samplers must clear every change in
+    # NRZ_DELAY after a strobe edge plus that delay.
+    data_changes = crossings(time, volts["data"], half, 0)
+    try:
+        delays = data_delays(changes[changes > SETTLE], data_changes)
+        windows = [data_windows(rising(name), strobes, delays) for name in SAMPLERS]
+    except ValueError as error:
+        fail(str(error))
+    print(f"deserialiser data delay {delays.min() * 1e12:.1f} to {delays.max() * 1e12:.1f} ps")
+    for name, (setup, hold) in zip(SAMPLERS, windows):
+        print(f"{name}: setup {setup * 1e12:.1f} ps, hold {hold * 1e12:.1f} ps")
+    print(f"data_setup_swept_ps = {min(setup for setup, _ in windows) * 1e12:.1f}")
+    print(f"data_hold_swept_ps = {min(hold for _, hold in windows) * 1e12:.1f}")
 
     # comparator clock edges, 20 to 80 percent
     edge_times = []

@@ -77,7 +77,14 @@ optran 0 0 0 50p 48n 0
 tran 10p 119.6n
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(ckin) v(ckout) v(ck_even) v(ck_odd) v(ck0) v(ck90) v(ck180) v(ck270) v(nrz) v(q0) v(q1) v(q2) v(q3) v(ck_nibble) i(Vbuf) i(Vdes) i(Vstrobe)
+
+* name the samplers' own clocks and data input
+let sampler0 = v(ck0)
+let sampler90 = v(ck90)
+let sampler180 = v(ck180)
+let sampler270 = v(ck270)
+let sampler_data = v(xdes.data_n)
+wrdata waves.txt v(ckin) v(ckout) v(ck_even) v(ck_odd) v(ck0) v(ck90) v(ck180) v(ck270) v(nrz) sampler0 sampler90 sampler180 sampler270 sampler_data v(q0) v(q1) v(q2) v(q3) v(ck_nibble) i(Vbuf) i(Vdes) i(Vstrobe)
 echo rx_clocking deck done
 .endc
 .end

@@ -27,6 +27,7 @@ frontend_pattern = load("frontend_pattern")
 clock_doublet = load("clock_doublet")
 strobe_delay = load("strobe_delay")
 rx_clocking = load("rx_clocking")
+sampler_window = load("sampler_window")
 
 
 def square(time, edges, first, supply=1.2, edge=50e-12):
@@ -237,6 +238,86 @@ def test_swept_margin_known_offsets():
     assert rx_clocking.swept_margin([700e-12, 300e-12]) == 0
 
 
+def test_data_windows_add_the_data_delay_to_the_nrz_span():
+    strobes = UI * np.arange(6)
+    edges = strobes[1:4] + 780e-12
+    delays = np.array([100e-12, 120e-12])
+    setup, hold = rx_clocking.data_windows(edges, strobes, delays)
+    # the last change ends at 550 + 120 ps, the next starts at 800 + 150 + 100 ps
+    assert setup * 1e12 == pytest.approx(110)
+    assert hold * 1e12 == pytest.approx(270)
+
+
+def test_data_windows_take_the_worst_edge_in_either_order():
+    strobes = UI * np.arange(6)
+    delays = np.array([100e-12])
+    early = strobes[2] + 700e-12
+    late = strobes[3] + 790e-12
+    for edges in ([early, late], [late, early]):
+        setup, hold = rx_clocking.data_windows(np.array(edges), strobes, delays)
+        assert setup * 1e12 == pytest.approx(50)
+        assert hold * 1e12 == pytest.approx(260)
+
+
+def test_data_windows_go_negative_inside_the_span():
+    strobes = UI * np.arange(6)
+    setup, hold = rx_clocking.data_windows(strobes[2:3] + 400e-12, strobes, np.array([50e-12]))
+    assert setup < 0 and hold < 0
+
+
+def test_data_delays_follow_each_nrz_change_and_fail_without_one():
+    nrz = np.array([1e-9, 2e-9, 3e-9])
+    delays = rx_clocking.data_delays(nrz, nrz + np.array([100e-12, 160e-12, 120e-12]))
+    assert np.allclose(delays * 1e12, [100, 160, 120])
+    with pytest.raises(ValueError):
+        rx_clocking.data_delays(nrz, nrz[:2] + 100e-12)
+
+
+# Sampler setup and hold
+def flip_flop_waves(setup, hold, rise=50e-12, fall=90e-12, step=4e-12):
+    """A flip-flop clocked every 3.2 ns whose data changes once a cycle, sliding step later against the edge each
+    cycle. Inside its aperture from setup before the edge to hold after it, it takes the wrong value."""
+    time = np.arange(0, 540e-9, 1e-12)
+    edges = 22e-9 + 3.2e-9 * np.arange(160)
+    leads = 322e-12 - step * np.arange(160)
+    changes = edges - leads
+    data = np.zeros_like(time)
+    for index, change in enumerate(changes):
+        data[time >= change] = float((index + 1) % 2)
+    output = np.zeros_like(time)
+    level = None
+    for index, (edge, lead) in enumerate(zip(edges, leads)):
+        new = (index + 1) % 2
+        right = new if lead > 0 else 1 - new
+        taken = right if (lead >= setup or lead <= -hold) else 1 - right
+        if level is None:
+            output[:] = 1 - taken
+            level = 1 - taken
+        if taken != level:
+            output[time >= edge + (rise if taken else fall)] = taken
+            level = taken
+    clock = np.zeros_like(time)
+    for edge in edges:
+        clock[(time >= edge) & (time < edge + 1.6e-9)] = 1.0
+    return time, clock, data, output
+
+
+def test_sampler_window_finds_setup_and_hold():
+    time, clock, data, output = flip_flop_waves(100e-12, 20e-12)
+    leads, correct, levels, delays = sampler_window.cycle_results(time, clock, data, output, 1.0)
+    setup, hold, nominal = sampler_window.window(leads, correct, levels, delays)
+    assert setup * 1e12 == pytest.approx(100, abs=4.5)
+    assert hold * 1e12 == pytest.approx(20, abs=4.5)
+    assert nominal * 1e12 == pytest.approx(90, abs=2)
+
+
+def test_sampler_window_fails_when_nothing_fails():
+    time, clock, data, output = flip_flop_waves(-1.0, -1.0)
+    leads, correct, levels, delays = sampler_window.cycle_results(time, clock, data, output, 1.0)
+    with pytest.raises(sampler_window.WaveformError):
+        sampler_window.window(leads, correct, levels, delays)
+
+
 def test_strobe_duty_error_from_alternating_spacing():
     strobes = np.cumsum(np.tile([790e-12, 810e-12], 10))
     assert rx_clocking.strobe_duty_error(strobes) * 1e12 == pytest.approx(10)
@@ -252,7 +333,7 @@ def test_align_errors_finds_offset_and_flips():
 
 # Every script on a missing or garbled run folder
 SCRIPTS = ["serialiser_boundary", "pulse_ontime", "tx_pulse", "frontend_pattern", "clock_doublet",
-           "strobe_delay", "rx_clocking"]
+           "strobe_delay", "rx_clocking", "sampler_window"]
 
 
 @pytest.mark.parametrize("name", SCRIPTS)

@@ -418,3 +418,49 @@ def test_standin_needs_the_block_as_a_subcircuit_of_its_own(tmp_path):
         lane.netlist_with_standins(str(source), str(target), ["strongarm"])
     lane.netlist_with_standins(str(source), str(target), ["hbridge"])
     assert ".subckt hbridge" in target.read_text().lower()
+
+
+# Samplers' setup and hold
+def sampler_waves(leads, ground=0.1):
+    """Data toggling every UI, each change leads[k] ahead of the sampling edge k, with the four sampler clocks
+    taking the edges in turn; each clock crosses half its swing at its edge."""
+    time = np.arange(0, 2e-9 + (len(leads) + 2) * UI, 2 * STEP)
+    edges = 2e-9 + UI * np.arange(len(leads))
+    data = np.zeros_like(time)
+    for index, lead in enumerate(leads):
+        data[time >= edges[index] - lead] = 1.2 * ((index + 1) % 2)
+    waves = {"time": time, "v(vss_rx)": np.full(time.shape, ground), f"v({lane.SAMPLER_DATA})": ground + data}
+    for phase, clock in enumerate(lane.SAMPLER_CLOCKS):
+        waves[f"v({clock})"] = ground + square(time, 4 * UI, edges[phase] - 20e-12)
+    return waves
+
+
+def test_sampler_timing_finds_setup_hold_and_spread():
+    leads = [300e-12] * 24
+    leads[9] = 240e-12
+    leads[14] = 330e-12
+    setup, hold, spread = lane.sampler_timing(sampler_waves(leads), 1.2, 0, 30e-9)
+    assert setup * 1e12 == pytest.approx(240, abs=3)
+    # the next change after edge 14 comes 800 - 300 ps later, after edge 13 only 800 - 330 ps later
+    assert hold * 1e12 == pytest.approx(470, abs=3)
+    assert spread * 1e12 == pytest.approx(90, abs=3)
+
+
+def test_sampler_timing_takes_the_worst_edge_in_either_order():
+    leads = [300e-12] * 24
+    for early, late in ((5, 17), (17, 5)):
+        changed = list(leads)
+        changed[early] = 150e-12
+        changed[late] = 360e-12
+        setup, hold, _ = lane.sampler_timing(sampler_waves(changed), 1.2, 0, 30e-9)
+        assert setup * 1e12 == pytest.approx(150, abs=3)
+        assert hold * 1e12 == pytest.approx(440, abs=3)
+
+
+def test_sampler_timing_fails_without_its_nodes_or_edges():
+    waves = sampler_waves([300e-12] * 24)
+    del waves[f"v({lane.SAMPLER_DATA})"]
+    with pytest.raises(lane.LaneError, match="data_n"):
+        lane.sampler_timing(waves, 1.2, 0, 30e-9)
+    with pytest.raises(lane.LaneError, match="sampling edges"):
+        lane.sampler_timing(sampler_waves([300e-12] * 24), 1.2, 40e-9, 50e-9)
