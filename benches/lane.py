@@ -90,7 +90,8 @@ RECEIVE_SUPPLIES = {"termination", "strongarm", "nrz_latch", "deserialiser", "st
 
 
 # The deserialiser's samplers: their clocks and their shared data input
-SAMPLER_CLOCKS = ("rck0", "rck90", "rck180", "rck270")
+SAMPLER_CLOCKS = ("xdeserialiser.ck0_local", "xdeserialiser.ck90_local", "xdeserialiser.ck180_local",
+                  "xdeserialiser.ck270_local")
 SAMPLER_DATA = "xdeserialiser.data_n"
 
 

@@ -28,9 +28,9 @@ def strobe_duty_error(strobes):
 
 
 def swept_margin(offsets):
-    """Smallest distance from a sampling edge to an nrz change anywhere in NRZ_DELAY after either strobe edge.
+    """Smallest distance from a phase edge to an nrz change anywhere in NRZ_DELAY after either strobe edge.
 
-    Each offset is a sampling edge's time after the strobe edge before it. A sampling edge inside the span
+    Each offset is a phase edge's time after the strobe edge before it. A phase edge inside the span
     after its own strobe edge has no margin.
     """
     margins = []
@@ -123,16 +123,16 @@ def main():
         fail(f"too few clock edges: {len(strobes)} strobe, {len(samples)} sampling, {len(nibbles)} nibble")
     if len(changes) < MIN_BITS // 4:
         fail(f"only {len(changes)} nrz changes")
-    print(f"{len(strobes)} strobe edges, {len(samples)} sampling edges, {len(nibbles)} nibble edges, {len(changes)} nrz changes")
+    print(f"{len(strobes)} strobe edges, {len(samples)} phase edges, {len(nibbles)} nibble edges, {len(changes)} nrz changes")
 
     # check the phase spacing
     spacing = np.diff(samples)
     strobe_spacing = np.diff(strobes)
-    print(f"sampling edge spacing {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps")
+    print(f"phase edge spacing {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps")
     print(f"strobe edge spacing {strobe_spacing.min() * 1e12:.1f} to {strobe_spacing.max() * 1e12:.1f} ps")
     print(f"strobe_duty_error_ps = {strobe_duty_error(strobes) * 1e12:.1f}")
 
-    # margin between sampling edges and nrz changes
+    # margin between phase edges at the port and nrz changes
     usable = samples[samples < changes[-1]]
     gaps = np.abs(usable[:, None] - changes[None, :]).min(axis=1)
     print(f"sample_margin_ps = {gaps.min() * 1e12:.1f}")
@@ -141,10 +141,10 @@ def main():
         before = strobes[strobes < edge]
         if len(before):
             offsets.append(edge - before[-1])
-    print(f"sampling edge after strobe edge {min(offsets) * 1e12:.1f} to {max(offsets) * 1e12:.1f} ps")
+    print(f"phase edge after strobe edge {min(offsets) * 1e12:.1f} to {max(offsets) * 1e12:.1f} ps")
 
     # margin against nrz changes anywhere in the comparator delay range
-    # An nrz change after strobe edge k can land at any delay in NRZ_DELAY, so every sampling edge
+    # An nrz change after strobe edge k can land at any delay in NRZ_DELAY, so every phase edge
     # must clear that span after its own strobe edge and after the one before it.
     print(f"sample_margin_swept_ps = {swept_margin(offsets) * 1e12:.1f}")
 

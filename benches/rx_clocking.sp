@@ -79,10 +79,10 @@ set wr_singlescale
 set wr_vecnames
 
 * name the samplers' own clocks and data input
-let sampler0 = v(ck0)
-let sampler90 = v(ck90)
-let sampler180 = v(ck180)
-let sampler270 = v(ck270)
+let sampler0 = v(xdes.ck0_local)
+let sampler90 = v(xdes.ck90_local)
+let sampler180 = v(xdes.ck180_local)
+let sampler270 = v(xdes.ck270_local)
 let sampler_data = v(xdes.data_n)
 wrdata waves.txt v(ckin) v(ckout) v(ck_even) v(ck_odd) v(ck0) v(ck90) v(ck180) v(ck270) v(nrz) sampler0 sampler90 sampler180 sampler270 sampler_data v(q0) v(q1) v(q2) v(q3) v(ck_nibble) i(Vbuf) i(Vdes) i(Vstrobe)
 echo rx_clocking deck done

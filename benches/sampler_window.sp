@@ -38,9 +38,9 @@ set num_threads=1
 option klu
 optran 0 0 0 50p 48n 0
 
-* find a ck90 edge after the divider settles
+* find a ck90 sampling edge after the divider settles
 tran 10p 20n
-meas tran ck90_edge when v(ck90)=v(half) rise=1 td=14n
+meas tran ck90_edge when v(xdes.ck90_local)=v(half) rise=1 td=14n
 let first_lead = 450e-12
 let nd_new = ck90_edge - first_lead
 echo first nrz change $&nd_new
@@ -55,7 +55,7 @@ optran 0 0 0 50p 48n 0
 tran 10p 500n 0 5p
 set wr_singlescale
 set wr_vecnames
-let sampler_clock = v(ck90)
+let sampler_clock = v(xdes.ck90_local)
 let sampler_data = v(xdes.data_n)
 let sampler_output = v(xdes.r1)
 wrdata waves.txt sampler_clock sampler_data sampler_output v(half)

@@ -49,9 +49,10 @@ XP180 b_n ck180 vdd vss clock_buffers_phase
 XP270 a ck270 vdd vss clock_buffers_phase
 
 * split even and odd
-* Take the strobe clocks straight from the divider clock, so every deserialiser sampling edge
-* lands 15 to 45 ps before the next strobe edge at typical. That keeps it 150 ps clear of nrz
-* changes 150 to 550 ps after a strobe edge.
+* Take the strobe clocks straight from the divider clock, so every quarter-rate phase edge lands
+* 20 to 40 ps before the next strobe edge at typical. That keeps it 150 ps clear of nrz changes
+* 150 to 550 ps after a strobe edge at the deserialiser's port. The deserialiser delays each phase
+* a little more than its own data.
 XMNS1 e1 ckd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ splitter, odd side
 XMPS1 e1 ckd vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u $ 1.5 times the nmos for balanced edges
 XMNS2 o1 vdd ckd vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ always-on pass matching the odd-side inverter

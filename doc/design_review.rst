@@ -257,6 +257,11 @@ A review of the whole lane at one commit reran the model on its CI run's figures
      - high
      - Every transient deck that starts on the packaged supplies starts from a held-source transient (``optran``, as the lane deck does) and prints at 10 ps, so its first step is 100 fs. ngspice takes a hundredth of the print step as the first step, and the 10 fs step of a 1 ps print step failed with the transmitting die's MOS decoupling.
      - ``make deck-start``: the pulse deck at every width code and the clock supply deck at every strobe code, at slow and fast, with the lanes at 450 and 590 um, 272 decks, every one to its end (run ``build/deck_start``, 151.7 CPU minutes). The block benches at every corner in CI.
+   * - 38
+     - At slow the samplers' data input changed 44 to 100 ps before their edges, and the lane lost a bit.
+     - high
+     - Each phase passes four inverters inside the deserialiser.
+     - Rows ``deserialiser_data_setup``, ``deserialiser_data_hold``, ``lane_data_setup`` and ``lane_data_hold``.
 
 Block cases in CI
 -----------------
