@@ -262,6 +262,11 @@ A review of the whole lane at one commit reran the model on its CI run's figures
      - high
      - Shorter switch contacts, and each side rail also runs beside the other pair drain.
      - Row ``trim_sign_jump``, full-span offset bisection.
+   * - 39
+     - At slow the samplers' data input changed 44 to 100 ps before their edges, and the lane lost a bit.
+     - high
+     - Each phase passes four inverters inside the deserialiser.
+     - Rows ``deserialiser_data_setup``, ``deserialiser_data_hold``, ``lane_data_setup`` and ``lane_data_hold``.
 
 Block cases in CI
 -----------------
