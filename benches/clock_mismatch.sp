@@ -1,0 +1,113 @@
+* clock_mismatch: forwarded clock path on mismatch, at the trained strobe code and at code 32
+.include $ROOT/benches/package.sp
+.include $ROOT/channel/coupled_coils.sp
+.include $ROOT/blocks/strobe_line.sp
+
+* transmitting die supply
+vtx board_vdd 0 {vdd}
+xpackage board_vdd 0 vdd vss die_package
+xdecoupling vdd vss decoupling
+
+* receiving die supply
+vrx board_vdd_rx 0 {vdd_rx}
+xpackage_rx board_vdd_rx 0 vdd_rx vss_rx die_package
+xdecoupling_rx vdd_rx vss_rx decoupling
+
+* receiver supply sense
+vck vdd_ck vdd_rx 0
+
+* 625 MHz clock from the board, through 50 ohm, a pad and a kit buffer, as the lane launches it
+vforward forward_source 0 pulse(0 {vdd} 1n 60p 60p 740p 1.6n)
+rforward forward_source forward_board 50
+xpad_forward forward_board forward_pad vss signal_pad
+xforward clock_tx forward_pad vdd vss sg13g2_buf_4
+
+* clock transmitter, short on-time at full strength
+xclock_pulse clock_tx clock_up clock_dn vdd vss clock_pulse_generator
+xclock_bridge clock_up clock_dn ckt_p ckt_n vdd vss clock_hbridge
+
+* channel with idle data and aggressor coils
+* The transmitting coils are tied to vss, as their idle bridges' low sides hold them. The data
+* receive coil sits on its own termination.
+xchannel vss vss rx_p rx_n vss vss vss vss ckt_p ckt_n ckr_p ckr_n vss vss_rx coupled_coils
+xdata_termination rx_p rx_n vdd_rx vss_rx termination
+
+* clock termination and receiver
+xclock_termination ckr_p ckr_n vdd_rx vss_rx termination
+xclock_receiver ckr_p ckr_n ck vdd_ck vss_rx clock_receiver
+
+* strobe code
+* The trained codes follow the model bench's choice at each corner (3 at slow, 26 at typical, 10
+* at fast). Segments above the trained code up to 32 switch on at 14.4 ns, so the line runs at
+* code 32 for the rest of the transient.
+.param trained={vdd_rx < 1.17 ? 3 : vdd_rx > 1.23 ? 10 : 26}
+.func level(segment) {segment <= trained ? vdd_rx : 0}
+von1 on1 vss_rx pwl(0 {level(1)} 14.4n {level(1)} 14.46n {vdd_rx})
+von2 on2 vss_rx pwl(0 {level(2)} 14.4n {level(2)} 14.46n {vdd_rx})
+von3 on3 vss_rx pwl(0 {level(3)} 14.4n {level(3)} 14.46n {vdd_rx})
+von4 on4 vss_rx pwl(0 {level(4)} 14.4n {level(4)} 14.46n {vdd_rx})
+von5 on5 vss_rx pwl(0 {level(5)} 14.4n {level(5)} 14.46n {vdd_rx})
+von6 on6 vss_rx pwl(0 {level(6)} 14.4n {level(6)} 14.46n {vdd_rx})
+von7 on7 vss_rx pwl(0 {level(7)} 14.4n {level(7)} 14.46n {vdd_rx})
+von8 on8 vss_rx pwl(0 {level(8)} 14.4n {level(8)} 14.46n {vdd_rx})
+von9 on9 vss_rx pwl(0 {level(9)} 14.4n {level(9)} 14.46n {vdd_rx})
+von10 on10 vss_rx pwl(0 {level(10)} 14.4n {level(10)} 14.46n {vdd_rx})
+von11 on11 vss_rx pwl(0 {level(11)} 14.4n {level(11)} 14.46n {vdd_rx})
+von12 on12 vss_rx pwl(0 {level(12)} 14.4n {level(12)} 14.46n {vdd_rx})
+von13 on13 vss_rx pwl(0 {level(13)} 14.4n {level(13)} 14.46n {vdd_rx})
+von14 on14 vss_rx pwl(0 {level(14)} 14.4n {level(14)} 14.46n {vdd_rx})
+von15 on15 vss_rx pwl(0 {level(15)} 14.4n {level(15)} 14.46n {vdd_rx})
+von16 on16 vss_rx pwl(0 {level(16)} 14.4n {level(16)} 14.46n {vdd_rx})
+von17 on17 vss_rx pwl(0 {level(17)} 14.4n {level(17)} 14.46n {vdd_rx})
+von18 on18 vss_rx pwl(0 {level(18)} 14.4n {level(18)} 14.46n {vdd_rx})
+von19 on19 vss_rx pwl(0 {level(19)} 14.4n {level(19)} 14.46n {vdd_rx})
+von20 on20 vss_rx pwl(0 {level(20)} 14.4n {level(20)} 14.46n {vdd_rx})
+von21 on21 vss_rx pwl(0 {level(21)} 14.4n {level(21)} 14.46n {vdd_rx})
+von22 on22 vss_rx pwl(0 {level(22)} 14.4n {level(22)} 14.46n {vdd_rx})
+von23 on23 vss_rx pwl(0 {level(23)} 14.4n {level(23)} 14.46n {vdd_rx})
+von24 on24 vss_rx pwl(0 {level(24)} 14.4n {level(24)} 14.46n {vdd_rx})
+von25 on25 vss_rx pwl(0 {level(25)} 14.4n {level(25)} 14.46n {vdd_rx})
+von26 on26 vss_rx pwl(0 {level(26)} 14.4n {level(26)} 14.46n {vdd_rx})
+von27 on27 vss_rx pwl(0 {level(27)} 14.4n {level(27)} 14.46n {vdd_rx})
+von28 on28 vss_rx pwl(0 {level(28)} 14.4n {level(28)} 14.46n {vdd_rx})
+von29 on29 vss_rx pwl(0 {level(29)} 14.4n {level(29)} 14.46n {vdd_rx})
+von30 on30 vss_rx pwl(0 {level(30)} 14.4n {level(30)} 14.46n {vdd_rx})
+von31 on31 vss_rx pwl(0 {level(31)} 14.4n {level(31)} 14.46n {vdd_rx})
+von32 on32 vss_rx pwl(0 {level(32)} 14.4n {level(32)} 14.46n {vdd_rx})
+
+* strobe line and clock buffers
+xstrobe ck
++ on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32
++ vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx vss_rx
++ ck_strobe vdd_rx vss_rx strobe_line
+xbuffers ck_strobe ck_even ck_odd rck0 rck90 rck180 rck270 vdd_rx vss_rx clock_buffers
+
+* comparator and deserialiser clock loads
+* Two StrongARM clock inputs and their wiring on each phase, as extracted from the front end, and
+* the clock inputs of the deserialiser's samplers on each quarter-rate phase.
+xload_even ck_even vss_rx cparasitic c=73.6f
+xload_odd ck_odd vss_rx cparasitic c=79.2f
+xload0 rck0 vss_rx cparasitic c=5f
+xload90 rck90 vss_rx cparasitic c=5f
+xload180 rck180 vss_rx cparasitic c=5f
+xload270 rck270 vss_rx cparasitic c=5f
+
+* The strobe line's off plates float, as in the lane, and rshunt gives them the lane's 1e12 ohm path.
+.options method=trap reltol=1e-3 trtol=20 rshunt=1e12
+
+.control
+set num_threads=1
+optran 0 0 0 50p 48n 0
+tran 10p 22.8n 0 10p
+rusage all
+
+* receiver power over whole clock cycles
+let receiver_draw = -i(vck)*v(vdd_ck)
+meas tran receiver_power_w avg receiver_draw from=8.2n to=22.6n
+
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clock_tx) v(ckr_p) v(ckr_n) v(ck) v(ck_even) v(ck_odd) v(vdd_rx) v(vss_rx)
+.endc
+
+.end
