@@ -267,6 +267,11 @@ A review of the whole lane at one commit reran the model on its CI run's figures
      - high
      - Each phase passes four inverters inside the deserialiser.
      - Rows ``deserialiser_data_setup``, ``deserialiser_data_hold``, ``lane_data_setup`` and ``lane_data_hold``.
+   * - 40
+     - Under mismatch the forwarded clock receiver trips on the return lobe in a few samples a corner, displacing or stopping the comparator clocks.
+     - high
+     - None yet. Both gain stages saturate on either lobe, and the one attempt is not kept.
+     - Rows ``clock_lag_mismatch``, ``strobe_stalls_mismatch`` and ``strobe_spacing_mismatch``, open in ``signoff/pending``.
 
 Block cases in CI
 -----------------
