@@ -26,3 +26,5 @@ The slow lane at the trained codes lost one bit in 262 with the samplers' data i
 | 8 | as 7 with the middle two at minimum size (kept) | 252.1, 102.3 ps | typical 256.3, 115.5 ps; fast 256.3, 122.0 ps | `rxclk_v8_*` |
 
 Attempt 6 met both rows, but the sampler's own setup at slow grew from 153 to 182 ps (`sampler_after_slow`), because the local ck_n then fell before the local ck rose and closed the master early. Attempt 8 keeps the port phases' order and gives the sampler 153.0 ps of setup and 2.5 ps of hold at slow (`sampler_v8_slow`), as before the change (`sampler_before_slow`).
+
+The lane on attempt 8 made no error in 254 bits at every corner. The samplers' setup and hold over the compared bits were 250.2 and 462.1 ps at slow with a spread of 68.8 ps (`lane_after_slow`), 421.9 and 322.2 ps at typical (`lane_after_typical`) and 539.8 and 217.8 ps at fast (`lane_after_fast`).
