@@ -1025,7 +1025,9 @@ The bridge with its coil current takes 61% of the data path at typical, and it g
 Receive front end layout
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit fc820b3 on the front end's own configuration.
+``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit CIHASH on the front end's own configuration.
+
+In each StrongARM the trim's segment switches keep their contacts on the middle 30% of each strip and their via1 on the 40% that meets their own track, and each side rail (sidep, siden) crosses to the other half of the cell and runs beside that half's pair drain track. The sign switch ties one rail to the falling tail at every decision while the other floats, so the rails must couple equally to dp and dn. Row ``trim_sign_jump`` holds the move of each flip point from trim 0x00 to 0x10 within 2 mV at every corner (sign_jump bench, without mismatch). A tail track runs beside dn's track for 18 um and holds the flip point at code 0x00 near -2 mV, as it was before the rails were balanced. Without it the flip points sat 5 mV higher, calibration trained every trim to +1 or +2, and the model's window at typical fell to 0.06 UI (model bench run not kept), so the threshold training is known to depend on where the untrimmed flip point lies.
 
 .. list-table:: rx_frontend layout (extracted)
    :header-rows: 1
@@ -1047,7 +1049,7 @@ Receive front end layout
 .. figure:: rx_frontend_layout.png
    :width: 100%
 
-   The drawn receive front end, by ``make layout-plot`` from the GDS that ``make layout`` builds. The layout script has not changed since commit f9910c9.
+   The drawn receive front end, by ``make layout-plot`` from the GDS that ``make layout`` builds at commit CIHASH.
 
 Special cases
 -------------

@@ -226,7 +226,7 @@ After the lane trained itself on the model and carried PRBS7 at every corner, it
 Review of the built lane
 ------------------------
 
-A review of the whole lane at one commit reran the model on its CI run's figures and found four more cases. Figures are from the model on the schematic blocks with the receive front end as its extracted layout, from the model bench runs named in each row.
+A review of the whole lane at one commit reran the model on its CI run's figures and found four more cases (rows 34 to 37). Rows 38 to 40 come from later runs of the transistor blocks with the drawn front end, the whole slow lane and the kit's mismatch models. Figures of rows 34 to 37 are from the model on the schematic blocks with the receive front end as its extracted layout, from the model bench runs named in each row.
 
 .. list-table::
    :header-rows: 1

@@ -153,9 +153,9 @@ The logic (`rtl/`, top `lane_logic`) runs on each die's own word clock. The rece
 
 The lane bench (`benches/lane.py`) repeats the model bench's work at its corner, trains the logic on the model's table in Icarus, and puts the trained strobe, threshold, trim and width codes into the whole transistor lane: the victim's serialiser, pulse generator and bridge, two aggressor coils on their own PRBS7 seeds, the forwarded-clock transmitter, the coupled-coil channel, the clock receiver, strobe line, clock buffers, the receive front end and the deserialiser. Each die's bench supply reaches the die through its own package (two supply and two ground bonds of 1.5 mm and 80 um pads, `benches/package.sp`) and the on-die `decoupling` block, and the two dies' grounds meet only at the bench's reference, through the two packages. Quarter-rate phases and the 625 MHz clock come from pulse sources on the board through 50 ohm, a bond and a pad, then kit buffers on the transmitting die. The nibble is a function of time, which sets no breakpoints, behind kit buffers on the transmitting die. Each aggressor coil is driven at both terminals, through the bridge's idle output resistance fitted on this bench's own pulse run, with the voltage that the code-7 transistor transmitter puts there after one isolated edge at the lane's width code plus its recorded current times that resistance, placed at every transition of the aggressor's stream (a deviation from the plan, below). The bench prints the largest droop of vdd at the bridge and of vdd_rx at the front end. One PRBS7 run of 254 bits, whose compared bits hold every PRBS7 pattern, starts from an operating point found by a 4 ns transient with the sources held and runs under trapezoidal integration (reltol 1e-3, trtol 20, 20 ps steps), whose bits match a gear run exactly (`doc/attempts/lane_cost.md`). The deserialiser's words are compared with the bits sent, and a bit that a dead receive clock never delivers counts as an error. The energy per bit is the data-path blocks' supply charge over the compared bits, with the strobe line and clock buffers and without the shared clock path. The bench then folds the comparator input from each bit's start at the serialiser output and compares the eye at the trained threshold and the main-lobe peak with the model's.
 
-The offset bench (`benches/offset.sp`) calibrates the four comparators of one `rx_frontend`, fed through the coil model and its termination, with ck_even and ck_odd from `clock_buffers`, so the comparators share rx_p and rx_n and each other's kickback as in the lane. A test current across the receive coil sets the input, and the bench reads the actual comparator input at each clock edge. The clock runs through the whole sample, so the other three comparators clock while one decides. Each of the 20 mismatch samples runs the logic's 5-bit sign-magnitude search, one decision a step, then bisects each comparator's residual offset, and prints every trained trim code and the count that sit at the end of the range. The model bench's threshold and aperture decks use the same wiring. Every deck that holds the front end simulates its extraction. The set/reset latch has no reset, and an operating point at its balance point stalled the first time steps. The decks on the packaged supplies start from a 48 ns transient with every source held, which ignores a `.nodeset`, and in it the latch settles to one side (low at every corner in the front-end pattern bench). Each of their transients prints at 10 ps or more, because ngspice's first time step is a hundredth of the print step and a 10 fs one stopped the model bench's decks at the supply bond.
+The offset bench (`benches/offset.sp`) calibrates the four comparators of one `rx_frontend`, fed through the coil model and its termination, with ck_even and ck_odd from `clock_buffers`, so the comparators share rx_p and rx_n and each other's kickback as in the lane. A test current across the receive coil sets the input, and the bench reads the actual comparator input at each clock edge. The clock runs through the whole sample, so the other three comparators clock while one decides. Each of the 20 mismatch samples runs the logic's 5-bit sign-magnitude search, one decision a step, then bisects each comparator's residual offset over the whole input span, whatever the search decided, and prints every trained trim code and the count that sit at the end of the range. The sign_jump bench finds each comparator's flip point at trim 0x00 and 0x10, both zero trim, without mismatch, and row trim_sign_jump holds the move within 2 mV. The model bench's threshold and aperture decks use the same wiring. Every deck that holds the front end simulates its extraction. The set/reset latch has no reset, and an operating point at its balance point stalled the first time steps. The decks on the packaged supplies start from a 48 ns transient with every source held, which ignores a `.nodeset`, and in it the latch settles to one side (low at every corner in the front-end pattern bench). Each of their transients prints at 10 ps or more, because ngspice's first time step is a hundredth of the print step and a 10 fs one stopped the model bench's decks at the supply bond.
 
-The seven block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `frontend_pattern`, `clock_doublet`, `strobe_delay`, `rx_clocking`) keep each die on its own package and load each block with its next stage. Rows of the project's own in `signoff/echocoil.toml` hold their figures at every corner on the plan's budgets: the narrowest serialiser pulse (at least 700 ps), an on-time of 330 to 420 ps at some width code, ISI one UI after the lobe (at most 10%), no pattern error of 010 and 101 on even and odd UIs, no missed clock edge and a duty error of at most 20 ps for the corner's own, a slow and a fast transmitter's clock doublet, a monotonic strobe line, and the deserialiser's sampling point at least 150 ps from any NRZ change.
+The eight block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `frontend_pattern`, `clock_doublet`, `strobe_delay`, `rx_clocking`, `clock_mismatch`) keep each die on its own package and load each block with its next stage. Rows of the project's own in `signoff/echocoil.toml` hold their figures at every corner on the plan's budgets: the narrowest serialiser pulse (at least 700 ps), an on-time of 330 to 420 ps at some width code, ISI one UI after the lobe (at most 10%), no pattern error of 010 and 101 on even and odd UIs, no missed clock edge and a duty error of at most 20 ps for the corner's own, a slow and a fast transmitter's clock doublet, a monotonic strobe line, the quarter-rate phases at the deserialiser's port at least 150 ps from any NRZ change, and the samplers' own data input at least 225 ps before and 75 ps after their local phase edges (rx_clocking and the lane). The clock_mismatch bench runs the forwarded clock path as the lane wires it over 20 mismatch samples a corner, at the trained strobe code and at code 32, and its three rows (ck within a UI of its main lobe, no stalled comparator clock, even/odd spacing within 50 ps) stand open.
 
 ## Deviations from the plan
 

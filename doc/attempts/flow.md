@@ -38,3 +38,7 @@ The widest-held-span re-centre put the span's walk, its intersection with the tw
 ## Attempt 7 (CI)
 
 With both register stages the CI run of commit 87580aa missed setup at slow by 0.706 ns, and fast met. The worst paths run from the sequencer's `state` to `strobe_target` and `phase` through about 40 single-fanout buffers that the flow's timing repair inserted before the edge walk's logic, so the held span is off the critical path and the walk's own cycle (meter result, clean flag, walk direction, next strobe code) is on it. The next step is to register the clean flag before the walk decides, as the span now is. The row stands in `signoff/pending` until then.
+
+## Attempt 8 (flow)
+
+The global router now reserves half of each routing layer's tracks (0.5 in `flow/fastroute.tcl`, 0.3 before). The detailed router then started from 2462 violations instead of 3057 and the flow took 1489 CPU s instead of 1676, with 0 route violations. Setup at slow moved from -0.706 to -0.629 ns (`signoff sim signoff/echocoil.toml flow`, runs `build/runs/flow_base` and `flow_adj05`, on the RTL of attempt 7). The same 40-buffer chain sits on the worst path. The timing repair after clock tree synthesis inserts it (it is absent from the placed database and present in `4_1_cts.odb`), between the xor of `state[2]` and `state[3]` and the edge walk's logic. Leaving buffering out of the setup repair's moves (`SETUP_REPAIR_SEQUENCE`) had no effect, because the flow's clock tree and global route steps of this ORFS do not pass that variable.
