@@ -1,7 +1,7 @@
-# clock_receiver: return lobe taken for the main lobe under mismatch
+# clock_receiver: return lobe fires the detectors under mismatch
 
-With the kit's mismatch models, 20 fixed seeds a corner, the forwarded clock path put every rck rise (or every fall) more than a UI after its main lobe in 2, 1 and 2 samples at typical, slow and fast, stopped ck_even and ck_odd in one slow sample at code 32, and left the even/odd spacing more than 50 ps off a UI in 11, 12 and 8 samples (worst 485 ps at typical). The nominal die is unaffected.
+The clock path was run on the kit's mismatch models, 20 fixed seeds a corner (bench `clock_mismatch`). In 2, 1 and 2 samples at typical, slow and fast, every ck edge of one sense came more than a UI after its main lobe, and one slow sample never toggled ck at all. The even/odd spacing error was above 50 ps in 11, 12 and 8 samples (worst 485 ps, typical sample 19, `build/runs/cm_before_typ`). In slow runs ck_even or ck_odd skipped periods in 6 samples, because the strobe line shortens the short half period further.
 
-Cause: both gain stages saturate on either lobe, so the falling edge's return lobe (108 mV at the receiver input against a 171 mV main lobe at typical) drives the set detector past the tap as hard as the main lobe does. A few mV of input-referred mismatch in the 4u x 0.13u pairs, the 2u detector pairs and the tap resistors then decides which lobe trips the receiver. The even and odd comparators share one strobe code, so training cannot take out the duty error.
+In typical sample 19 the first-stage outputs rest about 24 mV apart and the second-stage outputs 87 mV apart. The input of the receiver rests between lobes at about 12 mV, with the sign of the return lobe. After the falling edge's 40 mV return lobe this holds ap above tapn, so the set detector fires on the return lobe and not on the next main lobe. Both gain stages saturate on the main lobe, and gain control never takes current at typical (pk stays under pkr). The return lobe is therefore kept below the trip only by the chain's small-signal gain, with about 40 mV of margin at the detectors even on the nominal netlist, and a few mV of input-referred mismatch removes that margin.
 
-Fix: not yet found. The clock_mismatch bench and its three rows show the fault and stand in `signoff/pending`; the attempt so far is in `doc/attempts/clock_receiver_mismatch.md`.
+This is not fixed yet. The attempts are in `doc/attempts/clock_receiver_mismatch.md`. A fixed trip at the input made the chain too slow for 100 ps lobes at slow. AC coupling between the stages and into the detectors, with a trip of 12% of vdd at the detectors, met clock_doublet at typical and slow, but slow still has one stopped sample (a 97 mV negative lobe from transmitter mismatch) and spacing errors up to 95 ps, part of which comes from the strobe line and clock buffers.
