@@ -260,7 +260,7 @@ A review of the whole lane at one commit reran the model on its CI run's figures
    * - 38
      - Trim 0x10 flipped 8 to 12 mV above 0x00 in the extracted front end, beyond the offset bisection's bound.
      - high
-     - Shorter switch contacts, and each side rail also runs beside the other pair drain.
+     - Shorter switch contacts, each side rail beside both pair drains, tail beside dn.
      - Row ``trim_sign_jump``, full-span offset bisection.
 
 Block cases in CI

@@ -30,3 +30,5 @@ The offset row missed at every corner once the offset bench bisected each flip p
 Attempt 4 shows that a rail's coupling to a segment node does not weigh the same as its coupling to dp, since the segment device is on and carries the segment node's charge to dp. The run on B3 was shortened until the moves of the four comparators straddled zero.
 
 With attempt 7 the flip points at both codes lay near +3 mV, the middle of the old flip points at 0x00 and 0x10, where the old design had them near -2 mV at 0x00. The offset row read 10.65, 9.24 and 9.12 mV at fast, typical and slow (runs not kept), and the model bench at typical found the threshold at code 0 at 10.7 mV, trained every trim to +1 or +2 and missed the window row at 0.0625 UI (run not kept). The tail track of attempts 8 and 9 adds load to one pair drain at both codes. Load on dp raised the flip points by 5 mV, and load on dn lowered them by 5 mV, back to the old design's figures at 0x00. Between attempts 9 and 10 the run moved by 1 um and single comparators moved by up to 1.8 mV in either direction, so at fast a flip point found by the bisection is known to about 1 mV.
+
+With attempt 11 the offset row reads 8.75, 8.56 and 7.92 mV at fast, typical and slow over 20 samples, every trained trim away from the end of its range (`build/runs/offset_CORNER_after`), met. The model bench at typical finds the threshold at code 0 at 4.9 mV, a trim step of 5.39 mV, trims of 0 and the window row at 0.4069 UI (`build/runs/model_typical_after`).

@@ -30,3 +30,5 @@ The mend is in the layout alone, and the trim circuit is unchanged.
 | dp, dn in all | 24.68, 24.72 | 23.71, 26.67 |
 
 Balancing the pair drains alone leaves a jump, because a rail reaches dp through a segment node and the segment device as well as directly. With the couplings reduced and no balancing run the jump was 1.1 to 3.9 mV at fast and 1.2 to 2.9 mV at slow. With a run to 14.7 um it was -0.8 to -2.0 mV at fast. With the run to 10.1 um and the tail track the largest move is 1.24, 0.32 and 0.89 mV at fast, typical and slow, and the flip points at 0x00 are -1.9 to -3.0, -1.6 to -2.0 and 0.0 to -0.9 mV, against -2.7 to -3.8, -1.6 to -1.9 and -0.5 to -0.9 mV before (`build/runs/sign_jump_CORNER_after`). A flip point found by the bisection moves by up to 1 mV at fast with small changes of the layout, so the row allows 2 mV, under the smallest trim step. The attempts are in `doc/attempts/offset_fast.md`.
+
+Over 20 mismatch samples the worst residual is now 8.75, 8.56 and 7.92 mV at fast, typical and slow (`build/runs/offset_CORNER_after`). The model bench at typical finds the threshold at code 0 at 4.9 mV again, a trim step of 5.39 mV and the window row at 0.4069 UI (`build/runs/model_typical_after`).
