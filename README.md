@@ -16,32 +16,33 @@ The [datasheet](doc/datasheet.rst) is the user guide: ports, registers, bring-up
 
 ## Results
 
-Every figure below comes from the CI run of commit 87580aa (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset, logic and flow benches and the seven block benches at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit 3491c31 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset, logic and flow benches, the eight block benches and the sign_jump bench at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors (rows prbs_typical, prbs_corners, prbs_bits) | 0 of 254 | 0 of 254 | 0 of 254 | 0 in at least 254 | schematic blocks and extracted front end, lane bench |
-| Data-path energy (rows energy, energy_stretch) | 4.87 pJ/bit (stretch missed) |  |  | 6.5, stretch 4.0, typical only | schematic blocks and extracted front end, lane bench |
+| Data-path energy (rows energy, energy_stretch) | 4.90 pJ/bit (stretch missed) |  |  | 6.5, stretch 4.0, typical only | schematic blocks and extracted front end, lane bench |
 | Received main lobe at the comparator input, code 7 (row pulse_peak) | 112.5 mV | 75.4 mV | 149.3 mV | at least 60 | schematic transmitter, extracted front end, model bench, smallest over the four width codes |
 | Largest strobe step (row strobe_step) | 25.8 ps | 42.2 ps | 16.8 ps | at most 50 | schematic, model bench, all 64 codes |
 | Strobe range (row strobe_range) | 1507 ps | 2398 ps | 938 ps | at least 800 | schematic, model bench |
-| Sampling window at a BER estimate of 1e-12 (row window), at the trained threshold | 0.4070 UI | 0.3067 UI | 0.4163 UI | at least 0.3 | model |
-| Noiseless eye at the trained threshold | 363.4 ps | 315.7 ps | 356.3 ps |  | model |
-| Trained threshold code and threshold, with the comparator's threshold at code 0 (row window_threshold: the lane's logged threshold against the row's) | 3, 21.63 mV (code 0: 4.91 mV) | 3, 22.96 mV (code 0: 6.28 mV) | 6, 38.16 mV (code 0: 4.96 mV) |  | RTL against the model's table; lane |
-| Window with a 30 um lateral misalignment (stretch row) | 0.404 UI | 0.332 UI | 0.413 UI | stretch 0.2 | model |
+| Sampling window at a BER estimate of 1e-12 (row window), at the trained threshold | 0.4069 UI | 0.3143 UI | 0.4122 UI | at least 0.3 | model |
+| Noiseless eye at the trained threshold | 363.4 ps | 323.6 ps | 352.5 ps |  | model |
+| Trained threshold code and threshold, with the comparator's threshold at code 0 (row window_threshold: the lane's logged threshold against the row's) | 3, 21.64 mV (code 0: 4.91 mV) | 3, 23.03 mV (code 0: 6.38 mV) | 6, 40.36 mV (code 0: 4.51 mV) |  | RTL against the model's table; lane |
+| Window with a 30 um lateral misalignment (stretch row) | 0.404 UI | 0.314 UI | 0.409 UI | stretch 0.2 | model |
 | Noise N and jitter tau_j that the estimate assumes | 0.76 mV, 1.81 ps | 0.96 mV, 2.28 ps | 0.61 mV, 1.15 ps |  | extracted front end and schematic blocks, .noise runs |
 | tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.20, 1.20, 0.35 ps | 0.84, 0.20, 1.47, 1.42, 0.56 ps | 0.33, 0.08, 0.91, 0.58, 0.22 ps | plan: 5 ps for both paths | schematic and extracted, .noise runs at the trained strobe code |
-| Receive clock path's strobe shift for vdd_rx 10 mV higher, at the trained code and on the copy one UI away, and the window's supply term for 2 mV | -34.0 ps; -48.2 ps at code 59; 6.80 ps | -38.1 ps; -53.0 ps at code 24; 7.62 ps | -16.9 ps; ? ps at code ?; 3.39 ps |  | schematic, model bench's supply runs |
+| Receive clock path's strobe shift for vdd_rx 10 mV higher at the trained code, and the window's supply term for 2 mV | -34.0 ps; 6.80 ps | -38.1 ps; 7.62 ps | -17.0 ps; 3.39 ps |  | schematic, model bench's supply runs; the copy one UI away is `make second-copy`, not run on this design |
 | Worst crosstalk C of both aggressors | 5.0 mV | 4.4 mV | 5.9 mV | budget 8% of S | model |
-| Training from reset (row training) | 30.4 us | 28.5 us | 42.1 us | at most 50 | RTL against the model's table |
+| Training from reset (row training) | 30.4 us | 28.5 us | 42.2 us | at most 50 | RTL against the model's table |
 | Trained strobe, threshold and width codes | 26, 3, 2 | 3, 3, 1 | 10, 6, 3 |  | RTL against the model's table |
-| Threshold and trim step of the comparators | 5.57 mV, 6.10 mV | 5.56 mV, 5.78 mV | 5.53 mV, 7.39 mV |  | extracted front end, model bench's ramp |
-| Peak, model against lane (row peak_agreement) | 4.1% (112.1 mV against 117.0) | 2.3% (74.9 mV against 76.7) | 3.3% (152.1 mV against 157.3) | at most 20 | model, and the lane's schematic blocks and extracted front end |
-| Eye at the trained threshold, the model's prediction of the same lane runs against the lane (row window_agreement) | 2.0% (377.6 against 370.2 ps) | 2.6% (324.6 against 316.4 ps) | 1.1% (359.6 against 355.7 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
-| Comparator offset after trim, worst of four over 20 mismatch samples (row offset) | 7.27 mV | 5.90 mV | 8.46 mV | at most 10 | extracted front end, offset bench |
-| Trained trim codes over 20 samples, and codes at the end of the range (row trim_at_end) | 0 to +1, none | -1 to +1, none | 0 to +1, none | none at 15 | extracted front end, offset bench |
-| Trim reach on either side in the wired front end, smallest of 48 comparators less the flip points' uncertainty, against 5 sigma of the untrimmed offset plus its mean (`make trim-reach`) | 54.7 mV against 32.4 mV (sigma 6.47 mV) | 46.2 mV against 31.4 mV (sigma 6.27 mV) | 65.1 mV against 33.7 mV (sigma 6.66 mV) | 5 sigma plus the systematic offset | extracted front end, 12 mismatch samples, runs `build/runs/trim_reach_CORNER` of commit cde61a5 (`doc/attempts/offset_trim_range.md`) |
-| Largest supply droop over the compared bits, vdd at the bridge and vdd_rx at the front end (row window_supply_noise on vdd_rx) | 13.8 mV, 0.8 mV | 10.6 mV, 0.5 mV | 14.5 mV, 1.0 mV | vdd_rx at most 2 | lane bench |
+| Threshold and trim step of the comparators | 5.58 mV, 5.39 mV | 5.55 mV, 4.52 mV | 5.97 mV, 6.35 mV |  | extracted front end, model bench's ramp |
+| Peak, model against lane (row peak_agreement) | 4.2% (112.1 mV against 117.0) | 2.3% (74.9 mV against 76.7) | 3.4% (152.0 mV against 157.3) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Eye at the trained threshold, the model's prediction of the same lane runs against the lane (row window_agreement) | 2.0% (377.6 against 370.2 ps) | 2.4% (324.4 against 316.8 ps) | 1.2% (355.8 against 351.8 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Comparator offset after trim, worst of four over 20 mismatch samples, each flip point bisected over the whole span (row offset) | 8.56 mV | 7.92 mV | 8.75 mV | at most 10 | extracted front end, offset bench |
+| Trained trim codes over 20 samples, and codes at the end of the range (row trim_at_end) | -2 to +1, none | -2 to +2, none | -1 to +1, none | none at 15 | extracted front end, offset bench |
+| Largest move of a flip point from trim 0x00 to 0x10, both zero trim (row trim_sign_jump) | 0.32 mV | 0.89 mV | 1.24 mV | at most 2 | extracted front end, sign_jump bench, without mismatch |
+| Trim reach on either side in the wired front end, smallest of 48 comparators less the flip points' uncertainty, against 5 sigma of the untrimmed offset plus its mean (`make trim-reach`) | 54.7 mV against 32.4 mV (sigma 6.47 mV) | 46.2 mV against 31.4 mV (sigma 6.27 mV) | 65.1 mV against 33.7 mV (sigma 6.66 mV) | 5 sigma plus the systematic offset | extracted front end, 12 mismatch samples, runs `build/runs/trim_reach_CORNER` of commit cde61a5, the layout before the sign switch's rails were balanced, not run since (`doc/attempts/offset_trim_range.md`) |
+| Largest supply droop over the compared bits, vdd at the bridge and vdd_rx at the front end (row window_supply_noise on vdd_rx) | 13.8 mV, 0.7 mV | 10.6 mV, 0.5 mV | 14.5 mV, 1.0 mV | vdd_rx at most 2 | lane bench |
 | Bridge's idle output resistance behind the aggressor coils | 25.6 ohm | 36.1 ohm | 21.8 ohm |  | schematic, lane bench's pulse run |
 | Narrowest serialiser pulse at the boundary bit (row serialiser_min_pulse) | 776.7 ps | 769.4 ps | 787.2 ps | at least 700 | schematic, serialiser_boundary |
 | On-time at the width code nearest 375 ps (row pulse_ontime_window) | 403.8 ps | 406.0 ps | 362.3 ps | 330 to 420 | schematic, pulse_ontime |
@@ -49,21 +50,23 @@ Every figure below comes from the CI run of commit 87580aa (`.ci/run` on a clean
 | Front-end pattern errors, 010 and 101 on even and odd UIs (rows frontend_*, and pattern_errors of the front end's own configuration) | 0 | 0 | 0 | 0 | extracted front end, frontend_pattern |
 | Missed clock edges and duty error, own, slow and fast transmitter's doublet (rows clock_*) | 0; 1.8, 3.1, 3.3 ps | 0; 0.3, 6.1, 6.2 ps | 0; 2.5, 3.0, 2.8 ps | 0; at most 20 | schematic, clock_doublet |
 | Strobe line decreasing steps and bad pulses over 64 codes (rows strobe_monotonic, strobe_bad_pulses) | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, strobe_delay |
-| Deserialiser sampling point from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | 171.5 ps, 13.3 ps | 173.6 ps, 12.0 ps | 165.3 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
-| Receive front end's area and wiring capacitance (figures rx_frontend.area_um2, rx_frontend.wiring_fF), with DRC and LVS | 12535 um2, 1319 fF; 0 DRC errors, LVS match | | | | extracted layout, `signoff/rx_frontend.toml` |
+| Quarter-rate phase edge at the deserialiser's port from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | 172.4 ps, 13.2 ps | 188.1 ps, 11.8 ps | 165.7 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
+| Samplers' data setup and hold on their local phases, nrz 150 to 550 ps after a strobe edge, and over the lane's compared bits (rows deserialiser_data_setup, deserialiser_data_hold, lane_data_setup, lane_data_hold) | 256.3, 115.5 ps; lane 421.2, 322.9 ps | 252.1, 102.3 ps; lane 247.1, 464.5 ps | 256.3, 122.0 ps; lane 539.0, 218.6 ps | at least 225; at least 75 | schematic, rx_clocking and lane bench |
+| Forwarded clock path over 20 mismatch samples: latest ck edge after its main lobe, stalled comparator clock periods, even/odd spacing error (rows clock_lag_mismatch, strobe_stalls_mismatch, strobe_spacing_mismatch, open) | 1482 ps, 0, 485 ps (missed) | 3200 ps, 10, 5600 ps (missed) | 1469 ps, 1, 401 ps (missed) | at most 800 ps, 0, at most 50 ps | schematic, clock_mismatch |
+| Receive front end's area and wiring capacitance (figures rx_frontend.area_um2, rx_frontend.wiring_fF), with DRC and LVS | 12535 um2, 1291 fF; 0 DRC errors, LVS match | | | | extracted layout, `signoff/rx_frontend.toml` |
 | Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b, an earlier design, not run since (disturbance at the comparator input against the same run without the offset) |
 | Logic testbench (rows logic_failures, logic_cases) | 0 failures in 27 cases, no listed miss | | | 0, at least 4 | RTL against the model's typical table, logic bench |
-| Routed lane logic, worst setup and hold slack over the slow and fast Liberty with a 5% derate, and route and antenna violations (rows setup_slack, hold_slack, route_violations) | setup -0.706 ns at slow (missed, pending) and 1.456 ns at fast, hold 0.111 ns, 0 violations; 9609 cells, 1418 s wall | | | at least 0, at least 0, 0 | stock OpenROAD flow, routed layout with OpenRCX parasitics, flow bench |
+| Routed lane logic, worst setup and hold slack over the slow and fast Liberty with a 5% derate, and route and antenna violations (rows setup_slack, hold_slack, route_violations) | setup -0.629 ns at slow (missed, pending) and 1.458 ns at fast, hold 0.115 ns, 0 violations; 9607 cells, 908 s wall | | | at least 0, at least 0, 0 | stock OpenROAD flow, routed layout with OpenRCX parasitics, flow bench |
 | strobe_ring period and count over 256 word cycles | 4277.7 ps, 383.0 | 6576.8 ps, 249.1 | 2804.2 ps, 584.3 | flow's ring clock 2.5 ns | schematic, model bench |
 | Crossed dies (`make crossed`), window: slow transmitter with fast receiver, and fast with slow | | 0.430 UI, 0.328 UI | | 0.3 applies to the locked corners | model at its own threshold code (3 and 8), on the model bench runs of commit ac1754a (`build/runs/d6_slow`, `d6_fast`) |
 | Trained at -40 C and 1.26 V, carrying data at 125 C and 1.14 V, and the reverse (`make drift-run`), words wrong over 4096 | drift monitor off: 4096 and 4096; on: 0 and 0 after one retrain | | | | RTL against the model's tables at the two corners, model runs of commit ece10ae and logic runs of fc820b3, the design before attempt 6 (lanes at 450 um, the midpoint threshold), not run since |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.32 s | 1.00 s | 1.44 s | aim 2.5 at typical | lane bench |
-| CI wall time | 43.0 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 253.3 min, over | | | 200 min | `.ci/run` |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 0.91 s | 0.84 s | 0.98 s | aim 2.5 at typical | lane bench |
+| CI wall time | 33.6 min on 8 cores | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 181.3 min | | | 200 min | `.ci/run` |
 
-The window row is met at every corner, at slow by 0.007 UI. Three changes made it (`doc/attempts/window_slow.md`, attempt 6). The lanes sit 590 um apart and the width trim caps are 32 and 62 fF, once the decks' first time step held. The row is now judged at the threshold that the logic trains, with the comparator's threshold at code 0 and the trained trims counted, and the logic takes that threshold as DDR4 reference-voltage training does: the code whose clean strobe span, held over the codes either side, is widest. At slow the strobe trains on the copy of the eye one UI earlier (code 3 in place of 23), so tau_j falls from 2.77 to 2.28 ps and the clock path's supply sensitivity from -53.0 to -38.1 ps per 10 mV. The window takes 2 mV of vdd_rx noise through that sensitivity as a timing term, and the lane's largest vdd_rx droop stays within it. The trim reaches more than 8 sigma of the untrimmed offset on either side at every corner on the extracted front end (`make trim-reach`, `doc/attempts/offset_trim_range.md`), and the residual offset after trim stays within 10 mV. The drift limit is 10 counts, the smaller window margin less one count. A bridge whose return end is sized for the slow peak current was tried and not kept, because every sizing that flattened the slow lobe broke the ISI row at fast or stopped the model bench.
+The window row is met at every corner, at slow by 0.014 UI. The changes behind it are in `doc/attempts/window_slow.md` (attempt 6): lanes 590 um apart, width trim caps of 32 and 62 fF, the row judged at the threshold that the logic trains with the comparator's threshold at code 0 and the trained trims counted, and the strobe trained on the earliest copy of the eye. Since the CI run of commit 87580aa three faults were mended or shown. The drawn StrongARM's trim sign switch coupled its side rail to one pair drain only, so trim 0x10 flipped 8 to 12 mV above 0x00. The rails now couple to both pair drains alike, the offset bench bisects each flip point over the whole span, and the offset row is met at every corner (`doc/failures/rx_frontend-trim-side-coupling.md`). The deserialiser's samplers took the port phases while the block delayed its own data by about 160 ps at slow, so they sampled within their setup time. Each phase now passes four inverters inside the block, and the samplers' setup is 247 ps in the slow lane (`doc/failures/deserialiser-sampling-at-transition.md`). Under the kit's mismatch models the forwarded clock receiver trips on the return lobe in a few samples a corner. The clock_mismatch bench shows it, and its three rows stand open after eight attempts (`doc/attempts/clock_receiver_mismatch.md`).
 
-The CI run of commit 87580aa ended SIGNOFF FAIL on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`, with its layout fault caught; 484 unit tests passed. On the lane, 39 of 40 rows passed: the flow bench missed setup at slow by 0.706 ns on the threshold re-centre's edge walk (the re-centre first missed by 1.08 ns and now registers each measured span and its hold over the neighbouring codes, `doc/failures/flow-recentre-held-span.md`, `doc/attempts/flow.md`), and that row now stands in `signoff/pending`. Of the three faults, the trim and logic faults were caught. The third, a pulse generator rise ramp resistor at half its length aimed at the window, stopped the model bench's transmit stage-noise deck at slow and so was not counted; the bridge unit left floating, which fails pulse_peak, is the circuit fault again, and a fault on a model row stands in `signoff/pending` (the floating unit widens the slow window to 0.40 UI). The run took 43.0 minutes of wall time on 8 cores and 253.3 minutes of CPU time, over the 200 minutes that keep a machine with only 2 cores within CI's 120-minute limit: the deck start added held-source transients to every block bench (strobe_delay alone runs 64), the model work of the model, lane and fault runs added the clock path on the second copy, and the lane ran at 1.2 CPU seconds a bit against 0.8 before. The commit after it, with the fault and the pending rows, was not run in CI.
+The CI run of commit 3491c31 ended SIGNOFF OPEN on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`; 518 unit tests passed. On the lane, 44 of 48 rows passed, and the four that missed stand in `signoff/pending`: setup slack at slow (-0.629 ns, the flow's timing repair puts about 40 buffers on the re-centre's path, `doc/attempts/flow.md`) and the three clock_mismatch rows. All three faults were caught: the crossed trim buses (offset row), the sequencer time-out that never fires (logic bench) and the pulse generator's rise ramp resistor at half its length (on-time row, 247.6 ps at slow against 330 to 420 ps). A circuit fault on a row of the model stands in `signoff/pending`, because it would rerun the model bench at every corner, about 28 CPU minutes, past the CI budget. The run took 33.6 minutes of wall time on 8 cores and 181.3 minutes of CPU time, within the 200 minutes that keep a 2-core machine inside CI's 120-minute limit. The model bench no longer measures the clock path on the eye's copy one UI away, which cost as much as the rest of the bench at a long strobe line (`make second-copy` gives it), the lane skips the same runs, the circuit fault runs a 22-second bench instead of the model bench, and the flow's global router reserves half of each layer (`doc/attempts/bench_cost.md`). The commits after it change only documents.
 
 The transistor bathtub was run on the design before attempt 6 (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold) and not again since (`make bathtub CORNER=slow` and `CORNER=fast` with `RUN=` the CI run of commit fc820b3) reran the transistor lane, 254 PRBS7 bits a code, across the model's eye with the trained threshold, trim and width codes. At slow the lane made no error at codes 21 to 25, a span of 151.8 ps centred 22.5 ps before the model's eye centre, against the model's noiseless eye of 189.8 ps and its window of 129.3 ps, which lies inside the error-free codes; code 26, 3 ps inside the model's eye edge, made one error. At fast codes 0 to 16 made no error (232.6 ps, open at code 0, the end of the strobe range), against the model's eye of 222.6 ps and window of 203.0 ps; the late edge agrees within a code, and codes 6, 7, 9, 10, 12 and 13 were not run. The errors are the comparators' decisions in the transistor lane with the extracted front end, the eye and window the model's (`doc/bathtub_transistor_slow.png`, `doc/bathtub_transistor_fast.png`).
 
@@ -72,22 +75,22 @@ Power at typical, from each block's supply over the compared bits of the CI run'
 | Block | Path | Power (uW) | Energy (pJ/bit) |
 |---|---|---|---|
 | serialiser | data | 104 | 0.08 |
-| pulse_generator | data | 443 | 0.35 |
-| hbridge, with the coil current | data | 3655 | 2.92 |
+| pulse_generator | data | 450 | 0.36 |
+| hbridge, with the coil current | data | 3837 | 3.07 |
 | termination | data | 73 | 0.06 |
-| strongarm, four | data | 813 | 0.65 |
+| strongarm, four | data | 732 | 0.59 |
 | nrz_latch | data | 32 | 0.03 |
-| deserialiser | data | 38 | 0.03 |
-| strobe_line | data | 231 | 0.18 |
-| clock_buffers | data | 583 | 0.47 |
-| data path | | 5972 | 4.78 |
+| deserialiser | data | 88 | 0.07 |
+| strobe_line | data | 235 | 0.19 |
+| clock_buffers | data | 578 | 0.46 |
+| data path | | 6129 | 4.90 |
 | clock_pulse_generator | shared clock | 1112 | |
 | clock_hbridge | shared clock | 1943 | |
 | clock termination | shared clock | 73 | |
 | clock_receiver | shared clock | 1042 | |
 | decoupling, each die | supply | not sensed | |
 
-The bridge with its coil current is 61% of the data path. The model picks the width code with the widest window at the trained threshold (2, 1 and 3 at typical, slow and fast in the model bench runs of this design), and the bridge's energy rises with the on-time. The four StrongARMs take 0.65 pJ/bit on the extracted front end against the plan's 0.3: their trim segments are 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision. The data path ends 19% over the 4.0 pJ/bit stretch at typical. The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.
+The bridge with its coil current is 63% of the data path. The model picks the width code with the widest window at the trained threshold (2, 1 and 3 at typical, slow and fast in the model bench runs of this design), and the bridge's energy rises with the on-time. The four StrongARMs take 0.59 pJ/bit on the extracted front end against the plan's 0.3: their trim segments are 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision. The data path ends 23% over the 4.0 pJ/bit stretch at typical. The deserialiser's local phase inverters added about 0.04 pJ/bit. The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.
 
 ## Layout
 
@@ -101,10 +104,10 @@ The receive front end is the project's one drawn block. `layout/rx_frontend.tcl`
 |---|---|---|
 | Area (rx_frontend.area_um2) | 12535 um2, 134.5 by 93.2 um | extracted layout |
 | DRC in the kit's KLayout deck, and LVS against the block's schematic | 0 errors, match | `signoff run signoff/rx_frontend.toml` |
-| Wiring capacitance (rx_frontend.wiring_fF) | 1319 fF | extracted layout |
+| Wiring capacitance (rx_frontend.wiring_fF) | 1291 fF | extracted layout |
 | rxp, rxn | 99.0 fF, 99.0 fF, of which 34.5 fF between them | extracted layout |
 | ck_even, ck_odd | 73.6 fF, 79.2 fF | extracted layout |
-| A comparator's dp and dn, xp and xn, tail | 24.7 and 24.7 fF, 9.3 and 9.2 fF, 46.2 fF | extracted layout |
+| A comparator's dp and dn, xp and xn, tail | 23.7 and 26.7 fF, 9.4 and 9.3 fF, 50.6 fF (dn carries the tail track) | extracted layout |
 | nrz | 8.1 fF | extracted layout |
 
 Magic extracts every finger of a transistor as a device of its own, 586 in the front end, which ngspice would evaluate one by one. `make extracted` merges each set of parallel fingers into one device of their summed width and junctions with ng fingers, as the schematic writes them, and drops the 16 shorted dummies, which leaves 233 devices and every one of Magic's capacitors. signoff holds this netlist to the schematic, and the model, lane and offset benches and the front-end pattern bench simulate it at every corner. The configuration of kind analog, `signoff/rx_frontend.toml`, holds the block's own row (no wrong bit around any isolated one or zero on even and odd UIs, on the front-end pattern bench through the project's transmitter blocks and coil model) and the layout fault, a via left out of the first comparator's clock, which LVS catches.
