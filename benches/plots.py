@@ -23,7 +23,7 @@ from matplotlib.colors import ListedColormap  # noqa: E402
 
 from model.analysis import analyse  # noqa: E402
 from model.eye import BER_TARGET, ModelError, centre  # noqa: E402
-from model.figures import FigureError, at_width, load_figures  # noqa: E402
+from model.figures import FigureError, at_width, load_figures, with_trims  # noqa: E402
 from model.lane_eye import bit_starts, eye_width, folded_margin, input_edges  # noqa: E402
 from model.lane_prediction import predicted_input  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
@@ -247,15 +247,28 @@ def plot_eye(run, path, command, commit):
 
 # Bathtub of the model
 
+def trained_trims(folder):
+    """The four trim codes that the logic trained in a model bench run, from its command.log."""
+    with open(os.path.join(folder, "command.log")) as handle:
+        text = handle.read()
+    trims = []
+    for index in range(4):
+        found = re.findall(rf"^trained_trim{index} = (-?\d+)$", text, re.M)
+        if not found:
+            raise PlotError(f"model bench log in {folder} holds no trained_trim{index} line")
+        trims.append(int(found[-1]))
+    return trims
+
+
 def model_result(run, corner):
-    """The model's analysis at the run's width code, checked against the run's own window."""
+    """The model's analysis at the run's width code and trained trims, checked against the run's own window."""
     folder = os.path.join(run, "spec", "model", corner)
     try:
         logged = bench_log(folder)
     except SweepError as error:
         raise PlotError(str(error)) from None
-    result = analyse(at_width(load_figures(os.path.join(folder, "figures.json")), logged["width_code"]),
-                     logged["window_threshold_mv"])
+    figures = at_width(load_figures(os.path.join(folder, "figures.json")), logged["width_code"])
+    result = analyse(with_trims(figures, trained_trims(folder)), logged["window_threshold_mv"])
     if abs(result["window_ui"] - logged["window_ui"]) > WINDOW_TOLERANCE_UI:
         raise PlotError(f"the model gives {result['window_ui']:.4f} UI at {corner} here, but "
                         f"{logged['window_ui']:.4f} UI in {folder}/command.log")

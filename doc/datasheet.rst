@@ -368,7 +368,7 @@ Your control path must carry the receiving die's ``train_request`` to ``train_gr
 
 After releasing reset, write the transmitting die's 0x03 with the width code that the model bench gives for your corner (2, 1 and 3 at typical, slow and fast), the code with the widest window at the trained threshold. Leave 0x02 at 7, the full strength that every figure here used. On the receiving die, write 0x04 with the lowest code that puts the threshold at 20 mV or more at the comparator input, and 0x05 with the strobe codes in one UI (one UI times 63 over the strobe range). Up to code 7, the threshold at code c is the comparator's threshold at code 0 plus c threshold steps, so the floor is the code (20 mV - threshold at code 0) / step, rounded up. The model bench measures the step between codes 1 and 7, which covers every code that training has used. Above code 7 the step shrinks, so a higher code gives less threshold than this rule. The model bench gives both registers for its corner. The CI run of commit fc820b3 used thr_floor 4 at every corner, from before the threshold at code 0 was counted, and ui_codes 34, 21 and 54 at typical, slow and fast. Counting it (4.9, 6.3 and 5.0 mV in the model bench runs of commit cde61a5), the floor is code 3 at every corner.
 
-Calibration runs at threshold code 0 and trims each comparator's flip point there towards zero, so it also takes out as much of the threshold at code 0 as whole trim steps allow. At typical and fast that is less than one trim step and the trims stay at 0. At slow (6.3 mV against a trim step of 5.8 mV) every trim takes +1 in the logic testbench, and code 3 then sits at about 17 mV rather than 23 mV. The floor does not account for this. Write these registers as soon as each die leaves reset. The receiving die first reads 0x04 and 0x05 at the end of calibration, so a later write there takes effect only after a restart.
+Calibration runs at threshold code 0 and trims each comparator's flip point there towards zero, so it also takes out as much of the threshold at code 0 as whole trim steps allow. At typical and fast that is less than one trim step and the trims stay at 0. At slow (6.4 mV against a trim step of 4.5 mV) every trim takes +1 on the model's table, and code 3 then sits at about 18.5 mV rather than 23 mV. The floor does not account for this. Write these registers as soon as each die leaves reset. The receiving die first reads 0x04 and 0x05 at the end of calibration, so a later write there takes effect only after a restart.
 
 Reset order
 ~~~~~~~~~~~
@@ -436,7 +436,7 @@ The threshold step passes only where the lobe clears the floor, so a transmit co
 .. figure:: training_trace.png
    :width: 100%
 
-   Codes against time during bring-up in the logic testbench's bringup case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit fc820b3. The trims move during calibration in step 1, the strobe sweeps coarsely in step 2, and the fine sweeps and threshold re-centres of steps 5 and 6 run twice.
+   Codes against time during bring-up in the logic testbench's bringup case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit 3491c31. The trims move during calibration in step 1, the strobe sweeps coarsely in step 2, and the fine sweeps and threshold re-centres of steps 5 and 6 run twice.
 
 If training stops, read 0x01 and 0x14. Bit 8 set means your grant never came, so check the control path. A stop in step 3 means that no threshold at or above the floor was clean, which a weak transmit code or too high a floor causes. Write 0x00 with bit 1 set to restart.
 
@@ -462,12 +462,12 @@ Each cell holds a 2-bit class. The cell of column c and row r is in register 0x2
    * - 3
      - 16 or more, or a dead cell (16 zeros in a row)
 
-With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. A row's threshold follows the rule of code 0 plus code times step only up to code 7. Above it the step shrinks, so the upper rows lie closer together in voltage than their codes suggest. The trained point should sit in a block of class 0 cells along the strobe. The re-centre keeps one code of threshold margin each way, so the cell two codes below the trained point can still lie in the quiet band and be dirty. In the logic testbench the scan found the trained point (strobe 25, threshold 11) clean with its neighbours.
+With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. A row's threshold follows the rule of code 0 plus code times step only up to code 7. Above it the step shrinks, so the upper rows lie closer together in voltage than their codes suggest. The trained point should sit in a block of class 0 cells along the strobe. The re-centre keeps one code of threshold margin each way, so the cell two codes below the trained point can still lie in the quiet band and be dirty. In the logic testbench the scan found the trained point (strobe 25, threshold 4) clean with its neighbours (CI run of commit 3491c31).
 
 .. figure:: margin_scan.png
    :width: 100%
 
-   Margin map read back after training in the logic testbench's margin_scan case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit fc820b3.
+   Margin map read back after training in the logic testbench's margin_scan case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit 3491c31.
 
 Drift monitor and retrain
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -476,7 +476,7 @@ After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` e
 
 ``strobe_ring`` is a ring of 22 strobe line stages closed through a NAND gate, with two of the line's load segments on at every node, so its period follows the receive clock path over process, supply and temperature. The model bench runs it at each corner and prints its period, its count over 256 word cycles, the receive clock path's delay at the trained strobe code and the strobe's place against the model's eye centre.
 
-.. list-table:: Drift monitor (model bench, schematic, CI run of commit 87580aa)
+.. list-table:: Drift monitor (model bench, schematic, CI run of commit 3491c31)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -499,13 +499,13 @@ After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` e
    * - Receive clock path at the trained code (ps)
      - 2042.3
      - 2170.8
-     - 1161.6
+     - 1161.7
    * - Strobe against the model's eye centre (ps)
-     - -7.2
-     - -29.9
-     - -11.8
+     - 13.5
+     - -1.4
+     - 1.9
 
-The drift limit is the count change that moves the receive clock path by the smaller of the margins from the trained strobe to the window's edges, less one count. The model bench prints both margins at every corner, and the smaller over fast and slow was the early margin at slow, 104.8 ps (model bench runs of commit ac1754a, ``build/runs/d6_fast`` and ``d6_slow``). Because the count is the 256-cycle window over the ring period, a count is worth more of the path where the ring is slow: 8.91 ps at slow for the strobe code trained at fast, which gives 10.8 counts, against 26.6 counts on the mean slope between fast and slow (``make drift-limit``). The reset value of register 0x15 is therefore 10, and a retrain starts once the count has moved by 11. If you know your dies stay near one corner, you can write a larger limit and retrain less often.
+The drift limit is the count change that moves the receive clock path by the smaller of the margins from the trained strobe to the window's edges, less one count. The model bench prints both margins at every corner, and the smaller over fast and slow was the early margin at slow, 104.8 ps (model bench runs of commit ac1754a, ``build/runs/d6_fast`` and ``d6_slow``). Because the count is the 256-cycle window over the ring period, a count is worth more of the path where the ring is slow: 8.91 ps at slow for the strobe code trained at fast, which gives 10.8 counts, against 26.6 counts on the mean slope between fast and slow (``make drift-limit``). The reset value of register 0x15 is therefore 10, and a retrain starts once the count has moved by 11. In the CI run of commit 3491c31 the smaller margin was 113.0 ps, early at slow, so the limit of 10 still holds with a count to spare. If you know your dies stay near one corner, you can write a larger limit and retrain less often.
 
 Lost forwarded clock
 ~~~~~~~~~~~~~~~~~~~~
@@ -515,7 +515,7 @@ When the FIFO sees no write for 64 word cycles, status bit 4 rises, the trained 
 Electrical characteristics
 --------------------------
 
-Every table in this section comes from the signoff run of commit 87580aa in CI at the three corners below, unless it names another run. Paragraphs and plots that name the CI run of commit fc820b3 describe the design before the sixth window attempt (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold). The Bench column names the bench of that run. Source says what was simulated:
+Every table in this section comes from the signoff run of commit 3491c31 in CI at the three corners below, unless it names another run. Paragraphs and plots that name the CI run of commit fc820b3 or 87580aa describe the design before the sixth window attempt or before the trim and deserialiser changes (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold). The Bench column names the bench of that run. Source says what was simulated:
 
 - schematic, the hand-written block netlists with junction areas and estimated wire loads
 - extracted, the receive front end as Magic's extraction of its layout with wiring capacitance (every deck that holds rx_frontend simulates it)
@@ -572,9 +572,9 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - model
    * - Comparator offset after trim, worst of four over 20 mismatch samples (mV)
      - at most 10
-     - 6.71
-     - 7.16
-     - 8.47
+     - 8.56
+     - 7.92
+     - 8.75
      - extracted
      - offset
    * - Largest strobe step (ps)
@@ -593,23 +593,23 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - model
    * - Data-path energy, PRBS7 (pJ/bit)
      - at most 6.5 at typical only, stretch 4.0
-     - 4.87, stretch missed
+     - 4.90, stretch missed
      -
      -
      - schematic, extracted front end
      - lane
    * - Sampling window (UI)
      - at least 0.3, binds at slow
-     - 0.4070
-     - 0.3067
-     - 0.4163
+     - 0.4069
+     - 0.3143
+     - 0.4122
      - model
      - model
    * - Sampling window with a 30 um lateral misalignment (UI)
      - stretch, at least 0.2
      - 0.4041
-     - 0.3318
-     - 0.4131
+     - 0.3142
+     - 0.4085
      - model
      - model
    * - Noise sigma N assumed by both windows (mV)
@@ -630,21 +630,21 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - at most 50
      - 30.36
      - 28.53
-     - 42.15
+     - 42.18
      - RTL
      - model
    * - Pulse peak, model against lane (%)
      - at most 20
-     - 4.12
-     - 2.31
-     - 3.34
+     - 4.16
+     - 2.34
+     - 3.37
      - model, schematic, extracted
      - lane
    * - Eye at the trained threshold, model against lane (%)
      - at most 20
-     - 2.01
-     - 2.59
-     - 1.10
+     - 1.99
+     - 2.39
+     - 1.16
      - model, schematic, extracted
      - lane
    * - PRBS7 bit errors in the transistor lane
@@ -679,13 +679,13 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - Limit
      - Row
    * - Worst setup slack (ns)
-     - -0.706, missed
-     - 1.456
+     - -0.629, missed
+     - 1.458
      - at least 0
      - setup_slack
    * - Worst hold slack (ns)
-     - 0.181
-     - 0.111
+     - 0.179
+     - 0.115
      - at least 0
      - hold_slack
    * - Detailed-route and antenna violations
@@ -699,9 +699,9 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      -
      -
 
-The flow times clk_word at 6.4 ns, clk_nibble_tx and clk_nibble_rx at 3.2 ns and the drift monitor's ring at 2.5 ns, below strobe_ring's shortest period of 2.80 ns at fast. The crossing constraints come from the comments beside each module in ``rtl/``. The routed block holds 9609 cells on a core of 0.464 mm2 at 34.2% utilisation (CI run of commit 87580aa). The worst setup paths at slow run from the sequencer's state through the threshold re-centre's edge walk to strobe_target, through about 40 buffers that the flow's timing repair inserted; that row stands in the open items.
+The flow times clk_word at 6.4 ns, clk_nibble_tx and clk_nibble_rx at 3.2 ns and the drift monitor's ring at 2.5 ns, below strobe_ring's shortest period of 2.80 ns at fast. The crossing constraints come from the comments beside each module in ``rtl/``. The routed block holds 9607 cells on a core of 0.464 mm2 at 34.2% utilisation (CI run of commit 3491c31). The worst setup paths at slow run from the sequencer's state through the threshold re-centre's edge walk to strobe_target, through about 40 buffers that the flow's timing repair inserted after clock tree synthesis; that row stands in the open items.
 
-The eye comparison sets the lane's eye, folded from its comparator input at the trained threshold, against the model's prediction of the same runs. At typical, slow and fast the lane's eye was 370.2, 316.4, 355.7 ps against 377.6, 324.6, 359.6 ps, and the lane's main lobe 116.95, 76.69, 157.32 mV against the model's 112.12, 74.92, 152.06 mV.
+The eye comparison sets the lane's eye, folded from its comparator input at the trained threshold, against the model's prediction of the same runs. At typical, slow and fast the lane's eye was 370.2, 316.8, 351.8 ps against 377.6, 324.4, 355.8 ps, and the lane's main lobe 116.96, 76.71, 157.34 mV against the model's 112.10, 74.91, 152.04 mV.
 
 Transistor lane
 ~~~~~~~~~~~~~~~
@@ -727,7 +727,7 @@ The lane bench trains lane_logic on the model's table, puts the trained codes in
    * - Trained threshold code (mV at the comparator input)
      - 3 (21.6)
      - 3 (23.0)
-     - 6 (38.2)
+     - 6 (40.4)
    * - Width and strength codes
      - 2, 7
      - 1, 7
@@ -741,13 +741,17 @@ The lane bench trains lane_logic on the model's table, puts the trained codes in
      - 10.57
      - 14.49
    * - Largest droop of vdd_rx at the front end (mV)
-     - 0.75
-     - 0.54
+     - 0.71
+     - 0.49
      - 1.00
    * - Bridge's idle output resistance (ohm)
      - 25.64
      - 36.07
      - 21.77
+   * - Samplers' data setup and hold on their local phases, and the spread of data changes before the edges (ps)
+     - 421.2, 322.9, 44.0
+     - 247.1, 464.5, 69.6
+     - 539.0, 218.6, 34.9
 
 A run of 254 bits proves no low error rate, and ngspice's devices add no noise in a transient run. This datasheet therefore claims no error rate from the lane. Every BER figure here is a model estimate with the noise and jitter stated beside it.
 
@@ -787,47 +791,43 @@ tau_j is the quadrature sum of each stage's jitter. Each stage is held at its sw
      - 0.56
      - 0.22
    * - Threshold code at which the model judges the eye and the window
-     - 3 (21.63 mV, trained)
-     - 3 (22.96 mV, trained)
-     - 6 (38.16 mV, trained)
+     - 3 (21.64 mV, trained)
+     - 3 (23.03 mV, trained)
+     - 6 (40.36 mV, trained)
    * - Noiseless eye at that threshold (ps)
      - 363.4
-     - 315.7
-     - 356.3
+     - 323.6
+     - 352.5
    * - Worst crosstalk of both aggressors (mV)
      - 4.97
      - 4.43
      - 5.88
    * - Threshold step (codes 1 to 7) and trim step at the comparator input (mV)
-     - 5.57, 6.10
-     - 5.56, 5.78
-     - 5.53, 7.39
+     - 5.58, 5.39
+     - 5.55, 4.52
+     - 5.97, 6.35
    * - Strobe shift for vdd_rx 10 mV higher (ps)
      - -34.0
      - -38.1
-     - -16.9
+     - -17.0
    * - Strobe movement for 2 mV of vdd_rx noise, taken off the window (ps)
      - 6.80
      - 7.62
      - 3.39
-   * - tau_j and strobe shift for 10 mV on the copy one UI away (strobe code)
-     - 2.09 ps, -48.2 ps (59)
-     - 2.77 ps, -53.0 ps (24)
-     - no copy within the line
 
 The stage jitter is from the schematic blocks and the noise sigma from the extracted front end. The steps are from the extracted front end and the supply shift from the schematic receive clock path.
 
-The window takes the supply noise as a timing term. The clock path's shift for 2 mV of vdd_rx noise, peak to peak, is taken off the window, half at each edge, and the lane's row ``window_supply_noise`` holds its largest droop of vdd_rx at the front end within those 2 mV. The strobe trains on the earliest copy of the eye that the line reaches, because the line's own stages carry most of the clock path's jitter and supply sensitivity, and the last row gives both on the copy one UI away for comparison.
+The window takes the supply noise as a timing term. The clock path's shift for 2 mV of vdd_rx noise, peak to peak, is taken off the window, half at each edge, and the lane's row ``window_supply_noise`` holds its largest droop of vdd_rx at the front end within those 2 mV. The strobe trains on the earliest copy of the eye that the line reaches, because the line's own stages carry most of the clock path's jitter and supply sensitivity. ``make second-copy`` measures both on the copy one UI away. In the CI run of commit 87580aa, before the trim and deserialiser changes, they were 2.09 ps and -48.2 ps at typical (code 59) and 2.77 ps and -53.0 ps at slow (code 24), and fast has no copy within the line.
 
 .. figure:: eye.png
    :width: 100%
 
-   Comparator input folded on the serialiser's bit starts at each corner: the transistor lane (rx_frontend extracted, every other block schematic) above, the model on the same run's block figures and bit streams below, with the eye at the trained threshold shaded. Drawn by ``make plots`` from the CI run of commit fc820b3.
+   Comparator input folded on the serialiser's bit starts at each corner: the transistor lane (rx_frontend extracted, every other block schematic) above, the model on the same run's block figures and bit streams below, with the eye at the trained threshold shaded. Drawn by ``make plots`` from the CI run of commit 3491c31.
 
 .. figure:: bathtub.png
    :width: 100%
 
-   The model's BER estimate against strobe offset at each corner, with the noise sigma and tau_j of the jitter table in its legend and the 1e-12 window marked. Drawn by ``make plots`` from the CI run of commit fc820b3. It is a model estimate, and no error rate is claimed from the lane.
+   The model's BER estimate against strobe offset at each corner, with the noise sigma and tau_j of the jitter table in its legend and the 1e-12 window marked. Drawn by ``make plots`` from the CI run of commit 3491c31. It is a model estimate, and no error rate is claimed from the lane.
 
 Block figures
 ~~~~~~~~~~~~~
@@ -901,25 +901,46 @@ These are the project's own rows on the block benches. Each bench keeps the two 
      - 0, 0
      - schematic
      - strobe_delay
-   * - Deserialiser sampling point from the nearest NRZ change (ps), and bit errors
+   * - Quarter-rate phase edge at the deserialiser's port from the nearest NRZ change (ps), and bit errors
      - at least 150, 0
-     - 171.4, 0
-     - 173.5, 0
-     - 164.9, 0
+     - 172.4, 0
+     - 188.1, 0
+     - 165.7, 0
+     - schematic
+     - rx_clocking
+   * - Samplers' data setup and hold on their local phases, nrz 150 to 550 ps after a strobe edge (ps)
+     - at least 225, at least 75
+     - 256.3, 115.5
+     - 252.1, 102.3
+     - 256.3, 122.0
      - schematic
      - rx_clocking
    * - Even and odd strobe spacing against one UI (ps)
      - at most 20
      - 13.2
-     - 11.9
+     - 11.8
      - 9.4
      - schematic
      - rx_clocking
+   * - Forwarded clock path over 20 mismatch samples: latest ck edge after its main lobe (ps), stalled comparator clock periods, even/odd spacing error (ps)
+     - at most 800, 0, at most 50
+     - 1482, 0, 485 (missed)
+     - 3200, 10, 5600 (missed)
+     - 1469, 1, 401 (missed)
+     - schematic
+     - clock_mismatch
+   * - Largest move of a flip point from trim 0x00 to 0x10, without mismatch (mV)
+     - at most 2
+     - 0.32
+     - 0.89
+     - 1.24
+     - extracted
+     - sign_jump
    * - Trained trim codes over 20 samples, and codes at the end of the range
      - none at 15
-     - 0 to +1, none
+     - -2 to +1, none
+     - -2 to +2, none
      - -1 to +1, none
-     - 0 to +1, none
      - extracted
      - offset
 
@@ -953,7 +974,7 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - data
      - 3837
      - 2742
-     - 4802
+     - 4803
    * - termination (in rx_frontend)
      - data
      - 73
@@ -961,9 +982,9 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - 90
    * - four strongarm (in rx_frontend)
      - data
-     - 736
-     - 659
-     - 873
+     - 732
+     - 658
+     - 867
    * - nrz_latch (in rx_frontend)
      - data
      - 32
@@ -971,9 +992,9 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - 36
    * - deserialiser
      - data
-     - 38
-     - 35
-     - 41
+     - 88
+     - 80
+     - 97
    * - strobe_line
      - data
      - 235
@@ -981,19 +1002,19 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - 187
    * - clock_buffers
      - data
-     - 582
-     - 516
-     - 658
+     - 578
+     - 513
+     - 653
    * - Data path
      - data
-     - 6086
-     - 4648
-     - 7334
+     - 6129
+     - 4689
+     - 7381
    * - Data-path energy (pJ/bit)
      - data
-     - 4.87
-     - 3.72
-     - 5.87
+     - 4.90
+     - 3.75
+     - 5.90
    * - clock_pulse_generator
      - shared clock
      - 1112
@@ -1020,12 +1041,12 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - 3294
      - 5053
 
-The bridge with its coil current takes 61% of the data path at typical, and it grows with the width code. The four StrongARMs take 0.65 pJ/bit at typical, because their trim segments and sign switches are charged at every decision.
+The bridge with its coil current takes 63% of the data path at typical, and it grows with the width code. The four StrongARMs take 0.59 pJ/bit at typical, because their trim segments and sign switches are charged at every decision.
 
 Receive front end layout
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit CIHASH on the front end's own configuration.
+``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit 3491c31 on the front end's own configuration.
 
 In each StrongARM the trim's segment switches keep their contacts on the middle 30% of each strip and their via1 on the 40% that meets their own track, and each side rail (sidep, siden) crosses to the other half of the cell and runs beside that half's pair drain track. The sign switch ties one rail to the falling tail at every decision while the other floats, so the rails must couple equally to dp and dn. Row ``trim_sign_jump`` holds the move of each flip point from trim 0x00 to 0x10 within 2 mV at every corner (sign_jump bench, without mismatch). A tail track runs beside dn's track for 18 um and holds the flip point at code 0x00 near -2 mV, as it was before the rails were balanced. Without it the flip points sat 5 mV higher, calibration trained every trim to +1 or +2, and the model's window at typical fell to 0.06 UI (model bench run not kept), so the threshold training is known to depend on where the untrimmed flip point lies.
 
@@ -1038,7 +1059,7 @@ In each StrongARM the trim's segment switches keep their contacts on the middle 
    * - Area
      - 12535 um2 (134.5 by 93.2 um)
    * - Wiring capacitance
-     - 1319 fF
+     - 1291 fF
    * - DRC in the kit's KLayout deck
      - no violation (density and antenna rules not run)
    * - LVS against the block's schematic
@@ -1049,7 +1070,7 @@ In each StrongARM the trim's segment switches keep their contacts on the middle 
 .. figure:: rx_frontend_layout.png
    :width: 100%
 
-   The drawn receive front end, by ``make layout-plot`` from the GDS that ``make layout`` builds at commit CIHASH.
+   The drawn receive front end, by ``make layout-plot`` from the GDS that ``make layout`` builds at commit 3491c31.
 
 Special cases
 -------------
@@ -1194,7 +1215,7 @@ A link trained at one end of the temperature and supply range loses every word a
 What is not met
 ---------------
 
-The items below are open after the signoff run of commit 87580aa. A binding row that stands open holds back a release.
+The items below are open after the signoff run of commit 3491c31. A binding row that stands open holds back a release.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -1205,21 +1226,25 @@ The items below are open after the signoff run of commit 87580aa. A binding row 
      - Limit
      - Reason
    * - Setup slack of the routed lane logic
-     - -0.706 ns at slow, 1.456 ns at fast
+     - -0.629 ns at slow, 1.458 ns at fast
      - at least 0
-     - The threshold re-centre's edge walk, from the meter's result to the next strobe code, runs through about 40 buffers that the flow's timing repair inserted. The held span is already registered ("Flow" attempts 6 and 7).
+     - The path from the sequencer's state to strobe_target runs through about 40 buffers that the flow's timing repair inserts after clock tree synthesis ("Flow" attempts 6 to 8).
+   * - Forwarded clock path under mismatch (rows clock_lag_mismatch, strobe_stalls_mismatch, strobe_spacing_mismatch)
+     - ck more than a UI after its main lobe in 2, 1 and 2 of 20 samples, stalled comparator clocks in 0, 6 and 3, spacing above 50 ps in 11, 12 and 8 (typical, slow, fast)
+     - at most 800 ps, 0, at most 50 ps
+     - Both gain stages of the clock receiver saturate on either lobe, so a few mV of mismatch decide whether the return lobe trips it. Eight receiver changes were tried and none is kept. The strobe line and clock buffers add up to about 85 ps of spacing error of their own in a slow sample.
    * - A circuit fault that moves a row of the model
-     - the bridge unit fault fails pulse_peak on transistors
+     - the pulse generator's ramp resistor fault fails the on-time row
      - one fault
-     - The floating bridge unit widens the slow window, and the ramp resistor fault stopped a stage-noise deck at slow, so it was not counted.
+     - A fault on a model row reruns the model bench at every corner, about 28 CPU minutes, which the 200-minute CI budget does not hold with this run's 181.3 minutes.
    * - Data-path energy (stretch)
-     - 4.87 pJ/bit at typical
+     - 4.90 pJ/bit at typical
      - at most 4.0
-     - The bridge and its coil current take most of it, and the longer on-times that widened the window raised it from 4.78 pJ/bit. A stretch row gates nothing.
+     - The bridge and its coil current take most of it. A stretch row gates nothing.
 
-The sampling window is met at every corner, at slow by 0.007 UI. The design changes behind it, and the five attempts before them, are in "Sampling window at the slow corner". The H-bridge unit left unconnected, the plan's circuit fault for pulse_peak and the window, lowers the lobe to 52 mV at slow but widens the slow window to 0.40 UI, because less current saturates the return end less.
+The sampling window is met at every corner, at slow by 0.014 UI. The design changes behind it, and the five attempts before them, are in "Sampling window at the slow corner".
 
 Verification
 ------------
 
-The signoff run of commit 87580aa in CI ended SIGNOFF FAIL on the lane's configuration, with 39 of 40 rows passed (setup slack at slow missed), and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure) and a via left out of the first comparator's clock in the layout (LVS) were caught. A pulse generator ramp resistor at half its length, aimed at the window, was not counted, because the model bench's transmit stage-noise deck stopped at slow with it; the bridge unit fault on pulse_peak is planted again in its place, and that configuration has not been run in CI. 484 unit tests passed. The run took 43.0 minutes of wall time and 253.3 minutes of CPU time on 8 cores, over the 200 minutes that CI allows a machine with 2 cores. The release check was not run.
+The signoff run of commit 3491c31 in CI ended SIGNOFF OPEN on the lane's configuration, with 44 of 48 rows passed and the four misses in the open items, and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure), the pulse generator's rise ramp resistor at half its length (the on-time row) and a via left out of the first comparator's clock in the layout (LVS) were caught. 518 unit tests passed. The run took 33.6 minutes of wall time and 181.3 minutes of CPU time on 8 cores, within the 200 minutes that CI allows a machine with 2 cores. The release check was not run.

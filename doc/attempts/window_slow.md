@@ -252,3 +252,5 @@ Three figures at slow were quoted for the same design before this attempt: the m
 The window row is met at every corner, and its row in `signoff/pending` is gone. The transistor lane at each corner carried its 254 PRBS7 bits without error on the trained codes of this design, with the model's eye within 2.6% of the lane's on the same runs (`signoff sim signoff/echocoil.toml lane --corner CORNER --out build/runs/e6_lane_CORNER`; slow trained strobe code 3, threshold code 3 at 22.96 mV with trims +1, width code 1). The slow margin is small, 0.0067 UI, and rests on the logic's choice of threshold code 3 where the model's rule would take code 4 (0.3356 UI). The next gains lie in the bridge at slow: with unit 4 of the bridge left floating the slow window grew to 0.40 UI (the model bench at slow on a copy of the design with the bridge fault that CI used to plant, since removed), because a smaller coil current saturates the return end less, which points at a strength code below 7 at slow as a trained setting. The bathtub was not rerun on this design.
 
 The CI run of commit 87580aa (clean clone, empty HOME) gave the same model figures as the runs above: window 0.4070, 0.3067 and 0.4163 UI, and 0 PRBS7 errors in 254 bits at each corner. It ended SIGNOFF FAIL on the flow's setup slack at slow and on a window fault that stopped a deck, and took 253.3 CPU minutes, over the 200 allowed; both open rows now stand in `signoff/pending`, and the commit that put them there has not been run in CI.
+
+The CI run of commit 3491c31, after the drawn StrongARM's trim rails were balanced (with a tail track beside dn) and the deserialiser's samplers moved onto their own delayed phases, gave 0.4069, 0.3143 and 0.4122 UI at the same trained codes (strobe 26, 3 and 10, threshold 3, 3 and 6, width 2, 1 and 3). The slow eye at the trained threshold widened from 315.7 to 323.6 ps and its smaller margin from 104.8 to 113.0 ps; the fast threshold moved from 38.16 to 40.36 mV with the larger threshold step at fast (5.97 against 5.53 mV). Every lane carried its 254 PRBS7 bits without error.
