@@ -1,6 +1,6 @@
 # Bench cost
 
-CI runs the three corners side by side on 8 cores and should stay under 200 CPU minutes in all. The model bench runs nine times in CI (as itself, inside the lane bench, which repeats its work, and under the H-bridge fault, at three corners each), and the offset bench twice (as itself and under the trim-sign fault), so after the lane's own PRBS runs these are the largest items. Each keeps its procedure and its figures, so only the way ngspice is driven changed, except where a section says otherwise.
+CI runs the three corners side by side on 8 cores and should stay under 200 CPU minutes in all. The model bench runs six times in CI (as itself and inside the lane bench, which repeats its work, at three corners each), and the offset bench twice (as itself and under the crossed-trim fault), so with the lane's own PRBS runs and the flow these are the largest items. Each keeps its procedure and its figures, so only the way ngspice is driven changed, except where a section says otherwise.
 
 ## Offset bench
 
@@ -103,3 +103,16 @@ The pulse deck carried two idle aggressor bridges, an idle clock bridge and an i
 | clock-path deck: also the data bridge left out, its coil held at ground | sampling times 3.6 and 4.4 ps later at slow, slopes 3.2 and 3.5% larger | 59.4 against 69.9 s at slow | no: the comparators' decisions on the toggling data load the clock buffers |
 
 The strobe decks run four codes a run instead of two. At slow, where the floating plates move the later codes of a run most, the 64 delays of runs of four lay within 1.67 ps (rising) and 0.35 ps (falling) of the pair runs of the lane run below, and within 0.23 and 0.04 ps at fast; the step (41.11 ps at slow) and the range (2392.8 ps) came out the same to 0.01 ps. A run of four simulates 12 to 17% less time than two runs of two at the three corners (the schedule of `strobe_schedule`) and starts from half as many operating points. The pair runs are those of `signoff sim signoff/echocoil.toml lane --corner typical,slow,fast` on the tree of this change before it (its model stage); the runs of four are the same decks written with four codes a run and run with `ngspice -b`.
+
+## CI at 253 CPU minutes
+
+The CI run of commit 87580aa took 253.3 CPU minutes, over the 200 that keep a 2-core machine within CI's 120-minute limit. Four changes brought the next run, of commit 3491c31, to 181.3 CPU minutes (33.6 minutes of wall time on 8 cores), although that run added the clock_mismatch bench (60 runs, about 13 CPU minutes), the sign_jump bench and a full-span bisection in the offset bench (about 13% more a sample).
+
+| Change | Saving | Evidence |
+|---|---|---|
+| The model bench measures the clock path on the eye's copy one UI away only when asked (`make second-copy`) | about 370 CPU s at slow and as much at typical, in the model bench and again in the lane | lane run at slow: receive_jitter at code 24 took 332 CPU s and the copy's two decks 368 s, against about 610 s for the rest of the model work |
+| The circuit fault is the pulse generator's ramp resistor on the on-time row (pulse_ontime, 22 CPU s a corner) in place of the floating bridge unit on pulse_peak, which reran the model bench at every corner | about 45 CPU minutes with the second copy, 28 without | `signoff sim signoff/echocoil.toml pulse_ontime` on the patched copy: 471.4, 247.6 and 265.3 ps at typical, slow and fast against 330 to 420 ps |
+| The flow's global router reserves half of each layer's tracks (0.3 before) | 1676 to 1489 CPU s | flow attempt 8 |
+| none for the block benches | | strobe_delay 103 s, rx_clocking 60 s, frontend_pattern 54 s, serialiser_boundary 38 s, clock_doublet 33 s, tx_pulse 31 s and pulse_ontime 22 s at slow, one at a time; logic bench 331 CPU s; unit tests 31 s |
+
+In the CI run of commit 3491c31 the lane benches took 767, 1158 and 773 CPU s at typical, slow and fast, model work included, and the flow 1246 CPU s. A fault on a row of the model would rerun the model bench at every corner, about 28 CPU minutes, which would take CI past 200 minutes, so that fault stands open.
