@@ -436,7 +436,7 @@ The threshold step passes only where the lobe clears the floor, so a transmit co
 .. figure:: training_trace.png
    :width: 100%
 
-   Codes against time during bring-up in the logic testbench's bringup case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit 3491c31. The trims move during calibration in step 1, the strobe sweeps coarsely in step 2, and the fine sweeps and threshold re-centres of steps 5 and 6 run twice.
+   Codes against time during bring-up in the logic testbench's bringup case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit 3491c31. The trims move during calibration in step 1, the strobe sweeps coarsely in step 2, the threshold steps up in step 3, and the fine sweep of step 5 and the threshold re-centre of step 6 follow, the re-centre walking each span's edges at every threshold code.
 
 If training stops, read 0x01 and 0x14. Bit 8 set means your grant never came, so check the control path. A stop in step 3 means that no threshold at or above the floor was clean, which a weak transmit code or too high a floor causes. Write 0x00 with bit 1 set to restart.
 
@@ -1247,4 +1247,4 @@ The sampling window is met at every corner, at slow by 0.014 UI. The design chan
 Verification
 ------------
 
-The signoff run of commit 3491c31 in CI ended SIGNOFF OPEN on the lane's configuration, with 44 of 48 rows passed and the four misses in the open items, and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure), the pulse generator's rise ramp resistor at half its length (the on-time row) and a via left out of the first comparator's clock in the layout (LVS) were caught. 518 unit tests passed. The run took 33.6 minutes of wall time and 181.3 minutes of CPU time on 8 cores, within the 200 minutes that CI allows a machine with 2 cores. The release check was not run.
+The signoff run of commit 3491c31 in CI ended SIGNOFF OPEN on the lane's configuration, with 44 of 48 rows passed and the four misses in the open items, and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure), the pulse generator's rise ramp resistor at half its length (the on-time row) and a via left out of the first comparator's clock in the layout (LVS) were caught. 518 unit tests passed. The run took 33.6 minutes of wall time and 181.3 minutes of CPU time on 8 cores, within the 200 minutes that CI allows a machine with 2 cores. The CI run of commit 7764b2b (documents, pending reasons and the bathtub plot's trim check added) ended the same way with the same figures but took 48.8 minutes and 251.5 CPU minutes, every process 40 to 80% slower, so the budget is met only on a machine in the first run's state. The release check was not run.

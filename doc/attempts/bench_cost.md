@@ -116,3 +116,5 @@ The CI run of commit 87580aa took 253.3 CPU minutes, over the 200 that keep a 2-
 | none for the block benches | | strobe_delay 103 s, rx_clocking 60 s, frontend_pattern 54 s, serialiser_boundary 38 s, clock_doublet 33 s, tx_pulse 31 s and pulse_ontime 22 s at slow, one at a time; logic bench 331 CPU s; unit tests 31 s |
 
 In the CI run of commit 3491c31 the lane benches took 767, 1158 and 773 CPU s at typical, slow and fast, model work included, and the flow 1246 CPU s. A fault on a row of the model would rerun the model bench at every corner, about 28 CPU minutes, which would take CI past 200 minutes, so that fault stands open.
+
+The CI run of commit 7764b2b, the same benches and decks with documents and the plots script changed, took 251.5 CPU minutes and 48.8 minutes of wall time. Every process ran slower: the lanes 1116.6, 1751.9 and 1110.3 CPU s (1.56 to 1.65 s a bit against 0.84 to 0.98), the flow 1870 CPU s against 1246, the spec stage 1981 s of wall time against 1376. The Newton work is the same, so the CPU figure on this machine moves by about 40% with its state, and the budget of 200 minutes is not yet held with margin. The next cuts to weigh are the offset bench's 20 samples run twice (as itself and under the crossed-trim fault) and the lane's repeat of the model work.
