@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from offset import COMPARATORS, OffsetError, read_value  # noqa: E402
+from offset import COMPARATORS, OffsetError, read_value, worst  # noqa: E402
 
 CODES = (("zero", 0x00), ("sign", 0x10))
 
@@ -52,14 +52,6 @@ def jumps(found):
         sign, sign_band = found["sign"][index]
         result.append((sign - zero, (zero_band + sign_band) / 2))
     return result
-
-
-def worst(moves):
-    """Index and magnitude of the largest move."""
-    if not moves:
-        raise SignJumpError("no move to judge")
-    index = max(range(len(moves)), key=lambda position: abs(moves[position]))
-    return index, abs(moves[index])
 
 
 def main():
