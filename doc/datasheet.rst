@@ -1232,7 +1232,7 @@ The items below are open after the signoff run of commit 3491c31. A binding row 
    * - Forwarded clock path under mismatch (rows clock_lag_mismatch, strobe_stalls_mismatch, strobe_spacing_mismatch)
      - ck more than a UI after its main lobe in 2, 1 and 2 of 20 samples, stalled comparator clocks in 0, 6 and 3, spacing above 50 ps in 11, 12 and 8 (typical, slow, fast)
      - at most 800 ps, 0, at most 50 ps
-     - Both gain stages of the clock receiver saturate on either lobe, so a few mV of mismatch decide whether the return lobe trips it. Eight receiver changes were tried and none is kept. The strobe line and clock buffers add up to about 85 ps of spacing error of their own in a slow sample.
+     - Both gain stages of the clock receiver saturate on either lobe, so a few mV of mismatch decide whether the return lobe trips it. Twelve receiver changes were tried and none is kept. The nearest, a fixed trip with blanking, follows no return lobe but stops in two samples at typical and fast and fails the window row at slow. From an ideal clock the strobe line and clock buffers add up to 64 ps of spacing error of their own at slow.
    * - A circuit fault that moves a row of the model
      - the pulse generator's ramp resistor fault fails the on-time row
      - one fault

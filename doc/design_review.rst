@@ -270,7 +270,7 @@ A review of the whole lane at one commit reran the model on its CI run's figures
    * - 40
      - Under mismatch the forwarded clock receiver trips on the return lobe in a few samples a corner, displacing or stopping the comparator clocks.
      - high
-     - None yet. Both gain stages saturate on either lobe, and none of eight attempts is kept.
+     - None yet. Both gain stages saturate on either lobe, and none of twelve attempts is kept.
      - Rows ``clock_lag_mismatch``, ``strobe_stalls_mismatch`` and ``strobe_spacing_mismatch``, open in ``signoff/pending``.
 
 Block cases in CI

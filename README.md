@@ -64,7 +64,7 @@ Every figure below comes from the CI run of commit 3491c31 (`.ci/run` on a clean
 | CI wall time | 33.6 min on 8 cores; 48.8 min in the run of commit 7764b2b | | | 45 min (aim 30) | `.ci/run` |
 | CI CPU time | 181.3 min; 251.5 min for the same work in the CI run of commit 7764b2b, every process 40 to 80% slower (lane 1.56 to 1.65 CPU s a bit against 0.84 to 0.98, flow 1870 against 1246 CPU s) | | | 200 min | `.ci/run` |
 
-The window row is met at every corner, at slow by 0.014 UI. The changes behind it are in `doc/attempts/window_slow.md` (attempt 6): lanes 590 um apart, width trim caps of 32 and 62 fF, the row judged at the threshold that the logic trains with the comparator's threshold at code 0 and the trained trims counted, and the strobe trained on the earliest copy of the eye. Since the CI run of commit 87580aa three faults were mended or shown. The drawn StrongARM's trim sign switch coupled its side rail to one pair drain only, so trim 0x10 flipped 8 to 12 mV above 0x00. The rails now couple to both pair drains alike, the offset bench bisects each flip point over the whole span, and the offset row is met at every corner (`doc/failures/rx_frontend-trim-side-coupling.md`). The deserialiser's samplers took the port phases while the block delayed its own data by about 160 ps at slow, so they sampled within their setup time. Each phase now passes four inverters inside the block, and the samplers' setup is 247 ps in the slow lane (`doc/failures/deserialiser-sampling-at-transition.md`). Under the kit's mismatch models the forwarded clock receiver trips on the return lobe in a few samples a corner. The clock_mismatch bench shows it, and its three rows stand open after eight attempts (`doc/attempts/clock_receiver_mismatch.md`).
+The window row is met at every corner, at slow by 0.014 UI. The changes behind it are in `doc/attempts/window_slow.md` (attempt 6): lanes 590 um apart, width trim caps of 32 and 62 fF, the row judged at the threshold that the logic trains with the comparator's threshold at code 0 and the trained trims counted, and the strobe trained on the earliest copy of the eye. Since the CI run of commit 87580aa three faults were mended or shown. The drawn StrongARM's trim sign switch coupled its side rail to one pair drain only, so trim 0x10 flipped 8 to 12 mV above 0x00. The rails now couple to both pair drains alike, the offset bench bisects each flip point over the whole span, and the offset row is met at every corner (`doc/failures/rx_frontend-trim-side-coupling.md`). The deserialiser's samplers took the port phases while the block delayed its own data by about 160 ps at slow, so they sampled within their setup time. Each phase now passes four inverters inside the block, and the samplers' setup is 247 ps in the slow lane (`doc/failures/deserialiser-sampling-at-transition.md`). Under the kit's mismatch models the forwarded clock receiver trips on the return lobe in a few samples a corner. The clock_mismatch bench shows it, and its three rows stand open after twelve attempts (`doc/attempts/clock_receiver_mismatch.md`). The nearest, a fixed trip whose blanking ends about 150 ps after the last detection, follows no return lobe at any corner, but under mismatch a detector that rests past its trip stops ck in two samples at typical and fast, and its slower path at slow moves the trained strobe onto the next copy of the eye and fails the window row. The `strobe_mismatch` bench runs the strobe line and clock buffers alone from an ideal clock (`doc/attempts/strobe_line_mismatch.md`).
 
 The CI run of commit 3491c31 ended SIGNOFF OPEN on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`; 518 unit tests passed. On the lane, 44 of 48 rows passed, and the four that missed stand in `signoff/pending`: setup slack at slow (-0.629 ns, the flow's timing repair puts about 40 buffers on the re-centre's path, `doc/attempts/flow.md`) and the three clock_mismatch rows. All three faults were caught: the crossed trim buses (offset row), the sequencer time-out that never fires (logic bench) and the pulse generator's rise ramp resistor at half its length (on-time row, 247.6 ps at slow against 330 to 420 ps). A circuit fault on a row of the model stands in `signoff/pending`, because it would rerun the model bench at every corner, about 28 CPU minutes, past the CI budget. The run took 33.6 minutes of wall time on 8 cores and 181.3 minutes of CPU time, within the 200 minutes that keep a 2-core machine inside CI's 120-minute limit. The model bench no longer measures the clock path on the eye's copy one UI away, which cost as much as the rest of the bench at a long strobe line (`make second-copy` gives it), the lane skips the same runs, the circuit fault runs a 22-second bench instead of the model bench, and the flow's global router reserves half of each layer (`doc/attempts/bench_cost.md`). The CI run of commit 7764b2b, which adds documents, the pending reasons and the bathtub plot's trim check, ended the same way with the same figures, but took 48.8 minutes and 251.5 CPU minutes: the same decks ran 40 to 80% slower a process on this machine, so CPU time here measures the machine as much as the work, and the 200-minute budget is met only on a machine in the first run's state.
 
