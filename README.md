@@ -61,12 +61,12 @@ Every figure below comes from the CI run of commit 3491c31 (`.ci/run` on a clean
 | Crossed dies (`make crossed`), window: slow transmitter with fast receiver, and fast with slow | | 0.430 UI, 0.328 UI | | 0.3 applies to the locked corners | model at its own threshold code (3 and 8), on the model bench runs of commit ac1754a (`build/runs/d6_slow`, `d6_fast`) |
 | Trained at -40 C and 1.26 V, carrying data at 125 C and 1.14 V, and the reverse (`make drift-run`), words wrong over 4096 | drift monitor off: 4096 and 4096; on: 0 and 0 after one retrain | | | | RTL against the model's tables at the two corners, model runs of commit ece10ae and logic runs of fc820b3, the design before attempt 6 (lanes at 450 um, the midpoint threshold), not run since |
 | Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 0.91 s | 0.84 s | 0.98 s | aim 2.5 at typical | lane bench |
-| CI wall time | 33.6 min on 8 cores; 48.8 min in the run of commit 7764b2b | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 181.3 min; 251.5 min for the same work in the CI run of commit 7764b2b, every process 40 to 80% slower (lane 1.56 to 1.65 CPU s a bit against 0.84 to 0.98, flow 1870 against 1246 CPU s) | | | 200 min | `.ci/run` |
+| CI wall time | 33.6 min on 8 cores; 48.8 and 82.9 min in the runs of commits 7764b2b and b891b54 | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 181.3 min; 251.5 and 472.7 min for the same decks in the CI runs of commits 7764b2b and b891b54, every process slower (lane 1.56 to 1.65 and 1.83 to 2.47 CPU s a bit against 0.84 to 0.98, flow 1870 and 3251 against 1246 CPU s), so the budget is missed in those runs | | | 200 min | `.ci/run` |
 
 The window row is met at every corner, at slow by 0.014 UI. The changes behind it are in `doc/attempts/window_slow.md` (attempt 6): lanes 590 um apart, width trim caps of 32 and 62 fF, the row judged at the threshold that the logic trains with the comparator's threshold at code 0 and the trained trims counted, and the strobe trained on the earliest copy of the eye. Since the CI run of commit 87580aa three faults were mended or shown. The drawn StrongARM's trim sign switch coupled its side rail to one pair drain only, so trim 0x10 flipped 8 to 12 mV above 0x00. The rails now couple to both pair drains alike, the offset bench bisects each flip point over the whole span, and the offset row is met at every corner (`doc/failures/rx_frontend-trim-side-coupling.md`). The deserialiser's samplers took the port phases while the block delayed its own data by about 160 ps at slow, so they sampled within their setup time. Each phase now passes four inverters inside the block, and the samplers' setup is 247 ps in the slow lane (`doc/failures/deserialiser-sampling-at-transition.md`). Under the kit's mismatch models the forwarded clock receiver trips on the return lobe in a few samples a corner. The clock_mismatch bench shows it, and its three rows stand open after twelve attempts (`doc/attempts/clock_receiver_mismatch.md`). The nearest, a fixed trip whose blanking ends about 150 ps after the last detection, follows no return lobe at any corner, but under mismatch a detector that rests past its trip stops ck in two samples at typical and fast, and its slower path at slow moves the trained strobe onto the next copy of the eye and fails the window row. The `strobe_mismatch` bench runs the strobe line and clock buffers alone from an ideal clock (`doc/attempts/strobe_line_mismatch.md`).
 
-The CI run of commit 3491c31 ended SIGNOFF OPEN on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`; 518 unit tests passed. On the lane, 44 of 48 rows passed, and the four that missed stand in `signoff/pending`: setup slack at slow (-0.629 ns, the flow's timing repair puts about 40 buffers on the re-centre's path, `doc/attempts/flow.md`) and the three clock_mismatch rows. All three faults were caught: the crossed trim buses (offset row), the sequencer time-out that never fires (logic bench) and the pulse generator's rise ramp resistor at half its length (on-time row, 247.6 ps at slow against 330 to 420 ps). A circuit fault on a row of the model stands in `signoff/pending`, because it would rerun the model bench at every corner, about 28 CPU minutes, past the CI budget. The run took 33.6 minutes of wall time on 8 cores and 181.3 minutes of CPU time, within the 200 minutes that keep a 2-core machine inside CI's 120-minute limit. The model bench no longer measures the clock path on the eye's copy one UI away, which cost as much as the rest of the bench at a long strobe line (`make second-copy` gives it), the lane skips the same runs, the circuit fault runs a 22-second bench instead of the model bench, and the flow's global router reserves half of each layer (`doc/attempts/bench_cost.md`). The CI run of commit 7764b2b, which adds documents, the pending reasons and the bathtub plot's trim check, ended the same way with the same figures, but took 48.8 minutes and 251.5 CPU minutes: the same decks ran 40 to 80% slower a process on this machine, so CPU time here measures the machine as much as the work, and the 200-minute budget is met only on a machine in the first run's state.
+The CI run of commit 3491c31 ended SIGNOFF OPEN on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`; 518 unit tests passed. On the lane, 44 of 48 rows passed, and the four that missed stand in `signoff/pending`: setup slack at slow (-0.629 ns, the flow's timing repair puts about 40 buffers on the re-centre's path, `doc/attempts/flow.md`) and the three clock_mismatch rows. All three faults were caught: the crossed trim buses (offset row), the sequencer time-out that never fires (logic bench) and the pulse generator's rise ramp resistor at half its length (on-time row, 247.6 ps at slow against 330 to 420 ps). A circuit fault on a row of the model stands in `signoff/pending`, because it would rerun the model bench at every corner, about 28 CPU minutes, past the CI budget. The run took 33.6 minutes of wall time on 8 cores and 181.3 minutes of CPU time, within the 200 minutes that keep a 2-core machine inside CI's 120-minute limit. The model bench no longer measures the clock path on the eye's copy one UI away, which cost as much as the rest of the bench at a long strobe line (`make second-copy` gives it), the lane skips the same runs, the circuit fault runs a 22-second bench instead of the model bench, and the flow's global router reserves half of each layer (`doc/attempts/bench_cost.md`). The CI run of commit 7764b2b, which adds documents, the pending reasons and the bathtub plot's trim check, ended the same way with the same figures, but took 48.8 minutes and 251.5 CPU minutes: the same decks ran 40 to 80% slower a process on this machine, so CPU time here measures the machine as much as the work, and the 200-minute budget is met only on a machine in the first run's state. The CI run of commit b891b54, which adds the `strobe_mismatch` bench (run by no row) and documents, ended the same way with the same rows met and missed and 526 unit tests, in 82.9 minutes and 472.7 CPU minutes, with every deck 2 to 2.6 times slower a process than in the first run.
 
 The transistor bathtub was run on the design before attempt 6 (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold) and not again since (`make bathtub CORNER=slow` and `CORNER=fast` with `RUN=` the CI run of commit fc820b3) reran the transistor lane, 254 PRBS7 bits a code, across the model's eye with the trained threshold, trim and width codes. At slow the lane made no error at codes 21 to 25, a span of 151.8 ps centred 22.5 ps before the model's eye centre, against the model's noiseless eye of 189.8 ps and its window of 129.3 ps, which lies inside the error-free codes; code 26, 3 ps inside the model's eye edge, made one error. At fast codes 0 to 16 made no error (232.6 ps, open at code 0, the end of the strobe range), against the model's eye of 222.6 ps and window of 203.0 ps; the late edge agrees within a code, and codes 6, 7, 9, 10, 12 and 13 were not run. The errors are the comparators' decisions in the transistor lane with the extracted front end, the eye and window the model's (`doc/bathtub_transistor_slow.png`, `doc/bathtub_transistor_fast.png`).
 

@@ -118,3 +118,5 @@ The CI run of commit 87580aa took 253.3 CPU minutes, over the 200 that keep a 2-
 In the CI run of commit 3491c31 the lane benches took 767, 1158 and 773 CPU s at typical, slow and fast, model work included, and the flow 1246 CPU s. A fault on a row of the model would rerun the model bench at every corner, about 28 CPU minutes, which would take CI past 200 minutes, so that fault stands open.
 
 The CI run of commit 7764b2b, the same benches and decks with documents and the plots script changed, took 251.5 CPU minutes and 48.8 minutes of wall time. Every process ran slower: the lanes 1116.6, 1751.9 and 1110.3 CPU s (1.56 to 1.65 s a bit against 0.84 to 0.98), the flow 1870 CPU s against 1246, the spec stage 1981 s of wall time against 1376. The Newton work is the same, so the CPU figure on this machine moves by about 40% with its state, and the budget of 200 minutes is not yet held with margin. The next cuts to weigh are the offset bench's 20 samples run twice (as itself and under the crossed-trim fault) and the lane's repeat of the model work.
+
+The CI run of commit b891b54 ran the same decks again (it adds a bench that no row runs, and documents) and took 472.7 CPU minutes and 82.9 minutes of wall time. The lanes took 1927.9, 2852.0 and 1919.9 CPU s (1.83 to 2.47 s a bit), the flow 3251 CPU s and the spec stage 3513 s of wall time. With the same decks at 181.3, 251.5 and 472.7 CPU minutes in three runs, the CPU time here follows the machine's speed a process more than the work, and the budget of 200 minutes is held only in the first run's machine state.
