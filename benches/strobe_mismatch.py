@@ -1,20 +1,19 @@
 """Strobe line and clock buffer mismatch"""
 
 import os
-import re
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from clock_mismatch import HALF_PERIOD, SWITCH, SWITCH_SETTLE, spacing_error, stalls  # noqa: E402
+import clock_mismatch  # noqa: E402
+from clock_mismatch import HALF_PERIOD, SWITCH, SWITCH_SETTLE, cpu_seconds, spacing_error, stalls  # noqa: E402
 from waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 2 * HALF_PERIOD
 # The ideal clock needs no receiver to settle, and the line at slow passes its first edge by 3 ns.
 SETTLE = 4.0e-9
 SIGNALS = ("v(ck)", "v(ck_strobe)", "v(ck_even)", "v(ck_odd)", "v(vdd_rx)", "v(vss_rx)")
-CPU_LINE = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", re.M)
 
 
 class MismatchError(RuntimeError):
@@ -113,14 +112,9 @@ def main():
     # Report the run's cost beside its figures
     try:
         with open(os.path.join(folder, "run.log")) as handle:
-            found = CPU_LINE.findall(handle.read())
-    except OSError:
-        found = []
-    if found:
-        print(f"strobe_mismatch: analysis took {float(found[-1]):.1f} s of CPU")
-    else:
-        print("strobe_mismatch: no analysis time found in run.log")
-
+            print(f"strobe_mismatch: analysis took {cpu_seconds(handle.read()):.1f} s of CPU")
+    except (OSError, clock_mismatch.MismatchError) as error:
+        print(f"strobe_mismatch: no cost found ({error})")
 
 if __name__ == "__main__":
     main()
