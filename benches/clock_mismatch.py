@@ -68,16 +68,23 @@ def spacing_error(even, odd, start, stop):
     return float(np.max(np.abs(np.diff(merged) - HALF_PERIOD)))
 
 
-def measure(waves):
-    """Lag of ck behind its main lobes, and the strobe phases at the trained code and at code 32."""
+def checked(waves, signals):
+    """The waveforms by lower-case name, once every signal is there and the run reaches two periods at code 32."""
     waves = {name.lower(): value for name, value in waves.items()}
-    for name in ("time",) + SIGNALS:
+    for name in ("time",) + signals:
         if name not in waves:
             raise MismatchError(f"waveform {name} is missing")
-    time = waves["time"]
-    end = time[-1]
+    end = waves["time"][-1]
     if end < SWITCH + SWITCH_SETTLE + 2 * PERIOD:
         raise MismatchError(f"the run stops at {end * 1e9:.2f} ns, before two periods at code 32")
+    return waves
+
+
+def measure(waves):
+    """Lag of ck behind its main lobes, and the strobe phases at the trained code and at code 32."""
+    waves = checked(waves, SIGNALS)
+    time = waves["time"]
+    end = time[-1]
     level_tx = float(np.max(waves["v(clock_tx)"])) / 2
     level_rx = float(np.median(waves["v(vdd_rx)"] + waves["v(vss_rx)"])) / 2
     figures = {}

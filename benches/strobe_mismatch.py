@@ -6,18 +6,14 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import clock_mismatch  # noqa: E402
-from clock_mismatch import HALF_PERIOD, SWITCH, SWITCH_SETTLE, cpu_seconds, spacing_error, stalls  # noqa: E402
+from clock_mismatch import (HALF_PERIOD, SWITCH, SWITCH_SETTLE, MismatchError, checked, cpu_seconds,  # noqa: E402
+                            spacing_error, stalls)
 from waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 PERIOD = 2 * HALF_PERIOD
 # The ideal clock needs no receiver to settle, and the line at slow passes its first edge by 3 ns.
 SETTLE = 4.0e-9
 SIGNALS = ("v(ck)", "v(ck_strobe)", "v(ck_even)", "v(ck_odd)", "v(vdd_rx)", "v(vss_rx)")
-
-
-class MismatchError(RuntimeError):
-    pass
 
 
 def high_time(time, value, level, start, stop):
@@ -53,14 +49,9 @@ def skew(even, odd, input_high, start, stop):
 
 def measure(waves):
     """Input duty, line output duty, strobe spacing and skew at the trained code and at code 32."""
-    waves = {name.lower(): value for name, value in waves.items()}
-    for name in ("time",) + SIGNALS:
-        if name not in waves:
-            raise MismatchError(f"waveform {name} is missing")
+    waves = checked(waves, SIGNALS)
     time = waves["time"]
     end = time[-1]
-    if end < SWITCH + SWITCH_SETTLE + 2 * PERIOD:
-        raise MismatchError(f"the run stops at {end * 1e9:.2f} ns, before two periods at code 32")
     level = float(np.median(waves["v(vdd_rx)"] + waves["v(vss_rx)"])) / 2
     windows = {"trained": (SETTLE, SWITCH), "code32": (SWITCH + SWITCH_SETTLE, end)}
     figures = {}
@@ -113,7 +104,7 @@ def main():
     try:
         with open(os.path.join(folder, "run.log")) as handle:
             print(f"strobe_mismatch: analysis took {cpu_seconds(handle.read()):.1f} s of CPU")
-    except (OSError, clock_mismatch.MismatchError) as error:
+    except (OSError, MismatchError) as error:
         print(f"strobe_mismatch: no cost found ({error})")
 
 if __name__ == "__main__":

@@ -14,19 +14,11 @@ UI = 800e-12
 LINE_DELAY = 1.5e-9
 BUFFER_DELAY = 100e-12
 
+from test_clock_mismatch import square  # noqa: E402
+
 spec = importlib.util.spec_from_file_location("bench_strobe_mismatch", SCRIPT)
 strobe_mismatch = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(strobe_mismatch)
-
-
-def square(time, edges, supply=1.2, edge=40e-12):
-    """A logic waveform starting low that toggles at each edge, with linear edges."""
-    level = np.zeros_like(time)
-    for index, when in enumerate(np.sort(edges)):
-        ramp = np.clip((time - when) / edge + 0.5, 0, 1)
-        high = index % 2 == 0
-        level = np.where(time >= when - edge / 2, ramp if high else 1 - ramp, level)
-    return supply * level
 
 
 def waves(input_error=0.0, line_error=0.0, odd_late=0.0, stop=22.8e-9, stop_odd_at=None):
