@@ -37,10 +37,10 @@ xclock_termination ckr_p ckr_n vdd_rx vss_rx termination
 xclock_receiver ckr_p ckr_n ck vdd_ck vss_rx clock_receiver
 
 * strobe code
-* The trained codes follow the model bench's choice at each corner (3 at slow, 26 at typical, 10
+* The trained codes follow the model bench's choice at each corner (23 at slow, 25 at typical, 10
 * at fast). Segments above the trained code up to 32 switch on at 14.4 ns, so the line runs at
 * code 32 for the rest of the transient.
-.param trained={vdd_rx < 1.17 ? 3 : vdd_rx > 1.23 ? 10 : 26}
+.param trained={vdd_rx < 1.17 ? 23 : vdd_rx > 1.23 ? 10 : 25}
 .func level(segment) {segment <= trained ? vdd_rx : 0}
 von1 on1 vss_rx pwl(0 {level(1)} 14.4n {level(1)} 14.46n {vdd_rx})
 von2 on2 vss_rx pwl(0 {level(2)} 14.4n {level(2)} 14.46n {vdd_rx})

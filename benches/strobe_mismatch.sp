@@ -13,9 +13,9 @@ vclock clock_source vss_rx pulse(0 {vdd_rx} 1n 50p 50p 750p 1.6n)
 xclock ck clock_source vdd_rx vss_rx sg13g2_buf_4
 
 * strobe code
-* The trained codes follow the model bench's choice at each corner (3 at slow, 26 at typical, 10
+* The trained codes follow the model bench's choice at each corner (23 at slow, 25 at typical, 10
 * at fast). Segments above the trained code up to 32 switch on at 14.4 ns, as in clock_mismatch.
-.param trained={vdd_rx < 1.17 ? 3 : vdd_rx > 1.23 ? 10 : 26}
+.param trained={vdd_rx < 1.17 ? 23 : vdd_rx > 1.23 ? 10 : 25}
 .func level(segment) {segment <= trained ? vdd_rx : 0}
 von1 on1 vss_rx pwl(0 {level(1)} 14.4n {level(1)} 14.46n {vdd_rx})
 von2 on2 vss_rx pwl(0 {level(2)} 14.4n {level(2)} 14.46n {vdd_rx})

@@ -6,28 +6,46 @@
 * level, and the difference steals reference current from the first stage, so the fixed
 * tap trip stays above the return lobe. Blanking after each ck edge was left out because
 * a return lobe above the trip is a stable lock with or without it.
+* Between lobes the coil holds about 10 mV of the return lobe's sign, which the two stages
+* amplify about seven times at rest, so a few mV of stage or detector offset leaves one
+* detector resting at its trip. Two slow loops bias the input gates to take that offset out.
 
 * input routing from the termination, about 40 um each
 XCW1 ckp vss cparasitic c=6f
 XCW2 ckn vss cparasitic c=6f
 
 * AC coupling
-* The termination holds the coil at 0.65 of vdd. The inputs are AC coupled and the gates re-biased
-* at 0.75 of vdd by their own divider, which gives the long tail devices more headroom and keeps the
-* pair's bias apart from the termination's.
 * 216 fF is about ten times the pair gate load, so the lobe loses about 10%.
 XC1 ckp gp cap_cmim w=12u l=12u
 XC2 ckn gn cap_cmim w=12u l=12u
-* 20 kohm with 216 fF puts the high-pass corner near 37 MHz, far below the lobe spectrum
-XR1 gbias gp vss rppd w=0.5u l=38u b=0
-XR2 gbias gn vss rppd w=0.5u l=38u b=0
 
-* gate bias
-* 40 kohm divider draws 30 uA
-XR3 vdd gbias vss rppd w=0.5u l=19u b=0
-XR4 gbias vss vss rppd w=0.5u l=58u b=0
-* 150 fF holds gbias against the pair's gate coupling
-XC3 gbias vss cap_cmim w=10u l=10u
+* offset loop
+* Each gate takes its bias from the opposite tap through a low-pass, so the loop holds the
+* two stages' mean output difference near zero and sets the gates at the taps' level.
+* 50 kohm of rhigh keeps the tap loading near 1 fF
+XRF1 tapn lfp vss rhigh w=0.5u l=17u b=0
+XRF3 tapp lfn vss rhigh w=0.5u l=17u b=0
+* 486 fF across the pair, about 26 ns for the difference, while the common mode settles at once
+XCF lfp lfn cap_cmim w=18u l=18u
+* 20 kohm with the other gate feed puts the input high-pass near 55 MHz
+XRF2 lfp gp vss rppd w=0.5u l=38u b=0
+XRF4 lfn gn vss rppd w=0.5u l=38u b=0
+
+* detector balance loop
+* The detectors' own offsets lie outside the first loop. Their outputs rest in their linear
+* range, so the mean of sb against rb tells which detector sits nearer its trip, and that
+* difference shifts the gates the other way.
+* A narrow pmos and 40 kohm of rhigh for each low-pass. The pmos isolates sb from the resistor,
+* because 1.3 fF of rhigh on sb raised the slow trip by 23 mV.
+XMPD1 sb vss sbi vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRD1 sbi sbf vss rhigh w=0.5u l=13.5u b=0
+XMPD2 rb vss rbi vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XRD2 rbi rbf vss rhigh w=0.5u l=13.5u b=0
+* 864 fF across the pair, about 60 ns for the difference
+XCD sbf rbf cap_cmim w=24u l=24u
+* 40 kohm, a third of the gate bias weight
+XRD3 sbf gp vss rppd w=0.5u l=76u b=0
+XRD4 rbf gn vss rppd w=0.5u l=76u b=0
 
 * tail reference
 * 11 kohm from vdd gives about 50 uA, so the tails follow vdd and the rppd corner

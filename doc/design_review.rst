@@ -268,10 +268,10 @@ A review of the whole lane at one commit reran the model on its CI run's figures
      - Each phase passes four inverters inside the deserialiser.
      - Rows ``deserialiser_data_setup``, ``deserialiser_data_hold``, ``lane_data_setup`` and ``lane_data_hold``.
    * - 40
-     - Under mismatch the forwarded clock receiver trips on the return lobe in a few samples a corner, displacing or stopping the comparator clocks.
+     - Under mismatch the clock receiver trips on the return lobe, displacing or stopping the comparator clocks.
      - high
-     - None yet. Both gain stages saturate on either lobe, and none of twelve attempts is kept.
-     - Rows ``clock_lag_mismatch``, ``strobe_stalls_mismatch`` and ``strobe_spacing_mismatch``, open in ``signoff/pending``.
+     - Two slow loops take the stage and detector offsets out at the input gates.
+     - Bench ``clock_mismatch``; spacing stays open for the strobe line.
 
 Block cases in CI
 -----------------

@@ -169,7 +169,7 @@ The eight block benches (`serialiser_boundary`, `pulse_ontime`, `tx_pulse`, `fro
 | `nrz_latch set_even set_odd reset_even reset_odd nrz` | adds `ck_even ck_odd` | a comparator output counts only while its own clock is high, because the StrongARM outputs take 200 to 350 ps to return to zero |
 | `rx_frontend ... vdd vss` | `vdd_termination vdd_comparator vdd_latch vss` | the three supplies are joined at the pads, and apart in the block so that each block's power can be read |
 | one `hbridge` and `pulse_generator` for data and clock | `hbridge` and `pulse_generator` for the data lanes, `clock_hbridge` and `clock_pulse_generator` for the forwarded clock | a bridge shaped for a flat data lobe cannot give the clock's full-strength 100 ps pulse; the clock's bridge is the data bridge's step 0 and low sides at the clock's sizes with its three unit rails merged, 13 transistors against 51, since the clock pulse is over before a slewed step would switch and its strength is fixed; the clock's pulse generator is the data one's edge detector at larger sizes with a fixed on-time near 115 ps at typical and no width code |
-| clock receiver with hysteresis near 0.6 of the lobe | fixed trip on a gain-controlled lobe | a fixed hysteresis followed the return lobes over the range of lobe amplitudes met at the corners |
+| clock receiver with hysteresis near 0.6 of the lobe | fixed trip on a gain-controlled lobe, with two slow loops that take the stage and detector offsets out at the input gates | a fixed hysteresis followed the return lobes over the range of lobe amplitudes met at the corners, and without the loops a few mV of mismatch left a detector resting at its trip |
 | self-biased inverter termination near vdd_rx/2 | rppd divider at 0.65 of vdd_rx, decoupled by 1 pF | at 0.58 V the StrongARM's nmos pair was starved at slow and decided too late |
 | trim on the StrongARM's input width with a 16-step sign segment | sign-magnitude trim, magnitude segments on both sides and the sign selecting the side | the first trim jumped 9.6 mV between codes -1 and 0 |
 | offset calibration on the training pattern | the training pattern opens with 768 quiet word cycles in which the receiver calibrates | at fast the strobe's code 0 lies inside the eye, and calibration on data left up to 12 mV of offset |

@@ -2,7 +2,7 @@
 
 The row strobe_spacing_mismatch allows the merged ck_even and ck_odd rises to stand at most 50 ps from one UI apart over 20 fixed-seed mismatch samples at typical, slow and fast. The clock receiver's own duty error takes part of that budget, so the strobe line and clock buffers must add as little as they can. Each stage of the line has its own rise and fall delay under mismatch, and the differences add up as a duty error at the line's output. The clock buffers make ck_even from one edge sense of that clock and ck_odd from the other, so the duty error becomes spacing error.
 
-The bench `strobe_mismatch` measures this part alone. An ideal 625 MHz clock at exactly 50% duty drives the line through a kit buffer (sg13g2_buf_4) on the receiving die's package and decoupling. The loads are those of `clock_mismatch` (73.6 fF on ck_even, 79.2 fF on ck_odd and 5 fF on each quarter-rate phase), and the code switches from the trained code (26 at typical, 3 at slow, 10 at fast) to 32 at 14.4 ns. You run it as follows, and each run prints the figures below.
+The bench `strobe_mismatch` measures this part alone. An ideal 625 MHz clock at exactly 50% duty drives the line through a kit buffer (sg13g2_buf_4) on the receiving die's package and decoupling. The loads are those of `clock_mismatch` (73.6 fF on ck_even, 79.2 fF on ck_odd and 5 fF on each quarter-rate phase), and the code switches from the trained code (25 at typical, 23 at slow, 10 at fast) to 32 at 14.4 ns. The attempts below were run at the trained codes of the earlier clock receiver (26, 3 and 10). You run it as follows, and each run prints the figures below.
 
     signoff sim signoff/echocoil.toml strobe_mismatch --corner slow --samples 20 -j 2
 
@@ -17,7 +17,7 @@ The skew is the line's and the buffers' own contribution, signed, with the input
 
 ## Attempts
 
-Attempt 0 is the line and buffers in `blocks/strobe_line.sp` and `blocks/clock_buffers.sp`. Attempts 1 to 5 were made on the branch `strobe`, and attempt 5 is its commit 8a74b5c. None of them is merged, because attempt 5 costs about 0.65 pJ/bit and still adds more than 20 ps at slow and at typical, while the clock receiver, which moves the spacing far more, is not mended yet (`doc/attempts/clock_receiver_mismatch.md`). Every run is 20 samples unless it says otherwise. Ranges are the smallest and largest over the samples, with the standard deviation in parentheses.
+Attempt 0 is the line and buffers in `blocks/strobe_line.sp` and `blocks/clock_buffers.sp`. Attempts 1 to 5 were made on the branch `strobe`, and attempt 5 is its commit 8a74b5c. None of them is merged, because attempt 5 costs about 0.65 pJ/bit and still adds more than 20 ps at slow and at typical, and it was made while the clock receiver still moved the spacing far more (`doc/attempts/clock_receiver_mismatch.md`). Every run is 20 samples unless it says otherwise. Ranges are the smallest and largest over the samples, with the standard deviation in parentheses.
 
 | Attempt | Change | Figures | Run |
 |---|---|---|---|
@@ -29,6 +29,8 @@ Attempt 0 is the line and buffers in `blocks/strobe_line.sp` and `blocks/clock_b
 | 5 | attempts 1 and 4, plate 3.52 um (four times the first plate's capacitance with its edge), and 8.5 fF of MIM fixed on every node | skew at code 32 from -21.0 to 14.2 ps (9.0), -34.3 to 24.6 ps (13.8) and -12.8 to 8.9 ps (6.5); at the trained code -16.5 to 12.6, -18.5 to 17.1 and -9.9 to 7.7 ps. Delay within 1.3% of attempt 0 at every code | `/work/runs/strobe_k4_typical`, `strobe_k4_slow`, `strobe_k4_fast`, `strobe_k4tune_delay` |
 
 Attempt 5 halves the line's contribution at slow and at typical, and removes the buffers' systematic skew. The fixed plates restore the delay at each code, so the trained codes stay where they were, but they also slow the edges. This raises the slow standard deviation at code 32 from 12.3 ps (attempt 1) to 13.8 ps. The contribution still reaches 34.3 ps in one slow sample (sample 9, which gave -64.2 ps before) and 21.0 ps at typical, which leaves the clock receiver's duty error only about 16 ps of the row's 50 ps at slow.
+
+With the mended clock receiver the trained codes moved to 25 at typical and 23 at slow. Attempt 0 at those codes (runs `/work/runs/sm_final_typical`, `sm_final_slow`): skew at the trained code -23.0 to 31.7 ps (14.6) and -43.8 to 48.4 ps (23.2), spacing error up to 32.2 and 59.1 ps; at code 32 as before, -32.5 to 41.7 ps and -64.2 to 64.6 ps, spacing error up to 41.4 and 79.3 ps. At slow the longer trained line now takes most of the 50 ps alone. In the clock path's own mismatch run (`/work/runs/cm_final_slow`) the receiver's mean rise and fall lags differ by at most 25 ps in the samples that miss the spacing row. A sample of this bench draws the line's devices otherwise than the same sample of `clock_mismatch`, whose netlist holds the transmitter and receiver as well, so the two benches are compared by their spread and not sample by sample.
 
 ## Attempt 5 against attempt 0
 
