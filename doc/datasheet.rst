@@ -505,7 +505,7 @@ After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` e
      - -1.4
      - 1.9
 
-The drift limit is the count change that moves the receive clock path by the smaller of the margins from the trained strobe to the window's edges, less one count. The model bench prints both margins at every corner, and the smaller over fast and slow was the early margin at slow, 104.8 ps (model bench runs of commit ac1754a, ``build/runs/d6_fast`` and ``d6_slow``). Because the count is the 256-cycle window over the ring period, a count is worth more of the path where the ring is slow: 8.91 ps at slow for the strobe code trained at fast, which gives 10.8 counts, against 26.6 counts on the mean slope between fast and slow (``make drift-limit``). The reset value of register 0x15 is therefore 10, and a retrain starts once the count has moved by 11. In the CI run of commit 3491c31 the smaller margin was 113.0 ps, early at slow, so the limit of 10 still holds with a count to spare. If you know your dies stay near one corner, you can write a larger limit and retrain less often.
+The drift limit is the count change that moves the receive clock path by the smaller of the margins from the trained strobe to the window's edges, less one count. The model bench prints both margins at every corner, and the smaller over fast and slow is the early margin at slow, 94.9 ps (model bench runs ``/work/runs/model_final_fast`` and ``model_final_slow``, schematic). Because the count is the 256-cycle window over the ring period, a count is worth more of the path where the ring is slow: 8.97 ps at slow for the strobe code trained at fast, which gives 9.6 counts, against 23.8 counts on the mean slope between fast and slow (``make drift-limit``). The reset value of register 0x15 is therefore 9, and a retrain starts once the count has moved by 10. If you know your dies stay near one corner, you can write a larger limit and retrain less often.
 
 Lost forwarded clock
 ~~~~~~~~~~~~~~~~~~~~
@@ -889,9 +889,9 @@ These are the project's own rows on the block benches. Each bench keeps the two 
      - clock_doublet
    * - Duty error of ck for the same three transmitters (ps)
      - at most 20
-     - 1.8, 3.1, 3.3
-     - 0.4, 6.1, 6.2
-     - 2.5, 3.0, 2.8
+     - 2.5, 2.8, 2.7
+     - 0.8, 5.7, 5.7
+     - 2.1, 2.5, 2.5
      - schematic
      - clock_doublet
    * - Strobe steps that decrease, and codes with a bad pulse, over 64 codes
@@ -924,9 +924,9 @@ These are the project's own rows on the block benches. Each bench keeps the two 
      - rx_clocking
    * - Forwarded clock path over 20 mismatch samples: latest ck edge after its main lobe (ps), stalled comparator clock periods, even/odd spacing error (ps)
      - at most 800, 0, at most 50
-     - 1482, 0, 485 (missed)
-     - 3200, 10, 5600 (missed)
-     - 1469, 1, 401 (missed)
+     - 262.6, 0, 58.5 (spacing missed)
+     - 422.7, 0, 75.6 (spacing missed)
+     - 194.8, 0, 30.9
      - schematic
      - clock_mismatch
    * - Largest move of a flip point from trim 0x00 to 0x10, without mismatch (mV)
@@ -1229,10 +1229,10 @@ The items below are open after the signoff run of commit 3491c31. A binding row 
      - -0.629 ns at slow, 1.458 ns at fast
      - at least 0
      - The path from the sequencer's state to strobe_target runs through about 40 buffers that the flow's timing repair inserts after clock tree synthesis ("Flow" attempts 6 to 8).
-   * - Forwarded clock path under mismatch (rows clock_lag_mismatch, strobe_stalls_mismatch, strobe_spacing_mismatch)
-     - ck more than a UI after its main lobe in 2, 1 and 2 of 20 samples, stalled comparator clocks in 0, 6 and 3, spacing above 50 ps in 11, 12 and 8 (typical, slow, fast)
-     - at most 800 ps, 0, at most 50 ps
-     - Both gain stages of the clock receiver saturate on either lobe, so a few mV of mismatch decide whether the return lobe trips it. Twelve receiver changes were tried and none is kept. The nearest, a fixed trip with blanking, follows no return lobe but stops in two samples at typical and fast and fails the window row at slow. From an ideal clock the strobe line and clock buffers add up to 64 ps of spacing error of their own at slow.
+   * - Even/odd strobe spacing under mismatch (row strobe_spacing_mismatch)
+     - above 50 ps in 1, 5 and 0 of 20 samples at typical, slow and fast (worst 58.5 and 75.6 ps)
+     - at most 50 ps
+     - Each stage of the strobe line adds its own rise and fall delay under mismatch. From an ideal clock the line and clock buffers alone give up to 59.1 ps at slow at the trained code 23. In the samples that miss, ck's rise and fall lags from the clock receiver differ by at most 25 ps. Four times the line's device area halves the line's share for about 0.65 pJ/bit and is not merged ("Strobe line and clock buffers on mismatch").
    * - A circuit fault that moves a row of the model
      - the pulse generator's ramp resistor fault fails the on-time row
      - one fault

@@ -81,7 +81,7 @@ A second reading of the plan and the specification found six more cases. None wa
      - The strobe is trained once. Trained at -40 C and 1.26 V and then run at 125 C and 1.14 V, an open-loop strobe line moves by a large share of the 740 ps that separates its mid code at the fast and slow corners, and the window is only about 240 ps wide.
      - high
      - A ring of strobe-line cells is counted against ``clk_word``, and the strobe code steps as the count drifts.
-     - The strobe_ring block (22 strobe line stages) runs in the model bench at every corner, which prints its period, its count over 256 cycles and the strobe position; the drift limit of 4 counts comes from those figures (``doc/attempts/strobe_ring.md``). Logic bench case ``corner_drift`` moves a link trained on the model's typical table to its fast table during traffic and ends in one retrain with no word error after it. ``make drift-run`` trains at -40 C and 1.26 V and carries data at 125 C and 1.14 V, and the reverse: 4096 of 4096 words wrong with the drift monitor off, none with it on after one retrain (datasheet, drift section).
+     - The strobe_ring block (22 strobe line stages) runs in the model bench at every corner, which prints its period, its count over 256 cycles and the strobe position; the drift limit of 9 counts comes from those figures (``doc/attempts/strobe_ring.md``). Logic bench case ``corner_drift`` moves a link trained on the model's typical table to its fast table during traffic and ends in one retrain with no word error after it. ``make drift-run`` trains at -40 C and 1.26 V and carries data at 125 C and 1.14 V, and the reverse: 4096 of 4096 words wrong with the drift monitor off, none with it on after one retrain (datasheet, drift section).
    * - 12
      - A self-synchronising PRBS7 checker sees no error in a stream of zeros, so a dead cell of the margin scan, or a dead strobe code, reads as clean when the latch holds 0.
      - high

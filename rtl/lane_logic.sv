@@ -14,9 +14,10 @@
 // no hold check. The zero input delay only gives the timer a start for that bound.
 module lane_logic #(
   // Reset value of the drift limit register, the ring count change over 256 cycles
-  // that starts a retrain. At slow a count moves the receive clock path by 8.6 to
-  // 11.5 ps, so 4 counts keep a drift under a quarter of the slow window (52 ps).
-  parameter int DRIFT_LIMIT = 10
+  // that starts a retrain. At slow a count moves the receive clock path by about 9 ps,
+  // so a retrain starts at 10 counts, inside the smaller margin from the trained strobe
+  // to the window's edges (95 ps, early at slow).
+  parameter int DRIFT_LIMIT = 9
 ) (
   input  logic       clk_word,
   input  logic       clk_nibble_tx,

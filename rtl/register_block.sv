@@ -1,7 +1,7 @@
 // Lane register block
 
 module register_block #(
-  parameter int DRIFT_LIMIT = 10
+  parameter int DRIFT_LIMIT = 9
 ) (
   input  logic         clk,
   input  logic         rst_n,
