@@ -42,3 +42,7 @@ With both register stages the CI run of commit 87580aa missed setup at slow by 0
 ## Attempt 8 (flow)
 
 The global router now reserves half of each routing layer's tracks (0.5 in `flow/fastroute.tcl`, 0.3 before). The detailed router then started from 2462 violations instead of 3057 and the flow took 1489 CPU s instead of 1676, with 0 route violations. Setup at slow moved from -0.706 to -0.629 ns (`signoff sim signoff/echocoil.toml flow`, runs `build/runs/flow_base` and `flow_adj05`, on the RTL of attempt 7). The same 40-buffer chain sits on the worst path. The timing repair after clock tree synthesis inserts it (it is absent from the placed database and present in `4_1_cts.odb`), between the xor of `state[2]` and `state[3]` and the edge walk's logic. Leaving buffering out of the setup repair's moves (`SETUP_REPAIR_SEQUENCE`) had no effect, because the flow's clock tree and global route steps of this ORFS do not pass that variable.
+
+## Attempt 9 (RTL, not aimed at timing)
+
+The drift limit's reset value went from 10 to 9, a constant in `register_block`, because the slow strobe's window margin fell with the clock receiver's change. The flow then met setup with 0.061 ns at slow (the ring counter, `ring_edges.count[0]` to `count[15]`, on the 2.5 ns ring clock) and 1.480 ns at fast, and hold with 0.186 and 0.108 ns, with no route or antenna violation, 9313 cells at 33.2% utilisation (CI run of commit dde171c, flow bench). The sequencer's path from `state[2]` to `strobe_target` now passes 5 buffers and has 0.174 ns; the timing repair after clock tree synthesis did not build the 40-buffer chain of attempts 7 and 8 on this netlist. Nothing in the flow or the sequencer changed, so the met row rests on where this netlist's repair happened to land, and a later RTL change can move it by tenths of a ns either way.
