@@ -436,7 +436,7 @@ The threshold step passes only where the lobe clears the floor, so a transmit co
 .. figure:: training_trace.png
    :width: 100%
 
-   Codes against time during bring-up in the logic testbench's bringup case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit 3491c31. The trims move during calibration in step 1, the strobe sweeps coarsely in step 2, the threshold steps up in step 3, and the fine sweep of step 5 and the threshold re-centre of step 6 follow, the re-centre walking each span's edges at every threshold code.
+   Codes against time during bring-up in the logic testbench's bringup case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit 5bd5d4f. The trims move during calibration in step 1, the strobe sweeps coarsely in step 2, the threshold steps up in step 3, and the fine sweep of step 5 and the threshold re-centre of step 6 follow, the re-centre walking each span's edges at every threshold code.
 
 If training stops, read 0x01 and 0x14. Bit 8 set means your grant never came, so check the control path. A stop in step 3 means that no threshold at or above the floor was clean, which a weak transmit code or too high a floor causes. Write 0x00 with bit 1 set to restart.
 
@@ -462,12 +462,12 @@ Each cell holds a 2-bit class. The cell of column c and row r is in register 0x2
    * - 3
      - 16 or more, or a dead cell (16 zeros in a row)
 
-With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. A row's threshold follows the rule of code 0 plus code times step only up to code 7. Above it the step shrinks, so the upper rows lie closer together in voltage than their codes suggest. The trained point should sit in a block of class 0 cells along the strobe. The re-centre keeps one code of threshold margin each way, so the cell two codes below the trained point can still lie in the quiet band and be dirty. In the logic testbench the scan found the trained point (strobe 25, threshold 4) clean with its neighbours (CI run of commit 3491c31).
+With the reset start and stride, the map covers strobe codes 0 to 60 and threshold codes 0 to 28. A row's threshold follows the rule of code 0 plus code times step only up to code 7. Above it the step shrinks, so the upper rows lie closer together in voltage than their codes suggest. The trained point should sit in a block of class 0 cells along the strobe. The re-centre keeps one code of threshold margin each way, so the cell two codes below the trained point can still lie in the quiet band and be dirty. In the logic testbench the scan found the trained point (strobe 25, threshold 4) clean with its neighbours (CI run of commit 5bd5d4f).
 
 .. figure:: margin_scan.png
    :width: 100%
 
-   Margin map read back after training in the logic testbench's margin_scan case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit 3491c31.
+   Margin map read back after training in the logic testbench's margin_scan case (RTL against the model's typical table), drawn by ``make plots`` from the CI run of commit 5bd5d4f.
 
 Drift monitor and retrain
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -476,7 +476,7 @@ After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` e
 
 ``strobe_ring`` is a ring of 22 strobe line stages closed through a NAND gate, with two of the line's load segments on at every node, so its period follows the receive clock path over process, supply and temperature. The model bench runs it at each corner and prints its period, its count over 256 word cycles, the receive clock path's delay at the trained strobe code and the strobe's place against the model's eye centre.
 
-.. list-table:: Drift monitor (model bench, schematic, CI run of commit 3491c31)
+.. list-table:: Drift monitor (model bench, schematic, CI run of commit 5bd5d4f)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -493,17 +493,17 @@ After training, and while 0x16 bit 0 is set, the logic enables ``strobe_ring`` e
      - 249.1
      - 584.3
    * - Trained strobe code
-     - 26
-     - 3
+     - 25
+     - 23
      - 10
    * - Receive clock path at the trained code (ps)
-     - 2042.3
-     - 2170.8
-     - 1161.7
+     - 2026.7
+     - 2954.6
+     - 1169.3
    * - Strobe against the model's eye centre (ps)
-     - 13.5
-     - -1.4
-     - 1.9
+     - -1.7
+     - -18.4
+     - 10.8
 
 The drift limit is the count change that moves the receive clock path by the smaller of the margins from the trained strobe to the window's edges, less one count. The model bench prints both margins at every corner, and the smaller over fast and slow is the early margin at slow, 94.9 ps (model bench runs ``/work/runs/model_final_fast`` and ``model_final_slow``, schematic). Because the count is the 256-cycle window over the ring period, a count is worth more of the path where the ring is slow: 8.97 ps at slow for the strobe code trained at fast, which gives 9.6 counts, against 23.8 counts on the mean slope between fast and slow (``make drift-limit``). The reset value of register 0x15 is therefore 9, and a retrain starts once the count has moved by 10. If you know your dies stay near one corner, you can write a larger limit and retrain less often.
 
@@ -515,7 +515,7 @@ When the FIFO sees no write for 64 word cycles, status bit 4 rises, the trained 
 Electrical characteristics
 --------------------------
 
-Every table in this section comes from the signoff run of commit 3491c31 in CI at the three corners below, unless it names another run. Paragraphs and plots that name the CI run of commit fc820b3 or 87580aa describe the design before the sixth window attempt or before the trim and deserialiser changes (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold). The Bench column names the bench of that run. Source says what was simulated:
+Every table in this section comes from the signoff run of commit 5bd5d4f in CI at the three corners below, unless it names another run. Paragraphs and plots that name the CI run of commit fc820b3 or 87580aa describe the design before the sixth window attempt or before the trim and deserialiser changes (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold). The Bench column names the bench of that run. Source says what was simulated:
 
 - schematic, the hand-written block netlists with junction areas and estimated wire loads
 - extracted, the receive front end as Magic's extraction of its layout with wiring capacitance (every deck that holds rx_frontend simulates it)
@@ -600,16 +600,16 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - lane
    * - Sampling window (UI)
      - at least 0.3, binds at slow
-     - 0.4069
-     - 0.3143
-     - 0.4122
+     - 0.4308
+     - 0.3071
+     - 0.4112
      - model
      - model
    * - Sampling window with a 30 um lateral misalignment (UI)
      - stretch, at least 0.2
-     - 0.4041
-     - 0.3142
-     - 0.4085
+     - 0.4277
+     - 0.3072
+     - 0.4075
      - model
      - model
    * - Noise sigma N assumed by both windows (mV)
@@ -621,30 +621,30 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - model
    * - Random jitter tau_j assumed by both windows (ps)
      -
-     - 1.81
-     - 2.28
-     - 1.15
+     - 1.79
+     - 2.73
+     - 1.13
      - schematic and extracted, .noise
      - model
    * - Training from reset (us)
      - at most 50
      - 30.36
-     - 28.53
-     - 42.18
+     - 30.61
+     - 41.34
      - RTL
      - model
    * - Pulse peak, model against lane (%)
      - at most 20
-     - 4.16
-     - 2.34
-     - 3.37
+     - 2.82
+     - 1.52
+     - 3.91
      - model, schematic, extracted
      - lane
    * - Eye at the trained threshold, model against lane (%)
      - at most 20
-     - 1.99
-     - 2.39
-     - 1.16
+     - 2.16
+     - 2.46
+     - 0.88
      - model, schematic, extracted
      - lane
    * - PRBS7 bit errors in the transistor lane
@@ -679,13 +679,13 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      - Limit
      - Row
    * - Worst setup slack (ns)
-     - -0.629, missed
-     - 1.458
+     - 0.061
+     - 1.480
      - at least 0
      - setup_slack
    * - Worst hold slack (ns)
-     - 0.179
-     - 0.115
+     - 0.186
+     - 0.108
      - at least 0
      - hold_slack
    * - Detailed-route and antenna violations
@@ -699,9 +699,9 @@ Each row is judged at every corner unless its limit says otherwise, and some bin
      -
      -
 
-The flow times clk_word at 6.4 ns, clk_nibble_tx and clk_nibble_rx at 3.2 ns and the drift monitor's ring at 2.5 ns, below strobe_ring's shortest period of 2.80 ns at fast. The crossing constraints come from the comments beside each module in ``rtl/``. The routed block holds 9607 cells on a core of 0.464 mm2 at 34.2% utilisation (CI run of commit 3491c31). The worst setup paths at slow run from the sequencer's state through the threshold re-centre's edge walk to strobe_target, through about 40 buffers that the flow's timing repair inserted after clock tree synthesis; that row stands in the open items.
+The flow times clk_word at 6.4 ns, clk_nibble_tx and clk_nibble_rx at 3.2 ns and the drift monitor's ring at 2.5 ns, below strobe_ring's shortest period of 2.80 ns at fast. The crossing constraints come from the comments beside each module in ``rtl/``. The routed block holds 9313 cells on a core of 0.464 mm2 at 33.2% utilisation (CI run of commit 5bd5d4f). The worst setup path at slow is the ring counter's carry on the 2.5 ns ring clock (0.061 ns), and the sequencer's path from its state to strobe_target follows with 0.174 ns. On earlier netlists the flow's timing repair put about 40 buffers on the sequencer's path and missed setup by up to 0.706 ns, so this margin rests on where the repair lands ("Flow" attempts 7 to 9).
 
-The eye comparison sets the lane's eye, folded from its comparator input at the trained threshold, against the model's prediction of the same runs. At typical, slow and fast the lane's eye was 370.2, 316.8, 351.8 ps against 377.6, 324.4, 355.8 ps, and the lane's main lobe 116.96, 76.71, 157.34 mV against the model's 112.10, 74.91, 152.04 mV.
+The eye comparison sets the lane's eye, folded from its comparator input at the trained threshold, against the model's prediction of the same runs. At typical, slow and fast the lane's eye was 369.4, 316.6, 363.0 ps against 377.4, 324.4, 366.2 ps, and the lane's main lobe 115.35, 76.07, 158.22 mV against the model's 112.10, 74.91, 152.04 mV.
 
 Transistor lane
 ~~~~~~~~~~~~~~~
@@ -721,13 +721,13 @@ The lane bench trains lane_logic on the model's table, puts the trained codes in
      - 127 of 127
      - 127 of 127
    * - Trained strobe code
-     - 26
-     - 3
+     - 25
+     - 23
      - 10
    * - Trained threshold code (mV at the comparator input)
      - 3 (21.6)
      - 3 (23.0)
-     - 6 (40.4)
+     - 5 (34.4)
    * - Width and strength codes
      - 2, 7
      - 1, 7
@@ -741,17 +741,17 @@ The lane bench trains lane_logic on the model's table, puts the trained codes in
      - 10.57
      - 14.49
    * - Largest droop of vdd_rx at the front end (mV)
-     - 0.71
-     - 0.49
-     - 1.00
+     - 0.72
+     - 0.53
+     - 1.02
    * - Bridge's idle output resistance (ohm)
      - 25.64
      - 36.07
      - 21.77
    * - Samplers' data setup and hold on their local phases, and the spread of data changes before the edges (ps)
-     - 421.2, 322.9, 44.0
-     - 247.1, 464.5, 69.6
-     - 539.0, 218.6, 34.9
+     - 418.7, 321.2, 44.6
+     - 252.6, 464.8, 65.4
+     - 538.9, 221.2, 29.3
 
 A run of 254 bits proves no low error rate, and ngspice's devices add no noise in a transient run. This datasheet therefore claims no error rate from the lane. Every BER figure here is a model estimate with the noise and jitter stated beside it.
 
@@ -779,25 +779,25 @@ tau_j is the quadrature sum of each stage's jitter. Each stage is held at its sw
      - 0.20
      - 0.08
    * - Clock receiver jitter (ps)
-     - 1.20
-     - 1.47
-     - 0.91
+     - 1.17
+     - 1.44
+     - 0.88
    * - Strobe line jitter (ps)
-     - 1.20
-     - 1.42
+     - 1.19
+     - 2.08
      - 0.58
    * - Clock buffers jitter (ps)
-     - 0.35
-     - 0.56
+     - 0.36
+     - 0.57
      - 0.22
    * - Threshold code at which the model judges the eye and the window
      - 3 (21.64 mV, trained)
      - 3 (23.03 mV, trained)
-     - 6 (40.36 mV, trained)
+     - 5 (34.38 mV, trained)
    * - Noiseless eye at that threshold (ps)
-     - 363.4
-     - 323.6
-     - 352.5
+     - 381.7
+     - 324.3
+     - 361.7
    * - Worst crosstalk of both aggressors (mV)
      - 4.97
      - 4.43
@@ -807,13 +807,13 @@ tau_j is the quadrature sum of each stage's jitter. Each stage is held at its sw
      - 5.55, 4.52
      - 5.97, 6.35
    * - Strobe shift for vdd_rx 10 mV higher (ps)
-     - -34.0
-     - -38.1
-     - -17.0
+     - -33.5
+     - -52.6
+     - -16.9
    * - Strobe movement for 2 mV of vdd_rx noise, taken off the window (ps)
-     - 6.80
-     - 7.62
-     - 3.39
+     - 6.69
+     - 10.52
+     - 3.37
 
 The stage jitter is from the schematic blocks and the noise sigma from the extracted front end. The steps are from the extracted front end and the supply shift from the schematic receive clock path.
 
@@ -822,12 +822,12 @@ The window takes the supply noise as a timing term. The clock path's shift for 2
 .. figure:: eye.png
    :width: 100%
 
-   Comparator input folded on the serialiser's bit starts at each corner: the transistor lane (rx_frontend extracted, every other block schematic) above, the model on the same run's block figures and bit streams below, with the eye at the trained threshold shaded. Drawn by ``make plots`` from the CI run of commit 3491c31.
+   Comparator input folded on the serialiser's bit starts at each corner: the transistor lane (rx_frontend extracted, every other block schematic) above, the model on the same run's block figures and bit streams below, with the eye at the trained threshold shaded. Drawn by ``make plots`` from the CI run of commit 5bd5d4f.
 
 .. figure:: bathtub.png
    :width: 100%
 
-   The model's BER estimate against strobe offset at each corner, with the noise sigma and tau_j of the jitter table in its legend and the 1e-12 window marked. Drawn by ``make plots`` from the CI run of commit 3491c31. It is a model estimate, and no error rate is claimed from the lane.
+   The model's BER estimate against strobe offset at each corner, with the noise sigma and tau_j of the jitter table in its legend and the 1e-12 window marked. Drawn by ``make plots`` from the CI run of commit 5bd5d4f. It is a model estimate, and no error rate is claimed from the lane.
 
 Block figures
 ~~~~~~~~~~~~~
@@ -869,7 +869,7 @@ These are the project's own rows on the block benches. Each bench keeps the two 
    * - ISI one UI after the lobe centre, against the lobe (%)
      - at most 10
      - 7.65
-     - 6.43
+     - 6.42
      - 9.70
      - schematic transmitter, extracted front end
      - tx_pulse
@@ -984,7 +984,7 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - data
      - 732
      - 658
-     - 867
+     - 857
    * - nrz_latch (in rx_frontend)
      - data
      - 32
@@ -993,27 +993,27 @@ Power is each block's supply charge over the compared bits of the lane bench, at
    * - deserialiser
      - data
      - 88
-     - 80
-     - 97
+     - 81
+     - 96
    * - strobe_line
      - data
-     - 235
-     - 136
+     - 231
+     - 211
      - 187
    * - clock_buffers
      - data
      - 578
      - 513
-     - 653
+     - 654
    * - Data path
      - data
-     - 6129
-     - 4689
-     - 7381
+     - 6124
+     - 4764
+     - 7369
    * - Data-path energy (pJ/bit)
      - data
      - 4.90
-     - 3.75
+     - 3.81
      - 5.90
    * - clock_pulse_generator
      - shared clock
@@ -1032,21 +1032,21 @@ Power is each block's supply charge over the compared bits of the lane bench, at
      - 90
    * - clock_receiver
      - shared clock
-     - 1042
-     - 804
-     - 1359
+     - 1009
+     - 777
+     - 1319
    * - Shared clock path
      - shared clock
-     - 4170
-     - 3294
-     - 5053
+     - 4138
+     - 3267
+     - 5013
 
 The bridge with its coil current takes 63% of the data path at typical, and it grows with the width code. The four StrongARMs take 0.59 pJ/bit at typical, because their trim segments and sign switches are charged at every decision.
 
 Receive front end layout
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit 3491c31 on the front end's own configuration.
+``rx_frontend`` is drawn in Magic Tcl from the kit's device generators and extracted for every bench that holds it. The figures below come from the signoff run of commit 5bd5d4f on the front end's own configuration.
 
 In each StrongARM the trim's segment switches keep their contacts on the middle 30% of each strip and their via1 on the 40% that meets their own track, and each side rail (sidep, siden) crosses to the other half of the cell and runs beside that half's pair drain track. The sign switch ties one rail to the falling tail at every decision while the other floats, so the rails must couple equally to dp and dn. Row ``trim_sign_jump`` holds the move of each flip point from trim 0x00 to 0x10 within 2 mV at every corner (sign_jump bench, without mismatch). A tail track runs beside dn's track for 18 um and holds the flip point at code 0x00 near -2 mV, as it was before the rails were balanced. Without it the flip points sat 5 mV higher, calibration trained every trim to +1 or +2, and the model's window at typical fell to 0.06 UI (model bench run not kept), so the threshold training is known to depend on where the untrimmed flip point lies.
 
@@ -1070,7 +1070,7 @@ In each StrongARM the trim's segment switches keep their contacts on the middle 
 .. figure:: rx_frontend_layout.png
    :width: 100%
 
-   The drawn receive front end, by ``make layout-plot`` from the GDS that ``make layout`` builds at commit 3491c31.
+   The drawn receive front end, by ``make layout-plot`` from the GDS that ``make layout`` builds at commit 5bd5d4f.
 
 Special cases
 -------------
@@ -1215,7 +1215,7 @@ A link trained at one end of the temperature and supply range loses every word a
 What is not met
 ---------------
 
-The items below are open after the signoff run of commit 3491c31. A binding row that stands open holds back a release.
+The items below are open after the signoff run of commit 5bd5d4f. A binding row that stands open holds back a release.
 
 .. list-table:: Open items
    :header-rows: 1
@@ -1225,10 +1225,6 @@ The items below are open after the signoff run of commit 3491c31. A binding row 
      - Best figure
      - Limit
      - Reason
-   * - Setup slack of the routed lane logic
-     - -0.629 ns at slow, 1.458 ns at fast
-     - at least 0
-     - The path from the sequencer's state to strobe_target runs through about 40 buffers that the flow's timing repair inserts after clock tree synthesis ("Flow" attempts 6 to 8).
    * - Even/odd strobe spacing under mismatch (row strobe_spacing_mismatch)
      - above 50 ps in 1, 5 and 0 of 20 samples at typical, slow and fast (worst 58.5 and 75.6 ps)
      - at most 50 ps
@@ -1236,15 +1232,15 @@ The items below are open after the signoff run of commit 3491c31. A binding row 
    * - A circuit fault that moves a row of the model
      - the pulse generator's ramp resistor fault fails the on-time row
      - one fault
-     - A fault on a model row reruns the model bench at every corner, about 28 CPU minutes, which the 200-minute CI budget does not hold with this run's 181.3 minutes.
+     - A fault on a model row reruns the model bench at every corner, about 28 CPU minutes, which the 200-minute CI budget does not hold beside this run's 243.8 minutes.
    * - Data-path energy (stretch)
      - 4.90 pJ/bit at typical
      - at most 4.0
      - The bridge and its coil current take most of it. A stretch row gates nothing.
 
-The sampling window is met at every corner, at slow by 0.014 UI. The design changes behind it, and the five attempts before them, are in "Sampling window at the slow corner".
+The sampling window is met at every corner, at slow by 0.007 UI. The design changes behind it, and the five attempts before them, are in "Sampling window at the slow corner". The mended clock receiver's path is 16 ps slower at slow, which moved the slow strobe from code 3 to the next copy of the eye at code 23, where the longer line's jitter took the slow window from 0.3143 to 0.3071 UI ("Clock receiver on mismatch").
 
 Verification
 ------------
 
-The signoff run of commit 3491c31 in CI ended SIGNOFF OPEN on the lane's configuration, with 44 of 48 rows passed and the four misses in the open items, and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure), the pulse generator's rise ramp resistor at half its length (the on-time row) and a via left out of the first comparator's clock in the layout (LVS) were caught. 518 unit tests passed. The run took 33.6 minutes of wall time and 181.3 minutes of CPU time on 8 cores, within the 200 minutes that CI allows a machine with 2 cores. The CI run of commit 7764b2b (documents, pending reasons and the bathtub plot's trim check added) ended the same way with the same figures but took 48.8 minutes and 251.5 CPU minutes, every process 40 to 80% slower, so the budget is met only on a machine in the first run's state. The release check was not run.
+The signoff run of commit 5bd5d4f in CI ended SIGNOFF OPEN on the lane's configuration, with 47 of 48 rows passed and the one miss in the open items, and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure), the pulse generator's rise ramp resistor at half its length (the on-time row) and a via left out of the first comparator's clock in the layout (LVS) were caught. 526 unit tests passed. The run took 44.0 minutes of wall time and 243.8 minutes of CPU time on 8 cores, over the 200 minutes that CI allows a machine with 2 cores. Nearly the same decks took 181.3 CPU minutes in the CI run of commit 3491c31 and 251.5 and 472.7 in those of commits 7764b2b and b891b54, with every process slower in the later runs, so the budget is met only on a machine in the first run's state. The release check was not run.

@@ -16,7 +16,7 @@ The [datasheet](doc/datasheet.rst) is the user guide: ports, registers, bring-up
 
 ## Results
 
-Every figure below comes from the CI run of commit 3491c31 (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset, logic and flow benches, the eight block benches and the sign_jump bench at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
+Every figure below comes from the CI run of commit 5bd5d4f (`.ci/run` on a clean clone with an empty HOME), whose `signoff run` ran the model, lane, offset, logic and flow benches, the eight block benches and the sign_jump bench at their corners on `signoff/echocoil.toml`, and the front end's DRC, LVS, extraction and pattern row on `signoff/rx_frontend.toml`, unless the row names another run. The source column says whether a figure is from the transistor schematic (hand-written netlists), from the receive front end's extracted layout (the termination, four StrongARMs and the latch as Magic's extraction, with its wiring capacitance), from the model, or from the logic's RTL against the model. Every deck keeps the two dies on their own packages. A short run proves no low error rate and ngspice's devices are silent in transient, so no BER is claimed from the lane. The model's BER estimate is stated with the noise and jitter that it assumes.
 
 | Figure | typical | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -25,19 +25,19 @@ Every figure below comes from the CI run of commit 3491c31 (`.ci/run` on a clean
 | Received main lobe at the comparator input, code 7 (row pulse_peak) | 112.5 mV | 75.4 mV | 149.3 mV | at least 60 | schematic transmitter, extracted front end, model bench, smallest over the four width codes |
 | Largest strobe step (row strobe_step) | 25.8 ps | 42.2 ps | 16.8 ps | at most 50 | schematic, model bench, all 64 codes |
 | Strobe range (row strobe_range) | 1507 ps | 2398 ps | 938 ps | at least 800 | schematic, model bench |
-| Sampling window at a BER estimate of 1e-12 (row window), at the trained threshold | 0.4069 UI | 0.3143 UI | 0.4122 UI | at least 0.3 | model |
-| Noiseless eye at the trained threshold | 363.4 ps | 323.6 ps | 352.5 ps |  | model |
-| Trained threshold code and threshold, with the comparator's threshold at code 0 (row window_threshold: the lane's logged threshold against the row's) | 3, 21.64 mV (code 0: 4.91 mV) | 3, 23.03 mV (code 0: 6.38 mV) | 6, 40.36 mV (code 0: 4.51 mV) |  | RTL against the model's table; lane |
-| Window with a 30 um lateral misalignment (stretch row) | 0.404 UI | 0.314 UI | 0.409 UI | stretch 0.2 | model |
-| Noise N and jitter tau_j that the estimate assumes | 0.76 mV, 1.81 ps | 0.96 mV, 2.28 ps | 0.61 mV, 1.15 ps |  | extracted front end and schematic blocks, .noise runs |
-| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.20, 1.20, 0.35 ps | 0.84, 0.20, 1.47, 1.42, 0.56 ps | 0.33, 0.08, 0.91, 0.58, 0.22 ps | plan: 5 ps for both paths | schematic and extracted, .noise runs at the trained strobe code |
-| Receive clock path's strobe shift for vdd_rx 10 mV higher at the trained code, and the window's supply term for 2 mV | -34.0 ps; 6.80 ps | -38.1 ps; 7.62 ps | -17.0 ps; 3.39 ps |  | schematic, model bench's supply runs; the copy one UI away is `make second-copy`, not run on this design |
+| Sampling window at a BER estimate of 1e-12 (row window), at the trained threshold | 0.4308 UI | 0.3071 UI | 0.4112 UI | at least 0.3 | model |
+| Noiseless eye at the trained threshold | 381.7 ps | 324.3 ps | 361.7 ps |  | model |
+| Trained threshold code and threshold, with the comparator's threshold at code 0 (row window_threshold: the lane's logged threshold against the row's) | 3, 21.64 mV (code 0: 4.91 mV) | 3, 23.03 mV (code 0: 6.38 mV) | 5, 34.38 mV (code 0: 4.51 mV) |  | RTL against the model's table; lane |
+| Window with a 30 um lateral misalignment (stretch row) | 0.428 UI | 0.307 UI | 0.408 UI | stretch 0.2 | model |
+| Noise N and jitter tau_j that the estimate assumes | 0.76 mV, 1.79 ps | 0.96 mV, 2.73 ps | 0.61 mV, 1.13 ps |  | extracted front end and schematic blocks, .noise runs |
+| tau_j's shares: data transmitter, clock transmitter, clock receiver, strobe line at the trained code, clock buffers | 0.51, 0.12, 1.17, 1.19, 0.36 ps | 0.84, 0.20, 1.44, 2.08, 0.57 ps | 0.33, 0.08, 0.88, 0.58, 0.22 ps | plan: 5 ps for both paths | schematic and extracted, .noise runs at the trained strobe code |
+| Receive clock path's strobe shift for vdd_rx 10 mV higher at the trained code, and the window's supply term for 2 mV | -33.5 ps; 6.69 ps | -52.6 ps; 10.52 ps | -16.9 ps; 3.37 ps |  | schematic, model bench's supply runs; the copy one UI away is `make second-copy`, not run on this design |
 | Worst crosstalk C of both aggressors | 5.0 mV | 4.4 mV | 5.9 mV | budget 8% of S | model |
-| Training from reset (row training) | 30.4 us | 28.5 us | 42.2 us | at most 50 | RTL against the model's table |
-| Trained strobe, threshold and width codes | 26, 3, 2 | 3, 3, 1 | 10, 6, 3 |  | RTL against the model's table |
+| Training from reset (row training) | 30.4 us | 30.6 us | 41.3 us | at most 50 | RTL against the model's table |
+| Trained strobe, threshold and width codes | 25, 3, 2 | 23, 3, 1 | 10, 5, 3 |  | RTL against the model's table |
 | Threshold and trim step of the comparators | 5.58 mV, 5.39 mV | 5.55 mV, 4.52 mV | 5.97 mV, 6.35 mV |  | extracted front end, model bench's ramp |
-| Peak, model against lane (row peak_agreement) | 4.2% (112.1 mV against 117.0) | 2.3% (74.9 mV against 76.7) | 3.4% (152.0 mV against 157.3) | at most 20 | model, and the lane's schematic blocks and extracted front end |
-| Eye at the trained threshold, the model's prediction of the same lane runs against the lane (row window_agreement) | 2.0% (377.6 against 370.2 ps) | 2.4% (324.4 against 316.8 ps) | 1.2% (355.8 against 351.8 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Peak, model against lane (row peak_agreement) | 2.8% (112.1 mV against 115.4) | 1.5% (74.9 mV against 76.1) | 3.9% (152.0 mV against 158.2) | at most 20 | model, and the lane's schematic blocks and extracted front end |
+| Eye at the trained threshold, the model's prediction of the same lane runs against the lane (row window_agreement) | 2.2% (377.4 against 369.4 ps) | 2.5% (324.4 against 316.6 ps) | 0.9% (366.2 against 363.0 ps) | at most 20 | model, and the lane's schematic blocks and extracted front end |
 | Comparator offset after trim, worst of four over 20 mismatch samples, each flip point bisected over the whole span (row offset) | 8.56 mV | 7.92 mV | 8.75 mV | at most 10 | extracted front end, offset bench |
 | Trained trim codes over 20 samples, and codes at the end of the range (row trim_at_end) | -2 to +1, none | -2 to +2, none | -1 to +1, none | none at 15 | extracted front end, offset bench |
 | Largest move of a flip point from trim 0x00 to 0x10, both zero trim (row trim_sign_jump) | 0.32 mV | 0.89 mV | 1.24 mV | at most 2 | extracted front end, sign_jump bench, without mismatch |
@@ -46,27 +46,27 @@ Every figure below comes from the CI run of commit 3491c31 (`.ci/run` on a clean
 | Bridge's idle output resistance behind the aggressor coils | 25.6 ohm | 36.1 ohm | 21.8 ohm |  | schematic, lane bench's pulse run |
 | Narrowest serialiser pulse at the boundary bit (row serialiser_min_pulse) | 776.7 ps | 769.4 ps | 787.2 ps | at least 700 | schematic, serialiser_boundary |
 | On-time at the width code nearest 375 ps (row pulse_ontime_window) | 403.8 ps | 406.0 ps | 362.3 ps | 330 to 420 | schematic, pulse_ontime |
-| ISI one UI after the lobe centre, at the model's width code (row tx_pulse_isi) | 7.65% | 6.43% | 9.70% | at most 10 | schematic transmitter, extracted front end, tx_pulse |
+| ISI one UI after the lobe centre, at the model's width code (row tx_pulse_isi) | 7.65% | 6.42% | 9.70% | at most 10 | schematic transmitter, extracted front end, tx_pulse |
 | Front-end pattern errors, 010 and 101 on even and odd UIs (rows frontend_*, and pattern_errors of the front end's own configuration) | 0 | 0 | 0 | 0 | extracted front end, frontend_pattern |
-| Missed clock edges and duty error, own, slow and fast transmitter's doublet (rows clock_*) | 0; 1.8, 3.1, 3.3 ps | 0; 0.3, 6.1, 6.2 ps | 0; 2.5, 3.0, 2.8 ps | 0; at most 20 | schematic, clock_doublet |
+| Missed clock edges and duty error, own, slow and fast transmitter's doublet (rows clock_*) | 0; 2.5, 2.8, 2.7 ps | 0; 0.8, 5.7, 5.7 ps | 0; 2.1, 2.5, 2.5 ps | 0; at most 20 | schematic, clock_doublet |
 | Strobe line decreasing steps and bad pulses over 64 codes (rows strobe_monotonic, strobe_bad_pulses) | 0, 0 | 0, 0 | 0, 0 | 0 | schematic, strobe_delay |
 | Quarter-rate phase edge at the deserialiser's port from the nearest NRZ change, and even-odd strobe spacing error (rows deserialiser_sample_margin, strobe_even_odd_duty) | 172.4 ps, 13.2 ps | 188.1 ps, 11.8 ps | 165.7 ps, 9.4 ps | at least 150; at most 20 | schematic, rx_clocking |
-| Samplers' data setup and hold on their local phases, nrz 150 to 550 ps after a strobe edge, and over the lane's compared bits (rows deserialiser_data_setup, deserialiser_data_hold, lane_data_setup, lane_data_hold) | 256.3, 115.5 ps; lane 421.2, 322.9 ps | 252.1, 102.3 ps; lane 247.1, 464.5 ps | 256.3, 122.0 ps; lane 539.0, 218.6 ps | at least 225; at least 75 | schematic, rx_clocking and lane bench |
-| Forwarded clock path over 20 mismatch samples: latest ck edge after its main lobe, stalled comparator clock periods, even/odd spacing error (rows clock_lag_mismatch, strobe_stalls_mismatch, strobe_spacing_mismatch, open) | 1482 ps, 0, 485 ps (missed) | 3200 ps, 10, 5600 ps (missed) | 1469 ps, 1, 401 ps (missed) | at most 800 ps, 0, at most 50 ps | schematic, clock_mismatch |
+| Samplers' data setup and hold on their local phases, nrz 150 to 550 ps after a strobe edge, and over the lane's compared bits (rows deserialiser_data_setup, deserialiser_data_hold, lane_data_setup, lane_data_hold) | 256.3, 115.5 ps; lane 418.7, 321.2 ps | 252.1, 102.3 ps; lane 252.6, 464.8 ps | 256.3, 122.0 ps; lane 538.9, 221.2 ps | at least 225; at least 75 | schematic, rx_clocking and lane bench |
+| Forwarded clock path over 20 mismatch samples: latest ck edge after its main lobe, stalled comparator clock periods, even/odd spacing error (rows clock_lag_mismatch, strobe_stalls_mismatch, strobe_spacing_mismatch, the last open) | 262.6 ps, 0, 58.5 ps (spacing missed) | 422.7 ps, 0, 75.6 ps (spacing missed) | 194.8 ps, 0, 30.9 ps | at most 800 ps, 0, at most 50 ps | schematic, clock_mismatch |
 | Receive front end's area and wiring capacitance (figures rx_frontend.area_um2, rx_frontend.wiring_fF), with DRC and LVS | 12535 um2, 1291 fF; 0 DRC errors, LVS match | | | | extracted layout, `signoff/rx_frontend.toml` |
 | Receiving die's ground 200 mV off the transmitting die's, DC and in 100 ps steps every 50 ns (`make ground-offset`) | 0 errors, 2.26 mV; 0 errors, 1.96 mV | | | | schematic, lane at typical, run of commit 776550b, an earlier design, not run since (disturbance at the comparator input against the same run without the offset) |
 | Logic testbench (rows logic_failures, logic_cases) | 0 failures in 27 cases, no listed miss | | | 0, at least 4 | RTL against the model's typical table, logic bench |
-| Routed lane logic, worst setup and hold slack over the slow and fast Liberty with a 5% derate, and route and antenna violations (rows setup_slack, hold_slack, route_violations) | setup -0.629 ns at slow (missed, pending) and 1.458 ns at fast, hold 0.115 ns, 0 violations; 9607 cells, 908 s wall | | | at least 0, at least 0, 0 | stock OpenROAD flow, routed layout with OpenRCX parasitics, flow bench |
+| Routed lane logic, worst setup and hold slack over the slow and fast Liberty with a 5% derate, and route and antenna violations (rows setup_slack, hold_slack, route_violations) | setup 0.061 ns at slow and 1.480 ns at fast, hold 0.108 ns, 0 violations; 9313 cells, 1217 s wall | | | at least 0, at least 0, 0 | stock OpenROAD flow, routed layout with OpenRCX parasitics, flow bench |
 | strobe_ring period and count over 256 word cycles | 4277.7 ps, 383.0 | 6576.8 ps, 249.1 | 2804.2 ps, 584.3 | flow's ring clock 2.5 ns | schematic, model bench |
 | Crossed dies (`make crossed`), window: slow transmitter with fast receiver, and fast with slow | | 0.430 UI, 0.328 UI | | 0.3 applies to the locked corners | model at its own threshold code (3 and 8), on the model bench runs of commit ac1754a (`build/runs/d6_slow`, `d6_fast`) |
 | Trained at -40 C and 1.26 V, carrying data at 125 C and 1.14 V, and the reverse (`make drift-run`), words wrong over 4096 | drift monitor off: 4096 and 4096; on: 0 and 0 after one retrain | | | | RTL against the model's tables at the two corners, model runs of commit ece10ae and logic runs of fc820b3, the design before attempt 6 (lanes at 450 um, the midpoint threshold), not run since |
-| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 0.91 s | 0.84 s | 0.98 s | aim 2.5 at typical | lane bench |
-| CI wall time | 33.6 min on 8 cores; 48.8 and 82.9 min in the runs of commits 7764b2b and b891b54 | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 181.3 min; 251.5 and 472.7 min for the same decks in the CI runs of commits 7764b2b and b891b54, every process slower (lane 1.56 to 1.65 and 1.83 to 2.47 CPU s a bit against 0.84 to 0.98, flow 1870 and 3251 against 1246 CPU s), so the budget is missed in those runs | | | 200 min | `.ci/run` |
+| Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.46 s | 1.34 s | 1.50 s | aim 2.5 at typical | lane bench |
+| CI wall time | 44.0 min on 8 cores; 33.6, 48.8 and 82.9 min in the runs of commits 3491c31, 7764b2b and b891b54 | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 243.8 min (missed), lanes 1.34 to 1.50 CPU s a bit and the flow 1646 CPU s; 181.3, 251.5 and 472.7 min for nearly the same decks in the CI runs of commits 3491c31, 7764b2b and b891b54 (lanes 0.84 to 0.98, 1.56 to 1.65 and 1.83 to 2.47 CPU s a bit, flow 1246, 1870 and 3251 CPU s) | | | 200 min | `.ci/run` |
 
-The window row is met at every corner, at slow by 0.014 UI. The changes behind it are in `doc/attempts/window_slow.md` (attempt 6): lanes 590 um apart, width trim caps of 32 and 62 fF, the row judged at the threshold that the logic trains with the comparator's threshold at code 0 and the trained trims counted, and the strobe trained on the earliest copy of the eye. Since the CI run of commit 87580aa three faults were mended or shown. The drawn StrongARM's trim sign switch coupled its side rail to one pair drain only, so trim 0x10 flipped 8 to 12 mV above 0x00. The rails now couple to both pair drains alike, the offset bench bisects each flip point over the whole span, and the offset row is met at every corner (`doc/failures/rx_frontend-trim-side-coupling.md`). The deserialiser's samplers took the port phases while the block delayed its own data by about 160 ps at slow, so they sampled within their setup time. Each phase now passes four inverters inside the block, and the samplers' setup is 247 ps in the slow lane (`doc/failures/deserialiser-sampling-at-transition.md`). Under the kit's mismatch models the forwarded clock receiver trips on the return lobe in a few samples a corner. The clock_mismatch bench shows it, and its three rows stand open after twelve attempts (`doc/attempts/clock_receiver_mismatch.md`). The nearest, a fixed trip whose blanking ends about 150 ps after the last detection, follows no return lobe at any corner, but under mismatch a detector that rests past its trip stops ck in two samples at typical and fast, and its slower path at slow moves the trained strobe onto the next copy of the eye and fails the window row. The `strobe_mismatch` bench runs the strobe line and clock buffers alone from an ideal clock (`doc/attempts/strobe_line_mismatch.md`).
+The window row is met at every corner, at slow by 0.007 UI. The changes behind it are in `doc/attempts/window_slow.md` (attempt 6): lanes 590 um apart, width trim caps of 32 and 62 fF, the row judged at the threshold that the logic trains with the comparator's threshold at code 0 and the trained trims counted, and the strobe trained on the earliest copy of the eye. Since the CI run of commit 87580aa three faults were mended or shown. The drawn StrongARM's trim sign switch coupled its side rail to one pair drain only, so trim 0x10 flipped 8 to 12 mV above 0x00. The rails now couple to both pair drains alike, the offset bench bisects each flip point over the whole span, and the offset row is met at every corner (`doc/failures/rx_frontend-trim-side-coupling.md`). The deserialiser's samplers took the port phases while the block delayed its own data by about 160 ps at slow, so they sampled within their setup time. Each phase now passes four inverters inside the block, and the samplers' setup is 247 ps in the slow lane (`doc/failures/deserialiser-sampling-at-transition.md`). Under the kit's mismatch models the forwarded clock receiver tripped on the return lobe in a few samples a corner: between lobes the coil holds about 10 mV of the return lobe's sign, and the stage and detector offsets left one detector resting at its trip. Two slow loops at the receiver's input gates now take those offsets out (attempt 18 in `doc/attempts/clock_receiver_mismatch.md`, `doc/failures/clock_receiver-return-lobe-mismatch.md`), and over 20 mismatch samples a corner no ck edge comes more than a UI after its main lobe and no comparator clock stalls. The even/odd spacing row stays open at typical and slow for the strobe line, which alone gives up to 59.1 ps of spacing error at slow at the trained code from an ideal clock (the `strobe_mismatch` bench, `doc/attempts/strobe_line_mismatch.md`). The receiver's path is 16 ps slower at slow, which moved the slow strobe from code 3 to the next copy of the eye at code 23, where the longer line's jitter leaves the window 0.007 UI above the row; the smaller margin from the trained strobe to the window's edges fell to 94.9 ps, so the drift limit's reset value is now 9.
 
-The CI run of commit 3491c31 ended SIGNOFF OPEN on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`; 518 unit tests passed. On the lane, 44 of 48 rows passed, and the four that missed stand in `signoff/pending`: setup slack at slow (-0.629 ns, the flow's timing repair puts about 40 buffers on the re-centre's path, `doc/attempts/flow.md`) and the three clock_mismatch rows. All three faults were caught: the crossed trim buses (offset row), the sequencer time-out that never fires (logic bench) and the pulse generator's rise ramp resistor at half its length (on-time row, 247.6 ps at slow against 330 to 420 ps). A circuit fault on a row of the model stands in `signoff/pending`, because it would rerun the model bench at every corner, about 28 CPU minutes, past the CI budget. The run took 33.6 minutes of wall time on 8 cores and 181.3 minutes of CPU time, within the 200 minutes that keep a 2-core machine inside CI's 120-minute limit. The model bench no longer measures the clock path on the eye's copy one UI away, which cost as much as the rest of the bench at a long strobe line (`make second-copy` gives it), the lane skips the same runs, the circuit fault runs a 22-second bench instead of the model bench, and the flow's global router reserves half of each layer (`doc/attempts/bench_cost.md`). The CI run of commit 7764b2b, which adds documents, the pending reasons and the bathtub plot's trim check, ended the same way with the same figures, but took 48.8 minutes and 251.5 CPU minutes: the same decks ran 40 to 80% slower a process on this machine, so CPU time here measures the machine as much as the work, and the 200-minute budget is met only on a machine in the first run's state. The CI run of commit b891b54, which adds the `strobe_mismatch` bench (run by no row) and documents, ended the same way with the same rows met and missed and 526 unit tests, in 82.9 minutes and 472.7 CPU minutes, with every deck 2 to 2.6 times slower a process than in the first run.
+The CI run of commit 5bd5d4f ended SIGNOFF OPEN on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`; 526 unit tests passed. On the lane, 47 of 48 rows passed, and the one that missed, strobe_spacing_mismatch at typical and slow, stands in `signoff/pending` with the strobe line as its reason. Setup slack is met since the drift limit's reset value went from 10 to 9 (0.061 ns at slow): the flow's timing repair did not build the 40-buffer chain of the earlier runs on this netlist, and nothing in the flow or the sequencer changed, so that margin rests on where the repair lands (`doc/attempts/flow.md`, attempt 9). All three faults were caught: the crossed trim buses (offset row, 12.98 mV at slow), the sequencer time-out that never fires (logic bench) and the pulse generator's rise ramp resistor at half its length (on-time row, 247.6 ps at slow against 330 to 420 ps). A circuit fault on a row of the model stands in `signoff/pending`, because it would rerun the model bench at every corner, about 28 CPU minutes. The run took 44.0 minutes of wall time on 8 cores and 243.8 minutes of CPU time, over the 200 minutes that keep a 2-core machine inside CI's 120-minute limit. The same decks took 181.3 CPU minutes in the CI run of commit 3491c31 and 251.5 and 472.7 in those of commits 7764b2b and b891b54, and in this run the lanes took 1.34 to 1.50 CPU s a bit against 0.84 to 0.98 in the first, so the CPU time here follows the machine's state a process as much as the work (`doc/attempts/bench_cost.md`).
 
 The transistor bathtub was run on the design before attempt 6 (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold) and not again since (`make bathtub CORNER=slow` and `CORNER=fast` with `RUN=` the CI run of commit fc820b3) reran the transistor lane, 254 PRBS7 bits a code, across the model's eye with the trained threshold, trim and width codes. At slow the lane made no error at codes 21 to 25, a span of 151.8 ps centred 22.5 ps before the model's eye centre, against the model's noiseless eye of 189.8 ps and its window of 129.3 ps, which lies inside the error-free codes; code 26, 3 ps inside the model's eye edge, made one error. At fast codes 0 to 16 made no error (232.6 ps, open at code 0, the end of the strobe range), against the model's eye of 222.6 ps and window of 203.0 ps; the late edge agrees within a code, and codes 6, 7, 9, 10, 12 and 13 were not run. The errors are the comparators' decisions in the transistor lane with the extracted front end, the eye and window the model's (`doc/bathtub_transistor_slow.png`, `doc/bathtub_transistor_fast.png`).
 
@@ -81,13 +81,13 @@ Power at typical, from each block's supply over the compared bits of the CI run'
 | strongarm, four | data | 732 | 0.59 |
 | nrz_latch | data | 32 | 0.03 |
 | deserialiser | data | 88 | 0.07 |
-| strobe_line | data | 235 | 0.19 |
+| strobe_line | data | 231 | 0.18 |
 | clock_buffers | data | 578 | 0.46 |
-| data path | | 6129 | 4.90 |
+| data path | | 6124 | 4.90 |
 | clock_pulse_generator | shared clock | 1112 | |
 | clock_hbridge | shared clock | 1943 | |
 | clock termination | shared clock | 73 | |
-| clock_receiver | shared clock | 1042 | |
+| clock_receiver | shared clock | 1009 | |
 | decoupling, each die | supply | not sensed | |
 
 The bridge with its coil current is 63% of the data path. The model picks the width code with the widest window at the trained threshold (2, 1 and 3 at typical, slow and fast in the model bench runs of this design), and the bridge's energy rises with the on-time. The four StrongARMs take 0.59 pJ/bit on the extracted front end against the plan's 0.3: their trim segments are 1 um fingers, one a step, with a 24 um sign switch and its own driver on each side, to reach the mismatch, and that charge is drawn from the supply at every decision. The data path ends 23% over the 4.0 pJ/bit stretch at typical. The deserialiser's local phase inverters added about 0.04 pJ/bit. The decoupling (1.2 nF of gate oxide a die, 300 pF direct and 900 pF behind 1.5 ohm of rppd, about 0.096 mm2) draws only its gate leakage, which no block's figure holds.

@@ -120,3 +120,5 @@ In the CI run of commit 3491c31 the lane benches took 767, 1158 and 773 CPU s at
 The CI run of commit 7764b2b, the same benches and decks with documents and the plots script changed, took 251.5 CPU minutes and 48.8 minutes of wall time. Every process ran slower: the lanes 1116.6, 1751.9 and 1110.3 CPU s (1.56 to 1.65 s a bit against 0.84 to 0.98), the flow 1870 CPU s against 1246, the spec stage 1981 s of wall time against 1376. The Newton work is the same, so the CPU figure on this machine moves by about 40% with its state, and the budget of 200 minutes is not yet held with margin. The next cuts to weigh are the offset bench's 20 samples run twice (as itself and under the crossed-trim fault) and the lane's repeat of the model work.
 
 The CI run of commit b891b54 ran the same decks again (it adds a bench that no row runs, and documents) and took 472.7 CPU minutes and 82.9 minutes of wall time. The lanes took 1927.9, 2852.0 and 1919.9 CPU s (1.83 to 2.47 s a bit), the flow 3251 CPU s and the spec stage 3513 s of wall time. With the same decks at 181.3, 251.5 and 472.7 CPU minutes in three runs, the CPU time here follows the machine's speed a process more than the work, and the budget of 200 minutes is held only in the first run's machine state.
+
+The CI runs of commits dde171c and 5bd5d4f hold the mended clock receiver, whose two slow loops put twelve devices in place of the gate bias divider's five in each deck that holds the clock path, and a drift limit of 9. The run of 5bd5d4f took 243.8 CPU minutes and 44.0 minutes of wall time (242.0 and 43.3 for dde171c). The lanes took 1172.3, 1126.0 and 1146.7 CPU s at typical, slow and fast (1.46, 1.34 and 1.50 s a bit), the flow 1646 CPU s, and the spec stage 1709 s of wall time. A lane bit took 1.60, 1.60 and 1.53 times its CPU time in the run of commit 3491c31 (0.91, 0.84 and 0.98 s) and the flow 1.32 times (1246 CPU s), which points to the machine's speed a process more than to the work; the receiver's added devices were not timed apart, and the budget is missed.
