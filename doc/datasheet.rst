@@ -1108,7 +1108,7 @@ A fast transmitting die into a slow receiving die gives a tall, narrow lobe, and
 Lateral misalignment
 ~~~~~~~~~~~~~~~~~~~~
 
-``make misalignment`` scales the coupling of the coil pair with a lateral offset from the channel's Neumann sum and runs the model at each offset, with the threshold retrained, on the model bench's figures of the CI run of commit fc820b3. Noise and jitter stay those of the jitter table. The specification's stretch row asks for 0.2 UI at 30 um.
+``make misalignment`` scales the coupling of the coil pair with a lateral offset from the channel's Neumann sum and runs the model at each offset, with the threshold retrained, on the model bench's figures of the CI run of commit 5bd5d4f, with the trained trims in the comparators' offsets as the bench takes them. Noise and jitter stay those of the jitter table. The specification's stretch row asks for 0.2 UI at 30 um.
 
 .. list-table:: Window against lateral misalignment (model)
    :header-rows: 1
@@ -1121,46 +1121,46 @@ Lateral misalignment
      - fast
    * - 0 um
      - 0.2200
-     - 111.9 mV, 0.2923 UI
-     - 74.8 mV, 0.2599 UI
-     - 151.9 mV, 0.2656 UI
+     - 112.1 mV, 0.4308 UI
+     - 74.9 mV, 0.3197 UI
+     - 152.0 mV, 0.4113 UI
    * - 10 um
      - 0.2191
-     - 111.4 mV, 0.2912 UI
-     - 74.5 mV, 0.2588 UI
-     - 151.3 mV, 0.2646 UI
+     - 111.6 mV, 0.4305 UI
+     - 74.6 mV, 0.3192 UI
+     - 151.4 mV, 0.4109 UI
    * - 20 um
      - 0.2165
-     - 110.1 mV, 0.2880 UI
-     - 73.7 mV, 0.2552 UI
-     - 149.5 mV, 0.2748 UI
+     - 110.3 mV, 0.4295 UI
+     - 73.7 mV, 0.3072 UI
+     - 149.6 mV, 0.4096 UI
    * - 30 um
      - 0.2123
-     - 108.0 mV, 0.3036 UI
-     - 72.2 mV, 0.2490 UI
-     - 146.6 mV, 0.2707 UI
+     - 108.2 mV, 0.4277 UI
+     - 72.3 mV, 0.3072 UI
+     - 146.7 mV, 0.4075 UI
    * - 40 um
      - 0.2066
-     - 105.1 mV, 0.2967 UI
-     - 70.3 mV, 0.2401 UI
-     - 142.6 mV, 0.2648 UI
+     - 105.3 mV, 0.4253 UI
+     - 70.3 mV, 0.3071 UI
+     - 142.8 mV, 0.4166 UI
    * - 50 um
      - 0.1996
-     - 101.5 mV, 0.2875 UI
-     - 67.9 mV, 0.2279 UI
-     - 137.8 mV, 0.2710 UI
+     - 101.7 mV, 0.4220 UI
+     - 68.0 mV, 0.3070 UI
+     - 137.9 mV, 0.4138 UI
    * - 60 um
      - 0.1915
-     - 97.4 mV, 0.2995 UI
-     - 65.2 mV, 0.2085 UI
-     - 132.2 mV, 0.2619 UI
+     - 97.6 mV, 0.4180 UI
+     - 65.2 mV, 0.3067 UI
+     - 132.3 mV, 0.4102 UI
 
-The window at slow falls steadily with the offset and still meets the stretch row's 0.2 UI at 60 um. At typical and fast it moves up and down by a few hundredths of a UI, because the retrained threshold steps by 5.5 mV a code.
+The window stays within 0.02 UI of the aligned one up to 60 um at every corner and meets the stretch row's 0.2 UI there. The threshold is retrained at each offset and steps by about 5.5 mV a code, so at slow the window drops by 0.012 UI where the retrained threshold moves down a code between 10 and 20 um, and at fast it rises where it moves.
 
 .. figure:: misalignment.png
    :width: 100%
 
-   Window against lateral misalignment at each corner (model), drawn by ``make misalignment`` from the CI run of commit fc820b3.
+   Window against lateral misalignment at each corner (model), drawn by ``make misalignment`` from the CI run of commit 5bd5d4f.
 
 Temperature and supply drift after training
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -9,7 +9,7 @@ import numpy as np
 
 from model.analysis import analyse
 from model.eye import ModelError
-from model.figures import FigureError, at_width, load_figures
+from model.figures import COMPARATORS, FigureError, at_width, load_figures, with_trims
 
 CORNERS = ("typical", "slow", "fast")
 OFFSETS_UM = tuple(range(0, 61, 10))
@@ -33,7 +33,7 @@ def couplings(offsets_um):
 
 
 def bench_log(folder):
-    """Width code, windows and the window's threshold of a model bench run, from its command.log.
+    """Width code, trained trims, windows and the window's threshold of a model bench run, from its command.log.
 
     window_ui is judged at the threshold that the logic trained, and model_threshold_window_ui at the
     model's own choice of threshold, which a sweep that lets the threshold follow the coupling repeats.
@@ -54,6 +54,13 @@ def bench_log(folder):
             raise SweepError(f"model bench log {path} holds no {key} line")
         values[key] = float(found[-1])
     values["width_code"] = int(values["width_code"])
+    trims = []
+    for comparator in range(COMPARATORS):
+        found = re.findall(rf"^trained_trim{comparator} = (-?\d+)$", text, re.M)
+        if not found:
+            raise SweepError(f"model bench log {path} holds no trained_trim{comparator} line")
+        trims.append(int(found[-1]))
+    values["trims"] = trims
     return values
 
 
@@ -74,7 +81,8 @@ def corner_sweep(folder, offsets_um, ks):
     if abs(ks[0] - figures["k"]) > COUPLING_TOLERANCE * figures["k"]:
         raise SweepError(f"the Neumann sum gives k {ks[0]:.5f} at zero offset, but {path} was made with k "
                          f"{figures['k']:.5f}")
-    figures = at_width(figures, logged["width_code"])
+    # The bench judges both windows with each comparator's trained trim in its offset
+    figures = with_trims(at_width(figures, logged["width_code"]), logged["trims"])
     rows = []
     for offset, k in zip(offsets_um, ks):
         result = analyse(scaled(figures, k, figures["k"]))

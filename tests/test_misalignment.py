@@ -8,18 +8,19 @@ import pytest
 
 from channel import coils
 from model.analysis import analyse
-from model.figures import at_width, load_figures
+from model.figures import at_width, load_figures, with_trims
 from model.misalignment import SweepError, bench_log, corner_sweep, couplings, scaled
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 FIGURES = os.path.join(CASES, "figures_typical.json")
 
 
-def model_folder(tmp_path, width_code, window_ui):
+def model_folder(tmp_path, width_code, window_ui, trims=(0, 0, 0, 0)):
     folder = tmp_path / "model"
     folder.mkdir()
     shutil.copy(FIGURES, folder / "figures.json")
-    (folder / "command.log").write_text(f"model: started\nwindow_ui = 0.1000\nwidth_code = {width_code}\n"
+    trim_lines = "".join(f"trained_trim{index} = {code}\n" for index, code in enumerate(trims))
+    (folder / "command.log").write_text(f"model: started\n{trim_lines}window_ui = 0.1000\nwidth_code = {width_code}\n"
                                         f"window_threshold_mv = 30.00\nmodel_threshold_window_ui = {window_ui:.4f}\n")
     return str(folder)
 
@@ -46,6 +47,25 @@ def test_sweep_gives_the_logged_window_back(tmp_path):
     assert result["rows"][0]["window_ui"] == pytest.approx(window, abs=1e-4)
     assert result["rows"][1]["peak_mv"] < result["rows"][0]["peak_mv"]
     assert result["rows"][1]["k"] == pytest.approx(k[1])
+
+
+def test_sweep_takes_the_trained_trims_as_the_bench_does(tmp_path):
+    trims = [1, 1, 1, 1]
+    untrimmed = analyse(at_width(load_figures(FIGURES), 0))["window_ui"]
+    window = analyse(with_trims(at_width(load_figures(FIGURES), 0), trims))["window_ui"]
+    assert window != pytest.approx(untrimmed, abs=1e-4)
+    folder = model_folder(tmp_path, 0, window, trims)
+    result = corner_sweep(folder, [0.0], couplings([0.0]))
+    assert result["rows"][0]["window_ui"] == pytest.approx(window, abs=1e-4)
+
+
+def test_a_log_without_trained_trims_fails(tmp_path):
+    folder = tmp_path / "model"
+    folder.mkdir()
+    (folder / "command.log").write_text("window_ui = 0.2923\nwidth_code = 0\nwindow_threshold_mv = 30.00\n"
+                                        "model_threshold_window_ui = 0.2923\ntrained_trim0 = 0\n")
+    with pytest.raises(SweepError, match="trained_trim1"):
+        bench_log(str(folder))
 
 
 def test_a_window_other_than_the_logged_one_fails(tmp_path):
