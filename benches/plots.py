@@ -247,19 +247,6 @@ def plot_eye(run, path, command, commit):
 
 # Bathtub of the model
 
-def trained_trims(folder):
-    """The four trim codes that the logic trained in a model bench run, from its command.log."""
-    with open(os.path.join(folder, "command.log")) as handle:
-        text = handle.read()
-    trims = []
-    for index in range(4):
-        found = re.findall(rf"^trained_trim{index} = (-?\d+)$", text, re.M)
-        if not found:
-            raise PlotError(f"model bench log in {folder} holds no trained_trim{index} line")
-        trims.append(int(found[-1]))
-    return trims
-
-
 def model_result(run, corner):
     """The model's analysis at the run's width code and trained trims, checked against the run's own window."""
     folder = os.path.join(run, "spec", "model", corner)
@@ -268,7 +255,7 @@ def model_result(run, corner):
     except SweepError as error:
         raise PlotError(str(error)) from None
     figures = at_width(load_figures(os.path.join(folder, "figures.json")), logged["width_code"])
-    result = analyse(with_trims(figures, trained_trims(folder)), logged["window_threshold_mv"])
+    result = analyse(with_trims(figures, logged["trims"]), logged["window_threshold_mv"])
     if abs(result["window_ui"] - logged["window_ui"]) > WINDOW_TOLERANCE_UI:
         raise PlotError(f"the model gives {result['window_ui']:.4f} UI at {corner} here, but "
                         f"{logged['window_ui']:.4f} UI in {folder}/command.log")

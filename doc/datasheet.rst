@@ -1238,7 +1238,7 @@ The items below are open after the signoff run of commit 5bd5d4f. A binding row 
      - at most 4.0
      - The bridge and its coil current take most of it. A stretch row gates nothing.
 
-The sampling window is met at every corner, at slow by 0.007 UI. The design changes behind it, and the five attempts before them, are in "Sampling window at the slow corner". The mended clock receiver's path is 16 ps slower at slow, which moved the slow strobe from code 3 to the next copy of the eye at code 23, where the longer line's jitter took the slow window from 0.3143 to 0.3071 UI ("Clock receiver on mismatch").
+The sampling window is met at every corner, at slow by 0.007 UI. The design changes behind it, and the five attempts before them, are in "Sampling window at the slow corner". At slow the strobe trains at code 23, on the eye's second copy along the line, where the line's own jitter (2.08 ps of tau_j) takes most of the margin ("Clock receiver on mismatch").
 
 Verification
 ------------
