@@ -1243,4 +1243,4 @@ The sampling window is met at every corner, at slow by 0.007 UI. The design chan
 Verification
 ------------
 
-The signoff run of commit 5bd5d4f in CI ended SIGNOFF OPEN on the lane's configuration, with 47 of 48 rows passed and the one miss in the open items, and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure), the pulse generator's rise ramp resistor at half its length (the on-time row) and a via left out of the first comparator's clock in the layout (LVS) were caught. 526 unit tests passed. The run took 44.0 minutes of wall time and 243.8 minutes of CPU time on 8 cores, over the 200 minutes that CI allows a machine with 2 cores. Nearly the same decks took 181.3 CPU minutes in the CI run of commit 3491c31 and 251.5 and 472.7 in those of commits 7764b2b and b891b54, with every process slower in the later runs, so the budget is met only on a machine in the first run's state. The CI run of commit 90d0287, which gives the misalignment sweep the trained trims and adds two tests, ended the same way with the same row figures and 528 unit tests, in 40.4 minutes and 220.3 CPU minutes (lanes 1.25 to 1.43 CPU s a bit, flow 1580 CPU s), still over the budget. The release check was not run.
+The signoff run of commit 5bd5d4f in CI ended SIGNOFF OPEN on the lane's configuration, with 47 of 48 rows passed and the one miss in the open items, and SIGNOFF PASS on the front end's. The trim buses of two comparators crossed (the offset row), a sequencer time-out that never fires (one logic testbench failure), the pulse generator's rise ramp resistor at half its length (the on-time row) and a via left out of the first comparator's clock in the layout (LVS) were caught. 526 unit tests passed. The run took 44.0 minutes of wall time and 243.8 minutes of CPU time on 8 cores, over the 200 minutes that CI allows a machine with 2 cores. Nearly the same decks took 181.3 CPU minutes in the CI run of commit 3491c31 and 251.5 and 472.7 in those of commits 7764b2b and b891b54, with every process slower in the later runs, so the budget is met only on a machine in the first run's state. The CI run of commit 90d0287, which gives the misalignment sweep the trained trims and adds two tests, ended the same way with the same row figures and 528 unit tests, in 40.4 minutes and 220.3 CPU minutes (lanes 1.25 to 1.43 CPU s a bit, flow 1580 CPU s), still over the budget. The CI run of commit 2b9537f (the bathtub plot reads the trims through the sweep's reader, and documents) ended the same way with the same row figures and 528 unit tests, in 32.6 minutes and 179.8 CPU minutes, within the budget (lanes 1.01 to 1.16 CPU s a bit, flow 1323 CPU s). The release check was not run.

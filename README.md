@@ -61,12 +61,12 @@ Every figure below comes from the CI run of commit 5bd5d4f (`.ci/run` on a clean
 | Crossed dies (`make crossed`), window: slow transmitter with fast receiver, and fast with slow | | 0.430 UI, 0.328 UI | | 0.3 applies to the locked corners | model at its own threshold code (3 and 8), on the model bench runs of commit ac1754a (`build/runs/d6_slow`, `d6_fast`) |
 | Trained at -40 C and 1.26 V, carrying data at 125 C and 1.14 V, and the reverse (`make drift-run`), words wrong over 4096 | drift monitor off: 4096 and 4096; on: 0 and 0 after one retrain | | | | RTL against the model's tables at the two corners, model runs of commit ece10ae and logic runs of fc820b3, the design before attempt 6 (lanes at 450 um, the midpoint threshold), not run since |
 | Lane simulation cost (`cpu_s_per_bit`, a benchmark) | 1.46 s | 1.34 s | 1.50 s | aim 2.5 at typical | lane bench |
-| CI wall time | 44.0 min on 8 cores; 33.6, 48.8 and 82.9 min in the runs of commits 3491c31, 7764b2b and b891b54 | | | 45 min (aim 30) | `.ci/run` |
-| CI CPU time | 243.8 min (missed), lanes 1.34 to 1.50 CPU s a bit and the flow 1646 CPU s; 181.3, 251.5 and 472.7 min for nearly the same decks in the CI runs of commits 3491c31, 7764b2b and b891b54 (lanes 0.84 to 0.98, 1.56 to 1.65 and 1.83 to 2.47 CPU s a bit, flow 1246, 1870 and 3251 CPU s) | | | 200 min | `.ci/run` |
+| CI wall time | 44.0 min on 8 cores (32.6 min in the run of commit 2b9537f); 33.6, 48.8 and 82.9 min in the runs of commits 3491c31, 7764b2b and b891b54 | | | 45 min (aim 30) | `.ci/run` |
+| CI CPU time | 243.8 min (missed), lanes 1.34 to 1.50 CPU s a bit and the flow 1646 CPU s; 179.8 min (met) for the same decks in the run of commit 2b9537f, lanes 1.01 to 1.16 CPU s a bit and the flow 1323 CPU s; 181.3, 251.5 and 472.7 min for nearly the same decks in the CI runs of commits 3491c31, 7764b2b and b891b54 (lanes 0.84 to 0.98, 1.56 to 1.65 and 1.83 to 2.47 CPU s a bit, flow 1246, 1870 and 3251 CPU s) | | | 200 min | `.ci/run` |
 
 The window row is met at every corner, at slow by 0.007 UI. The changes behind it are in `doc/attempts/window_slow.md` (attempt 6): lanes 590 um apart, width trim caps of 32 and 62 fF, the row judged at the threshold that the logic trains with the comparator's threshold at code 0 and the trained trims counted, and the strobe trained on the earliest copy of the eye. Since the CI run of commit 87580aa three faults were mended or shown. The drawn StrongARM's trim sign switch coupled its side rail to one pair drain only, so trim 0x10 flipped 8 to 12 mV above 0x00. The rails now couple to both pair drains alike, the offset bench bisects each flip point over the whole span, and the offset row is met at every corner (`doc/failures/rx_frontend-trim-side-coupling.md`). The deserialiser's samplers took the port phases while the block delayed its own data by about 160 ps at slow, so they sampled within their setup time. Each phase now passes four inverters inside the block, and the samplers' setup is 247 ps in the slow lane (`doc/failures/deserialiser-sampling-at-transition.md`). Under the kit's mismatch models the forwarded clock receiver tripped on the return lobe in a few samples a corner: between lobes the coil holds about 10 mV of the return lobe's sign, and the stage and detector offsets left one detector resting at its trip. Two slow loops at the receiver's input gates now take those offsets out (attempt 18 in `doc/attempts/clock_receiver_mismatch.md`, `doc/failures/clock_receiver-return-lobe-mismatch.md`), and over 20 mismatch samples a corner no ck edge comes more than a UI after its main lobe and no comparator clock stalls. The even/odd spacing row stays open at typical and slow for the strobe line, which alone gives up to 59.1 ps of spacing error at slow at the trained code from an ideal clock (the `strobe_mismatch` bench, `doc/attempts/strobe_line_mismatch.md`). The receiver's path is 16 ps slower at slow, which moved the slow strobe from code 3 to the next copy of the eye at code 23, where the longer line's jitter leaves the window 0.007 UI above the row; the smaller margin from the trained strobe to the window's edges fell to 94.9 ps, so the drift limit's reset value is now 9.
 
-The CI run of commit 5bd5d4f ended SIGNOFF OPEN on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`; 526 unit tests passed. On the lane, 47 of 48 rows passed, and the one that missed, strobe_spacing_mismatch at typical and slow, stands in `signoff/pending` with the strobe line as its reason. Setup slack is met since the drift limit's reset value went from 10 to 9 (0.061 ns at slow): the flow's timing repair did not build the 40-buffer chain of the earlier runs on this netlist, and nothing in the flow or the sequencer changed, so that margin rests on where the repair lands (`doc/attempts/flow.md`, attempt 9). All three faults were caught: the crossed trim buses (offset row, 12.98 mV at slow), the sequencer time-out that never fires (logic bench) and the pulse generator's rise ramp resistor at half its length (on-time row, 247.6 ps at slow against 330 to 420 ps). A circuit fault on a row of the model stands in `signoff/pending`, because it would rerun the model bench at every corner, about 28 CPU minutes. The run took 44.0 minutes of wall time on 8 cores and 243.8 minutes of CPU time, over the 200 minutes that keep a 2-core machine inside CI's 120-minute limit. The same decks took 181.3 CPU minutes in the CI run of commit 3491c31 and 251.5 and 472.7 in those of commits 7764b2b and b891b54, and in this run the lanes took 1.34 to 1.50 CPU s a bit against 0.84 to 0.98 in the first, so the CPU time here follows the machine's state a process as much as the work (`doc/attempts/bench_cost.md`). The CI run of commit 90d0287, which gives the misalignment sweep the trained trims and adds two tests, ended the same way with the same row figures and 528 unit tests, in 40.4 minutes and 220.3 CPU minutes (lanes 1.25 to 1.43 CPU s a bit, flow 1580 CPU s), still over the budget.
+The CI run of commit 5bd5d4f ended SIGNOFF OPEN on `signoff/echocoil.toml` and SIGNOFF PASS on `signoff/rx_frontend.toml`; 526 unit tests passed. On the lane, 47 of 48 rows passed, and the one that missed, strobe_spacing_mismatch at typical and slow, stands in `signoff/pending` with the strobe line as its reason. Setup slack is met since the drift limit's reset value went from 10 to 9 (0.061 ns at slow): the flow's timing repair did not build the 40-buffer chain of the earlier runs on this netlist, and nothing in the flow or the sequencer changed, so that margin rests on where the repair lands (`doc/attempts/flow.md`, attempt 9). All three faults were caught: the crossed trim buses (offset row, 12.98 mV at slow), the sequencer time-out that never fires (logic bench) and the pulse generator's rise ramp resistor at half its length (on-time row, 247.6 ps at slow against 330 to 420 ps). A circuit fault on a row of the model stands in `signoff/pending`, because it would rerun the model bench at every corner, about 28 CPU minutes. The run took 44.0 minutes of wall time on 8 cores and 243.8 minutes of CPU time, over the 200 minutes that keep a 2-core machine inside CI's 120-minute limit. The same decks took 181.3 CPU minutes in the CI run of commit 3491c31 and 251.5 and 472.7 in those of commits 7764b2b and b891b54, and in this run the lanes took 1.34 to 1.50 CPU s a bit against 0.84 to 0.98 in the first, so the CPU time here follows the machine's state a process as much as the work (`doc/attempts/bench_cost.md`). The CI run of commit 90d0287, which gives the misalignment sweep the trained trims and adds two tests, ended the same way with the same row figures and 528 unit tests, in 40.4 minutes and 220.3 CPU minutes (lanes 1.25 to 1.43 CPU s a bit, flow 1580 CPU s), still over the budget. The CI run of commit 2b9537f (the bathtub plot reads the trims through the sweep's reader, and documents) ended the same way with the same row figures and 528 unit tests, in 32.6 minutes and 179.8 CPU minutes, within the budget (lanes 1.01 to 1.16 CPU s a bit, flow 1323 CPU s).
 
 The transistor bathtub was run on the design before attempt 6 (lanes at 450 um, trim caps of 17 and 33 fF, the midpoint threshold) and not again since (`make bathtub CORNER=slow` and `CORNER=fast` with `RUN=` the CI run of commit fc820b3) reran the transistor lane, 254 PRBS7 bits a code, across the model's eye with the trained threshold, trim and width codes. At slow the lane made no error at codes 21 to 25, a span of 151.8 ps centred 22.5 ps before the model's eye centre, against the model's noiseless eye of 189.8 ps and its window of 129.3 ps, which lies inside the error-free codes; code 26, 3 ps inside the model's eye edge, made one error. At fast codes 0 to 16 made no error (232.6 ps, open at code 0, the end of the strobe range), against the model's eye of 222.6 ps and window of 203.0 ps; the late edge agrees within a code, and codes 6, 7, 9, 10, 12 and 13 were not run. The errors are the comparators' decisions in the transistor lane with the extracted front end, the eye and window the model's (`doc/bathtub_transistor_slow.png`, `doc/bathtub_transistor_fast.png`).
 

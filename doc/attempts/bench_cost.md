@@ -121,4 +121,4 @@ The CI run of commit 7764b2b, the same benches and decks with documents and the 
 
 The CI run of commit b891b54 ran the same decks again (it adds a bench that no row runs, and documents) and took 472.7 CPU minutes and 82.9 minutes of wall time. The lanes took 1927.9, 2852.0 and 1919.9 CPU s (1.83 to 2.47 s a bit), the flow 3251 CPU s and the spec stage 3513 s of wall time. With the same decks at 181.3, 251.5 and 472.7 CPU minutes in three runs, the CPU time here follows the machine's speed a process more than the work, and the budget of 200 minutes is held only in the first run's machine state.
 
-The CI runs of commits dde171c and 5bd5d4f hold the mended clock receiver, whose two slow loops put twelve devices in place of the gate bias divider's five in each deck that holds the clock path, and a drift limit of 9. The run of 5bd5d4f took 243.8 CPU minutes and 44.0 minutes of wall time (242.0 and 43.3 for dde171c). The lanes took 1172.3, 1126.0 and 1146.7 CPU s at typical, slow and fast (1.46, 1.34 and 1.50 s a bit), the flow 1646 CPU s, and the spec stage 1709 s of wall time. A lane bit took 1.60, 1.60 and 1.53 times its CPU time in the run of commit 3491c31 (0.91, 0.84 and 0.98 s) and the flow 1.32 times (1246 CPU s), which points to the machine's speed a process more than to the work; the receiver's added devices were not timed apart, and the budget is missed. The CI run of commit 90d0287, which gives the misalignment sweep the trained trims and adds two tests, ended the same way with the same row figures and 528 unit tests, in 40.4 minutes and 220.3 CPU minutes (lanes 1.25 to 1.43 CPU s a bit, flow 1580 CPU s), still over the budget.
+The CI runs of commits dde171c and 5bd5d4f hold the mended clock receiver, whose two slow loops put twelve devices in place of the gate bias divider's five in each deck that holds the clock path, and a drift limit of 9. The run of 5bd5d4f took 243.8 CPU minutes and 44.0 minutes of wall time (242.0 and 43.3 for dde171c). The lanes took 1172.3, 1126.0 and 1146.7 CPU s at typical, slow and fast (1.46, 1.34 and 1.50 s a bit), the flow 1646 CPU s, and the spec stage 1709 s of wall time. A lane bit took 1.60, 1.60 and 1.53 times its CPU time in the run of commit 3491c31 (0.91, 0.84 and 0.98 s) and the flow 1.32 times (1246 CPU s), which points to the machine's speed a process more than to the work; the receiver's added devices were not timed apart, and the budget is missed. The CI run of commit 90d0287, which gives the misalignment sweep the trained trims and adds two tests, ended the same way with the same row figures and 528 unit tests, in 40.4 minutes and 220.3 CPU minutes (lanes 1.25 to 1.43 CPU s a bit, flow 1580 CPU s), still over the budget. The CI run of commit 2b9537f (the bathtub plot reads the trims through the sweep's reader, and documents) ended the same way with the same row figures and 528 unit tests, in 32.6 minutes and 179.8 CPU minutes, within the budget (lanes 1.01 to 1.16 CPU s a bit, flow 1323 CPU s).
